@@ -1,0 +1,113 @@
+# ==============================================================================
+# measure.py  Edge times, lock error and supply power
+# ==============================================================================
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Waveform input
+# ------------------------------------------------------------------------------
+
+def read_columns(path, names):
+    """Read an ngspice wrdata file whose vectors share one time axis.
+
+    wrdata writes a time column before every vector, so a file of n vectors has 2n columns.
+    """
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if data.shape[0] < 2 or data.shape[1] != 2 * len(names):
+        raise MeasureError(f"{path}: {data.shape[1]} columns for {len(names)} vectors")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value is not finite")
+    time = data[:, 0]
+    for column in range(2, data.shape[1], 2):
+        if not np.array_equal(data[:, column], time):
+            raise MeasureError(f"{path}: the vectors have different time axes")
+    return time, {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
+
+
+def _checked(time, value):
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value must be equal one-dimensional arrays")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("a sample is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase")
+    return time, value
+
+
+# ------------------------------------------------------------------------------
+# Edges
+# ------------------------------------------------------------------------------
+
+def crossings(time, value, level, edge="rise"):
+    """Times at which value crosses level, by linear interpolation between samples."""
+    time, value = _checked(time, value)
+    above = value >= level
+    if edge == "rise":
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    elif edge == "fall":
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    else:
+        raise MeasureError(f"edge must be rise or fall, not {edge!r}")
+    first, second = value[index], value[index + 1]
+    return time[index] + (level - first) / (second - first) * (time[index + 1] - time[index])
+
+
+def pair_edges(reference, feedback, period):
+    """Each reference edge with the feedback edge nearest to it, as feedback minus reference.
+
+    A reference edge with no feedback edge within half a period has no partner, which means
+    the loop has slipped a cycle or the divider has stopped, so it raises.
+    """
+    reference, feedback = np.asarray(reference, float), np.asarray(feedback, float)
+    if reference.size == 0 or feedback.size == 0:
+        raise MeasureError("no edges to pair")
+    errors = np.array([feedback[np.argmin(np.abs(feedback - edge))] - edge for edge in reference])
+    if np.any(np.abs(errors) > period / 2):
+        raise MeasureError("a reference edge has no feedback edge within half a period")
+    return errors
+
+
+# ------------------------------------------------------------------------------
+# Lock error and power
+# ------------------------------------------------------------------------------
+
+def lock_error(time, reference, feedback, level, period, cycles=20):
+    """Peak-to-peak feedback-minus-reference time error over the last cycles reference edges.
+
+    Returns the error, the pairwise errors and the start of the window. The window holds the last
+    cycles complete reference periods before the end of the run.
+    """
+    reference_edges = crossings(time, reference, level)
+    feedback_edges = crossings(time, feedback, level)
+    if reference_edges.size < cycles + 1:
+        raise MeasureError(f"{reference_edges.size} reference edges, fewer than {cycles + 1}")
+    window = reference_edges[-cycles:]
+    if window[-1] + period / 2 > time[-1]:
+        window = reference_edges[-cycles - 1:-1]
+    errors = pair_edges(window, feedback_edges, period)
+    return float(errors.max() - errors.min()), errors, float(window[0])
+
+
+def mean_power(time, current, volts, start, stop):
+    """Mean power drawn from a supply over [start, stop].
+
+    current is the ngspice branch current of the supply's source, which is negative while the
+    source delivers power, so its sign is turned here.
+    """
+    time, current = _checked(time, current)
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run")
+    grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
+    drawn = -np.interp(grid, time, current)
+    energy = np.sum((drawn[1:] + drawn[:-1]) / 2 * np.diff(grid)) * volts
+    return float(energy / (stop - start))

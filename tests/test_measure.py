@@ -1,0 +1,145 @@
+# ==============================================================================
+# test_measure.py  Known-answer tests of the loop measurements
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from desqo.measure import MeasureError, crossings, lock_error, mean_power, pair_edges, read_columns
+
+PERIOD = 10e-9
+VDD = 1.8
+
+
+def square(edges, time, rise=50e-12, width=5e-9):
+    """A clock of trapezoids with 10-90-free linear edges, rising through vdd/2 at each edge."""
+    value = np.zeros_like(time)
+    for edge in edges:
+        up = np.clip((time - (edge - rise / 2)) / rise, 0, 1)
+        down = np.clip((time - (edge + width - rise / 2)) / rise, 0, 1)
+        value += VDD * (up - down)
+    return value
+
+
+TIME = np.arange(0, 31 * PERIOD, 1e-12)
+
+
+# ------------------------------------------------------------------------------
+# Crossings
+# ------------------------------------------------------------------------------
+
+def test_crossings_of_a_sine_are_exact():
+    time = np.linspace(0, 4e-9, 4001)
+    value = np.sin(2 * np.pi * 1e9 * time - 0.3)
+    rises = crossings(time, value, 0.0, "rise")
+    falls = crossings(time, value, 0.0, "fall")
+    assert np.allclose(rises, (0.3 / (2 * np.pi) + np.arange(4)) * 1e-9, atol=1e-14)
+    assert np.allclose(falls, (0.3 / (2 * np.pi) + 0.5 + np.arange(4)) * 1e-9, atol=1e-14)
+
+
+def test_crossings_tell_rising_from_falling_edges():
+    value = square([2e-9], TIME[:10000])
+    assert crossings(TIME[:10000], value, VDD / 2, "rise") == pytest.approx([2e-9], abs=1e-15)
+    assert crossings(TIME[:10000], value, VDD / 2, "fall") == pytest.approx([7e-9], abs=1e-15)
+
+
+def test_crossings_refuse_garbled_input():
+    with pytest.raises(MeasureError):
+        crossings([0, 1, 1, 2], [0, 1, 0, 1], 0.5)
+    with pytest.raises(MeasureError):
+        crossings([0, 1, 2], [0, np.nan, 1], 0.5)
+    with pytest.raises(MeasureError):
+        crossings([0, 1, 2], [0, 1], 0.5)
+    with pytest.raises(MeasureError):
+        crossings([0, 1, 2], [0, 1, 0], 0.5, "both")
+
+
+# ------------------------------------------------------------------------------
+# Pairing and lock error
+# ------------------------------------------------------------------------------
+
+def test_pair_edges_keeps_the_sign():
+    reference = np.array([10e-9, 20e-9])
+    assert pair_edges(reference, reference + 30e-12, PERIOD) == pytest.approx([30e-12, 30e-12])
+    assert pair_edges(reference, reference - 30e-12, PERIOD) == pytest.approx([-30e-12, -30e-12])
+
+
+def test_pair_edges_raises_on_a_missing_edge():
+    with pytest.raises(MeasureError):
+        pair_edges(np.array([10e-9, 20e-9, 30e-9]), np.array([10e-9, 30e-9]), PERIOD)
+
+
+def test_lock_error_reads_a_known_ripple():
+    reference = (np.arange(30) + 0.5) * PERIOD
+    wobble = 12e-12 * np.sin(2 * np.pi * np.arange(30) / 8)
+    feedback = reference + 40e-12 + wobble
+    error, errors, start = lock_error(TIME, square(reference, TIME), square(feedback, TIME), VDD / 2, PERIOD, 20)
+    expected = wobble[-20:].max() - wobble[-20:].min()
+    assert error == pytest.approx(expected, abs=0.05e-12)
+    assert errors.mean() == pytest.approx(40e-12 + wobble[-20:].mean(), abs=0.05e-12)
+    assert start == pytest.approx(reference[-20], abs=1e-15)
+
+
+def test_lock_error_looks_only_at_the_last_cycles():
+    reference = (np.arange(30) + 0.5) * PERIOD
+    feedback = reference.copy()
+    feedback[:9] += 300e-12
+    feedback[-1] += 7e-12
+    error, _, _ = lock_error(TIME, square(reference, TIME), square(feedback, TIME), VDD / 2, PERIOD, 20)
+    assert error == pytest.approx(7e-12, abs=0.05e-12)
+    feedback[-20] -= 9e-12
+    error, _, _ = lock_error(TIME, square(reference, TIME), square(feedback, TIME), VDD / 2, PERIOD, 20)
+    assert error == pytest.approx(16e-12, abs=0.05e-12)
+
+
+def test_lock_error_needs_enough_cycles():
+    reference = (np.arange(5) + 0.5) * PERIOD
+    with pytest.raises(MeasureError):
+        lock_error(TIME, square(reference, TIME), square(reference, TIME), VDD / 2, PERIOD, 20)
+
+
+# ------------------------------------------------------------------------------
+# Power
+# ------------------------------------------------------------------------------
+
+def test_mean_power_of_a_known_current():
+    time = np.linspace(0, 100e-9, 1001)
+    current = -(2e-3 + 1e-3 * np.sign(np.sin(2 * np.pi * time / 10e-9)))
+    assert mean_power(time, current, 1.8, 0, 100e-9) == pytest.approx(3.6e-3, rel=2e-3)
+    assert mean_power(time, -np.full_like(time, 5e-3), 1.8, 20e-9, 30e-9) == pytest.approx(9e-3)
+
+
+def test_mean_power_keeps_the_sign_of_a_source_current():
+    time = np.linspace(0, 10e-9, 11)
+    assert mean_power(time, np.full_like(time, 1e-3), 1.8, 0, 10e-9) == pytest.approx(-1.8e-3)
+
+
+def test_mean_power_refuses_a_window_outside_the_run():
+    time = np.linspace(0, 10e-9, 11)
+    with pytest.raises(MeasureError):
+        mean_power(time, -np.ones_like(time), 1.8, 5e-9, 20e-9)
+
+
+# ------------------------------------------------------------------------------
+# Waveform files
+# ------------------------------------------------------------------------------
+
+def test_read_columns(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("0 1 0 2\n1e-9 3 1e-9 4\n")
+    time, columns = read_columns(path, ["a", "b"])
+    assert list(time) == [0, 1e-9]
+    assert list(columns["b"]) == [2, 4]
+
+
+@pytest.mark.parametrize("text", ["", "0 1 0\n1 2 1\n", "0 1 0 2\n1 x 1 4\n", "0 1 0 2\n1 3 2 4\n", "0 1 0 2\n1 nan 1 4\n"])
+def test_read_columns_refuses_garbled_files(tmp_path, text):
+    path = tmp_path / "wave.txt"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        read_columns(path, ["a", "b"])
+
+
+def test_read_columns_refuses_a_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        read_columns(tmp_path / "absent.txt", ["a"])
