@@ -1,0 +1,123 @@
+prescaler testbench
+* ==============================================================================
+* prescaler.sp  Division ratio, mc timing and power of the prescaler
+* ==============================================================================
+
+.param vdd  = 1.8
+.param tck  = 625p
+.param edge = 40p
+
+* ------------------------------------------------------------------------------
+* Supply and clock
+* ------------------------------------------------------------------------------
+
+vdd    vdd    0       {vdd}
+vmeter vdd    supply  0                                         $ prescaler current alone
+
+* The source starts high, so ck starts low. Every TSPC input stage is then driven
+* and the operating point converges without true gmin stepping.
+vclock drive  0  pulse({vdd} 0 0 {edge} {edge} {tck/2-edge} {tck})
+xclock drive  0  0  vdd  vdd  ck  sky130_fd_sc_hd__inv_4
+cw_ck  ck     0  8f                                             $ wire
+
+* ------------------------------------------------------------------------------
+* Modulus control
+* ------------------------------------------------------------------------------
+
+* mc held at 1, then at 0, then toggled once per output period
+vheld   held    0  pwl(0 {vdd} 45n {vdd} 45.05n 0)
+vselect select  0  pwl(0 0 85n 0 85.05n {vdd})
+xchoose held    toggled  select  0  0  vdd  vdd  chosen  sky130_fd_sc_hd__mux2_1
+xmcbuf  chosen  0  0  vdd  vdd  mc       sky130_fd_sc_hd__buf_2
+cw_mc   mc      0  5f                                           $ wire
+
+* The toggle is clocked from the load's output about 3 ns after each output edge,
+* the late end of the range where the reference edge falls in lock.
+xsense  fb      0  0  vdd  vdd  delay0   sky130_fd_sc_hd__inv_1
+xdelay1 delay0  0  0  vdd  vdd  delay1   sky130_fd_sc_hd__dlygate4sd3_1
+xdelay2 delay1  0  0  vdd  vdd  delay2   sky130_fd_sc_hd__dlygate4sd3_1
+xdelay3 delay2  0  0  vdd  vdd  delay3   sky130_fd_sc_hd__dlygate4sd3_1
+xdelay4 delay3  0  0  vdd  vdd  delay4   sky130_fd_sc_hd__dlygate4sd3_1
+xdelay5 delay4  0  0  vdd  vdd  delay5   sky130_fd_sc_hd__dlygate4sd3_1
+xdelay6 delay5  0  0  vdd  vdd  delay6   sky130_fd_sc_hd__dlygate4sd3_1
+xdelay7 delay6  0  0  vdd  vdd  delay7   sky130_fd_sc_hd__dlygate4sd3_1
+xtoggle delay7  toggledb  0  0  vdd  vdd  toggled  toggledb  sky130_fd_sc_hd__dfxbp_1
+
+* ------------------------------------------------------------------------------
+* Prescaler and its load
+* ------------------------------------------------------------------------------
+
+xdut   ck  mc  out  supply  0  prescaler
+cw_out out 0   5f                                               $ wire
+
+* Stand-in for the DTC input (two kit inverters) until the dtc cell is in analog/
+xload1 out 0  0  vdd  vdd  fb     sky130_fd_sc_hd__inv_2
+xload2 out 0  0  vdd  vdd  spare  sky130_fd_sc_hd__inv_2
+
+* ------------------------------------------------------------------------------
+* Runs
+* ------------------------------------------------------------------------------
+
+.options method=trap
+.tran 2p 140n 0 6p
+
+.control
+run
+let tck  = 625e-12
+let half = mean(v(vdd))/2
+
+* held moduli
+meas tran edge16_1 when v(out)=$&half rise=1 td=20n
+meas tran edge16_2 when v(out)=$&half rise=2 td=20n
+meas tran edge15_1 when v(out)=$&half rise=1 td=60n
+meas tran edge15_2 when v(out)=$&half rise=2 td=60n
+let ratio16 = (edge16_2 - edge16_1)/tck
+let ratio15 = (edge15_2 - edge15_1)/tck
+
+* toggled modulus, mc at the end of a cycle is the value that ruled it
+meas tran edge_1 when v(out)=$&half rise=1 td=105n
+meas tran edge_2 when v(out)=$&half rise=2 td=105n
+meas tran edge_3 when v(out)=$&half rise=3 td=105n
+meas tran mc_level find v(mc) at=$&edge_2
+meas tran mc_change when v(mc)=$&half cross=1 td=$&edge_1
+let first  = (edge_2 - edge_1)/tck
+let second = (edge_3 - edge_2)/tck
+let ratio16_toggle = mc_level gt half ? first : second
+let ratio15_toggle = mc_level gt half ? second : first
+let mc_delay_ns    = (mc_change - edge_1)*1e9
+
+* clock to output and power
+meas tran clock_edge when v(ck)=$&half rise=1 td=10n
+let offset     = edge16_2 - clock_edge
+let tck_out_ps = (offset - tck*floor(offset/tck))*1e12
+meas tran supply_current avg i(vmeter) from=20n to=40n
+let power_mw   = 2*half*supply_current*1e3
+
+print ratio16 ratio15 ratio16_toggle ratio15_toggle mc_delay_ns tck_out_ps power_mw
+
+* Repeat the held moduli at 1.8 GHz, where the ripple path to the retiming flop is tightest.
+alterparam tck=555.556p
+reset
+tran 2p 85n 0 6p
+let tck  = 555.556e-12
+let half = mean(v(vdd))/2
+
+meas tran fast16_1 when v(out)=$&half rise=1 td=20n
+meas tran fast16_2 when v(out)=$&half rise=2 td=20n
+meas tran fast15_1 when v(out)=$&half rise=1 td=60n
+meas tran fast15_2 when v(out)=$&half rise=2 td=60n
+let ratio16_1g8 = (fast16_2 - fast16_1)/tck
+let ratio15_1g8 = (fast15_2 - fast15_1)/tck
+
+* slack of the retiming input before its sampling edge
+meas tran fast_clock when v(ck)=$&half rise=1 td=10n
+let offset   = fast16_2 - fast_clock
+let sampling = fast16_2 - (offset - tck*floor(offset/tck))
+let launch   = sampling - tck
+meas tran retime_input when v(xdut.z)=$&half fall=1 td=$&launch
+let retime_slack_ps = (sampling - retime_input)*1e12
+
+print ratio16_1g8 ratio15_1g8 retime_slack_ps
+.endc
+
+.end
