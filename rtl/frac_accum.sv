@@ -1,0 +1,74 @@
+// ==============================================================================
+// frac_accum.sv  First-order accumulator, modulus and DTC code
+// ==============================================================================
+
+`timescale 1ns / 1ps
+
+module frac_accum (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic [15:0] frac,
+    input  logic [15:0] k,
+    input  logic        integer_mode,
+    input  logic [9:0]  hold_code,
+    output logic        mc,
+    output logic [9:0]  code
+);
+
+    // The code is computed over two more refck edges, because a 16 by 16 multiply
+    // behind the accumulator's adder takes about 20 ns at the slow corner. mc is
+    // delayed with it, which keeps mc and code from the same accumulator update.
+
+    logic [15:0]      acc;
+    logic             acc_carry;
+    logic             acc_held;
+    logic [3:0][19:0] partial;
+    logic             partial_carry;
+    logic             partial_held;
+
+    logic [16:0]      sum;
+    logic [32:0]      product;
+    logic [9:0]       code_next;
+
+    // Accumulator sum
+    assign sum = {1'b0, acc} + {1'b0, frac};
+
+    // Product rounded half up
+    // k holds 6 fraction bits and acc 16, so the code is the product over 2^22.
+    assign product = 33'(partial[0])
+                   + (33'(partial[1]) << 4)
+                   + (33'(partial[2]) << 8)
+                   + (33'(partial[3]) << 12)
+                   + 33'd2097152;
+
+    assign code_next = product[32] ? 10'd1023 : product[31:22];
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            acc           <= '0;
+            acc_carry     <= 1'b1;
+            acc_held      <= 1'b0;
+            partial       <= '0;
+            partial_carry <= 1'b1;
+            partial_held  <= 1'b0;
+            mc            <= 1'b1;
+            code          <= '0;
+        end else begin
+            // Accumulator
+            acc       <= integer_mode ? 16'd0 : sum[15:0];
+            acc_carry <= integer_mode | sum[16];
+            acc_held  <= integer_mode;
+
+            // Partial products, one per residue nibble
+            for (int i = 0; i < 4; i++)
+                partial[i] <= k * acc[4*i +: 4];
+            partial_carry <= acc_carry;
+            partial_held  <= acc_held;
+
+            // Outputs
+            mc   <= partial_carry;
+            code <= partial_held ? hold_code : code_next;
+        end
+    end
+
+endmodule
