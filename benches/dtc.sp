@@ -1,0 +1,228 @@
+dtc segment weights and 64-code linearity
+* ==============================================================================
+* dtc.sp  DTC delay, segment weights and linearity
+* ==============================================================================
+
+.options method=trap
+.csparam supply = {vdd}
+
+vdd vdd 0 {vdd}
+
+* ------------------------------------------------------------------------------
+* Input edge
+* ------------------------------------------------------------------------------
+
+* Stand-in for the iqdiv ckpre buffer: a kit inverter fed with 40 ps edges at
+* 1.6 GHz, so the prescaler held at divide-by-16 gives exactly 100 MHz. The
+* source starts high so that ck starts low and every TSPC stage has a defined
+* operating point.
+vclock     clock 0  pulse({vdd} 0 0 40p 40p 272.5p 625p)
+xclock     clock 0  0   vdd vdd ck sky130_fd_sc_hd__inv_4
+cw_ck      ck    0  8f                                  $ wire
+
+* mc held at 1
+xmc        vdd   0  0   vdd vdd mc sky130_fd_sc_hd__buf_2
+xprescaler ck    mc in  vdd 0   prescaler
+cw_in      in    0  5f                                  $ wire
+
+* ------------------------------------------------------------------------------
+* Code drivers
+* ------------------------------------------------------------------------------
+
+* The control section writes these sources from the code list.
+vcode0 code0 0 pwl(0 0)
+vcode1 code1 0 pwl(0 0)
+vcode2 code2 0 pwl(0 0)
+vcode3 code3 0 pwl(0 0)
+vcode4 code4 0 pwl(0 0)
+vcode5 code5 0 pwl(0 0)
+vcode6 code6 0 pwl(0 0)
+vcode7 code7 0 pwl(0 0)
+vcode8 code8 0 pwl(0 0)
+vcode9 code9 0 pwl(0 0)
+
+xbuffer0 code0 0 0 vdd vdd c0 sky130_fd_sc_hd__buf_2
+xbuffer1 code1 0 0 vdd vdd c1 sky130_fd_sc_hd__buf_2
+xbuffer2 code2 0 0 vdd vdd c2 sky130_fd_sc_hd__buf_2
+xbuffer3 code3 0 0 vdd vdd c3 sky130_fd_sc_hd__buf_2
+xbuffer4 code4 0 0 vdd vdd c4 sky130_fd_sc_hd__buf_2
+xbuffer5 code5 0 0 vdd vdd c5 sky130_fd_sc_hd__buf_2
+xbuffer6 code6 0 0 vdd vdd c6 sky130_fd_sc_hd__buf_2
+xbuffer7 code7 0 0 vdd vdd c7 sky130_fd_sc_hd__buf_2
+xbuffer8 code8 0 0 vdd vdd c8 sky130_fd_sc_hd__buf_2
+xbuffer9 code9 0 0 vdd vdd c9 sky130_fd_sc_hd__buf_2
+
+* ------------------------------------------------------------------------------
+* Device under test and load
+* ------------------------------------------------------------------------------
+
+xdut in c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 out vdd 0 dtc
+
+* Stand-ins until analog/pfd.spice and analog/bbpd.spice land: a kit flop clock
+* pin for pfd fb and 5 fF of MIM for bbpd d.
+xfb out vdd vdd 0 0 vdd vdd fb_q sky130_fd_sc_hd__dfrtp_1
+xd  out 0 sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
+
+.control
+set num_threads=1
+
+* ------------------------------------------------------------------------------
+* Code list
+* ------------------------------------------------------------------------------
+
+* One code per input edge. The bit weights 1 to 16 come first, then the 64
+* linearity codes in rising order: 0, the pairs 64k+31 64k+32 inside every
+* segment, the pairs 64k-1 64k across every segment boundary, and 1023.
+* For a gain run, list a few codes and set linearity to 0, so each edge prints
+* its own delay (delay800_ps for code 800).
+compose codes values 1 2 4 8 16 0 31 32 63 64 95 96 127 128 159 160 191 192
++ 223 224 255 256 287 288 319 320 351 352 383 384 415 416 447 448 479 480
++ 511 512 543 544 575 576 607 608 639 640 671 672 703 704 735 736 767 768
++ 799 800 831 832 863 864 895 896 927 928 959 960 991 992 1023
+let linearity = 1
+
+* ------------------------------------------------------------------------------
+* Stimulus
+* ------------------------------------------------------------------------------
+
+* The first prescaler edge is found in a short run and left as a warm-up edge.
+* Each code then settles 6 ns ahead of its own edge, 4 ns after the previous
+* one, as the logic updates it on refck.
+let half    = supply/2
+let period  = 10n
+let lead    = 6n
+let edge    = 40p
+let count   = length(codes)
+let points  = vector(4*count)
+
+save in
+tran 5p 25n 0 5p
+let warmup = -1
+meas tran warmup when v(in)=$&half rise=1 > /dev/null
+set started = 0
+if warmup > 0
+  set started = 1
+end
+let tstop = warmup + count*period + 5n
+
+let bit = 0
+while bit < 10
+  let level = floor(codes/2^bit) - 2*floor(codes/2^(bit+1))
+  let k = 0
+  while k < count
+    let points[4*k]   = warmup + (k+1)*period - lead
+    let points[4*k+1] = level[k]*supply
+    if k > 0
+      let points[4*k+1] = level[k-1]*supply
+    end
+    let points[4*k+2] = warmup + (k+1)*period - lead + edge
+    let points[4*k+3] = level[k]*supply
+    let k = k + 1
+  end
+  set source = vcode$&bit
+  alter $source pwl = points
+  let bit = bit + 1
+end
+
+* ------------------------------------------------------------------------------
+* Transient
+* ------------------------------------------------------------------------------
+
+save in out
+tran 5p $&tstop 0 5p
+
+* ------------------------------------------------------------------------------
+* Edge delays
+* ------------------------------------------------------------------------------
+
+* Vectors made between the two runs belong to the first, so the warm-up result
+* is carried in a shell variable.
+let delay  = vector(count)
+let failed = 0
+if $started = 0
+  let failed = 1
+end
+
+* A missing or extra edge on out shifts every later pairing by one period, so
+* each delay must fall between its input edge and half a period later.
+let k = 0
+while k < count
+  let edge_delay = -1
+  let n = k + 2
+  meas tran edge_delay trig v(in) val=$&half rise=$&n targ v(out) val=$&half rise=$&n > /dev/null
+  if edge_delay <= 0 | edge_delay >= period/2
+    let failed = failed + 1
+  end
+  let delay[k] = edge_delay*1e12
+  let k = k + 1
+end
+
+* ------------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------------
+
+set suffix = "_ps"
+if failed > 0
+  echo "dtc: $&failed edges failed to measure"
+end
+
+if failed = 0 & linearity = 0
+  let k = 0
+  while k < count
+    let value    = codes[k]
+    let measured = delay[k]
+    echo "delay$&value$suffix = $&measured"
+    let k = k + 1
+  end
+end
+
+if failed = 0 & linearity = 1
+  * range, step and offset
+  let delay0 = delay[5]
+  let range  = delay[count-1] - delay0
+  let lsb    = range/1023
+  echo "range_ps = $&range"
+  echo "lsb_ps = $&lsb"
+  echo "delay0_ps = $&delay0"
+
+  * binary bits
+  let k = 0
+  while k < 5
+    let weight = delay[k] - delay0
+    echo "bit$&k$suffix = $&weight"
+    let k = k + 1
+  end
+  let weight = delay[7] - delay0
+  echo "bit5_ps = $&weight"
+
+  * unary segments
+  let segment = 1
+  while segment < 16
+    let weight = delay[4*segment+5] - delay[4*segment+1]
+    echo "segment$&segment$suffix = $&weight"
+    let segment = segment + 1
+  end
+
+  * endpoint INL and DNL of the adjacent pairs
+  let inl = 0
+  let dnl = 0
+  let k = 6
+  while k < count
+    let error = abs(delay[k] - delay0 - codes[k]*lsb)
+    if error > inl
+      let inl = error
+    end
+    if codes[k] - codes[k-1] = 1
+      let error = abs(delay[k] - delay[k-1] - lsb)
+      if error > dnl
+        let dnl = error
+      end
+    end
+    let k = k + 1
+  end
+  echo "inl_ps = $&inl"
+  echo "dnl_ps = $&dnl"
+end
+.endc
+
+.end
