@@ -82,20 +82,19 @@ def pair_edges(reference, feedback, period):
 # ------------------------------------------------------------------------------
 
 def lock_error(time, reference, feedback, level, period, cycles=20):
-    """Peak-to-peak feedback-minus-reference time error over the last cycles reference edges.
+    """Peak-to-peak feedback-minus-reference time error over the last cycles reference cycles.
 
-    Returns the error, the pairwise errors and the start of the window. The window holds the last
-    cycles complete reference periods before the end of the run.
+    A cycle counts only if it ends inside the run. Returns the error, the pairwise errors and
+    the window (start, stop) that those cycles cover.
     """
     reference_edges = crossings(time, reference, level)
     feedback_edges = crossings(time, feedback, level)
-    if reference_edges.size < cycles + 1:
-        raise MeasureError(f"{reference_edges.size} reference edges, fewer than {cycles + 1}")
-    window = reference_edges[-cycles:]
-    if window[-1] + period / 2 > time[-1]:
-        window = reference_edges[-cycles - 1:-1]
+    complete = reference_edges[reference_edges + period <= time[-1]]
+    if complete.size < cycles:
+        raise MeasureError(f"{complete.size} complete reference cycles, fewer than {cycles}")
+    window = complete[-cycles:]
     errors = pair_edges(window, feedback_edges, period)
-    return float(errors.max() - errors.min()), errors, float(window[0])
+    return float(errors.max() - errors.min()), errors, (float(window[0]), float(window[0] + cycles * period))
 
 
 def mean_power(time, current, volts, start, stop):

@@ -73,11 +73,22 @@ def test_lock_error_reads_a_known_ripple():
     reference = (np.arange(30) + 0.5) * PERIOD
     wobble = 12e-12 * np.sin(2 * np.pi * np.arange(30) / 8)
     feedback = reference + 40e-12 + wobble
-    error, errors, start = lock_error(TIME, square(reference, TIME), square(feedback, TIME), VDD / 2, PERIOD, 20)
+    error, errors, (start, stop) = lock_error(TIME, square(reference, TIME), square(feedback, TIME), VDD / 2, PERIOD, 20)
     expected = wobble[-20:].max() - wobble[-20:].min()
     assert error == pytest.approx(expected, abs=0.05e-12)
     assert errors.mean() == pytest.approx(40e-12 + wobble[-20:].mean(), abs=0.05e-12)
     assert start == pytest.approx(reference[-20], abs=1e-15)
+    assert stop == pytest.approx(reference[-1] + PERIOD, abs=1e-15)
+
+
+def test_lock_error_drops_a_cycle_cut_by_the_end_of_the_run():
+    reference = (np.arange(30) + 0.5) * PERIOD
+    feedback = reference.copy()
+    feedback[-1] += 50e-12
+    time = TIME[TIME < 29.9 * PERIOD]
+    error, _, (start, stop) = lock_error(time, square(reference, time), square(feedback, time), VDD / 2, PERIOD, 20)
+    assert error == pytest.approx(0, abs=0.05e-12)
+    assert stop <= time[-1]
 
 
 def test_lock_error_looks_only_at_the_last_cycles():

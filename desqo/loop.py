@@ -1,0 +1,313 @@
+# ==============================================================================
+# loop.py  Closed-loop transistor bench of the synthesiser
+# ==============================================================================
+
+import argparse
+import sys
+
+import numpy as np
+
+from desqo import cosim, measure
+from desqo.spice import Setting, SpiceError, preamble, run, values
+
+REFERENCE_HZ = 100e6
+PERIOD = 1 / REFERENCE_HZ
+FRAC_WORD = 40960
+RATIO = 15 + FRAC_WORD / 65536
+TARGET_HZ = 2 * RATIO * REFERENCE_HZ
+CKPRE_PERIOD = 2 / TARGET_HZ
+PHASE_STEP = 100e-12
+RUN_TIME = 2.3e-6
+COST_TIME = 100e-9
+MAX_STEP = 6.4e-12
+LOAD_FF = 200
+BANDS = 32
+PUMP_TRIM = 3
+BBPD_TRIM = 32
+RESET_RELEASE = 3e-9
+
+CONTROLS = ["b0", "b1", "b2", "b3", "b4", "t0", "t1", "t2", "o0", "o1", "o2", "o3", "o4", "o5", "hold", "en"]
+PHASES = ("ck0", "ck90", "ck180", "ck270")
+
+
+def bits(value, count):
+    return [(value >> index) & 1 for index in range(count)]
+
+
+def driven(name, level):
+    """A static logic level through a kit buffer, as the logic drives it."""
+    return [f"vset_{name} set_{name} 0 {{{level}*vdd}}",
+            f"xset_{name} set_{name} 0 0 vlogic vlogic {name} sky130_fd_sc_hd__buf_2"]
+
+
+def clock_pwl(rising, vdd, edge=50e-12, width=PERIOD / 2):
+    """PWL points of a clock whose 0-100% edges of length edge are centred on the rising times."""
+    points = [(0.0, 0.0)]
+    for time in rising:
+        points += [(time - edge / 2, 0.0), (time + edge / 2, vdd), (time + width - edge / 2, vdd), (time + width + edge / 2, 0.0)]
+    return " ".join(f"{at:.6e} {level:.4g}" for at, level in points)
+
+
+def supplies():
+    return ["vdd vdd 0 {vdd}", "vlogic vlogic 0 {vdd}"]
+
+
+# ------------------------------------------------------------------------------
+# Oscillator preset
+# ------------------------------------------------------------------------------
+
+def oscillator_deck(setting, points):
+    """A deck that prints the oscillator frequency, loaded as in the loop, at each (band, vtune) point."""
+    body = preamble(setting, top=False) + supplies() + driven("en", 1) + [
+        "xbias en ivco idiv icp vmid vdd 0 bias",
+        "vtune tune_set 0 0.9",
+        "rtune tune_set vtune 1k",
+        *[line for index in range(5) for line in driven(f"b{index}", 0)],
+        "xvco outp outn vtune b0 b1 b2 b3 b4 ivco vdd 0 vco",
+        "xcoil outp outn 0 coil",
+        "xiq outp outn ck0 ck90 ck180 ck270 ckpre idiv vdd 0 iqdiv",
+        "xpre ckpre mc divout vdd 0 prescaler",
+        *driven("mc", 1),
+        *[f"cload_{phase} {phase} 0 {LOAD_FF}f" for phase in PHASES],
+        "cw_outp outp 0 8f", "cw_outn outn 0 8f", "cw_ckpre ckpre 0 8f", "cw_divout divout 0 5f",
+        ".ic v(outp)=1.1 v(outn)=0.7",
+        ".options method=trap reltol=1e-4",
+        f".tran 1p 10n 0 {MAX_STEP * 1e12:g}p",
+        ".control",
+        "op",
+        "print v(vmid)",
+        "destroy all",
+    ]
+    for number, (band, vtune) in enumerate(points):
+        body += [f"alter vset_b{index} dc = {bit * setting.vdd}" for index, bit in enumerate(bits(band, 5))]
+        body += [f"alter vtune dc = {vtune:.5f}", "run", "let tank = v(outp) - v(outn)",
+                 "meas tran t_first when tank=0 rise=8",
+                 "meas tran t_last when tank=0 rise=28",
+                 "let hertz = 20/(t_last - t_first)",
+                 f"print hertz > point{number}.txt",
+                 "destroy all"]
+    return body + ["rusage", ".endc"]
+
+
+def oscillator_run(setting, name, points):
+    log = run(setting, name, "oscillator preset", oscillator_deck(setting, points)).log
+    frequencies = []
+    for number in range(len(points)):
+        text = (setting.folder / f"point{number}.txt").read_text()
+        frequencies.append(values(text, ["hertz"])["hertz"])
+    return values(log, [r"v\(vmid\)"])[r"v\(vmid\)"], np.array(frequencies)
+
+
+def oscillator_preset(setting):
+    """The band nearest the target at vmid, and the vtune that puts the oscillator on target.
+
+    The band whose frequency at vmid is nearest is the one the band search is meant to find.
+    """
+    vmid, _ = oscillator_run(setting, "osc_vmid", [(0, 0.9)])
+    _, sweep = oscillator_run(setting, "osc_bands", [(band, vmid) for band in range(BANDS)])
+    band = int(np.argmin(np.abs(sweep - TARGET_HZ)))
+    tunes = vmid + np.array([-0.15, 0.0, 0.15])
+    _, curve = oscillator_run(setting, "osc_tune", [(band, tune) for tune in tunes])
+    if not np.all(np.diff(curve) > 0):
+        raise SpiceError(f"the oscillator's frequency does not rise with vtune in band {band}: {curve}")
+    fit = np.polyfit(tunes, curve - TARGET_HZ, 2)
+    roots = [root.real for root in np.roots(fit) if abs(root.imag) < 1e-9 and tunes[0] - 0.2 <= root.real <= tunes[-1] + 0.2]
+    if not roots:
+        raise SpiceError(f"no vtune reaches {TARGET_HZ / 1e9:.4f} GHz in band {band}")
+    vtune = min(roots, key=lambda root: abs(root - vmid))
+    kvco = np.polyval(np.polyder(np.polyfit(tunes, curve, 2)), vtune)
+    return band, vmid, float(vtune), float(kvco), sweep
+
+
+# ------------------------------------------------------------------------------
+# DTC gain preset
+# ------------------------------------------------------------------------------
+
+GAIN_CODES = list(range(0, 1024, 64)) + [1023]
+
+
+def dtc_gain(setting):
+    """K in codes per ckpre period, fitted to the codes that the accumulator will ask for."""
+    rising = [(index + 0.2) * PERIOD for index in range(len(GAIN_CODES))]
+    body = preamble(setting, top=False) + supplies() + [
+        f"vin in_set 0 pwl({clock_pwl(rising, setting.vdd, 40e-12)})",
+        "xdrive in_set 0 0 vlogic vlogic in_mid sky130_fd_sc_hd__inv_2",
+        "xdrive2 in_mid 0 0 vlogic vlogic in sky130_fd_sc_hd__inv_2",
+        "xdtc in c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 fb vdd 0 dtc",
+        "xpfd ref fb up upb dn dnb vdd 0 pfd",
+        "xbbpd ref fb q o0 o1 o2 o3 o4 o5 vdd 0 bbpd",
+        "cw_fb fb 0 10f",
+        *driven("ref", 0),
+        *[line for index in range(6) for line in driven(f"o{index}", bits(BBPD_TRIM, 6)[index])],
+    ]
+    for index in range(10):
+        levels = [(code >> index) & 1 for code in GAIN_CODES]
+        points = [f"0 {levels[0] * setting.vdd:g}"]
+        for number in range(1, len(GAIN_CODES)):
+            at = (number - 0.4) * PERIOD
+            points += [f"{at:.6e} {levels[number - 1] * setting.vdd:g}", f"{at + 50e-12:.6e} {levels[number] * setting.vdd:g}"]
+        body += [f"vset_c{index} set_c{index} 0 pwl({' '.join(points)})",
+                 f"xset_c{index} set_c{index} 0 0 vlogic vlogic c{index} sky130_fd_sc_hd__buf_2"]
+    stop = len(GAIN_CODES) * PERIOD
+    body += [".options method=trap reltol=1e-4", f".tran 1p {stop:.6e} 0 2p", ".control", "run",
+             "wrdata dtc_gain.txt v(in) v(fb)", "rusage", ".endc"]
+    run(setting, "dtc_gain", "DTC gain preset", body)
+    time, wave = measure.read_columns(setting.folder / "dtc_gain.txt", ["in", "fb"])
+    starts = measure.crossings(time, wave["in"], setting.vdd / 2)
+    ends = measure.crossings(time, wave["fb"], setting.vdd / 2)
+    delays = measure.pair_edges(starts, ends, PERIOD)
+    if delays.size != len(GAIN_CODES) or np.any(np.diff(delays) <= 0):
+        raise SpiceError(f"DTC delays are not monotonic over codes {GAIN_CODES}: {delays}")
+    codes = np.array(GAIN_CODES, float)
+    residues = np.arange(8) / 8
+
+    def misfit(gain):
+        return np.interp(gain * residues, codes, delays) - delays[0] - residues * CKPRE_PERIOD
+
+    gain = CKPRE_PERIOD / ((delays[-1] - delays[0]) / 1023)
+    for _ in range(20):
+        slope = (misfit(gain * 1.001) - misfit(gain)) / (gain * 0.001)
+        gain -= np.dot(slope, misfit(gain)) / np.dot(slope, slope)
+    if not 0 < gain * 7 / 8 <= 1023:
+        raise SpiceError(f"the DTC cannot span 7/8 of a ckpre period (K = {gain:.1f})")
+    return float(gain), delays
+
+
+# ------------------------------------------------------------------------------
+# Reference buffer delay
+# ------------------------------------------------------------------------------
+
+def reference_delay(setting):
+    rising = [2e-9, 12e-9]
+    body = preamble(setting, top=False) + supplies() + [
+        f"vref refsrc 0 pwl({clock_pwl(rising, setting.vdd)})",
+        "rref refsrc refin 50",
+        "xrefbuf refin refck vdd 0 refbuf",
+        "xlog refck 0 0 vdd vdd refck_logic sky130_fd_sc_hd__buf_2",
+        "xpfd refck fb up upb dn dnb vdd 0 pfd",
+        "xbbpd refck fb q o0 o1 o2 o3 o4 o5 vdd 0 bbpd",
+        "cw_refck refck 0 12f",
+        *driven("fb", 0),
+        *[line for index in range(6) for line in driven(f"o{index}", 0)],
+        ".options method=trap reltol=1e-4", ".tran 1p 20n 0 2p", ".control", "run",
+        "wrdata refbuf_delay.txt v(refin) v(refck)", ".endc",
+    ]
+    run(setting, "refbuf_delay", "reference buffer delay", body)
+    time, wave = measure.read_columns(setting.folder / "refbuf_delay.txt", ["refin", "refck"])
+    delays = measure.pair_edges(measure.crossings(time, wave["refin"], setting.vdd / 2),
+                                measure.crossings(time, wave["refck"], setting.vdd / 2), PERIOD)
+    return float(delays[-1])
+
+
+# ------------------------------------------------------------------------------
+# Whole loop
+# ------------------------------------------------------------------------------
+
+def loop_deck(setting, preset, reference_edges, stop, saved, wave_file):
+    band, vtune, gain = preset["band"], preset["vtune"], preset["gain"]
+    levels = dict(zip(["b0", "b1", "b2", "b3", "b4"], bits(band, 5)))
+    levels |= dict(zip(["t0", "t1", "t2"], bits(PUMP_TRIM, 3)))
+    levels |= dict(zip(["o0", "o1", "o2", "o3", "o4", "o5"], bits(BBPD_TRIM, 6)))
+    levels |= {"hold": 0, "en": 1}
+    logic = cosim.accumulator(setting.folder, FRAC_WORD, gain, vdd="vlogic", vss="0")
+    refin = f"pwl({clock_pwl(reference_edges, setting.vdd)})" if reference_edges else "dc 0"
+    body = preamble(setting) + supplies() + [
+        f"vref refsrc 0 {refin}",
+        "rref refsrc refin 50",
+        *[line for name in CONTROLS for line in driven(name, levels[name])],
+        f"vreset set_rstn 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 50e-12:.4e} {setting.vdd:g})",
+        "xreset set_rstn 0 0 vlogic vlogic rstn_logic sky130_fd_sc_hd__buf_2",
+        logic,
+        "xtop refin c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 mc b0 b1 b2 b3 b4 t0 t1 t2 o0 o1 o2 o3 o4 o5 hold en",
+        "+ ck0 ck90 ck180 ck270 refck_logic q_logic vdd 0 desqo",
+        *[f"cload_{phase} {phase} 0 {LOAD_FF}f" for phase in PHASES],
+        f".ic v(xtop.outp)=1.1 v(xtop.outn)=0.7 v(xtop.vtune)={vtune:.5f} {preset['filter_ic'].format(vtune=vtune)}",
+        ".ic v(xtop.up)=0 v(xtop.dn)=0",
+        ".options method=trap reltol=1e-4",
+        ".save " + " ".join(saved),
+        f".tran 1p {stop:.6e} 0 {MAX_STEP * 1e12:g}p",
+        ".control", "run", f"wrdata {wave_file} " + " ".join(saved), "rusage", ".endc",
+    ]
+    return body
+
+
+def first_feedback_edge(setting, preset):
+    """The first DTC output edge with the reference held low, which is where the reference is put."""
+    saved = ["v(xtop.fb)"]
+    cosim.check_log(run(setting, "align", "loop alignment", loop_deck(setting, preset, [], 40e-9, saved, "align.txt")).log)
+    time, wave = measure.read_columns(setting.folder / "align.txt", ["fb"])
+    edges = measure.crossings(time, wave["fb"], setting.vdd / 2)
+    edges = edges[edges > 8e-9]
+    if edges.size == 0:
+        raise SpiceError("the divider gave no edge in the first 40 ns")
+    return float(edges[0])
+
+
+def steady_offset(frac_word, cycles=64):
+    """Where the divider's steady edge grid sits after its first edge, in ckpre periods.
+
+    The accumulator's code pipeline answers two reference edges late and leaves reset
+    at divide by 16 and code 0, so edges 2 and 3 come after 16 periods each. From edge 4
+    on, edge k follows the update that was made three reference edges before it.
+    """
+    fraction, carry, acc = frac_word / 65536, [1, 1], [0.0, 0.0]
+    for _ in range(cycles):
+        total = acc[-1] + fraction
+        carry.append(int(total >= 1))
+        acc.append(total % 1)
+    position, offsets = 0.0, []
+    for edge in range(2, cycles):
+        position += 15 + carry[edge - 2]
+        offsets.append(position + acc[edge - 2] - (edge - 1) * (15 + fraction))
+    return float(np.mean(offsets[2:]))
+
+
+def closed_loop(setting, preset, stop):
+    first = first_feedback_edge(setting, preset)
+    count = int((stop - first) / PERIOD) + 1
+    grid = first + steady_offset(FRAC_WORD) * CKPRE_PERIOD - preset["refbuf_delay"] + PHASE_STEP
+    reference = [grid + index * PERIOD for index in range(count)]
+    saved = ["v(xtop.refck)", "v(xtop.fb)", "i(vdd)", "v(xtop.vtune)"]
+    result = run(setting, "loop", "closed loop", loop_deck(setting, preset, reference, stop, saved, "loop.txt"))
+    cosim.check_log(result.log)
+    time, wave = measure.read_columns(setting.folder / "loop.txt", ["refck", "fb", "supply", "vtune"])
+    return first, result, time, wave
+
+
+def presets(setting):
+    band, vmid, vtune, kvco, sweep = oscillator_preset(setting)
+    gain, delays = dtc_gain(setting)
+    preset = {"band": band, "vmid": vmid, "vtune": vtune, "kvco": kvco, "gain": gain,
+              "refbuf_delay": reference_delay(setting), "filter_ic": "v(xtop.xlpf.zero)={vtune:.5f}"}
+    return preset
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Closed-loop transistor bench")
+    parser.add_argument("--cost", action="store_true", help="time a 100 ns run of the whole loop and stop")
+    arguments = parser.parse_args(argv)
+    setting = Setting.from_environment()
+    try:
+        preset = presets(setting)
+        for key in ("band", "vmid", "vtune", "kvco", "gain", "refbuf_delay"):
+            print(f"preset_{key} = {preset[key]:.6g}")
+        stop = COST_TIME if arguments.cost else RUN_TIME
+        first, result, time, wave = closed_loop(setting, preset, stop)
+        print(f"run_cpu_s = {result.cpu_seconds:.1f}")
+        print(f"run_points = {result.points}")
+        if arguments.cost:
+            print(f"projected_cpu_min = {result.cpu_seconds * RUN_TIME / COST_TIME / 60:.1f}")
+            return 0
+        error, errors, window = measure.lock_error(time, wave["refck"], wave["fb"], setting.vdd / 2, PERIOD)
+        power = measure.mean_power(time, wave["supply"], setting.vdd, *window)
+        print(f"lock_error_ps = {error * 1e12:.2f}")
+        print(f"static_error_ps = {errors.mean() * 1e12:.2f}")
+        print(f"power_mw = {power * 1e3:.3f}")
+        return 0
+    except (SpiceError, cosim.CosimError, measure.MeasureError, OSError) as error:
+        print(f"loop bench failed at {setting.corner}: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,111 @@
+# ==============================================================================
+# spice.py  ngspice runs for the command benches
+# ==============================================================================
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+# Lines of an ngspice log that void its results
+FATAL = re.compile(r"(?im)^\s*(error\b|fatal\b|.*simulation\(s\) aborted|.*timestep too small|.*no such vector|"
+                   r".*measure.*failed|.*unable to open|.*could not find a valid modelname)")
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+@dataclass
+class Setting:
+    """What signoff tells a command bench about its corner."""
+
+    corner: str
+    vdd: float
+    temp: float
+    header: Path
+    netlist: Path
+    folder: Path
+
+    @classmethod
+    def from_environment(cls):
+        try:
+            return cls(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]),
+                       Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_DIR"]))
+        except KeyError as missing:
+            raise SpiceError(f"{missing} is not set; run this through signoff") from None
+
+
+# ------------------------------------------------------------------------------
+# Deck assembly
+# ------------------------------------------------------------------------------
+
+def kit_cells(names, netlist_text):
+    """The kit standard cells among names that the netlist does not define yet, as SPICE text."""
+    text, found = KIT_CELLS.read_text(), []
+    for name in names:
+        if re.search(rf"(?im)^\.subckt\s+{name}\s", netlist_text):
+            continue
+        match = re.search(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends", text)
+        if not match:
+            raise SpiceError(f"the kit has no cell {name}")
+        found.append(match[0])
+    return "\n\n".join(found)
+
+
+def preamble(setting, *, kit=("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_2"), top=True):
+    """The lines that load a corner's models, the cells and the top level."""
+    netlist = setting.netlist.read_text()
+    lines = [f'.include "{setting.header}"', f'.include "{setting.netlist}"']
+    extra = kit_cells(kit, netlist)
+    if extra:
+        path = setting.folder / "kit_cells.spice"
+        path.write_text(extra + "\n")
+        lines.append(f'.include "{path}"')
+    if top:
+        lines.append(f'.include "{ROOT / "analog/desqo.spice"}"')
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Run:
+    log: str
+    cpu_seconds: float
+    points: int
+
+
+def run(setting, name, title, body):
+    """Run one deck in batch and return its log. Any error line, or a missing result, raises."""
+    deck = setting.folder / f"{name}.sp"
+    log = setting.folder / f"{name}.log"
+    deck.write_text("\n".join([title, *body, ".end", ""]))
+    environment = os.environ | {"OMP_NUM_THREADS": "1"}
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=setting.folder, env=environment,
+                          stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    log.write_text(done.stdout)
+    if done.returncode != 0:
+        raise SpiceError(f"ngspice stopped with code {done.returncode}; see {log}")
+    if bad := FATAL.search(done.stdout):
+        raise SpiceError(f"ngspice reported '{bad[0].strip()}'; see {log}")
+    cpu = re.search(r"(?m)^Total analysis time \(seconds\) = *(\S+)", done.stdout)
+    points = re.search(r"(?m)^No\. of Data Rows : *(\d+)", done.stdout)
+    return Run(done.stdout, float(cpu[1]) if cpu else 0.0, int(points[1]) if points else 0)
+
+
+def values(log, names):
+    """The numbers that a deck printed as NAME = VALUE, for each of names."""
+    found = {}
+    for name in names:
+        matches = re.findall(rf"(?im)^\s*{name}\s*=\s*([-+0-9.eE]+)", log)
+        if not matches:
+            raise SpiceError(f"the run printed no value of {name}")
+        found[name] = float(matches[-1])
+    return found
