@@ -1,0 +1,37 @@
+* ==============================================================================
+* pfd.spice  Phase-frequency detector with complementary pump drive
+* ==============================================================================
+
+.subckt pfd ref fb up upb dn dnb vdd vss
+
+* ------------------------------------------------------------------------------
+* Flip-flops and reset
+* ------------------------------------------------------------------------------
+
+xffup    ref   vdd   rstb  vss  vss  vdd  vdd  qup  sky130_fd_sc_hd__dfrtp_1
+xffdn    fb    vdd   rstb  vss  vss  vdd  vdd  qdn  sky130_fd_sc_hd__dfrtp_1
+
+* The inverter that turns the AND into an active-low reset is the only added
+* delay. The pump shows no dead zone with it at any corner.
+xreset   qup   qdn   vss   vss  vdd  vdd  rst   sky130_fd_sc_hd__and2_1
+xrstdel  rst   vss   vss   vdd  vdd  rstb       sky130_fd_sc_hd__inv_1
+
+* ------------------------------------------------------------------------------
+* Pump drive
+* ------------------------------------------------------------------------------
+
+* A skew of 20 ps between a true output and its complement moves about 0.7 fC
+* per cycle at the pump. Each complement is one slow inverter sized to match
+* the two kit inverters of the true path, because an inverter tracks them over
+* corners far better than a transmission gate does.
+xupa     qup   vss   vss   vdd  vdd  upa        sky130_fd_sc_hd__inv_1
+xupt     upa   vss   vss   vdd  vdd  up         sky130_fd_sc_hd__inv_1
+xupcn    upb   qup   vss   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.35  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+xupcp    upb   qup   vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.64  l=0.35  ad=0.1856  as=0.1856  pd=1.86  ps=1.86
+
+xdna     qdn   vss   vss   vdd  vdd  dna        sky130_fd_sc_hd__inv_1
+xdnt     dna   vss   vss   vdd  vdd  dn         sky130_fd_sc_hd__inv_1
+xdncn    dnb   qdn   vss   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.35  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+xdncp    dnb   qdn   vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.64  l=0.35  ad=0.1856  as=0.1856  pd=1.86  ps=1.86
+
+.ends pfd
