@@ -8,9 +8,9 @@
 * Reference and cascode bias
 * ------------------------------------------------------------------------------
 
-* Wide-swing input: iref sits one Vgs above vss, the lower device runs at the
-* same drain voltage as the sink legs
-xmrefc   iref   vcn    refs   vss  sky130_fd_pr__nfet_01v8  w=4    l=0.5         ad=1.16   as=1.16   pd=8.58   ps=8.58
+* iref sits one Vgs above vss, and the cascode places the reference units at
+* the same drain voltage as the sink units
+xmrefc   iref   vcn    refs   vss  sky130_fd_pr__nfet_01v8  w=4    l=0.5         ad=1.16   as=1.16   pd=8.58   ps=8.58   $ same density as the leg cascodes
 xmref01  refs   iref   vss    vss  sky130_fd_pr__nfet_01v8  w=2    l=2           ad=0.58   as=0.58   pd=4.58   ps=4.58
 xmref02  refs   iref   vss    vss  sky130_fd_pr__nfet_01v8  w=2    l=2           ad=0.58   as=0.58   pd=4.58   ps=4.58
 xmref03  refs   iref   vss    vss  sky130_fd_pr__nfet_01v8  w=2    l=2           ad=0.58   as=0.58   pd=4.58   ps=4.58
@@ -21,18 +21,20 @@ xmref07  refs   iref   vss    vss  sky130_fd_pr__nfet_01v8  w=2    l=2          
 xmref08  refs   iref   vss    vss  sky130_fd_pr__nfet_01v8  w=2    l=2           ad=0.58   as=0.58   pd=4.58   ps=4.58
 xmref09  refs   iref   vss    vss  sky130_fd_pr__nfet_01v8  w=2    l=2           ad=0.58   as=0.58   pd=4.58   ps=4.58
 
-* Cascode gate from its own diode, so it tracks the NMOS threshold
-xrcasc   vdd    vcn    vss    sky130_fd_pr__res_xhigh_po  w=0.69  l=63.4
-xmcasc   vcn    vcn    vss    vss  sky130_fd_pr__nfet_01v8  w=1    l=4           ad=0.29   as=0.29   pd=2.58   ps=2.58
-xmcascc  vss    vcn    vss    vss  sky130_fd_pr__nfet_01v8  w=4    l=4           ad=1.16   as=1.16   pd=8.58   ps=8.58
+* Cascode gate from a resistor-fed diode, which tracks the NMOS threshold
+xrcasc   vdd    vcn    vss    sky130_fd_pr__res_xhigh_po  w=0.69  l=63.4   $ about 5 uA into the diode
+xmcasc   vcn    vcn    vss    vss  sky130_fd_pr__nfet_01v8  w=1    l=4           ad=0.29   as=0.29   pd=2.58   ps=2.58   $ long, so the unit drains sit near 0.2 V
+xmcascc  vss    vcn    vss    vss  sky130_fd_pr__nfet_01v8  w=4    l=4           ad=1.16   as=1.16   pd=8.58   ps=8.58   $ decouples vcn from the switching edges
 
 * ------------------------------------------------------------------------------
 * Sink array
 * ------------------------------------------------------------------------------
 
-* One unit is 2/2 at 10/9 uA. Repeated units keep every ratio exact, because
-* the kit's model bins on total width and skews ratios built with nf.
-* Base, 13 units
+* One unit is 2/2 at 10/9 uA. Codes 0, 3 and 7 give 14.4, 21.1 and 30.0 uA
+* at iref = 10 uA. The units are repeated rather than folded into nf, because
+* the kit's model bins on total width and an nf ratio came out up to 12% off.
+
+* Base, 13 units (14.4 uA)
 xmdnb01  dns    iref   vss    vss  sky130_fd_pr__nfet_01v8  w=2    l=2           ad=0.58   as=0.58   pd=4.58   ps=4.58
 xmdnb02  dns    iref   vss    vss  sky130_fd_pr__nfet_01v8  w=2    l=2           ad=0.58   as=0.58   pd=4.58   ps=4.58
 xmdnb03  dns    iref   vss    vss  sky130_fd_pr__nfet_01v8  w=2    l=2           ad=0.58   as=0.58   pd=4.58   ps=4.58
@@ -47,7 +49,7 @@ xmdnb11  dns    iref   vss    vss  sky130_fd_pr__nfet_01v8  w=2    l=2          
 xmdnb12  dns    iref   vss    vss  sky130_fd_pr__nfet_01v8  w=2    l=2           ad=0.58   as=0.58   pd=4.58   ps=4.58
 xmdnb13  dns    iref   vss    vss  sky130_fd_pr__nfet_01v8  w=2    l=2           ad=0.58   as=0.58   pd=4.58   ps=4.58
 
-* Trim legs of 2, 4 and 8 units
+* Trim legs, 2, 4 and 8 units
 xmdn001  dnl0   iref   vss    vss  sky130_fd_pr__nfet_01v8  w=2    l=2           ad=0.58   as=0.58   pd=4.58   ps=4.58
 xmdn002  dnl0   iref   vss    vss  sky130_fd_pr__nfet_01v8  w=2    l=2           ad=0.58   as=0.58   pd=4.58   ps=4.58
 xmdn101  dnl1   iref   vss    vss  sky130_fd_pr__nfet_01v8  w=2    l=2           ad=0.58   as=0.58   pd=4.58   ps=4.58
@@ -63,16 +65,16 @@ xmdn206  dnl2   iref   vss    vss  sky130_fd_pr__nfet_01v8  w=2    l=2          
 xmdn207  dnl2   iref   vss    vss  sky130_fd_pr__nfet_01v8  w=2    l=2           ad=0.58   as=0.58   pd=4.58   ps=4.58
 xmdn208  dnl2   iref   vss    vss  sky130_fd_pr__nfet_01v8  w=2    l=2           ad=0.58   as=0.58   pd=4.58   ps=4.58
 
-xmdns0   dns    t0     dnl0   vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+xmdns0   dns    t0     dnl0   vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58   $ switch drop under 10 mV
 xmdns1   dns    t1     dnl1   vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
-xmdns2   dns    t2     dnl2   vss  sky130_fd_pr__nfet_01v8  w=2    l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
-xmdnc    dnk    vcn    dns    vss  sky130_fd_pr__nfet_01v8  w=8    l=0.5  nf=2   ad=1.16   as=2.32   pd=8.58   ps=17.16
+xmdns2   dns    t2     dnl2   vss  sky130_fd_pr__nfet_01v8  w=2    l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58   $ twice as wide for the 8.9 uA leg
+xmdnc    dnk    vcn    dns    vss  sky130_fd_pr__nfet_01v8  w=8    l=0.5  nf=2   ad=1.16   as=2.32   pd=8.58   ps=17.16   $ wide, for little headroom at out = 0.5 V
 
 * ------------------------------------------------------------------------------
 * Copy array for the source
 * ------------------------------------------------------------------------------
 
-* Base, 13 units
+* Base, 13 units (14.4 uA)
 xmcpb01  cps    iref   vss    vss  sky130_fd_pr__nfet_01v8  w=2    l=2           ad=0.58   as=0.58   pd=4.58   ps=4.58
 xmcpb02  cps    iref   vss    vss  sky130_fd_pr__nfet_01v8  w=2    l=2           ad=0.58   as=0.58   pd=4.58   ps=4.58
 xmcpb03  cps    iref   vss    vss  sky130_fd_pr__nfet_01v8  w=2    l=2           ad=0.58   as=0.58   pd=4.58   ps=4.58
@@ -87,7 +89,7 @@ xmcpb11  cps    iref   vss    vss  sky130_fd_pr__nfet_01v8  w=2    l=2          
 xmcpb12  cps    iref   vss    vss  sky130_fd_pr__nfet_01v8  w=2    l=2           ad=0.58   as=0.58   pd=4.58   ps=4.58
 xmcpb13  cps    iref   vss    vss  sky130_fd_pr__nfet_01v8  w=2    l=2           ad=0.58   as=0.58   pd=4.58   ps=4.58
 
-* Trim legs of 2, 4 and 8 units
+* Trim legs, 2, 4 and 8 units
 xmcp001  cpl0   iref   vss    vss  sky130_fd_pr__nfet_01v8  w=2    l=2           ad=0.58   as=0.58   pd=4.58   ps=4.58
 xmcp002  cpl0   iref   vss    vss  sky130_fd_pr__nfet_01v8  w=2    l=2           ad=0.58   as=0.58   pd=4.58   ps=4.58
 xmcp101  cpl1   iref   vss    vss  sky130_fd_pr__nfet_01v8  w=2    l=2           ad=0.58   as=0.58   pd=4.58   ps=4.58
@@ -103,28 +105,28 @@ xmcp206  cpl2   iref   vss    vss  sky130_fd_pr__nfet_01v8  w=2    l=2          
 xmcp207  cpl2   iref   vss    vss  sky130_fd_pr__nfet_01v8  w=2    l=2           ad=0.58   as=0.58   pd=4.58   ps=4.58
 xmcp208  cpl2   iref   vss    vss  sky130_fd_pr__nfet_01v8  w=2    l=2           ad=0.58   as=0.58   pd=4.58   ps=4.58
 
-xmcps0   cps    t0     cpl0   vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+xmcps0   cps    t0     cpl0   vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58   $ same as the sink array
 xmcps1   cps    t1     cpl1   vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
 xmcps2   cps    t2     cpl2   vss  sky130_fd_pr__nfet_01v8  w=2    l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
-xmcpc    vbp    vcn    cps    vss  sky130_fd_pr__nfet_01v8  w=8    l=0.5  nf=2   ad=1.16   as=2.32   pd=8.58   ps=17.16
+xmcpc    vbp    vcn    cps    vss  sky130_fd_pr__nfet_01v8  w=8    l=0.5  nf=2   ad=1.16   as=2.32   pd=8.58   ps=17.16   $ same as the sink array
 
 * ------------------------------------------------------------------------------
 * Source mirror
 * ------------------------------------------------------------------------------
 
-* Wide and long for low Vdsat, so the source stays saturated at out = 1.3 V
-* on a 1.71 V supply
-xmupd    vbp    vbp    vdd    vdd  sky130_fd_pr__pfet_01v8  w=48   l=2    nf=4   ad=6.96   as=10.44  pd=49.16  ps=73.74
+* Wide and long for a low saturation voltage, which keeps the source in
+* saturation at out = 1.3 V on a 1.71 V supply
+xmupd    vbp    vbp    vdd    vdd  sky130_fd_pr__pfet_01v8  w=48   l=2    nf=4   ad=6.96   as=10.44  pd=49.16  ps=73.74   $ 30 uA at code 7 with 0.4 V of headroom
 xmupo    upk    vbp    vdd    vdd  sky130_fd_pr__pfet_01v8  w=48   l=2    nf=4   ad=6.96   as=10.44  pd=49.16  ps=73.74
 
 * ------------------------------------------------------------------------------
 * Steering switches
 * ------------------------------------------------------------------------------
 
-xmupsw   out    upb    upk    vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
-xmupdp   vdump  up     upk    vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58
-xmdnsw   out    dn     dnk    vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
-xmdndp   vdump  dnb    dnk    vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58
+xmupsw   out    upb    upk    vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58   $ 2/0.15 keeps the drop near 0.2 V with body effect
+xmupdp   vdump  up     upk    vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58   $ copy of the output switch
+xmdnsw   out    dn     dnk    vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58   $ 0.13 V drop at 21 uA fits out = 0.5 V
+xmdndp   vdump  dnb    dnk    vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58   $ copy of the output switch
 
 * ------------------------------------------------------------------------------
 * Dump node follower
@@ -143,11 +145,11 @@ xmbt3    btail  iref   vss    vss  sky130_fd_pr__nfet_01v8  w=2    l=2          
 xmbt4    btail  iref   vss    vss  sky130_fd_pr__nfet_01v8  w=2    l=2           ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * Input pair
-xmbin1   bfold1 out    btail  vss  sky130_fd_pr__nfet_03v3_nvt  w=8    l=0.8         ad=2.32   as=2.32   pd=16.58  ps=16.58
+xmbin1   bfold1 out    btail  vss  sky130_fd_pr__nfet_03v3_nvt  w=8    l=0.8         ad=2.32   as=2.32   pd=16.58  ps=16.58   $ native, input range reaches 0.5 V
 xmbin2   bfold2 vdump  btail  vss  sky130_fd_pr__nfet_03v3_nvt  w=8    l=0.8         ad=2.32   as=2.32   pd=16.58  ps=16.58
 
 * Folding sources and their bias, 4.4 uA each
-xmbtop1  bfold1 bvbp   vdd    vdd  sky130_fd_pr__pfet_01v8  w=4    l=2           ad=1.16   as=1.16   pd=8.58   ps=8.58
+xmbtop1  bfold1 bvbp   vdd    vdd  sky130_fd_pr__pfet_01v8  w=4    l=2           ad=1.16   as=1.16   pd=8.58   ps=8.58   $ long, for low offset
 xmbtop2  bfold2 bvbp   vdd    vdd  sky130_fd_pr__pfet_01v8  w=4    l=2           ad=1.16   as=1.16   pd=8.58   ps=8.58
 xmbtopd  bvbp   bvbp   vdd    vdd  sky130_fd_pr__pfet_01v8  w=4    l=2           ad=1.16   as=1.16   pd=8.58   ps=8.58
 xmbtb1   bvbp   iref   vss    vss  sky130_fd_pr__nfet_01v8  w=2    l=2           ad=0.58   as=0.58   pd=4.58   ps=4.58
@@ -156,17 +158,17 @@ xmbtb3   bvbp   iref   vss    vss  sky130_fd_pr__nfet_01v8  w=2    l=2          
 xmbtb4   bvbp   iref   vss    vss  sky130_fd_pr__nfet_01v8  w=2    l=2           ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * Cascodes, gate from a narrow diode so the sources sit near saturation
-xmbcas1  bmir   bvcp   bfold1 vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.5         ad=1.16   as=1.16   pd=8.58   ps=8.58
+xmbcas1  bmir   bvcp   bfold1 vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.5         ad=1.16   as=1.16   pd=8.58   ps=8.58   $ short, to leave headroom to 1.3 V
 xmbcas2  vdump  bvcp   bfold2 vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.5         ad=1.16   as=1.16   pd=8.58   ps=8.58
-xmbcasd  bvcp   bvcp   vdd    vdd  sky130_fd_pr__pfet_01v8  w=1    l=2           ad=0.29   as=0.29   pd=2.58   ps=2.58
+xmbcasd  bvcp   bvcp   vdd    vdd  sky130_fd_pr__pfet_01v8  w=1    l=2           ad=0.29   as=0.29   pd=2.58   ps=2.58   $ narrow diode, holds the folding sources in saturation
 xmbcb1   bvcp   iref   vss    vss  sky130_fd_pr__nfet_01v8  w=2    l=2           ad=0.58   as=0.58   pd=4.58   ps=4.58
 xmbcb2   bvcp   iref   vss    vss  sky130_fd_pr__nfet_01v8  w=2    l=2           ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * Output mirror
-xmbmir1  bmir   bmir   vss    vss  sky130_fd_pr__nfet_01v8  w=2    l=4           ad=0.58   as=0.58   pd=4.58   ps=4.58
+xmbmir1  bmir   bmir   vss    vss  sky130_fd_pr__nfet_01v8  w=2    l=4           ad=0.58   as=0.58   pd=4.58   ps=4.58   $ long, for output resistance
 xmbmir2  vdump  bmir   vss    vss  sky130_fd_pr__nfet_01v8  w=2    l=4           ad=0.58   as=0.58   pd=4.58   ps=4.58
 
-* Holds vdump through the dump current pulses (1.8 pF)
+* Reservoir for the dump current pulses (1.8 pF)
 xcdump   vdump  vss    sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 
 .ends cp

@@ -26,12 +26,12 @@ xrstdel  rst   vss   vss   vdd  vdd  rstb       sky130_fd_sc_hd__inv_1
 * corners far better than a transmission gate does.
 xupa     qup   vss   vss   vdd  vdd  upa        sky130_fd_sc_hd__inv_1
 xupt     upa   vss   vss   vdd  vdd  up         sky130_fd_sc_hd__inv_1
-xupcn    upb   qup   vss   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.35  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+xupcn    upb   qup   vss   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.35  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  $ long channels match two kit inverters
 xupcp    upb   qup   vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.64  l=0.35  ad=0.1856  as=0.1856  pd=1.86  ps=1.86
 
 xdna     qdn   vss   vss   vdd  vdd  dna        sky130_fd_sc_hd__inv_1
 xdnt     dna   vss   vss   vdd  vdd  dn         sky130_fd_sc_hd__inv_1
-xdncn    dnb   qdn   vss   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.35  ad=0.1218  as=0.1218  pd=1.42  ps=1.42
+xdncn    dnb   qdn   vss   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.35  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  $ long channels match two kit inverters
 xdncp    dnb   qdn   vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.64  l=0.35  ad=0.1856  as=0.1856  pd=1.86  ps=1.86
 
 .ends pfd

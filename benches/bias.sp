@@ -14,24 +14,27 @@ vdd    vdd   0  pwl(0 0 1m {vdd})
 venin  enin  0  pwl(0 0 1m {vdd} 1.4m {vdd} 1.401m 0)
 xenbuf enin 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 
-xdut en ivco idiv icp vmid vdd 0 bias
+* Ammeter on the block's own supply pin
+vmsupply vdd vddbias 0
+xdut en ivco idiv icp vmid vddbias 0 bias
 
 * ------------------------------------------------------------------------------
 * Loads
 * ------------------------------------------------------------------------------
 
-* Ammeters in series with each diode-connected load
+* Ammeters in series with each load
 vmivco ivco ivcoload 0
 vmidiv idiv idivload 0
 vmicp  icp  icpload  0
 
-* Stand-ins for the consumers' input diodes; swap for the real cells once they land
-xmlvco ivcoload ivcoload 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xmldiv idivload idivload 0 0 sky130_fd_pr__nfet_01v8 w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xmlcp  icpload  icpload  0 0 sky130_fd_pr__nfet_01v8 w=4  l=2      ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Copies of the oscillator and divider input diodes, kept small to hold this
+* bench short
+xmlvco ivcoload ivcoload 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmldiv idivload idivload 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.5      ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* Hold switch gate load on vmid
-cw_vmid vmid 0 20f
+* The pump idles with its output held at vmid by the filter's hold switch
+xcp    0 vdd 0 vdd vtune icpload vdd vdd 0 vdd 0 cp
+xlpf   vtune vdd vmid 0 lpf
 
 * ------------------------------------------------------------------------------
 * Measurements
@@ -44,8 +47,8 @@ meas tran ivco_a   find i(vmivco) at=1.35m
 meas tran idiv_a   find i(vmidiv) at=1.35m
 meas tran icp_a    find i(vmicp)  at=1.35m
 meas tran vmid_v   find v(vmid)   at=1.35m
-meas tran supply_a find i(vdd)    at=1.35m
-meas tran off_a    avg  i(vdd)    from=1.5m to=1.6m
+meas tran supply_a find i(vmsupply) at=1.35m
+meas tran off_a    avg  i(vmsupply) from=1.5m to=1.6m
 
 * Supply at which icp first reaches half its settled value
 let icp_edge = 0.5*icp_a
@@ -55,8 +58,8 @@ meas tran startup_v find v(vdd) at=$&startup_s
 let ivco_ua   = ivco_a*1e6
 let idiv_ua   = idiv_a*1e6
 let icp_ua    = icp_a*1e6
-let supply_ua = -supply_a*1e6
-let off_na    = -off_a*1e9
+let supply_ua = supply_a*1e6
+let off_na    = off_a*1e9
 print ivco_ua idiv_ua icp_ua supply_ua off_na
 .endc
 

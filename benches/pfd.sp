@@ -152,6 +152,14 @@ vtune  vtune  0  0.9
 .meas tran linearity_ps    param='max(max(max(abs(net_m100_ps-net_0_ps+100),abs(net_m20_ps-net_0_ps+20)),max(abs(net_m5_ps-net_0_ps+5),abs(net_p5_ps-net_0_ps-5))),max(abs(net_p20_ps-net_0_ps-20),abs(net_p100_ps-net_0_ps-100)))'
 .meas tran charge_gain_small param='(charge_p5_fc-charge_m5_fc)/(charge_p20_fc-charge_m20_fc)*4'
 
+* Reference buffer edge and delay
+.meas tran refck_rise  trig v(ref) val='0.2*vdd' td=34n rise=1 targ v(ref) val='0.8*vdd' td=34n rise=1
+.meas tran refck_fall  trig v(ref) val='0.8*vdd' td=34n fall=1 targ v(ref) val='0.2*vdd' td=34n fall=1
+.meas tran refbuf_delay   trig v(refin) val='vdd/2' td=34n rise=1 targ v(ref) val='vdd/2' td=34n rise=1
+.meas tran refck_rise_ps    param='refck_rise*1e12'
+.meas tran refck_fall_ps    param='refck_fall*1e12'
+.meas tran refbuf_delay_ps  param='refbuf_delay*1e12'
+
 * Phase error at which the pump charge cancels
 .meas tran lock_offset_ps  param='-charge_0_fc/(charge_p20_fc-charge_m20_fc)*40'
 
