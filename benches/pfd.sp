@@ -46,7 +46,7 @@ xfbbuf  fbin   fb   vdd 0 refbuf
 xreflog ref 0 0 vdd vdd reflog sky130_fd_sc_hd__buf_2
 xfblog  fb  0 0 vdd vdd fblog  sky130_fd_sc_hd__buf_2
 
-* Stand-ins for the bang-bang flop inputs; swap for bbpd once it lands
+* Stand-ins for the bang-bang flop inputs, to be swapped for bbpd once it lands
 xrefbb  ref 0 0 vdd vdd refbb  sky130_fd_sc_hd__inv_2
 xfbbb   fb  0 0 vdd vdd fbbb   sky130_fd_sc_hd__inv_2
 
