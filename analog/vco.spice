@@ -1,0 +1,155 @@
+* ==============================================================================
+* vco.spice  LC oscillator with band bank and varactors
+* ==============================================================================
+
+.subckt vco outp outn vtune b0 b1 b2 b3 b4 ibias vdd vss
+
+* ------------------------------------------------------------------------------
+* Tail
+* ------------------------------------------------------------------------------
+
+xmbias     ibias   ibias   vss     vss    sky130_fd_pr__nfet_01v8      w=8     l=0.5   nf=2   ad=1.16   as=2.32   pd=4.29   ps=17.16 $ mirror unit, two 4 um fingers
+xmtail     tail    ibias   vss     vss    sky130_fd_pr__nfet_01v8      w=128   l=0.5   nf=32  ad=18.56  as=19.72  pd=68.64  ps=81.51 $ 16 units, 1.5 mA at the low tail voltage
+
+* ------------------------------------------------------------------------------
+* Cross-coupled pairs
+* ------------------------------------------------------------------------------
+
+xmn1       outp    outn    tail    vss    sky130_fd_pr__nfet_01v8_lvt  w=32    l=0.15  nf=8   ad=4.64   as=5.8    pd=17.16  ps=30.03 $ low threshold leaves the tail 0.3 V
+xmn2       outn    outp    tail    vss    sky130_fd_pr__nfet_01v8_lvt  w=32    l=0.15  nf=8   ad=4.64   as=5.8    pd=17.16  ps=30.03
+xmp1       outp    outn    vdd     vdd    sky130_fd_pr__pfet_01v8_lvt  w=48    l=0.35  nf=12  ad=6.96   as=8.12   pd=25.74  ps=38.61 $ sets the tank common mode near 1.05 V
+xmp2       outn    outp    vdd     vdd    sky130_fd_pr__pfet_01v8_lvt  w=48    l=0.35  nf=12  ad=6.96   as=8.12   pd=25.74  ps=38.61
+
+* ------------------------------------------------------------------------------
+* Varactors
+* ------------------------------------------------------------------------------
+
+* Gate on the tank, well on vtune. Raising vtune moves the device from
+* accumulation toward depletion, so the capacitance falls and the frequency
+* rises.
+
+xmvarp     vtune   outp    vtune   vtune  sky130_fd_pr__pfet_01v8      w=36    l=0.5   nf=9   ad=5.8    as=5.8    pd=25.74  ps=25.74 $ about 50 MHz over 0.55 to 1.25 V
+xmvarn     vtune   outn    vtune   vtune  sky130_fd_pr__pfet_01v8      w=36    l=0.5   nf=9   ad=5.8    as=5.8    pd=25.74  ps=25.74
+
+* ------------------------------------------------------------------------------
+* Fixed capacitance
+* ------------------------------------------------------------------------------
+
+xcfix      outp    outn    sky130_fd_pr__cap_mim_m3_1 w=15.3 l=15.3                                                          $ places code 0 at 3.41 GHz
+
+* ------------------------------------------------------------------------------
+* Band bank
+* ------------------------------------------------------------------------------
+
+* Bit k has 2^k unit capacitors on each side and 2^k unit switches (5 um
+* fingers), so every part of a bit, its parasitics too, scales with its weight.
+* An open switch leaves its plates pulled to vdd through 100 kohm, which keeps
+* the junctions reverse biased over the whole swing. A closed switch has its
+* plates pulled to vss by the same resistors, so the bank draws no current.
+
+* bit 0
+xc0p0      outp    bp0     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24                                                          $ unit, 23 fF
+xc0n0      outn    bn0     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xms0       bp0     b0      bn0     vss    sky130_fd_pr__nfet_01v8      w=10    l=0.15  nf=2   ad=1.45   as=2.9    pd=5.29   ps=21.16 $ unit on-state Q about 50
+xminv0n    bb0     b0      vss     vss    sky130_fd_pr__nfet_01v8      w=0.42  l=0.15         ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xminv0p    bb0     b0      vdd     vdd    sky130_fd_pr__pfet_01v8      w=0.42  l=0.15         ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xrp0       bp0     bb0     vss     sky130_fd_pr__res_xhigh_po w=0.35 l=13.6                                                  $ 100 kohm
+xrn0       bn0     bb0     vss     sky130_fd_pr__res_xhigh_po w=0.35 l=13.6
+
+* bit 1
+xc1p0      outp    bp1     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xc1p1      outp    bp1     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xc1n0      outn    bn1     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xc1n1      outn    bn1     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xms1       bp1     b1      bn1     vss    sky130_fd_pr__nfet_01v8      w=20    l=0.15  nf=4   ad=2.9    as=4.35   pd=10.58  ps=26.45
+xminv1n    bb1     b1      vss     vss    sky130_fd_pr__nfet_01v8      w=0.42  l=0.15         ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xminv1p    bb1     b1      vdd     vdd    sky130_fd_pr__pfet_01v8      w=0.42  l=0.15         ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xrp1       bp1     bb1     vss     sky130_fd_pr__res_xhigh_po w=0.35 l=13.6
+xrn1       bn1     bb1     vss     sky130_fd_pr__res_xhigh_po w=0.35 l=13.6
+
+* bit 2
+xc2p0      outp    bp2     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xc2p1      outp    bp2     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xc2p2      outp    bp2     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xc2p3      outp    bp2     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xc2n0      outn    bn2     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xc2n1      outn    bn2     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xc2n2      outn    bn2     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xc2n3      outn    bn2     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xms2       bp2     b2      bn2     vss    sky130_fd_pr__nfet_01v8      w=40    l=0.15  nf=8   ad=5.8    as=7.25   pd=21.16  ps=37.03
+xminv2n    bb2     b2      vss     vss    sky130_fd_pr__nfet_01v8      w=0.42  l=0.15         ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xminv2p    bb2     b2      vdd     vdd    sky130_fd_pr__pfet_01v8      w=0.42  l=0.15         ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xrp2       bp2     bb2     vss     sky130_fd_pr__res_xhigh_po w=0.35 l=13.6
+xrn2       bn2     bb2     vss     sky130_fd_pr__res_xhigh_po w=0.35 l=13.6
+
+* bit 3
+xc3p0      outp    bp3     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xc3p1      outp    bp3     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xc3p2      outp    bp3     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xc3p3      outp    bp3     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xc3p4      outp    bp3     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xc3p5      outp    bp3     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xc3p6      outp    bp3     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xc3p7      outp    bp3     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xc3n0      outn    bn3     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xc3n1      outn    bn3     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xc3n2      outn    bn3     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xc3n3      outn    bn3     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xc3n4      outn    bn3     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xc3n5      outn    bn3     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xc3n6      outn    bn3     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xc3n7      outn    bn3     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xms3       bp3     b3      bn3     vss    sky130_fd_pr__nfet_01v8      w=80    l=0.15  nf=16  ad=11.6   as=13.05  pd=42.32  ps=58.19
+xminv3n    bb3     b3      vss     vss    sky130_fd_pr__nfet_01v8      w=0.42  l=0.15         ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xminv3p    bb3     b3      vdd     vdd    sky130_fd_pr__pfet_01v8      w=0.42  l=0.15         ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xrp3       bp3     bb3     vss     sky130_fd_pr__res_xhigh_po w=0.35 l=13.6
+xrn3       bn3     bb3     vss     sky130_fd_pr__res_xhigh_po w=0.35 l=13.6
+
+* bit 4
+xc4p0      outp    bp4     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xc4p1      outp    bp4     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xc4p2      outp    bp4     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xc4p3      outp    bp4     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xc4p4      outp    bp4     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xc4p5      outp    bp4     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xc4p6      outp    bp4     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xc4p7      outp    bp4     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xc4p8      outp    bp4     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xc4p9      outp    bp4     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xc4p10     outp    bp4     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xc4p11     outp    bp4     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xc4p12     outp    bp4     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xc4p13     outp    bp4     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xc4p14     outp    bp4     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xc4p15     outp    bp4     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xc4n0      outn    bn4     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xc4n1      outn    bn4     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xc4n2      outn    bn4     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xc4n3      outn    bn4     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xc4n4      outn    bn4     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xc4n5      outn    bn4     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xc4n6      outn    bn4     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xc4n7      outn    bn4     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xc4n8      outn    bn4     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xc4n9      outn    bn4     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xc4n10     outn    bn4     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xc4n11     outn    bn4     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xc4n12     outn    bn4     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xc4n13     outn    bn4     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xc4n14     outn    bn4     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xc4n15     outn    bn4     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
+xms4       bp4     b4      bn4     vss    sky130_fd_pr__nfet_01v8      w=160   l=0.15  nf=32  ad=23.2   as=24.65  pd=84.64  ps=100.51
+xminv4n    bb4     b4      vss     vss    sky130_fd_pr__nfet_01v8      w=0.42  l=0.15         ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xminv4p    bb4     b4      vdd     vdd    sky130_fd_pr__pfet_01v8      w=0.42  l=0.15         ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+xrp4       bp4     bb4     vss     sky130_fd_pr__res_xhigh_po w=0.35 l=13.6
+xrn4       bn4     bb4     vss     sky130_fd_pr__res_xhigh_po w=0.35 l=13.6
+
+* ------------------------------------------------------------------------------
+* Wiring
+* ------------------------------------------------------------------------------
+
+cw_outp    outp    vss     10f                                                                                               $ wire, tank to divider
+cw_outn    outn    vss     10f                                                                                               $ wire, tank to divider
+cw_vtune   vtune   vss     20f                                                                                               $ wire, filter to varactors
+
+.ends vco
