@@ -53,7 +53,7 @@ cw_sample sample  vss    2f                                                     
 * extra inverters in front stand for the latch aperture, which also scales with
 * transistor speed. Their delay exceeds it, so the copied load is held at code
 * 17 rather than 32. With the refbuf and dtc edges on the pins, the offset at
-* mid code then stays within 6 ps of zero at every corner.
+* mid code then stays within 8 ps of zero at every corner.
 xfirstn   early   d      vss    vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58  ps=4.58   $ same pin load as ck
 xfirstp   early   d      vdd    vdd  sky130_fd_pr__pfet_01v8  w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58  ps=8.58
 xsecondn  late    early  vss    vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58  ps=4.58   $ fanout of one into the copy
