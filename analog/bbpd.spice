@@ -10,7 +10,7 @@
 
 * The trim node is an RC stage. The xhigh_po resistor sets most of the time
 * constant and moves less over the corners than an inverter does, which holds
-* the step between 1.4 and 1.8 ps where an inverter alone spreads 1.1 to 1.9 ps.
+* the step between 1.4 and 1.8 ps.
 xckn      drive   ck     vss    vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58  ps=4.58   $ on-resistance well below the resistor
 xckp      drive   ck     vdd    vdd  sky130_fd_pr__pfet_01v8  w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58  ps=8.58
 xckr      drive   trim   vss         sky130_fd_pr__res_xhigh_po w=2.85 l=8.16                                             $ about 6 kohm, 23 um2 keeps its mismatch near 1%
@@ -89,7 +89,7 @@ cw_dtrue  dtrue   vss    2f                                                     
 * reference voltage and draws no static current. An edge that lands during
 * evaluation turns off the input of the side that was ahead. Without the weak
 * bypass devices that side cannot finish pulling down, and the latch was seen
-* parked near mid-rail within 2 ps of the threshold at the slow corner.
+* parked near mid-rail within 2 ps of the threshold in slow-corner runs.
 xtail     tail    sample vss    vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58  ps=4.58   $ resolves 1 ps skew well within the half period
 xinputs   left    dtrue  tail   vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58   $ full overdrive keeps mismatch well below a step
 xinputr   right   dcomp  tail   vss  sky130_fd_pr__nfet_01v8  w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58
