@@ -4,13 +4,13 @@
 
 * Sizing, from the open loop T(s) = Icp Kvco Z(s) / (s N) with Icp = 20 uA,
 * N = 31.25 and Z the filter with C2 taken as the whole vtune node. The
-* oscillator bench at the typical corner gives Kvco = 77.5 MHz/V at the lock
-* point and 217 fF on vtune at the low end of the tune range. The pump, R1 and
-* the hold switch add about 24 fF, so C2 = 241 fF. A crossover of 1.0 MHz with
-* the zero at a sixth of it (R1 C1 = 6 / wc) solves to R1 = 131 kohm and
-* C1 = 7.27 pF. The zero then sits at 167 kHz, the second pole 1 / (2 pi R1 C2)
-* at 5.0 MHz and the phase margin at 70 degrees. The vtune node is large
-* enough, so no separate C2 is placed.
+* oscillator bench at the typical corner gives Kvco = 85.8 MHz/V at the lock
+* point and 241 fF on vtune at the low end of the tune range. The pump, R1, the
+* hold switches and the wire add about 28 fF, so C2 = 269 fF. A crossover of
+* 1.0 MHz with the zero at a sixth of it (R1 C1 = 6 / wc) solves to
+* R1 = 118 kohm and C1 = 8.1 pF. The zero then sits at 167 kHz, the second
+* pole 1 / (2 pi R1 C2) at 5.0 MHz and the phase margin at 70 degrees. The
+* vtune node is large enough, so no separate C2 is placed.
 
 .subckt lpf vtune hold vmid vss
 
@@ -19,11 +19,11 @@
 * ------------------------------------------------------------------------------
 
 * R1 has the width of the bias resistor, so Icp times R1 holds over corners
-xr1      vtune  zero   vss  sky130_fd_pr__res_xhigh_po  w=1.41  l=88.65
+xr1      vtune  zero   vss  sky130_fd_pr__res_xhigh_po  w=1.41  l=79.85
 
 * MIM rather than MOS, because a MOS capacitor loses its inversion charge
 * across the 0.5 to 1.3 V tune range
-xc1      zero   vss    sky130_fd_pr__cap_mim_m3_1  w=60.14  l=60.14
+xc1      zero   vss    sky130_fd_pr__cap_mim_m3_1  w=63.49  l=63.49
 
 * ------------------------------------------------------------------------------
 * Hold switch
@@ -35,7 +35,7 @@ xc1      zero   vss    sky130_fd_pr__cap_mim_m3_1  w=60.14  l=60.14
 xmhold   vtune  hold   vmid   vss  sky130_fd_pr__nfet_01v8  w=2  l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * A second switch holds C1 directly. Through R1 alone it would settle with
-* R1 C1 = 0.95 us and take about 5 us to reach vmid within 5 mV.
+* R1 C1 = 0.96 us and take about 5 us to reach vmid within 5 mV.
 xmholdc1 zero   hold   vmid   vss  sky130_fd_pr__nfet_01v8  w=2  l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 .ends lpf
