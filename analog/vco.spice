@@ -32,10 +32,25 @@ xmvarp     vtune   outp    vtune   vtune  sky130_fd_pr__pfet_01v8      w=36    l
 xmvarn     vtune   outn    vtune   vtune  sky130_fd_pr__pfet_01v8      w=36    l=0.5   nf=9   ad=5.8    as=5.8    pd=25.74  ps=25.74
 
 * ------------------------------------------------------------------------------
+* Drift compensation
+* ------------------------------------------------------------------------------
+
+* The capacitance of the cross-coupled pairs rises with temperature and pulls
+* the frequency down. A second varactor pair, its well held at the tank's own
+* common mode, loses capacitance with temperature as the tuning pair does and
+* cancels that drift. It sees neither vtune nor the supply.
+
+xmcompp    cm      outp    cm      cm     sky130_fd_pr__pfet_01v8      w=36    l=0.5   nf=9   ad=5.8    as=5.8    pd=25.74  ps=25.74 $ same device as the tuning pair
+xmcompn    cm      outn    cm      cm     sky130_fd_pr__pfet_01v8      w=36    l=0.5   nf=9   ad=5.8    as=5.8    pd=25.74  ps=25.74
+xrcmp      outp    cm      vss     sky130_fd_pr__res_xhigh_po w=0.35 l=68                                                    $ 500 kohm, no load on the tank
+xrcmn      outn    cm      vss     sky130_fd_pr__res_xhigh_po w=0.35 l=68
+xccm       cm      vss     sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                                              $ holds the well still at twice the tank frequency
+
+* ------------------------------------------------------------------------------
 * Fixed capacitance
 * ------------------------------------------------------------------------------
 
-xcfix      outp    outn    sky130_fd_pr__cap_mim_m3_1 w=15.3 l=15.3                                                          $ places code 0 at 3.41 GHz
+xcfix      outp    outn    sky130_fd_pr__cap_mim_m3_1 w=14.6 l=14.6                                                          $ places code 0 at 3.41 GHz
 
 * ------------------------------------------------------------------------------
 * Band bank

@@ -3,8 +3,8 @@ DESQO oscillator testbench, frequency drift over temperature
 * vcodrift.sp  Frequency drift of one band from -40 to 125 C
 * ==============================================================================
 
-* band 13 is nearest 3.125 GHz at vmid in the typical run of the vco bench
-.param band  = 13
+* band 14 is nearest 3.125 GHz at vmid in the typical run of the vco bench
+.param band  = 14
 .param vt    = 0.9
 .param vstep = 0
 .param tstep = 7n
@@ -89,8 +89,10 @@ xpre     ckpre 0 0 vdd vdd  prein                  sky130_fd_sc_hd__inv_4
 * Settings
 * ------------------------------------------------------------------------------
 
-* A 256-cycle race leaves the chosen band up to 9 MHz from the target
+* A 256-cycle race leaves the chosen band up to 9 MHz from the target, or
+* 17 MHz on a tie
 let select   = 9e6
+let tie      = 17e6
 let vnom     = 0.9
 let dvk      = 0.025
 let vlo      = 0.55
@@ -179,8 +181,9 @@ while s < 3
     let tc_mv_per_k   = drift_vt_mv/(runtemp[6] - runtemp[2])
     let reach_cold_lo = (f[2] - f[0])/1e6
     let reach_hot_hi  = (f[8] - f[6])/1e6
-    * upward reach left at 125 C after the drift and a band chosen 9 MHz low
+    * upward reach left at 125 C after the drift, with the band chosen low
     let reach_margin  = reach_hot_hi + drift_mhz - select/1e6
+    let tie_margin    = reach_hot_hi + drift_mhz - tie/1e6
     let kvco_cold_mhz = kvco_cold/1e6
     let kvco_hot_mhz  = kvco_hot/1e6
     echo "f_cold_ghz_$&tag = $&f_cold_ghz"
@@ -194,6 +197,7 @@ while s < 3
     echo "reach_cold_lo_mhz_$&tag = $&reach_cold_lo"
     echo "reach_hot_hi_mhz_$&tag = $&reach_hot_hi"
     echo "reach_margin_mhz_$&tag = $&reach_margin"
+    echo "tie_margin_mhz_$&tag = $&tie_margin"
   end
   let s = s + 1
 end
