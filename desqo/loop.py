@@ -26,6 +26,16 @@ PUMP_TRIM = 3
 BBPD_TRIM = 32
 RESET_RELEASE = 3e-9
 
+# The coil shorts the tank at DC, so the start kick is small, and the divider's
+# latches start in one state so that its phase is the same from run to run.
+TANK_KICK = (1.1, 1.0)
+
+# The detector's flops must start clear, or the pump runs from time zero. Their slave
+# latch node inside the kit cell decides the state that the operating point finds.
+PFD_CLEAR = [".ic v(xtop.xpfd.qup)=0 v(xtop.xpfd.qdn)=0",
+             ".ic v(xtop.xpfd.xffup.a_1108_47#)=0 v(xtop.xpfd.xffdn.a_1108_47#)=0"]
+SETTLED = 10e-12
+
 CONTROLS = ["b0", "b1", "b2", "b3", "b4", "t0", "t1", "t2", "o0", "o1", "o2", "o3", "o4", "o5", "hold", "en"]
 PHASES = ("ck0", "ck90", "ck180", "ck270")
 
@@ -46,6 +56,16 @@ def clock_pwl(rising, vdd, edge=50e-12, width=PERIOD / 2):
     for time in rising:
         points += [(time - edge / 2, 0.0), (time + edge / 2, vdd), (time + width - edge / 2, vdd), (time + width + edge / 2, 0.0)]
     return " ".join(f"{at:.6e} {level:.4g}" for at, level in points)
+
+
+def transient(stop, step):
+    """A .tran card whose stop time lies half a maximum step past a whole number of them.
+
+    Where the stop time is an exact multiple of the maximum step, the summed steps can land a
+    rounding error short of it, and ngspice then stops with "timestep too small" at the end.
+    """
+    stop = (np.floor(stop / step) + 0.5) * step
+    return f".tran 1p {stop:.9e} 0 {step:.4e}"
 
 
 def supplies():
@@ -70,9 +90,9 @@ def oscillator_deck(setting, points):
         *driven("mc", 1),
         *[f"cload_{phase} {phase} 0 {LOAD_FF}f" for phase in PHASES],
         "cw_outp outp 0 8f", "cw_outn outn 0 8f", "cw_ckpre ckpre 0 8f", "cw_divout divout 0 5f",
-        ".ic v(outp)=1.1 v(outn)=0.7",
-        ".options method=trap reltol=1e-4",
-        f".tran 1p 10n 0 {MAX_STEP * 1e12:g}p",
+        f".ic v(outp)={TANK_KICK[0]} v(outn)={TANK_KICK[1]} v(xiq.i_p)={{vdd-0.30}} v(xiq.i_n)={{vdd-0.38}}",
+        ".options method=trap",
+        transient(10e-9, MAX_STEP),
         ".control",
         "op",
         "print v(vmid)",
@@ -149,7 +169,7 @@ def dtc_gain(setting):
         body += [f"vset_c{index} set_c{index} 0 pwl({' '.join(points)})",
                  f"xset_c{index} set_c{index} 0 0 vlogic vlogic c{index} sky130_fd_sc_hd__buf_2"]
     stop = len(GAIN_CODES) * PERIOD
-    body += [".options method=trap reltol=1e-4", f".tran 1p {stop:.6e} 0 2p", ".control", "run",
+    body += [".options method=trap", transient(stop, 2e-12), ".control", "run",
              "wrdata dtc_gain.txt v(in) v(fb)", "rusage", ".endc"]
     run(setting, "dtc_gain", "DTC gain preset", body)
     time, wave = measure.read_columns(setting.folder / "dtc_gain.txt", ["in", "fb"])
@@ -189,7 +209,7 @@ def reference_delay(setting):
         "cw_refck refck 0 12f",
         *driven("fb", 0),
         *[line for index in range(6) for line in driven(f"o{index}", 0)],
-        ".options method=trap reltol=1e-4", ".tran 1p 20n 0 2p", ".control", "run",
+        ".options method=trap", transient(20e-9, 2e-12), ".control", "run",
         "wrdata refbuf_delay.txt v(refin) v(refck)", ".endc",
     ]
     run(setting, "refbuf_delay", "reference buffer delay", body)
@@ -221,11 +241,12 @@ def loop_deck(setting, preset, reference_edges, stop, saved, wave_file):
         "xtop refin c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 mc b0 b1 b2 b3 b4 t0 t1 t2 o0 o1 o2 o3 o4 o5 hold en",
         "+ ck0 ck90 ck180 ck270 refck_logic q_logic vdd 0 desqo",
         *[f"cload_{phase} {phase} 0 {LOAD_FF}f" for phase in PHASES],
-        f".ic v(xtop.outp)=1.1 v(xtop.outn)=0.7 v(xtop.vtune)={vtune:.5f} {preset['filter_ic'].format(vtune=vtune)}",
-        ".ic v(xtop.up)=0 v(xtop.dn)=0",
-        ".options method=trap reltol=1e-4",
+        f".ic v(xtop.outp)={TANK_KICK[0]} v(xtop.outn)={TANK_KICK[1]} v(xtop.vtune)={vtune:.5f} v(xtop.xlpf.zero)={vtune:.5f}",
+        ".ic v(xtop.xiqdiv.i_p)={vdd-0.30} v(xtop.xiqdiv.i_n)={vdd-0.38}",
+        *PFD_CLEAR,
+        ".options method=trap",
         ".save " + " ".join(saved),
-        f".tran 1p {stop:.6e} 0 {MAX_STEP * 1e12:g}p",
+        transient(stop, MAX_STEP),
         ".control", "run", f"wrdata {wave_file} " + " ".join(saved), "rusage", ".endc",
     ]
     return body
@@ -233,13 +254,15 @@ def loop_deck(setting, preset, reference_edges, stop, saved, wave_file):
 
 def first_feedback_edge(setting, preset):
     """The first DTC output edge with the reference held low, which is where the reference is put."""
-    saved = ["v(xtop.fb)"]
+    saved = ["v(xtop.fb)", "v(xtop.up)", "v(xtop.dn)"]
     cosim.check_log(run(setting, "align", "loop alignment", loop_deck(setting, preset, [], 40e-9, saved, "align.txt")).log)
-    time, wave = measure.read_columns(setting.folder / "align.txt", ["fb"])
+    time, wave = measure.read_columns(setting.folder / "align.txt", ["fb", "up", "dn"])
     edges = measure.crossings(time, wave["fb"], setting.vdd / 2)
-    edges = edges[edges > 8e-9]
     if edges.size == 0:
         raise SpiceError("the divider gave no edge in the first 40 ns")
+    before = time <= edges[0]
+    if max(wave["up"][before].max(), wave["dn"][before].max()) > setting.vdd / 2:
+        raise SpiceError("the pump was on before the first divider edge, so the loop did not start from its preset")
     return float(edges[0])
 
 
@@ -278,7 +301,7 @@ def presets(setting):
     band, vmid, vtune, kvco, sweep = oscillator_preset(setting)
     gain, delays = dtc_gain(setting)
     preset = {"band": band, "vmid": vmid, "vtune": vtune, "kvco": kvco, "gain": gain,
-              "refbuf_delay": reference_delay(setting), "filter_ic": "v(xtop.xlpf.zero)={vtune:.5f}"}
+              "refbuf_delay": reference_delay(setting)}
     return preset
 
 
@@ -300,6 +323,11 @@ def main(argv=None):
             return 0
         error, errors, window = measure.lock_error(time, wave["refck"], wave["fb"], setting.vdd / 2, PERIOD)
         power = measure.mean_power(time, wave["supply"], setting.vdd, *window)
+        reference = measure.crossings(time, wave["refck"], setting.vdd / 2)
+        history = measure.pair_edges(reference[reference + PERIOD <= time[-1]], measure.crossings(time, wave["fb"], setting.vdd / 2), PERIOD)
+        away = np.flatnonzero(np.abs(history - errors.mean()) > SETTLED)
+        print(f"initial_error_ps = {history[2] * 1e12:.1f}")
+        print(f"settle_ns = {(reference[away[-1] + 1] - reference[0]) * 1e9 if away.size else 0.0:.0f}")
         print(f"lock_error_ps = {error * 1e12:.2f}")
         print(f"static_error_ps = {errors.mean() * 1e12:.2f}")
         print(f"power_mw = {power * 1e3:.3f}")
