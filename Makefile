@@ -10,7 +10,7 @@ BENCH   ?= vco
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD   := build
 
-.PHONY: all loop rtl unit pytest signoff pending test bench clean
+.PHONY: all loop loop-cost plots rtl unit pytest signoff pending test bench clean
 
 all: loop
 
@@ -21,8 +21,14 @@ all: loop
 loop: rtl
 	$(SIGNOFF) sim signoff/desqo.toml loop --corner $(CORNER)
 
+loop-cost:
+	$(SIGNOFF) sim signoff/desqo.toml loopcost --corner $(CORNER)
+
 bench:
 	$(SIGNOFF) sim signoff/desqo.toml $(BENCH) --corner $(CORNER)
+
+plots:
+	$(PYTHON) -m desqo.plots $(BUILD)/signoff/desqo.sim.loop/spec/loop/$(CORNER) doc/img --corner $(CORNER)
 
 # ------------------------------------------------------------------------------
 # Logic

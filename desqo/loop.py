@@ -36,6 +36,11 @@ PFD_CLEAR = [".ic v(xtop.xpfd.qup)=0 v(xtop.xpfd.qdn)=0",
              ".ic v(xtop.xpfd.xffup.a_1108_47#)=0 v(xtop.xpfd.xffdn.a_1108_47#)=0"]
 SETTLED = 10e-12
 
+# Corners whose 2.3 us run on transistors stays within 30 minutes, from the 100 ns cost
+# runs recorded in the datasheet (typical 19.1, slow 15.1, fast 28.9 CPU minutes, with
+# about 3 minutes of presets on top).
+WHOLE_RUN = ("typical", "slow")
+
 CONTROLS = ["b0", "b1", "b2", "b3", "b4", "t0", "t1", "t2", "o0", "o1", "o2", "o3", "o4", "o5", "hold", "en"]
 PHASES = ("ck0", "ck90", "ck180", "ck270")
 
@@ -76,7 +81,7 @@ def supplies():
 # Oscillator preset
 # ------------------------------------------------------------------------------
 
-def oscillator_deck(setting, points):
+def oscillator_deck(setting, name, points):
     """A deck that prints the oscillator frequency, loaded as in the loop, at each (band, vtune) point."""
     body = preamble(setting, top=False) + supplies() + driven("en", 1) + [
         "xbias en ivco idiv icp vmid vdd 0 bias",
@@ -92,30 +97,29 @@ def oscillator_deck(setting, points):
         "cw_outp outp 0 8f", "cw_outn outn 0 8f", "cw_ckpre ckpre 0 8f", "cw_divout divout 0 5f",
         f".ic v(outp)={TANK_KICK[0]} v(outn)={TANK_KICK[1]} v(xiq.i_p)={{vdd-0.30}} v(xiq.i_n)={{vdd-0.38}}",
         ".options method=trap",
-        transient(10e-9, MAX_STEP),
+        transient(14e-9, MAX_STEP),
         ".control",
-        "op",
-        "print v(vmid)",
-        "destroy all",
     ]
     for number, (band, vtune) in enumerate(points):
         body += [f"alter vset_b{index} dc = {bit * setting.vdd}" for index, bit in enumerate(bits(band, 5))]
         body += [f"alter vtune dc = {vtune:.5f}", "run", "let tank = v(outp) - v(outn)",
-                 "meas tran t_first when tank=0 rise=8",
-                 "meas tran t_last when tank=0 rise=28",
+                 "meas tran t_first when tank=0 rise=12",
+                 "meas tran t_last when tank=0 rise=32",
                  "let hertz = 20/(t_last - t_first)",
-                 f"print hertz > point{number}.txt",
+                 "let vmid_start = v(vmid)[0]",
+                 f"print hertz vmid_start > {name}_{number}.txt",
                  "destroy all"]
     return body + ["rusage", ".endc"]
 
 
 def oscillator_run(setting, name, points):
-    log = run(setting, name, "oscillator preset", oscillator_deck(setting, points)).log
-    frequencies = []
+    run(setting, name, "oscillator preset", oscillator_deck(setting, name, points))
+    frequencies, vmid = [], []
     for number in range(len(points)):
-        text = (setting.folder / f"point{number}.txt").read_text()
-        frequencies.append(values(text, ["hertz"])["hertz"])
-    return values(log, [r"v\(vmid\)"])[r"v\(vmid\)"], np.array(frequencies)
+        found = values((setting.folder / f"{name}_{number}.txt").read_text(), ["hertz", "vmid_start"])
+        frequencies.append(found["hertz"])
+        vmid.append(found["vmid_start"])
+    return float(np.mean(vmid)), np.array(frequencies)
 
 
 def oscillator_preset(setting):
@@ -125,6 +129,8 @@ def oscillator_preset(setting):
     """
     vmid, _ = oscillator_run(setting, "osc_vmid", [(0, 0.9)])
     _, sweep = oscillator_run(setting, "osc_bands", [(band, vmid) for band in range(BANDS)])
+    np.savetxt(setting.folder / "bands.csv", np.column_stack([np.arange(BANDS), sweep]), delimiter=",",
+               header=f"band code, frequency at vmid = {vmid:.4f} V (Hz)")
     band = int(np.argmin(np.abs(sweep - TARGET_HZ)))
     tunes = vmid + np.array([-0.15, 0.0, 0.15])
     _, curve = oscillator_run(setting, "osc_tune", [(band, tune) for tune in tunes])
@@ -178,19 +184,29 @@ def dtc_gain(setting):
     delays = measure.pair_edges(starts, ends, PERIOD)
     if delays.size != len(GAIN_CODES) or np.any(np.diff(delays) <= 0):
         raise SpiceError(f"DTC delays are not monotonic over codes {GAIN_CODES}: {delays}")
-    codes = np.array(GAIN_CODES, float)
-    residues = np.arange(8) / 8
+    gain = fit_gain(GAIN_CODES, delays, CKPRE_PERIOD, FRAC_WORD)
+    if not 0 < gain * 7 / 8 <= 1023:
+        raise SpiceError(f"the DTC cannot span 7/8 of a ckpre period (K = {gain:.1f})")
+    return gain, delays
+
+
+def fit_gain(codes, delays, period, frac_word):
+    """K, in codes per period, that puts the accumulator's residues on their delays in least squares.
+
+    The delay between measured codes is taken as linear, so a bow in the DTC is fitted where
+    the loop uses it rather than at full scale.
+    """
+    codes, delays = np.asarray(codes, float), np.asarray(delays, float)
+    residues = np.unique((np.arange(65536 // np.gcd(frac_word, 65536)) * frac_word % 65536) / 65536)
 
     def misfit(gain):
-        return np.interp(gain * residues, codes, delays) - delays[0] - residues * CKPRE_PERIOD
+        return np.interp(gain * residues, codes, delays) - delays[0] - residues * period
 
-    gain = CKPRE_PERIOD / ((delays[-1] - delays[0]) / 1023)
+    gain = period / ((delays[-1] - delays[0]) / (codes[-1] - codes[0]))
     for _ in range(20):
         slope = (misfit(gain * 1.001) - misfit(gain)) / (gain * 0.001)
         gain -= np.dot(slope, misfit(gain)) / np.dot(slope, slope)
-    if not 0 < gain * 7 / 8 <= 1023:
-        raise SpiceError(f"the DTC cannot span 7/8 of a ckpre period (K = {gain:.1f})")
-    return float(gain), delays
+    return float(gain)
 
 
 # ------------------------------------------------------------------------------
@@ -244,7 +260,7 @@ def loop_deck(setting, preset, reference_edges, stop, saved, wave_file):
         f".ic v(xtop.outp)={TANK_KICK[0]} v(xtop.outn)={TANK_KICK[1]} v(xtop.vtune)={vtune:.5f} v(xtop.xlpf.zero)={vtune:.5f}",
         ".ic v(xtop.xiqdiv.i_p)={vdd-0.30} v(xtop.xiqdiv.i_n)={vdd-0.38}",
         *PFD_CLEAR,
-        ".options method=trap",
+        ".options method=trap noopiter",
         ".save " + " ".join(saved),
         transient(stop, MAX_STEP),
         ".control", "run", f"wrdata {wave_file} " + " ".join(saved), "rusage", ".endc",
@@ -305,6 +321,24 @@ def presets(setting):
     return preset
 
 
+def report(setting, time, wave):
+    """Print the lock figures and keep the cycle-by-cycle error for the datasheet's plot."""
+    error, errors, window = measure.lock_error(time, wave["refck"], wave["fb"], setting.vdd / 2, PERIOD)
+    power = measure.mean_power(time, wave["supply"], setting.vdd, *window)
+    reference = measure.crossings(time, wave["refck"], setting.vdd / 2)
+    reference = reference[reference + PERIOD <= time[-1]]
+    history = measure.pair_edges(reference, measure.crossings(time, wave["fb"], setting.vdd / 2), PERIOD)
+    away = np.flatnonzero(np.abs(history - errors.mean()) > SETTLED)
+    settle = reference[away[-1] + 1] - reference[0] if away.size else 0.0
+    np.savetxt(setting.folder / "loop_history.csv", np.column_stack([reference, history, np.interp(reference, time, wave["vtune"])]),
+               delimiter=",", header="reference edge (s), feedback minus reference (s), vtune (V)")
+    print(f"initial_error_ps = {history[2] * 1e12:.1f}")
+    print(f"settle_ns = {settle * 1e9:.0f}")
+    print(f"lock_error_ps = {error * 1e12:.2f}")
+    print(f"static_error_ps = {errors.mean() * 1e12:.2f}")
+    print(f"power_mw = {power * 1e3:.3f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Closed-loop transistor bench")
     parser.add_argument("--cost", action="store_true", help="time a 100 ns run of the whole loop and stop")
@@ -314,23 +348,16 @@ def main(argv=None):
         preset = presets(setting)
         for key in ("band", "vmid", "vtune", "kvco", "gain", "refbuf_delay"):
             print(f"preset_{key} = {preset[key]:.6g}")
-        stop = COST_TIME if arguments.cost else RUN_TIME
-        first, result, time, wave = closed_loop(setting, preset, stop)
+        if not arguments.cost and setting.corner not in WHOLE_RUN:
+            raise SpiceError(f"at {setting.corner} the whole transistor run exceeds its 30 minutes, and the "
+                             "fallback runs (behavioural oscillator and dividers, ten transistor cycles) are not built")
+        first, result, time, wave = closed_loop(setting, preset, COST_TIME if arguments.cost else RUN_TIME)
         print(f"run_cpu_s = {result.cpu_seconds:.1f}")
         print(f"run_points = {result.points}")
         if arguments.cost:
             print(f"projected_cpu_min = {result.cpu_seconds * RUN_TIME / COST_TIME / 60:.1f}")
-            return 0
-        error, errors, window = measure.lock_error(time, wave["refck"], wave["fb"], setting.vdd / 2, PERIOD)
-        power = measure.mean_power(time, wave["supply"], setting.vdd, *window)
-        reference = measure.crossings(time, wave["refck"], setting.vdd / 2)
-        history = measure.pair_edges(reference[reference + PERIOD <= time[-1]], measure.crossings(time, wave["fb"], setting.vdd / 2), PERIOD)
-        away = np.flatnonzero(np.abs(history - errors.mean()) > SETTLED)
-        print(f"initial_error_ps = {history[2] * 1e12:.1f}")
-        print(f"settle_ns = {(reference[away[-1] + 1] - reference[0]) * 1e9 if away.size else 0.0:.0f}")
-        print(f"lock_error_ps = {error * 1e12:.2f}")
-        print(f"static_error_ps = {errors.mean() * 1e12:.2f}")
-        print(f"power_mw = {power * 1e3:.3f}")
+        else:
+            report(setting, time, wave)
         return 0
     except (SpiceError, cosim.CosimError, measure.MeasureError, OSError) as error:
         print(f"loop bench failed at {setting.corner}: {error}", file=sys.stderr)
