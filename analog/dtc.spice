@@ -155,4 +155,52 @@ xdrivep_c5 plate_c5 c5   vdd      vdd sky130_fd_pr__pfet_01v8 w=13.44 l=0.15 nf=
 xdriven_c5 plate_c5 c5   vss      vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 nf=32 ad=1.9488 as=2.0706 pd=22.72 ps=24.14
 xload_c5   plate_c5 ramp plate_c5 vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.36 nf=32 ad=1.9488 as=2.0706 pd=22.72 ps=24.14
 
+* ------------------------------------------------------------------------------
+* Wire estimates
+* ------------------------------------------------------------------------------
+
+* Two mirrored rows of eight 10 um load columns face an 80 um ramp spine, with
+* the edge path at its centre and the decoder and code pins at its left end.
+
+* edge path
+cw_in       in        vss  1.5f    $ wire, about 10 um
+cw_inverted inverted  vss  1.2f    $ wire, about 8 um
+cw_enable   enable    vss  0.8f    $ wire, about 5 um
+cw_drive    drive     vss  1.8f    $ wire, about 12 um
+cw_ramp     ramp      vss  28.5f   $ wire, about 190 um
+cw_sense    sense     vss  0.8f    $ wire, about 5 um
+cw_waiting  waiting   vss  1.2f    $ wire, about 8 um
+cw_done     done      vss  1.5f    $ wire, about 10 um
+cw_out      out       vss  1.5f    $ wire, about 10 um
+
+* code inputs and decoder
+cw_c0       c0        vss  14f     $ wire, about 95 um
+cw_c1       c1        vss  14f     $ wire, about 95 um
+cw_c2       c2        vss  14f     $ wire, about 95 um
+cw_c3       c3        vss  14f     $ wire, about 95 um
+cw_c4       c4        vss  14f     $ wire, about 95 um
+cw_c5       c5        vss  14f     $ wire, about 95 um
+cw_c6       c6        vss  1.5f    $ wire, about 10 um
+cw_c7       c7        vss  3.8f    $ wire, about 25 um
+cw_c8       c8        vss  1.5f    $ wire, about 10 um
+cw_c9       c9        vss  16.5f   $ wire, about 110 um
+cw_lower1   lower1    vss  3f      $ wire, about 20 um
+cw_lower3   lower3    vss  3f      $ wire, about 20 um
+
+* segment lines
+cw_t1       t1        vss  2.3f    $ wire, about 15 um
+cw_t2       t2        vss  3.8f    $ wire, about 25 um
+cw_t3       t3        vss  5.3f    $ wire, about 35 um
+cw_upper1   upper1    vss  9.8f    $ wire, about 65 um
+cw_t5       t5        vss  8.3f    $ wire, about 55 um
+cw_t6       t6        vss  9.8f    $ wire, about 65 um
+cw_t7       t7        vss  11f     $ wire, about 75 um
+cw_t9       t9        vss  2.3f    $ wire, about 15 um
+cw_t10      t10       vss  3.8f    $ wire, about 25 um
+cw_t11      t11       vss  5.3f    $ wire, about 35 um
+cw_upper3   upper3    vss  9.8f    $ wire, about 65 um
+cw_t13      t13       vss  8.3f    $ wire, about 55 um
+cw_t14      t14       vss  9.8f    $ wire, about 65 um
+cw_t15      t15       vss  11f     $ wire, about 75 um
+
 .ends dtc

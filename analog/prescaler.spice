@@ -23,6 +23,10 @@ xp4       q        y        vdd      vdd  sky130_fd_pr__pfet_01v8  w=1.50 l=0.15
 xn4       q        y        s3       vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26   $ weaker than xn2 and xn3 to hold the dip shallow
 xn5       s3       ck       vss      vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26   $ as xn4
 
+* wire estimates
+cw_x      x        vss      0.5f    $ wire, about 3 um
+cw_y      y        vss      0.5f    $ wire, about 3 um
+
 .ends prescaler_flop
 
 * ------------------------------------------------------------------------------
@@ -42,6 +46,10 @@ xn3       s2       ck       vss      vss  sky130_fd_pr__nfet_01v8  w=1.00 l=0.15
 xp4       q        y        vdd      vdd  sky130_fd_pr__pfet_01v8  w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58  ps=2.58   $ q clocks the next stage and feeds the decode
 xn4       q        y        s3       vss  sky130_fd_pr__nfet_01v8  w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88  ps=1.88   $ q changes at every edge, so no dip to guard
 xn5       s3       ck       vss      vss  sky130_fd_pr__nfet_01v8  w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88  ps=1.88   $ as xn4
+
+* wire estimates
+cw_x      x        vss      0.5f    $ wire, about 3 um
+cw_y      y        vss      0.5f    $ wire, about 3 um
 
 .ends prescaler_toggle
 
@@ -101,5 +109,34 @@ xp10      nr       r        vdd      vdd  sky130_fd_pr__pfet_01v8  w=1.00 l=0.15
 xn11      nr       r        vss      vss  sky130_fd_pr__nfet_01v8  w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58  ps=2.58   $ as xp10
 xp11      out      nr       vdd      vdd  sky130_fd_pr__pfet_01v8  w=3.00 l=0.15 ad=0.870 as=0.870 pd=6.58  ps=6.58   $ sharp rising edge into the DTC input
 xn12      out      nr       vss      vss  sky130_fd_pr__nfet_01v8  w=1.50 l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58   $ as xp11
+
+* ------------------------------------------------------------------------------
+* Wire estimates
+* ------------------------------------------------------------------------------
+
+* One 40 um cell row: counter b, counter a, decode and z gates, flop 1, flop 2,
+* the retiming flop and the output buffer, with ck entering over the flops.
+
+* clock
+cw_ck      ck       vss  4.5f    $ wire, about 30 um
+
+* core flops
+cw_x1      x1       vss  0.6f    $ wire, about 4 um
+cw_y1      y1       vss  0.5f    $ wire, about 3 um
+cw_q1      q1       vss  0.8f    $ wire, about 5 um
+cw_nq1     nq1      vss  2.3f    $ wire, about 15 um
+cw_q2      q2       vss  1.2f    $ wire, about 8 um
+
+* counter and swallow
+cw_qa      qa       vss  1.8f    $ wire, about 12 um
+cw_qb      qb       vss  1.5f    $ wire, about 10 um
+cw_mc      mc       vss  1.5f    $ wire, about 10 um
+cw_swallow swallow  vss  0.8f    $ wire, about 5 um
+
+* retiming and output
+cw_z       z        vss  2.3f    $ wire, about 15 um
+cw_r       r        vss  0.6f    $ wire, about 4 um
+cw_nr      nr       vss  0.5f    $ wire, about 3 um
+cw_out     out      vss  0.9f    $ wire, about 6 um
 
 .ends prescaler

@@ -58,10 +58,10 @@ xbuffer9 code9 0 0 vdd vdd c9 sky130_fd_sc_hd__buf_2
 
 xdut in c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 out vdd 0 dtc
 
-* Stand-ins until analog/pfd.spice and analog/bbpd.spice land: a kit flop clock
-* pin for pfd fb and 5 fF of MIM for bbpd d.
-xfb out vdd vdd 0 0 vdd vdd fb_q sky130_fd_sc_hd__dfrtp_1
-xd  out 0 sky130_fd_pr__cap_mim_m3_1 w=1.58 l=1.58
+* Only the fb and d pins load the output, so the reference pins are held low
+* and the detector outputs are left open.
+xpfd  0 out up upb dn dnb vdd 0             pfd
+xbbpd 0 out q  0 0 0 0 0 0 vdd 0            bbpd
 
 .control
 set num_threads=1

@@ -31,9 +31,9 @@ xchoose held    toggled  select  0  0  vdd  vdd  chosen  sky130_fd_sc_hd__mux2_1
 xmcbuf  chosen  0  0  vdd  vdd  mc       sky130_fd_sc_hd__buf_2
 cw_mc   mc      0  5f                                           $ wire
 
-* The toggle is clocked from the load's output about 3 ns after each output edge,
-* the late end of the range where the reference edge falls in lock.
-xsense  fb      0  0  vdd  vdd  delay0   sky130_fd_sc_hd__inv_1
+* The toggle is clocked about 3 ns after each edge of the DTC output, the late
+* end of the range where the reference edge falls in lock.
+xsense  fb      0  0  vdd  vdd  delay0   sky130_fd_sc_hd__buf_1
 xdelay1 delay0  0  0  vdd  vdd  delay1   sky130_fd_sc_hd__dlygate4sd3_1
 xdelay2 delay1  0  0  vdd  vdd  delay2   sky130_fd_sc_hd__dlygate4sd3_1
 xdelay3 delay2  0  0  vdd  vdd  delay3   sky130_fd_sc_hd__dlygate4sd3_1
@@ -50,9 +50,8 @@ xtoggle delay7  toggledb  0  0  vdd  vdd  toggled  toggledb  sky130_fd_sc_hd__df
 xdut   ck  mc  out  supply  0  prescaler
 cw_out out 0   5f                                               $ wire
 
-* Stand-in for the DTC input (two kit inverters) until the dtc cell is in analog/
-xload1 out 0  0  vdd  vdd  fb     sky130_fd_sc_hd__inv_2
-xload2 out 0  0  vdd  vdd  spare  sky130_fd_sc_hd__inv_2
+* DTC held at code 0
+xload  out 0 0 0 0 0 0 0 0 0 0 fb vdd 0 dtc
 
 * ------------------------------------------------------------------------------
 * Runs
