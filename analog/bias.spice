@@ -71,4 +71,21 @@ xrmidtop   vdd     vmid    vss     sky130_fd_pr__res_xhigh_po  w=0.69  l=31.7
 xrmidbot   vmid    midlow  vss     sky130_fd_pr__res_xhigh_po  w=0.69  l=31.7
 xmmiden    midlow  en      vss     vss  sky130_fd_pr__nfet_01v8  w=2    l=0.5  ad=0.58   as=0.58   pd=4.58    ps=4.58
 
+* ------------------------------------------------------------------------------
+* Wire estimates
+* ------------------------------------------------------------------------------
+
+* The block is placed beside the pump and filter, about 50 um from the pump's
+* iref. The oscillator and divider inputs are about 200 and 250 um away.
+cw_ivco    ivco    vss     30f     $ wire, about 200 um
+cw_idiv    idiv    vss     38f     $ wire, about 250 um
+cw_icp     icp     vss     7.5f    $ wire, about 50 um
+cw_vmid    vmid    vss     4.5f    $ wire, about 30 um
+cw_pgate   pgate   vss     7.5f    $ wire, about 50 um
+cw_nbias   nbias   vss     1.5f    $ wire, about 10 um
+cw_tail    tail    vss     0.8f    $ wire, about 5 um
+cw_load    load    vss     1.5f    $ wire, about 10 um
+cw_sense   sense   vss     3f      $ wire, about 20 um
+cw_vref    vref    vss     3f      $ wire, about 20 um
+
 .ends bias

@@ -171,4 +171,23 @@ xmbmir2  vdump  bmir   vss    vss  sky130_fd_pr__nfet_01v8  w=2    l=4          
 * Reservoir for the dump current pulses (1.8 pF)
 xcdump   vdump  vss    sky130_fd_pr__cap_mim_m3_1  w=30  l=30
 
+* ------------------------------------------------------------------------------
+* Wire estimates
+* ------------------------------------------------------------------------------
+
+* The NMOS units lie in three interleaved rows of about 75 um, with the PMOS
+* mirror and the switches above them and the follower at the right end
+cw_out     out    vss  4.5f    $ wire, about 30 um
+cw_vdump   vdump  vss  4.5f    $ wire, about 30 um
+cw_upk     upk    vss  1.5f    $ wire, about 10 um
+cw_dnk     dnk    vss  1.5f    $ wire, about 10 um
+cw_dns     dns    vss  11f     $ wire, about 75 um
+cw_cps     cps    vss  11f     $ wire, about 75 um
+cw_iref    iref   vss  24f     $ wire, about 160 um
+cw_vbp     vbp    vss  6f      $ wire, about 40 um
+cw_bvbp    bvbp   vss  2.3f    $ wire, about 15 um
+cw_bmir    bmir   vss  1.5f    $ wire, about 10 um
+cw_vcn     vcn    vss  12f     $ wire, about 80 um
+cw_bvcp    bvcp   vss  2.3f    $ wire, about 15 um
+
 .ends cp

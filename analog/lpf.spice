@@ -38,4 +38,13 @@ xmhold   vtune  hold   vmid   vss  sky130_fd_pr__nfet_01v8  w=2  l=0.5  ad=0.58 
 * R1 C1 = 0.96 us and take about 5 us to reach vmid within 5 mV.
 xmholdc1 zero   hold   vmid   vss  sky130_fd_pr__nfet_01v8  w=2  l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
 
+* ------------------------------------------------------------------------------
+* Wire estimates
+* ------------------------------------------------------------------------------
+
+* R1 is folded beside the C1 plate with both ends at one corner, where the
+* two hold switches sit
+cw_zero  zero  vss  1.5f  $ wire, about 10 um
+cw_hold  hold  vss  3f    $ wire, about 20 um
+
 .ends lpf

@@ -34,4 +34,24 @@ xdnt     dna   vss   vss   vdd  vdd  dn         sky130_fd_sc_hd__inv_1
 xdncn    dnb   qdn   vss   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.35  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  $ long channels match two kit inverters
 xdncp    dnb   qdn   vdd   vdd  sky130_fd_pr__pfet_01v8  w=0.64  l=0.35  ad=0.1856  as=0.1856  pd=1.86  ps=1.86
 
+* ------------------------------------------------------------------------------
+* Wire estimates
+* ------------------------------------------------------------------------------
+
+* The up and dn paths are placed in two mirrored cell rows of about 20 um,
+* with the reset gates at the shared end
+cw_qup   qup   vss  1.5f  $ wire, about 10 um
+cw_qdn   qdn   vss  1.5f  $ wire, about 10 um
+cw_rst   rst   vss  0.3f  $ wire, about 2 um
+cw_rstb  rstb  vss  2.3f  $ wire, about 15 um
+cw_upa   upa   vss  0.3f  $ wire, about 2 um
+cw_dna   dna   vss  0.3f  $ wire, about 2 um
+
+* Route upb and dnb exactly like up and dn. At typical, each complement rises
+* about 15 ps later for every fF added to its output.
+cw_up    up    vss  1.2f  $ wire, about 8 um
+cw_upb   upb   vss  1.2f  $ wire, about 8 um
+cw_dn    dn    vss  1.2f  $ wire, about 8 um
+cw_dnb   dnb   vss  1.2f  $ wire, about 8 um
+
 .ends pfd
