@@ -10,6 +10,8 @@ BENCH   ?= vco
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BUILD   := build
 
+export PDK_ROOT ?= /opt/pdk
+
 .PHONY: all loop loop-cost plots rtl unit pytest signoff pending test bench clean
 
 all: loop
@@ -27,8 +29,10 @@ loop-cost:
 bench:
 	$(SIGNOFF) sim signoff/desqo.toml $(BENCH) --corner $(CORNER)
 
+LOOP_RUN ?= $(BUILD)/signoff/desqo/spec/loop/$(CORNER)
+
 plots:
-	$(PYTHON) -m desqo.plots $(BUILD)/signoff/desqo.sim.loop/spec/loop/$(CORNER) doc/img --corner $(CORNER)
+	$(PYTHON) -m desqo.plots $(LOOP_RUN) doc/img --corner $(CORNER)
 
 # ------------------------------------------------------------------------------
 # Logic

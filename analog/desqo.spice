@@ -55,6 +55,8 @@ cw_outn    outn    vss  8f
 cw_ckpre   ckpre   vss  8f
 cw_divout  divout  vss  5f
 cw_up      up      vss  3f
+cw_upb     upb     vss  3f
 cw_dn      dn      vss  3f
+cw_dnb     dnb     vss  3f
 
 .ends desqo

@@ -82,7 +82,7 @@ signoff/desqo.toml BENCH, schematic with estimated wire loads).
 Block       Structure                                                         Typical figure (bench)
 ==========  ================================================================  ===================================
 refbuf      kit inv_4 and inv_16 from the 50 ohm reference                    24 ps rise, 74 ps delay (pfd)
-pfd         two kit dfrtp_1 flops, and2_1 and inv_1 reset                     263 ps reset pulse (pfd)
+pfd         two kit dfrtp_1 flops, and2_1 and inv_1 reset                     290 ps reset pulse (pfd)
 cp          repeated 2/2 units with wide-swing cascodes, dump-node follower   1.34% worst mismatch (cp)
 lpf         R1 118 kohm xhigh_po, C1 8.1 pF MIM, hold switches to vmid         zero 167 kHz, pole 5.0 MHz
 vco         NMOS and PMOS lvt pairs, 1.53 mA tail, pfet varactors, 5-bit MIM  2.844 to 3.409 GHz (vco)

@@ -80,3 +80,103 @@ schematic unless a note says otherwise.
    state after the first of several runs in one deck. Decks that loop over operating points
    therefore hold no co-simulated logic, and the behavioural oscillator uses a behavioural
    capacitor instead of ddt().
+
+5. Oscillator
+=============
+
+5.1 Standard-threshold pairs
+   The NMOS and PMOS pairs in standard-threshold devices needed more than 1.8 V of
+   gate-source drop between them and left the tail 0.06 V. The pairs are low-threshold.
+
+5.2 Model bins by total width
+   Runs without the hsa compatibility mode picked model bins by total width, so a
+   16-finger 0.42 um switch got a bin with negative mobility. Every run uses the start-up
+   file that signoff writes, which bins by finger width.
+
+5.3 Band bank that did not scale
+   In the first bank the switch parasitics did not scale with the bit weight (a 24 MHz step
+   against 16 MHz at code 15 to 16), and long pull-up PMOS gave an off-state Q of 11. Each
+   bit is now made of equal units, and the plates are biased through 100 kohm xhigh_po from
+   the inverted bit.
+
+5.4 Start kick across the coil
+   A 0.5 V .ic across the coil drove about 108 mA through it at the operating point, and some
+   band codes stalled. The kick is 0.1 V.
+
+5.5 Drift with temperature
+   The PMOS varactor's capacitance rises with temperature, which moved a fixed band by
+   -17 MHz from -40 to 125 C and exceeded the reach above vmid when hot. A second varactor
+   pair with its well at the tank common mode cancels most of it.
+
+6. Divider
+==========
+
+6.1 Clock stack without headroom
+   Latches with their clock gates DC coupled at vdd/2 never toggled, because a stack of three
+   devices has no headroom with threshold and body effect near 1 V. The clock pairs are AC
+   coupled and rebiased at 0.7 vdd.
+
+6.2 Self-biased converters
+   AC-coupled self-biased inverters as CML-to-CMOS converters gave 23 to 38 ps of spacing
+   error under mismatch, because each inverter's threshold offset becomes duty error. Each
+   phase now has a differential converter with a mirror load.
+
+6.3 Converter mirror offset
+   The mirror-load converters still gave up to 10 ps under mismatch, set by the mirror's
+   offset. A wide short input pair, 1 um mirror fingers and larger load resistors reduce it.
+
+6.4 Ring at its balanced point
+   A noiseless ring sat at its balanced point and never divided. Benches and the loop start
+   the I latch 80 mV unbalanced with .ic.
+
+6.5 Slow coupling bias
+   Coupling nodes biased through 50 kohm settled over 5 to 10 ns. They are biased through
+   10 kohm.
+
+7. Bang-bang flop
+=================
+
+7.1 Fixed reference input
+   A latch input compared against a fixed mid-rail reference put the threshold more than
+   120 ps late, because the full-swing side overpowered the reference side. The latch takes
+   d and its complement.
+
+7.2 Input switched off during evaluation
+   With rail-to-rail inputs an edge arriving during evaluation turned off the input of the
+   side that was ahead, and the latch parked near mid-rail within 2 ps of the threshold at
+   the slow corner. Weak always-on bypass devices on both sides keep it deciding.
+
+7.3 Trim loads behind series switches
+   The first trim loads used a series switch to ground whose off-state junction capacitance
+   did not scale, which gave up to 0.8 LSB of DNL. Each load plate is now driven by an
+   inverter, one finger per unit.
+
+7.4 Small trim resistors
+   The small trim resistors mismatched by 4% each, which gave 4 to 12 ps of offset in
+   mismatch samples. They are 2.85 by 8.16 um.
+
+8. Detector, pump and bias
+==========================
+
+8.1 Pump units ratioed with nf
+   Up and down currents ratioed with nf were up to 12% apart, because the model bins on
+   total width. The pump repeats identical 2/2 units.
+
+8.2 Fixed dump node
+   With the off branch dumped into a fixed half-supply node, charge sharing at each switch
+   edge made the pump lock 36 to 94 ps off zero. A follower holds the dump node at the
+   output voltage.
+
+8.3 Complement outputs early
+   The detector's complements led the true outputs by about 24 ps, a charge error of
+   -0.8 fC a cycle. Keepers and a tuned transmission gate did not hold over corners, so each
+   complement now comes from one slow inverter matched to the two kit inverters of the true
+   path.
+
+8.4 Bias loop margin
+   The first bias loop had 39 to 52 degrees of phase margin. A larger gate capacitor gives
+   68 to 76 degrees.
+
+8.5 Follower headroom
+   The dump-node follower lost up to 14 mV at an output of 1.3 V on the slow supply. Its
+   cascode-bias diode is wider.
