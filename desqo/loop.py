@@ -330,8 +330,9 @@ def report(setting, time, wave):
     history = measure.pair_edges(reference, measure.crossings(time, wave["fb"], setting.vdd / 2), PERIOD)
     away = np.flatnonzero(np.abs(history - errors.mean()) > SETTLED)
     settle = reference[away[-1] + 1] - reference[0] if away.size else 0.0
-    np.savetxt(setting.folder / "loop_history.csv", np.column_stack([reference, history, np.interp(reference, time, wave["vtune"])]),
-               delimiter=",", header="reference edge (s), feedback minus reference (s), vtune (V)")
+    vtune = measure.cycle_means(time, wave["vtune"], reference, PERIOD)
+    np.savetxt(setting.folder / "loop_history.csv", np.column_stack([reference, history, vtune]),
+               delimiter=",", header="reference edge (s), feedback minus reference (s), vtune over the cycle (V)")
     print(f"initial_error_ps = {history[2] * 1e12:.1f}")
     print(f"settle_ns = {settle * 1e9:.0f}")
     print(f"lock_error_ps = {error * 1e12:.2f}")

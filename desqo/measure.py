@@ -110,3 +110,17 @@ def mean_power(time, current, volts, start, stop):
     drawn = -np.interp(grid, time, current)
     energy = np.sum((drawn[1:] + drawn[:-1]) / 2 * np.diff(grid)) * volts
     return float(energy / (stop - start))
+
+
+def cycle_means(time, value, starts, period):
+    """Mean of value over each cycle [start, start + period], by trapezoids on the samples."""
+    time, value = _checked(time, value)
+    means = []
+    for start in np.asarray(starts, float):
+        stop = start + period
+        if not time[0] <= start < stop <= time[-1]:
+            raise MeasureError(f"cycle {start:g} to {stop:g} s lies outside the run")
+        grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
+        sampled = np.interp(grid, time, value)
+        means.append(np.sum((sampled[1:] + sampled[:-1]) / 2 * np.diff(grid)) / period)
+    return np.array(means)

@@ -24,7 +24,7 @@ def lock_transient(folder, output, title):
     top.set_ylim(-150, 60)
     top.set_title(title, fontsize=9)
     bottom.plot(edge * 1e6, vtune, linewidth=0.8)
-    bottom.set_ylabel("vtune (V)")
+    bottom.set_ylabel("vtune, cycle mean (V)")
     bottom.set_xlabel("time (us)")
     for axes in (top, bottom):
         axes.grid(linewidth=0.3)

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from desqo.measure import MeasureError, crossings, lock_error, mean_power, pair_edges, read_columns
+from desqo.measure import MeasureError, crossings, cycle_means, lock_error, mean_power, pair_edges, read_columns
 
 PERIOD = 10e-9
 VDD = 1.8
@@ -129,6 +129,19 @@ def test_mean_power_refuses_a_window_outside_the_run():
     time = np.linspace(0, 10e-9, 11)
     with pytest.raises(MeasureError):
         mean_power(time, -np.ones_like(time), 1.8, 5e-9, 20e-9)
+
+
+def test_cycle_means_remove_the_ripple_and_keep_the_trend():
+    time = np.linspace(0, 100e-9, 100001)
+    value = 0.9 + 1e6 * time + 0.05 * np.sin(2 * np.pi * time / PERIOD)
+    means = cycle_means(time, value, [10e-9, 50e-9], PERIOD)
+    assert means == pytest.approx([0.9 + 15e-3, 0.9 + 55e-3], abs=1e-6)
+
+
+def test_cycle_means_refuse_a_cycle_past_the_run():
+    time = np.linspace(0, 10e-9, 11)
+    with pytest.raises(MeasureError):
+        cycle_means(time, np.ones_like(time), [5e-9], PERIOD)
 
 
 # ------------------------------------------------------------------------------
