@@ -86,7 +86,7 @@ pfd         two kit dfrtp_1 flops, and2_1 and inv_1 reset                     29
 cp          repeated 2/2 units with wide-swing cascodes, dump-node follower   1.34% worst mismatch (cp)
 lpf         R1 118 kohm xhigh_po, C1 8.1 pF MIM, hold switches to vmid         zero 167 kHz, pole 5.0 MHz
 vco         NMOS and PMOS lvt pairs, 1.53 mA tail, pfet varactors, 5-bit MIM  2.844 to 3.409 GHz (vco)
-coil        3 nH pi model, Q 11 at 3.125 GHz                                  Q 10.99 (.ac run)
+coil        3 nH pi model, Q 11 at 3.125 GHz                                  Q 10.99 (one .ac run, no bench)
 iqdiv       two CML latches, AC-coupled clocks, per-phase converters          0.20 ps spacing, 17.9 mW (iqdiv)
 prescaler   TSPC 4/3 core, asynchronous divide by 4, retiming flop            16 and 15 exact (prescaler)
 dtc         falling ramp with 15 unary and 6 binary nfet load groups          1063 ps span, 1.04 ps step (dtc)
