@@ -224,7 +224,7 @@ def reference_delay(setting):
         "xbbpd refck fb q o0 o1 o2 o3 o4 o5 vdd 0 bbpd",
         "cw_refck refck 0 12f",
         *driven("fb", 0),
-        *[line for index in range(6) for line in driven(f"o{index}", 0)],
+        *[line for index in range(6) for line in driven(f"o{index}", bits(BBPD_TRIM, 6)[index])],
         ".options method=trap", transient(20e-9, 2e-12), ".control", "run",
         "wrdata refbuf_delay.txt v(refin) v(refck)", ".endc",
     ]
@@ -353,6 +353,8 @@ def main(argv=None):
             raise SpiceError(f"at {setting.corner} the whole transistor run exceeds its 30 minutes, and the "
                              "fallback runs (behavioural oscillator and dividers, ten transistor cycles) are not built")
         first, result, time, wave = closed_loop(setting, preset, COST_TIME if arguments.cost else RUN_TIME)
+        if result.cpu_seconds is None or result.points is None:
+            raise SpiceError("the loop run's log gives no analysis time or point count")
         print(f"run_cpu_s = {result.cpu_seconds:.1f}")
         print(f"run_points = {result.points}")
         if arguments.cost:

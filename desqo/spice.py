@@ -77,6 +77,8 @@ def preamble(setting, *, kit=("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_2"
 
 @dataclass
 class Run:
+    """A finished run; cpu_seconds and points are None where the log does not give them."""
+
     log: str
     cpu_seconds: float
     points: int
@@ -97,7 +99,7 @@ def run(setting, name, title, body):
         raise SpiceError(f"ngspice reported '{bad[0].strip()}'; see {log}")
     cpu = re.search(r"(?m)^Total analysis time \(seconds\) = *(\S+)", done.stdout)
     points = re.search(r"(?m)^No\. of Data Rows : *(\d+)", done.stdout)
-    return Run(done.stdout, float(cpu[1]) if cpu else 0.0, int(points[1]) if points else 0)
+    return Run(done.stdout, float(cpu[1]) if cpu else None, int(points[1]) if points else None)
 
 
 def values(log, names):

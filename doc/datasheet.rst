@@ -75,18 +75,20 @@ vdd, vss                           supply     1.8 V and ground
 =========
 
 Each block is one hand-written subcircuit in analog/. The table gives its structure and its
-main figure at the typical corner, from the block's own bench (signoff sim
-signoff/desqo.toml BENCH, schematic with estimated wire loads).
+main figure at the typical corner, from the block's own bench in the run of section 6
+(schematic with estimated wire loads). The filter's zero and pole are computed from R1, C1
+and the vtune-node capacitance that the vco bench measures, and the coil's figures come from
+the .ac run in tests/test_coil.py.
 
 ==========  ================================================================  ===================================
 Block       Structure                                                         Typical figure (bench)
 ==========  ================================================================  ===================================
-refbuf      kit inv_4 and inv_16 from the 50 ohm reference                    24 ps rise, 74 ps delay (pfd)
+refbuf      kit inv_4 and inv_16 from the 50 ohm reference                    24 ps rise, 76 ps delay (pfd)
 pfd         two kit dfrtp_1 flops, and2_1 and inv_1 reset                     290 ps reset pulse (pfd)
 cp          repeated 2/2 units with wide-swing cascodes, dump-node follower   1.34% worst mismatch (cp)
-lpf         R1 118 kohm xhigh_po, C1 8.1 pF MIM, hold switches to vmid         zero 167 kHz, pole 5.0 MHz
-vco         NMOS and PMOS lvt pairs, 1.53 mA tail, pfet varactors, 5-bit MIM  2.844 to 3.409 GHz (vco)
-coil        3 nH pi model, Q 11 at 3.125 GHz                                  Q 10.99 (one .ac run, no bench)
+lpf         R1 118 kohm xhigh_po, C1 8.1 pF MIM, hold switches to vmid         zero 167 kHz, pole 5.0 MHz (computed)
+vco         NMOS and PMOS lvt pairs, 1.53 mA tail, pfet varactors, 5-bit MIM  2.839 to 3.402 GHz (vco)
+coil        3 nH pi model, Q 11 at 3.125 GHz                                  Q 10.99, 3.07 nH (test_coil)
 iqdiv       two CML latches, AC-coupled clocks, per-phase converters          0.20 ps spacing, 17.9 mW (iqdiv)
 prescaler   TSPC 4/3 core, asynchronous divide by 4, retiming flop            16 and 15 exact (prescaler)
 dtc         falling ramp with 15 unary and 6 binary nfet load groups          1063 ps span, 1.04 ps step (dtc)
@@ -95,8 +97,9 @@ bias        OTA across a 90 kohm xhigh_po, mirrors for 100, 100 and 10 uA      1
 ==========  ================================================================  ===================================
 
 The tank's temperature drift is cancelled by a second varactor pair whose well sits at the
-tank common mode. With one band held, the oscillator moves by -0.2 to +5.1 MHz from -40 to
-125 C (vcodrift bench), against -17 MHz without the pair.
+tank common mode. With one band held, the oscillator moves by +0.5 to +5.6 MHz from -40 to
+125 C over the supply range (vcodrift bench in the run of section 6), against about -17 MHz
+without the pair in the bench's first runs.
 
 5. Closed loop
 ==============

@@ -128,7 +128,7 @@ The plan was read once more against the specification. The cases below held.
        holds its temperature fixed.
      - high
      - A second varactor pair with its well at the tank common mode cancels most of the drift
-       (from -17 MHz to within 5 MHz).
+       (from about -17 MHz to within +6 MHz).
      - vcodrift bench rows band_reach_after_warming (met at 1.71, 1.80 and 1.89 V). A tied race
        that keeps a band 17 MHz off is still short at 1.71 V: pending.
    * - 13

@@ -106,7 +106,7 @@ schematic unless a note says otherwise.
 5.5 Drift with temperature
    The PMOS varactor's capacitance rises with temperature, which moved a fixed band by
    -17 MHz from -40 to 125 C and exceeded the reach above vmid when hot. A second varactor
-   pair with its well at the tank common mode cancels most of it.
+   pair with its well at the tank common mode cancels most of it, leaving +0.5 to +5.6 MHz.
 
 6. Divider
 ==========
