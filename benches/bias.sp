@@ -30,7 +30,7 @@ vmicp  icp  icpload  0
 * Copies of the oscillator and divider input diodes, kept small to hold this
 * bench short
 xmlvco ivcoload ivcoload 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xmldiv idivload idivload 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.5      ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmldiv idivload idivload 0 0 sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
 * The pump idles with its output held at vmid by the filter's hold switch
 xcp    0 vdd 0 vdd vtune icpload vdd vdd 0 vdd 0 cp
@@ -50,8 +50,13 @@ meas tran vmid_v   find v(vmid)   at=1.35m
 meas tran supply_a find i(vmsupply) at=1.35m
 meas tran off_a    avg  i(vmsupply) from=1.5m to=1.6m
 
-* Supply at which icp first reaches half its settled value
+* Supply at which icp first reaches half its settled value. The threshold is
+* held at 1 uA or more, because a reference that never starts would otherwise
+* cross a threshold of a few pA at once and pass.
 let icp_edge = 0.5*icp_a
+if icp_edge < 1e-6
+  let icp_edge = 1e-6
+end
 meas tran startup_s when i(vmicp)=$&icp_edge rise=1
 meas tran startup_v find v(vdd) at=$&startup_s
 

@@ -12,7 +12,7 @@ DESQO charge pump bench
 vdd    vdd   0  {vdd}
 xbias  vdd ivco idiv icp vmid vdd 0 bias
 xlvco  ivco ivco 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xldiv  idiv idiv 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xldiv  idiv idiv 0 0 sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
 * ------------------------------------------------------------------------------
 * Drive

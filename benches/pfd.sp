@@ -12,7 +12,7 @@ DESQO phase-frequency detector bench
 vdd    vdd     0  {vdd}
 xbias  vdd ivco idiv icp vmid vdd 0 bias
 xlvco  ivco ivco 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xldiv  idiv idiv 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xldiv  idiv idiv 0 0 sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
 * 50 ohm sources with 50 ps edges into two reference buffers. The feedback
 * edges move by -100, -20, -5, 0, 5, 20 and 100 ps, two cycles each, and the
@@ -42,13 +42,14 @@ xfbbuf  fbin   fb   vdd 0 refbuf
 * Clock loads
 * ------------------------------------------------------------------------------
 
-* Both clocks carry the refck load, so the detector's own offset is read
+* The logic clock buffer on ref is copied onto fb to balance the two clocks.
+* The flop's clock pin, with its falling-edge inverter, still loads ref about
+* 3 fF more than its data pin loads fb, as it does in the loop.
 xreflog ref 0 0 vdd vdd reflog sky130_fd_sc_hd__buf_2
 xfblog  fb  0 0 vdd vdd fblog  sky130_fd_sc_hd__buf_2
 
-* Stand-ins for the bang-bang flop inputs, to be swapped for bbpd once it lands
-xrefbb  ref 0 0 vdd vdd refbb  sky130_fd_sc_hd__inv_2
-xfbbb   fb  0 0 vdd vdd fbbb   sky130_fd_sc_hd__inv_2
+* bang-bang flop at mid trim
+xbbpd   ref fb q 0 0 0 0 0 vdd vdd 0 bbpd
 
 * wire
 cw_ref  ref  0  12f
