@@ -48,7 +48,8 @@ xmloadout  pgate   load    vdd     vdd  sky130_fd_pr__pfet_01v8  w=4    l=2    a
 xrref      sense   vss     vss     sky130_fd_pr__res_xhigh_po  w=1.41  l=60.9                                          $ 90 kohm, 10 uA at vref
 xmpass     sense   pgate   vdd     vdd  sky130_fd_pr__pfet_01v8  w=16   l=1    ad=4.64   as=4.64   pd=32.58   ps=32.58   $ mirror unit
 
-* About 17 pF of gate sets the dominant pole (phase margin 68 to 76 degrees)
+* About 12 pF of gate at typical sets the dominant pole (phase margin 68 to 76
+* degrees)
 xmcomp     vdd     pgate   vdd     vdd  sky130_fd_pr__pfet_01v8  w=100  l=20   nf=4  ad=14.5  as=21.75  pd=101.16  ps=151.74
 
 xmpgateoff pgate   en      vdd     vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.5  ad=0.29   as=0.29   pd=2.58    ps=2.58

@@ -22,7 +22,7 @@ xmref08  refs   iref   vss    vss  sky130_fd_pr__nfet_01v8  w=2    l=2          
 xmref09  refs   iref   vss    vss  sky130_fd_pr__nfet_01v8  w=2    l=2           ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * Cascode gate from a resistor-fed diode, which tracks the NMOS threshold
-xrcasc   vdd    vcn    vss    sky130_fd_pr__res_xhigh_po  w=0.69  l=63.4   $ about 5 uA into the diode
+xrcasc   vdd    vcn    vss    sky130_fd_pr__res_xhigh_po  w=0.69  l=63.4   $ about 4 uA into the diode
 xmcasc   vcn    vcn    vss    vss  sky130_fd_pr__nfet_01v8  w=1    l=4           ad=0.29   as=0.29   pd=2.58   ps=2.58   $ long, so the unit drains sit near 0.2 V
 xmcascc  vss    vcn    vss    vss  sky130_fd_pr__nfet_01v8  w=4    l=4           ad=1.16   as=1.16   pd=8.58   ps=8.58   $ decouples vcn from the switching edges
 
@@ -123,9 +123,9 @@ xmupo    upk    vbp    vdd    vdd  sky130_fd_pr__pfet_01v8  w=48   l=2    nf=4  
 * Steering switches
 * ------------------------------------------------------------------------------
 
-xmupsw   out    upb    upk    vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58   $ 2/0.15 keeps the drop near 0.2 V with body effect
+xmupsw   out    upb    upk    vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58   $ 0.07 V drop at 21 uA and out = 1.3 V, body effect included
 xmupdp   vdump  up     upk    vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15        ad=0.58   as=0.58   pd=4.58   ps=4.58   $ copy of the output switch
-xmdnsw   out    dn     dnk    vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58   $ 0.13 V drop at 21 uA fits out = 0.5 V
+xmdnsw   out    dn     dnk    vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58   $ 0.03 V drop at 21 uA and out = 0.5 V
 xmdndp   vdump  dnb    dnk    vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15        ad=0.29   as=0.29   pd=2.58   ps=2.58   $ copy of the output switch
 
 * ------------------------------------------------------------------------------

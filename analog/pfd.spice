@@ -21,9 +21,11 @@ xrstdel  rst   vss   vss   vdd  vdd  rstb       sky130_fd_sc_hd__inv_1
 * ------------------------------------------------------------------------------
 
 * A skew of 20 ps between a true output and its complement moves about 0.7 fC
-* per cycle at the pump. Each complement is one slow inverter sized to match
-* the two kit inverters of the true path, because an inverter tracks them over
-* corners far better than a transmission gate does.
+* per cycle at the pump. Each complement is one slow inverter, because it
+* tracks the kit cells over corners better than a transmission gate does. Its
+* falling edge, which turns the pump on, lands within 2 ps of the true output
+* at typical, 9 ps early at fast and 21 ps late at slow. Its rising edge at
+* reset trails by 80 to 108 ps on both sides, so most of that overlap cancels.
 xupa     qup   vss   vss   vdd  vdd  upa        sky130_fd_sc_hd__inv_1
 xupt     upa   vss   vss   vdd  vdd  up         sky130_fd_sc_hd__inv_1
 xupcn    upb   qup   vss   vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.35  ad=0.1218  as=0.1218  pd=1.42  ps=1.42  $ long channels match two kit inverters
@@ -47,8 +49,8 @@ cw_rstb  rstb  vss  2.3f  $ wire, about 15 um
 cw_upa   upa   vss  0.3f  $ wire, about 2 um
 cw_dna   dna   vss  0.3f  $ wire, about 2 um
 
-* Route upb and dnb exactly like up and dn. At typical, each complement rises
-* about 15 ps later for every fF added to its output.
+* Route upb and dnb exactly like up and dn. At typical, each complement falls
+* about 9 ps and rises about 22 ps later for every fF added to its output.
 cw_up    up    vss  1.2f  $ wire, about 8 um
 cw_upb   upb   vss  1.2f  $ wire, about 8 um
 cw_dn    dn    vss  1.2f  $ wire, about 8 um

@@ -16,7 +16,9 @@ xldiv  idiv idiv 0 0 sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12
 
 * 50 ohm sources with 50 ps edges into two reference buffers. The feedback
 * edges move by -100, -20, -5, 0, 5, 20 and 100 ps, two cycles each, and the
-* second cycle of each pair is measured.
+* second cycle of each pair is measured. The second buffer stands in for the
+* DTC, whose own delay would move the zero point at each corner. Its edges
+* are faster than the DTC's.
 vref   refsrc  0  pulse(0 {vdd} 5n 50p 50p 4.95n 10n)
 rref   refsrc  refin  50
 vfb    fbsrc   0  pwl(
