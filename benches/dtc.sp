@@ -14,8 +14,7 @@ vdd vdd 0 {vdd}
 
 * Stand-in for the iqdiv ckpre buffer: a kit inverter fed with 40 ps edges at
 * 1.6 GHz, so the prescaler held at divide-by-16 gives exactly 100 MHz. The
-* source starts high so that ck starts low and every TSPC stage has a defined
-* operating point.
+* source starts high, so ck starts low and drives every TSPC input stage.
 vclock     clock 0  pulse({vdd} 0 0 40p 40p 272.5p 625p)
 xclock     clock 0  0   vdd vdd ck sky130_fd_sc_hd__inv_4
 cw_ck      ck    0  8f                                  $ wire
@@ -24,6 +23,13 @@ cw_ck      ck    0  8f                                  $ wire
 xmc        vdd   0  0   vdd vdd mc sky130_fd_sc_hd__buf_2
 xprescaler ck    mc in  vdd 0   prescaler
 cw_in      in    0  5f                                  $ wire
+
+* The TSPC outputs are set to a state from the last quarter of the count,
+* because with ck low they hold only charge. Left to the operating point they
+* sit near mid-rail at the fast corner, which then converges only by the
+* transient fallback.
+.ic v(xprescaler.q1)={vdd} v(xprescaler.q2)={vdd} v(xprescaler.r)=0
++   v(xprescaler.qa)=0     v(xprescaler.qb)=0
 
 * ------------------------------------------------------------------------------
 * Code drivers
@@ -59,9 +65,11 @@ xbuffer9 code9 0 0 vdd vdd c9 sky130_fd_sc_hd__buf_2
 xdut in c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 out vdd 0 dtc
 
 * Only the fb and d pins load the output, so the reference pins are held low
-* and the detector outputs are left open.
+* and the detector outputs are left open. The detector's hold latch never
+* evaluates with ck low, so its state is set to keep it off its mid-rail point.
 xpfd  0 out up upb dn dnb vdd 0             pfd
 xbbpd 0 out q  0 0 0 0 0 0 vdd 0            bbpd
+.ic v(xbbpd.decision)=0
 
 .control
 set num_threads=1

@@ -14,8 +14,7 @@ prescaler testbench
 vdd    vdd    0       {vdd}
 vmeter vdd    supply  0                                         $ prescaler current alone
 
-* The source starts high, so ck starts low. Every TSPC input stage is then driven
-* and the operating point converges without true gmin stepping.
+* The source starts high, so ck starts low and drives every TSPC input stage.
 vclock drive  0  pulse({vdd} 0 0 {edge} {edge} {tck/2-edge} {tck})
 xclock drive  0  0  vdd  vdd  ck  sky130_fd_sc_hd__inv_4
 cw_ck  ck     0  8f                                             $ wire
@@ -49,6 +48,11 @@ xtoggle delay7  toggledb  0  0  vdd  vdd  toggled  toggledb  sky130_fd_sc_hd__df
 
 xdut   ck  mc  out  supply  0  prescaler
 cw_out out 0   5f                                               $ wire
+
+* The TSPC outputs are set to a state from the last quarter of the count,
+* because with ck low they hold only charge. Left to the operating point they
+* sit near mid-rail at the fast corner, which then needs true gmin stepping.
+.ic v(xdut.q1)={vdd} v(xdut.q2)={vdd} v(xdut.r)=0 v(xdut.qa)=0 v(xdut.qb)=0
 
 * DTC held at code 0
 xload  out 0 0 0 0 0 0 0 0 0 0 fb vdd 0 dtc
