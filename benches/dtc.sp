@@ -69,6 +69,7 @@ xdut in c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 out vdd 0 dtc
 * evaluates with ck low, so its state is set to keep it off its mid-rail point.
 xpfd  0 out up upb dn dnb vdd 0             pfd
 xbbpd 0 out q  0 0 0 0 0 0 vdd 0            bbpd
+cw_fb out 0 10f                             $ wire
 .ic v(xbbpd.decision)=0
 
 .control
