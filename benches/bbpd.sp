@@ -3,7 +3,6 @@ bbpd threshold, trim range, retiming and power
 * bbpd.sp  Bang-bang detector threshold, trim and retiming
 * ==============================================================================
 
-.param vdd  = 1.8
 .param code = 32
 .param skew = 0
 .param late = 0

@@ -3,7 +3,6 @@ prescaler testbench
 * prescaler.sp  Division ratio, mc timing and power of the prescaler
 * ==============================================================================
 
-.param vdd  = 1.8
 .param tck  = 625p
 .param edge = 40p
 
