@@ -93,7 +93,8 @@ set num_threads=1
 
 * Every vector that lives across runs is made here, before the first run, so
 * it stays in the constant plot. Measures write to /dev/null, so the log holds
-* only the figures.
+* only the figures. A failed measure keeps its old value, so every crossing is
+* set to -1 first and the figures are withheld if one stays there.
 let half      = 0.5*@vdd[dc]
 let stop      = 8n
 let shift     = 0
@@ -111,6 +112,7 @@ let start     = 0
 let finish    = 0
 let decided   = 1
 let retimed   = 1
+let measured  = 1
 let delay     = 0
 let worst     = 0
 let current   = 0
@@ -133,8 +135,13 @@ alterparam code = 32
 alterparam skew = 0
 reset
 tran 1p $&stop 0 2p
+let refcross = -1
+let fbcross  = -1
 meas tran refcross when v(refck)=$&half rise=1 > /dev/null
 meas tran fbcross when v(fb)=$&half rise=1 > /dev/null
+if refcross lt 0 | fbcross lt 0
+  let measured = 0
+end
 let shift = fbcross - refcross
 
 while index lt 3
@@ -186,8 +193,13 @@ while index lt 3
   if qend lt half
     let decided = 0
   end
+  let refcross = -1
+  let fbcross  = -1
   meas tran refcross when v(refck)=$&half rise=1 > /dev/null
   meas tran fbcross when v(fb)=$&half rise=1 > /dev/null
+  if refcross lt 0 | fbcross lt 0
+    let measured = 0
+  end
   let threshold[index] = fbcross - refcross + 2p
 
   let high = middle + 2p
@@ -216,10 +228,15 @@ tran 1p 39n 0 2p
 
 let cycle = 1
 while cycle lt 5
+  let refcross = -1
   meas tran refcross when v(refck)=$&half rise=$&cycle > /dev/null
   let rises[cycle] = refcross
+  let refcross = -1
   meas tran refcross when v(refck)=$&half fall=$&cycle > /dev/null
   let falls[cycle] = refcross
+  if rises[cycle] lt 0 | falls[cycle] lt 0
+    let measured = 0
+  end
   let cycle = cycle + 1
 end
 
@@ -279,17 +296,21 @@ let below   = offset - lowest
 let above   = highest - offset
 let retime  = worst*1e12
 let power   = current*@vdd[dc]*1e6
-echo "threshold0_ps = $&lowest"
-echo "offset_ps = $&offset"
-echo "threshold63_ps = $&highest"
-echo "trim_step_ps = $&trim"
-echo "trim_span_ps = $&span"
-echo "trim_below_ps = $&below"
-echo "trim_above_ps = $&above"
-echo "decisions_ok = $&decided"
-echo "retime_ok = $&retimed"
-echo "retime_delay_ps = $&retime"
-echo "power_uw = $&power"
+if measured = 0
+  echo "bbpd: a refck or fb crossing failed to measure"
+else
+  echo "threshold0_ps = $&lowest"
+  echo "offset_ps = $&offset"
+  echo "threshold63_ps = $&highest"
+  echo "trim_step_ps = $&trim"
+  echo "trim_span_ps = $&span"
+  echo "trim_below_ps = $&below"
+  echo "trim_above_ps = $&above"
+  echo "decisions_ok = $&decided"
+  echo "retime_ok = $&retimed"
+  echo "retime_delay_ps = $&retime"
+  echo "power_uw = $&power"
+end
 .endc
 
 .end
