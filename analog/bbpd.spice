@@ -10,7 +10,7 @@
 
 * The trim node is an RC stage. The xhigh_po resistor sets most of the time
 * constant and moves less over the corners than an inverter does, which holds
-* the step between 1.4 and 1.8 ps.
+* the step between 1.35 and 1.8 ps.
 xckn      drive   ck     vss    vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58  ps=4.58   $ on-resistance well below the resistor
 xckp      drive   ck     vdd    vdd  sky130_fd_pr__pfet_01v8  w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58  ps=8.58
 xckr      drive   trim   vss         sky130_fd_pr__res_xhigh_po w=2.85 l=8.16                                             $ about 6 kohm, 23 um2 keeps its mismatch near 1%
@@ -53,7 +53,7 @@ cw_sample sample  vss    2f                                                     
 * extra inverters in front stand for the latch aperture, which also scales with
 * transistor speed. Their delay exceeds it, so the copied load is held at code
 * 17 rather than 32. With the refbuf and dtc edges on the pins, the offset at
-* mid code then stays within 8 ps of zero at every corner.
+* mid code then stays within 10 ps of zero at every corner.
 xfirstn   early   d      vss    vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58  ps=4.58   $ same pin load as ck
 xfirstp   early   d      vdd    vdd  sky130_fd_pr__pfet_01v8  w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58  ps=8.58
 xsecondn  late    early  vss    vss  sky130_fd_pr__nfet_01v8  w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58  ps=4.58   $ fanout of one into the copy

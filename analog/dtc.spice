@@ -44,7 +44,7 @@ xwaitdn waiting    done    wait_foot  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 
 xwaiten wait_foot  enable  vss        vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15  ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdonep  done       waiting vdd        vdd sky130_fd_pr__pfet_01v8 w=2    l=0.15  ad=0.58   as=0.58   pd=4.58 ps=4.58 $ drives the start gate
 xdonen  done       waiting vss        vss sky130_fd_pr__nfet_01v8 w=1    l=0.15  ad=0.29   as=0.29   pd=2.58 ps=2.58
-xoutp   out        waiting vdd        vdd sky130_fd_pr__pfet_01v8 w=3    l=0.15  ad=0.87   as=0.87   pd=6.58 ps=6.58 $ 45 ps edges (typical) into the pfd fb and bbpd d pins
+xoutp   out        waiting vdd        vdd sky130_fd_pr__pfet_01v8 w=3    l=0.15  ad=0.87   as=0.87   pd=6.58 ps=6.58 $ drives the pfd fb and bbpd d pins, 125 ps edges (10 to 90%, typical)
 xoutn   out        waiting vss        vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15  ad=0.435  as=0.435  pd=3.58 ps=3.58
 
 * ------------------------------------------------------------------------------

@@ -93,7 +93,7 @@ xcounterb qa       qb       vdd      vss  prescaler_toggle
 * quarter, 14 ck periods after the output edge.
 xdecode   mc       qb       qa       vss  vss  vdd  vdd  swallow  sky130_fd_sc_hd__nor3_1
 
-* The retiming input z is low only in the last quarter. Its falling edge follows
+* The retiming input z is high only in the last quarter. Its falling edge follows
 * qa alone, which keeps qb out of the ripple path. The output is therefore high
 * for 12 ck periods and low for 3 or 4, and only its rising edge is timed.
 xp8       z        qa       e1       vdd  sky130_fd_pr__pfet_01v8  w=2.00 l=0.15 ad=0.580 as=0.580 pd=4.58  ps=4.58   $ two in series, carries the falling edge of out
