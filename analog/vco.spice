@@ -8,17 +8,17 @@
 * Tail
 * ------------------------------------------------------------------------------
 
-xmbias     ibias   ibias   vss     vss    sky130_fd_pr__nfet_01v8      w=8     l=0.5   nf=2   ad=1.16   as=2.32   pd=4.29   ps=17.16 $ mirror unit, two 4 um fingers
-xmtail     tail    ibias   vss     vss    sky130_fd_pr__nfet_01v8      w=128   l=0.5   nf=32  ad=18.56  as=19.72  pd=68.64  ps=81.51 $ 16 units, 1.5 mA at the low tail voltage
+xmbias     ibias   ibias   vss     vss    sky130_fd_pr__nfet_01v8      w=8     l=0.5   nf=2   ad=1.16   as=2.32   pd=8.58   ps=17.16   $ mirror unit, two 4 um fingers
+xmtail     tail    ibias   vss     vss    sky130_fd_pr__nfet_01v8      w=128   l=0.5   nf=32  ad=18.56  as=19.72  pd=137.28 ps=145.86  $ 16 units, 1.5 mA at the low tail voltage
 
 * ------------------------------------------------------------------------------
 * Cross-coupled pairs
 * ------------------------------------------------------------------------------
 
-xmn1       outp    outn    tail    vss    sky130_fd_pr__nfet_01v8_lvt  w=32    l=0.15  nf=8   ad=4.64   as=5.8    pd=17.16  ps=30.03 $ low threshold leaves the tail 0.3 V
-xmn2       outn    outp    tail    vss    sky130_fd_pr__nfet_01v8_lvt  w=32    l=0.15  nf=8   ad=4.64   as=5.8    pd=17.16  ps=30.03
-xmp1       outp    outn    vdd     vdd    sky130_fd_pr__pfet_01v8_lvt  w=48    l=0.35  nf=12  ad=6.96   as=8.12   pd=25.74  ps=38.61 $ sets the tank common mode near 1.05 V
-xmp2       outn    outp    vdd     vdd    sky130_fd_pr__pfet_01v8_lvt  w=48    l=0.35  nf=12  ad=6.96   as=8.12   pd=25.74  ps=38.61
+xmn1       outp    outn    tail    vss    sky130_fd_pr__nfet_01v8_lvt  w=32    l=0.15  nf=8   ad=4.64   as=5.8    pd=34.32  ps=42.9    $ low threshold leaves the tail 0.3 V
+xmn2       outn    outp    tail    vss    sky130_fd_pr__nfet_01v8_lvt  w=32    l=0.15  nf=8   ad=4.64   as=5.8    pd=34.32  ps=42.9
+xmp1       outp    outn    vdd     vdd    sky130_fd_pr__pfet_01v8_lvt  w=48    l=0.35  nf=12  ad=6.96   as=8.12   pd=51.48  ps=60.06   $ sets the tank common mode near 1.05 V
+xmp2       outn    outp    vdd     vdd    sky130_fd_pr__pfet_01v8_lvt  w=48    l=0.35  nf=12  ad=6.96   as=8.12   pd=51.48  ps=60.06
 
 * ------------------------------------------------------------------------------
 * Varactors
@@ -28,8 +28,8 @@ xmp2       outn    outp    vdd     vdd    sky130_fd_pr__pfet_01v8_lvt  w=48    l
 * accumulation toward depletion, so the capacitance falls and the frequency
 * rises.
 
-xmvarp     vtune   outp    vtune   vtune  sky130_fd_pr__pfet_01v8      w=36    l=0.5   nf=9   ad=5.8    as=5.8    pd=25.74  ps=25.74 $ about 50 MHz over 0.55 to 1.25 V
-xmvarn     vtune   outn    vtune   vtune  sky130_fd_pr__pfet_01v8      w=36    l=0.5   nf=9   ad=5.8    as=5.8    pd=25.74  ps=25.74
+xmvarp     vtune   outp    vtune   vtune  sky130_fd_pr__pfet_01v8      w=36    l=0.5   nf=9   ad=5.8    as=5.8    pd=42.9   ps=42.9    $ about 50 MHz over 0.55 to 1.25 V
+xmvarn     vtune   outn    vtune   vtune  sky130_fd_pr__pfet_01v8      w=36    l=0.5   nf=9   ad=5.8    as=5.8    pd=42.9   ps=42.9
 
 * ------------------------------------------------------------------------------
 * Drift compensation
@@ -40,8 +40,8 @@ xmvarn     vtune   outn    vtune   vtune  sky130_fd_pr__pfet_01v8      w=36    l
 * common mode, loses capacitance with temperature as the tuning pair does and
 * cancels that drift. It sees neither vtune nor the supply.
 
-xmcompp    cm      outp    cm      cm     sky130_fd_pr__pfet_01v8      w=36    l=0.5   nf=9   ad=5.8    as=5.8    pd=25.74  ps=25.74 $ same device as the tuning pair
-xmcompn    cm      outn    cm      cm     sky130_fd_pr__pfet_01v8      w=36    l=0.5   nf=9   ad=5.8    as=5.8    pd=25.74  ps=25.74
+xmcompp    cm      outp    cm      cm     sky130_fd_pr__pfet_01v8      w=36    l=0.5   nf=9   ad=5.8    as=5.8    pd=42.9   ps=42.9    $ same device as the tuning pair
+xmcompn    cm      outn    cm      cm     sky130_fd_pr__pfet_01v8      w=36    l=0.5   nf=9   ad=5.8    as=5.8    pd=42.9   ps=42.9
 xrcmp      outp    cm      vss     sky130_fd_pr__res_xhigh_po w=0.35 l=68                                                    $ 500 kohm, no load on the tank
 xrcmn      outn    cm      vss     sky130_fd_pr__res_xhigh_po w=0.35 l=68
 xccm       cm      vss     sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                                              $ holds the well still at twice the tank frequency
@@ -50,14 +50,15 @@ xccm       cm      vss     sky130_fd_pr__cap_mim_m3_1 w=20 l=20                 
 * Fixed capacitance
 * ------------------------------------------------------------------------------
 
-xcfix      outp    outn    sky130_fd_pr__cap_mim_m3_1 w=14.6 l=14.6                                                          $ places code 0 at 3.41 GHz
+xcfix      outp    outn    sky130_fd_pr__cap_mim_m3_1 w=14.6 l=14.6                                                          $ code 0 tops out at 3.40 GHz
 
 * ------------------------------------------------------------------------------
 * Band bank
 * ------------------------------------------------------------------------------
 
-* Bit k has 2^k unit capacitors on each side and 2^k unit switches (5 um
-* fingers), so every part of a bit, its parasitics too, scales with its weight.
+* Bit k has 2^k unit capacitors on each side and a switch of 2^k units (two 5 um
+* fingers each), so the capacitance of a bit, switch junctions included, scales
+* with its weight.
 * An open switch leaves its plates pulled to vdd through 100 kohm, which keeps
 * the junctions reverse biased over the whole swing. A closed switch has its
 * plates pulled to vss by the same resistors, so the bank draws no current.
@@ -65,7 +66,7 @@ xcfix      outp    outn    sky130_fd_pr__cap_mim_m3_1 w=14.6 l=14.6             
 * bit 0
 xc0p0      outp    bp0     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24                                                          $ unit, 23 fF
 xc0n0      outn    bn0     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
-xms0       bp0     b0      bn0     vss    sky130_fd_pr__nfet_01v8      w=10    l=0.15  nf=2   ad=1.45   as=2.9    pd=5.29   ps=21.16 $ unit on-state Q about 50
+xms0       bp0     b0      bn0     vss    sky130_fd_pr__nfet_01v8      w=10    l=0.15  nf=2   ad=1.45   as=2.9    pd=10.58  ps=21.16   $ unit on-state Q about 50
 xminv0n    bb0     b0      vss     vss    sky130_fd_pr__nfet_01v8      w=0.42  l=0.15         ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xminv0p    bb0     b0      vdd     vdd    sky130_fd_pr__pfet_01v8      w=0.42  l=0.15         ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xrp0       bp0     bb0     vss     sky130_fd_pr__res_xhigh_po w=0.35 l=13.6                                                  $ 100 kohm
@@ -76,7 +77,7 @@ xc1p0      outp    bp1     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
 xc1p1      outp    bp1     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
 xc1n0      outn    bn1     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
 xc1n1      outn    bn1     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
-xms1       bp1     b1      bn1     vss    sky130_fd_pr__nfet_01v8      w=20    l=0.15  nf=4   ad=2.9    as=4.35   pd=10.58  ps=26.45
+xms1       bp1     b1      bn1     vss    sky130_fd_pr__nfet_01v8      w=20    l=0.15  nf=4   ad=2.9    as=4.35   pd=21.16  ps=31.74
 xminv1n    bb1     b1      vss     vss    sky130_fd_pr__nfet_01v8      w=0.42  l=0.15         ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xminv1p    bb1     b1      vdd     vdd    sky130_fd_pr__pfet_01v8      w=0.42  l=0.15         ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xrp1       bp1     bb1     vss     sky130_fd_pr__res_xhigh_po w=0.35 l=13.6
@@ -91,7 +92,7 @@ xc2n0      outn    bn2     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
 xc2n1      outn    bn2     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
 xc2n2      outn    bn2     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
 xc2n3      outn    bn2     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
-xms2       bp2     b2      bn2     vss    sky130_fd_pr__nfet_01v8      w=40    l=0.15  nf=8   ad=5.8    as=7.25   pd=21.16  ps=37.03
+xms2       bp2     b2      bn2     vss    sky130_fd_pr__nfet_01v8      w=40    l=0.15  nf=8   ad=5.8    as=7.25   pd=42.32  ps=52.9
 xminv2n    bb2     b2      vss     vss    sky130_fd_pr__nfet_01v8      w=0.42  l=0.15         ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xminv2p    bb2     b2      vdd     vdd    sky130_fd_pr__pfet_01v8      w=0.42  l=0.15         ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xrp2       bp2     bb2     vss     sky130_fd_pr__res_xhigh_po w=0.35 l=13.6
@@ -114,7 +115,7 @@ xc3n4      outn    bn3     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
 xc3n5      outn    bn3     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
 xc3n6      outn    bn3     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
 xc3n7      outn    bn3     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
-xms3       bp3     b3      bn3     vss    sky130_fd_pr__nfet_01v8      w=80    l=0.15  nf=16  ad=11.6   as=13.05  pd=42.32  ps=58.19
+xms3       bp3     b3      bn3     vss    sky130_fd_pr__nfet_01v8      w=80    l=0.15  nf=16  ad=11.6   as=13.05  pd=84.64  ps=95.22
 xminv3n    bb3     b3      vss     vss    sky130_fd_pr__nfet_01v8      w=0.42  l=0.15         ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xminv3p    bb3     b3      vdd     vdd    sky130_fd_pr__pfet_01v8      w=0.42  l=0.15         ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xrp3       bp3     bb3     vss     sky130_fd_pr__res_xhigh_po w=0.35 l=13.6
@@ -153,7 +154,7 @@ xc4n12     outn    bn4     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
 xc4n13     outn    bn4     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
 xc4n14     outn    bn4     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
 xc4n15     outn    bn4     sky130_fd_pr__cap_mim_m3_1 w=3.24 l=3.24
-xms4       bp4     b4      bn4     vss    sky130_fd_pr__nfet_01v8      w=160   l=0.15  nf=32  ad=23.2   as=24.65  pd=84.64  ps=100.51
+xms4       bp4     b4      bn4     vss    sky130_fd_pr__nfet_01v8      w=160   l=0.15  nf=32  ad=23.2   as=24.65  pd=169.28 ps=179.86
 xminv4n    bb4     b4      vss     vss    sky130_fd_pr__nfet_01v8      w=0.42  l=0.15         ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xminv4p    bb4     b4      vdd     vdd    sky130_fd_pr__pfet_01v8      w=0.42  l=0.15         ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 xrp4       bp4     bb4     vss     sky130_fd_pr__res_xhigh_po w=0.35 l=13.6
