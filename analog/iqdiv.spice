@@ -18,14 +18,14 @@ xmtail_q        q_tail       ibias        vss          vss  sky130_fd_pr__nfet_0
 * Clock coupling
 * ------------------------------------------------------------------------------
 
-* The tank sits near vdd/2, which leaves no room under a latch stack of three
-* devices in this kit (threshold and body effect come to about 1 V). The clock
-* is therefore AC coupled and rebiased to 0.7 vdd.
+* The tank common mode sits near 1.05 V, which leaves no room under a latch
+* stack of three devices in this kit (threshold and body effect come to about
+* 1 V). The clock is therefore AC coupled and rebiased to 0.7 vdd.
 xrclktop        vdd          clkbias                   vss  sky130_fd_pr__res_xhigh_po  w=0.69  l=8.6                                                    $ 27 kohm over 63 kohm, 20 uA
 xrclkbot        clkbias      vss                       vss  sky130_fd_pr__res_xhigh_po  w=0.69  l=20                                                     $ as xrclktop
-xmclkdecap      vss          clkbias      vss          vss  sky130_fd_pr__nfet_01v8     w=20    l=2     nf=4   ad=2.9    as=4.35   pd=21.16   ps=31.74   $ 0.34 pF absorbs the clock feedthrough
+xmclkdecap      vss          clkbias      vss          vss  sky130_fd_pr__nfet_01v8     w=20    l=2     nf=4   ad=2.9    as=4.35   pd=21.16   ps=31.74   $ 0.31 pF absorbs the clock feedthrough
 
-xcclkp          inp          clkp                           sky130_fd_pr__cap_mim_m3_1  w=8     l=8                                                      $ 128 fF, three times the clock gates
+xcclkp          inp          clkp                           sky130_fd_pr__cap_mim_m3_1  w=8     l=8                                                      $ 133 fF, three times the clock gates
 xcclkn          inn          clkn                           sky130_fd_pr__cap_mim_m3_1  w=8     l=8                                                      $ as xcclkp
 xrclkp          clkp         clkbias                   vss  sky130_fd_pr__res_xhigh_po  w=0.69  l=3.2                                                    $ 10 kohm, corner near 100 MHz
 xrclkn          clkn         clkbias                   vss  sky130_fd_pr__res_xhigh_po  w=0.69  l=3.2                                                    $ as xrclkp
