@@ -93,13 +93,25 @@ foreach pass 1 2 3
   * Output period against input period
   * ----------------------------------------------------------------------------
 
+  * Every measure starts from -1, which a failed measure leaves in place, and
+  * fails counts the measures that did not land where they must.
+  let fails = 0
   let vhalf = v(vdd)[0] / 2
   let last = cycles + 1
-  let inlast = 2 * cycles + 1
+  let inrise = 2 * cycles + 1
+  let tfirst = -1
+  let tlast = -1
+  let infirst = -1
+  let inlast = -1
   meas tran tfirst when v(ck0)=$&vhalf rise=1 td=$&settle > /dev/null
   meas tran tlast when v(ck0)=$&vhalf rise=$&last td=$&settle > /dev/null
   meas tran infirst when v(inp)=v(inn) rise=1 td=$&tfirst > /dev/null
-  meas tran inlast when v(inp)=v(inn) rise=$&inlast td=$&tfirst > /dev/null
+  meas tran inlast when v(inp)=v(inn) rise=$&inrise td=$&tfirst > /dev/null
+  if tfirst < settle or tlast <= tfirst or infirst < tfirst or inlast <= infirst
+    let fails = fails + 1
+    let tlast = tfirst + 1
+    let inlast = infirst + 1
+  end
   let period = (tlast - tfirst) / cycles
   let inperiod = (inlast - infirst) / (2 * cycles)
   let ratio = period / inperiod
@@ -118,11 +130,19 @@ foreach pass 1 2 3
   while k < cycles
     let rise = k + 1
     let next = k + 2
+    let t0 = -1
+    let t90 = -1
+    let t180 = -1
+    let t270 = -1
+    let tnext = -1
     meas tran t0 when v(ck0)=$&vhalf rise=$&rise td=$&settle > /dev/null
     meas tran t90 when v(ck90)=$&vhalf rise=1 td=$&t0 > /dev/null
     meas tran t180 when v(ck180)=$&vhalf rise=1 td=$&t90 > /dev/null
     meas tran t270 when v(ck270)=$&vhalf rise=1 td=$&t180 > /dev/null
     meas tran tnext when v(ck0)=$&vhalf rise=$&next td=$&settle > /dev/null
+    if t0 < settle or t90 <= t0 or t180 <= t90 or t270 <= t180 or tnext <= t270
+      let fails = fails + 1
+    end
     let gaps = vector(4)
     let gaps[0] = t90 - t0
     let gaps[1] = t180 - t90
@@ -131,14 +151,26 @@ foreach pass 1 2 3
     let spacings[$&k] = vecmax(abs(gaps - quarter))
 
     let early = t0 - quarter
+    let tpre = -1
     meas tran tpre when v(ckpre)=$&vhalf rise=1 td=$&early > /dev/null
+    if tpre <= early
+      let fails = fails + 1
+    end
     let skews[$&k] = abs(tpre - t0)
 
+    let f0 = -1
+    let f90 = -1
+    let f180 = -1
+    let f270 = -1
+    let fpre = -1
     meas tran f0 when v(ck0)=$&vhalf fall=1 td=$&t0 > /dev/null
     meas tran f90 when v(ck90)=$&vhalf fall=1 td=$&t90 > /dev/null
     meas tran f180 when v(ck180)=$&vhalf fall=1 td=$&t180 > /dev/null
     meas tran f270 when v(ck270)=$&vhalf fall=1 td=$&t270 > /dev/null
     meas tran fpre when v(ckpre)=$&vhalf fall=1 td=$&tpre > /dev/null
+    if f0 <= t0 or f90 <= t90 or f180 <= t180 or f270 <= t270 or fpre <= tpre
+      let fails = fails + 1
+    end
     let highs = vector(5)
     let highs[0] = f0 - t0
     let highs[1] = f90 - t90
@@ -166,7 +198,12 @@ foreach pass 1 2 3
   * ----------------------------------------------------------------------------
 
   * The two halves see opposite divider states, so both are taken
+  let zero = -1
   meas tran zero when v(drivep)=$&vhalf rise=1 td=$&tfirst > /dev/null
+  if zero < tfirst
+    let fails = fails + 1
+    let zero = tfirst
+  end
   let trough = zero - inperiod / 4
   let crest = zero + inperiod / 4
   let trough2 = trough + inperiod
@@ -185,14 +222,18 @@ foreach pass 1 2 3
 
   let spacingps = 1e12 * spacing
   let skewps = 1e12 * skew
-  echo "fout{$suffix}_ghz = $&fout"
-  echo "division{$suffix}_ratio = $&ratio"
-  echo "spacing_error{$suffix}_ps = $&spacingps"
-  echo "ckpre_skew{$suffix}_ps = $&skewps"
-  echo "duty_min{$suffix}_pct = $&dutymin"
-  echo "duty_max{$suffix}_pct = $&dutymax"
-  echo "power{$suffix}_mw = $&power"
-  echo "cin{$suffix}_ff = $&cin"
+  if fails > 0
+    echo "iqdiv bench: pass $pass, $&fails measures failed, figures withheld"
+  else
+    echo "fout{$suffix}_ghz = $&fout"
+    echo "division{$suffix}_ratio = $&ratio"
+    echo "spacing_error{$suffix}_ps = $&spacingps"
+    echo "ckpre_skew{$suffix}_ps = $&skewps"
+    echo "duty_min{$suffix}_pct = $&dutymin"
+    echo "duty_max{$suffix}_pct = $&dutymax"
+    echo "power{$suffix}_mw = $&power"
+    echo "cin{$suffix}_ff = $&cin"
+  end
   destroy all
 end
 .endc
