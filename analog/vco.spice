@@ -40,6 +40,10 @@ xmvarn     vtune   outn    vtune   vtune  sky130_fd_pr__pfet_01v8      w=36    l
 * common mode, loses capacitance with temperature as the tuning pair does and
 * cancels that drift. It sees neither vtune nor the supply.
 
+* The well node has a time constant near 0.3 us, so it settles about 1.5 us
+* after start-up or a band change. A short transient must start it at the
+* tank's mean common mode to see the settled frequency.
+
 xmcompp    cm      outp    cm      cm     sky130_fd_pr__pfet_01v8      w=36    l=0.5   nf=9   ad=5.8    as=5.8    pd=42.9   ps=42.9    $ same device as the tuning pair
 xmcompn    cm      outn    cm      cm     sky130_fd_pr__pfet_01v8      w=36    l=0.5   nf=9   ad=5.8    as=5.8    pd=42.9   ps=42.9
 xrcmp      outp    cm      vss     sky130_fd_pr__res_xhigh_po w=0.35 l=68                                                    $ 500 kohm, no load on the tank

@@ -3,11 +3,13 @@ DESQO oscillator testbench, band and tuning sweep
 * vco.sp  Band coverage, overlap, tuning gain and vtune charge
 * ==============================================================================
 
-* band code and tuning voltage of one run, and an optional late tuning step
+* band code and tuning voltage of one run, an optional late tuning step, and
+* the tank common mode at which the run starts
 .param band  = 16
 .param vt    = 0.9
 .param vstep = 0
 .param tstep = 7n
+.param cmset = 1.05
 
 .options method=trap
 
@@ -75,7 +77,11 @@ xpre     ckpre 0 0 vdd vdd  prein                  sky130_fd_sc_hd__inv_4
 * over its series resistance at the operating point, about 20 mA, which starts
 * the tank close to its final swing. Larger kicks drive the devices far out of
 * range and can stall the time step. The divider ring gets a small offset too.
-.ic v(outp)=1.1 v(outn)=1.0 v(xdiv.i_p)={vdd-0.30} v(xdiv.i_n)={vdd-0.38}
+* The kick is centred on the tank's mean common mode from the previous run,
+* and the drift-compensation well starts there. That well settles over about
+* 1.5 us, so started anywhere else it would stay put for the whole run.
+.ic v(outp)={cmset+0.05} v(outn)={cmset-0.05} v(xdut.cm)={cmset}
+.ic v(xdiv.i_p)={vdd-0.30} v(xdiv.i_n)={vdd-0.38}
 
 .save v(outp) v(outn) v(vtune) v(vmid) v(vdd) i(vmosc) i(vtune)
 
@@ -93,7 +99,7 @@ let dvc      = 0.05
 let settle   = 6n
 let cycles   = 10
 let last     = cycles + 1
-let tend     = 10n
+let tend     = 10.5n
 let nbands   = 32
 let flo      = vector(32)*0
 let fhi      = vector(32)*0
@@ -101,6 +107,7 @@ let fails    = vector(1)*0
 let vmidv    = vector(1)*0
 let vsupply  = vector(1)*0
 let flock    = vector(1)*0
+let cmest    = vector(1)*0 + 1.05
 
 * ------------------------------------------------------------------------------
 * Mid-rail voltage from the bias block
@@ -109,6 +116,19 @@ let flock    = vector(1)*0
 op
 let vmidv[0] = v(vmid)
 let vsupply[0] = v(vdd)
+destroy all
+
+* ------------------------------------------------------------------------------
+* Tank common mode
+* ------------------------------------------------------------------------------
+
+alterparam band = 0
+alterparam vt = $&vlo
+reset
+tran 6.4p $&tend 0 6.4p
+let cmv = (v(outp) + v(outn))/2
+meas tran cmrun avg cmv from=$&settle to=$&tend > /dev/null
+let cmest[0] = cmrun
 destroy all
 
 * ------------------------------------------------------------------------------
@@ -126,14 +146,18 @@ while b < nbands
       let vset = vhi
     end
     alterparam vt = $&vset
+    alterparam cmset = $&cmest
     reset
     tran 6.4p $&tend 0 6.4p
     let t1 = -1
     let t2 = -1
     meas tran t1 when v(outp)=v(outn) rise=1 from=$&settle > /dev/null
     meas tran t2 when v(outp)=v(outn) rise=$&last from=$&settle > /dev/null
+    let cmv = (v(outp) + v(outn))/2
+    meas tran cmrun avg cmv from=$&settle to=$&tend > /dev/null
     if t2 > t1 and t1 > 0
       let f = cycles/(t2-t1)
+      let cmest[0] = cmrun
     else
       let f = 0
       let fails[0] = fails + 1
@@ -187,16 +211,20 @@ while k < 2
   let b = cand[k]
   alterparam band = $&b
   alterparam vt = $&vmidv
+  alterparam cmset = $&cmest
   reset
   tran 6.4p $&tend 0 6.4p
   let t1 = -1
   let t2 = -1
   meas tran t1 when v(outp)=v(outn) rise=1 from=$&settle > /dev/null
   meas tran t2 when v(outp)=v(outn) rise=$&last from=$&settle > /dev/null
+  let cmv = (v(outp) + v(outn))/2
+  meas tran cmrun avg cmv from=$&settle to=$&tend > /dev/null
   let iosc = 0
   meas tran iosc avg i(vmosc) from=$&settle to=$&tend > /dev/null
-  if t2 > t1 and t1 > 0
+  if t2 > t1 and t1 > 0 and iosc > 0
     let fcand[k] = cycles/(t2-t1)
+    let cmest[0] = cmrun
   else
     let fails[0] = fails + 1
   end
@@ -225,14 +253,18 @@ let k = 0
 while k < 2
   let vset = vk[k]
   alterparam vt = $&vset
+  alterparam cmset = $&cmest
   reset
   tran 6.4p $&tend 0 6.4p
   let t1 = -1
   let t2 = -1
   meas tran t1 when v(outp)=v(outn) rise=1 from=$&settle > /dev/null
   meas tran t2 when v(outp)=v(outn) rise=$&last from=$&settle > /dev/null
+  let cmv = (v(outp) + v(outn))/2
+  meas tran cmrun avg cmv from=$&settle to=$&tend > /dev/null
   if t2 > t1 and t1 > 0
     let fk[k] = cycles/(t2-t1)
+    let cmest[0] = cmrun
   else
     let fails[0] = fails + 1
   end
@@ -269,14 +301,18 @@ end
 let jn = j + 1
 let vlock = vp[j] + (target - fp[j])*(vp[jn] - vp[j])/(fp[jn] - fp[j])
 alterparam vt = $&vlock
+alterparam cmset = $&cmest
 reset
 tran 6.4p $&tend 0 6.4p
 let t1 = -1
 let t2 = -1
 meas tran t1 when v(outp)=v(outn) rise=1 from=$&settle > /dev/null
 meas tran t2 when v(outp)=v(outn) rise=$&last from=$&settle > /dev/null
+let cmv = (v(outp) + v(outn))/2
+meas tran cmrun avg cmv from=$&settle to=$&tend > /dev/null
 if t2 > t1 and t1 > 0
   let flock[0] = cycles/(t2-t1)
+  let cmest[0] = cmrun
 else
   let fails[0] = fails + 1
 end
@@ -310,6 +346,7 @@ while k < 2
   end
   alterparam vt = $&vset
   alterparam vstep = $&dv
+  alterparam cmset = $&cmest
   reset
   tran 6.4p 14n 0 6.4p
   let ta = -1
@@ -368,7 +405,11 @@ else
   let cvt_hi_ff      = cvt[1]*1e15
   let kvco_mhz_per_v = kvco/1e6
   * against the larger of the two vtune capacitances
-  let kvco_per_cvt   = kvco_mhz_per_v/(cvt_lo_ff/1000)
+  let cvt_max_ff     = cvt_lo_ff
+  if cvt_hi_ff > cvt_lo_ff
+    let cvt_max_ff   = cvt_hi_ff
+  end
+  let kvco_per_cvt   = kvco_mhz_per_v/(cvt_max_ff/1000)
   let reach_lo_mhz   = (fmid - flo[bsel])/1e6
   let reach_hi_mhz   = (fhi[bsel] - fmid)/1e6
   let step_mhz       = bstep/1e6
