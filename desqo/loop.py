@@ -34,6 +34,10 @@ TANK_KICK = (1.1, 1.0)
 # latch node inside the kit cell decides the state that the operating point finds.
 PFD_CLEAR = [".ic v(xtop.xpfd.qup)=0 v(xtop.xpfd.qdn)=0",
              ".ic v(xtop.xpfd.xffup.a_1108_47#)=0 v(xtop.xpfd.xffdn.a_1108_47#)=0"]
+# With ck low the prescaler's TSPC outputs hold only charge, and the operating point
+# leaves them near mid-rail at the fast corner. They start in the last quarter of a count.
+PRESCALER_START = "v({0}.q1)={{vdd}} v({0}.q2)={{vdd}} v({0}.r)=0 v({0}.qa)=0 v({0}.qb)=0"
+
 SETTLED = 10e-12
 
 # Corners whose 2.3 us run on transistors stays within 30 minutes, from the 100 ns cost
@@ -96,6 +100,7 @@ def oscillator_deck(setting, name, points):
         *[f"cload_{phase} {phase} 0 {LOAD_FF}f" for phase in PHASES],
         "cw_outp outp 0 8f", "cw_outn outn 0 8f", "cw_ckpre ckpre 0 8f", "cw_divout divout 0 5f",
         f".ic v(outp)={TANK_KICK[0]} v(outn)={TANK_KICK[1]} v(xiq.i_p)={{vdd-0.30}} v(xiq.i_n)={{vdd-0.38}}",
+        ".ic " + PRESCALER_START.format("xpre"),
         ".options method=trap",
         transient(14e-9, MAX_STEP),
         ".control",
@@ -259,6 +264,7 @@ def loop_deck(setting, preset, reference_edges, stop, saved, wave_file):
         *[f"cload_{phase} {phase} 0 {LOAD_FF}f" for phase in PHASES],
         f".ic v(xtop.outp)={TANK_KICK[0]} v(xtop.outn)={TANK_KICK[1]} v(xtop.vtune)={vtune:.5f} v(xtop.xlpf.zero)={vtune:.5f}",
         ".ic v(xtop.xiqdiv.i_p)={vdd-0.30} v(xtop.xiqdiv.i_n)={vdd-0.38}",
+        ".ic " + PRESCALER_START.format("xtop.xpre") + " v(xtop.xbbpd.decision)=0",
         *PFD_CLEAR,
         ".options method=trap noopiter",
         ".save " + " ".join(saved),

@@ -20,8 +20,11 @@ schematic unless a note says otherwise.
 
 1.2 Floating TSPC nodes at the operating point
    With the bench clock starting high, the fast corner's operating point fell back to true
-   gmin stepping because the TSPC input nodes floated. The bench clock now starts low, which
-   drives them.
+   gmin stepping because the TSPC input nodes floated. Starting the clock low was not enough:
+   with ck low the outputs q1, q2, qa, qb and r hold only charge, and at the fast corner the
+   operating point left them near 0.85 V and reached the DTC bench only by the transient
+   fallback. Every deck that holds the prescaler now sets them with .ic to a state in the last
+   quarter of a count.
 
 2. DTC
 ======
@@ -42,7 +45,13 @@ schematic unless a note says otherwise.
    The prescaler output is low for only about 2 ns, which left 1.4 mV of ramp residue at
    3 ns. The latch now starts the reset as soon as out fires.
 
-2.5 First edge 0.5 ps off
+2.5 Slow output edge
+   The output edge into the real detector and flop load is 125 ps (10 to 90%) at typical,
+   where 45 ps was intended, because the sense node's small devices drive the latch slowly.
+   It is left as it is. A sharper edge needs another stage and fresh INL and noise runs, and
+   the jitter budget must take the measured edge.
+
+2.6 First edge 0.5 ps off
    A floating latch node gated by in loaded in differently on the first edge. The enable now
    comes from a separate inverter off the timing path.
 
@@ -180,3 +189,15 @@ schematic unless a note says otherwise.
 8.5 Follower headroom
    The dump-node follower lost up to 14 mV at an output of 1.3 V on the slow supply. Its
    cascode-bias diode is wider.
+
+8.6 Complement match over corners
+   The detector's complement outputs match the true outputs on their turn-on edge only at
+   typical: they come 9 ps early at fast and 21 ps late at slow, and trail by 80 to 108 ps at
+   reset. The spread shows as lock offset (2 to 13 ps over corners in the pfd bench), which is
+   within the flop's trim. It is open. A driver that holds the match over corners is still to
+   be designed.
+
+8.7 Bias start-up check that passed a dead reference
+   The bias bench's start-up figure was the supply where icp reached half its settled value,
+   so a reference that never started, with icp at 2 pA, also passed. The threshold now has a
+   1 uA floor, and a dead reference gives no figure.
