@@ -27,8 +27,14 @@ BBPD_TRIM = 32
 RESET_RELEASE = 3e-9
 
 # The coil shorts the tank at DC, so the start kick is small, and the divider's
-# latches start in one state so that its phase is the same from run to run.
-TANK_KICK = (1.1, 1.0)
+# latches start in one state so that its phase is the same from run to run. The
+# oscillator's compensation well settles over about 0.3 us, so it starts at the tank's
+# measured mean common mode, and the kick is centred there.
+COMMON_MODE_GUESS = 1.05
+
+
+def tank_start(prefix, common):
+    return f".ic v({prefix}outp)={common + 0.05:.4f} v({prefix}outn)={common - 0.05:.4f} v({prefix}xvco.cm)={common:.4f}"
 
 # The detector's flops must start clear, or the pump runs from time zero. Their slave
 # latch node inside the kit cell decides the state that the operating point finds.
@@ -85,7 +91,7 @@ def supplies():
 # Oscillator preset
 # ------------------------------------------------------------------------------
 
-def oscillator_deck(setting, name, points):
+def oscillator_deck(setting, name, points, common):
     """A deck that prints the oscillator frequency, loaded as in the loop, at each (band, vtune) point."""
     body = preamble(setting, top=False) + supplies() + driven("en", 1) + [
         "xbias en ivco idiv icp vmid vdd 0 bias",
@@ -99,7 +105,8 @@ def oscillator_deck(setting, name, points):
         *driven("mc", 1),
         *[f"cload_{phase} {phase} 0 {LOAD_FF}f" for phase in PHASES],
         "cw_outp outp 0 8f", "cw_outn outn 0 8f", "cw_ckpre ckpre 0 8f", "cw_divout divout 0 5f",
-        f".ic v(outp)={TANK_KICK[0]} v(outn)={TANK_KICK[1]} v(xiq.i_p)={{vdd-0.30}} v(xiq.i_n)={{vdd-0.38}}",
+        tank_start("", common),
+        ".ic v(xiq.i_p)={vdd-0.30} v(xiq.i_n)={vdd-0.38}",
         ".ic " + PRESCALER_START.format("xpre"),
         ".options method=trap",
         transient(14e-9, MAX_STEP),
@@ -112,19 +119,20 @@ def oscillator_deck(setting, name, points):
                  "meas tran t_last when tank=0 rise=32",
                  "let hertz = 20/(t_last - t_first)",
                  "let vmid_start = v(vmid)[0]",
-                 f"print hertz vmid_start > {name}_{number}.txt",
+                 "let tank_mean = (v(outp) + v(outn))/2",
+                 "meas tran common avg tank_mean from=$&t_first to=$&t_last",
+                 f"print hertz vmid_start common > {name}_{number}.txt",
                  "destroy all"]
     return body + ["rusage", ".endc"]
 
 
-def oscillator_run(setting, name, points):
-    run(setting, name, "oscillator preset", oscillator_deck(setting, name, points))
-    frequencies, vmid = [], []
-    for number in range(len(points)):
-        found = values((setting.folder / f"{name}_{number}.txt").read_text(), ["hertz", "vmid_start"])
-        frequencies.append(found["hertz"])
-        vmid.append(found["vmid_start"])
-    return float(np.mean(vmid)), np.array(frequencies)
+def oscillator_run(setting, name, points, common=COMMON_MODE_GUESS):
+    """Frequencies at the points, with vmid and the tank's mean common mode over all of them."""
+    run(setting, name, "oscillator preset", oscillator_deck(setting, name, points, common))
+    found = [values((setting.folder / f"{name}_{number}.txt").read_text(), ["hertz", "vmid_start", "common"])
+             for number in range(len(points))]
+    return (float(np.mean([point["vmid_start"] for point in found])), np.array([point["hertz"] for point in found]),
+            float(np.mean([point["common"] for point in found])))
 
 
 def oscillator_preset(setting):
@@ -132,13 +140,13 @@ def oscillator_preset(setting):
 
     The band whose frequency at vmid is nearest is the one the band search is meant to find.
     """
-    vmid, _ = oscillator_run(setting, "osc_vmid", [(0, 0.9)])
-    _, sweep = oscillator_run(setting, "osc_bands", [(band, vmid) for band in range(BANDS)])
+    vmid, _, common = oscillator_run(setting, "osc_vmid", [(0, 0.9)])
+    _, sweep, common = oscillator_run(setting, "osc_bands", [(band, vmid) for band in range(BANDS)], common)
     np.savetxt(setting.folder / "bands.csv", np.column_stack([np.arange(BANDS), sweep]), delimiter=",",
                header=f"band code, frequency at vmid = {vmid:.4f} V (Hz)")
     band = int(np.argmin(np.abs(sweep - TARGET_HZ)))
     tunes = vmid + np.array([-0.15, 0.0, 0.15])
-    _, curve = oscillator_run(setting, "osc_tune", [(band, tune) for tune in tunes])
+    _, curve, common = oscillator_run(setting, "osc_tune", [(band, tune) for tune in tunes], common)
     if not np.all(np.diff(curve) > 0):
         raise SpiceError(f"the oscillator's frequency does not rise with vtune in band {band}: {curve}")
     fit = np.polyfit(tunes, curve - TARGET_HZ, 2)
@@ -147,7 +155,7 @@ def oscillator_preset(setting):
         raise SpiceError(f"no vtune reaches {TARGET_HZ / 1e9:.4f} GHz in band {band}")
     vtune = min(roots, key=lambda root: abs(root - vmid))
     kvco = np.polyval(np.polyder(np.polyfit(tunes, curve, 2)), vtune)
-    return band, vmid, float(vtune), float(kvco), sweep
+    return band, vmid, float(vtune), float(kvco), common, sweep
 
 
 # ------------------------------------------------------------------------------
@@ -262,7 +270,8 @@ def loop_deck(setting, preset, reference_edges, stop, saved, wave_file):
         "xtop refin c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 mc b0 b1 b2 b3 b4 t0 t1 t2 o0 o1 o2 o3 o4 o5 hold en",
         "+ ck0 ck90 ck180 ck270 refck_logic q_logic vdd 0 desqo",
         *[f"cload_{phase} {phase} 0 {LOAD_FF}f" for phase in PHASES],
-        f".ic v(xtop.outp)={TANK_KICK[0]} v(xtop.outn)={TANK_KICK[1]} v(xtop.vtune)={vtune:.5f} v(xtop.xlpf.zero)={vtune:.5f}",
+        tank_start("xtop.", preset["common"]),
+        f".ic v(xtop.vtune)={vtune:.5f} v(xtop.xlpf.zero)={vtune:.5f}",
         ".ic v(xtop.xiqdiv.i_p)={vdd-0.30} v(xtop.xiqdiv.i_n)={vdd-0.38}",
         ".ic " + PRESCALER_START.format("xtop.xpre") + " v(xtop.xbbpd.decision)=0",
         *PFD_CLEAR,
@@ -320,9 +329,9 @@ def closed_loop(setting, preset, stop):
 
 
 def presets(setting):
-    band, vmid, vtune, kvco, sweep = oscillator_preset(setting)
+    band, vmid, vtune, kvco, common, sweep = oscillator_preset(setting)
     gain, delays = dtc_gain(setting)
-    preset = {"band": band, "vmid": vmid, "vtune": vtune, "kvco": kvco, "gain": gain,
+    preset = {"band": band, "vmid": vmid, "vtune": vtune, "kvco": kvco, "common": common, "gain": gain,
               "refbuf_delay": reference_delay(setting)}
     return preset
 
@@ -353,7 +362,7 @@ def main(argv=None):
     setting = Setting.from_environment()
     try:
         preset = presets(setting)
-        for key in ("band", "vmid", "vtune", "kvco", "gain", "refbuf_delay"):
+        for key in ("band", "vmid", "vtune", "kvco", "common", "gain", "refbuf_delay"):
             print(f"preset_{key} = {preset[key]:.6g}")
         if not arguments.cost and setting.corner not in WHOLE_RUN:
             raise SpiceError(f"at {setting.corner} the whole transistor run exceeds its 30 minutes, and the "

@@ -113,9 +113,17 @@ schematic unless a note says otherwise.
    band codes stalled. The kick is 0.1 V.
 
 5.5 Drift with temperature
-   The PMOS varactor's capacitance rises with temperature, which moved a fixed band by
-   -17 MHz from -40 to 125 C and exceeded the reach above vmid when hot. A second varactor
-   pair with its well at the tank common mode cancels most of it, leaving +0.5 to +5.6 MHz.
+   The capacitance of the cross-coupled pairs rises with temperature, which moved a fixed
+   band by about -17 MHz from -40 to 125 C and exceeded the reach above vmid when hot. A
+   second varactor pair with its well at the tank common mode loses capacitance with
+   temperature and cancels most of it.
+
+5.6 Drift bench started off its settled state
+   The compensation well settles with a time constant near 0.3 us, and every 10 ns run of
+   the drift bench started it at the kick's 1.05 V, so the bench showed 0.5 MHz of drift at
+   1.71 V where the settled circuit drifts 5.9 MHz. Each run now starts the kick and the well
+   at the tank's mean common mode from the run before, and the loop bench starts them at the
+   common mode that its oscillator preset measured.
 
 6. Divider
 ==========
