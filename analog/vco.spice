@@ -31,6 +31,14 @@ xmp2       outn    outp    vdd     vdd    sky130_fd_pr__pfet_01v8_lvt  w=48    l
 xmvarp     vtune   outp    vtune   vtune  sky130_fd_pr__pfet_01v8      w=36    l=0.5   nf=9   ad=5.8    as=5.8    pd=42.9   ps=42.9    $ about 50 MHz over 0.55 to 1.25 V
 xmvarn     vtune   outn    vtune   vtune  sky130_fd_pr__pfet_01v8      w=36    l=0.5   nf=9   ad=5.8    as=5.8    pd=42.9   ps=42.9
 
+* The MOSFET model has no well junction, so each well gets its own diode to
+* the substrate. A well is taken as 8.0 by 5.3 um: nine 0.5 um gates and ten
+* 0.29 um diffusions (7.4 um) by the 4 um finger, a 0.7 um tap strip along one
+* side and 0.3 um of well beyond diffusion and tap.
+
+xdvarp     vss     vtune   sky130_fd_pr__model__parasitic__diode_pd2nw  area=42.4  perim=26.6                                $ about 15 fF at 0.9 V
+xdvarn     vss     vtune   sky130_fd_pr__model__parasitic__diode_pd2nw  area=42.4  perim=26.6
+
 * ------------------------------------------------------------------------------
 * Drift compensation
 * ------------------------------------------------------------------------------
@@ -46,6 +54,8 @@ xmvarn     vtune   outn    vtune   vtune  sky130_fd_pr__pfet_01v8      w=36    l
 
 xmcompp    cm      outp    cm      cm     sky130_fd_pr__pfet_01v8      w=36    l=0.5   nf=9   ad=5.8    as=5.8    pd=42.9   ps=42.9    $ same device as the tuning pair
 xmcompn    cm      outn    cm      cm     sky130_fd_pr__pfet_01v8      w=36    l=0.5   nf=9   ad=5.8    as=5.8    pd=42.9   ps=42.9
+xdcompp    vss     cm      sky130_fd_pr__model__parasitic__diode_pd2nw  area=42.4  perim=26.6                                $ well as on the tuning pair
+xdcompn    vss     cm      sky130_fd_pr__model__parasitic__diode_pd2nw  area=42.4  perim=26.6
 xrcmp      outp    cm      vss     sky130_fd_pr__res_xhigh_po w=0.35 l=68                                                    $ 500 kohm, no load on the tank
 xrcmn      outn    cm      vss     sky130_fd_pr__res_xhigh_po w=0.35 l=68
 xccm       cm      vss     sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                                              $ holds the well still at twice the tank frequency
