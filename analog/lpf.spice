@@ -12,6 +12,12 @@
 * pole 1 / (2 pi R1 C2) at 5.0 MHz and the phase margin at 70 degrees. The
 * vtune node is large enough, so no separate C2 is placed.
 
+* With the varactor wells' junctions to the substrate the oscillator bench
+* reads 271 fF at the low end, so C2 is about 297 fF and the second pole
+* falls to 4.5 MHz, 4.5 times the crossover. Kvco over C2 is then below the
+* 350 MHz/V per pF that five times needs, so no R1 and C1 meet both the
+* crossover and the pole; they are kept until the oscillator is reworked.
+
 .subckt lpf vtune hold vmid vss
 
 * ------------------------------------------------------------------------------

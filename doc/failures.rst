@@ -125,6 +125,12 @@ schematic unless a note says otherwise.
    at the tank's mean common mode from the run before, and the loop bench starts them at the
    common mode that its oscillator preset measured.
 
+5.7 Varactor wells without their substrate junction
+   The kit's MOSFET model carries only source and drain junctions, so the varactors' n-wells
+   had no junction to the substrate and the vtune node read about 30 fF low. Each well now has
+   the kit's parasitic n-well diode, sized from an estimated outline. Kvco over the vtune-node
+   capacitance then misses 350 MHz/V per pF at every corner, which stays open.
+
 6. Divider
 ==========
 
