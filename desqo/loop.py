@@ -24,7 +24,8 @@ LOAD_FF = 200
 BANDS = 32
 PUMP_TRIM = 3
 BBPD_TRIM = 32
-RESET_RELEASE = 3e-9
+RESET_RELEASE = 1e-9
+RESET_MARGIN = 1e-9
 
 # The coil shorts the tank at DC, so the start kick is small, and the divider's
 # latches start in one state so that its phase is the same from run to run. The
@@ -320,6 +321,10 @@ def closed_loop(setting, preset, stop):
     first = first_feedback_edge(setting, preset)
     count = int((stop - first) / PERIOD) + 1
     grid = first + steady_offset(FRAC_WORD) * CKPRE_PERIOD - preset["refbuf_delay"] + PHASE_STEP
+    if grid + preset["refbuf_delay"] < RESET_RELEASE + RESET_MARGIN:
+        # The accumulator would miss the first reference edge and add a third reset cycle.
+        raise SpiceError(f"the first reference edge at {(grid + preset['refbuf_delay']) * 1e9:.2f} ns comes "
+                         f"less than {RESET_MARGIN * 1e9:g} ns after the logic leaves reset")
     reference = [grid + index * PERIOD for index in range(count)]
     saved = ["v(xtop.refck)", "v(xtop.fb)", "i(vdd)", "v(xtop.vtune)"]
     result = run(setting, "loop", "closed loop", loop_deck(setting, preset, reference, stop, saved, "loop.txt"))

@@ -83,11 +83,11 @@ the .ac run in tests/test_coil.py.
 ==========  ================================================================  ===================================
 Block       Structure                                                         Typical figure (bench)
 ==========  ================================================================  ===================================
-refbuf      kit inv_4 and inv_16 from the 50 ohm reference                    24 ps rise, 76 ps delay (pfd)
-pfd         two kit dfrtp_1 flops, and2_1 and inv_1 reset                     290 ps reset pulse (pfd)
+refbuf      kit inv_4 and inv_16 from the 50 ohm reference                    27 ps rise, 79 ps delay (pfd)
+pfd         two kit dfrtp_1 flops, and2_1 and inv_1 reset                     289 ps reset pulse (pfd)
 cp          repeated 2/2 units with wide-swing cascodes, dump-node follower   1.34% worst mismatch (cp)
-lpf         R1 118 kohm xhigh_po, C1 8.1 pF MIM, hold switches to vmid         zero 167 kHz, pole 5.0 MHz (computed)
-vco         NMOS and PMOS lvt pairs, 1.53 mA tail, pfet varactors, 5-bit MIM  2.839 to 3.402 GHz (vco)
+lpf         R1 118 kohm xhigh_po, C1 8.1 pF MIM, hold switches to vmid         zero 167 kHz, pole 4.5 MHz (computed)
+vco         NMOS and PMOS lvt pairs, 1.53 mA tail, pfet varactors, 5-bit MIM  2.840 to 3.399 GHz (vco)
 coil        3 nH pi model, Q 11 at 3.125 GHz                                  Q 10.99, 3.07 nH (test_coil)
 iqdiv       two CML latches, AC-coupled clocks, per-phase converters          0.20 ps spacing, 17.9 mW (iqdiv)
 prescaler   TSPC 4/3 core, asynchronous divide by 4, retiming flop            16 and 15 exact (prescaler)
@@ -97,7 +97,7 @@ bias        OTA across a 90 kohm xhigh_po, mirrors for 100, 100 and 10 uA      1
 ==========  ================================================================  ===================================
 
 The tank's temperature drift is cancelled by a second varactor pair whose well sits at the
-tank common mode. With one band held, the oscillator moves by +0.5 to +5.6 MHz from -40 to
+tank common mode. With one band held, the oscillator moves by +5.6 to +6.0 MHz from -40 to
 125 C over the supply range (vcodrift bench in the run of section 6), against about -17 MHz
 without the pair in the bench's first runs.
 
@@ -138,8 +138,8 @@ slow        17,614             39.3                 15.1
 fast        23,195             75.4                 28.9
 ==========  =================  ===================  =========================
 
-In the sign-off run of section 6 the 2.3 us runs took 887 s of CPU for 435,814 points at
-typical and 841 s for 400,577 points at slow. Typical and slow run the whole loop on
+In the sign-off run of section 6 the 2.3 us runs took 872 s of CPU for 435,670 points at
+typical and 753 s for 400,684 points at slow. Typical and slow run the whole loop on
 transistors. At fast the run and its presets exceed
 30 minutes, so the plan's fallback applies there, a settling run with a behavioural
 oscillator and dividers fitted to their benches and ten reference cycles on transistors
@@ -149,28 +149,28 @@ alone. The fallback runs are not built yet, so lock at the fast corner stays pen
 ==========
 
 The table below gives every row that was measured, at each corner, from one run of
-.ci/run on a clean clone of commit b6dca0a (`signoff run signoff/desqo.toml`). All figures are
+.ci/run on a clean clone of commit e5d3189 (`signoff run signoff/desqo.toml`). All figures are
 ngspice runs of the schematic with estimated wire loads and junction areas; none is from an
 extracted layout or the model.
 
 ===================================  ===================  ==========  ==========  ==========  =========
 Row                                  Limit                Typical     Slow        Fast        Bench
 ===================================  ===================  ==========  ==========  ==========  =========
-vco_low_edge (GHz)                   at most 3.05         2.839       2.710       2.967       vco
-vco_high_edge (GHz)                  at least 3.20        3.402       3.295       3.497       vco
-vco_band_overlap (%)                 at least 30          188         93          232         vco
-dtc_range (ps)                       at least 720         1063        1348        860         dtc
-lock_typical, lock_corners (ps)      at most 40           2.23        4.89        not run     loop
+vco_low_edge (GHz)                   at most 3.05         2.839       2.709       2.971       vco
+vco_high_edge (GHz)                  at least 3.20        3.399       3.292       3.498       vco
+vco_band_overlap (%)                 at least 30          194         98          237         vco
+dtc_range (ps)                       at least 720         1063        1349        860         dtc
+lock_typical, lock_corners (ps)      at most 40           1.48        2.05        not run     loop
 power (mW)                           at most 50           21.7                                loop
-band_reach_below (MHz)               at least 22          31.1        29.1        30.7        vco
-band_reach_above (MHz)               at least 22          22.7        12.1        21.7        vco
-filter_second_pole (MHz/V/pF)        at least 350         358         340         315         vco
-band_reach_after_warming (MHz)       at least 0           0.90                                vcodrift
-... nominal, 1.80 V (MHz)            at least 0           8.90                                vcodrift
-... high, 1.89 V (MHz)               at least 0           14.6                                vcodrift
-... tie, 1.71 V (MHz)                at least 0           -7.1                                vcodrift
+band_reach_below (MHz)               at least 22          31.6        29.5        31.1        vco
+band_reach_above (MHz)               at least 22          22.6        12.2        21.6        vco
+filter_second_pole (MHz/V/pF)        at least 350         313         299         281         vco
+band_reach_after_warming (MHz)       at least 0           9.59                                vcodrift
+... nominal, 1.80 V (MHz)            at least 0           11.0                                vcodrift
+... high, 1.89 V (MHz)               at least 0           11.3                                vcodrift
+... tie, 1.71 V (MHz)                at least 0           1.59                                vcodrift
 pump_match (%)                       at most 5            1.34        1.55        1.25        cp
-detector_no_dead_zone                0.9 to 1.1           1.041       1.035       1.054       pfd
+detector_no_dead_zone                0.9 to 1.1           1.040       1.033       1.053       pfd
 bbpd_trim_below (ps)                 at least 38          52.4        57.2        44.6        bbpd
 bbpd_trim_above (ps)                 at least 38          50.3        54.4        43.0        bbpd
 bbpd_decisions, bbpd_retimed         at least 1           1, 1        1, 1        1, 1        bbpd
@@ -181,17 +181,17 @@ divider_spacing (ps)                 at most 3            0.20        0.31      
 bias_start (V)                       at most 1.71         1.09        0.96        1.19        bias
 ===================================  ===================  ==========  ==========  ==========  =========
 
-The loop bench at typical started 112 ps from its steady grid after the accumulator's two
-reset cycles, came within 10 ps of its final error after 1.52 us, and ended with a static
-error of -7.3 ps (the DTC output early). At slow the figures were -86 ps, 1.86 us and
-+15.8 ps. The rows band_reach_above, filter_second_pole and band_reach_after_warming_tie are
-missed where shown, and stand in signoff/pending with their reasons.
+The loop bench at typical started 114 ps from its steady grid after the accumulator's two
+reset cycles, came within 10 ps of its final error after 310 ns, and ended with a static
+error of -10.4 ps (the DTC output early). At slow the figures were -97 ps, 300 ns and
+-7.6 ps. The rows band_reach_above and filter_second_pole are missed where shown, and stand
+in signoff/pending with their reasons.
 
 .. figure:: img/lock_typical.png
 
    Time error of the DTC output against refck and the cycle mean of vtune after the 100 ps
    phase step, from the loop bench at typical in the same run (schematic). The first two
-   cycles, at -580 and -354 ps, are the accumulator's reset cycles and lie off the scale.
+   cycles, at -580 and -352 ps, are the accumulator's reset cycles and lie off the scale.
 
 .. figure:: img/bands_typical.png
 

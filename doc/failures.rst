@@ -84,7 +84,14 @@ schematic unless a note says otherwise.
    steps fell a rounding error short of it. Every transient now stops half a maximum step past
    a whole number of steps.
 
-4.3 Co-simulation and behavioural state across runs
+4.3 Reference edge before the logic left reset
+   Once the tank started at its settled common mode, the first divider edge came at 2.2 ns,
+   and the first reference edge fell before the accumulator left reset at 3 ns. The logic
+   missed that edge, the modulus and code ran one cycle late, and the typical run began with
+   a 240 ps jump that the loop then had to pull in. The logic now leaves reset at 1 ns, and
+   the bench stops if the first reference edge comes less than 1 ns after that.
+
+4.4 Co-simulation and behavioural state across runs
    Icarus under d_cosim runs once per ngspice session, and a B-source using ddt() lost its
    state after the first of several runs in one deck. Decks that loop over operating points
    therefore hold no co-simulated logic, and the behavioural oscillator uses a behavioural

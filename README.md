@@ -26,25 +26,25 @@ The table gives each figure with the run that made it. All are ngspice runs of t
 schematic with estimated wire loads; nothing is from an extracted layout or from the model
 yet. Rows not met, and parts not built, are listed in signoff/pending.
 
-The figures below come from one run of .ci/run on a clean clone of commit b6dca0a, that is
+The figures below come from one run of .ci/run on a clean clone of commit e5d3189, that is
 `signoff run signoff/desqo.toml` with every bench at the typical, slow and fast corners. Each
 is an ngspice run of the schematic with estimated wire loads and junction areas.
 
 | Row | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
-| lowest band at 0.55 V (GHz) | at most 3.05 | 2.839 | 2.710 | 2.967 | vco |
-| highest band at 1.25 V (GHz) | at least 3.20 | 3.402 | 3.295 | 3.497 | vco |
-| band overlap (% of step) | at least 30 | 188 | 93 | 232 | vco |
-| DTC span (ps) | at least 720 | 1063 | 1348 | 860 | dtc |
-| lock error, last 20 cycles (ps pp) | at most 40 | 2.23 | 4.89 | not run | loop |
+| lowest band at 0.55 V (GHz) | at most 3.05 | 2.839 | 2.709 | 2.971 | vco |
+| highest band at 1.25 V (GHz) | at least 3.20 | 3.399 | 3.292 | 3.498 | vco |
+| band overlap (% of step) | at least 30 | 194 | 98 | 237 | vco |
+| DTC span (ps) | at least 720 | 1063 | 1349 | 860 | dtc |
+| lock error, last 20 cycles (ps pp) | at most 40 | 1.48 | 2.05 | not run | loop |
 | power, whole IP locked (mW) | at most 50 | 21.7 | | | loop |
-| reach below vmid (MHz) | at least 22 (plan) | 31.1 | 29.1 | 30.7 | vco |
-| reach above vmid (MHz) | at least 22 (plan) | 22.7 | 12.1, missed | 21.7, missed | vco |
-| Kvco over vtune capacitance (MHz/V/pF) | at least 350 (plan) | 358 | 340, missed | 315, missed | vco |
-| reach after -40 to 125 C, 1.71 V (MHz) | at least 0 | 0.90 | | | vcodrift |
-| the same after a tied race (MHz) | at least 0 | -7.1, missed | | | vcodrift |
+| reach below vmid (MHz) | at least 22 (plan) | 31.6 | 29.5 | 31.1 | vco |
+| reach above vmid (MHz) | at least 22 (plan) | 22.6 | 12.2, missed | 21.6, missed | vco |
+| Kvco over vtune capacitance (MHz/V/pF) | at least 350 (plan) | 313, missed | 299, missed | 281, missed | vco |
+| reach after -40 to 125 C, 1.71 V (MHz) | at least 0 | 9.6 | | | vcodrift |
+| the same after a tied race (MHz) | at least 0 | 1.6 | | | vcodrift |
 | pump mismatch (%) | at most 5 (plan) | 1.34 | 1.55 | 1.25 | cp |
-| detector gain near zero error | 0.9 to 1.1 | 1.041 | 1.035 | 1.054 | pfd |
+| detector gain near zero error | 0.9 to 1.1 | 1.040 | 1.033 | 1.053 | pfd |
 | flop trim below and above mid code (ps) | at least 38 | 52 / 50 | 57 / 54 | 45 / 43 | bbpd |
 | divider spacing error, no mismatch (ps) | at most 3 (plan) | 0.20 | 0.31 | 0.09 | iqdiv |
 
