@@ -3,12 +3,16 @@
 # ==============================================================================
 
 import argparse
+import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
 from desqo import cosim, measure
 from desqo.spice import Setting, SpiceError, preamble, run, values
+
+ROOT = Path(__file__).resolve().parents[1]
 
 REFERENCE_HZ = 100e6
 PERIOD = 1 / REFERENCE_HZ
@@ -47,10 +51,25 @@ PRESCALER_START = "v({0}.q1)={{vdd}} v({0}.q2)={{vdd}} v({0}.r)=0 v({0}.qa)=0 v(
 
 SETTLED = 10e-12
 
-# Corners whose 2.3 us run on transistors stays within 30 minutes, from the 100 ns cost
-# runs recorded in the datasheet (typical 19.1, slow 15.1, fast 28.9 CPU minutes, with
-# about 3 minutes of presets on top).
-WHOLE_RUN = ("typical", "slow")
+# Corners whose 2.3 us run on transistors stays within 30 minutes. The 100 ns cost runs
+# recorded in the datasheet project more than 30 minutes at every corner on this machine,
+# so every corner takes the plan's fallback: a settling run with a behavioural oscillator
+# and dividers fitted at the corner, and ten reference cycles on transistors alone.
+WHOLE_RUN = ()
+
+# The fallback's behavioural views, in analog/behavioural/, replace these cells.
+FALLBACK_CELLS = ("vco", "coil", "iqdiv", "prescaler")
+# With no 3 GHz waveform left, the step is set by the edges. Against a 20 ps maximum step,
+# 50 ps moved the divider's edges by 1.7 ps at most over 200 ns, and 100 or 200 ps by 6 ps.
+FALLBACK_STEP = 50e-12
+# The check run on transistors: its reference cycles, and those left out of its power while
+# the tank and the bias settle
+CHECK_CYCLES = 10
+CHECK_SKIP = 2
+# vtune window of the oscillator fit, about vmid
+TUNE_SPAN = 0.15
+# The vtune step of the capacitance run, and where its windows start
+CAP_STEP, CAP_AT, CAP_BEFORE, CAP_AFTER = 0.05, 9e-9, 6e-9, 11e-9
 
 CONTROLS = ["b0", "b1", "b2", "b3", "b4", "t0", "t1", "t2", "o0", "o1", "o2", "o3", "o4", "o5", "hold", "en"]
 PHASES = ("ck0", "ck90", "ck180", "ck270")
@@ -92,11 +111,11 @@ def supplies():
 # Oscillator preset
 # ------------------------------------------------------------------------------
 
-def oscillator_deck(setting, name, points, common):
-    """A deck that prints the oscillator frequency, loaded as in the loop, at each (band, vtune) point."""
-    body = preamble(setting, top=False) + supplies() + driven("en", 1) + [
+def oscillator_circuit(setting, common, tune="dc 0.9"):
+    """The oscillator loaded as in the loop, its band bits altered in place and vtune fed from tune."""
+    return preamble(setting, top=False) + supplies() + driven("en", 1) + [
         "xbias en ivco idiv icp vmid vdd 0 bias",
-        "vtune tune_set 0 0.9",
+        f"vtune tune_set 0 {tune}",
         "rtune tune_set vtune 1k",
         *[line for index in range(5) for line in driven(f"b{index}", 0)],
         "xvco outp outn vtune b0 b1 b2 b3 b4 ivco vdd 0 vco",
@@ -111,10 +130,18 @@ def oscillator_deck(setting, name, points, common):
         ".ic " + PRESCALER_START.format("xpre"),
         ".options method=trap",
         transient(14e-9, MAX_STEP),
-        ".control",
     ]
+
+
+def band_bits(setting, band):
+    return [f"alter vset_b{index} dc = {bit * setting.vdd}" for index, bit in enumerate(bits(band, 5))]
+
+
+def oscillator_deck(setting, name, points, common):
+    """A deck that prints the oscillator frequency, loaded as in the loop, at each (band, vtune) point."""
+    body = oscillator_circuit(setting, common) + [".control"]
     for number, (band, vtune) in enumerate(points):
-        body += [f"alter vset_b{index} dc = {bit * setting.vdd}" for index, bit in enumerate(bits(band, 5))]
+        body += band_bits(setting, band)
         body += [f"alter vtune dc = {vtune:.5f}", "run", "let tank = v(outp) - v(outn)",
                  "meas tran t_first when tank=0 rise=12",
                  "meas tran t_last when tank=0 rise=32",
@@ -156,7 +183,23 @@ def oscillator_preset(setting):
         raise SpiceError(f"no vtune reaches {TARGET_HZ / 1e9:.4f} GHz in band {band}")
     vtune = min(roots, key=lambda root: abs(root - vmid))
     kvco = np.polyval(np.polyder(np.polyfit(tunes, curve, 2)), vtune)
-    return band, vmid, float(vtune), float(kvco), common, sweep
+    # The fallback's oscillator: frequency about vmid, in GHz, over the window measured
+    f2, f1, f0 = np.polyfit(tunes - vmid, curve / 1e9, 2)
+    fit = {"fb_f0": f0, "fb_f1": f1, "fb_f2": f2, "fb_v0": vmid, "fb_vlo": tunes[0], "fb_vhi": tunes[-1],
+           "fb_cvt": tune_capacitance(setting, band, float(vtune), common)}
+    return band, vmid, float(vtune), float(kvco), common, sweep, fit
+
+
+def tune_capacitance(setting, band, vtune, common):
+    """Charge per volt on vtune at the lock point of the band, by a small step while oscillating."""
+    step = f"pwl(0 {vtune:.5f} {CAP_AT:.4e} {vtune:.5f} {CAP_AT + 50e-12:.4e} {vtune + CAP_STEP:.5f})"
+    body = oscillator_circuit(setting, common, step) + [".control", *band_bits(setting, band), "run",
+                                                        "wrdata osc_cap.txt v(outp) v(outn) i(vtune) v(vtune)",
+                                                        "rusage", ".endc"]
+    run(setting, "osc_cap", "oscillator vtune capacitance", body)
+    time, wave = measure.read_columns(setting.folder / "osc_cap.txt", ["outp", "outn", "current", "vtune"])
+    return measure.step_capacitance(time, wave["outp"] - wave["outn"], wave["current"], wave["vtune"],
+                                    CAP_AT, CAP_BEFORE, CAP_AFTER)
 
 
 # ------------------------------------------------------------------------------
@@ -253,7 +296,21 @@ def reference_delay(setting):
 # Whole loop
 # ------------------------------------------------------------------------------
 
-def loop_deck(setting, preset, reference_edges, stop, saved, wave_file):
+def fallback_cells(setting):
+    """The corner's cells with the oscillator, coil and dividers swapped for their behavioural views."""
+    text = setting.netlist.read_text()
+    for name in FALLBACK_CELLS:
+        text, found = re.subn(rf"(?ims)^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*\n", "", text)
+        if found != 1:
+            raise SpiceError(f"the netlist holds {found} definitions of {name}, not one")
+        text += "\n" + (ROOT / "analog" / "behavioural" / f"{name}.spice").read_text()
+    path = setting.folder / "fallback_cells.spice"
+    path.write_text(text)
+    return path
+
+
+def loop_deck(setting, preset, reference_edges, stop, saved, wave_file, fallback=False):
+    """The closed loop, on transistors or, with fallback, with the behavioural oscillator and dividers."""
     band, vtune, gain = preset["band"], preset["vtune"], preset["gain"]
     levels = dict(zip(["b0", "b1", "b2", "b3", "b4"], bits(band, 5)))
     levels |= dict(zip(["t0", "t1", "t2"], bits(PUMP_TRIM, 3)))
@@ -261,7 +318,14 @@ def loop_deck(setting, preset, reference_edges, stop, saved, wave_file):
     levels |= {"hold": 0, "en": 1}
     logic = cosim.accumulator(setting.folder, FRAC_WORD, gain, vdd="vlogic", vss="0")
     refin = f"pwl({clock_pwl(reference_edges, setting.vdd)})" if reference_edges else "dc 0"
-    body = preamble(setting) + supplies() + [
+    if fallback:
+        fit = " ".join(f"{key}={value:.6g}" for key, value in preset["fit"].items())
+        cells, starts = fallback_cells(setting), [f".param {fit} fb_vdd={setting.vdd:g}"]
+    else:
+        cells, starts = None, [tank_start("xtop.", preset["common"]),
+                               ".ic v(xtop.xiqdiv.i_p)={vdd-0.30} v(xtop.xiqdiv.i_n)={vdd-0.38}",
+                               ".ic " + PRESCALER_START.format("xtop.xpre")]
+    body = preamble(setting, cells=cells) + supplies() + [
         f"vref refsrc 0 {refin}",
         "rref refsrc refin 50",
         *[line for name in CONTROLS for line in driven(name, levels[name])],
@@ -271,24 +335,25 @@ def loop_deck(setting, preset, reference_edges, stop, saved, wave_file):
         "xtop refin c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 mc b0 b1 b2 b3 b4 t0 t1 t2 o0 o1 o2 o3 o4 o5 hold en",
         "+ ck0 ck90 ck180 ck270 refck_logic q_logic vdd 0 desqo",
         *[f"cload_{phase} {phase} 0 {LOAD_FF}f" for phase in PHASES],
-        tank_start("xtop.", preset["common"]),
+        *starts,
         f".ic v(xtop.vtune)={vtune:.5f} v(xtop.xlpf.zero)={vtune:.5f}",
-        ".ic v(xtop.xiqdiv.i_p)={vdd-0.30} v(xtop.xiqdiv.i_n)={vdd-0.38}",
-        ".ic " + PRESCALER_START.format("xtop.xpre") + " v(xtop.xbbpd.decision)=0",
+        ".ic v(xtop.xbbpd.decision)=0",
         *PFD_CLEAR,
         ".options method=trap noopiter",
         ".save " + " ".join(saved),
-        transient(stop, MAX_STEP),
+        transient(stop, FALLBACK_STEP if fallback else MAX_STEP),
         ".control", "run", f"wrdata {wave_file} " + " ".join(saved), "rusage", ".endc",
     ]
     return body
 
 
-def first_feedback_edge(setting, preset):
+def first_feedback_edge(setting, preset, fallback=False):
     """The first DTC output edge with the reference held low, which is where the reference is put."""
     saved = ["v(xtop.fb)", "v(xtop.up)", "v(xtop.dn)"]
-    cosim.check_log(run(setting, "align", "loop alignment", loop_deck(setting, preset, [], 40e-9, saved, "align.txt")).log)
-    time, wave = measure.read_columns(setting.folder / "align.txt", ["fb", "up", "dn"])
+    name = "align_fallback" if fallback else "align"
+    deck = loop_deck(setting, preset, [], 40e-9, saved, f"{name}.txt", fallback)
+    cosim.check_log(run(setting, name, "loop alignment", deck).log)
+    time, wave = measure.read_columns(setting.folder / f"{name}.txt", ["fb", "up", "dn"])
     edges = measure.crossings(time, wave["fb"], setting.vdd / 2)
     if edges.size == 0:
         raise SpiceError("the divider gave no edge in the first 40 ns")
@@ -298,6 +363,22 @@ def first_feedback_edge(setting, preset):
     return float(edges[0])
 
 
+def carries(frac_word, cycles):
+    """The accumulator's mc at each reference edge from reset: 1 twice, then the carries."""
+    fraction, carry, acc = frac_word / 65536, [1, 1], [0.0, 0.0]
+    for _ in range(cycles):
+        total = acc[-1] + fraction
+        carry.append(int(total >= 1))
+        acc.append(total % 1)
+    return carry, acc
+
+
+def divide_sequence(frac_word, count):
+    """ckpre periods from each divider edge to the next, from its first edge."""
+    carry, _ = carries(frac_word, count)
+    return [15 + value for value in carry[:count]]
+
+
 def steady_offset(frac_word, cycles=64):
     """Where the divider's steady edge grid sits after its first edge, in ckpre periods.
 
@@ -305,11 +386,8 @@ def steady_offset(frac_word, cycles=64):
     at divide by 16 and code 0, so edges 2 and 3 come after 16 periods each. From edge 4
     on, edge k follows the update that was made three reference edges before it.
     """
-    fraction, carry, acc = frac_word / 65536, [1, 1], [0.0, 0.0]
-    for _ in range(cycles):
-        total = acc[-1] + fraction
-        carry.append(int(total >= 1))
-        acc.append(total % 1)
+    fraction = frac_word / 65536
+    carry, acc = carries(frac_word, cycles)
     position, offsets = 0.0, []
     for edge in range(2, cycles):
         position += 15 + carry[edge - 2]
@@ -317,34 +395,44 @@ def steady_offset(frac_word, cycles=64):
     return float(np.mean(offsets[2:]))
 
 
-def closed_loop(setting, preset, stop):
-    first = first_feedback_edge(setting, preset)
-    count = int((stop - first) / PERIOD) + 1
+def closed_loop(setting, preset, stop=None, fallback=False, name="loop", saved=None, cycles=None):
+    """A run from the preset with the reference put PHASE_STEP late on the steady divider grid.
+
+    The run ends at stop, or half a period after the end of its first cycles reference cycles.
+    """
+    first = first_feedback_edge(setting, preset, fallback)
     grid = first + steady_offset(FRAC_WORD) * CKPRE_PERIOD - preset["refbuf_delay"] + PHASE_STEP
+    if cycles is not None:
+        stop = grid + preset["refbuf_delay"] + (cycles + 0.5) * PERIOD
+    count = int((stop - first) / PERIOD) + 1
     if grid + preset["refbuf_delay"] < RESET_RELEASE + RESET_MARGIN:
         # The accumulator would miss the first reference edge and add a third reset cycle.
         raise SpiceError(f"the first reference edge at {(grid + preset['refbuf_delay']) * 1e9:.2f} ns comes "
                          f"less than {RESET_MARGIN * 1e9:g} ns after the logic leaves reset")
     reference = [grid + index * PERIOD for index in range(count)]
-    saved = ["v(xtop.refck)", "v(xtop.fb)", "i(vdd)", "v(xtop.vtune)"]
-    result = run(setting, "loop", "closed loop", loop_deck(setting, preset, reference, stop, saved, "loop.txt"))
+    saved = saved or {"refck": "v(xtop.refck)", "fb": "v(xtop.fb)", "supply": "i(vdd)", "vtune": "v(xtop.vtune)"}
+    deck = loop_deck(setting, preset, reference, stop, list(saved.values()), f"{name}.txt", fallback)
+    result = run(setting, name, "closed loop", deck)
     cosim.check_log(result.log)
-    time, wave = measure.read_columns(setting.folder / "loop.txt", ["refck", "fb", "supply", "vtune"])
-    return first, result, time, wave
+    if result.cpu_seconds is None or result.points is None:
+        raise SpiceError(f"the {name} run's log gives no analysis time or point count")
+    print(f"{name}_cpu_s = {result.cpu_seconds:.1f}")
+    print(f"{name}_points = {result.points}")
+    time, wave = measure.read_columns(setting.folder / f"{name}.txt", list(saved))
+    return result, time, wave
 
 
 def presets(setting):
-    band, vmid, vtune, kvco, common, sweep = oscillator_preset(setting)
+    band, vmid, vtune, kvco, common, sweep, fit = oscillator_preset(setting)
     gain, delays = dtc_gain(setting)
     preset = {"band": band, "vmid": vmid, "vtune": vtune, "kvco": kvco, "common": common, "gain": gain,
-              "refbuf_delay": reference_delay(setting)}
+              "refbuf_delay": reference_delay(setting), "fit": fit}
     return preset
 
 
-def report(setting, time, wave):
+def report(setting, time, wave, with_power):
     """Print the lock figures and keep the cycle-by-cycle error for the datasheet's plot."""
     error, errors, window = measure.lock_error(time, wave["refck"], wave["fb"], setting.vdd / 2, PERIOD)
-    power = measure.mean_power(time, wave["supply"], setting.vdd, *window)
     reference = measure.crossings(time, wave["refck"], setting.vdd / 2)
     reference = reference[reference + PERIOD <= time[-1]]
     history = measure.pair_edges(reference, measure.crossings(time, wave["fb"], setting.vdd / 2), PERIOD)
@@ -357,11 +445,46 @@ def report(setting, time, wave):
     print(f"settle_ns = {settle * 1e9:.0f}")
     print(f"lock_error_ps = {error * 1e12:.2f}")
     print(f"static_error_ps = {errors.mean() * 1e12:.2f}")
+    if with_power:
+        print(f"power_mw = {measure.mean_power(time, wave['supply'], setting.vdd, *window) * 1e3:.3f}")
+
+
+CHECK_SAVED = {"refck": "v(xtop.refck)", "fb": "v(xtop.fb)", "supply": "i(vdd)", "vtune": "v(xtop.vtune)",
+               "ckpre": "v(xtop.ckpre)", "divout": "v(xtop.divout)", "up": "v(xtop.up)", "dn": "v(xtop.dn)"}
+
+
+def check_run(setting, preset):
+    """Ten reference cycles on transistors alone, from the preset with the reference late.
+
+    The divider must count the accumulator's 16, 16 and then 15 or 16 ckpre periods, and
+    each cycle's down pulse must outlast its up pulse, which turns the oscillator back; the
+    supply power over the cycles after the first CHECK_SKIP is the IP's power.
+    """
+    _, time, wave = closed_loop(setting, preset, name="check", saved=CHECK_SAVED, cycles=CHECK_CYCLES)
+    level = setting.vdd / 2
+    counts = measure.divider_counts(time, wave["ckpre"], wave["divout"], level)
+    expected = divide_sequence(FRAC_WORD, counts.size)
+    reference = measure.crossings(time, wave["refck"], level)
+    reference = reference[reference + PERIOD / 2 <= time[-1]]
+    if reference.size < CHECK_CYCLES:
+        raise SpiceError(f"the check run holds {reference.size} whole reference cycles")
+    # Each cycle's pulses lie within a nanosecond of its reference edge, so the first window
+    # may start at time zero where the first edge comes early.
+    windows = [(max(edge - PERIOD / 2, time[0]), edge + PERIOD / 2) for edge in reference]
+    correction = (measure.pulse_widths(time, wave["dn"], level, windows)
+                  - measure.pulse_widths(time, wave["up"], level, windows))
+    start, stop = reference[CHECK_SKIP], reference[-1] + PERIOD / 2
+    power = measure.mean_power(time, wave["supply"], setting.vdd, start, stop)
+    print(f"check_counts = {' '.join(str(count) for count in counts)}", file=sys.stderr)
+    print(f"check_counts_ok = {int(list(counts) == expected)}")
+    print(f"check_cycles = {counts.size}")
+    print(f"check_dn_minus_up_ps = {np.mean(correction[CHECK_SKIP:]) * 1e12:.1f}")
+    print(f"check_sign_ok = {int(np.all(correction[CHECK_SKIP:] > 0))}")
     print(f"power_mw = {power * 1e3:.3f}")
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Closed-loop transistor bench")
+    parser = argparse.ArgumentParser(description="Closed-loop bench: transistor run, or the plan's fallback runs")
     parser.add_argument("--cost", action="store_true", help="time a 100 ns run of the whole loop and stop")
     arguments = parser.parse_args(argv)
     setting = Setting.from_environment()
@@ -369,18 +492,17 @@ def main(argv=None):
         preset = presets(setting)
         for key in ("band", "vmid", "vtune", "kvco", "common", "gain", "refbuf_delay"):
             print(f"preset_{key} = {preset[key]:.6g}")
-        if not arguments.cost and setting.corner not in WHOLE_RUN:
-            raise SpiceError(f"at {setting.corner} the whole transistor run exceeds its 30 minutes, and the "
-                             "fallback runs (behavioural oscillator and dividers, ten transistor cycles) are not built")
-        first, result, time, wave = closed_loop(setting, preset, COST_TIME if arguments.cost else RUN_TIME)
-        if result.cpu_seconds is None or result.points is None:
-            raise SpiceError("the loop run's log gives no analysis time or point count")
-        print(f"run_cpu_s = {result.cpu_seconds:.1f}")
-        print(f"run_points = {result.points}")
+        print(f"preset_cvt_ff = {preset['fit']['fb_cvt'] * 1e15:.1f}")
         if arguments.cost:
+            result, _, _ = closed_loop(setting, preset, COST_TIME)
             print(f"projected_cpu_min = {result.cpu_seconds * RUN_TIME / COST_TIME / 60:.1f}")
+        elif setting.corner in WHOLE_RUN:
+            _, time, wave = closed_loop(setting, preset, RUN_TIME)
+            report(setting, time, wave, with_power=True)
         else:
-            report(setting, time, wave)
+            _, time, wave = closed_loop(setting, preset, RUN_TIME, fallback=True, name="fallback")
+            report(setting, time, wave, with_power=False)
+            check_run(setting, preset)
         return 0
     except (SpiceError, cosim.CosimError, measure.MeasureError, OSError) as error:
         print(f"loop bench failed at {setting.corner}: {error}", file=sys.stderr)

@@ -124,3 +124,75 @@ def cycle_means(time, value, starts, period):
         sampled = np.interp(grid, time, value)
         means.append(np.sum((sampled[1:] + sampled[:-1]) / 2 * np.diff(grid)) / period)
     return np.array(means)
+
+
+# ------------------------------------------------------------------------------
+# Fallback checks: divider counts, pulse widths, tuning-node capacitance
+# ------------------------------------------------------------------------------
+
+def divider_counts(time, clock, output, level):
+    """Rising clock edges in each period of output, from one rising output edge to the next.
+
+    A clock edge that falls exactly on an output edge counts in the period it starts.
+    """
+    clock_edges = crossings(time, clock, level)
+    output_edges = crossings(time, output, level)
+    if output_edges.size < 2:
+        raise MeasureError(f"{output_edges.size} rising output edges, too few for a period")
+    starts, stops = output_edges[:-1], output_edges[1:]
+    return np.array([np.count_nonzero((clock_edges >= start) & (clock_edges < stop))
+                     for start, stop in zip(starts, stops)])
+
+
+def pulse_widths(time, value, level, windows):
+    """Time that value spends at or above level inside each (start, stop) window."""
+    time, value = _checked(time, value)
+    rises = list(crossings(time, value, level, "rise"))
+    falls = list(crossings(time, value, level, "fall"))
+    if value[0] >= level:
+        rises.insert(0, time[0])
+    if value[-1] >= level:
+        falls.append(time[-1])
+    if len(rises) != len(falls) or any(fall < rise for rise, fall in zip(rises, falls)):
+        raise MeasureError("the pulses' edges do not pair")
+    widths = []
+    for start, stop in windows:
+        if not time[0] <= start < stop <= time[-1]:
+            raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run")
+        widths.append(sum(max(0.0, min(fall, stop) - max(rise, start)) for rise, fall in zip(rises, falls)))
+    return np.array(widths)
+
+
+def step_capacitance(time, tank, current, node, step_at, before, after, cycles=8):
+    """Charge per volt that a voltage step at step_at puts on node, while an oscillator runs.
+
+    current is the branch current of the source that drives node, negative while it charges
+    the node. Each window spans whole tank cycles (rising zero crossings of tank), one of
+    cycles periods from before and one from after, so that ripple at the tank's harmonics drops
+    out; the steady current in each window is taken out of the charge across the step.
+    """
+    time, tank = _checked(time, tank)
+    _, current = _checked(time, current)
+    _, node = _checked(time, node)
+    edges = crossings(time, tank, 0.0)
+    early, late = edges[edges >= before], edges[edges >= after]
+    if early.size <= cycles or late.size <= cycles:
+        raise MeasureError("too few tank cycles around the step")
+    ta, tb, tc, td = early[0], early[cycles], late[0], late[cycles]
+    if not ta < tb <= step_at < tc < td:
+        raise MeasureError("the windows do not lie on both sides of the step")
+
+    def integral(wave, start, stop):
+        grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
+        sampled = np.interp(grid, time, wave)
+        return float(np.sum((sampled[1:] + sampled[:-1]) / 2 * np.diff(grid)))
+
+    q_before, q_after, q_all = integral(current, ta, tb), integral(current, tc, td), integral(current, ta, td)
+    step = integral(node, tc, td) / (td - tc) - integral(node, ta, tb) / (tb - ta)
+    charge = q_all - q_before * (step_at - ta) / (tb - ta) - q_after * (td - step_at) / (td - tc)
+    if step == 0:
+        raise MeasureError("the node did not move")
+    capacitance = -charge / step
+    if capacitance <= 0:
+        raise MeasureError(f"charge and step disagree in sign ({capacitance:g} F)")
+    return capacitance

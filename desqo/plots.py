@@ -54,9 +54,12 @@ def main(argv=None):
     parser.add_argument("--corner", default="typical")
     arguments = parser.parse_args(argv)
     arguments.images.mkdir(parents=True, exist_ok=True)
-    run = f"loop bench, {arguments.corner} corner, schematic"
-    lock_transient(arguments.folder, arguments.images / f"lock_{arguments.corner}.png", f"100 ps phase step at 15.625 ({run})")
-    band_plan(arguments.folder, arguments.images / f"bands_{arguments.corner}.png", f"Band plan at vmid ({run})")
+    run = f"loop bench, {arguments.corner} corner"
+    lock_transient(arguments.folder, arguments.images / f"lock_{arguments.corner}.png",
+                   f"100 ps phase step at 15.625 ({run}, fallback run:\n"
+                   "behavioural oscillator and dividers, other blocks schematic)")
+    band_plan(arguments.folder, arguments.images / f"bands_{arguments.corner}.png",
+              f"Band plan at vmid ({run}, oscillator preset, schematic)")
     return 0
 
 

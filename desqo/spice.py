@@ -57,10 +57,11 @@ def kit_cells(names, netlist_text):
     return "\n\n".join(found)
 
 
-def preamble(setting, *, kit=("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_2"), top=True):
-    """The lines that load a corner's models, the cells and the top level."""
-    netlist = setting.netlist.read_text()
-    lines = [f'.include "{setting.header}"', f'.include "{setting.netlist}"']
+def preamble(setting, *, kit=("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_2"), top=True, cells=None):
+    """The lines that load a corner's models, the cells (signoff's, or the file cells) and the top level."""
+    cells = cells or setting.netlist
+    netlist = cells.read_text()
+    lines = [f'.include "{setting.header}"', f'.include "{cells}"']
     extra = kit_cells(kit, netlist)
     if extra:
         path = setting.folder / "kit_cells.spice"

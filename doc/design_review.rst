@@ -93,7 +93,8 @@ The table lists every finding in the order it was raised.
      - high
      - Two runs per corner, the phase step over about 2.3 us with lock_error_ps over its last
        20 cycles, and a decision on the fallback from the measured cost of a 100 ns run.
-     - loop bench (phase step run, its CPU time and step count printed). The cost decision is
+     - loop bench (settling run and check run, each with its CPU time and step count
+       printed) and bench loopcost. The cost decision, the fallback at every corner, is
        recorded in the datasheet, section 5. Ratio step run: pending.
    * - 10
      - The kit's reset path gives 0.4 to 0.75 ns, which lengthens the pump's on-time and its
@@ -144,6 +145,7 @@ The plan was read once more against the specification. The cases below held.
      - In the fallback run the behavioural oscillator and dividers draw nothing, so power_mw
        would leave out most of the IP.
      - medium
-     - power_mw comes from a run on transistors alone. At typical the whole loop runs on
-       transistors, so every analog block is in the figure.
-     - loop bench at typical. The logic's share from the flow's report: pending.
+     - power_mw comes from the fallback's ten reference cycles with every block on
+       transistors, started on the steady divider grid, not from the settling run.
+     - loop bench, check run (rows power, check_divider_count and check_correction_sign).
+       The logic's share from the flow's report: pending.

@@ -5,7 +5,8 @@
 import numpy as np
 import pytest
 
-from desqo.loop import fit_gain, steady_offset, transient
+from desqo.loop import FALLBACK_CELLS, divide_sequence, fallback_cells, fit_gain, steady_offset, transient
+from desqo.spice import Setting, SpiceError
 
 
 def test_steady_offset_counts_the_two_reset_cycles():
@@ -37,3 +38,30 @@ def test_fit_gain_follows_a_bow_where_the_codes_are_used():
 def test_transient_stops_off_the_step_grid():
     stop = float(transient(20e-9, 2e-12).split()[2])
     assert stop == pytest.approx(20.001e-9, abs=1e-15)
+
+
+def test_divide_sequence_of_five_eighths():
+    # two reset cycles at 16, then the carries of 0.625: 0 1 0 1 1 0 1 1, five in eight
+    assert divide_sequence(40960, 10) == [16, 16, 15, 16, 15, 16, 16, 15, 16, 16]
+    assert divide_sequence(0, 4) == [16, 16, 15, 15]
+
+
+def cells_setting(tmp_path, text):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text)
+    return Setting("typical", 1.8, 27.0, tmp_path / "header.spice", netlist, tmp_path)
+
+
+def test_fallback_cells_swap_the_four_views(tmp_path):
+    kept = ".subckt dtc in out vdd vss\nr1 in out 1k\n.ends dtc\n"
+    text = kept + "".join(f".subckt {name} a b\nr9 a b 1\n.ends {name}\n" for name in FALLBACK_CELLS)
+    swapped = fallback_cells(cells_setting(tmp_path, text)).read_text()
+    assert kept in swapped
+    assert "r9 a b 1" not in swapped
+    assert "d_osc" in swapped and "bfreq" in swapped and "bhalf" in swapped
+
+
+def test_fallback_cells_refuse_a_missing_view(tmp_path):
+    text = "".join(f".subckt {name} a b\nr9 a b 1\n.ends {name}\n" for name in FALLBACK_CELLS[:-1])
+    with pytest.raises(SpiceError):
+        fallback_cells(cells_setting(tmp_path, text))

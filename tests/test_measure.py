@@ -5,7 +5,8 @@
 import numpy as np
 import pytest
 
-from desqo.measure import MeasureError, crossings, cycle_means, lock_error, mean_power, pair_edges, read_columns
+from desqo.measure import (MeasureError, crossings, cycle_means, divider_counts, lock_error, mean_power, pair_edges,
+                           pulse_widths, read_columns, step_capacitance)
 
 PERIOD = 10e-9
 VDD = 1.8
@@ -167,3 +168,69 @@ def test_read_columns_refuses_garbled_files(tmp_path, text):
 def test_read_columns_refuses_a_missing_file(tmp_path):
     with pytest.raises(MeasureError):
         read_columns(tmp_path / "absent.txt", ["a"])
+
+
+# ------------------------------------------------------------------------------
+# Fallback checks
+# ------------------------------------------------------------------------------
+
+def test_divider_counts_read_a_sixteen_then_fifteen():
+    clock_period = 0.64e-9
+    time = np.arange(0, 25e-9, 1e-12)
+    clock_edges = np.arange(0.1e-9, 25e-9, clock_period)
+    output_edges = [clock_edges[0] + 20e-12, clock_edges[16] + 20e-12, clock_edges[31] + 20e-12]
+    clock = square(clock_edges, time, rise=20e-12, width=clock_period / 2)
+    output = square(output_edges, time, rise=40e-12, width=12 * clock_period)
+    assert list(divider_counts(time, clock, output, VDD / 2)) == [16, 15]
+
+
+def test_divider_counts_need_two_output_edges():
+    time = np.arange(0, 5e-9, 1e-12)
+    clock = square(np.arange(0.1e-9, 5e-9, 0.64e-9), time, rise=20e-12, width=0.32e-9)
+    with pytest.raises(MeasureError):
+        divider_counts(time, clock, square([1e-9], time, width=2e-9), VDD / 2)
+
+
+def test_pulse_widths_of_two_known_pulses_in_either_order():
+    time = np.arange(0, 20e-9, 1e-12)
+    for first, second in ((100e-12, 250e-12), (250e-12, 100e-12)):
+        wave = square([2e-9], time, rise=20e-12, width=first) + square([12e-9], time, rise=20e-12, width=second)
+        widths = pulse_widths(time, wave, VDD / 2, [(0, 10e-9), (10e-9, 20e-9 - 1e-12)])
+        assert widths == pytest.approx([first, second], abs=0.5e-12)
+
+
+def test_pulse_widths_refuse_a_window_past_the_run():
+    time = np.arange(0, 5e-9, 1e-12)
+    wave = square([1e-9], time, width=100e-12)
+    with pytest.raises(MeasureError):
+        pulse_widths(time, wave, VDD / 2, [(0, 6e-9)])
+
+
+def tuning_step(capacitance, sign=1.0, step=0.05):
+    """A node charged through a source by a step at 9 ns, beside a 3 GHz tank, with a small leak."""
+    time = np.arange(0, 14e-9, 0.5e-12)
+    tau, leak = 0.3e-9, 2e-9
+    node = 0.9 + step * np.where(time > 9e-9, 1 - np.exp(-(time - 9e-9) / tau), 0.0)
+    charging = capacitance * np.gradient(node, time)
+    current = sign * -(charging + leak)
+    tank = 0.4 * np.sin(2 * np.pi * 3.1e9 * time)
+    return time, tank, current, node
+
+
+def test_step_capacitance_reads_a_known_capacitor():
+    time, tank, current, node = tuning_step(290e-15)
+    assert step_capacitance(time, tank, current, node, 9e-9, 6e-9, 11e-9) == pytest.approx(290e-15, rel=0.01)
+    time, tank, current, node = tuning_step(145e-15)
+    assert step_capacitance(time, tank, current, node, 9e-9, 6e-9, 11e-9) == pytest.approx(145e-15, rel=0.01)
+
+
+def test_step_capacitance_refuses_a_swapped_current_sign():
+    time, tank, current, node = tuning_step(290e-15, sign=-1.0)
+    with pytest.raises(MeasureError):
+        step_capacitance(time, tank, current, node, 9e-9, 6e-9, 11e-9)
+
+
+def test_step_capacitance_refuses_windows_on_one_side():
+    time, tank, current, node = tuning_step(290e-15)
+    with pytest.raises(MeasureError):
+        step_capacitance(time, tank, current, node, 9e-9, 6e-9, 6.5e-9)

@@ -1,16 +1,17 @@
 * ==============================================================================
-* iqdiv.spice  Behavioural divide-by-2 with quadrature outputs
+* iqdiv.spice  Behavioural divide-by-2 for the loop's fallback runs
 * ==============================================================================
 
+* A phase-domain view: inp carries the oscillator frequency in GHz, and ckpre
+* carries half of it. The divider's delay is constant, so it only moves the
+* static phase, which the loop takes up. The four phases stay low, since the
+* loop reads none of them.
 .subckt iqdiv inp inn ck0 ck90 ck180 ck270 ckpre ibias vdd vss
-ribias  ibias  vss  7k
-asense  [inp]  [dclk]  iq_adc
-aiflop  di_n  dclk   NULL NULL  di   di_n  iq_flop
-aqflop  di    dclkn  NULL NULL  dq   dq_n  iq_flop
-aclkn   dclk  dclkn  iq_inv
-aout    [di dq di_n dq_n di]  [ck0 ck90 ck180 ck270 ckpre]  iq_dac
-.model iq_adc  adc_bridge(in_low=0.85 in_high=0.95 rise_delay=1p fall_delay=1p)
-.model iq_flop d_dff(clk_delay=10p set_delay=10p reset_delay=10p rise_delay=1p fall_delay=1p)
-.model iq_inv  d_inverter(rise_delay=1p fall_delay=1p)
-.model iq_dac  dac_bridge(out_low=0 out_high=1.8 out_undef=0.9 t_rise=30p t_fall=30p)
+bhalf   ckpre  vss   v = 'v(inp,vss)/2'
+r0      ck0    vss   1k
+r90     ck90   vss   1k
+r180    ck180  vss   1k
+r270    ck270  vss   1k
+* the transistor block's mirror diode, so the bias block sees its own load
+xmdiode ibias  ibias  vss  vss  sky130_fd_pr__nfet_01v8  w=12  l=1  nf=2  ad=1.74  as=3.48  pd=12.58  ps=25.16  $ as in the transistor divider
 .ends iqdiv

@@ -1,19 +1,19 @@
 * ==============================================================================
-* vco.spice  Behavioural tank capacitance and negative resistance
+* vco.spice  Behavioural oscillator for the loop's fallback runs
 * ==============================================================================
 
-* With the coil's 3 nH the tank is 0.8646 pF at 3.125 GHz. Kvco of 72 MHz/V
-* and a band step of 18 MHz follow from df/f = -dC/(2C).
+* A phase-domain view: outp carries the oscillator frequency in GHz as a
+* voltage, so the run needs no time steps at 3 GHz. The frequency is the
+* quadratic fitted at the loop's preset band from the transistor oscillator at
+* this corner (fb_* parameters, set by the loop bench), held to the tuning
+* window in which it was measured. The band pins are not read: the fit is for
+* the preset band only.
 .subckt vco outp outn vtune b0 b1 b2 b3 b4 ibias vdd vss
-.param cnear=0.8646p cband=0.00996p cvtune=0.0398p vcentre=0.9 bnear=15
-ribias  ibias  vss  7k
-bcode   code   vss  v = (v(b0,vss)>0.9) + 2*(v(b1,vss)>0.9) + 4*(v(b2,vss)>0.9) + 8*(v(b3,vss)>0.9) + 16*(v(b4,vss)>0.9)
-ctank   outp   outn  0.5p
-cvar    outp   outn  c = 'cnear - 0.5p + cband*(v(code,vss)-bnear) - cvtune*(v(vtune,vss)-vcentre)'
-bgain   outp   outn  i = -1.5m*tanh(v(outp,outn)/0.2)
-rcmp    outp   cm    5k
-rcmn    outn   cm    5k
-rcma    vdd    cm    10k
-rcmb    cm     vss   10k
-cvt     vtune  vss   0.2p
+bfreq   outp   vss   v = 'fb_f0 + fb_f1*(min(max(v(vtune,vss), fb_vlo), fb_vhi) - fb_v0)
++                         + fb_f2*(min(max(v(vtune,vss), fb_vlo), fb_vhi) - fb_v0)**2'
+routn   outn   vss   1k
+* the varactors' charge per volt on vtune, measured at the preset vtune
+cvt     vtune  vss   {fb_cvt}
+* the transistor block's mirror diode, so the bias block sees its own load
+xmbias  ibias  ibias  vss  vss  sky130_fd_pr__nfet_01v8  w=8  l=0.5  nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.16  $ as in the transistor oscillator
 .ends vco
