@@ -475,7 +475,8 @@ def check_run(setting, preset):
                   - measure.pulse_widths(time, wave["up"], level, windows))
     start, stop = reference[CHECK_SKIP], reference[-1] + PERIOD / 2
     power = measure.mean_power(time, wave["supply"], setting.vdd, start, stop)
-    print(f"check_counts = {' '.join(str(count) for count in counts)}", file=sys.stderr)
+    print(f"check run, ckpre periods of each divider cycle: {' '.join(str(count) for count in counts)}",
+          file=sys.stderr)
     print(f"check_counts_ok = {int(list(counts) == expected)}")
     print(f"check_cycles = {counts.size}")
     print(f"check_dn_minus_up_ps = {np.mean(correction[CHECK_SKIP:]) * 1e12:.1f}")

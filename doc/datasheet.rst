@@ -29,8 +29,10 @@ sign is meant to trim the DTC gain by LMS and to centre its own threshold on the
                        logic (accumulator) > code > dtc < divout < prescaler 15/16 <--+
                           +-- band, pump trim, hold, mc, bbpd trim -----------------^
 
-This release closes the whole loop on transistors at the typical corner, with the
-accumulator acting through d_cosim. The rest of the logic, the phase-domain model and the
+This release closes the loop at every corner in the plan's fallback form, with the
+accumulator acting through d_cosim: a 2.3 us settling run with the oscillator and dividers
+behavioural and every other block on transistors, and ten reference cycles with every block
+on transistors (section 5). The rest of the logic, the phase-domain model and the
 drawn divider are not built yet; signoff/pending lists each of them.
 
 2. Frequency plan
@@ -109,49 +111,65 @@ without the pair in the bench's first runs.
 
 The loop bench (desqo/loop.py, bench loop) measures its own presets at the corner before it
 closes the loop. An oscillator run, loaded as in the loop, finds the band whose frequency at
-vmid is nearest 3.125 GHz and the vtune that puts it on target. A DTC run driven through kit
-inverters and loaded by the detector and flop gives K, fitted to the eight residues of 15.625
-so that the codes the accumulator asks for land on their delays. A third run gives the
-reference buffer's delay.
+vmid is nearest 3.125 GHz and the vtune that puts it on target, from three vtune points
+0.15 V apart, and a fourth run steps vtune by 50 mV at that point to read the varactors'
+charge per volt. A DTC run driven through kit inverters and loaded by the detector and flop
+gives K, fitted to the eight residues of 15.625 so that the codes the accumulator asks for
+land on their delays. A further run gives the reference buffer's delay.
 
-The loop deck holds every block on transistors, the accumulator in Icarus through d_cosim,
-and static controls through kit buffers. An alignment run with the reference held low finds
-the first divider edge, and the reference grid is then placed on the divider's steady edges
-with a 100 ps error, so that the reference lags. The accumulator's code pipeline leaves reset
-at divide by 16 for two cycles, which the grid allows for, so the first two edges see larger
-errors. The run lasts 2.3 us. lock_error_ps is the peak-to-peak difference of the DTC output
-and refck edges over the last 20 complete reference cycles, and power_mw is the mean supply
-power of the IP over the same cycles, outputs loaded with 200 fF each.
+In every loop deck the accumulator runs in Icarus through d_cosim, and static controls come
+through kit buffers. An alignment run with the reference held low finds the first divider
+edge, and the reference grid is then placed on the divider's steady edges with a 100 ps
+error, so that the reference lags. The accumulator's code pipeline leaves reset at divide by
+16 for two cycles, which the grid allows for, so the first two edges see larger errors.
+
+Section 5.2 sends every corner to the plan's fallback, which is two runs:
+
+- The settling run lasts 2.3 us. The oscillator, coil, divide-by-2 and prescaler are their
+  behavioural views (analog/behavioural/): the oscillator's frequency is the quadratic fitted
+  to the three preset points, held to their 0.3 V window, with the measured vtune capacitance
+  and the bias mirror diode as loads; a controlled digital oscillator integrates that
+  frequency into the prescaler clock, and a counter with a retiming flop divides it by 15 or
+  16. The reference buffer, detector, pump, filter, bias, DTC and flop stay on transistors,
+  with a maximum step of 50 ps. lock_error_ps is the peak-to-peak difference of the DTC output
+  and refck edges over the last 20 complete reference cycles.
+- The check run holds every block on transistors, with a 6.4 ps maximum step, for ten
+  reference cycles from the same start and grid. Its divider must count the accumulator's 16,
+  16, then 15 or 16 ckpre periods cycle by cycle (check_counts_ok), and with the reference
+  late every cycle's down pulse must outlast its up pulse (check_sign_ok). power_mw is the
+  mean supply power of the IP from its third reference edge to its end, outputs loaded with
+  200 fF each.
 
 5.2 Run cost and the fallback
 -----------------------------
 
-A 100 ns run of the whole loop on transistors (bench loopcost) was timed once at each corner
-on this machine, with trap, a 6.4 ps maximum step and one thread. The projection to 2.3 us
-decides which corners run the whole loop on transistors. The presets add about 3 minutes.
+A 100 ns run of the whole loop on transistors (bench loopcost) was timed at each corner on
+this machine, with trap, a 6.4 ps maximum step and one thread, on the loop deck of commit
+c2716ec. The projection to 2.3 us decides which corners run the whole loop on transistors.
 
 ==========  =================  ===================  =========================
 Corner      Points per 100 ns  CPU per 100 ns (s)   Projected 2.3 us (min)
 ==========  =================  ===================  =========================
-typical     19,393             49.9                 19.1
-slow        17,614             39.3                 15.1
-fast        23,195             75.4                 28.9
+typical     18,955             359.8                137.9
+slow        17,428             345.8                132.5
+fast        23,248             603.9                231.5
 ==========  =================  ===================  =========================
 
-In the sign-off run of section 6 the 2.3 us runs took 872 s of CPU for 435,670 points at
-typical and 753 s for 400,684 points at slow. Typical and slow run the whole loop on
-transistors. At fast the run and its presets exceed
-30 minutes, so the plan's fallback applies there, a settling run with a behavioural
-oscillator and dividers fitted to their benches and ten reference cycles on transistors
-alone. The fallback runs are not built yet, so lock at the fast corner stays pending.
+Every corner exceeds 30 minutes, so every corner takes the fallback. An earlier session had
+timed the same runs at 49.9, 39.3 and 75.4 s with about as many points, and ran typical and
+slow whole; on this machine that typical run met its time-out in CI (failures, section 4.5).
+Section 6 gives what the fallback's runs cost in the sign-off run: 25 to 34 CPU minutes a
+corner, presets included.
 
 6. Results
 ==========
 
 The table below gives every row that was measured, at each corner, from one run of
-.ci/run on a clean clone of commit e5d3189 (`signoff run signoff/desqo.toml`). All figures are
+.ci/run on a clean clone of commit 8729766 (`signoff run signoff/desqo.toml`). All figures are
 ngspice runs of the schematic with estimated wire loads and junction areas; none is from an
-extracted layout or the model.
+extracted layout or the model. The lock rows come from the fallback's settling run, whose
+oscillator, coil and dividers are behavioural views fitted at the corner; the power and check
+rows come from its ten reference cycles with every block on transistors.
 
 ===================================  ===================  ==========  ==========  ==========  =========
 Row                                  Limit                Typical     Slow        Fast        Bench
@@ -160,8 +178,10 @@ vco_low_edge (GHz)                   at most 3.05         2.839       2.709     
 vco_high_edge (GHz)                  at least 3.20        3.399       3.292       3.498       vco
 vco_band_overlap (%)                 at least 30          194         98          237         vco
 dtc_range (ps)                       at least 720         1063        1349        860         dtc
-lock_typical, lock_corners (ps)      at most 40           1.48        2.05        not run     loop
-power (mW)                           at most 50           21.7                                loop
+lock_typical, lock_corners (ps)      at most 40           2.23        3.41        3.58        loop
+power (mW)                           at most 50           21.7        (18.1)      (26.5)      loop
+check_divider_count                  at least 1           1           1           1           loop
+check_correction_sign                at least 1           1           1           1           loop
 band_reach_below (MHz)               at least 22          31.6        29.5        31.1        vco
 band_reach_above (MHz)               at least 22          22.6        12.2        21.6        vco
 filter_second_pole (MHz/V/pF)        at least 350         313         299         281         vco
@@ -181,17 +201,28 @@ divider_spacing (ps)                 at most 3            0.20        0.31      
 bias_start (V)                       at most 1.71         1.09        0.96        1.19        bias
 ===================================  ===================  ==========  ==========  ==========  =========
 
-The loop bench at typical started 114 ps from its steady grid after the accumulator's two
-reset cycles, came within 10 ps of its final error after 310 ns, and ended with a static
-error of -10.4 ps (the DTC output early). At slow the figures were -97 ps, 300 ns and
--7.6 ps. The rows band_reach_above and filter_second_pole are missed where shown, and stand
-in signoff/pending with their reasons.
+The power row holds at typical alone; the bracketed figures are not judged. In the settling
+runs the first edge after the accumulator's two reset cycles lay 78, 82 and 75 ps from the
+steady grid at typical, slow and fast, the error came within 10 ps of its final value after
+480, 180 and 670 ns, and the static error was -15.5, -18.8 and -10.2 ps (the DTC output
+early). In the check runs each cycle's down pulse outlasted its up pulse by 91, 61 and 120 ps
+on average from the third cycle on, for the 100 ps that the reference lags, and the divider
+counted 16 16 15 16 15 16 16 15 16 16 at every corner.
+
+Run cost in the same run, CPU seconds, presets with both alignment runs, settling run, check
+run: typical 653, 709 and 331 (28 minutes); slow 641, 624 and 258 (25 minutes); fast 784,
+720 and 511 (34 minutes). The fast corner is over the plan's 30 minutes a corner for the loop
+bench; the bench's time-out is 75 minutes.
+
+The rows band_reach_above and filter_second_pole are missed where shown, and stand in
+signoff/pending with their reasons.
 
 .. figure:: img/lock_typical.png
 
    Time error of the DTC output against refck and the cycle mean of vtune after the 100 ps
-   phase step, from the loop bench at typical in the same run (schematic). The first two
-   cycles, at -580 and -352 ps, are the accumulator's reset cycles and lie off the scale.
+   phase step, from the loop bench's settling run at typical in the same run (behavioural
+   oscillator and dividers, every other block the schematic). The first two cycles, at -580
+   and -331 ps, are the accumulator's reset cycles and lie off the scale.
 
 .. figure:: img/bands_typical.png
 

@@ -23,12 +23,14 @@ there to trim the DTC gain by LMS. The datasheet is doc/datasheet.rst.
 ## Results
 
 The table gives each figure with the run that made it. All are ngspice runs of the
-schematic with estimated wire loads; nothing is from an extracted layout or from the model
-yet. Rows not met, and parts not built, are listed in signoff/pending.
+schematic with estimated wire loads and junction areas; nothing is from an extracted layout
+or from the model yet. The lock error comes from the plan's fallback settling run, in which
+the oscillator, coil and dividers are behavioural views fitted at the corner and every other
+block is the schematic; power comes from the fallback's ten reference cycles with every block
+on transistors. Rows not met, and parts not built, are listed in signoff/pending.
 
-The figures below come from one run of .ci/run on a clean clone of commit e5d3189, that is
-`signoff run signoff/desqo.toml` with every bench at the typical, slow and fast corners. Each
-is an ngspice run of the schematic with estimated wire loads and junction areas.
+The figures below come from one run of .ci/run on a clean clone of commit 8729766, that is
+`signoff run signoff/desqo.toml` with every bench at the typical, slow and fast corners.
 
 | Row | Limit | Typical | Slow | Fast | Bench |
 |---|---|---|---|---|---|
@@ -36,8 +38,9 @@ is an ngspice run of the schematic with estimated wire loads and junction areas.
 | highest band at 1.25 V (GHz) | at least 3.20 | 3.399 | 3.292 | 3.498 | vco |
 | band overlap (% of step) | at least 30 | 194 | 98 | 237 | vco |
 | DTC span (ps) | at least 720 | 1063 | 1349 | 860 | dtc |
-| lock error, last 20 cycles (ps pp) | at most 40 | 1.48 | 2.05 | not run | loop |
-| power, whole IP locked (mW) | at most 50 | 21.7 | | | loop |
+| lock error, last 20 cycles (ps pp), fallback settling run | at most 40 | 2.23 | 3.41 | 3.58 | loop |
+| power, whole IP locked (mW), ten cycles on transistors | at most 50 | 21.7 | (18.1) | (26.5) | loop |
+| divider count and correction sign in the ten cycles | both right | right | right | right | loop |
 | reach below vmid (MHz) | at least 22 (plan) | 31.6 | 29.5 | 31.1 | vco |
 | reach above vmid (MHz) | at least 22 (plan) | 22.6 | 12.2, missed | 21.6, missed | vco |
 | Kvco over vtune capacitance (MHz/V/pF) | at least 350 (plan) | 313, missed | 299, missed | 281, missed | vco |
@@ -48,12 +51,13 @@ is an ngspice run of the schematic with estimated wire loads and junction areas.
 | flop trim below and above mid code (ps) | at least 38 | 52 / 50 | 57 / 54 | 45 / 43 | bbpd |
 | divider spacing error, no mismatch (ps) | at most 3 (plan) | 0.20 | 0.31 | 0.09 | iqdiv |
 
-The slow loop figure comes from the same run's loop bench, whose row does not count it as
-met because the fast corner gave no figure. At the fast corner the whole transistor run
-would exceed its 30 minutes and the fallback runs are not built. The reference spur, the
-I/Q row, every row of the model, the logic and the flow are not measured yet, and the
-prescaler, detector, flop and bias rows that are met at every corner are left out of the
-table; signoff/pending and build/signoff/desqo/spec/table.md after a run give the whole list.
+The power row holds at typical alone; the slow and fast figures in brackets are from the same
+runs and are not judged. The whole loop on transistors for 2.3 us would cost 132 to 232 CPU
+minutes a corner on this machine (bench loopcost), so every corner takes the fallback
+(datasheet, section 5). The reference spur, the I/Q row, every row of the model, the logic
+and the flow are not measured yet, and the prescaler, detector, flop and bias rows that are
+met at every corner are left out of the table; signoff/pending and
+build/signoff/desqo/spec/table.md after a run give the whole list.
 
 ## Use
 
@@ -61,7 +65,7 @@ Two commands serve.
 
 | command | what it does |
 |---|---|
-| `make` | builds the logic and runs the closed loop on transistors at the typical corner |
+| `make` | builds the logic and runs the loop bench at the typical corner: presets, the fallback's settling run and its ten transistor cycles |
 | `make test` | builds everything from source, runs `signoff run` whole on each configuration in signoff/, prints signoff/pending, and runs the project's own tests |
 
 `make test` needs the tool `signoff`, the project's sign-off command, which is installed on
@@ -78,7 +82,7 @@ from the last loop run.
 
 | folder | contents |
 |---|---|
-| analog/ | one subcircuit per block, desqo.spice for the top level, and behavioural/ views of the oscillator and dividers kept for the fallback run |
+| analog/ | one subcircuit per block, desqo.spice for the top level, and behavioural/ views of the oscillator, coil and dividers for the fallback's settling run |
 | benches/ | ngspice testbenches of the blocks |
 | rtl/ | SystemVerilog of the logic and its unit testbench |
 | desqo/ | loop bench, co-simulation helper, measurements and plots |
