@@ -211,8 +211,12 @@ counted 16 16 15 16 15 16 16 15 16 16 at every corner.
 
 Run cost in the same run, CPU seconds, presets with both alignment runs, settling run, check
 run: typical 653, 709 and 331 (28 minutes); slow 641, 624 and 258 (25 minutes); fast 784,
-720 and 511 (34 minutes). The fast corner is over the plan's 30 minutes a corner for the loop
-bench; the bench's time-out is 75 minutes.
+720 and 511 (34 minutes). In the sign-off run of the next commit, with the same decks and the
+same figures, the settling and check runs took about 40% more CPU time (typical 982 and 470,
+fast 1025 for the settling run) and the corners 37, 35 and 43 minutes in all, so this
+machine's speed varies by that much. The fast
+corner, and every corner in the slower run, is over the plan's 30 minutes a corner for the
+loop bench; the bench's time-out is 100 minutes.
 
 The rows band_reach_above and filter_second_pole are missed where shown, and stand in
 signoff/pending with their reasons.
