@@ -59,8 +59,9 @@ WHOLE_RUN = ()
 
 # The fallback's behavioural views, in analog/behavioural/, replace these cells.
 FALLBACK_CELLS = ("vco", "coil", "iqdiv", "prescaler")
-# With no 3 GHz waveform left, the step is set by the edges. Against a 20 ps maximum step,
-# 50 ps moved the divider's edges by 1.7 ps at most over 200 ns, and 100 or 200 ps by 6 ps.
+# With no 3 GHz waveform left, the step is set by the edges. In a hand run of the fallback
+# deck at typical, with rough rather than fitted oscillator values, 50 ps moved the divider's
+# edges by 1.7 ps at most over 200 ns against a 20 ps maximum step, and 100 or 200 ps by 6 ps.
 FALLBACK_STEP = 50e-12
 # The check run on transistors: its reference cycles, and those left out of its power while
 # the tank and the bias settle
@@ -173,7 +174,7 @@ def oscillator_preset(setting):
     np.savetxt(setting.folder / "bands.csv", np.column_stack([np.arange(BANDS), sweep]), delimiter=",",
                header=f"band code, frequency at vmid = {vmid:.4f} V (Hz)")
     band = int(np.argmin(np.abs(sweep - TARGET_HZ)))
-    tunes = vmid + np.array([-0.15, 0.0, 0.15])
+    tunes = vmid + np.array([-TUNE_SPAN, 0.0, TUNE_SPAN])
     _, curve, common = oscillator_run(setting, "osc_tune", [(band, tune) for tune in tunes], common)
     if not np.all(np.diff(curve) > 0):
         raise SpiceError(f"the oscillator's frequency does not rise with vtune in band {band}: {curve}")

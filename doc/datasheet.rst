@@ -129,7 +129,8 @@ Section 5.2 sends every corner to the plan's fallback, which is two runs:
   behavioural views (analog/behavioural/): the oscillator's frequency is the quadratic fitted
   to the three preset points, held to their 0.3 V window, with the measured vtune capacitance
   and the bias mirror diode as loads; a controlled digital oscillator integrates that
-  frequency into the prescaler clock, and a counter with a retiming flop divides it by 15 or
+  frequency into the prescaler clock (within 0.1 ps for the 2 MHz moves of a settling loop in
+  hand runs and tests/test_behavioural.py; it does not follow fast wide ramps), and a counter with a retiming flop divides it by 15 or
   16. The reference buffer, detector, pump, filter, bias, DTC and flop stay on transistors,
   with a maximum step of 50 ps. lock_error_ps is the peak-to-peak difference of the DTC output
   and refck edges over the last 20 complete reference cycles.

@@ -100,9 +100,9 @@ schematic unless a note says otherwise.
 4.5 Whole transistor run over its time in CI
    The decision to run the whole loop on transistors at typical and slow rested on 100 ns
    cost runs timed in an earlier session: 49.9 s at typical, 19.1 minutes projected for
-   2.3 us. On the machine of this session the same deck took 328 s for 100 ns, and the
-   typical run was stopped by its 45-minute time-out in CI, 33 minutes into the settling run,
-   with the presets on top. The decision was taken again from cost runs on this machine (the
+   2.3 us. On the machine of this session the same deck took 328 s for 100 ns. In CI the
+   typical loop bench was stopped by its 45-minute time-out, and a rerun here on a clean
+   clone was stopped the same way, 33 minutes into the settling run after the presets. The decision was taken again from cost runs on this machine (the
    datasheet's run cost section): every corner now takes the plan's fallback, a settling run
    with a behavioural oscillator and dividers fitted at the corner and ten reference cycles on
    transistors alone, which also give power_mw.

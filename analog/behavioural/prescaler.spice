@@ -4,7 +4,11 @@
 
 * ck carries the prescaler's clock frequency in GHz. A controlled digital
 * oscillator turns it into the clock, so its phase is the integral of the
-* frequency, and a ripple counter divides it.
+* frequency, and a ripple counter divides it. In hand runs a 2 MHz change
+* over 0.6 or 20 ns left the edges within 0.1 ps of that integral
+* (tests/test_behavioural.py holds it to 0.5 ps), but under a 100 MHz ramp
+* over 100 ns d_osc fell to 0.7 GHz, so the view holds only for the small
+* moves of a settling loop.
 *
 * Divide by 15 clears the count as it reaches 15, so that state lasts only the
 * clear delay; divide by 16 lets it wrap. mc is sampled when the count reaches
