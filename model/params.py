@@ -1,0 +1,174 @@
+# ==============================================================================
+# params.py  Block parameters of the loop at one corner
+# ==============================================================================
+
+import math
+import tomllib
+from dataclasses import dataclass, fields
+from pathlib import Path
+
+import numpy as np
+
+BANDS = 32
+TRIM_CODES = 8
+FLOP_MID = 32
+
+
+class ParamsError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Blocks
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Oscillator:
+    vmid: float                               # V, where the hold switch puts vtune
+    band_hz: list                             # frequency of each band at vmid, code 0 first
+    tune_v: list                              # vtune points of the measured curves
+    tune_hz: dict                             # band code -> frequency at each tune_v
+    vtune_farad: float                        # the whole vtune node, varactors and wells included
+
+    def _curve(self, band):
+        if band in self.tune_hz:
+            return np.asarray(self.tune_hz[band], float)
+        # Bands without a curve borrow the nearest measured one, scaled by f cubed
+        nearest = min(self.tune_hz, key=lambda code: abs(code - band))
+        curve = np.asarray(self.tune_hz[nearest], float)
+        scale = (self.band_hz[band] / self.band_hz[nearest]) ** 3
+        at_mid = np.interp(self.vmid, self.tune_v, curve)
+        return self.band_hz[band] + (curve - at_mid) * scale
+
+    def frequency(self, band, vtune):
+        """Oscillator frequency in Hz, held at the ends of the measured tuning window."""
+        curve = self._curve(int(band))
+        return float(np.interp(vtune, self.tune_v, curve))
+
+    def gain(self, band, vtune):
+        """Kvco in Hz/V, from the slope of the measured curve around vtune."""
+        curve = self._curve(int(band))
+        volts = np.asarray(self.tune_v, float)
+        slopes = np.diff(curve) / np.diff(volts)
+        middles = (volts[1:] + volts[:-1]) / 2
+        return float(np.interp(vtune, middles, slopes))
+
+
+@dataclass
+class Filter:
+    r1_ohm: float
+    c1_farad: float
+    hold_ohm: float                           # on-resistance of each hold switch
+
+
+@dataclass
+class Pump:
+    up_amps: list                             # source current at each trim code, at the lock vtune
+    down_amps: list                           # sink current at each trim code
+    reset_s: float                            # detector reset pulse, both outputs on
+
+
+@dataclass
+class Dtc:
+    codes: list                               # measured codes, ascending, 0 first
+    delay_s: list                             # input-to-output delay at each of them
+
+    def delay(self, code):
+        return float(np.interp(code, self.codes, self.delay_s))
+
+    @property
+    def step_s(self):
+        return (self.delay_s[-1] - self.delay_s[0]) / (self.codes[-1] - self.codes[0])
+
+
+@dataclass
+class Flop:
+    offset_s: float                           # fb minus ref at which q is balanced, mid trim code
+    trim_step_s: float                        # threshold shift per trim code, positive moves it later
+    noise_s: float                            # input-referred rms
+
+
+@dataclass
+class Divider:
+    mc_sample_periods: float                  # ckpre periods after the output edge at which mc is read
+    delay_s: float                            # ckpre edge to divider output edge
+
+
+@dataclass
+class Corner:
+    name: str
+    source: str                               # the runs that gave these values
+    oscillator: Oscillator
+    filter: Filter
+    pump: Pump
+    dtc: Dtc
+    flop: Flop
+    divider: Divider
+    edge_jitter_s: float                      # random jitter of each feedback edge, for the event model
+    reference_delay_s: float = 0.0            # refin to refck
+
+    def check(self):
+        osc = self.oscillator
+        if len(osc.band_hz) != BANDS or not osc.tune_hz:
+            raise ParamsError(f"{self.name}: {len(osc.band_hz)} band frequencies and {len(osc.tune_hz)} curves")
+        if any(len(curve) != len(osc.tune_v) for curve in osc.tune_hz.values()):
+            raise ParamsError(f"{self.name}: a tuning curve's length differs from tune_v")
+        if np.any(np.diff(osc.tune_v) <= 0) or np.any(np.diff(self.dtc.codes) <= 0):
+            raise ParamsError(f"{self.name}: tune_v and DTC codes must rise")
+        if len(self.pump.up_amps) != TRIM_CODES or len(self.pump.down_amps) != TRIM_CODES:
+            raise ParamsError(f"{self.name}: the pump needs {TRIM_CODES} currents a side")
+        for item in (self.filter.r1_ohm, self.filter.c1_farad, osc.vtune_farad, self.pump.reset_s):
+            if not (math.isfinite(item) and item > 0):
+                raise ParamsError(f"{self.name}: a filter, pump or vtune value is not positive")
+        return self
+
+
+# ------------------------------------------------------------------------------
+# Files
+# ------------------------------------------------------------------------------
+
+PARTS = {"oscillator": Oscillator, "filter": Filter, "pump": Pump, "dtc": Dtc, "flop": Flop, "divider": Divider}
+
+
+def load(path):
+    """A Corner from a TOML file; a missing or malformed entry raises ParamsError."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+        parts = {}
+        for name, kind in PARTS.items():
+            values = dict(data[name])
+            if kind is Oscillator:
+                values["tune_hz"] = {int(code): curve for code, curve in values["tune_hz"].items()}
+            parts[name] = kind(**values)
+        return Corner(name=data["name"], source=data["source"], edge_jitter_s=data["edge_jitter_s"],
+                      reference_delay_s=data.get("reference_delay_s", 0.0), **parts).check()
+    except (OSError, KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
+        raise ParamsError(f"{path}: {error}") from None
+
+
+def _value(item):
+    if isinstance(item, str):
+        return '"' + item.replace("\\", "\\\\").replace('"', '\\"') + '"'
+    if isinstance(item, (list, tuple)):
+        return "[" + ", ".join(_value(entry) for entry in item) + "]"
+    return repr(float(item)) if isinstance(item, float) else repr(item)
+
+
+def dump(corner, path, header=""):
+    """Write a Corner as TOML that load() reads back."""
+    lines = [f"# {line}" for line in header.splitlines()]
+    lines += [f"name = {_value(corner.name)}", f"source = {_value(corner.source)}",
+              f"edge_jitter_s = {_value(corner.edge_jitter_s)}",
+              f"reference_delay_s = {_value(corner.reference_delay_s)}"]
+    for name in PARTS:
+        part = getattr(corner, name)
+        lines += ["", f"[{name}]"]
+        for item in fields(part):
+            value = getattr(part, item.name)
+            if isinstance(value, dict):
+                continue
+            lines.append(f"{item.name} = {_value(value)}")
+        if isinstance(part, Oscillator):
+            lines += ["", "[oscillator.tune_hz]"]
+            lines += [f'"{code}" = {_value(list(curve))}' for code, curve in sorted(part.tune_hz.items())]
+    Path(path).write_text("\n".join(lines) + "\n")
