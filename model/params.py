@@ -95,15 +95,27 @@ class Divider:
 
 
 @dataclass
+class Noise:
+    vco_offset_hz: list                       # offsets of the free-running oscillator's phase noise
+    vco_dbc_hz: list                          # its phase noise at 3.125 GHz there (impulse sensitivity and .noise)
+    pump_a2_hz: float                         # white current noise density at the pump output while it drives
+    pump_corner_hz: float                     # flicker corner of that noise
+    dtc_jitter_s: float                       # rms random jitter the DTC adds to each edge
+    divider_jitter_s: float                   # rms random jitter of the prescaler and divide-by-2 edge
+
+
+@dataclass
 class Corner:
     name: str
     source: str                               # the runs that gave these values
+    temp_c: float
     oscillator: Oscillator
     filter: Filter
     pump: Pump
     dtc: Dtc
     flop: Flop
     divider: Divider
+    noise: Noise
     edge_jitter_s: float                      # random jitter of each feedback edge, for the event model
     reference_delay_s: float = 0.0            # refin to refck
 
@@ -127,7 +139,8 @@ class Corner:
 # Files
 # ------------------------------------------------------------------------------
 
-PARTS = {"oscillator": Oscillator, "filter": Filter, "pump": Pump, "dtc": Dtc, "flop": Flop, "divider": Divider}
+PARTS = {"oscillator": Oscillator, "filter": Filter, "pump": Pump, "dtc": Dtc, "flop": Flop, "divider": Divider,
+         "noise": Noise}
 
 
 def load(path):
@@ -140,7 +153,7 @@ def load(path):
             if kind is Oscillator:
                 values["tune_hz"] = {int(code): curve for code, curve in values["tune_hz"].items()}
             parts[name] = kind(**values)
-        return Corner(name=data["name"], source=data["source"], edge_jitter_s=data["edge_jitter_s"],
+        return Corner(name=data["name"], source=data["source"], temp_c=data["temp_c"], edge_jitter_s=data["edge_jitter_s"],
                       reference_delay_s=data.get("reference_delay_s", 0.0), **parts).check()
     except (OSError, KeyError, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
         raise ParamsError(f"{path}: {error}") from None
@@ -157,7 +170,7 @@ def _value(item):
 def dump(corner, path, header=""):
     """Write a Corner as TOML that load() reads back."""
     lines = [f"# {line}" for line in header.splitlines()]
-    lines += [f"name = {_value(corner.name)}", f"source = {_value(corner.source)}",
+    lines += [f"name = {_value(corner.name)}", f"source = {_value(corner.source)}", f"temp_c = {_value(corner.temp_c)}",
               f"edge_jitter_s = {_value(corner.edge_jitter_s)}",
               f"reference_delay_s = {_value(corner.reference_delay_s)}"]
     for name in PARTS:
