@@ -67,14 +67,13 @@ def accumulator(folder, frac, k, integer_mode=False, hold_code=0, vdd="vdd", vss
 
     k is the DTC gain in LSB per ckpre period. The text reads the analog nodes refck_logic and
     rstn_logic and drives c0..c9 and mc through kit buffers supplied from the nodes vdd and vss.
-    The bridges take their levels from the parameter vdd.
+    The bridges take their levels from the parameter vdd. ngspice must run in folder, because
+    the compiled file is named relative to it.
     """
     folder = Path(folder).resolve()
     frac, hold_code, k_word = operator.index(frac), operator.index(hold_code), round(k * 64)
     if not 0 <= frac <= 0xFFFF or not 0 <= k_word <= 0xFFFF or not 0 <= hold_code <= 1023:
         raise ValueError(f"frac {frac}, k {k} or hold code {hold_code} out of range")
-    if re.search(r'[\s"\[\]]', str(folder)):
-        raise ValueError(f"{folder}: d_cosim cannot take a path with blanks, quotes or brackets")
 
     # Each setting gets its own files, and the compiled file is moved into place whole,
     # because runs side by side can share a folder while ngspice is loading it.
@@ -95,8 +94,12 @@ def accumulator(folder, frac, k, integer_mode=False, hold_code=0, vdd="vdd", vss
 
     buffers = "\n".join(f"xbuf_{name} {name}_raw {vss} {vss} {vdd} {vdd} {name} sky130_fd_sc_hd__buf_2"
                         for name in BITS)
+    # ngspice lowercases the whole sim_args path, so a folder with capitals would not open.
+    # The file goes in by its own name, which is lowercase, relative to the run folder.
+    if vvp.name != vvp.name.lower():
+        raise ValueError(f"{vvp.name}: d_cosim would lowercase this file name")
     return NETLIST.format(frac=frac, k_word=k_word, integer_mode=mode, hold_code=hold_code,
-                          vvp=vvp, digital=" ".join(f"accum_{name}" for name in BITS),
+                          vvp=vvp.name, digital=" ".join(f"accum_{name}" for name in BITS),
                           raw=" ".join(f"{name}_raw" for name in BITS), buffers=buffers)
 
 

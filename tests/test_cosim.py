@@ -96,6 +96,16 @@ def test_sequence_and_delay(tmp_path, corner):
           f"CPU {seconds:.1f} s")
 
 
+def test_runs_from_a_folder_with_capitals(tmp_path):
+    # ngspice lowercases the path given to d_cosim, so a clone under such a folder must still run
+    folder = tmp_path / "DesignClone" / "Run"
+    folder.mkdir(parents=True)
+    log, _ = simulate(folder, cosim.accumulator(folder, FRAC, GAIN))
+    cosim.check_log(log)
+    time, wave = read_columns(folder / "accum_cosim.txt", NODES)
+    assert crossings(time, wave["c9"], CORNERS["typical"][1] / 2).size > 0
+
+
 # ------------------------------------------------------------------------------
 # Garbled cases
 # ------------------------------------------------------------------------------
@@ -103,7 +113,7 @@ def test_sequence_and_delay(tmp_path, corner):
 def test_missing_vvp_is_reported(tmp_path):
     netlist = cosim.accumulator(tmp_path, FRAC, GAIN)
     compiled = list(tmp_path.glob("*.vvp"))
-    assert len(compiled) == 1 and str(compiled[0]) in netlist
+    assert len(compiled) == 1 and f'"{compiled[0].name}"' in netlist
     compiled[0].unlink()
     log, _ = simulate(tmp_path, netlist)
     with pytest.raises(cosim.CosimError):
