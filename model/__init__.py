@@ -1,0 +1,11 @@
+# ==============================================================================
+# __init__.py  Phase-domain model of the DESQO loop
+# ==============================================================================
+
+import os
+
+# Hold NumPy's BLAS to one thread before NumPy loads. The model's small solves gain
+# nothing from threads, and with the default threads a spur sweep took over 100 times
+# the CPU time of one thread on this machine.
+for _name in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
+    os.environ.setdefault(_name, "1")
