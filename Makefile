@@ -15,7 +15,7 @@ export PDK_ROOT ?= /opt/pdk
 # Benches start python3 by name, so the environment's comes first
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all deps env loop loop-cost plots rtl unit pytest signoff pending test bench clean
+.PHONY: all deps env loop loop-cost plots model-plots rtl unit pytest signoff pending test bench clean
 
 all: loop
 
@@ -62,6 +62,12 @@ LOOP_RUN ?= $(BUILD)/signoff/desqo/spec/loop/$(CORNER)
 
 plots: env
 	$(PYTHON) -m desqo.plots $(LOOP_RUN) doc/img --corner $(CORNER)
+
+# Parameter set of a corner, as the model bench writes it
+MODEL_CORNER ?= tests/cases/model_typical.toml
+
+model-plots: env
+	$(PYTHON) -m model.plots $(MODEL_CORNER) doc/img
 
 # ------------------------------------------------------------------------------
 # Logic
