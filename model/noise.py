@@ -48,12 +48,14 @@ def oscillator_free(corner, f):
 def pump_input(corner, loop, f):
     """Pump current noise referred to a time error at the detector.
 
-    The pump drives only for the detector's reset pulse when locked, so its density is
-    scaled by that duty cycle, flicker part included.
+    Locked, the pump drives only for the detector's reset pulse. Its white noise is
+    independent from pulse to pulse and scales with the duty cycle, while its flicker
+    noise is nearly constant across a pulse and scales with the duty cycle squared.
     """
-    current = corner.noise.pump_a2_hz * (1 + corner.noise.pump_corner_hz / f)
     duty = corner.pump.reset_s / loop.period_s
-    return current * duty * (loop.period_s / loop.pump_amps) ** 2
+    white = corner.noise.pump_a2_hz * duty
+    flicker = corner.noise.pump_a2_hz * corner.noise.pump_corner_hz / f * duty ** 2
+    return (white + flicker) * (loop.period_s / loop.pump_amps) ** 2
 
 
 def r1_vtune(corner, loop, f):

@@ -67,7 +67,9 @@ def test_pump_noise_is_scaled_by_its_duty_cycle():
     # 1e-23 A^2/Hz, 300 ps of 10 ns, and (10 ns / 20 uA)^2 give 7.5e-32 s^2/Hz
     assert noise.pump_input(setting, loop, np.array([1e5]))[0] == pytest.approx(7.5e-32, rel=1e-9)
     flicker = quiet(corner(), pump_a2_hz=1e-23, pump_corner_hz=1e6)
-    assert noise.pump_input(flicker, loop, np.array([1e5]))[0] == pytest.approx(11 * 7.5e-32, rel=1e-9)
+    # The flicker part, 10 times the white density at 100 kHz, carries the 3% duty once more
+    assert noise.pump_input(flicker, loop, np.array([1e5]))[0] == pytest.approx(7.5e-32 + 10 * 0.03 * 7.5e-32,
+                                                                                rel=1e-9)
     density = noise.output_noise(setting, loop, np.array([1e3]))["pump"][0]
     assert density == pytest.approx(7.5e-32, rel=1e-3)
 
