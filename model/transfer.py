@@ -168,10 +168,11 @@ def bandwidth_hz(loop, sampled=True):
 def step_response(loop, kind, times, size):
     """fb-minus-refck time error in seconds at times after a step at t = 0.
 
-    A "phase" step moves every reference edge from t = 0 on later by size seconds. A
-    "frequency" step raises the ratio by size (1/64 for one frac LSB of 1024) from the
-    edge at t = 0 on. Reference edges fall at t = 0, T, 2T and so on, and each puts its
-    pump charge on the vtune node at once.
+    Reference edges fall at t = 0, T, 2T and so on, and each puts its pump charge on the
+    vtune node at once. A "phase" step makes every reference edge from the one at t = 0 on
+    late by size seconds, so the error starts at -size. A "frequency" step raises the ratio
+    by size (1/64, say) for the cycle after the edge at t = 0 and every later one, so the
+    error is still 0 at t = 0 and the edge at T is late by size T / ratio.
     """
     times = np.asarray(times, float)
     if times.ndim != 1 or len(times) == 0 or not np.all(np.isfinite(times)) or np.any(times < 0):
