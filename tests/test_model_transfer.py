@@ -6,6 +6,7 @@ import math
 
 import numpy as np
 import pytest
+from scipy import linalg
 
 from model import transfer
 from model.params import BANDS, Corner, Divider, Dtc, Filter, Flop, Noise, Oscillator, Pump
@@ -80,6 +81,26 @@ def test_step_responses_of_the_second_order_loop():
     ramp = (1 / 64) / RATIO / damped * decay * np.sin(damped * times)
     assert np.allclose(transfer.step_response(loop, "phase", times, 100e-12), phase, atol=1e-12)
     assert np.allclose(transfer.step_response(loop, "frequency", times, 1 / 64), ramp, atol=1e-12)
+
+
+def test_impulse_charge_matches_real_pump_pulses():
+    # Drive the same network with a pump pulse as wide as each edge's error
+    loop = Loop(PUMP, R1, C1, 300e-15, KVCO, RATIO)
+    matrix, charge = transfer._state_space(loop)
+    driven = np.zeros((4, 4))
+    driven[:3, :3] = matrix
+    driven[:3, 3] = charge
+    state = np.array([0.0, 0.0, -100e-12, 0.0])
+    errors = []
+    for _ in range(150):
+        errors.append(state[2])
+        width = abs(state[2])
+        state[3] = math.copysign(PUMP, state[2])
+        state = linalg.expm(driven * width) @ state
+        state[3] = 0.0
+        state = linalg.expm(driven * (loop.period_s - width)) @ state
+    sampled = transfer.step_response(loop, "phase", np.arange(150) * loop.period_s, 100e-12)
+    assert np.max(np.abs(sampled - np.array(errors))) < 0.1e-12
 
 
 def test_step_signs_and_settling():
