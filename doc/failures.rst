@@ -232,3 +232,18 @@ schematic unless a note says otherwise.
    The bias bench's start-up figure was the supply where icp reached half its settled value,
    so a reference that never started, with icp at 2 pA, also passed. The threshold now has a
    1 uA floor, and a dead reference gives no figure.
+
+9. Model
+========
+
+9.1 NumPy threads on the shared machine
+   The first spur sweep over 271 frac words took 357 CPU seconds for 2.7 s of work, because
+   OpenBLAS started a thread for each core to solve 3 by 3 systems and the threads spun while
+   waiting. The model now sets one BLAS thread before NumPy loads, and the same sweep takes
+   2.7 CPU seconds.
+
+9.2 Pump flicker noise scaled like white noise
+   The first noise sum scaled the pump's flicker density by the reset pulse's duty cycle, as
+   for white noise, which overstated it about 30 times. Flicker noise hardly changes across one
+   pulse, so the charge of each pulse carries it in full and its density scales with the duty
+   cycle squared.
