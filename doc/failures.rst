@@ -237,13 +237,12 @@ schematic unless a note says otherwise.
 ========
 
 9.1 NumPy threads on the shared machine
-   The first spur sweep over 271 frac words took 357 CPU seconds for 2.7 s of work, because
-   OpenBLAS started a thread for each core to solve 3 by 3 systems and the threads spun while
-   waiting. The model now sets one BLAS thread before NumPy loads, and the same sweep takes
-   2.7 CPU seconds.
+   Two spur sweeps over 271 frac words took 357 CPU seconds, because OpenBLAS ran a thread
+   on every core for the model's 3 by 3 solves. The model now sets one BLAS thread before
+   NumPy loads, and one sweep takes 2.7 CPU seconds.
 
 9.2 Pump flicker noise scaled like white noise
    The first noise sum scaled the pump's flicker density by the reset pulse's duty cycle, as
-   for white noise, which overstated it about 30 times. Flicker noise hardly changes across one
+   for white noise, which overstated it by the inverse of the duty cycle, about 35 times. Flicker noise hardly changes across one
    pulse, so the charge of each pulse carries it in full and its density scales with the duty
    cycle squared.
