@@ -238,8 +238,9 @@ schematic unless a note says otherwise.
 
 9.1 NumPy threads on the shared machine
    Two spur sweeps over 271 frac words took 357 CPU seconds, because OpenBLAS ran a thread
-   on every core for the model's 3 by 3 solves. The model now sets one BLAS thread before
-   NumPy loads, and one sweep takes 2.7 CPU seconds.
+   on every core for the model's short products and fits. The model sets one BLAS thread
+   when it loads, and one sweep takes 2.7 CPU seconds. That setting is lost when NumPy loads
+   first, as in a test, so the DTC gain fit also sums its products without BLAS.
 
 9.2 Pump flicker noise scaled like white noise
    The first noise sum scaled the pump's flicker density by the reset pulse's duty cycle, as

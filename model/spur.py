@@ -19,6 +19,7 @@ DENOMINATORS = range(2, 9)
 LINE_OFFSETS_HZ = (0.1e6, 0.2e6, 0.3e6, 0.4e6, 0.5e6)
 LINE_FLOOR_S = 1e-18                          # lines below this are numerical noise, -160 dBc
 PEAKING_MARGIN_DB = 0.1                       # the peak search's grid, for lines left out
+SHORT_SEQUENCE = 512                          # lines that are cheaper to filter than to bound
 
 
 class SpurError(ValueError):
@@ -77,7 +78,7 @@ def lms_gain(corner, acc, ckpre_s):
     for _ in range(6):
         codes = np.clip(np.round(gain * acc), 0, DTC_CODES - 1)
         delay = np.interp(codes, dtc.codes, dtc.delay_s)
-        slope = np.dot(centred, delay) / np.dot(centred, centred)
+        slope = np.sum(centred * delay) / np.sum(centred * centred)
         if not (math.isfinite(slope) and slope > 0):
             raise SpurError(f"{corner.name}: DTC delay does not rise with the code")
         gain *= ckpre_s / slope
@@ -126,12 +127,11 @@ def lines(sequence, loop=None, reference_hz=REFERENCE_HZ, output_hz=None, floor_
     amplitude = 2 * np.abs(spectrum)
     if count % 2 == 0:
         amplitude[-1] /= 2
-    floor = LINE_FLOOR_S
-    if loop is not None and floor_dbc > -math.inf:
-        lift = 10 ** ((peaking_db(loop) + PEAKING_MARGIN_DB) / 20)
-        floor = max(floor, 10 ** (floor_dbc / 20) / (math.pi * output_hz * lift))
-    bins = np.nonzero(amplitude > floor)[0]
+    bins = np.nonzero(amplitude > LINE_FLOOR_S)[0]
     bins = bins[bins > 0]
+    if loop is not None and floor_dbc > -math.inf and len(bins) > SHORT_SEQUENCE:
+        lift = 10 ** ((peaking_db(loop) + PEAKING_MARGIN_DB) / 20)
+        bins = bins[amplitude[bins] > 10 ** (floor_dbc / 20) / (math.pi * output_hz * lift)]
     offsets = bins * reference_hz / count
     amplitude = amplitude[bins]
     if loop is not None and len(bins):

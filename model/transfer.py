@@ -123,7 +123,7 @@ def error_transfer(loop, f, sampled=True):
 
 
 def _grid(loop):
-    return np.geomspace(loop.reference_hz * 1e-5, loop.reference_hz * 0.45, 1200)
+    return np.geomspace(loop.reference_hz * 1e-7, loop.reference_hz * 0.45, 1600)
 
 
 def _magnitude_db(loop, sampled):
