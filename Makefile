@@ -15,7 +15,7 @@ export PDK_ROOT ?= /opt/pdk
 # Benches start python3 by name, so the environment's comes first
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all deps env loop loop-cost plots rtl unit pytest signoff pending test bench clean
+.PHONY: all deps env loop loop-cost plots rtl unit reset-test lint pytest signoff pending test bench clean
 
 all: loop
 
@@ -67,17 +67,40 @@ plots: env
 # Logic
 # ------------------------------------------------------------------------------
 
-RTL      := $(wildcard rtl/*.sv)
-RTL_TEST := $(wildcard rtl/tb/*.sv)
+RTL         := $(wildcard rtl/*.sv)
+TESTBENCHES := $(patsubst rtl/tb/%.sv,%,$(wildcard rtl/tb/*_tb.sv))
+UNIT_VVP    := $(TESTBENCHES:%=$(BUILD)/rtl/%.vvp)
+RTL_TOP     := desqo_ctrl
+RESET_VVP   := $(BUILD)/rtl/desqo_ctrl_reset_tb.vvp
 
-rtl: $(BUILD)/rtl/unit.vvp
+rtl: $(UNIT_VVP)
 
-$(BUILD)/rtl/unit.vvp: $(RTL) $(RTL_TEST)
+$(BUILD)/rtl/%.vvp: rtl/tb/%.sv $(RTL)
 	mkdir -p $(dir $@)
-	iverilog -g2012 -Wall -o $@ $(RTL) $(RTL_TEST)
+	iverilog -g2012 -Wall -s $* -o $@ $(RTL) $<
 
 unit: rtl
-	vvp -n $(BUILD)/rtl/unit.vvp
+	@for bench in $(UNIT_VVP); do echo "== $$bench"; vvp -n $$bench || exit 1; done
+
+# Prints unknown_outputs = N, and exits non-zero unless N is 0
+reset-test: $(RESET_VVP)
+	vvp -n $(RESET_VVP)
+
+# Any warning line fails, from either tool. ABC's default script runs scorr, which
+# warns on every combinational network that yosys hands it, so ABC maps with its
+# own script here.
+lint:
+	@mkdir -p $(BUILD)/lint
+	verilator --lint-only -Wall --top-module $(RTL_TOP) $(RTL) > $(BUILD)/lint/verilator.log 2>&1; \
+	status=$$?; cat $(BUILD)/lint/verilator.log; \
+	if [ $$status -ne 0 ] || grep -qi "warning" $(BUILD)/lint/verilator.log; then \
+	  echo "lint: verilator reported a warning or an error"; exit 1; fi
+	yosys -p "read_slang $(RTL); synth -top $(RTL_TOP) -noabc; abc -script +strash;dc2;map; check -assert" \
+	  > $(BUILD)/lint/yosys.log 2>&1; \
+	status=$$?; grep -i "warning" $(BUILD)/lint/yosys.log; \
+	if [ $$status -ne 0 ] || grep -i "warning" $(BUILD)/lint/yosys.log | grep -qv ", 0 warnings$$"; then \
+	  echo "lint: yosys reported a warning or an error (see $(BUILD)/lint/yosys.log)"; exit 1; fi
+	@echo "lint: verilator and yosys clean on $(RTL_TOP)"
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -96,7 +119,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-test: env unit pytest signoff pending
+test: env lint unit pytest signoff pending
 
 clean:
 	rm -rf $(BUILD)

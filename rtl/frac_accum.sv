@@ -12,7 +12,8 @@ module frac_accum (
     input  logic        integer_mode,
     input  logic [9:0]  hold_code,
     output logic        mc,
-    output logic [9:0]  code
+    output logic [9:0]  code,
+    output logic [15:0] residue
 );
 
     // The code is computed over two more refck edges, because a 16 by 16 multiply
@@ -25,9 +26,11 @@ module frac_accum (
     logic [3:0][19:0] partial;
     logic             partial_carry;
     logic             partial_held;
+    logic [15:0]      partial_residue;
 
     logic [16:0]      sum;
     logic [32:0]      product;
+    logic [10:0]      product_top;
     logic [9:0]       code_next;
 
     // Accumulator sum
@@ -41,18 +44,21 @@ module frac_accum (
                    + (33'(partial[3]) << 12)
                    + 33'd2097152;
 
-    assign code_next = product[32] ? 10'd1023 : product[31:22];
+    assign product_top = 11'(product >> 22);
+    assign code_next   = product_top[10] ? 10'd1023 : product_top[9:0];
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            acc           <= '0;
-            acc_carry     <= 1'b1;
-            acc_held      <= 1'b0;
-            partial       <= '0;
-            partial_carry <= 1'b1;
-            partial_held  <= 1'b0;
-            mc            <= 1'b1;
-            code          <= '0;
+            acc             <= '0;
+            acc_carry       <= 1'b1;
+            acc_held        <= 1'b0;
+            partial         <= '0;
+            partial_carry   <= 1'b1;
+            partial_held    <= 1'b0;
+            partial_residue <= '0;
+            mc              <= 1'b1;
+            code            <= '0;
+            residue         <= '0;
         end else begin
             // Accumulator
             acc       <= integer_mode ? 16'd0 : sum[15:0];
@@ -62,12 +68,14 @@ module frac_accum (
             // Partial products, one per residue nibble
             for (int i = 0; i < 4; i++)
                 partial[i] <= k * acc[4*i +: 4];
-            partial_carry <= acc_carry;
-            partial_held  <= acc_held;
+            partial_carry   <= acc_carry;
+            partial_held    <= acc_held;
+            partial_residue <= acc;
 
             // Outputs
-            mc   <= partial_carry;
-            code <= partial_held ? hold_code : code_next;
+            mc      <= partial_carry;
+            code    <= partial_held ? hold_code : code_next;
+            residue <= partial_residue;
         end
     end
 

@@ -1,0 +1,120 @@
+// ==============================================================================
+// band_search.sv  Successive approximation of the oscillator band
+// ==============================================================================
+
+`timescale 1ns / 1ps
+
+module band_search #(
+    parameter int TARGET = 256,
+    parameter int SETTLE = 16
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       begin_search,
+    input  logic       race_done,
+    input  logic       race_timeout,
+    input  logic [9:0] race_count,
+    output logic       race_start,
+    output logic [4:0] band,
+    output logic       finished,
+    output logic       failed
+);
+
+    typedef enum logic [1:0] {IDLE, SETTLING, RACING} state_t;
+
+    state_t      state;
+    logic [2:0]  bit_index;
+    logic        neighbour;
+    logic [4:0]  first_band;
+    logic [9:0]  first_error;
+    logic [4:0]  wait_count;
+
+    logic        fast;
+    logic [9:0]  error;
+    logic [4:0]  trial_bit;
+
+    // A count above the target means the oscillator runs fast at vmid, and a set
+    // band bit adds capacitance, so a fast band keeps its bit.
+    assign fast  = (race_count >= 10'(TARGET));
+    assign error = fast ? race_count - 10'(TARGET) : 10'(TARGET) - race_count;
+    assign trial_bit = 5'b00001 << bit_index;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state       <= IDLE;
+            bit_index   <= 3'd4;
+            neighbour   <= 1'b0;
+            band        <= 5'd16;
+            first_band  <= '0;
+            first_error <= '0;
+            wait_count  <= '0;
+            race_start  <= 1'b0;
+            finished    <= 1'b0;
+            failed      <= 1'b0;
+        end else begin
+            race_start <= 1'b0;
+
+            if (begin_search) begin
+                state      <= SETTLING;
+                bit_index  <= 3'd4;
+                neighbour  <= 1'b0;
+                band       <= 5'd16;
+                wait_count <= '0;
+                finished   <= 1'b0;
+                failed     <= 1'b0;
+            end else begin
+                case (state)
+                    IDLE: ;
+
+                    // Oscillator and divider settle after a band change
+                    SETTLING: begin
+                        if (wait_count == 5'(SETTLE - 1)) begin
+                            state      <= RACING;
+                            race_start <= 1'b1;
+                        end else begin
+                            wait_count <= wait_count + 1'b1;
+                        end
+                    end
+
+                    RACING: begin
+                        wait_count <= '0;
+                        if (race_timeout) begin
+                            state  <= IDLE;
+                            failed <= 1'b1;
+                        end else if (race_done && !neighbour) begin
+                            // Bisection step
+                            if (bit_index != 3'd0) begin
+                                band      <= (fast ? band : band & ~trial_bit) | (trial_bit >> 1);
+                                bit_index <= bit_index - 1'b1;
+                                state     <= SETTLING;
+
+                            // Last step, then the neighbour on the far side of the target
+                            end else begin
+                                first_band  <= band;
+                                first_error <= error;
+                                if (fast && band == 5'd31) begin
+                                    state    <= IDLE;
+                                    finished <= 1'b1;
+                                end else begin
+                                    band      <= fast ? band + 1'b1 : band - 1'b1;
+                                    neighbour <= 1'b1;
+                                    state     <= SETTLING;
+                                end
+                            end
+                        end else if (race_done) begin
+                            // A tie keeps the lower code, the band above the target, so
+                            // that the loop pulls down into the larger of the two reaches.
+                            if (error > first_error || (error == first_error && band > first_band))
+                                band <= first_band;
+                            state    <= IDLE;
+                            finished <= 1'b1;
+                        end
+                    end
+
+                    default: state <= IDLE;
+                endcase
+            end
+        end
+    end
+
+endmodule

@@ -1,0 +1,249 @@
+// ==============================================================================
+// desqo_ctrl.sv  DESQO control logic top level
+// ==============================================================================
+
+`timescale 1ns / 1ps
+
+module desqo_ctrl (
+    input  logic        refck,
+    input  logic        rst_n,
+    input  logic        divck,
+    input  logic        bbpd_q,
+    input  logic        reg_write,
+    input  logic [3:0]  reg_addr,
+    input  logic [15:0] reg_wdata,
+    output logic [15:0] reg_rdata,
+    output logic [4:0]  band,
+    output logic [2:0]  pump_trim,
+    output logic [5:0]  bbpd_trim,
+    output logic        hold,
+    output logic        bias_en,
+    output logic        mc,
+    output logic [9:0]  code,
+    output logic        lock,
+    output logic        lms_done,
+    output logic        lms_fail,
+    output logic        band_fail
+);
+
+    localparam logic [15:0] FRAC_15625 = 16'd40960;
+
+    logic        ref_rst_n;
+    logic        div_rst_n;
+
+    logic        start;
+    logic        integer_mode;
+    logic        lms_enable;
+    logic        band_override;
+    logic [15:0] frac;
+    logic [4:0]  band_start;
+    logic [2:0]  pump_base;
+    logic [9:0]  hold_code;
+    logic        k_write;
+    logic        trim_write;
+    logic [3:0]  state;
+
+    logic [15:0] k;
+    logic [15:0] residue;
+    logic [1:0]  gear;
+    logic        lms_saturated;
+    logic        lms_unbalanced;
+
+    logic        servo_settled;
+    logic        servo_pinned;
+
+    logic        race_start;
+    logic        race_busy;
+    logic        race_done;
+    logic        race_timeout;
+    logic [9:0]  race_count;
+    logic        search_start;
+    logic        lock_start;
+    logic [4:0]  search_band;
+    logic        search_finished;
+    logic        search_failed;
+
+    logic        begin_search;
+    logic        servo_enable;
+    logic        servo_slow;
+    logic        lock_enable;
+    logic        calibrate;
+    logic        lms_run;
+    logic        lms_check;
+
+    // ------------------------------------------------------------------------
+    // Resets, asserted at once and released on each clock
+    // ------------------------------------------------------------------------
+
+    sync2 ref_reset (.clk(refck), .rst_n(rst_n), .d(1'b1), .q(ref_rst_n));
+    sync2 div_reset (.clk(divck), .rst_n(rst_n), .d(1'b1), .q(div_rst_n));
+
+    // ------------------------------------------------------------------------
+    // Registers
+    // ------------------------------------------------------------------------
+
+    regs registers (
+        .clk           (refck),
+        .rst_n         (ref_rst_n),
+        .write         (reg_write),
+        .address       (reg_addr),
+        .wdata         (reg_wdata),
+        .rdata         (reg_rdata),
+        .start         (start),
+        .integer_mode  (integer_mode),
+        .lms_enable    (lms_enable),
+        .band_override (band_override),
+        .frac          (frac),
+        .band_start    (band_start),
+        .pump_base     (pump_base),
+        .hold_code     (hold_code),
+        .k_write       (k_write),
+        .trim_write    (trim_write),
+        .k_live        (k),
+        .trim_live     (bbpd_trim),
+        .status        ({gear, state, band_fail, lms_fail, lms_done, lock})
+    );
+
+    // ------------------------------------------------------------------------
+    // Sequencer
+    // ------------------------------------------------------------------------
+
+    sequencer control (
+        .clk             (refck),
+        .rst_n           (ref_rst_n),
+        .start           (start),
+        .integer_mode    (integer_mode),
+        .lms_enable      (lms_enable),
+        .band_override   (band_override),
+        .search_finished (search_finished),
+        .search_failed   (search_failed),
+        .servo_settled   (servo_settled),
+        .servo_pinned    (servo_pinned),
+        .lock            (lock),
+        .lms_done        (lms_done),
+        .lms_saturated   (lms_saturated),
+        .lms_unbalanced  (lms_unbalanced),
+        .state           (state),
+        .hold            (hold),
+        .bias_en         (bias_en),
+        .begin_search    (begin_search),
+        .servo_enable    (servo_enable),
+        .servo_slow      (servo_slow),
+        .lock_enable     (lock_enable),
+        .calibrate       (calibrate),
+        .lms_run         (lms_run),
+        .lms_check       (lms_check),
+        .lms_fail        (lms_fail),
+        .band_fail       (band_fail)
+    );
+
+    // ------------------------------------------------------------------------
+    // Divider race, shared by band search and lock detection
+    // ------------------------------------------------------------------------
+
+    assign race_start = search_start | lock_start;
+
+    race_counter race (
+        .refck     (refck),
+        .ref_rst_n (ref_rst_n),
+        .divck     (divck),
+        .div_rst_n (div_rst_n),
+        .start     (race_start),
+        .busy      (race_busy),
+        .done      (race_done),
+        .timeout   (race_timeout),
+        .count     (race_count)
+    );
+
+    band_search search (
+        .clk          (refck),
+        .rst_n        (ref_rst_n),
+        .begin_search (begin_search),
+        .race_done    (race_done),
+        .race_timeout (race_timeout),
+        .race_count   (race_count),
+        .race_start   (search_start),
+        .band         (search_band),
+        .finished     (search_finished),
+        .failed       (search_failed)
+    );
+
+    lock_detect lock_detector (
+        .clk          (refck),
+        .rst_n        (ref_rst_n),
+        .enable       (lock_enable),
+        .settled      (servo_settled),
+        .race_busy    (race_busy),
+        .race_done    (race_done),
+        .race_timeout (race_timeout),
+        .race_count   (race_count),
+        .race_start   (lock_start),
+        .lock         (lock)
+    );
+
+    // ------------------------------------------------------------------------
+    // Accumulator, DTC gain and flop trim
+    // ------------------------------------------------------------------------
+
+    frac_accum accumulator (
+        .clk          (refck),
+        .rst_n        (ref_rst_n),
+        .frac         (frac),
+        .k            (k),
+        .integer_mode (integer_mode),
+        .hold_code    (hold_code),
+        .mc           (mc),
+        .code         (code),
+        .residue      (residue)
+    );
+
+    dtc_lms lms (
+        .clk        (refck),
+        .rst_n      (ref_rst_n),
+        .restart    (calibrate),
+        .load       (k_write),
+        .load_value (reg_wdata),
+        .run        (lms_run),
+        .check      (lms_check),
+        .bbpd_q     (bbpd_q),
+        .residue    (residue),
+        .k          (k),
+        .gear       (gear),
+        .done       (lms_done),
+        .saturated  (lms_saturated),
+        .unbalanced (lms_unbalanced)
+    );
+
+    offset_servo servo (
+        .clk        (refck),
+        .rst_n      (ref_rst_n),
+        .enable     (servo_enable),
+        .slow       (servo_slow),
+        .bbpd_q     (bbpd_q),
+        .load       (trim_write | calibrate),
+        .load_value (trim_write ? reg_wdata[5:0] : bbpd_trim),
+        .trim       (bbpd_trim),
+        .settled    (servo_settled),
+        .pinned     (servo_pinned)
+    );
+
+    // ------------------------------------------------------------------------
+    // Band and pump trim outputs
+    // ------------------------------------------------------------------------
+
+    // The pump trim follows the programmed ratio, never the band, because the
+    // oscillator gain follows the frequency and a band can sit anywhere in it.
+    always_ff @(posedge refck or negedge ref_rst_n) begin
+        if (!ref_rst_n) begin
+            band      <= 5'd16;
+            pump_trim <= 3'd3;
+        end else begin
+            band <= band_override ? band_start : search_band;
+            if (!integer_mode && frac < FRAC_15625 && pump_base != 3'd7)
+                pump_trim <= pump_base + 1'b1;
+            else
+                pump_trim <= pump_base;
+        end
+    end
+
+endmodule

@@ -1,0 +1,201 @@
+// ==============================================================================
+// sequencer.sv  Start-up and calibration sequence
+// ==============================================================================
+
+`timescale 1ns / 1ps
+
+module sequencer #(
+    parameter int WAKE_CYCLES   = 64,
+    parameter int SETTLE_CYCLES = 600,
+    parameter int LMS_DEADLINE  = 20000
+) (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       start,
+    input  logic       integer_mode,
+    input  logic       lms_enable,
+    input  logic       band_override,
+    input  logic       search_finished,
+    input  logic       search_failed,
+    input  logic       servo_settled,
+    input  logic       servo_pinned,
+    input  logic       lock,
+    input  logic       lms_done,
+    input  logic       lms_saturated,
+    input  logic       lms_unbalanced,
+    output logic [3:0] state,
+    output logic       hold,
+    output logic       bias_en,
+    output logic       begin_search,
+    output logic       servo_enable,
+    output logic       servo_slow,
+    output logic       lock_enable,
+    output logic       calibrate,
+    output logic       lms_run,
+    output logic       lms_check,
+    output logic       lms_fail,
+    output logic       band_fail
+);
+
+    // ------------------------------------------------------------------------
+    // States
+    // ------------------------------------------------------------------------
+
+    localparam logic [3:0] IDLE      = 4'd0;
+    localparam logic [3:0] WAKE      = 4'd1;
+    localparam logic [3:0] SEARCH    = 4'd2;
+    localparam logic [3:0] SETTLE    = 4'd3;
+    localparam logic [3:0] SERVO     = 4'd4;
+    localparam logic [3:0] LOCK      = 4'd5;
+    localparam logic [3:0] LMS       = 4'd6;
+    localparam logic [3:0] TRACK     = 4'd7;
+    localparam logic [3:0] BAND_FAIL = 4'd8;
+    localparam logic [3:0] LMS_FAIL  = 4'd9;
+
+    logic [9:0]  wait_count;
+    logic [14:0] elapsed;
+    logic        deadline;
+    logic        lms_wanted;
+    logic        calibration_fault;
+
+    assign lms_wanted        = lms_enable && !integer_mode;
+    assign deadline          = (elapsed == 15'(LMS_DEADLINE));
+    assign calibration_fault = lms_saturated || lms_unbalanced || (lms_wanted && !lms_done && deadline);
+
+    // ------------------------------------------------------------------------
+    // Transitions
+    // ------------------------------------------------------------------------
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state        <= IDLE;
+            wait_count   <= '0;
+            elapsed      <= '0;
+            begin_search <= 1'b0;
+            calibrate    <= 1'b0;
+            lms_fail     <= 1'b0;
+            band_fail    <= 1'b0;
+        end else begin
+            begin_search <= 1'b0;
+            calibrate    <= 1'b0;
+
+            // Time since start, for the LMS deadline
+            if (state == IDLE)
+                elapsed <= '0;
+            else if (!deadline)
+                elapsed <= elapsed + 1'b1;
+
+            if (!start) begin
+                state <= IDLE;
+            end else begin
+                case (state)
+                    IDLE: begin
+                        state      <= WAKE;
+                        wait_count <= '0;
+                        calibrate  <= 1'b1;
+                        lms_fail   <= 1'b0;
+                        band_fail  <= 1'b0;
+                    end
+
+                    // Bias and oscillator start-up
+                    WAKE: begin
+                        if (wait_count == 10'(WAKE_CYCLES - 1)) begin
+                            wait_count <= '0;
+                            if (band_override) begin
+                                state <= SETTLE;
+                            end else begin
+                                state        <= SEARCH;
+                                begin_search <= 1'b1;
+                            end
+                        end else begin
+                            wait_count <= wait_count + 1'b1;
+                        end
+                    end
+
+                    SEARCH: begin
+                        if (search_failed) begin
+                            state     <= BAND_FAIL;
+                            band_fail <= 1'b1;
+                        end else if (search_finished && !begin_search) begin
+                            state <= SETTLE;
+                        end
+                    end
+
+                    // Loop closed, settling before the flop is trusted
+                    SETTLE: begin
+                        if (wait_count == 10'(SETTLE_CYCLES - 1)) begin
+                            state      <= SERVO;
+                            wait_count <= '0;
+                        end else begin
+                            wait_count <= wait_count + 1'b1;
+                        end
+                    end
+
+                    SERVO: begin
+                        if (servo_settled || servo_pinned)
+                            state <= LOCK;
+                    end
+
+                    LOCK: begin
+                        if (calibration_fault) begin
+                            state    <= LMS_FAIL;
+                            lms_fail <= 1'b1;
+                        end else if (lock) begin
+                            state <= (lms_wanted && !lms_done) ? LMS : TRACK;
+                        end
+                    end
+
+                    LMS: begin
+                        if (calibration_fault) begin
+                            state    <= LMS_FAIL;
+                            lms_fail <= 1'b1;
+                        end else if (!lock) begin
+                            state <= LOCK;
+                        end else if (lms_done) begin
+                            state <= TRACK;
+                        end
+                    end
+
+                    TRACK: begin
+                        if (lms_saturated || lms_unbalanced) begin
+                            state    <= LMS_FAIL;
+                            lms_fail <= 1'b1;
+                        end else if (!lock) begin
+                            state <= LOCK;
+                        end
+                    end
+
+                    BAND_FAIL, LMS_FAIL: ;
+
+                    default: state <= IDLE;
+                endcase
+            end
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Controls
+    // ------------------------------------------------------------------------
+
+    // hold and bias_en leave through flops, because they reach the analog blocks
+    // and a decode of the state could glitch.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            hold    <= 1'b1;
+            bias_en <= 1'b0;
+        end else begin
+            hold    <= (state == IDLE || state == WAKE || state == SEARCH || state == BAND_FAIL);
+            bias_en <= (state != IDLE);
+        end
+    end
+
+    always_comb begin
+        servo_enable      = (state == SERVO || state == LOCK || state == LMS || state == TRACK
+                             || state == LMS_FAIL);
+        servo_slow        = (state == LMS || state == TRACK || state == LMS_FAIL);
+        lock_enable       = servo_enable;
+        lms_run           = lms_wanted && (state == LMS || state == TRACK);
+        lms_check         = (state == LOCK || state == LMS || state == TRACK);
+    end
+
+endmodule
