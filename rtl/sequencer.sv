@@ -189,13 +189,16 @@ module sequencer #(
         end
     end
 
+    // The servo stays fast through LMS, because the offset shows only once k has
+    // converged and stops hiding it under residue-driven signs. The lock windows
+    // run from the moment the loop closes.
     always_comb begin
-        servo_enable      = (state == SERVO || state == LOCK || state == LMS || state == TRACK
-                             || state == LMS_FAIL);
-        servo_slow        = (state == LMS || state == TRACK || state == LMS_FAIL);
-        lock_enable       = servo_enable;
-        lms_run           = lms_wanted && (state == LMS || state == TRACK);
-        lms_check         = (state == LOCK || state == LMS || state == TRACK);
+        servo_enable = (state == SERVO || state == LOCK || state == LMS || state == TRACK
+                        || state == LMS_FAIL);
+        servo_slow   = (state == TRACK || state == LMS_FAIL);
+        lock_enable  = servo_enable || state == SETTLE;
+        lms_run      = lms_wanted && (state == LMS || state == TRACK);
+        lms_check    = (state == LOCK || state == LMS || state == TRACK);
     end
 
 endmodule

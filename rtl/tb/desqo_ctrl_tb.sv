@@ -1,0 +1,243 @@
+// ==============================================================================
+// desqo_ctrl_tb.sv  desqo_ctrl around a behavioural loop
+// ==============================================================================
+
+`timescale 1ns / 1fs
+
+module desqo_ctrl_tb;
+
+    logic        refck = 1'b0;
+    logic        divck = 1'b0;
+    logic        rst_n = 1'b1;
+    logic        bbpd_q = 1'b0;
+    logic        reg_write = 1'b0;
+    logic [3:0]  reg_addr = '0;
+    logic [15:0] reg_wdata = '0;
+    logic [15:0] reg_rdata;
+    logic [4:0]  band;
+    logic [2:0]  pump_trim;
+    logic [5:0]  bbpd_trim;
+    logic        hold;
+    logic        bias_en;
+    logic        mc;
+    logic [9:0]  code;
+    logic        lock;
+    logic        lms_done;
+    logic        lms_fail;
+    logic        band_fail;
+
+    desqo_ctrl dut (.*);
+
+    always #5 refck = ~refck;
+
+    // ------------------------------------------------------------------------
+    // Behavioural loop
+    // ------------------------------------------------------------------------
+
+    // Times are in ns. Band b sits at 3.40 GHz less 18 MHz a band at vmid, with
+    // 22 MHz of reach either side. The filter acts once a reference cycle on the
+    // period, with a damping near 0.8 and a natural frequency near 1 MHz.
+    localparam real BAND_TOP_GHZ  = 3.40;
+    localparam real BAND_STEP_GHZ = 0.018;
+    localparam real REACH_GHZ     = 0.022;
+    localparam real PROPORTIONAL  = 0.1 / 15.6;
+    localparam real INTEGRAL      = 0.004 / 15.6;
+    localparam real DTC_OFFSET    = 1.0;
+
+    real dtc_lsb        = 0.001;
+    real pump_offset    = 0.020;
+    real flop_offset    = 0.010;
+    real jitter_fs      = 500.0;
+    int  seed           = 7;
+    int  stuck          = -1;
+    logic divider_stopped = 1'b0;
+
+    real period_held;
+    real period;
+    real fb_time = 0.0;
+    real ref_time = 0.0;
+    real error;
+    int  modulus;
+
+    function automatic real vmid_period(logic [4:0] b);
+        return 2.0 / (BAND_TOP_GHZ - BAND_STEP_GHZ * b);
+    endfunction
+
+    // Divider, with mc sampled late in the count and the code taken at its edge
+    initial begin
+        period_held = vmid_period(5'd16);
+        period      = period_held;
+        forever begin
+            #(14.0 * period);
+            modulus = mc ? 16 : 15;
+            #((modulus - 14) * period);
+            if (!divider_stopped) begin
+                divck   = 1'b1;
+                fb_time = $realtime + DTC_OFFSET + code * dtc_lsb + $dist_normal(seed, 0, int'(jitter_fs)) * 1.0e-6;
+                divck <= #2 1'b0;
+            end
+        end
+    end
+
+    // Detector, pump and filter, and the flop, all judged half a cycle after refck
+    always @(posedge refck)
+        ref_time = $realtime;
+
+    always @(negedge refck) begin
+        error = fb_time - ref_time;
+        if (error > 5.0)
+            error = 5.0;
+        if (error < -5.0)
+            error = -5.0;
+
+        bbpd_q <= (stuck >= 0) ? 1'(stuck)
+                               : (fb_time < ref_time + flop_offset + (int'(bbpd_trim) - 32) * 0.0015);
+
+        if (hold) begin
+            period_held = vmid_period(band);
+            period      = period_held;
+        end else begin
+            period_held = period_held - INTEGRAL * (error - pump_offset);
+            if (period_held < 2.0 / (2.0 / vmid_period(band) + REACH_GHZ))
+                period_held = 2.0 / (2.0 / vmid_period(band) + REACH_GHZ);
+            if (period_held > 2.0 / (2.0 / vmid_period(band) - REACH_GHZ))
+                period_held = 2.0 / (2.0 / vmid_period(band) - REACH_GHZ);
+            period = period_held - PROPORTIONAL * (error - pump_offset);
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Checks
+    // ------------------------------------------------------------------------
+
+    int unsigned failures = 0;
+    real         lock_time;
+
+    task automatic expect_true(string what, logic condition);
+        if (condition !== 1'b1) begin
+            failures++;
+            $display("FAIL %s at %0t", what, $realtime);
+        end
+    endtask
+
+    task automatic write_register(logic [3:0] address, logic [15:0] value);
+        @(negedge refck);
+        reg_addr  = address;
+        reg_wdata = value;
+        reg_write = 1'b1;
+        @(negedge refck);
+        reg_write = 1'b0;
+    endtask
+
+    task automatic read_register(logic [3:0] address, output logic [15:0] value);
+        reg_addr = address;
+        #1 value = reg_rdata;
+    endtask
+
+    // Reset, preset the registers, then release start
+    task automatic begin_case(string name, logic [15:0] frac, logic [15:0] k_word, logic [15:0] control);
+        $display("== %s", name);
+        rst_n = 1'b0;
+        #3 rst_n = 1'b1;
+        write_register(4'd0, 16'd0);
+        write_register(4'd1, frac);
+        write_register(4'd3, k_word);
+        write_register(4'd0, control);
+        lock_time = -1.0;
+    endtask
+
+    // Runs until us microseconds after start, noting the first lock
+    task automatic run_until(real us);
+        real stop;
+        stop = $realtime + us * 1000.0;
+        while ($realtime < stop) begin
+            @(posedge refck);
+            if (lock && lock_time < 0.0)
+                lock_time = $realtime;
+        end
+    endtask
+
+    // k in words against the period that the loop settled on
+    task automatic expect_gain(real start_time, real tolerance);
+        logic [15:0] k_word;
+        real         ideal;
+        read_register(4'd3, k_word);
+        ideal = period / dtc_lsb * 64.0;
+        $display("k %0d words, ideal %0.1f (%0.3f %%), band %0d, trim %0d, lock at %0.2f us",
+                 k_word, ideal, 100.0 * (k_word - ideal) / ideal, band, bbpd_trim,
+                 (lock_time - start_time) / 1000.0);
+        expect_true("k within tolerance", (k_word - ideal) / ideal < tolerance && (ideal - k_word) / ideal < tolerance);
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Cases
+    // ------------------------------------------------------------------------
+
+    initial begin
+        real         start_time;
+        logic [15:0] status;
+        $timeformat(-6, 2, " us", 0);
+
+        // Each case writes start last and times itself from there
+        begin_case("15.625, k 30% low", 16'd40960, 16'd28672, 16'd5);
+        start_time = $realtime;
+        run_until(40.0);
+        expect_true("band 15", band == 5'd15);
+        expect_true("locked within 40 us", lock && lock_time > 0.0);
+        run_until(160.0);
+        expect_true("lms_done by 200 us", lms_done);
+        expect_true("no failure", !lms_fail && !band_fail);
+        expect_gain(start_time, 0.001);
+
+        begin_case("15.30, k 30% high", 16'd19661, 16'd54400, 16'd5);
+        start_time = $realtime;
+        run_until(40.0);
+        expect_true("locked within 40 us", lock && lock_time > 0.0);
+        run_until(160.0);
+        expect_true("lms_done by 200 us", lms_done);
+        expect_true("no failure", !lms_fail && !band_fail);
+        expect_true("pump trim raised below 15.625", pump_trim == 3'd4);
+        expect_gain(start_time, 0.001);
+
+        begin_case("15.97, k 30% low", 16'd63570, 16'd29000, 16'd5);
+        start_time = $realtime;
+        run_until(200.0);
+        expect_true("lms_done by 200 us", lms_done);
+        expect_true("no failure", !lms_fail && !band_fail);
+        expect_gain(start_time, 0.001);
+
+        begin_case("integer 16", 16'd40960, 16'd40960, 16'd7);
+        write_register(4'd7, 16'd300);
+        start_time = $realtime;
+        run_until(40.0);
+        expect_true("locked within 40 us", lock && lock_time > 0.0);
+        expect_true("mc held", mc == 1'b1);
+        expect_true("code held", code == 10'd300);
+        expect_true("no failure", !lms_fail && !band_fail && !lms_done);
+
+        stuck = 1;
+        begin_case("flop stuck at 1", 16'd40960, 16'd40960, 16'd5);
+        run_until(200.0);
+        expect_true("lms_fail", lms_fail);
+        stuck = 0;
+        begin_case("flop stuck at 0", 16'd40960, 16'd40960, 16'd5);
+        run_until(200.0);
+        expect_true("lms_fail", lms_fail);
+        stuck = -1;
+
+        divider_stopped = 1'b1;
+        begin_case("divider stopped", 16'd40960, 16'd40960, 16'd5);
+        run_until(40.0);
+        expect_true("band_fail", band_fail && hold);
+        read_register(4'd6, status);
+        expect_true("state band_fail", status[7:4] == 4'd8);
+        divider_stopped = 1'b0;
+
+        if (failures == 0) begin
+            $display("PASS desqo_ctrl loop cases");
+            $finish;
+        end
+        $fatal(1, "FAIL desqo_ctrl loop cases: %0d", failures);
+    end
+
+endmodule
