@@ -24,7 +24,7 @@ module race_counter #(
 
     localparam int WAIT = 2 * LENGTH;
 
-    typedef enum logic [1:0] {IDLE, RUN, DRAIN} state_t;
+    typedef enum logic [1:0] {IDLE, CLEAR, RUN, DRAIN} state_t;
 
     state_t     state;
     logic       run;
@@ -58,11 +58,29 @@ module race_counter #(
 
             case (state)
                 IDLE: begin
-                    if (start && !ack) begin
-                        state    <= RUN;
-                        run      <= 1'b1;
+                    if (start) begin
+                        if (ack)
+                            state <= CLEAR;
+                        else
+                            state <= RUN;
+                        run      <= !ack;
                         answered <= 1'b0;
                         cycles   <= '0;
+                    end
+                end
+
+                // A divider that stopped during the last race still holds the
+                // handshake, and must let go before the next one starts
+                CLEAR: begin
+                    if (!ack) begin
+                        state  <= RUN;
+                        run    <= 1'b1;
+                        cycles <= '0;
+                    end else if (cycles == 10'(WAIT - 1)) begin
+                        state   <= IDLE;
+                        timeout <= 1'b1;
+                    end else begin
+                        cycles <= cycles + 1'b1;
                     end
                 end
 

@@ -233,6 +233,21 @@ module desqo_ctrl_tb;
         expect_true("state band_fail", status[7:4] == 4'd8);
         divider_stopped = 1'b0;
 
+        // The divider stops in the middle of a lock window, then start is
+        // cleared and set again
+        begin_case("divider stopped in lock, then restarted", 16'd40960, 16'd40960, 16'd5);
+        run_until(40.0);
+        expect_true("locked", lock);
+        run_until(1.3);
+        divider_stopped = 1'b1;
+        run_until(10.0);
+        expect_true("lock lost", !lock && !band_fail);
+        write_register(4'd0, 16'd4);
+        write_register(4'd0, 16'd5);
+        run_until(40.0);
+        expect_true("band_fail after restart", band_fail && hold);
+        divider_stopped = 1'b0;
+
         if (failures == 0) begin
             $display("PASS desqo_ctrl loop cases");
             $finish;
