@@ -14,6 +14,7 @@ module frac_accum_tb;
     logic [9:0]  hold_code = '0;
     logic        mc;
     logic [9:0]  code;
+    logic [15:0] residue;
 
     int unsigned errors = 0;
     int unsigned checks = 0;
@@ -27,7 +28,8 @@ module frac_accum_tb;
         .integer_mode (integer_mode),
         .hold_code    (hold_code),
         .mc           (mc),
-        .code         (code)
+        .code         (code),
+        .residue      (residue)
     );
 
     // 100 MHz reference clock
@@ -45,8 +47,10 @@ module frac_accum_tb;
     logic        stage_carry;
     logic        stage_held;
     int unsigned stage_code;
+    int unsigned stage_residue;
     logic        expected_mc;
     int unsigned expected_code;
+    int unsigned expected_residue;
 
     function automatic int unsigned rounded_code(int unsigned gain, int unsigned residue);
         longint unsigned scaled;
@@ -56,21 +60,25 @@ module frac_accum_tb;
 
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            spec_acc      = 0;
-            spec_carry    = 1'b1;
-            spec_held     = 1'b0;
-            stage_carry   = 1'b1;
-            stage_held    = 1'b0;
-            stage_code    = 0;
-            expected_mc   = 1'b1;
-            expected_code = 0;
+            spec_acc         = 0;
+            spec_carry       = 1'b1;
+            spec_held        = 1'b0;
+            stage_carry      = 1'b1;
+            stage_held       = 1'b0;
+            stage_code       = 0;
+            stage_residue    = 0;
+            expected_mc      = 1'b1;
+            expected_code    = 0;
+            expected_residue = 0;
         end else begin
-            expected_mc   = stage_carry;
-            expected_code = stage_held ? hold_code : stage_code;
+            expected_mc      = stage_carry;
+            expected_code    = stage_held ? hold_code : stage_code;
+            expected_residue = stage_residue;
 
-            stage_carry = spec_carry;
-            stage_held  = spec_held;
-            stage_code  = rounded_code(k, spec_acc);
+            stage_carry   = spec_carry;
+            stage_held    = spec_held;
+            stage_code    = rounded_code(k, spec_acc);
+            stage_residue = spec_acc;
 
             spec_held = integer_mode;
             if (integer_mode) begin
@@ -89,19 +97,22 @@ module frac_accum_tb;
 
     // Icarus 13 returns 1 from $isunknown on a concatenation, so unknown bits
     // are caught by the reduction XOR instead.
-    task automatic check(string what, logic expected_mc, int unsigned expected_code);
+    task automatic check(string what, logic expected_mc, int unsigned expected_code,
+                         int unsigned expected_residue);
         checks++;
-        if ((^{mc, code}) === 1'bx || mc !== expected_mc || code !== expected_code[9:0]) begin
+        if ((^{mc, code, residue}) === 1'bx || mc !== expected_mc || code !== expected_code[9:0]
+            || residue !== expected_residue[15:0]) begin
             errors++;
             if (errors <= 20)
-                $display("FAIL %s at %0t: frac=%0d k=%0d mode=%b mc=%b code=%0d, expected mc=%b code=%0d",
-                         what, $time, frac, k, integer_mode, mc, code, expected_mc, expected_code);
+                $display("FAIL %s at %0t: frac=%0d k=%0d mode=%b mc=%b code=%0d residue=%0d, expected %b %0d %0d",
+                         what, $time, frac, k, integer_mode, mc, code, residue, expected_mc, expected_code,
+                         expected_residue);
         end
     endtask
 
     always @(posedge clk) begin
         #2;
-        check("sequence", expected_mc, expected_code);
+        check("sequence", expected_mc, expected_code, expected_residue);
         mc_ones += mc;
     end
 
@@ -120,7 +131,7 @@ module frac_accum_tb;
     task automatic apply_reset();
         @(negedge clk);
         rst_n = 1'b0;
-        #1 check("reset", 1'b1, 0);
+        #1 check("reset", 1'b1, 0, 0);
         @(negedge clk);
         rst_n = 1'b1;
     endtask
@@ -176,7 +187,7 @@ module frac_accum_tb;
 
         // Reset asserted between clock edges
         rst_n = 1'b0;
-        #1 check("asynchronous reset", 1'b1, 0);
+        #1 check("asynchronous reset", 1'b1, 0, 0);
         @(negedge clk);
         rst_n = 1'b1;
         repeat (20) @(negedge clk);
