@@ -232,3 +232,33 @@ schematic unless a note says otherwise.
    The bias bench's start-up figure was the supply where icp reached half its settled value,
    so a reference that never started, with icp at 2 pA, also passed. The threshold now has a
    1 uA floor, and a dead reference gives no figure.
+
+9. Logic
+========
+
+Runs in this section are Icarus runs of rtl/tb/desqo_ctrl_tb.sv, a behavioural loop around
+desqo_ctrl, each about 3 s of CPU.
+
+9.1 Balance check during LMS
+   The first sequencer slowed the flop servo to 256-decision windows as soon as LMS began.
+   At 15.625 with k preset 30% low, the residue's own signs hid the flop's 10 ps offset
+   until k had converged, and the slow servo then needed about 18 us to centre the flop, so
+   the 1024-decision balance check raised lms_fail at 44 us. The servo now keeps its
+   16-decision windows until the tracking state.
+
+9.2 Handshake held by a stopped divider
+   A divider that stops in the middle of a lock window leaves the returned handshake level
+   high, and the race counter started a new race only once that level had fallen. A restart
+   after such a stop would then have waited in band search with no band_fail. This was found
+   by reading the code, not in a run. A start now waits at most two race lengths for the
+   level to fall and times out otherwise, and the bench has a case that stops the divider in
+   lock and restarts.
+
+9.3 Bench time precision biased k
+   With a 1 ps time precision in the bench, LMS settled 0.12% low at 15.30 and 0.18% high at
+   15.97, and with k preset to its ideal value and LMS off, the mean time error still rose by
+   0.6 ps across the residue range. The divider's delays were rounded to 1 ps twice in each
+   cycle, differently for counts of 15 and 16, so the rounding followed the carry and with it
+   the residue. With 1 fs precision, k settles within 0.05% of its ideal value at 15.30,
+   15.625 and 15.97. A bench that times divider edges against the residue needs a time
+   precision well below a picosecond.
