@@ -49,6 +49,7 @@ module desqo_ctrl (
     logic        lms_saturated;
     logic        lms_unbalanced;
 
+    logic        early;
     logic        servo_settled;
     logic        servo_pinned;
 
@@ -185,6 +186,15 @@ module desqo_ctrl (
     // Accumulator, DTC gain and flop trim
     // ------------------------------------------------------------------------
 
+    // bbpd_q changes on the falling edge, so it is taken into a flop first to
+    // give the servo and LMS a whole cycle.
+    always_ff @(posedge refck or negedge ref_rst_n) begin
+        if (!ref_rst_n)
+            early <= 1'b0;
+        else
+            early <= bbpd_q;
+    end
+
     frac_accum accumulator (
         .clk          (refck),
         .rst_n        (ref_rst_n),
@@ -205,7 +215,7 @@ module desqo_ctrl (
         .load_value (reg_wdata),
         .run        (lms_run),
         .check      (lms_check),
-        .bbpd_q     (bbpd_q),
+        .early      (early),
         .residue    (residue),
         .k          (k),
         .gear       (gear),
@@ -219,7 +229,7 @@ module desqo_ctrl (
         .rst_n      (ref_rst_n),
         .enable     (servo_enable),
         .slow       (servo_slow),
-        .bbpd_q     (bbpd_q),
+        .early      (early),
         .load       (trim_write | calibrate),
         .load_value (trim_write ? reg_wdata[5:0] : bbpd_trim),
         .trim       (bbpd_trim),

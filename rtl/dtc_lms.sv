@@ -12,7 +12,7 @@ module dtc_lms (
     input  logic [15:0] load_value,
     input  logic        run,
     input  logic        check,
-    input  logic        bbpd_q,
+    input  logic        early,
     input  logic [15:0] residue,
     output logic [15:0] k,
     output logic [1:0]  gear,
@@ -23,14 +23,16 @@ module dtc_lms (
 
     // Sign chain. The divider edge closing a cycle is early by the residue times
     // the ckpre period, and the DTC delays it by k times the residue. A k that is
-    // too small leaves fb early (q = 1) on large residues and late on small ones,
-    // so k moves up when q agrees with the sign of the residue minus its mean.
+    // too small leaves fb early (early = 1) on large residues and late on small
+    // ones, so k moves up when early agrees with the sign of the residue minus
+    // its mean.
     //
     // residue comes out of frac_accum with the code it produced. That code is
-    // applied on one refck edge, its fb edge is judged on the next one, and q is
-    // retimed on the falling edge between, so q arrives one edge after the code's
-    // own. PAIR_DELAY stages of residue line the two up.
-    localparam int PAIR_DELAY = 1;
+    // applied on one refck edge and its fb edge is judged on the next. The flop
+    // retimes its decision on the falling edge between, and desqo_ctrl takes it
+    // in on the rising edge after, so the decision arrives two edges after its
+    // code. PAIR_DELAY stages of residue line the two up.
+    localparam int PAIR_DELAY = 2;
 
     // Running mean over about 256 cycles, in 16.8 fixed point
     localparam int MEAN_SHIFT = 8;
@@ -99,7 +101,7 @@ module dtc_lms (
         endcase
     end
 
-    assign raise   = (bbpd_q == above);
+    assign raise   = (early == above);
     assign raised  = {1'b0, k} + {1'b0, step};
     assign lowered = {1'b0, k} - {1'b0, step};
 
@@ -147,7 +149,7 @@ module dtc_lms (
 
     // A flop stuck at either level leaves k untouched, so the balance of its
     // signs is watched once the servo has finished.
-    assign total = ones + 11'(bbpd_q);
+    assign total = ones + 11'(early);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

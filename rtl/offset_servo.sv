@@ -12,7 +12,7 @@ module offset_servo #(
     input  logic       rst_n,
     input  logic       enable,
     input  logic       slow,
-    input  logic       bbpd_q,
+    input  logic       early,
     input  logic       load,
     input  logic [5:0] load_value,
     output logic [5:0] trim,
@@ -21,7 +21,7 @@ module offset_servo #(
 );
 
     // A set trim bit loads the flop's clock, so a higher code samples later and
-    // judges fb early (q = 1) more often. Set LATER to -1 if the flop's trim runs
+    // judges fb early more often. Set LATER to -1 if the flop's trim runs
     // the other way; nothing else depends on the direction.
     localparam int LATER = 1;
 
@@ -37,7 +37,7 @@ module offset_servo #(
     logic [1:0] reversals;
 
     assign window    = slow ? 9'(SLOW_WINDOW) : 9'(FAST_WINDOW);
-    assign total     = ones + 9'(bbpd_q);
+    assign total     = ones + 9'(early);
     assign too_early = (total > ((window >> 1) + (window >> 3)));
     assign too_late  = (total < ((window >> 1) - (window >> 3)));
     assign step_up   = (LATER > 0) ? too_late : too_early;
