@@ -112,6 +112,8 @@ module desqo_ctrl_tb;
 
     int unsigned failures = 0;
     real         lock_time;
+    real         done_time;
+    int unsigned lock_drops;
 
     task automatic expect_true(string what, logic condition);
         if (condition !== 1'b1) begin
@@ -144,6 +146,8 @@ module desqo_ctrl_tb;
         write_register(4'd3, k_word);
         write_register(4'd0, control);
         lock_time = -1.0;
+        done_time = -1.0;
+        lock_drops = 0;
     endtask
 
     // Runs until us microseconds after start, noting the first lock
@@ -154,6 +158,10 @@ module desqo_ctrl_tb;
             @(posedge refck);
             if (lock && lock_time < 0.0)
                 lock_time = $realtime;
+            if (!lock && lock_time >= 0.0)
+                lock_drops++;
+            if (lms_done && done_time < 0.0)
+                done_time = $realtime;
         end
     endtask
 
@@ -163,9 +171,9 @@ module desqo_ctrl_tb;
         real         ideal;
         read_register(4'd3, k_word);
         ideal = period / dtc_lsb * 64.0;
-        $display("k %0d words, ideal %0.1f (%0.3f %%), band %0d, trim %0d, lock at %0.2f us",
+        $display("k %0d words, ideal %0.1f (%0.3f %%), band %0d, trim %0d, lock at %0.2f us, lms_done at %0.2f us",
                  k_word, ideal, 100.0 * (k_word - ideal) / ideal, band, bbpd_trim,
-                 (lock_time - start_time) / 1000.0);
+                 (lock_time - start_time) / 1000.0, (done_time - start_time) / 1000.0);
         expect_true("k within tolerance", (k_word - ideal) / ideal < tolerance && (ideal - k_word) / ideal < tolerance);
     endtask
 
@@ -187,6 +195,7 @@ module desqo_ctrl_tb;
         run_until(160.0);
         expect_true("lms_done by 200 us", lms_done);
         expect_true("no failure", !lms_fail && !band_fail);
+        expect_true("lock held", lock_drops == 0);
         expect_gain(start_time, 0.001);
 
         begin_case("15.30, k 30% high", 16'd19661, 16'd54400, 16'd5);
@@ -197,6 +206,7 @@ module desqo_ctrl_tb;
         expect_true("lms_done by 200 us", lms_done);
         expect_true("no failure", !lms_fail && !band_fail);
         expect_true("pump trim raised below 15.625", pump_trim == 3'd4);
+        expect_true("lock held", lock_drops == 0);
         expect_gain(start_time, 0.001);
 
         begin_case("15.97, k 30% low", 16'd63570, 16'd29000, 16'd5);
@@ -204,6 +214,7 @@ module desqo_ctrl_tb;
         run_until(200.0);
         expect_true("lms_done by 200 us", lms_done);
         expect_true("no failure", !lms_fail && !band_fail);
+        expect_true("lock held", lock_drops == 0);
         expect_gain(start_time, 0.001);
 
         begin_case("integer 16", 16'd40960, 16'd40960, 16'd7);
