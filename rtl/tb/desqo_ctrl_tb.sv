@@ -44,6 +44,7 @@ module desqo_ctrl_tb;
     localparam real INTEGRAL      = 0.004 / 15.6;
     localparam real DTC_OFFSET    = 1.0;
 
+    real band_shift     = 0.0;
     real dtc_lsb        = 0.001;
     real pump_offset    = 0.020;
     real flop_offset    = 0.010;
@@ -60,7 +61,7 @@ module desqo_ctrl_tb;
     int  modulus;
 
     function automatic real vmid_period(logic [4:0] b);
-        return 2.0 / (BAND_TOP_GHZ - BAND_STEP_GHZ * b);
+        return 2.0 / (BAND_TOP_GHZ + band_shift - BAND_STEP_GHZ * b);
     endfunction
 
     // Divider, with mc sampled late in the count and the code taken at its edge
@@ -258,6 +259,20 @@ module desqo_ctrl_tb;
         run_until(40.0);
         expect_true("band_fail after restart", band_fail && hold);
         divider_stopped = 1'b0;
+
+        // Band grid moved across one band step in 1 MHz steps against the
+        // 3.125 GHz target. A band more than one race count (12.2 MHz) off fails.
+        for (int shift = 0; shift < 19; shift++) begin
+            real miss;
+            band_shift = shift * 0.001;
+            begin_case($sformatf("band grid moved by %0d MHz", shift), 16'd40960, 16'd40960, 16'd5);
+            run_until(20.0);
+            miss = 2.0 / vmid_period(band) - 3.125;
+            $display("band %0d at %0.1f MHz from the target", band, 1000.0 * miss);
+            expect_true($sformatf("band %0d at %0.1f MHz from the target", band, 1000.0 * miss),
+                        !hold && miss < 0.0125 && miss > -0.0125);
+        end
+        band_shift = 0.0;
 
         if (failures == 0) begin
             $display("PASS desqo_ctrl loop cases");
