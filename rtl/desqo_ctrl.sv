@@ -44,7 +44,7 @@ module desqo_ctrl (
     logic [3:0]  state;
 
     logic [15:0] k;
-    logic [15:0] residue;
+    logic        residue_high;
     logic [1:0]  gear;
     logic        lms_saturated;
     logic        lms_unbalanced;
@@ -114,6 +114,7 @@ module desqo_ctrl (
         .rst_n           (ref_rst_n),
         .start           (start),
         .integer_mode    (integer_mode),
+        .frac_zero       (frac == '0),
         .lms_enable      (lms_enable),
         .band_override   (band_override),
         .search_finished (search_finished),
@@ -204,7 +205,7 @@ module desqo_ctrl (
         .hold_code    (hold_code),
         .mc           (mc),
         .code         (code),
-        .residue      (residue)
+        .residue_high (residue_high)
     );
 
     dtc_lms lms (
@@ -216,7 +217,7 @@ module desqo_ctrl (
         .run        (lms_run),
         .check      (lms_check),
         .early      (early),
-        .residue    (residue),
+        .residue_high (residue_high),
         .k          (k),
         .gear       (gear),
         .done       (lms_done),

@@ -13,7 +13,7 @@ module dtc_lms (
     input  logic        run,
     input  logic        check,
     input  logic        early,
-    input  logic [15:0] residue,
+    input  logic        residue_high,
     output logic [15:0] k,
     output logic [1:0]  gear,
     output logic        done,
@@ -27,24 +27,17 @@ module dtc_lms (
     // ones, so k moves up when early agrees with the sign of the residue minus
     // its mean.
     //
-    // residue comes out of frac_accum with the code it produced. That code is
+    // residue_high comes out of frac_accum with the code it produced. That code is
     // applied on one refck edge and its fb edge is judged on the next. The flop
     // retimes its decision on the falling edge between, and desqo_ctrl takes it
     // in on the rising edge after, so the decision arrives two edges after its
-    // code. PAIR_DELAY stages of residue line the two up.
+    // code. PAIR_DELAY stages line the two up.
     localparam int PAIR_DELAY = 2;
-
-    // Running mean over about 256 cycles, in 16.8 fixed point
-    localparam int MEAN_SHIFT = 8;
 
     localparam int BALANCE_WINDOW = 1024;
 
-    logic [15:0] delayed [PAIR_DELAY];
-    logic [15:0] paired;
-    logic [23:0] mean;
-    logic [24:0] deviation;
+    logic [PAIR_DELAY-1:0] delayed;
     logic        above;
-    logic        below;
     logic        raise;
     logic [15:0] step;
     logic [11:0] last_update;
@@ -60,32 +53,17 @@ module dtc_lms (
     // ------------------------------------------------------------------------
 
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            for (int i = 0; i < PAIR_DELAY; i++)
-                delayed[i] <= '0;
-        end else begin
-            delayed[0] <= residue;
-            for (int i = 1; i < PAIR_DELAY; i++)
-                delayed[i] <= delayed[i - 1];
-        end
-    end
-
-    assign paired = delayed[PAIR_DELAY - 1];
-
-    // ------------------------------------------------------------------------
-    // Mean and sign of the residue
-    // ------------------------------------------------------------------------
-
-    assign deviation = {1'b0, paired, 8'd0} - {1'b0, mean};
-    assign above     = !deviation[24] && (deviation != '0);
-    assign below     = deviation[24];
-
-    always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
-            mean <= 24'h800000;
+            delayed <= '0;
         else
-            mean <= mean + 24'($signed(deviation) >>> MEAN_SHIFT);
+            delayed <= PAIR_DELAY'({delayed, residue_high});
     end
+
+    // The accumulator wraps at 2^16, so a constant word visits the multiples of
+    // 1/q for some power of two q >= 2, whose mean is 1/2 - 1/(2q). None sits on
+    // the mean, and those at or above 1/2 are exactly those above it, so the
+    // sign of the residue minus its mean is its top bit.
+    assign above = delayed[PAIR_DELAY - 1];
 
     // ------------------------------------------------------------------------
     // Gain update
@@ -119,7 +97,7 @@ module dtc_lms (
             updates   <= '0;
             done      <= 1'b0;
             saturated <= 1'b0;
-        end else if (run && !saturated && (above || below)) begin
+        end else if (run && !saturated) begin
             // Saturation stops the updates and is reported
             if (raise && raised[16]) begin
                 k         <= 16'hFFFF;

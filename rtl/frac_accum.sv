@@ -13,7 +13,7 @@ module frac_accum (
     input  logic [9:0]  hold_code,
     output logic        mc,
     output logic [9:0]  code,
-    output logic [15:0] residue
+    output logic        residue_high
 );
 
     // The code is computed over two more refck edges, because a 16 by 16 multiply
@@ -26,7 +26,7 @@ module frac_accum (
     logic [3:0][19:0] partial;
     logic             partial_carry;
     logic             partial_held;
-    logic [15:0]      partial_residue;
+    logic             partial_high;
 
     logic [16:0]      sum;
     logic [32:0]      product;
@@ -55,10 +55,10 @@ module frac_accum (
             partial         <= '0;
             partial_carry   <= 1'b1;
             partial_held    <= 1'b0;
-            partial_residue <= '0;
+            partial_high    <= 1'b0;
             mc              <= 1'b1;
             code            <= '0;
-            residue         <= '0;
+            residue_high    <= 1'b0;
         end else begin
             // Accumulator
             acc       <= integer_mode ? 16'd0 : sum[15:0];
@@ -70,12 +70,12 @@ module frac_accum (
                 partial[i] <= k * acc[4*i +: 4];
             partial_carry   <= acc_carry;
             partial_held    <= acc_held;
-            partial_residue <= acc;
+            partial_high    <= acc[15];
 
             // Outputs
-            mc      <= partial_carry;
-            code    <= partial_held ? hold_code : code_next;
-            residue <= partial_residue;
+            mc           <= partial_carry;
+            code         <= partial_held ? hold_code : code_next;
+            residue_high <= partial_high;
         end
     end
 

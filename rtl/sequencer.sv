@@ -13,6 +13,7 @@ module sequencer #(
     input  logic       rst_n,
     input  logic       start,
     input  logic       integer_mode,
+    input  logic       frac_zero,
     input  logic       lms_enable,
     input  logic       band_override,
     input  logic       search_finished,
@@ -58,7 +59,8 @@ module sequencer #(
     logic        lms_wanted;
     logic        calibration_fault;
 
-    assign lms_wanted        = lms_enable && !integer_mode;
+    // A zero word leaves the residue at zero, with nothing for LMS to correlate
+    assign lms_wanted        = lms_enable && !integer_mode && !frac_zero;
     assign deadline          = (elapsed == 15'(LMS_DEADLINE));
     assign calibration_fault = lms_saturated || lms_unbalanced || (lms_wanted && !lms_done && deadline);
 
