@@ -262,3 +262,13 @@ desqo_ctrl, each about 3 s of CPU.
    the residue. With 1 fs precision, k settles within 0.05% of its ideal value at 15.30,
    15.625 and 15.97. A bench that times divider edges against the residue needs a time
    precision well below a picosecond.
+
+9.4 Ripple paths at the slow corner
+   A quick synthesis of desqo_ctrl (yosys with the flow's carry map, then OpenROAD sizing
+   without placement, sky130_fd_sc_hd ss_100C_1v60 with a 5% late derate, 10 ns) left
+   -6.2 ns on the residue's running mean, -3.6 ns on frac_accum's nibble partial products
+   and a bare 0.07 ns on the accumulator, all of them ripple chains of about 0.7 ns a bit.
+   The mean is gone (the sign of the residue minus its mean is the residue's top bit for a
+   16-bit accumulator), the partial products are taken per bit pair, and the accumulator's
+   upper byte is a carry-select. The worst path is now the code's adder tree, at +0.40 ns
+   in the same run. These are estimates ahead of the stock flow, not its figures.

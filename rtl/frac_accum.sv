@@ -23,26 +23,33 @@ module frac_accum (
     logic [15:0]      acc;
     logic             acc_carry;
     logic             acc_held;
-    logic [3:0][19:0] partial;
+    logic [7:0][17:0] partial;
     logic             partial_carry;
     logic             partial_held;
     logic             partial_high;
 
+    logic [8:0]       low;
+    logic [8:0]       high;
+    logic [8:0]       high_carried;
     logic [16:0]      sum;
     logic [32:0]      product;
     logic [10:0]      product_top;
     logic [9:0]       code_next;
 
-    // Accumulator sum
-    assign sum = {1'b0, acc} + {1'b0, frac};
+    // Accumulator sum, carry-select on the upper byte to halve the ripple
+    // through the loop at the slow corner
+    assign low          = {1'b0, acc[7:0]} + {1'b0, frac[7:0]};
+    assign high         = {1'b0, acc[15:8]} + {1'b0, frac[15:8]};
+    assign high_carried = {1'b0, acc[15:8]} + {1'b0, frac[15:8]} + 9'd1;
+    assign sum          = {low[8] ? high_carried : high, low[7:0]};
 
     // Product rounded half up
     // k holds 6 fraction bits and acc 16, so the code is the product over 2^22.
-    assign product = 33'(partial[0])
-                   + (33'(partial[1]) << 4)
-                   + (33'(partial[2]) << 8)
-                   + (33'(partial[3]) << 12)
-                   + 33'd2097152;
+    always_comb begin
+        product = 33'd2097152;
+        for (int i = 0; i < 8; i++)
+            product = product + (33'(partial[i]) << (2 * i));
+    end
 
     assign product_top = 11'(product >> 22);
     assign code_next   = product_top[10] ? 10'd1023 : product_top[9:0];
@@ -65,9 +72,10 @@ module frac_accum (
             acc_carry <= integer_mode | sum[16];
             acc_held  <= integer_mode;
 
-            // Partial products, one per residue nibble
-            for (int i = 0; i < 4; i++)
-                partial[i] <= k * acc[4*i +: 4];
+            // Partial products, one per residue bit pair, which leaves the
+            // multiply's adder tree mostly to the next edge at the slow corner
+            for (int i = 0; i < 8; i++)
+                partial[i] <= (acc[2*i] ? 18'(k) : 18'd0) + (acc[2*i+1] ? 18'(k) << 1 : 18'd0);
             partial_carry   <= acc_carry;
             partial_held    <= acc_held;
             partial_high    <= acc[15];
