@@ -264,11 +264,13 @@ desqo_ctrl, each about 3 s of CPU.
    precision well below a picosecond.
 
 9.4 Ripple paths at the slow corner
-   A quick synthesis of desqo_ctrl (yosys with the flow's carry map, then OpenROAD sizing
-   without placement, sky130_fd_sc_hd ss_100C_1v60 with a 5% late derate, 10 ns) left
-   -6.2 ns on the residue's running mean, -3.6 ns on frac_accum's nibble partial products
-   and a bare 0.07 ns on the accumulator, all of them ripple chains of about 0.7 ns a bit.
-   The mean is gone (the sign of the residue minus its mean is the residue's top bit for a
-   16-bit accumulator), the partial products are taken per bit pair, and the accumulator's
-   upper byte is a carry-select. The worst path is now the code's adder tree, at +0.40 ns
-   in the same run. These are estimates ahead of the stock flow, not its figures.
+   Quick syntheses of desqo_ctrl at 10 ns on sky130_fd_sc_hd ss_100C_1v60 were timed ahead
+   of the stock flow. Mapped by yosys and abc alone, with no derate, the residue's running
+   mean missed by 6.2 ns and frac_accum's nibble partial products by 3.6 ns, both ripple
+   chains of about 0.7 ns a bit. With OpenROAD sizing (no placement, 5% late derate) the
+   partial products still missed by 1.5 ns and the accumulator met by only 0.05 ns. The mean
+   is gone, because the sign of the residue minus its mean is the residue's top bit for a
+   16-bit accumulator. The partial products are now taken per bit pair, and the
+   accumulator's upper byte is a carry-select. With the flow's carry map and the same sizing
+   every path meets, the code's adder tree worst at +0.40 ns. These are estimates, not the
+   flow's figures.
