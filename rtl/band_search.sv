@@ -103,7 +103,8 @@ module band_search #(
                             end
                         end else if (race_done) begin
                             // A tie keeps the lower code, the band above the target, so
-                            // that the loop pulls down into the larger of the two reaches.
+                            // that the loop tunes down. The oscillator's reach above vmid
+                            // is the shorter one.
                             if (error > first_error || (error == first_error && band > first_band))
                                 band <= first_band;
                             state    <= IDLE;

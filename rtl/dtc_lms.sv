@@ -109,7 +109,7 @@ module dtc_lms (
                 k <= raise ? raised[15:0] : lowered[15:0];
             end
 
-            // Gear shift by update count; the last gear keeps tracking
+            // Gears by update count, the last one kept for tracking
             if (updates != last_update) begin
                 updates <= updates + 1'b1;
             end else if (gear != 2'd3) begin

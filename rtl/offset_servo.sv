@@ -21,8 +21,8 @@ module offset_servo #(
 );
 
     // A set trim bit loads the flop's clock, so a higher code samples later and
-    // judges fb early more often. Set LATER to -1 if the flop's trim runs
-    // the other way; nothing else depends on the direction.
+    // judges fb early more often. LATER is -1 for a trim that runs the other
+    // way, and nothing else depends on the direction.
     localparam int LATER = 1;
 
     logic [8:0] decisions;

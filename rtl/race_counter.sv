@@ -19,8 +19,8 @@ module race_counter #(
 );
 
     // The window opens and closes through one synchroniser, so its latency is
-    // paid at both ends and cancels. The returned level is the handshake: once
-    // it has fallen the divider count is frozen and can be read on refck.
+    // paid at both ends and cancels. The returned level is the handshake. Once
+    // it has fallen, the divider count is frozen and can be read on refck.
 
     localparam int WAIT = 2 * LENGTH;
 
