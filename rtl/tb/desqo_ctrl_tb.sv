@@ -218,7 +218,23 @@ module desqo_ctrl_tb;
         expect_true("lock held", lock_drops == 0);
         expect_gain(start_time, 0.001);
 
-        begin_case("integer 16", 16'd40960, 16'd40960, 16'd7);
+        // Flop 35 ps late against fb, which takes the trim down to about 9
+        pump_offset = -0.005;
+        flop_offset = 0.030;
+        begin_case("15.625, flop 35 ps late, k 30% high", 16'd40960, 16'd53248, 16'd5);
+        start_time = $realtime;
+        run_until(40.0);
+        expect_true("locked within 40 us", lock && lock_time > 0.0);
+        run_until(160.0);
+        expect_true("lms_done by 200 us", lms_done);
+        expect_true("no failure", !lms_fail && !band_fail);
+        expect_true("trim near 9", bbpd_trim >= 6'd7 && bbpd_trim <= 6'd11);
+        expect_gain(start_time, 0.001);
+
+        // Flop 30 ps early, which takes the trim up to about 52
+        pump_offset = 0.020;
+        flop_offset = -0.010;
+        begin_case("integer 16, flop 30 ps early", 16'd40960, 16'd40960, 16'd7);
         write_register(4'd7, 16'd300);
         start_time = $realtime;
         run_until(40.0);
@@ -226,6 +242,9 @@ module desqo_ctrl_tb;
         expect_true("mc held", mc == 1'b1);
         expect_true("code held", code == 10'd300);
         expect_true("no failure", !lms_fail && !band_fail && !lms_done);
+        expect_true("trim near 52", bbpd_trim >= 6'd50 && bbpd_trim <= 6'd54);
+        $display("trim %0d, lock at %0.2f us", bbpd_trim, (lock_time - start_time) / 1000.0);
+        flop_offset = 0.010;
 
         stuck = 1;
         begin_case("flop stuck at 1", 16'd40960, 16'd40960, 16'd5);
