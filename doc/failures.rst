@@ -274,3 +274,11 @@ desqo_ctrl, each about 3 s of CPU.
    accumulator's upper byte is a carry-select. With the flow's carry map and the same sizing
    every path meets, the code's adder tree worst at +0.40 ns. These are estimates, not the
    flow's figures.
+
+9.5 Search race asked for while a lock window ran
+   A restart in lock (start cleared and set again) left the last lock window running in the
+   shared race counter. The search's first race was asked for 80 cycles later, was ignored
+   because the counter was busy, and took the lock window's count as the count of band 16.
+   The bench hid it because its oscillator jumps to the new band at once, so the borrowed
+   count happened to be right. The search now waits for the counter to be free, and the
+   bench fails any search race asked for while another runs.

@@ -11,6 +11,7 @@ module band_search #(
     input  logic       clk,
     input  logic       rst_n,
     input  logic       begin_search,
+    input  logic       race_busy,
     input  logic       race_done,
     input  logic       race_timeout,
     input  logic [9:0] race_count,
@@ -66,13 +67,15 @@ module band_search #(
                 case (state)
                     IDLE: ;
 
-                    // Oscillator and divider settle after a band change
+                    // Oscillator and divider settle after a band change. A lock
+                    // window left running by a restart must end first, or its
+                    // count would be taken for this band's.
                     SETTLING: begin
-                        if (wait_count == 5'(SETTLE - 1)) begin
+                        if (wait_count != 5'(SETTLE - 1)) begin
+                            wait_count <= wait_count + 1'b1;
+                        end else if (!race_busy) begin
                             state      <= RACING;
                             race_start <= 1'b1;
-                        end else begin
-                            wait_count <= wait_count + 1'b1;
                         end
                     end
 

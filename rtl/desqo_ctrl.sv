@@ -161,6 +161,7 @@ module desqo_ctrl (
         .clk          (refck),
         .rst_n        (ref_rst_n),
         .begin_search (begin_search),
+        .race_busy    (race_busy),
         .race_done    (race_done),
         .race_timeout (race_timeout),
         .race_count   (race_count),

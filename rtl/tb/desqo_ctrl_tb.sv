@@ -123,6 +123,12 @@ module desqo_ctrl_tb;
         end
     endtask
 
+    // A search race must never be asked for while another race runs, because
+    // the count that comes back would then be the other one's
+    always @(posedge refck)
+        if (dut.search_start && dut.race_busy)
+            expect_true("search race started on a free counter", 1'b0);
+
     task automatic write_register(logic [3:0] address, logic [15:0] value);
         @(negedge refck);
         reg_addr  = address;
@@ -198,6 +204,16 @@ module desqo_ctrl_tb;
         expect_true("no failure", !lms_fail && !band_fail);
         expect_true("lock held", lock_drops == 0);
         expect_gain(start_time, 0.001);
+
+        // Restart in lock, just after a lock window has started
+        $display("== restart in lock");
+        @(posedge dut.race_busy);
+        write_register(4'd0, 16'd4);
+        write_register(4'd0, 16'd5);
+        lock_time = -1.0;
+        run_until(40.0);
+        expect_true("band 15 after restart", band == 5'd15);
+        expect_true("locked again within 40 us", lock && lock_time > 0.0);
 
         begin_case("15.30, k 30% high", 16'd19661, 16'd54400, 16'd5);
         start_time = $realtime;
