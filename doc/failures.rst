@@ -247,3 +247,53 @@ schematic unless a note says otherwise.
    for white noise, which overstated it by the inverse of the duty cycle, about 35 times. Flicker noise hardly changes across one
    pulse, so the charge of each pulse carries it in full and its density scales with the duty
    cycle squared.
+
+10. Logic
+=========
+
+Runs in this section are Icarus runs of rtl/tb/desqo_ctrl_tb.sv, a behavioural loop around
+desqo_ctrl, each about 3 s of CPU.
+
+10.1 Balance check during LMS
+   The first sequencer slowed the flop servo to 256-decision windows as soon as LMS began.
+   At 15.625 with k preset 30% low, the residue's own signs hid the flop's 10 ps offset
+   until k had converged, and the slow servo then needed about 18 us to centre the flop, so
+   the 1024-decision balance check raised lms_fail at 44 us. The servo now keeps its
+   16-decision windows until the tracking state.
+
+10.2 Handshake held by a stopped divider
+   A divider that stops in the middle of a lock window leaves the returned handshake level
+   high, and the race counter started a new race only once that level had fallen. A restart
+   after such a stop would then have waited in band search with no band_fail. This was found
+   by reading the code, not in a run. A start now waits at most two race lengths for the
+   level to fall and times out otherwise, and the bench has a case that stops the divider in
+   lock and restarts.
+
+10.3 Bench time precision biased k
+   With a 1 ps time precision in the bench, LMS settled 0.12% low at 15.30 and 0.18% high at
+   15.97, and with k preset to its ideal value and LMS off, the mean time error still rose by
+   0.6 ps across the residue range. The divider's delays were rounded to 1 ps twice in each
+   cycle, differently for counts of 15 and 16, so the rounding followed the carry and with it
+   the residue. With 1 fs precision, k settles within 0.05% of its ideal value at 15.30,
+   15.625 and 15.97. A bench that times divider edges against the residue needs a time
+   precision well below a picosecond.
+
+10.4 Ripple paths at the slow corner
+   Quick syntheses of desqo_ctrl at 10 ns on sky130_fd_sc_hd ss_100C_1v60 were timed ahead
+   of the stock flow. Mapped by yosys and abc alone, with no derate, the residue's running
+   mean missed by 6.2 ns and frac_accum's nibble partial products by 3.6 ns, both ripple
+   chains of about 0.7 ns a bit. With OpenROAD sizing (no placement, 5% late derate) the
+   partial products still missed by 1.5 ns and the accumulator met by only 0.05 ns. The mean
+   is gone, because the sign of the residue minus its mean is the residue's top bit for a
+   16-bit accumulator. The partial products are now taken per bit pair, and the
+   accumulator's upper byte is a carry-select. With the flow's carry map and the same sizing
+   every path meets, the code's adder tree worst at +0.40 ns. These are estimates, not the
+   flow's figures.
+
+10.5 Search race asked for while a lock window ran
+   A restart in lock (start cleared and set again) left the last lock window running in the
+   shared race counter. The search's first race was asked for 80 cycles later, was ignored
+   because the counter was busy, and took the lock window's count as the count of band 16.
+   The bench hid it because its oscillator jumps to the new band at once, so the borrowed
+   count happened to be right. The search now waits for the counter to be free, and the
+   bench fails any search race asked for while another runs.

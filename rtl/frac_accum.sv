@@ -12,7 +12,8 @@ module frac_accum (
     input  logic        integer_mode,
     input  logic [9:0]  hold_code,
     output logic        mc,
-    output logic [9:0]  code
+    output logic [9:0]  code,
+    output logic        residue_high
 );
 
     // The code is computed over two more refck edges, because a 16 by 16 multiply
@@ -22,52 +23,67 @@ module frac_accum (
     logic [15:0]      acc;
     logic             acc_carry;
     logic             acc_held;
-    logic [3:0][19:0] partial;
+    logic [7:0][17:0] partial;
     logic             partial_carry;
     logic             partial_held;
+    logic             partial_high;
 
+    logic [8:0]       low;
+    logic [8:0]       high;
+    logic [8:0]       high_carried;
     logic [16:0]      sum;
     logic [32:0]      product;
+    logic [10:0]      product_top;
     logic [9:0]       code_next;
 
-    // Accumulator sum
-    assign sum = {1'b0, acc} + {1'b0, frac};
+    // Accumulator sum, carry-select on the upper byte to halve the ripple
+    // through the loop at the slow corner
+    assign low          = {1'b0, acc[7:0]} + {1'b0, frac[7:0]};
+    assign high         = {1'b0, acc[15:8]} + {1'b0, frac[15:8]};
+    assign high_carried = {1'b0, acc[15:8]} + {1'b0, frac[15:8]} + 9'd1;
+    assign sum          = {low[8] ? high_carried : high, low[7:0]};
 
     // Product rounded half up
     // k holds 6 fraction bits and acc 16, so the code is the product over 2^22.
-    assign product = 33'(partial[0])
-                   + (33'(partial[1]) << 4)
-                   + (33'(partial[2]) << 8)
-                   + (33'(partial[3]) << 12)
-                   + 33'd2097152;
+    always_comb begin
+        product = 33'd2097152;
+        for (int i = 0; i < 8; i++)
+            product = product + (33'(partial[i]) << (2 * i));
+    end
 
-    assign code_next = product[32] ? 10'd1023 : product[31:22];
+    assign product_top = 11'(product >> 22);
+    assign code_next   = product_top[10] ? 10'd1023 : product_top[9:0];
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            acc           <= '0;
-            acc_carry     <= 1'b1;
-            acc_held      <= 1'b0;
-            partial       <= '0;
-            partial_carry <= 1'b1;
-            partial_held  <= 1'b0;
-            mc            <= 1'b1;
-            code          <= '0;
+            acc             <= '0;
+            acc_carry       <= 1'b1;
+            acc_held        <= 1'b0;
+            partial         <= '0;
+            partial_carry   <= 1'b1;
+            partial_held    <= 1'b0;
+            partial_high    <= 1'b0;
+            mc              <= 1'b1;
+            code            <= '0;
+            residue_high    <= 1'b0;
         end else begin
             // Accumulator
             acc       <= integer_mode ? 16'd0 : sum[15:0];
             acc_carry <= integer_mode | sum[16];
             acc_held  <= integer_mode;
 
-            // Partial products, one per residue nibble
-            for (int i = 0; i < 4; i++)
-                partial[i] <= k * acc[4*i +: 4];
-            partial_carry <= acc_carry;
-            partial_held  <= acc_held;
+            // Partial products, one per residue bit pair, which leaves the
+            // multiply's adder tree mostly to the next edge at the slow corner
+            for (int i = 0; i < 8; i++)
+                partial[i] <= (acc[2*i] ? 18'(k) : 18'd0) + (acc[2*i+1] ? 18'(k) << 1 : 18'd0);
+            partial_carry   <= acc_carry;
+            partial_held    <= acc_held;
+            partial_high    <= acc[15];
 
             // Outputs
-            mc   <= partial_carry;
-            code <= partial_held ? hold_code : code_next;
+            mc           <= partial_carry;
+            code         <= partial_held ? hold_code : code_next;
+            residue_high <= partial_high;
         end
     end
 
