@@ -1,0 +1,340 @@
+# ==============================================================================
+# logicbench.py  Self-checking bench of the logic around the model
+# ==============================================================================
+
+import argparse
+import json
+import os
+import resource
+import subprocess
+import sys
+import time
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from model import params
+from model.evloop import PERIOD
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+CORNERS = ("typical", "slow", "fast")
+PROCESSES = 4
+
+CYCLE_US = PERIOD * 1e6
+LOCK_US = 40.0
+K_ERROR_PCT = 0.1
+LMS_US = 200.0
+FRAC_ONE = 65536
+K_ONE = 64
+
+# Control register words: start, integer mode, LMS enable
+FRACTIONAL = 0b0101
+INTEGER = 0b0111
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Ratios and gains
+# ------------------------------------------------------------------------------
+
+def frac_word(ratio):
+    word = round((ratio - 15) * FRAC_ONE)
+    if not 0 <= word < FRAC_ONE:
+        raise BenchError(f"ratio {ratio} has no fractional word")
+    return word
+
+
+def ideal_gain(corner, word):
+    """K in codes per ckpre period that puts the DTC delays of the ratio's residues on them, in least squares."""
+    ckpre = PERIOD / (15 + word / FRAC_ONE)
+    steps = FRAC_ONE // np.gcd(word, FRAC_ONE)
+    residues = np.unique((np.arange(steps, dtype=np.int64) * word) % FRAC_ONE) / FRAC_ONE
+    codes, delays = np.asarray(corner.dtc.codes, float), np.asarray(corner.dtc.delay_s, float)
+
+    def misfit(gain):
+        return np.interp(np.minimum(gain * residues, codes[-1]), codes, delays) - delays[0] - residues * ckpre
+
+    gain = ckpre / corner.dtc.step_s
+    for _ in range(30):
+        slope = (misfit(gain * 1.0001) - misfit(gain)) / (gain * 0.0001)
+        gain -= float(np.dot(slope, misfit(gain)) / np.dot(slope, slope))
+    return gain
+
+
+# ------------------------------------------------------------------------------
+# Measurements on the traces
+# ------------------------------------------------------------------------------
+
+def value_at(changes, cycle):
+    """The traced value in force at a cycle; changes are (cycle, value) pairs in order."""
+    value = None
+    for at, level in changes:
+        if at > cycle:
+            break
+        value = level
+    if value is None:
+        raise BenchError(f"no traced value at cycle {cycle}")
+    return value
+
+
+def held_from(changes, cycles, after=0):
+    """The first cycle at or after `after` from which the flag stays set to the end, or None."""
+    if not changes or changes[-1][1] != 1 or changes[-1][0] > cycles:
+        return None
+    return max(changes[-1][0], after)
+
+
+def rises(changes):
+    return [cycle for cycle, level in changes if level == 1]
+
+
+def gain_error_pct(changes, cycle, ideal):
+    return abs(value_at(changes, cycle) / K_ONE - ideal) / ideal * 100
+
+
+def settle_cycle(changes, cycles, ideal, tolerance_pct=K_ERROR_PCT):
+    """The first cycle from which K stays within tolerance of ideal to the end, or None."""
+    inside = None
+    for cycle, word in changes:
+        if abs(word / K_ONE - ideal) / ideal * 100 <= tolerance_pct:
+            inside = cycle if inside is None else inside
+        else:
+            inside = None
+    return inside if inside is not None and inside < cycles else None
+
+
+# ------------------------------------------------------------------------------
+# Cases
+# ------------------------------------------------------------------------------
+
+def corner_file(name):
+    return str(CASES / f"corner_{name}.toml")
+
+
+def case(name, corner, cycles, ratio=None, checks=(), **extra):
+    """A case of the bench; a ratio of 16 runs in integer mode, any other writes its frac word."""
+    writes = list(extra.pop("writes", []))
+    if ratio == 16:
+        writes.insert(0, (0, 0, INTEGER))
+    elif ratio is not None:
+        writes.insert(0, (0, 1, frac_word(ratio)))
+    return {"name": name, "corner": corner_file(corner), "cycles": cycles, "ratio": ratio, "writes": writes,
+            "checks": list(checks), **extra}
+
+
+def cycles_of(micro):
+    return int(round(micro / CYCLE_US))
+
+
+def all_cases(corners=CORNERS, sweep_step_mhz=1):
+    cases = []
+    lms_run = cycles_of(LMS_US) + 10
+
+    # Start from the mid-scale band
+    for corner in corners:
+        for ratio in (15.25, 15.625, 15.97, 16):
+            checks = ["lock", "no_fail"] + ([] if ratio == 16 else ["gain", "lms_done"])
+            cases.append(case(f"start_{ratio}_{corner}", corner, lms_run, ratio, checks, seed=11))
+
+    # Mode and ratio changes while locked
+    change = cycles_of(100)
+    cases.append(case("ratio_change_typical", "typical", cycles_of(200), 15.625, ["lock_after:0", "no_fail"],
+                      writes=[(change, 1, frac_word(15.30))], lock_after=[change], seed=12))
+    to_integer, back = cycles_of(80), cycles_of(150)
+    cases.append(case("integer_and_back_typical", "typical", cycles_of(230), 15.625,
+                      ["lock_after:0", "lock_after:1", "no_fail"],
+                      writes=[(to_integer, 0, INTEGER), (back, 0, FRACTIONAL)], lock_after=[to_integer, back],
+                      seed=13))
+
+    # Failures that must be flagged
+    cases.append(case("calibration_impossible_typical", "typical", cycles_of(250), 15.625, ["lms_fail"],
+                      dtc_scale=0.3, seed=14))
+    for level in (0, 1):
+        cases.append(case(f"bbpd_stuck_{level}_typical", "typical", cycles_of(250), 15.625, ["lms_fail"],
+                          bbpd_stuck=level, seed=15 + level))
+    cases.append(case("divider_stopped_typical", "typical", cycles_of(50), 15.625, ["band_fail"],
+                      divider_stopped=True, seed=17))
+
+    # Design review finding 1: pump mismatch, measured reset pulse, 20 ps flop offset
+    for corner in corners:
+        for ratio in (15.625, 15.97, 16):
+            for mismatch in (0.05, -0.05):
+                checks = ["lock", "no_fail"] + ([] if ratio == 16 else ["gain"])
+                sign = "plus" if mismatch > 0 else "minus"
+                cases.append(case(f"finding1_{ratio}_mismatch_{sign}5_{corner}", corner, lms_run, ratio, checks,
+                                  pump_mismatch=mismatch, flop_offset_s=20e-12, seed=21))
+
+    # Design review finding 4: every target in 1 MHz steps, random start phase
+    for corner in corners:
+        for step in range(0, 151, sweep_step_mhz):
+            target_mhz = 3050 + step
+            ratio = 16 if target_mhz == 3200 else target_mhz / 200
+            cases.append(case(f"finding4_{target_mhz}mhz_{corner}", corner, cycles_of(LOCK_US + 5), ratio,
+                              ["lock"], random_phase=True, seed=1000 + step))
+
+    # Design review finding 6: K preset 30% above and below
+    for ratio in (15.30, 15.625, 15.97):
+        for scale in (1.3, 0.7):
+            name = f"finding6_{ratio}_k{'plus' if scale > 1 else 'minus'}30_typical"
+            cases.append(case(name, "typical", lms_run, ratio, ["gain"], gain_preset=scale, seed=31))
+    return cases
+
+
+def prepare(cases):
+    """Write each gain preset as a register write of the corner's ideal K."""
+    for item in cases:
+        if "gain_preset" in item:
+            corner = params.load(item["corner"])
+            word = round(ideal_gain(corner, frac_word(item["ratio"])) * item["gain_preset"] * K_ONE)
+            item["writes"].append((1, 3, min(word, FRAC_ONE - 1)))
+    return cases
+
+
+# ------------------------------------------------------------------------------
+# Checks
+# ------------------------------------------------------------------------------
+
+def judge(item, result):
+    """The failed checks of one case, as words; empty when it passed."""
+    if "error" in result:
+        return [f"did not run: {result['error']}"]
+    changes, cycles = result["changes"], result["cycles"]
+    start_us = result["first_reference_us"]
+    misses = []
+    for check in item["checks"]:
+        if check == "lock":
+            held = held_from(changes["lock"], cycles)
+            if held is None or start_us + held * CYCLE_US > LOCK_US:
+                when = "never" if held is None else f"{start_us + held * CYCLE_US:.1f} us"
+                misses.append(f"lock asserted and held from {when}, not within {LOCK_US:g} us")
+        elif check.startswith("lock_after:"):
+            at = item["lock_after"][int(check.split(":")[1])]
+            held = held_from(changes["lock"], cycles, after=at)
+            if held is None or (held - at) * CYCLE_US > LOCK_US:
+                misses.append(f"lock not held within {LOCK_US:g} us of the write at cycle {at}")
+        elif check == "no_fail":
+            for flag in ("lms_fail", "band_fail"):
+                if rises(changes[flag]):
+                    misses.append(f"{flag} rose at cycle {rises(changes[flag])[0]}")
+        elif check == "lms_done":
+            if not rises(changes["lms_done"]) or value_at(changes["lms_done"], cycles) != 1:
+                misses.append("lms_done is not set at the end")
+        elif check == "gain":
+            corner = params.load(item["corner"])
+            ideal = ideal_gain(corner, frac_word(item["ratio"]))
+            error = gain_error_pct(changes["rdata"], cycles, ideal)
+            if error > K_ERROR_PCT:
+                misses.append(f"K {value_at(changes['rdata'], cycles) / K_ONE:.2f} is {error:.3f}% from "
+                              f"{ideal:.2f} at {start_us + cycles * CYCLE_US:.0f} us")
+        elif check in ("lms_fail", "band_fail"):
+            if not rises(changes[check]):
+                misses.append(f"{check} never rose")
+        else:
+            raise BenchError(f"unknown check {check}")
+    return misses
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def build(folder, rtl=ROOT / "rtl"):
+    """Compile desqo_ctrl under the bench's top for cocotb's Icarus flow."""
+    from cocotb_tools.runner import get_runner
+    sources = sorted(str(path) for path in Path(rtl).glob("*.sv"))
+    if not any(Path(source).name == "desqo_ctrl.sv" for source in sources):
+        raise BenchError("rtl/desqo_ctrl.sv is missing")
+    runner = get_runner("icarus")
+    runner.build(sources=sources + [str(ROOT / "desqo" / "logic_top.sv")], hdl_toplevel="logic_top",
+                 build_dir=str(folder / "build"), build_args=["-g2012"], timescale=("1ps", "1ps"),
+                 log_file=str(folder / "build.log"))
+    return runner
+
+
+def simulate(folder, cases, part):
+    """One Icarus process over a list of cases; their results in order."""
+    from cocotb_tools.runner import get_runner
+    work = folder / f"part{part}"
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "cases.json").write_text(json.dumps(cases))
+    results = work / "results.json"
+    results.unlink(missing_ok=True)
+    environment = {"LOGIC_CASES": str(work / "cases.json"), "LOGIC_RESULTS": str(results),
+                   "PYTHONPATH": os.pathsep.join([str(ROOT), os.environ.get("PYTHONPATH", "")])}
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    get_runner("icarus").test(test_module="desqo.logicdrive", hdl_toplevel="logic_top", hdl_toplevel_lang="verilog",
+                              build_dir=str(folder / "build"), test_dir=str(work), extra_env=environment,
+                              log_file=str(work / "run.log"), timescale=("1ps", "1ps"))
+    found = json.loads(results.read_text()) if results.exists() else []
+    names = [item["name"] for item in found]
+    for item in cases:
+        if item["name"] not in names:
+            found.append({"name": item["name"], "error": f"no result; see {work / 'run.log'}"})
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return found, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+
+
+def run_cases(cases, folder, processes=PROCESSES, rtl=ROOT / "rtl"):
+    """Every case, split over the processes; (case, misses) pairs in case order, and the results."""
+    folder.mkdir(parents=True, exist_ok=True)
+    build(folder, rtl)
+    parts = [cases[index::processes] for index in range(processes)]
+    parts = [part for part in parts if part]
+    results = {}
+    with ProcessPoolExecutor(max_workers=len(parts)) as pool:
+        for found, _ in pool.map(simulate, [folder] * len(parts), parts, range(len(parts))):
+            results |= {item["name"]: item for item in found}
+    return [(item, judge(item, results[item["name"]])) for item in cases], results
+
+
+def reset_test():
+    """The count of unknown outputs from the logic's Icarus reset test."""
+    completed = subprocess.run(["make", "-s", "reset-test"], cwd=ROOT, capture_output=True, text=True)
+    sys.stderr.write(completed.stderr)
+    for line in completed.stdout.splitlines():
+        if line.startswith("unknown_outputs = "):
+            return int(line.split("=")[1])
+    raise BenchError(f"the reset test printed no unknown_outputs (exit {completed.returncode})")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Logic bench: desqo_ctrl in closed loop with the model")
+    parser.add_argument("--only", help="run only the cases whose names contain this text")
+    parser.add_argument("--rtl", default=str(ROOT / "rtl"), help="folder of the logic's sources")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", str(ROOT / "build" / "logicbench")))
+    arguments = parser.parse_args(argv)
+
+    started = time.time()
+    cases = prepare(all_cases())
+    if arguments.only:
+        cases = [item for item in cases if arguments.only in item["name"]]
+    if not cases:
+        print("logic bench: no case selected", file=sys.stderr)
+        return 1
+    try:
+        judged, _ = run_cases(cases, Path(arguments.folder), rtl=arguments.rtl)
+        unknown = reset_test()
+    except (BenchError, OSError, subprocess.SubprocessError, params.ParamsError) as error:
+        print(f"logic bench failed: {error}", file=sys.stderr)
+        return 1
+
+    failed = 0
+    for item, misses in judged:
+        print(f"{'FAIL' if misses else 'pass'}  {item['name']}" + (f": {'; '.join(misses)}" if misses else ""),
+              file=sys.stderr)
+        failed += bool(misses)
+    children = os.times()
+    print(f"logic bench: {len(judged)} cases, {failed} failed, {time.time() - started:.0f} s wall, "
+          f"{children.children_user + children.children_system + children.user:.0f} CPU s", file=sys.stderr)
+    print(f"failures = {failed}")
+    print(f"unknown_outputs = {unknown}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

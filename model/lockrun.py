@@ -1,0 +1,67 @@
+# ==============================================================================
+# lockrun.py  Lock time and LMS settling from the logic in closed loop
+# ==============================================================================
+
+import argparse
+import sys
+import tempfile
+from pathlib import Path
+
+from model import params
+
+RATIO = 15.625
+RUN_US = 250.0
+
+
+def lock_times(corner_path, folder=None, seed=41):
+    """lock_us and lms_settle_us of desqo_ctrl at 15.625 around the model of one corner.
+
+    Both count from the release of reset, with the band search starting from mid-scale.
+    lock_us is where lock asserts for the last time before the end of a 250 us run, and
+    lms_settle_us where K enters 0.1% of the corner's ideal gain and stays there. Either
+    one missing raises RuntimeError, because no figure can stand for it.
+    """
+    from desqo import logicbench
+
+    corner = params.load(corner_path)
+    item = logicbench.case("lockrun", "typical", logicbench.cycles_of(RUN_US), RATIO, [], seed=seed)
+    item["corner"] = str(Path(corner_path).resolve())
+    with tempfile.TemporaryDirectory(prefix="lockrun") as scratch:
+        work = Path(folder or scratch)
+        logicbench.build(work)
+        (result,), cpu = logicbench.simulate(work, [item], 0)
+    if "error" in result:
+        raise RuntimeError(f"the lock run did not finish: {result['error']}")
+
+    changes, cycles = result["changes"], result["cycles"]
+    start_us = result["first_reference_us"]
+    held = logicbench.held_from(changes["lock"], cycles)
+    if held is None:
+        raise RuntimeError(f"lock is not asserted at the end of {RUN_US:g} us")
+    ideal = logicbench.ideal_gain(corner, logicbench.frac_word(RATIO))
+    settled = logicbench.settle_cycle(changes["rdata"], cycles, ideal)
+    if settled is None:
+        final = logicbench.value_at(changes["rdata"], cycles) / logicbench.K_ONE
+        raise RuntimeError(f"K ends at {final:.2f} against {ideal:.2f}, not within 0.1% by {RUN_US:g} us")
+    return {"lock_us": start_us + held * logicbench.CYCLE_US, "lms_settle_us": start_us + settled * logicbench.CYCLE_US,
+            "cpu_s": cpu}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Lock time and LMS settling of the logic around the model")
+    parser.add_argument("corner", help="corner parameter set (TOML)")
+    parser.add_argument("--folder", help="keep the build and run files here")
+    arguments = parser.parse_args(argv)
+    try:
+        figures = lock_times(arguments.corner, arguments.folder)
+    except (params.ParamsError, RuntimeError, OSError) as error:
+        print(f"lock run failed: {error}", file=sys.stderr)
+        return 1
+    print(f"lock_us = {figures['lock_us']:.2f}")
+    print(f"lms_settle_us = {figures['lms_settle_us']:.2f}")
+    print(f"lock run: {figures['cpu_s']:.0f} CPU s", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
