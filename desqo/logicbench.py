@@ -26,12 +26,18 @@ CYCLE_US = PERIOD * 1e6
 LOCK_US = 40.0
 K_ERROR_PCT = 0.1
 LMS_US = 200.0
+# K hunts by its last gear's step, and each K word's rounded codes give their own error, so
+# the error is judged as an RMS over windows of this many cycles
+GAIN_WINDOW = 1000
 FRAC_ONE = 65536
 K_ONE = 64
 
 # Control register words: start, integer mode, LMS enable
 FRACTIONAL = 0b0101
 INTEGER = 0b0111
+
+# The logic leaves reset through a synchroniser, so set-up writes wait a few cycles
+SETUP_CYCLE = 4
 
 
 class BenchError(RuntimeError):
@@ -49,21 +55,41 @@ def frac_word(ratio):
     return word
 
 
+def residues(word):
+    """Every accumulator content that the ratio's word visits, as 16-bit words."""
+    steps = FRAC_ONE // np.gcd(word, FRAC_ONE)
+    return np.unique((np.arange(steps, dtype=np.int64) * word) % FRAC_ONE)
+
+
 def ideal_gain(corner, word):
     """K in codes per ckpre period that puts the DTC delays of the ratio's residues on them, in least squares."""
     ckpre = PERIOD / (15 + word / FRAC_ONE)
-    steps = FRAC_ONE // np.gcd(word, FRAC_ONE)
-    residues = np.unique((np.arange(steps, dtype=np.int64) * word) % FRAC_ONE) / FRAC_ONE
+    fractions = residues(word) / FRAC_ONE
     codes, delays = np.asarray(corner.dtc.codes, float), np.asarray(corner.dtc.delay_s, float)
 
     def misfit(gain):
-        return np.interp(np.minimum(gain * residues, codes[-1]), codes, delays) - delays[0] - residues * ckpre
+        return np.interp(np.minimum(gain * fractions, codes[-1]), codes, delays) - delays[0] - fractions * ckpre
 
     gain = ckpre / corner.dtc.step_s
     for _ in range(30):
         slope = (misfit(gain * 1.0001) - misfit(gain)) / (gain * 0.0001)
         gain -= float(np.dot(slope, misfit(gain)) / np.dot(slope, slope))
     return gain
+
+
+def gain_error_pct(corner, word, k_word):
+    """Signed error of the DTC's delay per ckpre period at the codes that a K word gives, in percent.
+
+    The codes are rounded as the logic rounds them, and the delay of each is the corner's,
+    so the figure is the slope error that the fractional spur sees. With few residues a
+    K word can lie some way off the ideal K while it gives the same codes.
+    """
+    acc = residues(word)
+    ckpre = PERIOD / (15 + word / FRAC_ONE)
+    codes = np.minimum((int(k_word) * acc + (1 << 21)) >> 22, 1023)
+    delays = np.interp(codes, corner.dtc.codes, corner.dtc.delay_s)
+    slope = np.polyfit(acc / FRAC_ONE, delays, 1)[0]
+    return float((slope / ckpre - 1) * 100)
 
 
 # ------------------------------------------------------------------------------
@@ -93,19 +119,37 @@ def rises(changes):
     return [cycle for cycle, level in changes if level == 1]
 
 
-def gain_error_pct(changes, cycle, ideal):
-    return abs(value_at(changes, cycle) / K_ONE - ideal) / ideal * 100
+def steps(changes, cycles):
+    """A traced value at every cycle from 0 to cycles, held between its changes."""
+    if not changes or changes[0][0] > 0:
+        raise BenchError("the trace does not start at cycle 0")
+    values = np.empty(cycles + 1, dtype=np.int64)
+    for (at, value), (until, _) in zip(changes, changes[1:] + [(cycles + 1, None)]):
+        values[at:until] = value
+    return values
 
 
-def settle_cycle(changes, cycles, ideal, tolerance_pct=K_ERROR_PCT):
-    """The first cycle from which K stays within tolerance of ideal to the end, or None."""
-    inside = None
-    for cycle, word in changes:
-        if abs(word / K_ONE - ideal) / ideal * 100 <= tolerance_pct:
-            inside = cycle if inside is None else inside
-        else:
-            inside = None
-    return inside if inside is not None and inside < cycles else None
+def window_errors(corner, word, changes, cycles, window=GAIN_WINDOW):
+    """RMS gain error in percent over each whole window of cycles, the last window ending at cycles."""
+    words = steps(changes, cycles)
+    table = {k_word: gain_error_pct(corner, word, k_word) for k_word in np.unique(words)}
+    errors = np.array([table[k_word] for k_word in words])
+    count = (cycles + 1) // window
+    if count == 0:
+        raise BenchError(f"{cycles} cycles hold no window of {window}")
+    tail = errors[errors.size - count * window:]
+    return np.sqrt(np.mean(tail.reshape(count, window) ** 2, axis=1)), errors.size - count * window
+
+
+def settle_cycle(corner, word, changes, cycles, tolerance_pct=K_ERROR_PCT, window=GAIN_WINDOW):
+    """The first cycle from which every window's RMS gain error stays within tolerance, or None."""
+    means, first = window_errors(corner, word, changes, cycles, window)
+    outside = np.flatnonzero(np.abs(means) > tolerance_pct)
+    if outside.size == 0:
+        return first
+    if outside[-1] == means.size - 1:
+        return None
+    return first + (outside[-1] + 1) * window
 
 
 # ------------------------------------------------------------------------------
@@ -120,9 +164,9 @@ def case(name, corner, cycles, ratio=None, checks=(), **extra):
     """A case of the bench; a ratio of 16 runs in integer mode, any other writes its frac word."""
     writes = list(extra.pop("writes", []))
     if ratio == 16:
-        writes.insert(0, (0, 0, INTEGER))
+        writes.insert(0, (SETUP_CYCLE, 0, INTEGER))
     elif ratio is not None:
-        writes.insert(0, (0, 1, frac_word(ratio)))
+        writes.insert(0, (SETUP_CYCLE, 1, frac_word(ratio)))
     return {"name": name, "corner": corner_file(corner), "cycles": cycles, "ratio": ratio, "writes": writes,
             "checks": list(checks), **extra}
 
@@ -191,7 +235,7 @@ def prepare(cases):
         if "gain_preset" in item:
             corner = params.load(item["corner"])
             word = round(ideal_gain(corner, frac_word(item["ratio"])) * item["gain_preset"] * K_ONE)
-            item["writes"].append((1, 3, min(word, FRAC_ONE - 1)))
+            item["writes"].append((SETUP_CYCLE + 1, 3, min(word, FRAC_ONE - 1)))
     return cases
 
 
@@ -226,11 +270,13 @@ def judge(item, result):
                 misses.append("lms_done is not set at the end")
         elif check == "gain":
             corner = params.load(item["corner"])
-            ideal = ideal_gain(corner, frac_word(item["ratio"]))
-            error = gain_error_pct(changes["rdata"], cycles, ideal)
-            if error > K_ERROR_PCT:
-                misses.append(f"K {value_at(changes['rdata'], cycles) / K_ONE:.2f} is {error:.3f}% from "
-                              f"{ideal:.2f} at {start_us + cycles * CYCLE_US:.0f} us")
+            word = frac_word(item["ratio"])
+            error = window_errors(corner, word, changes["rdata"], cycles)[0][-1]
+            if abs(error) > K_ERROR_PCT:
+                k_word = value_at(changes["rdata"], cycles)
+                misses.append(f"K {k_word / K_ONE:.2f} (ideal {ideal_gain(corner, word):.2f}) leaves a gain error "
+                              f"of {error:.3f}% over the last {GAIN_WINDOW * CYCLE_US:g} us to "
+                              f"{start_us + cycles * CYCLE_US:.0f} us")
         elif check in ("lms_fail", "band_fail"):
             if not rises(changes[check]):
                 misses.append(f"{check} never rose")
@@ -251,7 +297,7 @@ def build(folder, rtl=ROOT / "rtl"):
         raise BenchError("rtl/desqo_ctrl.sv is missing")
     runner = get_runner("icarus")
     runner.build(sources=sources + [str(ROOT / "desqo" / "logic_top.sv")], hdl_toplevel="logic_top",
-                 build_dir=str(folder / "build"), build_args=["-g2012"], timescale=("1ps", "1ps"),
+                 build_dir=str(folder / "build"), build_args=["-g2012"], timescale=("1ps", "1ps"), always=True,
                  log_file=str(folder / "build.log"))
     return runner
 
@@ -264,8 +310,10 @@ def simulate(folder, cases, part):
     (work / "cases.json").write_text(json.dumps(cases))
     results = work / "results.json"
     results.unlink(missing_ok=True)
-    environment = {"LOGIC_CASES": str(work / "cases.json"), "LOGIC_RESULTS": str(results),
-                   "PYTHONPATH": os.pathsep.join([str(ROOT), os.environ.get("PYTHONPATH", "")])}
+    environment = {"LOGIC_CASES": str(work / "cases.json"), "LOGIC_RESULTS": str(results)}
+    # The runner hands the simulator this process's module path, which must hold the project
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     get_runner("icarus").test(test_module="desqo.logicdrive", hdl_toplevel="logic_top", hdl_toplevel_lang="verilog",
                               build_dir=str(folder / "build"), test_dir=str(work), extra_env=environment,

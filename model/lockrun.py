@@ -18,7 +18,8 @@ def lock_times(corner_path, folder=None, seed=41):
 
     Both count from the release of reset, with the band search starting from mid-scale.
     lock_us is where lock asserts for the last time before the end of a 250 us run, and
-    lms_settle_us where K enters 0.1% of the corner's ideal gain and stays there. Either
+    lms_settle_us where the DTC gain error, as an RMS over 10 us windows, comes within 0.1%
+    and stays there. Either
     one missing raises RuntimeError, because no figure can stand for it.
     """
     from desqo import logicbench
@@ -38,11 +39,12 @@ def lock_times(corner_path, folder=None, seed=41):
     held = logicbench.held_from(changes["lock"], cycles)
     if held is None:
         raise RuntimeError(f"lock is not asserted at the end of {RUN_US:g} us")
-    ideal = logicbench.ideal_gain(corner, logicbench.frac_word(RATIO))
-    settled = logicbench.settle_cycle(changes["rdata"], cycles, ideal)
+    word = logicbench.frac_word(RATIO)
+    settled = logicbench.settle_cycle(corner, word, changes["rdata"], cycles)
     if settled is None:
-        final = logicbench.value_at(changes["rdata"], cycles) / logicbench.K_ONE
-        raise RuntimeError(f"K ends at {final:.2f} against {ideal:.2f}, not within 0.1% by {RUN_US:g} us")
+        final = logicbench.window_errors(corner, word, changes["rdata"], cycles)[0][-1]
+        raise RuntimeError(f"the DTC gain error is {final:.3f}% over the last window, not within 0.1% "
+                           f"by {RUN_US:g} us")
     return {"lock_us": start_us + held * logicbench.CYCLE_US, "lms_settle_us": start_us + settled * logicbench.CYCLE_US,
             "cpu_s": cpu}
 

@@ -26,13 +26,13 @@ VLOW, VHIGH, VSTEP = 0.55, 1.25, 0.025
 # filter's own devices (R1, C1 and one hold switch at 0.9 V) on the same kit corner.
 FIGURES = {
     "typical": {
-        "vco": {"fmin_ghz": 2.839, "fmax_ghz": 3.399, "kvco_mhz_per_v": 85.8, "reach_lo_mhz": 31.6,
-                "reach_hi_mhz": 22.6, "band_lock": 13, "fmid_ghz": 3.131, "vmid_v": 0.90, "cvt_lo_ff": 271,
-                "cvt_hi_ff": 250},
+        "vco": {"fmin_ghz": 2.8395, "fmax_ghz": 3.3992, "kvco_mhz_per_v": 84.926, "reach_lo_mhz": 31.585,
+                "reach_hi_mhz": 22.598, "band_lock": 13, "fmid_ghz": 3.1322, "vmid_v": 0.90495, "vtune_lock_v": 0.83002,
+                "cvt_lo_ff": 271.42, "cvt_hi_ff": 184.14},
         "lpf": {"r1_ohm": 117940.0, "c1_farad": 8.100e-12, "hold_ohm": 10227.0},
-        "cp": {"code0_up_ua": 14, "code0_dn_ua": 14, "up_09_ua": 20, "dn_09_ua": 20, "code7_up_ua": 30,
-               "code7_dn_ua": 30},
-        "pfd": {"reset_ps": 289},
+        "cp": {"code0_up_ua": 14.583, "code0_dn_ua": 14.674, "up_09_ua": 21.186, "dn_09_ua": 21.338,
+               "code7_up_ua": 29.874, "code7_dn_ua": 30.128},
+        "pfd": {"reset_ps": 288.84},
         "dtc": {"delay0_ps": 300, "lsb_ps": 1.04},
         "bbpd": {"offset_ps": 0.0, "trim_step_ps": 1.63},
     },
@@ -40,8 +40,8 @@ FIGURES = {
 
 # Values that no bench measures yet, shared by every corner: estimates
 ESTIMATES = {
-    "flop_noise_s": 0.3e-12,          # input-referred, from the DTC and flop jitter budget of the plan
-    "edge_jitter_s": 0.3e-12,         # DTC and divider edge, the same budget
+    "flop_noise_s": 0.3e-12,          # input-referred
+    "edge_jitter_s": 1.0e-12,         # every source of the plan's jitter budget, summed in power
     "mc_sample_periods": 12.0,        # mc is read late in the count
     "divider_delay_s": 150e-12,       # ckpre edge to divider output
     "wire_farad": 28e-15,             # pump, R1, hold switches and wire on vtune, from the filter's sizing
@@ -62,7 +62,8 @@ def oscillator(vco):
     1/f^2 of an LC tank is linear in the switched capacitance, so a quadratic in the band code
     is put through the bench's band at vmid and the two end bands, brought to vmid with their
     reach scaled by f cubed. The curve of the chosen band comes from its ends, vmid and the gain
-    at vmid; other bands borrow it.
+    at vmid; other bands borrow it. The vtune node is the varactor charge per volt, taken
+    linearly between the bench's two ends at the lock vtune, and the other loads on it.
     """
     vmid, chosen = vco["vmid_v"], vco["band_lock"]
     middle = vco["fmid_ghz"] * 1e9
@@ -78,9 +79,9 @@ def oscillator(vco):
     slope = vco["kvco_mhz_per_v"] * 1e6
     tune_v = [VLOW, vmid - VSTEP, vmid, vmid + VSTEP, VHIGH]
     curve = [middle - below, middle - slope * VSTEP, middle, middle + slope * VSTEP, middle + above]
+    varactor = np.interp(vco["vtune_lock_v"], [VLOW, VHIGH], [vco["cvt_lo_ff"], vco["cvt_hi_ff"]]) * 1e-15
     return params.Oscillator(vmid=vmid, band_hz=[float(hertz) for hertz in bands], tune_v=tune_v,
-                             tune_hz={chosen: curve},
-                             vtune_farad=max(vco["cvt_lo_ff"], vco["cvt_hi_ff"]) * 1e-15 + ESTIMATES["wire_farad"])
+                             tune_hz={chosen: curve}, vtune_farad=float(varactor) + ESTIMATES["wire_farad"])
 
 
 def pump(cp, pfd):

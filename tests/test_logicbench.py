@@ -1,0 +1,152 @@
+# ==============================================================================
+# test_logicbench.py  Known-answer tests of the logic bench's measurements
+# ==============================================================================
+
+import numpy as np
+import pytest
+
+from desqo import logicbench as bench
+from desqo.logicdrive import decode, next_reference_ps
+from model import params
+from model.evloop import PERIOD
+
+STEP = 1e-12
+
+
+def linear_corner(step=STEP):
+    """A corner whose DTC is a straight line of step per code; nothing else is read."""
+    corner = params.load(bench.corner_file("typical"))
+    corner.dtc = params.Dtc(codes=[0, 1023], delay_s=[300e-12, 300e-12 + 1023 * step])
+    return corner
+
+
+# ------------------------------------------------------------------------------
+# Ratios and gains
+# ------------------------------------------------------------------------------
+
+def test_frac_words():
+    assert bench.frac_word(15.625) == 40960
+    assert bench.frac_word(15.97) == 63570
+    assert bench.frac_word(15.25) == 16384
+    for ratio in (16, 14.9):
+        with pytest.raises(bench.BenchError):
+            bench.frac_word(ratio)
+
+
+def test_residues_of_simple_ratios():
+    assert list(bench.residues(40960)) == [8192 * index for index in range(8)]
+    assert list(bench.residues(16384)) == [0, 16384, 32768, 49152]
+
+
+def test_ideal_gain_of_a_straight_dtc():
+    ckpre = PERIOD / 15.625
+    assert bench.ideal_gain(linear_corner(), 40960) == pytest.approx(ckpre / STEP, rel=1e-6)
+    assert bench.ideal_gain(linear_corner(2 * STEP), 40960) == pytest.approx(ckpre / (2 * STEP), rel=1e-6)
+
+
+def test_gain_error_has_the_sign_of_the_gain_error():
+    corner = linear_corner()
+    ideal = PERIOD / 15.625 / STEP
+    assert bench.gain_error_pct(corner, 40960, round(ideal * 64)) == pytest.approx(0, abs=0.02)
+    assert bench.gain_error_pct(corner, 40960, round(ideal * 1.01 * 64)) == pytest.approx(1.0, abs=0.05)
+    assert bench.gain_error_pct(corner, 40960, round(ideal * 0.98 * 64)) == pytest.approx(-2.0, abs=0.05)
+
+
+# ------------------------------------------------------------------------------
+# Traces
+# ------------------------------------------------------------------------------
+
+def test_steps_hold_values_between_changes():
+    assert list(bench.steps([(0, 5), (2, 7), (4, 1)], 5)) == [5, 5, 7, 7, 1, 1]
+    with pytest.raises(bench.BenchError):
+        bench.steps([(3, 5)], 5)
+    with pytest.raises(bench.BenchError):
+        bench.steps([], 5)
+
+
+def test_held_from_takes_the_last_rise():
+    assert bench.held_from([(0, 0), (100, 1), (200, 0), (300, 1)], 1000) == 300
+    assert bench.held_from([(0, 0), (100, 1), (200, 0)], 1000) is None
+    assert bench.held_from([(0, 0), (100, 1)], 1000, after=500) == 500
+    assert bench.held_from([(0, 0), (700, 1)], 1000, after=500) == 700
+    assert bench.held_from([], 1000) is None
+
+
+def test_value_at_and_rises():
+    changes = [(0, 0), (10, 1), (20, 0), (30, 1)]
+    assert [bench.value_at(changes, cycle) for cycle in (0, 9, 10, 25, 99)] == [0, 0, 1, 0, 1]
+    assert bench.rises(changes) == [10, 30]
+    with pytest.raises(bench.BenchError):
+        bench.value_at([(5, 1)], 2)
+
+
+def test_settling_is_the_window_after_the_last_bad_one():
+    corner = linear_corner()
+    good = round(PERIOD / 15.625 / STEP * 64)
+    bad = round(good * 1.01)
+    cycles = 9999
+    assert bench.settle_cycle(corner, 40960, [(0, bad), (3500, good)], cycles, window=1000) == 4000
+    # The same two values the other way round never settle
+    assert bench.settle_cycle(corner, 40960, [(0, good), (3500, bad)], cycles, window=1000) is None
+    errors, first = bench.window_errors(corner, 40960, [(0, bad), (3500, good)], cycles, window=1000)
+    assert first == 0 and errors.size == 10
+    assert errors[0] == pytest.approx(1.0, abs=0.05)
+    assert errors[3] == pytest.approx(np.sqrt(0.5), abs=0.05)
+
+
+# ------------------------------------------------------------------------------
+# Judging
+# ------------------------------------------------------------------------------
+
+def result(lock, cycles=5000, **flags):
+    changes = {"lock": lock, "lms_done": [(0, 0)], "lms_fail": [(0, 0)], "band_fail": [(0, 0)],
+               "rdata": [(0, 40960)]}
+    changes |= flags
+    return {"name": "case", "changes": changes, "cycles": cycles, "first_reference_us": 0.004}
+
+
+def test_lock_check_against_forty_microseconds():
+    item = bench.case("case", "typical", 5000, 15.625, ["lock"])
+    assert bench.judge(item, result([(0, 0), (3990, 1)])) == []
+    assert bench.judge(item, result([(0, 0), (4010, 1)])) != []
+    assert bench.judge(item, result([(0, 0), (1000, 1), (4500, 0)])) != []
+
+
+def test_failure_flags_are_judged_both_ways():
+    item = bench.case("case", "typical", 5000, 15.625, ["lms_fail"])
+    assert bench.judge(item, result([(0, 0)], lms_fail=[(0, 0), (900, 1)])) == []
+    assert bench.judge(item, result([(0, 0)])) != []
+    quiet = bench.case("case", "typical", 5000, 15.625, ["no_fail"])
+    assert bench.judge(quiet, result([(0, 0)])) == []
+    assert bench.judge(quiet, result([(0, 0)], band_fail=[(0, 0), (10, 1)])) != []
+
+
+def test_a_case_that_did_not_run_fails():
+    item = bench.case("case", "typical", 5000, 15.625, ["lock"])
+    assert bench.judge(item, {"name": "case", "error": "crashed"}) == ["did not run: crashed"]
+    with pytest.raises(bench.BenchError):
+        bench.judge(bench.case("case", "typical", 5000, 15.625, ["nonsense"]), result([(0, 0)]))
+
+
+def test_case_list_names_are_unique():
+    names = [item["name"] for item in bench.all_cases()]
+    assert len(names) == len(set(names))
+    assert sum(name.startswith("finding4_") for name in names) == 151 * 3
+
+
+# ------------------------------------------------------------------------------
+# Driver arithmetic
+# ------------------------------------------------------------------------------
+
+def test_observed_word_decodes_field_by_field():
+    word = 40960 << 31 | 1 << 30 | 1 << 27 | 1 << 25 | 13 << 19 | 5 << 16 | 33 << 10 | 777
+    fields = decode(word)
+    assert (fields["rdata"], fields["lock"], fields["band_fail"], fields["hold"]) == (40960, 1, 1, 1)
+    assert (fields["band"], fields["pump_trim"], fields["bbpd_trim"], fields["code"]) == (13, 5, 33, 777)
+    assert (fields["lms_done"], fields["lms_fail"], fields["mc"], fields["bias_en"]) == (0, 0, 0, 0)
+
+
+def test_reference_grid_of_the_logic_top():
+    assert next_reference_ps(1000) == 5000
+    assert next_reference_ps(5000) == 15000
+    assert next_reference_ps(14999) == 15000
