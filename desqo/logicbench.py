@@ -109,10 +109,11 @@ def value_at(changes, cycle):
 
 
 def held_from(changes, cycles, after=0):
-    """The first cycle at or after `after` from which the flag stays set to the end, or None."""
-    if not changes or changes[-1][1] != 1 or changes[-1][0] > cycles:
+    """The first cycle at or after `after` from which the flag stays set up to cycles, or None."""
+    before = [(cycle, level) for cycle, level in changes if cycle <= cycles]
+    if not before or before[-1][1] != 1:
         return None
-    return max(changes[-1][0], after)
+    return max(before[-1][0], after)
 
 
 def rises(changes):
@@ -185,15 +186,20 @@ def all_cases(corners=CORNERS, sweep_step_mhz=1):
             checks = ["lock", "no_fail"] + ([] if ratio == 16 else ["gain", "lms_done"])
             cases.append(case(f"start_{ratio}_{corner}", corner, lms_run, ratio, checks, seed=11))
 
-    # Mode and ratio changes while locked
+    # Ratio and mode changes while locked. A change within the band's reach is tracked; a
+    # larger one is followed by a restart (start cleared and set), which searches again.
     change = cycles_of(100)
-    cases.append(case("ratio_change_typical", "typical", cycles_of(200), 15.625, ["lock_after:0", "no_fail"],
-                      writes=[(change, 1, frac_word(15.30))], lock_after=[change], seed=12))
+    cases.append(case("ratio_step_small_typical", "typical", cycles_of(200), 15.625, ["lock_after:0", "no_fail"],
+                      writes=[(change, 1, frac_word(15.60))], lock_after=[change], seed=12))
+    cases.append(case("ratio_change_restart_typical", "typical", cycles_of(200), 15.625,
+                      ["lock_after:0", "no_fail"],
+                      writes=[(change, 1, frac_word(15.30)), (change + 1, 0, 0), (change + 2, 0, FRACTIONAL)],
+                      lock_after=[change + 2], seed=12))
     to_integer, back = cycles_of(80), cycles_of(150)
     cases.append(case("integer_and_back_typical", "typical", cycles_of(230), 15.625,
                       ["lock_after:0", "lock_after:1", "no_fail"],
-                      writes=[(to_integer, 0, INTEGER), (back, 0, FRACTIONAL)], lock_after=[to_integer, back],
-                      seed=13))
+                      writes=[(to_integer, 0, 0), (to_integer + 1, 0, INTEGER), (back, 0, 0), (back + 1, 0, FRACTIONAL)],
+                      lock_after=[to_integer + 1, back + 1], seed=13))
 
     # Failures that must be flagged
     cases.append(case("calibration_impossible_typical", "typical", cycles_of(250), 15.625, ["lms_fail"],
@@ -257,10 +263,12 @@ def judge(item, result):
                 when = "never" if held is None else f"{start_us + held * CYCLE_US:.1f} us"
                 misses.append(f"lock asserted and held from {when}, not within {LOCK_US:g} us")
         elif check.startswith("lock_after:"):
-            at = item["lock_after"][int(check.split(":")[1])]
-            held = held_from(changes["lock"], cycles, after=at)
+            index = int(check.split(":")[1])
+            at = item["lock_after"][index]
+            until = (item["lock_after"] + [cycles])[index + 1] - 1
+            held = held_from(changes["lock"], until, after=at)
             if held is None or (held - at) * CYCLE_US > LOCK_US:
-                misses.append(f"lock not held within {LOCK_US:g} us of the write at cycle {at}")
+                misses.append(f"lock not held within {LOCK_US:g} us of the write at cycle {at} up to cycle {until}")
         elif check == "no_fail":
             for flag in ("lms_fail", "band_fail"):
                 if rises(changes[flag]):

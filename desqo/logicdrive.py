@@ -117,9 +117,10 @@ async def run_case(top, case):
         await Timer(edge_ps + 1 - now_ps, unit="ps")
         now_ps = edge_ps + 1
         observed = top.observed.value
-        if not observed.is_resolvable:
-            raise RuntimeError(f"unknown logic outputs after reference edge {cycle}: {observed}")
-        fields = decode(int(observed))
+        try:
+            fields = decode(int(observed))
+        except ValueError:
+            raise RuntimeError(f"unknown logic outputs after reference edge {cycle}: {observed}") from None
         trace.add(cycle, fields, register_read=writes.get(cycle, (READ_ADDRESS, 0))[0] == READ_ADDRESS)
         controls = Controls(band=fields["band"], pump_trim=fields["pump_trim"], bbpd_trim=fields["bbpd_trim"],
                             hold=fields["hold"], mc=fields["mc"], code=fields["code"], bias_en=fields["bias_en"])

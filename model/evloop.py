@@ -87,9 +87,9 @@ class Filter:
         matrix = np.array([[a11, a12], [a21, a22]])
         rates, vectors = np.linalg.eig(matrix)
         self.rates = [float(rate) for rate in rates.real]
-        self.vectors = vectors.real
-        self.inverse = np.linalg.inv(self.vectors)
-        self.held_gain = -np.linalg.inv(matrix) @ np.array([0.0, 1 / c2])
+        self.vectors = [[float(item) for item in row] for row in vectors.real]
+        self.inverse = [[float(item) for item in row] for row in np.linalg.inv(vectors.real)]
+        self.held_gain = [float(item) for item in -np.linalg.inv(matrix) @ np.array([0.0, 1 / c2])]
 
     def step(self, v1, v2, current, held, dt):
         if dt <= 0:
@@ -110,14 +110,18 @@ class Filter:
         return v2_end - across_end, v2_end, area
 
     def _held(self, v1, v2, current, dt):
-        final = np.array([self.vmid, self.vmid]) + self.held_gain * current
-        start = self.inverse @ (np.array([v1, v2]) - final)
-        decays = [math.exp(rate * dt) for rate in self.rates]
-        modes = start * np.array(decays)
-        areas = start * np.array([(decay - 1) / rate for decay, rate in zip(decays, self.rates)])
-        end = final + self.vectors @ modes
-        area = final[1] * dt + float(self.vectors[1] @ areas)
-        return float(end[0]), float(end[1]), area
+        (v00, v01), (v10, v11) = self.vectors
+        (w00, w01), (w10, w11) = self.inverse
+        rate0, rate1 = self.rates
+        final1 = self.vmid + self.held_gain[0] * current
+        final2 = self.vmid + self.held_gain[1] * current
+        start1, start2 = v1 - final1, v2 - final2
+        mode0, mode1 = w00 * start1 + w01 * start2, w10 * start1 + w11 * start2
+        decay0, decay1 = math.exp(rate0 * dt), math.exp(rate1 * dt)
+        end1 = final1 + v00 * mode0 * decay0 + v01 * mode1 * decay1
+        end2 = final2 + v10 * mode0 * decay0 + v11 * mode1 * decay1
+        area = final2 * dt + v10 * mode0 * (decay0 - 1) / rate0 + v11 * mode1 * (decay1 - 1) / rate1
+        return end1, end2, area
 
 
 # ------------------------------------------------------------------------------
@@ -216,16 +220,16 @@ class Loop:
         return self.up * pump.up_amps[trim] - self.down * pump.down_amps[trim]
 
     def _project(self, dt):
-        """vtune at both nodes and the ckpre periods gained after dt, with nothing switching."""
+        """vtune at both nodes, the ckpre periods gained after dt with nothing switching, and their rate then."""
         held = bool(self.controls.hold)
         v1, v2, area = self.filter.step(self.v1, self.v2, self._current(), held, dt)
         if not self.controls.bias_en:
-            return v1, v2, 0.0
+            return v1, v2, 0.0, 0.0
         hertz, slope = self.frequency(self.v2)
-        return v1, v2, (hertz * dt + slope * (area - self.v2 * dt)) / 2
+        return v1, v2, (hertz * dt + slope * (area - self.v2 * dt)) / 2, (hertz + slope * (v2 - self.v2)) / 2
 
     def _advance(self, dt):
-        v1, v2, gained = self._project(dt)
+        v1, v2, gained, _ = self._project(dt)
         low, high = self.rail_low, self.rail_high
         self.v1, self.v2 = min(max(v1, low), high), min(max(v2, low), high)
         self.count_phase += gained
@@ -239,24 +243,16 @@ class Loop:
         hertz, _ = self.frequency(self.v2)
         guess = min(limit, max(0.0, 2 * target / hertz)) if hertz > 0 else limit / 2
         for _ in range(60):
-            gained = self._project(guess)[2]
+            _, _, gained, rate = self._project(guess)
             if abs(gained - target) < 1e-9:
                 return guess
             if gained < target:
                 low = guess
             else:
                 high = guess
-            rate = self._rate(guess)
             step = guess + (target - gained) / rate if rate > 0 else (low + high) / 2
             guess = step if low < step < high else (low + high) / 2
         return guess
-
-    def _rate(self, dt):
-        if not self.controls.bias_en:
-            return 0.0
-        v2 = self._project(dt)[1]
-        hertz, slope = self.frequency(self.v2)
-        return (hertz + slope * (v2 - self.v2)) / 2
 
     # --------------------------------------------------------------------------
     # Detector

@@ -70,6 +70,9 @@ def test_held_from_takes_the_last_rise():
     assert bench.held_from([(0, 0), (100, 1)], 1000, after=500) == 500
     assert bench.held_from([(0, 0), (700, 1)], 1000, after=500) == 700
     assert bench.held_from([], 1000) is None
+    # Held up to a cycle before a later drop
+    assert bench.held_from([(0, 0), (100, 1), (200, 0), (300, 1)], 199) == 100
+    assert bench.held_from([(0, 0), (100, 1), (200, 0), (300, 1)], 250) is None
 
 
 def test_value_at_and_rises():
