@@ -26,8 +26,9 @@ CYCLE_US = PERIOD * 1e6
 LOCK_US = 40.0
 K_ERROR_PCT = 0.1
 LMS_US = 200.0
-# K hunts by its last gear's step, and each K word's rounded codes give their own error, so
-# the error is judged as an RMS over windows of this many cycles
+# K hunts by its last gear's step, and each K word's rounded codes give their own error. A
+# fractional spur sees the mean over its measurement, so the error is judged as the mean
+# over windows of this many cycles
 GAIN_WINDOW = 1000
 FRAC_ONE = 65536
 K_ONE = 64
@@ -131,7 +132,7 @@ def steps(changes, cycles):
 
 
 def window_errors(corner, word, changes, cycles, window=GAIN_WINDOW):
-    """RMS gain error in percent over each whole window of cycles, the last window ending at cycles."""
+    """Mean gain error in percent over each whole window of cycles, the last window ending at cycles."""
     words = steps(changes, cycles)
     table = {k_word: gain_error_pct(corner, word, k_word) for k_word in np.unique(words)}
     errors = np.array([table[k_word] for k_word in words])
@@ -139,11 +140,11 @@ def window_errors(corner, word, changes, cycles, window=GAIN_WINDOW):
     if count == 0:
         raise BenchError(f"{cycles} cycles hold no window of {window}")
     tail = errors[errors.size - count * window:]
-    return np.sqrt(np.mean(tail.reshape(count, window) ** 2, axis=1)), errors.size - count * window
+    return tail.reshape(count, window).mean(axis=1), errors.size - count * window
 
 
 def settle_cycle(corner, word, changes, cycles, tolerance_pct=K_ERROR_PCT, window=GAIN_WINDOW):
-    """The first cycle from which every window's RMS gain error stays within tolerance, or None."""
+    """The first cycle from which every window's mean gain error stays within tolerance, or None."""
     means, first = window_errors(corner, word, changes, cycles, window)
     outside = np.flatnonzero(np.abs(means) > tolerance_pct)
     if outside.size == 0:

@@ -18,8 +18,8 @@ def lock_times(corner_path, folder=None, seed=41):
 
     Both count from the release of reset, with the band search starting from mid-scale.
     lock_us is where lock asserts for the last time before the end of a 250 us run, and
-    lms_settle_us where the DTC gain error, as an RMS over 10 us windows, comes within 0.1%
-    and stays there. Either
+    lms_settle_us where lms_done is set for good and the DTC gain error, as a mean over 10 us
+    windows, is within 0.1% from there on. Either
     one missing raises RuntimeError, because no figure can stand for it.
     """
     from desqo import logicbench
@@ -45,6 +45,10 @@ def lock_times(corner_path, folder=None, seed=41):
         final = logicbench.window_errors(corner, word, changes["rdata"], cycles)[0][-1]
         raise RuntimeError(f"the DTC gain error is {final:.3f}% over the last window, not within 0.1% "
                            f"by {RUN_US:g} us")
+    done = logicbench.held_from(changes["lms_done"], cycles)
+    if done is None:
+        raise RuntimeError(f"lms_done is not set at the end of {RUN_US:g} us")
+    settled = max(settled, done)
     return {"lock_us": start_us + held * logicbench.CYCLE_US, "lms_settle_us": start_us + settled * logicbench.CYCLE_US,
             "cpu_s": cpu}
 

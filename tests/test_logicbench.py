@@ -94,7 +94,7 @@ def test_settling_is_the_window_after_the_last_bad_one():
     errors, first = bench.window_errors(corner, 40960, [(0, bad), (3500, good)], cycles, window=1000)
     assert first == 0 and errors.size == 10
     assert errors[0] == pytest.approx(1.0, abs=0.05)
-    assert errors[3] == pytest.approx(np.sqrt(0.5), abs=0.05)
+    assert errors[3] == pytest.approx(0.5, abs=0.05)
 
 
 # ------------------------------------------------------------------------------

@@ -33,7 +33,10 @@ FIGURES = {
         "cp": {"code0_up_ua": 14.583, "code0_dn_ua": 14.674, "up_09_ua": 21.186, "dn_09_ua": 21.338,
                "code7_up_ua": 29.874, "code7_dn_ua": 30.128},
         "pfd": {"reset_ps": 288.84},
-        "dtc": {"delay0_ps": 300, "lsb_ps": 1.04},
+        "dtc": {"delay0_ps": 946.25, "bit0_ps": 1.0441, "bit1_ps": 2.0939, "bit2_ps": 4.1834, "bit3_ps": 8.3646,
+                "bit4_ps": 16.745, "bit5_ps": 33.472,
+                "segments_ps": [66.936, 66.844, 66.781, 66.706, 66.66, 66.594, 66.558, 66.483, 66.463, 66.422,
+                                66.37, 66.357, 66.297, 66.273, 66.258]},
         "bbpd": {"offset_ps": 0.0, "trim_step_ps": 1.63},
     },
 }
@@ -95,16 +98,12 @@ def pump(cp, pfd):
 
 def dtc(figures):
     """Delay of every code: the binary bits' and unary segments' measured weights added up."""
-    if "segment1_ps" not in figures:
-        codes = [0, 1023]
-        return params.Dtc(codes=codes, delay_s=[figures["delay0_ps"] * 1e-12,
-                                                (figures["delay0_ps"] + 1023 * figures["lsb_ps"]) * 1e-12])
     bits = [figures[f"bit{index}_ps"] for index in range(6)]
-    segments = np.cumsum([0.0] + [figures[f"segment{index}_ps"] for index in range(1, 16)])
+    segments = np.cumsum([0.0] + list(figures["segments_ps"]))
     codes = list(range(1024))
     delays = [figures["delay0_ps"] + segments[code >> 6] + sum(bits[index] for index in range(6) if code >> index & 1)
               for code in codes]
-    return params.Dtc(codes=codes, delay_s=[delay * 1e-12 for delay in delays])
+    return params.Dtc(codes=codes, delay_s=[float(delay) * 1e-12 for delay in delays])
 
 
 def corner(name, figures):
