@@ -262,3 +262,27 @@ desqo_ctrl, each about 3 s of CPU.
    the residue. With 1 fs precision, k settles within 0.05% of its ideal value at 15.30,
    15.625 and 15.97. A bench that times divider edges against the residue needs a time
    precision well below a picosecond.
+
+10. Logic bench around the model
+================================
+
+Runs in this section are runs of desqo/logicbench.py, desqo_ctrl in Icarus under cocotb
+with the event-driven loop of model/evloop.py, on the typical parameter set.
+
+10.1 Reset never asserted in the bench top
+   Every output of desqo_ctrl read unknown after the first reference edge. The bench top
+   declared rst_n low from time zero, so the logic's asynchronous resets saw no falling
+   edge. rst_n now starts high and each case drives it low, then releases it 1 ns later.
+
+10.2 Set-up writes lost
+   The first runs at 15.25 and 15.97 ended with K near its 15.625 value. The frac write went
+   out on the first reference edge, while the logic was still leaving reset through its
+   synchroniser, and was lost. Set-up writes now go out on the fifth reference edge, well
+   inside the sequencer's wake-up wait.
+
+10.3 K judged by its word alone
+   At 15.25 K settled 0.11% from its least-squares value with a straight DTC, although the
+   codes it gave put the delays within 0.05% of the residues. With four residues a band of
+   K words rounds to the same codes, and LMS stops anywhere in it. The bench now judges the
+   slope of the DTC delays at the codes that the logic's rounding gives, against the ckpre
+   period, as a mean over 10 us windows, which is what a fractional spur sees.
