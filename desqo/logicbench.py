@@ -24,6 +24,8 @@ PROCESSES = 4
 
 CYCLE_US = PERIOD * 1e6
 LOCK_US = 40.0
+# A sweep case stops once lock has held this long
+LOCK_HELD_US = 5.0
 K_ERROR_PCT = 0.1
 LMS_US = 200.0
 # K hunts by its last gear's step, and each K word's rounded codes give their own error. A
@@ -225,8 +227,9 @@ def all_cases(corners=CORNERS, sweep_step_mhz=1):
         for step in range(0, 151, sweep_step_mhz):
             target_mhz = 3050 + step
             ratio = 16 if target_mhz == 3200 else target_mhz / 200
-            cases.append(case(f"finding4_{target_mhz}mhz_{corner}", corner, cycles_of(LOCK_US + 5), ratio,
-                              ["lock"], random_phase=True, seed=1000 + step))
+            cases.append(case(f"finding4_{target_mhz}mhz_{corner}", corner, cycles_of(LOCK_US + LOCK_HELD_US),
+                              ratio, ["lock"], random_phase=True, seed=1000 + step,
+                              stop_after_lock=cycles_of(LOCK_HELD_US)))
 
     # Design review finding 6: K preset 30% above and below
     for ratio in (15.30, 15.625, 15.97):
@@ -260,6 +263,8 @@ def judge(item, result):
     for check in item["checks"]:
         if check == "lock":
             held = held_from(changes["lock"], cycles)
+            if held is not None and cycles - held < cycles_of(LOCK_HELD_US):
+                misses.append(f"lock held for only {(cycles - held) * CYCLE_US:.1f} us at the end of the run")
             if held is None or start_us + held * CYCLE_US > LOCK_US:
                 when = "never" if held is None else f"{start_us + held * CYCLE_US:.1f} us"
                 misses.append(f"lock asserted and held from {when}, not within {LOCK_US:g} us")

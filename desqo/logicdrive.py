@@ -98,6 +98,9 @@ async def run_case(top, case):
     controls = Controls(band=16, hold=1, bias_en=0)
     stamp = 0
     now_ps = origin_ps + RESET_RELEASE_PS
+    # A case may end once lock has been held for this many cycles
+    enough = case.get("stop_after_lock")
+    held = 0
     for cycle in range(case["cycles"] + 1):
         result = loop.cycle(controls)
         edges = [] if stopped else [origin_ps + round(edge / PS) for edge in result.divider_edges]
@@ -124,8 +127,11 @@ async def run_case(top, case):
         trace.add(cycle, fields, register_read=writes.get(cycle, (READ_ADDRESS, 0))[0] == READ_ADDRESS)
         controls = Controls(band=fields["band"], pump_trim=fields["pump_trim"], bbpd_trim=fields["bbpd_trim"],
                             hold=fields["hold"], mc=fields["mc"], code=fields["code"], bias_en=fields["bias_en"])
+        held = held + 1 if fields["lock"] else 0
+        if enough and held > enough:
+            break
 
-    return {"name": case["name"], "changes": trace.changes, "cycles": case["cycles"],
+    return {"name": case["name"], "changes": trace.changes, "cycles": cycle,
             "first_reference_us": (first_ps - origin_ps - RESET_RELEASE_PS) * 1e-6}
 
 

@@ -113,6 +113,9 @@ def test_lock_check_against_forty_microseconds():
     assert bench.judge(item, result([(0, 0), (3990, 1)])) == []
     assert bench.judge(item, result([(0, 0), (4010, 1)])) != []
     assert bench.judge(item, result([(0, 0), (1000, 1), (4500, 0)])) != []
+    # Lock must also have held for 5 us when the run ends
+    assert bench.judge(item, result([(0, 0), (3900, 1)], cycles=4400)) == []
+    assert bench.judge(item, result([(0, 0), (3900, 1)], cycles=4300)) != []
 
 
 def test_failure_flags_are_judged_both_ways():
