@@ -2,7 +2,6 @@
 # test_logicbench.py  Known-answer tests of the logic bench's measurements
 # ==============================================================================
 
-import numpy as np
 import pytest
 
 from desqo import logicbench as bench
