@@ -19,8 +19,8 @@ def lock_times(corner_path, folder=None, seed=41):
     Both count from the release of reset, with the band search starting from mid-scale.
     lock_us is where lock asserts for the last time before the end of a 250 us run, and
     lms_settle_us where lms_done is set for good and the DTC gain error, as a mean over 10 us
-    windows, is within 0.1% from there on. Either
-    one missing raises RuntimeError, because no figure can stand for it.
+    windows, is within 0.1% from there on. A figure that the run cannot give is None, with
+    the reason in misses; a run that does not finish raises RuntimeError.
     """
     from desqo import logicbench
 
@@ -36,21 +36,25 @@ def lock_times(corner_path, folder=None, seed=41):
 
     changes, cycles = result["changes"], result["cycles"]
     start_us = result["first_reference_us"]
+    figures = {"lock_us": None, "lms_settle_us": None, "cpu_s": cpu, "misses": []}
     held = logicbench.held_from(changes["lock"], cycles)
     if held is None:
-        raise RuntimeError(f"lock is not asserted at the end of {RUN_US:g} us")
+        figures["misses"].append(f"lock is not asserted at the end of {RUN_US:g} us")
+    else:
+        figures["lock_us"] = start_us + held * logicbench.CYCLE_US
+
     word = logicbench.frac_word(RATIO)
     settled = logicbench.settle_cycle(corner, word, changes["rdata"], cycles)
+    done = logicbench.held_from(changes["lms_done"], cycles)
     if settled is None:
         final = logicbench.window_errors(corner, word, changes["rdata"], cycles)[0][-1]
-        raise RuntimeError(f"the DTC gain error is {final:.3f}% over the last window, not within 0.1% "
-                           f"by {RUN_US:g} us")
-    done = logicbench.held_from(changes["lms_done"], cycles)
-    if done is None:
-        raise RuntimeError(f"lms_done is not set at the end of {RUN_US:g} us")
-    settled = max(settled, done)
-    return {"lock_us": start_us + held * logicbench.CYCLE_US, "lms_settle_us": start_us + settled * logicbench.CYCLE_US,
-            "cpu_s": cpu}
+        figures["misses"].append(f"the DTC gain error is {final:.3f}% over the last window, not within 0.1% "
+                                 f"by {RUN_US:g} us")
+    elif done is None:
+        figures["misses"].append(f"lms_done is not set at the end of {RUN_US:g} us")
+    else:
+        figures["lms_settle_us"] = start_us + max(settled, done) * logicbench.CYCLE_US
+    return figures
 
 
 def main(argv=None):
@@ -63,10 +67,13 @@ def main(argv=None):
     except (params.ParamsError, RuntimeError, OSError) as error:
         print(f"lock run failed: {error}", file=sys.stderr)
         return 1
-    print(f"lock_us = {figures['lock_us']:.2f}")
-    print(f"lms_settle_us = {figures['lms_settle_us']:.2f}")
+    for name in ("lock_us", "lms_settle_us"):
+        if figures[name] is not None:
+            print(f"{name} = {figures[name]:.2f}")
+    for miss in figures["misses"]:
+        print(f"lock run: {miss}", file=sys.stderr)
     print(f"lock run: {figures['cpu_s']:.0f} CPU s", file=sys.stderr)
-    return 0
+    return 1 if figures["misses"] else 0
 
 
 if __name__ == "__main__":
