@@ -232,3 +232,18 @@ schematic unless a note says otherwise.
    The bias bench's start-up figure was the supply where icp reached half its settled value,
    so a reference that never started, with icp at 2 pA, also passed. The threshold now has a
    1 uA floor, and a dead reference gives no figure.
+
+9. Model
+========
+
+9.1 NumPy threads on the shared machine
+   Two spur sweeps over 271 frac words took 357 CPU seconds, because OpenBLAS ran a thread
+   on every core for the model's short products and fits. The model sets one BLAS thread
+   when it loads, and one sweep takes 2.7 CPU seconds. That setting is lost when NumPy loads
+   first, as in a test, so the DTC gain fit also sums its products without BLAS.
+
+9.2 Pump flicker noise scaled like white noise
+   The first noise sum scaled the pump's flicker density by the reset pulse's duty cycle, as
+   for white noise, which overstated it by the inverse of the duty cycle, about 35 times. Flicker noise hardly changes across one
+   pulse, so the charge of each pulse carries it in full and its density scales with the duty
+   cycle squared.
