@@ -565,3 +565,193 @@ def measure_edges(setting, vtune, shift):
                        decisions[index * FINE_POINTS:(index + 1) * FINE_POINTS])[0] for index in range(len(FLOP_CODES))]
     step = (found[1] - found[0]) / (FLOP_CODES[1] - FLOP_CODES[0])
     return reset, buffer_delay, found[0], step, (first, second)
+
+
+# ------------------------------------------------------------------------------
+# Edge jitter of the DTC ramp and the prescaler output
+# ------------------------------------------------------------------------------
+
+# Copies of the devices that set each edge, with their drawn sizes: the DTC's discharge
+# nfet, and the prescaler's output inverter loaded by the DTC input and its wire.
+JITTER_DEVICES = [
+    "xmdis ramp vdd 0 0 sky130_fd_pr__nfet_01v8 w=2.8 l=0.3 ad=0.812 as=0.812 pd=6.18 ps=6.18",
+    "xmoutp out in vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58",
+    "xmoutn out in 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58",
+    "xloadp 0 out vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+    "xloadn 0 out 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+    "cw_out out 0 6.4f",
+]
+
+
+def measure_jitter(setting, ramp_s):
+    """Random edge jitter of the DTC and of the divider output, from .noise at the edge's bias point.
+
+    The DTC's error is the discharge current's noise integrated over a ramp of ramp_s, at
+    the ramp's midpoint. The divider's is the output noise of the prescaler's output inverter
+    held at its switching point, over the slope of its own edge. These are estimates.
+    """
+    vdd = setting.vdd
+    body = preamble(setting, top=False) + ["vdd vdd 0 {vdd}", *JITTER_DEVICES,
+        f"vramp ramp 0 dc {vdd / 2:g} ac 0", "hsense sense 0 vramp 1",
+        f"vin in 0 dc {vdd / 2:g} ac 0 pwl(0 0 1n 0 1.05n {vdd:g})",
+        ".control", "set num_threads=1",
+        f"dc vin 0 {vdd:g} 1m", "let crossing = v(out) - {0:g}".format(vdd / 2),
+        "meas dc trip when crossing=0", "print trip", "alter vin dc = $&trip", "op",
+        "let ramp_amps = -i(vramp)", "print ramp_amps",
+        "noise v(sense) vramp dec 10 10k 100g", "setplot previous", "wrdata jitter_ramp.txt onoise_spectrum",
+        "noise v(out) vin dec 10 10k 100g", "setplot previous", "wrdata jitter_output.txt onoise_spectrum",
+        "tran 1p 2n", "wrdata jitter_edge.txt v(out)", ".endc"]
+    result = run(setting, "jitter", "edge noise at the bias points", body)
+    found = values(result.log, ["trip", "ramp_amps"])
+    frequency, ramp = read(setting, "jitter_ramp", ["density"])
+    dtc = ramp_jitter(frequency, ramp["density"] ** 2, found["ramp_amps"], ramp_s)
+    frequency, output = read(setting, "jitter_output", ["density"])
+    time, edge = read(setting, "jitter_edge", ["out"])
+    falling = slope(time, edge["out"], vdd / 2, "fall")
+    divider = edge_jitter(frequency, output["density"] ** 2, float(falling[0]))
+    return dtc, divider, result
+
+
+# ------------------------------------------------------------------------------
+# Filter
+# ------------------------------------------------------------------------------
+
+def measure_filter(setting, vmid):
+    """R1 and C1 from the filter's impedance at two frequencies, and the hold switch's resistance.
+
+    With hold low the filter is R1 in series with C1, so the real part of its impedance is R1
+    and the imaginary part gives C1. With hold high and vtune 10 mV above vmid, the current
+    through the switch gives its on-resistance.
+    """
+    body = preamble(setting, top=False) + ["vdd vdd 0 {vdd}", "xlpf vtune hold vmid 0 lpf",
+        "vtune vtune 0 dc 0.9 ac 1", "vhold hold 0 dc 0", f"vmid vmid 0 dc {vmid:.5f}",
+        ".control", "set num_threads=1", "ac lin 1 100k 100k",
+        "let z = -1/i(vtune)", "let r1 = real(z)", "let c1 = -1/(2*pi*100e3*imag(z))", "print r1 c1",
+        f"alter vtune dc = {vmid + 0.01:.5f}", "alter vhold dc = {0:g}".format(setting.vdd), "op",
+        "let hold_ohm = -0.01/i(vtune)", "print hold_ohm", ".endc"]
+    result = run(setting, "filter", "filter values", body)
+    found = values(result.log, ["r1", "c1", "hold_ohm"])
+    if min(found.values()) <= 0:
+        raise MeasureError(f"a filter value is not positive: {found}")
+    return found["r1"], found["c1"], found["hold_ohm"], result
+
+
+# ------------------------------------------------------------------------------
+# Oscillator phase noise
+# ------------------------------------------------------------------------------
+
+KICKS = 24
+KICK_CHARGE = 20e-15
+KICK_WIDTH = 10e-12
+KICK_FIRST = 4e-9
+KICK_SETTLE = 2e-9
+KICK_WINDOW = 1.3e-9
+NOISE_PHASES = 8
+VCO_OFFSETS = np.geomspace(10e3, 50e6, 15)
+
+
+def kick_times(period):
+    """Kick times that step through the cycle by 1/KICKS of a period, about KICK_SETTLE + KICK_WINDOW apart."""
+    spacing = (math.ceil((KICK_SETTLE + KICK_WINDOW) / period) + 1 / KICKS) * period
+    return [KICK_FIRST + KICK_WINDOW + index * spacing for index in range(KICKS)]
+
+
+def measure_isf(setting, common, band, vtune, frequency):
+    """Time shift per coulomb of a differential charge kick across the tank, over the cycle."""
+    kicks = kick_times(1 / frequency)
+    peak = 2 * KICK_CHARGE / KICK_WIDTH
+    points = [(0.0, 0.0)]
+    for kick in kicks:
+        points += [(kick, 0.0), (kick + KICK_WIDTH / 2, peak), (kick + KICK_WIDTH, 0.0)]
+    stop = kicks[-1] + KICK_SETTLE + KICK_WINDOW
+    body = loop.oscillator_circuit(setting, common, f"dc {vtune:.5f}")[:-1] + [
+        f"ikickp 0 outp {pwl(points)}", f"ikickn outn 0 {pwl(points)}",
+        transient(stop, loop.MAX_STEP), ".control", "set num_threads=1", *loop.band_bits(setting, band), "run",
+        "wrdata isf.txt v(outp)-v(outn) (v(outp)+v(outn))/2", "rusage", ".endc"]
+    result = run(setting, "isf", "oscillator impulse sensitivity", body)
+    time, wave = read(setting, "isf", ["tank", "common"])
+    phases, shifts = kick_shifts(time, wave["tank"], kicks, KICK_CHARGE, KICK_SETTLE, KICK_WINDOW)
+    late = time > KICK_FIRST
+    amplitude = float((wave["tank"][late].max() - wave["tank"][late].min()) / 2)
+    return phases, shifts, amplitude, float(np.mean(wave["common"][late])), result
+
+
+def measure_tank_noise(setting, band, vtune, common, amplitude, phases):
+    """Differential noise current into the held tank nodes at bias points across the cycle.
+
+    The tank nodes are held by sources at cm plus and minus half the differential swing of
+    each phase, and the noise of half the difference of their currents is read. The coil is
+    held apart at 0 V, because across the held nodes it would carry the swing as DC; its own
+    noise joins the sum there. Returns the
+    frequencies and one density (A^2/Hz) per phase.
+    """
+    body = loop.oscillator_circuit(setting, common, f"dc {vtune:.5f}")[:-1]
+    body = [line for line in body if not line.startswith((".ic v(outp)", ".ic v(xiq", "xcoil"))]
+    body += ["voutp outp 0 dc 1 ac 0", "voutn outn 0 dc 1 ac 0",
+             "xcoil coilp coiln 0 coil", "vcoilp coilp 0 dc 0", "vcoiln coiln 0 dc 0",
+             "bsense sense 0 v = 0.5*(i(voutp) - i(voutn) + i(vcoilp) - i(vcoiln))",
+             ".control", "set num_threads=1", *loop.band_bits(setting, band)]
+    for number, phase in enumerate(phases):
+        swing = amplitude / 2 * math.sin(2 * math.pi * phase)
+        body += [f"alter voutp dc = {common + swing:.5f}", f"alter voutn dc = {common - swing:.5f}", "op",
+                 "noise v(sense) voutp dec 10 10k 10g", "setplot previous",
+                 f"wrdata tank_noise_{number}.txt onoise_spectrum", "destroy all"]
+    result = run(setting, "tank_noise", "tank noise at the cycle's bias points", body + ["rusage", ".endc"])
+    densities = []
+    for number in range(len(phases)):
+        frequency, wave = read(setting, f"tank_noise_{number}", ["density"])
+        densities.append(wave["density"] ** 2)
+    return frequency, np.array(densities), result
+
+
+def oscillator_noise(frequency, isf_phase, isf_shift, noise_frequency, densities, noise_phases, carrier):
+    """Phase noise at VCO_OFFSETS from the ISF and the tank noise at the cycle's bias points.
+
+    The white density is read at the carrier. The flicker part at an offset is what the
+    density there holds above its value at 100 MHz, where the low-frequency noise is flat.
+    """
+    densities = np.asarray(densities, float)
+    shift_at = np.interp(noise_phases, isf_phase, isf_shift, period=1.0)
+    white = np.array([np.interp(np.log(carrier), np.log(noise_frequency), row) for row in densities])
+    floor = np.array([np.interp(np.log(100e6), np.log(noise_frequency), row) for row in densities])
+
+    def flicker_at(offset, _):
+        level = np.array([np.interp(np.log(offset), np.log(noise_frequency), row) for row in densities])
+        return np.clip(level - floor, 0.0, None)
+
+    return phase_noise(VCO_OFFSETS, carrier, noise_phases, shift_at, white, flicker_at)
+
+
+# ------------------------------------------------------------------------------
+# Prescaler timing
+# ------------------------------------------------------------------------------
+
+# mc is sampled by flop 1 at the third clock edge of the last quarter, 14 periods after the
+# output edge, as the prescaler cell is built; the model takes it from there.
+MC_SAMPLE_PERIODS = 14.0
+
+
+def measure_divider(setting):
+    """Delay from the ckpre rising edge that retimes the prescaler output to that output's edge."""
+    half = 0.5 / CKPRE_TEST
+    body = preamble(setting, top=False) + supplies() + [
+        f"vclock clock 0 pulse({setting.vdd:g} 0 0 40p 40p {half - 40e-12:.4e} {2 * half:.4e})",
+        "xclock clock 0 0 vdd vdd ck sky130_fd_sc_hd__inv_4", "cw_ck ck 0 8f",
+        *driven("mc", 1),
+        "xprescaler ck mc out vdd 0 prescaler",
+        ".ic " + loop.PRESCALER_START.format("xprescaler"),
+        "xdtcinp inverted out vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "xdtcinn inverted out 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        "cw_out out 0 6.5f", ".options method=trap", transient(25e-9, 5e-12),
+        ".control", "set num_threads=1", "save ck out", "run", "wrdata divider.txt v(ck) v(out)", "rusage", ".endc"]
+    result = run(setting, "divider", "prescaler clock to output", body)
+    time, wave = read(setting, "divider", ["ck", "out"])
+    level = setting.vdd / 2
+    clocks, outputs = crossings(time, wave["ck"], level), crossings(time, wave["out"], level)
+    outputs = outputs[outputs > clocks[0]]
+    if outputs.size < 2:
+        raise MeasureError(f"{outputs.size} prescaler output edges in 25 ns")
+    delays = [edge - clocks[clocks < edge][-1] for edge in outputs]
+    if max(delays) - min(delays) > 2e-12:
+        raise MeasureError(f"the prescaler's clock-to-output delay varies by more than 2 ps: {delays}")
+    return float(np.mean(delays)), result
