@@ -460,6 +460,10 @@ FLOP_CODES = (BBPD_MID, BBPD_MID + 16)
 COARSE_SKEWS = np.arange(-45e-12, 45.1e-12, 15e-12)
 FINE_POINTS = 6
 COARSE_STEP = 10e-12
+# Guesses of the kit inverter's and the reference buffer's delays, which place the first
+# cycles near zero skew; the runs measure the true skew of every cycle.
+GUESS_INVERTER = 35e-12
+GUESS_BUFFER = 80e-12
 PFD_CLEAR = [".ic v(xpfd.qup)=0 v(xpfd.qdn)=0", ".ic v(xpfd.xffup.a_1108_47#)=0 v(xpfd.xffdn.a_1108_47#)=0"]
 
 
@@ -704,7 +708,7 @@ def measure_tank_noise(setting, band, vtune, common, amplitude, phases):
     return frequency, np.array(densities), result
 
 
-def oscillator_noise(frequency, isf_phase, isf_shift, noise_frequency, densities, noise_phases, carrier):
+def oscillator_noise(isf_phase, isf_shift, noise_frequency, densities, noise_phases, carrier):
     """Phase noise at VCO_OFFSETS from the ISF and the tank noise at the cycle's bias points.
 
     The white density is read at the carrier. The flicker part at an offset is what the
@@ -755,3 +759,42 @@ def measure_divider(setting):
     if max(delays) - min(delays) > 2e-12:
         raise MeasureError(f"the prescaler's clock-to-output delay varies by more than 2 ps: {delays}")
     return float(np.mean(delays)), result
+
+
+# ------------------------------------------------------------------------------
+# Flop noise
+# ------------------------------------------------------------------------------
+
+# A copy of the flop's clock path at the mid trim code (bit 5 set), ending in the sample
+# inverter's gate. The data path is a copy of it, so the flop's noise is taken as twice its
+# power.
+FLOP_PATH = [
+    "xckn drive ckin 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+    "xckp drive ckin vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58",
+    "xckr drive trim 0 sky130_fd_pr__res_xhigh_po w=2.85 l=8.16",
+    "cw_trim trim 0 3f",
+    "xload5 0 trim 0 0 sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 nf=32 ad=1.9488 as=2.0706 pd=22.72 ps=24.14",
+    "xloads vdd trim vdd 0 sky130_fd_pr__nfet_01v8 w=12.18 l=0.15 nf=29 ad=1.7661 as=1.8879 pd=20.59 ps=22.01",
+    "xsamplen sample trim 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+    "xsamplep sample trim vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+]
+
+
+def flop_noise(setting):
+    """Input-referred rms noise of the flop, estimated from its clock path.
+
+    When trim crosses the sample threshold its driver has already switched, so the bias point
+    is the driver held on with trim discharged, where the noise at trim is the RC node's own.
+    It is integrated and divided by trim's slope, and the data path adds the same again.
+    """
+    vdd = setting.vdd
+    body = preamble(setting, top=False) + ["vdd vdd 0 {vdd}", *FLOP_PATH,
+        f"vin ckin 0 dc {vdd / 2:g} ac 0 pwl(0 0 1n 0 1.05n {vdd:g})",
+        ".control", "set num_threads=1", f"alter vin dc = {vdd:g}", "op",
+        "noise v(trim) vin dec 10 10k 100g", "setplot previous", "wrdata flop_noise.txt onoise_spectrum",
+        "tran 1p 2n", "wrdata flop_edge.txt v(trim)", ".endc"]
+    run(setting, "flop_noise", "flop clock path noise", body)
+    frequency, output = read(setting, "flop_noise", ["density"])
+    time, edge = read(setting, "flop_edge", ["trim"])
+    falling = slope(time, edge["trim"], vdd / 2, "fall")
+    return math.sqrt(2) * edge_jitter(frequency, output["density"] ** 2, float(falling[0]))

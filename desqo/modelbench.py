@@ -1,0 +1,136 @@
+# ==============================================================================
+# modelbench.py  Block runs at one corner, then the model
+# ==============================================================================
+
+import math
+import resource
+import sys
+
+import numpy as np
+
+from desqo import blocks, cosim, measure
+from desqo.spice import Setting, SpiceError
+
+# Relative DTC gain error that the spur sweep takes after LMS. lms_settle_us is the time
+# from which the error stays within this bound, so the spur row is read at the bound itself.
+K_ERROR_AFTER_LMS = 1e-3
+SOURCE = "ngspice runs of the schematic blocks at this corner (bench model); noise inputs are estimates"
+
+
+def cpu_seconds():
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+
+def corner_parameters(setting):
+    """Every block measured at the setting's corner, as a params.Corner, with the figures to print."""
+    from model import params
+
+    printed = {}
+
+    # Oscillator and filter
+    oscillator, common, _ = blocks.measure_oscillator(setting)
+    r1, c1, hold, _ = blocks.measure_filter(setting, oscillator.vmid)
+    target = blocks.oscillator_hz(blocks.NOMINAL_RATIO)
+    band = int(blocks.band_choice(oscillator.band_hz, target)[0])
+    vtune = blocks.lock_vtune(oscillator.tune_v, oscillator.tune_hz[band], target)
+    gains = []
+    for ratio in blocks.RATIOS:
+        used = int(blocks.band_choice(oscillator.band_hz, blocks.oscillator_hz(ratio))[0])
+        lock = blocks.lock_vtune(oscillator.tune_v, oscillator.tune_hz[used], blocks.oscillator_hz(ratio))
+        if lock is None:
+            print(f"note: ratio {ratio} lies outside the measured curve of band {used}", file=sys.stderr)
+            continue
+        gains.append(blocks.slope_at(oscillator.tune_v, oscillator.tune_hz[used], lock))
+    printed |= {"kvco_mhz_v": blocks.slope_at(oscillator.tune_v, oscillator.tune_hz[band], vtune) / 1e6,
+                "kvco_min_mhz_v": min(gains) / 1e6, "kvco_max_mhz_v": max(gains) / 1e6,
+                "vtune_ff": oscillator.vtune_farad * 1e15, "band_nominal": band, "vtune_lock_v": vtune,
+                "r1_kohm": r1 / 1e3, "c1_pf": c1 * 1e12}
+
+    # Pump at the nominal lock point
+    up, down, frequency, density, _ = blocks.measure_pump(setting, vtune)
+    white, corner = blocks.flicker_corner(frequency, density)
+    mismatch = blocks.mismatch_pct(up, down)
+    printed |= {"pump_ua": up[blocks.PUMP_TRIM] * 1e6, "pump_down_ua": down[blocks.PUMP_TRIM] * 1e6,
+                "pump_mismatch_pct": float(np.max(np.abs(mismatch))),
+                "pump_noise_pa_rthz": math.sqrt(white) * 1e12, "pump_flicker_khz": corner / 1e3}
+
+    # DTC, prescaler, detector and flop
+    codes, delays, _, _ = blocks.measure_dtc(setting)
+    step, inl, last = blocks.dtc_line(codes, delays, blocks.ckpre_period(blocks.RATIOS[0]))
+    divider_delay, _ = blocks.measure_divider(setting)
+    shift = float(delays[0]) + blocks.GUESS_INVERTER - blocks.GUESS_BUFFER
+    reset, buffer_delay, offset, trim_step, _ = blocks.measure_edges(setting, vtune, shift)
+    printed |= {"dtc_step_ps": step * 1e12, "dtc_inl_ps": inl * 1e12, "dtc_last_code": last,
+                "divider_delay_ps": divider_delay * 1e12, "reset_ps": reset * 1e12,
+                "refbuf_delay_ps": buffer_delay * 1e12, "flop_offset_ps": offset * 1e12,
+                "flop_trim_step_ps": trim_step * 1e12}
+
+    # Noise, all estimates
+    ramp = float(np.interp(last / 2, codes, delays))
+    dtc_jitter, divider_jitter, _ = blocks.measure_jitter(setting, ramp)
+    flop_noise = blocks.flop_noise(setting)
+    carrier = oscillator.frequency(band, vtune)
+    phases, shifts, amplitude, common, _ = blocks.measure_isf(setting, common, band, vtune, carrier)
+    noise_phases = np.arange(blocks.NOISE_PHASES) / blocks.NOISE_PHASES
+    noise_frequency, densities, _ = blocks.measure_tank_noise(setting, band, vtune, common, amplitude, noise_phases)
+    dbc = blocks.oscillator_noise(phases, shifts, noise_frequency, densities, noise_phases, carrier)
+    dbc_at_nominal = dbc + 20 * np.log10(blocks.oscillator_hz(blocks.NOMINAL_RATIO) / carrier)
+    printed |= {"dtc_jitter_fs": dtc_jitter * 1e15, "divider_jitter_fs": divider_jitter * 1e15,
+                "flop_noise_fs": flop_noise * 1e15,
+                "vco_dbc_hz_1mhz": float(np.interp(6.0, np.log10(blocks.VCO_OFFSETS), dbc_at_nominal)),
+                "vco_isf_peak_ps_fc": float(np.max(np.abs(shifts))) * 1e12 * 1e-15}
+
+    parameters = params.Corner(
+        name=setting.corner, source=SOURCE, temp_c=setting.temp,
+        oscillator=oscillator,
+        filter=params.Filter(r1_ohm=r1, c1_farad=c1, hold_ohm=hold),
+        pump=params.Pump(up_amps=[float(value) for value in up], down_amps=[float(value) for value in down],
+                         reset_s=reset),
+        dtc=params.Dtc(codes=[int(code) for code in codes], delay_s=[float(value) for value in delays]),
+        flop=params.Flop(offset_s=offset, trim_step_s=trim_step, noise_s=flop_noise),
+        divider=params.Divider(mc_sample_periods=blocks.MC_SAMPLE_PERIODS, delay_s=divider_delay),
+        noise=params.Noise(vco_offset_hz=[float(value) for value in blocks.VCO_OFFSETS],
+                           vco_dbc_hz=[float(value) for value in dbc_at_nominal], pump_a2_hz=white,
+                           pump_corner_hz=corner, dtc_jitter_s=dtc_jitter, divider_jitter_s=divider_jitter),
+        edge_jitter_s=math.hypot(dtc_jitter, divider_jitter),
+        reference_delay_s=buffer_delay)
+    return parameters.check(), printed
+
+
+def main():
+    setting = Setting.from_environment()
+    try:
+        from model import params
+        parameters, printed = corner_parameters(setting)
+        path = setting.folder / "corner.toml"
+        params.dump(parameters, path, f"Block parameters at {setting.corner}, written by the model bench")
+    except (SpiceError, cosim.CosimError, measure.MeasureError, OSError, ImportError, ValueError) as error:
+        print(f"model bench failed at {setting.corner}: {error}", file=sys.stderr)
+        return 1
+    blocks_cpu = cpu_seconds()
+    for name, value in printed.items():
+        print(f"{name} = {value:.6g}")
+    print(f"blocks_cpu_s = {blocks_cpu:.1f}")
+
+    # Model figures, then lock and LMS from the logic around the event-driven loop
+    try:
+        from model import lockrun, report
+    except ImportError as error:
+        print(f"model bench at {setting.corner}: the model is not there yet ({error})", file=sys.stderr)
+        return 1
+    try:
+        report.print_figures(report.figures(parameters, K_ERROR_AFTER_LMS))
+        times = lockrun.lock_times(path, setting.folder / "lockrun")
+    except (ValueError, RuntimeError, OSError) as error:
+        print(f"model bench failed at {setting.corner}: {error}", file=sys.stderr)
+        return 1
+    print(f"lock_us = {times['lock_us']:.3f}")
+    print(f"lms_settle_us = {times['lms_settle_us']:.3f}")
+    print(f"lockrun_cpu_s = {times['cpu_s']:.1f}")
+    print(f"model: every figure comes from the model fed by schematic block runs; the oscillator phase noise, "
+          f"pump, DTC, divider and flop noise are estimates", file=sys.stderr)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
