@@ -234,20 +234,58 @@ schematic unless a note says otherwise.
    1 uA floor, and a dead reference gives no figure.
 
 9. Model
-=
+========
 
-10.1 NumPy threads on the shared machine
+9.1 NumPy threads on the shared machine
    Two spur sweeps over 271 frac words took 357 CPU seconds, because OpenBLAS ran a thread
    on every core for the model's short products and fits. The model sets one BLAS thread
    when it loads, and one sweep takes 2.7 CPU seconds. That setting is lost when NumPy loads
    first, as in a test, so the DTC gain fit also sums its products without BLAS.
 
-10.2 Pump flicker noise scaled like white noise
+9.2 Pump flicker noise scaled like white noise
    The first noise sum scaled the pump's flicker density by the reset pulse's duty cycle, as
    for white noise, which overstated it by the inverse of the duty cycle, about 35 times. Flicker noise hardly changes across one
    pulse, so the charge of each pulse carries it in full and its density scales with the duty
    cycle squared.
-=======
+
+9.3 Band changes inside one oscillator transient
+   The first band sweep of the model bench stepped the band code through 32 segments of one
+   transient, and every segment read about 3.36 GHz. The bank's plates are biased through
+   100 kohm, so a switch that closes waits tens of nanoseconds for its plates to fall before
+   it conducts. Each band point now starts from its own operating point in one ngspice
+   session, as the loop bench's oscillator preset does.
+
+9.4 Tuning points started at a common mode of zero
+   The tuning curves of the first model bench run read 60 to 70 MHz below the band sweep at
+   the same vtune. The tank's mean common mode, which starts the next run, was measured with
+   vector names rather than their values as the window's ends, so it read 0 V, and the
+   compensation well started there. The window now takes the values, and the curves meet the
+   band sweep at vmid.
+
+9.5 Cost of the DTC sweep from the prescaler
+   The DTC driven by the prescaler at 1.6 GHz with a 5 ps maximum step took 450 CPU seconds
+   for 32 codes, about three quarters of the model bench's budget. A kit inverter from a
+   50 ohm source now drives the DTC input, with a 20 ps maximum step, and the run takes about
+   63 s. Over the codes in use at typical the step (1.0413 against 1.0414 ps) and the INL
+   (0.463 against 0.451 ps) agree with the slower run.
+
+9.6 Detector and flop run stopped at a 20 ps step
+   The edge run of the detector, pump and flop stopped with "timestep too small" at 34 ns with
+   a 20 ps maximum step, at a reference edge where nothing else moved. The cause was not
+   found. Both of its passes now use a 10 ps maximum step.
+
+9.7 Tank noise with the coil across held nodes
+   The first .noise run of the tank held both tank nodes at each bias point of the cycle with
+   the coil between them, so the coil carried the held swing as a DC current and the noise
+   was read at a state the oscillator never has. The coil is now held apart at 0 V, and its
+   own noise joins the sum.
+
+9.8 Flop noise taken with its driver at the switching point
+   The flop's noise estimate first held the clock path's driver at its own switching point,
+   which gave 0.78 ps from the driver's high-gain noise through the RC node. When the RC node
+   crosses the sample threshold the driver has already switched, so the estimate is now taken
+   with the driver on and the node's own RC noise (0.04 ps at typical).
+
 10. Logic
 =========
 
