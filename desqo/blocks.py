@@ -22,7 +22,7 @@ BOLTZMANN = 1.380649e-23
 
 # Oscillator points: the cycles skipped while the tank settles from its kick, and those timed
 OSC_SKIP, OSC_CYCLES, OSC_STOP = 4, 8, 4.3e-9
-TUNE_OFFSETS = (-0.25, 0.0, 0.25)
+TUNE_OFFSETS = (-0.24, -0.12, 0.0, 0.12, 0.24)
 
 
 def kelvin(setting):
@@ -89,13 +89,6 @@ def lock_vtune(tune_v, curve_hz, target):
     if not curve_hz[0] <= target <= curve_hz[-1]:
         return None
     return float(np.interp(target, curve_hz, tune_v))
-
-
-def slope_at(tune_v, curve_hz, vtune):
-    """Kvco at vtune, from the chord of the two measured points around it."""
-    tune_v, curve_hz = np.asarray(tune_v, float), np.asarray(curve_hz, float)
-    index = int(np.clip(np.searchsorted(tune_v, vtune) - 1, 0, tune_v.size - 2))
-    return float((curve_hz[index + 1] - curve_hz[index]) / (tune_v[index + 1] - tune_v[index]))
 
 
 def mismatch_pct(up, down):

@@ -5,11 +5,14 @@
 import math
 import resource
 import sys
+from pathlib import Path
 
 import numpy as np
 
 from desqo import blocks, cosim, measure
 from desqo.spice import Setting, SpiceError
+
+ROOT = Path(__file__).resolve().parents[1]
 
 # Relative DTC gain error that the spur sweep takes after LMS. lms_settle_us is the time
 # from which the error stays within this bound, so the spur row is read at the bound itself.
@@ -40,8 +43,8 @@ def corner_parameters(setting):
         if lock is None:
             print(f"note: ratio {ratio} lies outside the measured curve of band {used}", file=sys.stderr)
             continue
-        gains.append(blocks.slope_at(oscillator.tune_v, oscillator.tune_hz[used], lock))
-    printed |= {"kvco_mhz_v": blocks.slope_at(oscillator.tune_v, oscillator.tune_hz[band], vtune) / 1e6,
+        gains.append(oscillator.gain(used, lock))
+    printed |= {"kvco_mhz_v": oscillator.gain(band, vtune) / 1e6,
                 "kvco_min_mhz_v": min(gains) / 1e6, "kvco_max_mhz_v": max(gains) / 1e6,
                 "vtune_ff": oscillator.vtune_farad * 1e15, "band_nominal": band, "vtune_lock_v": vtune,
                 "r1_kohm": r1 / 1e3, "c1_pf": c1 * 1e12}
@@ -113,10 +116,15 @@ def main():
     print(f"blocks_cpu_s = {blocks_cpu:.1f}")
 
     # Model figures, then lock and LMS from the logic around the event-driven loop
+    missing = [name for name in ("report.py", "lockrun.py") if not (ROOT / "model" / name).is_file()]
+    if missing:
+        print(f"model bench at {setting.corner}: model/{' and model/'.join(missing)} not there yet, so no model "
+              f"figure is given; the block parameters are in {path}", file=sys.stderr)
+        return 1
     try:
         from model import lockrun, report
     except ImportError as error:
-        print(f"model bench at {setting.corner}: the model is not there yet ({error})", file=sys.stderr)
+        print(f"model bench failed at {setting.corner}: {error}", file=sys.stderr)
         return 1
     try:
         report.print_figures(report.figures(parameters, K_ERROR_AFTER_LMS))

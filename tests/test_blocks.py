@@ -8,8 +8,7 @@ import numpy as np
 import pytest
 
 from desqo.blocks import (band_choice, dtc_line, edge_jitter, flicker_corner, kick_shifts, kick_times, lock_vtune,
-                          mismatch_pct, overlaps, phase_noise, ramp_jitter, segment_frequencies, slope, slope_at,
-                          threshold)
+                          mismatch_pct, overlaps, phase_noise, ramp_jitter, segment_frequencies, slope, threshold)
 from desqo.measure import MeasureError
 
 VDD = 1.8
@@ -46,13 +45,13 @@ def test_band_choice_keeps_the_nearest_band():
         band_choice(bands[:31], [3.1e9])
 
 
-def test_lock_vtune_and_slope_of_a_known_curve():
+def test_lock_vtune_of_a_known_curve():
     volts = [0.6, 0.9, 1.2]
     curve = [3.100e9, 3.126e9, 3.146e9]
     assert lock_vtune(volts, curve, 3.113e9) == pytest.approx(0.75)
+    assert lock_vtune(volts, curve, 3.136e9) == pytest.approx(1.05)
     assert lock_vtune(volts, curve, 3.2e9) is None
-    assert slope_at(volts, curve, 0.8) == pytest.approx(26e6 / 0.3)
-    assert slope_at(volts, curve, 1.0) == pytest.approx(20e6 / 0.3)
+    assert lock_vtune(volts, curve, 3.0e9) is None
 
 
 def test_lock_vtune_refuses_a_falling_curve():
