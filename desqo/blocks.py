@@ -7,9 +7,9 @@ import math
 import numpy as np
 
 from desqo import loop, measure
-from desqo.loop import PERIOD, bits, clock_pwl, driven, supplies, transient
+from desqo.loop import PERIOD, bits, driven, supplies, transient
 from desqo.measure import MeasureError, crossings
-from desqo.spice import SpiceError, preamble, run, values
+from desqo.spice import preamble, run, values
 
 BANDS = 32
 TRIM_CODES = 8
@@ -18,15 +18,10 @@ BBPD_MID = 32
 RATIOS = np.round(np.arange(15.25, 15.9701, 0.01), 2)
 NOMINAL_RATIO = 15.625
 REFERENCE_HZ = 100e6
-BOLTZMANN = 1.380649e-23
 
 # Oscillator points: the cycles skipped while the tank settles from its kick, and those timed
 OSC_SKIP, OSC_CYCLES, OSC_STOP = 4, 8, 4.3e-9
 TUNE_OFFSETS = (-0.24, -0.12, 0.0, 0.12, 0.24)
-
-
-def kelvin(setting):
-    return setting.temp + 273.15
 
 
 def ckpre_period(ratio):
@@ -297,7 +292,7 @@ def measure_oscillator(setting, common=loop.COMMON_MODE_GUESS):
 
     # Bands at vmid
     vmid = measure_vmid(setting)
-    band_hz, common, first = oscillator_points(setting, "osc_bands", [(band, vmid) for band in range(BANDS)], common)
+    band_hz, common, _ = oscillator_points(setting, "osc_bands", [(band, vmid) for band in range(BANDS)], common)
     if np.any(np.diff(band_hz) >= 0):
         raise MeasureError(f"band frequencies do not fall with the band code: {band_hz}")
 
@@ -305,7 +300,7 @@ def measure_oscillator(setting, common=loop.COMMON_MODE_GUESS):
     used = sorted({int(band) for band in band_choice(band_hz, oscillator_hz(RATIOS))})
     tune_v = [vmid + offset for offset in TUNE_OFFSETS]
     points = [(band, vtune) for band in used for offset, vtune in zip(TUNE_OFFSETS, tune_v) if offset != 0]
-    found, common, second = oscillator_points(setting, "osc_tune", points, common)
+    found, common, _ = oscillator_points(setting, "osc_tune", points, common)
     tune_hz, others = {}, iter(found)
     for band in used:
         tune_hz[band] = [float(band_hz[band]) if offset == 0 else float(next(others)) for offset in TUNE_OFFSETS]
@@ -318,9 +313,8 @@ def measure_oscillator(setting, common=loop.COMMON_MODE_GUESS):
     if vtune is None:
         raise MeasureError(f"band {band} does not reach {oscillator_hz(NOMINAL_RATIO) / 1e9:.4f} GHz")
     farad = loop.tune_capacitance(setting, band, vtune, common)
-    cpu = sum(result.cpu_seconds or 0.0 for result in (first, second))
     return Oscillator(vmid=vmid, band_hz=[float(value) for value in band_hz], tune_v=tune_v, tune_hz=tune_hz,
-                      vtune_farad=float(farad)), common, cpu
+                      vtune_farad=float(farad)), common
 
 
 def measure_vmid(setting):
@@ -337,13 +331,15 @@ def measure_vmid(setting):
 
 PUMP_INPUTS = ["up", "upb", "dn", "dnb", "t0", "t1", "t2"]
 
+# Mirror diodes of the oscillator tail and the divider in place of those blocks
+BIAS_LOADS = ["xlvco ivco ivco 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16",
+              "xldiv idiv idiv 0 0 sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16"]
+
 
 def pump_circuit(setting, vtune):
     """The pump and its bias block, every input through a kit buffer, with vtune held by a source."""
     lines = preamble(setting, top=False) + supplies() + driven("en", 1) + [
-        "xbias en ivco idiv icp vmid vdd 0 bias",
-        "xlvco ivco ivco 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16",
-        "xldiv idiv idiv 0 0 sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16",
+        "xbias en ivco idiv icp vmid vdd 0 bias", *BIAS_LOADS,
         "xcp up upb dn dnb vtune icp t0 t1 t2 vdd 0 cp",
         f"vtune vtune 0 dc {vtune:.5f} ac 0",
         "hsense sense 0 vtune 1",
@@ -452,7 +448,6 @@ EDGE_FIRST = 2e-9
 FLOP_CODES = (BBPD_MID, BBPD_MID + 16)
 COARSE_SKEWS = np.arange(-45e-12, 45.1e-12, 15e-12)
 FINE_POINTS = 6
-COARSE_STEP = 10e-12
 # Guesses of the kit inverter's and the reference buffer's delays, which place the first
 # cycles near zero skew; the runs measure the true skew of every cycle.
 GUESS_INVERTER = 35e-12
@@ -482,10 +477,9 @@ def edge_circuit(setting, reference, divider, trims, vtune):
         "xdivin divdrv 0 0 vdd vdd divout sky130_fd_sc_hd__inv_2",
         "xdtc divout 0 0 0 0 0 0 0 0 0 0 fb vdd 0 dtc",
         "xpfd refck fb up upb dn dnb vdd 0 pfd",
-        "xbias en ivco idiv icp vmid vdd 0 bias",
-        "rivco ivco 0 10k", "ridiv idiv 0 10k",
-        "xcp up upb dn dnb vtune icp 0 vdd vdd vdd 0 cp".replace("0 vdd vdd", " ".join(
-            "vdd" if bit else "0" for bit in bits(PUMP_TRIM, 3))),
+        "xbias en ivco idiv icp vmid vdd 0 bias", *BIAS_LOADS,
+        "xcp up upb dn dnb vtune icp t0 t1 t2 vdd 0 cp",
+        *[line for index, bit in enumerate(bits(PUMP_TRIM, 3)) for line in driven(f"t{index}", bit)],
         f"vtune vtune 0 {vtune:.5f}",
         "xbbpd refck fb q o0 o1 o2 o3 o4 o5 vdd 0 bbpd",
         "xqlog q 0 0 vdd vdd q_logic sky130_fd_sc_hd__buf_2",
@@ -501,7 +495,7 @@ def edge_circuit(setting, reference, divider, trims, vtune):
     return lines + [".options method=trap"]
 
 
-def edge_run(setting, name, skews, trims, vtune, shift, step=EDGE_STEP):
+def edge_run(setting, name, skews, trims, vtune, shift):
     """One cycle for each (skew, trim): pin skew, flop decision and detector overlap of each cycle.
 
     shift is the guessed pin skew at zero source skew, which is taken off every source skew.
@@ -510,7 +504,7 @@ def edge_run(setting, name, skews, trims, vtune, shift, step=EDGE_STEP):
     divider = [edge + skew - shift for edge, skew in zip(reference, skews)]
     stop = reference[-1] + EDGE_PERIOD
     body = edge_circuit(setting, reference, divider, trims, vtune) + [
-        transient(stop, step), ".control", "set num_threads=1", "save refin refck fb up dn q", "run",
+        transient(stop, EDGE_STEP), ".control", "set num_threads=1", "save refin refck fb up dn q", "run",
         f"wrdata {name}.txt v(refin) v(refck) v(fb) v(up) v(dn) v(q)", "rusage", ".endc"]
     result = run(setting, name, "detector and flop edges", body)
     time, wave = read(setting, name, ["refin", "refck", "fb", "up", "dn", "q"])
@@ -541,8 +535,7 @@ def measure_edges(setting, vtune, shift):
     # Coarse pass at both trim codes
     skews = [skew for _ in FLOP_CODES for skew in COARSE_SKEWS]
     trims = [code for code in FLOP_CODES for _ in COARSE_SKEWS]
-    pins, decisions, pulses, buffer_delay, first = edge_run(setting, "edges_coarse", skews, trims, vtune, shift,
-                                                                  COARSE_STEP)
+    pins, decisions, pulses, buffer_delay, first = edge_run(setting, "edges_coarse", skews, trims, vtune, shift)
     nearest = int(np.argmin(np.abs(pins)))
     if abs(pins[nearest]) > 10e-12:
         raise MeasureError(f"no cycle came within 10 ps of zero skew (nearest {pins[nearest] * 1e12:.1f} ps)")

@@ -31,7 +31,7 @@ def corner_parameters(setting):
     printed = {}
 
     # Oscillator and filter
-    oscillator, common, _ = blocks.measure_oscillator(setting)
+    oscillator, common = blocks.measure_oscillator(setting)
     r1, c1, hold, _ = blocks.measure_filter(setting, oscillator.vmid)
     target = blocks.oscillator_hz(blocks.NOMINAL_RATIO)
     band = int(blocks.band_choice(oscillator.band_hz, target)[0])
