@@ -68,7 +68,8 @@ def corner_parameters(setting):
                 "refbuf_delay_ps": buffer_delay * 1e12, "flop_offset_ps": offset * 1e12,
                 "flop_trim_step_ps": trim_step * 1e12}
 
-    # Noise, all estimates
+    # Noise, all estimates. The DTC's ramp is taken as its whole delay at the middle code in
+    # use, which is longer than the ramp itself, so its jitter errs high.
     ramp = float(np.interp(last / 2, codes, delays))
     dtc_jitter, divider_jitter, _ = blocks.measure_jitter(setting, ramp)
     flop_noise = blocks.flop_noise(setting)
@@ -135,8 +136,8 @@ def main():
     print(f"lock_us = {times['lock_us']:.3f}")
     print(f"lms_settle_us = {times['lms_settle_us']:.3f}")
     print(f"lockrun_cpu_s = {times['cpu_s']:.1f}")
-    print(f"model: every figure comes from the model fed by schematic block runs; the oscillator phase noise, "
-          f"pump, DTC, divider and flop noise are estimates", file=sys.stderr)
+    print("model: every figure comes from the model fed by schematic block runs; the oscillator phase noise "
+          "and the pump, DTC, divider and flop noise are estimates", file=sys.stderr)
     return 0
 
 
