@@ -102,7 +102,11 @@ def corner_parameters(setting):
 
 
 def main():
-    setting = Setting.from_environment()
+    try:
+        setting = Setting.from_environment()
+    except SpiceError as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
     try:
         from model import params
         parameters, printed = corner_parameters(setting)

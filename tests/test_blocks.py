@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from desqo.blocks import (band_choice, dtc_line, edge_jitter, flicker_corner, kick_shifts, kick_times, lock_vtune,
+from desqo.blocks import (band_choice, pwl, stepped, dtc_line, edge_jitter, flicker_corner, kick_shifts, kick_times, lock_vtune,
                           mismatch_pct, overlaps, phase_noise, ramp_jitter, segment_frequencies, slope, threshold)
 from desqo.measure import MeasureError
 
@@ -212,3 +212,22 @@ def test_phase_noise_of_a_white_source():
 def test_phase_noise_needs_a_density_per_phase():
     with pytest.raises(MeasureError):
         phase_noise([1e6], 3e9, np.arange(8) / 8, np.ones(8), np.ones(7), lambda offset, _: np.zeros(8))
+
+
+# ------------------------------------------------------------------------------
+# Sources and the bench's entry
+# ------------------------------------------------------------------------------
+
+def test_stepped_levels_change_only_where_they_differ():
+    points = stepped([0, 1.8, 1.8, 0], [0, 10e-9, 20e-9, 30e-9], 50e-12)
+    expected = [(0.0, 0), (10e-9, 0), (10.05e-9, 1.8), (30e-9, 1.8), (30.05e-9, 0)]
+    assert np.array(points) == pytest.approx(np.array(expected), abs=1e-18)
+    assert pwl([(0.0, 1.8)]) == "dc 1.8"
+
+
+def test_model_bench_refuses_to_run_outside_signoff(monkeypatch, capsys):
+    from desqo import modelbench
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    assert modelbench.main() == 1
+    assert "run this through signoff" in capsys.readouterr().err
