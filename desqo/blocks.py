@@ -19,8 +19,9 @@ RATIOS = np.round(np.arange(15.25, 15.9701, 0.01), 2)
 NOMINAL_RATIO = 15.625
 REFERENCE_HZ = 100e6
 
-# Oscillator points: the cycles skipped while the tank settles from its kick, and those timed
-OSC_SKIP, OSC_CYCLES, OSC_STOP = 4, 8, 4.3e-9
+# Oscillator points: the cycles skipped while the tank settles from its kick, and those timed.
+# The run must hold all of them at the slowest band of the slow corner, near 2.7 GHz.
+OSC_SKIP, OSC_CYCLES, OSC_STOP = 4, 6, 4.3e-9
 TUNE_OFFSETS = (-0.24, -0.12, 0.0, 0.12, 0.24)
 
 
