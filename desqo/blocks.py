@@ -22,7 +22,8 @@ REFERENCE_HZ = 100e6
 # Oscillator points: the cycles skipped while the tank settles from its kick, and those timed.
 # The run must hold all of them at the slowest band of the slow corner, near 2.7 GHz.
 OSC_SKIP, OSC_CYCLES, OSC_STOP = 4, 6, 4.3e-9
-TUNE_OFFSETS = (-0.24, -0.12, 0.0, 0.12, 0.24)
+# Tuning points over the varactor's range, with vmid (near 0.9 V) in the middle
+TUNE_POINTS = (0.55, 0.70, None, 1.10, 1.25)
 
 
 def ckpre_period(ratio):
@@ -299,12 +300,14 @@ def measure_oscillator(setting, common=loop.COMMON_MODE_GUESS):
 
     # Tuning curves of the bands that the ratio range picks
     used = sorted({int(band) for band in band_choice(band_hz, oscillator_hz(RATIOS))})
-    tune_v = [vmid + offset for offset in TUNE_OFFSETS]
-    points = [(band, vtune) for band in used for offset, vtune in zip(TUNE_OFFSETS, tune_v) if offset != 0]
+    tune_v = [vmid if point is None else point for point in TUNE_POINTS]
+    if np.any(np.diff(tune_v) <= 0):
+        raise MeasureError(f"vmid {vmid:.3f} V lies outside the tuning points {TUNE_POINTS}")
+    points = [(band, vtune) for band in used for point, vtune in zip(TUNE_POINTS, tune_v) if point is not None]
     found, common, _ = oscillator_points(setting, "osc_tune", points, common)
     tune_hz, others = {}, iter(found)
     for band in used:
-        tune_hz[band] = [float(band_hz[band]) if offset == 0 else float(next(others)) for offset in TUNE_OFFSETS]
+        tune_hz[band] = [float(band_hz[band]) if point is None else float(next(others)) for point in TUNE_POINTS]
         if np.any(np.diff(tune_hz[band]) <= 0):
             raise MeasureError(f"band {band} does not rise with vtune: {tune_hz[band]}")
 
