@@ -66,10 +66,16 @@ xmicp      icp     pgate   vdd     vdd  sky130_fd_pr__pfet_01v8  w=16   l=1    a
 * Mid-rail voltage
 * ------------------------------------------------------------------------------
 
-* Plain divider with a 50 kohm source. A tracking element can replace the
-* lower leg without touching the rest of the block.
-xrmidtop   vdd     vmid    vss     sky130_fd_pr__res_xhigh_po  w=0.69  l=31.7
-xrmidbot   vmid    midlow  vss     sky130_fd_pr__res_xhigh_po  w=0.69  l=31.7
+* The varactor curve moves down by about 0.6 mV/K and follows the supply by
+* about 0.4 V/V, and vmid must follow it to leave reach on both sides of the
+* band. Three legs from vdd, a pnp's Vbe and ground (weights 0.30, 0.41 and
+* 0.29) give that with a 50 kohm source.
+
+xmivbe     vbe     pgate   vdd     vdd  sky130_fd_pr__pfet_01v8  w=16   l=1    ad=4.64   as=4.64   pd=32.58   ps=32.58   $ one unit, 10 uA
+xqvbe      vss     vss     vbe     sky130_fd_pr__pnp_05v5_W0p68L0p68
+xrmidtop   vdd     vmid    vss     sky130_fd_pr__res_xhigh_po  w=0.69  l=53.7                                          $ 170 kohm
+xrmidvbe   vmid    vbe     vss     sky130_fd_pr__res_xhigh_po  w=0.69  l=38.2                                          $ 120 kohm
+xrmidbot   vmid    midlow  vss     sky130_fd_pr__res_xhigh_po  w=0.69  l=54.7                                          $ 172 kohm
 xmmiden    midlow  en      vss     vss  sky130_fd_pr__nfet_01v8  w=2    l=0.5  ad=0.58   as=0.58   pd=4.58    ps=4.58
 
 * ------------------------------------------------------------------------------
@@ -88,5 +94,6 @@ cw_tail    tail    vss     0.8f    $ wire, about 5 um
 cw_load    load    vss     1.5f    $ wire, about 10 um
 cw_sense   sense   vss     3f      $ wire, about 20 um
 cw_vref    vref    vss     3f      $ wire, about 20 um
+cw_vbe     vbe     vss     1.5f    $ wire, about 10 um
 
 .ends bias

@@ -9,7 +9,7 @@
 * ------------------------------------------------------------------------------
 
 xmbias     ibias   ibias   vss     vss    sky130_fd_pr__nfet_01v8      w=8     l=0.5   nf=2   ad=1.16   as=2.32   pd=8.58   ps=17.16   $ mirror unit, two 4 um fingers
-xmtail     tail    ibias   vss     vss    sky130_fd_pr__nfet_01v8      w=128   l=0.5   nf=32  ad=18.56  as=19.72  pd=137.28 ps=145.86  $ 16 units, 1.5 mA at the low tail voltage
+xmtail     tail    ibias   vss     vss    sky130_fd_pr__nfet_01v8      w=112   l=0.5   nf=28  ad=16.24  as=17.4   pd=120.12 ps=128.7   $ 14 units, 1.35 mA
 
 * ------------------------------------------------------------------------------
 * Cross-coupled pairs
@@ -28,16 +28,16 @@ xmp2       outn    outp    vdd     vdd    sky130_fd_pr__pfet_01v8_lvt  w=48    l
 * accumulation toward depletion, so the capacitance falls and the frequency
 * rises.
 
-xmvarp     vtune   outp    vtune   vtune  sky130_fd_pr__pfet_01v8      w=36    l=0.5   nf=9   ad=5.8    as=5.8    pd=42.9   ps=42.9    $ about 50 MHz over 0.55 to 1.25 V
-xmvarn     vtune   outn    vtune   vtune  sky130_fd_pr__pfet_01v8      w=36    l=0.5   nf=9   ad=5.8    as=5.8    pd=42.9   ps=42.9
+xmvarp     vtune   outp    vtune   vtune  sky130_fd_pr__pfet_01v8      w=40    l=0.5   nf=10  ad=5.8    as=6.96   pd=42.9   ps=51.48   $ about 60 MHz over 0.55 to 1.25 V
+xmvarn     vtune   outn    vtune   vtune  sky130_fd_pr__pfet_01v8      w=40    l=0.5   nf=10  ad=5.8    as=6.96   pd=42.9   ps=51.48
 
-* The MOSFET model has no well junction, so each well gets its own diode to
-* the substrate. A well is taken as 8.0 by 5.3 um: nine 0.5 um gates and ten
-* 0.29 um diffusions (7.4 um) by the 4 um finger, a 0.7 um tap strip along one
-* side and 0.3 um of well beyond diffusion and tap.
+* The MOSFET model has no well junction, so the well gets its own diode to the
+* substrate. Both varactors share one well, 8.8 by 9.3 um, to keep its
+* sidewall off vtune: two rows of ten 0.5 um gates and eleven 0.29 um
+* diffusions (8.2 um) by the 4 um finger, one 0.7 um tap strip between the
+* rows and 0.3 um of well beyond diffusion.
 
-xdvarp     vss     vtune   sky130_fd_pr__model__parasitic__diode_pd2nw  area=42.4  perim=26.6                                $ about 15 fF at 0.9 V
-xdvarn     vss     vtune   sky130_fd_pr__model__parasitic__diode_pd2nw  area=42.4  perim=26.6
+xdvar      vss     vtune   sky130_fd_pr__model__parasitic__diode_pd2nw  area=81.8  perim=36.2                                $ about 20 fF at 0.9 V
 
 * ------------------------------------------------------------------------------
 * Drift compensation
@@ -52,9 +52,9 @@ xdvarn     vss     vtune   sky130_fd_pr__model__parasitic__diode_pd2nw  area=42.
 * after start-up or a band change. A short transient must start it at the
 * tank's mean common mode to see the settled frequency.
 
-xmcompp    cm      outp    cm      cm     sky130_fd_pr__pfet_01v8      w=36    l=0.5   nf=9   ad=5.8    as=5.8    pd=42.9   ps=42.9    $ same device as the tuning pair
+xmcompp    cm      outp    cm      cm     sky130_fd_pr__pfet_01v8      w=36    l=0.5   nf=9   ad=5.8    as=5.8    pd=42.9   ps=42.9    $ tuning finger, one gate fewer
 xmcompn    cm      outn    cm      cm     sky130_fd_pr__pfet_01v8      w=36    l=0.5   nf=9   ad=5.8    as=5.8    pd=42.9   ps=42.9
-xdcompp    vss     cm      sky130_fd_pr__model__parasitic__diode_pd2nw  area=42.4  perim=26.6                                $ well as on the tuning pair
+xdcompp    vss     cm      sky130_fd_pr__model__parasitic__diode_pd2nw  area=42.4  perim=26.6                                $ own well, 8.0 by 5.3 um
 xdcompn    vss     cm      sky130_fd_pr__model__parasitic__diode_pd2nw  area=42.4  perim=26.6
 xrcmp      outp    cm      vss     sky130_fd_pr__res_xhigh_po w=0.35 l=68                                                    $ 500 kohm, no load on the tank
 xrcmn      outn    cm      vss     sky130_fd_pr__res_xhigh_po w=0.35 l=68
@@ -178,8 +178,9 @@ xrn4       bn4     bb4     vss     sky130_fd_pr__res_xhigh_po w=0.35 l=13.6
 * Wiring
 * ------------------------------------------------------------------------------
 
-cw_outp    outp    vss     10f                                                                                               $ wire, tank to divider
-cw_outn    outn    vss     10f                                                                                               $ wire, tank to divider
+* The tank's wire to the divider lies between cells and is counted once, in
+* the top level.
+
 cw_vtune   vtune   vss     20f                                                                                               $ wire, filter to varactors
 
 .ends vco
