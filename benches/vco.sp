@@ -3,13 +3,15 @@ DESQO oscillator testbench, band and tuning sweep
 * vco.sp  Band coverage, overlap, tuning gain and vtune charge
 * ==============================================================================
 
-* band code and tuning voltage of one run, an optional late tuning step, and
-* the tank common mode at which the run starts
+* band code, the three tuning levels of a run with the times of the two steps
+* between them, and the tank common mode at which the run starts
 .param band  = 16
-.param vt    = 0.9
-.param vstep = 0
-.param tstep = 7n
-.param cmset = 1.05
+.param va    = 0.9
+.param vb    = 0.9
+.param vc    = 0.9
+.param ta    = 100n
+.param tb    = 100n
+.param cmset = 1.08
 
 .options method=trap
 
@@ -53,12 +55,12 @@ xdrive4  code4 0 0 vdd vdd  b4                     sky130_fd_sc_hd__buf_2
 * Tuning voltage
 * ------------------------------------------------------------------------------
 
-* 1 kohm source, so vtune settles in about 1 ns after a step
-vtune    vsource  0        pwl(0 {vt} {tstep} {vt} {tstep+100p} {vt+vstep})
-rsource  vsource  vtune    1k
+* 500 ohm source, so vtune settles within 1 ns of a step
+vtune    vsource  0        pwl(0 {va} {ta} {va} {ta+50p} {vb} {tb} {vb} {tb+50p} {vc})
+rsource  vsource  vtune    500
 
 * ------------------------------------------------------------------------------
-* Oscillator, coil and divider load
+* Oscillator with the loop's loads
 * ------------------------------------------------------------------------------
 
 xdut     outp outn vtune b0 b1 b2 b3 b4 ivco vddosc 0   vco
@@ -70,8 +72,16 @@ cload90  ck90     0        200f
 cload180 ck180    0        200f
 cload270 ck270    0        200f
 
-* stand-in for the prescaler clock input
-xpre     ckpre 0 0 vdd vdd  prein                  sky130_fd_sc_hd__inv_4
+vmc      mcset    0        {vdd}
+xmc      mcset 0 0 vdd vdd  mc                     sky130_fd_sc_hd__buf_2
+xpre     ckpre mc divout vdd 0                     prescaler
+
+* wires of the top level
+cw_outp   outp    0        8f
+cw_outn   outn    0        8f
+cw_vtune  vtune   0        4f
+cw_ckpre  ckpre   0        8f
+cw_divout divout  0        5f
 
 * The kick is 0.1 V across the coil. Under .ic the coil carries that voltage
 * over its series resistance at the operating point, about 20 mA, which starts
@@ -82,8 +92,9 @@ xpre     ckpre 0 0 vdd vdd  prein                  sky130_fd_sc_hd__inv_4
 * 1.5 us, so started anywhere else it would stay put for the whole run.
 .ic v(outp)={cmset+0.05} v(outn)={cmset-0.05} v(xdut.cm)={cmset}
 .ic v(xdiv.i_p)={vdd-0.30} v(xdiv.i_n)={vdd-0.38}
+.ic v(xpre.q1)={vdd} v(xpre.q2)={vdd} v(xpre.r)=0 v(xpre.qa)=0 v(xpre.qb)=0
 
-.save v(outp) v(outn) v(vtune) v(vmid) v(vdd) i(vmosc) i(vtune)
+.save v(outp) v(outn) v(vtune) v(vmid) v(vdd) v(ckpre) i(vmosc) i(vtune)
 
 .control
 
@@ -91,43 +102,54 @@ xpre     ckpre 0 0 vdd vdd  prein                  sky130_fd_sc_hd__inv_4
 * Settings
 * ------------------------------------------------------------------------------
 
+* Every window starts 2.6 ns into a run, when the frequency has settled within
+* 0.2 MHz, or 1.4 ns after a tuning step. The time step follows the expected
+* frequency, so that every run keeps at least 50 steps a cycle.
 let target   = 3.125e9
 let vlo      = 0.55
 let vhi      = 1.25
 let dvk      = 0.025
 let dvc      = 0.05
-let settle   = 6n
-let cycles   = 10
-let last     = cycles + 1
-let tend     = 10.5n
 let nbands   = 32
+let perstep  = 50
+let tfirst   = 2.6e-9
+let tsettle  = 1.4e-9
+let fslow    = 2.6e9
 let flo      = vector(32)*0
 let fhi      = vector(32)*0
 let fails    = vector(1)*0
 let vmidv    = vector(1)*0
 let vsupply  = vector(1)*0
-let flock    = vector(1)*0
-let cmest    = vector(1)*0 + 1.05
+let cmest    = vector(1)*0 + 1.08
+let fexp     = vector(1)*0 + 3.1e9
+let hstep    = vector(1)*0
+let wst      = vector(3)*0
+let fw       = vector(3)*0
+let vw       = vector(3)*0
+let cw       = vector(3)*0
+let nwin     = vector(1)*0
+let ncyc     = vector(1)*0
+let tstop    = vector(1)*0
 
 * ------------------------------------------------------------------------------
-* Mid-rail voltage from the bias block
+* Tank common mode and vmid
 * ------------------------------------------------------------------------------
 
-op
-let vmidv[0] = v(vmid)
-let vsupply[0] = v(vdd)
-destroy all
-
-* ------------------------------------------------------------------------------
-* Tank common mode
-* ------------------------------------------------------------------------------
-
-alterparam band = 0
-alterparam vt = $&vlo
+* vmid and the supply are read at the start of this run. A plain operating
+* point would leave the prescaler's dynamic nodes floating.
+alterparam band = 16
+alterparam va = 0.9
+alterparam vb = 0.9
+alterparam vc = 0.9
+alterparam ta = 100n
+alterparam tb = 200n
 reset
-tran 6.4p $&tend 0 6.4p
+let hstep[0] = floor(1e14/(perstep*fexp))*1e-14
+tran $&hstep 4n 0 $&hstep
+let vmidv[0] = v(vmid)[0]
+let vsupply[0] = v(vdd)[0]
 let cmv = (v(outp) + v(outn))/2
-meas tran cmrun avg cmv from=$&settle to=$&tend > /dev/null
+meas tran cmrun avg cmv from=$&tfirst to=4n > /dev/null
 let cmest[0] = cmrun
 destroy all
 
@@ -135,50 +157,65 @@ destroy all
 * Band sweep at both ends of the tuning range
 * ------------------------------------------------------------------------------
 
-let b = 0
-while b < nbands
+* One run a band, from the lowest frequency up, with vtune stepped from vlo
+* to vhi halfway. Four cycles a window.
+let ncyc[0] = 4
+let nwin[0] = 2
+let b = nbands - 1
+while b >= 0
+  let tstep1 = tfirst + (ncyc + 1)/fslow + 0.1e-9
+  let wst[0] = tfirst
+  let wst[1] = tstep1 + tsettle
+  let tstop[0] = wst[1] + (ncyc + 1)/fslow + 0.05e-9
   alterparam band = $&b
-  let e = 0
-  while e < 2
-    if e = 0
-      let vset = vlo
-    else
-      let vset = vhi
-    end
-    alterparam vt = $&vset
-    alterparam cmset = $&cmest
-    reset
-    tran 6.4p $&tend 0 6.4p
+  alterparam va = $&vlo
+  alterparam vb = $&vhi
+  alterparam vc = $&vhi
+  alterparam ta = $&tstep1
+  alterparam cmset = $&cmest
+  reset
+  let hstep[0] = floor(1e14/(perstep*fexp))*1e-14
+  tran $&hstep $&tstop 0 $&hstep
+
+  let last = ncyc + 1
+  let w = 0
+  while w < nwin
+    let ws = wst[w]
     let t1 = -1
     let t2 = -1
-    meas tran t1 when v(outp)=v(outn) rise=1 from=$&settle > /dev/null
-    meas tran t2 when v(outp)=v(outn) rise=$&last from=$&settle > /dev/null
-    let cmv = (v(outp) + v(outn))/2
-    meas tran cmrun avg cmv from=$&settle to=$&tend > /dev/null
+    meas tran t1 when v(outp)=v(outn) rise=1 from=$&ws > /dev/null
+    meas tran t2 when v(outp)=v(outn) rise=$&last from=$&ws > /dev/null
     if t2 > t1 and t1 > 0
-      let f = cycles/(t2-t1)
-      let cmest[0] = cmrun
+      let fw[w] = ncyc/(t2 - t1)
+      let cmv = (v(outp) + v(outn))/2
+      meas tran cmrun avg cmv from=$&t1 to=$&t2 > /dev/null
+      let cw[w] = cmrun
     else
-      let f = 0
+      let fw[w] = 0
       let fails[0] = fails + 1
     end
-    if e = 0
-      let flo[b] = f
-    else
-      let fhi[b] = f
-    end
-    destroy all
-    let e = e + 1
+    let w = w + 1
   end
-  let b = b + 1
+
+  let flo[b] = fw[0]
+  let fhi[b] = fw[1]
+  if fw[1] > 0
+    let cmest[0] = cw[1]
+    let fexp[0] = 1.03*fw[1]
+  end
+  if fw[1]*hstep > 1/perstep
+    let fails[0] = fails + 1
+  end
+  destroy all
+  let b = b - 1
 end
 
 * ------------------------------------------------------------------------------
-* Band nearest the target at vmid
+* Band nearest the target at vmid, and its tuning gain
 * ------------------------------------------------------------------------------
 
-* The straight-line estimate picks two candidates on either side of the target,
-* and a run of each at vmid decides.
+* The straight-line estimate picks two candidates on either side of the
+* target. A run of each holds vtune at vmid and then 25 mV below and above it.
 let fest = flo + (fhi - flo)*(vmidv - vlo)/(vhi - vlo)
 let err = abs(fest - target)
 let best = 0
@@ -201,93 +238,136 @@ if other < 0
   let other = best + 1
 end
 
-let cand = vector(2)
+let fexp[0] = 1.03*fhi[best]
+if fhi[other] > fhi[best]
+  let fexp[0] = 1.03*fhi[other]
+end
+
+let cand   = vector(2)
 let cand[0] = best
 let cand[1] = other
-let fcand = vector(2)*0
-let pcand = vector(2)*0
+let fcand  = vector(2)*0
+let pcand  = vector(2)*0
+let kcand  = vector(2)*0
+let scand  = vector(2)*0
+let vcand  = vector(6)*0
+let gcand  = vector(6)*0
+let dcand  = vector(2)*0
+let ncyc[0] = 5
+let nwin[0] = 3
 let k = 0
 while k < 2
   let b = cand[k]
+  let vminus = vmidv - dvk
+  let vplus  = vmidv + dvk
+  let tstep1 = tfirst + (ncyc + 1)/fslow + 0.1e-9
+  let tstep2 = tstep1 + tsettle + (ncyc + 1)/fslow + 0.1e-9
+  let wst[0] = tfirst
+  let wst[1] = tstep1 + tsettle
+  let wst[2] = tstep2 + tsettle
+  let tstop[0] = wst[2] + (ncyc + 1)/fslow + 0.05e-9
   alterparam band = $&b
-  alterparam vt = $&vmidv
+  alterparam va = $&vmidv
+  alterparam vb = $&vminus
+  alterparam vc = $&vplus
+  alterparam ta = $&tstep1
+  alterparam tb = $&tstep2
   alterparam cmset = $&cmest
   reset
-  tran 6.4p $&tend 0 6.4p
-  let t1 = -1
-  let t2 = -1
-  meas tran t1 when v(outp)=v(outn) rise=1 from=$&settle > /dev/null
-  meas tran t2 when v(outp)=v(outn) rise=$&last from=$&settle > /dev/null
-  let cmv = (v(outp) + v(outn))/2
-  meas tran cmrun avg cmv from=$&settle to=$&tend > /dev/null
+  let hstep[0] = floor(1e14/(perstep*fexp))*1e-14
+  tran $&hstep $&tstop 0 $&hstep
+
+  let last = ncyc + 1
+  let w = 0
+  while w < nwin
+    let ws = wst[w]
+    let t1 = -1
+    let t2 = -1
+    meas tran t1 when v(outp)=v(outn) rise=1 from=$&ws > /dev/null
+    meas tran t2 when v(outp)=v(outn) rise=$&last from=$&ws > /dev/null
+    if t2 > t1 and t1 > 0
+      let fw[w] = ncyc/(t2 - t1)
+      meas tran vwin avg v(vtune) from=$&t1 to=$&t2 > /dev/null
+      let vw[w] = vwin
+      let cmv = (v(outp) + v(outn))/2
+      meas tran cmrun avg cmv from=$&t1 to=$&t2 > /dev/null
+      let cw[w] = cmrun
+    else
+      let fw[w] = 0
+      let fails[0] = fails + 1
+    end
+    let w = w + 1
+  end
+
+  * supply current, tank swing and the divider's count over the first window
+  let ta1 = wst[0]
+  let tb1 = ta1 + ncyc/fw[0]
   let iosc = 0
-  meas tran iosc avg i(vmosc) from=$&settle to=$&tend > /dev/null
-  if t2 > t1 and t1 > 0 and iosc > 0
-    let fcand[k] = cycles/(t2-t1)
-    let cmest[0] = cmrun
+  let swing = 0
+  let c1 = -1
+  let c2 = -1
+  meas tran iosc avg i(vmosc) from=$&ta1 to=$&tb1 > /dev/null
+  let tank = v(outp) - v(outn)
+  meas tran swing pp tank from=$&ta1 to=$&tb1 > /dev/null
+  let vhalf = vsupply/2
+  meas tran c1 when v(ckpre)=$&vhalf rise=1 from=$&ta1 > /dev/null
+  meas tran c2 when v(ckpre)=$&vhalf rise=3 from=$&ta1 > /dev/null
+  if c2 > c1 and c1 > 0 and iosc > 0 and fw[2] > fw[1]
+    let fcand[k] = fw[0]
+    let pcand[k] = iosc*vsupply
+    let kcand[k] = (fw[2] - fw[1])/(vw[2] - vw[1])
+    let scand[k] = swing
+    let dcand[k] = fw[0]*(c2 - c1)/2
+    let i0 = 3*k
+    let i1 = i0 + 1
+    let i2 = i0 + 2
+    let vcand[i0] = vw[0]
+    let vcand[i1] = vw[1]
+    let vcand[i2] = vw[2]
+    let gcand[i0] = fw[0]
+    let gcand[i1] = fw[1]
+    let gcand[i2] = fw[2]
+    let cmest[0] = cw[0]
   else
     let fails[0] = fails + 1
   end
-  let pcand[k] = iosc*vsupply
+  if fw[0]*hstep > 1/perstep
+    let fails[0] = fails + 1
+  end
   destroy all
   let k = k + 1
 end
+
 let pick = 0
 if abs(fcand[1] - target) < abs(fcand[0] - target)
   let pick = 1
 end
-let bsel = cand[pick]
-let fmid = fcand[pick]
+let bsel  = cand[pick]
+let fmid  = fcand[pick]
 let power = pcand[pick]
-alterparam band = $&bsel
-
-* ------------------------------------------------------------------------------
-* Tuning gain at vmid
-* ------------------------------------------------------------------------------
-
-let vk = vector(2)
-let vk[0] = vmidv - dvk
-let vk[1] = vmidv + dvk
-let fk = vector(2)*0
-let k = 0
-while k < 2
-  let vset = vk[k]
-  alterparam vt = $&vset
-  alterparam cmset = $&cmest
-  reset
-  tran 6.4p $&tend 0 6.4p
-  let t1 = -1
-  let t2 = -1
-  meas tran t1 when v(outp)=v(outn) rise=1 from=$&settle > /dev/null
-  meas tran t2 when v(outp)=v(outn) rise=$&last from=$&settle > /dev/null
-  let cmv = (v(outp) + v(outn))/2
-  meas tran cmrun avg cmv from=$&settle to=$&tend > /dev/null
-  if t2 > t1 and t1 > 0
-    let fk[k] = cycles/(t2-t1)
-    let cmest[0] = cmrun
-  else
-    let fails[0] = fails + 1
-  end
-  destroy all
-  let k = k + 1
-end
-let kvco = (fk[1] - fk[0])/(vk[1] - vk[0])
+let kvco  = kcand[pick]
+let swing_v = scand[pick]
+let div_ratio = dcand[pick]
+let fexp[0] = 1.03*fhi[bsel]
 
 * ------------------------------------------------------------------------------
 * Tuning voltage for the target in that band
 * ------------------------------------------------------------------------------
 
-* Secant on the five known points, then one run there and a last secant
+* Straight lines through the five points that are known, with no run to check
 let vp = vector(5)
 let fp = vector(5)
 let vp[0] = vlo
 let fp[0] = flo[bsel]
-let vp[1] = vk[0]
-let fp[1] = fk[0]
-let vp[2] = vmidv
-let fp[2] = fmid
-let vp[3] = vk[1]
-let fp[3] = fk[1]
+let i0 = 3*pick
+let i1 = i0 + 1
+let i2 = i0 + 2
+let vp[1] = vcand[i1]
+let fp[1] = gcand[i1]
+let vp[2] = vcand[i0]
+let fp[2] = gcand[i0]
+let vp[3] = vcand[i2]
+let fp[3] = gcand[i2]
 let vp[4] = vhi
 let fp[4] = fhi[bsel]
 let j = 0
@@ -300,70 +380,51 @@ while k < 4
 end
 let jn = j + 1
 let vlock = vp[j] + (target - fp[j])*(vp[jn] - vp[j])/(fp[jn] - fp[j])
-alterparam vt = $&vlock
-alterparam cmset = $&cmest
-reset
-tran 6.4p $&tend 0 6.4p
-let t1 = -1
-let t2 = -1
-meas tran t1 when v(outp)=v(outn) rise=1 from=$&settle > /dev/null
-meas tran t2 when v(outp)=v(outn) rise=$&last from=$&settle > /dev/null
-let cmv = (v(outp) + v(outn))/2
-meas tran cmrun avg cmv from=$&settle to=$&tend > /dev/null
-if t2 > t1 and t1 > 0
-  let flock[0] = cycles/(t2-t1)
-  let cmest[0] = cmrun
-else
-  let fails[0] = fails + 1
-end
-destroy all
-if flock < target
-  let vpair = vp[jn]
-  let fpair = fp[jn]
-else
-  let vpair = vp[j]
-  let fpair = fp[j]
-end
-let vlock = vlock + (target - flock)*(vpair - vlock)/(fpair - flock)
 
 * ------------------------------------------------------------------------------
 * Charge per volt on vtune at both ends, while oscillating
 * ------------------------------------------------------------------------------
 
-* A 50 mV step inward at 9 ns. Each window spans whole cycles, so the
-* second-harmonic ripple on vtune drops out of the charge and of the mean, and
-* the small drift current before and after the step is taken out of the charge.
-alterparam tstep = 9n
+* A 50 mV step inward. Each window spans whole cycles, so the second-harmonic
+* ripple on vtune drops out of the charge and of the mean, and the small drift
+* current before and after the step is taken out of the charge.
+alterparam band = $&bsel
+let tcap = tfirst + 9/2.9e9 + 0.1e-9
 let cvt = vector(2)*0
 let k = 0
 while k < 2
   if k = 0
     let vset = vlo
-    let dv = dvc
+    let vnext = vlo + dvc
   else
     let vset = vhi
-    let dv = -dvc
+    let vnext = vhi - dvc
   end
-  alterparam vt = $&vset
-  alterparam vstep = $&dv
+  let wpost = tcap + 2e-9
+  let tstop[0] = wpost + 9/fslow + 0.05e-9
+  alterparam va = $&vset
+  alterparam vb = $&vnext
+  alterparam vc = $&vnext
+  alterparam ta = $&tcap
   alterparam cmset = $&cmest
   reset
-  tran 6.4p 14n 0 6.4p
-  let ta = -1
-  let tb = -1
-  let tc = -1
-  let td = -1
-  meas tran ta when v(outp)=v(outn) rise=1 from=6n > /dev/null
-  meas tran tb when v(outp)=v(outn) rise=8 from=6n > /dev/null
-  meas tran tc when v(outp)=v(outn) rise=1 from=11n > /dev/null
-  meas tran td when v(outp)=v(outn) rise=8 from=11n > /dev/null
-  if ta > 0 and tb > ta and tc > tb and td > tc
-    meas tran qpre integ i(vtune) from=$&ta to=$&tb > /dev/null
-    meas tran qpost integ i(vtune) from=$&tc to=$&td > /dev/null
-    meas tran qall integ i(vtune) from=$&ta to=$&td > /dev/null
-    meas tran vpre avg v(vtune) from=$&ta to=$&tb > /dev/null
-    meas tran vpost avg v(vtune) from=$&tc to=$&td > /dev/null
-    let qstep = qall - qpre*(9n - ta)/(tb - ta) - qpost*(td - 9n)/(td - tc)
+  let hstep[0] = floor(1e14/(perstep*fexp))*1e-14
+  tran $&hstep $&tstop 0 $&hstep
+  let tpa = -1
+  let tpb = -1
+  let tpc = -1
+  let tpd = -1
+  meas tran tpa when v(outp)=v(outn) rise=1 from=$&tfirst > /dev/null
+  meas tran tpb when v(outp)=v(outn) rise=9 from=$&tfirst > /dev/null
+  meas tran tpc when v(outp)=v(outn) rise=1 from=$&wpost > /dev/null
+  meas tran tpd when v(outp)=v(outn) rise=9 from=$&wpost > /dev/null
+  if tpa > 0 and tpb > tpa and tcap > tpb and tpc > tcap and tpd > tpc
+    meas tran qpre integ i(vtune) from=$&tpa to=$&tpb > /dev/null
+    meas tran qpost integ i(vtune) from=$&tpc to=$&tpd > /dev/null
+    meas tran qall integ i(vtune) from=$&tpa to=$&tpd > /dev/null
+    meas tran vpre avg v(vtune) from=$&tpa to=$&tpb > /dev/null
+    meas tran vpost avg v(vtune) from=$&tpc to=$&tpd > /dev/null
+    let qstep = qall - qpre*(tcap - tpa)/(tpb - tpa) - qpost*(tpd - tcap)/(tpd - tpc)
     let cvt[k] = -qstep/(vpost - vpre)
   else
     let fails[0] = fails + 1
@@ -394,6 +455,11 @@ else
   let bnext = bsel - 1
 end
 let bstep = abs((flo[bsel] - flo[bnext]) + (fhi[bsel] - fhi[bnext]))/2
+
+* the divider must halve the tank, or the bench is not loaded as the loop
+if abs(div_ratio - 2) > 0.02
+  let fails[0] = fails + 1
+end
 
 if fails > 0
   echo "vco bench: $&fails measures failed, figures withheld"
@@ -429,6 +495,8 @@ else
   echo "fmid_ghz = $&fmid_ghz"
   echo "vmid_v = $&vmidv"
   echo "vtune_lock_v = $&vlock"
+  echo "tank_swing_v = $&swing_v"
+  echo "divide_ratio = $&div_ratio"
   echo "power_mw = $&power_mw"
 end
 

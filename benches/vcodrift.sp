@@ -1,15 +1,19 @@
 DESQO oscillator testbench, frequency drift over temperature
 * ==============================================================================
-* vcodrift.sp  Frequency drift of one band from -40 to 125 C
+* vcodrift.sp  Band choice and tuning reach from -40 to 125 C
 * ==============================================================================
 
-* band code and tuning voltage of one run, and the tank common mode at which
-* the run starts
+* band code, up to four tuning levels of a run with the times of the steps
+* between them, and the tank common mode at which the run starts
 .param band  = 16
-.param vt    = 0.9
-.param vstep = 0
-.param tstep = 7n
-.param cmset = 1.05
+.param l0    = 0.9
+.param l1    = 0.9
+.param l2    = 0.9
+.param l3    = 0.9
+.param s1    = 100n
+.param s2    = 200n
+.param s3    = 300n
+.param cmset = 1.08
 
 .options method=trap
 
@@ -53,12 +57,12 @@ xdrive4  code4 0 0 vdd vdd  b4                     sky130_fd_sc_hd__buf_2
 * Tuning voltage
 * ------------------------------------------------------------------------------
 
-* 1 kohm source, so vtune settles in about 1 ns after a step
-vtune    vsource  0        pwl(0 {vt} {tstep} {vt} {tstep+100p} {vt+vstep})
-rsource  vsource  vtune    1k
+* 500 ohm source, so vtune settles within 1 ns of a step
+vtune    vsource  0        pwl(0 {l0} {s1} {l0} {s1+50p} {l1} {s2} {l1} {s2+50p} {l2} {s3} {l2} {s3+50p} {l3})
+rsource  vsource  vtune    500
 
 * ------------------------------------------------------------------------------
-* Oscillator, coil and divider load
+* Oscillator with the loop's loads
 * ------------------------------------------------------------------------------
 
 xdut     outp outn vtune b0 b1 b2 b3 b4 ivco vddosc 0   vco
@@ -70,20 +74,24 @@ cload90  ck90     0        200f
 cload180 ck180    0        200f
 cload270 ck270    0        200f
 
-* stand-in for the prescaler clock input
-xpre     ckpre 0 0 vdd vdd  prein                  sky130_fd_sc_hd__inv_4
+vmc      mcset    0        {vdd}
+xmc      mcset 0 0 vdd vdd  mc                     sky130_fd_sc_hd__buf_2
+xpre     ckpre mc divout vdd 0                     prescaler
 
-* The kick is 0.1 V across the coil. Under .ic the coil carries that voltage
-* over its series resistance at the operating point, about 20 mA, which starts
-* the tank close to its final swing. Larger kicks drive the devices far out of
-* range and can stall the time step. The divider ring gets a small offset too.
-* The kick is centred on the tank's mean common mode from the previous run,
-* and the drift-compensation well starts there. That well settles over about
-* 1.5 us, so started anywhere else it would stay put for the whole run.
+* wires of the top level
+cw_outp   outp    0        8f
+cw_outn   outn    0        8f
+cw_vtune  vtune   0        4f
+cw_ckpre  ckpre   0        8f
+cw_divout divout  0        5f
+
+* Kick of 0.1 V centred on the tank's mean common mode from the previous run at
+* the same temperature, where the drift-compensation well starts too (vco.sp)
 .ic v(outp)={cmset+0.05} v(outn)={cmset-0.05} v(xdut.cm)={cmset}
 .ic v(xdiv.i_p)={vdd-0.30} v(xdiv.i_n)={vdd-0.38}
+.ic v(xpre.q1)={vdd} v(xpre.q2)={vdd} v(xpre.r)=0 v(xpre.qa)=0 v(xpre.qb)=0
 
-.save v(outp) v(outn) v(vtune) v(vmid) v(vdd) i(vmosc) i(vtune)
+.save v(outp) v(outn) v(vtune) v(vmid) v(vdd)
 
 .control
 
@@ -96,193 +104,372 @@ xpre     ckpre 0 0 vdd vdd  prein                  sky130_fd_sc_hd__inv_4
 * ------------------------------------------------------------------------------
 
 * A 256-cycle race leaves the chosen band up to 9 MHz from the target, or
-* 17 MHz on a tie
+* 17 MHz on a tie. Windows of four cycles start 2.6 ns into a run or 1.4 ns
+* after a tuning step.
 let target   = 3.125e9
 let select   = 9e6
 let tie      = 17e6
-let dvk      = 0.025
 let vlo      = 0.55
 let vhi      = 1.25
-let settle   = 6n
-let cycles   = 10
-let last     = cycles + 1
-let tend     = 10n
-let nsteps   = 20
+let tcold    = -40
+let thot     = 125
+let ncyc     = 4
+let tfirst   = 2.6e-9
+let tsettle  = 1.4e-9
+let fslow    = 2.9e9
+let hstep    = 6e-12
 let fails    = vector(1)*0
-let fnow     = vector(1)*0
-let cmest    = vector(1)*0 + 1.05
-let vnom     = vector(1)*0
-let code     = vector(1)*0
-let chosen   = vector(1)*0
+let cmcold   = vector(1)*0 + 1.06
+let cmhot    = vector(1)*0 + 1.10
+let lev      = vector(4)*0
+let wst      = vector(4)*0
+let fw       = vector(4)*0
+let cw       = vector(1)*0
+let nlev     = vector(1)*0
+let tstop    = vector(1)*0
+let worsthot  = vector(1)*0 + 1e12
+let worstcold = vector(1)*0 + 1e12
+let worstcool = vector(1)*0 + 1e12
 
 let supplies = vector(3)
 let supplies[0] = 1.71
 let supplies[1] = 1.8
 let supplies[2] = 1.89
 
-let bits = vector(5)
-let bits[0] = 16
-let bits[1] = 8
-let bits[2] = 4
-let bits[3] = 2
-let bits[4] = 1
+let vmcold   = vector(1)*0
+let vmhot    = vector(1)*0
+let runs     = vector(1)*0
 
-* Steps of one supply. Step 0 reads vmid and the tank common mode, steps 1 to 5
-* search the band at vmid as the logic does, and steps 6 and 7 race the result
-* against its neighbour. Steps 13 and 15 only carry the common mode to the new
-* temperature. Tuning voltage codes: 0 vmid, 1 vmid - dvk, 2 vmid + dvk, 3 vlo,
-* 4 vhi.
-let steptemp = vector(20)*0 - 40
-let steptemp[13] = 27
-let steptemp[14] = 27
-let steptemp[15] = 125
-let steptemp[16] = 125
-let steptemp[17] = 125
-let steptemp[18] = 125
-let steptemp[19] = 125
-let stepvt = vector(20)*0
-let stepvt[8]  = 3
-let stepvt[9]  = 1
-let stepvt[11] = 2
-let stepvt[12] = 4
-let stepvt[16] = 1
-let stepvt[18] = 2
-let stepvt[19] = 4
-
-let s = 0
-while s < 3
-  let vsup = supplies[s]
+let isup = 0
+while isup < 3
+  let vsup = supplies[isup]
   alterparam vdd = $&vsup
-  let vnom[0] = vsup/2
-  let code[0] = 0
-  let f = vector(20)*0
+
+  * ----------------------------------------------------------------------------
+  * vmid at both temperatures
+  * ----------------------------------------------------------------------------
+
+  * from the start of a short run, because a plain operating point would
+  * leave the prescaler's dynamic nodes floating
+  reset
+  option temp = $&tcold
+  tran 1p 10p
+  let vmcold[0] = v(vmid)[0]
+  destroy all
+  reset
+  option temp = $&thot
+  tran 1p 10p
+  let vmhot[0] = v(vmid)[0]
+  destroy all
 
   * ----------------------------------------------------------------------------
   * Runs
   * ----------------------------------------------------------------------------
 
-  let step = 0
-  while step < nsteps
-    let bnow = chosen
-    if step = 0
-      let bnow = 16
+  * States: 0 searches the band nearest the target at -40 C and vmid, 1 takes
+  * that band's reach at -40 C, 2 carries the common mode to 125 C, 3 takes the
+  * same band's drift and reach at 125 C, 4 searches the band nearest the
+  * target at 125 C, 5 and 6 take that band's reach at 125 C and at -40 C where
+  * not known yet. Every search run holds vtune at that temperature's vmid, and
+  * the search stops at two neighbours on either side of the target, keeping
+  * the nearer, as the race against the neighbouring band does.
+  let fmc = vector(32)*0
+  let flc = vector(32)*0
+  let fhc = vector(32)*0
+  let fmh = vector(32)*0
+  let flh = vector(32)*0
+  let fhh = vector(32)*0
+  let fdrift = 0
+  let bsearch = 16
+  let bcold = -1
+  let bhot = -1
+  let runs[0] = 0
+  let state = 0
+  while state < 7
+    let need = 1
+    let tnow = tcold
+    let cmstart = cmcold
+    if state = 0
+      let bnow = bsearch
+      let nlev[0] = 1
+      let lev[0] = vmcold
     end
-    if step > 0 and step < 6
-      let bit = step - 1
-      let bnow = code + bits[bit]
+    if state = 1
+      let bnow = bcold
+      let nlev[0] = 3
+      let lev[0] = vmcold
+      let lev[1] = vlo
+      let lev[2] = vhi
     end
-    if step = 6
-      let bnow = code
+    if state = 2
+      let bnow = bcold
+      let nlev[0] = 1
+      let lev[0] = vmhot
     end
-    if step = 7
-      let bnow = code + 1
-      if code > 30
-        let bnow = code - 1
+    if state = 3
+      let bnow = bcold
+      let nlev[0] = 4
+      let lev[0] = vmcold
+      let lev[1] = vmhot
+      let lev[2] = vlo
+      let lev[3] = vhi
+    end
+    if state = 4
+      let bnow = bsearch
+      let nlev[0] = 1
+      let lev[0] = vmhot
+      if fmh[bnow] > 0
+        let need = 0
       end
     end
-    let kind = stepvt[step]
-    let vset = vnom
-    if kind = 1
-      let vset = vnom - dvk
+    if state = 5
+      let bnow = bhot
+      let nlev[0] = 3
+      let lev[0] = vmhot
+      let lev[1] = vlo
+      let lev[2] = vhi
+      if flh[bnow] > 0
+        let need = 0
+      end
     end
-    if kind = 2
-      let vset = vnom + dvk
+    if state = 6
+      let bnow = bhot
+      let nlev[0] = 2
+      let lev[0] = vlo
+      let lev[1] = vhi
+      if flc[bnow] > 0
+        let need = 0
+      end
     end
-    if kind = 3
-      let vset = vlo
+    if state > 1 and state < 6
+      let tnow = thot
+      let cmstart = cmhot
     end
-    if kind = 4
-      let vset = vhi
-    end
-    let tnow = steptemp[step]
 
-    alterparam band = $&bnow
-    alterparam vt = $&vset
-    alterparam cmset = $&cmest
-    reset
-    option temp = $&tnow
-    tran 6.4p $&tend 0 6.4p
-    let t1 = -1
-    let t2 = -1
-    meas tran t1 when v(outp)=v(outn) rise=1 from=$&settle > /dev/null
-    meas tran t2 when v(outp)=v(outn) rise=$&last from=$&settle > /dev/null
-    let cmv = (v(outp) + v(outn))/2
-    meas tran cmrun avg cmv from=$&settle to=$&tend > /dev/null
-    if t2 > t1 and t1 > 0
-      let fnow[0] = cycles/(t2-t1)
-      let cmest[0] = cmrun
+    if need > 0
+      * levels, step times and windows
+      let k = 0
+      while k < 4
+        if k < nlev
+          let wst[k] = tfirst + k*((ncyc + 1)/fslow + 0.1e-9 + tsettle)
+        else
+          let lev[k] = lev[k - 1]
+          let wst[k] = k
+        end
+        let k = k + 1
+      end
+      let last = nlev - 1
+      let tstop[0] = wst[last] + (ncyc + 1)/fslow + 0.05e-9
+      let t1s = wst[1] - tsettle
+      let t2s = wst[2] - tsettle
+      let t3s = wst[3] - tsettle
+      let l0v = lev[0]
+      let l1v = lev[1]
+      let l2v = lev[2]
+      let l3v = lev[3]
+      alterparam band = $&bnow
+      alterparam l0 = $&l0v
+      alterparam l1 = $&l1v
+      alterparam l2 = $&l2v
+      alterparam l3 = $&l3v
+      alterparam s1 = $&t1s
+      alterparam s2 = $&t2s
+      alterparam s3 = $&t3s
+      alterparam cmset = $&cmstart
+      reset
+      option temp = $&tnow
+      tran $&hstep $&tstop 0 $&hstep
+      let runs[0] = runs + 1
+
+      let rises = ncyc + 1
+      let k = 0
+      while k < nlev
+        let ws = wst[k]
+        let t1 = -1
+        let t2 = -1
+        meas tran t1 when v(outp)=v(outn) rise=1 from=$&ws > /dev/null
+        meas tran t2 when v(outp)=v(outn) rise=$&rises from=$&ws > /dev/null
+        if t2 > t1 and t1 > 0
+          let fw[k] = ncyc/(t2 - t1)
+          if k = 0
+            let cmv = (v(outp) + v(outn))/2
+            meas tran cmrun avg cmv from=$&t1 to=$&t2 > /dev/null
+            let cw[0] = cmrun
+          end
+          if fw[k]*hstep > 0.02
+            let fails[0] = fails + 1
+          end
+        else
+          let fw[k] = 0
+          let fails[0] = fails + 1
+        end
+        let k = k + 1
+      end
+      destroy all
+      if tnow = tcold
+        let cmcold[0] = cw
+      else
+        let cmhot[0] = cw
+      end
+    end
+
+    * record this run
+    if state = 0
+      let fmc[bnow] = fw[0]
+    end
+    if state = 1
+      let fmc[bnow] = fw[0]
+      let flc[bnow] = fw[1]
+      let fhc[bnow] = fw[2]
+    end
+    if state = 3
+      let fdrift = fw[0]
+      let fmh[bnow] = fw[1]
+      let flh[bnow] = fw[2]
+      let fhh[bnow] = fw[3]
+      let bsearch = bcold
+    end
+    if state = 4 and need > 0
+      let fmh[bnow] = fw[0]
+    end
+    if state = 5 and need > 0
+      let fmh[bnow] = fw[0]
+      let flh[bnow] = fw[1]
+      let fhh[bnow] = fw[2]
+    end
+    if state = 6 and need > 0
+      let flc[bnow] = fw[0]
+      let fhc[bnow] = fw[1]
+    end
+
+    * next state, searching as the logic does: a higher code is a lower frequency
+    if state = 0 or state = 4
+      if state = 0
+        let fsel = fmc
+      else
+        let fsel = fmh
+      end
+      let chosen = -1
+      if fsel[bnow] > target
+        let bnext = bnow + 1
+      else
+        let bnext = bnow - 1
+      end
+      if bnext < 0 or bnext > 31
+        let chosen = bnow
+      else
+        if fsel[bnext] > 0
+          if (fsel[bnow] - target)*(fsel[bnext] - target) <= 0
+            let chosen = bnow
+            if abs(fsel[bnext] - target) < abs(fsel[bnow] - target)
+              let chosen = bnext
+            end
+          end
+        end
+      end
+      if fsel[bnow] = 0
+        let chosen = bnow
+      end
+      if chosen < 0
+        let bsearch = bnext
+      else
+        if state = 0
+          let bcold = chosen
+          let state = 1
+        else
+          let bhot = chosen
+          let state = 5
+        end
+      end
     else
-      let fnow[0] = 0
+      let state = state + 1
+    end
+    if runs > 20
       let fails[0] = fails + 1
+      let state = 7
     end
-    if step = 0
-      let vnom[0] = v(vmid)[0]
-    end
-    destroy all
-    let f[step] = fnow
-
-    * band search: a higher code is a lower frequency
-    if step > 0 and step < 6
-      if fnow > target
-        let code[0] = bnow
-      end
-    end
-    if step = 7
-      let chosen[0] = code
-      if abs(fnow - target) < abs(f[6] - target)
-        let chosen[0] = bnow
-      end
-    end
-    let step = step + 1
   end
 
   * ----------------------------------------------------------------------------
   * Figures of this supply
   * ----------------------------------------------------------------------------
 
+  * Reach on each side of the search frequency for a tie, with the band chosen
+  * at the same temperature or at the other end of the range
   let tag = floor(vsup*100 + 0.5)
   if fails = 0
-    let f_cold_ghz    = f[10]/1e9
-    let f_room_ghz    = f[14]/1e9
-    let f_hot_ghz     = f[17]/1e9
-    let drift         = f[17] - f[10]
-    let drift_mhz     = drift/1e6
-    let kvco_cold     = (f[11] - f[9])/(2*dvk)
-    let kvco_hot      = (f[18] - f[16])/(2*dvk)
-    let drift_vt_mv   = -1000*drift/((kvco_cold + kvco_hot)/2)
-    let tc_mv_per_k   = drift_vt_mv/(steptemp[17] - steptemp[10])
-    let reach_cold_lo = (f[10] - f[8])/1e6
-    let reach_cold_hi = (f[12] - f[10])/1e6
-    let reach_hot_hi  = (f[19] - f[17])/1e6
-    * upward reach left at 125 C after the drift, with the band chosen low
-    let reach_margin  = reach_hot_hi + drift_mhz - select/1e6
-    let tie_margin    = reach_hot_hi + drift_mhz - tie/1e6
-    * the same at -40 C for a band chosen low at 125 C
-    let cool_margin   = reach_cold_hi - drift_mhz - select/1e6
-    let kvco_cold_mhz = kvco_cold/1e6
-    let kvco_hot_mhz  = kvco_hot/1e6
-    echo "band_$&tag = $&chosen"
-    echo "vmid_v_$&tag = $&vnom"
+    let drift_mhz       = (fdrift - fmc[bcold])/1e6
+    let hot_above_still = (fhh[bhot] - fmh[bhot])/1e6
+    let hot_below_still = (fmh[bhot] - flh[bhot])/1e6
+    let hot_above_warm  = (fhh[bcold] - fmc[bcold])/1e6
+    let hot_below_warm  = (fmc[bcold] - flh[bcold])/1e6
+    let cold_above_still = (fhc[bcold] - fmc[bcold])/1e6
+    let cold_below_still = (fmc[bcold] - flc[bcold])/1e6
+    let cold_above_cool  = (fhc[bhot] - fmh[bhot])/1e6
+    let cold_below_cool  = (fmh[bhot] - flc[bhot])/1e6
+    let reach_hot = hot_above_still
+    if hot_below_still < reach_hot
+      let reach_hot = hot_below_still
+    end
+    if hot_above_warm < reach_hot
+      let reach_hot = hot_above_warm
+    end
+    if hot_below_warm < reach_hot
+      let reach_hot = hot_below_warm
+    end
+    let reach_cold = cold_above_still
+    if cold_below_still < reach_cold
+      let reach_cold = cold_below_still
+    end
+    if cold_above_cool < reach_cold
+      let reach_cold = cold_above_cool
+    end
+    if cold_below_cool < reach_cold
+      let reach_cold = cold_below_cool
+    end
+    let reach_margin = hot_above_warm - select/1e6
+    let tie_margin   = hot_above_warm - tie/1e6
+    let cool_margin  = cold_above_cool - select/1e6
+    if reach_hot < worsthot
+      let worsthot[0] = reach_hot
+    end
+    if reach_cold < worstcold
+      let worstcold[0] = reach_cold
+    end
+    if cool_margin < worstcool
+      let worstcool[0] = cool_margin
+    end
+    let f_cold_ghz = fmc[bcold]/1e9
+    let f_hot_ghz  = fdrift/1e9
+    echo "band_cold_$&tag = $&bcold"
+    echo "band_hot_$&tag = $&bhot"
+    echo "vmid_cold_v_$&tag = $&vmcold"
+    echo "vmid_hot_v_$&tag = $&vmhot"
     echo "f_cold_ghz_$&tag = $&f_cold_ghz"
-    echo "f_room_ghz_$&tag = $&f_room_ghz"
     echo "f_hot_ghz_$&tag = $&f_hot_ghz"
     echo "drift_mhz_$&tag = $&drift_mhz"
-    echo "kvco_cold_mhz_per_v_$&tag = $&kvco_cold_mhz"
-    echo "kvco_hot_mhz_per_v_$&tag = $&kvco_hot_mhz"
-    echo "drift_vtune_mv_$&tag = $&drift_vt_mv"
-    echo "vmid_tc_mv_per_k_$&tag = $&tc_mv_per_k"
-    echo "reach_cold_lo_mhz_$&tag = $&reach_cold_lo"
-    echo "reach_cold_hi_mhz_$&tag = $&reach_cold_hi"
-    echo "reach_hot_hi_mhz_$&tag = $&reach_hot_hi"
+    echo "hot_above_still_mhz_$&tag = $&hot_above_still"
+    echo "hot_below_still_mhz_$&tag = $&hot_below_still"
+    echo "hot_above_warm_mhz_$&tag = $&hot_above_warm"
+    echo "hot_below_warm_mhz_$&tag = $&hot_below_warm"
+    echo "cold_above_still_mhz_$&tag = $&cold_above_still"
+    echo "cold_below_still_mhz_$&tag = $&cold_below_still"
+    echo "cold_above_cool_mhz_$&tag = $&cold_above_cool"
+    echo "cold_below_cool_mhz_$&tag = $&cold_below_cool"
     echo "reach_margin_mhz_$&tag = $&reach_margin"
     echo "tie_margin_mhz_$&tag = $&tie_margin"
     echo "cool_margin_mhz_$&tag = $&cool_margin"
+    echo "runs_$&tag = $&runs"
   end
-  let s = s + 1
+  let isup = isup + 1
 end
 
 if fails > 0
   echo "vcodrift bench: $&fails measures failed, figures withheld"
+else
+  echo "reach_hot_mhz = $&worsthot"
+  echo "reach_cold_mhz = $&worstcold"
+  echo "cool_margin_mhz = $&worstcool"
 end
 
 .endc
