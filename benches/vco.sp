@@ -3,14 +3,16 @@ DESQO oscillator testbench, band and tuning sweep
 * vco.sp  Band coverage, overlap, tuning gain and vtune charge
 * ==============================================================================
 
-* band code, the three tuning levels of a run with the times of the two steps
+* band code, up to four tuning levels of a run with the times of the steps
 * between them, and the tank common mode at which the run starts
 .param band  = 16
 .param va    = 0.9
 .param vb    = 0.9
 .param vc    = 0.9
+.param vd    = 0.9
 .param ta    = 100n
-.param tb    = 100n
+.param tb    = 200n
+.param tc    = 300n
 .param cmset = 1.08
 
 .options method=trap
@@ -56,7 +58,7 @@ xdrive4  code4 0 0 vdd vdd  b4                     sky130_fd_sc_hd__buf_2
 * ------------------------------------------------------------------------------
 
 * 500 ohm source, so vtune settles within 1 ns of a step
-vtune    vsource  0        pwl(0 {va} {ta} {va} {ta+50p} {vb} {tb} {vb} {tb+50p} {vc})
+vtune    vsource  0        pwl(0 {va} {ta} {va} {ta+50p} {vb} {tb} {vb} {tb+50p} {vc} {tc} {vc} {tc+50p} {vd})
 rsource  vsource  vtune    500
 
 * ------------------------------------------------------------------------------
@@ -102,8 +104,10 @@ cw_divout divout  0        5f
 * Settings
 * ------------------------------------------------------------------------------
 
-* Every window starts 2.6 ns into a run, when the frequency has settled within
-* 0.2 MHz, or 1.4 ns after a tuning step. The time step follows the expected
+* The frequency creeps up by about 1 MHz over the first 3 ns of a run, while
+* the amplitude settles, and by 0.1 MHz after 5 ns. The band sweep only needs
+* a few MHz and reads early, and every figure that compares two frequencies
+* within a band reads 5 ns in or later. The time step follows the expected
 * frequency, so that every run keeps at least 50 steps a cycle.
 let target   = 3.125e9
 let vlo      = 0.55
@@ -112,9 +116,8 @@ let dvk      = 0.025
 let dvc      = 0.05
 let nbands   = 32
 let perstep  = 50
-let tfirst   = 2.6e-9
-let tsettle  = 1.4e-9
-let fslow    = 2.6e9
+let tearly   = 2.0e-9
+let tlate    = 5.0e-9
 let flo      = vector(32)*0
 let fhi      = vector(32)*0
 let fails    = vector(1)*0
@@ -122,11 +125,12 @@ let vmidv    = vector(1)*0
 let vsupply  = vector(1)*0
 let cmest    = vector(1)*0 + 1.08
 let fexp     = vector(1)*0 + 3.1e9
+let fmin     = vector(1)*0 + 2.6e9
 let hstep    = vector(1)*0
-let wst      = vector(3)*0
-let fw       = vector(3)*0
-let vw       = vector(3)*0
-let cw       = vector(3)*0
+let wst      = vector(4)*0
+let fw       = vector(4)*0
+let vw       = vector(4)*0
+let cw       = vector(4)*0
 let nwin     = vector(1)*0
 let ncyc     = vector(1)*0
 let tstop    = vector(1)*0
@@ -138,18 +142,13 @@ let tstop    = vector(1)*0
 * vmid and the supply are read at the start of this run. A plain operating
 * point would leave the prescaler's dynamic nodes floating.
 alterparam band = 16
-alterparam va = 0.9
-alterparam vb = 0.9
-alterparam vc = 0.9
-alterparam ta = 100n
-alterparam tb = 200n
 reset
 let hstep[0] = floor(1e14/(perstep*fexp))*1e-14
 tran $&hstep 4n 0 $&hstep
 let vmidv[0] = v(vmid)[0]
 let vsupply[0] = v(vdd)[0]
 let cmv = (v(outp) + v(outn))/2
-meas tran cmrun avg cmv from=$&tfirst to=4n > /dev/null
+meas tran cmrun avg cmv from=2.6n to=4n > /dev/null
 let cmest[0] = cmrun
 destroy all
 
@@ -158,20 +157,24 @@ destroy all
 * ------------------------------------------------------------------------------
 
 * One run a band, from the lowest frequency up, with vtune stepped from vlo
-* to vhi halfway. Four cycles a window.
-let ncyc[0] = 4
+* to vhi halfway. Three cycles a window.
+let ncyc[0] = 3
 let nwin[0] = 2
 let b = nbands - 1
 while b >= 0
-  let tstep1 = tfirst + (ncyc + 1)/fslow + 0.1e-9
-  let wst[0] = tfirst
-  let wst[1] = tstep1 + tsettle
-  let tstop[0] = wst[1] + (ncyc + 1)/fslow + 0.05e-9
+  let span = (ncyc + 1)/fmin
+  let tstep1 = tearly + span + 0.1e-9
+  let wst[0] = tearly
+  let wst[1] = tstep1 + 1e-9
+  let tstop[0] = wst[1] + span + 0.05e-9
   alterparam band = $&b
   alterparam va = $&vlo
   alterparam vb = $&vhi
   alterparam vc = $&vhi
+  alterparam vd = $&vhi
   alterparam ta = $&tstep1
+  alterparam tb = 200n
+  alterparam tc = 300n
   alterparam cmset = $&cmest
   reset
   let hstep[0] = floor(1e14/(perstep*fexp))*1e-14
@@ -202,6 +205,7 @@ while b >= 0
   if fw[1] > 0
     let cmest[0] = cw[1]
     let fexp[0] = 1.03*fw[1]
+    let fmin[0] = 0.98*fw[0]
   end
   if fw[1]*hstep > 1/perstep
     let fails[0] = fails + 1
@@ -242,6 +246,10 @@ let fexp[0] = 1.03*fhi[best]
 if fhi[other] > fhi[best]
   let fexp[0] = 1.03*fhi[other]
 end
+let fmin[0] = 0.97*flo[best]
+if flo[other] < flo[best]
+  let fmin[0] = 0.97*flo[other]
+end
 
 let cand   = vector(2)
 let cand[0] = best
@@ -250,9 +258,9 @@ let fcand  = vector(2)*0
 let pcand  = vector(2)*0
 let kcand  = vector(2)*0
 let scand  = vector(2)*0
+let dcand  = vector(2)*0
 let vcand  = vector(6)*0
 let gcand  = vector(6)*0
-let dcand  = vector(2)*0
 let ncyc[0] = 5
 let nwin[0] = 3
 let k = 0
@@ -260,18 +268,21 @@ while k < 2
   let b = cand[k]
   let vminus = vmidv - dvk
   let vplus  = vmidv + dvk
-  let tstep1 = tfirst + (ncyc + 1)/fslow + 0.1e-9
-  let tstep2 = tstep1 + tsettle + (ncyc + 1)/fslow + 0.1e-9
-  let wst[0] = tfirst
-  let wst[1] = tstep1 + tsettle
-  let wst[2] = tstep2 + tsettle
-  let tstop[0] = wst[2] + (ncyc + 1)/fslow + 0.05e-9
+  let span = (ncyc + 1)/fmin
+  let tstep1 = tlate + span + 0.1e-9
+  let tstep2 = tstep1 + 1.4e-9 + span + 0.1e-9
+  let wst[0] = tlate
+  let wst[1] = tstep1 + 1.4e-9
+  let wst[2] = tstep2 + 1.4e-9
+  let tstop[0] = wst[2] + span + 0.05e-9
   alterparam band = $&b
   alterparam va = $&vmidv
   alterparam vb = $&vminus
   alterparam vc = $&vplus
+  alterparam vd = $&vplus
   alterparam ta = $&tstep1
   alterparam tb = $&tstep2
+  alterparam tc = 300n
   alterparam cmset = $&cmest
   reset
   let hstep[0] = floor(1e14/(perstep*fexp))*1e-14
@@ -348,7 +359,99 @@ let power = pcand[pick]
 let kvco  = kcand[pick]
 let swing_v = scand[pick]
 let div_ratio = dcand[pick]
+
+* ------------------------------------------------------------------------------
+* Reach and charge per volt on vtune in that band
+* ------------------------------------------------------------------------------
+
+* One run steps vtune from vlo 50 mV inward, then to vhi and 50 mV inward.
+* Each window spans eight whole cycles, so the second-harmonic ripple on vtune
+* drops out of the charge and of the mean, and the small drift current before
+* and after each 50 mV step is taken out of its charge.
 let fexp[0] = 1.03*fhi[bsel]
+let fmin[0] = 0.97*flo[bsel]
+let ncyc[0] = 8
+let span = (ncyc + 1)/fmin
+let tstep1 = tlate + span + 0.1e-9
+let tstep2 = tstep1 + 2e-9 + span + 0.1e-9
+let tstep3 = tstep2 + 2e-9 + span + 0.1e-9
+let wst[0] = tlate
+let wst[1] = tstep1 + 2e-9
+let wst[2] = tstep2 + 2e-9
+let wst[3] = tstep3 + 2e-9
+let tstop[0] = wst[3] + span + 0.05e-9
+let vlonext = vlo + dvc
+let vhinext = vhi - dvc
+let freach = vector(2)*0
+let cvt = vector(2)*0
+alterparam band = $&bsel
+alterparam va = $&vlo
+alterparam vb = $&vlonext
+alterparam vc = $&vhi
+alterparam vd = $&vhinext
+alterparam ta = $&tstep1
+alterparam tb = $&tstep2
+alterparam tc = $&tstep3
+alterparam cmset = $&cmest
+reset
+let hstep[0] = floor(1e14/(perstep*fexp))*1e-14
+tran $&hstep $&tstop 0 $&hstep
+
+let tw = vector(8)*0
+let last = ncyc + 1
+let w = 0
+while w < 4
+  let ws = wst[w]
+  let t1 = -1
+  let t2 = -1
+  meas tran t1 when v(outp)=v(outn) rise=1 from=$&ws > /dev/null
+  meas tran t2 when v(outp)=v(outn) rise=$&last from=$&ws > /dev/null
+  if t2 > t1 and t1 > 0
+    let fw[w] = ncyc/(t2 - t1)
+    meas tran vwin avg v(vtune) from=$&t1 to=$&t2 > /dev/null
+    let vw[w] = vwin
+    let j0 = 2*w
+    let j1 = j0 + 1
+    let tw[j0] = t1
+    let tw[j1] = t2
+  else
+    let fw[w] = 0
+    let fails[0] = fails + 1
+  end
+  let w = w + 1
+end
+
+if fails = 0
+  let freach[0] = fw[0]
+  let freach[1] = fw[2]
+  let vstep = vector(2)
+  let vstep[0] = tstep1
+  let vstep[1] = tstep3
+  let k = 0
+  while k < 2
+    let j0 = 4*k
+    let j1 = j0 + 1
+    let j2 = j0 + 2
+    let j3 = j0 + 3
+    let tpa = tw[j0]
+    let tpb = tw[j1]
+    let tpc = tw[j2]
+    let tpd = tw[j3]
+    let tcap = vstep[k]
+    let qpre = 0
+    let qpost = 0
+    let qall = 0
+    meas tran qpre integ i(vtune) from=$&tpa to=$&tpb > /dev/null
+    meas tran qpost integ i(vtune) from=$&tpc to=$&tpd > /dev/null
+    meas tran qall integ i(vtune) from=$&tpa to=$&tpd > /dev/null
+    let i0 = 2*k
+    let i1 = i0 + 1
+    let qstep = qall - qpre*(tcap - tpa)/(tpb - tpa) - qpost*(tpd - tcap)/(tpd - tpc)
+    let cvt[k] = -qstep/(vw[i1] - vw[i0])
+    let k = k + 1
+  end
+end
+destroy all
 
 * ------------------------------------------------------------------------------
 * Tuning voltage for the target in that band
@@ -357,11 +460,11 @@ let fexp[0] = 1.03*fhi[bsel]
 * Straight lines through the five points that are known, with no run to check
 let vp = vector(5)
 let fp = vector(5)
-let vp[0] = vlo
-let fp[0] = flo[bsel]
 let i0 = 3*pick
 let i1 = i0 + 1
 let i2 = i0 + 2
+let vp[0] = vlo
+let fp[0] = freach[0]
 let vp[1] = vcand[i1]
 let fp[1] = gcand[i1]
 let vp[2] = vcand[i0]
@@ -369,7 +472,7 @@ let fp[2] = gcand[i0]
 let vp[3] = vcand[i2]
 let fp[3] = gcand[i2]
 let vp[4] = vhi
-let fp[4] = fhi[bsel]
+let fp[4] = freach[1]
 let j = 0
 let k = 0
 while k < 4
@@ -380,58 +483,6 @@ while k < 4
 end
 let jn = j + 1
 let vlock = vp[j] + (target - fp[j])*(vp[jn] - vp[j])/(fp[jn] - fp[j])
-
-* ------------------------------------------------------------------------------
-* Charge per volt on vtune at both ends, while oscillating
-* ------------------------------------------------------------------------------
-
-* A 50 mV step inward. Each window spans whole cycles, so the second-harmonic
-* ripple on vtune drops out of the charge and of the mean, and the small drift
-* current before and after the step is taken out of the charge.
-alterparam band = $&bsel
-let tcap = tfirst + 9/2.9e9 + 0.1e-9
-let cvt = vector(2)*0
-let k = 0
-while k < 2
-  if k = 0
-    let vset = vlo
-    let vnext = vlo + dvc
-  else
-    let vset = vhi
-    let vnext = vhi - dvc
-  end
-  let wpost = tcap + 2e-9
-  let tstop[0] = wpost + 9/fslow + 0.05e-9
-  alterparam va = $&vset
-  alterparam vb = $&vnext
-  alterparam vc = $&vnext
-  alterparam ta = $&tcap
-  alterparam cmset = $&cmest
-  reset
-  let hstep[0] = floor(1e14/(perstep*fexp))*1e-14
-  tran $&hstep $&tstop 0 $&hstep
-  let tpa = -1
-  let tpb = -1
-  let tpc = -1
-  let tpd = -1
-  meas tran tpa when v(outp)=v(outn) rise=1 from=$&tfirst > /dev/null
-  meas tran tpb when v(outp)=v(outn) rise=9 from=$&tfirst > /dev/null
-  meas tran tpc when v(outp)=v(outn) rise=1 from=$&wpost > /dev/null
-  meas tran tpd when v(outp)=v(outn) rise=9 from=$&wpost > /dev/null
-  if tpa > 0 and tpb > tpa and tcap > tpb and tpc > tcap and tpd > tpc
-    meas tran qpre integ i(vtune) from=$&tpa to=$&tpb > /dev/null
-    meas tran qpost integ i(vtune) from=$&tpc to=$&tpd > /dev/null
-    meas tran qall integ i(vtune) from=$&tpa to=$&tpd > /dev/null
-    meas tran vpre avg v(vtune) from=$&tpa to=$&tpb > /dev/null
-    meas tran vpost avg v(vtune) from=$&tpc to=$&tpd > /dev/null
-    let qstep = qall - qpre*(tcap - tpa)/(tpb - tpa) - qpost*(tpd - tcap)/(tpd - tpc)
-    let cvt[k] = -qstep/(vpost - vpre)
-  else
-    let fails[0] = fails + 1
-  end
-  destroy all
-  let k = k + 1
-end
 
 * ------------------------------------------------------------------------------
 * Figures
@@ -476,8 +527,8 @@ else
     let cvt_max_ff   = cvt_hi_ff
   end
   let kvco_per_cvt   = kvco_mhz_per_v/(cvt_max_ff/1000)
-  let reach_lo_mhz   = (fmid - flo[bsel])/1e6
-  let reach_hi_mhz   = (fhi[bsel] - fmid)/1e6
+  let reach_lo_mhz   = (fmid - freach[0])/1e6
+  let reach_hi_mhz   = (freach[1] - fmid)/1e6
   let step_mhz       = bstep/1e6
   let fmid_ghz       = fmid/1e9
   let power_mw       = power*1e3

@@ -104,8 +104,9 @@ cw_divout divout  0        5f
 * ------------------------------------------------------------------------------
 
 * A 256-cycle race leaves the chosen band up to 9 MHz from the target, or
-* 17 MHz on a tie. Windows of four cycles start 2.6 ns into a run or 1.4 ns
-* after a tuning step.
+* 17 MHz on a tie. Windows of four cycles start 1.4 ns after a tuning step,
+* and 5 ns into a run whose figures are compared (2.6 ns for a search run),
+* because the frequency creeps up by about 1 MHz while the amplitude settles.
 let target   = 3.125e9
 let select   = 9e6
 let tie      = 17e6
@@ -114,7 +115,8 @@ let vhi      = 1.25
 let tcold    = -40
 let thot     = 125
 let ncyc     = 4
-let tfirst   = 2.6e-9
+let tearly   = 2.6e-9
+let tlate    = 5.0e-9
 let tsettle  = 1.4e-9
 let fslow    = 2.9e9
 let hstep    = 6e-12
@@ -248,6 +250,10 @@ while isup < 3
 
     if need > 0
       * levels, step times and windows
+      let tfirst = tlate
+      if state = 0 or state = 2 or state = 4
+        let tfirst = tearly
+      end
       let k = 0
       while k < 4
         if k < nlev
