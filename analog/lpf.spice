@@ -4,19 +4,14 @@
 
 * Sizing, from the open loop T(s) = Icp Kvco Z(s) / (s N) with Icp = 20 uA,
 * N = 31.25 and Z the filter with C2 taken as the whole vtune node. The
-* oscillator bench at the typical corner gives Kvco = 85.8 MHz/V at the lock
-* point and 241 fF on vtune at the low end of the tune range. The pump, R1, the
-* hold switches and the wire add about 28 fF, so C2 = 269 fF. A crossover of
-* 1.0 MHz with the zero at a sixth of it (R1 C1 = 6 / wc) solves to
-* R1 = 118 kohm and C1 = 8.1 pF. The zero then sits at 167 kHz, the second
-* pole 1 / (2 pi R1 C2) at 5.0 MHz and the phase margin at 70 degrees. The
-* vtune node is large enough, so no separate C2 is placed.
-
-* With the varactor wells' junctions to the substrate the oscillator bench
-* reads 271 fF at the low end, so C2 is about 297 fF and the second pole
-* falls to 4.5 MHz, 4.5 times the crossover. Kvco over C2 is then below the
-* 350 MHz/V per pF that five times needs, so no R1 and C1 meet both the
-* crossover and the pole; they are kept until the oscillator is reworked.
+* oscillator bench at the typical corner gives Kvco = 108 MHz/V at vmid and
+* 302 fF on vtune at the low end of the tune range, the top level's wire
+* included. The pump, R1 and the hold switches add about 24 fF, so
+* C2 = 326 fF. A crossover of 1.0 MHz with the zero at a sixth of it
+* (R1 C1 = 6 / wc) solves to R1 = 94.1 kohm and C1 = 10.15 pF. The zero then
+* sits at 167 kHz, the second pole at 5.4 MHz (5.2 MHz for R1 and C2 alone)
+* and the phase margin at 70 degrees. The vtune node is large enough, so no
+* separate C2 is placed.
 
 .subckt lpf vtune hold vmid vss
 
@@ -25,11 +20,11 @@
 * ------------------------------------------------------------------------------
 
 * R1 has the width of the bias resistor, so Icp times R1 holds over corners
-xr1      vtune  zero   vss  sky130_fd_pr__res_xhigh_po  w=1.41  l=79.85
+xr1      vtune  zero   vss  sky130_fd_pr__res_xhigh_po  w=1.41  l=63.67
 
 * MIM rather than MOS, because a MOS capacitor loses its inversion charge
 * across the 0.5 to 1.3 V tune range
-xc1      zero   vss    sky130_fd_pr__cap_mim_m3_1  w=63.49  l=63.49
+xc1      zero   vss    sky130_fd_pr__cap_mim_m3_1  w=71.10  l=71.10
 
 * ------------------------------------------------------------------------------
 * Hold switch
