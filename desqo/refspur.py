@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import resource
 import sys
 
 import numpy as np
@@ -145,7 +146,7 @@ def oscillator_deck(setting):
 
 def oscillator_gain(setting):
     """Kvco at the target frequency, the band's frequency at half the supply, and the tank common mode."""
-    done = run(setting, "refspur_osc", "DESQO reference spur, oscillator gain", oscillator_deck(setting))
+    run(setting, "refspur_osc", "DESQO reference spur, oscillator gain", oscillator_deck(setting))
     time, wave = measure.read_columns(setting.folder / "refspur_osc.txt", ["outp", "outn"])
     tank = wave["outp"] - wave["outn"]
     low, high = (tank_frequency(time, tank, *window) for window in OSC_WINDOWS)
@@ -155,7 +156,7 @@ def oscillator_gain(setting):
     late = time >= OSC_WINDOWS[1][0]
     common = float(np.mean((wave["outp"][late] + wave["outn"][late]) / 2))
     kvco = (high - low) / TUNE_STEP * (TARGET_HZ / middle) ** 3
-    return kvco, middle, common, done.cpu_seconds
+    return kvco, middle, common
 
 
 # ------------------------------------------------------------------------------
@@ -270,7 +271,7 @@ def locked_ripple(setting, common):
     skew = measure.pair_edges(edges[-1:], measure.crossings(time, wave["fb"], setting.vdd / 2), PERIOD)
     found |= {"ripple_v": largest_ripple(time, wave["vtune"], edges[-2:], 2e-9, PERIOD), "skew_ps": float(skew[-1]) * 1e12,
               "vtune_v": float(np.mean(wave["vtune"][time >= edges[-1] - 2e-9]))}
-    return found, done.cpu_seconds
+    return found
 
 
 # ------------------------------------------------------------------------------
@@ -280,8 +281,8 @@ def locked_ripple(setting, common):
 def main():
     try:
         setting = Setting.from_environment()
-        kvco, frequency, common, osc_cpu = oscillator_gain(setting)
-        found, lock_cpu = locked_ripple(setting, common)
+        kvco, frequency, common = oscillator_gain(setting)
+        found = locked_ripple(setting, common)
         spur = spur_dbc(found["ripple_v"], kvco)
     except (SpiceError, SpurError, measure.MeasureError) as error:
         print(f"refspur: {error}", file=sys.stderr)
@@ -294,9 +295,8 @@ def main():
     print(f"vtune_v = {found['vtune_v']:.4f}")
     print(f"ripple_uv = {found['ripple_v'] * 1e6:.3f}")
     print(f"spur_dbc = {spur:.2f}")
-    for name, seconds in (("osc_cpu_s", osc_cpu), ("lock_cpu_s", lock_cpu)):
-        if seconds is not None:
-            print(f"{name} = {seconds:.1f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"ngspice_cpu_s = {used.ru_utime + used.ru_stime:.1f}")
     return 0
 
 
