@@ -225,10 +225,36 @@ schematic unless a note says otherwise.
    The detector's complement outputs match the true outputs on their turn-on edge only at
    typical: they come 9 ps early at fast and 21 ps late at slow, and trail by 80 to 108 ps at
    reset. The spread shows as lock offset (2 to 13 ps over corners in the pfd bench), which is
-   within the flop's trim. It is open. A driver that holds the match over corners is still to
-   be designed.
+   within the flop's trim. Note 8.8 closes it.
 
 8.7 Bias start-up check that passed a dead reference
    The bias bench's start-up figure was the supply where icp reached half its settled value,
    so a reference that never started, with icp at 2 pA, also passed. The threshold now has a
    1 uA floor, and a dead reference gives no figure.
+
+8.8 Complements trailing at reset
+   The complements rose 80 to 108 ps after the true outputs at reset (design review, finding
+   L3). The detector bench, fed from a copy of the reference buffer with 27 ps edges, read a
+   lock offset of +6.7 ps at typical, while the loop locked at -15.5 ps (typical) to
+   -18.8 ps (slow). Runs with fb taken from the DTC (82 ps from 20 to 80%) showed that the
+   down flop then fires about 14 ps later, which accounts for most of that gap. The
+   complements' own error was small only because two errors cancelled. Both down switches
+   were off near the crossing, so the nfet output switch followed its floating source node
+   down and drew about 1.7 fC a cycle from vtune, and the late up complement added about as
+   much up charge. Each flop output now feeds a true and a complement line of matched delay,
+   the output switch gates take the OR of a line and its copy delayed by two inverters, and
+   the dump switch gates take the AND. On both sides the output switch closes before its
+   dump switch opens and opens after it closes, so no switch node floats while an output
+   switch conducts. The detector bench now takes fb from the DTC at mid code and reads every
+   offset against the measured feedback skew. It gives lock offsets of +1.46, +2.92 and
+   +0.54 ps at typical, slow and fast, with gain_small 1.063, 1.046 and 1.083.
+
+8.9 Matched complements alone
+   A first repair matched each complement to its true output within 2 ps at mid-rail. Both
+   switches of a pair were then off near every crossing, and the nfet output switch drew
+   1.2 to 2.1 fC a cycle more than the up side (pump runs at typical with both clocks from
+   buffer copies). The nested switch windows of note 8.8 replaced it.
+
+8.10 Stall on a shifted feedback source
+   Moving the detector bench's feedback drive by the td of its PWL source stopped ngspice
+   with "timestep too small" at a PWL corner. The bench moves the reference pulse instead.
