@@ -22,7 +22,7 @@ TUNE_STEP = 0.1
 OSC_STEP = 6.4e-12
 PUMP_STEP = 5e-12
 PROBE = 10e-12
-LOCKED_CYCLES = 4
+LOCKED_CYCLES = 2
 COMMON_MODE_GUESS = 1.05
 
 
@@ -117,8 +117,8 @@ def transient(stop, step):
 # The oscillator runs at band 16 with its divider loads, and vtune steps from 50 mV
 # below half the supply to 50 mV above at STEP_AT. Kvco follows f cubed, so it is
 # scaled from that band to the target frequency.
-OSC_WINDOWS = ((4e-9, 10e-9), (12e-9, 18e-9))
-STEP_AT = 10e-9
+OSC_WINDOWS = ((3.5e-9, 7.5e-9), (9.5e-9, 13.5e-9))
+STEP_AT = 8e-9
 
 
 def oscillator_deck(setting):
@@ -270,7 +270,9 @@ def locked_ripple(setting, common):
         raise SpurError(f"the locked run holds only {edges.size} whole reference cycles")
     skew = measure.pair_edges(edges[-1:], measure.crossings(time, wave["fb"], setting.vdd / 2), PERIOD)
     found |= {"ripple_v": largest_ripple(time, wave["vtune"], edges[-2:], 2e-9, PERIOD), "skew_ps": float(skew[-1]) * 1e12,
-              "vtune_v": float(np.mean(wave["vtune"][time >= edges[-1] - 2e-9]))}
+              "vtune_v": float(np.mean(wave["vtune"][time >= edges[-1] - 2e-9])),
+              "drift_v": float(np.interp(edges[-1] + PERIOD - 2e-9, time, wave["vtune"])
+                               - np.interp(edges[-1] - 2e-9, time, wave["vtune"]))}
     return found
 
 
@@ -293,6 +295,7 @@ def main():
     print(f"lock_offset_ps = {found['lock_offset_ps']:.2f}")
     print(f"locked_skew_ps = {found['skew_ps']:.2f}")
     print(f"vtune_v = {found['vtune_v']:.4f}")
+    print(f"vtune_drift_uv = {found['drift_v'] * 1e6:.2f}")
     print(f"ripple_uv = {found['ripple_v'] * 1e6:.3f}")
     print(f"spur_dbc = {spur:.2f}")
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
