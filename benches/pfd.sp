@@ -22,8 +22,10 @@ xrefbuf refin  ref  vdd 0 refbuf
 
 * The feedback edge comes from the DTC at mid code, driven through kit
 * inverters as the prescaler drives it. After one cycle to settle, its edges
-* move by -100, -20, -5, 0, 5, 20 and 100 ps, one cycle each. The DTC's delay differs by corner, so a first short run finds it
-* and refdelay moves the reference onto the feedback edge of offset 0.
+* move by -100, -20, -5, 0, 5, 20 and 100 ps, one cycle each. The DTC's delay
+* differs by corner, so a first short run finds it and refdelay moves the
+* reference onto the feedback edge of offset 0. Every figure is then read
+* against the skew measured at the detector's pins.
 vfb    fbsrc   0  pwl(
 + 0 0 4.9000n 0 4.9500n {vdd} 9.9000n {vdd} 9.9500n 0 14.9000n 0
 + 14.9500n {vdd} 19.9000n {vdd} 19.9500n 0 24.9800n 0 25.0300n {vdd}

@@ -186,8 +186,7 @@ def feedback_source(cycles):
     return lines + [line + " )"]
 
 
-def pump_deck(setting, kvco_common):
-    common = kvco_common
+def pump_deck(setting, common):
     cycles = LOCKED_CYCLES + 1
     mid = setting.vdd / 2
     trims = [line for index, bit in enumerate(bits(PUMP_TRIM, 3)) for line in driven(f"t{index}", bit)]
