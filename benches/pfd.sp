@@ -75,13 +75,13 @@ vtune  vtune  0  0.9
 * Alignment
 * ------------------------------------------------------------------------------
 
-tran 2p 8n 0 5p
+tran 2p 8.0025n 0 5p
 let half = v(vdd)[0]/2
 meas tran fb_first  when v(fb)=$&half rise=1
 meas tran ref_first when v(ref)=$&half rise=1
 let delay = 1e-12*floor(1e12*(5e-9 + (fb_first - ref_first) + 0.1e-9))
 let start = delay + 9e-9
-let stop = delay + 80e-9
+let stop = 5e-12*(floor((delay + 80e-9)/5e-12) + 0.5)
 set start = "$&start"
 set stop = "$&stop"
 alterparam refdelay = $&delay
@@ -92,7 +92,6 @@ reset
 * ------------------------------------------------------------------------------
 
 tran 2p $stop 0 5p
-rusage totcputime
 let half = v(vdd)[0]/2
 let start = $start
 let skew = vector(7)
