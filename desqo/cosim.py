@@ -26,14 +26,14 @@ WRAPPER = """\
 `timescale 1ns / 1ps
 
 module {top} (
-    input  logic [1:0]  inputs,
+    input  logic [{top_input}:0]  inputs,
     output logic [10:0] outputs
 );
 
     frac_accum accum (
         .clk          (inputs[1]),
         .rst_n        (inputs[0]),
-        .frac         (16'd{frac}),
+        .frac         ({frac_source}),
         .k            (16'd{k}),
         .integer_mode (1'b{integer_mode}),
         .hold_code    (10'd{hold_code}),
@@ -45,7 +45,8 @@ endmodule
 """
 
 # d_cosim hands vector bits to Icarus most significant first, so the node lists
-# below run from inputs[1] and outputs[10] down.
+# below run from the top input bit and outputs[10] down. With a ratio step the
+# third input, inputs[2], selects the second frac word.
 # The adc_bridge and d_cosim delays are 1 ps. With 10 ps in d_cosim, ngspice 45 stopped
 # with "timestep too small" at the typical corner, and with 5 or 10 ps in the adc_bridge
 # the Icarus shim reported time reversals at one corner or another. 1 and 2 ps ran clean
@@ -55,35 +56,47 @@ NETLIST = """\
 .model accum_adc adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p
 .model accum_vvp d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=1p
 .model accum_dac dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=50p t_fall=50p
-aaccum_in  [refck_logic rstn_logic] [accum_clk accum_rstn] accum_adc
-aaccum     [accum_clk accum_rstn] [{digital}] accum_vvp
+aaccum_in  [{analog_in}] [{digital_in}] accum_adc
+aaccum     [{digital_in}] [{digital}] accum_vvp
 aaccum_out [{digital}] [{raw}] accum_dac
 {buffers}
 """
 
 
-def accumulator(folder, frac, k, integer_mode=False, hold_code=0, vdd="vdd", vss="vss"):
+def accumulator(folder, frac, k, integer_mode=False, hold_code=0, vdd="vdd", vss="vss", step_frac=None):
     """Compile frac_accum with fixed settings into folder and return the SPICE text for it.
 
     k is the DTC gain in LSB per ckpre period. The text reads the analog nodes refck_logic and
     rstn_logic and drives c0..c9 and mc through kit buffers supplied from the nodes vdd and vss.
-    The bridges take their levels from the parameter vdd. ngspice must run in folder, because
-    the compiled file is named relative to it.
+    With step_frac, it also reads frac_select_logic, and frac is step_frac while that node is
+    high. The bridges take their levels from the parameter vdd. ngspice must run in folder,
+    because the compiled file is named relative to it.
     """
     folder = Path(folder).resolve()
     frac, hold_code, k_word = operator.index(frac), operator.index(hold_code), round(k * 64)
     if not 0 <= frac <= 0xFFFF or not 0 <= k_word <= 0xFFFF or not 0 <= hold_code <= 1023:
         raise ValueError(f"frac {frac}, k {k} or hold code {hold_code} out of range")
+    if step_frac is not None:
+        step_frac = operator.index(step_frac)
+        if not 0 <= step_frac <= 0xFFFF:
+            raise ValueError(f"step frac {step_frac} out of range")
 
     # Each setting gets its own files, and the compiled file is moved into place whole,
     # because runs side by side can share a folder while ngspice is loading it.
     mode = int(bool(integer_mode))
     stem = f"accum_{frac}_{k_word}_{mode}_{hold_code}"
+    analog_in, digital_in = ["refck_logic", "rstn_logic"], ["accum_clk", "accum_rstn"]
+    frac_source = f"16'd{frac}"
+    if step_frac is not None:
+        stem += f"_to_{step_frac}"
+        analog_in, digital_in = ["frac_select_logic", *analog_in], ["accum_select", *digital_in]
+        frac_source = f"inputs[2] ? 16'd{step_frac} : 16'd{frac}"
     folder.mkdir(parents=True, exist_ok=True)
     vvp = folder / f"{stem}.vvp"
     with tempfile.TemporaryDirectory(dir=folder) as scratch:
         source = Path(scratch) / f"{stem}.sv"
-        source.write_text(WRAPPER.format(top=TOP, frac=frac, k=k_word, integer_mode=mode, hold_code=hold_code))
+        source.write_text(WRAPPER.format(top=TOP, top_input=len(digital_in) - 1, frac_source=frac_source, k=k_word,
+                                          integer_mode=mode, hold_code=hold_code))
         compiled = Path(scratch) / vvp.name
         result = subprocess.run(["iverilog", "-g2012", "-s", TOP, "-o", str(compiled), str(source), str(RTL)],
                                 capture_output=True, text=True)
@@ -98,8 +111,9 @@ def accumulator(folder, frac, k, integer_mode=False, hold_code=0, vdd="vdd", vss
     # The file goes in by its own name, which is lowercase, relative to the run folder.
     if vvp.name != vvp.name.lower():
         raise ValueError(f"{vvp.name}: d_cosim would lowercase this file name")
-    return NETLIST.format(frac=frac, k_word=k_word, integer_mode=mode, hold_code=hold_code,
-                          vvp=vvp.name, digital=" ".join(f"accum_{name}" for name in BITS),
+    return NETLIST.format(frac=frac if step_frac is None else f"{frac} then {step_frac}", k_word=k_word,
+                          integer_mode=mode, hold_code=hold_code, vvp=vvp.name, analog_in=" ".join(analog_in),
+                          digital_in=" ".join(digital_in), digital=" ".join(f"accum_{name}" for name in BITS),
                           raw=" ".join(f"{name}_raw" for name in BITS), buffers=buffers)
 
 

@@ -44,13 +44,17 @@ def simulate(folder, netlist, corner="typical"):
     return log, (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
-def expected_outputs(edges):
-    """mc and code after each refck edge: the specified accumulator, LATENCY edges late."""
+def expected_outputs(edges, switch=None, step_frac=None):
+    """mc and code after each refck edge: the specified accumulator, LATENCY edges late.
+
+    Updates on edges after switch add step_frac in place of FRAC.
+    """
     updates = []
     acc = 0
     for edge in edges:
         if edge > RELEASE:
-            carry, acc = divmod(acc + FRAC, 65536)
+            word = step_frac if switch is not None and edge > switch else FRAC
+            carry, acc = divmod(acc + word, 65536)
             updates.append((carry, min(int(np.floor(GAIN * acc / 65536 + 0.5)), 1023)))
         else:
             updates.append(None)
@@ -65,6 +69,16 @@ def expected_outputs(edges):
 # Normal run
 # ------------------------------------------------------------------------------
 
+def sampled_outputs(time, wave, edges, vdd):
+    outputs = []
+    for edge in edges:
+        levels = {name: np.interp(edge + SETTLE, time, wave[name]) for name in cosim.BITS}
+        assert all(level < 0.1 * vdd or level > 0.9 * vdd for level in levels.values()), levels
+        code = sum(int(levels[f"c{bit}"] > vdd / 2) << bit for bit in range(10))
+        outputs.append((int(levels["mc"] > vdd / 2), code))
+    return outputs
+
+
 @pytest.mark.parametrize("corner", CORNERS)
 def test_sequence_and_delay(tmp_path, corner):
     vdd = CORNERS[corner][1]
@@ -74,12 +88,7 @@ def test_sequence_and_delay(tmp_path, corner):
 
     edges = crossings(time, wave["refck_logic"], vdd / 2)
     assert edges.size == 19
-    outputs = []
-    for edge in edges:
-        levels = {name: np.interp(edge + SETTLE, time, wave[name]) for name in cosim.BITS}
-        assert all(level < 0.1 * vdd or level > 0.9 * vdd for level in levels.values()), levels
-        code = sum(int(levels[f"c{bit}"] > vdd / 2) << bit for bit in range(10))
-        outputs.append((int(levels["mc"] > vdd / 2), code))
+    outputs = sampled_outputs(time, wave, edges, vdd)
     assert outputs == expected_outputs(edges)
     assert sum(mc for mc, _ in outputs[-8:]) == 5
 
@@ -104,6 +113,33 @@ def test_runs_from_a_folder_with_capitals(tmp_path):
     cosim.check_log(log)
     time, wave = read_columns(folder / "accum_cosim.txt", NODES)
     assert crossings(time, wave["c9"], CORNERS["typical"][1] / 2).size > 0
+
+
+# ------------------------------------------------------------------------------
+# Ratio step
+# ------------------------------------------------------------------------------
+
+STEP_FRAC = 41984
+SWITCH = 105e-9
+
+
+def test_frac_switches_on_the_select_input(tmp_path):
+    vdd = CORNERS["typical"][1]
+    select = f"vselect frac_select_logic 0 pwl(0 0 {SWITCH:.4e} 0 {SWITCH + 50e-12:.4e} {{vdd}})\n"
+    log, _ = simulate(tmp_path, cosim.accumulator(tmp_path, FRAC, GAIN, step_frac=STEP_FRAC) + select)
+    cosim.check_log(log)
+    time, wave = read_columns(tmp_path / "accum_cosim.txt", NODES)
+
+    edges = crossings(time, wave["refck_logic"], vdd / 2)
+    outputs = sampled_outputs(time, wave, edges, vdd)
+    assert outputs == expected_outputs(edges, SWITCH, STEP_FRAC)
+    assert outputs != expected_outputs(edges)
+    assert outputs != expected_outputs(edges, SWITCH + 10e-9, STEP_FRAC)
+
+
+def test_select_input_absent_without_a_step(tmp_path):
+    assert "frac_select_logic" not in cosim.accumulator(tmp_path, FRAC, GAIN)
+    assert "frac_select_logic" in cosim.accumulator(tmp_path, FRAC, GAIN, step_frac=STEP_FRAC)
 
 
 # ------------------------------------------------------------------------------
@@ -142,3 +178,6 @@ def test_arguments_out_of_range(tmp_path):
     for frac, gain, hold_code in ((65536, GAIN, 0), (FRAC, 1024.0, 0), (FRAC, GAIN, 1024)):
         with pytest.raises(ValueError):
             cosim.accumulator(tmp_path, frac, gain, hold_code=hold_code)
+    for step_frac in (-1, 65536):
+        with pytest.raises(ValueError):
+            cosim.accumulator(tmp_path, FRAC, GAIN, step_frac=step_frac)
