@@ -78,11 +78,16 @@ def preamble(setting, *, kit=("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_2"
 
 @dataclass
 class Run:
-    """A finished run; cpu_seconds and points are None where the log does not give them."""
+    """A finished run; cpu_seconds and points are None where the log does not give them.
+
+    cpu_seconds is the analysis time that ngspice reports, and process_seconds the CPU time of
+    the whole ngspice process, model loading included.
+    """
 
     log: str
     cpu_seconds: float
     points: int
+    process_seconds: float = None
 
 
 def run(setting, name, title, body):
@@ -91,16 +96,23 @@ def run(setting, name, title, body):
     log = setting.folder / f"{name}.log"
     deck.write_text("\n".join([title, *body, ".end", ""]))
     environment = os.environ | {"OMP_NUM_THREADS": "1"}
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=setting.folder, env=environment,
-                          stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log.write_text(done.stdout)
-    if done.returncode != 0:
-        raise SpiceError(f"ngspice stopped with code {done.returncode}; see {log}")
-    if bad := FATAL.search(done.stdout):
+
+    # The child is reaped with wait4 for its own CPU time, which stays right when several
+    # runs go side by side from threads of one process.
+    with open(log, "w") as output:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=setting.folder, env=environment,
+                                   stdin=subprocess.DEVNULL, stdout=output, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    text = log.read_text(errors="replace")
+    if process.returncode != 0:
+        raise SpiceError(f"ngspice stopped with code {process.returncode}; see {log}")
+    if bad := FATAL.search(text):
         raise SpiceError(f"ngspice reported '{bad[0].strip()}'; see {log}")
-    cpu = re.search(r"(?m)^Total analysis time \(seconds\) = *(\S+)", done.stdout)
-    points = re.search(r"(?m)^No\. of Data Rows : *(\d+)", done.stdout)
-    return Run(done.stdout, float(cpu[1]) if cpu else None, int(points[1]) if points else None)
+    cpu = re.search(r"(?m)^Total analysis time \(seconds\) = *(\S+)", text)
+    points = re.search(r"(?m)^No\. of Data Rows : *(\d+)", text)
+    return Run(text, float(cpu[1]) if cpu else None, int(points[1]) if points else None,
+               usage.ru_utime + usage.ru_stime)
 
 
 def values(log, names):
