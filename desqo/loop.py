@@ -5,12 +5,16 @@
 import argparse
 import re
 import sys
+import threading
+import time as clock
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 from desqo import cosim, measure
 from desqo.spice import Setting, SpiceError, preamble, run, values
+from model import transfer
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -22,6 +26,9 @@ TARGET_HZ = 2 * RATIO * REFERENCE_HZ
 CKPRE_PERIOD = 2 / TARGET_HZ
 PHASE_STEP = 100e-12
 RUN_TIME = 2.3e-6
+STEP_FRAC = 41984
+STEP_AT = 0.1e-6
+STEP_WINDOW = 2e-6
 COST_TIME = 100e-9
 MAX_STEP = 6.4e-12
 LOAD_FF = 200
@@ -51,11 +58,13 @@ PRESCALER_START = "v({0}.q1)={{vdd}} v({0}.q2)={{vdd}} v({0}.r)=0 v({0}.qa)=0 v(
 
 SETTLED = 10e-12
 
-# Corners whose 2.3 us run on transistors stays within 30 minutes. The 100 ns cost runs
-# recorded in the datasheet project more than 30 minutes at every corner on this machine,
-# so every corner takes the plan's fallback: a settling run with a behavioural oscillator
-# and dividers fitted at the corner, and ten reference cycles on transistors alone.
-WHOLE_RUN = ()
+# The 100 ns cost runs recorded in the datasheet project more than 30 minutes for 2.3 us of
+# the whole loop on transistors at every corner on this machine, so every corner takes the
+# plan's fallback: settling runs with a behavioural oscillator and dividers fitted at the
+# corner, and ten reference cycles on transistors alone.
+
+# Independent runs go side by side, one ngspice thread each
+WORKERS = 3
 
 # The fallback's behavioural views, in analog/behavioural/, replace these cells.
 FALLBACK_CELLS = ("vco", "coil", "iqdiv", "prescaler")
@@ -67,6 +76,14 @@ FALLBACK_STEP = 50e-12
 # the tank and the bias settle
 CHECK_CYCLES = 10
 CHECK_SKIP = 2
+# Least share by which the check run's error must shrink from its third cycle to its last,
+# or least move of vtune's cycle mean the right way over the same cycles
+CHECK_SHRINK = 0.1
+CHECK_MOVE = 0.5e-3
+# Codes and mc must settle this long before every DTC input edge
+CODE_SETTLE = 4e-9
+# Alignment run: long enough for the first divider edge
+ALIGN_TIME = 15e-9
 # vtune window of the oscillator fit, about vmid
 TUNE_SPAN = 0.15
 # The vtune step of the capacitance run, and where its windows start
@@ -106,6 +123,30 @@ def transient(stop, step):
 
 def supplies():
     return ["vdd vdd 0 {vdd}", "vlogic vlogic 0 {vdd}"]
+
+
+# ------------------------------------------------------------------------------
+# Runs and their cost
+# ------------------------------------------------------------------------------
+
+COSTS = {}
+COSTS_LOCK = threading.Lock()
+
+
+def simulate(setting, name, title, body):
+    """run(), keeping the CPU seconds of each named run for the bench's cost figures."""
+    result = run(setting, name, title, body)
+    with COSTS_LOCK:
+        COSTS[name] = result.process_seconds
+    print(f"{name}: {result.process_seconds:.1f} CPU s", file=sys.stderr, flush=True)
+    return result
+
+
+def side_by_side(*jobs):
+    """Call each (function, arguments...) on its own thread and return their results in order."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = [pool.submit(*job) for job in jobs]
+        return [future.result() for future in futures]
 
 
 # ------------------------------------------------------------------------------
@@ -157,11 +198,70 @@ def oscillator_deck(setting, name, points, common):
 
 def oscillator_run(setting, name, points, common=COMMON_MODE_GUESS):
     """Frequencies at the points, with vmid and the tank's mean common mode over all of them."""
-    run(setting, name, "oscillator preset", oscillator_deck(setting, name, points, common))
+    simulate(setting, name, "oscillator preset", oscillator_deck(setting, name, points, common))
     found = [values((setting.folder / f"{name}_{number}.txt").read_text(), ["hertz", "vmid_start", "common"])
              for number in range(len(points))]
     return (float(np.mean([point["vmid_start"] for point in found])), np.array([point["hertz"] for point in found]),
             float(np.mean([point["common"] for point in found])))
+
+
+def band_search_deck(setting, common):
+    """A deck that finds vmid and bisects the band codes at vmid for the target, printing each band it tries.
+
+    The frequency falls as the band code rises, so every probe halves the bracket. The bracket
+    starts one code past each end, so that a target outside the bank still ends on a measured band.
+    """
+    body = oscillator_circuit(setting, common) + [".control",
+                                                  f"let target = {TARGET_HZ:.6e}",
+                                                  "let supply = @vdd[dc]",
+                                                  "let vmid_found = 0", "let level = 0", "let band = 0",
+                                                  "let low = -1", f"let high = {BANDS}",
+                                                  "op", "let vmid_found = v(vmid)", "destroy all",
+                                                  "alter vtune dc = $&vmid_found",
+                                                  "while high - low > 1",
+                                                  "let band = floor((low + high)/2)"]
+    for index in range(5):
+        body += [f"let level = (floor(band/{2 ** index}) - 2*floor(band/{2 ** (index + 1)}))*supply",
+                 f"alter vset_b{index} dc = $&level"]
+    body += ["run", "let tank = v(outp) - v(outn)",
+             "meas tran t_first when tank=0 rise=12",
+             "meas tran t_last when tank=0 rise=32",
+             "let hertz = 20/(t_last - t_first)",
+             "let tank_mean = (v(outp) + v(outn))/2",
+             "meas tran mean_common avg tank_mean from=$&t_first to=$&t_last",
+             'echo "$&band $&hertz $&mean_common $&vmid_found" >> band_search.txt',
+             "if hertz > target", "let low = band", "else", "let high = band", "end",
+             "destroy all", "end", "rusage", ".endc"]
+    return body
+
+
+def band_search(setting):
+    """vmid, the band nearest the target at vmid, the tank's common mode and every band tried."""
+    (setting.folder / "band_search.txt").unlink(missing_ok=True)
+    simulate(setting, "band_search", "oscillator band search", band_search_deck(setting, COMMON_MODE_GUESS))
+    try:
+        found = np.loadtxt(setting.folder / "band_search.txt", ndmin=2)
+    except (OSError, ValueError) as error:
+        raise SpiceError(f"the band search printed no bands: {error}") from None
+    if found.shape[1] != 4 or not np.all(np.isfinite(found)):
+        raise SpiceError(f"the band search printed garbled lines: {found}")
+    return pick_band(found[:, 0].astype(int), found[:, 1], TARGET_HZ), float(found[0, 3]), float(np.mean(found[:, 2])), found
+
+
+def pick_band(bands, hertz, target):
+    """The band nearest target among those the bisection tried, which must bracket it on a falling curve."""
+    order = np.argsort(bands)
+    bands, hertz = np.asarray(bands)[order], np.asarray(hertz, float)[order]
+    if bands.size == 0 or np.any(np.diff(bands) == 0) or np.any(np.diff(hertz) >= 0):
+        raise SpiceError(f"band frequencies do not fall with the code: {dict(zip(bands.tolist(), hertz))}")
+    above = np.flatnonzero(hertz > target)
+    below = np.flatnonzero(hertz <= target)
+    near = above[-1:].tolist() + below[:1].tolist()
+    if len(near) == 2 and bands[near[1]] - bands[near[0]] != 1:
+        raise SpiceError(f"bands {bands[near[0]]} and {bands[near[1]]} bracket the target but are not adjacent")
+    if len(near) == 1 and bands[near[0]] not in (0, BANDS - 1):
+        raise SpiceError(f"the target lies beyond band {bands[near[0]]}, which is not an end of the bank")
+    return int(bands[min(near, key=lambda index: abs(hertz[index] - target))])
 
 
 def oscillator_preset(setting):
@@ -169,11 +269,9 @@ def oscillator_preset(setting):
 
     The band whose frequency at vmid is nearest is the one the band search is meant to find.
     """
-    vmid, _, common = oscillator_run(setting, "osc_vmid", [(0, 0.9)])
-    _, sweep, common = oscillator_run(setting, "osc_bands", [(band, vmid) for band in range(BANDS)], common)
-    np.savetxt(setting.folder / "bands.csv", np.column_stack([np.arange(BANDS), sweep]), delimiter=",",
-               header=f"band code, frequency at vmid = {vmid:.4f} V (Hz)")
-    band = int(np.argmin(np.abs(sweep - TARGET_HZ)))
+    band, vmid, common, tried = band_search(setting)
+    np.savetxt(setting.folder / "bands.csv", tried[np.argsort(tried[:, 0])][:, :2], delimiter=",",
+               header=f"band code, frequency at vmid = {vmid:.4f} V (Hz), bands tried by the bisection")
     tunes = vmid + np.array([-TUNE_SPAN, 0.0, TUNE_SPAN])
     _, curve, common = oscillator_run(setting, "osc_tune", [(band, tune) for tune in tunes], common)
     if not np.all(np.diff(curve) > 0):
@@ -188,7 +286,8 @@ def oscillator_preset(setting):
     f2, f1, f0 = np.polyfit(tunes - vmid, curve / 1e9, 2)
     fit = {"fb_f0": f0, "fb_f1": f1, "fb_f2": f2, "fb_v0": vmid, "fb_vlo": tunes[0], "fb_vhi": tunes[-1],
            "fb_cvt": tune_capacitance(setting, band, float(vtune), common)}
-    return band, vmid, float(vtune), float(kvco), common, sweep, fit
+    return {"band": band, "vmid": vmid, "vtune": float(vtune), "kvco": float(kvco), "common": common, "fit": fit,
+            "bands_tried": len(tried)}
 
 
 def tune_capacitance(setting, band, vtune, common):
@@ -197,7 +296,7 @@ def tune_capacitance(setting, band, vtune, common):
     body = oscillator_circuit(setting, common, step) + [".control", *band_bits(setting, band), "run",
                                                         "wrdata osc_cap.txt v(outp) v(outn) i(vtune) v(vtune)",
                                                         "rusage", ".endc"]
-    run(setting, "osc_cap", "oscillator vtune capacitance", body)
+    simulate(setting, "osc_cap", "oscillator vtune capacitance", body)
     time, wave = measure.read_columns(setting.folder / "osc_cap.txt", ["outp", "outn", "current", "vtune"])
     return measure.step_capacitance(time, wave["outp"] - wave["outn"], wave["current"], wave["vtune"],
                                     CAP_AT, CAP_BEFORE, CAP_AFTER)
@@ -235,7 +334,7 @@ def dtc_gain(setting):
     stop = len(GAIN_CODES) * PERIOD
     body += [".options method=trap", transient(stop, 2e-12), ".control", "run",
              "wrdata dtc_gain.txt v(in) v(fb)", "rusage", ".endc"]
-    run(setting, "dtc_gain", "DTC gain preset", body)
+    simulate(setting, "dtc_gain", "DTC gain preset", body)
     time, wave = measure.read_columns(setting.folder / "dtc_gain.txt", ["in", "fb"])
     starts = measure.crossings(time, wave["in"], setting.vdd / 2)
     ends = measure.crossings(time, wave["fb"], setting.vdd / 2)
@@ -286,11 +385,209 @@ def reference_delay(setting):
         ".options method=trap", transient(20e-9, 2e-12), ".control", "run",
         "wrdata refbuf_delay.txt v(refin) v(refck)", ".endc",
     ]
-    run(setting, "refbuf_delay", "reference buffer delay", body)
+    simulate(setting, "refbuf_delay", "reference buffer delay", body)
     time, wave = measure.read_columns(setting.folder / "refbuf_delay.txt", ["refin", "refck"])
     delays = measure.pair_edges(measure.crossings(time, wave["refin"], setting.vdd / 2),
                                 measure.crossings(time, wave["refck"], setting.vdd / 2), PERIOD)
     return float(delays[-1])
+
+
+# ------------------------------------------------------------------------------
+# Pump and filter preset
+# ------------------------------------------------------------------------------
+
+# Frequencies of the filter fit: C1 from the lowest, R1 from the middle, the vtune node
+# from the highest, and the fit must hold within FILTER_FIT over the loop's range
+FILTER_LOW, FILTER_MIDDLE, FILTER_HIGH = 10e3, 3e6, 300e6
+FILTER_RANGE = (10e3, 10e6)
+FILTER_FIT = 0.05
+PUMP_SWEEP = (0.4, 1.4, 0.02)
+
+
+def wire_on_vtune():
+    """The top level's wire estimate on vtune, which the pump and filter run adds."""
+    text = (ROOT / "analog" / "desqo.spice").read_text()
+    found = re.findall(r"(?im)^cw_vtune\s+vtune\s+\S+\s+(\S+)", text)
+    if len(found) != 1:
+        raise SpiceError(f"the top level holds {len(found)} vtune wire estimates, not one")
+    scale = {"f": 1e-15, "p": 1e-12}
+    value = found[0].lower()
+    if value[-1] not in scale:
+        raise SpiceError(f"unexpected unit in the vtune wire estimate {found[0]}")
+    return float(value[:-1]) * scale[value[-1]]
+
+
+def pump_filter(setting):
+    """Up and down currents at the preset trim against vtune, and R1, C1 and the rest of the vtune node.
+
+    The pump and the filter sit as in the loop, with vtune forced. The vtune node here holds
+    everything but the varactors, whose charge per volt the oscillator preset gives.
+    """
+    levels = dict(zip(["t0", "t1", "t2"], bits(PUMP_TRIM, 3))) | {"up": 0, "upb": 1, "dn": 0, "dnb": 1, "hold": 0}
+    vdd = setting.vdd
+    body = preamble(setting, top=False) + supplies() + driven("en", 1) + [
+        "xbias en ivco idiv icp vmid vdd 0 bias",
+        "xlvco ivco ivco 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16",
+        "xldiv idiv idiv 0 0 sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16",
+        *[line for name, level in levels.items() for line in driven(name, level)],
+        "vout vtune 0 dc 0.9 ac 1",
+        "xcp up upb dn dnb vtune icp t0 t1 t2 vdd 0 cp",
+        "xlpf vtune hold vmid 0 lpf",
+        f"cw_vtune vtune 0 {wire_on_vtune():.4e}",
+        ".control",
+        f"dc vout {PUMP_SWEEP[0]} {PUMP_SWEEP[1]} {PUMP_SWEEP[2]}", "wrdata pump_off.txt i(vout)", "destroy all",
+        f"alter vset_up dc = {vdd:g}", "alter vset_upb dc = 0",
+        f"dc vout {PUMP_SWEEP[0]} {PUMP_SWEEP[1]} {PUMP_SWEEP[2]}", "wrdata pump_up.txt i(vout)", "destroy all",
+        "alter vset_up dc = 0", f"alter vset_upb dc = {vdd:g}", f"alter vset_dn dc = {vdd:g}", "alter vset_dnb dc = 0",
+        f"dc vout {PUMP_SWEEP[0]} {PUMP_SWEEP[1]} {PUMP_SWEEP[2]}", "wrdata pump_dn.txt i(vout)", "destroy all",
+        "alter vset_dn dc = 0", f"alter vset_dnb dc = {vdd:g}",
+        "ac dec 20 1k 1g", "wrdata pump_ac.txt real(i(vout)) imag(i(vout))",
+        "rusage", ".endc",
+    ]
+    simulate(setting, "pump_filter", "pump current and filter", body)
+    sweeps = {}
+    for state in ("off", "up", "dn"):
+        volts, wave = measure.read_columns(setting.folder / f"pump_{state}.txt", ["current"])
+        sweeps[state] = wave["current"]
+    hertz, wave = measure.read_columns(setting.folder / "pump_ac.txt", ["real", "imag"])
+    # The source's branch current flows out of the node, so the node's admittance is its negative
+    r1, c1, c2 = measure.filter_fit(hertz, -(wave["real"] + 1j * wave["imag"]), FILTER_LOW, FILTER_MIDDLE,
+                                    FILTER_HIGH, FILTER_RANGE, FILTER_FIT)
+    return {"pump_volts": volts, "pump_up": sweeps["up"] - sweeps["off"], "pump_down": sweeps["off"] - sweeps["dn"],
+            "r1": r1, "c1": c1, "c2_rest": c2}
+
+
+def pump_current(preset, vtune):
+    """Mean of the up and down currents at vtune, which sets the loop gain for small errors."""
+    up = float(np.interp(vtune, preset["pump_volts"], preset["pump_up"]))
+    down = float(np.interp(vtune, preset["pump_volts"], preset["pump_down"]))
+    if not (up > 0 and down > 0):
+        raise SpiceError(f"pump currents at {vtune:.3f} V are {up:.3g} A up and {down:.3g} A down")
+    return up, down
+
+
+# ------------------------------------------------------------------------------
+# Flop threshold preset
+# ------------------------------------------------------------------------------
+
+FLOP_CODES = (0, 32, 63)
+FLOP_BRACKET = 120e-12
+FLOP_HALVINGS = 7
+FLOP_EDGE = 2e-9
+FLOP_STOP = 8e-9
+
+
+def flop_deck(setting):
+    """The flop with its loads, fed by the reference buffer and the DTC at code 0, bisecting its threshold.
+
+    A kit inverter from a 50 ohm source stands in for the prescaler output. Each run has one
+    edge pair, and q is read at its end, after refck has fallen. The skew at which fb lines up
+    with refck is measured first; each code's bisection then spans FLOP_BRACKET either side.
+    """
+    vdd = setting.vdd
+    body = preamble(setting, top=False) + supplies() + [
+        ".param code = 32", ".param skew = 0",
+        *[f".param b{index} = {{floor(code/{2 ** index}) - 2*floor(code/{2 ** (index + 1)})}}" for index in range(6)],
+        f"vref refsrc 0 pwl({clock_pwl([FLOP_EDGE], vdd)})",
+        "rref refsrc refin 50",
+        "xrefbuf refin refck vdd 0 refbuf",
+        "xreflog refck 0 0 vdd vdd refck_logic sky130_fd_sc_hd__buf_2",
+        "xpfd refck fb up upb dn dnb vdd 0 pfd",
+        "cw_refck refck 0 12f", "cw_fb fb 0 10f", "cw_divout divout 0 5f",
+        f"vdiv divsrc 0 pwl(0 {vdd:g} {{{FLOP_EDGE:.4e}+skew}} {vdd:g} {{{FLOP_EDGE + 50e-12:.4e}+skew}} 0"
+        f" {{{FLOP_EDGE + 3e-9:.4e}+skew}} 0 {{{FLOP_EDGE + 3.05e-9:.4e}+skew}} {vdd:g})",
+        "rdiv divsrc divdrive 50",
+        "xdiv divdrive 0 0 vlogic vlogic divout sky130_fd_sc_hd__inv_2",
+        *[line for index in range(10) for line in driven(f"c{index}", 0)],
+        "xdtc divout c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 fb vdd 0 dtc",
+        *[f"vbit{index} bit{index} 0 {{b{index}*vdd}}" for index in range(6)],
+        *[f"xbit{index} bit{index} 0 0 vlogic vlogic o{index} sky130_fd_sc_hd__buf_2" for index in range(6)],
+        "xbbpd refck fb q o0 o1 o2 o3 o4 o5 vdd 0 bbpd",
+        "xqlog q 0 0 vdd vdd q_logic sky130_fd_sc_hd__buf_2",
+        ".options method=trap",
+        ".control",
+        "let half = 0.5*@vdd[dc]", "let shift = 0", "let low = 0", "let high = 0", "let middle = 0",
+        "let step = 0", "let qend = 0", "let found = 0",
+        "alterparam code = 32", "alterparam skew = 0", "reset",
+        f"tran 1p {FLOP_STOP:.4e} 0 2p",
+        "meas tran refcross when v(refck)=$&half rise=1",
+        "meas tran fbcross when v(fb)=$&half rise=1",
+        "let shift = fbcross - refcross",
+        'echo "flop_shift = $&shift"',
+        "destroy all",
+    ]
+    for code in FLOP_CODES:
+        body += [f"alterparam code = {code}",
+                 f"let low = -shift - {FLOP_BRACKET:.4e}",
+                 f"let high = -shift + {FLOP_BRACKET:.4e}",
+                 "let step = 0",
+                 f"while step lt {FLOP_HALVINGS}",
+                 "let middle = 0.5*(low + high)",
+                 "alterparam skew = $&middle",
+                 "reset",
+                 f"tran 1p {FLOP_STOP:.4e} 0 2p",
+                 "let qend = v(q)[length(v(q))-1]",
+                 "if qend gt half", "let low = middle", "else", "let high = middle", "end",
+                 "destroy all",
+                 "let step = step + 1",
+                 "end",
+                 "let found = 0.5*(low + high) + shift",
+                 f'echo "flop_threshold_{code} = $&found"']
+    body += [
+        "rusage", ".endc",
+    ]
+    return body
+
+
+def flop_thresholds(setting):
+    """fb minus refck at which the flop's decision turns, at trim codes 0, 32 and 63."""
+    result = simulate(setting, "flop", "flop thresholds", flop_deck(setting))
+    found = values(result.log, [f"flop_threshold_{code}" for code in FLOP_CODES])
+    thresholds = {code: found[f"flop_threshold_{code}"] for code in FLOP_CODES}
+    resolution = 2 * FLOP_BRACKET / 2 ** FLOP_HALVINGS
+    for code, threshold in thresholds.items():
+        if abs(threshold) > FLOP_BRACKET - 2 * resolution:
+            raise SpiceError(f"the flop's threshold at code {code} lies outside the bisection's "
+                             f"{FLOP_BRACKET * 1e12:.0f} ps bracket ({threshold * 1e12:.1f} ps)")
+    return thresholds
+
+
+def flop_margin(thresholds, static_error):
+    """Reach of the flop's trim left over once the threshold is moved onto the loop's lock point.
+
+    thresholds maps trim codes to the fb-minus-refck balance point, static_error is the loop's
+    fb minus refck in lock. Returns the margin, the mid-code offset and the reach either side.
+    """
+    if len(thresholds) < 3 or 32 not in thresholds:
+        raise measure.MeasureError(f"flop thresholds at codes {sorted(thresholds)} leave out mid code or an end")
+    values_found = np.array(list(thresholds.values()), float)
+    if not (np.all(np.isfinite(values_found)) and np.isfinite(static_error)):
+        raise measure.MeasureError("a flop threshold or the static error is not finite")
+    lowest, highest, middle = values_found.min(), values_found.max(), thresholds[32]
+    return float(min(static_error - lowest, highest - static_error)), middle, middle - lowest, highest - middle
+
+
+# ------------------------------------------------------------------------------
+# Presets
+# ------------------------------------------------------------------------------
+
+def presets(setting, cost_only=False):
+    """Every preset, in three threads: the oscillator, then the DTC and the buffer, then pump and flop."""
+
+    def dtc_and_buffer():
+        gain, _ = dtc_gain(setting)
+        return {"gain": gain, "refbuf_delay": reference_delay(setting)}
+
+    def pump_and_flop():
+        return pump_filter(setting) | {"flop": flop_thresholds(setting)}
+
+    jobs = [(oscillator_preset, setting), (dtc_and_buffer,)]
+    if not cost_only:
+        jobs.append((pump_and_flop,))
+    preset = {}
+    for found in side_by_side(*jobs):
+        preset |= found
+    return preset
 
 
 # ------------------------------------------------------------------------------
@@ -310,14 +607,21 @@ def fallback_cells(setting):
     return path
 
 
-def loop_deck(setting, preset, reference_edges, stop, saved, wave_file, fallback=False):
-    """The closed loop, on transistors or, with fallback, with the behavioural oscillator and dividers."""
+def loop_deck(setting, preset, reference_edges, stop, saved, wave_file, fallback=False, switch=None):
+    """The closed loop, on transistors or, with fallback, with the behavioural oscillator and dividers.
+
+    With switch, the accumulator adds STEP_FRAC in place of FRAC_WORD from the first reference
+    edge after that time.
+    """
     band, vtune, gain = preset["band"], preset["vtune"], preset["gain"]
     levels = dict(zip(["b0", "b1", "b2", "b3", "b4"], bits(band, 5)))
     levels |= dict(zip(["t0", "t1", "t2"], bits(PUMP_TRIM, 3)))
     levels |= dict(zip(["o0", "o1", "o2", "o3", "o4", "o5"], bits(BBPD_TRIM, 6)))
     levels |= {"hold": 0, "en": 1}
-    logic = cosim.accumulator(setting.folder, FRAC_WORD, gain, vdd="vlogic", vss="0")
+    logic = cosim.accumulator(setting.folder, FRAC_WORD, gain, vdd="vlogic", vss="0",
+                              step_frac=STEP_FRAC if switch is not None else None)
+    if switch is not None:
+        logic += (f"vselect frac_select_logic 0 pwl(0 0 {switch:.6e} 0 {switch + 50e-12:.6e} {setting.vdd:g})\n")
     refin = f"pwl({clock_pwl(reference_edges, setting.vdd)})" if reference_edges else "dc 0"
     if fallback:
         fit = " ".join(f"{key}={value:.6g}" for key, value in preset["fit"].items())
@@ -352,26 +656,39 @@ def first_feedback_edge(setting, preset, fallback=False):
     """The first DTC output edge with the reference held low, which is where the reference is put."""
     saved = ["v(xtop.fb)", "v(xtop.up)", "v(xtop.dn)"]
     name = "align_fallback" if fallback else "align"
-    deck = loop_deck(setting, preset, [], 40e-9, saved, f"{name}.txt", fallback)
-    cosim.check_log(run(setting, name, "loop alignment", deck).log)
+    deck = loop_deck(setting, preset, [], ALIGN_TIME, saved, f"{name}.txt", fallback)
+    cosim.check_log(simulate(setting, name, "loop alignment", deck).log)
     time, wave = measure.read_columns(setting.folder / f"{name}.txt", ["fb", "up", "dn"])
     edges = measure.crossings(time, wave["fb"], setting.vdd / 2)
     if edges.size == 0:
-        raise SpiceError("the divider gave no edge in the first 40 ns")
+        raise SpiceError(f"the divider gave no edge in the first {ALIGN_TIME * 1e9:g} ns")
     before = time <= edges[0]
     if max(wave["up"][before].max(), wave["dn"][before].max()) > setting.vdd / 2:
         raise SpiceError("the pump was on before the first divider edge, so the loop did not start from its preset")
     return float(edges[0])
 
 
+# ------------------------------------------------------------------------------
+# Accumulator sequence
+# ------------------------------------------------------------------------------
+
+def accumulate(words):
+    """mc after each reference edge from reset, and the residue it leaves: 1 twice, then each update's carry.
+
+    words[n] is the frac word that the update on reference edge n adds.
+    """
+    carry, acc, total = [1, 1], [0.0, 0.0], 0
+    for word in words:
+        total += int(word)
+        carry.append(total >> 16)
+        total &= 0xFFFF
+        acc.append(total / 65536)
+    return carry, acc
+
+
 def carries(frac_word, cycles):
     """The accumulator's mc at each reference edge from reset: 1 twice, then the carries."""
-    fraction, carry, acc = frac_word / 65536, [1, 1], [0.0, 0.0]
-    for _ in range(cycles):
-        total = acc[-1] + fraction
-        carry.append(int(total >= 1))
-        acc.append(total % 1)
-    return carry, acc
+    return accumulate([frac_word] * cycles)
 
 
 def divide_sequence(frac_word, count):
@@ -380,13 +697,25 @@ def divide_sequence(frac_word, count):
     return [15 + value for value in carry[:count]]
 
 
-def steady_offset(frac_word, cycles=64):
-    """Where the divider's steady edge grid sits after its first edge, in ckpre periods.
+def feedback_offsets(words):
+    """Where each DTC output edge lies against the steady grid of FRAC_WORD, in ckpre periods.
 
-    The accumulator's code pipeline answers two reference edges late and leaves reset
-    at divide by 16 and code 0, so edges 2 and 3 come after 16 periods each. From edge 4
-    on, edge k follows the update that was made three reference edges before it.
+    Entry k belongs to the edge that reference edge k meets; the first two are the reset cycles.
+    The accumulator's code pipeline answers two reference edges late and leaves reset at divide
+    by 16 and code 0, so edges 2 and 3 come after 16 periods each. From edge 4 on, edge k
+    follows the update that was made three reference edges before it, and the DTC adds its residue.
     """
+    carry, acc = accumulate(words)
+    ratio = 15 + FRAC_WORD / 65536
+    position, offsets = 0.0, [0.0]
+    for edge in range(2, len(words) + 2):
+        position += 15 + carry[edge - 2]
+        offsets.append(position + acc[edge - 2] - (edge - 1) * ratio)
+    return np.array(offsets)
+
+
+def steady_offset(frac_word, cycles=64):
+    """Where the divider's steady edge grid sits after its first edge, in ckpre periods."""
     fraction = frac_word / 65536
     carry, acc = carries(frac_word, cycles)
     position, offsets = 0.0, []
@@ -396,77 +725,139 @@ def steady_offset(frac_word, cycles=64):
     return float(np.mean(offsets[2:]))
 
 
-def closed_loop(setting, preset, stop=None, fallback=False, name="loop", saved=None, cycles=None):
-    """A run from the preset with the reference put PHASE_STEP late on the steady divider grid.
+def step_start(step_edge, count):
+    """The reference edge after which the ratio step first moves a DTC output edge.
 
-    The run ends at stop, or half a period after the end of its first cycles reference cycles.
+    The accumulator adds STEP_FRAC from reference edge step_edge on. Returns the index of the
+    last edge still on the old grid, which is where the model's frequency step starts.
     """
-    first = first_feedback_edge(setting, preset, fallback)
-    grid = first + steady_offset(FRAC_WORD) * CKPRE_PERIOD - preset["refbuf_delay"] + PHASE_STEP
-    if cycles is not None:
-        stop = grid + preset["refbuf_delay"] + (cycles + 0.5) * PERIOD
-    count = int((stop - first) / PERIOD) + 1
-    if grid + preset["refbuf_delay"] < RESET_RELEASE + RESET_MARGIN:
+    words = [FRAC_WORD] * step_edge + [STEP_FRAC] * (count - step_edge)
+    offsets = feedback_offsets(words) - steady_offset(FRAC_WORD)
+    moved = np.flatnonzero(np.abs(offsets[2:]) > 1e-9) + 2
+    if moved.size == 0:
+        raise SpiceError(f"the ratio step at reference edge {step_edge} moves no edge within {count} edges")
+    return int(moved[0] - 1)
+
+
+# ------------------------------------------------------------------------------
+# Closed-loop runs
+# ------------------------------------------------------------------------------
+
+def reference_grid(preset, first, phase, stop):
+    """refin edges: the two reset cycles on the divider's own edges, then the steady grid moved later by phase.
+
+    The accumulator leaves reset at divide by 16 for two cycles. The reference meets those two
+    edges where they fall, so that the pump sees no error until the third edge, where the
+    phase step is taken; from then on the edges lie on the steady grid.
+    """
+    delay = preset["refbuf_delay"]
+    grid = first + steady_offset(FRAC_WORD) * CKPRE_PERIOD - delay + phase
+    count = int((stop - grid - delay) / PERIOD) + 1
+    edges = [first - delay, first + 16 * CKPRE_PERIOD - delay] + [grid + index * PERIOD for index in range(2, count)]
+    if edges[0] + delay < RESET_RELEASE + RESET_MARGIN:
         # The accumulator would miss the first reference edge and add a third reset cycle.
-        raise SpiceError(f"the first reference edge at {(grid + preset['refbuf_delay']) * 1e9:.2f} ns comes "
+        raise SpiceError(f"the first reference edge at {(edges[0] + delay) * 1e9:.2f} ns comes "
                          f"less than {RESET_MARGIN * 1e9:g} ns after the logic leaves reset")
-    reference = [grid + index * PERIOD for index in range(count)]
-    saved = saved or {"refck": "v(xtop.refck)", "fb": "v(xtop.fb)", "supply": "i(vdd)", "vtune": "v(xtop.vtune)"}
-    deck = loop_deck(setting, preset, reference, stop, list(saved.values()), f"{name}.txt", fallback)
-    result = run(setting, name, "closed loop", deck)
+    return edges
+
+
+def closed_loop(setting, preset, first, phase, stop, name, saved, fallback=True, switch=None):
+    """A run from the preset with its reference from reference_grid. Returns its waves."""
+    reference = reference_grid(preset, first, phase, stop)
+    deck = loop_deck(setting, preset, reference, stop, list(saved.values()), f"{name}.txt", fallback, switch)
+    result = simulate(setting, name, "closed loop", deck)
     cosim.check_log(result.log)
-    if result.cpu_seconds is None or result.points is None:
-        raise SpiceError(f"the {name} run's log gives no analysis time or point count")
-    print(f"{name}_cpu_s = {result.cpu_seconds:.1f}")
-    print(f"{name}_points = {result.points}")
+    if result.points is None:
+        raise SpiceError(f"the {name} run's log gives no point count")
     time, wave = measure.read_columns(setting.folder / f"{name}.txt", list(saved))
-    return result, time, wave
+    return {"time": time, "wave": wave, "points": result.points, "reference": reference}
 
 
-def presets(setting):
-    band, vmid, vtune, kvco, common, sweep, fit = oscillator_preset(setting)
-    gain, delays = dtc_gain(setting)
-    preset = {"band": band, "vmid": vmid, "vtune": vtune, "kvco": kvco, "common": common, "gain": gain,
-              "refbuf_delay": reference_delay(setting), "fit": fit}
-    return preset
+def code_lines(transistors):
+    """Saved nodes of the code and mc, and on transistors every plate of the DTC."""
+    lines = {f"c{index}": f"v(c{index})" for index in range(10)} | {"mc": "v(mc)"}
+    if transistors:
+        text = (ROOT / "analog" / "dtc.spice").read_text()
+        plates = sorted(set(re.findall(r"(?im)^x\w+\s+(plate\w*)\s", text)))
+        if not plates:
+            raise SpiceError("the DTC netlist names no plate nodes")
+        lines |= {plate: f"v(xtop.xdtc.{plate})" for plate in plates}
+    return lines
 
 
-def report(setting, time, wave, with_power):
-    """Print the lock figures and keep the cycle-by-cycle error for the datasheet's plot."""
-    error, errors, window = measure.lock_error(time, wave["refck"], wave["fb"], setting.vdd / 2, PERIOD)
+LOOP_SAVED = {"refck": "v(xtop.refck)", "fb": "v(xtop.fb)", "vtune": "v(xtop.vtune)", "divout": "v(xtop.divout)"}
+CHECK_SAVED = LOOP_SAVED | {"supply": "i(vdd)", "ckpre": "v(xtop.ckpre)", "up": "v(xtop.up)", "dn": "v(xtop.dn)"}
+
+
+def settling_run(setting, preset, first, phase, stop, name, switch=None):
+    return closed_loop(setting, preset, first, phase, stop, name, LOOP_SAVED | code_lines(False), switch=switch)
+
+
+def check_job(setting, preset):
+    """Alignment and ten reference cycles on transistors alone, on a thread of their own."""
+    first = first_feedback_edge(setting, preset)
+    stop = first + steady_offset(FRAC_WORD) * CKPRE_PERIOD + PHASE_STEP + (CHECK_CYCLES + 0.5) * PERIOD
+    return closed_loop(setting, preset, first, PHASE_STEP, stop, "check", CHECK_SAVED | code_lines(True),
+                       fallback=False)
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def edge_errors(setting, run_result):
+    """Reference edges of whole cycles, and the DTC output minus refck at each."""
+    time, wave = run_result["time"], run_result["wave"]
     reference = measure.crossings(time, wave["refck"], setting.vdd / 2)
     reference = reference[reference + PERIOD <= time[-1]]
-    history = measure.pair_edges(reference, measure.crossings(time, wave["fb"], setting.vdd / 2), PERIOD)
+    errors = measure.pair_edges(reference, measure.crossings(time, wave["fb"], setting.vdd / 2), PERIOD)
+    return reference, errors
+
+
+def lock_figures(setting, run_result):
+    """Lock figures of the phase-step run; keeps its cycle-by-cycle error for the datasheet's plot."""
+    time, wave = run_result["time"], run_result["wave"]
+    error, errors, _ = measure.lock_error(time, wave["refck"], wave["fb"], setting.vdd / 2, PERIOD)
+    reference, history = edge_errors(setting, run_result)
     away = np.flatnonzero(np.abs(history - errors.mean()) > SETTLED)
     settle = reference[away[-1] + 1] - reference[0] if away.size else 0.0
     vtune = measure.cycle_means(time, wave["vtune"], reference, PERIOD)
     np.savetxt(setting.folder / "loop_history.csv", np.column_stack([reference, history, vtune]),
                delimiter=",", header="reference edge (s), feedback minus reference (s), vtune over the cycle (V)")
-    print(f"initial_error_ps = {history[2] * 1e12:.1f}")
-    print(f"settle_ns = {settle * 1e9:.0f}")
-    print(f"lock_error_ps = {error * 1e12:.2f}")
-    print(f"static_error_ps = {errors.mean() * 1e12:.2f}")
-    if with_power:
-        print(f"power_mw = {measure.mean_power(time, wave['supply'], setting.vdd, *window) * 1e3:.3f}")
+    return {"initial_error_ps": history[2] * 1e12, "settle_ns": settle * 1e9, "lock_error_ps": error * 1e12,
+            "static_error_ps": errors.mean() * 1e12}
 
 
-CHECK_SAVED = {"refck": "v(xtop.refck)", "fb": "v(xtop.fb)", "supply": "i(vdd)", "vtune": "v(xtop.vtune)",
-               "ckpre": "v(xtop.ckpre)", "divout": "v(xtop.divout)", "up": "v(xtop.up)", "dn": "v(xtop.dn)"}
+def corrects(errors, vtune_means, shrink=CHECK_SHRINK, move=CHECK_MOVE):
+    """Whether the loop corrects its error: it shrinks by shrink, or vtune's cycle mean moves by move the right way.
 
-
-def check_run(setting, preset):
-    """Ten reference cycles on transistors alone, from the preset with the reference late.
-
-    The divider must count the accumulator's 16, 16 and then 15 or 16 ckpre periods, and
-    each cycle's down pulse must outlast its up pulse, which turns the oscillator back; the
-    supply power over the cycles after the first CHECK_SKIP is the IP's power.
+    errors are DTC output minus refck, and vtune_means the cycle means, over the cycles judged.
+    An early DTC output (negative error) needs a slower oscillator, so vtune must fall.
+    Returns the verdict, the last error over the first, and the vtune move in the right direction.
     """
-    _, time, wave = closed_loop(setting, preset, name="check", saved=CHECK_SAVED, cycles=CHECK_CYCLES)
+    errors, vtune_means = np.asarray(errors, float), np.asarray(vtune_means, float)
+    if errors.size < 2 or errors.shape != vtune_means.shape:
+        raise measure.MeasureError("the correction needs an error and a vtune mean for at least two cycles")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(vtune_means))) or errors[0] == 0:
+        raise measure.MeasureError("the errors or vtune means are not finite, or the first error is zero")
+    ratio = abs(errors[-1]) / abs(errors[0])
+    moved = (vtune_means[-1] - vtune_means[0]) * np.sign(errors[0])
+    return bool(ratio <= 1 - shrink or moved >= move), float(ratio), float(moved)
+
+
+def check_figures(setting, run_result):
+    """Count, correction and power of the check run on transistors.
+
+    The divider must count the accumulator's 16, 16 and then 15 or 16 ckpre periods. From the
+    third cycle on, each down pulse must outlast its up pulse, and the error must shrink or
+    vtune move the right way, so that a dead pump or a cut filter fails. The supply power over
+    the cycles after the first CHECK_SKIP is the IP's power.
+    """
+    time, wave = run_result["time"], run_result["wave"]
     level = setting.vdd / 2
     counts = measure.divider_counts(time, wave["ckpre"], wave["divout"], level)
     expected = divide_sequence(FRAC_WORD, counts.size)
-    reference = measure.crossings(time, wave["refck"], level)
-    reference = reference[reference + PERIOD / 2 <= time[-1]]
+    reference, errors = edge_errors(setting, run_result)
     if reference.size < CHECK_CYCLES:
         raise SpiceError(f"the check run holds {reference.size} whole reference cycles")
     # Each cycle's pulses lie within a nanosecond of its reference edge, so the first window
@@ -474,41 +865,176 @@ def check_run(setting, preset):
     windows = [(max(edge - PERIOD / 2, time[0]), edge + PERIOD / 2) for edge in reference]
     correction = (measure.pulse_widths(time, wave["dn"], level, windows)
                   - measure.pulse_widths(time, wave["up"], level, windows))
-    start, stop = reference[CHECK_SKIP], reference[-1] + PERIOD / 2
-    power = measure.mean_power(time, wave["supply"], setting.vdd, start, stop)
+    vtune = measure.cycle_means(time, wave["vtune"], reference, PERIOD)
+    corrected, ratio, moved = corrects(errors[CHECK_SKIP:], vtune[CHECK_SKIP:])
+    power = measure.mean_power(time, wave["supply"], setting.vdd, reference[CHECK_SKIP], reference[-1] + PERIOD / 2)
     print(f"check run, ckpre periods of each divider cycle: {' '.join(str(count) for count in counts)}",
           file=sys.stderr)
-    print(f"check_counts_ok = {int(list(counts) == expected)}")
-    print(f"check_cycles = {counts.size}")
-    print(f"check_dn_minus_up_ps = {np.mean(correction[CHECK_SKIP:]) * 1e12:.1f}")
-    print(f"check_sign_ok = {int(np.all(correction[CHECK_SKIP:] > 0))}")
-    print(f"power_mw = {power * 1e3:.3f}")
+    print("check run, DTC output minus refck (ps): " + " ".join(f"{error * 1e12:.1f}" for error in errors),
+          file=sys.stderr)
+    print("check run, vtune cycle means (V): " + " ".join(f"{value:.5f}" for value in vtune), file=sys.stderr)
+    return {"check_counts_ok": int(list(counts) == expected), "check_cycles": counts.size,
+            "check_dn_minus_up_ps": np.mean(correction[CHECK_SKIP:]) * 1e12,
+            "check_error_ratio": ratio, "check_vtune_move_mv": moved * 1e3,
+            "check_sign_ok": int(np.all(correction[CHECK_SKIP:] > 0) and corrected),
+            "power_mw": power * 1e3}
+
+
+def code_margin(setting, run_result, lines):
+    """Smallest time from a code, mc or plate transition to the next DTC input edge, in the run."""
+    time, wave = run_result["time"], run_result["wave"]
+    reference = measure.crossings(time, wave["refck"], setting.vdd / 2)
+    if reference.size == 0:
+        raise SpiceError("the run holds no reference edge")
+    # The bridges settle from their undefined level at time zero, so only changes that the
+    # logic makes from the first reference edge on are judged.
+    return measure.settle_margin(time, {name: wave[name] for name in lines}, wave["divout"], wave["fb"],
+                                 setting.vdd / 2, PERIOD, after=reference[0])
+
+
+def model_loop(preset):
+    """The model's loop from this corner's presets: pump at the lock vtune, filter, vtune node and Kvco."""
+    up, down = pump_current(preset, preset["vtune"])
+    return transfer.Loop(pump_amps=(up + down) / 2, r1_ohm=preset["r1"], c1_farad=preset["c1"],
+                         c2_farad=preset["c2_rest"] + preset["fit"]["fb_cvt"], kvco_hz_v=preset["kvco"],
+                         ratio=RATIO)
+
+
+def phase_answer(loop, cycles, deviation):
+    """The model's error at whole reference cycles after a phase step that left deviation at cycle 0."""
+    unit = transfer.step_response(loop, "phase", np.array([0.0]), 1.0)[0]
+    return transfer.step_response(loop, "phase", np.asarray(cycles, float) * PERIOD, deviation / unit)
+
+
+def step_agreement(measured, modelled, peak):
+    """Largest difference of the transistor and model responses, as a share of the model's peak, in percent."""
+    measured, modelled, peak = np.asarray(measured, float), np.asarray(modelled, float), np.asarray(peak, float)
+    if measured.size == 0 or measured.shape != modelled.shape:
+        raise measure.MeasureError(f"{measured.size} transistor and {modelled.size} model points")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(modelled)) and np.all(np.isfinite(peak))):
+        raise measure.MeasureError("a response is not finite")
+    top = np.max(np.abs(peak))
+    if top == 0:
+        raise measure.MeasureError("the model's response is zero")
+    return float(100 * np.max(np.abs(measured - modelled)) / top)
+
+
+def phase_step_error(errors, static_error, loop, start=2):
+    """The phase-step figure from the run's errors at each reference edge, from the third edge on."""
+    deviation = np.asarray(errors[start:], float) - static_error
+    modelled = phase_answer(loop, np.arange(deviation.size), deviation[0])
+    return step_agreement(deviation, modelled, modelled), deviation, modelled
+
+
+def frequency_step_error(errors, static_error, loop, step_edge, size, start=2):
+    """The ratio-step figure from the run's errors, over the window from the step's first moved edge.
+
+    The run starts on the grid, where the loop's lock point is static_error away, so the
+    model answers that start as a phase step as well as the ratio step from step_edge.
+    """
+    errors = np.asarray(errors, float)
+    if not start < step_edge < errors.size:
+        raise measure.MeasureError(f"the step at edge {step_edge} lies outside the run's {errors.size} edges")
+    deviation = errors - static_error
+    cycles = np.arange(errors.size)
+    settling = phase_answer(loop, cycles[start:] - start, deviation[start])
+    ramp = transfer.step_response(loop, "frequency", (cycles[step_edge:] - step_edge) * PERIOD, size)
+    modelled = settling[step_edge - start:] + ramp
+    return step_agreement(deviation[step_edge:], modelled, ramp), deviation[step_edge:], modelled
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def print_figures(figures):
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}", flush=True)
+
+
+def cost_run(setting, preset):
+    """100 ns of the whole loop on transistors, whose cost decides the fallback."""
+    first = first_feedback_edge(setting, preset)
+    result = closed_loop(setting, preset, first, PHASE_STEP, COST_TIME, "cost", {"fb": "v(xtop.fb)"}, fallback=False)
+    seconds = COSTS["cost"]
+    print_figures({"cost_points": result["points"], "cost_cpu_s": seconds,
+                   "projected_cpu_min": seconds * RUN_TIME / COST_TIME / 60})
+
+
+def bench(setting):
+    preset = presets(setting)
+    print_figures({f"preset_{key}": float(preset[key]) for key in ("band", "vmid", "vtune", "kvco", "common", "gain",
+                                                                    "refbuf_delay", "bands_tried")})
+    print_figures({"preset_cvt_ff": preset["fit"]["fb_cvt"] * 1e15, "preset_c2_rest_ff": preset["c2_rest"] * 1e15,
+                   "preset_r1_kohm": preset["r1"] / 1e3, "preset_c1_pf": preset["c1"] * 1e12})
+
+    # Three long runs side by side: the check run aligns itself on transistors, and the two
+    # settling runs share the fallback's alignment.
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        check = pool.submit(check_job, setting, preset)
+        first = first_feedback_edge(setting, preset, fallback=True)
+        step_edge = int(np.ceil((STEP_AT - first) / PERIOD))
+        switch = reference_grid(preset, first, 0.0, STEP_AT + PERIOD)[step_edge] + preset["refbuf_delay"] - PERIOD / 2
+        ratio_stop = first + (step_edge + STEP_WINDOW / PERIOD + 3.5) * PERIOD
+        phase = pool.submit(settling_run, setting, preset, first, PHASE_STEP, RUN_TIME, "fallback")
+        ratio = pool.submit(settling_run, setting, preset, first, 0.0, ratio_stop, "ratio", switch)
+        phase, ratio, check = phase.result(), ratio.result(), check.result()
+
+    lock = lock_figures(setting, phase)
+    static_error = lock["static_error_ps"] * 1e-12
+    print_figures(lock)
+    print_figures(check_figures(setting, check))
+
+    # Model against transistors
+    loop = model_loop(preset)
+    up, down = pump_current(preset, preset["vtune"])
+    print_figures({"pump_up_ua": up * 1e6, "pump_down_ua": down * 1e6,
+                   "model_bandwidth_mhz": transfer.bandwidth_hz(loop) / 1e6,
+                   "model_peaking_db": transfer.peaking_db(loop)})
+    _, phase_errors = edge_errors(setting, phase)
+    phase_pct, _, _ = phase_step_error(phase_errors, static_error, loop)
+    _, ratio_errors = edge_errors(setting, ratio)
+    moved = step_start(step_edge, ratio_errors.size)
+    frequency_pct, deviation, modelled = frequency_step_error(ratio_errors, static_error, loop, moved, STEP_FRAC / 65536 - FRAC_WORD / 65536)
+    np.savetxt(setting.folder / "ratio_step.csv", np.column_stack([np.arange(deviation.size) * PERIOD, deviation, modelled]),
+               delimiter=",", header="time after the step (s), transistor error from the lock point (s), model (s)")
+    print_figures({"ratio_step_edge": moved, "ratio_step_peak_ps": np.max(np.abs(modelled)) * 1e12,
+                   "phase_step_error_pct": phase_pct, "freq_step_error_pct": frequency_pct})
+
+    # Flop trim reach around the lock point
+    margin, offset, early, late = flop_margin(preset["flop"], static_error)
+    print_figures({"flop_offset_ps": offset * 1e12, "flop_reach_early_ps": early * 1e12,
+                   "flop_reach_late_ps": late * 1e12, "flop_margin_ps": margin * 1e12})
+
+    # Code and mc against the DTC edges
+    margins = {"check": code_margin(setting, check, code_lines(True)),
+               "fallback": code_margin(setting, phase, code_lines(False)),
+               "ratio": code_margin(setting, ratio, code_lines(False))}
+    for name, (value, line) in margins.items():
+        print(f"{name} run: smallest code margin {value * 1e9:.2f} ns, on {line}", file=sys.stderr)
+    print_figures({"code_margin_ns": min(value for value, _ in margins.values()) * 1e9})
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Closed-loop bench: transistor run, or the plan's fallback runs")
+    parser = argparse.ArgumentParser(description="Closed-loop bench: presets, settling runs, check run, comparison")
     parser.add_argument("--cost", action="store_true", help="time a 100 ns run of the whole loop and stop")
     arguments = parser.parse_args(argv)
     setting = Setting.from_environment()
+    started = clock.monotonic()
     try:
-        preset = presets(setting)
-        for key in ("band", "vmid", "vtune", "kvco", "common", "gain", "refbuf_delay"):
-            print(f"preset_{key} = {preset[key]:.6g}")
-        print(f"preset_cvt_ff = {preset['fit']['fb_cvt'] * 1e15:.1f}")
         if arguments.cost:
-            result, _, _ = closed_loop(setting, preset, COST_TIME)
-            print(f"projected_cpu_min = {result.cpu_seconds * RUN_TIME / COST_TIME / 60:.1f}")
-        elif setting.corner in WHOLE_RUN:
-            _, time, wave = closed_loop(setting, preset, RUN_TIME)
-            report(setting, time, wave, with_power=True)
+            cost_run(setting, presets(setting, cost_only=True))
         else:
-            _, time, wave = closed_loop(setting, preset, RUN_TIME, fallback=True, name="fallback")
-            report(setting, time, wave, with_power=False)
-            check_run(setting, preset)
+            bench(setting)
         return 0
-    except (SpiceError, cosim.CosimError, measure.MeasureError, OSError) as error:
+    except (SpiceError, cosim.CosimError, measure.MeasureError, transfer.TransferError, OSError) as error:
         print(f"loop bench failed at {setting.corner}: {error}", file=sys.stderr)
         return 1
+    finally:
+        for name, seconds in sorted(COSTS.items()):
+            print(f"cpu_{name}_s = {seconds:.1f}")
+        print(f"cpu_total_min = {sum(COSTS.values()) / 60:.1f}")
+        print(f"wall_min = {(clock.monotonic() - started) / 60:.1f}")
 
 
 if __name__ == "__main__":

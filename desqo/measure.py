@@ -196,3 +196,91 @@ def step_capacitance(time, tank, current, node, step_at, before, after, cycles=8
     if capacitance <= 0:
         raise MeasureError(f"charge and step disagree in sign ({capacitance:g} F)")
     return capacitance
+
+
+# ------------------------------------------------------------------------------
+# Code timing and loop filter
+# ------------------------------------------------------------------------------
+
+def settle_margin(time, lines, start, stop, level, period, after=None):
+    """Smallest time from a transition of any line to the next rising edge of start.
+
+    Each rising edge of start opens a window that the next rising edge of stop closes (a DTC
+    ramp, from its input edge to its output edge). A transition inside a window counts as
+    minus the time since the window opened. Transitions before after, or past the last start
+    edge, are not judged. Returns the margin and the name of the line that sets it.
+    """
+    time, start = _checked(time, start)
+    opens = crossings(time, start, level)
+    closes = crossings(time, stop, level)
+    if opens.size == 0:
+        raise MeasureError("no input edge to judge the lines against")
+    ends = []
+    for edge in opens:
+        later = closes[closes > edge]
+        if later.size and later[0] - edge <= period / 2:
+            ends.append(later[0])
+        elif time[-1] - edge <= period / 2:
+            ends.append(time[-1])
+        else:
+            raise MeasureError(f"the input edge at {edge:g} s has no output edge within half a period")
+    ends = np.array(ends)
+    worst, worst_line = np.inf, None
+    for name, wave in lines.items():
+        moments = np.concatenate([crossings(time, wave, level, "rise"), crossings(time, wave, level, "fall")])
+        if after is not None:
+            moments = moments[moments >= after]
+        for moment in moments:
+            inside = np.flatnonzero((opens <= moment) & (moment <= ends))
+            if inside.size:
+                margin = -(moment - opens[inside[-1]])
+            else:
+                following = opens[opens > moment]
+                if following.size == 0:
+                    continue
+                margin = following[0] - moment
+            if margin < worst:
+                worst, worst_line = margin, name
+    if worst_line is None:
+        raise MeasureError("no line changed before an input edge")
+    return float(worst), worst_line
+
+
+def filter_fit(frequency, admittance, low, middle, high, span, tolerance):
+    """R1, C1 and the node capacitance C2 of a node loaded by R1 in series with C1, from its admittance.
+
+    admittance is complex, against frequency in Hz. C2 is read at high, C1 at low and R1 at
+    middle, each after taking out the other branch; the fitted admittance must then hold within
+    tolerance of the measured one over span (low, high in Hz).
+    """
+    frequency = np.asarray(frequency, float)
+    admittance = np.asarray(admittance, complex)
+    if frequency.ndim != 1 or frequency.shape != admittance.shape or frequency.size < 3:
+        raise MeasureError("frequency and admittance must be equal one-dimensional arrays")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(admittance))) or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequencies must rise and every value be finite")
+    if not (frequency[0] <= min(low, span[0]) and max(high, span[1]) <= frequency[-1]):
+        raise MeasureError(f"the sweep {frequency[0]:g} to {frequency[-1]:g} Hz does not cover the fit")
+
+    def at(point):
+        where = np.log(frequency)
+        return complex(np.interp(np.log(point), where, admittance.real), np.interp(np.log(point), where, admittance.imag))
+
+    def branch(point, r1, c1):
+        return 1 / (r1 + 1 / (2j * np.pi * point * c1))
+
+    r1, c1, c2 = np.inf, np.inf, 0.0
+    for _ in range(3):
+        c2 = ((at(high) - (branch(high, r1, c1) if np.isfinite(r1) else 0)).imag) / (2 * np.pi * high)
+        impedance_low = 1 / (at(low) - 2j * np.pi * low * c2)
+        impedance_middle = 1 / (at(middle) - 2j * np.pi * middle * c2)
+        c1 = -1 / (2 * np.pi * low * impedance_low.imag)
+        r1 = impedance_middle.real
+        if not (r1 > 0 and c1 > 0 and c2 > 0):
+            raise MeasureError(f"the admittance gives no positive R1, C1 and C2 ({r1:g}, {c1:g}, {c2:g})")
+    inside = (frequency >= span[0]) & (frequency <= span[1])
+    fitted = 2j * np.pi * frequency[inside] * c2 + branch(frequency[inside], r1, c1)
+    misfit = np.max(np.abs(fitted - admittance[inside]) / np.abs(admittance[inside]))
+    if misfit > tolerance:
+        raise MeasureError(f"the fitted filter misses the admittance by {misfit:.1%}")
+    return float(r1), float(c1), float(c2)
