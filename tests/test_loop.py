@@ -5,8 +5,11 @@
 import numpy as np
 import pytest
 
+from desqo import loop
 from desqo.loop import FALLBACK_CELLS, divide_sequence, fallback_cells, fit_gain, steady_offset, transient
+from desqo.measure import MeasureError
 from desqo.spice import Setting, SpiceError
+from model import transfer
 
 
 def test_steady_offset_counts_the_two_reset_cycles():
@@ -65,3 +68,182 @@ def test_fallback_cells_refuse_a_missing_view(tmp_path):
     text = "".join(f".subckt {name} a b\nr9 a b 1\n.ends {name}\n" for name in FALLBACK_CELLS[:-1])
     with pytest.raises(SpiceError):
         fallback_cells(cells_setting(tmp_path, text))
+
+
+# ------------------------------------------------------------------------------
+# Band bisection
+# ------------------------------------------------------------------------------
+
+def test_pick_band_takes_the_nearer_of_the_bracket_in_any_order():
+    bands = np.array([15, 7, 11, 13, 12])
+    hertz = np.array([3.092, 3.230, 3.158, 3.1244, 3.1410]) * 1e9
+    assert loop.pick_band(bands, hertz, 3.125e9) == 13
+    assert loop.pick_band(bands[::-1], hertz[::-1], 3.125e9) == 13
+    assert loop.pick_band(bands, hertz, 3.140e9) == 12
+
+
+def test_pick_band_at_the_ends_of_the_bank():
+    assert loop.pick_band(np.array([15, 23, 27, 29, 30, 31]), np.linspace(3.0, 2.9, 6) * 1e9, 2.5e9) == 31
+    assert loop.pick_band(np.array([15, 7, 3, 1, 0]), np.linspace(3.0, 3.4, 5) * 1e9, 3.5e9) == 0
+
+
+def test_pick_band_refuses_a_curve_that_does_not_fall():
+    with pytest.raises(SpiceError):
+        loop.pick_band(np.array([15, 7, 11]), np.array([3.1, 3.0, 3.2]) * 1e9, 3.125e9)
+    with pytest.raises(SpiceError):
+        loop.pick_band(np.array([15, 7]), np.array([3.1, 3.2]) * 1e9, 3.125e9)
+    with pytest.raises(SpiceError):
+        loop.pick_band(np.array([15]), np.array([3.1]) * 1e9, 3.125e9)
+
+
+# ------------------------------------------------------------------------------
+# Ratio step
+# ------------------------------------------------------------------------------
+
+def test_feedback_offsets_hold_the_grid_and_then_ramp():
+    offsets = loop.feedback_offsets([40960] * 10 + [41984] * 10) - steady_offset(40960)
+    assert offsets[:2] == pytest.approx([-0.75, -0.375])
+    assert np.all(np.abs(offsets[2:13]) < 1e-12)
+    assert np.diff(offsets[12:]) == pytest.approx(np.full(8, 1 / 64))
+
+
+def test_step_start_is_two_edges_after_the_switch():
+    assert loop.step_start(10, 20) == 12
+    assert loop.step_start(5, 20) == 7
+    with pytest.raises(SpiceError):
+        loop.step_start(10, 12)
+
+
+# ------------------------------------------------------------------------------
+# Check run correction
+# ------------------------------------------------------------------------------
+
+ERRORS = np.array([-100, -97, -93, -90, -86, -83, -80, -77]) * 1e-12
+FALLING = np.linspace(0.900, 0.8985, 8)
+
+
+def test_corrects_when_the_error_shrinks():
+    assert loop.corrects(ERRORS, FALLING)[0]
+    ok, ratio, moved = loop.corrects(ERRORS, np.full(8, 0.9))
+    assert ok and ratio == pytest.approx(0.77)
+    assert moved == 0
+
+
+def test_corrects_fails_a_dead_pump():
+    ok, ratio, moved = loop.corrects(np.full(8, -100e-12), np.full(8, 0.9))
+    assert not ok and ratio == 1
+
+
+def test_corrects_reads_vtune_in_the_right_direction():
+    steady = np.full(8, -100e-12)
+    assert loop.corrects(steady, FALLING)[0]
+    assert not loop.corrects(steady, FALLING[::-1])[0]
+    assert not loop.corrects(-steady, FALLING)[0]
+    assert loop.corrects(-steady, FALLING[::-1])[0]
+
+
+def test_corrects_fails_a_growing_error():
+    assert not loop.corrects(ERRORS[::-1], np.full(8, 0.9))[0]
+
+
+def test_corrects_refuses_garbled_input():
+    with pytest.raises(MeasureError):
+        loop.corrects(ERRORS[:1], FALLING[:1])
+    with pytest.raises(MeasureError):
+        loop.corrects(ERRORS, FALLING[:5])
+    with pytest.raises(MeasureError):
+        loop.corrects(np.zeros(8), FALLING)
+
+
+# ------------------------------------------------------------------------------
+# Flop margin
+# ------------------------------------------------------------------------------
+
+def test_flop_margin_of_known_thresholds_in_either_order():
+    rising = {0: -60e-12, 32: -8e-12, 63: 45e-12}
+    falling = {0: 45e-12, 32: -8e-12, 63: -60e-12}
+    for thresholds in (rising, falling):
+        margin, offset, early, late = loop.flop_margin(thresholds, -15e-12)
+        assert margin == pytest.approx(45e-12)
+        assert offset == pytest.approx(-8e-12)
+        assert (early, late) == pytest.approx((52e-12, 53e-12))
+    assert loop.flop_margin(rising, 30e-12)[0] == pytest.approx(15e-12)
+    assert loop.flop_margin(rising, 50e-12)[0] == pytest.approx(-5e-12)
+
+
+def test_flop_margin_refuses_missing_codes():
+    with pytest.raises(MeasureError):
+        loop.flop_margin({0: -60e-12, 63: 45e-12}, 0.0)
+    with pytest.raises(MeasureError):
+        loop.flop_margin({0: -60e-12, 32: np.nan, 63: 45e-12}, 0.0)
+
+
+# ------------------------------------------------------------------------------
+# Step agreement
+# ------------------------------------------------------------------------------
+
+# Values of the typical corner's presets
+NOMINAL = transfer.Loop(pump_amps=21.3e-6, r1_ohm=118.7e3, c1_farad=8.10e-12, c2_farad=0.30e-12,
+                        kvco_hz_v=85.8e6, ratio=15.625)
+HALF_PUMP = transfer.Loop(pump_amps=21.3e-6 / 2, r1_ohm=118.7e3, c1_farad=8.10e-12, c2_farad=0.30e-12,
+                          kvco_hz_v=85.8e6, ratio=15.625)
+STATIC = -15e-12
+
+
+def phase_run(model, cycles=230):
+    """Errors at each reference edge of a run whose third edge lies 100 ps early on the grid, from the model."""
+    errors = STATIC + transfer.step_response(model, "phase", np.arange(cycles - 2) * 1e-8, 100e-12 + STATIC)
+    return np.concatenate([[0.0, 0.0], errors])
+
+
+def ratio_run(model, step_edge=12, cycles=215):
+    """The same for a run that starts on the grid and whose edges move from step_edge on by 1/64 of a ratio."""
+    errors = STATIC + loop.phase_answer(model, np.arange(cycles - 2), -STATIC)
+    ramp = transfer.step_response(model, "frequency", np.arange(cycles - step_edge) * 1e-8, 1 / 64)
+    errors[step_edge - 2:] += ramp
+    return np.concatenate([[0.0, 0.0], errors])
+
+
+def test_step_agreement_of_known_curves():
+    assert loop.step_agreement([1.0, 0.5, 0.2], [1.0, 0.4, 0.2], [1.0, 0.4, 0.2]) == pytest.approx(10)
+    assert loop.step_agreement([1.0, 0.4, 0.2], [1.0, 0.5, 0.2], [2.0, 0.5, 0.2]) == pytest.approx(5)
+
+
+def test_step_agreement_refuses_garbled_input():
+    with pytest.raises(MeasureError):
+        loop.step_agreement([1.0, 0.5], [1.0, 0.4, 0.2], [1.0, 0.4, 0.2])
+    with pytest.raises(MeasureError):
+        loop.step_agreement([1.0, np.nan], [1.0, 0.4], [1.0, 0.4])
+    with pytest.raises(MeasureError):
+        loop.step_agreement([1.0, 0.5], [0.0, 0.0], [0.0, 0.0])
+
+
+def test_phase_step_agrees_with_its_own_model():
+    figure, deviation, modelled = loop.phase_step_error(phase_run(NOMINAL), STATIC, NOMINAL)
+    assert figure < 0.1
+    assert deviation[0] == pytest.approx(-85e-12)
+
+
+def test_phase_step_with_half_the_pump_current_fails():
+    assert loop.phase_step_error(phase_run(NOMINAL), STATIC, HALF_PUMP)[0] > 20
+    assert loop.phase_step_error(phase_run(HALF_PUMP), STATIC, NOMINAL)[0] > 20
+
+
+def test_frequency_step_agrees_with_its_own_model():
+    figure, deviation, modelled = loop.frequency_step_error(ratio_run(NOMINAL), STATIC, NOMINAL, 12, 1 / 64)
+    assert figure < 0.1
+    assert np.max(deviation) == pytest.approx(np.max(modelled))
+
+
+def test_frequency_step_with_half_the_pump_current_fails():
+    assert loop.frequency_step_error(ratio_run(NOMINAL), STATIC, HALF_PUMP, 12, 1 / 64)[0] > 20
+    assert loop.frequency_step_error(ratio_run(HALF_PUMP), STATIC, NOMINAL, 12, 1 / 64)[0] > 20
+
+
+def test_frequency_step_catches_a_swapped_sign():
+    assert loop.frequency_step_error(ratio_run(NOMINAL), STATIC, NOMINAL, 12, -1 / 64)[0] > 100
+
+
+def test_frequency_step_refuses_a_step_outside_the_run():
+    with pytest.raises(MeasureError):
+        loop.frequency_step_error(ratio_run(NOMINAL), STATIC, NOMINAL, 300, 1 / 64)

@@ -5,8 +5,8 @@
 import numpy as np
 import pytest
 
-from desqo.measure import (MeasureError, crossings, cycle_means, divider_counts, lock_error, mean_power, pair_edges,
-                           pulse_widths, read_columns, step_capacitance)
+from desqo.measure import (MeasureError, crossings, cycle_means, divider_counts, filter_fit, lock_error, mean_power,
+                           pair_edges, pulse_widths, read_columns, settle_margin, step_capacitance)
 
 PERIOD = 10e-9
 VDD = 1.8
@@ -234,3 +234,102 @@ def test_step_capacitance_refuses_windows_on_one_side():
     time, tank, current, node = tuning_step(290e-15)
     with pytest.raises(MeasureError):
         step_capacitance(time, tank, current, node, 9e-9, 6e-9, 6.5e-9)
+
+
+# ------------------------------------------------------------------------------
+# Code timing
+# ------------------------------------------------------------------------------
+
+RAMP = 1.2e-9
+INPUTS = [3e-9, 13e-9, 23e-9]
+
+
+def dtc_edges(time):
+    return square(INPUTS, time, rise=30e-12, width=3e-9), square([edge + RAMP for edge in INPUTS], time, rise=30e-12)
+
+
+def step_at(time, moment):
+    return VDD * np.clip((time - moment) / 40e-12 + 0.5, 0, 1)
+
+
+def test_settle_margin_finds_the_latest_change_in_either_order():
+    time = np.arange(0, 30e-9, 1e-12)
+    start, stop = dtc_edges(time)
+    early, late = step_at(time, 6e-9), step_at(time, 17.5e-9)
+    for lines in ({"c0": early, "c1": late}, {"c1": late, "c0": early}):
+        margin, name = settle_margin(time, lines, start, stop, VDD / 2, PERIOD)
+        assert margin == pytest.approx(23e-9 - 17.5e-9, abs=2e-12)
+        assert name == "c1"
+
+
+def test_settle_margin_is_negative_inside_a_ramp():
+    time = np.arange(0, 30e-9, 1e-12)
+    start, stop = dtc_edges(time)
+    lines = {"c0": step_at(time, 6e-9), "plate3": VDD - step_at(time, 13.4e-9)}
+    margin, name = settle_margin(time, lines, start, stop, VDD / 2, PERIOD)
+    assert margin == pytest.approx(-0.4e-9, abs=2e-12)
+    assert name == "plate3"
+
+
+def test_settle_margin_ignores_changes_before_after():
+    time = np.arange(0, 30e-9, 1e-12)
+    start, stop = dtc_edges(time)
+    lines = {"c0": step_at(time, 2.5e-9) - step_at(time, 7e-9) + step_at(time, 8e-9)}
+    assert settle_margin(time, lines, start, stop, VDD / 2, PERIOD)[0] == pytest.approx(0.5e-9, abs=2e-12)
+    assert settle_margin(time, lines, start, stop, VDD / 2, PERIOD, after=5e-9)[0] == pytest.approx(5e-9, abs=2e-12)
+
+
+def test_settle_margin_refuses_missing_edges():
+    time = np.arange(0, 30e-9, 1e-12)
+    start, stop = dtc_edges(time)
+    lines = {"c0": step_at(time, 6e-9)}
+    with pytest.raises(MeasureError):
+        settle_margin(time, lines, np.zeros_like(time), stop, VDD / 2, PERIOD)
+    with pytest.raises(MeasureError):
+        settle_margin(time, lines, start, np.zeros_like(time), VDD / 2, PERIOD)
+    with pytest.raises(MeasureError):
+        settle_margin(time, {"c0": np.zeros_like(time)}, start, stop, VDD / 2, PERIOD)
+
+
+# ------------------------------------------------------------------------------
+# Loop filter
+# ------------------------------------------------------------------------------
+
+FILTER_HERTZ = np.geomspace(1e3, 1e9, 121)
+
+
+def filter_admittance(r1, c1, c2, hertz=FILTER_HERTZ):
+    s = 2j * np.pi * hertz
+    return s * c2 + 1 / (r1 + 1 / (s * c1))
+
+
+def fit(admittance, hertz=FILTER_HERTZ):
+    return filter_fit(hertz, admittance, 10e3, 3e6, 300e6, (10e3, 10e6), 0.05)
+
+
+def test_filter_fit_reads_known_values():
+    assert fit(filter_admittance(118e3, 8.1e-12, 27e-15)) == pytest.approx((118e3, 8.1e-12, 27e-15), rel=0.01)
+    assert fit(filter_admittance(59e3, 16.2e-12, 300e-15)) == pytest.approx((59e3, 16.2e-12, 300e-15), rel=0.01)
+
+
+def test_filter_fit_refuses_a_swapped_sign():
+    with pytest.raises(MeasureError):
+        fit(-filter_admittance(118e3, 8.1e-12, 27e-15))
+
+
+def test_filter_fit_refuses_a_node_that_is_not_the_filter():
+    # a bare capacitor has no series branch to fit
+    with pytest.raises(MeasureError):
+        fit(2j * np.pi * FILTER_HERTZ * 1e-12 + 1 / 50e3)
+
+
+def test_filter_fit_refuses_garbled_input():
+    admittance = filter_admittance(118e3, 8.1e-12, 27e-15)
+    garbled = admittance.copy()
+    garbled[40] = np.nan
+    with pytest.raises(MeasureError):
+        fit(garbled)
+    with pytest.raises(MeasureError):
+        fit(admittance[:60], FILTER_HERTZ[:60])
+    with pytest.raises(MeasureError):
+        fit(admittance[::-1], FILTER_HERTZ[::-1])
