@@ -52,8 +52,9 @@ $(VENV)/.installed: requirements.txt
 loop: env rtl
 	$(SIGNOFF) sim signoff/desqo.toml loop --corner $(CORNER)
 
-loop-cost: env
-	$(SIGNOFF) sim signoff/desqo.toml loopcost --corner $(CORNER)
+# The cost run stays out of sign-off; its configuration lies beside the benches.
+loop-cost: env rtl
+	$(SIGNOFF) sim benches/loopcost.toml loopcost --corner $(CORNER)
 
 bench: env
 	$(SIGNOFF) sim signoff/desqo.toml $(BENCH) --corner $(CORNER)
