@@ -475,6 +475,9 @@ FLOP_BRACKET = 120e-12
 FLOP_HALVINGS = 7
 FLOP_EDGE = 2e-9
 FLOP_STOP = 8e-9
+# The run that lines fb up with refck stops before refck falls. Run to 8 ns with fb 1 ns
+# late, it stopped at every code with "timestep too small" as refck fell at typical.
+FLOP_ALIGN_STOP = 5.001e-9
 
 
 def flop_deck(setting):
@@ -509,7 +512,7 @@ def flop_deck(setting):
         "let half = 0.5*@vdd[dc]", "let shift = 0", "let low = 0", "let high = 0", "let middle = 0",
         "let step = 0", "let qend = 0", "let found = 0",
         "alterparam code = 32", "alterparam skew = 0", "reset",
-        f"tran 1p {FLOP_STOP:.4e} 0 2p",
+        f"tran 1p {FLOP_ALIGN_STOP:.4e} 0 2p",
         "meas tran refcross when v(refck)=$&half rise=1",
         "meas tran fbcross when v(fb)=$&half rise=1",
         "let shift = fbcross - refcross",
