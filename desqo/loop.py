@@ -80,8 +80,6 @@ CHECK_SKIP = 2
 # or least move of vtune's cycle mean the right way over the same cycles
 CHECK_SHRINK = 0.1
 CHECK_MOVE = 0.5e-3
-# Codes and mc must settle this long before every DTC input edge
-CODE_SETTLE = 4e-9
 # Alignment run: long enough for the first divider edge
 ALIGN_TIME = 15e-9
 # vtune window of the oscillator fit, about vmid

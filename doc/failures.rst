@@ -107,6 +107,13 @@ schematic unless a note says otherwise.
    with a behavioural oscillator and dividers fitted at the corner and ten reference cycles on
    transistors alone, which also give power_mw.
 
+4.6 Flop alignment run stopped as refck fell
+   The loop bench's flop preset first runs the flop with fb about 1 ns behind refck to find
+   the skew that lines them up. At typical that 8 ns run stopped with "timestep too small" at
+   the falling edge of refck, 6.975 ns in, for every trim code and also with gear; the
+   bisection runs, with fb near refck, ran clean. The alignment run needs only the two rising
+   edges, so it now stops at 5 ns (loop bench at typical).
+
 5. Oscillator
 =============
 
