@@ -35,7 +35,9 @@ LOAD_FF = 200
 BANDS = 32
 PUMP_TRIM = 3
 BBPD_TRIM = 32
-RESET_RELEASE = 1e-9
+# The first reference edge meets the first divider edge itself, 2.2 ns in on transistors at
+# typical, so the logic leaves reset early enough to leave 1 ns before it.
+RESET_RELEASE = 0.5e-9
 RESET_MARGIN = 1e-9
 
 # The coil shorts the tank at DC, so the start kick is small, and the divider's
