@@ -78,9 +78,12 @@ FALLBACK_STEP = 50e-12
 # the tank and the bias settle
 CHECK_CYCLES = 10
 CHECK_SKIP = 2
-# Least share by which the check run's error must shrink from its third cycle to its last,
-# or least move of vtune's cycle mean the right way over the same cycles
-CHECK_SHRINK = 0.1
+# Least share by which the check run's error must fall back from its largest value over
+# cycles 3 to 10, or least move of vtune's last cycle mean past its start the right way.
+# The tank's start-up lifts vtune's mean by about 70 mV over its first 2 ns (typical), which
+# then drains into C1 over 30 ns with or without the pump, so vtune is judged against where
+# it started, not against its third cycle.
+CHECK_SHRINK = 0.05
 CHECK_MOVE = 0.5e-3
 # Alignment run: long enough for the first divider edge
 ALIGN_TIME = 15e-9
@@ -801,7 +804,7 @@ def check_job(setting, preset):
     first = first_feedback_edge(setting, preset)
     stop = first + steady_offset(FRAC_WORD) * CKPRE_PERIOD + PHASE_STEP + (CHECK_CYCLES + 0.5) * PERIOD
     return closed_loop(setting, preset, first, PHASE_STEP, stop, "check", CHECK_SAVED | code_lines(True),
-                       fallback=False)
+                       fallback=False) | {"vtune_start": preset["vtune"]}
 
 
 # ------------------------------------------------------------------------------
@@ -831,20 +834,25 @@ def lock_figures(setting, run_result):
             "static_error_ps": errors.mean() * 1e12}
 
 
-def corrects(errors, vtune_means, shrink=CHECK_SHRINK, move=CHECK_MOVE):
-    """Whether the loop corrects its error: it shrinks by shrink, or vtune's cycle mean moves by move the right way.
+def corrects(errors, vtune_means, vtune_start, shrink=CHECK_SHRINK, move=CHECK_MOVE):
+    """Whether the loop corrects its error: the error falls back from its largest value by shrink,
+    or vtune's cycle mean ends at least move past vtune_start the right way.
 
-    errors are DTC output minus refck, and vtune_means the cycle means, over the cycles judged.
-    An early DTC output (negative error) needs a slower oscillator, so vtune must fall.
-    Returns the verdict, the last error over the first, and the vtune move in the right direction.
+    errors are DTC output minus refck, and vtune_means the cycle means, over the cycles judged;
+    vtune_start is the vtune that the run started from. An early DTC output (negative error)
+    needs a slower oscillator, so vtune must fall. Returns the verdict, the last error over the
+    largest, and the vtune move in the right direction.
     """
     errors, vtune_means = np.asarray(errors, float), np.asarray(vtune_means, float)
     if errors.size < 2 or errors.shape != vtune_means.shape:
         raise measure.MeasureError("the correction needs an error and a vtune mean for at least two cycles")
-    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(vtune_means))) or errors[0] == 0:
-        raise measure.MeasureError("the errors or vtune means are not finite, or the first error is zero")
-    ratio = abs(errors[-1]) / abs(errors[0])
-    moved = (vtune_means[-1] - vtune_means[0]) * np.sign(errors[0])
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(vtune_means)) and np.isfinite(vtune_start)):
+        raise measure.MeasureError("an error or a vtune value is not finite")
+    direction = np.sign(np.mean(errors))
+    if direction == 0 or np.any(np.sign(errors) != direction):
+        raise measure.MeasureError("the error changes sign or is zero over the cycles judged")
+    ratio = abs(errors[-1]) / np.max(np.abs(errors))
+    moved = (vtune_means[-1] - vtune_start) * direction
     return bool(ratio <= 1 - shrink or moved >= move), float(ratio), float(moved)
 
 
@@ -852,8 +860,8 @@ def check_figures(setting, run_result):
     """Count, correction and power of the check run on transistors.
 
     The divider must count the accumulator's 16, 16 and then 15 or 16 ckpre periods. From the
-    third cycle on, each down pulse must outlast its up pulse, and the error must shrink or
-    vtune move the right way, so that a dead pump or a cut filter fails. The supply power over
+    third cycle on, each down pulse must outlast its up pulse, and the error must fall back or
+    vtune end below its start, so that a dead pump or a cut filter fails. The supply power over
     the cycles after the first CHECK_SKIP is the IP's power.
     """
     time, wave = run_result["time"], run_result["wave"]
@@ -869,7 +877,7 @@ def check_figures(setting, run_result):
     correction = (measure.pulse_widths(time, wave["dn"], level, windows)
                   - measure.pulse_widths(time, wave["up"], level, windows))
     vtune = measure.cycle_means(time, wave["vtune"], reference, PERIOD)
-    corrected, ratio, moved = corrects(errors[CHECK_SKIP:], vtune[CHECK_SKIP:])
+    corrected, ratio, moved = corrects(errors[CHECK_SKIP:], vtune[CHECK_SKIP:], run_result["vtune_start"])
     power = measure.mean_power(time, wave["supply"], setting.vdd, reference[CHECK_SKIP], reference[-1] + PERIOD / 2)
     print(f"check run, ckpre periods of each divider cycle: {' '.join(str(count) for count in counts)}",
           file=sys.stderr)

@@ -118,41 +118,56 @@ def test_step_start_is_two_edges_after_the_switch():
 # Check run correction
 # ------------------------------------------------------------------------------
 
-ERRORS = np.array([-100, -97, -93, -90, -86, -83, -80, -77]) * 1e-12
-FALLING = np.linspace(0.900, 0.8985, 8)
+# Cycles 3 to 10 of the check run at typical: the tank's start-up lifts vtune, so the error
+# first grows, and the pump then pulls it back
+ERRORS = np.array([-136.2, -143.8, -149.0, -150.1, -147.9, -144.4, -141.2, -135.0]) * 1e-12
+VTUNE = np.array([0.93603, 0.92179, 0.90971, 0.90308, 0.89654, 0.89382, 0.89020, 0.88934])
+START = 0.91322
+# Synthetic, with no pump: the error grows and stays, and the lift drains into C1 and leaves
+# vtune a little above its start
+DEAD_ERRORS = np.array([-136.2, -145.0, -150.5, -153.0, -154.1, -154.6, -154.8, -154.9]) * 1e-12
+DEAD_VTUNE = np.array([0.93603, 0.92560, 0.92001, 0.91760, 0.91650, 0.91600, 0.91580, 0.91570])
 
 
-def test_corrects_when_the_error_shrinks():
-    assert loop.corrects(ERRORS, FALLING)[0]
-    ok, ratio, moved = loop.corrects(ERRORS, np.full(8, 0.9))
-    assert ok and ratio == pytest.approx(0.77)
-    assert moved == 0
+def test_corrects_the_recorded_run():
+    ok, ratio, moved = loop.corrects(ERRORS, VTUNE, START)
+    assert ok
+    assert ratio == pytest.approx(135.0 / 150.1)
+    assert moved == pytest.approx(0.02388, abs=1e-5)
 
 
 def test_corrects_fails_a_dead_pump():
-    ok, ratio, moved = loop.corrects(np.full(8, -100e-12), np.full(8, 0.9))
+    ok, ratio, moved = loop.corrects(DEAD_ERRORS, DEAD_VTUNE, START)
     assert not ok and ratio == 1
+    assert moved < 0
+
+
+def test_corrects_on_either_criterion_alone():
+    assert loop.corrects(ERRORS, DEAD_VTUNE, START)[0]
+    assert loop.corrects(DEAD_ERRORS, VTUNE, START)[0]
 
 
 def test_corrects_reads_vtune_in_the_right_direction():
-    steady = np.full(8, -100e-12)
-    assert loop.corrects(steady, FALLING)[0]
-    assert not loop.corrects(steady, FALLING[::-1])[0]
-    assert not loop.corrects(-steady, FALLING)[0]
-    assert loop.corrects(-steady, FALLING[::-1])[0]
+    # a late DTC output needs vtune to rise, so the same fall is then wrong
+    assert not loop.corrects(-DEAD_ERRORS, VTUNE, START)[0]
+    assert loop.corrects(-DEAD_ERRORS, 2 * START - VTUNE, START)[0]
 
 
 def test_corrects_fails_a_growing_error():
-    assert not loop.corrects(ERRORS[::-1], np.full(8, 0.9))[0]
+    assert not loop.corrects(np.linspace(-100, -160, 7) * 1e-12, np.full(7, START), START)[0]
 
 
 def test_corrects_refuses_garbled_input():
     with pytest.raises(MeasureError):
-        loop.corrects(ERRORS[:1], FALLING[:1])
+        loop.corrects(ERRORS[:1], VTUNE[:1], START)
     with pytest.raises(MeasureError):
-        loop.corrects(ERRORS, FALLING[:5])
+        loop.corrects(ERRORS, VTUNE[:5], START)
     with pytest.raises(MeasureError):
-        loop.corrects(np.zeros(8), FALLING)
+        loop.corrects(np.zeros(8), VTUNE, START)
+    with pytest.raises(MeasureError):
+        loop.corrects(ERRORS * np.array([1, 1, 1, -1, 1, 1, 1, 1]), VTUNE, START)
+    with pytest.raises(MeasureError):
+        loop.corrects(ERRORS, VTUNE, np.nan)
 
 
 # ------------------------------------------------------------------------------
