@@ -123,10 +123,10 @@ def test_step_start_is_two_edges_after_the_switch():
 ERRORS = np.array([-136.2, -143.8, -149.0, -150.1, -147.9, -144.4, -141.2, -135.0]) * 1e-12
 VTUNE = np.array([0.93603, 0.92179, 0.90971, 0.90308, 0.89654, 0.89382, 0.89020, 0.88934])
 START = 0.91322
-# Synthetic, with no pump: the error grows and stays, and the lift drains into C1 and leaves
-# vtune a little above its start
-DEAD_ERRORS = np.array([-136.2, -145.0, -150.5, -153.0, -154.1, -154.6, -154.8, -154.9]) * 1e-12
-DEAD_VTUNE = np.array([0.93603, 0.92560, 0.92001, 0.91760, 0.91650, 0.91600, 0.91580, 0.91570])
+# The same deck with the pump's output cut, by a deliberate test bug patched into a copy of the
+# cells in a hand run at typical: the error keeps growing, and vtune drains to above its start
+DEAD_ERRORS = np.array([-140.5, -151.7, -161.8, -169.0, -173.9, -178.4, -182.9, -185.5]) * 1e-12
+DEAD_VTUNE = np.array([0.94809, 0.93839, 0.93133, 0.92645, 0.92333, 0.92067, 0.91946, 0.91786])
 
 
 def test_corrects_the_recorded_run():
@@ -139,7 +139,7 @@ def test_corrects_the_recorded_run():
 def test_corrects_fails_a_dead_pump():
     ok, ratio, moved = loop.corrects(DEAD_ERRORS, DEAD_VTUNE, START)
     assert not ok and ratio == 1
-    assert moved < 0
+    assert moved == pytest.approx(-0.00464, abs=1e-5)
 
 
 def test_corrects_on_either_criterion_alone():
