@@ -954,6 +954,33 @@ def frequency_step_error(errors, static_error, loop, step_edge, size, start=2):
     return step_agreement(deviation[step_edge:], modelled, ramp), deviation[step_edge:], modelled
 
 
+def write_steps(path, phase_errors, ratio_errors, static_error, step_edge, loop):
+    """Both runs' errors at each reference edge, with the model's loop and the step, for the tests' cases."""
+    count = min(len(phase_errors), len(ratio_errors))
+    values_found = (f"pump_amps={loop.pump_amps:.6g} r1_ohm={loop.r1_ohm:.6g} c1_farad={loop.c1_farad:.6g} "
+                    f"c2_farad={loop.c2_farad:.6g} kvco_hz_v={loop.kvco_hz_v:.6g} ratio={loop.ratio:.6g} "
+                    f"static_error={static_error:.6g} step_edge={step_edge}")
+    np.savetxt(path, np.column_stack([np.arange(count), phase_errors[:count], ratio_errors[:count]]),
+               fmt=["%d", "%.6e", "%.6e"], delimiter=",",
+               header="Written by desqo/loop.py (write_steps) in the loop bench\n" + values_found +
+                      "\nreference edge, phase-step run DTC output minus refck (s), ratio-step run (s)")
+
+
+def read_steps(path):
+    """The errors and the model's loop that write_steps left, as (phase, ratio, static error, step edge, loop)."""
+    text = Path(path).read_text().splitlines()
+    if len(text) < 4 or not text[1].startswith("# pump_amps="):
+        raise measure.MeasureError(f"{path}: no loop values on the second line")
+    found = dict(item.split("=") for item in text[1][2:].split())
+    try:
+        data = np.loadtxt(path, delimiter=",", ndmin=2)
+        loop = transfer.Loop(**{key: float(found[key]) for key in ("pump_amps", "r1_ohm", "c1_farad", "c2_farad",
+                                                                  "kvco_hz_v", "ratio")})
+        return data[:, 1], data[:, 2], float(found["static_error"]), int(found["step_edge"]), loop
+    except (KeyError, ValueError) as error:
+        raise measure.MeasureError(f"{path}: {error}") from None
+
+
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
@@ -1007,6 +1034,7 @@ def bench(setting):
     _, ratio_errors = edge_errors(setting, ratio)
     moved = step_start(step_edge, ratio_errors.size)
     frequency_pct, deviation, modelled = frequency_step_error(ratio_errors, static_error, loop, moved, STEP_FRAC / 65536 - FRAC_WORD / 65536)
+    write_steps(setting.folder / "steps.csv", phase_errors, ratio_errors, static_error, moved, loop)
     np.savetxt(setting.folder / "ratio_step.csv", np.column_stack([np.arange(deviation.size) * PERIOD, deviation, modelled]),
                delimiter=",", header="time after the step (s), transistor error from the lock point (s), model (s)")
     print_figures({"ratio_step_edge": moved, "ratio_step_peak_ps": np.max(np.abs(modelled)) * 1e12,

@@ -2,6 +2,9 @@
 # test_loop.py  Known-answer tests of the loop bench's arithmetic
 # ==============================================================================
 
+from dataclasses import replace
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -262,3 +265,41 @@ def test_frequency_step_catches_a_swapped_sign():
 def test_frequency_step_refuses_a_step_outside_the_run():
     with pytest.raises(MeasureError):
         loop.frequency_step_error(ratio_run(NOMINAL), STATIC, NOMINAL, 300, 1 / 64)
+
+
+# ------------------------------------------------------------------------------
+# Step agreement on the recorded typical runs
+# ------------------------------------------------------------------------------
+
+# Both settling runs of the loop bench at typical (behavioural oscillator and dividers, every
+# other block on transistors), with the model's loop from that run's own presets
+STEPS = Path(__file__).parent / "cases" / "steps_typical.csv"
+
+
+def test_recorded_steps_agree_with_the_model():
+    phase, ratio, static, step_edge, model = loop.read_steps(STEPS)
+    assert loop.phase_step_error(phase, static, model)[0] == pytest.approx(3.96, abs=0.01)
+    assert loop.frequency_step_error(ratio, static, model, step_edge, 1 / 64)[0] == pytest.approx(5.87, abs=0.01)
+
+
+def test_recorded_steps_fail_a_model_with_half_the_pump_current():
+    phase, ratio, static, step_edge, model = loop.read_steps(STEPS)
+    half = replace(model, pump_amps=model.pump_amps / 2)
+    assert loop.phase_step_error(phase, static, half)[0] > 20
+    assert loop.frequency_step_error(ratio, static, half, step_edge, 1 / 64)[0] > 20
+
+
+def test_recorded_ratio_step_fits_best_at_its_own_edge():
+    phase, ratio, static, step_edge, model = loop.read_steps(STEPS)
+    figures = [loop.frequency_step_error(ratio, static, model, edge, 1 / 64)[0] for edge in range(step_edge - 2, step_edge + 3)]
+    assert np.argmin(figures) == 2
+
+
+def test_read_steps_refuses_a_garbled_case(tmp_path):
+    lines = STEPS.read_text().splitlines()
+    for garbled in (lines[:1] + lines[2:], [lines[0], lines[1].replace("c1_farad", "c9_farad")] + lines[2:],
+                    lines[:5] + ["12,abc,1e-12"]):
+        path = tmp_path / "steps.csv"
+        path.write_text("\n".join(garbled) + "\n")
+        with pytest.raises(MeasureError):
+            loop.read_steps(path)
