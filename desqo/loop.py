@@ -578,16 +578,18 @@ def flop_margin(thresholds, static_error):
 # ------------------------------------------------------------------------------
 
 def presets(setting, cost_only=False):
-    """Every preset, in three threads: the oscillator, then the DTC and the buffer, then pump and flop."""
+    """Every preset, in three threads: the oscillator and the buffer, the DTC, and the pump and flop."""
 
-    def dtc_and_buffer():
-        gain, _ = dtc_gain(setting)
-        return {"gain": gain, "refbuf_delay": reference_delay(setting)}
+    def oscillator_and_buffer():
+        return oscillator_preset(setting) | {"refbuf_delay": reference_delay(setting)}
+
+    def dtc():
+        return {"gain": dtc_gain(setting)[0]}
 
     def pump_and_flop():
         return pump_filter(setting) | {"flop": flop_thresholds(setting)}
 
-    jobs = [(oscillator_preset, setting), (dtc_and_buffer,)]
+    jobs = [(oscillator_and_buffer,), (dtc,)]
     if not cost_only:
         jobs.append((pump_and_flop,))
     preset = {}
