@@ -114,6 +114,18 @@ schematic unless a note says otherwise.
    bisection runs, with fb near refck, ran clean. The alignment run needs only the two rising
    edges, so it now stops at 5 ns (loop bench at typical).
 
+4.7 Check run's vtune test passed a dead pump
+   The first form of the check run's correction test asked for the error to shrink from the
+   third cycle to the tenth, or for vtune's cycle mean to fall over the same cycles. At
+   typical the tank's start-up lifts vtune's mean by about 70 mV in its first 2 ns, and that
+   lift drains into C1 over about 30 ns with or without the pump. In a hand run of the check
+   deck with the pump's output cut (a deliberate test bug in a copy of the cells), vtune fell
+   by 30 mV from the third cycle on and the test passed, and with the pump working the error
+   grew from 136 to 150 ps before it turned. The test now asks for the error to fall back 5%
+   from its largest value, or for vtune's last cycle mean to end 0.5 mV below the vtune the
+   run started from. The working loop gives 0.90 and 24 mV, and the cut pump 1.00 and 4.6 mV
+   above its start, so it fails (loop bench at typical, and the hand run).
+
 5. Oscillator
 =============
 
