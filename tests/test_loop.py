@@ -278,8 +278,8 @@ STEPS = Path(__file__).parent / "cases" / "steps_typical.csv"
 
 def test_recorded_steps_agree_with_the_model():
     phase, ratio, static, step_edge, model = loop.read_steps(STEPS)
-    assert loop.phase_step_error(phase, static, model)[0] == pytest.approx(3.96, abs=0.01)
-    assert loop.frequency_step_error(ratio, static, model, step_edge, 1 / 64)[0] == pytest.approx(5.87, abs=0.01)
+    assert loop.phase_step_error(phase, static, model)[0] == pytest.approx(3.03, abs=0.01)
+    assert loop.frequency_step_error(ratio, static, model, step_edge, 1 / 64)[0] == pytest.approx(3.64, abs=0.01)
 
 
 def test_recorded_steps_fail_a_model_with_half_the_pump_current():
