@@ -248,7 +248,8 @@ def band_search(setting):
         raise SpiceError(f"the band search printed no bands: {error}") from None
     if found.shape[1] != 4 or not np.all(np.isfinite(found)):
         raise SpiceError(f"the band search printed garbled lines: {found}")
-    return pick_band(found[:, 0].astype(int), found[:, 1], TARGET_HZ), float(found[0, 3]), float(np.mean(found[:, 2])), found
+    band = pick_band(found[:, 0].astype(int), found[:, 1], TARGET_HZ)
+    return band, float(found[0, 3]), float(np.mean(found[:, 2])), found
 
 
 def pick_band(bands, hertz, target):
@@ -1035,10 +1036,12 @@ def bench(setting):
     phase_pct, _, _ = phase_step_error(phase_errors, static_error, loop)
     _, ratio_errors = edge_errors(setting, ratio)
     moved = step_start(step_edge, ratio_errors.size)
-    frequency_pct, deviation, modelled = frequency_step_error(ratio_errors, static_error, loop, moved, STEP_FRAC / 65536 - FRAC_WORD / 65536)
+    frequency_pct, deviation, modelled = frequency_step_error(ratio_errors, static_error, loop, moved,
+                                                              (STEP_FRAC - FRAC_WORD) / 65536)
     write_steps(setting.folder / "steps.csv", phase_errors, ratio_errors, static_error, moved, loop)
-    np.savetxt(setting.folder / "ratio_step.csv", np.column_stack([np.arange(deviation.size) * PERIOD, deviation, modelled]),
-               delimiter=",", header="time after the step (s), transistor error from the lock point (s), model (s)")
+    np.savetxt(setting.folder / "ratio_step.csv",
+               np.column_stack([np.arange(deviation.size) * PERIOD, deviation, modelled]), delimiter=",",
+               header="time after the step (s), transistor error from the lock point (s), model (s)")
     print_figures({"ratio_step_edge": moved, "ratio_step_peak_ps": np.max(np.abs(modelled)) * 1e12,
                    "phase_step_error_pct": phase_pct, "freq_step_error_pct": frequency_pct})
 

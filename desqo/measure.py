@@ -264,7 +264,8 @@ def filter_fit(frequency, admittance, low, middle, high, span, tolerance):
 
     def at(point):
         where = np.log(frequency)
-        return complex(np.interp(np.log(point), where, admittance.real), np.interp(np.log(point), where, admittance.imag))
+        return complex(np.interp(np.log(point), where, admittance.real),
+                       np.interp(np.log(point), where, admittance.imag))
 
     def branch(point, r1, c1):
         return 1 / (r1 + 1 / (2j * np.pi * point * c1))

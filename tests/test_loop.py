@@ -291,7 +291,8 @@ def test_recorded_steps_fail_a_model_with_half_the_pump_current():
 
 def test_recorded_ratio_step_fits_best_at_its_own_edge():
     phase, ratio, static, step_edge, model = loop.read_steps(STEPS)
-    figures = [loop.frequency_step_error(ratio, static, model, edge, 1 / 64)[0] for edge in range(step_edge - 2, step_edge + 3)]
+    edges = range(step_edge - 2, step_edge + 3)
+    figures = [loop.frequency_step_error(ratio, static, model, edge, 1 / 64)[0] for edge in edges]
     assert np.argmin(figures) == 2
 
 
