@@ -15,7 +15,7 @@ export PDK_ROOT ?= /opt/pdk
 # Benches start python3 by name, so the environment's comes first
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all deps env loop loop-cost plots rtl unit pytest signoff pending test bench clean
+.PHONY: all deps env loop loop-cost plots rtl unit pytest signoff pending test bench dtc-every-code crossings clean
 
 all: loop
 
@@ -62,6 +62,48 @@ LOOP_RUN ?= $(BUILD)/signoff/desqo/spec/loop/$(CORNER)
 
 plots: env
 	$(PYTHON) -m desqo.plots $(LOOP_RUN) doc/img --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
+# Sweeps outside CI
+# ------------------------------------------------------------------------------
+
+# Both sweeps run on sweeps/sweeps.toml, which adds the crossing corners and the
+# every-code bench to the sign-off set-up. Runs go side by side, one thread each.
+SWEEPS      := sweeps/sweeps.toml
+SWEEP_JOBS  ?= 3
+TIMED       := /usr/bin/time -f "%U %S" -o
+comma       := ,
+space       := $() $()
+
+DTC_CORNERS := typical slow fast
+DTC_RUNS    := $(DTC_CORNERS:%=$(BUILD)/dtccodes/%.cpu)
+
+dtc-every-code: env
+	rm -rf $(BUILD)/dtccodes
+	-$(MAKE) -k -j $(SWEEP_JOBS) $(DTC_RUNS)
+	$(PYTHON) -m desqo.dtccodes $(BUILD)/dtccodes sweeps/dtc_every_code.csv --corners $(subst $(space),$(comma),$(DTC_CORNERS))
+
+$(BUILD)/dtccodes/%.cpu:
+	mkdir -p $(dir $@)
+	$(TIMED) $@ $(SIGNOFF) sim $(SWEEPS) dtccodes --corner $* --out $(BUILD)/dtccodes/$* > $(BUILD)/dtccodes/$*.log 2>&1
+
+# The shortest bench of each block at the crossings of process, supply,
+# temperature and passives that the specification's ranges allow
+CROSSING_CORNERS := slow_cold fast_hot slow_rc_low fast_rc_high
+CROSSING_BENCHES := pfd cp bias vco prescaler iqdiv dtc bbpd
+CROSSING_RUNS    := $(foreach corner,$(CROSSING_CORNERS),$(CROSSING_BENCHES:%=$(BUILD)/crossings/%.$(corner).cpu))
+
+crossings: env
+	rm -rf $(BUILD)/crossings
+	-$(MAKE) -k -j $(SWEEP_JOBS) $(CROSSING_RUNS)
+	$(PYTHON) -m desqo.crossings $(BUILD)/crossings sweeps/crossings.csv \
+	  --benches $(subst $(space),$(comma),$(CROSSING_BENCHES)) --corners $(subst $(space),$(comma),$(CROSSING_CORNERS))
+
+$(BUILD)/crossings/%.cpu:
+	mkdir -p $(dir $@)
+	$(TIMED) $@ $(SIGNOFF) sim $(SWEEPS) $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
+	  --out $(BUILD)/crossings/$* > $(BUILD)/crossings/$*.log 2>&1
+
 
 # ------------------------------------------------------------------------------
 # Logic

@@ -96,12 +96,14 @@ set num_threads=1
 * only the figures. A failed measure keeps its old value, so every crossing is
 * set to -1 first and the figures are withheld if one stays there.
 let half      = 0.5*@vdd[dc]
-let stop      = 8n
+let stop      = 4.5n
+let bound     = 2p
 let shift     = 0
 let low       = 0
 let high      = 0
 let middle    = 0
 let step      = 0
+let steps     = 0
 let index     = 0
 let setting   = 0
 let qend      = 0
@@ -124,17 +126,21 @@ let source    = vector(3)
 let rises     = vector(5)
 let falls     = vector(5)
 compose codes    values 0 32 63
+compose halvings values 9 11 9
 compose expected values 0 1 0 1 0
 
 * ------------------------------------------------------------------------------
 * Threshold search
 * ------------------------------------------------------------------------------
 
+* The search reads the hold latch 2.5 ns after the edges rather than q, which
+* follows it only on the falling edge of ck. The retiming run below checks q.
+
 * source skew that lines fb up with refck
 alterparam code = 32
 alterparam skew = 0
 reset
-tran 1p $&stop 0 2p
+tran 1p $&stop 0 $&bound
 let refcross = -1
 let fbcross  = -1
 meas tran refcross when v(refck)=$&half rise=1 > /dev/null
@@ -146,34 +152,20 @@ let shift = fbcross - refcross
 
 while index lt 3
   let setting = codes[index]
+  let steps   = halvings[index]
   alterparam code = $&setting
   let low  = -shift - 120p
   let high = -shift + 120p
 
-  * bracket ends
-  alterparam skew = $&low
-  reset
-  tran 1p $&stop 0 2p
-  let qend = v(q)[length(v(q))-1]
-  if qend lt half
-    let decided = 0
-  end
-  alterparam skew = $&high
-  reset
-  tran 1p $&stop 0 2p
-  let qend = v(q)[length(v(q))-1]
-  if qend gt half
-    let decided = 0
-  end
-
-  * bisection, 11 halvings of 240 ps
+  * Bisection of 240 ps, to 0.12 ps at mid code and 0.47 ps at the ends of
+  * the trim. A threshold outside the bracket fails the 2 ps checks below.
   let step = 0
-  while step lt 11
+  while step lt steps
     let middle = 0.5*(low + high)
     alterparam skew = $&middle
     reset
-    tran 1p $&stop 0 2p
-    let qend = v(q)[length(v(q))-1]
+    tran 1p $&stop 0 $&bound
+    let qend = v(xdut.decision)[length(v(xdut.decision))-1]
     if qend gt half
       let low = middle
     else
@@ -188,8 +180,8 @@ while index lt 3
   let low = middle - 2p
   alterparam skew = $&low
   reset
-  tran 1p $&stop 0 2p
-  let qend = v(q)[length(v(q))-1]
+  tran 1p $&stop 0 $&bound
+  let qend = v(xdut.decision)[length(v(xdut.decision))-1]
   if qend lt half
     let decided = 0
   end
@@ -205,8 +197,8 @@ while index lt 3
   let high = middle + 2p
   alterparam skew = $&high
   reset
-  tran 1p $&stop 0 2p
-  let qend = v(q)[length(v(q))-1]
+  tran 1p $&stop 0 $&bound
+  let qend = v(xdut.decision)[length(v(xdut.decision))-1]
   if qend gt half
     let decided = 0
   end
@@ -219,12 +211,13 @@ end
 
 * Four edges at mid code, alternately 20 ps early and 20 ps late, so q must
 * toggle after every falling edge of refck and hold through the rising edge.
+* Only logic levels and the mean current are read here, so the step is looser.
 let middle = source[1] - 20p
 alterparam code = 32
 alterparam skew = $&middle
 alterparam late = 40p
 reset
-tran 1p 39n 0 2p
+tran 1p 39n 0 10p
 
 let cycle = 1
 while cycle lt 5

@@ -12,24 +12,14 @@ vdd vdd 0 {vdd}
 * Input edge
 * ------------------------------------------------------------------------------
 
-* Stand-in for the iqdiv ckpre buffer: a kit inverter fed with 40 ps edges at
-* 1.6 GHz, so the prescaler held at divide-by-16 gives exactly 100 MHz. The
-* source starts high, so ck starts low and drives every TSPC input stage.
-vclock     clock 0  pulse({vdd} 0 0 40p 40p 272.5p 625p)
-xclock     clock 0  0   vdd vdd ck sky130_fd_sc_hd__inv_4
-cw_ck      ck    0  8f                                  $ wire
-
-* mc held at 1
-xmc        vdd   0  0   vdd vdd mc sky130_fd_sc_hd__buf_2
-xprescaler ck    mc in  vdd 0   prescaler
-cw_in      in    0  5f                                  $ wire
-
-* The TSPC outputs are set to a state from the last quarter of the count,
-* because with ck low they hold only charge. Left to the operating point they
-* sit near mid-rail at the fast corner, which then converges only by the
-* transient fallback.
-.ic v(xprescaler.q1)={vdd} v(xprescaler.q2)={vdd} v(xprescaler.r)=0
-+   v(xprescaler.qa)=0     v(xprescaler.qb)=0
+* A kit inverter from a 50 ohm source stands in for the prescaler output stage,
+* which is of the same size. As there, in is low for 2 ns before each rising
+* edge and high for the rest of the 10 ns reference period. The control section
+* writes the source.
+vedge  edge  0     pwl(0 0)
+redge  edge  drive 50
+xedge  drive 0 0 vdd vdd in sky130_fd_sc_hd__inv_2
+cw_in  in    0     5f                                 $ wire
 
 * ------------------------------------------------------------------------------
 * Code drivers
@@ -94,37 +84,43 @@ let linearity = 1
 * Stimulus
 * ------------------------------------------------------------------------------
 
-* The first prescaler edge is found in a short run and left as a warm-up edge.
-* Each code then settles 6 ns ahead of its own edge, 4 ns after the previous
-* one, as the logic updates it on refck.
+* Edge k rises at (k+1) periods. Its code settles 6 ns ahead of it, 4 ns after
+* the previous edge, as the logic updates it on refck.
 let half    = supply/2
 let period  = 10n
 let lead    = 6n
+let low     = 2n
 let edge    = 40p
 let count   = length(codes)
 let points  = vector(4*count)
+let tstop   = (count + 1)*period
 
-save in
-tran 5p 25n 0 5p
-let warmup = -1
-meas tran warmup when v(in)=$&half rise=1 > /dev/null
-set started = 0
-if warmup > 0
-  set started = 1
+let shape = vector(8*count)
+let k = 0
+while k < count
+  let shape[8*k]   = (k+1)*period - low - edge
+  let shape[8*k+1] = 0
+  let shape[8*k+2] = (k+1)*period - low
+  let shape[8*k+3] = supply
+  let shape[8*k+4] = (k+1)*period - edge
+  let shape[8*k+5] = supply
+  let shape[8*k+6] = (k+1)*period
+  let shape[8*k+7] = 0
+  let k = k + 1
 end
-let tstop = warmup + count*period + 5n
+alter vedge pwl = shape
 
 let bit = 0
 while bit < 10
   let level = floor(codes/2^bit) - 2*floor(codes/2^(bit+1))
   let k = 0
   while k < count
-    let points[4*k]   = warmup + (k+1)*period - lead
+    let points[4*k]   = (k+1)*period - lead
     let points[4*k+1] = level[k]*supply
     if k > 0
       let points[4*k+1] = level[k-1]*supply
     end
-    let points[4*k+2] = warmup + (k+1)*period - lead + edge
+    let points[4*k+2] = (k+1)*period - lead + edge
     let points[4*k+3] = level[k]*supply
     let k = k + 1
   end
@@ -137,27 +133,23 @@ end
 * Transient
 * ------------------------------------------------------------------------------
 
+* Between edges the deck is idle, so a 20 ps step bound costs little. The edges
+* themselves are resolved by the truncation error control.
 save in out
-tran 5p $&tstop 0 5p
+tran 5p $&tstop 0 20p
 
 * ------------------------------------------------------------------------------
 * Edge delays
 * ------------------------------------------------------------------------------
 
-* Vectors made between the two runs belong to the first, so the warm-up result
-* is carried in a shell variable.
-let delay  = vector(count)
-let failed = 0
-if $started = 0
-  let failed = 1
-end
-
 * A missing or extra edge on out shifts every later pairing by one period, so
 * each delay must fall between its input edge and half a period later.
+let delay  = vector(count)
+let failed = 0
 let k = 0
 while k < count
   let edge_delay = -1
-  let n = k + 2
+  let n = k + 1
   meas tran edge_delay trig v(in) val=$&half rise=$&n targ v(out) val=$&half rise=$&n > /dev/null
   if edge_delay <= 0 | edge_delay >= period/2
     let failed = failed + 1
