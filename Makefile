@@ -87,23 +87,24 @@ $(BUILD)/dtccodes/%.cpu:
 	mkdir -p $(dir $@)
 	$(TIMED) $@ $(SIGNOFF) sim $(SWEEPS) dtccodes --corner $* --out $(BUILD)/dtccodes/$* > $(BUILD)/dtccodes/$*.log 2>&1
 
-# The shortest bench of each block at the crossings of process, supply,
-# temperature and passives that the specification's ranges allow
-CROSSING_CORNERS := slow_cold fast_hot slow_rc_low fast_rc_high
+# The shortest bench of each block at the crossings of process, supply and
+# temperature that the specification's ranges allow, and with the passives
+# against the transistors. Blocks without kit resistors or capacitors skip the
+# passive crossings, which for them repeat the slow and fast corners.
 CROSSING_BENCHES := pfd cp bias vco prescaler iqdiv dtc bbpd
-CROSSING_RUNS    := $(foreach corner,$(CROSSING_CORNERS),$(CROSSING_BENCHES:%=$(BUILD)/crossings/%.$(corner).cpu))
+PASSIVE_BENCHES  := cp bias vco iqdiv bbpd
+CROSSING_NAMES   := $(foreach corner,slow_cold fast_hot,$(CROSSING_BENCHES:%=%.$(corner))) \
+                    $(foreach corner,slow_rc_low fast_rc_high,$(PASSIVE_BENCHES:%=%.$(corner)))
 
 crossings: env
 	rm -rf $(BUILD)/crossings
-	-$(MAKE) -k -j $(SWEEP_JOBS) $(CROSSING_RUNS)
-	$(PYTHON) -m desqo.crossings $(BUILD)/crossings sweeps/crossings.csv \
-	  --benches $(subst $(space),$(comma),$(CROSSING_BENCHES)) --corners $(subst $(space),$(comma),$(CROSSING_CORNERS))
+	-$(MAKE) -k -j $(SWEEP_JOBS) $(CROSSING_NAMES:%=$(BUILD)/crossings/%.cpu)
+	$(PYTHON) -m desqo.crossings $(BUILD)/crossings sweeps/crossings.txt $(CROSSING_NAMES)
 
 $(BUILD)/crossings/%.cpu:
 	mkdir -p $(dir $@)
 	$(TIMED) $@ $(SIGNOFF) sim $(SWEEPS) $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
 	  --out $(BUILD)/crossings/$* > $(BUILD)/crossings/$*.log 2>&1
-
 
 # ------------------------------------------------------------------------------
 # Logic

@@ -79,29 +79,29 @@ xrq_loadn3      vdd          q_n                       vss  sky130_fd_pr__res_xh
 * One differential stage per phase, so every latch output drives one input of
 * each polarity. A single-ended converter here would set each edge by one
 * threshold on a 7 mV/ps slope, which mismatch turns into several ps.
-xmconvtail0     convtail0    ibias        vss          vss  sky130_fd_pr__nfet_01v8     w=84    l=1     nf=14  ad=12.18  as=13.92  pd=88.06   ps=100.64  $ 14 units, 0.7 mA
+xmconvtail0     convtail0    ibias        vss          vss  sky130_fd_pr__nfet_01v8     w=168   l=1     nf=28  ad=24.36  as=26.1   pd=176.12  ps=188.7   $ 28 units, 1.4 mA
 xmconvdio0      mirror0      i_n          convtail0    vss  sky130_fd_pr__nfet_01v8     w=20    l=0.15  nf=4   ad=2.9    as=4.35   pd=21.16   ps=31.74   $ wide and short for gm, which shrinks the mirror offset
 xmconvout0      conv0        i_p          convtail0    vss  sky130_fd_pr__nfet_01v8     w=20    l=0.15  nf=4   ad=2.9    as=4.35   pd=21.16   ps=31.74   $ as xmconvdio0
-xmmirror0       mirror0      mirror0      vdd          vdd  sky130_fd_pr__pfet_01v8     w=12    l=0.15  nf=2   ad=1.74   as=3.48   pd=12.58   ps=25.16   $ short, because a longer pfet leaves the pair no headroom
-xmmirrorout0    conv0        mirror0      vdd          vdd  sky130_fd_pr__pfet_01v8     w=12    l=0.15  nf=2   ad=1.74   as=3.48   pd=12.58   ps=25.16   $ as xmmirror0
+xmmirror0       mirror0      mirror0      vdd          vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.15  nf=2   ad=2.32   as=4.64   pd=16.58   ps=33.16   $ short, because a longer pfet leaves the pair no headroom
+xmmirrorout0    conv0        mirror0      vdd          vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.15  nf=2   ad=2.32   as=4.64   pd=16.58   ps=33.16   $ as xmmirror0
 
-xmconvtail90    convtail90   ibias        vss          vss  sky130_fd_pr__nfet_01v8     w=84    l=1     nf=14  ad=12.18  as=13.92  pd=88.06   ps=100.64  $ as xmconvtail0
+xmconvtail90    convtail90   ibias        vss          vss  sky130_fd_pr__nfet_01v8     w=168   l=1     nf=28  ad=24.36  as=26.1   pd=176.12  ps=188.7   $ as xmconvtail0
 xmconvdio90     mirror90     q_n          convtail90   vss  sky130_fd_pr__nfet_01v8     w=20    l=0.15  nf=4   ad=2.9    as=4.35   pd=21.16   ps=31.74   $ as xmconvdio0
 xmconvout90     conv90       q_p          convtail90   vss  sky130_fd_pr__nfet_01v8     w=20    l=0.15  nf=4   ad=2.9    as=4.35   pd=21.16   ps=31.74   $ as xmconvdio0
-xmmirror90      mirror90     mirror90     vdd          vdd  sky130_fd_pr__pfet_01v8     w=12    l=0.15  nf=2   ad=1.74   as=3.48   pd=12.58   ps=25.16   $ as xmmirror0
-xmmirrorout90   conv90       mirror90     vdd          vdd  sky130_fd_pr__pfet_01v8     w=12    l=0.15  nf=2   ad=1.74   as=3.48   pd=12.58   ps=25.16   $ as xmmirror0
+xmmirror90      mirror90     mirror90     vdd          vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.15  nf=2   ad=2.32   as=4.64   pd=16.58   ps=33.16   $ as xmmirror0
+xmmirrorout90   conv90       mirror90     vdd          vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.15  nf=2   ad=2.32   as=4.64   pd=16.58   ps=33.16   $ as xmmirror0
 
-xmconvtail180   convtail180  ibias        vss          vss  sky130_fd_pr__nfet_01v8     w=84    l=1     nf=14  ad=12.18  as=13.92  pd=88.06   ps=100.64  $ as xmconvtail0
+xmconvtail180   convtail180  ibias        vss          vss  sky130_fd_pr__nfet_01v8     w=168   l=1     nf=28  ad=24.36  as=26.1   pd=176.12  ps=188.7   $ as xmconvtail0
 xmconvdio180    mirror180    i_p          convtail180  vss  sky130_fd_pr__nfet_01v8     w=20    l=0.15  nf=4   ad=2.9    as=4.35   pd=21.16   ps=31.74   $ as xmconvdio0
 xmconvout180    conv180      i_n          convtail180  vss  sky130_fd_pr__nfet_01v8     w=20    l=0.15  nf=4   ad=2.9    as=4.35   pd=21.16   ps=31.74   $ as xmconvdio0
-xmmirror180     mirror180    mirror180    vdd          vdd  sky130_fd_pr__pfet_01v8     w=12    l=0.15  nf=2   ad=1.74   as=3.48   pd=12.58   ps=25.16   $ as xmmirror0
-xmmirrorout180  conv180      mirror180    vdd          vdd  sky130_fd_pr__pfet_01v8     w=12    l=0.15  nf=2   ad=1.74   as=3.48   pd=12.58   ps=25.16   $ as xmmirror0
+xmmirror180     mirror180    mirror180    vdd          vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.15  nf=2   ad=2.32   as=4.64   pd=16.58   ps=33.16   $ as xmmirror0
+xmmirrorout180  conv180      mirror180    vdd          vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.15  nf=2   ad=2.32   as=4.64   pd=16.58   ps=33.16   $ as xmmirror0
 
-xmconvtail270   convtail270  ibias        vss          vss  sky130_fd_pr__nfet_01v8     w=84    l=1     nf=14  ad=12.18  as=13.92  pd=88.06   ps=100.64  $ as xmconvtail0
+xmconvtail270   convtail270  ibias        vss          vss  sky130_fd_pr__nfet_01v8     w=168   l=1     nf=28  ad=24.36  as=26.1   pd=176.12  ps=188.7   $ as xmconvtail0
 xmconvdio270    mirror270    q_p          convtail270  vss  sky130_fd_pr__nfet_01v8     w=20    l=0.15  nf=4   ad=2.9    as=4.35   pd=21.16   ps=31.74   $ as xmconvdio0
 xmconvout270    conv270      q_n          convtail270  vss  sky130_fd_pr__nfet_01v8     w=20    l=0.15  nf=4   ad=2.9    as=4.35   pd=21.16   ps=31.74   $ as xmconvdio0
-xmmirror270     mirror270    mirror270    vdd          vdd  sky130_fd_pr__pfet_01v8     w=12    l=0.15  nf=2   ad=1.74   as=3.48   pd=12.58   ps=25.16   $ as xmmirror0
-xmmirrorout270  conv270      mirror270    vdd          vdd  sky130_fd_pr__pfet_01v8     w=12    l=0.15  nf=2   ad=1.74   as=3.48   pd=12.58   ps=25.16   $ as xmmirror0
+xmmirror270     mirror270    mirror270    vdd          vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.15  nf=2   ad=2.32   as=4.64   pd=16.58   ps=33.16   $ as xmmirror0
+xmmirrorout270  conv270      mirror270    vdd          vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.15  nf=2   ad=2.32   as=4.64   pd=16.58   ps=33.16   $ as xmmirror0
 
 * ------------------------------------------------------------------------------
 * Phase buffers

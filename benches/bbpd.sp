@@ -96,8 +96,8 @@ set num_threads=1
 * only the figures. A failed measure keeps its old value, so every crossing is
 * set to -1 first and the figures are withheld if one stays there.
 let half      = 0.5*@vdd[dc]
-let stop      = 4.5n
-let bound     = 2p
+let stop      = 3.5n
+let bound     = 5p
 let shift     = 0
 let low       = 0
 let high      = 0
@@ -133,14 +133,15 @@ compose expected values 0 1 0 1 0
 * Threshold search
 * ------------------------------------------------------------------------------
 
-* The search reads the hold latch 2.5 ns after the edges rather than q, which
+* The search reads the hold latch 1.5 ns after the edges rather than q, which
 * follows it only on the falling edge of ck. The retiming run below checks q.
 
-* source skew that lines fb up with refck
+* Source skew that lines fb up with refck. With no skew fb comes a DTC offset
+* after refck, so this run is longer.
 alterparam code = 32
 alterparam skew = 0
 reset
-tran 1p $&stop 0 $&bound
+tran 1p 6n 0 $&bound
 let refcross = -1
 let fbcross  = -1
 meas tran refcross when v(refck)=$&half rise=1 > /dev/null

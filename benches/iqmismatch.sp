@@ -78,59 +78,62 @@ let fails = 0
 let t0 = -1
 let tnext = -1
 meas tran t0 when v(ck0)=$&vhalf rise=1 td=$&settle > /dev/null
-meas tran tnext when v(ck0)=$&vhalf rise=2 td=$&settle > /dev/null
-let period = tnext - t0
+let last = cycles + 1
+meas tran tnext when v(ck0)=$&vhalf rise=$&last td=$&settle > /dev/null
+let period = (tnext - t0) / cycles
 if t0 < settle or period < 0.5n or period > 0.75n
   let fails = fails + 1
   let period = 0.625n
 end
 let quarter = period / 4
 
-* The timed edge of each phase output and the edges that lead to it, with the
-* next edge of phase 0 last. ck0 rises when i_p crosses above i_n and conv0
-* falls.
+* Each stage is timed on its own: from a start time in each cycle, the first
+* edge of phase 0, then the first edge of each later phase after the one before,
+* and the next edge of phase 0 last. ck0 rises when i_p crosses above i_n and
+* conv0 falls.
 let latch = vector(5)
 let conv  = vector(5)
 let phase = vector(5)
-let worst = vector(3)
+let worst = 0*vector(3)
 let k = 0
 while k < cycles
-  let rise = k + 1
-  let start = -1
-  meas tran start when v(ck0)=$&vhalf rise=$&rise td=$&settle > /dev/null
-  let from = start - 0.3n
+  let from = settle + k*period
 
-  let i = 0
-  foreach name 0 90 180 270
-    let found = -1
-    meas tran found when v(ck$name)=$&vhalf rise=1 td=$&from > /dev/null
-    let phase[i] = found
-    let found = -1
-    meas tran found when v(xdut.conv$name)=$&vhalf fall=1 td=$&from > /dev/null
-    let conv[i] = found
-    let i = i + 1
-  end
+  let found = -1
+  meas tran found when v(ck0)=$&vhalf rise=1 td=$&from > /dev/null
+  let phase[0] = found
+  let found = -1
+  meas tran found when v(xdut.conv0)=$&vhalf fall=1 td=$&from > /dev/null
+  let conv[0] = found
   let found = -1
   meas tran found when v(xdut.i_p)=v(xdut.i_n) rise=1 td=$&from > /dev/null
   let latch[0] = found
-  let found = -1
-  meas tran found when v(xdut.q_p)=v(xdut.q_n) rise=1 td=$&from > /dev/null
-  let latch[1] = found
-  let found = -1
-  meas tran found when v(xdut.i_n)=v(xdut.i_p) rise=1 td=$&from > /dev/null
-  let latch[2] = found
-  let found = -1
-  meas tran found when v(xdut.q_n)=v(xdut.q_p) rise=1 td=$&from > /dev/null
-  let latch[3] = found
 
-  let after = phase[3]
+  let i = 1
+  foreach name 90 180 270 0
+    let after = phase[i-1]
+    let found = -1
+    meas tran found when v(ck$name)=$&vhalf rise=1 td=$&after > /dev/null
+    let phase[i] = found
+    let after = conv[i-1]
+    let found = -1
+    meas tran found when v(xdut.conv$name)=$&vhalf fall=1 td=$&after > /dev/null
+    let conv[i] = found
+    let i = i + 1
+  end
+
+  let after = latch[0]
   let found = -1
-  meas tran found when v(ck0)=$&vhalf rise=1 td=$&after > /dev/null
-  let phase[4] = found
-  let after = conv[3]
+  meas tran found when v(xdut.q_p)=v(xdut.q_n) rise=1 td=$&after > /dev/null
+  let latch[1] = found
+  let after = latch[1]
   let found = -1
-  meas tran found when v(xdut.conv0)=$&vhalf fall=1 td=$&after > /dev/null
-  let conv[4] = found
+  meas tran found when v(xdut.i_n)=v(xdut.i_p) rise=1 td=$&after > /dev/null
+  let latch[2] = found
+  let after = latch[2]
+  let found = -1
+  meas tran found when v(xdut.q_n)=v(xdut.q_p) rise=1 td=$&after > /dev/null
+  let latch[3] = found
   let after = latch[3]
   let found = -1
   meas tran found when v(xdut.i_p)=v(xdut.i_n) rise=1 td=$&after > /dev/null

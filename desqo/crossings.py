@@ -71,15 +71,15 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description="Summarise the crossing runs")
     parser.add_argument("runs", help="folder of the runs, with BENCH.CORNER.log and BENCH.CORNER.cpu")
     parser.add_argument("output")
-    parser.add_argument("--benches", required=True)
-    parser.add_argument("--corners", required=True)
+    parser.add_argument("names", nargs="+", metavar="BENCH.CORNER")
     options = parser.parse_args(arguments)
 
     runs = {}
-    for corner in options.corners.split(","):
-        for bench in options.benches.split(","):
-            runs[bench, corner] = read_run(Path(options.runs, f"{bench}.{corner}.log"),
-                                           Path(options.runs, f"{bench}.{corner}.cpu"))
+    for name in options.names:
+        bench, _, corner = name.partition(".")
+        if not corner:
+            parser.error(f"{name} is not BENCH.CORNER")
+        runs[bench, corner] = read_run(Path(options.runs, f"{name}.log"), Path(options.runs, f"{name}.cpu"))
 
     stamp = f"{datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC"
     lines = [

@@ -29,12 +29,12 @@ def test_a_run_that_met_its_rows(tmp_path):
 def test_a_missed_row_or_a_failed_run_fails_the_summary(tmp_path):
     (tmp_path / "bbpd.slow_cold.log").write_text(MET)
     (tmp_path / "bbpd.slow_cold.cpu").write_text("150.2 1.3\n")
-    arguments = [str(tmp_path), str(tmp_path / "summary.txt"), "--benches", "bbpd", "--corners", "slow_cold"]
+    arguments = [str(tmp_path), str(tmp_path / "summary.txt"), "bbpd.slow_cold"]
     assert main(arguments) == 0
 
     (tmp_path / "dtc.fast_hot.log").write_text(MISSED)
     (tmp_path / "dtc.fast_hot.cpu").write_text("Command exited with non-zero status 1\n80.0 0.5\n")
-    arguments = [str(tmp_path), str(tmp_path / "summary.txt"), "--benches", "bbpd,dtc", "--corners", "slow_cold,fast_hot"]
+    arguments = [str(tmp_path), str(tmp_path / "summary.txt"), "bbpd.slow_cold", "dtc.fast_hot", "bbpd.fast_hot"]
     assert main(arguments) == 1
     text = (tmp_path / "summary.txt").read_text()
     assert "dtc at fast_hot: dtc_range, missed on the schematic: 701.5 ps" in text
