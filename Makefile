@@ -85,6 +85,7 @@ dtc-every-code: env
 
 $(BUILD)/dtccodes/%.cpu:
 	mkdir -p $(dir $@)
+	git describe --always --dirty > $(BUILD)/dtccodes/$*.commit
 	$(TIMED) $@ $(SIGNOFF) sim $(SWEEPS) dtccodes --corner $* --out $(BUILD)/dtccodes/$* > $(BUILD)/dtccodes/$*.log 2>&1
 
 # The shortest bench of each block at the crossings of process, supply and
@@ -103,6 +104,7 @@ crossings: env
 
 $(BUILD)/crossings/%.cpu:
 	mkdir -p $(dir $@)
+	git describe --always --dirty > $(BUILD)/crossings/$*.commit
 	$(TIMED) $@ $(SIGNOFF) sim $(SWEEPS) $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
 	  --out $(BUILD)/crossings/$* > $(BUILD)/crossings/$*.log 2>&1
 

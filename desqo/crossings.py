@@ -8,7 +8,7 @@ import re
 import sys
 from pathlib import Path
 
-from desqo.dtccodes import commit, read_cpu
+from desqo.dtccodes import commit, read_commit, read_cpu
 
 ROW = re.compile(r"^row (\S+), (.+?): (.*)$")
 
@@ -17,9 +17,10 @@ ROW = re.compile(r"^row (\S+), (.+?): (.*)$")
 # One run
 # ------------------------------------------------------------------------------
 
-def read_run(log_path, cpu_path):
+def read_run(log_path, cpu_path, commit_path=None):
     """Rows, figures and state of one signoff sim run, from its printed log."""
-    run = {"rows": [], "figures": [], "cpu_s": read_cpu(cpu_path), "state": "ran"}
+    run = {"rows": [], "figures": [], "cpu_s": read_cpu(cpu_path), "state": "ran",
+           "commit": (read_commit(commit_path) if commit_path else None) or ""}
     try:
         lines = Path(log_path).read_text().splitlines()
     except OSError:
@@ -51,11 +52,11 @@ def missed(run):
 
 def summary(runs):
     """Text of the summary for a dict of (bench, corner) to run."""
-    lines = [f"{'bench':<12}{'corner':<15}{'met':>5}{'missed':>8}{'cpu_s':>9}  state"]
+    lines = [f"{'bench':<12}{'corner':<15}{'met':>5}{'missed':>8}{'cpu_s':>9}  {'commit':<16}state"]
     for (bench, corner), run in runs.items():
         met = len(run["rows"]) - len(missed(run))
         cpu = f"{run['cpu_s']:.0f}" if run["cpu_s"] is not None else ""
-        lines.append(f"{bench:<12}{corner:<15}{met:>5}{len(missed(run)):>8}{cpu:>9}  {run['state']}")
+        lines.append(f"{bench:<12}{corner:<15}{met:>5}{len(missed(run)):>8}{cpu:>9}  {run['commit']:<16}{run['state']}")
 
     lines += ["", "Rows missed or not measured", ""]
     found = [(bench, corner, row) for (bench, corner), run in runs.items() for row in missed(run)]
@@ -79,12 +80,14 @@ def main(arguments=None):
         bench, _, corner = name.partition(".")
         if not corner:
             parser.error(f"{name} is not BENCH.CORNER")
-        runs[bench, corner] = read_run(Path(options.runs, f"{name}.log"), Path(options.runs, f"{name}.cpu"))
+        runs[bench, corner] = read_run(Path(options.runs, f"{name}.log"), Path(options.runs, f"{name}.cpu"),
+                                       Path(options.runs, f"{name}.commit"))
 
     stamp = f"{datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC"
     lines = [
         "Block benches at the crossing corners, schematic with estimated wire loads (ngspice, one thread a run)",
-        f"Written by python3 -m desqo.crossings from the runs of make crossings, commit {commit()}, {stamp}",
+        f"Written by python3 -m desqo.crossings from the runs of make crossings, at commit {commit()}, {stamp}.",
+        "Each run gives the commit it started from (-dirty: with local changes).",
         "",
     ] + summary(runs)
     Path(options.output).write_text("\n".join(lines) + "\n")

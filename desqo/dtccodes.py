@@ -14,7 +14,7 @@ from desqo.measure import MeasureError
 
 CODES = 1024
 COLUMNS = ["corner", "status", "range_ps", "lsb_ps", "dnl_ps", "dnl_lsb", "dnl_code", "inl_ps", "inl_lsb",
-           "inl_code", "smallest_step_ps", "step_code", "cpu_s"]
+           "inl_code", "smallest_step_ps", "step_code", "cpu_s", "commit"]
 
 
 # ------------------------------------------------------------------------------
@@ -84,6 +84,14 @@ def linearity(delays):
 # Summary
 # ------------------------------------------------------------------------------
 
+def read_commit(path):
+    """The commit that a run was started from, as git describe --dirty gave it, or None."""
+    try:
+        return Path(path).read_text().split()[0]
+    except (OSError, IndexError):
+        return None
+
+
 def read_cpu(path):
     """CPU seconds from a file of GNU time's '%U %S' output, or None."""
     try:
@@ -93,8 +101,8 @@ def read_cpu(path):
         return None
 
 
-def summarise(corner, delays_path, cpu_path):
-    row = {"corner": corner, "cpu_s": read_cpu(cpu_path)}
+def summarise(corner, delays_path, cpu_path, commit_path=None):
+    row = {"corner": corner, "cpu_s": read_cpu(cpu_path), "commit": read_commit(commit_path) if commit_path else None}
     try:
         row.update(linearity(read_delays(delays_path)))
         row["status"] = "ok"
@@ -131,12 +139,13 @@ def main(arguments=None):
     rows = []
     for corner in options.corners.split(","):
         delays = Path(options.runs, corner, "spec", "dtccodes", corner, "delays.txt")
-        rows.append(summarise(corner, delays, Path(options.runs, f"{corner}.cpu")))
+        rows.append(summarise(corner, delays, Path(options.runs, f"{corner}.cpu"), Path(options.runs, f"{corner}.commit")))
 
     lines = [
         "# DTC delay at every code, schematic with estimated wire loads (ngspice, one thread a corner)",
         "# written by python3 -m desqo.dtccodes from the runs of make dtc-every-code",
-        f"# commit {commit()}, summarised on {datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC",
+        f"# summarised at commit {commit()} on {datetime.datetime.now(datetime.timezone.utc):%Y-%m-%d %H:%M} UTC,"
+        " each run's own commit in its row (-dirty: with local changes)",
         "# dnl and inl are endpoint figures, signed, at the code of largest magnitude",
         ",".join(COLUMNS),
     ]

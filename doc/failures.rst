@@ -173,6 +173,18 @@ schematic unless a note says otherwise.
    Coupling nodes biased through 50 kohm settled over 5 to 10 ns. They are biased through
    10 kohm.
 
+6.6 Spacing under mismatch at the slow corner
+   The iqmismatch bench (20 fixed-seed samples of the kit's mismatch at the slow corner) read
+   0.76 to 5.22 ps of spacing error against the plan's 3 ps, with 7 samples over. Runs with a
+   10 mV offset on one gate at a time gave about 1.1 ps rms on each phase edge from the
+   converter and buffers, in about equal parts from the input pair, the mirror's output pfet
+   and the first buffer's pfet, and about 0.8 ps rms on each gap from the latches, mostly
+   their clock pairs. Doubling the converter tails to 1.4 mA and widening the mirrors to
+   16 um brought the worst sample to 4.49 ps (7 over). A converter twice the size in every
+   device was worse, because the larger mirror slowed the output edge. The row stays unmet.
+   The clock pairs alone leave about 0.7 ps rms a gap, so a fix needs a larger clock swing
+   at the latch gates or a converter and buffer chain with several times less offset.
+
 7. Bang-bang flop
 =================
 

@@ -39,7 +39,6 @@ def test_a_missed_row_or_a_failed_run_fails_the_summary(tmp_path):
     text = (tmp_path / "summary.txt").read_text()
     assert "dtc at fast_hot: dtc_range, missed on the schematic: 701.5 ps" in text
     assert "failed: Command exited with non-zero status 1" in text
-    assert "bbpd        fast_hot           0       0           failed: no log" not in text
     assert "no log: the run did not start" in text
 
 

@@ -118,10 +118,11 @@ def test_the_summary_fails_when_a_corner_failed(tmp_path):
     folder.mkdir(parents=True)
     write(folder / "delays.txt", 300 + 0.8 * CODES)
     (tmp_path / "typical.cpu").write_text("812.5 3.5\n")
+    (tmp_path / "typical.commit").write_text("82b2707-dirty\n")
     output = tmp_path / "summary.csv"
     assert main([str(tmp_path), str(output), "--corners", "typical"]) == 0
     text = output.read_text()
     assert "typical,ok,818.400,0.800" in text
-    assert text.rstrip().endswith(",816.000")
+    assert text.rstrip().endswith(",816.000,82b2707-dirty")
     assert main([str(tmp_path), str(output), "--corners", "typical,slow"]) == 1
     assert "slow,failed:" in output.read_text()
