@@ -92,8 +92,8 @@ $(BUILD)/dtccodes/%.cpu:
 # temperature that the specification's ranges allow, and with the passives
 # against the transistors. Blocks without kit resistors or capacitors skip the
 # passive crossings, which for them repeat the slow and fast corners.
-CROSSING_BENCHES := pfd cp bias vco prescaler iqdiv dtc bbpd
-PASSIVE_BENCHES  := cp bias vco iqdiv bbpd
+CROSSING_BENCHES := vco pfd dtc bbpd iqdiv prescaler cp bias
+PASSIVE_BENCHES  := vco bbpd iqdiv cp bias
 CROSSING_NAMES   := $(foreach corner,slow_cold fast_hot,$(CROSSING_BENCHES:%=%.$(corner))) \
                     $(foreach corner,slow_rc_low fast_rc_high,$(PASSIVE_BENCHES:%=%.$(corner)))
 

@@ -180,8 +180,10 @@ schematic unless a note says otherwise.
    converter and buffers, in about equal parts from the input pair, the mirror's output pfet
    and the first buffer's pfet, and about 0.8 ps rms on each gap from the latches, mostly
    their clock pairs. Doubling the converter tails to 1.4 mA and widening the mirrors to
-   16 um brought the worst sample to 4.49 ps (7 over). A converter twice the size in every
-   device was worse, because the larger mirror slowed the output edge. The row stays unmet.
+   16 um brought the worst sample to 4.49 ps (7 over), for 3.6 mW more divider power at the
+   slow corner and a phase duty of 62% in place of 56%. A converter twice the size in every
+   device, and a 30 um input pair, were worse in the offset runs, because the larger mirror
+   and pair slow the edges that they drive. The row stays unmet.
    The clock pairs alone leave about 0.7 ps rms a gap, so a fix needs a larger clock swing
    at the latch gates or a converter and buffer chain with several times less offset.
 
