@@ -15,7 +15,7 @@ export PDK_ROOT ?= /opt/pdk
 # Benches start python3 by name, so the environment's comes first
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all deps env loop loop-cost plots model-plots rtl unit reset-test lint pytest signoff pending test bench clean
+.PHONY: all deps env loop loop-cost plots model-plots rtl unit reset-test lint pytest signoff pending test bench dtc-every-code crossings clean
 
 all: loop
 
@@ -69,6 +69,51 @@ MODEL_CORNER ?= tests/cases/model_typical.toml
 
 model-plots: env
 	$(PYTHON) -m model.plots $(MODEL_CORNER) doc/img
+
+# ------------------------------------------------------------------------------
+# Sweeps outside CI
+# ------------------------------------------------------------------------------
+
+# Both sweeps run on sweeps/sweeps.toml, which adds the crossing corners and the
+# every-code bench to the sign-off set-up. Runs go side by side, one thread each.
+SWEEPS      := sweeps/sweeps.toml
+SWEEP_JOBS  ?= 3
+TIMED       := /usr/bin/time -f "%U %S" -o
+comma       := ,
+space       := $() $()
+
+DTC_CORNERS := typical slow fast
+DTC_RUNS    := $(DTC_CORNERS:%=$(BUILD)/dtccodes/%.cpu)
+
+dtc-every-code: env
+	rm -rf $(BUILD)/dtccodes
+	-$(MAKE) -k -j $(SWEEP_JOBS) $(DTC_RUNS)
+	$(PYTHON) -m desqo.dtccodes $(BUILD)/dtccodes sweeps/dtc_every_code.csv --corners $(subst $(space),$(comma),$(DTC_CORNERS))
+
+$(BUILD)/dtccodes/%.cpu:
+	mkdir -p $(dir $@)
+	git describe --always --dirty > $(BUILD)/dtccodes/$*.commit
+	$(TIMED) $@ $(SIGNOFF) sim $(SWEEPS) dtccodes --corner $* --out $(BUILD)/dtccodes/$* > $(BUILD)/dtccodes/$*.log 2>&1
+
+# The shortest bench of each block at the crossings of process, supply and
+# temperature that the specification's ranges allow, and with the passives
+# against the transistors. Blocks without kit resistors or capacitors skip the
+# passive crossings, which for them repeat the slow and fast corners.
+CROSSING_BENCHES := vco pfd dtc bbpd iqdiv prescaler cp bias
+PASSIVE_BENCHES  := vco bbpd iqdiv cp bias
+CROSSING_NAMES   := $(foreach corner,slow_cold fast_hot,$(CROSSING_BENCHES:%=%.$(corner))) \
+                    $(foreach corner,slow_rc_low fast_rc_high,$(PASSIVE_BENCHES:%=%.$(corner)))
+
+crossings: env
+	rm -rf $(BUILD)/crossings
+	-$(MAKE) -k -j $(SWEEP_JOBS) $(CROSSING_NAMES:%=$(BUILD)/crossings/%.cpu)
+	$(PYTHON) -m desqo.crossings $(BUILD)/crossings sweeps/crossings.txt $(CROSSING_NAMES)
+
+$(BUILD)/crossings/%.cpu:
+	mkdir -p $(dir $@)
+	git describe --always --dirty > $(BUILD)/crossings/$*.commit
+	$(TIMED) $@ $(SIGNOFF) sim $(SWEEPS) $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
+	  --out $(BUILD)/crossings/$* > $(BUILD)/crossings/$*.log 2>&1
 
 # ------------------------------------------------------------------------------
 # Logic
