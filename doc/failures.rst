@@ -286,6 +286,13 @@ schematic unless a note says otherwise.
    crosses the sample threshold the driver has already switched, so the estimate is now taken
    with the driver on and the node's own RC noise (0.04 ps at typical).
 
+9.9 Tuning curves that missed the slow corner's lock points
+   The first curves spanned vmid plus and minus 0.24 V, which at slow (vmid 0.855 V) ends at
+   1.095 V. Band 11 then reached only 3.0538 GHz, the model could not place 15.27
+   (3.054 GHz) on it, and the model bench stopped. The slow corner's oscillator needs vtune
+   above 1.1 V for the top of some bands. The curves now run over the varactor's range, at
+   0.55, 0.70, vmid, 1.10 and 1.25 V.
+
 10. Logic
 =========
 
