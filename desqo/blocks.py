@@ -519,7 +519,24 @@ def edge_run(setting, name, skews, trims, vtune, shift):
     pins = measure.pair_edges(refck, crossings(time, wave["fb"], level), EDGE_PERIOD)
     decisions = np.interp(refck + EDGE_PERIOD - 0.1e-9, time, wave["q"]) > level
     pulses = overlaps(time, wave["up"], wave["dn"], level)
-    return pins, decisions, pulses, float(np.median(refck - refin)), result
+    return refck, pins, decisions, pulses, float(np.median(refck - refin)), result
+
+
+def reset_at_zero(reference, pins, pulses, within=10e-12):
+    """The detector's overlap in the cycle whose pin skew is nearest zero.
+
+    pulses holds (up rise, overlap) rows, and the row taken is the one that starts nearest
+    that cycle's reference edge.
+    """
+    pins = np.asarray(pins, float)
+    nearest = int(np.argmin(np.abs(pins)))
+    if abs(pins[nearest]) > within:
+        raise MeasureError(f"no cycle came within {within * 1e12:g} ps of zero skew "
+                           f"(nearest {pins[nearest] * 1e12:.1f} ps)")
+    row = int(np.argmin(np.abs(pulses[:, 0] - reference[nearest])))
+    if abs(pulses[row, 0] - reference[nearest]) > EDGE_PERIOD / 4:
+        raise MeasureError("no detector pulse belongs to the cycle nearest zero skew")
+    return float(pulses[row, 1])
 
 
 def threshold(pins, decisions):
@@ -539,11 +556,9 @@ def measure_edges(setting, vtune, shift):
     # Coarse pass at both trim codes
     skews = [skew for _ in FLOP_CODES for skew in COARSE_SKEWS]
     trims = [code for code in FLOP_CODES for _ in COARSE_SKEWS]
-    pins, decisions, pulses, buffer_delay, first = edge_run(setting, "edges_coarse", skews, trims, vtune, shift)
-    nearest = int(np.argmin(np.abs(pins)))
-    if abs(pins[nearest]) > 10e-12:
-        raise MeasureError(f"no cycle came within 10 ps of zero skew (nearest {pins[nearest] * 1e12:.1f} ps)")
-    reset = float(pulses[np.argmin(np.abs(pulses[:, 0] - (EDGE_FIRST + nearest * EDGE_PERIOD))), 1])
+    reference, pins, decisions, pulses, buffer_delay, first = edge_run(setting, "edges_coarse", skews, trims, vtune,
+                                                                        shift)
+    reset = reset_at_zero(reference, pins, pulses)
     count = len(COARSE_SKEWS)
     brackets = [threshold(pins[index * count:(index + 1) * count], decisions[index * count:(index + 1) * count])
                 for index in range(len(FLOP_CODES))]
@@ -554,7 +569,7 @@ def measure_edges(setting, vtune, shift):
     for code, (_, low, high) in zip(FLOP_CODES, brackets):
         skews += list(np.linspace(low - 1e-12, high + 1e-12, FINE_POINTS) - offset)
         trims += [code] * FINE_POINTS
-    pins, decisions, _, _, second = edge_run(setting, "edges_fine", skews, trims, vtune, shift)
+    _, pins, decisions, _, _, second = edge_run(setting, "edges_fine", skews, trims, vtune, shift)
     found = [threshold(pins[index * FINE_POINTS:(index + 1) * FINE_POINTS],
                        decisions[index * FINE_POINTS:(index + 1) * FINE_POINTS])[0] for index in range(len(FLOP_CODES))]
     step = (found[1] - found[0]) / (FLOP_CODES[1] - FLOP_CODES[0])

@@ -8,7 +8,8 @@ import numpy as np
 import pytest
 
 from desqo.blocks import (band_choice, pwl, stepped, dtc_line, edge_jitter, flicker_corner, kick_shifts, kick_times, lock_vtune,
-                          mismatch_pct, overlaps, phase_noise, ramp_jitter, segment_frequencies, slope, threshold)
+                          mismatch_pct, overlaps, phase_noise, ramp_jitter, reset_at_zero, segment_frequencies, slope,
+                          threshold)
 from desqo.measure import MeasureError
 
 VDD = 1.8
@@ -93,6 +94,25 @@ def test_overlaps_need_a_down_pulse():
     time = np.arange(0, 10e-9, 0.5e-12)
     with pytest.raises(MeasureError):
         overlaps(time, pulse(time, 2e-9, 300e-12), np.zeros_like(time), VDD / 2)
+
+
+def test_reset_at_zero_takes_the_cycle_nearest_zero_skew_in_either_order():
+    reference = np.array([2e-9, 6e-9, 10e-9])
+    pins = np.array([-12e-12, 3e-12, 18e-12])
+    pulses = np.array([[2.05e-9, 280e-12], [6.05e-9, 290e-12], [10.05e-9, 300e-12]])
+    assert reset_at_zero(reference, pins, pulses) == pytest.approx(290e-12)
+    assert reset_at_zero(reference[::-1], pins[::-1], pulses[::-1]) == pytest.approx(290e-12)
+    pins = np.array([2e-12, -14e-12, 18e-12])
+    assert reset_at_zero(reference, pins, pulses) == pytest.approx(280e-12)
+
+
+def test_reset_at_zero_needs_a_cycle_near_zero_and_its_pulse():
+    reference = np.array([2e-9, 6e-9])
+    pulses = np.array([[2.05e-9, 280e-12], [6.05e-9, 290e-12]])
+    with pytest.raises(MeasureError):
+        reset_at_zero(reference, np.array([-25e-12, 30e-12]), pulses)
+    with pytest.raises(MeasureError):
+        reset_at_zero(reference, np.array([-25e-12, 1e-12]), pulses[:1])
 
 
 def test_threshold_lies_between_the_decisions():
