@@ -57,19 +57,6 @@ def read(setting, name, columns):
 # Waveform measurements
 # ------------------------------------------------------------------------------
 
-def segment_frequencies(time, tank, segments, settle):
-    """Frequency of tank in each (start, stop) segment, from its rising zero crossings after settle."""
-    edges = crossings(time, tank, 0.0)
-    found = []
-    for start, stop in segments:
-        inside = edges[(edges >= start + settle) & (edges <= stop)]
-        if inside.size < 4:
-            raise MeasureError(f"{inside.size} tank cycles in the segment from {start * 1e9:.2f} ns")
-        period = np.polyfit(np.arange(inside.size), inside, 1)[0]
-        found.append(1 / period)
-    return np.array(found)
-
-
 def band_choice(band_hz, targets):
     """The band whose frequency at vmid is nearest each target, as the band search keeps it."""
     band_hz = np.asarray(band_hz, float)
@@ -95,14 +82,17 @@ def mismatch_pct(up, down):
     return 200 * (up - down) / (up + down)
 
 
-def overlaps(time, up, down, level):
-    """Time that up and down are both above level, for each pulse of up, with up's rising edge."""
+def overlaps(time, up, down, level, period):
+    """Time that up and down are both above level, for each pulse of up, with up's rising edge.
+
+    A down pulse belongs to an up pulse when it starts within a quarter period of it.
+    """
     up_rise, up_fall = crossings(time, up, level, "rise"), crossings(time, up, level, "fall")
     down_rise, down_fall = crossings(time, down, level, "rise"), crossings(time, down, level, "fall")
     found = []
     for start in up_rise:
         stop = up_fall[up_fall > start]
-        partner = down_rise[np.abs(down_rise - start) < PERIOD / 4]
+        partner = down_rise[np.abs(down_rise - start) < period / 4]
         if stop.size == 0 or partner.size != 1:
             raise MeasureError(f"the up pulse at {start * 1e9:.3f} ns has no complete down pulse beside it")
         down_stop = down_fall[down_fall > partner[0]]
@@ -518,7 +508,7 @@ def edge_run(setting, name, skews, trims, vtune, shift):
         raise MeasureError(f"{refck.size} reference edges for {len(skews)} cycles")
     pins = measure.pair_edges(refck, crossings(time, wave["fb"], level), EDGE_PERIOD)
     decisions = np.interp(refck + EDGE_PERIOD - 0.1e-9, time, wave["q"]) > level
-    pulses = overlaps(time, wave["up"], wave["dn"], level)
+    pulses = overlaps(time, wave["up"], wave["dn"], level, EDGE_PERIOD)
     return refck, pins, decisions, pulses, float(np.median(refck - refin)), result
 
 

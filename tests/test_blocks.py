@@ -7,8 +7,8 @@ import math
 import numpy as np
 import pytest
 
-from desqo.blocks import (band_choice, pwl, stepped, dtc_line, edge_jitter, flicker_corner, kick_shifts, kick_times, lock_vtune,
-                          mismatch_pct, overlaps, phase_noise, ramp_jitter, reset_at_zero, segment_frequencies, slope,
+from desqo.blocks import (band_choice, dtc_line, edge_jitter, flicker_corner, kick_shifts, kick_times, lock_vtune,
+                          mismatch_pct, overlaps, phase_noise, pwl, ramp_jitter, reset_at_zero, slope, stepped,
                           threshold)
 from desqo.measure import MeasureError
 
@@ -24,20 +24,6 @@ def pulse(time, start, width, edge=20e-12):
 # ------------------------------------------------------------------------------
 # Oscillator
 # ------------------------------------------------------------------------------
-
-def test_segment_frequencies_read_each_segment():
-    time = np.arange(0, 20e-9, 1e-12)
-    frequency = np.where(time < 10e-9, 3.0e9, 3.2e9)
-    phase = 2 * np.pi * np.cumsum(frequency) * 1e-12
-    found = segment_frequencies(time, np.sin(phase), [(0, 10e-9), (10e-9, 20e-9)], 1e-9)
-    assert found == pytest.approx([3.0e9, 3.2e9], rel=1e-4)
-
-
-def test_segment_frequencies_need_cycles():
-    time = np.arange(0, 2e-9, 1e-12)
-    with pytest.raises(MeasureError):
-        segment_frequencies(time, np.sin(2 * np.pi * 3e9 * time), [(0, 2e-9)], 1.5e-9)
-
 
 def test_band_choice_keeps_the_nearest_band():
     bands = 3.4e9 - 18e6 * np.arange(32)
@@ -79,21 +65,21 @@ def test_overlaps_of_a_known_reset_pulse_with_either_side_first(lead):
         end = max(start, start + lead) + 300e-12
         up += pulse(time, start, end - start)
         down += pulse(time, start + lead, end - start - lead)
-    found = overlaps(time, up, down, VDD / 2)
+    found = overlaps(time, up, down, VDD / 2, 10e-9)
     assert found[:, 1] == pytest.approx([300e-12, 300e-12], abs=0.5e-12)
     assert found[:, 0] == pytest.approx([2e-9, 12e-9], abs=0.5e-12)
 
 
 def test_overlaps_read_a_pulse_twice_as_long():
     time = np.arange(0, 10e-9, 0.5e-12)
-    found = overlaps(time, pulse(time, 2e-9, 600e-12), pulse(time, 2e-9, 600e-12), VDD / 2)
+    found = overlaps(time, pulse(time, 2e-9, 600e-12), pulse(time, 2e-9, 600e-12), VDD / 2, 10e-9)
     assert found[0, 1] == pytest.approx(600e-12, abs=0.5e-12)
 
 
 def test_overlaps_need_a_down_pulse():
     time = np.arange(0, 10e-9, 0.5e-12)
     with pytest.raises(MeasureError):
-        overlaps(time, pulse(time, 2e-9, 300e-12), np.zeros_like(time), VDD / 2)
+        overlaps(time, pulse(time, 2e-9, 300e-12), np.zeros_like(time), VDD / 2, 10e-9)
 
 
 def test_reset_at_zero_takes_the_cycle_nearest_zero_skew_in_either_order():
