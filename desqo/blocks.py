@@ -57,19 +57,6 @@ def read(setting, name, columns):
 # Waveform measurements
 # ------------------------------------------------------------------------------
 
-def segment_frequencies(time, tank, segments, settle):
-    """Frequency of tank in each (start, stop) segment, from its rising zero crossings after settle."""
-    edges = crossings(time, tank, 0.0)
-    found = []
-    for start, stop in segments:
-        inside = edges[(edges >= start + settle) & (edges <= stop)]
-        if inside.size < 4:
-            raise MeasureError(f"{inside.size} tank cycles in the segment from {start * 1e9:.2f} ns")
-        period = np.polyfit(np.arange(inside.size), inside, 1)[0]
-        found.append(1 / period)
-    return np.array(found)
-
-
 def band_choice(band_hz, targets):
     """The band whose frequency at vmid is nearest each target, as the band search keeps it."""
     band_hz = np.asarray(band_hz, float)
@@ -95,14 +82,17 @@ def mismatch_pct(up, down):
     return 200 * (up - down) / (up + down)
 
 
-def overlaps(time, up, down, level):
-    """Time that up and down are both above level, for each pulse of up, with up's rising edge."""
+def overlaps(time, up, down, level, period):
+    """Time that up and down are both above level, for each pulse of up, with up's rising edge.
+
+    A down pulse belongs to an up pulse when it starts within a quarter period of it.
+    """
     up_rise, up_fall = crossings(time, up, level, "rise"), crossings(time, up, level, "fall")
     down_rise, down_fall = crossings(time, down, level, "rise"), crossings(time, down, level, "fall")
     found = []
     for start in up_rise:
         stop = up_fall[up_fall > start]
-        partner = down_rise[np.abs(down_rise - start) < PERIOD / 4]
+        partner = down_rise[np.abs(down_rise - start) < period / 4]
         if stop.size == 0 or partner.size != 1:
             raise MeasureError(f"the up pulse at {start * 1e9:.3f} ns has no complete down pulse beside it")
         down_stop = down_fall[down_fall > partner[0]]
@@ -518,8 +508,25 @@ def edge_run(setting, name, skews, trims, vtune, shift):
         raise MeasureError(f"{refck.size} reference edges for {len(skews)} cycles")
     pins = measure.pair_edges(refck, crossings(time, wave["fb"], level), EDGE_PERIOD)
     decisions = np.interp(refck + EDGE_PERIOD - 0.1e-9, time, wave["q"]) > level
-    pulses = overlaps(time, wave["up"], wave["dn"], level)
-    return pins, decisions, pulses, float(np.median(refck - refin)), result
+    pulses = overlaps(time, wave["up"], wave["dn"], level, EDGE_PERIOD)
+    return refck, pins, decisions, pulses, float(np.median(refck - refin)), result
+
+
+def reset_at_zero(reference, pins, pulses, within=10e-12):
+    """The detector's overlap in the cycle whose pin skew is nearest zero.
+
+    pulses holds (up rise, overlap) rows, and the row taken is the one that starts nearest
+    that cycle's reference edge.
+    """
+    pins = np.asarray(pins, float)
+    nearest = int(np.argmin(np.abs(pins)))
+    if abs(pins[nearest]) > within:
+        raise MeasureError(f"no cycle came within {within * 1e12:g} ps of zero skew "
+                           f"(nearest {pins[nearest] * 1e12:.1f} ps)")
+    row = int(np.argmin(np.abs(pulses[:, 0] - reference[nearest])))
+    if abs(pulses[row, 0] - reference[nearest]) > EDGE_PERIOD / 4:
+        raise MeasureError("no detector pulse belongs to the cycle nearest zero skew")
+    return float(pulses[row, 1])
 
 
 def threshold(pins, decisions):
@@ -539,11 +546,9 @@ def measure_edges(setting, vtune, shift):
     # Coarse pass at both trim codes
     skews = [skew for _ in FLOP_CODES for skew in COARSE_SKEWS]
     trims = [code for code in FLOP_CODES for _ in COARSE_SKEWS]
-    pins, decisions, pulses, buffer_delay, first = edge_run(setting, "edges_coarse", skews, trims, vtune, shift)
-    nearest = int(np.argmin(np.abs(pins)))
-    if abs(pins[nearest]) > 10e-12:
-        raise MeasureError(f"no cycle came within 10 ps of zero skew (nearest {pins[nearest] * 1e12:.1f} ps)")
-    reset = float(pulses[np.argmin(np.abs(pulses[:, 0] - (EDGE_FIRST + nearest * EDGE_PERIOD))), 1])
+    reference, pins, decisions, pulses, buffer_delay, first = edge_run(setting, "edges_coarse", skews, trims, vtune,
+                                                                        shift)
+    reset = reset_at_zero(reference, pins, pulses)
     count = len(COARSE_SKEWS)
     brackets = [threshold(pins[index * count:(index + 1) * count], decisions[index * count:(index + 1) * count])
                 for index in range(len(FLOP_CODES))]
@@ -554,7 +559,7 @@ def measure_edges(setting, vtune, shift):
     for code, (_, low, high) in zip(FLOP_CODES, brackets):
         skews += list(np.linspace(low - 1e-12, high + 1e-12, FINE_POINTS) - offset)
         trims += [code] * FINE_POINTS
-    pins, decisions, _, _, second = edge_run(setting, "edges_fine", skews, trims, vtune, shift)
+    _, pins, decisions, _, _, second = edge_run(setting, "edges_fine", skews, trims, vtune, shift)
     found = [threshold(pins[index * FINE_POINTS:(index + 1) * FINE_POINTS],
                        decisions[index * FINE_POINTS:(index + 1) * FINE_POINTS])[0] for index in range(len(FLOP_CODES))]
     step = (found[1] - found[0]) / (FLOP_CODES[1] - FLOP_CODES[0])
