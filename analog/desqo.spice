@@ -22,7 +22,7 @@ xbias    en ivco idiv icp vmid vdd vss                       bias
 * Detector, pump and filter
 * ------------------------------------------------------------------------------
 
-xpfd     refck fb up upb dn dnb vdd vss                      pfd
+xpfd     refck fb up upb dn dnb hold vdd vss                 pfd
 xcp      up upb dn dnb vtune icp t0 t1 t2 vdd vss            cp
 xlpf     vtune hold vmid vss                                 lpf
 

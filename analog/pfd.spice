@@ -2,7 +2,7 @@
 * pfd.spice  Phase-frequency detector with complementary pump drive
 * ==============================================================================
 
-.subckt pfd ref fb up upb dn dnb vdd vss
+.subckt pfd ref fb up upb dn dnb hold vdd vss
 
 * ------------------------------------------------------------------------------
 * Flip-flops and reset
@@ -11,10 +11,13 @@
 xffup    ref   vdd   rstb  vss  vss  vdd  vdd  qup  sky130_fd_sc_hd__dfrtp_1
 xffdn    fb    vdd   rstb  vss  vss  vdd  vdd  qdn  sky130_fd_sc_hd__dfrtp_1
 
-* The inverter that turns the AND into an active-low reset is the only added
-* delay. The pump shows no dead zone with it at any corner.
+* The gate that turns the AND into an active-low reset is the only added
+* delay. The pump shows no dead zone with it at any corner. It also takes hold,
+* which keeps both flops reset and the pump idle while the band search holds
+* vtune at vmid. Through the hold switch alone the pump moved vtune by up to
+* 0.4 V at the slow corner and the search kept a band one step low.
 xreset   qup   qdn   vss   vss  vdd  vdd  rst   sky130_fd_sc_hd__and2_1
-xrstdel  rst   vss   vss   vdd  vdd  rstb       sky130_fd_sc_hd__inv_1
+xrstdel  rst   hold  vss   vss  vdd  vdd  rstb       sky130_fd_sc_hd__nor2_1
 
 * ------------------------------------------------------------------------------
 * Pump drive

@@ -28,7 +28,7 @@ xrefbuf  refin    refck    vdd 0                                    refbuf
 
 * other loads on refck and fb
 * Only the input pins of the pfd matter here, so its outputs are left open.
-xpfd     refck    fb       up upb dn dnb vdd 0                      pfd
+xpfd     refck    fb       up upb dn dnb 0 vdd 0                      pfd
 xreflog  refck    0 0 vdd vdd refck_logic  sky130_fd_sc_hd__buf_2
 cw_refck refck    0        12f                                      $ wire
 cw_fb    fb       0        10f                                      $ wire

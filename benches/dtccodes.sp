@@ -57,7 +57,7 @@ xdut in c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 out vdd 0 dtc
 * Only the fb and d pins load the output, so the reference pins are held low
 * and the detector outputs are left open. The detector's hold latch never
 * evaluates with ck low, so its state is set to keep it off its mid-rail point.
-xpfd  0 out up upb dn dnb vdd 0             pfd
+xpfd  0 out up upb dn dnb 0 vdd 0             pfd
 xbbpd 0 out q  0 0 0 0 0 0 vdd 0            bbpd
 cw_fb out 0 10f                             $ wire
 .ic v(xbbpd.decision)=0

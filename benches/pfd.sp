@@ -57,7 +57,7 @@ cw_fb   fb   0  10f
 * Detector and pump
 * ------------------------------------------------------------------------------
 
-xdut   ref fb up upb dn dnb vdd 0 pfd
+xdut   ref fb up upb dn dnb 0 vdd 0 pfd
 xcp    up upb dn dnb vtune icp vdd vdd 0 vdd 0 cp
 
 * wire

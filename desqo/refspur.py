@@ -203,7 +203,7 @@ def pump_deck(setting, common):
         "xfbin2 fbmid 0 0 vdd vdd divout sky130_fd_sc_hd__inv_2",
         "xdtc divout 0 0 0 0 0 0 0 0 0 vdd fb vdd 0 dtc",
         "xbbpd ref fb q 0 0 0 0 0 vdd vdd 0 bbpd",
-        "xpfd ref fb up upb dn dnb vdd 0 pfd",
+        "xpfd ref fb up upb dn dnb 0 vdd 0 pfd",
         "xcp up upb dn dnb pumpout icp t0 t1 t2 vdd 0 cp",
         "vmeter pumpout vtune 0",
         "xlpf vtune hold vmid 0 lpf",

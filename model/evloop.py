@@ -259,8 +259,8 @@ class Loop:
     # --------------------------------------------------------------------------
 
     def _detector(self, side):
-        """A reference or fb edge at the present time; an edge during the reset pulse is lost."""
-        if self.reset_end is not None:
+        """A reference or fb edge at the present time; an edge during the reset pulse or hold is lost."""
+        if self.reset_end is not None or self.controls.hold:
             return
         if side == "ref":
             self.up = True
@@ -290,6 +290,9 @@ class Loop:
         previous_trim = self.flop_trim
         self.controls = controls.check()
         self.flop_trim = controls.bbpd_trim
+        if self.controls.hold:
+            self.up = self.down = False
+            self.reset_end = None
         stop = self.reference_edge(self.index)
         result = Cycle(reference=self.last_reference)
         sample_at = self.corner.divider.mc_sample_periods

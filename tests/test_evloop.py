@@ -136,6 +136,20 @@ def test_detector_turns_a_late_fb_edge_into_up_charge():
     assert charge == pytest.approx(30e-12 * CURRENT, rel=0.05)
 
 
+def test_hold_keeps_the_detector_idle():
+    # Band 17 runs 18.75 MHz below the 3.200 GHz grid, about 60 ps a cycle; held, vtune stays at vmid
+    corner = round_corner()
+    held = Loop(corner, first_reference=aligned_start(3.2e9), noise=False)
+    history = [held.cycle(Controls(band=17, hold=1)) for _ in range(100)]
+    assert np.ptp(errors(history)) > 1e-9
+    assert max(abs(cycle.vtune - VMID) for cycle in history) < 1e-9
+
+    # Released, the same drift pumps vtune up
+    free = Loop(corner, first_reference=aligned_start(3.2e9), noise=False)
+    history = [free.cycle(Controls(band=17)) for _ in range(20)]
+    assert history[-1].vtune > VMID + 1e-3
+
+
 def test_pump_mismatch_moves_the_lock_point():
     # Lock puts the up charge equal to the down charge, I_up reset = I_down (reset - e)
     corner = round_corner(pump_up=1.05 * CURRENT, pump_down=0.95 * CURRENT)
