@@ -498,17 +498,19 @@ def edge_run(setting, name, skews, trims, vtune, shift):
     divider = [edge + skew - shift for edge, skew in zip(reference, skews)]
     stop = reference[-1] + EDGE_PERIOD
     body = edge_circuit(setting, reference, divider, trims, vtune) + [
-        transient(stop, EDGE_STEP), ".control", "set num_threads=1", "save refin refck fb up dn q", "run",
-        f"wrdata {name}.txt v(refin) v(refck) v(fb) v(up) v(dn) v(q)", "rusage", ".endc"]
+        transient(stop, EDGE_STEP), ".control", "set num_threads=1", "save refin refck fb upb dn q", "run",
+        f"wrdata {name}.txt v(refin) v(refck) v(fb) v(upb) v(dn) v(q)", "rusage", ".endc"]
     result = run(setting, name, "detector and flop edges", body)
-    time, wave = read(setting, name, ["refin", "refck", "fb", "up", "dn", "q"])
+    time, wave = read(setting, name, ["refin", "refck", "fb", "upb", "dn", "q"])
     level = setting.vdd / 2
     refin, refck = crossings(time, wave["refin"], level), crossings(time, wave["refck"], level)
     if refck.size != len(skews) or refin.size != len(skews):
         raise MeasureError(f"{refck.size} reference edges for {len(skews)} cycles")
     pins = measure.pair_edges(refck, crossings(time, wave["fb"], level), EDGE_PERIOD)
     decisions = np.interp(refck + EDGE_PERIOD - 0.1e-9, time, wave["q"]) > level
-    pulses = overlaps(time, wave["up"], wave["dn"], level, EDGE_PERIOD)
+    # The pump's output switches conduct while upb is low and dn is high; up and dnb
+    # drive its dump switches over a shorter window inside that one.
+    pulses = overlaps(time, setting.vdd - wave["upb"], wave["dn"], level, EDGE_PERIOD)
     return refck, pins, decisions, pulses, float(np.median(refck - refin)), result
 
 

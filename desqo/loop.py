@@ -663,16 +663,16 @@ def loop_deck(setting, preset, reference_edges, stop, saved, wave_file, fallback
 
 def first_feedback_edge(setting, preset, fallback=False):
     """The first DTC output edge with the reference held low, which is where the reference is put."""
-    saved = ["v(xtop.fb)", "v(xtop.up)", "v(xtop.dn)"]
+    saved = ["v(xtop.fb)", "v(xtop.upb)", "v(xtop.dn)"]
     name = "align_fallback" if fallback else "align"
     deck = loop_deck(setting, preset, [], ALIGN_TIME, saved, f"{name}.txt", fallback)
     cosim.check_log(simulate(setting, name, "loop alignment", deck).log)
-    time, wave = measure.read_columns(setting.folder / f"{name}.txt", ["fb", "up", "dn"])
+    time, wave = measure.read_columns(setting.folder / f"{name}.txt", ["fb", "upb", "dn"])
     edges = measure.crossings(time, wave["fb"], setting.vdd / 2)
     if edges.size == 0:
         raise SpiceError(f"the divider gave no edge in the first {ALIGN_TIME * 1e9:g} ns")
     before = time <= edges[0]
-    if max(wave["up"][before].max(), wave["dn"][before].max()) > setting.vdd / 2:
+    if max(setting.vdd - wave["upb"][before].min(), wave["dn"][before].max()) > setting.vdd / 2:
         raise SpiceError("the pump was on before the first divider edge, so the loop did not start from its preset")
     return float(edges[0])
 
@@ -795,7 +795,7 @@ def code_lines(transistors):
 
 
 LOOP_SAVED = {"refck": "v(xtop.refck)", "fb": "v(xtop.fb)", "vtune": "v(xtop.vtune)", "divout": "v(xtop.divout)"}
-CHECK_SAVED = LOOP_SAVED | {"supply": "i(vdd)", "ckpre": "v(xtop.ckpre)", "up": "v(xtop.up)", "dn": "v(xtop.dn)"}
+CHECK_SAVED = LOOP_SAVED | {"supply": "i(vdd)", "ckpre": "v(xtop.ckpre)", "upb": "v(xtop.upb)", "dn": "v(xtop.dn)"}
 
 
 def settling_run(setting, preset, first, phase, stop, name, switch=None):
@@ -877,8 +877,9 @@ def check_figures(setting, run_result):
     # Each cycle's pulses lie within a nanosecond of its reference edge, so the first window
     # may start at time zero where the first edge comes early.
     windows = [(max(edge - PERIOD / 2, time[0]), edge + PERIOD / 2) for edge in reference]
+    # Output switch windows: up's while upb is low, down's while dn is high
     correction = (measure.pulse_widths(time, wave["dn"], level, windows)
-                  - measure.pulse_widths(time, wave["up"], level, windows))
+                  - measure.pulse_widths(time, setting.vdd - wave["upb"], level, windows))
     vtune = measure.cycle_means(time, wave["vtune"], reference, PERIOD)
     corrected, ratio, moved = corrects(errors[CHECK_SKIP:], vtune[CHECK_SKIP:], run_result["vtune_start"])
     power = measure.mean_power(time, wave["supply"], setting.vdd, reference[CHECK_SKIP], reference[-1] + PERIOD / 2)
