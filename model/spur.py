@@ -43,7 +43,7 @@ def ratio_words(peak_offset_hz, reference_hz=REFERENCE_HZ):
     words = {round((FRAC_LOW + GRID_STEP * step) * MODULUS)
              for step in range(round((FRAC_HIGH - FRAC_LOW) / GRID_STEP) + 1)}
 
-    # Near p/q the accumulator's pattern drifts by q times the offset from p/q each cycle
+    # A word d away from p/q puts the pattern's slow line at q d times the reference
     fractions = {Fraction(p, q) for q in DENOMINATORS for p in range(1, q)}
     for fraction in fractions:
         for line in LINE_OFFSETS_HZ + (peak_offset_hz,):
