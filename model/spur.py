@@ -38,15 +38,22 @@ class Line:
 # Ratios
 # ------------------------------------------------------------------------------
 
+def fractions():
+    return sorted({Fraction(p, q) for q in DENOMINATORS for p in range(1, q)})
+
+
 def ratio_words(peak_offset_hz, reference_hz=REFERENCE_HZ):
-    """frac words to sweep: the 0.01 grid, and each simple fraction p/q moved to put a line at the given offsets."""
+    """frac words to sweep: the 0.01 grid, and each simple fraction p/q moved to put a line at the given offsets.
+
+    peak_offset_hz is the closed-loop peak, one offset for all or a dict from each fraction.
+    """
     words = {round((FRAC_LOW + GRID_STEP * step) * MODULUS)
              for step in range(round((FRAC_HIGH - FRAC_LOW) / GRID_STEP) + 1)}
 
     # A word d away from p/q puts the pattern's slow line at q d times the reference
-    fractions = {Fraction(p, q) for q in DENOMINATORS for p in range(1, q)}
-    for fraction in fractions:
-        for line in LINE_OFFSETS_HZ + (peak_offset_hz,):
+    for fraction in fractions():
+        peak = peak_offset_hz.get(fraction, math.nan) if isinstance(peak_offset_hz, dict) else peak_offset_hz
+        for line in LINE_OFFSETS_HZ + ((peak,) if math.isfinite(peak) else ()):
             for sign in (1, -1):
                 word = round((float(fraction) + sign * line / (fraction.denominator * reference_hz)) * MODULUS)
                 if FRAC_LOW * MODULUS <= word <= FRAC_HIGH * MODULUS:
@@ -150,9 +157,10 @@ def worst_line(sequence, loop=None, **options):
 
 def worst_fractional_spur(corner, k_error, words=None, trim_base=3):
     """Largest line at the output over the ratio sweep, with this corner's DTC and a relative K error."""
-    nominal = from_corner(corner, 15.625, pump_trim(15.625, trim_base))
     if words is None:
-        words = ratio_words(peak_hz(nominal))
+        peaks = {fraction: peak_hz(from_corner(corner, 15 + float(fraction), pump_trim(15 + float(fraction), trim_base)))
+                 for fraction in fractions() if FRAC_LOW <= fraction <= FRAC_HIGH}
+        words = ratio_words(peaks)
     worst = None
     for word in words:
         ratio = 15 + word / MODULUS

@@ -4,6 +4,7 @@
 
 import dataclasses
 import math
+from fractions import Fraction
 from pathlib import Path
 
 import numpy as np
@@ -100,6 +101,10 @@ def test_ratio_words_cover_the_grid_and_the_offsets():
     assert 32866 in words and 32670 in words
     assert round((2 / 3 - 0.33e6 / 300e6) * 65536) in words
     assert round((1 / 4 - 0.1e6 / 400e6) * 65536) not in words
+    # Each fraction can take its own loop's peak
+    own = spur.ratio_words({Fraction(1, 2): 0.25e6, Fraction(3, 4): 0.45e6})
+    assert round((1 / 2 + 0.25e6 / 200e6) * 65536) in own and round((3 / 4 - 0.45e6 / 400e6) * 65536) in own
+    assert round((2 / 3 - 0.33e6 / 300e6) * 65536) not in own
 
 
 def test_a_straight_dtc_leaves_quantisation_alone(typical):
