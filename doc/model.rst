@@ -98,7 +98,7 @@ A 2.04 ps line is -40 dBc at 1.5625 GHz.
 
 The sweep holds every ratio from 15.25 to 15.97 in steps of 0.01 and, for every fraction p/q
 with q up to 8, the ratios p/q plus and minus the offset that places the pattern's slow line
-at 0.1, 0.2, 0.3, 0.4 and 0.5 MHz and at the loop's peak. Near p/q the pattern drifts by q
+at 0.1, 0.2, 0.3, 0.4 and 0.5 MHz and at the closed-loop peak of the loop at p/q. Near p/q the pattern drifts by q
 times the offset each cycle, so the line lies at q x offset x 100 MHz. Every ratio is an exact
 16-bit frac word.
 
