@@ -37,6 +37,14 @@ def figures(corner, k_error, trim_base=TRIM_BASE, words=None):
         raise ReportError(f"K error {k_error} is not a plausible fraction")
     corner.check()
 
+    # A noise input of zero is a measurement that did not happen, never a quiet block
+    noise = corner.noise
+    measured = {"pump_a2_hz": noise.pump_a2_hz, "dtc_jitter_s": noise.dtc_jitter_s,
+                "divider_jitter_s": noise.divider_jitter_s, "dtc step": corner.dtc.step_s}
+    silent = [name for name, value in measured.items() if not (math.isfinite(value) and value > 0)]
+    if silent or not noise.vco_dbc_hz:
+        raise ReportError(f"{corner.name}: no usable noise input for {', '.join(silent) or 'the oscillator'}")
+
     swept = loops(corner, sorted(set(GRID + NAMED)), trim_base)
     bandwidths = {ratio: bandwidth_hz(loop) for ratio, loop in swept.items()}
     peakings = {ratio: peaking_db(loop) for ratio, loop in swept.items()}

@@ -76,6 +76,13 @@ def test_a_garbled_parameter_set_prints_no_figure(tmp_path, capsys):
     assert capsys.readouterr().out == ""
 
 
+@pytest.mark.parametrize("name", ["pump_a2_hz", "dtc_jitter_s", "divider_jitter_s"])
+def test_a_zero_noise_input_fails(typical, name):
+    setting = dataclasses.replace(typical, noise=dataclasses.replace(typical.noise, **{name: 0.0}))
+    with pytest.raises(report.ReportError):
+        report.figures(setting, 0.001, words=[40960])
+
+
 def test_bad_noise_or_k_error_fails(typical):
     setting = dataclasses.replace(typical, noise=dataclasses.replace(typical.noise, pump_a2_hz=math.nan))
     with pytest.raises(ValueError):
