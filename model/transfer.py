@@ -206,9 +206,9 @@ def step_response(loop, kind, times, size):
 
     # From the last edge to each time
     index = np.minimum((times // period).astype(int), edges - 1)
-    offsets = times - index * period
+    offsets, which = np.unique(np.round(times - index * period, 18), return_inverse=True)
     propagators = linalg.expm(augmented[None] * offsets[:, None, None])
-    return np.einsum("ij,ij->i", propagators[:, 2, :], after[index])
+    return np.einsum("ij,ij->i", propagators[which, 2, :], after[index])
 
 
 # ------------------------------------------------------------------------------

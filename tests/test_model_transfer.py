@@ -103,6 +103,18 @@ def test_impulse_charge_matches_real_pump_pulses():
     assert np.max(np.abs(sampled - np.array(errors))) < 0.1e-12
 
 
+def test_sampled_closed_loop_is_the_transform_of_the_step():
+    # The edge errors of a phase step transform to -x z / (z - 1) / (1 + L(z))
+    loop = Loop(PUMP, R1, C1, 300e-15, KVCO, RATIO)
+    edges = np.arange(1500)
+    errors = transfer.step_response(loop, "phase", edges * loop.period_s, 1e-12)
+    f = np.array([0.2e6, 1e6, 5e6])
+    z = np.exp(2j * np.pi * f * loop.period_s)
+    transform = np.array([np.sum(errors * point ** -edges) for point in z])
+    expected = -1e-12 * z / (z - 1) * transfer.error_transfer(loop, f)
+    assert np.allclose(transform, expected, rtol=1e-6)
+
+
 def test_step_signs_and_settling():
     loop = Loop(PUMP, R1, C1, 300e-15, KVCO, RATIO)
     times = np.array([0.0, 5e-9, 0.3e-6, 20e-6])
