@@ -122,6 +122,18 @@ def error_transfer(loop, f, sampled=True):
     return 1 / (1 + gain)
 
 
+def sampled_poles(loop):
+    """Poles of the sampled closed loop, from one reference cycle's state map with the pump charge."""
+    matrix, charge = _state_space(loop)
+    kick = np.eye(3) + loop.pump_amps * np.outer(charge, [0.0, 0.0, 1.0])
+    return np.linalg.eigvals(linalg.expm(matrix * loop.period_s) @ kick)
+
+
+def _checked_stable(loop, sampled):
+    if sampled and np.max(np.abs(sampled_poles(loop))) >= 1:
+        raise TransferError(f"the sampled loop is unstable: {loop}")
+
+
 def _grid(loop):
     return np.geomspace(loop.reference_hz * 1e-7, loop.reference_hz * 0.45, 1600)
 
@@ -132,6 +144,7 @@ def _magnitude_db(loop, sampled):
 
 def peak_hz(loop, sampled=True):
     """Offset where the closed loop peaks."""
+    _checked_stable(loop, sampled)
     grid = _grid(loop)
     level = 20 * np.log10(np.abs(closed_loop(loop, grid, sampled)))
     index = int(np.argmax(level))
@@ -149,6 +162,7 @@ def peaking_db(loop, sampled=True):
 
 def bandwidth_hz(loop, sampled=True):
     """Offset above the peak where the closed loop falls 3 dB below its low-frequency level."""
+    _checked_stable(loop, sampled)
     grid = _grid(loop)
     level = 20 * np.log10(np.abs(closed_loop(loop, grid, sampled)))
     target = -10 * math.log10(2)

@@ -141,6 +141,18 @@ def test_bad_step_requests_fail(kind, times):
         transfer.step_response(loop, kind, times, 100e-12)
 
 
+def test_an_unstable_sampled_loop_fails():
+    loop = Loop(PUMP, R1, C1, 300e-15, KVCO, RATIO)
+    assert np.max(np.abs(transfer.sampled_poles(loop))) < 0.999
+    # A thousand times the gain puts the crossover near the reference
+    wild = Loop(PUMP, R1, C1, 300e-15, 1000 * KVCO, RATIO)
+    assert np.max(np.abs(transfer.sampled_poles(wild))) > 1
+    with pytest.raises(TransferError):
+        transfer.bandwidth_hz(wild)
+    with pytest.raises(TransferError):
+        transfer.peaking_db(wild)
+
+
 def test_bad_loops_fail():
     with pytest.raises(TransferError):
         Loop(0.0, R1, C1, 300e-15, KVCO, RATIO)
