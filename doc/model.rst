@@ -31,7 +31,8 @@ the trim code in use, which the logic sets from the ratio (the base code, plus o
 The pump charge of each reference cycle is placed on the vtune node as an impulse at the
 reference edge. Between edges the filter and the oscillator evolve exactly, through the
 matrix exponential of their state equations, so the step responses and the closed loop
-include the sampling. Bandwidth and peaking are read from this sampled closed loop. The
+include the sampling. Bandwidth and peaking are read from this sampled closed loop, and a
+loop with a sampled pole on or outside the unit circle gives neither. The
 noise sum uses the continuous closed loop, which differs from the sampled one by less
 than 1% below 3 MHz.
 
