@@ -53,6 +53,15 @@ def test_peaking_is_the_worst_on_either_side_of_the_trim_split(typical, weaker, 
     assert (ratio >= transfer.TRIM_SPLIT) == (side == "high")
 
 
+@pytest.mark.parametrize("weaker, ratio", [(3, 15.97), (4, 15.25)])
+def test_jitter_is_the_worst_of_the_named_ratios_either_way(typical, weaker, ratio):
+    # Half the pump current makes the ratios on that trim code the noisiest
+    up = list(typical.pump.up_amps)
+    up[weaker] *= 0.5
+    setting = dataclasses.replace(typical, pump=dataclasses.replace(typical.pump, up_amps=up, down_amps=list(up)))
+    assert report.figures(setting, 0.0, words=[40960])["detail"]["jitter_ratio"] == ratio
+
+
 def test_printing_gives_both_bandwidths_and_every_figure(result):
     stream = io.StringIO()
     report.print_figures(result, stream)
