@@ -90,9 +90,10 @@ and the other inputs from device noise, every jitter figure is an estimate.
 
 The first-order accumulator leaves the divider edge k early by acc(k) ckpre periods, where
 acc(k) is k x frac modulo 1 and repeats after 65536 / gcd(frac, 65536) cycles. The DTC
-delays the edge by its delay curve at round(K acc(k)). K after LMS is taken as the value at
-which the least-squares slope of the delay over the residues equals one ckpre period, and
-a relative K error is then applied. The error left on each edge, mean removed, is
+delays the edge by its delay curve at K acc(k), rounded half up and held at code 1023 as in
+the logic. K after LMS is taken as the value at which the least-squares slope of the delay
+over the residues equals one ckpre period. A relative K error is then applied, and K is
+rounded to the 1/64 code of the K word. The error left on each edge, mean removed, is
 transformed over one whole period, each line is carried through the sampled closed loop,
 and a line of A seconds peak reads 20 log10(pi f_out A) dBc at the output frequency f_out.
 A 2.04 ps line is -40 dBc at 1.5625 GHz.

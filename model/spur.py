@@ -13,6 +13,7 @@ from model.transfer import REFERENCE_HZ, closed_loop, from_corner, peak_hz, peak
 WORD_BITS = 16
 MODULUS = 1 << WORD_BITS
 DTC_CODES = 1024
+K_STEPS = 64                                  # the K word's fraction bits
 FRAC_LOW, FRAC_HIGH = 0.25, 0.97
 GRID_STEP = 0.01
 DENOMINATORS = range(2, 9)
@@ -102,10 +103,10 @@ def dtc_error(corner, word, k_error, reference_hz=REFERENCE_HZ):
         raise SpurError(f"K error is not finite: {k_error}")
     acc = residues(word)
     ckpre = 1 / (reference_hz * (15 + word / MODULUS))
-    gain = lms_gain(corner, acc, ckpre) * (1 + k_error)
-    codes = np.round(gain * acc)
-    if codes.max() > DTC_CODES - 1:
-        raise SpurError(f"{corner.name}: K of {gain:.1f} codes per ckpre period runs past the last DTC code")
+    gain = np.round(lms_gain(corner, acc, ckpre) * (1 + k_error) * K_STEPS) / K_STEPS
+
+    # As in the logic, the code is rounded half up and held at the last code
+    codes = np.minimum(np.floor(gain * acc + 0.5), DTC_CODES - 1)
     error = np.interp(codes, dtc.codes, delays) - delays[0] - acc * ckpre
     return error - error.mean()
 

@@ -129,9 +129,16 @@ def test_garbled_dtc_curves_fail(typical):
     with pytest.raises(SpurError):
         spur.dtc_error(with_dtc(typical, [0, 1023], [1e-9, 0.0]), 40960, 0.0)
     with pytest.raises(SpurError):
-        spur.dtc_error(with_dtc(typical, [0, 1023], [0.0, 300e-12]), 40960, 0.0)
-    with pytest.raises(SpurError):
         spur.dtc_error(typical, 40960, math.inf)
+
+
+def test_a_short_dtc_range_is_held_at_the_last_code(typical):
+    # 300 ps over the whole range leaves the upper residues uncorrected
+    word = round(0.5015 * 65536)
+    error = spur.dtc_error(with_dtc(typical, [0, 1023], [0.0, 300e-12]), word, 0.0)
+    assert np.ptp(error) > 300e-12
+    loop = transfer.from_corner(typical, 15 + word / 65536, 4)
+    assert spur.worst_line(error, loop)[0] > -20
 
 
 # ------------------------------------------------------------------------------
