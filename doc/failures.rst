@@ -244,6 +244,6 @@ schematic unless a note says otherwise.
 
 9.2 Pump flicker noise scaled like white noise
    The first noise sum scaled the pump's flicker density by the reset pulse's duty cycle, as
-   for white noise, which overstated it by the inverse of the duty cycle, about 35 times. Flicker noise hardly changes across one
-   pulse, so the charge of each pulse carries it in full and its density scales with the duty
-   cycle squared.
+   for white noise, which overstated it by the inverse of the duty cycle, about 35 times.
+   Flicker noise hardly changes across one pulse, so the charge of each pulse carries it in
+   full and its density scales with the duty cycle squared.
