@@ -146,3 +146,12 @@ white edge jitter through that loop                noise bandwidth wn (1 + 4 zet
 
 The test parameter set tests/cases/model_typical.toml holds typical block figures typed in
 from a sign-off run, with assumed noise inputs, and serves the tests alone.
+
+7. Plots
+========
+
+doc/img/phase_noise_slow.png and doc/img/tuning_slow.png are drawn from
+tests/cases/model_slow.toml, which tests/cases/make_model_slow.py writes from slow-corner
+bench figures of the schematics and a tuning run of band 7 (its header names each run). Its
+noise inputs are assumed, so the phase noise plot shows the shape of the sum, not a measured
+figure. The model bench's own parameter set replaces it where one has been run at slow.

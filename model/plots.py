@@ -20,6 +20,11 @@ LABELS = {"oscillator": "oscillator", "pump": "pump", "r1": "R1", "dtc": "DTC ji
           "quantisation": "DTC quantisation"}
 
 
+def source_note(figure, corner):
+    figure.text(0.01, 0.005, f"Parameters: {corner.source}", fontsize=5.5, color="dimgrey", wrap=True,
+                va="bottom")
+
+
 def phase_noise(corner, output, ratio=15.625):
     loop = loops(corner, [ratio])[ratio]
     output_hz = loop.oscillator_hz / 2
@@ -41,7 +46,8 @@ def phase_noise(corner, output, ratio=15.625):
                    fontsize=9)
     axes.grid(linewidth=0.3, which="both")
     axes.legend(fontsize=7, ncol=2)
-    figure.tight_layout()
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    source_note(figure, corner)
     figure.savefig(output)
     plt.close(figure)
 
@@ -53,18 +59,20 @@ def tuning(corner, output):
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 5.0), dpi=100)
     for band in used:
-        top.plot(volts, [osc.frequency(band, volt) / 1e9 for volt in volts], linewidth=0.9, label=f"band {band}")
-        bottom.plot(volts, [osc.gain(band, volt) / 1e6 for volt in volts], linewidth=0.9)
+        top.plot(volts, [osc.frequency(band, volt) / 1e9 for volt in volts], linewidth=0.9)
+        bottom.plot(volts, [osc.gain(band, volt) / 1e6 for volt in volts], linewidth=0.9, label=f"band {band}")
     top.axhspan(2 * GRID[0] * 0.1, 2 * GRID[-1] * 0.1, color="tab:green", alpha=0.12, label="locked range")
     top.set_ylabel("oscillator (GHz)")
     top.set_title(f"Tuning curves of the bands that ratios 15.25 to 15.97 lock in, {corner.name}", fontsize=9)
-    top.legend(fontsize=7, ncol=3)
+    top.legend(fontsize=7, loc="upper left")
+    bottom.legend(fontsize=7, ncol=3, loc="upper right")
     bottom.set_ylabel("Kvco (MHz/V)")
     bottom.set_xlabel("vtune (V)")
     for axes in (top, bottom):
         axes.axvline(osc.vmid, color="grey", linewidth=0.5)
         axes.grid(linewidth=0.3)
-    figure.tight_layout()
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    source_note(figure, corner)
     figure.savefig(output)
     plt.close(figure)
 
