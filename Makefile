@@ -64,7 +64,7 @@ plots: env
 	$(PYTHON) -m desqo.plots $(LOOP_RUN) doc/img --corner $(CORNER)
 
 # Parameter set of a corner, as the model bench writes it
-MODEL_CORNER ?= tests/cases/model_typical.toml
+MODEL_CORNER ?= tests/cases/model_slow.toml
 
 model-plots: env
 	$(PYTHON) -m model.plots $(MODEL_CORNER) doc/img
