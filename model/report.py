@@ -40,7 +40,7 @@ def figures(corner, k_error, trim_base=TRIM_BASE, words=None):
     # A noise input of zero is a measurement that did not happen, never a quiet block
     noise = corner.noise
     measured = {"pump_a2_hz": noise.pump_a2_hz, "dtc_jitter_s": noise.dtc_jitter_s,
-                "divider_jitter_s": noise.divider_jitter_s, "dtc step": corner.dtc.step_s}
+                "divider_jitter_s": noise.divider_jitter_s, "dtc.step_s": corner.dtc.step_s}
     silent = [name for name, value in measured.items() if not (math.isfinite(value) and value > 0)]
     if silent or not noise.vco_dbc_hz:
         raise ReportError(f"{corner.name}: no usable noise input for {', '.join(silent) or 'the oscillator'}")
