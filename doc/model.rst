@@ -81,8 +81,9 @@ DTC quantisation    one step, uniform, taken as white          G / (1 + G)
 The oscillator's phase noise is interpolated in log frequency between its given offsets
 and carried on with the end slopes beyond them. Locked, the pump drives only for the
 detector's reset pulse, so its white density is scaled by the duty cycle and its flicker
-density by the duty cycle squared. Jitter is integrated from 10 kHz to 50 MHz and excludes
-the reference. Because the oscillator's noise comes from its impulse sensitivity and .noise,
+density by the duty cycle squared. The divider's jitter is taken where it enters the
+detector, so jitter that the divide-by-2 and its buffers add after the loop's feedback tap
+is not in the sum. Jitter is integrated from 10 kHz to 50 MHz and excludes the reference. Because the oscillator's noise comes from its impulse sensitivity and .noise,
 and the other inputs from device noise, every jitter figure is an estimate.
 
 4. Fractional spur
