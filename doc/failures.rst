@@ -423,3 +423,6 @@ with the event-driven loop of model/evloop.py, on the typical parameter set.
 8.10 Stall on a shifted feedback source
    Moving the detector bench's feedback drive by the td of its PWL source stopped ngspice
    with "timestep too small" at a PWL corner. The bench moves the reference pulse instead.
+   for white noise, which overstated it by the inverse of the duty cycle, about 35 times.
+   Flicker noise hardly changes across one pulse, so the charge of each pulse carries it in
+   full and its density scales with the duty cycle squared.

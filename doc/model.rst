@@ -31,7 +31,8 @@ the trim code in use, which the logic sets from the ratio (the base code, plus o
 The pump charge of each reference cycle is placed on the vtune node as an impulse at the
 reference edge. Between edges the filter and the oscillator evolve exactly, through the
 matrix exponential of their state equations, so the step responses and the closed loop
-include the sampling. Bandwidth and peaking are read from this sampled closed loop. The
+include the sampling. Bandwidth and peaking are read from this sampled closed loop, and a
+loop with a sampled pole on or outside the unit circle gives neither. The
 noise sum uses the continuous closed loop, which differs from the sampled one by less
 than 1% below 3 MHz.
 
@@ -80,8 +81,9 @@ DTC quantisation    one step, uniform, taken as white          G / (1 + G)
 The oscillator's phase noise is interpolated in log frequency between its given offsets
 and carried on with the end slopes beyond them. Locked, the pump drives only for the
 detector's reset pulse, so its white density is scaled by the duty cycle and its flicker
-density by the duty cycle squared. Jitter is integrated from 10 kHz to 50 MHz and excludes
-the reference. Because the oscillator's noise comes from its impulse sensitivity and .noise,
+density by the duty cycle squared. The divider's jitter is taken where it enters the
+detector, so jitter that the divide-by-2 and its buffers add after the loop's feedback tap
+is not in the sum. Jitter is integrated from 10 kHz to 50 MHz and excludes the reference. Because the oscillator's noise comes from its impulse sensitivity and .noise,
 and the other inputs from device noise, every jitter figure is an estimate.
 
 4. Fractional spur
@@ -89,16 +91,17 @@ and the other inputs from device noise, every jitter figure is an estimate.
 
 The first-order accumulator leaves the divider edge k early by acc(k) ckpre periods, where
 acc(k) is k x frac modulo 1 and repeats after 65536 / gcd(frac, 65536) cycles. The DTC
-delays the edge by its delay curve at round(K acc(k)). K after LMS is taken as the value at
-which the least-squares slope of the delay over the residues equals one ckpre period, and
-a relative K error is then applied. The error left on each edge, mean removed, is
+delays the edge by its delay curve at K acc(k), rounded half up and held at code 1023 as in
+the logic. K after LMS is taken as the value at which the least-squares slope of the delay
+over the residues equals one ckpre period. A relative K error is then applied, and K is
+rounded to the 1/64 code of the K word. The error left on each edge, mean removed, is
 transformed over one whole period, each line is carried through the sampled closed loop,
 and a line of A seconds peak reads 20 log10(pi f_out A) dBc at the output frequency f_out.
 A 2.04 ps line is -40 dBc at 1.5625 GHz.
 
 The sweep holds every ratio from 15.25 to 15.97 in steps of 0.01 and, for every fraction p/q
 with q up to 8, the ratios p/q plus and minus the offset that places the pattern's slow line
-at 0.1, 0.2, 0.3, 0.4 and 0.5 MHz and at the loop's peak. Near p/q the pattern drifts by q
+at 0.1, 0.2, 0.3, 0.4 and 0.5 MHz and at the closed-loop peak of the loop at p/q. Near p/q the pattern drifts by q
 times the offset each cycle, so the line lies at q x offset x 100 MHz. Every ratio is an exact
 16-bit frac word.
 
@@ -106,8 +109,9 @@ times the offset each cycle, so the line lies at q x offset x 100 MHz. Every rat
 ==========
 
 model.report prints the figures below for one corner's parameter set (python3 -m
-model.report CORNER.toml --k-error X). A parameter set that is missing, garbled or gives a
-figure that is not finite ends the run with an error and prints no figure.
+model.report CORNER.toml --k-error X). A parameter set that is missing or garbled, holds a
+pump, DTC or divider noise of zero, or gives a figure that is not finite ends the run with
+an error and prints no figure.
 
 ==================  =====================================================================
 Figure              Content
@@ -143,3 +147,12 @@ white edge jitter through that loop                noise bandwidth wn (1 + 4 zet
 
 The test parameter set tests/cases/model_typical.toml holds typical block figures typed in
 from a sign-off run, with assumed noise inputs, and serves the tests alone.
+
+7. Plots
+========
+
+doc/img/phase_noise_slow.png and doc/img/tuning_slow.png are drawn from
+tests/cases/model_slow.toml, which tests/cases/make_model_slow.py writes from slow-corner
+bench figures of the schematics and a tuning run of band 7 (its header names each run). Its
+noise inputs are assumed, so the phase noise plot shows the shape of the sum, not a measured
+figure. The model bench's own parameter set replaces it where one has been run at slow.

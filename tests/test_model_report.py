@@ -53,6 +53,15 @@ def test_peaking_is_the_worst_on_either_side_of_the_trim_split(typical, weaker, 
     assert (ratio >= transfer.TRIM_SPLIT) == (side == "high")
 
 
+@pytest.mark.parametrize("weaker, ratio", [(3, 15.97), (4, 15.25)])
+def test_jitter_is_the_worst_of_the_named_ratios_either_way(typical, weaker, ratio):
+    # Half the pump current makes the ratios on that trim code the noisiest
+    up = list(typical.pump.up_amps)
+    up[weaker] *= 0.5
+    setting = dataclasses.replace(typical, pump=dataclasses.replace(typical.pump, up_amps=up, down_amps=list(up)))
+    assert report.figures(setting, 0.0, words=[40960])["detail"]["jitter_ratio"] == ratio
+
+
 def test_printing_gives_both_bandwidths_and_every_figure(result):
     stream = io.StringIO()
     report.print_figures(result, stream)
@@ -74,6 +83,13 @@ def test_a_garbled_parameter_set_prints_no_figure(tmp_path, capsys):
     assert report.main([str(truncated), "--k-error", "0.001"]) == 1
     assert report.main([str(tmp_path / "missing.toml"), "--k-error", "0.001"]) == 1
     assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("name", ["pump_a2_hz", "dtc_jitter_s", "divider_jitter_s"])
+def test_a_zero_noise_input_fails(typical, name):
+    setting = dataclasses.replace(typical, noise=dataclasses.replace(typical.noise, **{name: 0.0}))
+    with pytest.raises(report.ReportError):
+        report.figures(setting, 0.001, words=[40960])
 
 
 def test_bad_noise_or_k_error_fails(typical):

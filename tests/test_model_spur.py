@@ -4,6 +4,7 @@
 
 import dataclasses
 import math
+from fractions import Fraction
 from pathlib import Path
 
 import numpy as np
@@ -100,6 +101,10 @@ def test_ratio_words_cover_the_grid_and_the_offsets():
     assert 32866 in words and 32670 in words
     assert round((2 / 3 - 0.33e6 / 300e6) * 65536) in words
     assert round((1 / 4 - 0.1e6 / 400e6) * 65536) not in words
+    # Each fraction can take its own loop's peak
+    own = spur.ratio_words({Fraction(1, 2): 0.25e6, Fraction(3, 4): 0.45e6})
+    assert round((1 / 2 + 0.25e6 / 200e6) * 65536) in own and round((3 / 4 - 0.45e6 / 400e6) * 65536) in own
+    assert round((2 / 3 - 0.33e6 / 300e6) * 65536) not in own
 
 
 def test_a_straight_dtc_leaves_quantisation_alone(typical):
@@ -124,9 +129,16 @@ def test_garbled_dtc_curves_fail(typical):
     with pytest.raises(SpurError):
         spur.dtc_error(with_dtc(typical, [0, 1023], [1e-9, 0.0]), 40960, 0.0)
     with pytest.raises(SpurError):
-        spur.dtc_error(with_dtc(typical, [0, 1023], [0.0, 300e-12]), 40960, 0.0)
-    with pytest.raises(SpurError):
         spur.dtc_error(typical, 40960, math.inf)
+
+
+def test_a_short_dtc_range_is_held_at_the_last_code(typical):
+    # 300 ps over the whole range leaves the upper residues uncorrected
+    word = round(0.5015 * 65536)
+    error = spur.dtc_error(with_dtc(typical, [0, 1023], [0.0, 300e-12]), word, 0.0)
+    assert np.ptp(error) > 300e-12
+    loop = transfer.from_corner(typical, 15 + word / 65536, 4)
+    assert spur.worst_line(error, loop)[0] > -20
 
 
 # ------------------------------------------------------------------------------
