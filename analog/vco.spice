@@ -17,7 +17,7 @@ xmtail     tail    ibias   vss     vss    sky130_fd_pr__nfet_01v8      w=112   l
 
 xmn1       outp    outn    tail    vss    sky130_fd_pr__nfet_01v8_lvt  w=32    l=0.15  nf=8   ad=4.64   as=5.8    pd=34.32  ps=42.9    $ low threshold leaves the tail 0.3 V
 xmn2       outn    outp    tail    vss    sky130_fd_pr__nfet_01v8_lvt  w=32    l=0.15  nf=8   ad=4.64   as=5.8    pd=34.32  ps=42.9
-xmp1       outp    outn    vdd     vdd    sky130_fd_pr__pfet_01v8_lvt  w=48    l=0.35  nf=12  ad=6.96   as=8.12   pd=51.48  ps=60.06   $ sets the tank common mode near 1.05 V
+xmp1       outp    outn    vdd     vdd    sky130_fd_pr__pfet_01v8_lvt  w=48    l=0.35  nf=12  ad=6.96   as=8.12   pd=51.48  ps=60.06   $ sets the tank common mode near 1.09 V
 xmp2       outn    outp    vdd     vdd    sky130_fd_pr__pfet_01v8_lvt  w=48    l=0.35  nf=12  ad=6.96   as=8.12   pd=51.48  ps=60.06
 
 * ------------------------------------------------------------------------------

@@ -13,6 +13,7 @@ DESQO oscillator testbench, band and tuning sweep
 .param ta    = 100n
 .param tb    = 200n
 .param tc    = 300n
+.param rsrc  = 200
 .param cmset = 1.08
 
 .options method=trap
@@ -57,9 +58,9 @@ xdrive4  code4 0 0 vdd vdd  b4                     sky130_fd_sc_hd__buf_2
 * Tuning voltage
 * ------------------------------------------------------------------------------
 
-* 500 ohm source, so vtune settles within 1 ns of a step
+* 200 ohm source, so vtune settles within 0.5 ns of a step
 vtune    vsource  0        pwl(0 {va} {ta} {va} {ta+50p} {vb} {tb} {vb} {tb+50p} {vc} {tc} {vc} {tc+50p} {vd})
-rsource  vsource  vtune    500
+rsource  vsource  vtune    {rsrc}
 
 * ------------------------------------------------------------------------------
 * Oscillator with the loop's loads
@@ -104,7 +105,7 @@ cw_divout divout  0        5f
 * Settings
 * ------------------------------------------------------------------------------
 
-* The frequency creeps up by about 1 MHz over the first 3 ns of a run, while
+* The frequency creeps up by about 2 MHz over the first 3 ns of a run, while
 * the amplitude settles, and by 0.1 MHz after 5 ns. The band sweep only needs
 * a few MHz and reads early, and every figure that compares two frequencies
 * within a band reads 5 ns in or later. The time step follows the expected
@@ -116,7 +117,7 @@ let dvk      = 0.025
 let dvc      = 0.05
 let nbands   = 32
 let perstep  = 50
-let tearly   = 2.0e-9
+let tearly   = 1.6e-9
 let tlate    = 5.0e-9
 let flo      = vector(32)*0
 let fhi      = vector(32)*0
@@ -157,15 +158,15 @@ destroy all
 * ------------------------------------------------------------------------------
 
 * One run a band, from the lowest frequency up, with vtune stepped from vlo
-* to vhi halfway. Three cycles a window.
-let ncyc[0] = 3
+* to vhi halfway. Two cycles a window.
+let ncyc[0] = 2
 let nwin[0] = 2
 let b = nbands - 1
 while b >= 0
   let span = (ncyc + 1)/fmin
   let tstep1 = tearly + span + 0.1e-9
   let wst[0] = tearly
-  let wst[1] = tstep1 + 1e-9
+  let wst[1] = tstep1 + 0.5e-9
   let tstop[0] = wst[1] + span + 0.05e-9
   alterparam band = $&b
   alterparam va = $&vlo
@@ -261,7 +262,7 @@ let scand  = vector(2)*0
 let dcand  = vector(2)*0
 let vcand  = vector(6)*0
 let gcand  = vector(6)*0
-let ncyc[0] = 5
+let ncyc[0] = 4
 let nwin[0] = 3
 let k = 0
 while k < 2
@@ -270,10 +271,10 @@ while k < 2
   let vplus  = vmidv + dvk
   let span = (ncyc + 1)/fmin
   let tstep1 = tlate + span + 0.1e-9
-  let tstep2 = tstep1 + 1.4e-9 + span + 0.1e-9
+  let tstep2 = tstep1 + 1e-9 + span + 0.1e-9
   let wst[0] = tlate
-  let wst[1] = tstep1 + 1.4e-9
-  let wst[2] = tstep2 + 1.4e-9
+  let wst[1] = tstep1 + 1e-9
+  let wst[2] = tstep2 + 1e-9
   let tstop[0] = wst[2] + span + 0.05e-9
   alterparam band = $&b
   alterparam va = $&vmidv
@@ -367,7 +368,10 @@ let div_ratio = dcand[pick]
 * One run steps vtune from vlo 50 mV inward, then to vhi and 50 mV inward.
 * Each window spans eight whole cycles, so the second-harmonic ripple on vtune
 * drops out of the charge and of the mean, and the small drift current before
-* and after each 50 mV step is taken out of its charge.
+* and after each 50 mV step is taken out of its charge. The source is 1 kohm
+* here, because a stiffer source damps the second-harmonic ripple on vtune,
+* which the loop's filter leaves free, and reads more charge (307 fF at
+* 200 ohm against 302 fF at 500 ohm, typical, low end).
 let fexp[0] = 1.03*fhi[bsel]
 let fmin[0] = 0.97*flo[bsel]
 let ncyc[0] = 8
@@ -392,6 +396,7 @@ alterparam vd = $&vhinext
 alterparam ta = $&tstep1
 alterparam tb = $&tstep2
 alterparam tc = $&tstep3
+alterparam rsrc = 1000
 alterparam cmset = $&cmest
 reset
 let hstep[0] = floor(1e14/(perstep*fexp))*1e-14
