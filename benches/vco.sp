@@ -126,7 +126,7 @@ let vmidv    = vector(1)*0
 let vsupply  = vector(1)*0
 let cmest    = vector(1)*0 + 1.08
 let fexp     = vector(1)*0 + 3.1e9
-let fmin     = vector(1)*0 + 2.6e9
+let fwindow  = vector(1)*0 + 2.5e9
 let hstep    = vector(1)*0
 let wst      = vector(4)*0
 let fw       = vector(4)*0
@@ -163,7 +163,7 @@ let ncyc[0] = 2
 let nwin[0] = 2
 let b = nbands - 1
 while b >= 0
-  let span = (ncyc + 1)/fmin
+  let span = (ncyc + 1)/fwindow
   let tstep1 = tearly + span + 0.1e-9
   let wst[0] = tearly
   let wst[1] = tstep1 + 0.5e-9
@@ -206,7 +206,7 @@ while b >= 0
   if fw[1] > 0
     let cmest[0] = cw[1]
     let fexp[0] = 1.03*fw[1]
-    let fmin[0] = 0.98*fw[0]
+    let fwindow[0] = 0.98*fw[0]
   end
   if fw[1]*hstep > 1/perstep
     let fails[0] = fails + 1
@@ -247,9 +247,9 @@ let fexp[0] = 1.03*fhi[best]
 if fhi[other] > fhi[best]
   let fexp[0] = 1.03*fhi[other]
 end
-let fmin[0] = 0.97*flo[best]
+let fwindow[0] = 0.97*flo[best]
 if flo[other] < flo[best]
-  let fmin[0] = 0.97*flo[other]
+  let fwindow[0] = 0.97*flo[other]
 end
 
 let cand   = vector(2)
@@ -269,7 +269,7 @@ while k < 2
   let b = cand[k]
   let vminus = vmidv - dvk
   let vplus  = vmidv + dvk
-  let span = (ncyc + 1)/fmin
+  let span = (ncyc + 1)/fwindow
   let tstep1 = tlate + span + 0.1e-9
   let tstep2 = tstep1 + 1e-9 + span + 0.1e-9
   let wst[0] = tlate
@@ -373,9 +373,9 @@ let div_ratio = dcand[pick]
 * which the loop's filter leaves free, and reads more charge (307 fF at
 * 200 ohm against 302 fF at 500 ohm, typical, low end).
 let fexp[0] = 1.03*fhi[bsel]
-let fmin[0] = 0.97*flo[bsel]
+let fwindow[0] = 0.97*flo[bsel]
 let ncyc[0] = 8
-let span = (ncyc + 1)/fmin
+let span = (ncyc + 1)/fwindow
 let tstep1 = tlate + span + 0.1e-9
 let tstep2 = tstep1 + 2e-9 + span + 0.1e-9
 let tstep3 = tstep2 + 2e-9 + span + 0.1e-9

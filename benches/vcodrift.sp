@@ -85,8 +85,8 @@ cw_vtune  vtune   0        4f
 cw_ckpre  ckpre   0        8f
 cw_divout divout  0        5f
 
-* Kick of 0.1 V centred on the tank's mean common mode from the previous run at
-* the same temperature, where the drift-compensation well starts too (vco.sp)
+* A 0.1 V kick across the coil, centred on the tank's mean common mode from the
+* last run at the same temperature, where the drift-compensation well starts too
 .ic v(outp)={cmset+0.05} v(outn)={cmset-0.05} v(xdut.cm)={cmset}
 .ic v(xdiv.i_p)={vdd-0.30} v(xdiv.i_n)={vdd-0.38}
 .ic v(xpre.q1)={vdd} v(xpre.q2)={vdd} v(xpre.r)=0 v(xpre.qa)=0 v(xpre.qb)=0

@@ -148,6 +148,57 @@ schematic unless a note says otherwise.
    the kit's parasitic n-well diode, sized from an estimated outline. Kvco over the vtune-node
    capacitance then misses 350 MHz/V per pF at every corner, which stays open.
 
+5.8 Reach above vmid when hot
+   band_reach_above read 12.2 MHz at slow and 21.6 MHz at fast against 22 MHz, and at 125 C
+   on the typical process a band chosen by a tied race had 12.6 to 14.8 MHz above vmid
+   against the 17 MHz it needs. Hand runs of one band over vtune put the vtune that leaves
+   equal reach on both sides at 0.92 V at -40 C and 0.82 V at 125 C (1.8 V), 0.78 V at 125 C
+   and 1.71 V, and 0.775 V at slow, while vmid sat at half the supply. At 125 C the varactor
+   also starts to invert near the top of the range, which flattens the curve there. vmid now
+   comes from vdd, a pnp's Vbe and ground through three resistors and follows those points
+   within 15 mV, and the varactors are 40 um wide in place of 36 um. The vco bench reads
+   26.4 MHz above vmid at slow and 30.1 MHz at fast, and the vcodrift bench at least
+   25.2 MHz at 125 C.
+
+5.9 Kvco over the vtune capacitance
+   filter_second_pole read 313, 299 and 281 MHz/V per pF at typical, slow and fast. Four
+   changes were tried, in hand runs of one band and then in the vco bench:
+
+   1. Varactor source and drain on vss rather than vtune. This ends the inversion at 125 C,
+      but the p+ junctions then load vtune and the capacitance at vlo rose by about 10%. It
+      was dropped.
+   2. Low- and high-threshold varactors. The lvt device inverts inside the tune range, so its
+      frequency falls again above about 0.95 V at typical. The hvt device gave 5 to 10% less
+      Kvco at fast.
+   3. A smaller tank swing (tail of 14 units in place of 16, 1.35 mA at typical), one well for
+      both varactors and vmid that follows the curve. The vco bench reads 353 (typical),
+      410 (slow) and 298 (fast). This is the design.
+   4. A narrower PMOS pair, which lowers the tank common mode by about 50 mV. It gave about 5%
+      more at fast, but at slow the varactor inverted within the range and the reach above
+      vmid fell to 17 MHz.
+
+   The fast corner stays about 15% short. Its tank common mode (1.15 V) holds the varactor in
+   accumulation at vlo, where the charge per volt is largest, and its swing (2.5 V peak to
+   peak, differential, against 2.1 V at typical) flattens the curve. The tail current follows
+   vdd over R, 1.11 mA at slow to 1.66 mA at fast. A tail current that does not rise at fast,
+   or amplitude control, is the next step and was not tried.
+
+5.10 Oscillator bench loaded apart from the loop
+   The vco cell carried 10 fF on each tank node for its wire to the divider, and the top level
+   added 8 fF for the same wire. The oscillator benches had neither the top level's wires nor
+   the prescaler, whose clock input was an inv_4. The cell's tank wire is removed, and both
+   benches now carry the top level's wires and the prescaler with mc set, as the loop does.
+   The prescaler is needed: in one typical run with the inv_4 in its place the divider started
+   only after 4.5 ns, and the tank then ran 10 MHz higher at vmid than with the prescaler.
+
+5.11 Oscillator benches over their CPU time
+   The vco and vcodrift benches took 5 to 7 CPU minutes a corner against 3. Each band is now
+   one run with vtune stepped from vlo to vhi, two runs pick the band nearest the target and
+   give its tuning gain, and one more gives its reach and the vtune charge at both ends. The
+   drift bench searches from an estimate rather than bit by bit, and its runs hold several
+   tuning levels each. Each run still pays about 2 s for its initial solution, and the
+   prescaler's dynamic nodes add about 30% to each transient.
+
 6. Divider
 ==========
 
