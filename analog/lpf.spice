@@ -30,7 +30,7 @@ xc1      zero   vss    sky130_fd_pr__cap_mim_m3_1  w=71.10  l=71.10
 * Hold switch
 * ------------------------------------------------------------------------------
 
-* One nfet is enough, because vtune is only ever held at vmid, near 0.9 V,
+* One nfet is enough, because vtune is only ever held at vmid, 0.78 to 0.94 V,
 * where the gate at vdd has overdrive at every corner. It leaks and injects
 * less than a transmission gate, and needs no complement of hold.
 xmhold   vtune  hold   vmid   vss  sky130_fd_pr__nfet_01v8  w=2  l=0.5  ad=0.58  as=0.58  pd=4.58  ps=4.58
