@@ -73,7 +73,8 @@ xmicp      icp     pgate   vdd     vdd  sky130_fd_pr__pfet_01v8  w=16   l=1    a
 
 xmivbe     vbe     pgate   vdd     vdd  sky130_fd_pr__pfet_01v8  w=16   l=1    ad=4.64   as=4.64   pd=32.58   ps=32.58   $ one unit, 10 uA
 xqvbe      vss     vss     vbe     sky130_fd_pr__pnp_05v5_W0p68L0p68
-xrmidtop   vdd     vmid    vss     sky130_fd_pr__res_xhigh_po  w=0.69  l=53.7                                          $ 170 kohm
+xmmidtop   midtop  enb     vdd     vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15 ad=1.16   as=1.16   pd=8.58    ps=8.58    $ else the pnp draws 3.5 uA when off
+xrmidtop   midtop  vmid    vss     sky130_fd_pr__res_xhigh_po  w=0.69  l=53.7                                          $ 170 kohm
 xrmidvbe   vmid    vbe     vss     sky130_fd_pr__res_xhigh_po  w=0.69  l=38.2                                          $ 120 kohm
 xrmidbot   vmid    midlow  vss     sky130_fd_pr__res_xhigh_po  w=0.69  l=54.7                                          $ 172 kohm
 xmmiden    midlow  en      vss     vss  sky130_fd_pr__nfet_01v8  w=2    l=0.5  ad=0.58   as=0.58   pd=4.58    ps=4.58

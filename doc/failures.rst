@@ -283,3 +283,9 @@ schematic unless a note says otherwise.
    The bias bench's start-up figure was the supply where icp reached half its settled value,
    so a reference that never started, with icp at 2 pA, also passed. The threshold now has a
    1 uA floor, and a dead reference gives no figure.
+
+8.8 vmid leg drawing current when disabled
+   With vmid taken partly from a pnp's Vbe, the bias bench read 3.5 uA from the supply with en
+   low, through the upper resistor and the middle one into the forward-biased pnp. A pfet
+   (4 by 0.15 um) driven by the inverted enable now cuts the upper resistor from vdd. The
+   bench reads 0.15 nA when off, and vmid moves by 1.4 mV.
