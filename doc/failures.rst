@@ -157,8 +157,8 @@ schematic unless a note says otherwise.
    also starts to invert near the top of the range, which flattens the curve there. vmid now
    comes from vdd, a pnp's Vbe and ground through three resistors and follows those points
    within 15 mV, and the varactors are 40 um wide in place of 36 um. The vco bench reads
-   26.4 MHz above vmid at slow and 30.1 MHz at fast, and the vcodrift bench at least
-   25.2 MHz at 125 C.
+   26.8 MHz above vmid at slow and 31.5 MHz at fast, and the vcodrift bench at least
+   25.4 MHz at 125 C.
 
 5.9 Kvco over the vtune capacitance
    filter_second_pole read 313, 299 and 281 MHz/V per pF at typical, slow and fast. Four
@@ -171,8 +171,8 @@ schematic unless a note says otherwise.
       frequency falls again above about 0.95 V at typical. The hvt device gave 5 to 10% less
       Kvco at fast.
    3. A smaller tank swing (tail of 14 units in place of 16, 1.35 mA at typical), one well for
-      both varactors and vmid that follows the curve. The vco bench reads 353 (typical),
-      410 (slow) and 298 (fast). This is the design.
+      both varactors and vmid that follows the curve. The vco bench reads 358 (typical),
+      420 (slow) and 303 (fast). This is the design.
    4. A narrower PMOS pair, which lowers the tank common mode by about 50 mV. It gave about 5%
       more at fast, but at slow the varactor inverted within the range and the reach above
       vmid fell to 17 MHz.
@@ -196,8 +196,10 @@ schematic unless a note says otherwise.
    one run with vtune stepped from vlo to vhi, two runs pick the band nearest the target and
    give its tuning gain, and one more gives its reach and the vtune charge at both ends. The
    drift bench searches from an estimate rather than bit by bit, and its runs hold several
-   tuning levels each. Each run still pays about 2 s for its initial solution, and the
-   prescaler's dynamic nodes add about 30% to each transient.
+   tuning levels each. The vco bench now takes 125, 128 and 168 CPU seconds at typical, slow
+   and fast, and vcodrift 122 s, with the machine's load near 8. Each run still pays about
+   2 s for its initial solution, and the prescaler's dynamic nodes add about 30% to each
+   transient.
 
 6. Divider
 ==========
