@@ -180,8 +180,10 @@ schematic unless a note says otherwise.
    The fast corner stays about 15% short. Its tank common mode (1.15 V) holds the varactor in
    accumulation at vlo, where the charge per volt is largest, and its swing (2.5 V peak to
    peak, differential, against 2.1 V at typical) flattens the curve. The tail current follows
-   vdd over R, 1.11 mA at slow to 1.66 mA at fast. A tail current that does not rise at fast,
-   or amplitude control, is the next step and was not tried.
+   vdd over R, 1.11 mA at slow to 1.66 mA at fast. A hand run at fast with 12 tail units
+   (1.42 mA, near the typical current) read 335 against 305 for the design in the same kind
+   of run, so a tail current that does not rise at fast, or amplitude control, is needed
+   together with a lower tank common mode at fast. Neither was built.
 
 5.10 Oscillator bench loaded apart from the loop
    The vco cell carried 10 fF on each tank node for its wire to the divider, and the top level
