@@ -177,7 +177,7 @@ schematic unless a note says otherwise.
       more at fast, but at slow the varactor inverted within the range and the reach above
       vmid fell to 17 MHz.
 
-   The fast corner stays about 15% short. Its tank common mode (1.15 V) holds the varactor in
+   The fast corner stays about 13% short. Its tank common mode (1.15 V) holds the varactor in
    accumulation at vlo, where the charge per volt is largest, and its swing (2.5 V peak to
    peak, differential, against 2.1 V at typical) flattens the curve. The tail current follows
    vdd over R, 1.11 mA at slow to 1.66 mA at fast. A hand run at fast with 12 tail units
@@ -192,6 +192,8 @@ schematic unless a note says otherwise.
    benches now carry the top level's wires and the prescaler with mc set, as the loop does.
    The prescaler is needed: in one typical run with the inv_4 in its place the divider started
    only after 4.5 ns, and the tank then ran 10 MHz higher at vmid than with the prescaler.
+   At typical the loop bench's oscillator preset now locks band 13 at 0.820 V and the vco
+   bench at 0.826 V, where they read 0.912 V and 0.830 V before.
 
 5.11 Oscillator benches over their CPU time
    The vco and vcodrift benches took 5 to 7 CPU minutes a corner against 3. Each band is now
