@@ -87,13 +87,15 @@ if t0 < settle or period < 0.5n or period > 0.75n
 end
 let quarter = period / 4
 
-* Each stage is timed on its own: from a start time in each cycle, the first
-* edge of phase 0, then the first edge of each later phase after the one before,
-* and the next edge of phase 0 last. ck0 rises when i_p crosses above i_n and
-* conv0 falls.
+* Each stage is timed on its own. In each cycle the first edge of phase 0 after
+* a start time is taken, then the first edge of each later phase after the one
+* before, and last the next edge of phase 0. ck0 rises when i_p crosses above
+* i_n and conv0 falls.
 let latch = vector(5)
 let conv  = vector(5)
 let phase = vector(5)
+
+* vector(n) holds 0 to n-1, not zeros, so the worst errors start from 0*vector(3).
 let worst = 0*vector(3)
 let k = 0
 while k < cycles
