@@ -26,6 +26,16 @@ schematic unless a note says otherwise.
    fallback. Every deck that holds the prescaler now sets them with .ic to a state in the last
    quarter of a count.
 
+1.3 Output edge moves with the modulus at slow and cold
+   In the crossing run at ss, 1.71 V and -40 C (make crossings), the prescaler bench read
+   15.902 and 15.098 for the ratios with mc toggling each output period, against 15.99 to
+   16.01 and 14.99 to 15.01. The two periods still add up to 31 ck periods, so the count is
+   right, but an output edge after a count of 16 comes 61 ps later than one after a count
+   of 15. The held ratios are exactly 16 and 15 there, and the slow corner at 125 C passes.
+   The cause is not found yet. A retiming flop that samples z close to its setup limit at
+   this crossing would give such an edge, and the bench's retiming slack figure came out
+   invalid there. It is open.
+
 2. DTC
 ======
 
