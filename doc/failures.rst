@@ -32,9 +32,13 @@ schematic unless a note says otherwise.
    16.01 and 14.99 to 15.01. The two periods still add up to 31 ck periods, so the count is
    right, but an output edge after a count of 16 comes 61 ps later than one after a count
    of 15. The held ratios are exactly 16 and 15 there, and the slow corner at 125 C passes.
-   The cause is not found yet. A retiming flop that samples z close to its setup limit at
-   this crossing would give such an edge, and the bench's retiming slack figure came out
-   invalid there. It is open.
+   A rerun of the same deck with its waveforms saved shows that z falls only 141 to 150 ps
+   before the sampling edge of the retiming flop, and the clock-to-output delay of that
+   edge is 264 ps for 141 ps of setup but 203 ps for 150 ps. The flop's input node has
+   too little of the low clock phase left to charge, so the flop works at its setup limit.
+   The bench's retiming slack figure is invalid at this crossing. It is open. A faster z
+   path or a stronger input stage in the retiming flop, checked at every corner and
+   crossing, is still to be done.
 
 2. DTC
 ======
