@@ -247,7 +247,9 @@ schematic unless a note says otherwise.
    dump switch opens and opens after it closes, so no switch node floats while an output
    switch conducts. The detector bench now takes fb from the DTC at mid code and reads every
    offset against the measured feedback skew. It gives lock offsets of +1.46, +2.92 and
-   +0.54 ps at typical, slow and fast, with gain_small 1.063, 1.046 and 1.083.
+   +0.54 ps at typical, slow and fast, with gain_small 1.063, 1.046 and 1.083. The loop
+   bench's settling run at typical then held a static error of +3.4 ps, against -15.5 ps
+   before.
 
 8.9 Matched complements alone
    A first repair matched each complement to its true output within 2 ps at mid-rail. Both
