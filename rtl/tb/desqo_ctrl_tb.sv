@@ -123,6 +123,12 @@ module desqo_ctrl_tb;
         end
     endtask
 
+    // A search race must never be asked for while another race runs, because
+    // the count that comes back would then be the other one's
+    always @(posedge refck)
+        if (dut.search_start && dut.race_busy)
+            expect_true("search race started on a free counter", 1'b0);
+
     task automatic write_register(logic [3:0] address, logic [15:0] value);
         @(negedge refck);
         reg_addr  = address;
@@ -199,6 +205,16 @@ module desqo_ctrl_tb;
         expect_true("lock held", lock_drops == 0);
         expect_gain(start_time, 0.001);
 
+        // Restart in lock, just after a lock window has started
+        $display("== restart in lock");
+        @(posedge dut.race_busy);
+        write_register(4'd0, 16'd4);
+        write_register(4'd0, 16'd5);
+        lock_time = -1.0;
+        run_until(40.0);
+        expect_true("band 15 after restart", band == 5'd15);
+        expect_true("locked again within 40 us", lock && lock_time > 0.0);
+
         begin_case("15.30, k 30% high", 16'd19661, 16'd54400, 16'd5);
         start_time = $realtime;
         run_until(40.0);
@@ -218,7 +234,23 @@ module desqo_ctrl_tb;
         expect_true("lock held", lock_drops == 0);
         expect_gain(start_time, 0.001);
 
-        begin_case("integer 16", 16'd40960, 16'd40960, 16'd7);
+        // Flop 35 ps late against fb, which takes the trim down to about 9
+        pump_offset = -0.005;
+        flop_offset = 0.030;
+        begin_case("15.625, flop 35 ps late, k 30% high", 16'd40960, 16'd53248, 16'd5);
+        start_time = $realtime;
+        run_until(40.0);
+        expect_true("locked within 40 us", lock && lock_time > 0.0);
+        run_until(160.0);
+        expect_true("lms_done by 200 us", lms_done);
+        expect_true("no failure", !lms_fail && !band_fail);
+        expect_true("trim near 9", bbpd_trim >= 6'd7 && bbpd_trim <= 6'd11);
+        expect_gain(start_time, 0.001);
+
+        // Flop 30 ps early, which takes the trim up to about 52
+        pump_offset = 0.020;
+        flop_offset = -0.010;
+        begin_case("integer 16, flop 30 ps early", 16'd40960, 16'd40960, 16'd7);
         write_register(4'd7, 16'd300);
         start_time = $realtime;
         run_until(40.0);
@@ -226,6 +258,9 @@ module desqo_ctrl_tb;
         expect_true("mc held", mc == 1'b1);
         expect_true("code held", code == 10'd300);
         expect_true("no failure", !lms_fail && !band_fail && !lms_done);
+        expect_true("trim near 52", bbpd_trim >= 6'd50 && bbpd_trim <= 6'd54);
+        $display("trim %0d, lock at %0.2f us", bbpd_trim, (lock_time - start_time) / 1000.0);
+        flop_offset = 0.010;
 
         stuck = 1;
         begin_case("flop stuck at 1", 16'd40960, 16'd40960, 16'd5);
