@@ -504,3 +504,22 @@ with the event-driven loop of model/evloop.py, on the typical parameter set.
    low, through the upper resistor and the middle one into the forward-biased pnp. A pfet
    (4 by 0.15 um) driven by the inverted enable now cuts the upper resistor from vdd. The
    bench reads 0.15 nA when off, and vmid moves by 1.4 mV.
+9.4 Ripple paths at the slow corner
+   Quick syntheses of desqo_ctrl at 10 ns on sky130_fd_sc_hd ss_100C_1v60 were timed ahead
+   of the stock flow. Mapped by yosys and abc alone, with no derate, the residue's running
+   mean missed by 6.2 ns and frac_accum's nibble partial products by 3.6 ns, both ripple
+   chains of about 0.7 ns a bit. With OpenROAD sizing (no placement, 5% late derate) the
+   partial products still missed by 1.5 ns and the accumulator met by only 0.05 ns. The mean
+   is gone, because the sign of the residue minus its mean is the residue's top bit for a
+   16-bit accumulator. The partial products are now taken per bit pair, and the
+   accumulator's upper byte is a carry-select. With the flow's carry map and the same sizing
+   every path meets, the code's adder tree worst at +0.40 ns. These are estimates, not the
+   flow's figures.
+
+9.5 Search race asked for while a lock window ran
+   A restart in lock (start cleared and set again) left the last lock window running in the
+   shared race counter. The search's first race was asked for 80 cycles later, was ignored
+   because the counter was busy, and took the lock window's count as the count of band 16.
+   The bench hid it because its oscillator jumps to the new band at once, so the borrowed
+   count happened to be right. The search now waits for the counter to be free, and the
+   bench fails any search race asked for while another runs.
