@@ -336,6 +336,51 @@ schematic unless a note says otherwise.
    so a reference that never started, with icp at 2 pA, also passed. The threshold now has a
    1 uA floor, and a dead reference gives no figure.
 
+8.8 Complements trailing at reset
+   The complements rose 80 to 108 ps after the true outputs at reset (design review, finding
+   L3). The detector bench, fed from a copy of the reference buffer with 27 ps edges, read a
+   lock offset of +6.7 ps at typical, while the loop locked at -15.5 ps (typical) to
+   -18.8 ps (slow). Runs with fb taken from the DTC (82 ps from 20 to 80%) showed that the
+   down flop then fires about 14 ps later, which accounts for most of that gap. The
+   complements' own error was small only because two errors cancelled. Both down switches
+   were off near the crossing, so the nfet output switch followed its floating source node
+   down and drew about 1.7 fC a cycle from vtune, and the late up complement added about as
+   much up charge. Each flop output now feeds a true and a complement line of matched delay,
+   the output switch gates take the OR of a line and its copy delayed by two inverters, and
+   the dump switch gates take the AND. On both sides the output switch closes before its
+   dump switch opens and opens after it closes, so no switch node floats while an output
+   switch conducts. The detector bench now takes fb from the DTC at mid code and reads every
+   offset against the measured feedback skew. It gives lock offsets of +1.46, +2.92 and
+   +0.54 ps at typical, slow and fast, with gain_small 1.063, 1.046 and 1.083. The loop
+   bench's settling run at typical then held a static error of +3.4 ps, against -15.5 ps
+   before.
+
+8.9 Matched complements alone
+   A first repair matched each complement to its true output within 2 ps at mid-rail. Both
+   switches of a pair were then off near every crossing, and the nfet output switch drew
+   1.2 to 2.1 fC a cycle more than the up side (pump runs at typical with both clocks from
+   buffer copies). The nested switch windows of note 8.8 replaced it.
+
+8.10 Stall on a shifted feedback source
+   Moving the detector bench's feedback drive by the td of its PWL source stopped ngspice
+   with "timestep too small" at a PWL corner. The bench moves the reference pulse instead.
+
+8.11 vmid leg drawing current when disabled
+   With vmid taken partly from a pnp's Vbe, the bias bench read 3.5 uA from the supply with en
+   low, through the upper resistor and the middle one into the forward-biased pnp. A pfet
+   (4 by 0.15 um) driven by the inverted enable now cuts the upper resistor from vdd. The
+   bench reads 0.15 nA when off, and vmid moves by 1.4 mV.
+
+8.12 Pump running during the band search
+   In the logic bench at the slow corner the band search ended one band low in 11 cases,
+   among them the start at 15.625. The detector and pump kept running while the hold switch
+   held vtune, and 17.6 uA through the 25 kohm switch moved vtune by up to 0.4 V, so a band
+   below the target raced fast and was kept. The detector's reset gate now takes hold, so
+   both flops stay reset and the pump is idle while vtune is held. With the same parameter
+   sets every slow case of the logic bench then passed but the start at 15.25, whose gain
+   error of 0.17% comes from the DTC's bow, and the detector bench still read gain_small
+   1.042 at slow.
+
 9. Model
 ========
 
@@ -347,9 +392,9 @@ schematic unless a note says otherwise.
 
 9.2 Pump flicker noise scaled like white noise
    The first noise sum scaled the pump's flicker density by the reset pulse's duty cycle, as
-   for white noise, which overstated it by the inverse of the duty cycle, about 35 times. Flicker noise hardly changes across one
-   pulse, so the charge of each pulse carries it in full and its density scales with the duty
-   cycle squared.
+   for white noise, which overstated it by the inverse of the duty cycle, about 35 times.
+   Flicker noise hardly changes across one pulse, so the charge of each pulse carries it in
+   full and its density scales with the duty cycle squared.
 
 9.3 Band changes inside one oscillator transient
    The first band sweep of the model bench stepped the band code through 32 segments of one
@@ -445,81 +490,27 @@ desqo_ctrl, each about 3 s of CPU.
    The bench hid it because its oscillator jumps to the new band at once, so the borrowed
    count happened to be right. The search now waits for the counter to be free, and the
    bench fails any search race asked for while another runs.
-10. Logic bench around the model
+
+11. Logic bench around the model
 ================================
 
 Runs in this section are runs of desqo/logicbench.py, desqo_ctrl in Icarus under cocotb
 with the event-driven loop of model/evloop.py, on the typical parameter set.
 
-10.1 Reset never asserted in the bench top
+11.1 Reset never asserted in the bench top
    Every output of desqo_ctrl read unknown after the first reference edge. The bench top
    declared rst_n low from time zero, so the logic's asynchronous resets saw no falling
    edge. rst_n now starts high and each case drives it low, then releases it 1 ns later.
 
-10.2 Set-up writes lost
+11.2 Set-up writes lost
    The first runs at 15.25 and 15.97 ended with K near its 15.625 value. The frac write went
    out on the first reference edge, while the logic was still leaving reset through its
    synchroniser, and was lost. Set-up writes now go out on the fifth reference edge, well
    inside the sequencer's wake-up wait.
 
-10.3 K judged by its word alone
+11.3 K judged by its word alone
    At 15.25 K settled 0.11% from its least-squares value with a straight DTC, although the
    codes it gave put the delays within 0.05% of the residues. With four residues a band of
    K words rounds to the same codes, and LMS stops anywhere in it. The bench now judges the
    slope of the DTC delays at the codes that the logic's rounding gives, against the ckpre
    period, as a mean over 10 us windows, which is what a fractional spur sees.
-8.8 Complements trailing at reset
-   The complements rose 80 to 108 ps after the true outputs at reset (design review, finding
-   L3). The detector bench, fed from a copy of the reference buffer with 27 ps edges, read a
-   lock offset of +6.7 ps at typical, while the loop locked at -15.5 ps (typical) to
-   -18.8 ps (slow). Runs with fb taken from the DTC (82 ps from 20 to 80%) showed that the
-   down flop then fires about 14 ps later, which accounts for most of that gap. The
-   complements' own error was small only because two errors cancelled. Both down switches
-   were off near the crossing, so the nfet output switch followed its floating source node
-   down and drew about 1.7 fC a cycle from vtune, and the late up complement added about as
-   much up charge. Each flop output now feeds a true and a complement line of matched delay,
-   the output switch gates take the OR of a line and its copy delayed by two inverters, and
-   the dump switch gates take the AND. On both sides the output switch closes before its
-   dump switch opens and opens after it closes, so no switch node floats while an output
-   switch conducts. The detector bench now takes fb from the DTC at mid code and reads every
-   offset against the measured feedback skew. It gives lock offsets of +1.46, +2.92 and
-   +0.54 ps at typical, slow and fast, with gain_small 1.063, 1.046 and 1.083. The loop
-   bench's settling run at typical then held a static error of +3.4 ps, against -15.5 ps
-   before.
-
-8.9 Matched complements alone
-   A first repair matched each complement to its true output within 2 ps at mid-rail. Both
-   switches of a pair were then off near every crossing, and the nfet output switch drew
-   1.2 to 2.1 fC a cycle more than the up side (pump runs at typical with both clocks from
-   buffer copies). The nested switch windows of note 8.8 replaced it.
-
-8.10 Stall on a shifted feedback source
-   Moving the detector bench's feedback drive by the td of its PWL source stopped ngspice
-   with "timestep too small" at a PWL corner. The bench moves the reference pulse instead.
-   for white noise, which overstated it by the inverse of the duty cycle, about 35 times.
-   Flicker noise hardly changes across one pulse, so the charge of each pulse carries it in
-   full and its density scales with the duty cycle squared.
-8.8 vmid leg drawing current when disabled
-   With vmid taken partly from a pnp's Vbe, the bias bench read 3.5 uA from the supply with en
-   low, through the upper resistor and the middle one into the forward-biased pnp. A pfet
-   (4 by 0.15 um) driven by the inverted enable now cuts the upper resistor from vdd. The
-   bench reads 0.15 nA when off, and vmid moves by 1.4 mV.
-9.4 Ripple paths at the slow corner
-   Quick syntheses of desqo_ctrl at 10 ns on sky130_fd_sc_hd ss_100C_1v60 were timed ahead
-   of the stock flow. Mapped by yosys and abc alone, with no derate, the residue's running
-   mean missed by 6.2 ns and frac_accum's nibble partial products by 3.6 ns, both ripple
-   chains of about 0.7 ns a bit. With OpenROAD sizing (no placement, 5% late derate) the
-   partial products still missed by 1.5 ns and the accumulator met by only 0.05 ns. The mean
-   is gone, because the sign of the residue minus its mean is the residue's top bit for a
-   16-bit accumulator. The partial products are now taken per bit pair, and the
-   accumulator's upper byte is a carry-select. With the flow's carry map and the same sizing
-   every path meets, the code's adder tree worst at +0.40 ns. These are estimates, not the
-   flow's figures.
-
-9.5 Search race asked for while a lock window ran
-   A restart in lock (start cleared and set again) left the last lock window running in the
-   shared race counter. The search's first race was asked for 80 cycles later, was ignored
-   because the counter was busy, and took the lock window's count as the count of band 16.
-   The bench hid it because its oscillator jumps to the new band at once, so the borrowed
-   count happened to be right. The search now waits for the counter to be free, and the
-   bench fails any search race asked for while another runs.
