@@ -555,15 +555,20 @@ def measure_edges(setting, vtune, shift):
     brackets = [threshold(pins[index * count:(index + 1) * count], decisions[index * count:(index + 1) * count])
                 for index in range(len(FLOP_CODES))]
 
-    # Fine pass inside each bracket, on the same source-to-pin offset
+    # Fine pass inside each bracket, on the same source-to-pin offset. Each trim code starts
+    # with a thrown-away cycle 10 ps below its bracket, so that every counted cycle follows a
+    # decision made the way the coarse pass made it. At the fast corner the first cycle after
+    # the change from the lower code decided against the coarse bracket.
     offset = float(np.median(np.asarray(pins) - np.asarray(skews)))
     skews, trims = [], []
     for code, (_, low, high) in zip(FLOP_CODES, brackets):
-        skews += list(np.linspace(low - 1e-12, high + 1e-12, FINE_POINTS) - offset)
-        trims += [code] * FINE_POINTS
+        fine = list(np.linspace(low - 1e-12, high + 1e-12, FINE_POINTS) - offset)
+        skews += [fine[0] - 10e-12] + fine
+        trims += [code] * (FINE_POINTS + 1)
     _, pins, decisions, _, _, second = edge_run(setting, "edges_fine", skews, trims, vtune, shift)
-    found = [threshold(pins[index * FINE_POINTS:(index + 1) * FINE_POINTS],
-                       decisions[index * FINE_POINTS:(index + 1) * FINE_POINTS])[0] for index in range(len(FLOP_CODES))]
+    group = FINE_POINTS + 1
+    found = [threshold(pins[index * group + 1:(index + 1) * group],
+                       decisions[index * group + 1:(index + 1) * group])[0] for index in range(len(FLOP_CODES))]
     step = (found[1] - found[0]) / (FLOP_CODES[1] - FLOP_CODES[0])
     return reset, buffer_delay, found[0], step, (first, second)
 

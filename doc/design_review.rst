@@ -34,7 +34,8 @@ The table lists every finding in the order it was raised.
      - A 6-bit delay trim in the flop's clock path, stepped by the offset servo, and LMS on the
        residue minus its mean.
      - bbpd bench rows bbpd_trim_below and bbpd_trim_above (at least 38 ps each way, every
-       corner). Servo and LMS cases: pending (logic bench).
+       corner). Servo and LMS cases with +5% and -5% pump mismatch,
+       the measured reset pulse and a 20 ps flop offset at 15.625, 15.97 and 16: logic bench.
    * - 2
      - A 90 MHz band span on a 1.6 nH coil puts at least 374 fF of varactor on vtune, so a
        220 fF C2 gives up to 2.1 dB of peaking.
@@ -42,52 +43,60 @@ The table lists every finding in the order it was raised.
      - C2 is the whole vtune node. A 3 nH coil and 0.7 V of varactor range keep Kvco over that
        capacitance near 350 MHz/V per pF, and R1 and C1 follow from it.
      - vco bench figures cvt_lo_ff and cvt_hi_ff (both ends of the tune range) and the row
-       filter_second_pole, which is missed at every corner (281 to 313) once the varactor
-       wells' substrate junctions are counted, and is pending. The filter's derivation sits in
-       lpf.spice. Bandwidth and peaking: pending (model).
+       filter_second_pole, met at typical and slow and missed at fast (303), which stands in
+       signoff/pending. The filter's derivation sits in
+       lpf.spice. Bandwidth and peaking: model bench rows loop_bandwidth
+       and loop_peaking at every corner.
    * - 3
      - Kvco follows the oscillation frequency, not the band, so a trim indexed by band raises
        the gain 12 to 25% at the fast corner.
      - medium
      - Pump trim follows the programmed ratio, and the pump current comes from an xhigh_po
        resistor of R1's kind.
-     - bias bench (currents over corners) and the pump_match row. Bandwidth over bands:
-       pending (model).
+     - bias bench (currents over corners) and the pump_match row. Bandwidth over bands: model
+       bench row loop_bandwidth, over the bands that ratios 15.25 to 15.97 pick.
    * - 4
      - A 256-cycle race is exact to 12 MHz, so the search can end one band low and vtune rails
        before the target.
      - high
      - 32 bands, a final race against the neighbour, and at least 22 MHz of reach each side of
        vmid at every corner.
-     - vco bench rows band_reach_below and band_reach_above (the latter pending at slow and
-       fast). Target sweep with random start phase: pending (logic bench).
+     - vco bench rows band_reach_below and band_reach_above, met at every corner. The final
+       race and the search run in the logic bench with the detector held in reset, so the pump
+       cannot move vtune during a race. Target sweep from 3.05 to 3.20 GHz in 1 MHz steps with
+       random start phase on each corner's curves: logic bench.
    * - 5
      - A stuck bang-bang output leaves lms_fail low, and a stopped divider clock leaves the
        band search waiting with no status.
      - medium
      - Sign-balance and gear checks on lms_fail, a handshake time-out on band_fail, and
        divider-domain resets released synchronously.
-     - pending (logic bench and reset test).
+     - logic bench cases with the flop output stuck at 0 and at 1 and the divider clock
+       stopped, and the Icarus reset test with the divider clock still and running (row
+       logic_reset).
    * - 6
      - The flop's decision on edge k reaches the logic one refck edge later, so pairing it with
        the current residue runs LMS the wrong way at 15.625.
      - high
      - q is retimed on the falling edge of refck inside bbpd, and dtc_lms pairs it with the
        delayed residue.
-     - bbpd bench row bbpd_retimed. The pairing in dtc_lms and its planted fault: pending
-       (logic).
+     - bbpd bench row bbpd_retimed. The pairing in dtc_lms: logic bench LMS cases with K preset
+       30% above and below at 15.30, 15.625 and 15.97, and the fault lms_pairing_shifted.
    * - 7
      - 2 ps of INL stepping at a segment boundary plus 0.2% K error gives -39.8 dBc at 15.97.
      - medium
      - Every line budgeted at 1.4 ps after the closed loop, K error at most 0.1% and the INL's
        fundamental at most 1 ps.
-     - dtc bench figures inl_ps and dnl_ps over 64 codes. Spur row: pending (model).
+     - dtc bench figures inl_ps and dnl_ps over 64 codes. Spur row: model bench row
+       fractional_spur with each corner's INL, and tests/test_model_spur.py (a 2 ps INL
+       harmonic at the peak reads about -39 dBc).
    * - 8
      - Ratios just off a simple fraction put a line near the closed-loop peak that a 0.01 grid
        misses.
      - high
      - The spur sweep adds p/q plus or minus a small offset for every denominator up to 8.
-     - pending (model).
+     - model bench row fractional_spur, and tests/test_model_spur.py (2% K error at 15.5015
+       reads -38.8 dBc or worse).
    * - 9
      - Two 2 us windows do not fit a 3 us run, and a 3 us transistor run costs about 27 minutes.
      - high
@@ -95,7 +104,8 @@ The table lists every finding in the order it was raised.
        20 cycles, and a decision on the fallback from the measured cost of a 100 ns run.
      - loop bench (settling run and check run, each with its CPU time and step count
        printed) and bench loopcost. The cost decision, the fallback at every corner, is
-       recorded in the datasheet, section 5. Ratio step run: pending.
+       recorded in the datasheet, section 5. The ratio-step run now runs beside
+       the phase-step run (rows phase_step_agreement and frequency_step_agreement).
    * - 10
      - The kit's reset path gives 0.4 to 0.75 ns, which lengthens the pump's on-time and its
        noise.
@@ -103,7 +113,8 @@ The table lists every finding in the order it was raised.
      - The reset pulse is measured and used, and the reset delay is kept just above the dead
        zone.
      - pfd bench figure reset_ps and row detector_no_dead_zone. The loop runs the same
-       detector and pump. Pump noise and reference spur: pending (model, refspur bench).
+       detector and pump. Pump noise: model bench row jitter. Reference spur:
+       refspur bench row reference_spur.
    * - 11
      - The residue at 15.625 is 640 ps, not 625 ps.
      - low
@@ -149,3 +160,88 @@ The plan was read once more against the specification. The cases below held.
        transistors, started on the steady divider grid, not from the settling run.
      - loop bench, check run (rows power, check_divider_count and check_correction_sign).
        The logic's share from the flow's report: pending.
+
+3. Review of the first loop
+===========================
+
+The first loop, with every block on transistors and locking at three corners in the
+fallback form, was read again against its netlists, benches and one sign-off run. The table
+gives each finding with the test or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - A band kept by a tied race at 125 C needs 17 MHz above vmid, and the oscillator had 12.6
+       to 14.8 MHz there, so vtune would rail.
+     - high
+     - vmid follows the varactor curve through a pnp leg in the bias block, with a lower tail
+       and one shared varactor well.
+     - vcodrift rows band_reach_hot and band_reach_cold (at least 17 MHz, both race
+       directions, with and without drift, the smaller judged) and band_reach_after_cooling,
+       at typical. band_reach_above is met at every corner.
+   * - L2
+     - The check run's sign test compared pulse widths only, so a dead pump or an open filter
+       passed.
+     - medium
+     - From the third cycle the error must also fall back from its largest value, or the cycle
+       mean of vtune must move the right way. The widths are read from the pump's output
+       switch windows.
+     - loop bench row check_correction_sign. A hand run with the pump's output cut fails it;
+       that run is not part of CI.
+   * - L3
+     - The detector's complements trailed at reset, so the loop held -15.5 to -18.8 ps of
+       static error while the pfd bench, fed with sharper edges, read +6.7 ps.
+     - medium
+     - Both pump sides are switched alike inside nested output and dump windows, and the pfd
+       bench takes fb from the DTC.
+     - pfd bench rows at every corner, loop bench row flop_reach_at_lock (static error plus
+       flop offset within the flop's trim reach), and the fault pfd_up_lines_swapped.
+   * - L4
+     - The divider's spacing row ran without mismatch, and mismatch runs at slow read up to
+       5.6 ps against the plan's 3 ps.
+     - medium
+     - Converter tails doubled and mirrors widened.
+     - iqmismatch bench row divider_spacing_mismatch, 20 fixed-seed samples at slow. It is
+       still missed (4.49 ps) and stands in signoff/pending.
+   * - L5
+     - The vco bench lacked the top level's tank wire and the cell repeated the divider wire.
+     - low
+     - The cell's divider wire is gone, and the vco bench carries the divider, the prescaler
+       and the top level's wires.
+     - vco bench. The loop's preset and the bench now lock band 13 within 6 mV of each other
+       at typical.
+   * - L6
+     - With only the solver changed, the loop took another path at one divider edge, one c7
+       step early.
+     - medium
+     - Code and mc must settle before each DTC input edge, and no plate may switch during a
+       ramp.
+     - loop bench row code_settling (smallest margin over c0 to c9, mc and every DTC plate,
+       at least 4 ns).
+   * - L7
+     - ngspice lowercases the d_cosim path, so a clone under a folder with capitals failed.
+     - medium
+     - The .vvp file is named relative to the run folder.
+     - tests/test_cosim.py, a run from a folder with capitals.
+   * - L8
+     - 100 ns of the whole loop costs 300 to 600 CPU seconds, and the dtc, bbpd, vco and
+       vcodrift benches ran 5 to 16 CPU minutes a corner.
+     - high
+     - The loop bench's three runs go side by side after presets found by bisection, and the
+       block benches were shortened. The 100 ns cost run left the sign-off configuration
+       (make loop-cost).
+     - loop bench, which prints each run's CPU seconds. The every-code DTC sweep and the
+       crossing corners are make targets with recorded results (sweeps/).
+   * - L9
+     - make test stopped on a fresh machine at a missing pytest.
+     - medium
+     - make builds its own environment from requirements.txt and installs missing Debian
+       tools before it uses them, and .ci/run calls make test.
+     - .ci/run on a clean clone with an empty HOME.

@@ -441,6 +441,18 @@ schematic unless a note says otherwise.
    above 1.1 V for the top of some bands. The curves now run over the varactor's range, at
    0.55, 0.70, vmid, 1.10 and 1.25 V.
 
+9.10 Bandwidth at slow and peaking at fast
+   The model bench on the reworked oscillator (one make bench run a corner) gives a
+   lowest bandwidth of 0.89 MHz at slow, at 15.86 in band 5, where Kvco falls to 70 MHz/V at
+   the lock vtune and the pump gives 17.6 uA, and 1.57 dB of peaking at fast. Before the
+   oscillator rework the same slow figure was about 0.70 MHz (model runs on block figures
+   typed in by hand). With the trim base raised from 3 to 4 or 5 the slow corner's parameter
+   set gives 0.98 and 1.07 MHz with 1.00 and 0.94 dB of peaking, but more pump current moves
+   the fast corner's crossover closer to its second pole, which is already near four times
+   the crossover (filter_second_pole, 303 at fast). The trim was left at 3. A trim that
+   follows the corner, read from the LMS gain (about 320 LSB per ckpre period at slow and
+   940 at fast), is the next attempt; it is not built.
+
 10. Logic
 =========
 

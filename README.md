@@ -74,9 +74,20 @@ off; SIGNOFF OPEN means that everything that failed is on the pending list. It a
 ngspice 45 with d_cosim, Icarus Verilog and the SKY130 PDK under $PDK_ROOT. The Python
 packages are in requirements.txt; .ci/run installs them in a virtual environment.
 
-Further targets: `make bench BENCH=vco CORNER=slow` runs one block bench at one corner,
-`make loop-cost` times 100 ns of the whole loop, and `make plots` redraws the datasheet plots
-from the last loop run.
+Further targets are listed below. The two sweeps run outside CI, and their last results are
+committed in sweeps/ with the commit that made them.
+
+| target | what it does |
+|---|---|
+| `make bench BENCH=model CORNER=slow` | runs one bench at one corner |
+| `make lint` | Verilator and Yosys read the logic and must print no warning (part of `make test`) |
+| `make unit`, `make reset-test` | the logic's own Icarus testbenches and its reset test |
+| `make loop-cost` | times 100 ns of the whole loop on transistors (benches/loopcost.toml) |
+| `make dtc-every-code` | sweeps all 1024 DTC codes at each corner into sweeps/dtc_every_code.csv |
+| `make crossings` | runs each block's shortest bench at the crossing corners into sweeps/crossings.txt |
+| `make plots`, `make model-plots` | redraw the loop plots from the last loop run and the model plots from a parameter set |
+
+The logic bench needs cocotb, which requirements.txt pins with the other Python packages.
 
 ## Layout of the repository
 
