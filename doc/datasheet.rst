@@ -29,11 +29,12 @@ sign is meant to trim the DTC gain by LMS and to centre its own threshold on the
                        logic (accumulator) > code > dtc < divout < prescaler 15/16 <--+
                           +-- band, pump trim, hold, mc, bbpd trim -----------------^
 
-This release closes the loop at every corner in the plan's fallback form, with the
-accumulator acting through d_cosim: a 2.3 us settling run with the oscillator and dividers
-behavioural and every other block on transistors, and ten reference cycles with every block
-on transistors (section 5). The rest of the logic, the phase-domain model and the
-drawn divider are not built yet; signoff/pending lists each of them.
+The loop closes at every corner in the plan's fallback form, with the accumulator acting
+through d_cosim (section 7). The control logic, desqo_ctrl, searches the band, centres the
+flop, trims the DTC gain by LMS and declares lock (section 5). A phase-domain model fed by
+block runs at each corner gives the bandwidth, peaking, jitter and spur rows, and closes
+around the logic for lock time and LMS settling (section 6). The divider is not drawn yet,
+and signoff/pending lists that and every row not met.
 
 2. Frequency plan
 =================
@@ -77,7 +78,8 @@ vdd, vss                           supply     1.8 V and ground
 =========
 
 Each block is one hand-written subcircuit in analog/. The table gives its structure and its
-main figure at the typical corner, from the block's own bench in the run of section 6
+main figure at the typical corner, from the block's own bench in single-corner runs of
+this release
 (schematic with estimated wire loads). The filter's zero and pole are computed from R1, C1
 and the vtune-node capacitance that the vco bench measures, and the coil's figures come from
 the .ac run in tests/test_coil.py.
@@ -86,36 +88,104 @@ the .ac run in tests/test_coil.py.
 Block       Structure                                                         Typical figure (bench)
 ==========  ================================================================  ===================================
 refbuf      kit inv_4 and inv_16 from the 50 ohm reference                    27 ps rise, 79 ps delay (pfd)
-pfd         two kit dfrtp_1 flops, and2_1 and inv_1 reset                     289 ps reset pulse (pfd)
+pfd         two kit dfrtp_1 flops, and2_1 and nor2_1 reset held by hold        368 ps output overlap (model)
 cp          repeated 2/2 units with wide-swing cascodes, dump-node follower   1.34% worst mismatch (cp)
-lpf         R1 118 kohm xhigh_po, C1 8.1 pF MIM, hold switches to vmid         zero 167 kHz, pole 4.5 MHz (computed)
-vco         NMOS and PMOS lvt pairs, 1.53 mA tail, pfet varactors, 5-bit MIM  2.840 to 3.399 GHz (vco)
+lpf         R1 94.1 kohm xhigh_po, C1 10.15 pF MIM, hold switches to vmid      zero 167 kHz, pole 5.4 MHz (computed)
+vco         NMOS and PMOS lvt pairs, 1.35 mA tail, pfet varactors, 5-bit MIM  2.834 to 3.416 GHz (vco)
 coil        3 nH pi model, Q 11 at 3.125 GHz                                  Q 10.99, 3.07 nH (test_coil)
-iqdiv       two CML latches, AC-coupled clocks, per-phase converters          0.20 ps spacing, 17.9 mW (iqdiv)
+iqdiv       two CML latches, AC-coupled clocks, per-phase converters          0.20 ps spacing (iqdiv)
 prescaler   TSPC 4/3 core, asynchronous divide by 4, retiming flop            16 and 15 exact (prescaler)
 dtc         falling ramp with 15 unary and 6 binary nfet load groups          1063 ps span, 1.04 ps step (dtc)
 bbpd        StrongARM latch, NAND latch, kit flop on the falling edge         1.63 ps trim step (bbpd)
-bias        OTA across a 90 kohm xhigh_po, mirrors for 100, 100 and 10 uA      100.6 uA ivco (bias)
+bias        OTA across a 90 kohm xhigh_po, mirrors, vmid with a pnp leg        100.6 uA ivco (bias)
 ==========  ================================================================  ===================================
 
 The tank's temperature drift is cancelled by a second varactor pair whose well sits at the
-tank common mode. With one band held, the oscillator moves by +5.6 to +6.0 MHz from -40 to
-125 C over the supply range (vcodrift bench in the run of section 6), against about -17 MHz
-without the pair in the bench's first runs.
+tank common mode, and vmid follows the varactor curve through a pnp leg in the bias block.
+With one band held, the oscillator moves by +8.2 to +8.5 MHz from -40 to 125 C over the
+supply range (vcodrift bench at typical, schematic), against about -17 MHz without the pair
+in the bench's first runs.
 
-5. Closed loop
+5. Logic
+========
+
+desqo_ctrl (rtl/) is clocked by refck and synthesised for sky130_fd_sc_hd. From reset it
+waits 64 cycles, searches the band with vtune held at vmid and the detector held in reset,
+releases the loop, centres the flop with the offset servo, declares lock after four
+256-cycle windows with equal reference and divider counts, and then runs sign-sign LMS on
+K in four gears (steps of 256, 32, 8 and 2 K words) before it tracks. The band search is a
+5-bit bisection of 256-cycle races counted on the divider clock through a two-flop
+synchroniser and handshake, followed by one race against the neighbouring band. The flop's
+decision on an edge is paired with that edge's residue two refck edges later, and the sign
+of the residue minus its mean is the residue's top bit. lms_fail rises on K saturating, on
+a flop sign balance outside 25 to 75%, or on gears unfinished 20,000 cycles after the start,
+and band_fail on a handshake unanswered for two race lengths.
+
+The registers are listed below. Reads follow reg_addr without a clock.
+
+=======  ================  =====  ========================================================
+Address  Register          Reset  Function
+=======  ================  =====  ========================================================
+0        control           0x5    bit 0 start, bit 1 integer mode, bit 2 LMS enable, bit 3 band override
+1        frac              40960  ratio = 15 + frac / 65536
+2        band              16     band used with band override
+3        K                 40960  DTC gain, 6 fraction bits; reads the live value
+4        pump trim base    3      pump trim = base, plus one where the ratio is below 15.625
+5        flop trim         32     start of the offset servo; reads the live value
+6        status            -      lock, lms_done, lms_fail, band_fail, state (bits 7:4), gear (9:8)
+7        hold code         512    DTC code in integer mode
+=======  ================  =====  ========================================================
+
+The logic bench (desqo/logicbench.py, bench logic) runs desqo_ctrl in Icarus under cocotb,
+closed around the model's event-driven loop on a parameter set for each corner typed into
+tests/cases/ from block bench runs. Its cases are the starts at 15.25, 15.625, 15.97 and
+16, ratio and mode changes, a flop output stuck at 0 and at 1, a stopped divider, pump
+mismatch of +5% and -5% with a 20 ps flop offset, a sweep of targets from 3.05 to 3.20 GHz
+in 1 MHz steps with random start phase at each corner, and K preset 30% above and below. A
+case passes when lock comes within 40 us and the DTC gain, judged as the slope of the DTC
+delays at the codes the logic gives over 10 us windows, ends within 0.1% of the ckpre
+period. The bench also runs the Icarus reset test (make reset-test), which counts outputs
+that are unknown with the divider clock still and running.
+
+6. Model
+========
+
+The phase-domain model (model/) is described in doc/model.rst. The model bench
+(desqo/modelbench.py, bench model) measures the blocks at its corner on transistors: band
+frequencies and tuning curves of the bands that ratios 15.25 to 15.97 use, the vtune-node
+capacitance, pump currents at every trim code, the detector's output overlap with the DTC's
+own edge at fb, DTC step and INL over the codes in use, the flop's threshold and trim step,
+block noise by .noise, and the oscillator's impulse sensitivity from 24 charge kicks in one
+transient. It then prints the bandwidth (lowest and highest over the ratios), the worst
+peaking, the jitter estimate, the worst fractional spur with 0.1% K error, and lock time and
+LMS settling from the logic closed around the event-driven loop at that corner. Jitter and
+phase noise are estimates built from simulated sensitivities and device noise, because
+transient runs carry no device noise.
+
+.. figure:: img/phase_noise_slow.png
+
+   Phase noise at the 1.5625 GHz output by source, an estimate from the model on the slow
+   parameter set in tests/cases/model_slow.toml (block figures typed in from schematic runs,
+   noise inputs assumed as the file states), drawn by model/plots.py (make model-plots).
+
+.. figure:: img/tuning_slow.png
+
+   Kvco over vtune for each band used at the slow corner, from the same parameter set and
+   generator.
+
+7. Closed loop
 ==============
 
-5.1 Loop bench
+7.1 Loop bench
 --------------
 
 The loop bench (desqo/loop.py, bench loop) measures its own presets at the corner before it
-closes the loop. An oscillator run, loaded as in the loop, finds the band whose frequency at
-vmid is nearest 3.125 GHz and the vtune that puts it on target, from three vtune points
-0.15 V apart, and a fourth run steps vtune by 50 mV at that point to read the varactors'
-charge per volt. A DTC run driven through kit inverters and loaded by the detector and flop
-gives K, fitted to the eight residues of 15.625 so that the codes the accumulator asks for
-land on their delays. A further run gives the reference buffer's delay.
+closes the loop, in three threads. The band nearest 3.125 GHz at vmid is found by bisection
+of the monotonic band curve in one oscillator deck, loaded as in the loop, and tuning points
+and a 50 mV vtune step give the lock vtune, Kvco and the varactors' charge per volt. A DTC
+run gives K, fitted to the residues of 15.625. Further runs give the reference buffer's
+delay, the pump current over vtune, R1, C1 and the rest of the vtune node from an AC fit,
+and the flop's threshold at trim codes 0, 32 and 63.
 
 In every loop deck the accumulator runs in Icarus through d_cosim, and static controls come
 through kit buffers. An alignment run with the reference held low finds the first divider
@@ -123,7 +193,7 @@ edge, and the reference grid is then placed on the divider's steady edges with a
 error, so that the reference lags. The accumulator's code pipeline leaves reset at divide by
 16 for two cycles, which the grid allows for, so the first two edges see larger errors.
 
-Section 5.2 sends every corner to the plan's fallback, which is two runs:
+Section 7.2 sends every corner to the plan's fallback. Its three runs go side by side:
 
 - The settling run lasts 2.3 us. The oscillator, coil, divide-by-2 and prescaler are their
   behavioural views (analog/behavioural/): the oscillator's frequency is the quadratic fitted
@@ -134,14 +204,32 @@ Section 5.2 sends every corner to the plan's fallback, which is two runs:
   16. The reference buffer, detector, pump, filter, bias, DTC and flop stay on transistors,
   with a maximum step of 50 ps. lock_error_ps is the peak-to-peak difference of the DTC output
   and refck edges over the last 20 complete reference cycles.
+- The ratio-step run has the same views, starts on the steady grid at 15.625, and takes a
+  step of frac from 40960 to 41984 (1/64) at 0.1 us through a select input of the
+  co-simulated accumulator, with a 2 us window.
 - The check run holds every block on transistors, with a 6.4 ps maximum step, for ten
   reference cycles from the same start and grid. Its divider must count the accumulator's 16,
-  16, then 15 or 16 ckpre periods cycle by cycle (check_counts_ok), and with the reference
-  late every cycle's down pulse must outlast its up pulse (check_sign_ok). power_mw is the
-  mean supply power of the IP from its third reference edge to its end, outputs loaded with
-  200 fF each.
+  16, then 15 or 16 ckpre periods cycle by cycle (check_counts_ok). With the reference late,
+  from the third cycle on every down output window must outlast its up window, and the error
+  must fall back 5% from its largest value or vtune's last cycle mean end 0.5 mV below its
+  start (check_sign_ok). power_mw is the mean supply power of the IP from its third reference
+  edge to its end, outputs loaded with 200 fF each.
 
-5.2 Run cost and the fallback
+A step error is the largest difference over the run's window between the transistor and
+model time errors at each reference edge, as a share of the largest magnitude of the model's
+answer to the step. The transistor error is the DTC output minus refck, taken from the lock
+point (the phase-step run's static error over its last 20 cycles). The model's answer comes
+from model.transfer.step_response on a loop built from the bench's own presets at that
+corner. In the phase-step run the model's step is sized to the deviation that the
+transistors show at the third edge, the first on the steady grid, and the window runs to the
+end of the run. In the ratio-step run the model answers the start as a phase step and adds
+the 1/64 ratio step from the last reference edge on the old grid.
+
+The bench also prints flop_margin_ps, the flop's trim reach left after the static error and
+the flop's offset at mid code (row flop_reach_at_lock), and code_margin_ns, the smallest
+time from a code, mc or DTC plate change to the next DTC input edge (row code_settling).
+
+7.2 Run cost and the fallback
 -----------------------------
 
 A 100 ns run of the whole loop on transistors (bench loopcost) was timed at each corner on
@@ -156,13 +244,12 @@ slow        17,428             345.8                132.5
 fast        23,248             603.9                231.5
 ==========  =================  ===================  =========================
 
-Every corner exceeds 30 minutes, so every corner takes the fallback. An earlier session had
-timed the same runs at 49.9, 39.3 and 75.4 s with about as many points, and ran typical and
-slow whole; on this machine that typical run met its time-out in CI (failures, section 4.5).
-Section 6 gives what the fallback's runs cost in the sign-off run: 25 to 34 CPU minutes a
-corner, presets included.
+Every corner exceeds 30 minutes, so every corner takes the fallback. In this release
+`make loop-cost` at typical took 305 CPU seconds for 100 ns (18,960 points), a projected
+117 minutes for 2.3 us, so the decision stands. The cost run is no longer part of the
+sign-off configuration.
 
-6. Results
+8. Results
 ==========
 
 The table below gives every row that was measured, at each corner, from one run of
@@ -237,7 +324,7 @@ signoff/pending with their reasons.
 Both plots are drawn by desqo/plots.py (make plots) from the files that the loop bench
 leaves in its run folder.
 
-7. Open items
+9. Open items
 =============
 
 signoff/pending lists every row that is not met yet, with its reason, and every part of the
