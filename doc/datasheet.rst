@@ -252,74 +252,291 @@ sign-off configuration.
 8. Results
 ==========
 
-The table below gives every row that was measured, at each corner, from one run of
-.ci/run on a clean clone of commit 8729766 (`signoff run signoff/desqo.toml`). All figures are
-ngspice runs of the schematic with estimated wire loads and junction areas; none is from an
-extracted layout or the model. The lock rows come from the fallback's settling run, whose
-oscillator, coil and dividers are behavioural views fitted at the corner; the power and check
-rows come from its ten reference cycles with every block on transistors.
+The table below gives every row of the sign-off configuration from one run of .ci/run on a
+clean clone of commit a2fb393 (`signoff run signoff/desqo.toml`, every bench at typical,
+slow and fast). Block rows are ngspice runs of the schematic with estimated wire loads and
+junction areas. The loop rows come from the fallback's runs (section 7), the bandwidth,
+peaking, jitter, spur, lock and LMS rows from the model fed by that corner's own block runs
+(jitter is an estimate), and the logic rows from RTL simulation. Nothing is from an
+extracted layout. Worst is the corner or sample where the row is tightest, and the range
+runs over the corners.
 
-===================================  ===================  ==========  ==========  ==========  =========
-Row                                  Limit                Typical     Slow        Fast        Bench
-===================================  ===================  ==========  ==========  ==========  =========
-vco_low_edge (GHz)                   at most 3.05         2.839       2.709       2.971       vco
-vco_high_edge (GHz)                  at least 3.20        3.399       3.292       3.498       vco
-vco_band_overlap (%)                 at least 30          194         98          237         vco
-dtc_range (ps)                       at least 720         1063        1349        860         dtc
-lock_typical, lock_corners (ps)      at most 40           2.23        3.41        3.58        loop
-power (mW)                           at most 50           21.7        (18.1)      (26.5)      loop
-check_divider_count                  at least 1           1           1           1           loop
-check_correction_sign                at least 1           1           1           1           loop
-band_reach_below (MHz)               at least 22          31.6        29.5        31.1        vco
-band_reach_above (MHz)               at least 22          22.6        12.2        21.6        vco
-filter_second_pole (MHz/V/pF)        at least 350         313         299         281         vco
-band_reach_after_warming (MHz)       at least 0           9.59                                vcodrift
-... nominal, 1.80 V (MHz)            at least 0           11.0                                vcodrift
-... high, 1.89 V (MHz)               at least 0           11.3                                vcodrift
-... tie, 1.71 V (MHz)                at least 0           1.59                                vcodrift
-pump_match (%)                       at most 5            1.34        1.55        1.25        cp
-detector_no_dead_zone                0.9 to 1.1           1.040       1.033       1.053       pfd
-bbpd_trim_below (ps)                 at least 38          52.4        57.2        44.6        bbpd
-bbpd_trim_above (ps)                 at least 38          50.3        54.4        43.0        bbpd
-bbpd_decisions, bbpd_retimed         at least 1           1, 1        1, 1        1, 1        bbpd
-prescaler_sixteen                    15.99 to 16.01       16.000      16.001      16.000      prescaler
-prescaler_fifteen                    14.99 to 15.01       15.000      14.999      15.000      prescaler
-divider_ratio                        1.99 to 2.01         2.000       2.000       2.000       iqdiv
-divider_spacing (ps)                 at most 3            0.20        0.31        0.09        iqdiv
-bias_start (V)                       at most 1.71         1.09        0.96        1.19        bias
-===================================  ===================  ==========  ==========  ==========  =========
+.. list-table::
+   :header-rows: 1
+   :widths: 40 16 12 12 20
 
-The power row holds at typical alone; the bracketed figures are not judged. In the settling
-runs the first edge after the accumulator's two reset cycles lay 78, 82 and 75 ps from the
-steady grid at typical, slow and fast, the error came within 10 ps of its final value after
-480, 180 and 670 ns, and the static error was -15.5, -18.8 and -10.2 ps (the DTC output
-early). In the check runs each cycle's down pulse outlasted its up pulse by 91, 61 and 120 ps
-on average from the third cycle on, for the 100 ps that the reference lags, and the divider
-counted 16 16 15 16 15 16 16 15 16 16 at every corner.
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - Range and status
+   * - lowest band at its lowest tuning voltage
+     - at most 3.05
+     - 2.9667 GHz
+     - fast
+     - 2.703 to 2.9667, met on the schematic
+   * - highest band at its highest tuning voltage
+     - at least 3.2
+     - 3.3039 GHz
+     - slow
+     - 3.3039 to 3.5112, met on the schematic
+   * - smallest overlap of adjacent bands, as a share of the band step
+     - at least 30
+     - 162.8 %
+     - slow
+     - 162.8 to 311.56, met on the schematic
+   * - delay from code 0 to full scale
+     - at least 720
+     - 859.76 ps
+     - fast
+     - 859.76 to 1348.5, met on the schematic
+   * - at the 1.5625 GHz output, from the locked detector and pump with the oscillator's gain
+     - at most -40
+     - -95.63 dBc
+     - slow
+     - -111.94 to -95.63, met on the schematic
+   * - largest departure of adjacent output phases from a quarter period, untrimmed
+     - at most 6
+     - none
+     - -
+     - not measured
+   * - closed-loop -3 dB bandwidth, worst band
+     - at least 1, at most 3
+     - 0.8927 MHz
+     - slow
+     - 0.8927 to 1.9311, missed on the schematic
+   * - closed-loop peaking, worst band
+     - at most 1.5
+     - 1.5669 dB
+     - fast
+     - 1.0803 to 1.5669, missed on the schematic
+   * - estimate, 10 kHz to 50 MHz, reference excluded, after LMS
+     - at most 2
+     - 1.0491 ps rms
+     - slow
+     - 1.0491 to 1.0491, met on the schematic
+   * - jitter, stretch (printed, gates nothing)
+     - at most 1.5
+     - 1.0491 ps rms
+     - slow
+     - 1.0491 to 1.0491, met on the schematic (stretch)
+   * - worst over ratios 15.25 to 15.97 after LMS, with this corner's DTC INL
+     - at most -40
+     - -53.119 dBc
+     - slow
+     - -56.973 to -53.119, met on the schematic
+   * - reset to lock asserted and held, from a mid-scale band code
+     - at most 40
+     - 30.474 us
+     - typical
+     - 27.854 to 30.474, met on the schematic
+   * - reset to DTC gain settled
+     - at most 200
+     - 122.64 us
+     - typical
+     - 120.02 to 122.64, met on the schematic
+   * - peak-to-peak reference-to-divider time error over the last 20 reference cycles
+     - at most 40
+     - 2.588 ps
+     - typical
+     - 2.588 to 2.588, met on the schematic
+   * - peak-to-peak reference-to-divider time error over the last 20 reference cycles
+     - at most 40
+     - 3.7746 ps
+     - slow
+     - 2.588 to 3.7746, met on the schematic
+   * - whole IP locked, outputs loaded with 200 fF each
+     - at most 50
+     - 26.206 mW
+     - typical
+     - 26.206 to 26.206, met on the schematic
+   * - model against transistors, response to a phase step
+     - at most 20
+     - 6.8649 %
+     - slow
+     - 3.0282 to 6.8649, met on the schematic
+   * - model against transistors, response to a frequency step
+     - at most 20
+     - 8.0593 %
+     - slow
+     - 2.6942 to 8.0593, met on the schematic
+   * - self-checking bench closed around the model
+     - at most 0
+     - 3
+     - typical
+     - 3 to 3, missed
+   * - outputs unknown after reset in Icarus
+     - at most 0
+     - 0
+     - typical
+     - 0 to 0, met
+   * - violations left after detailed routing in the stock flow
+     - at most 0
+     - none
+     - -
+     - not measured
+   * - worst of the slow and fast corners, 5% derate
+     - at least 0
+     - none
+     - -
+     - not measured
+   * - worst of the slow and fast corners, 5% derate
+     - at least 0
+     - none
+     - -
+     - not measured
+   * - tuning reach below vmid in the band nearest 3.125 GHz
+     - at least 22
+     - 27.386 MHz
+     - slow
+     - 27.386 to 31.429, met on the schematic
+   * - tuning reach above vmid in the band nearest 3.125 GHz
+     - at least 22
+     - 26.761 MHz
+     - slow
+     - 26.761 to 35.163, met on the schematic
+   * - Kvco over the vtune-node capacitance, for a second pole five times the crossover
+     - at least 350
+     - 303.42 MHz/V/pF
+     - fast
+     - 303.42 to 417.77, missed on the schematic
+   * - reach left at 125 C for a band chosen at -40 C with a 9 MHz error, 1.71 V
+     - at least 0
+     - 16.28 MHz
+     - typical
+     - 16.28 to 16.28, met on the schematic
+   * - as above, 1.80 V
+     - at least 0
+     - 19.992 MHz
+     - typical
+     - 19.992 to 19.992, met on the schematic
+   * - as above, 1.89 V
+     - at least 0
+     - 22.146 MHz
+     - typical
+     - 22.146 to 22.146, met on the schematic
+   * - reach left at 125 C after a tied race kept a band 17 MHz off, 1.71 V
+     - at least 0
+     - 8.2798 MHz
+     - typical
+     - 8.2798 to 8.2798, met on the schematic
+   * - smallest reach at 125 C on either side of a tied race, band chosen at 125 C or at -40 C, any supply
+     - at least 17
+     - 25.28 MHz
+     - typical
+     - 25.28 to 25.28, met on the schematic
+   * - smallest reach at -40 C on either side of a tied race, band chosen at -40 C or at 125 C, any supply
+     - at least 17
+     - 31.793 MHz
+     - typical
+     - 31.793 to 31.793, met on the schematic
+   * - reach left at -40 C for a band chosen at 125 C with a 9 MHz error, any supply
+     - at least 0
+     - 24.368 MHz
+     - typical
+     - 24.368 to 24.368, met on the schematic
+   * - up against down current over vtune 0.5 to 1.3 V at mid trim
+     - at most 5
+     - 1.552 %
+     - slow
+     - 1.2517 to 1.552, met on the schematic
+   * - net up-minus-down width per ps of phase error near zero
+     - at least 0.9, at most 1.1
+     - 1.081
+     - fast
+     - 1.042 to 1.081, met on the schematic
+   * - threshold shift reachable below the mid code
+     - at least 38
+     - 44.472 ps
+     - fast
+     - 44.472 to 57.242, met on the schematic
+   * - threshold shift reachable above the mid code
+     - at least 38
+     - 43.18 ps
+     - fast
+     - 43.18 to 54.322, met on the schematic
+   * - right sign for a 2 ps skew either way
+     - at least 1
+     - 1
+     - typical
+     - 1 to 1, met on the schematic
+   * - q changes after the falling edge of ck and holds through the next rising edge
+     - at least 1
+     - 1
+     - typical
+     - 1 to 1, met on the schematic
+   * - divide ratio with mc set, mc toggling each output period
+     - at least 15.99, at most 16.01
+     - 16.001
+     - slow
+     - 16 to 16.001, met on the schematic
+   * - divide ratio with mc clear, mc toggling each output period
+     - at least 14.99, at most 15.01
+     - 14.999
+     - slow
+     - 14.999 to 15, met on the schematic
+   * - 3.2 GHz input at 0.35 V a side
+     - at least 1.99, at most 2.01
+     - 1.9999
+     - typical
+     - 1.9999 to 1.9999, met on the schematic
+   * - quarter-period spacing error without mismatch, schematic
+     - at most 3
+     - 0.29034 ps
+     - slow
+     - 0.094687 to 0.29034, met on the schematic
+   * - quarter-period spacing error with the kit's mismatch, schematic, every sample
+     - at most 3
+     - 4.3389 ps
+     - slow sample 8
+     - 0.53108 to 4.3389, missed on the schematic
+   * - supply at which the pump reference reaches half its final value
+     - at most 1.71
+     - 1.1886 V
+     - fast
+     - 0.95646 to 1.1886, met on the schematic
+   * - the transistor divider counts the accumulator's 16, 16, then 15 or 16 ckpre periods, cycle by cycle
+     - at least 1
+     - 1
+     - typical
+     - 1 to 1, met on the schematic
+   * - with the reference 100 ps late, from the third cycle every down pulse outlasts its up pulse, and the error falls back 5% from its largest or vtune ends 0.5 mV below its start
+     - at least 1
+     - 1
+     - typical
+     - 1 to 1, met on the schematic
+   * - trim reach of the flop left after its threshold is moved onto the loop's lock point (static error)
+     - at least 0
+     - 39.026 ps
+     - slow
+     - 39.026 to 48.154, met on the schematic
+   * - smallest time from a code, mc or DTC plate change to the next DTC input edge, negative inside a ramp
+     - at least 4
+     - -1.3392 ns
+     - fast
+     - -1.3392 to 6.2999, missed on the schematic
 
-Run cost in the same run, CPU seconds, presets with both alignment runs, settling run, check
-run: typical 653, 709 and 331 (28 minutes); slow 641, 624 and 258 (25 minutes); fast 784,
-720 and 511 (34 minutes). In the sign-off run of the next commit, with the same decks and the
-same figures, the settling and check runs took about 40% more CPU time (typical 982 and 470,
-fast 1025 for the settling run) and the corners 37, 35 and 43 minutes in all, so this
-machine's speed varies by that much. The fast
-corner, and every corner in the slower run, is over the plan's 30 minutes a corner for the
-loop bench; the bench's time-out is 100 minutes.
-
-The rows band_reach_above and filter_second_pole are missed where shown, and stand in
-signoff/pending with their reasons.
+In the same run the model bench printed, at typical, slow and fast: lowest bandwidth 1.21,
+0.89 and 1.03 MHz, highest 1.52, 1.66 and 1.93 MHz, peaking 1.08, 1.08 and 1.57 dB, and
+fractional spur -54.9, -53.1 and -57.0 dBc. The loop bench's static error was +1.5, +5.0
+and +1.0 ps, its phase-step error 3.0, 6.9 and 4.5% and its ratio-step error 2.7, 8.1 and
+5.0%, and the check run's power 26.2, (21.5) and (32.4) mW, judged at typical alone. The
+reference spur read -97.0, -95.6 and -111.9 dBc. The logic bench failed 3 of its cases,
+which signoff/pending names. The model bench's block runs took 500, 475 and 650 CPU
+seconds, so the fast corner is over the plan's 10 minutes. CIRUNTIME
 
 .. figure:: img/lock_typical.png
 
    Time error of the DTC output against refck and the cycle mean of vtune after the 100 ps
-   phase step, from the loop bench's settling run at typical in the same run (behavioural
-   oscillator and dividers, every other block the schematic). The first two cycles, at -580
-   and -331 ps, are the accumulator's reset cycles and lie off the scale.
+   phase step, from the loop bench's phase-step run at typical in the same run (behavioural
+   oscillator and dividers, every other block the schematic). The first two reference edges
+   fall on the divider's reset-cycle edges, and the step starts at the third.
 
 .. figure:: img/bands_typical.png
 
-   Frequency of each band at vmid, from the oscillator preset run of the same loop bench at
-   typical (schematic). The band search aims at the band nearest 3.125 GHz.
+   Frequency at vmid of the bands that the loop bench's bisection tried, from its oscillator
+   preset run at typical in the same run (schematic). The bisection aims at the band nearest
+   3.125 GHz.
 
 Both plots are drawn by desqo/plots.py (make plots) from the files that the loop bench
 leaves in its run folder.

@@ -22,42 +22,32 @@ there to trim the DTC gain by LMS. The datasheet is doc/datasheet.rst.
 
 ## Results
 
-The table gives each figure with the run that made it. All are ngspice runs of the
-schematic with estimated wire loads and junction areas; nothing is from an extracted layout
-or from the model yet. The lock error comes from the plan's fallback settling run, in which
-the oscillator, coil and dividers are behavioural views fitted at the corner and every other
-block is the schematic; power comes from the fallback's ten reference cycles with every block
-on transistors. Rows not met, and parts not built, are listed in signoff/pending.
+The table gives the specification's rows from one run of .ci/run on a clean clone of commit
+a2fb393 (`signoff run signoff/desqo.toml` at typical, slow and fast). Block and loop figures
+are ngspice runs of the schematic with estimated wire loads; the loop's settling runs use
+the fitted behavioural oscillator and dividers (datasheet, section 7). Model figures come
+from the phase-domain model fed by that corner's own block runs, and the jitter figure is an
+estimate. Nothing is from an extracted layout. Rows not met, and parts not built, are listed
+in signoff/pending; the datasheet, section 8, gives every row.
 
-The figures below come from one run of .ci/run on a clean clone of commit 8729766, that is
-`signoff run signoff/desqo.toml` with every bench at the typical, slow and fast corners.
-
-| Row | Limit | Typical | Slow | Fast | Bench |
+| Row | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
-| lowest band at 0.55 V (GHz) | at most 3.05 | 2.839 | 2.709 | 2.971 | vco |
-| highest band at 1.25 V (GHz) | at least 3.20 | 3.399 | 3.292 | 3.498 | vco |
-| band overlap (% of step) | at least 30 | 194 | 98 | 237 | vco |
-| DTC span (ps) | at least 720 | 1063 | 1349 | 860 | dtc |
-| lock error, last 20 cycles (ps pp), fallback settling run | at most 40 | 2.23 | 3.41 | 3.58 | loop |
-| power, whole IP locked (mW), ten cycles on transistors | at most 50 | 21.7 | (18.1) | (26.5) | loop |
-| divider count and correction sign in the ten cycles | both right | right | right | right | loop |
-| reach below vmid (MHz) | at least 22 (plan) | 31.6 | 29.5 | 31.1 | vco |
-| reach above vmid (MHz) | at least 22 (plan) | 22.6 | 12.2, missed | 21.6, missed | vco |
-| Kvco over vtune capacitance (MHz/V/pF) | at least 350 (plan) | 313, missed | 299, missed | 281, missed | vco |
-| reach after -40 to 125 C, 1.71 V (MHz) | at least 0 | 9.6 | | | vcodrift |
-| the same after a tied race (MHz) | at least 0 | 1.6 | | | vcodrift |
-| pump mismatch (%) | at most 5 (plan) | 1.34 | 1.55 | 1.25 | cp |
-| detector gain near zero error | 0.9 to 1.1 | 1.040 | 1.033 | 1.053 | pfd |
-| flop trim below and above mid code (ps) | at least 38 | 52 / 50 | 57 / 54 | 45 / 43 | bbpd |
-| divider spacing error, no mismatch (ps) | at most 3 (plan) | 0.20 | 0.31 | 0.09 | iqdiv |
-
-The power row holds at typical alone; the slow and fast figures in brackets are from the same
-runs and are not judged. The whole loop on transistors for 2.3 us would cost 132 to 232 CPU
-minutes a corner on this machine (bench loopcost), so every corner takes the fallback
-(datasheet, section 5). The reference spur, the I/Q row, every row of the model, the logic
-and the flow are not measured yet, and the prescaler, detector, flop and bias rows that are
-met at every corner are left out of the table; signoff/pending and
-build/signoff/desqo/spec/table.md after a run give the whole list.
+| oscillator range (GHz) | 3.05 to 3.20 covered | 2.834 to 3.416 | 2.703 to 3.304 | 2.967 to 3.511 | vco bench, schematic |
+| band overlap (% of step), worst | at least 30 | | 162.8 | | vco bench, schematic |
+| loop bandwidth (MHz), lowest | 1.0 to 3.0 | 1.21 | 0.89, missed | 1.03 | model |
+| loop peaking (dB) | at most 1.5 | 1.08 | 1.08 | 1.57, missed | model |
+| jitter, 10 kHz to 50 MHz (ps rms) | at most 2.0 (stretch 1.5) | | 1.05 (estimate) | | model |
+| fractional spur (dBc), worst ratio | at most -40 | -54.9 | -53.1 | -57.0 | model |
+| reference spur (dBc) | at most -40 | -97.0 | -95.6 | -111.9 | refspur bench, schematic |
+| I/Q spacing (ps) | at most 6 | | not measured | | needs the drawn divider |
+| lock time (us) | at most 40 | 30.5 | 27.9 | 30.5 | model with the logic |
+| LMS settling (us) | at most 200 | 122.6 | 120.0 | 122.6 | model with the logic |
+| power (mW) | at most 50 | 26.2 | | | loop check run, transistors |
+| lock error, last 20 cycles (ps pp) | at most 40 | 2.59 | 3.77 | 3.10 | loop settling run |
+| phase step, model against transistors (%) | at most 20 | 3.0 | 6.9 | 4.5 | loop bench |
+| frequency step, model against transistors (%) | at most 20 | 2.7 | 8.1 | 5.0 | loop bench |
+| logic bench failures | 0 | 3, missed | | | RTL with the model |
+| unknown outputs after reset | 0 | 0 | | | Icarus |
 
 ## Use
 
