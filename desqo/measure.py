@@ -33,7 +33,8 @@ def read_columns(path, names):
     return time, {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
 
 
-def _checked(time, value):
+def checked(time, value):
+    """Time and value as equal, finite arrays with time rising; MeasureError otherwise."""
     time, value = np.asarray(time, float), np.asarray(value, float)
     if time.ndim != 1 or time.shape != value.shape or time.size < 2:
         raise MeasureError("time and value must be equal one-dimensional arrays")
@@ -50,7 +51,7 @@ def _checked(time, value):
 
 def crossings(time, value, level, edge="rise"):
     """Times at which value crosses level, by linear interpolation between samples."""
-    time, value = _checked(time, value)
+    time, value = checked(time, value)
     above = value >= level
     if edge == "rise":
         index = np.flatnonzero(~above[:-1] & above[1:])
@@ -103,7 +104,7 @@ def mean_power(time, current, volts, start, stop):
     current is the ngspice branch current of the supply's source, which is negative while the
     source delivers power, so its sign is turned here.
     """
-    time, current = _checked(time, current)
+    time, current = checked(time, current)
     if not time[0] <= start < stop <= time[-1]:
         raise MeasureError(f"window {start:g} to {stop:g} s lies outside the run")
     grid = np.union1d(time[(time > start) & (time < stop)], [start, stop])
@@ -114,7 +115,7 @@ def mean_power(time, current, volts, start, stop):
 
 def cycle_means(time, value, starts, period):
     """Mean of value over each cycle [start, start + period], by trapezoids on the samples."""
-    time, value = _checked(time, value)
+    time, value = checked(time, value)
     means = []
     for start in np.asarray(starts, float):
         stop = start + period
@@ -146,7 +147,7 @@ def divider_counts(time, clock, output, level):
 
 def pulse_widths(time, value, level, windows):
     """Time that value spends at or above level inside each (start, stop) window."""
-    time, value = _checked(time, value)
+    time, value = checked(time, value)
     rises = list(crossings(time, value, level, "rise"))
     falls = list(crossings(time, value, level, "fall"))
     if value[0] >= level:
@@ -171,9 +172,9 @@ def step_capacitance(time, tank, current, node, step_at, before, after, cycles=8
     cycles periods from before and one from after, so that ripple at the tank's harmonics drops
     out; the steady current in each window is taken out of the charge across the step.
     """
-    time, tank = _checked(time, tank)
-    _, current = _checked(time, current)
-    _, node = _checked(time, node)
+    time, tank = checked(time, tank)
+    _, current = checked(time, current)
+    _, node = checked(time, node)
     edges = crossings(time, tank, 0.0)
     early, late = edges[edges >= before], edges[edges >= after]
     if early.size <= cycles or late.size <= cycles:
@@ -210,7 +211,7 @@ def settle_margin(time, lines, start, stop, level, period, after=None):
     minus the time since the window opened. Transitions before after, or past the last start
     edge, are not judged. Returns the margin and the name of the line that sets it.
     """
-    time, start = _checked(time, start)
+    time, start = checked(time, start)
     opens = crossings(time, start, level)
     closes = crossings(time, stop, level)
     if opens.size == 0:

@@ -40,13 +40,10 @@ def fundamental(time, value, start, period):
     The straight line from the first to the last sample of the window is taken out first, so
     that a slow drift across the period does not read as ripple.
     """
-    time, value = np.asarray(time, float), np.asarray(value, float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise SpurError("time and value must be equal one-dimensional arrays")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise SpurError("a sample is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise SpurError("time does not increase")
+    try:
+        time, value = measure.checked(time, value)
+    except measure.MeasureError as error:
+        raise SpurError(str(error)) from None
     if not (math.isfinite(period) and period > 0):
         raise SpurError(f"the period must be positive, not {period!r}")
     stop = start + period
