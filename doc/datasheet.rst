@@ -88,7 +88,7 @@ the .ac run in tests/test_coil.py.
 Block       Structure                                                         Typical figure (bench)
 ==========  ================================================================  ===================================
 refbuf      kit inv_4 and inv_16 from the 50 ohm reference                    27 ps rise, 79 ps delay (pfd)
-pfd         two kit dfrtp_1 flops, and2_1 and nor2_1 reset held by hold        368 ps output overlap (model)
+pfd         two kit dfrtp_1 flops, and2_1 and nor2_1 reset held by hold        368 ps overlap (model bench)
 cp          repeated 2/2 units with wide-swing cascodes, dump-node follower   1.34% worst mismatch (cp)
 lpf         R1 94.1 kohm xhigh_po, C1 10.15 pF MIM, hold switches to vmid      zero 167 kHz, pole 5.4 MHz (computed)
 vco         NMOS and PMOS lvt pairs, 1.35 mA tail, pfet varactors, 5-bit MIM  2.834 to 3.416 GHz (vco)
