@@ -5,6 +5,7 @@
 import math
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -17,6 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 # Relative DTC gain error that the spur sweep takes after LMS. lms_settle_us is the time
 # from which the error stays within this bound, so the spur row is read at the bound itself.
 K_ERROR_AFTER_LMS = 1e-3
+WORKERS = 3                                   # block runs beside the oscillator's
 SOURCE = "ngspice runs of the schematic blocks at this corner (bench model); noise inputs are estimates"
 
 
@@ -26,13 +28,24 @@ def cpu_seconds():
 
 def corner_parameters(setting):
     """Every block measured at the setting's corner, as a params.Corner, with the figures to print."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        return measured_corner(setting, pool)
+
+
+def measured_corner(setting, pool):
+    """corner_parameters() on the threads of pool, each block run started once its inputs are known."""
     from model import params
 
     printed = {}
 
+    # Runs that need no oscillator figure start first, beside the oscillator's
+    dtc_run = pool.submit(blocks.measure_dtc, setting)
+    divider_run = pool.submit(blocks.measure_divider, setting)
+    flop_run = pool.submit(blocks.flop_noise, setting)
+
     # Oscillator and filter
     oscillator, common = blocks.measure_oscillator(setting)
-    r1, c1, hold, _ = blocks.measure_filter(setting, oscillator.vmid)
+    filter_run = pool.submit(blocks.measure_filter, setting, oscillator.vmid)
     target = blocks.oscillator_hz(blocks.NOMINAL_RATIO)
     band = int(blocks.band_choice(oscillator.band_hz, target)[0])
     vtune = blocks.lock_vtune(oscillator.tune_v, oscillator.tune_hz[band], target)
@@ -46,11 +59,17 @@ def corner_parameters(setting):
         gains.append(oscillator.gain(used, lock))
     printed |= {"kvco_mhz_v": oscillator.gain(band, vtune) / 1e6,
                 "kvco_min_mhz_v": min(gains) / 1e6, "kvco_max_mhz_v": max(gains) / 1e6,
-                "vtune_ff": oscillator.vtune_farad * 1e15, "band_nominal": band, "vtune_lock_v": vtune,
-                "r1_kohm": r1 / 1e3, "c1_pf": c1 * 1e12}
+                "vtune_ff": oscillator.vtune_farad * 1e15, "band_nominal": band, "vtune_lock_v": vtune}
+
+    # Oscillator noise runs, the longest chain, go first
+    carrier = oscillator.frequency(band, vtune)
+    isf_run = pool.submit(blocks.measure_isf, setting, common, band, vtune, carrier)
+    pump_run = pool.submit(blocks.measure_pump, setting, vtune)
+    r1, c1, hold, _ = filter_run.result()
+    printed |= {"r1_kohm": r1 / 1e3, "c1_pf": c1 * 1e12}
 
     # Pump at the nominal lock point
-    up, down, frequency, density, _ = blocks.measure_pump(setting, vtune)
+    up, down, frequency, density, _ = pump_run.result()
     white, corner = blocks.flicker_corner(frequency, density)
     mismatch = blocks.mismatch_pct(up, down)
     printed |= {"pump_ua": up[blocks.PUMP_TRIM] * 1e6, "pump_down_ua": down[blocks.PUMP_TRIM] * 1e6,
@@ -58,9 +77,11 @@ def corner_parameters(setting):
                 "pump_noise_pa_rthz": math.sqrt(white) * 1e12, "pump_flicker_khz": corner / 1e3}
 
     # DTC, prescaler, detector and flop
-    codes, delays, _, _ = blocks.measure_dtc(setting)
+    codes, delays, _, _ = dtc_run.result()
     step, inl, last = blocks.dtc_line(codes, delays, blocks.ckpre_period(blocks.RATIOS[0]))
-    divider_delay, _ = blocks.measure_divider(setting)
+    ramp = float(np.interp(last / 2, codes, delays))
+    jitter_run = pool.submit(blocks.measure_jitter, setting, ramp)
+    divider_delay, _ = divider_run.result()
     shift = float(delays[0]) + blocks.GUESS_INVERTER - blocks.GUESS_BUFFER
     reset, buffer_delay, offset, trim_step, _ = blocks.measure_edges(setting, vtune, shift)
     printed |= {"dtc_step_ps": step * 1e12, "dtc_inl_ps": inl * 1e12, "dtc_last_code": last,
@@ -70,11 +91,9 @@ def corner_parameters(setting):
 
     # Noise, all estimates. The DTC's ramp is taken as its whole delay at the middle code in
     # use, which is longer than the ramp itself, so its jitter errs high.
-    ramp = float(np.interp(last / 2, codes, delays))
-    dtc_jitter, divider_jitter, _ = blocks.measure_jitter(setting, ramp)
-    flop_noise = blocks.flop_noise(setting)
-    carrier = oscillator.frequency(band, vtune)
-    phases, shifts, amplitude, common, _ = blocks.measure_isf(setting, common, band, vtune, carrier)
+    dtc_jitter, divider_jitter, _ = jitter_run.result()
+    flop_noise = flop_run.result()
+    phases, shifts, amplitude, common, _ = isf_run.result()
     noise_phases = np.arange(blocks.NOISE_PHASES) / blocks.NOISE_PHASES
     noise_frequency, densities, _ = blocks.measure_tank_noise(setting, band, vtune, common, amplitude, noise_phases)
     dbc = blocks.oscillator_noise(phases, shifts, noise_frequency, densities, noise_phases, carrier)

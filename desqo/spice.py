@@ -2,9 +2,11 @@
 # spice.py  ngspice runs for the command benches
 # ==============================================================================
 
+import hashlib
 import os
 import re
 import subprocess
+import threading
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -63,9 +65,15 @@ def preamble(setting, *, kit=("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_2"
     netlist = cells.read_text()
     lines = [f'.include "{setting.header}"', f'.include "{cells}"']
     extra = kit_cells(kit, netlist)
+    # Decks that run side by side in one folder can need different kit cells, so each set
+    # gets its own file, named by its content and swapped in whole.
     if extra:
-        path = setting.folder / "kit_cells.spice"
-        path.write_text(extra + "\n")
+        text = extra + "\n"
+        path = setting.folder / f"kit_cells_{hashlib.sha1(text.encode()).hexdigest()[:10]}.spice"
+        if not path.is_file() or path.read_text() != text:
+            partial = path.with_name(f"{path.name}.{os.getpid()}.{threading.get_ident()}")
+            partial.write_text(text)
+            os.replace(partial, path)
         lines.append(f'.include "{path}"')
     if top:
         lines.append(f'.include "{ROOT / "analog/desqo.spice"}"')
