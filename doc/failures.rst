@@ -453,6 +453,17 @@ schematic unless a note says otherwise.
    follows the corner, read from the LMS gain (about 320 LSB per ckpre period at slow and
    940 at fast), is the next attempt; it is not built.
 
+9.11 Model bench over its time in CI
+   The sign-off run of 483cfef stopped the model bench at fast after its 20 minutes, with the
+   oscillator's impulse run not started, so the model rows had no fast figure. The block
+   runs went one after another (about 1000 s of ngspice alone at fast) while the loop
+   bench's nine runs shared the machine. Runs that need no oscillator figure now start
+   beside the oscillator's, the impulse and pump runs start as soon as the lock point is
+   known, and the bench has 40 minutes. A make bench run at fast then took 7.7 minutes wall
+   and 561 CPU seconds for the block runs, with the figures of the earlier run. Runs side by
+   side in one folder had shared one file of kit cells, written by each deck with its own
+   set, so each set now has its own file.
+
 10. Logic
 =========
 
