@@ -22,9 +22,12 @@ module regs (
     output logic        k_write,
     output logic        trim_write,
     input  logic [15:0] k_live,
+    input  logic [9:0]  bow_live,
     input  logic [5:0]  trim_live,
     input  logic [9:0]  status
 );
+
+    logic [15:0] bow_word;
 
     // ------------------------------------------------------------------------
     // Addresses
@@ -38,6 +41,7 @@ module regs (
     localparam logic [3:0] TRIM      = 4'd5;
     localparam logic [3:0] STATUS    = 4'd6;
     localparam logic [3:0] HOLD_CODE = 4'd7;
+    localparam logic [3:0] BOW       = 4'd8;
 
     // ------------------------------------------------------------------------
     // Writes
@@ -79,6 +83,8 @@ module regs (
     // Reads
     // ------------------------------------------------------------------------
 
+    assign bow_word = {{6{bow_live[9]}}, bow_live};
+
     always_comb begin
         case (address)
             CONTROL:   rdata = {12'd0, band_override, lms_enable, integer_mode, start};
@@ -89,6 +95,7 @@ module regs (
             TRIM:      rdata = {10'd0, trim_live};
             STATUS:    rdata = {6'd0, status};
             HOLD_CODE: rdata = {6'd0, hold_code};
+            BOW:       rdata = bow_word;
             default:   rdata = '0;
         endcase
     end

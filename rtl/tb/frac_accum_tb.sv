@@ -10,11 +10,13 @@ module frac_accum_tb;
     logic        rst_n = 1'b0;
     logic [15:0] frac = '0;
     logic [15:0] k = '0;
+    logic signed [9:0] bow = '0;
     logic        integer_mode = 1'b0;
     logic [9:0]  hold_code = '0;
     logic        mc;
     logic [9:0]  code;
     logic        residue_high;
+    logic        bow_high;
 
     int unsigned errors = 0;
     int unsigned checks = 0;
@@ -25,11 +27,13 @@ module frac_accum_tb;
         .rst_n        (rst_n),
         .frac         (frac),
         .k            (k),
+        .bow          (bow),
         .integer_mode (integer_mode),
         .hold_code    (hold_code),
         .mc           (mc),
         .code         (code),
-        .residue_high (residue_high)
+        .residue_high (residue_high),
+        .bow_high     (bow_high)
     );
 
     // 100 MHz reference clock
@@ -52,10 +56,18 @@ module frac_accum_tb;
     int unsigned expected_code;
     int unsigned expected_residue;
 
-    function automatic int unsigned rounded_code(int unsigned gain, int unsigned residue);
-        longint unsigned scaled;
-        scaled = (2 * longint'(gain) * residue + (longint'(1) << 22)) >> 23;
-        return (scaled > 1023) ? 1023 : int'(scaled);
+    // 256 r(1 - r) less about one, at the middle of the residue's 1/64 bin
+    function automatic longint bump(int unsigned residue);
+        longint distance;
+        distance = (residue >= 32768) ? (residue >> 10) - 32 : 31 - (residue >> 10);
+        return 63 - ((distance * (distance + 1)) >> 4);
+    endfunction
+
+    function automatic int unsigned rounded_code(int unsigned gain, int bow_word, int unsigned residue);
+        longint scaled;
+        scaled = (2 * longint'(gain) * residue + 512 * longint'(bow_word) * bump(residue)
+                  + (longint'(1) << 22)) >>> 23;
+        return (scaled < 0) ? 0 : (scaled > 1023) ? 1023 : int'(scaled);
     endfunction
 
     always @(posedge clk or negedge rst_n) begin
@@ -77,7 +89,7 @@ module frac_accum_tb;
 
             stage_carry   = spec_carry;
             stage_held    = spec_held;
-            stage_code    = rounded_code(k, spec_acc);
+            stage_code    = rounded_code(k, bow, spec_acc);
             stage_residue = spec_acc;
 
             spec_held = integer_mode;
@@ -100,13 +112,14 @@ module frac_accum_tb;
     task automatic check(string what, logic expected_mc, int unsigned expected_code,
                          int unsigned expected_residue);
         checks++;
-        if ((^{mc, code, residue_high}) === 1'bx || mc !== expected_mc || code !== expected_code[9:0]
-            || residue_high !== (expected_residue >= 32768)) begin
+        if ((^{mc, code, residue_high, bow_high}) === 1'bx || mc !== expected_mc || code !== expected_code[9:0]
+            || residue_high !== (expected_residue >= 32768)
+            || bow_high !== (expected_residue >= 16384 && expected_residue < 49152)) begin
             errors++;
             if (errors <= 20)
-                $display("FAIL %s at %0t: frac=%0d k=%0d mode=%b mc=%b code=%0d high=%b, expected %b %0d %0d",
-                         what, $time, frac, k, integer_mode, mc, code, residue_high, expected_mc, expected_code,
-                         expected_residue);
+                $display("FAIL %s at %0t: frac=%0d k=%0d bow=%0d mode=%b mc=%b code=%0d high=%b bow_high=%b, expected %b %0d %0d",
+                         what, $time, frac, k, bow, integer_mode, mc, code, residue_high, bow_high, expected_mc,
+                         expected_code, expected_residue);
         end
     endtask
 
@@ -138,15 +151,17 @@ module frac_accum_tb;
 
     int unsigned gains [4] = '{20480, 40960, 60160, 65535};
     int unsigned words [3] = '{40960, 16384, 63570};
+    int          bows [4] = '{0, 150, -240, 511};
 
     initial begin
         $timeformat(-9, 0, " ns", 0);
 
-        // Fractional mode from reset, every gain and word
+        // Fractional mode from reset, every gain and word, each with a bow
         foreach (gains[g]) begin
             foreach (words[w]) begin
                 @(negedge clk);
                 k = gains[g];
+                bow = 10'(bows[(g + w) % 4]);
                 frac = words[w];
                 apply_reset();
                 repeat (10) @(negedge clk);
@@ -158,12 +173,25 @@ module frac_accum_tb;
             end
         end
 
-        // Saturation at full-scale gain
+        // Saturation at full-scale gain, and at zero under the most negative bow
         @(negedge clk);
         k = 65535;
         frac = 65535;
         apply_reset();
         repeat (40) @(negedge clk);
+        k = 1000;
+        bow = -10'sd512;
+        frac = 1021;
+        repeat (200) @(negedge clk);
+
+        // Every residue bin, the bow swept over its range at a word that visits them all
+        k = 40960;
+        frac = 1021;
+        for (int b = -512; b < 512; b += 19) begin
+            bow = 10'(b);
+            repeat (70) @(negedge clk);
+        end
+        bow = '0;
 
         // Integer mode, then back to fractional from an empty accumulator
         k = 40960;
