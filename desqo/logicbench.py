@@ -92,19 +92,46 @@ def bump(acc):
 
 
 def codes(acc, k_word, bow_word=0):
-    """DTC codes as the logic computes them, rounded half up and held at both ends."""
+    """DTC codes as the logic computes them, rounded half up and held at both ends; DelayError repeats it."""
     acc = np.asarray(acc, dtype=np.int64)
     # K and bow words hold 6 fraction bits, acc 16 and bump 8
     scaled = int(k_word) * acc + 256 * int(bow_word) * bump(acc) + (1 << 21)
     return np.clip(scaled >> 22, 0, 1023)
 
 
+class DelayError:
+    """DTC delay error at the residues of one ratio, for any K and bow word.
+
+    Both figures are linear in the delays, so everything but the codes is set up once.
+    """
+
+    def __init__(self, corner, word):
+        self.acc = residues(word)
+        self.fractions = self.acc / FRAC_ONE
+        self.ckpre = PERIOD / (15 + word / FRAC_ONE)
+        self.table = np.interp(np.arange(1024), corner.dtc.codes, corner.dtc.delay_s) - corner.dtc.delay_s[0]
+        self.bump = bump(self.acc)
+        centred = self.fractions - self.fractions.mean()
+        self.slope_weights = centred / np.dot(centred, centred)
+        self.phasors = 2 * np.exp(-2j * np.pi * self.fractions) / self.acc.size
+
+    def error(self, k_word, bow_word=0):
+        """The delay at each residue's code less the residue's time, in seconds."""
+        # K and bow words hold 6 fraction bits, acc 16 and bump 8
+        scaled = int(k_word) * self.acc + 256 * int(bow_word) * self.bump + (1 << 21)
+        return self.table[np.clip(scaled >> 22, 0, 1023)] - self.fractions * self.ckpre
+
+    def gain_error_pct(self, k_word, bow_word=0):
+        return float(np.dot(self.slope_weights, self.error(k_word, bow_word)) / self.ckpre * 100)
+
+    def fundamental(self, k_word, bow_word=0):
+        return complex(np.dot(self.phasors, self.error(k_word, bow_word)))
+
+
 def delay_error(corner, word, k_word, bow_word=0):
     """Residues as fractions of a ckpre period, and the DTC delay at each one's code less the residue's time."""
-    acc = residues(word)
-    ckpre = PERIOD / (15 + word / FRAC_ONE)
-    delays = np.interp(codes(acc, k_word, bow_word), corner.dtc.codes, corner.dtc.delay_s)
-    return acc / FRAC_ONE, delays - corner.dtc.delay_s[0] - acc / FRAC_ONE * ckpre
+    found = DelayError(corner, word)
+    return found.fractions, found.error(k_word, bow_word)
 
 
 def gain_error_pct(corner, word, k_word, bow_word=0):
@@ -114,10 +141,7 @@ def gain_error_pct(corner, word, k_word, bow_word=0):
     so the figure is the slope error that the fractional spur sees. With few residues a
     K word can lie some way off the ideal K while it gives the same codes.
     """
-    fractions, error = delay_error(corner, word, k_word, bow_word)
-    ckpre = PERIOD / (15 + word / FRAC_ONE)
-    slope = np.polyfit(fractions, error, 1)[0]
-    return float(slope / ckpre * 100)
+    return DelayError(corner, word).gain_error_pct(k_word, bow_word)
 
 
 def fundamental(corner, word, k_word, bow_word=0):
@@ -126,8 +150,7 @@ def fundamental(corner, word, k_word, bow_word=0):
     A ratio's error sequence repeats with the residue, so this is the line at the frac
     word times the reference, before the loop's transfer.
     """
-    fractions, error = delay_error(corner, word, k_word, bow_word)
-    return complex(2 * np.mean(error * np.exp(-2j * np.pi * fractions)))
+    return DelayError(corner, word).fundamental(k_word, bow_word)
 
 
 # ------------------------------------------------------------------------------
@@ -184,14 +207,12 @@ def window_means(figure, changes, cycles, window=GAIN_WINDOW, bow_changes=None):
 
 def window_errors(corner, word, changes, cycles, window=GAIN_WINDOW, bow_changes=None):
     """Mean gain error in percent over each whole window of cycles, the last window ending at cycles."""
-    return window_means(lambda k_word, bow_word: gain_error_pct(corner, word, k_word, bow_word), changes, cycles,
-                        window, bow_changes)
+    return window_means(DelayError(corner, word).gain_error_pct, changes, cycles, window, bow_changes)
 
 
 def window_residuals(corner, word, changes, cycles, window=GAIN_WINDOW, bow_changes=None):
     """The delay error's fundamental in ps over each whole window, its phasors averaged as a spur sees them."""
-    means, first = window_means(lambda k_word, bow_word: fundamental(corner, word, k_word, bow_word), changes, cycles,
-                                window, bow_changes)
+    means, first = window_means(DelayError(corner, word).fundamental, changes, cycles, window, bow_changes)
     return np.abs(means) * 1e12, first
 
 
