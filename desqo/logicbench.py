@@ -84,18 +84,19 @@ def ideal_gain(corner, word):
     return gain
 
 
+LEVELS = np.array([0, 1, 2, 2, 2, 3, 3, 3, 3, 3, 3, 2, 2, 2, 1, 0])
+
+
 def bump(acc):
-    """The logic's bow regressor, about 256 r(1 - r) less one, from the top six bits of each residue word."""
-    acc = np.asarray(acc, dtype=np.int64)
-    distance = np.where(acc >= FRAC_ONE // 2, (acc >> 10) - 32, 31 - (acc >> 10))
-    return 63 - ((distance * (distance + 1)) >> 4)
+    """The logic's bow regressor, 12 r(1 - r) in four levels, by the top nibble of each residue word."""
+    return LEVELS[np.asarray(acc, dtype=np.int64) >> 12]
 
 
 def codes(acc, k_word, bow_word=0):
     """DTC codes as the logic computes them, rounded half up and held at both ends; DelayError repeats it."""
     acc = np.asarray(acc, dtype=np.int64)
-    # K and bow words hold 6 fraction bits, acc 16 and bump 8
-    scaled = int(k_word) * acc + 256 * int(bow_word) * bump(acc) + (1 << 21)
+    # K and bow words hold 6 fraction bits, acc 16 and the bow's level 4
+    scaled = int(k_word) * acc + 4096 * int(bow_word) * bump(acc) + (1 << 21)
     return np.clip(scaled >> 22, 0, 1023)
 
 
@@ -117,8 +118,7 @@ class DelayError:
 
     def error(self, k_word, bow_word=0):
         """The delay at each residue's code less the residue's time, in seconds."""
-        # K and bow words hold 6 fraction bits, acc 16 and bump 8
-        scaled = int(k_word) * self.acc + 256 * int(bow_word) * self.bump + (1 << 21)
+        scaled = int(k_word) * self.acc + 4096 * int(bow_word) * self.bump + (1 << 21)
         return self.table[np.clip(scaled >> 22, 0, 1023)] - self.fractions * self.ckpre
 
     def gain_error_pct(self, k_word, bow_word=0):

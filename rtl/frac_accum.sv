@@ -22,11 +22,16 @@ module frac_accum (
     // behind the accumulator's adder takes about 20 ns at the slow corner. mc is
     // delayed with it, which keeps mc and code from the same accumulator update.
 
+    // k holds 6 fraction bits and acc 16, so the code is the product over 2^22.
+    // The bow term enters at 2^12 in offset binary, which the constant takes out
+    // again along with adding the half that rounds the code.
+    localparam logic signed [34:0] ROUNDING = 35'sd2097152 - 35'sd8388608;
+
     logic [15:0]              acc;
     logic                     acc_carry;
     logic                     acc_held;
+    logic [11:0]              bow_offset;
     logic [7:0][17:0]         partial;
-    logic signed [17:0]       rounding;
     logic                     partial_carry;
     logic                     partial_held;
     logic                     partial_high;
@@ -36,11 +41,10 @@ module frac_accum (
     logic [8:0]               high;
     logic [8:0]               high_carried;
     logic [16:0]              sum;
-    logic [4:0]               distance;
-    logic [5:0]               bump;
+    logic [3:0]               bin_plain;
+    logic [3:0]               bin_carried;
+    logic                     nibble_carry;
     logic signed [11:0]       bow_triple;
-    logic signed [11:0]       bow_digit [3];
-    logic signed [17:0]       bow_term;
     logic signed [34:0]       product;
     logic [9:0]               code_next;
 
@@ -55,69 +59,43 @@ module frac_accum (
     // Bow term
     // ------------------------------------------------------------------------
 
-    // bump is 256 r(1 - r) less about one, from the top six residue bits, as
-    // 63 - floor(d(d + 1) / 16) with d the bin's distance from the middle. A table
-    // keeps the multiply out of the stage.
-    assign distance = acc[15] ? acc[14:10] : ~acc[14:10];
-
-    always_comb begin
-        case (distance)
-            5'd0, 5'd1, 5'd2, 5'd3: bump = 6'd63;
-            5'd4, 5'd5:             bump = 6'd62;
-            5'd6:                   bump = 6'd61;
-            5'd7:                   bump = 6'd60;
-            5'd8:                   bump = 6'd59;
-            5'd9:                   bump = 6'd58;
-            5'd10:                  bump = 6'd57;
-            5'd11:                  bump = 6'd55;
-            5'd12:                  bump = 6'd54;
-            5'd13:                  bump = 6'd52;
-            5'd14:                  bump = 6'd50;
-            5'd15:                  bump = 6'd48;
-            5'd16:                  bump = 6'd46;
-            5'd17:                  bump = 6'd44;
-            5'd18:                  bump = 6'd42;
-            5'd19:                  bump = 6'd40;
-            5'd20:                  bump = 6'd37;
-            5'd21:                  bump = 6'd35;
-            5'd22:                  bump = 6'd32;
-            5'd23:                  bump = 6'd29;
-            5'd24:                  bump = 6'd26;
-            5'd25:                  bump = 6'd23;
-            5'd26:                  bump = 6'd20;
-            5'd27:                  bump = 6'd16;
-            5'd28:                  bump = 6'd13;
-            5'd29:                  bump = 6'd9;
-            5'd30:                  bump = 6'd5;
-            default:                bump = 6'd1;
+    // The bow term is bow times a level that follows 12 r(1 - r) in sixteenths of
+    // the residue. It is formed with the accumulator update, for both top nibbles
+    // that the sum can reach, because the carry into the nibble arrives too late
+    // for a table and a multiply. The carry then picks one.
+    function automatic logic [1:0] level(logic [3:0] bin);
+        case (bin)
+            4'd0, 4'd15:                                     level = 2'd0;
+            4'd1, 4'd14:                                     level = 2'd1;
+            4'd2, 4'd3, 4'd4, 4'd11, 4'd12, 4'd13:           level = 2'd2;
+            default:                                         level = 2'd3;
         endcase
-    end
+    endfunction
 
-    // bow times bump, one digit of bump per term
-    assign bow_triple = 12'(bow) + (12'(bow) <<< 1);
+    // In offset binary, so that the term never takes the sum below zero
+    function automatic logic [11:0] bow_times(logic [1:0] factor, logic signed [11:0] single,
+                                              logic signed [11:0] triple);
+        logic signed [11:0] term;
+        case (factor)
+            2'd0:    term = '0;
+            2'd1:    term = single;
+            2'd2:    term = single <<< 1;
+            default: term = triple;
+        endcase
+        return {~term[11], term[10:0]};
+    endfunction
 
-    always_comb begin
-        for (int i = 0; i < 3; i++) begin
-            case (bump[2*i +: 2])
-                2'd0:    bow_digit[i] = '0;
-                2'd1:    bow_digit[i] = 12'(bow);
-                2'd2:    bow_digit[i] = 12'(bow) <<< 1;
-                default: bow_digit[i] = bow_triple;
-            endcase
-        end
-    end
-
-    assign bow_term = 18'(bow_digit[0]) + (18'(bow_digit[1]) <<< 2) + (18'(bow_digit[2]) <<< 4);
+    assign bin_plain    = acc[15:12] + frac[15:12];
+    assign bin_carried  = acc[15:12] + frac[15:12] + 4'd1;
+    assign bow_triple   = 12'(bow) + (12'(bow) <<< 1);
+    assign nibble_carry = sum[12] ^ acc[12] ^ frac[12];
 
     // ------------------------------------------------------------------------
     // Code
     // ------------------------------------------------------------------------
 
-    // k holds 6 fraction bits and acc 16, so the code is the product over 2^22.
-    // bow holds 6 fraction bits and bump 8, so its term enters at 2^8, in the
-    // same register as the half that rounds the code.
     always_comb begin
-        product = 35'(rounding) <<< 8;
+        product = ROUNDING;
         for (int i = 0; i < 8; i++)
             product = product + (35'(partial[i]) << (2 * i));
     end
@@ -131,8 +109,8 @@ module frac_accum (
             acc              <= '0;
             acc_carry        <= 1'b1;
             acc_held         <= 1'b0;
+            bow_offset       <= 12'h800;
             partial          <= '0;
-            rounding         <= 18'sd8192;
             partial_carry    <= 1'b1;
             partial_held     <= 1'b0;
             partial_high     <= 1'b0;
@@ -142,16 +120,20 @@ module frac_accum (
             residue_high     <= 1'b0;
             bow_high         <= 1'b0;
         end else begin
-            // Accumulator
-            acc       <= integer_mode ? 16'd0 : sum[15:0];
-            acc_carry <= integer_mode | sum[16];
-            acc_held  <= integer_mode;
+            // Accumulator, and the bow term of both nibbles it can reach
+            acc         <= integer_mode ? 16'd0 : sum[15:0];
+            acc_carry   <= integer_mode | sum[16];
+            acc_held    <= integer_mode;
+            bow_offset  <= nibble_carry ? bow_times(level(bin_carried), 12'(bow), bow_triple)
+                                        : bow_times(level(bin_plain), 12'(bow), bow_triple);
 
             // Partial products, one per residue bit pair, which leaves the
-            // multiply's adder tree mostly to the next edge at the slow corner
+            // multiply's adder tree mostly to the next edge at the slow corner.
+            // The bow term rides on the pair at 2^12, whose sum stays below
+            // 3 x 65535 + 4095, inside 18 bits.
             for (int i = 0; i < 8; i++)
-                partial[i] <= (acc[2*i] ? 18'(k) : 18'd0) + (acc[2*i+1] ? 18'(k) << 1 : 18'd0);
-            rounding         <= 18'sd8192 + bow_term;
+                partial[i] <= (acc[2*i] ? 18'(k) : 18'd0) + (acc[2*i+1] ? 18'(k) << 1 : 18'd0)
+                              + ((i == 6) ? 18'(bow_offset) : 18'd0);
             partial_carry    <= acc_carry;
             partial_held     <= acc_held;
             partial_high     <= acc[15];

@@ -62,11 +62,11 @@ def bowed_corner(bow_s, codes_used):
 
 
 def test_bump_follows_the_parabola():
-    assert bench.bump(32768) == 63
-    assert bench.bump(0) == 1 and bench.bump(65535) == 1
+    assert bench.bump(32768) == 3
+    assert bench.bump(0) == 0 and bench.bump(65535) == 0
     acc = np.arange(0, 65536, 97)
-    middle = (acc // 1024 + 0.5) / 64
-    assert np.all(np.abs(bench.bump(acc) - (256 * middle * (1 - middle) - 1)) <= 1)
+    middle = (acc // 4096 + 0.5) / 16
+    assert np.all(np.abs(bench.bump(acc) - 12 * middle * (1 - middle)) <= 0.5)
     # Symmetric about the middle of the range
     assert np.array_equal(bench.bump(acc), bench.bump(65535 - acc))
 
@@ -74,11 +74,11 @@ def test_bump_follows_the_parabola():
 def test_codes_round_and_hold_as_the_logic_does():
     acc = np.array([0, 16384, 32768, 49152])
     assert list(bench.codes(acc, 40960)) == [0, 160, 320, 480]
-    # 8 LSB of bow adds 8 x 63/256 = 1.97 LSB at r = 1/2, and 8 x 48/256 = 1.5 at 1/4
-    assert list(bench.codes(acc, 0, 512)) == [0, 2, 2, 1]
-    assert list(bench.codes(acc, 40960, -512)) == [0, 159, 318, 479]
+    # 8 LSB of bow adds 8 x 3/16 = 1.5 LSB at r = 1/2, and 8 x 2/16 = 1 at 1/4 and 3/4
+    assert list(bench.codes(acc, 0, 512)) == [0, 1, 2, 1]
+    assert list(bench.codes(acc, 40960, -512)) == [0, 159, 319, 479]
     assert bench.codes(65535, 65535)[()] == 1023
-    assert bench.codes(1024, 64, -512)[()] == 0
+    assert bench.codes(8192, 64, -512)[()] == 0
 
 
 def test_fundamental_of_a_gain_error():
@@ -100,7 +100,8 @@ def test_bow_word_removes_the_bow_it_matches():
     k_word = round(ideal * 64)
     # r(1 - r) has a fundamental of 1 / pi^2
     assert abs(bench.fundamental(corner, word, k_word)) == pytest.approx(5e-12 / np.pi ** 2, rel=0.05)
-    cancel = round(-5e-12 / STEP * 64)
+    # The levels are 12 r(1 - r), and a bow word's LSB is 1/16 of a level
+    cancel = round(-5e-12 / STEP * 64 * 16 / 12)
     assert abs(bench.fundamental(corner, word, k_word, cancel)) < 0.1e-12
     # The opposite bow doubles it
     assert abs(bench.fundamental(corner, word, k_word, -cancel)) == pytest.approx(2 * 5e-12 / np.pi ** 2, rel=0.1)
@@ -144,7 +145,7 @@ def test_residual_windows_take_the_bow_trace():
     ideal = PERIOD / 15.97 / STEP
     corner = bowed_corner(5e-12, ideal)
     k_word = round(ideal * 64)
-    cancel = round(-5e-12 / STEP * 64)
+    cancel = round(-5e-12 / STEP * 64 * 16 / 12)
     cycles = 3999
     bows = [(0, 0), (2000, cancel)]
     residuals, first = bench.window_residuals(corner, word, [(0, k_word)], cycles, window=1000, bow_changes=bows)

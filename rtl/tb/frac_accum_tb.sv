@@ -44,8 +44,10 @@ module frac_accum_tb;
     // ------------------------------------------------------------------------
 
     // The accumulator as specified, followed by the two stages that take k one
-    // edge after the update and hold_code at the output edge.
+    // edge after the update and hold_code at the output edge. bow is taken at
+    // the update.
     int unsigned spec_acc;
+    int          spec_bow;
     logic        spec_carry;
     logic        spec_held;
     logic        stage_carry;
@@ -56,16 +58,19 @@ module frac_accum_tb;
     int unsigned expected_code;
     int unsigned expected_residue;
 
-    // 256 r(1 - r) less about one, at the middle of the residue's 1/64 bin
-    function automatic longint bump(int unsigned residue);
-        longint distance;
-        distance = (residue >= 32768) ? (residue >> 10) - 32 : 31 - (residue >> 10);
-        return 63 - ((distance * (distance + 1)) >> 4);
+    // 12 r(1 - r) in four levels, by the residue's top nibble
+    function automatic longint level(int unsigned residue);
+        case (residue >> 12)
+            0, 15:                 return 0;
+            1, 14:                 return 1;
+            2, 3, 4, 11, 12, 13:   return 2;
+            default:               return 3;
+        endcase
     endfunction
 
     function automatic int unsigned rounded_code(int unsigned gain, int bow_word, int unsigned residue);
         longint scaled;
-        scaled = (2 * longint'(gain) * residue + 512 * longint'(bow_word) * bump(residue)
+        scaled = (2 * longint'(gain) * longint'(residue) + 8192 * longint'(bow_word) * level(residue)
                   + (longint'(1) << 22)) >>> 23;
         return (scaled < 0) ? 0 : (scaled > 1023) ? 1023 : int'(scaled);
     endfunction
@@ -73,6 +78,7 @@ module frac_accum_tb;
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             spec_acc         = 0;
+            spec_bow         = 0;
             spec_carry       = 1'b1;
             spec_held        = 1'b0;
             stage_carry      = 1'b1;
@@ -89,10 +95,12 @@ module frac_accum_tb;
 
             stage_carry   = spec_carry;
             stage_held    = spec_held;
-            stage_code    = rounded_code(k, bow, spec_acc);
+            stage_code    = rounded_code(k, spec_bow, spec_acc);
             stage_residue = spec_acc;
 
+            // bow is taken with the update that makes the residue, an edge before k
             spec_held = integer_mode;
+            spec_bow  = bow;
             if (integer_mode) begin
                 spec_acc   = 0;
                 spec_carry = 1'b1;
@@ -179,7 +187,7 @@ module frac_accum_tb;
         frac = 65535;
         apply_reset();
         repeat (40) @(negedge clk);
-        k = 1000;
+        k = 64;
         bow = -10'sd512;
         frac = 1021;
         repeat (200) @(negedge clk);
