@@ -53,10 +53,11 @@ module dtc_lms (
     logic        k_done;
     logic        k_saturated;
 
-    logic [1:0]        bow_gear;
-    logic signed [10:0] bow_step;
-    logic [11:0]       bow_last_update;
-    logic signed [10:0] bow_next;
+    logic [1:0]         bow_gear;
+    logic signed [11:0] bow_fine;
+    logic signed [12:0] bow_step;
+    logic [11:0]        bow_last_update;
+    logic signed [12:0] bow_next;
     logic [11:0]       bow_updates;
     logic              bow_done;
     logic              bow_saturated;
@@ -154,25 +155,28 @@ module dtc_lms (
     // Bow update
     // ------------------------------------------------------------------------
 
-    // Gear steps in bow words (1/64 LSB at r(1 - r) = 1/4), and the last update
-    // of each gear. The bow waits for the gain's first gear to end. While k is far
-    // off, the sign of its ramp error correlates with the bow's sign as well, and
-    // a bow that moved with it saturated within 70 cycles from a k 30% low.
+    // Gear steps in quarters of a bow word (1/256 LSB), and the last update of
+    // each gear. The last step is a quarter word, because the bow's pull on the
+    // flop's sign is weak and its wander grows with the step. The
+    // bow waits for the gain's first two gears to end. While k is far off, the
+    // sign of its ramp error correlates with the bow's sign as well, and a bow
+    // that moved with it saturated within 70 cycles from a k 30% low.
     always_comb begin
         case (bow_gear)
-            2'd0:    begin bow_step = 11'sd8; bow_last_update = 12'd511;  end
-            2'd1:    begin bow_step = 11'sd4; bow_last_update = 12'd1023; end
-            2'd2:    begin bow_step = 11'sd2; bow_last_update = 12'd2047; end
-            default: begin bow_step = 11'sd1; bow_last_update = 12'd4095; end
+            2'd0:    begin bow_step = 13'sd16; bow_last_update = 12'd511;  end
+            2'd1:    begin bow_step = 13'sd8;  bow_last_update = 12'd1023; end
+            2'd2:    begin bow_step = 13'sd4;  bow_last_update = 12'd1023; end
+            default: begin bow_step = 13'sd1;  bow_last_update = 12'd4095; end
         endcase
     end
 
     assign bow_raise = (early == bow_above);
-    assign bow_next  = bow_raise ? 11'(bow) + bow_step : 11'(bow) - bow_step;
+    assign bow_next  = bow_raise ? 13'(bow_fine) + bow_step : 13'(bow_fine) - bow_step;
+    assign bow       = bow_fine[11:2];
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            bow           <= '0;
+            bow_fine      <= '0;
             bow_gear      <= '0;
             bow_updates   <= '0;
             bow_done      <= 1'b0;
@@ -182,16 +186,16 @@ module dtc_lms (
             bow_updates   <= '0;
             bow_done      <= 1'b0;
             bow_saturated <= 1'b0;
-        end else if (run && !saturated && !load && gear != 2'd0) begin
+        end else if (run && !saturated && !load && gear[1]) begin
             // The bow saturates at plus or minus 8 LSB, like the gain at its ends
-            if (bow_next > 11'sd511) begin
-                bow           <= 10'sd511;
+            if (bow_next > 13'sd2047) begin
+                bow_fine      <= 12'sd2047;
                 bow_saturated <= 1'b1;
-            end else if (bow_next < -11'sd512) begin
-                bow           <= -10'sd512;
+            end else if (bow_next < -13'sd2048) begin
+                bow_fine      <= -12'sd2048;
                 bow_saturated <= 1'b1;
             end else begin
-                bow <= 10'(bow_next);
+                bow_fine <= 12'(bow_next);
             end
 
             if (bow_updates != bow_last_update) begin
