@@ -84,20 +84,20 @@ def ideal_gain(corner, word):
     return gain
 
 
-LEVELS = np.array([0, 1, 2, 2, 2, 3, 3, 3, 3, 3, 3, 2, 2, 2, 1, 0])
+DIPS = np.array([3, 2, 1, 1, 1, 0, 0, 0, 0, 0, 0, 1, 1, 1, 2, 3])
 
 
-def bump(acc):
-    """The logic's bow regressor, 12 r(1 - r) in four levels, by the top nibble of each residue word."""
-    return LEVELS[np.asarray(acc, dtype=np.int64) >> 12]
+def dip(acc):
+    """The logic's bow regressor, 3 less 12 r(1 - r) in four levels, by the top nibble of each residue word."""
+    return DIPS[np.asarray(acc, dtype=np.int64) >> 12]
 
 
 def codes(acc, k_word, bow_word=0):
-    """DTC codes as the logic computes them, rounded half up and held at both ends; DelayError repeats it."""
+    """DTC codes as the logic computes them, rounded half up and held at the top; DelayError repeats it."""
     acc = np.asarray(acc, dtype=np.int64)
-    # K and bow words hold 6 fraction bits, acc 16 and the bow's level 4
-    scaled = int(k_word) * acc + 4096 * int(bow_word) * bump(acc) + (1 << 21)
-    return np.clip(scaled >> 22, 0, 1023)
+    # K and bow words hold 6 fraction bits, acc 16 and the dip 4
+    scaled = int(k_word) * acc + 4096 * int(bow_word) * dip(acc) + (1 << 21)
+    return np.minimum(scaled >> 22, 1023)
 
 
 class DelayError:
@@ -111,15 +111,15 @@ class DelayError:
         self.fractions = self.acc / FRAC_ONE
         self.ckpre = PERIOD / (15 + word / FRAC_ONE)
         self.table = np.interp(np.arange(1024), corner.dtc.codes, corner.dtc.delay_s) - corner.dtc.delay_s[0]
-        self.bump = bump(self.acc)
+        self.dip = dip(self.acc)
         centred = self.fractions - self.fractions.mean()
         self.slope_weights = centred / np.dot(centred, centred)
         self.phasors = 2 * np.exp(-2j * np.pi * self.fractions) / self.acc.size
 
     def error(self, k_word, bow_word=0):
         """The delay at each residue's code less the residue's time, in seconds."""
-        scaled = int(k_word) * self.acc + 4096 * int(bow_word) * self.bump + (1 << 21)
-        return self.table[np.clip(scaled >> 22, 0, 1023)] - self.fractions * self.ckpre
+        scaled = int(k_word) * self.acc + 4096 * int(bow_word) * self.dip + (1 << 21)
+        return self.table[np.minimum(scaled >> 22, 1023)] - self.fractions * self.ckpre
 
     def gain_error_pct(self, k_word, bow_word=0):
         return float(np.dot(self.slope_weights, self.error(k_word, bow_word)) / self.ckpre * 100)

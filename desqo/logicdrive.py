@@ -46,9 +46,6 @@ def decode(word):
                         ("rdata", 16), ("bow", 10)):
         fields[name] = word & ((1 << width) - 1)
         word >>= width
-    # The bow word is signed
-    if fields["bow"] >= 512:
-        fields["bow"] -= 1024
     return fields
 
 

@@ -44,7 +44,7 @@ module desqo_ctrl (
     logic [3:0]  state;
 
     logic [15:0] k;
-    logic signed [9:0] bow;
+    logic [9:0]  bow;
     logic        residue_high;
     logic        bow_high;
     logic [1:0]  gear;

@@ -16,7 +16,7 @@ module dtc_lms (
     input  logic              residue_high,
     input  logic              bow_high,
     output logic [15:0]       k,
-    output logic signed [9:0] bow,
+    output logic [9:0]        bow,
     output logic [1:0]        gear,
     output logic              done,
     output logic              saturated,
@@ -27,8 +27,8 @@ module dtc_lms (
     // the ckpre period, and the DTC delays it by k times the residue. A k that is
     // too small leaves fb early (early = 1) on large residues and late on small
     // ones, so k moves up when early agrees with the sign of the residue minus
-    // its mean. bow adds to the code in the middle of the residue range, in
-    // proportion to r(1 - r), and is trimmed the same way.
+    // its mean. bow lowers the code in the middle of the residue range against
+    // its ends, in steps that follow r(1 - r), and is trimmed the same way.
     //
     // residue_high comes out of frac_accum with the code it produced. That code is
     // applied on one refck edge and its fb edge is judged on the next. The flop
@@ -54,10 +54,11 @@ module dtc_lms (
     logic        k_saturated;
 
     logic [1:0]         bow_gear;
-    logic signed [11:0] bow_fine;
-    logic signed [12:0] bow_step;
+    logic [11:0]        bow_fine;
+    logic [11:0]        bow_step;
     logic [11:0]        bow_last_update;
-    logic signed [12:0] bow_next;
+    logic [12:0]        bow_raised;
+    logic [12:0]        bow_lowered;
     logic [11:0]       bow_updates;
     logic              bow_done;
     logic              bow_saturated;
@@ -163,16 +164,19 @@ module dtc_lms (
     // that moved with it saturated within 70 cycles from a k 30% low.
     always_comb begin
         case (bow_gear)
-            2'd0:    begin bow_step = 13'sd16; bow_last_update = 12'd511;  end
-            2'd1:    begin bow_step = 13'sd8;  bow_last_update = 12'd1023; end
-            2'd2:    begin bow_step = 13'sd4;  bow_last_update = 12'd1023; end
-            default: begin bow_step = 13'sd1;  bow_last_update = 12'd4095; end
+            2'd0:    begin bow_step = 12'd16; bow_last_update = 12'd511;  end
+            2'd1:    begin bow_step = 12'd8;  bow_last_update = 12'd1023; end
+            2'd2:    begin bow_step = 12'd4;  bow_last_update = 12'd1023; end
+            default: begin bow_step = 12'd1;  bow_last_update = 12'd4095; end
         endcase
     end
 
-    assign bow_raise = (early == bow_above);
-    assign bow_next  = bow_raise ? 13'(bow_fine) + bow_step : 13'(bow_fine) - bow_step;
-    assign bow       = bow_fine[11:2];
+    // The bow raises the codes at both ends of the residue range, so it moves
+    // up when fb is early outside the middle half or late inside it.
+    assign bow_raise   = (early != bow_above);
+    assign bow_raised  = {1'b0, bow_fine} + {1'b0, bow_step};
+    assign bow_lowered = {1'b0, bow_fine} - {1'b0, bow_step};
+    assign bow         = bow_fine[11:2];
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -187,15 +191,15 @@ module dtc_lms (
             bow_done      <= 1'b0;
             bow_saturated <= 1'b0;
         end else if (run && !saturated && !load && gear[1]) begin
-            // The bow saturates at plus or minus 8 LSB, like the gain at its ends
-            if (bow_next > 13'sd2047) begin
-                bow_fine      <= 12'sd2047;
+            // A bow past 16 LSB saturates and is reported. At zero it is held,
+            // which leaves a DTC bowed the other way as it would be without it.
+            if (bow_raise && bow_raised[12]) begin
+                bow_fine      <= 12'hFFF;
                 bow_saturated <= 1'b1;
-            end else if (bow_next < -13'sd2048) begin
-                bow_fine      <= -12'sd2048;
-                bow_saturated <= 1'b1;
+            end else if (!bow_raise && bow_lowered[12]) begin
+                bow_fine <= '0;
             end else begin
-                bow_fine <= 12'(bow_next);
+                bow_fine <= bow_raise ? bow_raised[11:0] : bow_lowered[11:0];
             end
 
             if (bow_updates != bow_last_update) begin

@@ -27,8 +27,6 @@ module regs (
     input  logic [9:0]  status
 );
 
-    logic [15:0] bow_word;
-
     // ------------------------------------------------------------------------
     // Addresses
     // ------------------------------------------------------------------------
@@ -83,8 +81,6 @@ module regs (
     // Reads
     // ------------------------------------------------------------------------
 
-    assign bow_word = {{6{bow_live[9]}}, bow_live};
-
     always_comb begin
         case (address)
             CONTROL:   rdata = {12'd0, band_override, lms_enable, integer_mode, start};
@@ -95,7 +91,7 @@ module regs (
             TRIM:      rdata = {10'd0, trim_live};
             STATUS:    rdata = {6'd0, status};
             HOLD_CODE: rdata = {6'd0, hold_code};
-            BOW:       rdata = bow_word;
+            BOW:       rdata = {6'd0, bow_live};
             default:   rdata = '0;
         endcase
     end

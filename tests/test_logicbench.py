@@ -61,24 +61,24 @@ def bowed_corner(bow_s, codes_used):
     return corner
 
 
-def test_bump_follows_the_parabola():
-    assert bench.bump(32768) == 3
-    assert bench.bump(0) == 0 and bench.bump(65535) == 0
+def test_dip_follows_the_parabola():
+    assert bench.dip(32768) == 0
+    assert bench.dip(0) == 3 and bench.dip(65535) == 3
     acc = np.arange(0, 65536, 97)
     middle = (acc // 4096 + 0.5) / 16
-    assert np.all(np.abs(bench.bump(acc) - 12 * middle * (1 - middle)) <= 0.5)
+    assert np.all(np.abs(3 - bench.dip(acc) - 12 * middle * (1 - middle)) <= 0.5)
     # Symmetric about the middle of the range
-    assert np.array_equal(bench.bump(acc), bench.bump(65535 - acc))
+    assert np.array_equal(bench.dip(acc), bench.dip(65535 - acc))
 
 
 def test_codes_round_and_hold_as_the_logic_does():
     acc = np.array([0, 16384, 32768, 49152])
     assert list(bench.codes(acc, 40960)) == [0, 160, 320, 480]
-    # 8 LSB of bow adds 8 x 3/16 = 1.5 LSB at r = 1/2, and 8 x 2/16 = 1 at 1/4 and 3/4
-    assert list(bench.codes(acc, 0, 512)) == [0, 1, 2, 1]
-    assert list(bench.codes(acc, 40960, -512)) == [0, 159, 319, 479]
+    # 8 LSB of bow adds 8 x 3/16 = 1.5 LSB at r = 0, 8 x 1/16 at 1/4 and 3/4, and none at 1/2
+    assert list(bench.codes(acc, 0, 512)) == [2, 1, 0, 1]
+    assert list(bench.codes(acc, 40960, 512)) == [2, 161, 320, 481]
     assert bench.codes(65535, 65535)[()] == 1023
-    assert bench.codes(8192, 64, -512)[()] == 0
+    assert bench.codes(65535, 65535, 1023)[()] == 1023
 
 
 def test_fundamental_of_a_gain_error():
@@ -100,11 +100,11 @@ def test_bow_word_removes_the_bow_it_matches():
     k_word = round(ideal * 64)
     # r(1 - r) has a fundamental of 1 / pi^2
     assert abs(bench.fundamental(corner, word, k_word)) == pytest.approx(5e-12 / np.pi ** 2, rel=0.05)
-    # The levels are 12 r(1 - r), and a bow word's LSB is 1/16 of a level
-    cancel = round(-5e-12 / STEP * 64 * 16 / 12)
+    # The dip falls by 12 r(1 - r), and a bow word's LSB is 1/16 of a dip step
+    cancel = round(5e-12 / STEP * 64 * 16 / 12)
     assert abs(bench.fundamental(corner, word, k_word, cancel)) < 0.1e-12
-    # The opposite bow doubles it
-    assert abs(bench.fundamental(corner, word, k_word, -cancel)) == pytest.approx(2 * 5e-12 / np.pi ** 2, rel=0.1)
+    # Half of it leaves half the bow
+    assert abs(bench.fundamental(corner, word, k_word, cancel // 2)) == pytest.approx(5e-12 / np.pi ** 2 / 2, rel=0.1)
     # A bow adds little to the slope
     assert bench.gain_error_pct(corner, word, k_word, cancel) == pytest.approx(0, abs=0.03)
 
@@ -145,7 +145,7 @@ def test_residual_windows_take_the_bow_trace():
     ideal = PERIOD / 15.97 / STEP
     corner = bowed_corner(5e-12, ideal)
     k_word = round(ideal * 64)
-    cancel = round(-5e-12 / STEP * 64 * 16 / 12)
+    cancel = round(5e-12 / STEP * 64 * 16 / 12)
     cycles = 3999
     bows = [(0, 0), (2000, cancel)]
     residuals, first = bench.window_residuals(corner, word, [(0, k_word)], cycles, window=1000, bow_changes=bows)
@@ -237,9 +237,8 @@ def test_observed_word_decodes_field_by_field():
     assert (fields["lms_done"], fields["lms_fail"], fields["mc"], fields["bias_en"]) == (0, 0, 0, 0)
 
 
-def test_bow_field_decodes_signed():
-    assert decode(1023 << 47)["bow"] == -1
-    assert decode(512 << 47)["bow"] == -512
+def test_bow_field_decodes_above_the_register():
+    assert decode(1023 << 47)["bow"] == 1023
     assert decode(511 << 47 | 7 << 31)["bow"] == 511
     assert decode(511 << 47 | 7 << 31)["rdata"] == 7
 

@@ -10,7 +10,7 @@ module frac_accum_tb;
     logic        rst_n = 1'b0;
     logic [15:0] frac = '0;
     logic [15:0] k = '0;
-    logic signed [9:0] bow = '0;
+    logic [9:0]  bow = '0;
     logic        integer_mode = 1'b0;
     logic [9:0]  hold_code = '0;
     logic        mc;
@@ -47,7 +47,7 @@ module frac_accum_tb;
     // edge after the update and hold_code at the output edge. bow is taken at
     // the update.
     int unsigned spec_acc;
-    int          spec_bow;
+    int unsigned spec_bow;
     logic        spec_carry;
     logic        spec_held;
     logic        stage_carry;
@@ -58,19 +58,19 @@ module frac_accum_tb;
     int unsigned expected_code;
     int unsigned expected_residue;
 
-    // 12 r(1 - r) in four levels, by the residue's top nibble
-    function automatic longint level(int unsigned residue);
+    // 3 less 12 r(1 - r) in four levels, by the residue's top nibble
+    function automatic longint dip(int unsigned residue);
         case (residue >> 12)
-            0, 15:                 return 0;
-            1, 14:                 return 1;
-            2, 3, 4, 11, 12, 13:   return 2;
-            default:               return 3;
+            0, 15:                 return 3;
+            1, 14:                 return 2;
+            2, 3, 4, 11, 12, 13:   return 1;
+            default:               return 0;
         endcase
     endfunction
 
-    function automatic int unsigned rounded_code(int unsigned gain, int bow_word, int unsigned residue);
+    function automatic int unsigned rounded_code(int unsigned gain, int unsigned bow_word, int unsigned residue);
         longint scaled;
-        scaled = (2 * longint'(gain) * longint'(residue) + 8192 * longint'(bow_word) * level(residue)
+        scaled = (2 * longint'(gain) * longint'(residue) + 8192 * longint'(bow_word) * dip(residue)
                   + (longint'(1) << 22)) >>> 23;
         return (scaled < 0) ? 0 : (scaled > 1023) ? 1023 : int'(scaled);
     endfunction
@@ -159,7 +159,7 @@ module frac_accum_tb;
 
     int unsigned gains [4] = '{20480, 40960, 60160, 65535};
     int unsigned words [3] = '{40960, 16384, 63570};
-    int          bows [4] = '{0, 150, -240, 511};
+    int unsigned bows [4] = '{0, 150, 600, 1023};
 
     initial begin
         $timeformat(-9, 0, " ns", 0);
@@ -181,21 +181,20 @@ module frac_accum_tb;
             end
         end
 
-        // Saturation at full-scale gain, and at zero under the most negative bow
+        // Saturation at full-scale gain, and with the largest bow on top of it
         @(negedge clk);
         k = 65535;
         frac = 65535;
         apply_reset();
         repeat (40) @(negedge clk);
-        k = 64;
-        bow = -10'sd512;
+        bow = 10'd1023;
         frac = 1021;
         repeat (200) @(negedge clk);
 
         // Every residue bin, the bow swept over its range at a word that visits them all
         k = 40960;
         frac = 1021;
-        for (int b = -512; b < 512; b += 19) begin
+        for (int b = 0; b < 1024; b += 19) begin
             bow = 10'(b);
             repeat (70) @(negedge clk);
         end
