@@ -503,6 +503,54 @@ desqo_ctrl, each about 3 s of CPU.
    count happened to be right. The search now waits for the counter to be free, and the
    bench fails any search race asked for while another runs.
 
+10.6 Bow trimmed against the mean of r(1 - r)
+   The first bow coefficient took its sign from r(1 - r) against the pattern's mean. Five of
+   eight residues lie above that mean at 15.625 and three of four at 15.25, so the flop's
+   offset drove the bow as well as the servo. In the behavioural loop at 15.625 with k
+   preset 30% low the bow ran to its end within 3 us of lock and raised lms_fail. The sign is
+   now taken against the median, r in [1/4, 3/4) (the top two residue bits differ), which
+   holds exactly half of every pattern and is orthogonal to the gain's sign.
+
+10.7 Bow dragged by the gain's first gears
+   With the median sign the same case still saturated the bow within 70 cycles, because
+   the sign of a large ramp error also correlates with the bow's sign, by where the ramp
+   crosses the flop's threshold. The bow then waited for the gain's first gear, in
+   1/16 LSB words with steps of 8, 4, 2 and 1 word. At 15.97 the residue sweeps the range
+   once in 33 cycles, so the bow's sign stays on one side for about 17 cycles, and in the
+   logic bench the bow swung by 175 words within 2 us and saturated at 8 LSB with 5% pump
+   mismatch at typical and fast. The bow now waits for the gain's first two gears, is held
+   in 1/64 LSB words with two more fraction bits, and steps by 4, 2, 1 and 1/4 word. Its
+   wander in the last gear then moved k by up to 0.1% in the behavioural loop, where the
+   DTC is straight, because any bow term has a linear part over a pattern of residues that
+   is not symmetric about 1/2. That bench now judges the slope of the codes from lms_done
+   on, which stays within 0.012% of the ideal in its four LMS cases.
+
+10.8 Bow term in the code's adder tree
+   A signed bow term from a 6-bit r(1 - r) table, added in the code's second-stage sum,
+   missed by 1.98 ns at the code register and 1.46 ns at its own in a quick synthesis
+   (yosys and abc on sky130_fd_sc_hd ss_100C_1v60 at 10 ns, no sizing, no derate), where
+   the logic without it met by 0.14 ns. The term is now a dip of four levels (3 less a
+   level that follows 12 r(1 - r), by the residue's top nibble) times the bow word. It is
+   formed with the accumulator update for both nibbles that the sum can reach, the carry
+   into the nibble picks one, and it rides on the partial product at 2^12 through one
+   carry-save row. It is never negative, so the second-stage sum is the one it was. In the
+   same flow frac_accum alone meets by -0.30 ns at the code against -0.45 ns before, and
+   the partial products by +0.28 ns against +1.68 ns. Over the whole logic the code path
+   moved between +0.19 and -2.61 ns across runs that changed only dtc_lms, so abc's
+   mapping of the flattened design is not a measure of one path. These are estimates, not
+   the flow's figures.
+
+10.9 Gain error at 15.25 from the bow
+   The logic bench left a gain error of 0.135% at typical and 0.172% at slow at 15.25,
+   against 0.1%, from K alone. The DTC's transfer curve bows by 0.72 ps at mid range over
+   the codes in use at typical and 0.71 ps at slow (model bench corner files of the same
+   CI run), and with four residues sign-sign LMS settles where the signs balance, not at
+   the least-squares gain. With the bow coefficient both corners pass, at -0.087% and
+   +0.003%, and every other LMS case of the bench passes with a gain error within 0.07%.
+   Four residues still give the codes only a few integer sets to mix, and over seeds 2
+   to 5 the figure at 15.25 spreads from -0.087% to +0.116% at typical and -0.081% to
+   -0.030% at slow, while the fundamental of the delay error stays at or below 0.6 ps.
+
 11. Logic bench around the model
 ================================
 
