@@ -5,22 +5,22 @@
 `timescale 1ns / 1ps
 
 module dtc_lms (
-    input  logic              clk,
-    input  logic              rst_n,
-    input  logic              restart,
-    input  logic              load,
-    input  logic [15:0]       load_value,
-    input  logic              run,
-    input  logic              check,
-    input  logic              early,
-    input  logic              residue_high,
-    input  logic              bow_high,
-    output logic [15:0]       k,
-    output logic [9:0]        bow,
-    output logic [1:0]        gear,
-    output logic              done,
-    output logic              saturated,
-    output logic              unbalanced
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        restart,
+    input  logic        load,
+    input  logic [15:0] load_value,
+    input  logic        run,
+    input  logic        check,
+    input  logic        early,
+    input  logic        residue_high,
+    input  logic        bow_high,
+    output logic [15:0] k,
+    output logic [9:0]  bow,
+    output logic [1:0]  gear,
+    output logic        done,
+    output logic        saturated,
+    output logic        unbalanced
 );
 
     // Sign chain. The divider edge closing a cycle is early by the residue times
@@ -53,15 +53,15 @@ module dtc_lms (
     logic        k_done;
     logic        k_saturated;
 
-    logic [1:0]         bow_gear;
-    logic [11:0]        bow_fine;
-    logic [11:0]        bow_step;
-    logic [11:0]        bow_last_update;
-    logic [12:0]        bow_raised;
-    logic [12:0]        bow_lowered;
-    logic [11:0]       bow_updates;
-    logic              bow_done;
-    logic              bow_saturated;
+    logic [1:0]  bow_gear;
+    logic [11:0] bow_fine;
+    logic [11:0] bow_step;
+    logic [11:0] bow_last_update;
+    logic [12:0] bow_raised;
+    logic [12:0] bow_lowered;
+    logic [11:0] bow_updates;
+    logic        bow_done;
+    logic        bow_saturated;
 
     logic [9:0]  decisions;
     logic [10:0] ones;
