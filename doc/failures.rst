@@ -542,10 +542,13 @@ desqo_ctrl, each about 3 s of CPU.
 
 10.9 Gain error at 15.25 from the bow
    The logic bench left a gain error of 0.135% at typical and 0.172% at slow at 15.25,
-   against 0.1%, from K alone. The DTC's transfer curve bows by 0.72 ps at mid range over
-   the codes in use at typical and 0.71 ps at slow (model bench corner files of the same
-   CI run), and with four residues sign-sign LMS settles where the signs balance, not at
-   the least-squares gain. With the bow coefficient both corners pass, at -0.087% and
+   against 0.1%, from K alone. Over the codes in use at 15.25 the DTC's transfer curve
+   bows by 0.72 ps at mid range at typical and 0.71 ps at slow, with a fundamental over
+   the residue of 0.28 and 0.29 ps (model bench corner files of the CI run at commit
+   483cfef), inside the 1 ps budget. With four residues sign-sign LMS settles where the
+   signs balance, not at the least-squares gain, and the bow moves that balance. At 15.625
+   and 15.97 the same runs left -0.020% and -0.095% at typical and -0.011% and -0.047% at
+   slow. With the bow coefficient both corners pass, at -0.087% and
    +0.003%, and every other LMS case of the bench passes with a gain error within 0.07%.
    Four residues still give the codes only a few integer sets to mix, and over seeds 2
    to 5 the figure at 15.25 spreads from -0.087% to +0.116% at typical and -0.081% to
