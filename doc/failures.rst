@@ -550,9 +550,16 @@ desqo_ctrl, each about 3 s of CPU.
    and 15.97 the same runs left -0.020% and -0.095% at typical and -0.011% and -0.047% at
    slow. With the bow coefficient both corners pass, at -0.087% and
    +0.003%, and every other LMS case of the bench passes with a gain error within 0.07%.
-   Four residues still give the codes only a few integer sets to mix, and over seeds 2
-   to 5 the figure at 15.25 spreads from -0.087% to +0.116% at typical and -0.081% to
-   -0.030% at slow, while the fundamental of the delay error stays at or below 0.6 ps.
+   The figure at 15.25 still depends on the seed. Over seeds 2 to 5 it reads -0.087% to
+   +0.116% at typical, -0.081% to -0.030% at slow and -0.121% to +0.150% at fast (misses
+   at one typical and all four fast seeds), where without the bow coefficient typical and
+   slow missed at every seed (+0.128% to +0.193%) and fast passed (-0.033% to -0.057%).
+   With four residues the codes can only take a few integer sets, and the part of their
+   rounding that alternates from residue to residue is seen by none of the gain's, the
+   bow's and the servo's signs, yet it moves a least-squares slope over four points by up
+   to 1.6 times its size. It is the line at twice the fractional offset, not the
+   fundamental, which stays at or below 0.6 ps in every run. The same spread moved
+   finding6 at 15.625 (K 30% high) to +0.124% at seed 5.
 
 11. Logic bench around the model
 ================================
