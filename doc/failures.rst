@@ -542,24 +542,25 @@ desqo_ctrl, each about 3 s of CPU.
 
 10.9 Gain error at 15.25 from the bow
    The logic bench left a gain error of 0.135% at typical and 0.172% at slow at 15.25,
-   against 0.1%, from K alone. Over the codes in use at 15.25 the DTC's transfer curve
+   against 0.1%, from K alone, and -0.020% and -0.095% at typical and -0.011% and -0.047%
+   at slow at 15.625 and 15.97. Over the codes in use at 15.25 the DTC's transfer curve
    bows by 0.72 ps at mid range at typical and 0.71 ps at slow, with a fundamental over
    the residue of 0.28 and 0.29 ps (model bench corner files of the CI run at commit
    483cfef), inside the 1 ps budget. With four residues sign-sign LMS settles where the
-   signs balance, not at the least-squares gain, and the bow moves that balance. At 15.625
-   and 15.97 the same runs left -0.020% and -0.095% at typical and -0.011% and -0.047% at
-   slow. With the bow coefficient both corners pass, at -0.087% and
-   +0.003%, and every other LMS case of the bench passes with a gain error within 0.07%.
+   signs balance, not at the least-squares gain, and the bow moves that balance. With the
+   bow coefficient 15.25 reads -0.087% at typical, +0.003% at slow and +0.033% at fast,
+   and every other LMS case of the bench passes within 0.07%.
+
    The figure at 15.25 still depends on the seed. Over seeds 2 to 5 it reads -0.087% to
    +0.116% at typical, -0.081% to -0.030% at slow and -0.121% to +0.150% at fast (misses
-   at one typical and all four fast seeds), where without the bow coefficient typical and
-   slow missed at every seed (+0.128% to +0.193%) and fast passed (-0.033% to -0.057%).
-   With four residues the codes can only take a few integer sets, and the part of their
+   at one typical and all four fast seeds). Without the bow coefficient typical and slow
+   missed at every seed (+0.128% to +0.193%) and fast passed (-0.033% to -0.057%). With
+   four residues the codes can only take a few integer sets, and the part of their
    rounding that alternates from residue to residue is seen by none of the gain's, the
-   bow's and the servo's signs, yet it moves a least-squares slope over four points by up
-   to 1.6 times its size. It is the line at twice the fractional offset, not the
-   fundamental, which stays at or below 0.6 ps in every run. The same spread moved
-   finding6 at 15.625 (K 30% high) to +0.124% at seed 5.
+   bow's and the servo's signs. An alternating error of x still moves the least-squares
+   delay over one ckpre period by 1.6 x. It makes the line at twice the fractional
+   offset, not the fundamental, which stays at or below 0.6 ps in every run. The same
+   spread took finding6 at 15.625 (K 30% high) to +0.124% at seed 5.
 
 11. Logic bench around the model
 ================================
