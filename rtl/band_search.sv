@@ -5,20 +5,20 @@
 `timescale 1ns / 1ps
 
 module band_search #(
-    parameter int TARGET = 256,
     parameter int SETTLE = 16
 ) (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic       begin_search,
-    input  logic       race_busy,
-    input  logic       race_done,
-    input  logic       race_timeout,
-    input  logic [9:0] race_count,
-    output logic       race_start,
-    output logic [4:0] band,
-    output logic       finished,
-    output logic       failed
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        begin_search,
+    input  logic [20:0] target,
+    input  logic        race_busy,
+    input  logic        race_done,
+    input  logic        race_timeout,
+    input  logic [9:0]  race_count,
+    output logic        race_start,
+    output logic [4:0]  band,
+    output logic        finished,
+    output logic        failed
 );
 
     typedef enum logic [1:0] {IDLE, SETTLING, RACING} state_t;
@@ -27,17 +27,20 @@ module band_search #(
     logic [2:0]  bit_index;
     logic        neighbour;
     logic [4:0]  first_band;
-    logic [9:0]  first_error;
+    logic [21:0] first_error;
     logic [4:0]  wait_count;
 
+    logic [21:0] measured;
     logic        fast;
-    logic [9:0]  error;
+    logic [21:0] error;
     logic [4:0]  trial_bit;
 
-    // A count above the target means the oscillator runs fast at vmid, and a set
-    // band bit adds capacitance, so a fast band keeps its bit.
-    assign fast  = (race_count >= 10'(TARGET));
-    assign error = fast ? race_count - 10'(TARGET) : 10'(TARGET) - race_count;
+    // The race runs at a modulus of 16, so target is 16 times the ratio, with
+    // 12 fraction bits. A count above it means the oscillator runs fast at vmid,
+    // and a set band bit adds capacitance, so a fast band keeps its bit.
+    assign measured  = {race_count, 12'd0};
+    assign fast      = (measured >= 22'(target));
+    assign error     = fast ? measured - 22'(target) : 22'(target) - measured;
     assign trial_bit = 5'b00001 << bit_index;
 
     always_ff @(posedge clk or negedge rst_n) begin

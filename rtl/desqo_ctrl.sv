@@ -60,6 +60,7 @@ module desqo_ctrl (
     logic [9:0]  race_count;
     logic        search_start;
     logic        lock_start;
+    logic [20:0] race_target;
     logic [4:0]  search_band;
     logic        search_finished;
     logic        search_failed;
@@ -157,10 +158,16 @@ module desqo_ctrl (
         .count     (race_count)
     );
 
+    // The modulus stays at 16 while vtune is held, so a search race expects 16
+    // times the ratio. A fractional modulus would be sampled by the divider at its
+    // own rate, not the reference's, and bias the count by up to two.
+    assign race_target = integer_mode ? 21'(256 << 12) : 21'(240 << 12) + 21'(frac);
+
     band_search search (
         .clk          (refck),
         .rst_n        (ref_rst_n),
         .begin_search (begin_search),
+        .target       (race_target),
         .race_busy    (race_busy),
         .race_done    (race_done),
         .race_timeout (race_timeout),
@@ -202,7 +209,7 @@ module desqo_ctrl (
         .rst_n        (ref_rst_n),
         .frac         (frac),
         .k            (k),
-        .integer_mode (integer_mode),
+        .integer_mode (integer_mode | hold),
         .hold_code    (hold_code),
         .mc           (mc),
         .code         (code),

@@ -295,17 +295,25 @@ module desqo_ctrl_tb;
         expect_true("band_fail after restart", band_fail && hold);
         divider_stopped = 1'b0;
 
-        // Band grid moved across one band step in 1 MHz steps against the
-        // 3.125 GHz target. A band more than one race count (12.2 MHz) off fails.
-        for (int shift = 0; shift < 19; shift++) begin
-            real miss;
-            band_shift = shift * 0.001;
-            begin_case($sformatf("band grid moved by %0d MHz", shift), 16'd40960, 16'd40960, 16'd5);
-            run_until(20.0);
-            miss = 2.0 / vmid_period(band) - 3.125;
-            $display("band %0d at %0.1f MHz from the target", band, 1000.0 * miss);
-            expect_true($sformatf("band %0d at %0.1f MHz from the target", band, 1000.0 * miss),
-                        !hold && miss < 0.0125 && miss > -0.0125);
+        // Band grid moved across one band step in 1 MHz steps, against 3.125 GHz
+        // and against 3.172 GHz, where the modulus pattern is least regular. A
+        // band more than one race count (12.5 MHz) off fails.
+        for (int index = 0; index < 2; index++) begin
+            logic [15:0] frac;
+            real         target;
+            frac   = (index == 0) ? 16'd40960 : 16'd56361;
+            target = 0.2 * (15.0 + frac / 65536.0);
+            for (int shift = 0; shift < 19; shift++) begin
+                real miss;
+                band_shift = shift * 0.001;
+                begin_case($sformatf("band grid moved by %0d MHz, target %0.3f GHz", shift, target),
+                           frac, 16'd40960, 16'd5);
+                run_until(20.0);
+                miss = 2.0 / vmid_period(band) - target;
+                $display("band %0d at %0.1f MHz from the target", band, 1000.0 * miss);
+                expect_true($sformatf("band %0d at %0.1f MHz from the target", band, 1000.0 * miss),
+                            !hold && miss < 0.0125 && miss > -0.0125);
+            end
         end
         band_shift = 0.0;
 
