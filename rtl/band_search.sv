@@ -16,6 +16,7 @@ module band_search #(
     input  logic        race_timeout,
     input  logic [9:0]  race_count,
     output logic        race_start,
+    output logic        race_long,
     output logic [4:0]  band,
     output logic        finished,
     output logic        failed
@@ -27,20 +28,28 @@ module band_search #(
     logic [2:0]  bit_index;
     logic        neighbour;
     logic [4:0]  first_band;
-    logic [21:0] first_error;
+    logic [22:0] first_error;
     logic [4:0]  wait_count;
 
-    logic [21:0] measured;
+    logic        final_pair;
+    logic [22:0] expected;
+    logic [22:0] measured;
     logic        fast;
-    logic [21:0] error;
+    logic [22:0] error;
     logic [4:0]  trial_bit;
 
     // The race runs at a modulus of 16, so target is 16 times the ratio, with
-    // 12 fraction bits. A count above it means the oscillator runs fast at vmid,
+    // 12 fraction bits, for a race of 256 cycles. The last band and its
+    // neighbour race for 384 cycles, because a count's quantum is 12.5 MHz at
+    // 256, which alone could keep a band 20 MHz off.
+    assign final_pair = (bit_index == 3'd0);
+    assign expected   = final_pair ? 23'(target) * 23'd3 : {1'b0, target, 1'b0};
+    assign measured   = {race_count, 13'd0};
+
+    // A count above the expected one means the oscillator runs fast at vmid,
     // and a set band bit adds capacitance, so a fast band keeps its bit.
-    assign measured  = {race_count, 12'd0};
-    assign fast      = (measured >= 22'(target));
-    assign error     = fast ? measured - 22'(target) : 22'(target) - measured;
+    assign fast      = (measured >= expected);
+    assign error     = fast ? measured - expected : expected - measured;
     assign trial_bit = 5'b00001 << bit_index;
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -53,10 +62,12 @@ module band_search #(
             first_error <= '0;
             wait_count  <= '0;
             race_start  <= 1'b0;
+            race_long   <= 1'b0;
             finished    <= 1'b0;
             failed      <= 1'b0;
         end else begin
             race_start <= 1'b0;
+            race_long  <= 1'b0;
 
             if (begin_search) begin
                 state      <= SETTLING;
@@ -79,6 +90,7 @@ module band_search #(
                         end else if (!race_busy) begin
                             state      <= RACING;
                             race_start <= 1'b1;
+                            race_long  <= final_pair;
                         end
                     end
 

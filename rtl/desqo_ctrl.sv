@@ -59,6 +59,7 @@ module desqo_ctrl (
     logic        race_timeout;
     logic [9:0]  race_count;
     logic        search_start;
+    logic        search_long;
     logic        lock_start;
     logic [20:0] race_target;
     logic [4:0]  search_band;
@@ -152,6 +153,7 @@ module desqo_ctrl (
         .divck     (divck),
         .div_rst_n (div_rst_n),
         .start     (race_start),
+        .long_race (search_long),
         .busy      (race_busy),
         .done      (race_done),
         .timeout   (race_timeout),
@@ -173,6 +175,7 @@ module desqo_ctrl (
         .race_timeout (race_timeout),
         .race_count   (race_count),
         .race_start   (search_start),
+        .race_long    (search_long),
         .band         (search_band),
         .finished     (search_finished),
         .failed       (search_failed)

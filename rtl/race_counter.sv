@@ -5,13 +5,15 @@
 `timescale 1ns / 1ps
 
 module race_counter #(
-    parameter int LENGTH = 256
+    parameter int LENGTH      = 256,
+    parameter int LONG_LENGTH = 384
 ) (
     input  logic       refck,
     input  logic       ref_rst_n,
     input  logic       divck,
     input  logic       div_rst_n,
     input  logic       start,
+    input  logic       long_race,
     output logic       busy,
     output logic       done,
     output logic       timeout,
@@ -29,6 +31,7 @@ module race_counter #(
     state_t     state;
     logic       run;
     logic       answered;
+    logic       long_run;
     logic [9:0] cycles;
     logic       ack;
     logic       run_div;
@@ -48,6 +51,7 @@ module race_counter #(
             state    <= IDLE;
             run      <= 1'b0;
             answered <= 1'b0;
+            long_run <= 1'b0;
             cycles   <= '0;
             done     <= 1'b0;
             timeout  <= 1'b0;
@@ -65,6 +69,7 @@ module race_counter #(
                             state <= RUN;
                         run      <= !ack;
                         answered <= 1'b0;
+                        long_run <= long_race;
                         cycles   <= '0;
                     end
                 end
@@ -87,7 +92,7 @@ module race_counter #(
                 RUN: begin
                     if (ack)
                         answered <= 1'b1;
-                    if (cycles == 10'(LENGTH - 1)) begin
+                    if (cycles == (long_run ? 10'(LONG_LENGTH - 1) : 10'(LENGTH - 1))) begin
                         state  <= DRAIN;
                         run    <= 1'b0;
                         cycles <= '0;
