@@ -35,9 +35,10 @@ GAIN_WINDOW = 1000
 FRAC_ONE = 65536
 K_ONE = 64
 
-# Control register words: start, integer mode, LMS enable
+# Control register words: start, integer mode, LMS enable, and the band override bit
 FRACTIONAL = 0b0101
 INTEGER = 0b0111
+OVERRIDE = 0b1000
 
 # The logic leaves reset through a synchroniser, so set-up writes wait a few cycles
 SETUP_CYCLE = 4
@@ -213,6 +214,17 @@ def all_cases(corners=CORNERS, sweep_step_mhz=1):
     cases.append(case("divider_stopped_typical", "typical", cycles_of(50), 15.625, ["band_fail"],
                       divider_stopped=True, seed=17))
 
+    # A band out of reach. The logic steps a band it searched toward the rail when vtune rails,
+    # and a band set by register cannot step, so it raises band_fail without ever declaring lock.
+    # The override bands are the nearest on each side whose tuning curve misses the target.
+    cases.append(case("ratio_past_reach_typical", "typical", cycles_of(200), 15.625,
+                      ["lock_after:0", "lock_after:1", "no_fail"],
+                      writes=[(change, 1, frac_word(15.85))], lock_after=[0, change], seed=18))
+    for corner in corners:
+        for side in ("fast", "slow"):
+            cases.append(case(f"band_set_past_reach_{side}_{corner}", corner, cycles_of(100), 15.625,
+                              ["band_fail", "no_lock"], override_past_reach=side, seed=19))
+
     # Design review finding 1: pump mismatch, measured reset pulse, 20 ps flop offset
     for corner in corners:
         for ratio in (15.625, 15.97, 16):
@@ -239,13 +251,34 @@ def all_cases(corners=CORNERS, sweep_step_mhz=1):
     return cases
 
 
+def band_past_reach(corner, ratio, side):
+    """The band nearest the ratio's frequency whose whole tuning curve lies on one side of it."""
+    osc = corner.oscillator
+    target = 2 * ratio * 100e6
+    missed = {}
+    for band in range(params.BANDS):
+        if side == "fast":
+            margin = osc.frequency(band, osc.tune_v[0]) - target
+        else:
+            margin = target - osc.frequency(band, osc.tune_v[-1])
+        if margin > 0:
+            missed[band] = margin
+    if not missed:
+        raise BenchError(f"{corner.name}: every band reaches {target / 1e9:.4f} GHz from the {side} side")
+    return min(missed, key=missed.get)
+
+
 def prepare(cases):
-    """Write each gain preset as a register write of the corner's ideal K."""
+    """Write each gain preset as a register write of the corner's ideal K, and each band override."""
     for item in cases:
         if "gain_preset" in item:
             corner = params.load(item["corner"])
             word = round(ideal_gain(corner, frac_word(item["ratio"])) * item["gain_preset"] * K_ONE)
             item["writes"].append((SETUP_CYCLE + 1, 3, min(word, FRAC_ONE - 1)))
+        if "override_past_reach" in item:
+            corner = params.load(item["corner"])
+            band = band_past_reach(corner, item["ratio"], item["override_past_reach"])
+            item["writes"] += [(SETUP_CYCLE + 1, 2, band), (SETUP_CYCLE + 2, 0, FRACTIONAL | OVERRIDE)]
     return cases
 
 
@@ -291,6 +324,9 @@ def judge(item, result):
                 misses.append(f"K {k_word / K_ONE:.2f} (ideal {ideal_gain(corner, word):.2f}) leaves a gain error "
                               f"of {error:.3f}% over the last {GAIN_WINDOW * CYCLE_US:g} us to "
                               f"{start_us + cycles * CYCLE_US:.0f} us")
+        elif check == "no_lock":
+            if rises(changes["lock"]):
+                misses.append(f"lock rose at cycle {rises(changes['lock'])[0]}")
         elif check in ("lms_fail", "band_fail"):
             if not rises(changes[check]):
                 misses.append(f"{check} never rose")

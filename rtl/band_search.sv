@@ -10,6 +10,8 @@ module band_search #(
     input  logic        clk,
     input  logic        rst_n,
     input  logic        begin_search,
+    input  logic        step,
+    input  logic        step_higher,
     input  logic [20:0] target,
     input  logic        race_busy,
     input  logic        race_done,
@@ -79,7 +81,13 @@ module band_search #(
                 failed     <= 1'b0;
             end else begin
                 case (state)
-                    IDLE: ;
+                    // A higher code adds capacitance and lowers the frequency
+                    IDLE: begin
+                        if (step && step_higher && band != 5'd31)
+                            band <= band + 1'b1;
+                        else if (step && !step_higher && band != 5'd0)
+                            band <= band - 1'b1;
+                    end
 
                     // Oscillator and divider settle after a band change. A lock
                     // window left running by a restart must end first, or its

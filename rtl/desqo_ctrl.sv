@@ -65,6 +65,12 @@ module desqo_ctrl (
     logic [4:0]  search_band;
     logic        search_finished;
     logic        search_failed;
+    logic        slip;
+    logic        slip_fast;
+    logic        step_blocked;
+    logic        step_band;
+    logic        step_higher;
+    logic        lock_watch;
 
     logic        begin_search;
     logic        servo_enable;
@@ -123,6 +129,9 @@ module desqo_ctrl (
         .search_failed   (search_failed),
         .servo_settled   (servo_settled),
         .servo_pinned    (servo_pinned),
+        .slip            (slip),
+        .slip_fast       (slip_fast),
+        .step_blocked    (step_blocked),
         .lock            (lock),
         .lms_done        (lms_done),
         .lms_saturated   (lms_saturated),
@@ -131,9 +140,12 @@ module desqo_ctrl (
         .hold            (hold),
         .bias_en         (bias_en),
         .begin_search    (begin_search),
+        .step_band       (step_band),
+        .step_higher     (step_higher),
         .servo_enable    (servo_enable),
         .servo_slow      (servo_slow),
         .lock_enable     (lock_enable),
+        .lock_watch      (lock_watch),
         .calibrate       (calibrate),
         .lms_run         (lms_run),
         .lms_check       (lms_check),
@@ -169,6 +181,8 @@ module desqo_ctrl (
         .clk          (refck),
         .rst_n        (ref_rst_n),
         .begin_search (begin_search),
+        .step         (step_band),
+        .step_higher  (step_higher),
         .target       (race_target),
         .race_busy    (race_busy),
         .race_done    (race_done),
@@ -185,14 +199,21 @@ module desqo_ctrl (
         .clk          (refck),
         .rst_n        (ref_rst_n),
         .enable       (lock_enable),
+        .watch        (lock_watch),
         .settled      (servo_settled),
+        .early        (early),
         .race_busy    (race_busy),
         .race_done    (race_done),
         .race_timeout (race_timeout),
         .race_count   (race_count),
         .race_start   (lock_start),
-        .lock         (lock)
+        .lock         (lock),
+        .slip         (slip),
+        .slip_fast    (slip_fast)
     );
+
+    // A band register of the user's, or the end of the bank, cannot step
+    assign step_blocked = band_override || (slip_fast ? search_band == 5'd31 : search_band == 5'd0);
 
     // ------------------------------------------------------------------------
     // Accumulator, DTC gain and flop trim

@@ -7,7 +7,9 @@
 module sequencer #(
     parameter int WAKE_CYCLES   = 64,
     parameter int SETTLE_CYCLES = 600,
-    parameter int LMS_DEADLINE  = 20000
+    parameter int LMS_DEADLINE  = 20000,
+    parameter int RETUNE_CYCLES = 32,
+    parameter int RETRIES       = 2
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -20,6 +22,9 @@ module sequencer #(
     input  logic       search_failed,
     input  logic       servo_settled,
     input  logic       servo_pinned,
+    input  logic       slip,
+    input  logic       slip_fast,
+    input  logic       step_blocked,
     input  logic       lock,
     input  logic       lms_done,
     input  logic       lms_saturated,
@@ -28,9 +33,12 @@ module sequencer #(
     output logic       hold,
     output logic       bias_en,
     output logic       begin_search,
+    output logic       step_band,
+    output logic       step_higher,
     output logic       servo_enable,
     output logic       servo_slow,
     output logic       lock_enable,
+    output logic       lock_watch,
     output logic       calibrate,
     output logic       lms_run,
     output logic       lms_check,
@@ -52,17 +60,21 @@ module sequencer #(
     localparam logic [3:0] TRACK     = 4'd7;
     localparam logic [3:0] BAND_FAIL = 4'd8;
     localparam logic [3:0] LMS_FAIL  = 4'd9;
+    localparam logic [3:0] RETUNE    = 4'd10;
 
     logic [9:0]  wait_count;
     logic [14:0] elapsed;
     logic        deadline;
     logic        lms_wanted;
     logic        calibration_fault;
+    logic [1:0]  retries;
+    logic        give_up;
 
     // A zero word leaves the residue at zero, with nothing for LMS to correlate
     assign lms_wanted        = lms_enable && !integer_mode && !frac_zero;
     assign deadline          = (elapsed == 15'(LMS_DEADLINE));
     assign calibration_fault = lms_saturated || lms_unbalanced || (lms_wanted && !lms_done && deadline);
+    assign give_up           = step_blocked || retries == 2'(RETRIES);
 
     // ------------------------------------------------------------------------
     // Transitions
@@ -74,11 +86,15 @@ module sequencer #(
             wait_count   <= '0;
             elapsed      <= '0;
             begin_search <= 1'b0;
+            step_band    <= 1'b0;
+            step_higher  <= 1'b0;
+            retries      <= '0;
             calibrate    <= 1'b0;
             lms_fail     <= 1'b0;
             band_fail    <= 1'b0;
         end else begin
             begin_search <= 1'b0;
+            step_band    <= 1'b0;
             calibrate    <= 1'b0;
 
             // Time since start, for the LMS deadline
@@ -89,12 +105,28 @@ module sequencer #(
 
             if (!start) begin
                 state <= IDLE;
+
+            // vtune railed in a settled loop: one band toward the rail, a few times.
+            // A loop railed just short of the target can fail the flop's balance
+            // check first, and is then flagged as out of reach as well.
+            end else if (slip && lock_watch) begin
+                if (give_up || state == LMS_FAIL) begin
+                    state     <= BAND_FAIL;
+                    band_fail <= 1'b1;
+                end else begin
+                    state       <= RETUNE;
+                    wait_count  <= '0;
+                    retries     <= retries + 1'b1;
+                    step_band   <= 1'b1;
+                    step_higher <= slip_fast;
+                end
             end else begin
                 case (state)
                     IDLE: begin
                         state      <= WAKE;
                         wait_count <= '0;
                         calibrate  <= 1'b1;
+                        retries    <= '0;
                         lms_fail   <= 1'b0;
                         band_fail  <= 1'b0;
                     end
@@ -167,6 +199,16 @@ module sequencer #(
                         end
                     end
 
+                    // vtune back to vmid in the new band before the loop closes
+                    RETUNE: begin
+                        if (wait_count == 10'(RETUNE_CYCLES - 1)) begin
+                            state      <= SETTLE;
+                            wait_count <= '0;
+                        end else begin
+                            wait_count <= wait_count + 1'b1;
+                        end
+                    end
+
                     BAND_FAIL, LMS_FAIL: ;
 
                     default: state <= IDLE;
@@ -186,7 +228,7 @@ module sequencer #(
             hold    <= 1'b1;
             bias_en <= 1'b0;
         end else begin
-            hold    <= (state == IDLE || state == WAKE || state == SEARCH || state == BAND_FAIL);
+            hold    <= (state == IDLE || state == WAKE || state == SEARCH || state == RETUNE || state == BAND_FAIL);
             bias_en <= (state != IDLE);
         end
     end
@@ -199,6 +241,7 @@ module sequencer #(
                         || state == LMS_FAIL);
         servo_slow   = (state == TRACK || state == LMS_FAIL);
         lock_enable  = servo_enable || state == SETTLE;
+        lock_watch   = (state == SERVO || state == LOCK || state == LMS || state == TRACK || state == LMS_FAIL);
         lms_run      = lms_wanted && (state == LMS || state == TRACK);
         lms_check    = (state == LOCK || state == LMS || state == TRACK);
     end

@@ -126,6 +126,12 @@ def test_failure_flags_are_judged_both_ways():
     assert bench.judge(quiet, result([(0, 0)], band_fail=[(0, 0), (10, 1)])) != []
 
 
+def test_no_lock_check_fails_on_any_rise():
+    item = bench.case("case", "typical", 5000, 15.625, ["no_lock"])
+    assert bench.judge(item, result([(0, 0)])) == []
+    assert bench.judge(item, result([(0, 0), (3000, 1), (3100, 0)])) != []
+
+
 def test_a_case_that_did_not_run_fails():
     item = bench.case("case", "typical", 5000, 15.625, ["lock"])
     assert bench.judge(item, {"name": "case", "error": "crashed"}) == ["did not run: crashed"]
@@ -137,6 +143,27 @@ def test_case_list_names_are_unique():
     names = [item["name"] for item in bench.all_cases()]
     assert len(names) == len(set(names))
     assert sum(name.startswith("finding4_") for name in names) == 151 * 3
+
+
+def test_band_past_reach_is_the_nearest_band_that_misses():
+    corner = params.load(bench.corner_file("typical"))
+    osc, target = corner.oscillator, 2 * 15.625 * 100e6
+    fast = bench.band_past_reach(corner, 15.625, "fast")
+    assert osc.frequency(fast, osc.tune_v[0]) > target >= osc.frequency(fast + 1, osc.tune_v[0])
+    slow = bench.band_past_reach(corner, 15.625, "slow")
+    assert osc.frequency(slow, osc.tune_v[-1]) < target <= osc.frequency(slow - 1, osc.tune_v[-1])
+    assert fast < slow
+
+
+def test_band_past_reach_fails_where_every_band_reaches():
+    corner = params.load(bench.corner_file("typical"))
+    target = 2 * 15.625 * 100e6
+    spread = [target + 100e6 * (volts - corner.oscillator.vmid) for volts in corner.oscillator.tune_v]
+    corner.oscillator.band_hz = [target] * params.BANDS
+    corner.oscillator.tune_hz = {0: spread}
+    for side in ("fast", "slow"):
+        with pytest.raises(bench.BenchError):
+            bench.band_past_reach(corner, 15.625, side)
 
 
 # ------------------------------------------------------------------------------
