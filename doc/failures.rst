@@ -526,3 +526,53 @@ with the event-driven loop of model/evloop.py, on the typical parameter set.
    K words rounds to the same codes, and LMS stops anywhere in it. The bench now judges the
    slope of the DTC delays at the codes that the logic's rounding gives, against the ckpre
    period, as a mean over 10 us windows, which is what a fractional spur sees.
+
+11.4 Parameter sets of an older oscillator
+   The corner sets of the logic bench were built from block bench figures of commit b5fc1b9,
+   typed into their generator, before the oscillator rework (a tail of 14 units, one varactor
+   well, vmid that follows the curve). The bench therefore searched bands that no longer
+   exist. tests/cases/make_corners.py now copies the parameter sets that the model bench
+   writes at each corner in a sign-off run, and each file names that run.
+
+11.5 Band search biased by the modulus pattern
+   At the fast corner with the target at 3172 MHz (finding4_3172mhz_fast, sets of commit
+   b5fc1b9) the search tried bands 16, 24, 20, 22 and 21, kept band 20 and never locked.
+   Band 20 lay 28 MHz (2.2 counts) below the target at vmid but read 256, so it was judged
+   fast. While vtune was held, the accumulator went on sending the modulus pattern of 15.86,
+   one mc a refck cycle, and the prescaler takes one mc in each of its own cycles, which are
+   about 1% longer in a slow band. It skips part of the pattern, so in a fixed band the count
+   wandered from 254 to 256 against an ideal 253.8 (the event-driven loop alone, four
+   races). The modulus is now held at 16 while vtune is held, and each count is compared
+   with 16 times the ratio, kept with 12 fraction bits. A fixed band then reads within one
+   count of its ideal. With only this change the 453 finding-4 cases on the same sets failed
+   4, all at slow, where that oscillator had 12 MHz of reach above vmid (one Icarus process,
+   368 s).
+
+11.6 Last comparison of the search at one count
+   A race of 256 cycles resolves 12.5 MHz at the oscillator, most of a band step (12.8 to
+   20.5 MHz at typical). A count model of the search in Python (random race phase, every
+   target from 3.05 to 3.20 GHz in 1 MHz steps, 100 trials each, on the model bench's band
+   frequencies; not kept in the project) kept a band up to 21.6 MHz from the target at
+   typical and 24.0 MHz at slow, which left as little as 3.2 MHz of tuning range at slow.
+   The last band and its neighbour now race 384 cycles. The same model then gives at most
+   16.5 MHz, with at least 8.0 MHz of range left, and the search takes 2.6 us longer. The
+   behavioural bench rtl/tb/desqo_ctrl_tb.sv now also moves the band grid against 3.172 GHz,
+   fails any search race in which mc leaves 1, and fails a band more than 17 MHz off, the
+   search error that the oscillator's reach rows allow for.
+
+11.7 Railed vtune left silent
+   With the band register set to a band whose tuning range misses the target (band 11, 4.3 MHz
+   short, and band 16, 16 MHz short, at typical) the logic neither declared lock nor raised a
+   flag, and after a ratio change from 15.625 to 15.85 without a restart the loop stayed
+   railed. A first version that stepped the band then declared lock for 7.9 us in a band
+   3.4 MHz short of 15.30, because a slip every three or four windows still leaves four
+   windows that count true. The lock detector now counts the windows that are off on each side
+   once the loop has settled. Two more on one side mean that vtune has railed, and the
+   sequencer holds vtune, steps the band one code toward the rail and closes the loop again,
+   at most twice. A band set by register, the end of the bank or a slip after two steps
+   raises band_fail. Lock is declared only when the last two of its four windows also hold 25 to 75%
+   of each flop sign, because a railed loop's phase runs past the flop and leaves its signs on
+   one side. After the ratio change the loop now locks in band 12, 14 us after the write. A
+   band about 1 MHz short (band 8 at slow) fails the flop's balance check first and raises
+   lms_fail at 20 us, and band_fail follows at 64 us. The bench's cases
+   band_set_past_reach_* and ratio_past_reach_typical cover these.

@@ -152,7 +152,7 @@ from a sign-off run, with assumed noise inputs, and serves the tests alone.
 ========
 
 doc/img/phase_noise_slow.png and doc/img/tuning_slow.png are drawn from
-tests/cases/model_slow.toml, which tests/cases/make_model_slow.py writes from slow-corner
-bench figures of the schematics and a tuning run of band 7 (its header names each run). Its
-noise inputs are assumed, so the phase noise plot shows the shape of the sum, not a measured
-figure. The model bench's own parameter set replaces it where one has been run at slow.
+tests/cases/model_slow.toml, the parameter set that the model bench wrote at slow in a
+sign-off run, copied by tests/cases/make_corners.py (its header names the run). Its noise
+inputs are estimates from simulated sensitivities and device noise, so the phase noise plot
+is an estimate too.
