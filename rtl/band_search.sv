@@ -12,7 +12,7 @@ module band_search #(
     input  logic        begin_search,
     input  logic        step,
     input  logic        step_higher,
-    input  logic [20:0] target,
+    input  logic [12:0] target,
     input  logic        race_busy,
     input  logic        race_done,
     input  logic        race_timeout,
@@ -30,29 +30,56 @@ module band_search #(
     logic [2:0]  bit_index;
     logic        neighbour;
     logic [4:0]  first_band;
-    logic [22:0] first_error;
+    logic [14:0] first_error;
     logic [4:0]  wait_count;
 
     logic        final_pair;
-    logic [22:0] expected;
-    logic [22:0] measured;
+    logic [14:0] expected;
+    logic [14:0] measured;
+    logic [15:0] above;
+    logic [14:0] below;
+    logic        judged;
     logic        fast;
-    logic [22:0] error;
+    logic [14:0] error;
     logic [4:0]  trial_bit;
 
-    // The race runs at a modulus of 16, so target is 16 times the ratio, with
-    // 12 fraction bits, for a race of 256 cycles. The last band and its
-    // neighbour race for 384 cycles, because a count's quantum is 12.5 MHz at
-    // 256, which alone could keep a band 20 MHz off.
-    assign final_pair = (bit_index == 3'd0);
-    assign expected   = final_pair ? 23'(target) * 23'd3 : {1'b0, target, 1'b0};
-    assign measured   = {race_count, 13'd0};
+    // ------------------------------------------------------------------------
+    // Count against the target
+    // ------------------------------------------------------------------------
 
-    // A count above the expected one means the oscillator runs fast at vmid,
-    // and a set band bit adds capacitance, so a fast band keeps its bit.
-    assign fast      = (measured >= expected);
-    assign error     = fast ? measured - expected : expected - measured;
+    // The race runs at a modulus of 16, so target is 16 times the ratio, with
+    // 4 fraction bits, for a race of 256 cycles. The last band and its
+    // neighbour race for 384 cycles, because a count's quantum is 12.5 MHz at
+    // 256 and would leave a band up to 24 MHz off. Counts carry 5 fraction bits
+    // so that both lengths compare exactly.
+    assign final_pair = (bit_index == 3'd0);
+    assign measured   = {race_count, 5'd0};
+
+    // The difference is taken a cycle after the count arrives, in both
+    // directions, which keeps one carry chain between flops.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            expected <= '0;
+            above    <= '0;
+            below    <= '0;
+            judged   <= 1'b0;
+        end else begin
+            expected <= final_pair ? 15'(target) * 15'd3 : {1'b0, target, 1'b0};
+            above    <= {1'b0, measured} - {1'b0, expected};
+            below    <= expected - measured;
+            judged   <= race_done && state == RACING;
+        end
+    end
+
+    // A count at or above the expected one means the oscillator runs fast at
+    // vmid, and a set band bit adds capacitance, so a fast band keeps its bit.
+    assign fast      = !above[15];
+    assign error     = fast ? above[14:0] : below;
     assign trial_bit = 5'b00001 << bit_index;
+
+    // ------------------------------------------------------------------------
+    // Search
+    // ------------------------------------------------------------------------
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -107,7 +134,7 @@ module band_search #(
                         if (race_timeout) begin
                             state  <= IDLE;
                             failed <= 1'b1;
-                        end else if (race_done && !neighbour) begin
+                        end else if (judged && !neighbour) begin
                             // Bisection step
                             if (bit_index != 3'd0) begin
                                 band      <= (fast ? band : band & ~trial_bit) | (trial_bit >> 1);
@@ -127,10 +154,10 @@ module band_search #(
                                     state     <= SETTLING;
                                 end
                             end
-                        end else if (race_done) begin
-                            // A tie keeps the lower code, the band above the target, so
-                            // that the loop tunes down. The oscillator's reach above vmid
-                            // is the shorter one.
+                        end else if (judged) begin
+                            // A tie keeps the lower code, the band above the target,
+                            // so that the loop tunes down, where the oscillator has
+                            // the longer reach at the slow corner.
                             if (error > first_error || (error == first_error && band > first_band))
                                 band <= first_band;
                             state    <= IDLE;

@@ -61,7 +61,7 @@ module desqo_ctrl (
     logic        search_start;
     logic        search_long;
     logic        lock_start;
-    logic [20:0] race_target;
+    logic [12:0] race_target;
     logic [4:0]  search_band;
     logic        search_finished;
     logic        search_failed;
@@ -173,9 +173,10 @@ module desqo_ctrl (
     );
 
     // The modulus stays at 16 while vtune is held, so a search race expects 16
-    // times the ratio. A fractional modulus would be sampled by the divider at its
-    // own rate, not the reference's, and bias the count by up to two.
-    assign race_target = integer_mode ? 21'(256 << 12) : 21'(240 << 12) + 21'(frac);
+    // times the ratio, here with 4 fraction bits. A fractional modulus would be
+    // sampled by the divider at its own rate, not the reference's, and bias the
+    // count by up to two.
+    assign race_target = integer_mode ? 13'd4096 : 13'd3840 + 13'(frac[15:8]);
 
     band_search search (
         .clk          (refck),
