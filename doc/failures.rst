@@ -576,3 +576,15 @@ with the event-driven loop of model/evloop.py, on the typical parameter set.
    band about 1 MHz short (band 8 at slow) fails the flop's balance check first and raises
    lms_fail at 20 us, and band_fail follows at 64 us. The bench's cases
    band_set_past_reach_* and ratio_past_reach_typical cover these.
+
+11.8 Residues that depended on the start
+   On the model bench's sets of commit 483cfef the logic of that commit missed the gain check
+   at 15.25 (+0.163% at typical, +0.181% at slow) and at 15.97 (up to -0.152% at typical),
+   and the same held for five other seeds at typical. The accumulator ran from reset with
+   the reset word and went on through the search, so at 15.25 it visited 1/8, 3/8, 5/8 and
+   7/8 (read from the logic in the bench) rather than the multiples of 1/4 from zero that a
+   ratio's word gives, which the bench and the model's spur sweep assume. LMS trimmed K for
+   codes other than those. Holding the accumulator at zero while vtune is held (note 11.5)
+   makes every ratio start from zero when the loop closes, and the same cases then read
+   +0.031%, +0.017% and -0.061%. With the accumulator running through the hold and only the
+   modulus held at 16, 15.25 read +0.12 to +0.19% again.
