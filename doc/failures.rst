@@ -542,9 +542,9 @@ with the event-driven loop of model/evloop.py, on the typical parameter set.
    one mc a refck cycle, and the prescaler takes one mc in each of its own cycles, which are
    about 1% longer in a slow band. It skips part of the pattern, so in a fixed band the count
    wandered from 254 to 256 against an ideal 253.8 (the event-driven loop alone, four
-   races). The modulus is now held at 16 while vtune is held, and each count is compared
-   with 16 times the ratio, kept with 12 fraction bits. A fixed band then reads within one
-   count of its ideal. With only this change the 453 finding-4 cases on the same sets failed
+   races). While vtune is held, frac_accum now runs in integer mode, which holds the
+   accumulator at zero and the modulus at 16, and each count is compared with 16 times the
+   ratio, kept with 4 fraction bits. A fixed band then reads within one count of its ideal. With only this change the 453 finding-4 cases on the same sets failed
    4, all at slow, where that oscillator had 12 MHz of reach above vmid (one Icarus process,
    368 s).
 
