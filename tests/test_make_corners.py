@@ -19,6 +19,10 @@ def generator():
     return module
 
 
+def arguments(run, commit="abc1234"):
+    return [part for name in ("typical", "slow", "fast") for part in ("--set", name, str(run), commit)]
+
+
 def fake_run(folder, source="ngspice runs of the schematic blocks at this corner (bench model)"):
     """A run folder whose model bench left the committed sets, under their own corner names."""
     for name in ("typical", "slow", "fast"):
@@ -35,7 +39,7 @@ def test_values_are_copied_and_the_run_is_named(tmp_path, monkeypatch):
     module = generator()
     monkeypatch.setattr(module, "HERE", tmp_path / "out")
     (tmp_path / "out").mkdir()
-    assert module.main([str(fake_run(tmp_path / "run")), "abc1234"]) == 0
+    assert module.main(arguments(fake_run(tmp_path / "run"))) == 0
 
     for index, name in enumerate(("typical", "slow", "fast")):
         written = params.load(tmp_path / "out" / f"corner_{name}.toml")
@@ -54,7 +58,17 @@ def test_a_missing_corner_fails(tmp_path, monkeypatch):
     (tmp_path / "out").mkdir()
     run = fake_run(tmp_path / "run")
     (run / "spec" / "model" / "fast" / "corner.toml").unlink()
-    assert module.main([str(run), "abc1234"]) == 1
+    assert module.main(arguments(run)) == 1
+    assert not list((tmp_path / "out").iterdir())
+
+
+def test_every_corner_must_be_given_once(tmp_path, monkeypatch):
+    module = generator()
+    monkeypatch.setattr(module, "HERE", tmp_path / "out")
+    (tmp_path / "out").mkdir()
+    run = str(fake_run(tmp_path / "run"))
+    assert module.main(arguments(run)[:8]) == 1
+    assert module.main(arguments(run) + ["--set", "slow", run, "abc1234"]) == 1
     assert not list((tmp_path / "out").iterdir())
 
 
@@ -65,11 +79,11 @@ def test_a_set_under_the_wrong_corner_or_netlist_fails(tmp_path, monkeypatch):
     run = fake_run(tmp_path / "run")
     slow = run / "spec" / "model" / "slow" / "corner.toml"
     (run / "spec" / "model" / "fast" / "corner.toml").write_text(slow.read_text())
-    assert module.main([str(run), "abc1234"]) == 1
+    assert module.main(arguments(run)) == 1
 
     other = fake_run(tmp_path / "other", source="ngspice runs of the blocks")
-    assert module.main([str(other), "abc1234"]) == 1
-    assert module.main([str(fake_run(tmp_path / "third")), "not a commit"]) == 1
+    assert module.main(arguments(other)) == 1
+    assert module.main(arguments(fake_run(tmp_path / "third"), "not a commit")) == 1
     assert not list((tmp_path / "out").iterdir())
 
 
@@ -77,4 +91,4 @@ def test_committed_sets_name_their_run():
     for name in ("typical", "slow", "fast"):
         corner = params.load(CASES / f"corner_{name}.toml")
         assert corner.name == name
-        assert corner.source.startswith(f"bench model at {name}, schematic blocks, sign-off run of commit ")
+        assert corner.source.startswith(f"bench model at {name}, schematic blocks, run of commit ")

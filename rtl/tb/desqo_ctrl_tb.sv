@@ -310,7 +310,7 @@ module desqo_ctrl_tb;
 
         // Band grid moved across one band step in 1 MHz steps, against 3.125 GHz
         // and against 3.172 GHz, where the modulus pattern is least regular. With
-        // random race phases the search keeps a band up to 16 MHz off on this
+        // random race phases the search keeps a band up to about 16 MHz off on this
         // grid, so a band more than 17 MHz off fails. That is the search error
         // that the oscillator's reach is sized for.
         for (int index = 0; index < 2; index++) begin
