@@ -555,7 +555,11 @@ with the event-driven loop of model/evloop.py, on the typical parameter set.
    frequencies; not kept in the project) kept a band up to 21.6 MHz from the target at
    typical and 24.0 MHz at slow, which left as little as 3.2 MHz of tuning range at slow.
    The last band and its neighbour now race 384 cycles. The same model then gives at most
-   16.5 MHz, with at least 8.0 MHz of range left, and the search takes 2.6 us longer. The
+   16.5 MHz, with at least 8.0 MHz of range left, and the search takes 2.6 us longer. In the
+   logic bench on the refreshed sets (the 453 finding-4 cases with three more seeds each,
+   three Icarus processes, about 280 s) the logic of commit 483cfef locked every time but
+   left as little as 4.9 MHz of range at slow (3181 MHz), and the new search leaves at least
+   10.0 MHz at slow, 19.3 MHz at typical and 12.8 MHz at fast. The
    behavioural bench rtl/tb/desqo_ctrl_tb.sv now also moves the band grid against 3.172 GHz,
    fails any search race in which mc leaves 1, and fails a band more than 17 MHz off, the
    search error that the oscillator's reach rows allow for.
