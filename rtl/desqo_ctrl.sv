@@ -229,6 +229,9 @@ module desqo_ctrl (
             early <= bbpd_q;
     end
 
+    // While vtune is held the accumulator runs in integer mode, so the search
+    // races at a modulus of 16 and every ratio starts from a zero residue, with
+    // the codes that LMS and the spur model expect, when the loop closes.
     frac_accum accumulator (
         .clk          (refck),
         .rst_n        (ref_rst_n),
