@@ -568,7 +568,8 @@ with the event-driven loop of model/evloop.py, on the typical parameter set.
    With the band register set to a band whose tuning range misses the target (band 11, 4.3 MHz
    short, and band 16, 16 MHz short, at typical) the logic neither declared lock nor raised a
    flag, and after a ratio change from 15.625 to 15.85 without a restart the loop stayed
-   railed. A first version that stepped the band then declared lock for 7.9 us in a band
+   railed. With band 8 set at slow, whose range ends 1 MHz short of 3.125 GHz, that logic
+   declared lock at 13.8 us. A first version that stepped the band then declared lock for 7.9 us in a band
    3.4 MHz short of 15.30, because a slip every three or four windows still leaves four
    windows that count true. The lock detector now counts the windows that are off on each side
    once the loop has settled. Two more on one side mean that vtune has railed, and the
