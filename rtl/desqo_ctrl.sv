@@ -61,10 +61,18 @@ module desqo_ctrl (
     logic        race_timeout;
     logic [9:0]  race_count;
     logic        search_start;
+    logic        search_long;
     logic        lock_start;
+    logic [12:0] race_target;
     logic [4:0]  search_band;
     logic        search_finished;
     logic        search_failed;
+    logic        slip;
+    logic        slip_fast;
+    logic        step_blocked;
+    logic        step_band;
+    logic        step_higher;
+    logic        lock_watch;
 
     logic        begin_search;
     logic        servo_enable;
@@ -124,6 +132,9 @@ module desqo_ctrl (
         .search_failed   (search_failed),
         .servo_settled   (servo_settled),
         .servo_pinned    (servo_pinned),
+        .slip            (slip),
+        .slip_fast       (slip_fast),
+        .step_blocked    (step_blocked),
         .lock            (lock),
         .lms_done        (lms_done),
         .lms_saturated   (lms_saturated),
@@ -132,9 +143,12 @@ module desqo_ctrl (
         .hold            (hold),
         .bias_en         (bias_en),
         .begin_search    (begin_search),
+        .step_band       (step_band),
+        .step_higher     (step_higher),
         .servo_enable    (servo_enable),
         .servo_slow      (servo_slow),
         .lock_enable     (lock_enable),
+        .lock_watch      (lock_watch),
         .calibrate       (calibrate),
         .lms_run         (lms_run),
         .lms_check       (lms_check),
@@ -154,21 +168,32 @@ module desqo_ctrl (
         .divck     (divck),
         .div_rst_n (div_rst_n),
         .start     (race_start),
+        .long_race (search_long),
         .busy      (race_busy),
         .done      (race_done),
         .timeout   (race_timeout),
         .count     (race_count)
     );
 
+    // The modulus stays at 16 while vtune is held, so a search race expects 16
+    // times the ratio, here with 4 fraction bits. A fractional modulus would be
+    // sampled by the divider at its own rate, not the reference's, and bias the
+    // count by up to two.
+    assign race_target = integer_mode ? 13'd4096 : 13'd3840 + 13'(frac[15:8]);
+
     band_search search (
         .clk          (refck),
         .rst_n        (ref_rst_n),
         .begin_search (begin_search),
+        .step         (step_band),
+        .step_higher  (step_higher),
+        .target       (race_target),
         .race_busy    (race_busy),
         .race_done    (race_done),
         .race_timeout (race_timeout),
         .race_count   (race_count),
         .race_start   (search_start),
+        .race_long    (search_long),
         .band         (search_band),
         .finished     (search_finished),
         .failed       (search_failed)
@@ -178,14 +203,21 @@ module desqo_ctrl (
         .clk          (refck),
         .rst_n        (ref_rst_n),
         .enable       (lock_enable),
+        .watch        (lock_watch),
         .settled      (servo_settled),
+        .early        (early),
         .race_busy    (race_busy),
         .race_done    (race_done),
         .race_timeout (race_timeout),
         .race_count   (race_count),
         .race_start   (lock_start),
-        .lock         (lock)
+        .lock         (lock),
+        .slip         (slip),
+        .slip_fast    (slip_fast)
     );
+
+    // A band register of the user's, or the end of the bank, cannot step
+    assign step_blocked = band_override || (slip_fast ? search_band == 5'd31 : search_band == 5'd0);
 
     // ------------------------------------------------------------------------
     // Accumulator, DTC gain and flop trim
@@ -200,13 +232,16 @@ module desqo_ctrl (
             early <= bbpd_q;
     end
 
+    // While vtune is held the accumulator runs in integer mode, so the search
+    // races at a modulus of 16 and every ratio starts from a zero residue, with
+    // the codes that LMS and the spur model expect, when the loop closes.
     frac_accum accumulator (
         .clk          (refck),
         .rst_n        (ref_rst_n),
         .frac         (frac),
         .k            (k),
         .bow          (bow),
-        .integer_mode (integer_mode),
+        .integer_mode (integer_mode | hold),
         .hold_code    (hold_code),
         .mc           (mc),
         .code         (code),
