@@ -35,7 +35,6 @@ module {top} (
         .rst_n        (inputs[0]),
         .frac         ({frac_source}),
         .k            (16'd{k}),
-        .bow          (10'd0),
         .integer_mode (1'b{integer_mode}),
         .hold_code    (10'd{hold_code}),
         .mc           (outputs[10]),

@@ -44,9 +44,7 @@ module logic_top;
     // Read by the bench
     // ------------------------------------------------------------------------
 
-    // The bow coefficient has no port, so it is read inside the logic
-    wire [9:0]  bow      = dut.bow;
-    wire [56:0] observed = {bow, reg_rdata, lock, lms_done, lms_fail, band_fail, bias_en, hold, mc,
+    wire [46:0] observed = {reg_rdata, lock, lms_done, lms_fail, band_fail, bias_en, hold, mc,
                             band, pump_trim, bbpd_trim, code};
 
     desqo_ctrl dut (.*);

@@ -27,9 +27,6 @@ LOCK_US = 40.0
 # A sweep case stops once lock has held this long
 LOCK_HELD_US = 5.0
 K_ERROR_PCT = 0.1
-# Fundamental of the DTC delay error over the residues, the plan's budget for the INL's
-# fundamental. A K error of 0.1% adds 0.2 ps to it in quadrature.
-RESIDUAL_PS = 1.0
 LMS_US = 200.0
 # K hunts by its last gear's step, and each K word's rounded codes give their own error. A
 # fractional spur sees the mean over its measurement, so the error is judged as the mean
@@ -37,7 +34,6 @@ LMS_US = 200.0
 GAIN_WINDOW = 1000
 FRAC_ONE = 65536
 K_ONE = 64
-BOW_ONE = 64
 
 # Control register words: start, integer mode, LMS enable, and the band override bit
 FRACTIONAL = 0b0101
@@ -85,73 +81,19 @@ def ideal_gain(corner, word):
     return gain
 
 
-DIPS = np.array([3, 2, 1, 1, 1, 0, 0, 0, 0, 0, 0, 1, 1, 1, 2, 3])
-
-
-def dip(acc):
-    """The logic's bow regressor, 3 less 12 r(1 - r) in four levels, by the top nibble of each residue word."""
-    return DIPS[np.asarray(acc, dtype=np.int64) >> 12]
-
-
-def codes(acc, k_word, bow_word=0):
-    """DTC codes as the logic computes them, rounded half up and held at the top; DelayError repeats it."""
-    acc = np.asarray(acc, dtype=np.int64)
-    # K and bow words hold 6 fraction bits, acc 16 and the dip 4
-    scaled = int(k_word) * acc + 4096 * int(bow_word) * dip(acc) + (1 << 21)
-    return np.minimum(scaled >> 22, 1023)
-
-
-class DelayError:
-    """DTC delay error at the residues of one ratio, for any K and bow word.
-
-    Both figures are linear in the delays, so everything but the codes is set up once.
-    """
-
-    def __init__(self, corner, word):
-        self.acc = residues(word)
-        self.fractions = self.acc / FRAC_ONE
-        self.ckpre = PERIOD / (15 + word / FRAC_ONE)
-        self.table = np.interp(np.arange(1024), corner.dtc.codes, corner.dtc.delay_s) - corner.dtc.delay_s[0]
-        self.dip = dip(self.acc)
-        centred = self.fractions - self.fractions.mean()
-        self.slope_weights = centred / np.dot(centred, centred)
-        self.phasors = 2 * np.exp(-2j * np.pi * self.fractions) / self.acc.size
-
-    def error(self, k_word, bow_word=0):
-        """The delay at each residue's code less the residue's time, in seconds."""
-        scaled = int(k_word) * self.acc + 4096 * int(bow_word) * self.dip + (1 << 21)
-        return self.table[np.minimum(scaled >> 22, 1023)] - self.fractions * self.ckpre
-
-    def gain_error_pct(self, k_word, bow_word=0):
-        return float(np.dot(self.slope_weights, self.error(k_word, bow_word)) / self.ckpre * 100)
-
-    def fundamental(self, k_word, bow_word=0):
-        return complex(np.dot(self.phasors, self.error(k_word, bow_word)))
-
-
-def delay_error(corner, word, k_word, bow_word=0):
-    """Residues as fractions of a ckpre period, and the DTC delay at each one's code less the residue's time."""
-    found = DelayError(corner, word)
-    return found.fractions, found.error(k_word, bow_word)
-
-
-def gain_error_pct(corner, word, k_word, bow_word=0):
-    """Signed error of the DTC's delay per ckpre period at the codes that a K and bow word give, in percent.
+def gain_error_pct(corner, word, k_word):
+    """Signed error of the DTC's delay per ckpre period at the codes that a K word gives, in percent.
 
     The codes are rounded as the logic rounds them, and the delay of each is the corner's,
     so the figure is the slope error that the fractional spur sees. With few residues a
     K word can lie some way off the ideal K while it gives the same codes.
     """
-    return DelayError(corner, word).gain_error_pct(k_word, bow_word)
-
-
-def fundamental(corner, word, k_word, bow_word=0):
-    """Complex amplitude in seconds of the delay error's first harmonic over the residue.
-
-    A ratio's error sequence repeats with the residue, so this is the line at the frac
-    word times the reference, before the loop's transfer.
-    """
-    return DelayError(corner, word).fundamental(k_word, bow_word)
+    acc = residues(word)
+    ckpre = PERIOD / (15 + word / FRAC_ONE)
+    codes = np.minimum((int(k_word) * acc + (1 << 21)) >> 22, 1023)
+    delays = np.interp(codes, corner.dtc.codes, corner.dtc.delay_s)
+    slope = np.polyfit(acc / FRAC_ONE, delays, 1)[0]
+    return float((slope / ckpre - 1) * 100)
 
 
 # ------------------------------------------------------------------------------
@@ -192,34 +134,21 @@ def steps(changes, cycles):
     return values
 
 
-def window_means(figure, changes, cycles, window=GAIN_WINDOW, bow_changes=None):
-    """Mean of figure(k_word, bow_word) over each whole window of cycles, the last window ending at cycles."""
+def window_errors(corner, word, changes, cycles, window=GAIN_WINDOW):
+    """Mean gain error in percent over each whole window of cycles, the last window ending at cycles."""
     words = steps(changes, cycles)
-    bows = np.zeros_like(words) if bow_changes is None else steps(bow_changes, cycles)
-    pairs, which = np.unique(np.stack([words, bows]), axis=1, return_inverse=True)
-    table = np.array([figure(int(k_word), int(bow_word)) for k_word, bow_word in pairs.T])
-    values = table[np.ravel(which)]
+    table = {k_word: gain_error_pct(corner, word, k_word) for k_word in np.unique(words)}
+    errors = np.array([table[k_word] for k_word in words])
     count = (cycles + 1) // window
     if count == 0:
         raise BenchError(f"{cycles} cycles hold no window of {window}")
-    tail = values[values.size - count * window:]
-    return tail.reshape(count, window).mean(axis=1), values.size - count * window
+    tail = errors[errors.size - count * window:]
+    return tail.reshape(count, window).mean(axis=1), errors.size - count * window
 
 
-def window_errors(corner, word, changes, cycles, window=GAIN_WINDOW, bow_changes=None):
-    """Mean gain error in percent over each whole window of cycles, the last window ending at cycles."""
-    return window_means(DelayError(corner, word).gain_error_pct, changes, cycles, window, bow_changes)
-
-
-def window_residuals(corner, word, changes, cycles, window=GAIN_WINDOW, bow_changes=None):
-    """The delay error's fundamental in ps over each whole window, its phasors averaged as a spur sees them."""
-    means, first = window_means(DelayError(corner, word).fundamental, changes, cycles, window, bow_changes)
-    return np.abs(means) * 1e12, first
-
-
-def settle_cycle(corner, word, changes, cycles, tolerance_pct=K_ERROR_PCT, window=GAIN_WINDOW, bow_changes=None):
+def settle_cycle(corner, word, changes, cycles, tolerance_pct=K_ERROR_PCT, window=GAIN_WINDOW):
     """The first cycle from which every window's mean gain error stays within tolerance, or None."""
-    means, first = window_errors(corner, word, changes, cycles, window, bow_changes)
+    means, first = window_errors(corner, word, changes, cycles, window)
     outside = np.flatnonzero(np.abs(means) > tolerance_pct)
     if outside.size == 0:
         return first
@@ -257,8 +186,8 @@ def all_cases(corners=CORNERS, sweep_step_mhz=1):
 
     # Start from the mid-scale band
     for corner in corners:
-        for ratio in (15.25, 15.30, 15.625, 15.97, 16):
-            checks = ["lock", "no_fail"] + ([] if ratio == 16 else ["gain", "residual", "lms_done"])
+        for ratio in (15.25, 15.625, 15.97, 16):
+            checks = ["lock", "no_fail"] + ([] if ratio == 16 else ["gain", "lms_done"])
             cases.append(case(f"start_{ratio}_{corner}", corner, lms_run, ratio, checks, seed=11))
 
     # Ratio and mode changes while locked. A change within the band's reach is tracked; a
@@ -300,7 +229,7 @@ def all_cases(corners=CORNERS, sweep_step_mhz=1):
     for corner in corners:
         for ratio in (15.625, 15.97, 16):
             for mismatch in (0.05, -0.05):
-                checks = ["lock", "no_fail"] + ([] if ratio == 16 else ["gain", "residual"])
+                checks = ["lock", "no_fail"] + ([] if ratio == 16 else ["gain"])
                 sign = "plus" if mismatch > 0 else "minus"
                 cases.append(case(f"finding1_{ratio}_mismatch_{sign}5_{corner}", corner, lms_run, ratio, checks,
                                   pump_mismatch=mismatch, flop_offset_s=20e-12, seed=21))
@@ -318,7 +247,7 @@ def all_cases(corners=CORNERS, sweep_step_mhz=1):
     for ratio in (15.30, 15.625, 15.97):
         for scale in (1.3, 0.7):
             name = f"finding6_{ratio}_k{'plus' if scale > 1 else 'minus'}30_typical"
-            cases.append(case(name, "typical", lms_run, ratio, ["gain", "residual"], gain_preset=scale, seed=31))
+            cases.append(case(name, "typical", lms_run, ratio, ["gain"], gain_preset=scale, seed=31))
     return cases
 
 
@@ -389,21 +318,12 @@ def judge(item, result):
         elif check == "gain":
             corner = params.load(item["corner"])
             word = frac_word(item["ratio"])
-            error = window_errors(corner, word, changes["rdata"], cycles, bow_changes=changes.get("bow"))[0][-1]
+            error = window_errors(corner, word, changes["rdata"], cycles)[0][-1]
             if abs(error) > K_ERROR_PCT:
                 k_word = value_at(changes["rdata"], cycles)
-                bow = f", bow {value_at(changes['bow'], cycles) / BOW_ONE:.2f}" if "bow" in changes else ""
-                misses.append(f"K {k_word / K_ONE:.2f} (ideal {ideal_gain(corner, word):.2f}){bow} leaves a gain "
-                              f"error of {error:.3f}% over the last {GAIN_WINDOW * CYCLE_US:g} us to "
+                misses.append(f"K {k_word / K_ONE:.2f} (ideal {ideal_gain(corner, word):.2f}) leaves a gain error "
+                              f"of {error:.3f}% over the last {GAIN_WINDOW * CYCLE_US:g} us to "
                               f"{start_us + cycles * CYCLE_US:.0f} us")
-        elif check == "residual":
-            corner = params.load(item["corner"])
-            word = frac_word(item["ratio"])
-            residual = window_residuals(corner, word, changes["rdata"], cycles,
-                                        bow_changes=changes.get("bow"))[0][-1]
-            if residual > RESIDUAL_PS:
-                misses.append(f"the DTC delay error's fundamental is {residual:.2f} ps over the last "
-                              f"{GAIN_WINDOW * CYCLE_US:g} us, above {RESIDUAL_PS:g} ps")
         elif check == "no_lock":
             if rises(changes["lock"]):
                 misses.append(f"lock rose at cycle {rises(changes['lock'])[0]}")

@@ -573,6 +573,16 @@ desqo_ctrl, each about 3 s of CPU.
    offset, not the fundamental, which stays at or below 0.6 ps in every run. The same
    spread took finding6 at 15.625 (K 30% high) to +0.124% at seed 5.
 
+10.10 Bow coefficient removed
+   With the band search's start from a zero residue (note 11.8) and its last pair raced for
+   512 cycles, the logic bench with the bow coefficient failed start_15.25_typical at
+   +0.164% (K 630.47 against 628.79, bow 2.66 LSB; 506 cases, 516 CPU s), while the same
+   logic without the coefficient passed every LMS case. The DTC's bow has a fundamental of
+   0.19 to 0.29 ps over the residues (note 10.9), inside the 1 ps that the fractional spur's
+   budget gives the INL, where the plan asks for a second coefficient only above it. The
+   coefficient also took 12% more cell area and moved the code path's slack the wrong way
+   (note 10.8). It was taken out, and the notes above stay as the record.
+
 11. Logic bench around the model
 ================================
 

@@ -44,11 +44,10 @@ def lock_times(corner_path, folder=None, seed=41):
         figures["lock_us"] = start_us + held * logicbench.CYCLE_US
 
     word = logicbench.frac_word(RATIO)
-    bows = changes.get("bow")
-    settled = logicbench.settle_cycle(corner, word, changes["rdata"], cycles, bow_changes=bows)
+    settled = logicbench.settle_cycle(corner, word, changes["rdata"], cycles)
     done = logicbench.held_from(changes["lms_done"], cycles)
     if settled is None:
-        final = logicbench.window_errors(corner, word, changes["rdata"], cycles, bow_changes=bows)[0][-1]
+        final = logicbench.window_errors(corner, word, changes["rdata"], cycles)[0][-1]
         figures["misses"].append(f"the DTC gain error is {final:.3f}% over the last window, not within 0.1% "
                                  f"by {RUN_US:g} us")
     elif done is None:

@@ -44,9 +44,7 @@ module desqo_ctrl (
     logic [3:0]  state;
 
     logic [15:0] k;
-    logic [9:0]  bow;
     logic        residue_high;
-    logic        bow_high;
     logic [1:0]  gear;
     logic        lms_saturated;
     logic        lms_unbalanced;
@@ -111,7 +109,6 @@ module desqo_ctrl (
         .k_write       (k_write),
         .trim_write    (trim_write),
         .k_live        (k),
-        .bow_live      (bow),
         .trim_live     (bbpd_trim),
         .status        ({gear, state, band_fail, lms_fail, lms_done, lock})
     );
@@ -240,32 +237,28 @@ module desqo_ctrl (
         .rst_n        (ref_rst_n),
         .frac         (frac),
         .k            (k),
-        .bow          (bow),
         .integer_mode (integer_mode | hold),
         .hold_code    (hold_code),
         .mc           (mc),
         .code         (code),
-        .residue_high (residue_high),
-        .bow_high     (bow_high)
+        .residue_high (residue_high)
     );
 
     dtc_lms lms (
-        .clk          (refck),
-        .rst_n        (ref_rst_n),
-        .restart      (calibrate),
-        .load         (k_write),
-        .load_value   (reg_wdata),
-        .run          (lms_run),
-        .check        (lms_check),
-        .early        (early),
+        .clk        (refck),
+        .rst_n      (ref_rst_n),
+        .restart    (calibrate),
+        .load       (k_write),
+        .load_value (reg_wdata),
+        .run        (lms_run),
+        .check      (lms_check),
+        .early      (early),
         .residue_high (residue_high),
-        .bow_high     (bow_high),
-        .k            (k),
-        .bow          (bow),
-        .gear         (gear),
-        .done         (lms_done),
-        .saturated    (lms_saturated),
-        .unbalanced   (lms_unbalanced)
+        .k          (k),
+        .gear       (gear),
+        .done       (lms_done),
+        .saturated  (lms_saturated),
+        .unbalanced (lms_unbalanced)
     );
 
     offset_servo servo (

@@ -22,7 +22,6 @@ module regs (
     output logic        k_write,
     output logic        trim_write,
     input  logic [15:0] k_live,
-    input  logic [9:0]  bow_live,
     input  logic [5:0]  trim_live,
     input  logic [9:0]  status
 );
@@ -39,7 +38,6 @@ module regs (
     localparam logic [3:0] TRIM      = 4'd5;
     localparam logic [3:0] STATUS    = 4'd6;
     localparam logic [3:0] HOLD_CODE = 4'd7;
-    localparam logic [3:0] BOW       = 4'd8;
 
     // ------------------------------------------------------------------------
     // Writes
@@ -91,7 +89,6 @@ module regs (
             TRIM:      rdata = {10'd0, trim_live};
             STATUS:    rdata = {6'd0, status};
             HOLD_CODE: rdata = {6'd0, hold_code};
-            BOW:       rdata = {6'd0, bow_live};
             default:   rdata = '0;
         endcase
     end

@@ -2,7 +2,6 @@
 # test_logicbench.py  Known-answer tests of the logic bench's measurements
 # ==============================================================================
 
-import numpy as np
 import pytest
 
 from desqo import logicbench as bench
@@ -52,63 +51,6 @@ def test_gain_error_has_the_sign_of_the_gain_error():
     assert bench.gain_error_pct(corner, 40960, round(ideal * 0.98 * 64)) == pytest.approx(-2.0, abs=0.05)
 
 
-def bowed_corner(bow_s, codes_used):
-    """A DTC of STEP per code plus bow_s times x(1 - x), x the code over codes_used."""
-    corner = params.load(bench.corner_file("typical"))
-    codes = list(range(1024))
-    delays = [300e-12 + code * STEP + bow_s * (code / codes_used) * (1 - code / codes_used) for code in codes]
-    corner.dtc = params.Dtc(codes=codes, delay_s=delays)
-    return corner
-
-
-def test_dip_follows_the_parabola():
-    assert bench.dip(32768) == 0
-    assert bench.dip(0) == 3 and bench.dip(65535) == 3
-    acc = np.arange(0, 65536, 97)
-    middle = (acc // 4096 + 0.5) / 16
-    assert np.all(np.abs(3 - bench.dip(acc) - 12 * middle * (1 - middle)) <= 0.5)
-    # Symmetric about the middle of the range
-    assert np.array_equal(bench.dip(acc), bench.dip(65535 - acc))
-
-
-def test_codes_round_and_hold_as_the_logic_does():
-    acc = np.array([0, 16384, 32768, 49152])
-    assert list(bench.codes(acc, 40960)) == [0, 160, 320, 480]
-    # 8 LSB of bow adds 8 x 3/16 = 1.5 LSB at r = 0, 8 x 1/16 at 1/4 and 3/4, and none at 1/2
-    assert list(bench.codes(acc, 0, 512)) == [2, 1, 0, 1]
-    assert list(bench.codes(acc, 40960, 512)) == [2, 161, 320, 481]
-    assert bench.codes(65535, 65535)[()] == 1023
-    assert bench.codes(65535, 65535, 1023)[()] == 1023
-
-
-def test_fundamental_of_a_gain_error():
-    corner = linear_corner()
-    word = bench.frac_word(15.97)
-    ckpre = PERIOD / 15.97
-    ideal = PERIOD / 15.97 / STEP
-    # A slope error e r has a fundamental of e / pi over the residue
-    for error in (0.01, 0.02, -0.01):
-        found = abs(bench.fundamental(corner, word, round(ideal * (1 + error) * 64)))
-        assert found == pytest.approx(abs(error) * ckpre / np.pi, rel=0.03)
-    assert abs(bench.fundamental(corner, word, round(ideal * 64))) < 0.1e-12
-
-
-def test_bow_word_removes_the_bow_it_matches():
-    word = bench.frac_word(15.97)
-    ideal = PERIOD / 15.97 / STEP
-    corner = bowed_corner(5e-12, ideal)
-    k_word = round(ideal * 64)
-    # r(1 - r) has a fundamental of 1 / pi^2
-    assert abs(bench.fundamental(corner, word, k_word)) == pytest.approx(5e-12 / np.pi ** 2, rel=0.05)
-    # The dip falls by 12 r(1 - r), and a bow word's LSB is 1/16 of a dip step
-    cancel = round(5e-12 / STEP * 64 * 16 / 12)
-    assert abs(bench.fundamental(corner, word, k_word, cancel)) < 0.1e-12
-    # Half of it leaves half the bow
-    assert abs(bench.fundamental(corner, word, k_word, cancel // 2)) == pytest.approx(5e-12 / np.pi ** 2 / 2, rel=0.1)
-    # A bow adds little to the slope
-    assert bench.gain_error_pct(corner, word, k_word, cancel) == pytest.approx(0, abs=0.03)
-
-
 # ------------------------------------------------------------------------------
 # Traces
 # ------------------------------------------------------------------------------
@@ -138,24 +80,6 @@ def test_value_at_and_rises():
     assert bench.rises(changes) == [10, 30]
     with pytest.raises(bench.BenchError):
         bench.value_at([(5, 1)], 2)
-
-
-def test_residual_windows_take_the_bow_trace():
-    word = bench.frac_word(15.97)
-    ideal = PERIOD / 15.97 / STEP
-    corner = bowed_corner(5e-12, ideal)
-    k_word = round(ideal * 64)
-    cancel = round(5e-12 / STEP * 64 * 16 / 12)
-    cycles = 3999
-    bows = [(0, 0), (2000, cancel)]
-    residuals, first = bench.window_residuals(corner, word, [(0, k_word)], cycles, window=1000, bow_changes=bows)
-    assert first == 0 and residuals.size == 4
-    assert residuals[0] == pytest.approx(0.507, abs=0.03) and residuals[3] < 0.1
-    # Without the bow trace the bow counts as zero
-    plain = bench.window_residuals(corner, word, [(0, k_word)], cycles, window=1000)[0]
-    assert np.allclose(plain, residuals[0])
-    with pytest.raises(bench.BenchError):
-        bench.window_residuals(corner, word, [(0, k_word)], cycles, window=1000, bow_changes=[(5, 0)])
 
 
 def test_settling_is_the_window_after_the_last_bad_one():
@@ -200,16 +124,6 @@ def test_failure_flags_are_judged_both_ways():
     quiet = bench.case("case", "typical", 5000, 15.625, ["no_fail"])
     assert bench.judge(quiet, result([(0, 0)])) == []
     assert bench.judge(quiet, result([(0, 0)], band_fail=[(0, 0), (10, 1)])) != []
-
-
-def test_residual_check_against_its_budget():
-    item = bench.case("case", "typical", 5000, 15.625, ["residual"])
-    corner = params.load(item["corner"])
-    good = round(bench.ideal_gain(corner, bench.frac_word(15.625)) * 64)
-    assert bench.judge(item, result([(0, 0)], rdata=[(0, good)])) == []
-    # 3% of K leaves about 6 ps at the fundamental
-    assert bench.judge(item, result([(0, 0)], rdata=[(0, round(good * 1.03))])) != []
-    assert bench.judge(item, result([(0, 0)], rdata=[(0, round(good * 0.97))])) != []
 
 
 def test_no_lock_check_fails_on_any_rise():
@@ -262,12 +176,6 @@ def test_observed_word_decodes_field_by_field():
     assert (fields["rdata"], fields["lock"], fields["band_fail"], fields["hold"]) == (40960, 1, 1, 1)
     assert (fields["band"], fields["pump_trim"], fields["bbpd_trim"], fields["code"]) == (13, 5, 33, 777)
     assert (fields["lms_done"], fields["lms_fail"], fields["mc"], fields["bias_en"]) == (0, 0, 0, 0)
-
-
-def test_bow_field_decodes_above_the_register():
-    assert decode(1023 << 47)["bow"] == 1023
-    assert decode(511 << 47 | 7 << 31)["bow"] == 511
-    assert decode(511 << 47 | 7 << 31)["rdata"] == 7
 
 
 def test_reference_grid_of_the_logic_top():

@@ -10,13 +10,11 @@ module frac_accum_tb;
     logic        rst_n = 1'b0;
     logic [15:0] frac = '0;
     logic [15:0] k = '0;
-    logic [9:0]  bow = '0;
     logic        integer_mode = 1'b0;
     logic [9:0]  hold_code = '0;
     logic        mc;
     logic [9:0]  code;
     logic        residue_high;
-    logic        bow_high;
 
     int unsigned errors = 0;
     int unsigned checks = 0;
@@ -27,13 +25,11 @@ module frac_accum_tb;
         .rst_n        (rst_n),
         .frac         (frac),
         .k            (k),
-        .bow          (bow),
         .integer_mode (integer_mode),
         .hold_code    (hold_code),
         .mc           (mc),
         .code         (code),
-        .residue_high (residue_high),
-        .bow_high     (bow_high)
+        .residue_high (residue_high)
     );
 
     // 100 MHz reference clock
@@ -44,10 +40,8 @@ module frac_accum_tb;
     // ------------------------------------------------------------------------
 
     // The accumulator as specified, followed by the two stages that take k one
-    // edge after the update and hold_code at the output edge. bow is taken at
-    // the update.
+    // edge after the update and hold_code at the output edge.
     int unsigned spec_acc;
-    int unsigned spec_bow;
     logic        spec_carry;
     logic        spec_held;
     logic        stage_carry;
@@ -58,27 +52,15 @@ module frac_accum_tb;
     int unsigned expected_code;
     int unsigned expected_residue;
 
-    // 3 less 12 r(1 - r) in four levels, by the residue's top nibble
-    function automatic longint dip(int unsigned residue);
-        case (residue >> 12)
-            0, 15:                 return 3;
-            1, 14:                 return 2;
-            2, 3, 4, 11, 12, 13:   return 1;
-            default:               return 0;
-        endcase
-    endfunction
-
-    function automatic int unsigned rounded_code(int unsigned gain, int unsigned bow_word, int unsigned residue);
-        longint scaled;
-        scaled = (2 * longint'(gain) * longint'(residue) + 8192 * longint'(bow_word) * dip(residue)
-                  + (longint'(1) << 22)) >>> 23;
-        return (scaled < 0) ? 0 : (scaled > 1023) ? 1023 : int'(scaled);
+    function automatic int unsigned rounded_code(int unsigned gain, int unsigned residue);
+        longint unsigned scaled;
+        scaled = (2 * longint'(gain) * residue + (longint'(1) << 22)) >> 23;
+        return (scaled > 1023) ? 1023 : int'(scaled);
     endfunction
 
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             spec_acc         = 0;
-            spec_bow         = 0;
             spec_carry       = 1'b1;
             spec_held        = 1'b0;
             stage_carry      = 1'b1;
@@ -95,12 +77,10 @@ module frac_accum_tb;
 
             stage_carry   = spec_carry;
             stage_held    = spec_held;
-            stage_code    = rounded_code(k, spec_bow, spec_acc);
+            stage_code    = rounded_code(k, spec_acc);
             stage_residue = spec_acc;
 
-            // bow is taken with the update that makes the residue, an edge before k
             spec_held = integer_mode;
-            spec_bow  = bow;
             if (integer_mode) begin
                 spec_acc   = 0;
                 spec_carry = 1'b1;
@@ -120,14 +100,13 @@ module frac_accum_tb;
     task automatic check(string what, logic expected_mc, int unsigned expected_code,
                          int unsigned expected_residue);
         checks++;
-        if ((^{mc, code, residue_high, bow_high}) === 1'bx || mc !== expected_mc || code !== expected_code[9:0]
-            || residue_high !== (expected_residue >= 32768)
-            || bow_high !== (expected_residue >= 16384 && expected_residue < 49152)) begin
+        if ((^{mc, code, residue_high}) === 1'bx || mc !== expected_mc || code !== expected_code[9:0]
+            || residue_high !== (expected_residue >= 32768)) begin
             errors++;
             if (errors <= 20)
-                $display("FAIL %s at %0t: frac=%0d k=%0d bow=%0d mode=%b mc=%b code=%0d high=%b bow_high=%b, expected %b %0d %0d",
-                         what, $time, frac, k, bow, integer_mode, mc, code, residue_high, bow_high, expected_mc,
-                         expected_code, expected_residue);
+                $display("FAIL %s at %0t: frac=%0d k=%0d mode=%b mc=%b code=%0d high=%b, expected %b %0d %0d",
+                         what, $time, frac, k, integer_mode, mc, code, residue_high, expected_mc, expected_code,
+                         expected_residue);
         end
     endtask
 
@@ -159,17 +138,15 @@ module frac_accum_tb;
 
     int unsigned gains [4] = '{20480, 40960, 60160, 65535};
     int unsigned words [3] = '{40960, 16384, 63570};
-    int unsigned bows [4] = '{0, 150, 600, 1023};
 
     initial begin
         $timeformat(-9, 0, " ns", 0);
 
-        // Fractional mode from reset, every gain and word, each with a bow
+        // Fractional mode from reset, every gain and word
         foreach (gains[g]) begin
             foreach (words[w]) begin
                 @(negedge clk);
                 k = gains[g];
-                bow = 10'(bows[(g + w) % 4]);
                 frac = words[w];
                 apply_reset();
                 repeat (10) @(negedge clk);
@@ -181,24 +158,12 @@ module frac_accum_tb;
             end
         end
 
-        // Saturation at full-scale gain, and with the largest bow on top of it
+        // Saturation at full-scale gain
         @(negedge clk);
         k = 65535;
         frac = 65535;
         apply_reset();
         repeat (40) @(negedge clk);
-        bow = 10'd1023;
-        frac = 1021;
-        repeat (200) @(negedge clk);
-
-        // Every residue bin, the bow swept over its range at a word that visits them all
-        k = 40960;
-        frac = 1021;
-        for (int b = 0; b < 1024; b += 19) begin
-            bow = 10'(b);
-            repeat (70) @(negedge clk);
-        end
-        bow = '0;
 
         // Integer mode, then back to fractional from an empty accumulator
         k = 40960;
