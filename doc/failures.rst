@@ -641,8 +641,13 @@ with the event-driven loop of model/evloop.py, on the typical parameter set.
    left as little as 4.9 MHz of range at slow (3181 MHz), and the new search leaves at least
    10.0 MHz at slow, 19.3 MHz at typical and 12.8 MHz at fast. The
    behavioural bench rtl/tb/desqo_ctrl_tb.sv now also moves the band grid against 3.172 GHz,
-   fails any search race in which mc leaves 1, and fails a band more than 17 MHz off, the
-   search error that the oscillator's reach rows allow for.
+   fails any search race in which mc leaves 1, and fails a band more than 17 MHz off at
+   3.172 GHz, the search error that the oscillator's reach rows allow for.
+   At 3.125 GHz that bench had failed any band more than one race count (12.2 MHz) off,
+   and with the 384-cycle pair it kept band 15 at 13.0 MHz with the grid moved by 8 MHz,
+   where band 16 lay 5 MHz off. The last pair now races 512 cycles, and every band of both
+   sweeps lies within 10 MHz of its target (make unit). Lock in that bench comes 2.6 us
+   later, at 33.0 to 35.6 us.
 
 11.7 Railed vtune left silent
    With the band register set to a band whose tuning range misses the target (band 11, 4.3 MHz
