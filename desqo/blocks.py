@@ -10,13 +10,14 @@ from desqo import loop, measure
 from desqo.loop import PERIOD, bits, driven, supplies, transient
 from desqo.measure import MeasureError, crossings
 from desqo.spice import preamble, run, values
+from model import transfer
 
 BANDS = 32
 TRIM_CODES = 8
-PUMP_TRIM = 3
 BBPD_MID = 32
 RATIOS = np.round(np.arange(15.25, 15.9701, 0.01), 2)
 NOMINAL_RATIO = 15.625
+PUMP_TRIM = transfer.pump_trim(NOMINAL_RATIO)
 REFERENCE_HZ = 100e6
 
 # Oscillator points: the cycles skipped while the tank settles from its kick, and those timed.

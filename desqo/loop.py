@@ -33,7 +33,7 @@ COST_TIME = 100e-9
 MAX_STEP = 6.4e-12
 LOAD_FF = 200
 BANDS = 32
-PUMP_TRIM = 3
+PUMP_TRIM = transfer.pump_trim(RATIO)
 BBPD_TRIM = 32
 # The first reference edge meets the first divider edge itself, 2.2 ns in on transistors at
 # typical, so the logic leaves reset early enough to leave 1 ns before it.

@@ -10,13 +10,14 @@ import numpy as np
 
 from desqo import measure
 from desqo.spice import Setting, SpiceError, preamble, run, values
+from model import transfer
 
 REFERENCE_HZ = 100e6
 PERIOD = 1 / REFERENCE_HZ
 TARGET_HZ = 3.125e9
 DIVIDE = 2
 LOAD_FF = 200
-PUMP_TRIM = 3
+PUMP_TRIM = transfer.pump_trim(TARGET_HZ / (2 * REFERENCE_HZ))
 BAND = 16
 TUNE_STEP = 0.1
 OSC_STEP = 6.4e-12

@@ -10,6 +10,7 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from model import params
+from model.transfer import TRIM_BASE
 
 REFERENCE_HZ = 100e6
 PERIOD = 1 / REFERENCE_HZ
@@ -37,7 +38,7 @@ class LoopError(ValueError):
 @dataclass
 class Controls:
     band: int = 16
-    pump_trim: int = 3
+    pump_trim: int = TRIM_BASE
     bbpd_trim: int = params.FLOP_MID
     hold: int = 0
     mc: int = 1
@@ -377,7 +378,7 @@ class Accumulator:
         return self.mc, self.code
 
 
-def run(corner, frac_word, cycles, k_word=None, integer_mode=False, hold_code=512, band=16, pump_trim=3,
+def run(corner, frac_word, cycles, k_word=None, integer_mode=False, hold_code=512, band=16, pump_trim=TRIM_BASE,
         **options):
     """A fixed-band loop under the model's own accumulator; the Cycle of every reference edge."""
     if k_word is None:

@@ -12,7 +12,7 @@ from model.spur import worst_fractional_spur
 from model.transfer import TRIM_BASE, bandwidth_hz, from_corner, peaking_db, pump_trim
 
 GRID = tuple(round(15.25 + 0.01 * step, 2) for step in range(73))
-NAMED = (15.25, 15.625, 15.97)                # the trim rule's ends and its split
+NAMED = (15.25, 15.625, 15.97)                # the sweep's ends and the nominal ratio
 
 
 class ReportError(ValueError):
@@ -67,6 +67,7 @@ def figures(corner, k_error, trim_base=TRIM_BASE, words=None):
             "widest": (wide, swept[wide].band),
             "peaking": (peaked, swept[peaked].band),
             "bands": sorted({loop.band for loop in swept.values()}),
+            "trims": sorted({loop.trim for loop in swept.values()}),
             "jitter_ratio": noisy,
             "jitter_parts_ps": {name: value * 1e12 for name, value in jitters[noisy][1].items()},
             "spur": spur,
@@ -95,7 +96,8 @@ def print_figures(result, stream=sys.stdout):
         f"frac_spur_dbc = {result['frac_spur_dbc']:.3f}",
         f"model: bandwidth lowest at ratio {detail['narrowest'][0]} (band {detail['narrowest'][1]}), "
         f"highest at {detail['widest'][0]} (band {detail['widest'][1]}), bands {detail['bands']}",
-        f"model: peaking worst at ratio {detail['peaking'][0]} (band {detail['peaking'][1]})",
+        f"model: peaking worst at ratio {detail['peaking'][0]} (band {detail['peaking'][1]}); "
+        f"pump trim {', '.join(str(trim) for trim in detail['trims'])} over the sweep, as the logic sets it",
         f"model: jitter_ps is an estimate, 10 kHz to 50 MHz, reference excluded, worst at ratio "
         f"{detail['jitter_ratio']}; by source " + ", ".join(f"{name} {value:.3f}" for name, value in
                                                             detail["jitter_parts_ps"].items()),

@@ -8,7 +8,7 @@ from fractions import Fraction
 
 import numpy as np
 
-from model.transfer import REFERENCE_HZ, closed_loop, from_corner, peak_hz, peaking_db, pump_trim
+from model.transfer import REFERENCE_HZ, TRIM_BASE, closed_loop, from_corner, peak_hz, peaking_db, pump_trim
 
 WORD_BITS = 16
 MODULUS = 1 << WORD_BITS
@@ -156,7 +156,7 @@ def worst_line(sequence, loop=None, **options):
     return float(levels[index]), float(offsets[index])
 
 
-def worst_fractional_spur(corner, k_error, words=None, trim_base=3):
+def worst_fractional_spur(corner, k_error, words=None, trim_base=TRIM_BASE):
     """Largest line at the output over the ratio sweep, with this corner's DTC and a relative K error."""
     if words is None:
         peaks = {fraction: peak_hz(from_corner(corner, 15 + float(fraction), pump_trim(15 + float(fraction), trim_base)))

@@ -9,9 +9,9 @@ import numpy as np
 from scipy import linalg, optimize
 
 REFERENCE_HZ = 100e6
-TRIM_BASE = 3
+TRIM_BASE = 6                                 # reset value of the pump trim base register
 TRIM_TOP = 7
-TRIM_SPLIT = 15.625                           # ratios below this get one pump trim code more
+RATIO_RANGE = (15.0, 16.0)                    # frac word 0 up to integer mode
 
 
 class TransferError(ValueError):
@@ -57,8 +57,13 @@ class Loop:
 
 
 def pump_trim(ratio, base=TRIM_BASE):
-    """Pump trim code that the logic applies at this ratio."""
-    return min(base + 1, TRIM_TOP) if ratio < TRIM_SPLIT else base
+    """Pump trim code that the logic applies at this ratio, which is the base register at every ratio."""
+    low, high = RATIO_RANGE
+    if not (isinstance(ratio, (int, float, np.floating)) and low <= ratio <= high):
+        raise TransferError(f"ratio {ratio} lies outside {low} to {high}")
+    if not (isinstance(base, (int, np.integer)) and not isinstance(base, bool) and 0 <= base <= TRIM_TOP):
+        raise TransferError(f"pump trim base {base!r} is not a code from 0 to {TRIM_TOP}")
+    return int(base)
 
 
 # ------------------------------------------------------------------------------

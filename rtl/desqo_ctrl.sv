@@ -26,8 +26,6 @@ module desqo_ctrl (
     output logic        band_fail
 );
 
-    localparam logic [15:0] FRAC_15625 = 16'd40960;
-
     logic        ref_rst_n;
     logic        div_rst_n;
 
@@ -243,18 +241,16 @@ module desqo_ctrl (
     // Band and pump trim outputs
     // ------------------------------------------------------------------------
 
-    // The pump trim follows the programmed ratio, never the band, because the
-    // oscillator gain follows the frequency and a band can sit anywhere in it.
+    // One pump trim serves every ratio. Kvco at the lock point moves more with
+    // the lock vtune inside a band than with the ratio, so a step in the trim at
+    // some ratio would only widen the loop's spread.
     always_ff @(posedge refck or negedge ref_rst_n) begin
         if (!ref_rst_n) begin
             band      <= 5'd16;
-            pump_trim <= 3'd3;
+            pump_trim <= 3'd6;
         end else begin
-            band <= band_override ? band_start : search_band;
-            if (!integer_mode && frac < FRAC_15625 && pump_base != 3'd7)
-                pump_trim <= pump_base + 1'b1;
-            else
-                pump_trim <= pump_base;
+            band      <= band_override ? band_start : search_band;
+            pump_trim <= pump_base;
         end
     end
 

@@ -56,7 +56,7 @@ module regs (
             band_override <= 1'b0;
             frac          <= 16'd40960;
             band_start    <= 5'd16;
-            pump_base     <= 3'd3;
+            pump_base     <= 3'd6;
             hold_code     <= 10'd512;
         end else if (write) begin
             case (address)

@@ -113,7 +113,7 @@ module desqo_ctrl_reset_tb;
 
     task automatic expect_reset_state();
         expect_value("band",      16'(band),      16'd16);
-        expect_value("pump_trim", 16'(pump_trim), 16'd3);
+        expect_value("pump_trim", 16'(pump_trim), 16'd6);
         expect_value("bbpd_trim", 16'(bbpd_trim), 16'd32);
         expect_value("hold",      16'(hold),      16'd1);
         expect_value("bias_en",   16'(bias_en),   16'd0);
@@ -127,7 +127,7 @@ module desqo_ctrl_reset_tb;
         reg_addr = 4'd1; #1 expect_value("frac",      reg_rdata, 16'd40960);
         reg_addr = 4'd2; #1 expect_value("band reg",  reg_rdata, 16'd16);
         reg_addr = 4'd3; #1 expect_value("k",         reg_rdata, 16'd40960);
-        reg_addr = 4'd4; #1 expect_value("pump base", reg_rdata, 16'd3);
+        reg_addr = 4'd4; #1 expect_value("pump base", reg_rdata, 16'd6);
         reg_addr = 4'd5; #1 expect_value("trim",      reg_rdata, 16'd32);
         reg_addr = 4'd6; #1 expect_value("status",    reg_rdata, 16'd0);
         reg_addr = 4'd7; #1 expect_value("hold code", reg_rdata, 16'd512);

@@ -222,7 +222,7 @@ module desqo_ctrl_tb;
         run_until(160.0);
         expect_true("lms_done by 200 us", lms_done);
         expect_true("no failure", !lms_fail && !band_fail);
-        expect_true("pump trim raised below 15.625", pump_trim == 3'd4);
+        expect_true("pump trim at its base below 15.625", pump_trim == 3'd6);
         expect_true("lock held", lock_drops == 0);
         expect_gain(start_time, 0.001);
 
@@ -232,7 +232,16 @@ module desqo_ctrl_tb;
         expect_true("lms_done by 200 us", lms_done);
         expect_true("no failure", !lms_fail && !band_fail);
         expect_true("lock held", lock_drops == 0);
+        expect_true("pump trim at its base above 15.625", pump_trim == 3'd6);
         expect_gain(start_time, 0.001);
+
+        // A written base reaches the pump on the next edge, at any ratio
+        write_register(4'd4, 16'd2);
+        @(posedge refck);
+        #1 expect_true("pump trim follows a written base", pump_trim == 3'd2);
+        write_register(4'd4, 16'd7);
+        @(posedge refck);
+        #1 expect_true("pump trim follows the top base", pump_trim == 3'd7);
 
         // Flop 35 ps late against fb, which takes the trim down to about 9
         pump_offset = -0.005;
