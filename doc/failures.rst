@@ -442,16 +442,52 @@ schematic unless a note says otherwise.
    0.55, 0.70, vmid, 1.10 and 1.25 V.
 
 9.10 Bandwidth at slow and peaking at fast
-   The model bench on the reworked oscillator (one make bench run a corner) gives a
-   lowest bandwidth of 0.89 MHz at slow, at 15.86 in band 5, where Kvco falls to 70 MHz/V at
-   the lock vtune and the pump gives 17.6 uA, and 1.57 dB of peaking at fast. Before the
-   oscillator rework the same slow figure was about 0.70 MHz (model runs on block figures
-   typed in by hand). With the trim base raised from 3 to 4 or 5 the slow corner's parameter
-   set gives 0.98 and 1.07 MHz with 1.00 and 0.94 dB of peaking, but more pump current moves
-   the fast corner's crossover closer to its second pole, which is already near four times
-   the crossover (filter_second_pole, 303 at fast). The trim was left at 3. A trim that
-   follows the corner, read from the LMS gain (about 320 LSB per ckpre period at slow and
-   940 at fast), is the next attempt; it is not built.
+   The model bench on the reworked oscillator (one make bench run a corner, pump trim 3 with
+   one code more below 15.625) gave a lowest bandwidth of 0.89 MHz at slow, at 15.86 in
+   band 5, where Kvco falls to 70 MHz/V at the lock vtune and the pump gives 17.6 uA, and
+   1.57 dB of peaking at fast. At every corner the narrowest loop is also the most peaked
+   one. Kvco at the lock point moves with the lock vtune inside a band, by 1.74 times at
+   slow, 1.23 at typical and 1.98 at fast, and the weakest lock points (slow near the top of
+   a band, fast near its bottom) put the crossover close to the filter zero (130, 167 and
+   221 kHz at slow, typical and fast). Against this, the mean Kvco of the lock points below
+   15.625 is only 1.4, 4.3 and 5.4% under that of the points above, while one trim code
+   moves the pump by 8 to 10%.
+
+   The attempts below are model runs on the parameter sets of those bench runs (slow and
+   typical from the sign-off run's model bench, fast from its own make bench run, because
+   the sign-off run's fast model bench wrote none). Each row gives the bandwidth range in MHz and the
+   worst peaking over the ratio sweep at slow, typical and fast.
+
+   ====  ================================================  ==================  ==================  ==================
+   No.   Design                                            Slow                Typical             Fast
+   ====  ================================================  ==================  ==================  ==================
+   1     base 4, one more below 15.625                     0.98-1.83, 1.00 dB  1.33-1.67, 1.01 dB  1.13-2.12, 1.46 dB
+   1     base 5, one more below 15.625                     1.07-2.00, 0.94 dB  1.46-1.82, 0.94 dB  1.23-2.32, 1.37 dB
+   2     trim from the LMS gain, 5 / 3 / 2                 1.07-1.84, 0.94 dB  1.18-1.40, 1.10 dB  0.89-1.60, 1.78 dB
+   3     trim from the band against the ratio, 5 / 3 / 5   1.07-1.84, 0.94 dB  1.18-1.40, 1.10 dB  1.15-2.18, 1.44 dB
+   4     C1 times 1.5, trim 4 at every ratio               0.94-1.64, 0.71 dB  1.26-1.50, 0.72 dB  1.00-1.92, 1.09 dB
+   5     trim 6 at every ratio and corner                  1.16-2.01, 0.88 dB  1.55-1.85, 0.90 dB  1.24-2.37, 1.36 dB
+   ====  ================================================  ==================  ==================  ==================
+
+   1. The first attempt, kept at trim 3 at the time because more pump current was expected
+      to bring the fast corner's crossover towards its second pole. The model shows the
+      opposite. Fast peaking falls as the pump rises, since it comes from the zero.
+   2. The LMS gain separates the corners (the loop bench's preset K reads 483, 614 and 760
+      LSB per ckpre period at slow, typical and fast), and this rule lowered the fast trim.
+      Fast then peaks at 1.78 dB. Both ends need more pump than typical, so a rule on K
+      would have to be non-monotonic, with no physical reason behind it.
+   3. The band that the search picks at a ratio (band 7, 13 and 21 at 15.625) also
+      separates the corners, and a class table meets both rows, but with 0.06 dB of
+      peaking margin at fast. The same figures follow from trim 5 everywhere, because typical
+      meets both rows at any code from 2 to 7.
+   4. A larger C1 lowers the zero and the peaking (C1 times 1.3 and 2 gave 1.23 and
+      0.86 dB at fast) but leaves the slow bandwidth at 0.92 to 0.95 MHz, so it needs more
+      pump as well, and it costs area.
+   5. The design. One trim at every ratio, with the base register's reset at 6. The margins
+      are 16% on the slow bandwidth, 21% under 3 MHz at fast and 0.14 dB of peaking, and
+      one code is left above. Trim 7 gives 1.25 to 2.58 MHz and 1.28 dB. The slow jitter
+      estimate falls from 1.05 to 0.91 ps, and the fractional spur moves by less than
+      0.1 dB.
 
 10. Logic
 =========

@@ -42,24 +42,37 @@ def test_the_spur_takes_the_k_error_with_both_signs(typical, result):
     assert result["frac_spur_dbc"] == pytest.approx(max(negative, positive), abs=1e-9)
 
 
-@pytest.mark.parametrize("weaker, side", [(3, "high"), (4, "low")])
-def test_peaking_is_the_worst_on_either_side_of_the_trim_split(typical, weaker, side):
-    # Starve one trim code, so that the ratios using it have the least damping and peak the most
-    up = list(typical.pump.up_amps)
-    up[weaker] *= 0.6
-    setting = dataclasses.replace(typical, pump=dataclasses.replace(typical.pump, up_amps=up,
-                                                                    down_amps=list(up)))
-    ratio = report.figures(setting, 0.0, words=[40960])["detail"]["peaking"][0]
-    assert (ratio >= transfer.TRIM_SPLIT) == (side == "high")
+def scaled_band(corner, band, scale):
+    """The corner with one band's tuning curve scaled about its vmid point, and so its Kvco."""
+    oscillator = corner.oscillator
+    middle = oscillator.band_hz[band]
+    curves = dict(oscillator.tune_hz)
+    curves[band] = [float(middle + (hertz - middle) * scale) for hertz in oscillator._curve(band)]
+    return dataclasses.replace(corner, oscillator=dataclasses.replace(oscillator, tune_hz=curves))
 
 
-@pytest.mark.parametrize("weaker, ratio", [(3, 15.97), (4, 15.25)])
-def test_jitter_is_the_worst_of_the_named_ratios_either_way(typical, weaker, ratio):
-    # Half the pump current makes the ratios on that trim code the noisiest
-    up = list(typical.pump.up_amps)
-    up[weaker] *= 0.5
-    setting = dataclasses.replace(typical, pump=dataclasses.replace(typical.pump, up_amps=up, down_amps=list(up)))
+@pytest.mark.parametrize("band, scale, low, high", [(None, 1.0, 15.25, 15.4), (20, 0.6, 15.85, 15.97)])
+def test_peaking_is_the_worst_at_either_end_of_the_sweep(typical, band, scale, low, high):
+    # Kvco follows f cubed in this set, so the low end peaks most, until the top bands are flattened
+    setting = typical if band is None else scaled_band(typical, band, scale)
+    ratio, found = report.figures(setting, 0.0, words=[40960])["detail"]["peaking"]
+    assert low <= ratio <= high
+    assert found == transfer.from_corner(setting, ratio, transfer.pump_trim(ratio)).band
+
+
+@pytest.mark.parametrize("band, scale, ratio", [(None, 1.0, 15.97), (12, 1.6, 15.25)])
+def test_jitter_is_the_worst_of_the_named_ratios_either_way(typical, band, scale, ratio):
+    # The pump leads at typical, so the widest loop integrates the most noise
+    setting = typical if band is None else scaled_band(typical, band, scale)
     assert report.figures(setting, 0.0, words=[40960])["detail"]["jitter_ratio"] == ratio
+
+
+def test_the_pump_trim_is_the_one_the_logic_sets(typical, result):
+    assert result["detail"]["trims"] == [transfer.TRIM_BASE]
+    assert report.figures(typical, 0.0, trim_base=2, words=[40960])["detail"]["trims"] == [2]
+    stream = io.StringIO()
+    report.print_figures(result, stream)
+    assert f"pump trim {transfer.TRIM_BASE} over the sweep" in stream.getvalue()
 
 
 def test_printing_gives_both_bandwidths_and_every_figure(result):

@@ -162,8 +162,9 @@ def test_an_inl_harmonic_at_the_peak_reads_about_minus_39_dbc(typical):
 
 
 def test_a_two_percent_k_error_near_one_half(typical):
+    # Both sides run on one fixed trim, because the trim sets how much of the grid's 3 MHz line passes
     word = round(0.5015 * 65536)
-    loop = transfer.from_corner(typical, 15 + word / 65536, 4)
+    loop = transfer.from_corner(typical, 15 + word / 65536, 3)
     level, offset = spur.worst_line(spur.dtc_error(typical, word, 0.02), loop)
     assert offset == pytest.approx(0.3e6, abs=2e3)
     # The sawtooth's slow part has half a period's swing, so its line is 2% of a ckpre period over 2 pi
@@ -171,7 +172,7 @@ def test_a_two_percent_k_error_near_one_half(typical):
     gain = 20 * math.log10(abs(transfer.closed_loop(loop, [offset])[0]))
     assert level == pytest.approx(20 * math.log10(math.pi * 1.550e9 * line) + gain, abs=0.2)
     assert level > -39.2
-    grid = spur.worst_fractional_spur(typical, 0.02, GRID)
+    grid = spur.worst_fractional_spur(typical, 0.02, GRID, trim_base=3)
     assert grid.dbc < level - 4
 
 

@@ -3,6 +3,8 @@
 # ==============================================================================
 
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -203,7 +205,21 @@ def test_from_corner_refuses_what_cannot_lock():
         transfer.from_corner(corner(), 15.625, 8)
 
 
-def test_pump_trim_follows_the_ratio():
-    assert transfer.pump_trim(15.25) == 4 and transfer.pump_trim(15.624) == 4
-    assert transfer.pump_trim(15.625) == 3 and transfer.pump_trim(15.97) == 3
-    assert transfer.pump_trim(15.3, base=7) == 7
+def test_pump_trim_is_the_base_at_every_ratio():
+    assert [transfer.pump_trim(ratio) for ratio in (15.0, 15.25, 15.624, 15.625, 15.97, 16.0)] == [6] * 6
+    assert transfer.pump_trim(15.3, base=2) == 2 and transfer.pump_trim(15.9, base=7) == 7
+    assert transfer.pump_trim(np.float64(15.5), base=np.int64(0)) == 0
+
+
+@pytest.mark.parametrize("ratio, base", [(14.99, 6), (16.01, 6), (math.nan, 6), ("15.6", 6), (15.6, 8), (15.6, -1),
+                                         (15.6, 5.0), (15.6, True), (15.6, None)])
+def test_pump_trim_refuses_a_ratio_or_base_the_logic_cannot_hold(ratio, base):
+    with pytest.raises(TransferError):
+        transfer.pump_trim(ratio, base)
+
+
+def test_trim_base_is_the_register_reset():
+    # The model judges the trim the logic leaves reset, so both must name the same code
+    regs = (Path(__file__).resolve().parents[1] / "rtl" / "regs.sv").read_text()
+    found = re.findall(r"^\s*pump_base\s*<=\s*3'd(\d)\s*;", regs, re.MULTILINE)
+    assert found == [str(transfer.TRIM_BASE)]
