@@ -455,8 +455,8 @@ schematic unless a note says otherwise.
 
    The attempts below are model runs on the parameter sets of those bench runs (slow and
    typical from the sign-off run's model bench, fast from its own make bench run, because
-   the sign-off run's fast model bench wrote none). Each row gives the bandwidth range in MHz and the
-   worst peaking over the ratio sweep at slow, typical and fast.
+   the sign-off run's fast model bench wrote none). Each row gives the bandwidth range in
+   MHz and the worst peaking over the ratio sweep at slow, typical and fast.
 
    ====  ================================================  ==================  ==================  ==================
    No.   Design                                            Slow                Typical             Fast
