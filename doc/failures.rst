@@ -489,6 +489,14 @@ schematic unless a note says otherwise.
       estimate falls from 1.05 to 0.91 ps, and the fractional spur moves by less than
       0.1 dB.
 
+   With the design built (logic, model and the benches that drive the pump at trim 6), the
+   model bench reads 1.158 to 2.014 MHz and 0.88 dB at slow, 1.554 to 1.852 MHz and 0.90 dB
+   at typical, and 1.242 to 2.374 MHz and 1.35 dB at fast, in 429, 459 and 598 CPU s of
+   block runs. Its pump noise is now taken at trim 6, and the slow jitter estimate reads
+   1.02 ps. The refspur bench reads -91.8 dBc at slow and -106.6 dBc at fast, and a hand run
+   of the cp bench at code 6 puts the up and down currents within 1.8% of each other over
+   vtune 0.5 to 1.3 V at every corner.
+
 10. Logic
 =========
 
