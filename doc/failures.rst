@@ -493,9 +493,9 @@ schematic unless a note says otherwise.
    model bench reads 1.158 to 2.014 MHz and 0.88 dB at slow, 1.554 to 1.852 MHz and 0.90 dB
    at typical, and 1.242 to 2.374 MHz and 1.35 dB at fast, in 429, 459 and 598 CPU s of
    block runs. Its pump noise is now taken at trim 6, and the slow jitter estimate reads
-   1.02 ps. The refspur bench reads -91.8 dBc at slow and -106.6 dBc at fast, and a hand run
-   of the cp bench at code 6 puts the up and down currents within 1.8% of each other over
-   vtune 0.5 to 1.3 V at every corner.
+   1.02 ps. The refspur bench reads -93.9, -91.8 and -106.6 dBc at typical, slow and fast,
+   and a hand run of the cp bench at code 6 puts the up and down currents within 1.8% of
+   each other over vtune 0.5 to 1.3 V at every corner.
 
 10. Logic
 =========
