@@ -485,9 +485,10 @@ schematic unless a note says otherwise.
       pump as well, and it costs area.
    5. The design. One trim at every ratio, with the base register's reset at 6. The margins
       are 16% on the slow bandwidth, 21% under 3 MHz at fast and 0.14 dB of peaking, and
-      one code is left above. Trim 7 gives 1.25 to 2.58 MHz and 1.28 dB. The slow jitter
-      estimate falls from 1.05 to 0.91 ps, and the fractional spur moves by less than
-      0.1 dB.
+      one code is left above. The widest loops still have their second pole 4.8 (slow and
+      fast) and 5.2 (typical) times above the crossover. Trim 7 gives 1.25 to 2.58 MHz and
+      1.28 dB. The slow jitter estimate falls from 1.05 to 0.91 ps, and the fractional spur
+      moves by less than 0.1 dB.
 
    With the design built (logic, model and the benches that drive the pump at trim 6), the
    model bench reads 1.158 to 2.014 MHz and 0.88 dB at slow, 1.554 to 1.852 MHz and 0.90 dB
