@@ -446,12 +446,12 @@ schematic unless a note says otherwise.
    one code more below 15.625) gave a lowest bandwidth of 0.89 MHz at slow, at 15.86 in
    band 5, where Kvco falls to 70 MHz/V at the lock vtune and the pump gives 17.6 uA, and
    1.57 dB of peaking at fast. At every corner the narrowest loop is also the most peaked
-   one. Kvco at the lock point moves with the lock vtune inside a band, by 1.74 times at
-   slow, 1.23 at typical and 1.98 at fast, and the weakest lock points (slow near the top of
-   a band, fast near its bottom) put the crossover close to the filter zero (130, 167 and
-   221 kHz at slow, typical and fast). Against this, the mean Kvco of the lock points below
-   15.625 is only 1.4, 4.3 and 5.4% under that of the points above, while one trim code
-   moves the pump by 8 to 10%.
+   one. Over the ratio sweep Kvco at the lock point spans 1.74 times at slow, 1.23 at
+   typical and 1.98 at fast, mostly with the lock vtune inside a band, and the weakest lock
+   points (slow near the top of a band, fast near its bottom) put the crossover close to
+   the filter zero (130, 167 and 221 kHz at slow, typical and fast). Against this, the mean
+   Kvco of the lock points below 15.625 is only 1.4, 4.3 and 5.4% under that of the points
+   above, while one trim code moves the pump by 8 to 10%.
 
    The attempts below are model runs on the parameter sets of those bench runs (slow and
    typical from the sign-off run's model bench, fast from its own make bench run, because
