@@ -496,9 +496,10 @@ schematic unless a note says otherwise.
    block runs. Its pump noise is now taken at trim 6, and the slow jitter estimate reads
    1.02 ps. The refspur bench reads -93.9, -91.8 and -106.6 dBc at typical, slow and fast,
    and a hand run of the cp bench at code 6 puts the up and down currents within 1.8% of
-   each other over vtune 0.5 to 1.3 V at every corner. The loop bench at fast (58 CPU
-   minutes) settles the phase step in 671 ns, where it took 911 ns at trim 3, and its step
-   errors against the model read 3.2% (phase) and 6.3% (frequency).
+   each other over vtune 0.5 to 1.3 V at every corner. The loop bench settles the phase
+   step in 221 ns at slow and 671 ns at fast, where it took 281 and 911 ns at trim 3, and
+   its step errors against the model read 3.9 and 8.0% at slow and 3.2 and 6.3% at fast
+   (phase and frequency), in 43 and 58 CPU minutes.
 
 10. Logic
 =========
