@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import argparse
+import os
 import re
 import sys
 import threading
@@ -65,8 +66,9 @@ SETTLED = 10e-12
 # plan's fallback: settling runs with a behavioural oscillator and dividers fitted at the
 # corner, and ten reference cycles on transistors alone.
 
-# Independent runs go side by side, one ngspice thread each
-WORKERS = 3
+# Independent runs go side by side, one ngspice thread each. DESQO_LOOP_WORKERS lowers the
+# count where the machine is shared; with two, the bench never holds more than two runs.
+WORKERS = int(os.environ.get("DESQO_LOOP_WORKERS", "3"))
 
 # The fallback's behavioural views, in analog/behavioural/, replace these cells.
 FALLBACK_CELLS = ("vco", "coil", "iqdiv", "prescaler")
@@ -782,9 +784,13 @@ def closed_loop(setting, preset, first, phase, stop, name, saved, fallback=True,
     return {"time": time, "wave": wave, "points": result.points, "reference": reference}
 
 
+# The logic's own code and mc outputs, ahead of the top level's code hold
+LOGIC_LINES = {f"c{index}": f"v(c{index})" for index in range(10)} | {"mc": "v(mc)"}
+
+
 def code_lines(transistors):
-    """Saved nodes of the code and mc, and on transistors every plate of the DTC."""
-    lines = {f"c{index}": f"v(c{index})" for index in range(10)} | {"mc": "v(mc)"}
+    """Saved nodes of the code and mc as the DTC and prescaler take them, and on transistors every plate of the DTC."""
+    lines = {f"held_c{index}": f"v(xtop.held_c{index})" for index in range(10)} | {"held_mc": "v(xtop.held_mc)"}
     if transistors:
         text = (ROOT / "analog" / "dtc.spice").read_text()
         plates = sorted(set(re.findall(r"(?im)^x\w+\s+(plate\w*)\s", text)))
@@ -799,14 +805,15 @@ CHECK_SAVED = LOOP_SAVED | {"supply": "i(vdd)", "ckpre": "v(xtop.ckpre)", "upb":
 
 
 def settling_run(setting, preset, first, phase, stop, name, switch=None):
-    return closed_loop(setting, preset, first, phase, stop, name, LOOP_SAVED | code_lines(False), switch=switch)
+    return closed_loop(setting, preset, first, phase, stop, name, LOOP_SAVED | LOGIC_LINES | code_lines(False),
+                       switch=switch)
 
 
 def check_job(setting, preset):
     """Alignment and ten reference cycles on transistors alone, on a thread of their own."""
     first = first_feedback_edge(setting, preset)
     stop = first + steady_offset(FRAC_WORD) * CKPRE_PERIOD + PHASE_STEP + (CHECK_CYCLES + 0.5) * PERIOD
-    return closed_loop(setting, preset, first, PHASE_STEP, stop, "check", CHECK_SAVED | code_lines(True),
+    return closed_loop(setting, preset, first, PHASE_STEP, stop, "check", CHECK_SAVED | LOGIC_LINES | code_lines(True),
                        fallback=False) | {"vtune_start": preset["vtune"]}
 
 
@@ -1057,6 +1064,10 @@ def bench(setting):
                "ratio": code_margin(setting, ratio, code_lines(False))}
     for name, (value, line) in margins.items():
         print(f"{name} run: smallest code margin {value * 1e9:.2f} ns, on {line}", file=sys.stderr)
+    # The logic's outputs ahead of the hold, for the record; the figure is taken where the blocks see them
+    for name, run_result in (("check", check), ("fallback", phase), ("ratio", ratio)):
+        value, line = code_margin(setting, run_result, LOGIC_LINES)
+        print(f"{name} run: logic outputs' smallest margin {value * 1e9:.2f} ns, on {line}", file=sys.stderr)
     print_figures({"code_margin_ns": min(value for value, _ in margins.values()) * 1e9})
 
 

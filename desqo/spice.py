@@ -9,6 +9,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+TOP = ROOT / "analog" / "desqo.spice"
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 # Lines of an ngspice log that void its results
@@ -62,13 +63,16 @@ def preamble(setting, *, kit=("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_2"
     cells = cells or setting.netlist
     netlist = cells.read_text()
     lines = [f'.include "{setting.header}"', f'.include "{cells}"']
-    extra = kit_cells(kit, netlist)
+    if top:
+        kit = tuple(kit) + tuple(sorted(set(re.findall(r"(?m)^x\S+\s.*?\s(sky130_fd_sc_hd__\w+)\s*$", TOP.read_text()))))
+    extra = kit_cells(dict.fromkeys(kit), netlist)
     if extra:
-        path = setting.folder / "kit_cells.spice"
+        # Decks with and without the top level can load side by side, so each set has its own file
+        path = setting.folder / ("top_kit_cells.spice" if top else "kit_cells.spice")
         path.write_text(extra + "\n")
         lines.append(f'.include "{path}"')
     if top:
-        lines.append(f'.include "{ROOT / "analog/desqo.spice"}"')
+        lines.append(f'.include "{TOP}"')
     return lines
 
 

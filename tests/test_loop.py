@@ -2,6 +2,7 @@
 # test_loop.py  Known-answer tests of the loop bench's arithmetic
 # ==============================================================================
 
+import re
 from dataclasses import replace
 from pathlib import Path
 
@@ -11,7 +12,7 @@ import pytest
 from desqo import loop
 from desqo.loop import FALLBACK_CELLS, divide_sequence, fallback_cells, fit_gain, steady_offset, transient
 from desqo.measure import MeasureError
-from desqo.spice import Setting, SpiceError
+from desqo.spice import TOP, Setting, SpiceError, preamble
 from model import transfer
 
 
@@ -304,3 +305,49 @@ def test_read_steps_refuses_a_garbled_case(tmp_path):
         path.write_text("\n".join(garbled) + "\n")
         with pytest.raises(MeasureError):
             loop.read_steps(path)
+
+
+# ------------------------------------------------------------------------------
+# Code hold in the top level
+# ------------------------------------------------------------------------------
+
+def top_instances():
+    text = re.sub(r"\n\+", " ", TOP.read_text())
+    return {fields[0]: fields[1:] for fields in (line.split() for line in text.splitlines())
+            if fields and fields[0].lower().startswith("x")}
+
+
+def test_the_dtc_and_prescaler_take_the_held_code_and_mc():
+    instances = top_instances()
+    held = {fields[-2]: name for name, fields in instances.items()
+            if fields[-1] == "sky130_fd_sc_hd__dlxtn_1" and fields[1] == "dtc_busy"}
+    assert instances["xdtc"][1:11] == [f"held_c{index}" for index in range(10)]
+    assert instances["xpre"][1] == "held_mc"
+    assert {instances[held[f"held_c{index}"]][0] for index in range(10)} == {f"c{index}" for index in range(10)}
+    assert instances[held["held_mc"]][0] == "mc"
+
+
+def test_the_hold_closes_from_the_dtc_input_edge_to_its_output_edge():
+    busy = top_instances()["xbusy"]
+    assert busy[-1].startswith("sky130_fd_sc_hd__and2b_")
+    assert busy[:2] == ["fb", "divout"]
+    assert busy[-2] == "dtc_busy"
+
+
+def test_the_bench_judges_the_lines_that_the_blocks_take():
+    nodes = {re.sub(r"^v\(xtop\.|\)$", "", node) for node in loop.code_lines(False).values()}
+    assert nodes == set(top_instances()["xdtc"][1:11] + [top_instances()["xpre"][1]])
+    assert all(not node.startswith("v(xtop.") for node in loop.LOGIC_LINES.values())
+
+
+def test_a_deck_with_the_top_level_loads_its_kit_cells(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    setting = Setting("typical", 1.8, 27, tmp_path / "header.spice", netlist, tmp_path)
+    lines = preamble(setting)
+    kit = (tmp_path / "top_kit_cells.spice").read_text()
+    for cell in ("sky130_fd_sc_hd__dlxtn_1", "sky130_fd_sc_hd__and2b_2", "sky130_fd_sc_hd__buf_2"):
+        assert f".subckt {cell} " in kit
+    assert lines[-1] == f'.include "{TOP}"'
+    preamble(setting, top=False)
+    assert "dlxtn" not in (tmp_path / "kit_cells.spice").read_text()
