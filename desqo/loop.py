@@ -67,7 +67,7 @@ SETTLED = 10e-12
 # corner, and ten reference cycles on transistors alone.
 
 # Independent runs go side by side, one ngspice thread each. DESQO_LOOP_WORKERS lowers the
-# count where the machine is shared; with two, the bench never holds more than two runs.
+# count where the machine is shared.
 WORKERS = int(os.environ.get("DESQO_LOOP_WORKERS", "3"))
 
 # The fallback's behavioural views, in analog/behavioural/, replace these cells.
@@ -1018,10 +1018,11 @@ def bench(setting):
                    "preset_r1_kohm": preset["r1"] / 1e3, "preset_c1_pf": preset["c1"] * 1e12})
 
     # Three long runs side by side: the check run aligns itself on transistors, and the two
-    # settling runs share the fallback's alignment.
+    # settling runs share the fallback's alignment, which comes first so that the bench never
+    # holds more than WORKERS runs.
+    first = first_feedback_edge(setting, preset, fallback=True)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         check = pool.submit(check_job, setting, preset)
-        first = first_feedback_edge(setting, preset, fallback=True)
         step_edge = int(np.ceil((STEP_AT - first) / PERIOD))
         switch = reference_grid(preset, first, 0.0, STEP_AT + PERIOD)[step_edge] + preset["refbuf_delay"] - PERIOD / 2
         ratio_stop = first + (step_edge + STEP_WINDOW / PERIOD + 3.5) * PERIOD
