@@ -144,18 +144,23 @@ schematic unless a note says otherwise.
    At fast the ratio-step run read a code margin of -1.34 ns (row code_settling), while its
    check and phase-step runs read 6.79 and 8.13 ns. The logic changes the code and mc on
    refck, and in lock the DTC's output edge lands on refck too. After the step to 15.640625
-   the DTC output lagged refck by up to 129 ps for about 30 cycles, and the co-simulated
-   outputs came 0.11 to 0.13 ns after refck, so mc and the code bits changed 1.13 to 1.34 ns
-   into ramps whose output was still to come. Typical and slow passed only because their
+   the DTC output lagged refck by up to 129 ps for 33 cycles, and the co-simulated outputs
+   came 0.11 to 0.13 ns after refck, so mc and the code bits changed 1.13 to 1.34 ns into
+   ramps whose output was still to come. Typical and slow passed only because their
    co-simulated outputs came 0.3 to 0.5 ns after refck, later than the lag there. The race
    of design review finding L6, a c7 step that moved the fourth edge by 133 ps, has the same
-   cause. The frac word itself was not at fault, because every output of the accumulator is
-   a register on refck. The top level now holds the code and mc in kit latches that close
-   from the DTC input edge to its output edge (dtc_busy is divout and not fb), so the DTC and
-   the prescaler take a change only once the ramp has fired. The bench judges the held lines
-   and prints the logic's own outputs beside them. In a ratio-step run at fast with the
-   sign-off run's presets (1342 CPU seconds) the held lines kept 7.52 ns, and the logic's
-   outputs still read -1.35 ns. The loop's error at each edge moved by 4.7 ps at most.
+   cause. The frac word was not at fault, because every output of the accumulator is a
+   register on refck.
+
+   The top level now holds the code and mc in kit latches that close from the DTC input edge
+   to its output edge (dtc_busy is divout and not fb), so the DTC and the prescaler take a
+   change only once the ramp has fired. The bench judges the held lines and the plates, and
+   prints the logic's own outputs beside them. At fast the ratio-step run's held lines keep
+   7.52 ns while the logic's outputs still read -1.35 ns, and the loop's error at each edge
+   moved by 4.7 ps at most. The latches are dlxtn_1, whose drive slows c9 into its 26.88 um
+   plate driver by up to 0.9 ns, so the check run's plates come 0.4 to 0.5 ns later than
+   before (6.26 ns at fast, 5.58 ns at slow). Loop bench at slow and typical, and at fast
+   its check and phase-step runs with the ratio-step run alone from the same presets.
 
 5. Oscillator
 =============
