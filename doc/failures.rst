@@ -158,9 +158,10 @@ schematic unless a note says otherwise.
    prints the logic's own outputs beside them. At fast the ratio-step run's held lines keep
    7.52 ns while the logic's outputs still read -1.35 ns, and the loop's error at each edge
    moved by 4.7 ps at most. The latches are dlxtn_1, whose drive slows c9 into its 26.88 um
-   plate driver by up to 0.9 ns, so the check run's plates come 0.4 to 0.5 ns later than
-   before (6.26 ns at fast, 5.58 ns at slow). Loop bench at slow and typical, and at fast
-   its check and phase-step runs with the ratio-step run alone from the same presets.
+   plate driver by up to 0.9 ns, so the check run's plates come 0.4 to 0.6 ns later than
+   before (5.67 ns at typical, 5.58 ns at slow, 6.26 ns at fast). Loop bench at typical and
+   slow, and at fast its check and phase-step runs with the ratio-step run alone from the
+   same presets.
 
 5. Oscillator
 =============
