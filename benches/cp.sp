@@ -24,9 +24,9 @@ vupin   upin   0  {vdd}
 vupbin  upbin  0  0
 vdnin   dnin   0  0
 vdnbin  dnbin  0  {vdd}
-vt0in   t0in   0  {vdd}
+vt0in   t0in   0  0
 vt1in   t1in   0  {vdd}
-vt2in   t2in   0  0
+vt2in   t2in   0  {vdd}
 
 xbup    upin   0 0 vdd vdd up   sky130_fd_sc_hd__buf_2
 xbupb   upbin  0 0 vdd vdd upb  sky130_fd_sc_hd__buf_2
@@ -54,7 +54,7 @@ op
 let high = v(vdd)
 set high = "$&high"
 
-* Up at mid trim (code 3)
+* Up at the operating trim (code 6)
 dc vtune 0.5 1.3 0.4
 let current = i(vtune)*1e6
 let point = current[0]
@@ -64,7 +64,7 @@ set up09 = "$&point"
 let point = current[2]
 set up13 = "$&point"
 
-* Down at mid trim
+* Down at the operating trim
 alter vupin  dc = 0
 alter vupbin dc = $high
 alter vdnin  dc = $high
@@ -81,6 +81,7 @@ set dn13 = "$&point"
 * Code 0, down then up, at vtune = 0.9 V
 alter vt0in dc = 0
 alter vt1in dc = 0
+alter vt2in dc = 0
 op
 let current = -i(vtune)*1e6
 set code0dn = "$&current"

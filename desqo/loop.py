@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import argparse
+import os
 import re
 import sys
 import threading
@@ -65,8 +66,9 @@ SETTLED = 10e-12
 # plan's fallback: settling runs with a behavioural oscillator and dividers fitted at the
 # corner, and ten reference cycles on transistors alone.
 
-# Independent runs go side by side, one ngspice thread each
-WORKERS = 3
+# Independent runs go side by side, one ngspice thread each. DESQO_LOOP_WORKERS lowers the
+# count where the machine is shared.
+WORKERS = int(os.environ.get("DESQO_LOOP_WORKERS", "3"))
 
 # The fallback's behavioural views, in analog/behavioural/, replace these cells.
 FALLBACK_CELLS = ("vco", "coil", "iqdiv", "prescaler")
@@ -782,9 +784,13 @@ def closed_loop(setting, preset, first, phase, stop, name, saved, fallback=True,
     return {"time": time, "wave": wave, "points": result.points, "reference": reference}
 
 
+# The logic's own code and mc outputs, ahead of the top level's code hold
+LOGIC_LINES = {f"c{index}": f"v(c{index})" for index in range(10)} | {"mc": "v(mc)"}
+
+
 def code_lines(transistors):
-    """Saved nodes of the code and mc, and on transistors every plate of the DTC."""
-    lines = {f"c{index}": f"v(c{index})" for index in range(10)} | {"mc": "v(mc)"}
+    """Saved nodes of the code and mc as the DTC and prescaler take them, and on transistors every plate of the DTC."""
+    lines = {f"held_c{index}": f"v(xtop.held_c{index})" for index in range(10)} | {"held_mc": "v(xtop.held_mc)"}
     if transistors:
         text = (ROOT / "analog" / "dtc.spice").read_text()
         plates = sorted(set(re.findall(r"(?im)^x\w+\s+(plate\w*)\s", text)))
@@ -799,14 +805,15 @@ CHECK_SAVED = LOOP_SAVED | {"supply": "i(vdd)", "ckpre": "v(xtop.ckpre)", "upb":
 
 
 def settling_run(setting, preset, first, phase, stop, name, switch=None):
-    return closed_loop(setting, preset, first, phase, stop, name, LOOP_SAVED | code_lines(False), switch=switch)
+    return closed_loop(setting, preset, first, phase, stop, name, LOOP_SAVED | LOGIC_LINES | code_lines(False),
+                       switch=switch)
 
 
 def check_job(setting, preset):
     """Alignment and ten reference cycles on transistors alone, on a thread of their own."""
     first = first_feedback_edge(setting, preset)
     stop = first + steady_offset(FRAC_WORD) * CKPRE_PERIOD + PHASE_STEP + (CHECK_CYCLES + 0.5) * PERIOD
-    return closed_loop(setting, preset, first, PHASE_STEP, stop, "check", CHECK_SAVED | code_lines(True),
+    return closed_loop(setting, preset, first, PHASE_STEP, stop, "check", CHECK_SAVED | LOGIC_LINES | code_lines(True),
                        fallback=False) | {"vtune_start": preset["vtune"]}
 
 
@@ -1011,10 +1018,11 @@ def bench(setting):
                    "preset_r1_kohm": preset["r1"] / 1e3, "preset_c1_pf": preset["c1"] * 1e12})
 
     # Three long runs side by side: the check run aligns itself on transistors, and the two
-    # settling runs share the fallback's alignment.
+    # settling runs share the fallback's alignment, which comes first so that the bench never
+    # holds more than WORKERS runs.
+    first = first_feedback_edge(setting, preset, fallback=True)
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         check = pool.submit(check_job, setting, preset)
-        first = first_feedback_edge(setting, preset, fallback=True)
         step_edge = int(np.ceil((STEP_AT - first) / PERIOD))
         switch = reference_grid(preset, first, 0.0, STEP_AT + PERIOD)[step_edge] + preset["refbuf_delay"] - PERIOD / 2
         ratio_stop = first + (step_edge + STEP_WINDOW / PERIOD + 3.5) * PERIOD
@@ -1057,6 +1065,10 @@ def bench(setting):
                "ratio": code_margin(setting, ratio, code_lines(False))}
     for name, (value, line) in margins.items():
         print(f"{name} run: smallest code margin {value * 1e9:.2f} ns, on {line}", file=sys.stderr)
+    # The logic's outputs ahead of the hold, for the record; the figure is taken where the blocks see them
+    for name, run_result in (("check", check), ("fallback", phase), ("ratio", ratio)):
+        value, line = code_margin(setting, run_result, LOGIC_LINES)
+        print(f"{name} run: logic outputs' smallest margin {value * 1e9:.2f} ns, on {line}", file=sys.stderr)
     print_figures({"code_margin_ns": min(value for value, _ in margins.values()) * 1e9})
 
 
