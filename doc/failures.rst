@@ -749,13 +749,15 @@ with the event-driven loop of model/evloop.py, on the typical parameter set.
    makes every ratio start from zero when the loop closes, and the same cases then read
    +0.031%, +0.017% and -0.061%. With the accumulator running through the hold and only the
    modulus held at 16, 15.25 read +0.12 to +0.19% again.
-11.4 Gain error at 15.97 with the wider loop
+11.9 Gain error at 15.97 with the wider loop
    With the pump trim at 6 (note 9.10) the cases start_15.97_typical and
    finding6_15.97_kplus30_typical read a gain error of -0.124% against 0.1%. Copies of the
    logic with the trim reset at 3 and 5 pass both and fail start_15.97_typical at -0.108%,
    and K settles to the same word at trims 5 and 6. The cause was not traced in a run. At
    15.97 the residue repeats every 33 reference cycles, a 3 MHz line near the loop's
    bandwidth, so a wider loop takes more of the residue's linear error out of what the flop
-   sees, and the DTC's bow likely weighs more in the correlation. This is not mended. A
-   second LMS coefficient for the bow is the fix in view. The whole bench at trim 6 gave 5
-   failures in 496 cases (711 CPU s), the 3 known ones and these two.
+   sees, and the DTC's bow likely weighs more in the correlation. The whole bench at trim 6
+   gave 5 failures in 496 cases (711 CPU s), the 3 known ones and these two. With the band
+   search's zero-residue start and 512-cycle last pair (notes 11.6 and 11.8) and without the
+   bow coefficient (note 10.10), the bench at trim 6 fails one case of 503,
+   finding1_15.97_mismatch_plus5_typical at -0.112% (549 CPU s). This is not mended.
