@@ -51,20 +51,26 @@ The table lists every finding in the order it was raised.
      - Kvco follows the oscillation frequency, not the band, so a trim indexed by band raises
        the gain 12 to 25% at the fast corner.
      - medium
-     - Pump trim follows the programmed ratio, and the pump current comes from an xhigh_po
-       resistor of R1's kind.
+     - The pump current comes from an xhigh_po resistor of R1's kind. A trim that followed the
+       ratio was built first, but the ratio moves the mean Kvco of the lock points by only 1 to
+       5%, against 8 to 10% a trim code, while the lock vtune inside a band moves it by up to
+       two times at slow and fast. The pump runs at trim 6 at every ratio and corner, which
+       meets bandwidth and peaking everywhere (failures, note 9.10).
      - bias bench (currents over corners) and the pump_match row. Bandwidth over bands: model
        bench row loop_bandwidth, over the bands that ratios 15.25 to 15.97 pick.
    * - 4
      - A 256-cycle race is exact to 12 MHz, so the search can end one band low and vtune rails
        before the target.
      - high
-     - 32 bands, a final race against the neighbour, and at least 22 MHz of reach each side of
-       vmid at every corner.
+     - 32 bands, a final 512-cycle race of the kept band against its neighbour, the modulus
+       held at 16 during the races, at least 22 MHz of reach each side of vmid at every
+       corner, and a step of one band toward a railed vtune after the loop closes, at most
+       twice.
      - vco bench rows band_reach_below and band_reach_above, met at every corner. The final
        race and the search run in the logic bench with the detector held in reset, so the pump
        cannot move vtune during a race. Target sweep from 3.05 to 3.20 GHz in 1 MHz steps with
-       random start phase on each corner's curves: logic bench.
+       random start phase on each corner's curves, and bands set past their reach: logic
+       bench. Band grid moved in 1 MHz steps against 3.125 and 3.172 GHz: make unit.
    * - 5
      - A stuck bang-bang output leaves lms_fail low, and a stopped divider clock leaves the
        band search waiting with no status.
@@ -221,10 +227,11 @@ gives each finding with the test or run that now covers it.
      - With only the solver changed, the loop took another path at one divider edge, one c7
        step early.
      - medium
-     - Code and mc must settle before each DTC input edge, and no plate may switch during a
-       ramp.
-     - loop bench row code_settling (smallest margin over c0 to c9, mc and every DTC plate,
-       at least 4 ns).
+     - The logic changes code and mc on refck, where fb lands in lock, so after a ratio step
+       at fast they changed up to 1.34 ns into a ramp. Kit latches at the top level now hold
+       them from the DTC's input edge to its output edge.
+     - loop bench row code_settling (smallest margin over the held c0 to c9 and mc lines and
+       every DTC plate, at least 4 ns), in the check, phase-step and ratio-step runs.
    * - L7
      - ngspice lowercases the d_cosim path, so a clone under a folder with capitals failed.
      - medium
@@ -236,7 +243,8 @@ gives each finding with the test or run that now covers it.
      - high
      - The loop bench's three runs go side by side after presets found by bisection, and the
        block benches were shortened. The 100 ns cost run left the sign-off configuration
-       (make loop-cost).
+       (make loop-cost). The model bench runs its block runs three beside the oscillator's,
+       after it ran past 20 minutes at fast in one sign-off run.
      - loop bench, which prints each run's CPU seconds. The every-code DTC sweep and the
        crossing corners are make targets with recorded results (sweeps/).
    * - L9
