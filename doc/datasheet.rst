@@ -268,7 +268,7 @@ sign-off configuration.
 ==========
 
 The table below gives every row of the sign-off configuration from one run of .ci/run on a
-clean clone of commit a2fb393 (`signoff run signoff/desqo.toml`, every bench at typical,
+clean clone of commit 877f0d8 (`signoff run signoff/desqo.toml`, every bench at typical,
 slow and fast). Block rows are ngspice runs of the schematic with estimated wire loads and
 junction areas. The loop rows come from the fallback's runs (section 7), the bandwidth,
 peaking, jitter, spur, lock and LMS rows from the model fed by that corner's own block runs
@@ -307,9 +307,9 @@ runs over the corners.
      - 859.76 to 1348.5, met on the schematic
    * - at the 1.5625 GHz output, from the locked detector and pump with the oscillator's gain
      - at most -40
-     - -95.63 dBc
+     - -91.84 dBc
      - slow
-     - -111.94 to -95.63, met on the schematic
+     - -106.55 to -91.84, met on the schematic
    * - largest departure of adjacent output phases from a quarter period, untrimmed
      - at most 6
      - none
@@ -317,69 +317,69 @@ runs over the corners.
      - not measured
    * - closed-loop -3 dB bandwidth, worst band
      - at least 1, at most 3
-     - 0.8927 MHz
+     - 1.158 MHz
      - slow
-     - 0.8927 to 1.9311, missed on the schematic
+     - 1.158 to 2.3742, met on the schematic
    * - closed-loop peaking, worst band
      - at most 1.5
-     - 1.5669 dB
+     - 1.3545 dB
      - fast
-     - 1.0803 to 1.5669, missed on the schematic
+     - 0.8821 to 1.3545, met on the schematic
    * - estimate, 10 kHz to 50 MHz, reference excluded, after LMS
      - at most 2
-     - 1.0491 ps rms
+     - 1.0159 ps rms
      - slow
-     - 1.0491 to 1.0491, met on the schematic
+     - 1.0159 to 1.0159, met on the schematic
    * - jitter, stretch (printed, gates nothing)
      - at most 1.5
-     - 1.0491 ps rms
+     - 1.0159 ps rms
      - slow
-     - 1.0491 to 1.0491, met on the schematic (stretch)
+     - 1.0159 to 1.0159, met on the schematic (stretch)
    * - worst over ratios 15.25 to 15.97 after LMS, with this corner's DTC INL
      - at most -40
-     - -53.119 dBc
+     - -53.202 dBc
      - slow
-     - -56.973 to -53.119, met on the schematic
+     - -57.193 to -53.202, met on the schematic
    * - reset to lock asserted and held, from a mid-scale band code
      - at most 40
-     - 30.474 us
-     - typical
-     - 27.854 to 30.474, met on the schematic
+     - 33.044 us
+     - slow
+     - 33.034 to 33.044, met on the schematic
    * - reset to DTC gain settled
      - at most 200
-     - 122.64 us
-     - typical
-     - 120.02 to 122.64, met on the schematic
-   * - peak-to-peak reference-to-divider time error over the last 20 reference cycles
-     - at most 40
-     - 2.588 ps
-     - typical
-     - 2.588 to 2.588, met on the schematic
-   * - peak-to-peak reference-to-divider time error over the last 20 reference cycles
-     - at most 40
-     - 3.7746 ps
+     - 125.21 us
      - slow
-     - 2.588 to 3.7746, met on the schematic
+     - 125.2 to 125.21, met on the schematic
+   * - peak-to-peak reference-to-divider time error over the last 20 reference cycles
+     - at most 40
+     - 3.6529 ps
+     - typical
+     - 3.6529 to 3.6529, met on the schematic
+   * - peak-to-peak reference-to-divider time error over the last 20 reference cycles
+     - at most 40
+     - 4.2757 ps
+     - fast
+     - 3.2332 to 4.2757, met on the schematic
    * - whole IP locked, outputs loaded with 200 fF each
      - at most 50
-     - 26.206 mW
+     - 26.285 mW
      - typical
-     - 26.206 to 26.206, met on the schematic
+     - 26.285 to 26.285, met on the schematic
    * - model against transistors, response to a phase step
      - at most 20
-     - 6.8649 %
-     - slow
-     - 3.0282 to 6.8649, met on the schematic
+     - 3.9097 %
+     - typical
+     - 3.2709 to 3.9097, met on the schematic
    * - model against transistors, response to a frequency step
      - at most 20
-     - 8.0593 %
+     - 8.3178 %
      - slow
-     - 2.6942 to 8.0593, met on the schematic
+     - 3.6609 to 8.3178, met on the schematic
    * - self-checking bench closed around the model
      - at most 0
-     - 3
+     - 1
      - typical
-     - 3 to 3, missed
+     - 1 to 1, missed
    * - outputs unknown after reset in Icarus
      - at most 0
      - 0
@@ -450,11 +450,11 @@ runs over the corners.
      - 24.368 MHz
      - typical
      - 24.368 to 24.368, met on the schematic
-   * - up against down current over vtune 0.5 to 1.3 V at mid trim
+   * - up against down current over vtune 0.5 to 1.3 V at the operating trim (code 6)
      - at most 5
-     - 1.552 %
+     - 1.7824 %
      - slow
-     - 1.2517 to 1.552, met on the schematic
+     - 1.3536 to 1.7824, met on the schematic
    * - net up-minus-down width per ps of phase error near zero
      - at least 0.9, at most 1.1
      - 1.081
@@ -522,24 +522,25 @@ runs over the corners.
      - 1 to 1, met on the schematic
    * - trim reach of the flop left after its threshold is moved onto the loop's lock point (static error)
      - at least 0
-     - 39.026 ps
+     - 39.496 ps
      - slow
-     - 39.026 to 48.154, met on the schematic
+     - 39.496 to 47.603, met on the schematic
    * - smallest time from a code, mc or DTC plate change to the next DTC input edge, negative inside a ramp
      - at least 4
-     - -1.3392 ns
-     - fast
-     - -1.3392 to 6.2999, missed on the schematic
+     - 5.5785 ns
+     - slow
+     - 5.5785 to 6.2729, met on the schematic
 
-In the same run the model bench printed, at typical, slow and fast: lowest bandwidth 1.21,
-0.89 and 1.03 MHz, highest 1.52, 1.66 and 1.93 MHz, peaking 1.08, 1.08 and 1.57 dB, and
-fractional spur -54.9, -53.1 and -57.0 dBc. The loop bench's static error was +1.5, +5.0
-and +1.0 ps, its phase-step error 3.0, 6.9 and 4.5% and its ratio-step error 2.7, 8.1 and
-5.0%, and the check run's power 26.2, (21.5) and (32.4) mW, judged at typical alone. The
-reference spur read -97.0, -95.6 and -111.9 dBc. The logic bench failed 3 of its cases,
-which signoff/pending names. The model bench's block runs took 500, 475 and 650 CPU
-seconds, so the fast corner is over the plan's 10 minutes. The spec group of the run, every bench at
-every corner side by side, took 1962 s of wall time.
+In the same run the model bench printed, at typical, slow and fast: lowest bandwidth 1.55,
+1.16 and 1.24 MHz, highest 1.85, 2.01 and 2.37 MHz, peaking 0.90, 0.88 and 1.35 dB (pump
+trim 6), and fractional spur -55.0, -53.2 and -57.2 dBc. The loop bench's static error was
++2.1, +4.6 and +1.2 ps, its phase-step error 3.9, 3.5 and 3.3% and its ratio-step error
+3.7, 8.3 and 6.8%, and the check run's power 26.3, (21.6) and (32.5) mW, judged at typical
+alone. The reference spur read -93.9, -91.8 and -106.6 dBc. The logic bench failed 1 of
+its 503 cases, which signoff/pending names. The model bench's block runs took 641, 606 and
+862 CPU seconds, and the loop bench 69, 66 and 75 CPU minutes in 39, 37 and 41 minutes of
+wall time. The spec group of the run, every bench at every corner side by side, took
+2621 s of wall time, and the whole .ci/run 60 minutes wall and 350 CPU minutes.
 
 .. figure:: img/lock_typical.png
 

@@ -23,7 +23,7 @@ there to trim the DTC gain by LMS. The datasheet is doc/datasheet.rst.
 ## Results
 
 The table gives the specification's rows from one run of .ci/run on a clean clone of commit
-a2fb393 (`signoff run signoff/desqo.toml` at typical, slow and fast). Block and loop figures
+877f0d8 (`signoff run signoff/desqo.toml` at typical, slow and fast). Block and loop figures
 are ngspice runs of the schematic with estimated wire loads; the loop's settling runs use
 the fitted behavioural oscillator and dividers (datasheet, section 7). Model figures come
 from the phase-domain model fed by that corner's own block runs, and the jitter figure is an
@@ -34,19 +34,19 @@ in signoff/pending; the datasheet, section 8, gives every row.
 |---|---|---|---|---|---|
 | oscillator range (GHz) | 3.05 to 3.20 covered | 2.834 to 3.416 | 2.703 to 3.304 | 2.967 to 3.511 | vco bench, schematic |
 | band overlap (% of step), worst | at least 30 | | 162.8 | | vco bench, schematic |
-| loop bandwidth (MHz), lowest | 1.0 to 3.0 | 1.21 | 0.89, missed | 1.03 | model |
-| loop peaking (dB) | at most 1.5 | 1.08 | 1.08 | 1.57, missed | model |
-| jitter, 10 kHz to 50 MHz (ps rms) | at most 2.0 (stretch 1.5) | | 1.05 (estimate) | | model |
-| fractional spur (dBc), worst ratio | at most -40 | -54.9 | -53.1 | -57.0 | model |
-| reference spur (dBc) | at most -40 | -97.0 | -95.6 | -111.9 | refspur bench, schematic |
+| loop bandwidth (MHz), lowest to highest | 1.0 to 3.0 | 1.55 to 1.85 | 1.16 to 2.01 | 1.24 to 2.37 | model |
+| loop peaking (dB) | at most 1.5 | 0.90 | 0.88 | 1.35 | model |
+| jitter, 10 kHz to 50 MHz (ps rms) | at most 2.0 (stretch 1.5) | | 1.02 (estimate) | | model |
+| fractional spur (dBc), worst ratio | at most -40 | -55.0 | -53.2 | -57.2 | model |
+| reference spur (dBc) | at most -40 | -93.9 | -91.8 | -106.6 | refspur bench, schematic |
 | I/Q spacing (ps) | at most 6 | | not measured | | needs the drawn divider |
-| lock time (us) | at most 40 | 30.5 | 27.9 | 30.5 | model with the logic |
-| LMS settling (us) | at most 200 | 122.6 | 120.0 | 122.6 | model with the logic |
-| power (mW) | at most 50 | 26.2 | | | loop check run, transistors |
-| lock error, last 20 cycles (ps pp) | at most 40 | 2.59 | 3.77 | 3.10 | loop settling run |
-| phase step, model against transistors (%) | at most 20 | 3.0 | 6.9 | 4.5 | loop bench |
-| frequency step, model against transistors (%) | at most 20 | 2.7 | 8.1 | 5.0 | loop bench |
-| logic bench failures | 0 | 3, missed | | | RTL with the model |
+| lock time (us) | at most 40 | 33.0 | 33.0 | 33.0 | model with the logic |
+| LMS settling (us) | at most 200 | 125.2 | 125.2 | 125.2 | model with the logic |
+| power (mW) | at most 50 | 26.3 | | | loop check run, transistors |
+| lock error, last 20 cycles (ps pp) | at most 40 | 3.65 | 3.23 | 4.28 | loop settling run |
+| phase step, model against transistors (%) | at most 20 | 3.9 | 3.5 | 3.3 | loop bench |
+| frequency step, model against transistors (%) | at most 20 | 3.7 | 8.3 | 6.8 | loop bench |
+| logic bench failures | 0 | 1 of 503, missed | | | RTL with the model |
 | unknown outputs after reset | 0 | 0 | | | Icarus |
 
 ## Use
