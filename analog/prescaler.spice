@@ -43,7 +43,7 @@ xp3       y        ck       vdd      vdd  sky130_fd_pr__pfet_01v8  w=0.65 l=0.15
 xn2       y        x        s2       vss  sky130_fd_pr__nfet_01v8  w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58  ps=2.58   $ y discharge is in the ripple path
 xn3       s2       ck       vss      vss  sky130_fd_pr__nfet_01v8  w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58  ps=2.58   $ as xn2
 
-xp4       q        y        vdd      vdd  sky130_fd_pr__pfet_01v8  w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58  ps=2.58   $ q clocks the next stage and feeds the decode
+xp4       q        y        vdd      vdd  sky130_fd_pr__pfet_01v8  w=2.00 l=0.15 ad=0.580 as=0.580 pd=4.58  ps=4.58   $ in counter a, rising q starts the fall of z (retiming setup)
 xn4       q        y        s3       vss  sky130_fd_pr__nfet_01v8  w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88  ps=1.88   $ q changes at every edge, so no dip to guard
 xn5       s3       ck       vss      vss  sky130_fd_pr__nfet_01v8  w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88  ps=1.88   $ as xn4
 
@@ -79,8 +79,8 @@ xn7       d1       ck       vss      vss  sky130_fd_pr__nfet_01v8  w=0.84 l=0.15
 * A TSPC output that stays high dips for a moment at each clock edge. Inverters
 * that take q1 and r have equal widths, so their threshold sits low and the dip
 * is not passed on as an edge.
-xp7       nq1      q1       vdd      vdd  sky130_fd_pr__pfet_01v8  w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58  ps=2.58   $ low threshold, see above
-xn8       nq1      q1       vss      vss  sky130_fd_pr__nfet_01v8  w=1.00 l=0.15 ad=0.290 as=0.290 pd=2.58  ps=2.58   $ drives flop 2 and clocks counter a
+xp7       nq1      q1       vdd      vdd  sky130_fd_pr__pfet_01v8  w=1.50 l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58   $ low threshold, see above, and wide for the retiming setup
+xn8       nq1      q1       vss      vss  sky130_fd_pr__nfet_01v8  w=1.50 l=0.15 ad=0.435 as=0.435 pd=3.58  ps=3.58   $ equal to xp7
 
 * core flop 2
 xflop2    nq1      ck       q2       vdd  vss  prescaler_flop
@@ -96,10 +96,13 @@ xdecode   mc       qb       qa       vss  vss  vdd  vdd  swallow  sky130_fd_sc_h
 * The retiming input z is high only in the last quarter. Its falling edge follows
 * qa alone, which keeps qb out of the ripple path. The output is therefore high
 * for 12 ck periods and low for 3 or 4, and only its rising edge is timed.
+* The ripple from ck through q1, nq1 and qa to z must end well inside one ck
+* period, because the retiming flop's input node charges only while ck is low.
+* At ss, 1.71 V and -40 C it takes about 370 ps, which leaves 250 ps of setup.
 xp8       z        qa       e1       vdd  sky130_fd_pr__pfet_01v8  w=2.00 l=0.15 ad=0.580 as=0.580 pd=4.58  ps=4.58   $ two in series, carries the falling edge of out
 xp9       e1       qb       vdd      vdd  sky130_fd_pr__pfet_01v8  w=2.00 l=0.15 ad=0.580 as=0.580 pd=4.58  ps=4.58   $ as xp8
-xn9       z        qa       vss      vss  sky130_fd_pr__nfet_01v8  w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88  ps=1.88   $ z falls with qa and sets the output edge
-xn10      z        qb       vss      vss  sky130_fd_pr__nfet_01v8  w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88  ps=1.88   $ as xn9
+xn9       z        qa       vss      vss  sky130_fd_pr__nfet_01v8  w=1.30 l=0.15 ad=0.377 as=0.377 pd=3.18  ps=3.18   $ z falls with qa, wide for the retiming setup
+xn10      z        qb       vss      vss  sky130_fd_pr__nfet_01v8  w=1.30 l=0.15 ad=0.377 as=0.377 pd=3.18  ps=3.18   $ as xn9
 
 * retiming flop
 xretime   z        ck       r        vdd  vss  prescaler_flop

@@ -112,11 +112,13 @@ let ratio16_1g8 = (fast16_2 - fast16_1)/tck
 let ratio15_1g8 = (fast15_2 - fast15_1)/tck
 
 * slack of the retiming input before its sampling edge
+* The count's last rise of nq1 marks the launching clock edge. The sampling edge is
+* the next one, so a flop that slips an edge reads as negative slack.
 meas tran fast_clock when v(ck)=$&half rise=1 td=10n
-let offset   = fast16_2 - fast_clock
-let sampling = fast16_2 - (offset - tck*floor(offset/tck))
-let launch   = sampling - tck
-meas tran retime_input when v(xdut.z)=$&half fall=1 td=$&launch
+meas tran count_end when v(xdut.nq1)=$&half rise=4 td=$&fast16_1
+let launch   = fast_clock + tck*floor((count_end - fast_clock)/tck)
+let sampling = launch + tck
+meas tran retime_input when v(xdut.z)=$&half fall=1 td=$&count_end
 let retime_slack_ps = (sampling - retime_input)*1e12
 
 print ratio16_1g8 ratio15_1g8 retime_slack_ps
