@@ -36,9 +36,46 @@ schematic unless a note says otherwise.
    before the sampling edge of the retiming flop, and the clock-to-output delay of that
    edge is 264 ps for 141 ps of setup but 203 ps for 150 ps. The flop's input node has
    too little of the low clock phase left to charge, so the flop works at its setup limit.
-   The bench's retiming slack figure is invalid at this crossing. It is open. A faster z
-   path or a stronger input stage in the retiming flop, checked at every corner and
-   crossing, is still to be done.
+   The bench's retiming slack figure was invalid at this crossing, because it took the
+   sampling edge from the output edge and the flop had slipped to the next clock edge in
+   the 1.8 GHz run. The fix is note 1.4.
+
+1.4 Faster count-end path
+   At ss, 1.71 V and -40 C the path from the launching ck edge to the fall of z took 471 to
+   481 ps. Of this, 85 ps was the fall of q1, 115 ps the rise of nq1, 184 ps the rise of qa
+   and 92 ps the fall of z, and the retiming flop's input node crossed mid-rail only 48 to
+   64 ps before the sampling edge. Counter a's output pfet is now 2 um (was 1), the q1
+   inverter 1.5 um a side (was 1, equal widths keep its low threshold) and the z pull-downs
+   1.3 um (was 0.65). In a hand run of the toggled-modulus deck the path now takes 368 to
+   373 ps there, z falls 250 to 255 ps ahead of the sampling edge, and the input node crosses
+   mid-rail 181 to 187 ps ahead of it. The clock-to-output delay is 185 ps after either count.
+
+   A stronger input stage in the retiming flop alone (two 3 um pfets, the clock device next to
+   the supply, z pull-downs 1.3 um) was also run by hand at that crossing. It met the ratios
+   with the input node crossing mid-rail 107 to 116 ps ahead of the sampling edge. At 1.8 GHz
+   that fell to 40 to 50 ps and the toggled ratios read 15.984 and 15.016, and the change
+   also moves the flop whose delay the loop uses. It was not taken.
+
+   The bench now finds the sampling edge from the launching edge, the count's last rise of
+   nq1, so a flop that slips an edge reads as negative slack. The prescaler bench gives the
+   following figures after the change. The slack is taken at 1.8 GHz, and the delay is from
+   the retiming clock edge to the output edge.
+
+   ==============  ==========  ==========  ==========  ==========  ==========
+   corner          ratio 16    ratio 15    slack, ps   delay, ps   supply, uA
+   ==============  ==========  ==========  ==========  ==========  ==========
+   typical         15.99968    15.00032    282.1       138.8       91.5
+   slow            16          15          194.3       180.2       91.4
+   fast            15.99968    15.00032    341.1       109.1       91.8
+   slow_cold       16.00016    14.99984    195.9       184.6       83.3
+   fast_hot        15.99968    15.00032    288.9       134.8       93.2
+   ==============  ==========  ==========  ==========  ==========  ==========
+
+   The clock-to-output delay moved by less than 0.3 ps at typical, fast and fast_hot. At slow
+   it grew by 4.6 ps, from 175.7 ps. With z early, the node between the flop's evaluating
+   pair charges to about 1.05 V before the clock edge (0.86 V before the change), so the
+   precharged node has more charge to lose. The supply current rose by 3.2 to 3.6 uA (about
+   4%). Each bench run took 128 to 159 CPU seconds.
 
 2. DTC
 ======
