@@ -90,7 +90,8 @@ xcountera nq1      qa       vdd      vss  prescaler_toggle
 xcounterb qa       qb       vdd      vss  prescaler_toggle
 
 * Swallow in the last quarter. mc is sampled by flop 1 at the third edge of that
-* quarter, 14 ck periods after the output edge.
+* quarter, 14 ck periods after the output edge. mc must therefore settle here
+* within 13.2 ck periods of the output's rising edge at slow (13.5 at fast).
 xdecode   mc       qb       qa       vss  vss  vdd  vdd  swallow  sky130_fd_sc_hd__nor3_1
 
 * The retiming input z is high only in the last quarter. Its falling edge follows
