@@ -49,6 +49,10 @@ schematic unless a note says otherwise.
    1.3 um (was 0.65). In a hand run of the toggled-modulus deck the path now takes 368 to
    373 ps there, z falls 250 to 255 ps ahead of the sampling edge, and the input node crosses
    mid-rail 181 to 187 ps ahead of it. The clock-to-output delay is 185 ps after either count.
+   The bench's clock is even. The divider's own ckpre is high for 67% of the period at that
+   crossing, and in a copy of the iqdiv bench's deck with its waveforms saved, z falls 294 ps
+   and the input node crosses mid-rail 143 ps ahead of the sampling edge there (185 and
+   97 ps before the change).
 
    A stronger input stage in the retiming flop alone (two 3 um pfets, the clock device next to
    the supply, z pull-downs 1.3 um) was also run by hand at that crossing. It met the ratios
