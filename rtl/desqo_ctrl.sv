@@ -42,7 +42,7 @@ module desqo_ctrl (
     logic [3:0]  state;
 
     logic [15:0] k;
-    logic        residue_high;
+    logic [7:0]  residue;
     logic [1:0]  gear;
     logic        lms_saturated;
     logic        lms_unbalanced;
@@ -239,7 +239,7 @@ module desqo_ctrl (
         .hold_code    (hold_code),
         .mc           (mc),
         .code         (code),
-        .residue_high (residue_high)
+        .residue      (residue)
     );
 
     dtc_lms lms (
@@ -251,7 +251,8 @@ module desqo_ctrl (
         .run        (lms_run),
         .check      (lms_check),
         .early      (early),
-        .residue_high (residue_high),
+        .frac_high  (frac[15:8]),
+        .residue    (residue),
         .k          (k),
         .gear       (gear),
         .done       (lms_done),

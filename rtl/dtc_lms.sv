@@ -13,7 +13,8 @@ module dtc_lms (
     input  logic        run,
     input  logic        check,
     input  logic        early,
-    input  logic        residue_high,
+    input  logic [7:0]  frac_high,
+    input  logic [7:0]  residue,
     output logic [15:0] k,
     output logic [1:0]  gear,
     output logic        done,
@@ -27,7 +28,7 @@ module dtc_lms (
     // ones, so k moves up when early agrees with the sign of the residue minus
     // its mean.
     //
-    // residue_high comes out of frac_accum with the code it produced. That code is
+    // The residue comes out of frac_accum with the code it produced. That code is
     // applied on one refck edge and its fb edge is judged on the next. The flop
     // retimes its decision on the falling edge between, and desqo_ctrl takes it
     // in on the rising edge after, so the decision arrives two edges after its
@@ -38,6 +39,11 @@ module dtc_lms (
 
     logic [PAIR_DELAY-1:0] delayed;
     logic        above;
+    logic [4:0]  step_bin;
+    logic        step_small;
+    logic [7:0]  lead_size;
+    logic [7:0]  lead;
+    logic        advanced;
     logic        raise;
     logic [15:0] step;
     logic [11:0] last_update;
@@ -52,11 +58,66 @@ module dtc_lms (
     // Residue paired with its decision
     // ------------------------------------------------------------------------
 
+    // Ratios near an integer step the residue slowly, and its sawtooth then
+    // repeats near the loop's bandwidth. The loop's error transfer (1 - H) leads
+    // that sawtooth at the flop, and the DTC's bow, even about mid range, leaks
+    // into a sign taken without the same lead. The residue is therefore advanced
+    // by the phase of (1 - H) at the sawtooth's fundamental, read from a table
+    // by the residue's step per cycle (frac, or frac - 1 above one half, in
+    // steps of 2^-8). A
+    // pattern of few residues lies far above the bandwidth and takes no lead.
+    assign step_bin   = frac_high[7] ? ~frac_high[4:0] : frac_high[4:0];
+    assign step_small = frac_high[7] ? &frac_high[6:5] : ~|frac_high[6:5];
+
+    always_comb begin
+        case (step_bin)
+            5'd0:    lead_size = 8'd64;
+            5'd1:    lead_size = 8'd60;
+            5'd2:    lead_size = 8'd46;
+            5'd3:    lead_size = 8'd36;
+            5'd4:    lead_size = 8'd29;
+            5'd5:    lead_size = 8'd24;
+            5'd6:    lead_size = 8'd20;
+            5'd7:    lead_size = 8'd17;
+            5'd8:    lead_size = 8'd14;
+            5'd9:    lead_size = 8'd12;
+            5'd10:   lead_size = 8'd11;
+            5'd11:   lead_size = 8'd9;
+            5'd12:   lead_size = 8'd8;
+            5'd13:   lead_size = 8'd7;
+            5'd14:   lead_size = 8'd6;
+            5'd15:   lead_size = 8'd5;
+            5'd16:   lead_size = 8'd5;
+            5'd17:   lead_size = 8'd4;
+            5'd18:   lead_size = 8'd4;
+            5'd19:   lead_size = 8'd3;
+            5'd20:   lead_size = 8'd3;
+            5'd21:   lead_size = 8'd3;
+            5'd22:   lead_size = 8'd2;
+            5'd23:   lead_size = 8'd2;
+            5'd24:   lead_size = 8'd2;
+            5'd25:   lead_size = 8'd2;
+            5'd26:   lead_size = 8'd2;
+            default: lead_size = 8'd1;
+        endcase
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            lead <= '0;
+        else if (!step_small)
+            lead <= '0;
+        else
+            lead <= frac_high[7] ? 8'd0 - lead_size : lead_size;
+    end
+
+    assign advanced = ((residue + lead) & 8'h80) != 8'h00;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
             delayed <= '0;
         else
-            delayed <= PAIR_DELAY'({delayed, residue_high});
+            delayed <= PAIR_DELAY'({delayed, advanced});
     end
 
     // The accumulator wraps at 2^16, so a constant word visits the multiples of

@@ -13,7 +13,7 @@ module frac_accum (
     input  logic [9:0]  hold_code,
     output logic        mc,
     output logic [9:0]  code,
-    output logic        residue_high
+    output logic [7:0]  residue
 );
 
     // The code is computed over two more refck edges, because a 16 by 16 multiply
@@ -26,7 +26,7 @@ module frac_accum (
     logic [7:0][17:0] partial;
     logic             partial_carry;
     logic             partial_held;
-    logic             partial_high;
+    logic [7:0]       partial_residue;
 
     logic [8:0]       low;
     logic [8:0]       high;
@@ -62,10 +62,10 @@ module frac_accum (
             partial         <= '0;
             partial_carry   <= 1'b1;
             partial_held    <= 1'b0;
-            partial_high    <= 1'b0;
+            partial_residue <= '0;
             mc              <= 1'b1;
             code            <= '0;
-            residue_high    <= 1'b0;
+            residue         <= '0;
         end else begin
             // Accumulator
             acc       <= integer_mode ? 16'd0 : sum[15:0];
@@ -78,12 +78,12 @@ module frac_accum (
                 partial[i] <= (acc[2*i] ? 18'(k) : 18'd0) + (acc[2*i+1] ? 18'(k) << 1 : 18'd0);
             partial_carry   <= acc_carry;
             partial_held    <= acc_held;
-            partial_high    <= acc[15];
+            partial_residue <= acc[15:8];
 
             // Outputs
             mc           <= partial_carry;
             code         <= partial_held ? hold_code : code_next;
-            residue_high <= partial_high;
+            residue      <= partial_residue;
         end
     end
 

@@ -14,7 +14,7 @@ module frac_accum_tb;
     logic [9:0]  hold_code = '0;
     logic        mc;
     logic [9:0]  code;
-    logic        residue_high;
+    logic [7:0]  residue;
 
     int unsigned errors = 0;
     int unsigned checks = 0;
@@ -29,7 +29,7 @@ module frac_accum_tb;
         .hold_code    (hold_code),
         .mc           (mc),
         .code         (code),
-        .residue_high (residue_high)
+        .residue      (residue)
     );
 
     // 100 MHz reference clock
@@ -100,12 +100,12 @@ module frac_accum_tb;
     task automatic check(string what, logic expected_mc, int unsigned expected_code,
                          int unsigned expected_residue);
         checks++;
-        if ((^{mc, code, residue_high}) === 1'bx || mc !== expected_mc || code !== expected_code[9:0]
-            || residue_high !== (expected_residue >= 32768)) begin
+        if ((^{mc, code, residue}) === 1'bx || mc !== expected_mc || code !== expected_code[9:0]
+            || residue !== expected_residue[15:8]) begin
             errors++;
             if (errors <= 20)
-                $display("FAIL %s at %0t: frac=%0d k=%0d mode=%b mc=%b code=%0d high=%b, expected %b %0d %0d",
-                         what, $time, frac, k, integer_mode, mc, code, residue_high, expected_mc, expected_code,
+                $display("FAIL %s at %0t: frac=%0d k=%0d mode=%b mc=%b code=%0d residue=%0d, expected %b %0d %0d",
+                         what, $time, frac, k, integer_mode, mc, code, residue, expected_mc, expected_code,
                          expected_residue);
         end
     endtask
