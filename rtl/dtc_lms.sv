@@ -58,46 +58,57 @@ module dtc_lms (
     // Residue paired with its decision
     // ------------------------------------------------------------------------
 
-    // Ratios near an integer step the residue slowly, and its sawtooth then
-    // repeats near the loop's bandwidth. The loop's error transfer (1 - H) leads
-    // that sawtooth at the flop, and the DTC's bow, even about mid range, leaks
-    // into a sign taken without the same lead. The residue is therefore advanced
-    // by the phase of (1 - H) at the sawtooth's fundamental, read from a table
-    // by the residue's step per cycle (frac, or frac - 1 above one half, in
-    // steps of 2^-8). A
-    // pattern of few residues lies far above the bandwidth and takes no lead.
+    // The accumulator wraps at 2^16, so a constant word visits the multiples of
+    // 1/q for some power of two q >= 2, whose mean is 1/2 - 1/(2q). None sits on
+    // the mean, and those at or above 1/2 are exactly those above it, so the
+    // sign of the residue minus its mean is its top bit.
+    //
+    // Near an integer ratio the residue steps slowly, and its sawtooth repeats
+    // near the loop's bandwidth, where the loop's error transfer (1 - H) leads
+    // the error at the flop. The DTC's bow, even about mid range, then leaks into
+    // an unshifted sign and pulls k. The residue is therefore advanced by the
+    // phase of (1 - H) at the sawtooth's fundamental before its top bit is taken.
+    // The table holds that phase in 2^-8 of a turn, by the residue's step per
+    // cycle (frac, or 1 - frac above one half) in bins of 2^-8, and is written by
+    // desqo/leadtable.py from the loop model of the typical set at pump trim 6.
+    // Steps of 1/8 and more take no lead, so a pattern of eight residues or
+    // fewer is paired as before.
     assign step_bin   = frac_high[7] ? ~frac_high[4:0] : frac_high[4:0];
     assign step_small = frac_high[7] ? &frac_high[6:5] : ~|frac_high[6:5];
 
     always_comb begin
         case (step_bin)
             5'd0:    lead_size = 8'd64;
-            5'd1:    lead_size = 8'd60;
-            5'd2:    lead_size = 8'd46;
-            5'd3:    lead_size = 8'd36;
-            5'd4:    lead_size = 8'd29;
-            5'd5:    lead_size = 8'd24;
-            5'd6:    lead_size = 8'd20;
-            5'd7:    lead_size = 8'd17;
-            5'd8:    lead_size = 8'd14;
-            5'd9:    lead_size = 8'd12;
+            5'd1:    lead_size = 8'd61;
+            5'd2:    lead_size = 8'd47;
+            5'd3:    lead_size = 8'd37;
+            5'd4:    lead_size = 8'd30;
+            5'd5:    lead_size = 8'd25;
+            5'd6:    lead_size = 8'd21;
+            5'd7:    lead_size = 8'd18;
+            5'd8:    lead_size = 8'd15;
+            5'd9:    lead_size = 8'd13;
             5'd10:   lead_size = 8'd11;
-            5'd11:   lead_size = 8'd9;
+            5'd11:   lead_size = 8'd10;
             5'd12:   lead_size = 8'd8;
             5'd13:   lead_size = 8'd7;
             5'd14:   lead_size = 8'd6;
-            5'd15:   lead_size = 8'd5;
+            5'd15:   lead_size = 8'd6;
             5'd16:   lead_size = 8'd5;
             5'd17:   lead_size = 8'd4;
             5'd18:   lead_size = 8'd4;
-            5'd19:   lead_size = 8'd3;
+            5'd19:   lead_size = 8'd4;
             5'd20:   lead_size = 8'd3;
             5'd21:   lead_size = 8'd3;
-            5'd22:   lead_size = 8'd2;
+            5'd22:   lead_size = 8'd3;
             5'd23:   lead_size = 8'd2;
             5'd24:   lead_size = 8'd2;
             5'd25:   lead_size = 8'd2;
             5'd26:   lead_size = 8'd2;
+            5'd27:   lead_size = 8'd2;
+            5'd28:   lead_size = 8'd1;
+            5'd29:   lead_size = 8'd1;
+            5'd30:   lead_size = 8'd1;
             default: lead_size = 8'd1;
         endcase
     end
@@ -120,10 +131,6 @@ module dtc_lms (
             delayed <= PAIR_DELAY'({delayed, advanced});
     end
 
-    // The accumulator wraps at 2^16, so a constant word visits the multiples of
-    // 1/q for some power of two q >= 2, whose mean is 1/2 - 1/(2q). None sits on
-    // the mean, and those at or above 1/2 are exactly those above it, so the
-    // sign of the residue minus its mean is its top bit.
     assign above = delayed[PAIR_DELAY - 1];
 
     // ------------------------------------------------------------------------
