@@ -37,22 +37,29 @@ module dtc_lms (
 
     localparam int BALANCE_WINDOW = 1024;
 
+    // The gain is kept with two fraction bits below the K word, and the tracking
+    // gear steps by a quarter word. At two words a step, the gain error's means
+    // over 10 us spread over about 0.1% at 15.97.
+    localparam int FINE_BITS = 2;
+    localparam int GAIN_BITS = 16 + FINE_BITS;
+
     logic [PAIR_DELAY-1:0] delayed;
-    logic        above;
-    logic [4:0]  step_bin;
-    logic        step_small;
-    logic [7:0]  lead_size;
-    logic [7:0]  lead;
-    logic        advanced;
-    logic        raise;
-    logic [15:0] step;
-    logic [11:0] last_update;
-    logic [16:0] raised;
-    logic [16:0] lowered;
-    logic [11:0] updates;
-    logic [9:0]  decisions;
-    logic [10:0] ones;
-    logic [10:0] total;
+    logic                  above;
+    logic [4:0]            step_bin;
+    logic                  step_small;
+    logic [7:0]            lead_size;
+    logic [7:0]            lead;
+    logic                  advanced;
+    logic                  raise;
+    logic [GAIN_BITS-1:0]  gain;
+    logic [GAIN_BITS-1:0]  step;
+    logic [11:0]           last_update;
+    logic [GAIN_BITS:0]    raised;
+    logic [GAIN_BITS:0]    lowered;
+    logic [11:0]           updates;
+    logic [9:0]            decisions;
+    logic [10:0]           ones;
+    logic [10:0]           total;
 
     // ------------------------------------------------------------------------
     // Residue paired with its decision
@@ -137,29 +144,30 @@ module dtc_lms (
     // Gain update
     // ------------------------------------------------------------------------
 
-    // Gear steps in k words (1/64 LSB), and the last update of each gear
+    // Gear steps in quarter k words (1/256 LSB), and the last update of each gear
     always_comb begin
         case (gear)
-            2'd0:    begin step = 16'd256; last_update = 12'd1023; end
-            2'd1:    begin step = 16'd32;  last_update = 12'd2047; end
-            2'd2:    begin step = 16'd8;   last_update = 12'd2047; end
-            default: begin step = 16'd2;   last_update = 12'd4095; end
+            2'd0:    begin step = GAIN_BITS'(1024); last_update = 12'd1023; end
+            2'd1:    begin step = GAIN_BITS'(128);  last_update = 12'd2047; end
+            2'd2:    begin step = GAIN_BITS'(32);   last_update = 12'd2047; end
+            default: begin step = GAIN_BITS'(1);    last_update = 12'd4095; end
         endcase
     end
 
+    assign k       = gain[GAIN_BITS-1:FINE_BITS];
     assign raise   = (early == above);
-    assign raised  = {1'b0, k} + {1'b0, step};
-    assign lowered = {1'b0, k} - {1'b0, step};
+    assign raised  = {1'b0, gain} + {1'b0, step};
+    assign lowered = {1'b0, gain} - {1'b0, step};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            k         <= 16'd40960;
+            gain      <= {16'd40960, FINE_BITS'(0)};
             gear      <= '0;
             updates   <= '0;
             done      <= 1'b0;
             saturated <= 1'b0;
         end else if (load) begin
-            k <= load_value;
+            gain <= {load_value, FINE_BITS'(0)};
         end else if (restart) begin
             gear      <= '0;
             updates   <= '0;
@@ -167,14 +175,14 @@ module dtc_lms (
             saturated <= 1'b0;
         end else if (run && !saturated) begin
             // Saturation stops the updates and is reported
-            if (raise && raised[16]) begin
-                k         <= 16'hFFFF;
+            if (raise && raised[GAIN_BITS]) begin
+                gain      <= '1;
                 saturated <= 1'b1;
-            end else if (!raise && lowered[16]) begin
-                k         <= '0;
+            end else if (!raise && lowered[GAIN_BITS]) begin
+                gain      <= '0;
                 saturated <= 1'b1;
             end else begin
-                k <= raise ? raised[15:0] : lowered[15:0];
+                gain <= raise ? raised[GAIN_BITS-1:0] : lowered[GAIN_BITS-1:0];
             end
 
             // Gears by update count, the last one kept for tracking
