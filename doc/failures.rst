@@ -654,6 +654,61 @@ desqo_ctrl, each about 3 s of CPU.
    coefficient also took 12% more cell area and moved the code path's slack the wrong way
    (note 10.8). It was taken out, and the notes above stay as the record.
 
+10.11 Running mean as the threshold of the residue's sign
+   This and the next two notes are the attempts on the gain error at 15.97 of note 11.9,
+   after the bow coefficient of notes 10.6 to 10.10. Their runs are logic bench runs of
+   the cases start_15.97_typical and finding1_15.97_mismatch_plus5_typical (two Icarus
+   processes, about 42 CPU s a run), judged by the mean gain error from lms_done to the
+   end of the run. At 15.97 the residue falls by 0.03 a cycle, a 3 MHz sawtooth, and the
+   loop's error transfer (1 - H) leads it by 23 degrees at typical and pump trim 6 in the
+   loop model. The first attempt compared the residue's top 6 bits with a one-pole running
+   mean, a high pass meant to copy that lead. Patterns of eight residues or fewer barely
+   move such a mean and were split as before. With a pole of 2^-3, 2^-4 and 2^-5 per cycle
+   (a lead of 31, 17 and 9 degrees at 3 MHz) the two cases read -0.135 and -0.107%,
+   -0.120 and -0.094%, and -0.109 and -0.107%, against -0.052 and -0.083% without it, and
+   K wandered more (31 to 54 words rms against 25 to 39). The sign of a sawtooth less its
+   lagging mean is set for only 33 to 45% of the cycles, and its shape (a jump at the wrap
+   and a late crossing on the ramp) is not the sawtooth's shifted, so it correlated with
+   more than the gain error. It was not kept.
+
+10.12 Residue advanced by the loop's phase
+   A copy of the logic with the pairing moved by whole cycles (not kept, because it breaks
+   every short pattern) showed how the error follows the sign's phase at 15.97. With
+   PAIR_DELAY at 1 to 5 the two cases read -0.034, -0.052, -0.076, -0.133 and -0.200%
+   (start) and -0.073, -0.083, -0.101, -0.122 and -0.151% (finding1), so a sign that lags
+   the loop pulls K low, as the bow's leak predicts. dtc_lms now adds a lead to the
+   residue's top byte before it takes the top bit. The lead is the phase of (1 - H) at
+   the sawtooth's fundamental, read from a 32-entry table by the residue's step per cycle
+   in bins of 2^-8, and is zero for steps of 1/8 and more, which leaves 15.25, 15.30 and
+   15.625 exactly as they were. desqo/leadtable.py writes the table from the loop model of
+   the typical set at trim 6 and a ratio of 15.5 (18/256 of a turn at 15.97), and
+   tests/test_leadtable.py holds the logic to it. A first table from the same model at
+   15.97 (17/256 there), 0.6 times it and 1.5 times it gave -0.010 and -0.008%, -0.029 and
+   -0.068%, and -0.016 and +0.036%. Over seeds 2 to 5 the five 15.97 cases at typical
+   (start, finding1 at both mismatches, finding6 at both presets) left at most 0.060% in
+   the last 10 us window with that table, against 0.118% and five misses in twenty without
+   the lead, and the mean from lms_done on moved from -0.047 to -0.081% to -0.003 to
+   -0.060%. The 27 cases of the bench with a gain check all passed, and at fast and slow
+   the 15.97 cases moved from -0.055 to -0.082% to -0.022 to +0.026%. The lead costs a
+   registered table, an 8-bit add, and 14 more flops in frac_accum that carry the
+   residue's top byte. Its paths meet with more than 5 ns to spare in the quick synthesis
+   of note 10.4.
+
+10.13 Wander of K at a slow residue line
+   With the lead, the gain error's 10 us means at 15.97 still spread over about 0.1% (K
+   wandered by 27 to 36 words rms after lms_done), and the worst of the last six windows
+   reached 0.105%. A last gear of one K word a step gave 19 to 28 words and 0.098%, over
+   the same five cases and seeds. The gain is now kept with two more fraction bits inside
+   dtc_lms, the last gear steps by a quarter word, and the register reads the top 16 bits.
+   The five cases then left at most 0.032% in the last window and 0.072% in any of the
+   last six, with 5 to 25 words rms. start_15.25 at the three corners over seeds 2 to 5
+   read at most 0.056% in the last window against 0.072% before, and the 27 gain cases
+   all passed, worst start_15.25_slow at -0.049%. In the same quick synthesis
+   (sky130_fd_sc_hd ss_100C_1v60, yosys and abc, 10 ns, no sizing) desqo_ctrl grew from
+   3142 to 3251 cells and from 28916 to 29940 um2, dtc_lms alone from 336 to 440 cells,
+   and frac_accum alone from 1390 to 1404 cells with its code path at -0.45 ns before and
+   after. The code's adder was not changed.
+
 11. Logic bench around the model
 ================================
 
@@ -761,3 +816,19 @@ with the event-driven loop of model/evloop.py, on the typical parameter set.
    search's zero-residue start and 512-cycle last pair (notes 11.6 and 11.8) and without the
    bow coefficient (note 10.10), the bench at trim 6 fails one case of 503,
    finding1_15.97_mismatch_plus5_typical at -0.112% (549 CPU s). This is not mended.
+
+11.10 Bow and loop phase behind the gain error at 15.97
+   The figures of note 11.9 were traced with the bench's own functions in a scratch
+   folder, on the two cases start_15.97_typical and finding1_15.97_mismatch_plus5_typical,
+   seeds 1 to 3, about 42 CPU s a run. The mean gain error from lms_done to the end read
+   -0.047 to -0.083% as the logic stood. With the typical set's DTC table replaced by its
+   least-squares line it read -0.031 to +0.005%, and with the pump trim written to 3 it read
+   -0.094 to -0.099%, and -0.002 to -0.010% with both (seeds 1 and 2). The error therefore comes from the
+   DTC's bow, and a narrower loop does not shrink it. A bow that is even about mid range
+   leaks into the residue's sign once the loop shifts the sawtooth's phase, by about
+   pi b1 tan(phi) / T_ckpre (0.055% for b1 = 0.26 ps and phi = 23 degrees, the loop
+   model's phase of (1 - H) at 3 MHz and trim 6), which matches the error at trim 6. The
+   model's phase at trim 3 is 17 degrees, and the larger error there was not traced. K
+   also wandered by 17 to 39 words rms (0.045 to 0.10%) after lms_done, so the last
+   window's mean alone moved by up to 0.15% between windows. Notes 10.11 to 10.13 give
+   the attempts on the logic.
