@@ -27,6 +27,9 @@ TURN = 256
 # A lead past a quarter turn would pair the sign with the wrong half of the sawtooth
 LEAD_LIMIT = TURN // 4
 RATIO = 15.5
+# A refreshed parameter set moves an entry by a step or so, 1.4 degrees, which moves K by
+# under 0.01%, so a held table may differ from the model by one step
+TOLERANCE = 1
 
 ENTRY = re.compile(r"^\s*(5'd(\d+)|default)\s*:\s*lead_size\s*=\s*8'd(\d+)\s*;")
 
@@ -85,6 +88,10 @@ def rtl_table(path):
     return [entries.get(index, fallback) for index in range(BINS)]
 
 
+def matches(held, table, tolerance=TOLERANCE):
+    return len(held) == len(table) and all(abs(a - b) <= tolerance for a, b in zip(held, table))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Lead table of dtc_lms from the loop model")
     parser.add_argument("corner", help="parameter set, as the model bench writes it")
@@ -96,7 +103,7 @@ def main(argv=None):
         table = lead_table(params.load(arguments.corner), arguments.trim, arguments.ratio)
         if arguments.check:
             held = rtl_table(arguments.check)
-            if held != table:
+            if not matches(held, table):
                 print(f"lead table of {arguments.check} differs:\n  held  {held}\n  model {table}", file=sys.stderr)
                 return 1
             print(f"lead table of {arguments.check} matches")

@@ -14,7 +14,7 @@ RTL = ROOT / "rtl" / "dtc_lms.sv"
 
 
 def test_rtl_table_is_the_generated_one():
-    assert leadtable.rtl_table(RTL) == leadtable.lead_table(params.load(TYPICAL))
+    assert leadtable.matches(leadtable.rtl_table(RTL), leadtable.lead_table(params.load(TYPICAL)))
     assert leadtable.main([str(TYPICAL), "--check", str(RTL)]) == 0
 
 
@@ -74,6 +74,14 @@ def test_changed_entry_fails_the_check(tmp_path):
     changed = tmp_path / "dtc_lms.sv"
     changed.write_text(text.replace(entry, entry + "1", 1))
     assert leadtable.main([str(TYPICAL), "--check", str(changed)]) == 1
+
+
+def test_one_step_is_allowed_and_two_are_not():
+    table = [64, 61, 47, 36]
+    assert leadtable.matches([64, 60, 48, 36], table)
+    assert not leadtable.matches([64, 61, 49, 36], table)
+    assert not leadtable.matches([64, 61, 47, 34], table)
+    assert not leadtable.matches(table[:3], table)
 
 
 def test_source_without_a_table_fails(tmp_path):
