@@ -708,7 +708,8 @@ desqo_ctrl, each about 3 s of CPU.
    3142 to 3251 cells and from 28916 to 29940 um2, dtc_lms alone from 336 to 440 cells,
    and frac_accum alone from 1390 to 1404 cells with its code path at -0.45 ns before and
    after. The code's adder was not changed. The whole logic bench then passed all 503
-   cases (make bench BENCH=logic, 478 CPU s). With the fault lms_pairing_shifted applied to
+   cases (make bench BENCH=logic, 478 CPU s), and its 27 gain cases at seeds 2 and 3 also
+   passed, worst finding1_15.625_mismatch_minus5_fast at +0.064% (340 CPU s). With the fault lms_pairing_shifted applied to
    a copy it failed 20 (448 CPU s), every gain case at 15.25, 15.30 and 15.625 and the
    cases of ratio and mode changes, by K or lms_fail. Its 15.97 cases pass, because one
    cycle is 11 degrees of their sawtooth. rtl/tb/dtc_lms_tb.sv checks the lead at both
