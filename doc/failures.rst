@@ -699,21 +699,22 @@ desqo_ctrl, each about 3 s of CPU.
    wandered by 27 to 36 words rms after lms_done), and the worst of the last six windows
    reached 0.105%. A last gear of one K word a step gave 19 to 28 words and 0.098%, over
    the same five cases and seeds. The gain is now kept with two more fraction bits inside
-   dtc_lms, the last gear steps by a quarter word, and the register reads the top 16 bits.
-   The five cases then left at most 0.032% in the last window and 0.072% in any of the
-   last six, with 5 to 25 words rms. start_15.25 at the three corners over seeds 2 to 5
-   read at most 0.056% in the last window against 0.072% before, and the 27 gain cases
+   dtc_lms, the last gear steps by a quarter word, and the register reads the top 16
+   bits. The five cases then left at most 0.032% in the last window and 0.072% in any of
+   the last six, with 5 to 25 words rms. start_15.25 at the three corners over seeds 2 to
+   5 read at most 0.056% in the last window against 0.072% before, and the 27 gain cases
    all passed, worst start_15.25_slow at -0.049%. In the same quick synthesis
    (sky130_fd_sc_hd ss_100C_1v60, yosys and abc, 10 ns, no sizing) desqo_ctrl grew from
    3142 to 3251 cells and from 28916 to 29940 um2, dtc_lms alone from 336 to 440 cells,
    and frac_accum alone from 1390 to 1404 cells with its code path at -0.45 ns before and
    after. The code's adder was not changed. The whole logic bench then passed all 503
    cases (make bench BENCH=logic, 478 CPU s), and its 27 gain cases at seeds 2 and 3 also
-   passed, worst finding1_15.625_mismatch_minus5_fast at +0.064% (340 CPU s). With the fault lms_pairing_shifted applied to
-   a copy it failed 20 (448 CPU s), every gain case at 15.25, 15.30 and 15.625 and the
-   cases of ratio and mode changes, by K or lms_fail. Its 15.97 cases pass, because one
-   cycle is 11 degrees of their sawtooth. rtl/tb/dtc_lms_tb.sv checks the lead at both
-   ends of the ratio range, the pairing and the quarter-word step in make unit.
+   passed, worst finding1_15.625_mismatch_minus5_fast at +0.064% (340 CPU s). With the
+   fault lms_pairing_shifted applied to a copy it failed 20 (448 CPU s), every gain case
+   at 15.25, 15.30 and 15.625 and the cases of ratio and mode changes, by K or lms_fail.
+   Its 15.97 cases pass, because one cycle is 11 degrees of their sawtooth.
+   rtl/tb/dtc_lms_tb.sv checks the lead at both ends of the ratio range, the pairing and
+   the quarter-word step in make unit.
 
 11. Logic bench around the model
 ================================
@@ -825,16 +826,16 @@ with the event-driven loop of model/evloop.py, on the typical parameter set.
 
 11.10 Bow and loop phase behind the gain error at 15.97
    The figures of note 11.9 were traced with the bench's own functions in a scratch
-   folder, on the two cases start_15.97_typical and finding1_15.97_mismatch_plus5_typical,
-   seeds 1 to 3, about 42 CPU s a run. The mean gain error from lms_done to the end read
-   -0.047 to -0.083% as the logic stood. With the typical set's DTC table replaced by its
-   least-squares line it read -0.031 to +0.005%, and with the pump trim written to 3 it read
-   -0.094 to -0.099%, and -0.002 to -0.010% with both (seeds 1 and 2). The error therefore comes from the
-   DTC's bow, and a narrower loop does not shrink it. A bow that is even about mid range
-   leaks into the residue's sign once the loop shifts the sawtooth's phase, by about
-   pi b1 tan(phi) / T_ckpre (0.055% for b1 = 0.26 ps and phi = 23 degrees, the loop
-   model's phase of (1 - H) at 3 MHz and trim 6), which matches the error at trim 6. The
-   model's phase at trim 3 is 17 degrees, and the larger error there was not traced. K
-   also wandered by 17 to 39 words rms (0.045 to 0.10%) after lms_done, so the last
-   window's mean alone moved by up to 0.15% between windows. Notes 10.11 to 10.13 give
-   the attempts on the logic.
+   folder, on the two cases start_15.97_typical and
+   finding1_15.97_mismatch_plus5_typical, seeds 1 to 3, about 42 CPU s a run. The mean
+   gain error from lms_done to the end read -0.047 to -0.083% as the logic stood. With
+   the typical set's DTC table replaced by its least-squares line it read -0.031 to
+   +0.005%, and with the pump trim written to 3 it read -0.094 to -0.099%, and -0.002 to
+   -0.010% with both (seeds 1 and 2). The error therefore comes from the DTC's bow, and a
+   narrower loop does not shrink it. A bow that is even about mid range leaks into the
+   residue's sign once the loop shifts the sawtooth's phase, by about pi b1 tan(phi) /
+   T_ckpre (0.055% for b1 = 0.26 ps and phi = 23 degrees, the loop model's phase of (1 -
+   H) at 3 MHz and trim 6), which matches the error at trim 6. The model's phase at trim
+   3 is 17 degrees, and the larger error there was not traced. K also wandered by 17 to
+   39 words rms (0.045 to 0.10%) after lms_done, so the last window's mean alone moved by
+   up to 0.15% between windows. Notes 10.11 to 10.13 give the attempts on the logic.
