@@ -834,8 +834,8 @@ with the event-driven loop of model/evloop.py, on the typical parameter set.
    -0.010% with both (seeds 1 and 2). The error therefore comes from the DTC's bow, and a
    narrower loop does not shrink it. A bow that is even about mid range leaks into the
    residue's sign once the loop shifts the sawtooth's phase, by about pi b1 tan(phi) /
-   T_ckpre (0.055% for b1 = 0.26 ps and phi = 23 degrees, the loop model's phase of (1 -
-   H) at 3 MHz and trim 6), which matches the error at trim 6. The model's phase at trim
+   T_ckpre (0.055% for b1 = 0.26 ps and phi = 23 degrees, the loop model's phase of
+   (1 - H) at 3 MHz and trim 6), which matches the error at trim 6. The model's phase at trim
    3 is 17 degrees, and the larger error there was not traced. K also wandered by 17 to
    39 words rms (0.045 to 0.10%) after lms_done, so the last window's mean alone moved by
    up to 0.15% between windows. Notes 10.11 to 10.13 give the attempts on the logic.
