@@ -13,7 +13,8 @@ module dtc_lms (
     input  logic        run,
     input  logic        check,
     input  logic        early,
-    input  logic        residue_high,
+    input  logic [7:0]  frac_high,
+    input  logic [7:0]  residue,
     output logic [15:0] k,
     output logic [1:0]  gear,
     output logic        done,
@@ -27,7 +28,7 @@ module dtc_lms (
     // ones, so k moves up when early agrees with the sign of the residue minus
     // its mean.
     //
-    // residue_high comes out of frac_accum with the code it produced. That code is
+    // The residue comes out of frac_accum with the code it produced. That code is
     // applied on one refck edge and its fb edge is judged on the next. The flop
     // retimes its decision on the falling edge between, and desqo_ctrl takes it
     // in on the rising edge after, so the decision arrives two edges after its
@@ -36,62 +37,137 @@ module dtc_lms (
 
     localparam int BALANCE_WINDOW = 1024;
 
+    // The gain is kept with two fraction bits below the K word, and the tracking
+    // gear steps by a quarter word. At two words a step, the gain error's means
+    // over 10 us spread over about 0.1% at 15.97.
+    localparam int FINE_BITS = 2;
+    localparam int GAIN_BITS = 16 + FINE_BITS;
+
     logic [PAIR_DELAY-1:0] delayed;
-    logic        above;
-    logic        raise;
-    logic [15:0] step;
-    logic [11:0] last_update;
-    logic [16:0] raised;
-    logic [16:0] lowered;
-    logic [11:0] updates;
-    logic [9:0]  decisions;
-    logic [10:0] ones;
-    logic [10:0] total;
+    logic                  above;
+    logic [4:0]            step_bin;
+    logic                  step_small;
+    logic [7:0]            lead_size;
+    logic [7:0]            lead;
+    logic                  advanced;
+    logic                  raise;
+    logic [GAIN_BITS-1:0]  gain;
+    logic [GAIN_BITS-1:0]  step;
+    logic [11:0]           last_update;
+    logic [GAIN_BITS:0]    raised;
+    logic [GAIN_BITS:0]    lowered;
+    logic [11:0]           updates;
+    logic [9:0]            decisions;
+    logic [10:0]           ones;
+    logic [10:0]           total;
 
     // ------------------------------------------------------------------------
     // Residue paired with its decision
     // ------------------------------------------------------------------------
 
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n)
-            delayed <= '0;
-        else
-            delayed <= PAIR_DELAY'({delayed, residue_high});
-    end
-
     // The accumulator wraps at 2^16, so a constant word visits the multiples of
     // 1/q for some power of two q >= 2, whose mean is 1/2 - 1/(2q). None sits on
     // the mean, and those at or above 1/2 are exactly those above it, so the
     // sign of the residue minus its mean is its top bit.
+    //
+    // Near an integer ratio the residue steps slowly, and its sawtooth repeats
+    // near the loop's bandwidth, where the loop's error transfer (1 - H) leads
+    // the error at the flop. The DTC's bow, even about mid range, then leaks into
+    // an unshifted sign and pulls k. The residue is therefore advanced by the
+    // phase of (1 - H) at the sawtooth's fundamental before its top bit is taken.
+    // The table holds that phase in 2^-8 of a turn, by the residue's step per
+    // cycle (frac, or 1 - frac above one half) in bins of 2^-8, and is written by
+    // desqo/leadtable.py from the loop model of the typical set at pump trim 6.
+    // Steps of 1/8 and more take no lead, so a pattern of eight residues or
+    // fewer is paired as before.
+    assign step_bin   = frac_high[7] ? ~frac_high[4:0] : frac_high[4:0];
+    assign step_small = frac_high[7] ? &frac_high[6:5] : ~|frac_high[6:5];
+
+    always_comb begin
+        case (step_bin)
+            5'd0:    lead_size = 8'd64;
+            5'd1:    lead_size = 8'd61;
+            5'd2:    lead_size = 8'd47;
+            5'd3:    lead_size = 8'd37;
+            5'd4:    lead_size = 8'd30;
+            5'd5:    lead_size = 8'd25;
+            5'd6:    lead_size = 8'd21;
+            5'd7:    lead_size = 8'd18;
+            5'd8:    lead_size = 8'd15;
+            5'd9:    lead_size = 8'd13;
+            5'd10:   lead_size = 8'd11;
+            5'd11:   lead_size = 8'd10;
+            5'd12:   lead_size = 8'd8;
+            5'd13:   lead_size = 8'd7;
+            5'd14:   lead_size = 8'd6;
+            5'd15:   lead_size = 8'd6;
+            5'd16:   lead_size = 8'd5;
+            5'd17:   lead_size = 8'd4;
+            5'd18:   lead_size = 8'd4;
+            5'd19:   lead_size = 8'd4;
+            5'd20:   lead_size = 8'd3;
+            5'd21:   lead_size = 8'd3;
+            5'd22:   lead_size = 8'd3;
+            5'd23:   lead_size = 8'd2;
+            5'd24:   lead_size = 8'd2;
+            5'd25:   lead_size = 8'd2;
+            5'd26:   lead_size = 8'd2;
+            5'd27:   lead_size = 8'd2;
+            5'd28:   lead_size = 8'd1;
+            5'd29:   lead_size = 8'd1;
+            5'd30:   lead_size = 8'd1;
+            default: lead_size = 8'd1;
+        endcase
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            lead <= '0;
+        else if (!step_small)
+            lead <= '0;
+        else
+            lead <= frac_high[7] ? 8'd0 - lead_size : lead_size;
+    end
+
+    assign advanced = ((residue + lead) & 8'h80) != 8'h00;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            delayed <= '0;
+        else
+            delayed <= PAIR_DELAY'({delayed, advanced});
+    end
+
     assign above = delayed[PAIR_DELAY - 1];
 
     // ------------------------------------------------------------------------
     // Gain update
     // ------------------------------------------------------------------------
 
-    // Gear steps in k words (1/64 LSB), and the last update of each gear
+    // Gear steps in quarter k words (1/256 LSB), and the last update of each gear
     always_comb begin
         case (gear)
-            2'd0:    begin step = 16'd256; last_update = 12'd1023; end
-            2'd1:    begin step = 16'd32;  last_update = 12'd2047; end
-            2'd2:    begin step = 16'd8;   last_update = 12'd2047; end
-            default: begin step = 16'd2;   last_update = 12'd4095; end
+            2'd0:    begin step = GAIN_BITS'(1024); last_update = 12'd1023; end
+            2'd1:    begin step = GAIN_BITS'(128);  last_update = 12'd2047; end
+            2'd2:    begin step = GAIN_BITS'(32);   last_update = 12'd2047; end
+            default: begin step = GAIN_BITS'(1);    last_update = 12'd4095; end
         endcase
     end
 
+    assign k       = gain[GAIN_BITS-1:FINE_BITS];
     assign raise   = (early == above);
-    assign raised  = {1'b0, k} + {1'b0, step};
-    assign lowered = {1'b0, k} - {1'b0, step};
+    assign raised  = {1'b0, gain} + {1'b0, step};
+    assign lowered = {1'b0, gain} - {1'b0, step};
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            k         <= 16'd40960;
+            gain      <= {16'd40960, FINE_BITS'(0)};
             gear      <= '0;
             updates   <= '0;
             done      <= 1'b0;
             saturated <= 1'b0;
         end else if (load) begin
-            k <= load_value;
+            gain <= {load_value, FINE_BITS'(0)};
         end else if (restart) begin
             gear      <= '0;
             updates   <= '0;
@@ -99,14 +175,14 @@ module dtc_lms (
             saturated <= 1'b0;
         end else if (run && !saturated) begin
             // Saturation stops the updates and is reported
-            if (raise && raised[16]) begin
-                k         <= 16'hFFFF;
+            if (raise && raised[GAIN_BITS]) begin
+                gain      <= '1;
                 saturated <= 1'b1;
-            end else if (!raise && lowered[16]) begin
-                k         <= '0;
+            end else if (!raise && lowered[GAIN_BITS]) begin
+                gain      <= '0;
                 saturated <= 1'b1;
             end else begin
-                k <= raise ? raised[15:0] : lowered[15:0];
+                gain <= raise ? raised[GAIN_BITS-1:0] : lowered[GAIN_BITS-1:0];
             end
 
             // Gears by update count, the last one kept for tracking
