@@ -119,8 +119,9 @@ desqo_ctrl (rtl/) is clocked by refck and synthesised for sky130_fd_sc_hd. From 
 waits 64 cycles, searches the band with vtune held at vmid and the detector held in reset,
 releases the loop, centres the flop with the offset servo, declares lock after four
 256-cycle windows with equal reference and divider counts, the last two also with 25 to 75%
-of each flop sign, and then runs sign-sign LMS on K in four gears (steps of 256, 32, 8 and
-2 K words) before it tracks. The band search is a 5-bit bisection of 256-cycle races
+of each flop sign, and then runs sign-sign LMS on K in three gears (steps of 256, 32 and
+8 K words) before it tracks in steps of a quarter word. K carries two more fraction bits
+inside the LMS, and the register reads its top 16 bits. The band search is a 5-bit bisection of 256-cycle races
 counted on the divider clock through a two-flop synchroniser and handshake, followed by a
 512-cycle race of the kept band and its neighbour. While vtune is held the accumulator
 stays at zero and the modulus at 16, so each count is compared with 16 times the ratio,
@@ -129,7 +130,12 @@ the counts stay off to one side, the logic holds vtune again, steps one band tow
 side and closes the loop, at most twice (state 10). A band set by register that cannot
 reach the target, the end of the bank, or a slip after two steps raises band_fail. The flop's
 decision on an edge is paired with that edge's residue two refck edges later, and the sign
-of the residue minus its mean is the residue's top bit. lms_fail rises on K saturating, on
+of the residue minus its mean is the residue's top bit. Near an integer ratio the residue
+is a slow sawtooth whose line falls near the loop bandwidth, where the loop's error
+transfer leads it and the DTC's bow leaks into that sign. The residue is therefore advanced
+by the loop's phase at the sawtooth's fundamental before its top bit is taken. The lead
+comes from a 32-entry table by the residue's step per cycle, written by desqo/leadtable.py
+from the loop model at typical and pump trim 6, and is zero for steps of 1/8 and more. lms_fail rises on K saturating, on
 a flop sign balance outside 25 to 75%, or on gears unfinished 20,000 cycles after the start,
 and band_fail on a handshake unanswered for two race lengths.
 
