@@ -119,8 +119,8 @@ desqo_ctrl (rtl/) is clocked by refck and synthesised for sky130_fd_sc_hd. From 
 waits 64 cycles, searches the band with vtune held at vmid and the detector held in reset,
 releases the loop, centres the flop with the offset servo, declares lock after four
 256-cycle windows with equal reference and divider counts, the last two also with 25 to 75%
-of each flop sign, and then runs sign-sign LMS on K in three gears (steps of 256, 32 and
-8 K words) before it tracks in steps of a quarter word. K carries two more fraction bits
+of each flop sign, and then runs sign-sign LMS on K in four gears (steps of 256, 32 and
+8 K words and a quarter word), the last kept while it tracks. K carries two more fraction bits
 inside the LMS, and the register reads its top 16 bits. The band search is a 5-bit bisection of 256-cycle races
 counted on the divider clock through a two-flop synchroniser and handshake, followed by a
 512-cycle race of the kept band and its neighbour. While vtune is held the accumulator
