@@ -11,8 +11,8 @@
 * Every tail is built from the same 6 um by 1 um finger as the diode, so the
 * ratios hold and the long channel keeps the tail mismatch out of the phases.
 xmdiode         ibias        ibias        vss          vss  sky130_fd_pr__nfet_01v8     w=12    l=1     nf=2   ad=1.74   as=3.48   pd=12.58   ps=25.16   $ two units take the 100 uA
-xmtail_i        i_tail       ibias        vss          vss  sky130_fd_pr__nfet_01v8     w=168   l=1     nf=28  ad=24.36  as=26.1   pd=176.12  ps=188.7   $ 28 units, 1.4 mA
-xmtail_q        q_tail       ibias        vss          vss  sky130_fd_pr__nfet_01v8     w=168   l=1     nf=28  ad=24.36  as=26.1   pd=176.12  ps=188.7   $ as xmtail_i
+xmtail_i        i_tail       ibias        vss          vss  sky130_fd_pr__nfet_01v8     w=336   l=1     nf=56  ad=48.72  as=50.46  pd=352.24  ps=364.82  $ 56 units, 2.8 mA, for a faster latch edge at the converters
+xmtail_q        q_tail       ibias        vss          vss  sky130_fd_pr__nfet_01v8     w=336   l=1     nf=56  ad=48.72  as=50.46  pd=352.24  ps=364.82  $ as xmtail_i
 
 * ------------------------------------------------------------------------------
 * Clock coupling
@@ -25,52 +25,52 @@ xrclktop        vdd          clkbias                   vss  sky130_fd_pr__res_xh
 xrclkbot        clkbias      vss                       vss  sky130_fd_pr__res_xhigh_po  w=0.69  l=20                                                     $ as xrclktop
 xmclkdecap      vss          clkbias      vss          vss  sky130_fd_pr__nfet_01v8     w=20    l=2     nf=4   ad=2.9    as=4.35   pd=21.16   ps=31.74   $ 0.31 pF absorbs the clock feedthrough
 
-xcclkp          inp          clkp                           sky130_fd_pr__cap_mim_m3_1  w=8     l=8                                                      $ 133 fF, three times the clock gates
-xcclkn          inn          clkn                           sky130_fd_pr__cap_mim_m3_1  w=8     l=8                                                      $ as xcclkp
-xrclkp          clkp         clkbias                   vss  sky130_fd_pr__res_xhigh_po  w=0.69  l=3.2                                                    $ 10 kohm, corner near 100 MHz
-xrclkn          clkn         clkbias                   vss  sky130_fd_pr__res_xhigh_po  w=0.69  l=3.2                                                    $ as xrclkp
+xcclkp          inp          clkp                           sky130_fd_pr__cap_mim_m3_1  w=11.3  l=11.3                                                   $ 266 fF, 70% of the tank swing on the 40 um clock pairs
+xcclkn          inn          clkn                           sky130_fd_pr__cap_mim_m3_1  w=11.3  l=11.3                                                   $ as xcclkp
+xrclkp          clkp         clkbias                   vss  sky130_fd_pr__res_xhigh_po  w=0.69  l=1.6                                                    $ 5 kohm, settles the coupling in about 2 ns
+xrclkn          clkn         clkbias                   vss  sky130_fd_pr__res_xhigh_po  w=0.69  l=1.6                                                    $ as xrclkp
 
 * ------------------------------------------------------------------------------
 * I latch, transparent while inp is high
 * ------------------------------------------------------------------------------
 
-xmi_track       i_track      clkp         i_tail       vss  sky130_fd_pr__nfet_01v8     w=20    l=0.15  nf=4   ad=2.9    as=4.35   pd=21.16   ps=31.74   $ wide for offset, clock pair sets the I to Q spacing
-xmi_hold        i_hold       clkn         i_tail       vss  sky130_fd_pr__nfet_01v8     w=20    l=0.15  nf=4   ad=2.9    as=4.35   pd=21.16   ps=31.74   $ as xmi_track
-xmi_datap       i_n          q_n          i_track      vss  sky130_fd_pr__nfet_01v8     w=10    l=0.15  nf=2   ad=1.45   as=2.9    pd=10.58   ps=21.16   $ fully steered by the 0.73 V swing
-xmi_datan       i_p          q_p          i_track      vss  sky130_fd_pr__nfet_01v8     w=10    l=0.15  nf=2   ad=1.45   as=2.9    pd=10.58   ps=21.16   $ as xmi_datap
-xmi_holdp       i_n          i_p          i_hold       vss  sky130_fd_pr__nfet_01v8     w=10    l=0.15  nf=2   ad=1.45   as=2.9    pd=10.58   ps=21.16   $ gm R about 1.7 at the slow corner
-xmi_holdn       i_p          i_n          i_hold       vss  sky130_fd_pr__nfet_01v8     w=10    l=0.15  nf=2   ad=1.45   as=2.9    pd=10.58   ps=21.16   $ as xmi_holdp
+xmi_track       i_track      clkp         i_tail       vss  sky130_fd_pr__nfet_01v8     w=40    l=0.15  nf=8   ad=5.8    as=7.25   pd=42.32   ps=52.9    $ wide for offset and a sharp steer, the clock pair sets the I to Q spacing
+xmi_hold        i_hold       clkn         i_tail       vss  sky130_fd_pr__nfet_01v8     w=40    l=0.15  nf=8   ad=5.8    as=7.25   pd=42.32   ps=52.9    $ as xmi_track
+xmi_datap       i_n          q_n          i_track      vss  sky130_fd_pr__nfet_01v8     w=20    l=0.15  nf=4   ad=2.9    as=4.35   pd=21.16   ps=31.74   $ fully steered by the 0.6 V swing at 2.8 mA
+xmi_datan       i_p          q_p          i_track      vss  sky130_fd_pr__nfet_01v8     w=20    l=0.15  nf=4   ad=2.9    as=4.35   pd=21.16   ps=31.74   $ as xmi_datap
+xmi_holdp       i_n          i_p          i_hold       vss  sky130_fd_pr__nfet_01v8     w=20    l=0.15  nf=4   ad=2.9    as=4.35   pd=21.16   ps=31.74   $ as wide as the data pair, so the hold keeps its gain at 2.8 mA
+xmi_holdn       i_p          i_n          i_hold       vss  sky130_fd_pr__nfet_01v8     w=20    l=0.15  nf=4   ad=2.9    as=4.35   pd=21.16   ps=31.74   $ as xmi_holdp
 
 * The loads are xhigh_po, as is the resistor that sets the bias current, so the
 * 0.73 V swing holds over process and temperature.
-xri_loadp0      vdd          i_p                       vss  sky130_fd_pr__res_xhigh_po  w=5.73  l=5.81                                                   $ four units in parallel, 520 ohm
-xri_loadp1      vdd          i_p                       vss  sky130_fd_pr__res_xhigh_po  w=5.73  l=5.81                                                   $ area for 0.4% matching
-xri_loadp2      vdd          i_p                       vss  sky130_fd_pr__res_xhigh_po  w=5.73  l=5.81                                                   $ as xri_loadp0
-xri_loadp3      vdd          i_p                       vss  sky130_fd_pr__res_xhigh_po  w=5.73  l=5.81                                                   $ as xri_loadp0
-xri_loadn0      vdd          i_n                       vss  sky130_fd_pr__res_xhigh_po  w=5.73  l=5.81                                                   $ as xri_loadp0
-xri_loadn1      vdd          i_n                       vss  sky130_fd_pr__res_xhigh_po  w=5.73  l=5.81                                                   $ as xri_loadp0
-xri_loadn2      vdd          i_n                       vss  sky130_fd_pr__res_xhigh_po  w=5.73  l=5.81                                                   $ as xri_loadp0
-xri_loadn3      vdd          i_n                       vss  sky130_fd_pr__res_xhigh_po  w=5.73  l=5.81                                                   $ as xri_loadp0
+xri_loadp0      vdd          i_p                       vss  sky130_fd_pr__res_xhigh_po  w=11.4  l=5.76                                                   $ four units in parallel, 260 ohm
+xri_loadp1      vdd          i_p                       vss  sky130_fd_pr__res_xhigh_po  w=11.4  l=5.76                                                   $ area for 0.3% matching, because a load mismatch offsets the converter
+xri_loadp2      vdd          i_p                       vss  sky130_fd_pr__res_xhigh_po  w=11.4  l=5.76                                                   $ as xri_loadp0
+xri_loadp3      vdd          i_p                       vss  sky130_fd_pr__res_xhigh_po  w=11.4  l=5.76                                                   $ as xri_loadp0
+xri_loadn0      vdd          i_n                       vss  sky130_fd_pr__res_xhigh_po  w=11.4  l=5.76                                                   $ as xri_loadp0
+xri_loadn1      vdd          i_n                       vss  sky130_fd_pr__res_xhigh_po  w=11.4  l=5.76                                                   $ as xri_loadp0
+xri_loadn2      vdd          i_n                       vss  sky130_fd_pr__res_xhigh_po  w=11.4  l=5.76                                                   $ as xri_loadp0
+xri_loadn3      vdd          i_n                       vss  sky130_fd_pr__res_xhigh_po  w=11.4  l=5.76                                                   $ as xri_loadp0
 
 * ------------------------------------------------------------------------------
 * Q latch, transparent while inn is high
 * ------------------------------------------------------------------------------
 
-xmq_track       q_track      clkn         q_tail       vss  sky130_fd_pr__nfet_01v8     w=20    l=0.15  nf=4   ad=2.9    as=4.35   pd=21.16   ps=31.74   $ as xmi_track
-xmq_hold        q_hold       clkp         q_tail       vss  sky130_fd_pr__nfet_01v8     w=20    l=0.15  nf=4   ad=2.9    as=4.35   pd=21.16   ps=31.74   $ as xmi_track
-xmq_datap       q_n          i_p          q_track      vss  sky130_fd_pr__nfet_01v8     w=10    l=0.15  nf=2   ad=1.45   as=2.9    pd=10.58   ps=21.16   $ as xmi_datap
-xmq_datan       q_p          i_n          q_track      vss  sky130_fd_pr__nfet_01v8     w=10    l=0.15  nf=2   ad=1.45   as=2.9    pd=10.58   ps=21.16   $ as xmi_datap
-xmq_holdp       q_n          q_p          q_hold       vss  sky130_fd_pr__nfet_01v8     w=10    l=0.15  nf=2   ad=1.45   as=2.9    pd=10.58   ps=21.16   $ as xmi_holdp
-xmq_holdn       q_p          q_n          q_hold       vss  sky130_fd_pr__nfet_01v8     w=10    l=0.15  nf=2   ad=1.45   as=2.9    pd=10.58   ps=21.16   $ as xmi_holdp
+xmq_track       q_track      clkn         q_tail       vss  sky130_fd_pr__nfet_01v8     w=40    l=0.15  nf=8   ad=5.8    as=7.25   pd=42.32   ps=52.9    $ as xmi_track
+xmq_hold        q_hold       clkp         q_tail       vss  sky130_fd_pr__nfet_01v8     w=40    l=0.15  nf=8   ad=5.8    as=7.25   pd=42.32   ps=52.9    $ as xmi_track
+xmq_datap       q_n          i_p          q_track      vss  sky130_fd_pr__nfet_01v8     w=20    l=0.15  nf=4   ad=2.9    as=4.35   pd=21.16   ps=31.74   $ as xmi_datap
+xmq_datan       q_p          i_n          q_track      vss  sky130_fd_pr__nfet_01v8     w=20    l=0.15  nf=4   ad=2.9    as=4.35   pd=21.16   ps=31.74   $ as xmi_datap
+xmq_holdp       q_n          q_p          q_hold       vss  sky130_fd_pr__nfet_01v8     w=20    l=0.15  nf=4   ad=2.9    as=4.35   pd=21.16   ps=31.74   $ as xmi_holdp
+xmq_holdn       q_p          q_n          q_hold       vss  sky130_fd_pr__nfet_01v8     w=20    l=0.15  nf=4   ad=2.9    as=4.35   pd=21.16   ps=31.74   $ as xmi_holdp
 
-xrq_loadp0      vdd          q_p                       vss  sky130_fd_pr__res_xhigh_po  w=5.73  l=5.81                                                   $ as xri_loadp0
-xrq_loadp1      vdd          q_p                       vss  sky130_fd_pr__res_xhigh_po  w=5.73  l=5.81                                                   $ as xri_loadp0
-xrq_loadp2      vdd          q_p                       vss  sky130_fd_pr__res_xhigh_po  w=5.73  l=5.81                                                   $ as xri_loadp0
-xrq_loadp3      vdd          q_p                       vss  sky130_fd_pr__res_xhigh_po  w=5.73  l=5.81                                                   $ as xri_loadp0
-xrq_loadn0      vdd          q_n                       vss  sky130_fd_pr__res_xhigh_po  w=5.73  l=5.81                                                   $ as xri_loadp0
-xrq_loadn1      vdd          q_n                       vss  sky130_fd_pr__res_xhigh_po  w=5.73  l=5.81                                                   $ as xri_loadp0
-xrq_loadn2      vdd          q_n                       vss  sky130_fd_pr__res_xhigh_po  w=5.73  l=5.81                                                   $ as xri_loadp0
-xrq_loadn3      vdd          q_n                       vss  sky130_fd_pr__res_xhigh_po  w=5.73  l=5.81                                                   $ as xri_loadp0
+xrq_loadp0      vdd          q_p                       vss  sky130_fd_pr__res_xhigh_po  w=11.4  l=5.76                                                   $ as xri_loadp0
+xrq_loadp1      vdd          q_p                       vss  sky130_fd_pr__res_xhigh_po  w=11.4  l=5.76                                                   $ as xri_loadp0
+xrq_loadp2      vdd          q_p                       vss  sky130_fd_pr__res_xhigh_po  w=11.4  l=5.76                                                   $ as xri_loadp0
+xrq_loadp3      vdd          q_p                       vss  sky130_fd_pr__res_xhigh_po  w=11.4  l=5.76                                                   $ as xri_loadp0
+xrq_loadn0      vdd          q_n                       vss  sky130_fd_pr__res_xhigh_po  w=11.4  l=5.76                                                   $ as xri_loadp0
+xrq_loadn1      vdd          q_n                       vss  sky130_fd_pr__res_xhigh_po  w=11.4  l=5.76                                                   $ as xri_loadp0
+xrq_loadn2      vdd          q_n                       vss  sky130_fd_pr__res_xhigh_po  w=11.4  l=5.76                                                   $ as xri_loadp0
+xrq_loadn3      vdd          q_n                       vss  sky130_fd_pr__res_xhigh_po  w=11.4  l=5.76                                                   $ as xri_loadp0
 
 * ------------------------------------------------------------------------------
 * CML to CMOS converters
@@ -79,61 +79,61 @@ xrq_loadn3      vdd          q_n                       vss  sky130_fd_pr__res_xh
 * One differential stage per phase, so every latch output drives one input of
 * each polarity. A single-ended converter here would set each edge by one
 * threshold on a 7 mV/ps slope, which mismatch turns into several ps.
-xmconvtail0     convtail0    ibias        vss          vss  sky130_fd_pr__nfet_01v8     w=168   l=1     nf=28  ad=24.36  as=26.1   pd=176.12  ps=188.7   $ 28 units, 1.4 mA
-xmconvdio0      mirror0      i_n          convtail0    vss  sky130_fd_pr__nfet_01v8     w=20    l=0.15  nf=4   ad=2.9    as=4.35   pd=21.16   ps=31.74   $ wide and short for gm, which shrinks the mirror offset
-xmconvout0      conv0        i_p          convtail0    vss  sky130_fd_pr__nfet_01v8     w=20    l=0.15  nf=4   ad=2.9    as=4.35   pd=21.16   ps=31.74   $ as xmconvdio0
-xmmirror0       mirror0      mirror0      vdd          vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.15  nf=2   ad=2.32   as=4.64   pd=16.58   ps=33.16   $ short, because a longer pfet leaves the pair no headroom
-xmmirrorout0    conv0        mirror0      vdd          vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.15  nf=2   ad=2.32   as=4.64   pd=16.58   ps=33.16   $ as xmmirror0
+xmconvtail0     convtail0    ibias        vss          vss  sky130_fd_pr__nfet_01v8     w=252   l=1     nf=42  ad=36.54  as=38.28  pd=264.18  ps=276.76  $ 42 units, 2.1 mA, for the larger first buffer
+xmconvdio0      mirror0      i_n          convtail0    vss  sky130_fd_pr__nfet_01v8     w=30    l=0.15  nf=6   ad=4.35   as=5.8    pd=31.74   ps=42.32   $ wide and short for gm, which shrinks the input offset
+xmconvout0      conv0        i_p          convtail0    vss  sky130_fd_pr__nfet_01v8     w=30    l=0.15  nf=6   ad=4.35   as=5.8    pd=31.74   ps=42.32   $ as xmconvdio0
+xmmirror0       mirror0      mirror0      vdd          vdd  sky130_fd_pr__pfet_01v8     w=24    l=0.15  nf=4   ad=3.48   as=5.22   pd=25.16   ps=37.74   $ short, because a longer pfet leaves the pair no headroom
+xmmirrorout0    conv0        mirror0      vdd          vdd  sky130_fd_pr__pfet_01v8     w=24    l=0.15  nf=4   ad=3.48   as=5.22   pd=25.16   ps=37.74   $ as xmmirror0
 
-xmconvtail90    convtail90   ibias        vss          vss  sky130_fd_pr__nfet_01v8     w=168   l=1     nf=28  ad=24.36  as=26.1   pd=176.12  ps=188.7   $ as xmconvtail0
-xmconvdio90     mirror90     q_n          convtail90   vss  sky130_fd_pr__nfet_01v8     w=20    l=0.15  nf=4   ad=2.9    as=4.35   pd=21.16   ps=31.74   $ as xmconvdio0
-xmconvout90     conv90       q_p          convtail90   vss  sky130_fd_pr__nfet_01v8     w=20    l=0.15  nf=4   ad=2.9    as=4.35   pd=21.16   ps=31.74   $ as xmconvdio0
-xmmirror90      mirror90     mirror90     vdd          vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.15  nf=2   ad=2.32   as=4.64   pd=16.58   ps=33.16   $ as xmmirror0
-xmmirrorout90   conv90       mirror90     vdd          vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.15  nf=2   ad=2.32   as=4.64   pd=16.58   ps=33.16   $ as xmmirror0
+xmconvtail90    convtail90   ibias        vss          vss  sky130_fd_pr__nfet_01v8     w=252   l=1     nf=42  ad=36.54  as=38.28  pd=264.18  ps=276.76  $ as xmconvtail0
+xmconvdio90     mirror90     q_n          convtail90   vss  sky130_fd_pr__nfet_01v8     w=30    l=0.15  nf=6   ad=4.35   as=5.8    pd=31.74   ps=42.32   $ as xmconvdio0
+xmconvout90     conv90       q_p          convtail90   vss  sky130_fd_pr__nfet_01v8     w=30    l=0.15  nf=6   ad=4.35   as=5.8    pd=31.74   ps=42.32   $ as xmconvdio0
+xmmirror90      mirror90     mirror90     vdd          vdd  sky130_fd_pr__pfet_01v8     w=24    l=0.15  nf=4   ad=3.48   as=5.22   pd=25.16   ps=37.74   $ as xmmirror0
+xmmirrorout90   conv90       mirror90     vdd          vdd  sky130_fd_pr__pfet_01v8     w=24    l=0.15  nf=4   ad=3.48   as=5.22   pd=25.16   ps=37.74   $ as xmmirror0
 
-xmconvtail180   convtail180  ibias        vss          vss  sky130_fd_pr__nfet_01v8     w=168   l=1     nf=28  ad=24.36  as=26.1   pd=176.12  ps=188.7   $ as xmconvtail0
-xmconvdio180    mirror180    i_p          convtail180  vss  sky130_fd_pr__nfet_01v8     w=20    l=0.15  nf=4   ad=2.9    as=4.35   pd=21.16   ps=31.74   $ as xmconvdio0
-xmconvout180    conv180      i_n          convtail180  vss  sky130_fd_pr__nfet_01v8     w=20    l=0.15  nf=4   ad=2.9    as=4.35   pd=21.16   ps=31.74   $ as xmconvdio0
-xmmirror180     mirror180    mirror180    vdd          vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.15  nf=2   ad=2.32   as=4.64   pd=16.58   ps=33.16   $ as xmmirror0
-xmmirrorout180  conv180      mirror180    vdd          vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.15  nf=2   ad=2.32   as=4.64   pd=16.58   ps=33.16   $ as xmmirror0
+xmconvtail180   convtail180  ibias        vss          vss  sky130_fd_pr__nfet_01v8     w=252   l=1     nf=42  ad=36.54  as=38.28  pd=264.18  ps=276.76  $ as xmconvtail0
+xmconvdio180    mirror180    i_p          convtail180  vss  sky130_fd_pr__nfet_01v8     w=30    l=0.15  nf=6   ad=4.35   as=5.8    pd=31.74   ps=42.32   $ as xmconvdio0
+xmconvout180    conv180      i_n          convtail180  vss  sky130_fd_pr__nfet_01v8     w=30    l=0.15  nf=6   ad=4.35   as=5.8    pd=31.74   ps=42.32   $ as xmconvdio0
+xmmirror180     mirror180    mirror180    vdd          vdd  sky130_fd_pr__pfet_01v8     w=24    l=0.15  nf=4   ad=3.48   as=5.22   pd=25.16   ps=37.74   $ as xmmirror0
+xmmirrorout180  conv180      mirror180    vdd          vdd  sky130_fd_pr__pfet_01v8     w=24    l=0.15  nf=4   ad=3.48   as=5.22   pd=25.16   ps=37.74   $ as xmmirror0
 
-xmconvtail270   convtail270  ibias        vss          vss  sky130_fd_pr__nfet_01v8     w=168   l=1     nf=28  ad=24.36  as=26.1   pd=176.12  ps=188.7   $ as xmconvtail0
-xmconvdio270    mirror270    q_p          convtail270  vss  sky130_fd_pr__nfet_01v8     w=20    l=0.15  nf=4   ad=2.9    as=4.35   pd=21.16   ps=31.74   $ as xmconvdio0
-xmconvout270    conv270      q_n          convtail270  vss  sky130_fd_pr__nfet_01v8     w=20    l=0.15  nf=4   ad=2.9    as=4.35   pd=21.16   ps=31.74   $ as xmconvdio0
-xmmirror270     mirror270    mirror270    vdd          vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.15  nf=2   ad=2.32   as=4.64   pd=16.58   ps=33.16   $ as xmmirror0
-xmmirrorout270  conv270      mirror270    vdd          vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.15  nf=2   ad=2.32   as=4.64   pd=16.58   ps=33.16   $ as xmmirror0
+xmconvtail270   convtail270  ibias        vss          vss  sky130_fd_pr__nfet_01v8     w=252   l=1     nf=42  ad=36.54  as=38.28  pd=264.18  ps=276.76  $ as xmconvtail0
+xmconvdio270    mirror270    q_p          convtail270  vss  sky130_fd_pr__nfet_01v8     w=30    l=0.15  nf=6   ad=4.35   as=5.8    pd=31.74   ps=42.32   $ as xmconvdio0
+xmconvout270    conv270      q_n          convtail270  vss  sky130_fd_pr__nfet_01v8     w=30    l=0.15  nf=6   ad=4.35   as=5.8    pd=31.74   ps=42.32   $ as xmconvdio0
+xmmirror270     mirror270    mirror270    vdd          vdd  sky130_fd_pr__pfet_01v8     w=24    l=0.15  nf=4   ad=3.48   as=5.22   pd=25.16   ps=37.74   $ as xmmirror0
+xmmirrorout270  conv270      mirror270    vdd          vdd  sky130_fd_pr__pfet_01v8     w=24    l=0.15  nf=4   ad=3.48   as=5.22   pd=25.16   ps=37.74   $ as xmmirror0
 
 * ------------------------------------------------------------------------------
 * Phase buffers
 * ------------------------------------------------------------------------------
 
 xmsquaren0      square0      conv0        vss          vss  sky130_fd_pr__nfet_01v8     w=3     l=0.15  nf=2   ad=0.435  as=0.87   pd=3.58    ps=7.16    $ small, its edge is the idle one
-xmsquarep0      square0      conv0        vdd          vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.15  nf=4   ad=2.32   as=3.48   pd=17.16   ps=25.74   $ drives the rising edge, wide for offset
+xmsquarep0      square0      conv0        vdd          vdd  sky130_fd_pr__pfet_01v8     w=32    l=0.15  nf=8   ad=4.64   as=5.8    pd=34.32   ps=42.9    $ drives the rising edge, wide because its offset sets the edge
 xmpredriven0    predrive0    square0      vss          vss  sky130_fd_pr__nfet_01v8     w=12    l=0.15  nf=2   ad=1.74   as=3.48   pd=12.58   ps=25.16   $ drives the timed falling edge
 xmpredrivep0    predrive0    square0      vdd          vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.15  nf=2   ad=2.32   as=4.64   pd=16.58   ps=33.16   $ idle edge, below 2:1 to save load
 xmdriven0       ck0          predrive0    vss          vss  sky130_fd_pr__nfet_01v8     w=16    l=0.15  nf=4   ad=2.32   as=3.48   pd=17.16   ps=25.74   $ 200 fF in about 55 ps
-xmdrivep0       ck0          predrive0    vdd          vdd  sky130_fd_pr__pfet_01v8     w=32    l=0.15  nf=4   ad=4.64   as=6.96   pd=33.16   ps=49.74   $ as xmdriven0
+xmdrivep0       ck0          predrive0    vdd          vdd  sky130_fd_pr__pfet_01v8     w=48    l=0.15  nf=8   ad=6.96   as=8.7    pd=50.32   ps=62.9    $ times the rising edge, wide for offset
 
 xmsquaren90     square90     conv90       vss          vss  sky130_fd_pr__nfet_01v8     w=3     l=0.15  nf=2   ad=0.435  as=0.87   pd=3.58    ps=7.16    $ as xmsquaren0
-xmsquarep90     square90     conv90       vdd          vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.15  nf=4   ad=2.32   as=3.48   pd=17.16   ps=25.74   $ as xmsquarep0
+xmsquarep90     square90     conv90       vdd          vdd  sky130_fd_pr__pfet_01v8     w=32    l=0.15  nf=8   ad=4.64   as=5.8    pd=34.32   ps=42.9    $ as xmsquarep0
 xmpredriven90   predrive90   square90     vss          vss  sky130_fd_pr__nfet_01v8     w=12    l=0.15  nf=2   ad=1.74   as=3.48   pd=12.58   ps=25.16   $ as xmpredriven0
 xmpredrivep90   predrive90   square90     vdd          vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.15  nf=2   ad=2.32   as=4.64   pd=16.58   ps=33.16   $ as xmpredrivep0
 xmdriven90      ck90         predrive90   vss          vss  sky130_fd_pr__nfet_01v8     w=16    l=0.15  nf=4   ad=2.32   as=3.48   pd=17.16   ps=25.74   $ as xmdriven0
-xmdrivep90      ck90         predrive90   vdd          vdd  sky130_fd_pr__pfet_01v8     w=32    l=0.15  nf=4   ad=4.64   as=6.96   pd=33.16   ps=49.74   $ as xmdriven0
+xmdrivep90      ck90         predrive90   vdd          vdd  sky130_fd_pr__pfet_01v8     w=48    l=0.15  nf=8   ad=6.96   as=8.7    pd=50.32   ps=62.9    $ as xmdriven0
 
 xmsquaren180    square180    conv180      vss          vss  sky130_fd_pr__nfet_01v8     w=3     l=0.15  nf=2   ad=0.435  as=0.87   pd=3.58    ps=7.16    $ as xmsquaren0
-xmsquarep180    square180    conv180      vdd          vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.15  nf=4   ad=2.32   as=3.48   pd=17.16   ps=25.74   $ as xmsquarep0
+xmsquarep180    square180    conv180      vdd          vdd  sky130_fd_pr__pfet_01v8     w=32    l=0.15  nf=8   ad=4.64   as=5.8    pd=34.32   ps=42.9    $ as xmsquarep0
 xmpredriven180  predrive180  square180    vss          vss  sky130_fd_pr__nfet_01v8     w=12    l=0.15  nf=2   ad=1.74   as=3.48   pd=12.58   ps=25.16   $ as xmpredriven0
 xmpredrivep180  predrive180  square180    vdd          vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.15  nf=2   ad=2.32   as=4.64   pd=16.58   ps=33.16   $ as xmpredrivep0
 xmdriven180     ck180        predrive180  vss          vss  sky130_fd_pr__nfet_01v8     w=16    l=0.15  nf=4   ad=2.32   as=3.48   pd=17.16   ps=25.74   $ as xmdriven0
-xmdrivep180     ck180        predrive180  vdd          vdd  sky130_fd_pr__pfet_01v8     w=32    l=0.15  nf=4   ad=4.64   as=6.96   pd=33.16   ps=49.74   $ as xmdriven0
+xmdrivep180     ck180        predrive180  vdd          vdd  sky130_fd_pr__pfet_01v8     w=48    l=0.15  nf=8   ad=6.96   as=8.7    pd=50.32   ps=62.9    $ as xmdriven0
 
 xmsquaren270    square270    conv270      vss          vss  sky130_fd_pr__nfet_01v8     w=3     l=0.15  nf=2   ad=0.435  as=0.87   pd=3.58    ps=7.16    $ as xmsquaren0
-xmsquarep270    square270    conv270      vdd          vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.15  nf=4   ad=2.32   as=3.48   pd=17.16   ps=25.74   $ as xmsquarep0
+xmsquarep270    square270    conv270      vdd          vdd  sky130_fd_pr__pfet_01v8     w=32    l=0.15  nf=8   ad=4.64   as=5.8    pd=34.32   ps=42.9    $ as xmsquarep0
 xmpredriven270  predrive270  square270    vss          vss  sky130_fd_pr__nfet_01v8     w=12    l=0.15  nf=2   ad=1.74   as=3.48   pd=12.58   ps=25.16   $ as xmpredriven0
 xmpredrivep270  predrive270  square270    vdd          vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.15  nf=2   ad=2.32   as=4.64   pd=16.58   ps=33.16   $ as xmpredrivep0
 xmdriven270     ck270        predrive270  vss          vss  sky130_fd_pr__nfet_01v8     w=16    l=0.15  nf=4   ad=2.32   as=3.48   pd=17.16   ps=25.74   $ as xmdriven0
-xmdrivep270     ck270        predrive270  vdd          vdd  sky130_fd_pr__pfet_01v8     w=32    l=0.15  nf=4   ad=4.64   as=6.96   pd=33.16   ps=49.74   $ as xmdriven0
+xmdrivep270     ck270        predrive270  vdd          vdd  sky130_fd_pr__pfet_01v8     w=48    l=0.15  nf=8   ad=6.96   as=8.7    pd=50.32   ps=62.9    $ as xmdriven0
 
 * ------------------------------------------------------------------------------
 * Prescaler clock
