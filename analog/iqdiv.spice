@@ -107,28 +107,28 @@ xmmirrorout270  conv270      mirror270    vdd          vdd  sky130_fd_pr__pfet_0
 * Phase buffers
 * ------------------------------------------------------------------------------
 
-xmsquaren0      square0      conv0        vss          vss  sky130_fd_pr__nfet_01v8     w=3     l=0.15  nf=2   ad=0.435  as=0.87   pd=3.58    ps=7.16    $ small, its edge is the idle one
+xmsquaren0      square0      conv0        vss          vss  sky130_fd_pr__nfet_01v8     w=6     l=0.15  nf=2   ad=0.87   as=1.74   pd=6.58    ps=13.16   $ idle edge, strong enough to hold the duty near 64%
 xmsquarep0      square0      conv0        vdd          vdd  sky130_fd_pr__pfet_01v8     w=32    l=0.15  nf=8   ad=4.64   as=5.8    pd=34.32   ps=42.9    $ drives the rising edge, wide because its offset sets the edge
 xmpredriven0    predrive0    square0      vss          vss  sky130_fd_pr__nfet_01v8     w=12    l=0.15  nf=2   ad=1.74   as=3.48   pd=12.58   ps=25.16   $ drives the timed falling edge
 xmpredrivep0    predrive0    square0      vdd          vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.15  nf=2   ad=2.32   as=4.64   pd=16.58   ps=33.16   $ idle edge, below 2:1 to save load
 xmdriven0       ck0          predrive0    vss          vss  sky130_fd_pr__nfet_01v8     w=16    l=0.15  nf=4   ad=2.32   as=3.48   pd=17.16   ps=25.74   $ 200 fF in about 55 ps
 xmdrivep0       ck0          predrive0    vdd          vdd  sky130_fd_pr__pfet_01v8     w=48    l=0.15  nf=8   ad=6.96   as=8.7    pd=50.32   ps=62.9    $ times the rising edge, wide for offset
 
-xmsquaren90     square90     conv90       vss          vss  sky130_fd_pr__nfet_01v8     w=3     l=0.15  nf=2   ad=0.435  as=0.87   pd=3.58    ps=7.16    $ as xmsquaren0
+xmsquaren90     square90     conv90       vss          vss  sky130_fd_pr__nfet_01v8     w=6     l=0.15  nf=2   ad=0.87   as=1.74   pd=6.58    ps=13.16   $ as xmsquaren0
 xmsquarep90     square90     conv90       vdd          vdd  sky130_fd_pr__pfet_01v8     w=32    l=0.15  nf=8   ad=4.64   as=5.8    pd=34.32   ps=42.9    $ as xmsquarep0
 xmpredriven90   predrive90   square90     vss          vss  sky130_fd_pr__nfet_01v8     w=12    l=0.15  nf=2   ad=1.74   as=3.48   pd=12.58   ps=25.16   $ as xmpredriven0
 xmpredrivep90   predrive90   square90     vdd          vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.15  nf=2   ad=2.32   as=4.64   pd=16.58   ps=33.16   $ as xmpredrivep0
 xmdriven90      ck90         predrive90   vss          vss  sky130_fd_pr__nfet_01v8     w=16    l=0.15  nf=4   ad=2.32   as=3.48   pd=17.16   ps=25.74   $ as xmdriven0
 xmdrivep90      ck90         predrive90   vdd          vdd  sky130_fd_pr__pfet_01v8     w=48    l=0.15  nf=8   ad=6.96   as=8.7    pd=50.32   ps=62.9    $ as xmdriven0
 
-xmsquaren180    square180    conv180      vss          vss  sky130_fd_pr__nfet_01v8     w=3     l=0.15  nf=2   ad=0.435  as=0.87   pd=3.58    ps=7.16    $ as xmsquaren0
+xmsquaren180    square180    conv180      vss          vss  sky130_fd_pr__nfet_01v8     w=6     l=0.15  nf=2   ad=0.87   as=1.74   pd=6.58    ps=13.16   $ as xmsquaren0
 xmsquarep180    square180    conv180      vdd          vdd  sky130_fd_pr__pfet_01v8     w=32    l=0.15  nf=8   ad=4.64   as=5.8    pd=34.32   ps=42.9    $ as xmsquarep0
 xmpredriven180  predrive180  square180    vss          vss  sky130_fd_pr__nfet_01v8     w=12    l=0.15  nf=2   ad=1.74   as=3.48   pd=12.58   ps=25.16   $ as xmpredriven0
 xmpredrivep180  predrive180  square180    vdd          vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.15  nf=2   ad=2.32   as=4.64   pd=16.58   ps=33.16   $ as xmpredrivep0
 xmdriven180     ck180        predrive180  vss          vss  sky130_fd_pr__nfet_01v8     w=16    l=0.15  nf=4   ad=2.32   as=3.48   pd=17.16   ps=25.74   $ as xmdriven0
 xmdrivep180     ck180        predrive180  vdd          vdd  sky130_fd_pr__pfet_01v8     w=48    l=0.15  nf=8   ad=6.96   as=8.7    pd=50.32   ps=62.9    $ as xmdriven0
 
-xmsquaren270    square270    conv270      vss          vss  sky130_fd_pr__nfet_01v8     w=3     l=0.15  nf=2   ad=0.435  as=0.87   pd=3.58    ps=7.16    $ as xmsquaren0
+xmsquaren270    square270    conv270      vss          vss  sky130_fd_pr__nfet_01v8     w=6     l=0.15  nf=2   ad=0.87   as=1.74   pd=6.58    ps=13.16   $ as xmsquaren0
 xmsquarep270    square270    conv270      vdd          vdd  sky130_fd_pr__pfet_01v8     w=32    l=0.15  nf=8   ad=4.64   as=5.8    pd=34.32   ps=42.9    $ as xmsquarep0
 xmpredriven270  predrive270  square270    vss          vss  sky130_fd_pr__nfet_01v8     w=12    l=0.15  nf=2   ad=1.74   as=3.48   pd=12.58   ps=25.16   $ as xmpredriven0
 xmpredrivep270  predrive270  square270    vdd          vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.15  nf=2   ad=2.32   as=4.64   pd=16.58   ps=33.16   $ as xmpredrivep0
