@@ -300,6 +300,52 @@ schematic unless a note says otherwise.
    The clock pairs alone leave about 0.7 ps rms a gap, so a fix needs a larger clock swing
    at the latch gates or a converter and buffer chain with several times less offset.
 
+6.7 Latch edges too slow for the converters
+   Offset runs moved each transistor of the I latch and of the ck0 chain by three times the
+   kit's threshold mismatch for its area, one at a time, at the slow corner. Summed in power
+   over the four phases, they gave 1.55 ps rms a gap for the design whose worst sample read
+   4.34 ps in the sign-off run of 877f0d8. The first buffer's pfet gave 0.66 ps, the
+   converter pair and mirror 0.57 to 0.59 ps each, and the clock pairs 0.41 and 0.48 ps. The latch output crossed at 7.7 mV/ps, so the converter saw a slow edge. Latch tails
+   of 2.8 mA with 260 ohm loads and 20 um data and hold pairs gave 1.36 ps. The data and
+   hold pairs fell from 0.60 to 0.29 ps, but the 20 um track pair rose from 0.41 to 0.52 ps,
+   because at twice the current it steers over a wider clock swing. Doubled converter tails
+   on top gave 1.33 ps, so converter current alone does not help. The faster latch was kept,
+   within note 6.9. The 19 runs of each set took about 300 CPU seconds.
+
+6.8 Wider clock pairs and a larger first buffer
+   Clock pairs of 40 um with 266 fF coupling capacitors, which keep 70% of the tank swing at
+   the gates, brought the offset runs to 1.15 ps. A 32 um first-buffer pfet cut its own
+   share from 0.62 to 0.36 ps, and with converter tails of 2.1 mA and 24 um mirrors the runs
+   gave 0.98 ps. A copy of the iqmismatch deck with the same seeds read 0.44 to 3.42 ps,
+   with sample 8 alone over 3 ps (about 310 CPU seconds). Without mismatch the I-to-Q gaps
+   alternated by 0.57 ps against 0.22 ps before, because the coupling nodes (10 kohm with
+   about 380 fF, 3.8 ns) had not settled within the 5 ns that the bench waits. This design
+   was not kept as it stood.
+
+6.9 Spacing under mismatch met
+   On top of note 6.8 the coupling nodes are rebiased through 5 kohm, which brought the
+   alternation back to 0.22 ps and the worst sample of the deck copy from 3.38 to 3.01 ps.
+   Runs with 1.2% more resistance on one latch node showed that the load resistors, matched
+   to 0.4%, added 0.37 ps rms a gap. They now have twice the area (0.29%). The converter
+   pair is 30 um, the output pfet 48 um, and the first buffer's idle nfet 6 um, which holds
+   the phase duty near 64%. The iqmismatch bench at the slow corner reads 0.46 to 2.91 ps
+   over its 20 samples, worst at sample 8, and every sample meets the plan's 3 ps (307 CPU
+   seconds). The offset runs give 0.97 ps rms a gap from the transistors.
+
+   The cost is divider power and tank load. The iqdiv bench reads 32.9 mW at typical (22.5
+   mW before), 26.8 mW at slow and 41.0 mW at fast, and an input capacitance of 83 fF a side
+   in place of 44 fF. At the slow corner the oscillator's bands move down by about 1.2%
+   (highest band 3.265 GHz in place of 3.304 GHz), and the reach around vmid is 27.8 and
+   27.0 MHz. The phase duty spans 58.8 to 68.3% over the corners (56.6 to 64.0% before). The
+   margin is small, so the drawn phase paths must stay matched.
+
+   Trials that were not kept, as worst samples of the same deck: mirrors of 0.25 um length
+   raised the share of the converter's output-side input device from 0.41 to 0.60 ps in the
+   offset runs, clock pairs at 0.18 um length gave 2.94 ps, data and hold pairs of 30 um
+   with loads of twice the area again gave 2.90 ps, and those loads alone 2.94 ps. Clock
+   pairs of 60 um with 400 fF gave 0.93 ps against 0.98 ps in the offset runs, but they load
+   the tank further.
+
 7. Bang-bang flop
 =================
 
