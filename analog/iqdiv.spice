@@ -36,7 +36,7 @@ xrclkn          clkn         clkbias                   vss  sky130_fd_pr__res_xh
 
 xmi_track       i_track      clkp         i_tail       vss  sky130_fd_pr__nfet_01v8     w=40    l=0.15  nf=8   ad=5.8    as=7.25   pd=42.32   ps=52.9    $ wide for offset and a sharp steer, the clock pair sets the I to Q spacing
 xmi_hold        i_hold       clkn         i_tail       vss  sky130_fd_pr__nfet_01v8     w=40    l=0.15  nf=8   ad=5.8    as=7.25   pd=42.32   ps=52.9    $ as xmi_track
-xmi_datap       i_n          q_n          i_track      vss  sky130_fd_pr__nfet_01v8     w=20    l=0.15  nf=4   ad=2.9    as=4.35   pd=21.16   ps=31.74   $ fully steered by the 0.6 V swing at 2.8 mA
+xmi_datap       i_n          q_n          i_track      vss  sky130_fd_pr__nfet_01v8     w=20    l=0.15  nf=4   ad=2.9    as=4.35   pd=21.16   ps=31.74   $ fully steered by the 0.73 V swing at 2.8 mA
 xmi_datan       i_p          q_p          i_track      vss  sky130_fd_pr__nfet_01v8     w=20    l=0.15  nf=4   ad=2.9    as=4.35   pd=21.16   ps=31.74   $ as xmi_datap
 xmi_holdp       i_n          i_p          i_hold       vss  sky130_fd_pr__nfet_01v8     w=20    l=0.15  nf=4   ad=2.9    as=4.35   pd=21.16   ps=31.74   $ as wide as the data pair, so the hold keeps its gain at 2.8 mA
 xmi_holdn       i_p          i_n          i_hold       vss  sky130_fd_pr__nfet_01v8     w=20    l=0.15  nf=4   ad=2.9    as=4.35   pd=21.16   ps=31.74   $ as xmi_holdp
