@@ -32,7 +32,7 @@ The table lists every finding in the order it was raised.
        declared in integer mode and sign-sign LMS stalls.
      - high
      - A 6-bit delay trim in the flop's clock path, stepped by the offset servo, and LMS on the
-       residue minus its mean.
+       residue minus its mean, advanced by the loop's phase near an integer ratio.
      - bbpd bench rows bbpd_trim_below and bbpd_trim_above (at least 38 ps each way, every
        corner). Servo and LMS cases with +5% and -5% pump mismatch,
        the measured reset pulse and a 20 ps flop offset at 15.625, 15.97 and 16: logic bench.
@@ -213,9 +213,11 @@ gives each finding with the test or run that now covers it.
      - The divider's spacing row ran without mismatch, and mismatch runs at slow read up to
        5.6 ps against the plan's 3 ps.
      - medium
-     - Converter tails doubled and mirrors widened.
-     - iqmismatch bench row divider_spacing_mismatch, 20 fixed-seed samples at slow. It is
-       still missed (4.49 ps) and stands in signoff/pending.
+     - Faster latches (2.8 mA tails, 260 ohm loads of twice the area), 40 um clock pairs with
+       266 fF coupling and a 5 kohm rebias, and larger converters and first buffers. The
+       divider draws about 10 mW more at typical and loads the tank with 83 fF a side.
+     - iqmismatch bench row divider_spacing_mismatch, 20 fixed-seed samples at slow, 0.46 to
+       2.91 ps on the schematic in a bench run of the reworked divider (307 CPU seconds).
    * - L5
      - The vco bench lacked the top level's tank wire and the cell repeated the divider wire.
      - low
