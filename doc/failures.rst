@@ -379,6 +379,12 @@ schematic unless a note says otherwise.
    (highest band 3.265 GHz in place of 3.304 GHz), and the reach around vmid is 27.8 and
    27.0 MHz. The phase duty spans 58.8 to 68.3% over the corners (56.6 to 64.0% before). The
    margin is small, so the drawn phase paths must stay matched.
+   ckpre's high time grows with the phase duty. In a hand deck of this divider driving the
+   prescaler as the top level connects them (16 runs at typical, slow, fast and the slow_cold
+   and fast_hot crossings, at 3.05, 3.125 and 3.2 GHz, about 3400 CPU seconds), ckpre was
+   high for at most 70.9% (slow_cold, 3.2 GHz), every toggled ratio read 16 and 15 within
+   0.0003, and z fell at least 283 ps before the retiming flop's sampling edge. A scratch
+   run of the old divider had seen the prescaler fail at 75%.
 
    Trials that were not kept, as worst samples of the same deck: mirrors of 0.25 um length
    raised the share of the converter's output-side input device from 0.41 to 0.60 ps in the
