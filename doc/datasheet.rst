@@ -97,9 +97,9 @@ refbuf      kit inv_4 and inv_16 from the 50 ohm reference                    27
 pfd         two kit dfrtp_1 flops, and2_1 and nor2_1 reset held by hold        368 ps overlap (model bench)
 cp          repeated 2/2 units with wide-swing cascodes, dump-node follower   1.34% worst mismatch (cp)
 lpf         R1 94.1 kohm xhigh_po, C1 10.15 pF MIM, hold switches to vmid      zero 167 kHz, pole 5.4 MHz (computed)
-vco         NMOS and PMOS lvt pairs, 1.35 mA tail, pfet varactors, 5-bit MIM  2.834 to 3.416 GHz (vco)
+vco         NMOS and PMOS lvt pairs, 1.35 mA tail, pfet varactors, 5-bit MIM  2.808 to 3.376 GHz (vco)
 coil        3 nH pi model, Q 11 at 3.125 GHz                                  Q 10.99, 3.07 nH (test_coil)
-iqdiv       two CML latches, AC-coupled clocks, per-phase converters          0.20 ps spacing (iqdiv)
+iqdiv       two CML latches, AC-coupled clocks, per-phase converters          0.18 ps spacing (iqdiv)
 prescaler   TSPC 4/3 core, asynchronous divide by 4, retiming flop            16 and 15 exact (prescaler)
 dtc         falling ramp with 15 unary and 6 binary nfet load groups          1063 ps span, 1.04 ps step (dtc)
 bbpd        StrongARM latch, NAND latch, kit flop on the falling edge         1.63 ps trim step (bbpd)
@@ -274,7 +274,7 @@ sign-off configuration.
 ==========
 
 The table below gives every row of the sign-off configuration from one run of .ci/run on a
-clean clone of commit 877f0d8 (`signoff run signoff/desqo.toml`, every bench at typical,
+clean clone of commit 5ecde67 (`signoff run signoff/desqo.toml`, every bench at typical,
 slow and fast). Block rows are ngspice runs of the schematic with estimated wire loads and
 junction areas. The loop rows come from the fallback's runs (section 7), the bandwidth,
 peaking, jitter, spur, lock and LMS rows from the model fed by that corner's own block runs
@@ -293,19 +293,19 @@ runs over the corners.
      - Range and status
    * - lowest band at its lowest tuning voltage
      - at most 3.05
-     - 2.9667 GHz
+     - 2.9397 GHz
      - fast
-     - 2.703 to 2.9667, met on the schematic
+     - 2.6792 to 2.9397, met on the schematic
    * - highest band at its highest tuning voltage
      - at least 3.2
-     - 3.3039 GHz
+     - 3.2651 GHz
      - slow
-     - 3.3039 to 3.5112, met on the schematic
+     - 3.2651 to 3.47, met on the schematic
    * - smallest overlap of adjacent bands, as a share of the band step
      - at least 30
-     - 162.8 %
+     - 160.27 %
      - slow
-     - 162.8 to 311.56, met on the schematic
+     - 160.27 to 319.21, met on the schematic
    * - delay from code 0 to full scale
      - at least 720
      - 859.76 ps
@@ -313,9 +313,9 @@ runs over the corners.
      - 859.76 to 1348.5, met on the schematic
    * - at the 1.5625 GHz output, from the locked detector and pump with the oscillator's gain
      - at most -40
-     - -91.84 dBc
+     - -91.81 dBc
      - slow
-     - -106.55 to -91.84, met on the schematic
+     - -106.25 to -91.81, met on the schematic
    * - largest departure of adjacent output phases from a quarter period, untrimmed
      - at most 6
      - none
@@ -323,69 +323,69 @@ runs over the corners.
      - not measured
    * - closed-loop -3 dB bandwidth, worst band
      - at least 1, at most 3
-     - 1.158 MHz
+     - 1.1992 MHz
      - slow
-     - 1.158 to 2.3742, met on the schematic
+     - 1.1992 to 2.5394, met on the schematic
    * - closed-loop peaking, worst band
      - at most 1.5
-     - 1.3545 dB
+     - 1.3872 dB
      - fast
-     - 0.8821 to 1.3545, met on the schematic
+     - 0.8689 to 1.3872, met on the schematic
    * - estimate, 10 kHz to 50 MHz, reference excluded, after LMS
      - at most 2
-     - 1.0159 ps rms
+     - 1 ps rms
      - slow
-     - 1.0159 to 1.0159, met on the schematic
+     - 1 to 1, met on the schematic
    * - jitter, stretch (printed, gates nothing)
      - at most 1.5
-     - 1.0159 ps rms
+     - 1 ps rms
      - slow
-     - 1.0159 to 1.0159, met on the schematic (stretch)
+     - 1 to 1, met on the schematic (stretch)
    * - worst over ratios 15.25 to 15.97 after LMS, with this corner's DTC INL
      - at most -40
-     - -53.202 dBc
+     - -53.102 dBc
      - slow
-     - -57.193 to -53.202, met on the schematic
+     - -57.275 to -53.102, met on the schematic
    * - reset to lock asserted and held, from a mid-scale band code
      - at most 40
-     - 33.044 us
-     - slow
-     - 33.034 to 33.044, met on the schematic
+     - 33.034 us
+     - typical
+     - 33.034 to 33.034, met on the schematic
    * - reset to DTC gain settled
      - at most 200
-     - 125.21 us
-     - slow
-     - 125.2 to 125.21, met on the schematic
-   * - peak-to-peak reference-to-divider time error over the last 20 reference cycles
-     - at most 40
-     - 3.6529 ps
+     - 125.2 us
      - typical
-     - 3.6529 to 3.6529, met on the schematic
+     - 125.2 to 125.2, met on the schematic
    * - peak-to-peak reference-to-divider time error over the last 20 reference cycles
      - at most 40
-     - 4.2757 ps
-     - fast
-     - 3.2332 to 4.2757, met on the schematic
+     - 3.2508 ps
+     - typical
+     - 3.2508 to 3.2508, met on the schematic
+   * - peak-to-peak reference-to-divider time error over the last 20 reference cycles
+     - at most 40
+     - 3.2508 ps
+     - typical
+     - 2.6331 to 3.2508, met on the schematic
    * - whole IP locked, outputs loaded with 200 fF each
      - at most 50
-     - 26.285 mW
+     - 36.676 mW
      - typical
-     - 26.285 to 26.285, met on the schematic
+     - 36.676 to 36.676, met on the schematic
    * - model against transistors, response to a phase step
      - at most 20
-     - 3.9097 %
-     - typical
-     - 3.2709 to 3.9097, met on the schematic
+     - 4.7827 %
+     - slow
+     - 4.0846 to 4.7827, met on the schematic
    * - model against transistors, response to a frequency step
      - at most 20
-     - 8.3178 %
+     - 8.8354 %
      - slow
-     - 3.6609 to 8.3178, met on the schematic
+     - 3.873 to 8.8354, met on the schematic
    * - self-checking bench closed around the model
      - at most 0
-     - 1
+     - 0
      - typical
-     - 1 to 1, missed
+     - 0 to 0, met
    * - outputs unknown after reset in Icarus
      - at most 0
      - 0
@@ -408,54 +408,54 @@ runs over the corners.
      - not measured
    * - tuning reach below vmid in the band nearest 3.125 GHz
      - at least 22
-     - 27.386 MHz
+     - 27.84 MHz
      - slow
-     - 27.386 to 31.429, met on the schematic
+     - 27.84 to 32.092, met on the schematic
    * - tuning reach above vmid in the band nearest 3.125 GHz
      - at least 22
-     - 26.761 MHz
+     - 27.012 MHz
      - slow
-     - 26.761 to 35.163, met on the schematic
+     - 27.012 to 35.523, met on the schematic
    * - Kvco over the vtune-node capacitance, for a second pole five times the crossover
      - at least 350
-     - 303.42 MHz/V/pF
+     - 306.04 MHz/V/pF
      - fast
-     - 303.42 to 417.77, missed on the schematic
+     - 306.04 to 421.53, missed on the schematic
    * - reach left at 125 C for a band chosen at -40 C with a 9 MHz error, 1.71 V
      - at least 0
-     - 16.28 MHz
+     - 14.727 MHz
      - typical
-     - 16.28 to 16.28, met on the schematic
+     - 14.727 to 14.727, met on the schematic
    * - as above, 1.80 V
      - at least 0
-     - 19.992 MHz
+     - 18.329 MHz
      - typical
-     - 19.992 to 19.992, met on the schematic
+     - 18.329 to 18.329, met on the schematic
    * - as above, 1.89 V
      - at least 0
-     - 22.146 MHz
+     - 20.424 MHz
      - typical
-     - 22.146 to 22.146, met on the schematic
+     - 20.424 to 20.424, met on the schematic
    * - reach left at 125 C after a tied race kept a band 17 MHz off, 1.71 V
      - at least 0
-     - 8.2798 MHz
+     - 6.7269 MHz
      - typical
-     - 8.2798 to 8.2798, met on the schematic
+     - 6.7269 to 6.7269, met on the schematic
    * - smallest reach at 125 C on either side of a tied race, band chosen at 125 C or at -40 C, any supply
      - at least 17
-     - 25.28 MHz
+     - 23.727 MHz
      - typical
-     - 25.28 to 25.28, met on the schematic
+     - 23.727 to 23.727, met on the schematic
    * - smallest reach at -40 C on either side of a tied race, band chosen at -40 C or at 125 C, any supply
      - at least 17
-     - 31.793 MHz
+     - 30.089 MHz
      - typical
-     - 31.793 to 31.793, met on the schematic
+     - 30.089 to 30.089, met on the schematic
    * - reach left at -40 C for a band chosen at 125 C with a 9 MHz error, any supply
      - at least 0
-     - 24.368 MHz
+     - 27.027 MHz
      - typical
-     - 24.368 to 24.368, met on the schematic
+     - 27.027 to 27.027, met on the schematic
    * - up against down current over vtune 0.5 to 1.3 V at the operating trim (code 6)
      - at most 5
      - 1.7824 %
@@ -488,14 +488,14 @@ runs over the corners.
      - 1 to 1, met on the schematic
    * - divide ratio with mc set, mc toggling each output period
      - at least 15.99, at most 16.01
-     - 16.001
-     - slow
-     - 16 to 16.001, met on the schematic
+     - 16
+     - typical
+     - 16 to 16, met on the schematic
    * - divide ratio with mc clear, mc toggling each output period
      - at least 14.99, at most 15.01
-     - 14.999
-     - slow
-     - 14.999 to 15, met on the schematic
+     - 15
+     - typical
+     - 15 to 15, met on the schematic
    * - 3.2 GHz input at 0.35 V a side
      - at least 1.99, at most 2.01
      - 1.9999
@@ -503,14 +503,14 @@ runs over the corners.
      - 1.9999 to 1.9999, met on the schematic
    * - quarter-period spacing error without mismatch, schematic
      - at most 3
-     - 0.29034 ps
+     - 0.2805 ps
      - slow
-     - 0.094687 to 0.29034, met on the schematic
+     - 0.095281 to 0.2805, met on the schematic
    * - quarter-period spacing error with the kit's mismatch, schematic, every sample
      - at most 3
-     - 4.3389 ps
+     - 2.9143 ps
      - slow sample 8
-     - 0.53108 to 4.3389, missed on the schematic
+     - 0.45892 to 2.9143, met on the schematic
    * - supply at which the pump reference reaches half its final value
      - at most 1.71
      - 1.1886 V
@@ -528,25 +528,27 @@ runs over the corners.
      - 1 to 1, met on the schematic
    * - trim reach of the flop left after its threshold is moved onto the loop's lock point (static error)
      - at least 0
-     - 39.496 ps
-     - slow
-     - 39.496 to 47.603, met on the schematic
+     - 40.032 ps
+     - fast
+     - 40.032 to 47.91, met on the schematic
    * - smallest time from a code, mc or DTC plate change to the next DTC input edge, negative inside a ramp
      - at least 4
-     - 5.5785 ns
+     - 5.5786 ns
      - slow
-     - 5.5785 to 6.2729, met on the schematic
+     - 5.5786 to 6.2675, met on the schematic
 
-In the same run the model bench printed, at typical, slow and fast: lowest bandwidth 1.55,
-1.16 and 1.24 MHz, highest 1.85, 2.01 and 2.37 MHz, peaking 0.90, 0.88 and 1.35 dB (pump
-trim 6), and fractional spur -55.0, -53.2 and -57.2 dBc. The loop bench's static error was
-+2.1, +4.6 and +1.2 ps, its phase-step error 3.9, 3.5 and 3.3% and its ratio-step error
-3.7, 8.3 and 6.8%, and the check run's power 26.3, (21.6) and (32.5) mW, judged at typical
-alone. The reference spur read -93.9, -91.8 and -106.6 dBc. The logic bench failed 1 of
-its 503 cases, which signoff/pending names. The model bench's block runs took 641, 606 and
-862 CPU seconds, and the loop bench 69, 66 and 75 CPU minutes in 39, 37 and 41 minutes of
-wall time. The spec group of the run, every bench at every corner side by side, took
-2621 s of wall time, and the whole .ci/run 60 minutes wall and 350 CPU minutes.
+In the same run the model bench printed, at typical, slow and fast: lowest bandwidth 1.56,
+1.20 and 1.22 MHz, highest 1.91, 2.06 and 2.54 MHz, peaking 0.90, 0.87 and 1.39 dB (pump
+trim 6), and fractional spur -54.9, -53.1 and -57.3 dBc. The loop bench's static error was
++1.8, +3.6 and +2.2 ps, its phase-step error 4.3, 4.8 and 4.1% and its ratio-step error
+3.9, 8.8 and 7.2%, and the check run's power 36.7, (29.8) and (45.9) mW, judged at typical
+alone. The reworked divider accounts for about 10 mW of the rise from the previous
+release's 26.3 mW at typical (iqdiv bench, 32.9 mW against 22.5 mW). The reference spur
+read -93.6, -91.8 and -106.3 dBc. The logic bench passed all 503 cases (521 CPU seconds).
+The model bench's block runs took 682, 624 and 944 CPU seconds, and the loop bench 80, 72
+and 85 CPU minutes in 45, 41 and 44 minutes of wall time. The spec group of the run, every
+bench at every corner side by side, took 2834 s of wall time, the faults group 1009 s, and
+the whole .ci/run 67 minutes wall and 386 CPU minutes.
 
 .. figure:: img/lock_typical.png
 

@@ -23,7 +23,7 @@ there to trim the DTC gain by LMS. The datasheet is doc/datasheet.rst.
 ## Results
 
 The table gives the specification's rows from one run of .ci/run on a clean clone of commit
-877f0d8 (`signoff run signoff/desqo.toml` at typical, slow and fast). Block and loop figures
+5ecde67 (`signoff run signoff/desqo.toml` at typical, slow and fast). Block and loop figures
 are ngspice runs of the schematic with estimated wire loads; the loop's settling runs use
 the fitted behavioural oscillator and dividers (datasheet, section 7). Model figures come
 from the phase-domain model fed by that corner's own block runs, and the jitter figure is an
@@ -32,21 +32,21 @@ in signoff/pending; the datasheet, section 8, gives every row.
 
 | Row | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
-| oscillator range (GHz) | 3.05 to 3.20 covered | 2.834 to 3.416 | 2.703 to 3.304 | 2.967 to 3.511 | vco bench, schematic |
-| band overlap (% of step), worst | at least 30 | | 162.8 | | vco bench, schematic |
-| loop bandwidth (MHz), lowest to highest | 1.0 to 3.0 | 1.55 to 1.85 | 1.16 to 2.01 | 1.24 to 2.37 | model |
-| loop peaking (dB) | at most 1.5 | 0.90 | 0.88 | 1.35 | model |
-| jitter, 10 kHz to 50 MHz (ps rms) | at most 2.0 (stretch 1.5) | | 1.02 (estimate) | | model |
-| fractional spur (dBc), worst ratio | at most -40 | -55.0 | -53.2 | -57.2 | model |
-| reference spur (dBc) | at most -40 | -93.9 | -91.8 | -106.6 | refspur bench, schematic |
+| oscillator range (GHz) | 3.05 to 3.20 covered | 2.808 to 3.376 | 2.679 to 3.265 | 2.940 to 3.470 | vco bench, schematic |
+| band overlap (% of step), worst | at least 30 | | 160.3 | | vco bench, schematic |
+| loop bandwidth (MHz), lowest to highest | 1.0 to 3.0 | 1.56 to 1.91 | 1.20 to 2.06 | 1.22 to 2.54 | model |
+| loop peaking (dB) | at most 1.5 | 0.90 | 0.87 | 1.39 | model |
+| jitter, 10 kHz to 50 MHz (ps rms) | at most 2.0 (stretch 1.5) | | 1.00 (estimate) | | model |
+| fractional spur (dBc), worst ratio | at most -40 | -54.9 | -53.1 | -57.3 | model |
+| reference spur (dBc) | at most -40 | -93.6 | -91.8 | -106.3 | refspur bench, schematic |
 | I/Q spacing (ps) | at most 6 | | not measured | | needs the drawn divider |
 | lock time (us) | at most 40 | 33.0 | 33.0 | 33.0 | model with the logic |
 | LMS settling (us) | at most 200 | 125.2 | 125.2 | 125.2 | model with the logic |
-| power (mW) | at most 50 | 26.3 | | | loop check run, transistors |
-| lock error, last 20 cycles (ps pp) | at most 40 | 3.65 | 3.23 | 4.28 | loop settling run |
-| phase step, model against transistors (%) | at most 20 | 3.9 | 3.5 | 3.3 | loop bench |
-| frequency step, model against transistors (%) | at most 20 | 3.7 | 8.3 | 6.8 | loop bench |
-| logic bench failures | 0 | 1 of 503, missed | | | RTL with the model |
+| power (mW) | at most 50 | 36.7 | | | loop check run, transistors |
+| lock error, last 20 cycles (ps pp) | at most 40 | 3.25 | 2.96 | 2.63 | loop settling run |
+| phase step, model against transistors (%) | at most 20 | 4.3 | 4.8 | 4.1 | loop bench |
+| frequency step, model against transistors (%) | at most 20 | 3.9 | 8.8 | 7.2 | loop bench |
+| logic bench failures | 0 | 0 of 503 | | | RTL with the model |
 | unknown outputs after reset | 0 | 0 | | | Icarus |
 
 ## Use
