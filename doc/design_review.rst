@@ -223,8 +223,8 @@ gives each finding with the test or run that now covers it.
      - low
      - The cell's divider wire is gone, and the vco bench carries the divider, the prescaler
        and the top level's wires.
-     - vco bench. The loop's preset and the bench now lock band 13 within 6 mV of each other
-       at typical.
+     - vco bench. The loop's preset and the bench lock band 11 within 4 mV of each other at
+       typical (0.810 and 0.814 V in the sign-off run of 5ecde67).
    * - L6
      - With only the solver changed, the loop took another path at one divider edge, one c7
        step early.
