@@ -60,12 +60,14 @@ xdtcin   divout 0 0 vaux vaux  dtcin              sky130_fd_sc_hd__inv_2
 .ic v(xdut.i_p)={vdd-0.30} v(xdut.i_n)={vdd-0.38}
 
 .options method=trap
-.tran 1p 13n 0 2p
+.tran 1p 19n 0 2p
 
 .control
 set num_threads=1
 
-let settle = 6n
+* The clock coupling nodes settle with a time constant of about 2 ns, and an
+* unsettled node shifts one latch's clock pair, so timing starts after six.
+let settle = 12n
 let cycles = 8
 
 foreach pass 1 2 3

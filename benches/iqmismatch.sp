@@ -60,7 +60,9 @@ xdtcin   divout 0 0 vaux vaux  dtcin              sky130_fd_sc_hd__inv_2
 .control
 set num_threads=1
 
-let settle = 5n
+* The clock coupling nodes settle with a time constant of about 2 ns, and an
+* unsettled node shifts one latch's clock pair, so timing starts after six.
+let settle = 12n
 let cycles = 6
 let stop   = settle + (cycles + 2)*0.63n
 tran 1p $&stop 0 2p

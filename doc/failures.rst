@@ -393,6 +393,19 @@ schematic unless a note says otherwise.
    pairs of 60 um with 400 fF gave 0.93 ps against 0.98 ps in the offset runs, but they load
    the tank further.
 
+6.10 Divider benches timed before the coupling settled
+   The iqdiv and iqmismatch benches started timing at 6 and 5 ns, while the clock coupling
+   nodes settle with 5 kohm and about 380 fF (1.9 ns, 3.8 ns with the 10 kohm of note 6.8).
+   Part of the I-to-Q alternation of notes 6.8 and 6.9 was that transient, so the 5 kohm
+   rebias was in part a cure for the benches. Both benches now start timing at 12 ns. With
+   the divider of note 6.9 the iqmismatch bench at the slow corner then reads 0.45 to 2.61 ps
+   over its 20 samples, worst at sample 8 (2.91 ps before, 478 CPU seconds), and a copy
+   with the 10 kohm rebias read 2.77 ps. The 5 kohm rebias was kept, because the nodes also
+   settle faster at start-up. The iqdiv bench's spacing without mismatch fell from 0.18,
+   0.28 and 0.10 ps to 0.012, 0.022 and 0.018 ps at typical, slow and fast, and its phase
+   duty moved by less than 0.1 point in every pass (62.8, 65.7 and 60.9% at most at 3.2 GHz,
+   68.1% at slow in the 3.5 GHz pass). The hand deck of note 6.9 timed after 6 ns.
+
 7. Bang-bang flop
 =================
 
