@@ -216,8 +216,9 @@ gives each finding with the test or run that now covers it.
      - Faster latches (2.8 mA tails, 260 ohm loads of twice the area), 40 um clock pairs with
        266 fF coupling and a 5 kohm rebias, and larger converters and first buffers. The
        divider draws about 10 mW more at typical and loads the tank with 83 fF a side.
-     - iqmismatch bench row divider_spacing_mismatch, 20 fixed-seed samples at slow, 0.46 to
-       2.91 ps on the schematic in a bench run of the reworked divider (307 CPU seconds).
+     - iqmismatch bench row divider_spacing_mismatch, 20 fixed-seed samples at slow, 0.45 to
+       2.61 ps on the schematic in a bench run of the reworked divider, timed once the clock
+       coupling has settled (478 CPU seconds).
    * - L5
      - The vco bench lacked the top level's tank wire and the cell repeated the divider wire.
      - low
