@@ -119,21 +119,21 @@ xmsquarep90     square90     conv90       vdd          vdd  sky130_fd_pr__pfet_0
 xmpredriven90   predrive90   square90     vss          vss  sky130_fd_pr__nfet_01v8     w=12    l=0.15  nf=2   ad=1.74   as=3.48   pd=12.58   ps=25.16   $ as xmpredriven0
 xmpredrivep90   predrive90   square90     vdd          vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.15  nf=2   ad=2.32   as=4.64   pd=16.58   ps=33.16   $ as xmpredrivep0
 xmdriven90      ck90         predrive90   vss          vss  sky130_fd_pr__nfet_01v8     w=16    l=0.15  nf=4   ad=2.32   as=3.48   pd=17.16   ps=25.74   $ as xmdriven0
-xmdrivep90      ck90         predrive90   vdd          vdd  sky130_fd_pr__pfet_01v8     w=48    l=0.15  nf=8   ad=6.96   as=8.7    pd=50.32   ps=62.9    $ as xmdriven0
+xmdrivep90      ck90         predrive90   vdd          vdd  sky130_fd_pr__pfet_01v8     w=48    l=0.15  nf=8   ad=6.96   as=8.7    pd=50.32   ps=62.9    $ as xmdrivep0
 
 xmsquaren180    square180    conv180      vss          vss  sky130_fd_pr__nfet_01v8     w=6     l=0.15  nf=2   ad=0.87   as=1.74   pd=6.58    ps=13.16   $ as xmsquaren0
 xmsquarep180    square180    conv180      vdd          vdd  sky130_fd_pr__pfet_01v8     w=32    l=0.15  nf=8   ad=4.64   as=5.8    pd=34.32   ps=42.9    $ as xmsquarep0
 xmpredriven180  predrive180  square180    vss          vss  sky130_fd_pr__nfet_01v8     w=12    l=0.15  nf=2   ad=1.74   as=3.48   pd=12.58   ps=25.16   $ as xmpredriven0
 xmpredrivep180  predrive180  square180    vdd          vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.15  nf=2   ad=2.32   as=4.64   pd=16.58   ps=33.16   $ as xmpredrivep0
 xmdriven180     ck180        predrive180  vss          vss  sky130_fd_pr__nfet_01v8     w=16    l=0.15  nf=4   ad=2.32   as=3.48   pd=17.16   ps=25.74   $ as xmdriven0
-xmdrivep180     ck180        predrive180  vdd          vdd  sky130_fd_pr__pfet_01v8     w=48    l=0.15  nf=8   ad=6.96   as=8.7    pd=50.32   ps=62.9    $ as xmdriven0
+xmdrivep180     ck180        predrive180  vdd          vdd  sky130_fd_pr__pfet_01v8     w=48    l=0.15  nf=8   ad=6.96   as=8.7    pd=50.32   ps=62.9    $ as xmdrivep0
 
 xmsquaren270    square270    conv270      vss          vss  sky130_fd_pr__nfet_01v8     w=6     l=0.15  nf=2   ad=0.87   as=1.74   pd=6.58    ps=13.16   $ as xmsquaren0
 xmsquarep270    square270    conv270      vdd          vdd  sky130_fd_pr__pfet_01v8     w=32    l=0.15  nf=8   ad=4.64   as=5.8    pd=34.32   ps=42.9    $ as xmsquarep0
 xmpredriven270  predrive270  square270    vss          vss  sky130_fd_pr__nfet_01v8     w=12    l=0.15  nf=2   ad=1.74   as=3.48   pd=12.58   ps=25.16   $ as xmpredriven0
 xmpredrivep270  predrive270  square270    vdd          vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.15  nf=2   ad=2.32   as=4.64   pd=16.58   ps=33.16   $ as xmpredrivep0
 xmdriven270     ck270        predrive270  vss          vss  sky130_fd_pr__nfet_01v8     w=16    l=0.15  nf=4   ad=2.32   as=3.48   pd=17.16   ps=25.74   $ as xmdriven0
-xmdrivep270     ck270        predrive270  vdd          vdd  sky130_fd_pr__pfet_01v8     w=48    l=0.15  nf=8   ad=6.96   as=8.7    pd=50.32   ps=62.9    $ as xmdriven0
+xmdrivep270     ck270        predrive270  vdd          vdd  sky130_fd_pr__pfet_01v8     w=48    l=0.15  nf=8   ad=6.96   as=8.7    pd=50.32   ps=62.9    $ as xmdrivep0
 
 * ------------------------------------------------------------------------------
 * Prescaler clock
@@ -158,8 +158,10 @@ xmdummyp270     dummy270     ck270        vdd          vdd  sky130_fd_pr__pfet_0
 * Wire loads
 * ------------------------------------------------------------------------------
 
-* Floorplan: the two latches side by side (about 110 by 35 um) with the clock pair
-* between them, and the five buffer chains in a row along them, ckpre at the ck0 end.
+* Floorplan: the two latches side by side with the clock pair between them, and the
+* five buffer chains in a row along them, ckpre at the ck0 end. The lengths below
+* were estimated for latches of about 110 by 35 um, with half the present device
+* widths, so they are low until the drawn cell's extraction replaces them.
 * Routes are metal1 and metal2 over other wiring, about 0.15 fF/um. The four phase
 * paths carry the same wiring, and the layout must keep them matched because any
 * asymmetry there adds straight to the spacing error.
