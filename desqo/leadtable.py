@@ -32,6 +32,7 @@ RATIO = 15.5
 TOLERANCE = 1
 
 ENTRY = re.compile(r"^\s*(5'd(\d+)|default)\s*:\s*lead_size\s*=\s*8'd(\d+)\s*;")
+ASSIGNMENT = re.compile(r"\blead_size\s*=(?!=)")
 
 
 class TableError(ValueError):
@@ -73,19 +74,28 @@ def verilog(table):
 
 
 def rtl_table(path):
-    """The table as the case statement in a source file holds it."""
+    """The table as the case statement in a source file holds it, every bin written out."""
     entries, fallback = {}, None
-    for line in Path(path).read_text().splitlines():
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         found = ENTRY.match(line)
         if not found:
+            if ASSIGNMENT.search(line):
+                raise TableError(f"{path}:{number}: lead table line not understood: {line.strip()}")
             continue
         if found.group(1) == "default":
+            if fallback is not None:
+                raise TableError(f"{path}:{number}: second default in the lead table")
             fallback = int(found.group(3))
         else:
-            entries[int(found.group(2))] = int(found.group(3))
+            index = int(found.group(2))
+            if index in entries:
+                raise TableError(f"{path}:{number}: bin {index} written twice")
+            entries[index] = int(found.group(3))
     if fallback is None or not entries:
         raise TableError(f"{path}: no lead table found")
-    return [entries.get(index, fallback) for index in range(BINS)]
+    if sorted(entries) != list(range(BINS - 1)):
+        raise TableError(f"{path}: lead table holds bins {sorted(entries)}, not 0 to {BINS - 2} and a default")
+    return [entries[index] for index in range(BINS - 1)] + [fallback]
 
 
 def matches(held, table, tolerance=TOLERANCE):

@@ -91,3 +91,16 @@ def test_source_without_a_table_fails(tmp_path):
         leadtable.rtl_table(empty)
     assert leadtable.main([str(TYPICAL), "--check", str(empty)]) == 1
     assert leadtable.main([str(tmp_path / "missing.toml")]) == 1
+
+
+def test_garbled_or_missing_entry_fails(tmp_path):
+    text = RTL.read_text()
+    entry = "5'd7:    lead_size = 8'd"
+    for changed_text in (text.replace(entry, "5'd7:    lead_size = 8'h", 1),
+                         text.replace(entry, "5'd9:    lead_size = 8'd", 1),
+                         "\n".join(line for line in text.splitlines() if not line.lstrip().startswith("5'd7:"))):
+        changed = tmp_path / "dtc_lms.sv"
+        changed.write_text(changed_text)
+        with pytest.raises(leadtable.TableError):
+            leadtable.rtl_table(changed)
+        assert leadtable.main([str(TYPICAL), "--check", str(changed)]) == 1
