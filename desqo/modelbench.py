@@ -32,6 +32,34 @@ def corner_parameters(setting):
         return measured_corner(setting, pool)
 
 
+def comparison_loop(setting, ratio, trim, pool=None):
+    """The model's loop at ratio and trim, from this corner's oscillator, filter and pump runs.
+
+    The runs and the arithmetic are the model bench's own, so a loop bench that compares the
+    model with its transistor runs holds the very model that makes the bandwidth and peaking
+    rows. Returns the transfer.Loop and the figures to print.
+    """
+    from model import params, transfer
+
+    oscillator, _ = blocks.measure_oscillator(setting)
+    target = blocks.oscillator_hz(ratio)
+    band = int(blocks.band_choice(oscillator.band_hz, target)[0])
+    vtune = blocks.lock_vtune(oscillator.tune_v, oscillator.tune_hz[band], target)
+    if vtune is None:
+        raise measure.MeasureError(f"band {band} does not reach {target / 1e9:.4f} GHz")
+    r1, c1, hold, _ = blocks.measure_filter(setting, oscillator.vmid)
+    up, down, _, _, _ = blocks.measure_pump(setting, vtune)
+    parts = params.LoopParts(name=setting.corner, oscillator=oscillator,
+                             filter=params.Filter(r1_ohm=r1, c1_farad=c1, hold_ohm=hold),
+                             pump=params.Pump(up_amps=[float(value) for value in up],
+                                              down_amps=[float(value) for value in down], reset_s=math.nan))
+    loop = transfer.from_corner(parts, ratio, trim)
+    printed = {"model_band": loop.band, "model_vtune_v": loop.vtune, "model_kvco_mhz_v": loop.kvco_hz_v / 1e6,
+               "model_c2_ff": loop.c2_farad * 1e15, "model_pump_ua": loop.pump_amps * 1e6,
+               "model_r1_kohm": loop.r1_ohm / 1e3, "model_c1_pf": loop.c1_farad * 1e12}
+    return loop, printed
+
+
 def measured_corner(setting, pool):
     """corner_parameters() on the threads of pool, each block run started once its inputs are known."""
     from model import params

@@ -105,6 +105,15 @@ class Noise:
 
 
 @dataclass
+class LoopParts:
+    """What the loop's transfer needs of a corner: its oscillator, filter and pump."""
+    name: str
+    oscillator: Oscillator
+    filter: Filter
+    pump: Pump
+
+
+@dataclass
 class Corner:
     name: str
     source: str                               # the runs that gave these values
