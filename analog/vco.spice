@@ -9,7 +9,7 @@
 * ------------------------------------------------------------------------------
 
 xmbias     ibias   ibias   vss     vss    sky130_fd_pr__nfet_01v8      w=8     l=0.5   nf=2   ad=1.16   as=2.32   pd=8.58   ps=17.16   $ mirror unit, two 4 um fingers
-xmtail     tail    ibias   vss     vss    sky130_fd_pr__nfet_01v8      w=112   l=0.5   nf=28  ad=16.24  as=17.4   pd=120.12 ps=128.7   $ 14 units, 1.35 mA
+xmtail     tail    ibias   vss     vss    sky130_fd_pr__nfet_01v8      w=104   l=0.5   nf=26  ad=15.08  as=16.24  pd=111.54 ps=120.12  $ 13 units, 1.26 mA
 
 * ------------------------------------------------------------------------------
 * Cross-coupled pairs
@@ -17,8 +17,8 @@ xmtail     tail    ibias   vss     vss    sky130_fd_pr__nfet_01v8      w=112   l
 
 xmn1       outp    outn    tail    vss    sky130_fd_pr__nfet_01v8_lvt  w=32    l=0.15  nf=8   ad=4.64   as=5.8    pd=34.32  ps=42.9    $ low threshold leaves the tail 0.3 V
 xmn2       outn    outp    tail    vss    sky130_fd_pr__nfet_01v8_lvt  w=32    l=0.15  nf=8   ad=4.64   as=5.8    pd=34.32  ps=42.9
-xmp1       outp    outn    vdd     vdd    sky130_fd_pr__pfet_01v8_lvt  w=48    l=0.35  nf=12  ad=6.96   as=8.12   pd=51.48  ps=60.06   $ sets the tank common mode near 1.09 V
-xmp2       outn    outp    vdd     vdd    sky130_fd_pr__pfet_01v8_lvt  w=48    l=0.35  nf=12  ad=6.96   as=8.12   pd=51.48  ps=60.06
+xmp1       outp    outn    vdd     vdd    sky130_fd_pr__pfet_01v8_lvt  w=56    l=0.35  nf=14  ad=8.12   as=9.28   pd=60.06  ps=68.64   $ sets the tank common mode near 1.14 V
+xmp2       outn    outp    vdd     vdd    sky130_fd_pr__pfet_01v8_lvt  w=56    l=0.35  nf=14  ad=8.12   as=9.28   pd=60.06  ps=68.64
 
 * ------------------------------------------------------------------------------
 * Varactors
