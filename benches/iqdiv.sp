@@ -70,6 +70,11 @@ set num_threads=1
 let settle = 12n
 let cycles = 8
 
+* ckpre's largest duty over the passes, which the prescaler bench's duty pass
+* must exceed with room for mismatch
+set ckpremax = 0
+set ckprefails = 0
+
 foreach pass 1 2 3
 
   * ----------------------------------------------------------------------------
@@ -128,6 +133,7 @@ foreach pass 1 2 3
   let skews = vector(cycles)
   let dutylows = vector(cycles)
   let dutyhighs = vector(cycles)
+  let dutypres = vector(cycles)
   let k = 0
   while k < cycles
     let rise = k + 1
@@ -181,12 +187,14 @@ foreach pass 1 2 3
     let highs[4] = fpre - tpre
     let dutylows[$&k] = 100 * vecmin(highs) / period
     let dutyhighs[$&k] = 100 * vecmax(highs) / period
+    let dutypres[$&k] = 100 * highs[4] / period
     let k = k + 1
   end
   let spacing = vecmax(spacings)
   let skew = vecmax(skews)
   let dutymin = vecmin(dutylows)
   let dutymax = vecmax(dutyhighs)
+  let dutypre = vecmax(dutypres)
 
   * ----------------------------------------------------------------------------
   * Supply power over the window
@@ -226,17 +234,26 @@ foreach pass 1 2 3
   let skewps = 1e12 * skew
   if fails > 0
     echo "iqdiv bench: pass $pass, $&fails measures failed, figures withheld"
+    set ckprefails = 1
   else
+    let larger = max(dutypre, $ckpremax)
+    set ckpremax = "$&larger"
     echo "fout{$suffix}_ghz = $&fout"
     echo "division{$suffix}_ratio = $&ratio"
     echo "spacing_error{$suffix}_ps = $&spacingps"
     echo "ckpre_skew{$suffix}_ps = $&skewps"
     echo "duty_min{$suffix}_pct = $&dutymin"
     echo "duty_max{$suffix}_pct = $&dutymax"
+    echo "ckpre_duty{$suffix}_pct = $&dutypre"
     echo "power{$suffix}_mw = $&power"
     echo "cin{$suffix}_ff = $&cin"
   end
   destroy all
+end
+
+let ckprefails = $ckprefails
+if ckprefails = 0
+  echo "ckpre_duty_max_pct = $ckpremax"
 end
 .endc
 

@@ -5,6 +5,9 @@ prescaler testbench
 
 .param tck  = 625p
 .param edge = 40p
+.param duty = 0.5
+.param rinv = 1
+.param rdir = 1e9
 
 * ------------------------------------------------------------------------------
 * Supply and clock
@@ -15,8 +18,16 @@ vmeter vdd    supply  0                                         $ prescaler curr
 
 * The source starts high, so ck starts low and drives every TSPC input stage.
 vclock drive  0  pulse({vdd} 0 0 {edge} {edge} {tck/2-edge} {tck})
-xclock drive  0  0  vdd  vdd  ck  sky130_fd_sc_hd__inv_4
+xclock drive  0  0  vdd  vdd  inv  sky130_fd_sc_hd__inv_4
+rinv   inv    ck {rinv}
 cw_ck  ck     0  8f                                             $ wire
+
+* The duty pass drives ck from its own source through 50 ohm, in place of the
+* inverter, so that ck's duty is the source's. Through the kit inverter ck's
+* rising edge trails by about 60 ps at slow_cold, and the duty then moves
+* steeply with the source's.
+vduty  direct 0  pulse(0 {vdd} 0 {edge} {edge} {tck*duty-edge} {tck})
+rdir   direct ck {rdir}
 
 * ------------------------------------------------------------------------------
 * Modulus control
@@ -122,6 +133,50 @@ meas tran retime_input when v(xdut.z)=$&half fall=1 td=$&count_end
 let retime_slack_ps = (sampling - retime_input)*1e12
 
 print ratio16_1g8 ratio15_1g8 retime_slack_ps
+
+* ------------------------------------------------------------------------------
+* Divider's duty
+* ------------------------------------------------------------------------------
+
+* ckpre follows the divider's phase duty, up to 75% in the iqdiv bench's 3.5 GHz
+* pass at slow_cold. This pass repeats the first at 1.75 GHz with ck high for
+* 80% of the period, which leaves 3 points for mismatch on top of the
+* divider row's 77%.
+alterparam tck=571.429p
+alterparam duty=0.8
+alterparam rinv=1e9
+alterparam rdir=50
+reset
+tran 2p 140n 0 6p
+let tck  = 571.429e-12
+let target = 80
+let half = mean(v(vdd))/2
+
+meas tran duty16_1 when v(out)=$&half rise=1 td=20n
+meas tran duty16_2 when v(out)=$&half rise=2 td=20n
+meas tran duty15_1 when v(out)=$&half rise=1 td=60n
+meas tran duty15_2 when v(out)=$&half rise=2 td=60n
+let ratio16_duty_held = (duty16_2 - duty16_1)/tck
+let ratio15_duty_held = (duty15_2 - duty15_1)/tck
+
+meas tran duty_1 when v(out)=$&half rise=1 td=105n
+meas tran duty_2 when v(out)=$&half rise=2 td=105n
+meas tran duty_3 when v(out)=$&half rise=3 td=105n
+meas tran duty_mc find v(mc) at=$&duty_2
+let first  = (duty_2 - duty_1)/tck
+let second = (duty_3 - duty_2)/tck
+let ratio16_duty = duty_mc gt half ? first : second
+let ratio15_duty = duty_mc gt half ? second : first
+
+* high time of ck as the prescaler sees it, and no figure if it falls short
+meas tran ck_up when v(ck)=$&half rise=1 td=20n
+meas tran ck_down when v(ck)=$&half fall=1 td=$&ck_up
+let ck_duty_pct = 100*(ck_down - ck_up)/tck
+if ck_duty_pct < target - 0.5
+  echo "prescaler bench: ck is high for $&ck_duty_pct %, short of $&target %, duty figures withheld"
+else
+  print ratio16_duty_held ratio15_duty_held ratio16_duty ratio15_duty ck_duty_pct
+end
 .endc
 
 .end
