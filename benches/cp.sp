@@ -10,6 +10,7 @@ DESQO charge pump bench
 * ------------------------------------------------------------------------------
 
 vdd    vdd   0  {vdd}
+vmcp   vdd   vddcp  0                                           $ pump current alone
 xbias  vdd ivco idiv icp vmid vdd 0 bias
 xlvco  ivco ivco 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xldiv  idiv idiv 0 0 sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
@@ -40,7 +41,7 @@ xbt2    t2in   0 0 vdd vdd t2   sky130_fd_sc_hd__buf_2
 * Pump
 * ------------------------------------------------------------------------------
 
-xdut   up upb dn dnb vtune icp t0 t1 t2 vdd 0 cp
+xdut   up upb dn dnb vtune icp t0 t1 t2 vddcp 0 cp
 
 * vtune forced, so its current is the pump current
 vtune  vtune  0  0.9
@@ -108,6 +109,15 @@ op
 let current = -i(vtune)*1e6
 set code7dn = "$&current"
 
+* Supply power at the operating trim with both sides off, as between the
+* detector's pulses in lock
+alter vt0in  dc = 0
+alter vdnin  dc = 0
+alter vdnbin dc = $high
+op
+let power = 1e6*i(vmcp)*$high
+set power = "$&power"
+
 * Figures
 let up_05_ua = $up05
 let up_09_ua = $up09
@@ -126,6 +136,8 @@ let code7_dn_ua = $code7dn
 print up_05_ua up_09_ua up_13_ua dn_05_ua dn_09_ua dn_13_ua
 print mismatch_05_pct mismatch_09_pct mismatch_13_pct mismatch_pct
 print code0_up_ua code0_dn_ua code7_up_ua code7_dn_ua
+let power_uw = $power
+print power_uw
 .endc
 
 .end

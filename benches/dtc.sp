@@ -7,6 +7,7 @@ dtc segment weights and 64-code linearity
 .csparam supply = {vdd}
 
 vdd vdd 0 {vdd}
+vmdtc vdd vdddtc 0                                              $ DTC current alone
 
 * ------------------------------------------------------------------------------
 * Input edge
@@ -52,7 +53,7 @@ xbuffer9 code9 0 0 vdd vdd c9 sky130_fd_sc_hd__buf_2
 * Device under test and load
 * ------------------------------------------------------------------------------
 
-xdut in c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 out vdd 0 dtc
+xdut in c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 out vdddtc 0 dtc
 
 * Only the fb and d pins load the output, so the reference pins are held low
 * and the detector outputs are left open. The detector's hold latch never
@@ -135,7 +136,7 @@ end
 
 * Between edges the deck is idle, so a 20 ps step bound costs little. The edges
 * themselves are resolved by the truncation error control.
-save in out
+save in out vmdtc#branch
 tran 5p $&tstop 0 20p
 
 * ------------------------------------------------------------------------------
@@ -165,6 +166,14 @@ end
 set suffix = "_ps"
 if failed > 0
   echo "dtc: $&failed edges failed to measure"
+end
+
+* supply power over every edge of the run, one edge each 10 ns as in the loop
+if failed = 0
+  let from = period
+  meas tran idtc avg i(vmdtc) from=$&from to=$&tstop
+  let power_uw = 1e6*idtc*supply
+  echo "power_uw = $&power_uw"
 end
 
 if failed = 0 & linearity = 0

@@ -10,6 +10,11 @@ DESQO phase-frequency detector bench
 * ------------------------------------------------------------------------------
 
 vdd    vdd     0  {vdd}
+
+* ammeters, so the detector and the reference buffer are read on their own
+vmpfd  vdd     vddpfd  0
+vmref  vdd     vddref  0
+
 xbias  vdd ivco idiv icp vmid vdd 0 bias
 xlvco  ivco ivco 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xldiv  idiv idiv 0 0 sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
@@ -18,7 +23,7 @@ xldiv  idiv idiv 0 0 sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12
 .param refdelay = 5n
 vref   refsrc  0  pulse(0 {vdd} {refdelay} 50p 50p 4.95n 10n)
 rref   refsrc  refin  50
-xrefbuf refin  ref  vdd 0 refbuf
+xrefbuf refin  ref  vddref 0 refbuf
 
 * The feedback edge comes from the DTC at mid code, driven through kit
 * inverters as the prescaler drives it. After one cycle to settle, its edges
@@ -57,7 +62,7 @@ cw_fb   fb   0  10f
 * Detector and pump
 * ------------------------------------------------------------------------------
 
-xdut   ref fb up upb dn dnb 0 vdd 0 pfd
+xdut   ref fb up upb dn dnb 0 vddpfd 0 pfd
 xcp    up upb dn dnb vtune icp vdd vdd 0 vdd 0 cp
 
 * wire
@@ -176,6 +181,15 @@ let refck_rise_ps = refck_rise*1e12
 let fb_rise_ps = fb_rise*1e12
 let refbuf_delay_ps = refbuf_delay*1e12
 print refck_rise_ps fb_rise_ps refbuf_delay_ps
+
+* Supply power over the three cycles nearest lock (-5, 0 and +5 ps)
+let near = start + 20e-9
+let far = start + 50e-9
+meas tran ipfd avg i(vmpfd) from=$&near to=$&far
+meas tran iref avg i(vmref) from=$&near to=$&far
+let power_uw = 1e6*ipfd*v(vdd)[0]
+let refbuf_power_uw = 1e6*iref*v(vdd)[0]
+print power_uw refbuf_power_uw
 .endc
 
 .end
