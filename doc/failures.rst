@@ -302,6 +302,58 @@ schematic unless a note says otherwise.
    2 s for its initial solution, and the prescaler's dynamic nodes add about 30% to each
    transient.
 
+5.12 Reach above vmid where the kit's resistors run low
+   The crossing runs of d11b9dd read band_reach_above at 16.9 MHz and filter_second_pole at
+   338 MHz/V per pF at slow_rc_low (ss, 1.71 V, 125 C, resistors and capacitors low). The tail
+   current follows vdd over the bias block's xhigh_po resistor, so the oscillator drew 1.45 mA
+   there against 1.12 mA at the slow corner, which differs only in its passives. The larger
+   swing (2.0 V against 1.6 V peak to peak, differential) and the lower tank common mode
+   (0.96 V against 1.03 V) take the varactor gate far enough below its well that it inverts
+   from a vtune of about 1.15 V, and the curve falls again above it. Hand runs of band 22 at
+   slow_rc_low, vtune stepped from 0.55 to 1.25 V in 50 mV steps (about 20 CPU s a run),
+   compared the levers. Reach is read at the bench's vmid of 0.783 V. Three runs ended before
+   their 1.25 V level (varactors 48 um, tail of 12 units, PMOS pair 64 um), and their reach
+   above is read to 1.2 V, where those curves are flat.
+
+   ===================================  ===========  ===========  =====================================
+   Change                               Below (MHz)  Above (MHz)  Cost elsewhere
+   ===================================  ===========  ===========  =====================================
+   none                                 23.5         16.7
+   varactors 48 um                      28.1         20.1         Kvco 20% higher at every corner
+   tail of 12 units                     26.8         22.2         Kvco up, tank swing down everywhere
+   tail of 12 units, varactors 44 um    29.0         24.2         Kvco 16% up at typical, slow swing
+                                                                  1.38 V (0.34 V a side)
+   hvt varactors                        22.5         21.5         Kvco 10% down at typical and fast
+   PMOS pair 64 um                      23.0         21.9         bands 50 MHz lower
+   tail of 13 units, PMOS pair 56 um    24.7         22.5         kept
+   ===================================  ===========  ===========  =====================================
+
+   The 12-unit tail leaves the divider less than the 0.35 V a side that its benches drive at
+   the slow corner. The design now has a tail of 13 units (1.26 mA at typical) and a PMOS pair
+   of 56 um, which raises the tank common mode by about 50 mV and moves the inversion up. The
+   vco bench (schematic, one corner a run, 110 to 180 CPU s each) reads as follows. Each cell
+   gives the figure before and after the change, from runs of a copy of commit 4c36ccd at
+   typical and fast, from the crossings of d11b9dd and e1aafab (sweeps/crossings.txt), and at
+   slow after the change alone.
+
+   ============  ===================  ===================  ==================  ===============
+   Corner        Below (MHz)          Above (MHz)          Kvco / Cvt          Kvco (MHz/V)
+   ============  ===================  ===================  ==================  ===============
+   typical       32.1 to 31.7         35.5 to 39.1         366 to 368          110.5 to 115.2
+   slow          29.1                 33.1                 442                 125.7
+   fast          31.3 to 29.7         31.9 to 33.2         306 to 302          97.3 to 100.3
+   slow_rc_low   22.7 to 23.6         16.9 to 23.4         338 to 370          88.7 to 99.9
+   fast_rc_high  28.8 to 25.1         36.6 to 37.7         315 to 305          109.8 to 108.2
+   ============  ===================  ===================  ==================  ===============
+
+   The highest band at slow reads 3.249 GHz (3.265 GHz before), and the oscillator's own
+   supply 2.27 mW at typical (2.43 mW). The vcodrift bench at typical meets every row, with
+   less margin than before: tie margin 3.6 MHz (6.7), reach hot 20.6 MHz (23.7), reach cold
+   18.6 MHz (30.1), and after warming 11.6 MHz (14.7). Its drift at 1.71 V is -1.6 MHz (6.4).
+   filter_second_pole at fast and at fast_rc_high stays short, for the cause of note 5.9.
+   Kvco rises by 4% at typical and 3% at fast, and reads 125.7 MHz/V at slow, where the run
+   before the change was not repeated. The model and loop rows must be run again.
+
 6. Divider
 ==========
 
@@ -405,6 +457,22 @@ schematic unless a note says otherwise.
    0.28 and 0.10 ps to 0.012, 0.022 and 0.018 ps at typical, slow and fast, and its phase
    duty moved by less than 0.1 point in every pass (62.8, 65.7 and 60.9% at most at 3.2 GHz,
    68.1% at slow in the 3.5 GHz pass). The hand deck of note 6.9 timed after 6 ns.
+
+6.11 Prescaler judged at a 50% clock
+   The prescaler bench drove ck through a kit inv_4 from a 50% source, while the divider's
+   ckpre is high for up to 71% at 3.2 GHz and 75.0% in the iqdiv bench's 3.5 GHz pass at
+   slow_cold. The iqdiv bench now prints ckpre's duty for each drive and its largest over
+   the three (row divider_ckpre_duty, at most 77%), and the prescaler bench has a pass at
+   1.75 GHz with ck high for 80%, which leaves 3 points for mismatch. The converter's offsets
+   give about 1.1 ps rms an edge (note 6.6), so 3 points (17 ps) are several times the duty
+   error that mismatch gives. That pass drives ck from its own source through 50 ohm. A first
+   version trimmed the inverter's source, but under the prescaler's load ck's rising edge
+   trails by about 60 ps at slow_cold (69.6% at ck for a source at 80%, 92.2% for one at 90.4%),
+   and two trimming runs did not settle. At slow_cold the pass reads 15.99989 and 15.00011
+   with mc toggling, and ck high for 80.0% (prescaler bench 176 CPU s, 110 s before). A copy
+   of the deck at 86% read 16.96 and 14.04, and at 92% the output stopped, so the duty rows
+   fail between 80 and 86% at slow_cold. The crossings of e1aafab meet both rows at slow_cold
+   and fast_hot, and ckpre reads at most 75.0% (slow_cold) against the 77% row.
 
 7. Bang-bang flop
 =================
