@@ -472,7 +472,9 @@ schematic unless a note says otherwise.
    with mc toggling, and ck high for 80.0% (prescaler bench 176 CPU s, 110 s before). A copy
    of the deck at 86% read 16.96 and 14.04, and at 92% the output stopped, so the duty rows
    fail between 80 and 86% at slow_cold. The crossings of e1aafab meet both rows at slow_cold
-   and fast_hot, and ckpre reads at most 75.0% (slow_cold) against the 77% row.
+   and fast_hot, and ckpre reads at most 75.0% (slow_cold) against the 77% row. The fault
+   ckpre_pulldown_narrow (tests/cases/faults), ckpre's output pull-down at 1 um in place of
+   4 um, read 86.0% in the iqdiv bench at slow on a patched copy (61 CPU s).
 
 7. Bang-bang flop
 =================
