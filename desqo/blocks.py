@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import re
 
 import numpy as np
 
@@ -23,8 +24,14 @@ REFERENCE_HZ = 100e6
 # Oscillator points: the cycles skipped while the tank settles from its kick, and those timed.
 # The run must hold all of them at the slowest band of the slow corner, near 2.7 GHz.
 OSC_SKIP, OSC_CYCLES, OSC_STOP = 4, 6, 4.3e-9
-# Tuning points over the varactor's range, with vmid (near 0.9 V) in the middle
-TUNE_POINTS = (0.55, 0.70, None, 1.10, 1.25)
+# Coarse tuning points at the ends of the varactor's range, with vmid (near 0.9 V) between
+# them, and a fine grid about the lock points walked from vmid within TUNE_LIMITS. On a
+# 5 mV grid at fast (bands 18 and 22) and slow (bands 3 and 5), the cubic through the four
+# grid points about a lock point read the slope of a 10 mV step within 1.8% at 30 mV steps.
+TUNE_POINTS = (0.55, None, 1.25)
+TUNE_COARSE = tuple(point for point in TUNE_POINTS if point is not None)
+TUNE_STEP = 0.03
+TUNE_LIMITS = (0.45, 1.35)
 
 
 def ckpre_period(ratio):
@@ -64,16 +71,6 @@ def band_choice(band_hz, targets):
     if band_hz.size != BANDS or not np.all(np.isfinite(band_hz)):
         raise MeasureError(f"{band_hz.size} band frequencies, not {BANDS}")
     return np.array([int(np.argmin(np.abs(band_hz - target))) for target in np.atleast_1d(targets)])
-
-
-def lock_vtune(tune_v, curve_hz, target):
-    """vtune at which a rising tuning curve reaches target, or None where it lies outside the curve."""
-    tune_v, curve_hz = np.asarray(tune_v, float), np.asarray(curve_hz, float)
-    if tune_v.size < 2 or tune_v.shape != curve_hz.shape or np.any(np.diff(curve_hz) <= 0):
-        raise MeasureError("a tuning curve must rise with vtune")
-    if not curve_hz[0] <= target <= curve_hz[-1]:
-        return None
-    return float(np.interp(target, curve_hz, tune_v))
 
 
 def mismatch_pct(up, down):
@@ -253,8 +250,19 @@ def phase_noise(offsets, carrier_hz, isf_phase, isf_shift, white, flicker_at):
 # Oscillator
 # ------------------------------------------------------------------------------
 
+def point_lines(number):
+    """Control lines that time one point after its run and print its frequency and tank common mode."""
+    return ["run", "let tank = v(outp) - v(outn)",
+            f"meas tran first when tank=0 rise={OSC_SKIP}",
+            f"meas tran last when tank=0 rise={OSC_SKIP + OSC_CYCLES}",
+            f"let hz_{number} = {OSC_CYCLES}/(last - first)",
+            "let middle = (v(outp) + v(outn))/2",
+            f"meas tran common_{number} avg middle from=$&first to=$&last",
+            f"print hz_{number} common_{number}"]
+
+
 def oscillator_points(setting, name, points, common):
-    """Frequency at each (band, vtune) point, with the oscillator loaded as in the loop.
+    """Frequency and tank common mode at each (band, vtune) point, with the oscillator loaded as in the loop.
 
     The bank's plates are biased through 100 kohm, so a band change takes tens of ns to
     settle in a transient. Each point therefore starts from its own operating point, in one
@@ -263,53 +271,147 @@ def oscillator_points(setting, name, points, common):
     body = loop.oscillator_circuit(setting, common)[:-1] + [transient(OSC_STOP, loop.MAX_STEP), ".control",
                                                             "set num_threads=1"]
     for number, (band, vtune) in enumerate(points):
-        body += loop.band_bits(setting, band) + [
-            f"alter vtune dc = {vtune:.5f}", "run", "let tank = v(outp) - v(outn)",
-            f"meas tran first when tank=0 rise={OSC_SKIP}",
-            f"meas tran last when tank=0 rise={OSC_SKIP + OSC_CYCLES}",
-            f"let hz_{number} = {OSC_CYCLES}/(last - first)",
-            "let middle = (v(outp) + v(outn))/2",
-            f"meas tran common_{number} avg middle from=$&first to=$&last",
-            f"print hz_{number} common_{number}", "destroy all"]
+        body += loop.band_bits(setting, band) + [f"alter vtune dc = {vtune:.5f}", *point_lines(number), "destroy all"]
     result = run(setting, name, "oscillator points", body + ["rusage", ".endc"])
     names = [f"{kind}_{number}" for number in range(len(points)) for kind in ("hz", "common")]
     found = values(result.log, names)
     hertz = np.array([found[f"hz_{number}"] for number in range(len(points))])
-    common = float(np.mean([found[f"common_{number}"] for number in range(len(points))]))
-    return hertz, common, result
+    commons = np.array([found[f"common_{number}"] for number in range(len(points))])
+    return hertz, commons, result
 
 
-def measure_oscillator(setting, common=loop.COMMON_MODE_GUESS):
-    """Band frequencies at vmid, tuning curves of the bands in use, and the vtune-node charge per volt."""
-    from model.params import Oscillator
+def walk_lines(direction, count_name, test):
+    """A while loop that steps vtune from vmid by the grid step until two points pass the test."""
+    sign = "-" if direction < 0 else "+"
+    return [
+        "let walk_k = 1",
+        f"while {count_name} < 2",
+        f"  let walk_v = walk_mid {sign} walk_k*walk_step",
+        "  if walk_v < walk_bottom", "    break", "  end",
+        "  if walk_v > walk_top", "    break", "  end",
+        "  alter vtune dc = $&walk_v",
+        *["  " + line for line in point_lines("walk")],
+        "  print walk_v",
+        f"  if {test}", f"    let {count_name} = {count_name} + 1", "  end",
+        "  let walk_k = walk_k + 1",
+        "  destroy all",
+        "end"]
 
-    # Bands at vmid
-    vmid = measure_vmid(setting)
-    band_hz, common, _ = oscillator_points(setting, "osc_bands", [(band, vmid) for band in range(BANDS)], common)
-    if np.any(np.diff(band_hz) >= 0):
-        raise MeasureError(f"band frequencies do not fall with the band code: {band_hz}")
 
-    # Tuning curves of the bands that the ratio range picks
-    used = sorted({int(band) for band in band_choice(band_hz, oscillator_hz(RATIOS))})
-    tune_v = [vmid if point is None else point for point in TUNE_POINTS]
-    if np.any(np.diff(tune_v) <= 0):
-        raise MeasureError(f"vmid {vmid:.3f} V lies outside the tuning points {TUNE_POINTS}")
-    points = [(band, vtune) for band in used for point, vtune in zip(TUNE_POINTS, tune_v) if point is not None]
-    found, common, _ = oscillator_points(setting, "osc_tune", points, common)
-    tune_hz, others = {}, iter(found)
-    for band in used:
-        tune_hz[band] = [float(band_hz[band]) if point is None else float(next(others)) for point in TUNE_POINTS]
-        if np.any(np.diff(tune_hz[band]) <= 0):
-            raise MeasureError(f"band {band} does not rise with vtune: {tune_hz[band]}")
+def tune_band(setting, name, band, vmid, common, low_hz, high_hz, coarse=TUNE_COARSE):
+    """One band's frequency at the coarse points and on a fine grid about its lock points.
 
-    # Charge per volt on vtune at the nominal lock point
-    band = int(band_choice(band_hz, oscillator_hz(NOMINAL_RATIO))[0])
-    vtune = lock_vtune(tune_v, tune_hz[band], oscillator_hz(NOMINAL_RATIO))
-    if vtune is None:
-        raise MeasureError(f"band {band} does not reach {oscillator_hz(NOMINAL_RATIO) / 1e9:.4f} GHz")
-    farad = loop.tune_capacitance(setting, band, vtune, common)
-    return Oscillator(vmid=vmid, band_hz=[float(value) for value in band_hz], tune_v=tune_v, tune_hz=tune_hz,
-                      vtune_farad=float(farad)), common
+    The grid holds vmid and steps of TUNE_STEP from it. It is walked down until two of its
+    points lie below low_hz and up until two lie above high_hz, within TUNE_LIMITS. Every
+    point starts from the tank common mode given, which must be the band's own, because the
+    oscillator's compensation well settles over about 0.3 us and its start moves the
+    frequency read in the first nanoseconds. Returns the coarse frequencies, the grid's vtune,
+    frequencies and tank common modes in rising vtune, and the run.
+    """
+    middle = round(float(vmid), 5)
+    body = loop.oscillator_circuit(setting, common)[:-1] + [
+        transient(OSC_STOP, loop.MAX_STEP), ".control", "set num_threads=1", "set numdgt=12",
+        *loop.band_bits(setting, band),
+        f"let walk_mid = {middle:.5f}", f"let walk_step = {TUNE_STEP:g}",
+        f"let walk_bottom = {TUNE_LIMITS[0]:g}", f"let walk_top = {TUNE_LIMITS[1]:g}",
+        f"let walk_low = {low_hz:.6e}", f"let walk_high = {high_hz:.6e}",
+        "let walk_k = 0", "let walk_v = 0", "let walk_below = 0", "let walk_above = 0"]
+
+    # Coarse points, then vmid itself, which counts towards either end of the walk
+    for number, vtune in enumerate(coarse):
+        body += [f"alter vtune dc = {vtune:.5f}", *point_lines(number), "destroy all"]
+    body += ["let walk_v = walk_mid", "alter vtune dc = $&walk_v", *point_lines("walk"), "print walk_v",
+             "if hz_walk < walk_low", "  let walk_below = walk_below + 1", "end",
+             "if hz_walk > walk_high", "  let walk_above = walk_above + 1", "end", "destroy all"]
+    body += walk_lines(-1, "walk_below", "hz_walk < walk_low")
+    body += walk_lines(1, "walk_above", "hz_walk > walk_high")
+    result = run(setting, name, f"band {band} tuning points", body + ["rusage", ".endc"])
+
+    found = values(result.log, [f"hz_{number}" for number in range(len(coarse))])
+    coarse_hz = [found[f"hz_{number}"] for number in range(len(coarse))]
+    walked_v = [float(item) for item in re.findall(r"(?m)^walk_v\s*=\s*(\S+)", result.log)]
+    walked_hz = [float(item) for item in re.findall(r"(?m)^hz_walk\s*=\s*(\S+)", result.log)]
+    walked_common = [float(item) for item in re.findall(r"(?m)^common_walk\s*=\s*(\S+)\s*$", result.log)]
+    if not len(walked_v) == len(walked_hz) == len(walked_common) or len(walked_v) < 4:
+        raise MeasureError(f"band {band}: the walk printed {len(walked_v)} vtune, {len(walked_hz)} frequencies "
+                           f"and {len(walked_common)} common modes")
+    order = np.argsort(walked_v)
+    volts, hertz = np.array(walked_v)[order], np.array(walked_hz)[order]
+    commons = np.array(walked_common)[order]
+    if np.any(np.diff(volts) <= 0) or np.any(np.diff(hertz) <= 0):
+        raise MeasureError(f"band {band} does not rise with vtune on its fine grid: {hertz}")
+    if np.count_nonzero(hertz < low_hz) < 2 or np.count_nonzero(hertz > high_hz) < 2:
+        raise MeasureError(f"band {band} does not span {low_hz / 1e9:.4f} to {high_hz / 1e9:.4f} GHz with two "
+                           f"grid points beyond each end between {TUNE_LIMITS[0]} and {TUNE_LIMITS[1]} V")
+    return coarse_hz, volts, hertz, commons, result
+
+
+# ------------------------------------------------------------------------------
+# Band sweep and the tuning curves
+# ------------------------------------------------------------------------------
+
+# The sweep runs in groups of consecutive bands, each deck started from the tank common mode
+# expected for its bands
+SWEEP_GROUPS = 4
+
+
+def probe_common(setting, vmid):
+    """Tank common mode of bands 0 and 31 at vmid, each started from the first guess."""
+    _, commons, result = oscillator_points(setting, "osc_probe", [(0, vmid), (BANDS - 1, vmid)],
+                                           loop.COMMON_MODE_GUESS)
+    return [float(value) for value in commons], result
+
+
+def group_bands(group):
+    size = BANDS // SWEEP_GROUPS
+    return list(range(group * size, (group + 1) * size))
+
+
+def group_common(probe, group):
+    """Start common mode of a sweep group: the probe's two ends, interpolated over its bands and averaged.
+
+    The oscillator's compensation well settles over about 0.3 us and starts at this value, so
+    a start 0.1 V off the tank's own mean shifts the frequency read in the first nanoseconds by
+    about 7 MHz. The common mode falls steadily with the band code, so the interpolation
+    lands within a few mV.
+    """
+    bands = np.array(group_bands(group), float)
+    return float(np.mean(probe[0] + (probe[1] - probe[0]) * bands / (BANDS - 1)))
+
+
+def sweep_group(setting, vmid, probe, group, bands=None):
+    """Frequency and tank common mode at vmid of the bands of one sweep group (or some of them)."""
+    bands = group_bands(group) if bands is None else list(bands)
+    if not set(bands) <= set(group_bands(group)):
+        raise MeasureError(f"bands {bands} are not all in sweep group {group}")
+    hertz, commons, result = oscillator_points(setting, f"osc_bands_{group}", [(band, vmid) for band in bands],
+                                               group_common(probe, group))
+    return bands, hertz, commons, result
+
+
+def band_targets(band_hz, ratios):
+    """The band that the search picks for each ratio, and the lowest and highest target of each band."""
+    targets = oscillator_hz(np.asarray(ratios, float))
+    picked = band_choice(band_hz, targets)
+    spans = {}
+    for band, target in zip(picked, targets):
+        low, high = spans.get(int(band), (target, target))
+        spans[int(band)] = (min(low, target), max(high, target))
+    return picked, spans
+
+
+def oscillator_farad(setting, band, vtune, common):
+    """Charge per volt on vtune of the oscillator alone at a lock point, by a small step while oscillating."""
+    step = f"pwl(0 {vtune:.5f} {loop.CAP_AT:.4e} {vtune:.5f} {loop.CAP_AT + 50e-12:.4e} {vtune + loop.CAP_STEP:.5f})"
+    body = loop.oscillator_circuit(setting, common, step) + [".control", "set num_threads=1",
+                                                             *loop.band_bits(setting, band), "run",
+                                                             "wrdata osc_cap.txt v(outp) v(outn) i(vtune) v(vtune)",
+                                                             "rusage", ".endc"]
+    result = run(setting, "osc_cap", "oscillator vtune capacitance", body)
+    time, wave = read(setting, "osc_cap", ["outp", "outn", "current", "vtune"])
+    farad = measure.step_capacitance(time, wave["outp"] - wave["outn"], wave["current"], wave["vtune"],
+                                     loop.CAP_AT, loop.CAP_BEFORE, loop.CAP_AFTER)
+    return farad, result
 
 
 def measure_vmid(setting):
@@ -620,27 +722,153 @@ def measure_jitter(setting, ramp_s):
 
 
 # ------------------------------------------------------------------------------
+# Edge jitter of the divide-by-2 and the phase buffers
+# ------------------------------------------------------------------------------
+
+# The stages that time the rising edge of ck0: the I latch (i_p rising as q_p falls), its
+# converter (conv0 falling), then square0 rising, predrive0 falling and ck0 rising. Each
+# names its own devices in the iqdiv cell, the gates that load its output, and its input
+# step, in CML swings for a differential input and in vdd for the others. The tails mirror
+# the cell's diode, fed with its 100 uA.
+OUTPUT_STAGES = {
+    "latch": {"devices": ["xmdiode", "xmtail_i", "xmi_track", "xmi_hold", "xmi_datap", "xmi_datan", "xmi_holdp",
+                          "xmi_holdn", *[f"xri_load{side}{unit}" for side in "pn" for unit in range(4)],
+                          "cw_i_p", "cw_i_n"],
+              "loads": ["xmq_datap", "xmq_datan", "xmconvdio0", "xmconvout0", "xmconvdio180", "xmconvout180"],
+              "input": ("q_p", "q_n"), "step": (1, -1), "output": ("i_p", "i_n"), "edge": "rise"},
+    "converter": {"devices": ["xmdiode", "xmconvtail0", "xmconvdio0", "xmconvout0", "xmmirror0", "xmmirrorout0",
+                              "cw_mirror0", "cw_conv0"],
+                  "loads": ["xmsquaren0", "xmsquarep0"],
+                  "input": ("i_p", "i_n"), "step": (-1, 1), "output": ("conv0",), "edge": "fall"},
+    "square": {"devices": ["xmsquaren0", "xmsquarep0", "cw_square0"], "loads": ["xmpredriven0", "xmpredrivep0"],
+               "input": ("conv0",), "step": (1, 0), "output": ("square0",), "edge": "rise"},
+    "predrive": {"devices": ["xmpredriven0", "xmpredrivep0", "cw_predrive0"], "loads": ["xmdriven0", "xmdrivep0"],
+                 "input": ("square0",), "step": (0, 1), "output": ("predrive0",), "edge": "fall"},
+    "driver": {"devices": ["xmdriven0", "xmdrivep0", "cw_ck0"], "loads": ["xmckpren1", "xmckprep1"],
+               "input": ("predrive0",), "step": (1, 0), "output": ("ck0",), "edge": "rise"},
+}
+OUTPUT_LOAD_FF = 200
+CML_SWING = 0.7                               # the latch's differential swing, V, as the cell is sized
+CLOCK_OVERDRIVE = 0.3                         # track pair held on, hold pair off
+
+
+def cell_lines(netlist_text, cell, names):
+    """The instance lines of the named devices in a subcircuit, comments dropped."""
+    match = re.search(rf"(?ims)^\.subckt\s+{cell}\s.*?^\.ends", netlist_text)
+    if not match:
+        raise MeasureError(f"the netlist holds no cell {cell}")
+    found = {}
+    for line in match[0].splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0].lower() in names:
+            found[words[0].lower()] = " ".join(words)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise MeasureError(f"cell {cell} has no {', '.join(missing)}")
+    return [found[name] for name in names]
+
+
+def gate_load(line):
+    """A device line kept as the gate load of its gate node alone: drain, source and body on its rail."""
+    words = line.split()
+    rail = "vdd" if "pfet" in words[5] else "vss"
+    return " ".join([f"{words[0]}_load", rail, words[2], rail, rail, *words[5:]])
+
+
+def stage_jitter(setting, name, stage, netlist_text):
+    """rms jitter of one stage's edge: output noise at its switching point over its own edge's slope.
+
+    The input is held where the output crosses mid-swing (zero for a differential output), and
+    .noise gives the output's density there; a step on the input gives the edge. Like the
+    prescaler's, the estimate takes the stage's gain at the balance point over the whole
+    noise band, so it errs high.
+    """
+    vdd = setting.vdd
+    lines = cell_lines(netlist_text, "iqdiv", [item.lower() for item in stage["devices"]])
+    lines += [gate_load(line) for line in cell_lines(netlist_text, "iqdiv", [item.lower() for item in stage["loads"]])]
+    body = preamble(setting, top=False) + ["vdd vdd 0 {vdd}", "vground vss 0 dc 0", *lines]
+    if any(line.startswith("xmdiode") for line in lines):
+        body += ["iref vdd ibias dc 100u"]
+    if any(line.startswith("xmi_track") for line in lines):
+        body += [f"vclkp clkp 0 dc {0.7 * vdd + CLOCK_OVERDRIVE:g}", f"vclkn clkn 0 dc {0.7 * vdd - CLOCK_OVERDRIVE:g}"]
+    if stage["output"][0] == "ck0":
+        body += [f"cload ck0 0 {OUTPUT_LOAD_FF}f"]
+
+    start, stop = stage["step"]
+    if len(stage["input"]) == 2:
+        # A differential input steps across the CML swing about the latch's own common mode
+        start, stop = start * CML_SWING, stop * CML_SWING
+        positive, negative = stage["input"]
+        body += [f"vin vd 0 dc 0 ac 0 pwl(0 {start:g} 1n {start:g} 1.05n {stop:g})",
+                 f"vcm cm 0 dc {vdd - CML_SWING / 2:g}",
+                 f"ep {positive} cm vd 0 0.5", f"en {negative} cm vd 0 -0.5"]
+    else:
+        start, stop = start * vdd, stop * vdd
+        body += [f"vin {stage['input'][0]} 0 dc {vdd / 2:g} ac 0 pwl(0 {start:g} 1n {start:g} 1.05n {stop:g})"]
+    sweep = (min(start, stop), max(start, stop))
+
+    output = stage["output"]
+    probe = f"v({output[0]},{output[1]})" if len(output) == 2 else f"v({output[0]})"
+    level = 0.0 if len(output) == 2 else vdd / 2
+    body += [".control", "set num_threads=1",
+             f"dc vin {sweep[0]:g} {sweep[1]:g} 1m", f"let crossing = {probe} - {level:g}",
+             "meas dc trip when crossing=0", "print trip", "alter vin dc = $&trip", "op",
+             f"noise {probe} vin dec 10 10k 100g", "setplot previous", f"wrdata {name}_noise.txt onoise_spectrum",
+             "tran 1p 2n", f"wrdata {name}_edge.txt {probe}", ".endc"]
+    result = run(setting, name, f"{name} stage noise at its switching point", body)
+    values(result.log, ["trip"])
+    frequency, noise = read(setting, f"{name}_noise", ["density"])
+    time, edge = read(setting, f"{name}_edge", ["out"])
+    # slope() reads a window relative to the level, so a differential edge is lifted by vdd
+    shifted, at = (edge["out"] + vdd, vdd) if level == 0 else (edge["out"], level)
+    steep = slope(time, shifted, at, stage["edge"], span=0.05)
+    return edge_jitter(frequency, noise["density"] ** 2, float(np.median(steep))), result
+
+
+def output_jitter(setting):
+    """Random jitter of the ck0 rising edge from the divide-by-2 and its buffers, and of each stage.
+
+    The stages are independent, so their jitter adds in power. Every other phase has the same
+    stages. These are estimates.
+    """
+    text = setting.netlist.read_text()
+    stages = {name: stage_jitter(setting, f"output_{name}", stage, text)[0] for name, stage in OUTPUT_STAGES.items()}
+    return math.sqrt(sum(value ** 2 for value in stages.values())), stages, None
+
+
+# ------------------------------------------------------------------------------
 # Filter
 # ------------------------------------------------------------------------------
 
 def measure_filter(setting, vmid):
-    """R1 and C1 from the filter's impedance at two frequencies, and the hold switch's resistance.
+    """R1, C1, the hold switch's resistance and the vtune node's capacitance outside the oscillator.
 
-    With hold low the filter is R1 in series with C1, so the real part of its impedance is R1
-    and the imaginary part gives C1. With hold high and vtune 10 mV above vmid, the current
-    through the switch gives its on-resistance.
+    The pump (off, at PUMP_TRIM), the filter with hold low and the top level's vtune wire sit on
+    vtune as in the loop, with vtune held at vmid by a source. R1, C1 and the node capacitance
+    (pump, R1 and hold switch junctions and the wire) come from a fit to the node's admittance,
+    as the loop bench fits it. With hold high and vtune 10 mV above vmid, the current through
+    the switches gives their on-resistance.
     """
-    body = preamble(setting, top=False) + ["vdd vdd 0 {vdd}", "xlpf vtune hold vmid 0 lpf",
-        "vtune vtune 0 dc 0.9 ac 1", "vhold hold 0 dc 0", f"vmid vmid 0 dc {vmid:.5f}",
-        ".control", "set num_threads=1", "ac lin 1 100k 100k",
-        "let z = -1/i(vtune)", "let r1 = real(z)", "let c1 = -1/(2*pi*100e3*imag(z))", "print r1 c1",
+    levels = dict(zip(["t0", "t1", "t2"], bits(PUMP_TRIM, 3))) | {"up": 0, "upb": 1, "dn": 0, "dnb": 1}
+    body = preamble(setting, top=False) + supplies() + driven("en", 1) + [
+        "xbias en ivco idiv icp vmid vdd 0 bias", *BIAS_LOADS,
+        *[line for name, level in levels.items() for line in driven(name, level)],
+        "xcp up upb dn dnb vtune icp t0 t1 t2 vdd 0 cp",
+        "xlpf vtune hold vmid 0 lpf",
+        f"cw_vtune vtune 0 {loop.wire_on_vtune():.4e}",
+        f"vtune vtune 0 dc {vmid:.5f} ac 1", "vhold hold 0 dc 0",
+        ".control", "set num_threads=1",
+        "ac dec 20 1k 1g", "wrdata filter_ac.txt real(i(vtune)) imag(i(vtune))", "destroy all",
         f"alter vtune dc = {vmid + 0.01:.5f}", "alter vhold dc = {0:g}".format(setting.vdd), "op",
         "let hold_ohm = -0.01/i(vtune)", "print hold_ohm", ".endc"]
-    result = run(setting, "filter", "filter values", body)
-    found = values(result.log, ["r1", "c1", "hold_ohm"])
-    if min(found.values()) <= 0:
-        raise MeasureError(f"a filter value is not positive: {found}")
-    return found["r1"], found["c1"], found["hold_ohm"], result
+    result = run(setting, "filter", "filter values and the vtune node", body)
+    hold = values(result.log, ["hold_ohm"])["hold_ohm"]
+    hertz, wave = read(setting, "filter_ac", ["real", "imag"])
+    r1, c1, rest = measure.filter_fit(hertz, -(wave["real"] + 1j * wave["imag"]), loop.FILTER_LOW,
+                                      loop.FILTER_MIDDLE, loop.FILTER_HIGH, loop.FILTER_RANGE, loop.FILTER_FIT)
+    if not hold > 0:
+        raise MeasureError(f"the hold switches read {hold:g} ohm")
+    return r1, c1, hold, rest, result
 
 
 # ------------------------------------------------------------------------------
@@ -683,7 +911,7 @@ def measure_isf(setting, common, band, vtune, frequency):
     return phases, shifts, amplitude, float(np.mean(wave["common"][late])), result
 
 
-def measure_tank_noise(setting, band, vtune, common, amplitude, phases):
+def measure_tank_noise(setting, band, vtune, common, amplitude, phases, name="tank_noise"):
     """Differential noise current into the held tank nodes at bias points across the cycle.
 
     The tank nodes are held by sources at cm plus and minus half the differential swing of
@@ -702,11 +930,11 @@ def measure_tank_noise(setting, band, vtune, common, amplitude, phases):
         swing = amplitude / 2 * math.sin(2 * math.pi * phase)
         body += [f"alter voutp dc = {common + swing:.5f}", f"alter voutn dc = {common - swing:.5f}", "op",
                  "noise v(sense) voutp dec 10 10k 10g", "setplot previous",
-                 f"wrdata tank_noise_{number}.txt onoise_spectrum", "destroy all"]
-    result = run(setting, "tank_noise", "tank noise at the cycle's bias points", body + ["rusage", ".endc"])
+                 f"wrdata {name}_{number}.txt onoise_spectrum", "destroy all"]
+    result = run(setting, name, "tank noise at the cycle's bias points", body + ["rusage", ".endc"])
     densities = []
     for number in range(len(phases)):
-        frequency, wave = read(setting, f"tank_noise_{number}", ["density"])
+        frequency, wave = read(setting, f"{name}_{number}", ["density"])
         densities.append(wave["density"] ** 2)
     return frequency, np.array(densities), result
 

@@ -145,7 +145,6 @@ class Loop:
         self.filter = Filter(corner.filter.r1_ohm, corner.filter.c1_farad, osc.vtune_farad,
                              corner.filter.hold_ohm, osc.vmid)
         self.rail_low, self.rail_high = RAIL_MARGIN, 2 * osc.vmid - RAIL_MARGIN
-        self.tune_v = [float(volts) for volts in osc.tune_v]
         self.curves = {}
         self.random = np.random.default_rng(seed)
         self.noise = noise
@@ -201,12 +200,13 @@ class Loop:
 
     def _curve(self, band):
         if band not in self.curves:
-            self.curves[band] = [float(hertz) for hertz in self.corner.oscillator._curve(band)]
+            volts, hertz = self.corner.oscillator.points(band)
+            self.curves[band] = ([float(volt) for volt in volts], [float(value) for value in hertz])
         return self.curves[band]
 
     def frequency(self, vtune):
         """Oscillator frequency and its slope at vtune, flat beyond the measured window."""
-        curve, volts = self._curve(self.controls.band), self.tune_v
+        volts, curve = self._curve(self.controls.band)
         if vtune <= volts[0]:
             return curve[0], 0.0
         if vtune >= volts[-1]:

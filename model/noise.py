@@ -12,7 +12,7 @@ BOLTZMANN = 1.380649e-23
 NOISE_REFERENCE_HZ = 3.125e9                  # the oscillator frequency of params.Noise's phase noise
 JITTER_START_HZ = 10e3
 JITTER_STOP_HZ = 50e6
-SOURCES = ("oscillator", "pump", "r1", "dtc", "divider", "quantisation")
+SOURCES = ("oscillator", "pump", "r1", "dtc", "divider", "quantisation", "output")
 
 
 class NoiseError(ValueError):
@@ -71,6 +71,11 @@ def edge_white(loop, rms_s):
     return 2 * rms_s ** 2 * loop.period_s
 
 
+def output_white(loop, rms_s):
+    """A white error of rms_s on every rising edge of an output phase, at half the oscillator frequency."""
+    return 2 * rms_s ** 2 / (loop.oscillator_hz / 2)
+
+
 # ------------------------------------------------------------------------------
 # At the output
 # ------------------------------------------------------------------------------
@@ -78,7 +83,7 @@ def edge_white(loop, rms_s):
 def _checked(corner):
     noise = corner.noise
     values = (noise.pump_a2_hz, noise.pump_corner_hz, noise.dtc_jitter_s, noise.divider_jitter_s,
-              corner.pump.reset_s, corner.dtc.step_s, corner.temp_c + 273.15)
+              noise.output_jitter_s, corner.pump.reset_s, corner.dtc.step_s, corner.temp_c + 273.15)
     if not all(math.isfinite(value) and value >= 0 for value in values):
         raise NoiseError(f"{corner.name}: a noise input is missing, negative or not finite")
 
@@ -98,6 +103,8 @@ def output_noise(corner, loop, f):
         "divider": np.full_like(f, edge_white(loop, corner.noise.divider_jitter_s)) * lowpass,
         # The residue left by a DTC of this step, taken as white and uniform over one step
         "quantisation": np.full_like(f, edge_white(loop, corner.dtc.step_s / math.sqrt(12))) * lowpass,
+        # The divide-by-2 and the phase buffers, on the way to every output after the loop's tap
+        "output": np.full_like(f, output_white(loop, corner.noise.output_jitter_s)),
     }
 
 

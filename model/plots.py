@@ -17,7 +17,7 @@ from model.report import GRID, NAMED, loops
 
 OFFSETS = np.geomspace(1e3, 100e6, 600)
 LABELS = {"oscillator": "oscillator", "pump": "pump", "r1": "R1", "dtc": "DTC jitter", "divider": "divider jitter",
-          "quantisation": "DTC quantisation"}
+          "quantisation": "DTC quantisation", "output": "divide-by-2 and buffers"}
 
 
 def source_note(figure, corner):

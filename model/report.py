@@ -13,6 +13,7 @@ from model.transfer import TRIM_BASE, bandwidth_hz, from_corner, peaking_db, pum
 
 GRID = tuple(round(15.25 + 0.01 * step, 2) for step in range(73))
 NAMED = (15.25, 15.625, 15.97)                # the sweep's ends and the nominal ratio
+INTEGER = 16.0                                # integer mode, which locks in a band of its own
 
 
 class ReportError(ValueError):
@@ -30,8 +31,9 @@ def loops(corner, ratios, trim_base=TRIM_BASE):
 def figures(corner, k_error, trim_base=TRIM_BASE, words=None):
     """Model figures of a corner, with the DTC gain off by k_error (relative) after LMS.
 
-    Bandwidth and peaking cover every band that the ratio sweep locks in. The jitter is
-    an estimate, the worst of the named ratios. The spur takes the K error with both signs.
+    Bandwidth and peaking cover every band that the ratio sweep and integer mode lock in. The
+    jitter is an estimate, the worst of the named ratios. The spur takes the K error with both
+    signs.
     """
     if not (math.isfinite(k_error) and abs(k_error) < 0.5):
         raise ReportError(f"K error {k_error} is not a plausible fraction")
@@ -40,12 +42,13 @@ def figures(corner, k_error, trim_base=TRIM_BASE, words=None):
     # A noise input of zero is a measurement that did not happen, never a quiet block
     noise = corner.noise
     measured = {"pump_a2_hz": noise.pump_a2_hz, "dtc_jitter_s": noise.dtc_jitter_s,
-                "divider_jitter_s": noise.divider_jitter_s, "dtc.step_s": corner.dtc.step_s}
+                "divider_jitter_s": noise.divider_jitter_s, "output_jitter_s": noise.output_jitter_s,
+                "dtc.step_s": corner.dtc.step_s}
     silent = [name for name, value in measured.items() if not (math.isfinite(value) and value > 0)]
     if silent or not noise.vco_dbc_hz:
         raise ReportError(f"{corner.name}: no usable noise input for {', '.join(silent) or 'the oscillator'}")
 
-    swept = loops(corner, sorted(set(GRID + NAMED)), trim_base)
+    swept = loops(corner, sorted(set(GRID + NAMED + (INTEGER,))), trim_base)
     bandwidths = {ratio: bandwidth_hz(loop) for ratio, loop in swept.items()}
     peakings = {ratio: peaking_db(loop) for ratio, loop in swept.items()}
     jitters = {ratio: jitter_estimate(corner, swept[ratio]) for ratio in NAMED}
@@ -63,9 +66,9 @@ def figures(corner, k_error, trim_base=TRIM_BASE, words=None):
         "jitter_ps": jitters[noisy][0] * 1e12,
         "frac_spur_dbc": spur.dbc,
         "detail": {
-            "narrowest": (narrow, swept[narrow].band),
-            "widest": (wide, swept[wide].band),
-            "peaking": (peaked, swept[peaked].band),
+            "narrowest": (narrow, swept[narrow].band, swept[narrow].kvco_hz_v, swept[narrow].vtune),
+            "widest": (wide, swept[wide].band, swept[wide].kvco_hz_v, swept[wide].vtune),
+            "peaking": (peaked, swept[peaked].band, swept[peaked].kvco_hz_v, swept[peaked].vtune),
             "bands": sorted({loop.band for loop in swept.values()}),
             "trims": sorted({loop.trim for loop in swept.values()}),
             "jitter_ratio": noisy,
@@ -83,6 +86,11 @@ def figures(corner, k_error, trim_base=TRIM_BASE, words=None):
 # Printing
 # ------------------------------------------------------------------------------
 
+def where(point):
+    ratio, band, kvco, vtune = point
+    return f"{ratio} (band {band}, vtune {vtune:.3f} V, Kvco {kvco / 1e6:.1f} MHz/V)"
+
+
 def print_figures(result, stream=sys.stdout):
     """Figure lines for sign-off, then notes that carry no figure."""
     detail = result["detail"]
@@ -94,9 +102,9 @@ def print_figures(result, stream=sys.stdout):
         f"peaking_db = {result['peaking_db']:.4f}",
         f"jitter_ps = {result['jitter_ps']:.4f}",
         f"frac_spur_dbc = {result['frac_spur_dbc']:.3f}",
-        f"model: bandwidth lowest at ratio {detail['narrowest'][0]} (band {detail['narrowest'][1]}), "
-        f"highest at {detail['widest'][0]} (band {detail['widest'][1]}), bands {detail['bands']}",
-        f"model: peaking worst at ratio {detail['peaking'][0]} (band {detail['peaking'][1]}); "
+        f"model: bandwidth lowest at ratio {where(detail['narrowest'])}, highest at {where(detail['widest'])}, "
+        f"bands {detail['bands']}",
+        f"model: peaking worst at ratio {where(detail['peaking'])}; "
         f"pump trim {', '.join(str(trim) for trim in detail['trims'])} over the sweep, as the logic sets it",
         f"model: jitter_ps is an estimate, 10 kHz to 50 MHz, reference excluded, worst at ratio "
         f"{detail['jitter_ratio']}; by source " + ", ".join(f"{name} {value:.3f}" for name, value in

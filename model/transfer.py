@@ -241,19 +241,12 @@ def search_band(corner, target_hz):
 
 
 def lock_vtune(corner, band, target_hz):
-    osc = corner.oscillator
-    volts = np.asarray(osc.tune_v, float)
-    curve = np.array([osc.frequency(band, volt) for volt in volts])
-    if np.all(np.diff(curve) > 0):
-        ordered_hz, ordered_v = curve, volts
-    elif np.all(np.diff(curve) < 0):
-        ordered_hz, ordered_v = curve[::-1], volts[::-1]
-    else:
-        raise TransferError(f"{corner.name}: band {band} tuning curve is not monotonic")
-    if not ordered_hz[0] <= target_hz <= ordered_hz[-1]:
-        raise TransferError(f"{corner.name}: band {band} spans {ordered_hz[0] / 1e9:.4f} to "
-                            f"{ordered_hz[-1] / 1e9:.4f} GHz and misses {target_hz / 1e9:.4f} GHz")
-    return float(np.interp(target_hz, ordered_hz, ordered_v))
+    vtune = corner.oscillator.lock_vtune(band, target_hz)
+    if vtune is None:
+        volts, hertz = corner.oscillator.points(band)
+        raise TransferError(f"{corner.name}: band {band} spans {hertz[0] / 1e9:.4f} to "
+                            f"{hertz[-1] / 1e9:.4f} GHz and misses {target_hz / 1e9:.4f} GHz")
+    return vtune
 
 
 def from_corner(corner, ratio, trim, reference_hz=REFERENCE_HZ):

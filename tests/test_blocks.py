@@ -7,9 +7,9 @@ import math
 import numpy as np
 import pytest
 
-from desqo.blocks import (band_choice, dtc_line, edge_jitter, flicker_corner, kick_shifts, kick_times, lock_vtune,
-                          mismatch_pct, overlaps, phase_noise, pwl, ramp_jitter, reset_at_zero, slope, stepped,
-                          threshold)
+from desqo.blocks import (band_choice, band_targets, cell_lines, dtc_line, edge_jitter, flicker_corner, gate_load,
+                          group_bands, group_common, kick_shifts, kick_times, mismatch_pct, overlaps, phase_noise, pwl,
+                          ramp_jitter, reset_at_zero, slope, stepped, threshold)
 from desqo.measure import MeasureError
 
 VDD = 1.8
@@ -32,23 +32,46 @@ def test_band_choice_keeps_the_nearest_band():
         band_choice(bands[:31], [3.1e9])
 
 
-def test_lock_vtune_of_a_known_curve():
-    volts = [0.6, 0.9, 1.2]
-    curve = [3.100e9, 3.126e9, 3.146e9]
-    assert lock_vtune(volts, curve, 3.113e9) == pytest.approx(0.75)
-    assert lock_vtune(volts, curve, 3.136e9) == pytest.approx(1.05)
-    assert lock_vtune(volts, curve, 3.2e9) is None
-    assert lock_vtune(volts, curve, 3.0e9) is None
+def test_band_targets_give_each_band_its_lowest_and_highest_target():
+    bands = 3.4e9 - 18e6 * np.arange(32)
+    ratios = [15.97, 15.25, 16.0, 15.62, 15.63]
+    picked, spans = band_targets(bands, ratios)
+    assert list(picked) == list(band_choice(bands, [2 * ratio * 1e8 for ratio in ratios]))
+    assert spans[int(picked[3])] == (min(3.124e9, 3.126e9), max(3.124e9, 3.126e9))
+    assert spans[int(picked[3])] == band_targets(bands, ratios[::-1])[1][int(picked[3])]
+    assert sorted(spans) == sorted({int(band) for band in picked})
 
 
-def test_lock_vtune_refuses_a_falling_curve():
+def test_group_common_interpolates_the_probe_over_its_bands():
+    assert group_common([1.2, 1.1], 0) == pytest.approx(1.2 - 0.1 * 3.5 / 31)
+    assert group_common([1.2, 1.1], 3) == pytest.approx(1.2 - 0.1 * 27.5 / 31)
+    assert group_common([1.1, 1.2], 3) == pytest.approx(1.1 + 0.1 * 27.5 / 31)
+    assert group_bands(1) == list(range(8, 16))
+
+
+CELL = """.subckt iqdiv inp inn vdd vss
+xmsquaren0  square0 conv0 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2  $ idle edge
+xmsquarep0  square0 conv0 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8
+cw_square0  square0 vss 2.25f $ wire
+.ends iqdiv
+"""
+
+
+def test_cell_lines_copy_the_named_devices_and_their_gate_loads():
+    lines = cell_lines(CELL, "iqdiv", ["xmsquarep0", "cw_square0"])
+    assert lines == ["xmsquarep0 square0 conv0 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8",
+                     "cw_square0 square0 vss 2.25f"]
+    assert gate_load(lines[0]) == "xmsquarep0_load vdd conv0 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8"
+    nfet = cell_lines(CELL, "iqdiv", ["xmsquaren0"])[0]
+    assert gate_load(nfet).split()[:5] == ["xmsquaren0_load", "vss", "conv0", "vss", "vss"]
+
+
+def test_cell_lines_fail_on_a_missing_device_or_cell():
     with pytest.raises(MeasureError):
-        lock_vtune([0.6, 0.9, 1.2], [3.2e9, 3.1e9, 3.0e9], 3.1e9)
+        cell_lines(CELL, "iqdiv", ["xmsquarep0", "xmpredriven0"])
+    with pytest.raises(MeasureError):
+        cell_lines(CELL, "prescaler", ["xmsquarep0"])
 
-
-# ------------------------------------------------------------------------------
-# Pump and detector
-# ------------------------------------------------------------------------------
 
 def test_mismatch_keeps_its_sign():
     assert mismatch_pct([21e-6], [20e-6]) == pytest.approx([200 / 41])

@@ -18,7 +18,7 @@ from test_model_transfer import C1, KVCO, PUMP, R1, RATIO, corner
 def quiet(setting, **changes):
     """The test corner with every source silent except those given."""
     values = dict(vco_offset_hz=[1e6], vco_dbc_hz=[-300.0], pump_a2_hz=0.0, pump_corner_hz=0.0, dtc_jitter_s=0.0,
-                  divider_jitter_s=0.0)
+                  divider_jitter_s=0.0, output_jitter_s=0.0)
     values.update(changes)
     return dataclasses.replace(setting, noise=dataclasses.replace(setting.noise, **values),
                                dtc=dataclasses.replace(setting.dtc, delay_s=[0.0, 1e-30]))
@@ -59,6 +59,28 @@ def test_edge_jitter_through_the_second_order_loop():
     expected = math.sqrt(2 * 1e-24 * 1e-8 * omega * (1 + 4 * zeta ** 2) / (8 * zeta))
     assert parts["dtc"] == pytest.approx(expected, rel=2e-3)
     assert parts["divider"] == 0 and parts["oscillator"] < 1e-20
+
+
+def test_output_jitter_is_white_at_the_output_edges_and_not_shaped():
+    # sigma on every edge at 1.5625 GHz spreads 2 sigma^2 / 1.5625 GHz over each Hz, loop or not
+    loop, _, _ = second_order()
+    wide = Loop(PUMP, R1, C1, 0.0, 4 * KVCO, RATIO)
+    setting = quiet(corner(), output_jitter_s=1e-12)
+    expected = 1e-12 * math.sqrt(2 * (50e6 - 10e3) / 1.5625e9)
+    for each in (loop, wide):
+        total, parts = noise.jitter_estimate(setting, each, points=4000)
+        assert parts["output"] == pytest.approx(expected, rel=1e-6)
+        assert total == pytest.approx(expected, rel=1e-6) and parts["divider"] == 0
+    # Twice the jitter gives twice the figure, and the edges of the feedback path stay apart
+    assert noise.jitter_estimate(quiet(corner(), output_jitter_s=2e-12), loop)[1]["output"] == pytest.approx(
+        2 * expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("value", [math.nan, -1e-12, math.inf])
+def test_a_missing_or_garbled_output_jitter_fails(value):
+    loop, _, _ = second_order()
+    with pytest.raises(NoiseError):
+        noise.jitter_estimate(quiet(corner(), output_jitter_s=value), loop)
 
 
 def test_pump_noise_is_scaled_by_its_duty_cycle():

@@ -55,9 +55,10 @@ def scaled_band(corner, band, scale):
 def test_peaking_is_the_worst_at_either_end_of_the_sweep(typical, band, scale, low, high):
     # Kvco follows f cubed in this set, so the low end peaks most, until the top bands are flattened
     setting = typical if band is None else scaled_band(typical, band, scale)
-    ratio, found = report.figures(setting, 0.0, words=[40960])["detail"]["peaking"]
+    ratio, found, kvco, vtune = report.figures(setting, 0.0, words=[40960])["detail"]["peaking"]
     assert low <= ratio <= high
-    assert found == transfer.from_corner(setting, ratio, transfer.pump_trim(ratio)).band
+    loop = transfer.from_corner(setting, ratio, transfer.pump_trim(ratio))
+    assert (found, kvco, vtune) == (loop.band, loop.kvco_hz_v, loop.vtune)
 
 
 @pytest.mark.parametrize("band, scale, ratio", [(None, 1.0, 15.97), (12, 1.6, 15.25)])

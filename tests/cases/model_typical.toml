@@ -60,3 +60,4 @@ pump_a2_hz = 1e-23
 pump_corner_hz = 1e6
 dtc_jitter_s = 0.2e-12
 divider_jitter_s = 0.15e-12
+output_jitter_s = 0.1e-12
