@@ -921,7 +921,10 @@ def measure_tank_noise(setting, band, vtune, common, amplitude, phases, name="ta
     frequencies and one density (A^2/Hz) per phase.
     """
     body = loop.oscillator_circuit(setting, common, f"dc {vtune:.5f}")[:-1]
-    body = [line for line in body if not line.startswith((".ic v(outp)", ".ic v(xiq", "xcoil"))]
+    # The divider's latch start goes in as a nodeset. Without it the operating point of the
+    # band 19 point at fast found no solution, and ngspice fell back to a transient op that ran on.
+    body = [".nodeset" + line[3:] if line.startswith(".ic v(xiq") else line for line in body
+            if not line.startswith((".ic v(outp)", "xcoil"))]
     body += ["voutp outp 0 dc 1 ac 0", "voutn outn 0 dc 1 ac 0",
              "xcoil coilp coiln 0 coil", "vcoilp coilp 0 dc 0", "vcoiln coiln 0 dc 0",
              "bsense sense 0 v = 0.5*(i(voutp) - i(voutn) + i(vcoilp) - i(vcoiln))",

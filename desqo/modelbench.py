@@ -112,13 +112,10 @@ def band_sweep(setting, runs, vmid):
     return band_hz, commons
 
 
-def tuned(setting, runs, vmid, band_hz, commons, spans, first):
-    """Coarse and fine tuning points of the bands in spans, started with band first."""
-    order = [first] + [band for band in sorted(spans) if band != first]
-    started = {band: runs.start(NOMINAL if band == first else OTHER_BANDS, blocks.tune_band, setting,
-                                f"osc_tune_{band}", band, vmid, commons[band], *spans[band])
-               for band in order}
-    return {band: started[band] for band in order}
+def tuned(setting, runs, vmid, commons, spans, bands, priority):
+    """Coarse and fine tuning points of the given bands, as started runs."""
+    return {band: runs.start(priority, blocks.tune_band, setting, f"osc_tune_{band}", band, vmid, commons[band],
+                             *spans[band]) for band in bands}
 
 
 def oscillator(vmid, band_hz, walks, farad):
@@ -228,15 +225,18 @@ def measured_corner(setting, runs):
     picked, spans = blocks.band_targets(band_hz, LOCK_RATIOS)
     target = blocks.oscillator_hz(blocks.NOMINAL_RATIO)
     band = int(blocks.band_choice(band_hz, target)[0])
-    walks = tuned(setting, runs, vmid, band_hz, commons, spans, band)
+    walks = tuned(setting, runs, vmid, commons, spans, [band], NOMINAL)
 
-    # Noise runs of the oscillator at the nominal lock point, as soon as its band is walked
+    # Noise runs of the oscillator at the nominal lock point as soon as its band is walked,
+    # and only then the other bands, which nothing waits for until the model
     nominal = walked(walks[band])
     vtune = lock_point(oscillator(vmid, band_hz, {band: nominal}, 1.0), band, target)
     common = walk_common(nominal, vtune)
     carrier = oscillator(vmid, band_hz, {band: nominal}, 1.0).frequency(band, vtune)
     isf_run = runs.start(NOISE, blocks.measure_isf, setting, common, band, vtune, carrier)
     farad_run = runs.start(NOISE, blocks.oscillator_farad, setting, band, vtune, common)
+    walks |= tuned(setting, runs, vmid, commons, spans, [code for code in sorted(spans) if code != band],
+                   OTHER_BANDS)
 
     # DTC, prescaler, detector and flop
     codes, delays, _, _ = dtc_run.result()

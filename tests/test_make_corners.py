@@ -92,3 +92,18 @@ def test_committed_sets_name_their_run():
         corner = params.load(CASES / f"corner_{name}.toml")
         assert corner.name == name
         assert corner.source.startswith(f"bench model at {name}, schematic blocks, run of commit ")
+
+
+def test_the_plot_set_alone_leaves_the_logic_sets(tmp_path, monkeypatch):
+    module = generator()
+    monkeypatch.setattr(module, "HERE", tmp_path / "out")
+    (tmp_path / "out").mkdir()
+    run = fake_run(tmp_path / "run")
+    assert module.main(["--plots-only", str(run), "abc1234"]) == 0
+    assert sorted(path.name for path in (tmp_path / "out").iterdir()) == ["model_slow.toml"]
+    written = params.load(tmp_path / "out" / "model_slow.toml")
+    assert written.filter.r1_ohm == 2000.0 and "commit abc1234" in written.source
+    assert module.main(["--plots-only", str(run), "abc 1234"]) == 1
+    assert module.main(["--plots-only", str(run), "abc1234", *arguments(run)]) == 1
+    (run / "spec" / "model" / "slow" / "corner.toml").unlink()
+    assert module.main(["--plots-only", str(run), "abc1234"]) == 1

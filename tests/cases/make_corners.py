@@ -11,7 +11,8 @@ that holds spec/model/NAME/corner.toml and the commit that the run was made on:
         --set slow build/signoff/desqo COMMIT --set fast build/signoff/desqo.sim.model COMMIT
 `signoff run` writes build/signoff/desqo and `make bench BENCH=model` writes
 build/signoff/desqo.sim.model. The files are copied value for value, and only their source
-line and header are new.
+line and header are new. With --plots-only RUN COMMIT, only model_slow.toml is written, from
+a slow corner run of the model bench, and the logic bench's sets stay as they are.
 """
 
 import argparse
@@ -53,11 +54,32 @@ def header(name, kind, commit, use):
             f"estimates from simulated sensitivities and device noise, as the bench states.")
 
 
+def plot_set(run, commit):
+    if not commit.strip() or any(char.isspace() for char in commit):
+        print(f"make_corners: {commit!r} is not a commit", file=sys.stderr)
+        return 1
+    try:
+        corner, kind = refreshed(run, "slow", commit)
+    except params.ParamsError as error:
+        print(f"make_corners: {error}", file=sys.stderr)
+        return 1
+    params.dump(corner, HERE / "model_slow.toml",
+                header("slow", kind, commit, "Slow-corner parameter set of the model plots"))
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Logic bench corner sets from the model bench's runs")
     parser.add_argument("--set", nargs=3, action="append", default=[], metavar=("CORNER", "RUN", "COMMIT"),
                         help="a corner, the run folder of signoff/desqo.toml holding its set, and the run's commit")
+    parser.add_argument("--plots-only", nargs=2, metavar=("RUN", "COMMIT"),
+                        help="write model_slow.toml alone, from the slow set in this run folder")
     arguments = parser.parse_args(argv)
+    if arguments.plots_only:
+        if arguments.set:
+            print("make_corners: --plots-only takes no --set", file=sys.stderr)
+            return 1
+        return plot_set(*arguments.plots_only)
     runs = {name: (run, commit) for name, run, commit in arguments.set}
     if sorted(runs) != sorted(CORNERS) or len(arguments.set) != len(CORNERS):
         print(f"make_corners: give each of {', '.join(CORNERS)} once, not {[item[0] for item in arguments.set]}",
