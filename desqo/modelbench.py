@@ -100,7 +100,7 @@ class Done:
 
 def band_sweep(setting, runs, vmid):
     """Every band's frequency and tank common mode at vmid, the four groups side by side."""
-    probe, _ = blocks.probe_common(setting, vmid)
+    probe, _ = runs.start(BANDS_FIRST, blocks.probe_common, setting, vmid).result()
     groups = [runs.start(BANDS_FIRST, blocks.sweep_group, setting, vmid, probe, group)
               for group in range(blocks.SWEEP_GROUPS)]
     band_hz, commons = np.zeros(blocks.BANDS), np.zeros(blocks.BANDS)
@@ -160,10 +160,11 @@ def walked(future):
 def comparison_loop(setting, ratio, trim, pool=None):
     """The model's loop at ratio and trim, from this corner's oscillator, filter and pump runs.
 
-    The runs and the arithmetic are the model bench's own, cut to the one band and lock point
-    that the ratio needs, so a loop bench that compares the model with its transistor runs holds
-    the very model that makes the bandwidth and peaking rows. Runs go on pool's threads where a
-    pool is given. Returns the transfer.Loop and the figures to print.
+    The runs and the arithmetic are the model bench's own, cut to the band and lock point that
+    the ratio needs and the nominal one, so a loop bench that compares the model with its
+    transistor runs holds the very model that makes the bandwidth and peaking rows. Runs go on
+    pool's threads where a pool is given, besides the calling thread's own. Returns the
+    transfer.Loop and the figures to print.
     """
     from model import params, transfer
 
@@ -174,13 +175,22 @@ def comparison_loop(setting, ratio, trim, pool=None):
     band_hz, commons = band_sweep(setting, runs, vmid)
     target = blocks.oscillator_hz(ratio)
     band = int(blocks.band_choice(band_hz, target)[0])
-    walk = walked(runs.start(NOMINAL, blocks.tune_band, setting, f"osc_tune_{band}", band, vmid, commons[band],
-                             target, target))
+
+    # The bench takes the oscillator's share of the vtune node at the nominal lock point for
+    # every ratio, so that band is walked too where the ratio locks in another
+    nominal_target = blocks.oscillator_hz(blocks.NOMINAL_RATIO)
+    nominal = int(blocks.band_choice(band_hz, nominal_target)[0])
+    spans = {band: (target, target)}
+    spans[nominal] = (min(target, nominal_target), max(target, nominal_target)) if nominal == band else \
+        (nominal_target, nominal_target)
+    started = tuned(setting, runs, vmid, commons, spans, sorted(spans), NOMINAL)
+    walks = {code: walked(run) for code, run in started.items()}
+    part = oscillator(vmid, band_hz, walks, 1.0)
+    vtune = lock_point(part, nominal, nominal_target)
+    farad, _ = runs.start(NOISE, blocks.oscillator_farad, setting, nominal, vtune,
+                          walk_common(walks[nominal], vtune)).result()
     r1, c1, hold, rest, _ = filter_run.result()
-    part = oscillator(vmid, band_hz, {band: walk}, 1.0)
-    vtune = lock_point(part, band, target)
-    farad, _ = blocks.oscillator_farad(setting, band, vtune, walk_common(walk, vtune))
-    part.vtune_farad = farad + rest
+    part = oscillator(vmid, band_hz, {band: walks[band]}, farad + rest)
     up, down, _, _, _ = pump_run.result()
 
     parts = params.LoopParts(name=setting.corner, oscillator=part,

@@ -171,27 +171,53 @@ that are unknown with the divider clock still and running.
 
 The phase-domain model (model/) is described in doc/model.rst. The model bench
 (desqo/modelbench.py, bench model) measures the blocks at its corner on transistors: band
-frequencies and tuning curves of the bands that ratios 15.25 to 15.97 use, the vtune-node
-capacitance, pump currents at every trim code, the detector's output overlap with the DTC's
-own edge at fb, DTC step and INL over the codes in use, the flop's threshold and trim step,
-block noise by .noise, and the oscillator's impulse sensitivity from 24 charge kicks in one
-transient. It then prints the bandwidth (lowest and highest over the ratios), the worst
-peaking, the jitter estimate, the worst fractional spur with 0.1% K error, and lock time and
-LMS settling from the logic closed around the event-driven loop at that corner. Jitter and
+frequencies at vmid, and for every band that ratios 15.25 to 15.97 and 16 lock in, a grid of
+tuning points 30 mV apart about its lock points, from which Kvco is read at each lock point.
+It also measures the whole vtune node (the oscillator's varactors and wells by a step while
+oscillating, and the pump, R1, hold switches and wire by a fit to the node's admittance),
+pump currents at every trim code, the detector's output overlap with the DTC's own edge at
+fb, DTC step and INL over the codes in use, the flop's threshold and trim step, block noise
+by .noise (the divide-by-2 and phase buffers included), and the oscillator's impulse
+sensitivity from 24 charge kicks in one transient. It then prints the bandwidth (lowest and
+highest over the ratios), the worst peaking with the ratio, band and Kvco of each, the jitter
+estimate by source, the worst fractional spur with 0.1% K error, and lock time and LMS
+settling from the logic closed around the event-driven loop at that corner. Jitter and
 phase noise are estimates built from simulated sensitivities and device noise, because
 transient runs carry no device noise.
+
+The table below gives the model figures of one make bench run at each corner on commit
+fb95f23 (model fed by schematic block runs, three ngspice processes side by side). Kvco is
+the range over the lock points, and C2 the whole vtune node at the nominal lock point.
+
+========================================  ====================  ====================
+Figure                                    Slow                  Fast
+========================================  ====================  ====================
+Kvco at the lock points (MHz/V)           84.3 to 116.7         90.5 to 102.1
+C2, oscillator and rest (fF)              252.6 (226.3, 26.3)   283.0 (258.3, 24.8)
+bandwidth (MHz)                           1.430 to 1.974        1.759 to 1.897
+worst bandwidth point                     15.58, band 6         15.26, band 24
+peaking (dB)                              0.78 at 15.58         1.07 at 15.26
+jitter estimate (ps rms)                  0.97                  0.54
+fractional spur (dBc)                     -53.2                 -57.1
+========================================  ====================  ====================
+
+The slow jitter estimate of 0.97 ps, worst at 15.625, is made up of the pump (0.910 ps), R1
+(0.286), the oscillator (0.131), the DTC (0.101), its quantisation (0.082), the feedback
+divider (0.031) and the divide-by-2 with the phase buffers (0.022), which leaves 0.53 ps to
+the 1.5 ps stretch. The divide-by-2 and buffers add 86 fs to each phase edge at slow and
+47 fs at fast, of which 10 kHz to 50 MHz holds a quarter.
 
 .. figure:: img/phase_noise_slow.png
 
    Phase noise at the 1.5625 GHz output by source, an estimate from the model on the slow
-   parameter set in tests/cases/model_slow.toml, the model bench's set from the sign-off run
-   of 483cfef (schematic block runs, noise inputs estimated, pump noise taken at trim 3),
-   with the loop at the design's trim of 6, drawn by model/plots.py (make model-plots).
+   parameter set in tests/cases/model_slow.toml, the model bench's set from a make bench run
+   of fb95f23 at slow (schematic block runs, noise inputs estimated), drawn by model/plots.py
+   (make model-plots).
 
 .. figure:: img/tuning_slow.png
 
-   Kvco over vtune for each band used at the slow corner, from the same parameter set and
-   generator.
+   Tuning curves and Kvco over vtune for each band used at the slow corner, with the grid
+   points and the lock points, from the same parameter set and generator.
 
 7. Closed loop
 ==============

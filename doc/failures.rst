@@ -641,6 +641,55 @@ schematic unless a note says otherwise.
    side in one folder had shared one file of kit cells, written by each deck with its own
    set, so each set now has its own file.
 
+9.12 Kvco bend made by the band sweep's start
+   The model read Kvco from five tuning points per band (0.55, 0.70, vmid, 1.10 and 1.25 V),
+   between the middles of their segments. At fast the segments below and above vmid read 60
+   and 140 MHz/V in every band. The vmid point came from the band sweep, which started each
+   band's compensation well at the 1.05 V guess, while the other points started at the
+   sweep's mean tank common mode of 1.146 V. The well settles over about 0.3 us, so the vmid
+   point read about 7 MHz low (band 22: 3076.4 against 3083.5 MHz) and made the bend. Grids
+   of 5 mV, every point started alike, read 88 to 101 MHz/V over 0.79 to 1.03 V in bands 18
+   and 22 at fast, and a smooth 118 to 70 MHz/V over 0.62 to 0.96 V in bands 3 and 5 at slow
+   (hand runs on the schematic, 216 to 218 CPU s a band at fast and 184 to 186 s at slow).
+   The bench now probes the tank common mode of bands 0 and 31, starts each group of eight
+   bands near its own, and walks each band it needs from vmid in 30 mV steps, every point
+   started at that band's own common mode, to two points past its lowest and highest lock
+   point. Kvco is the slope of the cubic through the four grid points about the lock vtune,
+   which read the slope of a 10 mV step within 1.8% at fast and 0.6% at slow on those grids.
+   The vtune node also gains the pump, R1 and hold switch junctions and the wire (24.8 fF at
+   fast, 26.3 fF at slow). Make bench runs of fb95f23 (model) then read 1.759 to 1.897 MHz and
+   1.07 dB at fast, where the five points gave 1.221 to 2.539 MHz and 1.39 dB, and 1.430 to
+   1.974 MHz and 0.78 dB at slow, against 1.199 to 2.056 MHz and 0.87 dB.
+
+9.13 Tank noise run without the latch's start
+   The first run with the new grids placed the fast corner's nominal lock point in band 19
+   at 0.928 V, and the tank noise run's operating point found no solution there. ngspice
+   fell back to a transient operating point, which was still running when the bench's 40
+   minutes ran out. That run drops the tank's initial conditions and had dropped the
+   divider latch's with them, so nothing chose the latch's state. The latch start now goes
+   in as a nodeset, and the operating point converges at once.
+
+9.14 Model bench time
+   The oscillator chain ran one run after another while the other workers waited. The bench
+   now runs every ngspice job through one set of slots (four in CI, three in the runs
+   below), started by priority: the band sweep in four groups after a two-point probe, the
+   nominal band's grid, then its impulse, capacitance and tank noise runs (the tank noise in
+   two halves), and only then the other bands' grids. The pump and detector runs take vmid
+   rather than the lock vtune, so they start at once with the DTC, filter, prescaler, flop
+   and divider noise runs. The make bench runs below were made with three ngspice processes
+   at once on a machine shared with other benches; the runs of 4c36ccd had their workers cut
+   from three to two beside the oscillator chain for that. The grids add CPU time, because they hold 118 points
+   at fast and 98 at slow where the five-point curves held 44 and 36.
+
+   ======  =========================  ============  ===========  =============
+   Corner  Commit                     Wall (s)      CPU (s)      Block CPU (s)
+   ======  =========================  ============  ===========  =============
+   fast    4c36ccd, two workers       512           634          616
+   fast    fb95f23                    357           923          900
+   slow    4c36ccd, two workers       316           425          407
+   slow    fb95f23                    258           651          628
+   ======  =========================  ============  ===========  =============
+
 10. Logic
 =========
 

@@ -21,12 +21,22 @@ N = 2 x ratio oscillator cycles per reference cycle, the loop gain is
 
    G(s) = Icp Kvco Z(s) / (N s)
 
-C2 is the whole vtune node, varactors and wells included. Every loop is built at one
-corner by model.transfer.from_corner, which picks the band whose frequency at vmid lies
-nearest the target (as the band search does), finds the lock vtune on that band's tuning
-curve, and takes Kvco there. The pump current is the mean of the up and down currents at
-the trim code in use, which the logic sets from the ratio (the base code, plus one below
-15.625).
+C2 is the whole vtune node: the oscillator's varactors and wells, the pump's output, R1's
+and the hold switches' junctions and the vtune wire. Every loop is built at one corner by
+model.transfer.from_corner, which picks the band whose frequency at vmid lies nearest the
+target (as the band search does), finds the lock vtune on that band's tuning curve, and
+takes Kvco there. The pump current is the mean of the up and down currents at the trim code
+in use, which the logic sets to the base register at every ratio.
+
+Each band that the ratios 15.25 to 15.97 and the integer mode 16 lock in carries a fine grid
+of tuning points, 30 mV apart from vmid, that runs at least two points past its lowest and
+highest lock point. Inside the grid the frequency and Kvco come from the cubic through the
+four grid points about the vtune asked for, so a lock point gives the same figures whether
+its grid was walked for one ratio or for the whole range. Outside the grid, and for bands
+without one, the coarse curve (0.55 V, vmid and 1.25 V) is interpolated as before. On grids
+of 5 mV at fast (bands 18 and 22) and slow (bands 3 and 5), this cubic read the slope of a
+10 mV step within 1.8% at every grid point (0.6% at slow), where the step's own slope is
+uncertain by about 1% at fast.
 
 The pump charge of each reference cycle is placed on the vtune node as an impulse at the
 reference edge. Between edges the filter and the oscillator evolve exactly, through the
@@ -76,15 +86,20 @@ R1                  4kTR1, divided by C1 and C2 onto vtune     1 / (1 + G)
 DTC jitter          white, once a reference cycle              G / (1 + G)
 divider jitter      white, once a reference cycle              G / (1 + G)
 DTC quantisation    one step, uniform, taken as white          G / (1 + G)
+output jitter       white, on each output edge                 1
 ==================  =========================================  ===================
 
 The oscillator's phase noise is interpolated in log frequency between its given offsets
 and carried on with the end slopes beyond them. Locked, the pump drives only for the
 detector's reset pulse, so its white density is scaled by the duty cycle and its flicker
-density by the duty cycle squared. The divider's jitter is taken where it enters the
-detector, so jitter that the divide-by-2 and its buffers add after the loop's feedback tap
-is not in the sum. Jitter is integrated from 10 kHz to 50 MHz and excludes the reference. Because the oscillator's noise comes from its impulse sensitivity and .noise,
-and the other inputs from device noise, every jitter figure is an estimate.
+density by the duty cycle squared. The divider jitter is that of the feedback edge, the
+prescaler's output and the divide-by-2 with the ck0 buffers that clock it. The output
+jitter is what the divide-by-2 and the phase buffers add to every output edge at 1.5625 GHz.
+The loop does not shape it, so a white jitter of sigma adds 2 sigma^2 / 1.5625 GHz to each
+Hz of the output. The reference buffer and the detector's flops are left out. Jitter is
+integrated from 10 kHz to 50 MHz and excludes the reference. Because the oscillator's noise
+comes from its impulse sensitivity and .noise, and the other inputs from device noise, every
+jitter figure is an estimate.
 
 4. Fractional spur
 ==================
@@ -116,13 +131,14 @@ an error and prints no figure.
 ==================  =====================================================================
 Figure              Content
 ==================  =====================================================================
-bandwidth_mhz       printed twice, the lowest and the highest over ratios 15.25 to 15.97
+bandwidth_mhz       printed twice, the lowest and the highest over ratios 15.25 to 15.97 and 16
 peaking_db          largest over the same ratios and 15.625
 jitter_ps           estimate, largest over 15.25, 15.625 and 15.97
 frac_spur_dbc       largest line of the sweep, with the K error taken with both signs
 ==================  =====================================================================
 
-model.plots draws the phase noise by source at 15.625 and the tuning curves and Kvco of the
+Notes after the figures give the ratio, band, lock vtune and Kvco of the lowest and highest
+bandwidth and of the worst peaking. model.plots draws the phase noise by source at 15.625 and the tuning curves and Kvco of the
 bands that the sweep locks in, from the same parameter set (make model-plots
 MODEL_CORNER=FILE).
 
@@ -139,6 +155,10 @@ phase and ratio steps of that loop                 damped cosine and sine of the
 impulse charge against pump pulses                 within 0.1 ps over a 100 ps phase step
 oscillator a / f^2 through that loop               a pi^2 / (2 zeta wn)
 white edge jitter through that loop                noise bandwidth wn (1 + 4 zeta^2) / (8 zeta)
+white output jitter, any loop                      sigma (2 x 49.99 MHz / 1.5625 GHz)^0.5
+cubic tuning curve on the fine grid                its exact slope and frequency
+tanh bend of 50 MHz/V on the 30 mV grid            slope within 2%, where five points miss by 10%
+grid cut two points past the lock point            the same lock vtune and Kvco
 2.04 ps sine at 1.5625 GHz                         -40 dBc
 2 ps INL harmonic at the peak, ratio near 15.5     -40 dBc plus the peaking, about -39 dBc
 2% K error at 15.5015                              about 1 dB above -40 dBc, 4 dB above the grid
@@ -152,7 +172,7 @@ from a sign-off run, with assumed noise inputs, and serves the tests alone.
 ========
 
 doc/img/phase_noise_slow.png and doc/img/tuning_slow.png are drawn from
-tests/cases/model_slow.toml, the parameter set that the model bench wrote at slow in a
-sign-off run, copied by tests/cases/make_corners.py (its header names the run). Its noise
-inputs are estimates from simulated sensitivities and device noise, so the phase noise plot
-is an estimate too.
+tests/cases/model_slow.toml, the parameter set that the model bench wrote at slow in a make
+bench run of commit fb95f23, copied by tests/cases/make_corners.py --plots-only (its header
+names the run). Its noise inputs are estimates from simulated sensitivities and device
+noise, so the phase noise plot is an estimate too.

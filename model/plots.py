@@ -13,7 +13,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 from model import noise, params
-from model.report import GRID, NAMED, loops
+from model.report import GRID, INTEGER, NAMED, loops
 
 OFFSETS = np.geomspace(1e3, 100e6, 600)
 LABELS = {"oscillator": "oscillator", "pump": "pump", "r1": "R1", "dtc": "DTC jitter", "divider": "divider jitter",
@@ -53,17 +53,24 @@ def phase_noise(corner, output, ratio=15.625):
 
 
 def tuning(corner, output):
-    used = sorted({loop.band for loop in loops(corner, sorted(set(GRID + NAMED))).values()})
+    locked = loops(corner, sorted(set(GRID + NAMED + (INTEGER,))))
+    used = sorted({loop.band for loop in locked.values()})
     osc = corner.oscillator
-    volts = np.linspace(osc.tune_v[0], osc.tune_v[-1], 200)
+    volts = np.linspace(osc.tune_v[0], osc.tune_v[-1], 400)
 
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 5.0), dpi=100)
     for band in used:
-        top.plot(volts, [osc.frequency(band, volt) / 1e9 for volt in volts], linewidth=0.9)
-        bottom.plot(volts, [osc.gain(band, volt) / 1e6 for volt in volts], linewidth=0.9, label=f"band {band}")
-    top.axhspan(2 * GRID[0] * 0.1, 2 * GRID[-1] * 0.1, color="tab:green", alpha=0.12, label="locked range")
+        line, = top.plot(volts, [osc.frequency(band, volt) / 1e9 for volt in volts], linewidth=0.9)
+        bottom.plot(volts, [osc.gain(band, volt) / 1e6 for volt in volts], linewidth=0.9, color=line.get_color(),
+                    label=f"band {band}")
+        if band in osc.dense_v:
+            top.plot(osc.dense_v[band], np.asarray(osc.dense_hz[band]) / 1e9, ".", markersize=2.5,
+                     color=line.get_color())
+    lock = [(loop.vtune, loop.kvco_hz_v / 1e6) for loop in locked.values()]
+    bottom.plot(*zip(*lock), "k.", markersize=3, label="lock points")
+    top.axhspan(2 * GRID[0] * 0.1, 2 * INTEGER * 0.1, color="tab:green", alpha=0.12, label="locked range")
     top.set_ylabel("oscillator (GHz)")
-    top.set_title(f"Tuning curves of the bands that ratios 15.25 to 15.97 lock in, {corner.name}", fontsize=9)
+    top.set_title(f"Tuning curves of the bands that ratios 15.25 to 15.97 and 16 lock in, {corner.name}", fontsize=9)
     top.legend(fontsize=7, loc="upper left")
     bottom.legend(fontsize=7, ncol=3, loc="upper right")
     bottom.set_ylabel("Kvco (MHz/V)")
