@@ -185,21 +185,22 @@ settling from the logic closed around the event-driven loop at that corner. Jitt
 phase noise are estimates built from simulated sensitivities and device noise, because
 transient runs carry no device noise.
 
-The table below gives the model figures of one make bench run at each corner on commit
-fb95f23 (model fed by schematic block runs, three ngspice processes side by side). Kvco is
-the range over the lock points, and C2 the whole vtune node at the nominal lock point.
+The table below gives the model figures of one make bench run at each corner (slow and fast
+on commit fb95f23, typical on 64aec43, whose bench differs only in the comparison loop), the
+model fed by schematic block runs with three ngspice processes side by side. Kvco is the
+range over the lock points, and C2 the whole vtune node at the nominal lock point.
 
-========================================  ====================  ====================
-Figure                                    Slow                  Fast
-========================================  ====================  ====================
-Kvco at the lock points (MHz/V)           84.3 to 116.7         90.5 to 102.1
-C2, oscillator and rest (fF)              252.6 (226.3, 26.3)   283.0 (258.3, 24.8)
-bandwidth (MHz)                           1.430 to 1.974        1.759 to 1.897
-worst bandwidth point                     15.58, band 6         15.26, band 24
-peaking (dB)                              0.78 at 15.58         1.07 at 15.26
-jitter estimate (ps rms)                  0.97                  0.54
-fractional spur (dBc)                     -53.2                 -57.1
-========================================  ====================  ====================
+========================================  ====================  ====================  ====================
+Figure                                    Typical               Slow                  Fast
+========================================  ====================  ====================  ====================
+Kvco at the lock points (MHz/V)           98.2 to 110.7         84.3 to 116.7         90.5 to 102.1
+C2, oscillator and rest (fF)              277.8 (252.4, 25.5)   252.6 (226.3, 26.3)   283.0 (258.3, 24.8)
+bandwidth (MHz)                           1.816 to 1.971        1.430 to 1.974        1.759 to 1.897
+worst bandwidth point                     15.27, band 16        15.58, band 6         15.26, band 24
+peaking (dB)                              0.82 at 15.27         0.78 at 15.58         1.07 at 15.26
+jitter estimate (ps rms)                  0.74                  0.97                  0.54
+fractional spur (dBc)                     -55.0                 -53.2                 -57.1
+========================================  ====================  ====================  ====================
 
 The slow jitter estimate of 0.97 ps, worst at 15.625, is made up of the pump (0.910 ps), R1
 (0.286), the oscillator (0.131), the DTC (0.101), its quantisation (0.082), the feedback

@@ -671,24 +671,26 @@ schematic unless a note says otherwise.
 
 9.14 Model bench time
    The oscillator chain ran one run after another while the other workers waited. The bench
-   now runs every ngspice job through one set of slots (four in CI, three in the runs
-   below), started by priority: the band sweep in four groups after a two-point probe, the
-   nominal band's grid, then its impulse, capacitance and tank noise runs (the tank noise in
-   two halves), and only then the other bands' grids. The pump and detector runs take vmid
-   rather than the lock vtune, so they start at once with the DTC, filter, prescaler, flop
-   and divider noise runs. The make bench runs below were made with three ngspice processes
-   at once on a machine shared with other benches; the runs of 4c36ccd had their workers cut
-   from three to two beside the oscillator chain for that. The grids add CPU time, because they hold 118 points
-   at fast and 98 at slow where the five-point curves held 44 and 36.
+   now runs every ngspice job through one set of slots (four in CI, three in the runs below,
+   set by DESQO_MODEL_PROCESSES), started by priority: the band sweep in four groups after a
+   two-point probe, the nominal band's grid, then its impulse, capacitance and tank noise
+   runs (the tank noise in two halves), and only then the other bands' grids. The pump and
+   detector runs take vmid rather than the lock vtune, so they start at once with the DTC,
+   filter, prescaler, flop and divider noise runs. The make bench runs below were made with
+   three ngspice processes at once on a machine shared with other benches; the runs of
+   4c36ccd had their workers cut from three to two beside the oscillator chain for that. The
+   grids add CPU time, because they hold 118 points at fast and 98 at slow where the
+   five-point curves held 44 and 32.
 
-   ======  =========================  ============  ===========  =============
-   Corner  Commit                     Wall (s)      CPU (s)      Block CPU (s)
-   ======  =========================  ============  ===========  =============
-   fast    4c36ccd, two workers       512           634          616
-   fast    fb95f23                    357           923          900
-   slow    4c36ccd, two workers       316           425          407
-   slow    fb95f23                    258           651          628
-   ======  =========================  ============  ===========  =============
+   =======  =========================  ============  ===========  =============
+   Corner   Commit                     Wall (s)      CPU (s)      Block CPU (s)
+   =======  =========================  ============  ===========  =============
+   fast     4c36ccd, two workers       512           634          616
+   fast     fb95f23                    357           923          900
+   slow     4c36ccd, two workers       316           425          407
+   slow     fb95f23                    258           651          628
+   typical  64aec43                    294           759          731
+   =======  =========================  ============  ===========  =============
 
 10. Logic
 =========

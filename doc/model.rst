@@ -125,8 +125,8 @@ times the offset each cycle, so the line lies at q x offset x 100 MHz. Every rat
 
 model.report prints the figures below for one corner's parameter set (python3 -m
 model.report CORNER.toml --k-error X). A parameter set that is missing or garbled, holds a
-pump, DTC or divider noise of zero, or gives a figure that is not finite ends the run with
-an error and prints no figure.
+pump, DTC, divider or output noise of zero, or gives a figure that is not finite ends the
+run with an error and prints no figure.
 
 ==================  =====================================================================
 Figure              Content

@@ -64,8 +64,8 @@ class Oscillator:
     def _local(self, band, vtune):
         """Cubic through the four fine-grid points about vtune, or None outside the band's fine grid.
 
-        A point of the grid is never more than a step from vtune, so the lock points give the
-        same figures whether the grid was walked for one ratio or for the whole range.
+        The four points depend on vtune alone, so a lock point gives the same figures whether
+        the grid was walked for one ratio or for the whole range.
         """
         dense = self._dense(band)
         if dense is None or not dense[0][0] <= vtune <= dense[0][-1] or len(dense[0]) < 2:
