@@ -3,18 +3,21 @@
 # ==============================================================================
 
 import argparse
-import os
 import re
+import resource
+import subprocess
 import sys
 import threading
 import time as clock
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import Future, ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy import linalg, optimize
 
 from desqo import cosim, measure
-from desqo.spice import Setting, SpiceError, preamble, run, values
+from desqo.spice import TOP, Setting, SpiceError, preamble, run, values
 from model import transfer
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -66,9 +69,8 @@ SETTLED = 10e-12
 # plan's fallback: settling runs with a behavioural oscillator and dividers fitted at the
 # corner, and ten reference cycles on transistors alone.
 
-# Independent runs go side by side, one ngspice thread each. DESQO_LOOP_WORKERS lowers the
-# count where the machine is shared.
-WORKERS = int(os.environ.get("DESQO_LOOP_WORKERS", "3"))
+# Independent runs go side by side, one ngspice thread each, at most this many at once
+WORKERS = 3
 
 # The fallback's behavioural views, in analog/behavioural/, replace these cells.
 FALLBACK_CELLS = ("vco", "coil", "iqdiv", "prescaler")
@@ -135,15 +137,24 @@ def supplies():
 # ------------------------------------------------------------------------------
 
 COSTS = {}
+SPANS = {}
 COSTS_LOCK = threading.Lock()
+STARTED = clock.monotonic()
+# Set once a run of the bench has failed, so that no thread starts another
+FAILED = threading.Event()
 
 
 def simulate(setting, name, title, body):
-    """run(), keeping the CPU seconds of each named run for the bench's cost figures."""
+    """run(), keeping the CPU seconds and the wall span of each named run for the bench's cost figures."""
+    if FAILED.is_set():
+        raise SpiceError(f"the {name} run was not started, since another run of the bench failed")
+    began = clock.monotonic()
     result = run(setting, name, title, body)
     with COSTS_LOCK:
         COSTS[name] = result.process_seconds
-    print(f"{name}: {result.process_seconds:.1f} CPU s", file=sys.stderr, flush=True)
+        SPANS[name] = (began - STARTED, clock.monotonic() - STARTED)
+    sys.stderr.write(f"{name}: {result.process_seconds:.1f} CPU s\n")
+    sys.stderr.flush()
     return result
 
 
@@ -152,6 +163,30 @@ def side_by_side(*jobs):
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = [pool.submit(*job) for job in jobs]
         return [future.result() for future in futures]
+
+
+def handed(future, function, *arguments):
+    """function(*arguments), its result or its failure also handed to the threads that wait on future."""
+    try:
+        value = function(*arguments)
+    except BaseException as error:
+        future.set_exception(error)
+        raise
+    future.set_result(value)
+    return value
+
+
+def guarded(function, *arguments):
+    try:
+        return function(*arguments)
+    except BaseException:
+        FAILED.set()
+        raise
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 # ------------------------------------------------------------------------------
@@ -313,6 +348,9 @@ def tune_capacitance(setting, band, vtune, common):
 # ------------------------------------------------------------------------------
 
 GAIN_CODES = list(range(0, 1024, 64)) + [1023]
+# The run's points are set by its maximum step. At typical 5 ps gave K within 0.001% of 2 ps,
+# the same word in the accumulator, in half the CPU time; 10 ps moved K by 0.008%.
+GAIN_STEP = 5e-12
 
 
 def dtc_gain(setting):
@@ -338,7 +376,7 @@ def dtc_gain(setting):
         body += [f"vset_c{index} set_c{index} 0 pwl({' '.join(points)})",
                  f"xset_c{index} set_c{index} 0 0 vlogic vlogic c{index} sky130_fd_sc_hd__buf_2"]
     stop = len(GAIN_CODES) * PERIOD
-    body += [".options method=trap", transient(stop, 2e-12), ".control", "run",
+    body += [".options method=trap", transient(stop, GAIN_STEP), ".control", "run",
              "wrdata dtc_gain.txt v(in) v(fb)", "rusage", ".endc"]
     simulate(setting, "dtc_gain", "DTC gain preset", body)
     time, wave = measure.read_columns(setting.folder / "dtc_gain.txt", ["in", "fb"])
@@ -399,19 +437,18 @@ def reference_delay(setting):
 
 
 # ------------------------------------------------------------------------------
-# Pump and filter preset
+# Filter fit and the vtune wire
 # ------------------------------------------------------------------------------
 
-# Frequencies of the filter fit: C1 from the lowest, R1 from the middle, the vtune node
-# from the highest, and the fit must hold within FILTER_FIT over the loop's range
+# Frequencies of the model bench's filter fit: C1 from the lowest, R1 from the middle, the
+# vtune node from the highest, and the fit must hold within FILTER_FIT over the loop's range
 FILTER_LOW, FILTER_MIDDLE, FILTER_HIGH = 10e3, 3e6, 300e6
 FILTER_RANGE = (10e3, 10e6)
 FILTER_FIT = 0.05
-PUMP_SWEEP = (0.4, 1.4, 0.02)
 
 
 def wire_on_vtune():
-    """The top level's wire estimate on vtune, which the pump and filter run adds."""
+    """The top level's wire estimate on vtune."""
     text = (ROOT / "analog" / "desqo.spice").read_text()
     found = re.findall(r"(?im)^cw_vtune\s+vtune\s+\S+\s+(\S+)", text)
     if len(found) != 1:
@@ -421,55 +458,6 @@ def wire_on_vtune():
     if value[-1] not in scale:
         raise SpiceError(f"unexpected unit in the vtune wire estimate {found[0]}")
     return float(value[:-1]) * scale[value[-1]]
-
-
-def pump_filter(setting):
-    """Up and down currents at the preset trim against vtune, and R1, C1 and the rest of the vtune node.
-
-    The pump and the filter sit as in the loop, with vtune forced. The vtune node here holds
-    everything but the varactors, whose charge per volt the oscillator preset gives.
-    """
-    levels = dict(zip(["t0", "t1", "t2"], bits(PUMP_TRIM, 3))) | {"up": 0, "upb": 1, "dn": 0, "dnb": 1, "hold": 0}
-    vdd = setting.vdd
-    body = preamble(setting, top=False) + supplies() + driven("en", 1) + [
-        "xbias en ivco idiv icp vmid vdd 0 bias",
-        "xlvco ivco ivco 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16",
-        "xldiv idiv idiv 0 0 sky130_fd_pr__nfet_01v8 w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16",
-        *[line for name, level in levels.items() for line in driven(name, level)],
-        "vout vtune 0 dc 0.9 ac 1",
-        "xcp up upb dn dnb vtune icp t0 t1 t2 vdd 0 cp",
-        "xlpf vtune hold vmid 0 lpf",
-        f"cw_vtune vtune 0 {wire_on_vtune():.4e}",
-        ".control",
-        f"dc vout {PUMP_SWEEP[0]} {PUMP_SWEEP[1]} {PUMP_SWEEP[2]}", "wrdata pump_off.txt i(vout)", "destroy all",
-        f"alter vset_up dc = {vdd:g}", "alter vset_upb dc = 0",
-        f"dc vout {PUMP_SWEEP[0]} {PUMP_SWEEP[1]} {PUMP_SWEEP[2]}", "wrdata pump_up.txt i(vout)", "destroy all",
-        "alter vset_up dc = 0", f"alter vset_upb dc = {vdd:g}", f"alter vset_dn dc = {vdd:g}", "alter vset_dnb dc = 0",
-        f"dc vout {PUMP_SWEEP[0]} {PUMP_SWEEP[1]} {PUMP_SWEEP[2]}", "wrdata pump_dn.txt i(vout)", "destroy all",
-        "alter vset_dn dc = 0", f"alter vset_dnb dc = {vdd:g}",
-        "ac dec 20 1k 1g", "wrdata pump_ac.txt real(i(vout)) imag(i(vout))",
-        "rusage", ".endc",
-    ]
-    simulate(setting, "pump_filter", "pump current and filter", body)
-    sweeps = {}
-    for state in ("off", "up", "dn"):
-        volts, wave = measure.read_columns(setting.folder / f"pump_{state}.txt", ["current"])
-        sweeps[state] = wave["current"]
-    hertz, wave = measure.read_columns(setting.folder / "pump_ac.txt", ["real", "imag"])
-    # The source's branch current flows out of the node, so the node's admittance is its negative
-    r1, c1, c2 = measure.filter_fit(hertz, -(wave["real"] + 1j * wave["imag"]), FILTER_LOW, FILTER_MIDDLE,
-                                    FILTER_HIGH, FILTER_RANGE, FILTER_FIT)
-    return {"pump_volts": volts, "pump_up": sweeps["up"] - sweeps["off"], "pump_down": sweeps["off"] - sweeps["dn"],
-            "r1": r1, "c1": c1, "c2_rest": c2}
-
-
-def pump_current(preset, vtune):
-    """Mean of the up and down currents at vtune, which sets the loop gain for small errors."""
-    up = float(np.interp(vtune, preset["pump_volts"], preset["pump_up"]))
-    down = float(np.interp(vtune, preset["pump_volts"], preset["pump_down"]))
-    if not (up > 0 and down > 0):
-        raise SpiceError(f"pump currents at {vtune:.3f} V are {up:.3g} A up and {down:.3g} A down")
-    return up, down
 
 
 # ------------------------------------------------------------------------------
@@ -580,25 +568,18 @@ def flop_margin(thresholds, static_error):
 # Presets
 # ------------------------------------------------------------------------------
 
-def presets(setting, cost_only=False):
-    """Every preset, in three threads: the oscillator and the buffer, the DTC, and the pump and flop."""
+def oscillator_and_buffer(setting):
+    return oscillator_preset(setting) | {"refbuf_delay": reference_delay(setting)}
 
-    def oscillator_and_buffer():
-        return oscillator_preset(setting) | {"refbuf_delay": reference_delay(setting)}
 
-    def dtc():
-        return {"gain": dtc_gain(setting)[0]}
+def dtc_preset(setting):
+    return {"gain": dtc_gain(setting)[0]}
 
-    def pump_and_flop():
-        return pump_filter(setting) | {"flop": flop_thresholds(setting)}
 
-    jobs = [(oscillator_and_buffer,), (dtc,)]
-    if not cost_only:
-        jobs.append((pump_and_flop,))
-    preset = {}
-    for found in side_by_side(*jobs):
-        preset |= found
-    return preset
+def presets(setting):
+    """The oscillator, reference buffer and DTC presets, in two threads."""
+    oscillator, dtc = side_by_side((oscillator_and_buffer, setting), (dtc_preset, setting))
+    return oscillator | dtc
 
 
 # ------------------------------------------------------------------------------
@@ -914,82 +895,240 @@ def code_margin(setting, run_result, lines):
                                  setting.vdd / 2, PERIOD, after=reference[0])
 
 
-def model_loop(preset):
-    """The model's loop from this corner's presets: pump at the lock vtune, filter, vtune node and Kvco."""
-    up, down = pump_current(preset, preset["vtune"])
-    return transfer.Loop(pump_amps=(up + down) / 2, r1_ohm=preset["r1"], c1_farad=preset["c1"],
-                         c2_farad=preset["c2_rest"] + preset["fit"]["fb_cvt"], kvco_hz_v=preset["kvco"],
-                         ratio=RATIO)
+# ------------------------------------------------------------------------------
+# Model against transistors
+# ------------------------------------------------------------------------------
+
+RATIO_STEP = (STEP_FRAC - FRAC_WORD) / 65536
+# Search grid of the second-order fit (natural frequency in Hz, damping), the fewest points it
+# takes, and the largest rms misfit, as a share of the response's peak, that still counts as a fit
+FIT_HERTZ = np.geomspace(50e3, 10e6, 47)
+FIT_DAMPING = np.geomspace(0.2, 5.0, 29)
+FIT_POINTS = 20
+FIT_MISFIT = 0.1
+STEP_KINDS = ("phase", "ramp")
 
 
-def phase_answer(loop, cycles, deviation):
-    """The model's error at whole reference cycles after a phase step that left deviation at cycle 0."""
-    unit = transfer.step_response(loop, "phase", np.array([0.0]), 1.0)[0]
-    return transfer.step_response(loop, "phase", np.asarray(cycles, float) * PERIOD, deviation / unit)
+def comparison_model(setting):
+    """The model's loop at this bench's ratio and pump trim, from the model bench's own block runs."""
+    from desqo import modelbench
+    return modelbench.comparison_loop(setting, RATIO, PUMP_TRIM)
 
 
-def step_agreement(measured, modelled, peak):
-    """Largest difference of the transistor and model responses, as a share of the model's peak, in percent."""
-    measured, modelled, peak = np.asarray(measured, float), np.asarray(modelled, float), np.asarray(peak, float)
+def fallback_gain(fit, vtune):
+    """Kvco of the fallback oscillator at vtune in Hz/V, the slope of its quadratic, zero where it is held."""
+    found = [fit[key] for key in ("fb_f1", "fb_f2", "fb_v0", "fb_vlo", "fb_vhi")] + [vtune]
+    if not np.all(np.isfinite(found)) or fit["fb_vlo"] >= fit["fb_vhi"]:
+        raise measure.MeasureError(f"the fallback oscillator's fit is garbled: {fit}, vtune {vtune}")
+    if not fit["fb_vlo"] <= vtune <= fit["fb_vhi"]:
+        return 0.0
+    return float((fit["fb_f1"] + 2 * fit["fb_f2"] * (vtune - fit["fb_v0"])) * 1e9)
+
+
+def gain_difference(fallback_hz_v, model_hz_v):
+    """The fallback oscillator's Kvco less the model's, as a share of the model's, in percent."""
+    if not (np.isfinite(fallback_hz_v) and np.isfinite(model_hz_v) and model_hz_v > 0):
+        raise measure.MeasureError(f"Kvco of {fallback_hz_v:.4g} against a model's {model_hz_v:.4g} Hz/V")
+    return float(100 * (fallback_hz_v / model_hz_v - 1))
+
+
+def second_order(natural_hz, damping, count, period=PERIOD):
+    """Error of a second-order loop at count whole periods after a unit phase step and a unit ramp.
+
+    The error transfer is s^2 / (s^2 + 2 zeta w s + w^2). A phase step leaves the error at 1
+    with slope -2 zeta w, and a ramp (the ratio step) leaves it at 0 with slope 1 a second.
+    """
+    omega = 2 * np.pi * natural_hz
+    cycle = linalg.expm(np.array([[0.0, 1.0], [-omega ** 2, -2 * damping * omega]]) * period)
+    state = np.array([[1.0, 0.0], [-2 * damping * omega, 1.0]])
+    found = np.empty((count, 2))
+    for index in range(count):
+        found[index] = state[0]
+        state = cycle @ state
+    return found[:, 0], found[:, 1]
+
+
+def fit_second_order(values, terms, period=PERIOD):
+    """Natural frequency (Hz) and damping of the second-order loop whose step responses fit values.
+
+    values are errors at whole periods from the first, and terms lists the steps in them as
+    (kind, index), kind "phase" or "ramp", each of free size. The best point of the search grid
+    is refined by least squares. Returns the natural frequency, the damping, each step's size
+    (a ramp's per second) and the rms misfit as a share of the peak.
+    """
+    values = np.asarray(values, float)
+    if values.ndim != 1 or values.size < FIT_POINTS or not np.all(np.isfinite(values)):
+        raise measure.MeasureError(f"a second-order fit needs at least {FIT_POINTS} finite values")
+    if not terms or any(kind not in STEP_KINDS or not 0 <= index <= values.size - FIT_POINTS for kind, index in terms):
+        raise measure.MeasureError(f"steps {terms} do not lie in {values.size} values")
+    peak = np.max(np.abs(values))
+    if peak == 0:
+        raise measure.MeasureError("the response to fit is zero")
+
+    def columns(point):
+        natural, damping = np.exp(point)
+        # the ramp's column is taken per radian so that both columns are of one size
+        responses = dict(zip(STEP_KINDS, second_order(natural, damping, values.size, period)))
+        responses["ramp"] = responses["ramp"] * 2 * np.pi * natural
+        found = np.zeros((values.size, len(terms)))
+        for column, (kind, index) in enumerate(terms):
+            found[index:, column] = responses[kind][:values.size - index]
+        return found
+
+    def misfit(point):
+        matrix = columns(point)
+        return matrix @ np.linalg.lstsq(matrix, values / peak, rcond=None)[0] - values / peak
+
+    grid = [(np.log(natural), np.log(damping)) for natural in FIT_HERTZ for damping in FIT_DAMPING]
+    start = min(grid, key=lambda point: np.sum(misfit(point) ** 2))
+    low, high = np.log([FIT_HERTZ[0], FIT_DAMPING[0]]), np.log([FIT_HERTZ[-1], FIT_DAMPING[-1]])
+    best = optimize.least_squares(misfit, start, bounds=(low, high), x_scale=0.1, xtol=1e-10, ftol=1e-12).x
+    margin = np.log([FIT_HERTZ[1] / FIT_HERTZ[0], FIT_DAMPING[1] / FIT_DAMPING[0]])
+    if np.any(best - low < margin) or np.any(high - best < margin):
+        raise measure.MeasureError(f"the second-order fit ends at the edge of its range: "
+                                   f"{np.exp(best[0]) / 1e6:.4g} MHz, damping {np.exp(best[1]):.4g}")
+    rms = float(np.sqrt(np.mean(misfit(best) ** 2)))
+    if rms > FIT_MISFIT:
+        raise measure.MeasureError(f"no second-order response fits: rms misfit {100 * rms:.1f}% of the peak")
+    natural, damping = np.exp(best)
+    sizes = np.linalg.lstsq(columns(best), values / peak, rcond=None)[0] * peak
+    scale = np.array([2 * np.pi * natural if kind == "ramp" else 1.0 for kind, _ in terms])
+    return float(natural), float(damping), sizes * scale, rms
+
+
+def step_agreement(measured, modelled, size):
+    """Largest difference of the transistor and model responses over the window, as a share of size, in percent."""
+    measured, modelled = np.asarray(measured, float), np.asarray(modelled, float)
     if measured.size == 0 or measured.shape != modelled.shape:
         raise measure.MeasureError(f"{measured.size} transistor and {modelled.size} model points")
-    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(modelled)) and np.all(np.isfinite(peak))):
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(modelled)) and np.isfinite(size)):
         raise measure.MeasureError("a response is not finite")
-    top = np.max(np.abs(peak))
-    if top == 0:
-        raise measure.MeasureError("the model's response is zero")
-    return float(100 * np.max(np.abs(measured - modelled)) / top)
+    if size <= 0:
+        raise measure.MeasureError(f"the step's size is {size:.4g}")
+    return float(100 * np.max(np.abs(measured - modelled)) / size)
 
 
-def phase_step_error(errors, static_error, loop, start=2):
-    """The phase-step figure from the run's errors at each reference edge, from the third edge on."""
-    deviation = np.asarray(errors[start:], float) - static_error
-    modelled = phase_answer(loop, np.arange(deviation.size), deviation[0])
-    return step_agreement(deviation, modelled, modelled), deviation, modelled
+@dataclass
+class StepComparison:
+    window_pct: float                         # largest difference over the window, share of size_s
+    size_s: float                             # the step's size, from the model alone
+    measured: tuple                           # fitted natural frequency (Hz) and damping, transistors
+    modelled: tuple                           # the same, model
+    deviation: np.ndarray                     # transistor error from the lock point over the window
+    answer: np.ndarray                        # model error over the window
+
+    @property
+    def natural_pct(self):
+        return 100 * (self.measured[0] / self.modelled[0] - 1)
+
+    @property
+    def damping_pct(self):
+        return 100 * (self.measured[1] / self.modelled[1] - 1)
+
+    @property
+    def figure(self):
+        return max(self.window_pct, abs(self.natural_pct), abs(self.damping_pct))
+
+    def printed(self, prefix):
+        return {f"{prefix}_window_pct": self.window_pct, f"{prefix}_size_ps": self.size_s * 1e12,
+                f"{prefix}_natural_khz": self.measured[0] / 1e3, f"{prefix}_model_natural_khz": self.modelled[0] / 1e3,
+                f"{prefix}_damping": self.measured[1], f"{prefix}_model_damping": self.modelled[1],
+                f"{prefix}_natural_pct": self.natural_pct, f"{prefix}_damping_pct": self.damping_pct}
 
 
-def frequency_step_error(errors, static_error, loop, step_edge, size, start=2):
-    """The ratio-step figure from the run's errors, over the window from the step's first moved edge.
+def phase_step_error(errors, static_error, loop, step=PHASE_STEP, start=2):
+    """The phase-step comparison from the run's errors at each reference edge, from the third edge on.
 
-    The run starts on the grid, where the loop's lock point is static_error away, so the
-    model answers that start as a phase step as well as the ratio step from step_edge.
+    The run's divider starts on the steady grid with the reference step later, and the loop
+    locks static_error away from the grid, so the step from the lock point is step plus
+    static_error, and the model answers that step. The window error is taken against step.
+    """
+    deviation = np.asarray(errors, float)[start:] - static_error
+    if deviation.size < FIT_POINTS:
+        raise measure.MeasureError(f"the phase-step run holds {deviation.size} edges after its start")
+    answer = transfer.step_response(loop, "phase", np.arange(deviation.size) * PERIOD, step + static_error)
+    window = step_agreement(deviation, answer, step)
+    measured = fit_second_order(deviation, [("phase", 0)])[:2]
+    modelled = fit_second_order(answer, [("phase", 0)])[:2]
+    return StepComparison(window, step, measured, modelled, deviation, answer)
+
+
+def frequency_step_error(errors, static_error, loop, step_edge, size=RATIO_STEP, start=2):
+    """The ratio-step comparison from the run's errors, over the window from the last edge on the old grid.
+
+    The run starts on the grid, static_error from the loop's lock point, so the model answers
+    that start as a phase step from edge start as well as the ratio step from step_edge. The
+    window error is taken against the peak of the model's answer to the ratio step alone.
     """
     errors = np.asarray(errors, float)
-    if not start < step_edge < errors.size:
+    if not start < step_edge <= errors.size - FIT_POINTS:
         raise measure.MeasureError(f"the step at edge {step_edge} lies outside the run's {errors.size} edges")
-    deviation = errors - static_error
-    cycles = np.arange(errors.size)
-    settling = phase_answer(loop, cycles[start:] - start, deviation[start])
-    ramp = transfer.step_response(loop, "frequency", (cycles[step_edge:] - step_edge) * PERIOD, size)
-    modelled = settling[step_edge - start:] + ramp
-    return step_agreement(deviation[step_edge:], modelled, ramp), deviation[step_edge:], modelled
+    deviation = errors[start:] - static_error
+    cycles = np.arange(deviation.size) * PERIOD
+    offset = step_edge - start
+    settling = transfer.step_response(loop, "phase", cycles, static_error)
+    ramp = transfer.step_response(loop, "frequency", cycles[:deviation.size - offset], size)
+    answer = settling.copy()
+    answer[offset:] += ramp
+    peak = float(np.max(np.abs(ramp)))
+    window = step_agreement(deviation[offset:], answer[offset:], peak)
+    terms = [("phase", 0), ("ramp", offset)]
+    measured = fit_second_order(deviation, terms)[:2]
+    modelled = fit_second_order(answer, terms)[:2]
+    return StepComparison(window, peak, measured, modelled, deviation[offset:], answer[offset:])
 
 
-def write_steps(path, phase_errors, ratio_errors, static_error, step_edge, loop):
-    """Both runs' errors at each reference edge, with the model's loop and the step, for the tests' cases."""
-    count = min(len(phase_errors), len(ratio_errors))
+def write_steps(path, phase_errors, ratio_errors, static_error, step_edge, loop, source):
+    """Both runs' errors at each reference edge, with the model's loop and the step, for the tests' cases.
+
+    The shorter run's column ends in nan, so that each run keeps its whole window.
+    """
+    count = max(len(phase_errors), len(ratio_errors))
+    columns = [np.pad(np.asarray(errors, float), (0, count - len(errors)), constant_values=np.nan)
+               for errors in (phase_errors, ratio_errors)]
     values_found = (f"pump_amps={loop.pump_amps:.6g} r1_ohm={loop.r1_ohm:.6g} c1_farad={loop.c1_farad:.6g} "
                     f"c2_farad={loop.c2_farad:.6g} kvco_hz_v={loop.kvco_hz_v:.6g} ratio={loop.ratio:.6g} "
                     f"static_error={static_error:.6g} step_edge={step_edge}")
-    np.savetxt(path, np.column_stack([np.arange(count), phase_errors[:count], ratio_errors[:count]]),
-               fmt=["%d", "%.6e", "%.6e"], delimiter=",",
-               header="Written by desqo/loop.py (write_steps) in the loop bench\n" + values_found +
+    np.savetxt(path, np.column_stack([np.arange(count)] + columns), fmt=["%d", "%.6e", "%.6e"], delimiter=",",
+               header=f"Written by desqo/loop.py (write_steps) in the loop bench, {source}\n" + values_found +
                       "\nreference edge, phase-step run DTC output minus refck (s), ratio-step run (s)")
+
+
+def whole_run(column):
+    """A run's errors up to its last edge; nan may only pad the end."""
+    kept = np.flatnonzero(np.isfinite(column))
+    if kept.size == 0 or kept[-1] != kept.size - 1 or np.any(~np.isnan(column[kept.size:])):
+        raise ValueError("a run's errors hold a gap or a value that is not a number")
+    return column[:kept.size]
 
 
 def read_steps(path):
     """The errors and the model's loop that write_steps left, as (phase, ratio, static error, step edge, loop)."""
     text = Path(path).read_text().splitlines()
-    if len(text) < 4 or not text[1].startswith("# pump_amps="):
-        raise measure.MeasureError(f"{path}: no loop values on the second line")
-    found = dict(item.split("=") for item in text[1][2:].split())
+    found = [line for line in text if line.startswith("# pump_amps=")]
+    if len(found) != 1:
+        raise measure.MeasureError(f"{path}: {len(found)} lines of loop values, not one")
     try:
+        found = dict(item.split("=") for item in found[0][2:].split())
         data = np.loadtxt(path, delimiter=",", ndmin=2)
         loop = transfer.Loop(**{key: float(found[key]) for key in ("pump_amps", "r1_ohm", "c1_farad", "c2_farad",
                                                                   "kvco_hz_v", "ratio")})
-        return data[:, 1], data[:, 2], float(found["static_error"]), int(found["step_edge"]), loop
-    except (KeyError, ValueError) as error:
+        if data.shape[1] != 3 or not np.array_equal(data[:, 0], np.arange(data.shape[0])):
+            raise ValueError("the columns are not edge, phase-step error and ratio-step error")
+        return (whole_run(data[:, 1]), whole_run(data[:, 2]), float(found["static_error"]), int(found["step_edge"]),
+                loop)
+    except (KeyError, ValueError, transfer.TransferError) as error:
         raise measure.MeasureError(f"{path}: {error}") from None
+
+
+def source_line(setting):
+    """The run's corner and the commit it ran, for the header of a recorded case."""
+    try:
+        commit = subprocess.run(["git", "-C", str(ROOT), "describe", "--always", "--dirty"], capture_output=True,
+                                text=True, timeout=30, check=True).stdout.strip()
+    except (OSError, subprocess.SubprocessError):
+        commit = "unknown"
+    return f"corner {setting.corner}, commit {commit}"
 
 
 # ------------------------------------------------------------------------------
@@ -1010,52 +1149,90 @@ def cost_run(setting, preset):
                    "projected_cpu_min": seconds * RUN_TIME / COST_TIME / 60})
 
 
-def bench(setting):
-    preset = presets(setting)
-    print_figures({f"preset_{key}": float(preset[key]) for key in ("band", "vmid", "vtune", "kvco", "common", "gain",
-                                                                    "refbuf_delay", "bands_tried")})
-    print_figures({"preset_cvt_ff": preset["fit"]["fb_cvt"] * 1e15, "preset_c2_rest_ff": preset["c2_rest"] * 1e15,
-                   "preset_r1_kohm": preset["r1"] / 1e3, "preset_c1_pf": preset["c1"] * 1e12})
+def behavioural_note():
+    """Which blocks of the top level the settling runs hold as behavioural views, and which on transistors."""
+    text = re.sub(r"\n\+", " ", TOP.read_text())
+    blocks = [line.split()[-1] for line in text.splitlines() if re.match(r"(?i)x\S+\s", line)]
+    kept = [name for name in dict.fromkeys(blocks) if not name.startswith("sky130_") and name not in FALLBACK_CELLS]
+    return (f"note: the phase-step and ratio-step runs hold the behavioural views of {', '.join(FALLBACK_CELLS)} "
+            f"(analog/behavioural/) and {', '.join(kept)} on transistors; the check run holds every block on "
+            f"transistors")
 
-    # Three long runs side by side: the check run aligns itself on transistors, and the two
-    # settling runs share the fallback's alignment, which comes first so that the bench never
-    # holds more than WORKERS runs.
-    first = first_feedback_edge(setting, preset, fallback=True)
+
+def bench(setting):
+    FAILED.clear()
+    oscillator, dtc, first = Future(), Future(), Future()
+
+    def preset():
+        return oscillator.result() | dtc.result()
+
+    # The settling runs share the fallback's alignment, which needs the oscillator and DTC presets
+    def phase_chain():
+        def aligned():
+            handed(oscillator, oscillator_and_buffer, setting)
+            return first_feedback_edge(setting, preset(), fallback=True)
+
+        start = handed(first, aligned)
+        return settling_run(setting, preset(), start, PHASE_STEP, RUN_TIME, "fallback")
+
+    def ratio_chain():
+        handed(dtc, dtc_preset, setting)
+        start = first.result()
+        step_edge = int(np.ceil((STEP_AT - start) / PERIOD))
+        switch = reference_grid(preset(), start, 0.0, STEP_AT + PERIOD)[step_edge] + preset()["refbuf_delay"] - PERIOD / 2
+        stop = start + (step_edge + STEP_WINDOW / PERIOD + 3.5) * PERIOD
+        return settling_run(setting, preset(), start, 0.0, stop, "ratio", switch), step_edge
+
+    # The check run and the comparison's model runs together take less than a settling run,
+    # so they share the third thread and the bench never holds more than three runs.
+    def check_chain():
+        flop = flop_thresholds(setting)
+        check = check_job(setting, preset())
+        began = clock.monotonic()
+        model = comparison_model(setting)
+        SPANS["comparison"] = (began - STARTED, clock.monotonic() - STARTED)
+        return flop, check, model
+
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        check = pool.submit(check_job, setting, preset)
-        step_edge = int(np.ceil((STEP_AT - first) / PERIOD))
-        switch = reference_grid(preset, first, 0.0, STEP_AT + PERIOD)[step_edge] + preset["refbuf_delay"] - PERIOD / 2
-        ratio_stop = first + (step_edge + STEP_WINDOW / PERIOD + 3.5) * PERIOD
-        phase = pool.submit(settling_run, setting, preset, first, PHASE_STEP, RUN_TIME, "fallback")
-        ratio = pool.submit(settling_run, setting, preset, first, 0.0, ratio_stop, "ratio", switch)
-        phase, ratio, check = phase.result(), ratio.result(), check.result()
+        chains = [pool.submit(guarded, chain) for chain in (phase_chain, ratio_chain, check_chain)]
+        found = preset()
+        print_figures({f"preset_{key}": float(found[key]) for key in ("band", "vmid", "vtune", "kvco", "common",
+                                                                       "gain", "refbuf_delay", "bands_tried")})
+        print_figures({"preset_cvt_ff": found["fit"]["fb_cvt"] * 1e15})
+        phase, (ratio, step_edge), (flop, check, (loop, printed)) = [chain.result() for chain in chains]
+    preset = found
 
     lock = lock_figures(setting, phase)
     static_error = lock["static_error_ps"] * 1e-12
     print_figures(lock)
     print_figures(check_figures(setting, check))
 
-    # Model against transistors
-    loop = model_loop(preset)
-    up, down = pump_current(preset, preset["vtune"])
-    print_figures({"pump_up_ua": up * 1e6, "pump_down_ua": down * 1e6,
-                   "model_bandwidth_mhz": transfer.bandwidth_hz(loop) / 1e6,
-                   "model_peaking_db": transfer.peaking_db(loop)})
+    # Model against transistors, and the fallback's oscillator against the model's
+    fallback = fallback_gain(preset["fit"], preset["vtune"])
+    print_figures(printed | {"model_bandwidth_mhz": transfer.bandwidth_hz(loop) / 1e6,
+                             "model_peaking_db": transfer.peaking_db(loop),
+                             "fallback_kvco_mhz_v": fallback / 1e6,
+                             "fallback_kvco_error_pct": gain_difference(fallback, loop.kvco_hz_v)})
+    if loop.band != preset["band"]:
+        print(f"note: the model locks in band {loop.band} and the presets in band {preset['band']}, so the fallback's "
+              f"Kvco is held against another band's", file=sys.stderr)
     _, phase_errors = edge_errors(setting, phase)
-    phase_pct, _, _ = phase_step_error(phase_errors, static_error, loop)
+    phase_step = phase_step_error(phase_errors, static_error, loop)
     _, ratio_errors = edge_errors(setting, ratio)
     moved = step_start(step_edge, ratio_errors.size)
-    frequency_pct, deviation, modelled = frequency_step_error(ratio_errors, static_error, loop, moved,
-                                                              (STEP_FRAC - FRAC_WORD) / 65536)
-    write_steps(setting.folder / "steps.csv", phase_errors, ratio_errors, static_error, moved, loop)
+    ratio_step = frequency_step_error(ratio_errors, static_error, loop, moved)
+    write_steps(setting.folder / "steps.csv", phase_errors, ratio_errors, static_error, moved, loop,
+                source_line(setting))
     np.savetxt(setting.folder / "ratio_step.csv",
-               np.column_stack([np.arange(deviation.size) * PERIOD, deviation, modelled]), delimiter=",",
-               header="time after the step (s), transistor error from the lock point (s), model (s)")
-    print_figures({"ratio_step_edge": moved, "ratio_step_peak_ps": np.max(np.abs(modelled)) * 1e12,
-                   "phase_step_error_pct": phase_pct, "freq_step_error_pct": frequency_pct})
+               np.column_stack([np.arange(ratio_step.answer.size) * PERIOD, ratio_step.deviation, ratio_step.answer]),
+               delimiter=",", header="time after the step (s), transistor error from the lock point (s), model (s)")
+    print_figures(phase_step.printed("phase_step") | ratio_step.printed("freq_step") |
+                  {"ratio_step_edge": moved, "phase_step_error_pct": phase_step.figure,
+                   "freq_step_error_pct": ratio_step.figure})
+    print(behavioural_note(), file=sys.stderr)
 
     # Flop trim reach around the lock point
-    margin, offset, early, late = flop_margin(preset["flop"], static_error)
+    margin, offset, early, late = flop_margin(flop, static_error)
     print_figures({"flop_offset_ps": offset * 1e12, "flop_reach_early_ps": early * 1e12,
                    "flop_reach_late_ps": late * 1e12, "flop_margin_ps": margin * 1e12})
 
@@ -1072,6 +1249,20 @@ def bench(setting):
     print_figures({"code_margin_ns": min(value for value, _ in margins.values()) * 1e9})
 
 
+def print_costs(started):
+    for name, (begin, end) in sorted(SPANS.items(), key=lambda item: item[1]):
+        print(f"{name} run: {begin / 60:.1f} to {end / 60:.1f} min wall", file=sys.stderr)
+    for name, seconds in sorted(COSTS.items()):
+        print(f"cpu_{name}_s = {seconds:.1f}")
+    # The comparison's runs are the model bench's own and go uncounted in COSTS; every ngspice
+    # process of the bench is a child that has been waited for, so the rest of the children's
+    # CPU time is theirs.
+    total = children_cpu()
+    print(f"cpu_comparison_s = {max(total - sum(COSTS.values()), 0.0):.1f}")
+    print(f"cpu_total_min = {total / 60:.1f}")
+    print(f"wall_min = {(clock.monotonic() - started) / 60:.1f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Closed-loop bench: presets, settling runs, check run, comparison")
     parser.add_argument("--cost", action="store_true", help="time a 100 ns run of the whole loop and stop")
@@ -1080,18 +1271,15 @@ def main(argv=None):
     started = clock.monotonic()
     try:
         if arguments.cost:
-            cost_run(setting, presets(setting, cost_only=True))
+            cost_run(setting, presets(setting))
         else:
             bench(setting)
         return 0
-    except (SpiceError, cosim.CosimError, measure.MeasureError, transfer.TransferError, OSError) as error:
+    except (SpiceError, cosim.CosimError, ValueError, OSError) as error:
         print(f"loop bench failed at {setting.corner}: {error}", file=sys.stderr)
         return 1
     finally:
-        for name, seconds in sorted(COSTS.items()):
-            print(f"cpu_{name}_s = {seconds:.1f}")
-        print(f"cpu_total_min = {sum(COSTS.values()) / 60:.1f}")
-        print(f"wall_min = {(clock.monotonic() - started) / 60:.1f}")
+        print_costs(started)
 
 
 if __name__ == "__main__":

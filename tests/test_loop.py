@@ -201,11 +201,10 @@ def test_flop_margin_refuses_missing_codes():
 # Step agreement
 # ------------------------------------------------------------------------------
 
-# Values of the typical corner's presets
+# Values of the typical corner's presets in an earlier release
 NOMINAL = transfer.Loop(pump_amps=21.3e-6, r1_ohm=118.7e3, c1_farad=8.10e-12, c2_farad=0.30e-12,
                         kvco_hz_v=85.8e6, ratio=15.625)
-HALF_PUMP = transfer.Loop(pump_amps=21.3e-6 / 2, r1_ohm=118.7e3, c1_farad=8.10e-12, c2_farad=0.30e-12,
-                          kvco_hz_v=85.8e6, ratio=15.625)
+HALF_PUMP = replace(NOMINAL, pump_amps=NOMINAL.pump_amps / 2)
 STATIC = -15e-12
 
 
@@ -217,55 +216,197 @@ def phase_run(model, cycles=230):
 
 def ratio_run(model, step_edge=12, cycles=215):
     """The same for a run that starts on the grid and whose edges move from step_edge on by 1/64 of a ratio."""
-    errors = STATIC + loop.phase_answer(model, np.arange(cycles - 2), -STATIC)
+    errors = STATIC + transfer.step_response(model, "phase", np.arange(cycles - 2) * 1e-8, STATIC)
     ramp = transfer.step_response(model, "frequency", np.arange(cycles - step_edge) * 1e-8, 1 / 64)
     errors[step_edge - 2:] += ramp
     return np.concatenate([[0.0, 0.0], errors])
 
 
-def test_step_agreement_of_known_curves():
-    assert loop.step_agreement([1.0, 0.5, 0.2], [1.0, 0.4, 0.2], [1.0, 0.4, 0.2]) == pytest.approx(10)
-    assert loop.step_agreement([1.0, 0.4, 0.2], [1.0, 0.5, 0.2], [2.0, 0.5, 0.2]) == pytest.approx(5)
+def test_step_agreement_of_known_curves_in_either_order():
+    assert loop.step_agreement([1.0, 0.5, 0.2], [1.0, 0.4, 0.2], 1.0) == pytest.approx(10)
+    assert loop.step_agreement([1.0, 0.4, 0.2], [1.0, 0.5, 0.2], 2.0) == pytest.approx(5)
+    # the worst difference first or last
+    assert loop.step_agreement([0.7, 0.4, 0.2], [1.0, 0.5, 0.2], 1.0) == pytest.approx(30)
+    assert loop.step_agreement([1.0, 0.5, 0.5], [1.0, 0.4, 0.2], 1.0) == pytest.approx(30)
 
 
 def test_step_agreement_refuses_garbled_input():
     with pytest.raises(MeasureError):
-        loop.step_agreement([1.0, 0.5], [1.0, 0.4, 0.2], [1.0, 0.4, 0.2])
+        loop.step_agreement([1.0, 0.5], [1.0, 0.4, 0.2], 1.0)
     with pytest.raises(MeasureError):
-        loop.step_agreement([1.0, np.nan], [1.0, 0.4], [1.0, 0.4])
+        loop.step_agreement([1.0, np.nan], [1.0, 0.4], 1.0)
     with pytest.raises(MeasureError):
-        loop.step_agreement([1.0, 0.5], [0.0, 0.0], [0.0, 0.0])
+        loop.step_agreement([1.0, 0.5], [1.0, 0.4], 0.0)
+    with pytest.raises(MeasureError):
+        loop.step_agreement([], [], 1.0)
+
+
+def comparison(window, measured, modelled):
+    return loop.StepComparison(window, 1e-10, measured, modelled, np.zeros(3), np.zeros(3))
+
+
+def test_a_step_figure_is_the_largest_of_its_three_parts():
+    assert comparison(12.0, (5e5, 1.0), (5e5, 1.0)).figure == pytest.approx(12)
+    assert comparison(3.0, (6e5, 1.0), (5e5, 1.0)).figure == pytest.approx(20)
+    assert comparison(3.0, (4e5, 1.0), (5e5, 1.0)).figure == pytest.approx(20)
+    assert comparison(3.0, (5e5, 0.75), (5e5, 1.0)).figure == pytest.approx(25)
+    assert comparison(3.0, (5e5, 1.25), (5e5, 1.0)).figure == pytest.approx(25)
+    step = comparison(3.0, (4.5e5, 0.8), (5e5, 1.0))
+    assert (step.natural_pct, step.damping_pct) == pytest.approx((-10, -20))
 
 
 def test_phase_step_agrees_with_its_own_model():
-    figure, deviation, modelled = loop.phase_step_error(phase_run(NOMINAL), STATIC, NOMINAL)
-    assert figure < 0.1
-    assert deviation[0] == pytest.approx(-85e-12)
+    step = loop.phase_step_error(phase_run(NOMINAL), STATIC, NOMINAL)
+    assert step.figure < 0.1
+    assert step.deviation[0] == pytest.approx(-85e-12)
+    assert step.size_s == 100e-12
 
 
-def test_phase_step_with_half_the_pump_current_fails():
-    assert loop.phase_step_error(phase_run(NOMINAL), STATIC, HALF_PUMP)[0] > 20
-    assert loop.phase_step_error(phase_run(HALF_PUMP), STATIC, NOMINAL)[0] > 20
+def test_phase_step_with_half_the_pump_current_fails_either_way():
+    assert loop.phase_step_error(phase_run(NOMINAL), STATIC, HALF_PUMP).figure > 20
+    assert loop.phase_step_error(phase_run(HALF_PUMP), STATIC, NOMINAL).figure > 20
+
+
+def test_phase_step_is_taken_against_the_step_and_not_a_matched_point():
+    # the same shape at 80% of the size fails, where a figure scaled to the first edge would not
+    errors = np.concatenate([[0.0, 0.0], STATIC + 0.8 * (phase_run(NOMINAL)[2:] - STATIC)])
+    step = loop.phase_step_error(errors, STATIC, NOMINAL)
+    assert step.window_pct == pytest.approx(17, abs=0.1)
+    assert abs(step.natural_pct) < 0.1 and abs(step.damping_pct) < 0.1
 
 
 def test_frequency_step_agrees_with_its_own_model():
-    figure, deviation, modelled = loop.frequency_step_error(ratio_run(NOMINAL), STATIC, NOMINAL, 12, 1 / 64)
-    assert figure < 0.1
-    assert np.max(deviation) == pytest.approx(np.max(modelled))
+    step = loop.frequency_step_error(ratio_run(NOMINAL), STATIC, NOMINAL, 12)
+    assert step.figure < 0.1
+    assert np.max(step.deviation) == pytest.approx(np.max(step.answer))
+    assert step.size_s == pytest.approx(np.max(transfer.step_response(NOMINAL, "frequency",
+                                                                      np.arange(201) * 1e-8, 1 / 64)))
 
 
-def test_frequency_step_with_half_the_pump_current_fails():
-    assert loop.frequency_step_error(ratio_run(NOMINAL), STATIC, HALF_PUMP, 12, 1 / 64)[0] > 20
-    assert loop.frequency_step_error(ratio_run(HALF_PUMP), STATIC, NOMINAL, 12, 1 / 64)[0] > 20
+def test_frequency_step_with_half_the_pump_current_fails_either_way():
+    assert loop.frequency_step_error(ratio_run(NOMINAL), STATIC, HALF_PUMP, 12).figure > 20
+    assert loop.frequency_step_error(ratio_run(HALF_PUMP), STATIC, NOMINAL, 12).figure > 20
 
 
 def test_frequency_step_catches_a_swapped_sign():
-    assert loop.frequency_step_error(ratio_run(NOMINAL), STATIC, NOMINAL, 12, -1 / 64)[0] > 100
+    assert loop.frequency_step_error(ratio_run(NOMINAL), STATIC, NOMINAL, 12, -1 / 64).window_pct > 100
 
 
 def test_frequency_step_refuses_a_step_outside_the_run():
     with pytest.raises(MeasureError):
-        loop.frequency_step_error(ratio_run(NOMINAL), STATIC, NOMINAL, 300, 1 / 64)
+        loop.frequency_step_error(ratio_run(NOMINAL), STATIC, NOMINAL, 300)
+    with pytest.raises(MeasureError):
+        loop.frequency_step_error(ratio_run(NOMINAL), STATIC, NOMINAL, 2)
+
+
+# ------------------------------------------------------------------------------
+# Second-order fit
+# ------------------------------------------------------------------------------
+
+def closed_form(natural, damping, times):
+    """Phase-step and ramp errors of an underdamped second-order loop, from the textbook's formulas."""
+    omega = 2 * np.pi * natural
+    ringing = omega * np.sqrt(1 - damping ** 2)
+    decay = np.exp(-damping * omega * times)
+    phase = decay * (np.cos(ringing * times) - damping / np.sqrt(1 - damping ** 2) * np.sin(ringing * times))
+    return phase, decay * np.sin(ringing * times) / ringing
+
+
+def test_second_order_responses_of_an_underdamped_loop():
+    phase, ramp = loop.second_order(0.4e6, 0.6, 120)
+    expected_phase, expected_ramp = closed_form(0.4e6, 0.6, np.arange(120) * 1e-8)
+    assert phase == pytest.approx(expected_phase, abs=1e-9)
+    assert ramp == pytest.approx(expected_ramp, abs=1e-9 * np.max(expected_ramp))
+
+
+@pytest.mark.parametrize("natural, damping", [(0.4e6, 0.6), (0.45e6, 1.3), (0.9e6, 0.9)])
+def test_fit_second_order_finds_a_known_loop(natural, damping):
+    phase, ramp = loop.second_order(natural, damping, 200)
+    found = loop.fit_second_order(-85e-12 * phase, [("phase", 0)])
+    assert found[:2] == pytest.approx((natural, damping), rel=1e-4)
+    assert found[2] == pytest.approx([-85e-12], rel=1e-4)
+    found = loop.fit_second_order(4e-6 * ramp, [("ramp", 0)])
+    assert found[:2] == pytest.approx((natural, damping), rel=1e-4)
+    assert found[2] == pytest.approx([4e-6], rel=1e-4)
+
+
+def test_fit_second_order_with_a_start_and_a_later_ramp():
+    phase, ramp = loop.second_order(0.45e6, 1.2, 210)
+    values = 3e-12 * phase
+    values[10:] += 6e-6 * ramp[:200]
+    natural, damping, sizes, misfit = loop.fit_second_order(values, [("phase", 0), ("ramp", 10)])
+    assert (natural, damping) == pytest.approx((0.45e6, 1.2), rel=1e-4)
+    assert sizes == pytest.approx([3e-12, 6e-6], rel=1e-3)
+    assert misfit < 1e-6
+
+
+def test_fit_second_order_of_the_model_without_its_second_pole():
+    # w = sqrt(Icp Kvco / (N C1)) and zeta = w R1 C1 / 2, with N the oscillator's cycles per reference
+    # cycle. The sampled loop takes each edge's charge at once, which reads 4% fast at 100 MHz, so
+    # the model is sampled at 1 GHz here.
+    bare = replace(NOMINAL, c2_farad=1e-16, reference_hz=1e9)
+    omega = np.sqrt(bare.pump_amps * bare.kvco_hz_v / (2 * bare.ratio * bare.c1_farad))
+    for model, scale in ((bare, 1), (replace(bare, kvco_hz_v=2 * bare.kvco_hz_v), np.sqrt(2))):
+        answer = transfer.step_response(model, "phase", np.arange(1000) * 1e-9, 1e-10)
+        found = loop.fit_second_order(answer, [("phase", 0)], period=1e-9)
+        assert found[:2] == pytest.approx((scale * omega / (2 * np.pi), scale * omega * bare.r1_ohm * bare.c1_farad / 2),
+                                          rel=0.01)
+
+
+def test_fit_second_order_refuses_garbled_input():
+    phase, _ = loop.second_order(0.4e6, 0.8, 200)
+    with pytest.raises(MeasureError):
+        loop.fit_second_order(phase[:10], [("phase", 0)])
+    with pytest.raises(MeasureError):
+        loop.fit_second_order(np.where(np.arange(200) == 50, np.nan, phase), [("phase", 0)])
+    with pytest.raises(MeasureError):
+        loop.fit_second_order(np.zeros(200), [("phase", 0)])
+    with pytest.raises(MeasureError):
+        loop.fit_second_order(phase, [("step", 0)])
+    with pytest.raises(MeasureError):
+        loop.fit_second_order(phase, [("phase", 195)])
+    with pytest.raises(MeasureError):
+        loop.fit_second_order(phase, [])
+    with pytest.raises(MeasureError):
+        loop.fit_second_order(np.random.default_rng(1).normal(size=200), [("phase", 0)])
+
+
+# ------------------------------------------------------------------------------
+# Fallback oscillator against the model
+# ------------------------------------------------------------------------------
+
+FIT = {"fb_f0": 3.1, "fb_f1": 0.5, "fb_f2": 0.2, "fb_v0": 0.9, "fb_vlo": 0.75, "fb_vhi": 1.05, "fb_cvt": 250e-15}
+
+
+def test_fallback_gain_is_the_slope_of_its_quadratic():
+    assert loop.fallback_gain(FIT, 1.0) == pytest.approx(0.54e9)
+    assert loop.fallback_gain(FIT, 0.8) == pytest.approx(0.46e9)
+    assert loop.fallback_gain(FIT, 1.1) == 0
+    assert loop.fallback_gain(FIT, 0.7) == 0
+
+
+def test_fallback_gain_refuses_a_garbled_fit():
+    with pytest.raises(MeasureError):
+        loop.fallback_gain(FIT | {"fb_f1": np.nan}, 1.0)
+    with pytest.raises(MeasureError):
+        loop.fallback_gain(FIT | {"fb_vlo": 1.1}, 1.0)
+    with pytest.raises(KeyError):
+        loop.fallback_gain({key: value for key, value in FIT.items() if key != "fb_f2"}, 1.0)
+
+
+def test_gain_difference_in_either_direction():
+    assert loop.gain_difference(110e6, 100e6) == pytest.approx(10)
+    assert loop.gain_difference(100e6, 110e6) == pytest.approx(-9.0909, abs=1e-3)
+    with pytest.raises(MeasureError):
+        loop.gain_difference(100e6, 0.0)
+    with pytest.raises(MeasureError):
+        loop.gain_difference(np.nan, 100e6)
+
+
+def test_behavioural_note_names_the_views_and_the_transistor_blocks():
+    note = loop.behavioural_note()
+    assert "views of vco, coil, iqdiv, prescaler (analog/behavioural/) and refbuf, bias, pfd, cp, lpf, dtc, bbpd on" in note
+    assert "sky130" not in note
 
 
 # ------------------------------------------------------------------------------
@@ -273,38 +414,64 @@ def test_frequency_step_refuses_a_step_outside_the_run():
 # ------------------------------------------------------------------------------
 
 # Both settling runs of the loop bench at typical (behavioural oscillator and dividers, every
-# other block on transistors), with the model's loop from that run's own presets
+# other block on transistors), with the model's loop from that run's comparison runs
 STEPS = Path(__file__).parent / "cases" / "steps_typical.csv"
+WRONG_MODELS = {"Kvco x0.7": {"kvco_hz_v": 0.7}, "Kvco x1.4": {"kvco_hz_v": 1.4}, "R1 x0.6": {"r1_ohm": 0.6},
+                "C2 x3": {"c2_farad": 3}}
 
 
-def test_recorded_steps_agree_with_the_model():
-    phase, ratio, static, step_edge, model = loop.read_steps(STEPS)
-    assert loop.phase_step_error(phase, static, model)[0] == pytest.approx(3.03, abs=0.01)
-    assert loop.frequency_step_error(ratio, static, model, step_edge, 1 / 64)[0] == pytest.approx(3.64, abs=0.01)
+def recorded_figures(model=None):
+    phase, ratio, static, step_edge, measured = loop.read_steps(STEPS)
+    model = model or measured
+    return (loop.phase_step_error(phase, static, model).figure,
+            loop.frequency_step_error(ratio, static, model, step_edge).figure)
 
 
-def test_recorded_steps_fail_a_model_with_half_the_pump_current():
-    phase, ratio, static, step_edge, model = loop.read_steps(STEPS)
-    half = replace(model, pump_amps=model.pump_amps / 2)
-    assert loop.phase_step_error(phase, static, half)[0] > 20
-    assert loop.frequency_step_error(ratio, static, half, step_edge, 1 / 64)[0] > 20
+def test_recorded_steps_agree_with_the_model_as_measured():
+    assert max(recorded_figures()) <= 20
+
+
+@pytest.mark.parametrize("name", WRONG_MODELS)
+def test_recorded_steps_fail_a_wrong_model(name):
+    measured = loop.read_steps(STEPS)[4]
+    wrong = replace(measured, **{key: getattr(measured, key) * scale for key, scale in WRONG_MODELS[name].items()})
+    assert max(recorded_figures(wrong)) > 20
 
 
 def test_recorded_ratio_step_fits_best_at_its_own_edge():
     phase, ratio, static, step_edge, model = loop.read_steps(STEPS)
     edges = range(step_edge - 2, step_edge + 3)
-    figures = [loop.frequency_step_error(ratio, static, model, edge, 1 / 64)[0] for edge in edges]
+    figures = [loop.frequency_step_error(ratio, static, model, edge).window_pct for edge in edges]
     assert np.argmin(figures) == 2
 
 
 def test_read_steps_refuses_a_garbled_case(tmp_path):
     lines = STEPS.read_text().splitlines()
-    for garbled in (lines[:1] + lines[2:], [lines[0], lines[1].replace("c1_farad", "c9_farad")] + lines[2:],
-                    lines[:5] + ["12,abc,1e-12"]):
+    values_line = next(index for index, line in enumerate(lines) if line.startswith("# pump_amps="))
+    garbled = [lines[:values_line] + lines[values_line + 1:],
+               [line.replace("c1_farad", "c9_farad") for line in lines],
+               [line.replace("kvco_hz_v=", "kvco_hz_v=-") for line in lines],
+               lines[:8] + ["12,abc,1e-12"],
+               lines[:8] + ["17,1e-12,1e-12"],
+               lines[:8] + ["5,nan,1e-12", "6,1e-12,1e-12"],
+               lines + [lines[values_line]]]
+    for text in garbled:
         path = tmp_path / "steps.csv"
-        path.write_text("\n".join(garbled) + "\n")
+        path.write_text("\n".join(text) + "\n")
         with pytest.raises(MeasureError):
             loop.read_steps(path)
+
+
+def test_write_steps_reads_back(tmp_path):
+    path = tmp_path / "steps.csv"
+    errors = phase_run(NOMINAL)
+    loop.write_steps(path, errors, ratio_run(NOMINAL), STATIC, 12, NOMINAL, "corner typical, commit 0000000")
+    phase, ratio, static, step_edge, model = loop.read_steps(path)
+    assert path.read_text().startswith("# Written by desqo/loop.py (write_steps) in the loop bench, corner typical")
+    assert (phase.size, ratio.size) == (230, 215)
+    assert phase == pytest.approx(errors, rel=1e-6)
+    assert (static, step_edge) == (pytest.approx(STATIC), 12)
+    assert model.kvco_hz_v == pytest.approx(NOMINAL.kvco_hz_v)
 
 
 # ------------------------------------------------------------------------------
