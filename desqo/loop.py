@@ -10,7 +10,7 @@ import sys
 import threading
 import time as clock
 from concurrent.futures import Future, ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -910,9 +910,15 @@ STEP_KINDS = ("phase", "ramp")
 
 
 def comparison_model(setting):
-    """The model's loop at this bench's ratio and pump trim, from the model bench's own block runs."""
+    """The model's loop at this bench's ratio and pump trim, from the model bench's own block runs.
+
+    The model bench's runs share names with the presets' (osc_cap, say), so they run in a
+    folder of their own.
+    """
     from desqo import modelbench
-    return modelbench.comparison_loop(setting, RATIO, PUMP_TRIM)
+    folder = setting.folder / "comparison"
+    folder.mkdir(exist_ok=True)
+    return modelbench.comparison_loop(replace(setting, folder=folder), RATIO, PUMP_TRIM)
 
 
 def fallback_gain(fit, vtune):
@@ -1078,10 +1084,11 @@ def frequency_step_error(errors, static_error, loop, step_edge, size=RATIO_STEP,
     return StepComparison(window, peak, measured, modelled, deviation[offset:], answer[offset:])
 
 
-def write_steps(path, phase_errors, ratio_errors, static_error, step_edge, loop, source):
+def write_steps(path, phase_errors, ratio_errors, static_error, step_edge, loop, source, fallback=None):
     """Both runs' errors at each reference edge, with the model's loop and the step, for the tests' cases.
 
-    The shorter run's column ends in nan, so that each run keeps its whole window.
+    The shorter run's column ends in nan, so that each run keeps its whole window. fallback, the
+    fallback oscillator's fit with its lock vtune, goes on a line of its own.
     """
     count = max(len(phase_errors), len(ratio_errors))
     columns = [np.pad(np.asarray(errors, float), (0, count - len(errors)), constant_values=np.nan)
@@ -1091,6 +1098,7 @@ def write_steps(path, phase_errors, ratio_errors, static_error, step_edge, loop,
                     f"static_error={static_error:.6g} step_edge={step_edge}")
     np.savetxt(path, np.column_stack([np.arange(count)] + columns), fmt=["%d", "%.6e", "%.6e"], delimiter=",",
                header=f"Written by desqo/loop.py (write_steps) in the loop bench, {source}\n" + values_found +
+                      ("\n" + " ".join(f"{key}={value:.6g}" for key, value in fallback.items()) if fallback else "") +
                       "\nreference edge, phase-step run DTC output minus refck (s), ratio-step run (s)")
 
 
@@ -1118,6 +1126,21 @@ def read_steps(path):
         return (whole_run(data[:, 1]), whole_run(data[:, 2]), float(found["static_error"]), int(found["step_edge"]),
                 loop)
     except (KeyError, ValueError, transfer.TransferError) as error:
+        raise measure.MeasureError(f"{path}: {error}") from None
+
+
+FALLBACK_KEYS = ("fb_f0", "fb_f1", "fb_f2", "fb_v0", "fb_vlo", "fb_vhi", "fb_cvt", "vtune")
+
+
+def read_fallback(path):
+    """The fallback oscillator's fit and lock vtune that write_steps left."""
+    found = [line for line in Path(path).read_text().splitlines() if line.startswith("# fb_f0=")]
+    if len(found) != 1:
+        raise measure.MeasureError(f"{path}: {len(found)} lines of the fallback's fit, not one")
+    try:
+        found = dict(item.split("=") for item in found[0][2:].split())
+        return {key: float(found[key]) for key in FALLBACK_KEYS}
+    except (KeyError, ValueError) as error:
         raise measure.MeasureError(f"{path}: {error}") from None
 
 
@@ -1161,6 +1184,7 @@ def behavioural_note():
 
 def bench(setting):
     FAILED.clear()
+    source = source_line(setting)
     oscillator, dtc, first = Future(), Future(), Future()
 
     def preset():
@@ -1221,8 +1245,8 @@ def bench(setting):
     _, ratio_errors = edge_errors(setting, ratio)
     moved = step_start(step_edge, ratio_errors.size)
     ratio_step = frequency_step_error(ratio_errors, static_error, loop, moved)
-    write_steps(setting.folder / "steps.csv", phase_errors, ratio_errors, static_error, moved, loop,
-                source_line(setting))
+    write_steps(setting.folder / "steps.csv", phase_errors, ratio_errors, static_error, moved, loop, source,
+                preset["fit"] | {"vtune": preset["vtune"]})
     np.savetxt(setting.folder / "ratio_step.csv",
                np.column_stack([np.arange(ratio_step.answer.size) * PERIOD, ratio_step.deviation, ratio_step.answer]),
                delimiter=",", header="time after the step (s), transistor error from the lock point (s), model (s)")

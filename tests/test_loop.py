@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import re
+import tomllib
 from dataclasses import replace
 from pathlib import Path
 
@@ -445,6 +446,47 @@ def test_recorded_ratio_step_fits_best_at_its_own_edge():
     assert np.argmin(figures) == 2
 
 
+def gain_bound():
+    rows = tomllib.loads((Path(__file__).parents[1] / "signoff" / "desqo.toml").read_text())["spec"]
+    row = next(row for row in rows if row["name"] == "fallback_oscillator_gain")
+    return row["min"], row["max"]
+
+
+def recorded_gain_difference(model_hz_v=None, scale=1.0):
+    fit = loop.read_fallback(STEPS)
+    fit = fit | {"fb_f1": scale * fit["fb_f1"], "fb_f2": scale * fit["fb_f2"]}
+    return loop.gain_difference(loop.fallback_gain(fit, fit["vtune"]), model_hz_v or loop.read_steps(STEPS)[4].kvco_hz_v)
+
+
+def test_recorded_fallback_gain_lies_within_its_row():
+    low, high = gain_bound()
+    assert low <= recorded_gain_difference() <= high
+
+
+def test_fallback_gain_row_fails_a_fit_an_eighth_off_either_way():
+    low, high = gain_bound()
+    assert recorded_gain_difference(scale=0.875) < low
+    assert recorded_gain_difference(scale=1.125) > high
+
+
+def test_fallback_gain_row_fails_the_five_point_kvco():
+    # The model bench's Kvco before it read a fine grid about the lock point: the segment slopes
+    # of its five-point curve gave 94.82 MHz/V at 0.852 V at typical, in a hand run of
+    # comparison_loop at 4c36ccd on the cells of the recorded run.
+    assert recorded_gain_difference(94.82e6) > gain_bound()[1]
+
+
+def test_read_fallback_refuses_a_garbled_line(tmp_path):
+    lines = STEPS.read_text().splitlines()
+    for text in ([line for line in lines if not line.startswith("# fb_f0=")],
+                 [line.replace("fb_f2=", "fb_f3=") for line in lines],
+                 [line.replace("fb_f1=", "fb_f1=x") for line in lines]):
+        path = tmp_path / "steps.csv"
+        path.write_text("\n".join(text) + "\n")
+        with pytest.raises(MeasureError):
+            loop.read_fallback(path)
+
+
 def test_read_steps_refuses_a_garbled_case(tmp_path):
     lines = STEPS.read_text().splitlines()
     values_line = next(index for index, line in enumerate(lines) if line.startswith("# pump_amps="))
@@ -465,8 +507,10 @@ def test_read_steps_refuses_a_garbled_case(tmp_path):
 def test_write_steps_reads_back(tmp_path):
     path = tmp_path / "steps.csv"
     errors = phase_run(NOMINAL)
-    loop.write_steps(path, errors, ratio_run(NOMINAL), STATIC, 12, NOMINAL, "corner typical, commit 0000000")
+    loop.write_steps(path, errors, ratio_run(NOMINAL), STATIC, 12, NOMINAL, "corner typical, commit 0000000",
+                     FIT | {"vtune": 1.0})
     phase, ratio, static, step_edge, model = loop.read_steps(path)
+    assert loop.read_fallback(path) == pytest.approx(FIT | {"vtune": 1.0})
     assert path.read_text().startswith("# Written by desqo/loop.py (write_steps) in the loop bench, corner typical")
     assert (phase.size, ratio.size) == (230, 215)
     assert phase == pytest.approx(errors, rel=1e-6)
