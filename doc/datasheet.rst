@@ -200,12 +200,11 @@ transient runs carry no device noise.
 --------------
 
 The loop bench (desqo/loop.py, bench loop) measures its own presets at the corner before it
-closes the loop, in three threads. The band nearest 3.125 GHz at vmid is found by bisection
-of the monotonic band curve in one oscillator deck, loaded as in the loop, and tuning points
-and a 50 mV vtune step give the lock vtune, Kvco and the varactors' charge per volt. A DTC
-run gives K, fitted to the residues of 15.625. Further runs give the reference buffer's
-delay, the pump current over vtune, R1, C1 and the rest of the vtune node from an AC fit,
-and the flop's threshold at trim codes 0, 32 and 63.
+closes the loop. The band nearest 3.125 GHz at vmid is found by bisection of the monotonic
+band curve in one oscillator deck, loaded as in the loop, and tuning points and a 50 mV vtune
+step give the lock vtune, Kvco and the varactors' charge per volt. A DTC run gives K, fitted
+to the residues of 15.625. Further runs give the reference buffer's delay and the flop's
+threshold at trim codes 0, 32 and 63.
 
 In every loop deck the accumulator runs in Icarus through d_cosim, and static controls come
 through kit buffers. An alignment run with the reference held low finds the first divider
@@ -235,15 +234,7 @@ Section 7.2 sends every corner to the plan's fallback. Its three runs go side by
   start (check_sign_ok). power_mw is the mean supply power of the IP from its third reference
   edge to its end, outputs loaded with 200 fF each.
 
-A step error is the largest difference over the run's window between the transistor and
-model time errors at each reference edge, as a share of the largest magnitude of the model's
-answer to the step. The transistor error is the DTC output minus refck, taken from the lock
-point (the phase-step run's static error over its last 20 cycles). The model's answer comes
-from model.transfer.step_response on a loop built from the bench's own presets at that
-corner. In the phase-step run the model's step is sized to the deviation that the
-transistors show at the third edge, the first on the steady grid, and the window runs to the
-end of the run. In the ratio-step run the model answers the start as a phase step and adds
-the 1/64 ratio step from the last reference edge on the old grid.
+The two settling runs give the step rows, which section 7.3 defines.
 
 The bench also prints flop_margin_ps, the flop's trim reach left after the static error and
 the flop's offset at mid code (row flop_reach_at_lock), and code_margin_ns, the smallest
@@ -269,6 +260,109 @@ Every corner exceeds 30 minutes, so every corner takes the fallback. In this rel
 `make loop-cost` at typical took 305 CPU seconds for 100 ns (18,960 points), a projected
 117 minutes for 2.3 us, so the decision stands. The cost run is no longer part of the
 sign-off configuration.
+
+7.3 Model against transistors
+-----------------------------
+
+The phase-step and ratio-step rows compare the two settling runs with the phase-domain model.
+Both runs hold the behavioural views of the oscillator, coil, divide-by-2 and prescaler
+(analog/behavioural/), fitted at the corner, with the reference buffer, bias, detector, pump,
+filter, DTC and flop as the corner's transistors, and the bench prints a note that says so.
+The model's loop is made inside the loop bench by desqo.modelbench.comparison_loop, at ratio
+15.625 and pump trim 6, from the model bench's own block runs at the same corner: the band
+sweep, the tuning points about the lock vtune, the oscillator's vtune capacitance, the filter
+with the rest of the vtune node, and the pump. No preset of the loop bench enters it, and the
+two benches share code but no results.
+
+The transistor response is the DTC output minus refck at each reference edge, less the static
+error (the mean over the phase-step run's last 20 cycles). The model's response comes from
+model.transfer.step_response.
+
+- Phase step. The run's divider starts on its steady grid with the reference 100 ps late,
+  and the loop settles to the static error, so the model answers a phase step of 100 ps plus
+  the static error at the third edge. The window runs from the third edge to the end of the
+  run. The window error is the largest difference of the two responses over the window,
+  divided by 100 ps.
+- Ratio step. The run starts on the grid, one static error from its lock point, so the model
+  answers a phase step of the static error at the third edge and the 1/64 ratio step from the
+  last reference edge on the old grid. The window runs from that edge to the end of the 2 us
+  window. The window error is the largest difference over it, divided by the size of the
+  final ramp, which is the largest magnitude of the model's answer to the 1/64 ratio step
+  alone. Nothing in either denominator comes from the transistor run.
+
+Each response is also fitted by least squares, over the same window, with the error of a
+second-order loop whose error transfer is s^2 / (s^2 + 2 zeta wn s + wn^2), after the run's own
+steps (the phase step, and for the ratio-step run the ratio ramp as well). The natural
+frequency and damping are shared by the steps, and each step's size is free. The fit starts
+from the best point of a grid from 50 kHz to 10 MHz and damping 0.2 to 5, and it fails where it
+ends at the grid's edge or leaves an rms misfit above 10% of the peak. The natural frequency
+and damping differences are the transistor's fitted value over the model's, less one. Each
+row's figure (phase_step_error_pct, freq_step_error_pct) is the largest of the window error
+and the magnitudes of the two differences, in percent. The fit is part of the figure because
+a model with three times its C2 passed on the window error alone (failures, note 4.9).
+
+The table gives the figures at typical from the loop bench run of commit 5f02c3e (settling
+runs on the schematic with the behavioural views, model from schematic block runs).
+
+=====================================  ==========  ==========
+Figure                                 Phase step  Ratio step
+=====================================  ==========  ==========
+window error (%)                       3.75        5.10
+step size (ps)                         100         100.3
+natural frequency, transistors (kHz)   549.2       545.9
+natural frequency, model (kHz)         556.8       538.7
+damping, transistors                   1.414       1.524
+damping, model                         1.348       1.561
+row figure (%)                         4.89        5.10
+=====================================  ==========  ==========
+
+Both runs and the model's loop of that run are recorded in tests/cases/steps_typical.csv,
+written by write_steps, and tests/test_loop.py rescores them with one model value changed at
+a time. Every change below moves a figure past 20%.
+
+================  ==============  ==============  ===================================
+Model             Phase step (%)  Ratio step (%)  Model bandwidth and peaking
+================  ==============  ==============  ===================================
+as measured       4.9             5.1             1.93 MHz, 0.79 dB
+Kvco x0.7         23.5            34.5            1.32 MHz, 1.03 dB
+Kvco x1.4         21.9            39.6            2.79 MHz, 0.62 dB
+R1 x0.6           66.2            73.6            1.18 MHz, 1.68 dB
+C2 x3             52.0            22.4            1.94 MHz, 1.35 dB
+================  ==============  ==============  ===================================
+
+The fallback's oscillator is held against the model's (row fallback_oscillator_gain). The
+figure is the slope of the fallback's quadratic at its own lock vtune less the model's Kvco at
+the model's lock vtune, as a share of the model's, and it must lie within 10% either way. In
+the same run the fallback read 107.98 MHz/V at 0.810 V and the model 106.21 MHz/V at 0.835 V,
+so +1.67%. The model's loop held a vtune node of 277.8 fF, 27.8 uA of pump current, R1 of
+94.5 kohm and C1 of 10.16 pF, for a bandwidth of 1.93 MHz and 0.79 dB of peaking.
+
+7.4 Bench run time
+------------------
+
+The bench runs in three threads, so it never holds more than three ngspice runs. The
+settling runs start as soon as the oscillator and DTC presets are in, and the flop preset,
+the check run and the comparison's model runs follow one another in the third thread, which
+ends well before the phase-step run. The table compares two single-bench runs at typical
+(`signoff sim signoff/desqo.toml loop --corner typical`), each while another engineer's
+bench shared the machine (load about 5 on 8 cores).
+
+======================================  ==================  ==================
+Item                                    4c36ccd             5f02c3e
+======================================  ==================  ==================
+settling runs start (min)               4.9                 1.9
+phase-step run (min wall, CPU s)        22.8, 1359          21.4, 1282
+ratio-step run (min wall, CPU s)        20.7, 1234          20.0, 1195
+DTC gain run (CPU s)                    257                 106
+comparison's model runs (min, CPU s)    none                13.5 to 15.6, 127
+bench (min wall)                        27.7                23.4
+bench (CPU min)                         63.6                60.3
+======================================  ==================  ==================
+
+The CPU figure of 5f02c3e is every child process of the bench, which takes in the
+comparison's runs; that of 4c36ccd sums its ngspice runs. The DTC gain run's 5 ps maximum step
+gives the same K word as 2 ps, and every lock, check, flop and code figure of the two runs
+agrees to five digits.
 
 8. Results
 ==========

@@ -204,6 +204,39 @@ schematic unless a note says otherwise.
    slow, and at fast its check and phase-step runs with the ratio-step run alone from the
    same presets.
 
+4.9 Step rows that passed a wrong model
+   The step rows built their model from the loop bench's own presets, to which the fallback's
+   oscillator is also fitted, so Kvco and the vtune capacitance were equal on both sides by
+   construction, and the phase-step model was scaled to the deviation at the first edge
+   (design review, finding C1). The model now comes from the model bench's own block runs,
+   made inside the loop bench (desqo.modelbench.comparison_loop), and each step is judged over
+   its whole window against its size with no matched point. Rescored on the runs recorded at
+   4c36ccd, the whole-window error alone still passed C2 x3 (19.2% phase step, 18.2% ratio
+   step) and read 17.5% for Kvco x0.7 on the phase step. A second-order response is therefore
+   fitted to the transistor and model responses, and each figure is the largest of the window
+   error and the differences of the fitted natural frequency and damping. On those runs C2 x3
+   then reads 46.0% (damping), Kvco x0.7 25.0% and 31.1%, Kvco x1.4 22.3% and 44.6%, R1 x0.6
+   71.8% and 65.7%, and the model as recorded 6.7% and 5.8%.
+
+4.10 Model Kvco from a five-point curve
+   The first loop bench run with the model bench's own loop (hand run of comparison_loop at
+   4c36ccd on the cells of the typical run) gave a model Kvco of 94.8 MHz/V at 0.852 V, against
+   108.0 MHz/V for the fallback's fit at its lock vtune of 0.810 V (+13.9%). The model read
+   Kvco as the interpolated segment slope of five six-cycle points, whose slopes either side
+   of vmid were 85.8 and 112.7 MHz/V. The model bench now reads Kvco on a 30 mV grid about
+   each lock point (branch model, finding C10), which gives 106.2 MHz/V at 0.835 V and +1.7%
+   (loop bench at typical). Row fallback_oscillator_gain now holds this difference to 10%.
+
+4.11 Bench time on its longest path
+   The loop bench took 27.7 minutes wall and 63.6 CPU minutes at typical (4c36ccd), of which
+   4.9 minutes were presets before the settling runs, which then ran 22.8 minutes. A larger
+   maximum step in the settling runs was tried over their first 600 ns: 100 ps and 200 ps took
+   16% and 23% fewer points, since the points gather at the edges, and moved the DTC output
+   edges by up to 9.1 and 4.0 ps against 50 ps, so 50 ps stays. The DTC gain run was bound by
+   its 2 ps maximum step; 5 ps gives K within 0.001% (the same accumulator word) in half the
+   CPU time. The settling runs now start once the oscillator and DTC presets are in, and the
+   flop preset, the check run and the comparison's model runs share the third thread.
+
 5. Oscillator
 =============
 

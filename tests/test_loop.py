@@ -414,8 +414,9 @@ def test_behavioural_note_names_the_views_and_the_transistor_blocks():
 # Step agreement on the recorded typical runs
 # ------------------------------------------------------------------------------
 
-# Both settling runs of the loop bench at typical (behavioural oscillator and dividers, every
-# other block on transistors), with the model's loop from that run's comparison runs
+# Both settling runs of the loop bench at typical at 5f02c3e (behavioural oscillator and
+# dividers, every other block on transistors), with the model's loop from that run's comparison
+# runs and the fallback's fit, as write_steps left them
 STEPS = Path(__file__).parent / "cases" / "steps_typical.csv"
 WRONG_MODELS = {"Kvco x0.7": {"kvco_hz_v": 0.7}, "Kvco x1.4": {"kvco_hz_v": 1.4}, "R1 x0.6": {"r1_ohm": 0.6},
                 "C2 x3": {"c2_farad": 3}}
