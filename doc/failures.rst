@@ -237,6 +237,17 @@ schematic unless a note says otherwise.
    CPU time. The settling runs now start once the oscillator and DTC presets are in, and the
    flop preset, the check run and the comparison's model runs share the third thread.
 
+4.12 Fallback's Kvco 10.1% above the model's at slow
+   In the loop bench at slow (5f02c3e) the fallback's oscillator read 117.7 MHz/V at its lock
+   vtune of 0.726 V and the model 106.9 MHz/V at 0.771 V, so +10.13% against the 10% of row
+   fallback_oscillator_gain (typical +1.67%). The loop bench's three preset points put band 5
+   at 3.1312 GHz at vmid (0.781 V), while the model bench's tuning walk reads 3.1261 GHz there,
+   so the fallback reaches the target 45 mV lower. Its quadratic over the 0.3 V window also
+   bends more at slow (-0.080 GHz/V^2 against -0.011 at typical), and at the model's lock
+   vtune it would read 110.5 MHz/V (+3.4%). The step rows still read 9.2% and 7.6% there. Not
+   yet mended: which of the two oscillator runs is off by 5 MHz is open, and a fallback fitted
+   to denser points about its lock vtune is the next attempt.
+
 5. Oscillator
 =============
 
