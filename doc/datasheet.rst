@@ -337,11 +337,12 @@ the same run the fallback read 107.98 MHz/V at 0.810 V and the model 106.21 MHz/
 so +1.67%. The model's loop held a vtune node of 277.8 fF, 27.8 uA of pump current, R1 of
 94.5 kohm and C1 of 10.16 pF, for a bandwidth of 1.93 MHz and 0.79 dB of peaking.
 
-In the loop bench run of the same commit at slow, the step rows read 9.17% (phase step,
-set by the damping, 1.635 against 1.498) and 7.56% (ratio step, window error), and the fallback's
-Kvco read +10.13% (117.7 MHz/V at 0.726 V against 106.9 MHz/V at 0.771 V), past its row
-(failures, note 4.12, and signoff/pending). That run took 27.0 minutes wall and 68.3 CPU
-minutes with the machine otherwise quiet.
+In the loop bench run at slow (commit d701b77, whose loop code is that of 5f02c3e), the step
+rows read 9.17% (phase step, set by the damping, 1.635 against 1.498) and 7.56% (ratio step,
+window error), and the fallback's Kvco read +10.13% (117.7 MHz/V at 0.726 V against
+106.9 MHz/V at 0.771 V), past its row (failures, note 4.12, and signoff/pending). That run took
+27.0 minutes wall and 68.3 CPU minutes, with another engineer's bench sharing the machine for
+its first half.
 
 7.4 Bench run time
 ------------------

@@ -238,7 +238,7 @@ schematic unless a note says otherwise.
    flop preset, the check run and the comparison's model runs share the third thread.
 
 4.12 Fallback's Kvco 10.1% above the model's at slow
-   In the loop bench at slow (5f02c3e) the fallback's oscillator read 117.7 MHz/V at its lock
+   In the loop bench at slow (d701b77, loop code of 5f02c3e) the fallback's oscillator read 117.7 MHz/V at its lock
    vtune of 0.726 V and the model 106.9 MHz/V at 0.771 V, so +10.13% against the 10% of row
    fallback_oscillator_gain (typical +1.67%). The loop bench's three preset points put band 5
    at 3.1312 GHz at vmid (0.781 V), while the model bench's tuning walk reads 3.1261 GHz there,
