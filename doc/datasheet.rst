@@ -344,6 +344,12 @@ window error), and the fallback's Kvco read +10.13% (117.7 MHz/V at 0.726 V agai
 27.0 minutes wall and 68.3 CPU minutes, with another engineer's bench sharing the machine for
 its first half.
 
+At fast (commit 6982713, loop code of 5f02c3e) the step rows read 4.17% and 6.77%, both set by
+the window error, and the fallback's Kvco read -0.81% (96.19 against 96.97 MHz/V). That run
+took 29.3 minutes wall and 83.0 CPU minutes on an otherwise quiet machine. Its check run on
+transistors costs 899 CPU seconds there, so the third thread ended at 26.5 minutes, 2.7 minutes
+before the phase-step run.
+
 7.4 Bench run time
 ------------------
 
