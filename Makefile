@@ -158,8 +158,10 @@ lint:
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
+# The tests run on every core, each taking the next test as it ends; the longest,
+# the co-simulation cases, set the time
 pytest: env
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n auto --dist worksteal tests
 
 signoff: env rtl
 	@for config in $(CONFIGS); do \

@@ -364,12 +364,14 @@ the same run the fallback read 107.98 MHz/V at 0.810 V and the model 106.21 MHz/
 so +1.67%. The model's loop held a vtune node of 277.8 fF, 27.8 uA of pump current, R1 of
 94.5 kohm and C1 of 10.16 pF, for a bandwidth of 1.93 MHz and 0.79 dB of peaking.
 
-In the loop bench run at slow (commit d701b77, whose loop code is that of 5f02c3e), the step
-rows read 9.17% (phase step, set by the damping, 1.635 against 1.498) and 7.56% (ratio step,
-window error), and the fallback's Kvco read +10.13% (117.7 MHz/V at 0.726 V against
-106.9 MHz/V at 0.771 V), past its row (failures, note 4.12, and signoff/pending). That run took
-27.0 minutes wall and 68.3 CPU minutes, with another engineer's bench sharing the machine for
-its first half.
+In the loop bench run at slow (commit 513171d, with the oscillator's 13-unit tail and 56 um
+PMOS pair of failures, note 5.12), the step rows read 5.28% (phase step, set by the natural
+frequency, 532.5 against 505.8 kHz) and 7.50% (ratio step, window error), and the fallback's
+Kvco read +9.16% (123.6 MHz/V at its lock vtune of 0.745 V against 113.2 MHz/V at 0.789 V in
+band 4), within its row with 0.84 points to spare (failures, note 4.12). That run took 27.6
+minutes wall and 71.5 CPU minutes on an otherwise quiet machine; its settling runs took 1457
+and 1383 CPU seconds, the check run 576. An earlier run at slow (commit d701b77, before the
+oscillator change) read +10.13% in band 5, past the row.
 
 At fast (commit 6982713, loop code of 5f02c3e) the step rows read 4.17% and 6.77%, both set by
 the window error, and the fallback's Kvco read -0.81% (96.19 against 96.97 MHz/V). That run

@@ -244,9 +244,20 @@ schematic unless a note says otherwise.
    at 3.1312 GHz at vmid (0.781 V), while the model bench's tuning walk reads 3.1261 GHz there,
    so the fallback reaches the target 45 mV lower. Its quadratic over the 0.3 V window also
    bends more at slow (-0.080 GHz/V^2 against -0.011 at typical), and at the model's lock
-   vtune it would read 110.5 MHz/V (+3.4%). The step rows still read 9.2% and 7.6% there. Not
-   yet mended: which of the two oscillator runs is off by 5 MHz is open, and a fallback fitted
-   to denser points about its lock vtune is the next attempt.
+   vtune it would read 110.5 MHz/V (+3.4%). The step rows still read 9.2% and 7.6% there.
+   Cause of the 5 MHz: a hand run of 80 ns of band 5 at vmid at slow (its deck is not kept)
+   read 3.1324 GHz once the tank had settled, about 20 cycles in. The model bench's window,
+   rises 4 to 10 (1.1 to 3.0 ns), read about 5 MHz low, since the tank's amplitude and common
+   mode are still moving there; the start of the compensation well moved the figure by 0.4 MHz
+   only, so the cause of note 9.12 is incomplete. The loop bench's preset window, rises 12 to
+   32, read within 0.3 MHz of the settled figure. So the model bench's walk is the run that is
+   off.
+   With the oscillator change of note 5.12 the loop locks in band 4 at slow, and the loop
+   bench at 513171d read 123.6 MHz/V at 0.745 V against the model's 113.2 MHz/V at 0.789 V,
+   +9.16%, within the row; the model still reads the band about 5 MHz low (the lock vtunes
+   lie 43 mV apart). Not mended here: a walk whose windows start once the tank has settled
+   lengthens every tuning point, and the model bench's run time is what finding C8 asks to
+   shorten. The row holds the difference, and its margin at slow is 0.84 points.
 
 5. Oscillator
 =============
