@@ -97,7 +97,7 @@ refbuf      kit inv_4 and inv_16 from the 50 ohm reference                    27
 pfd         two kit dfrtp_1 flops, and2_1 and nor2_1 reset held by hold        368 ps overlap (model bench)
 cp          repeated 2/2 units with wide-swing cascodes, dump-node follower   1.34% worst mismatch (cp)
 lpf         R1 94.1 kohm xhigh_po, C1 10.15 pF MIM, hold switches to vmid      zero 167 kHz, pole 5.4 MHz (computed)
-vco         NMOS and PMOS lvt pairs, 1.35 mA tail, pfet varactors, 5-bit MIM  2.808 to 3.376 GHz (vco)
+vco         NMOS and PMOS lvt pairs, 1.26 mA tail, pfet varactors, 5-bit MIM  2.808 to 3.376 GHz (vco)
 coil        3 nH pi model, Q 11 at 3.125 GHz                                  Q 10.99, 3.07 nH (test_coil)
 iqdiv       two CML latches, AC-coupled clocks, per-phase converters          0.012 ps spacing (iqdiv)
 prescaler   TSPC 4/3 core, asynchronous divide by 4, retiming flop            16 and 15 exact (prescaler)
