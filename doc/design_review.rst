@@ -256,3 +256,118 @@ gives each finding with the test or run that now covers it.
      - make builds its own environment from requirements.txt and installs missing Debian
        tools before it uses them, and .ci/run calls make test.
      - .ci/run on a clean clone with an empty HOME.
+
+4. Review of the calibrated loop
+================================
+
+The loop with its control logic, its phase-domain model, the reference-spur bench and the
+ratio-step run was read again against its netlists, the model and its bench, the logic, the
+loop bench's step comparison, the crossing records and one sign-off run's logs. The table
+gives each finding that this release mends with the test or run that now covers it; C2, C3,
+C4 and C7 belong to the calibration work that follows, and stand in signoff/pending until
+then (rows review_lms_near_integer, review_lock_timers, review_ratio_change_restart and
+review_lms_lead_table).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The step comparison's model came from the loop bench's own presets, so Kvco and the
+       vtune capacitance were equal on both sides by construction, and the phase-step model
+       was scaled to the measured deviation at the first edge. Rescored on recorded runs,
+       models with Kvco x0.7 and x1.4, R1 x0.6 and C2 x3 read 17 to 19% and passed the 20%
+       rows.
+     - high
+     - The comparison's model is built by desqo.modelbench.comparison_loop, which runs the
+       model bench's own block measurements at the loop bench's corner (band sweep, the lock
+       band's tuning grid, filter, pump and oscillator capacitance). A step figure is the
+       largest of the whole-window error against the step's size (100 ps; for the ratio
+       step, the model's final ramp) and the differences of the natural frequency and
+       damping fitted to both responses, with no rescaling. The fallback's fitted Kvco is
+       held against the model's at the lock vtune (row fallback_oscillator_gain, 10%
+       either way).
+     - Rows phase_step_agreement, frequency_step_agreement and fallback_oscillator_gain at
+       three corners (loop bench). tests/test_loop.py rescores the typical runs recorded in
+       tests/cases/steps_typical.csv: as measured 4.9% and 5.1%; Kvco x0.7 23.5% and 34.5%,
+       x1.4 21.9% and 39.6%, R1 x0.6 66.2% and 73.6%, C2 x3 52.0% and 22.4% (phase and
+       ratio step). The fallback's Kvco read +10.13% at slow before the oscillator change
+       of C5 and +9.16% after it (failures, note 4.12).
+   * - C5
+     - make crossings recorded band_reach_above at 16.9 MHz at slow_rc_low, below the 17 MHz
+       that a tied race needs (finding L1), and filter_second_pole at 338 and 315 MHz/V per
+       pF at crossings; none was listed.
+     - medium
+     - The oscillator's tail went from 14 to 13 units (1.26 mA at typical) and its PMOS pair
+       from 48 to 56 um, which lifts the tank common mode about 50 mV and moves the
+       varactors' inversion above the tuning range (failures, note 5.12). Each crossing miss
+       that remains is a row of signoff/pending.
+     - make crossings of e1aafab (sweeps/crossings.txt, schematic, 35 CPU minutes):
+       band_reach_above reads 23.4 MHz at slow_rc_low and is met at every crossing. The one
+       miss, filter_second_pole at fast_rc_high (305 MHz/V per pF against 350), is listed as
+       crossing_vco_fast_rc_high_filter_second_pole, beside the row's own miss at fast.
+   * - C6
+     - The prescaler bench drove a 50% clock, while the divider's ckpre is high for 57 to
+       71% over the crossings and 75% in the slow, cold margin pass.
+     - medium
+     - The iqdiv bench prints ckpre's largest duty over its three drives (row
+       divider_ckpre_duty, at most 77%), and the prescaler bench has a pass at 1.75 GHz
+       with ck high for 80%, which leaves 3 points for mismatch (failures, note 6.11). That
+       pass drives ck from its own source rather than from the divider.
+     - Rows prescaler_sixteen_at_duty, prescaler_fifteen_at_duty and divider_ckpre_duty at
+       three corners; the crossings of e1aafab meet them at slow_cold and fast_hot. The
+       fault ckpre_pulldown_narrow (ckpre's pull-down at 1 um) reads 86.0% and is caught
+       by divider_ckpre_duty.
+   * - C8
+     - One .ci/run on a loaded machine took 126 minutes and failed at the model and loop
+       benches' time-outs; the faults group took 47 minutes, since the fault on
+       loop_bandwidth reruns the whole model bench at every corner.
+     - medium
+     - The model bench runs every ngspice job through four slots started by priority, the
+       oscillator chain first and the runs that need no oscillator figure at once (failures,
+       note 9.14). The loop bench's settling runs start once the oscillator and DTC presets
+       are in, and its DTC gain run takes a 5 ps step (note 4.11). The tests run on every
+       core. Not done: the settling runs keep their 50 ps step, since 100 and 200 ps moved
+       the DTC's edges by 9.1 and 4.0 ps (note 4.11), and the model-row fault still reruns
+       the model bench at three corners: with the pump slip, jitter at slow, the one model
+       row held at a single corner, read 1.09 ps against 2 (make bench at slow on a patched
+       copy of 994f142), so no shorter path moves a model row.
+     - The whole .ci/run's wall and CPU minutes in the datasheet, section 8.
+   * - C9
+     - The divider draws most of the power, and the layout will raise its load.
+     - note
+     - No redesign here. The datasheet gives power by block at three corners from the block
+       benches and the check run, so that the layout can give the extracted divider's power
+       beside the schematic's.
+     - Datasheet, section 8 (power by block, from the sign-off run's bench logs).
+   * - C10
+     - Kvco was interpolated between segment middles of a five-point curve, and segment
+       slopes differed from the model's by up to 37% where the curve bends; the model's
+       vtune capacitance was the oscillator's alone.
+     - medium
+     - The model bench walks every band that a lock point uses on a 30 mV grid from vmid, to
+       two points past its lowest and highest lock point, each point started at the band's
+       own tank common mode, and Kvco is the slope of the cubic through the four grid points
+       about the lock vtune (failures, note 9.12). The vtune node holds the pump, R1 and
+       hold-switch junctions and the wire (24.8 to 26.3 fF). The bench prints the lowest and
+       highest Kvco with their ratio and band, and the worst bandwidth and peaking points.
+     - Rows loop_bandwidth and loop_peaking at three corners (model bench). tests/
+       test_model_params.py: a known cubic's slope, a bend on the 30 mV grid within 2%,
+       twice the tuning twice the gain, a short grid's lock point, and garbled grids fail.
+       The fault cp_reference_row_doubled moves loop_bandwidth to 0.83 MHz at slow.
+   * - C11
+     - The jitter estimate left out the divide-by-2 and the output buffers, which follow the
+       feedback tap and are not shaped by the loop.
+     - note
+     - Their edge jitter is estimated from .noise at the bias points of the latch, converter,
+       square-up, predriver and driver stages, and added to the sum and the phase-noise plot
+       as its own unshaped source (86 fs an edge at slow, 47 fs at fast).
+     - Row jitter and the stretch row at slow (model bench): 0.97 ps, 0.53 ps left to the
+       1.5 ps stretch in the make bench run of fb95f23. tests/test_model_noise.py: the
+       source is white at the output edges and not shaped, and a missing or garbled figure
+       fails.
