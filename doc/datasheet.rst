@@ -85,8 +85,8 @@ L6).
 
 Each block is one hand-written subcircuit in analog/. The table gives its structure and its
 main figure at the typical corner, from the block's own bench in single-corner runs of
-this release
-(schematic with estimated wire loads). The filter's zero and pole are computed from R1, C1
+this release, the oscillator's and the pump's from the sign-off run of section 8 (schematic
+with estimated wire loads). The filter's zero and pole are computed from R1, C1
 and the vtune-node capacitance that the vco bench measures, and the coil's figures come from
 the .ac run in tests/test_coil.py.
 
@@ -95,9 +95,9 @@ Block       Structure                                                         Ty
 ==========  ================================================================  ===================================
 refbuf      kit inv_4 and inv_16 from the 50 ohm reference                    27 ps rise, 79 ps delay (pfd)
 pfd         two kit dfrtp_1 flops, and2_1 and nor2_1 reset held by hold        368 ps overlap (model bench)
-cp          repeated 2/2 units with wide-swing cascodes, dump-node follower   1.34% worst mismatch (cp)
+cp          repeated 2/2 units with wide-swing cascodes, dump-node follower   1.47% worst mismatch (cp)
 lpf         R1 94.1 kohm xhigh_po, C1 10.15 pF MIM, hold switches to vmid      zero 167 kHz, pole 5.4 MHz (computed)
-vco         NMOS and PMOS lvt pairs, 1.26 mA tail, pfet varactors, 5-bit MIM  2.808 to 3.376 GHz (vco)
+vco         NMOS and PMOS lvt pairs, 1.26 mA tail, pfet varactors, 5-bit MIM  2.794 to 3.357 GHz (vco)
 coil        3 nH pi model, Q 11 at 3.125 GHz                                  Q 10.99, 3.07 nH (test_coil)
 iqdiv       two CML latches, AC-coupled clocks, per-phase converters          0.012 ps spacing (iqdiv)
 prescaler   TSPC 4/3 core, asynchronous divide by 4, retiming flop            16 and 15 exact (prescaler)
@@ -410,8 +410,8 @@ agrees to five digits.
 ==========
 
 The table below gives every row of the sign-off configuration from one run of .ci/run on a
-clean clone of commit 5ecde67 (`signoff run signoff/desqo.toml`, every bench at typical,
-slow and fast). Block rows are ngspice runs of the schematic with estimated wire loads and
+clean clone of commit 4db1f24 (`signoff run signoff/desqo.toml`, every bench at typical,
+slow and fast), set from that run's spec/table.md. Block rows are ngspice runs of the schematic with estimated wire loads and
 junction areas. The loop rows come from the fallback's runs (section 7), the bandwidth,
 peaking, jitter, spur, lock and LMS rows from the model fed by that corner's own block runs
 (jitter is an estimate), and the logic rows from RTL simulation. Nothing is from an
@@ -429,19 +429,19 @@ runs over the corners.
      - Range and status
    * - lowest band at its lowest tuning voltage
      - at most 3.05
-     - 2.9397 GHz
+     - 2.9254 GHz
      - fast
-     - 2.6792 to 2.9397, met on the schematic
+     - 2.6639 to 2.9254, met on the schematic
    * - highest band at its highest tuning voltage
      - at least 3.2
-     - 3.2651 GHz
+     - 3.2485 GHz
      - slow
-     - 3.2651 to 3.47, met on the schematic
+     - 3.2485 to 3.4464, met on the schematic
    * - smallest overlap of adjacent bands, as a share of the band step
      - at least 30
-     - 160.27 %
+     - 188.63 %
      - slow
-     - 160.27 to 319.21, met on the schematic
+     - 188.63 to 329.17, met on the schematic
    * - delay from code 0 to full scale
      - at least 720
      - 859.76 ps
@@ -449,9 +449,9 @@ runs over the corners.
      - 859.76 to 1348.5, met on the schematic
    * - at the 1.5625 GHz output, from the locked detector and pump with the oscillator's gain
      - at most -40
-     - -91.81 dBc
+     - -91.07 dBc
      - slow
-     - -106.25 to -91.81, met on the schematic
+     - -106.23 to -91.07, met on the schematic
    * - largest departure of adjacent output phases from a quarter period, untrimmed
      - at most 6
      - none
@@ -459,64 +459,64 @@ runs over the corners.
      - not measured
    * - closed-loop -3 dB bandwidth, worst band
      - at least 1, at most 3
-     - 1.1992 MHz
+     - 1.6795 MHz
      - slow
-     - 1.1992 to 2.5394, met on the schematic
+     - 1.6795 to 2.085, met on the schematic
    * - closed-loop peaking, worst band
      - at most 1.5
-     - 1.3872 dB
+     - 1.0524 dB
      - fast
-     - 0.8689 to 1.3872, met on the schematic
+     - 0.6971 to 1.0524, met on the schematic
    * - estimate, 10 kHz to 50 MHz, reference excluded, after LMS
      - at most 2
-     - 1 ps rms
+     - 0.9982 ps rms
      - slow
-     - 1 to 1, met on the schematic
+     - 0.9982 to 0.9982, met on the schematic
    * - jitter, stretch (printed, gates nothing)
      - at most 1.5
-     - 1 ps rms
+     - 0.9982 ps rms
      - slow
-     - 1 to 1, met on the schematic (stretch)
+     - 0.9982 to 0.9982, met on the schematic (stretch)
    * - worst over ratios 15.25 to 15.97 after LMS, with this corner's DTC INL
      - at most -40
-     - -53.102 dBc
+     - -53.21 dBc
      - slow
-     - -57.275 to -53.102, met on the schematic
+     - -57.083 to -53.21, met on the schematic
    * - reset to lock asserted and held, from a mid-scale band code
      - at most 40
-     - 33.034 us
-     - typical
-     - 33.034 to 33.034, met on the schematic
+     - 33.044 us
+     - fast
+     - 33.034 to 33.044, met on the schematic
    * - reset to DTC gain settled
      - at most 200
-     - 125.2 us
-     - typical
-     - 125.2 to 125.2, met on the schematic
+     - 125.21 us
+     - fast
+     - 125.2 to 125.21, met on the schematic
    * - peak-to-peak reference-to-divider time error over the last 20 reference cycles
      - at most 40
-     - 3.2508 ps
+     - 2.5648 ps
      - typical
-     - 3.2508 to 3.2508, met on the schematic
+     - 2.5648 to 2.5648, met on the schematic
    * - peak-to-peak reference-to-divider time error over the last 20 reference cycles
      - at most 40
-     - 3.2508 ps
-     - typical
-     - 2.6331 to 3.2508, met on the schematic
+     - 3.0872 ps
+     - slow
+     - 2.5648 to 3.0872, met on the schematic
    * - whole IP locked, outputs loaded with 200 fF each
      - at most 50
-     - 36.676 mW
+     - 36.514 mW
      - typical
-     - 36.676 to 36.676, met on the schematic
+     - 36.514 to 36.514, met on the schematic
    * - model against transistors, response to a phase step
      - at most 20
-     - 4.7827 %
-     - slow
-     - 4.0846 to 4.7827, met on the schematic
+     - 9.2767 %
+     - typical
+     - 4.6941 to 9.2767, met on the schematic
    * - model against transistors, response to a frequency step
      - at most 20
-     - 8.8354 %
+     - 7.5034 %
      - slow
-     - 3.873 to 8.8354, met on the schematic
+     - 4.6676 to 7.5034, met on the schematic
    * - self-checking bench closed around the model
      - at most 0
      - 0
@@ -544,54 +544,54 @@ runs over the corners.
      - not measured
    * - tuning reach below vmid in the band nearest 3.125 GHz
      - at least 22
-     - 27.84 MHz
+     - 29.113 MHz
      - slow
-     - 27.84 to 32.092, met on the schematic
+     - 29.113 to 31.739, met on the schematic
    * - tuning reach above vmid in the band nearest 3.125 GHz
      - at least 22
-     - 27.012 MHz
+     - 33.083 MHz
      - slow
-     - 27.012 to 35.523, met on the schematic
+     - 33.083 to 39.105, met on the schematic
    * - Kvco over the vtune-node capacitance, for a second pole five times the crossover
      - at least 350
-     - 306.04 MHz/V/pF
+     - 302.34 MHz/V/pF
      - fast
-     - 306.04 to 421.53, missed on the schematic
+     - 302.34 to 442.28, missed on the schematic
    * - reach left at 125 C for a band chosen at -40 C with a 9 MHz error, 1.71 V
      - at least 0
-     - 14.727 MHz
+     - 11.605 MHz
      - typical
-     - 14.727 to 14.727, met on the schematic
+     - 11.605 to 11.605, met on the schematic
    * - as above, 1.80 V
      - at least 0
-     - 18.329 MHz
+     - 14.773 MHz
      - typical
-     - 18.329 to 18.329, met on the schematic
+     - 14.773 to 14.773, met on the schematic
    * - as above, 1.89 V
      - at least 0
-     - 20.424 MHz
+     - 16.396 MHz
      - typical
-     - 20.424 to 20.424, met on the schematic
+     - 16.396 to 16.396, met on the schematic
    * - reach left at 125 C after a tied race kept a band 17 MHz off, 1.71 V
      - at least 0
-     - 6.7269 MHz
+     - 3.6048 MHz
      - typical
-     - 6.7269 to 6.7269, met on the schematic
+     - 3.6048 to 3.6048, met on the schematic
    * - smallest reach at 125 C on either side of a tied race, band chosen at 125 C or at -40 C, any supply
      - at least 17
-     - 23.727 MHz
+     - 20.605 MHz
      - typical
-     - 23.727 to 23.727, met on the schematic
+     - 20.605 to 20.605, met on the schematic
    * - smallest reach at -40 C on either side of a tied race, band chosen at -40 C or at 125 C, any supply
      - at least 17
-     - 30.089 MHz
+     - 18.574 MHz
      - typical
-     - 30.089 to 30.089, met on the schematic
+     - 18.574 to 18.574, met on the schematic
    * - reach left at -40 C for a band chosen at 125 C with a 9 MHz error, any supply
      - at least 0
-     - 27.027 MHz
+     - 38.461 MHz
      - typical
-     - 27.027 to 27.027, met on the schematic
+     - 38.461 to 38.461, met on the schematic
    * - up against down current over vtune 0.5 to 1.3 V at the operating trim (code 6)
      - at most 5
      - 1.7824 %
@@ -599,9 +599,9 @@ runs over the corners.
      - 1.3536 to 1.7824, met on the schematic
    * - net up-minus-down width per ps of phase error near zero
      - at least 0.9, at most 1.1
-     - 1.081
+     - 1.08
      - fast
-     - 1.042 to 1.081, met on the schematic
+     - 1.042 to 1.08, met on the schematic
    * - threshold shift reachable below the mid code
      - at least 38
      - 44.472 ps
@@ -632,21 +632,36 @@ runs over the corners.
      - 15
      - typical
      - 15 to 15, met on the schematic
+   * - divide ratio with mc set and toggling, ck high for 80% of a 1.75 GHz period
+     - at least 15.99, at most 16.01
+     - 16
+     - fast
+     - 16 to 16, met on the schematic
+   * - divide ratio with mc clear and toggling, ck high for 80% of a 1.75 GHz period
+     - at least 14.99, at most 15.01
+     - 15
+     - fast
+     - 15 to 15, met on the schematic
    * - 3.2 GHz input at 0.35 V a side
      - at least 1.99, at most 2.01
-     - 1.9999
+     - 2
      - typical
-     - 1.9999 to 1.9999, met on the schematic
+     - 2 to 2, met on the schematic
    * - quarter-period spacing error without mismatch, schematic
      - at most 3
-     - 0.2805 ps
+     - 0.021562 ps
      - slow
-     - 0.095281 to 0.2805, met on the schematic
+     - 0.012188 to 0.021562, met on the schematic
+   * - largest high time of ckpre over the three drives, without mismatch, 3 points below the prescaler's duty rows
+     - at most 77
+     - 68.149 %
+     - slow
+     - 61.924 to 68.149, met on the schematic
    * - quarter-period spacing error with the kit's mismatch, schematic, every sample
      - at most 3
-     - 2.9143 ps
+     - 2.6079 ps
      - slow sample 8
-     - 0.45892 to 2.9143, met on the schematic
+     - 0.45083 to 2.6079, met on the schematic
    * - supply at which the pump reference reaches half its final value
      - at most 1.71
      - 1.1886 V
@@ -664,39 +679,40 @@ runs over the corners.
      - 1 to 1, met on the schematic
    * - trim reach of the flop left after its threshold is moved onto the loop's lock point (static error)
      - at least 0
-     - 40.032 ps
-     - fast
-     - 40.032 to 47.91, met on the schematic
+     - 39.797 ps
+     - slow
+     - 39.797 to 47.363, met on the schematic
    * - smallest time from a code, mc or DTC plate change to the next DTC input edge, negative inside a ramp
      - at least 4
-     - 5.5786 ns
+     - 5.5785 ns
      - slow
-     - 5.5786 to 6.2675, met on the schematic
+     - 5.5785 to 6.2851, met on the schematic
+   * - Kvco of the fallback's fitted oscillator at its lock vtune against the model bench's at its own, share of the model's
+     - at least -10, at most 10
+     - 9.162 %
+     - slow
+     - -3.9177 to 9.162, met on the schematic
 
-In the same run the model bench printed, at typical, slow and fast: lowest bandwidth 1.56,
-1.20 and 1.22 MHz, highest 1.91, 2.06 and 2.54 MHz, peaking 0.90, 0.87 and 1.39 dB (pump
-trim 6), and fractional spur -54.9, -53.1 and -57.3 dBc. The loop bench's static error was
-+1.8, +3.6 and +2.2 ps, its phase-step error 4.3, 4.8 and 4.1% and its ratio-step error
-3.9, 8.8 and 7.2%, and the check run's power 36.7, (29.8) and (45.9) mW, judged at typical
-alone. The reworked divider accounts for about 10 mW of the rise from the previous
-release's 26.3 mW at typical (iqdiv bench, 32.9 mW against 22.5 mW). The reference spur
-read -93.6, -91.8 and -106.3 dBc. The logic bench passed all 503 cases (521 CPU seconds).
-The model bench's block runs took 682, 624 and 944 CPU seconds, and the loop bench 80, 72
-and 85 CPU minutes in 45, 41 and 44 minutes of wall time. The spec group of the run, every
-bench at every corner side by side, took 2834 s of wall time, the faults group 1009 s, and
-the whole .ci/run 67 minutes wall and 386 CPU minutes.
-
-After that run the iqdiv and iqmismatch benches were changed to start timing at 12 ns,
-once the divider's clock coupling has settled (failures, note 6.10). In single-corner runs
-of those benches the spacing without mismatch reads 0.012, 0.022 and 0.018 ps at typical,
-slow and fast, and the mismatch row 0.45 to 2.61 ps at slow, where the table gives the
-figures of the run itself.
+In the same run the model bench printed, at typical, slow and fast: bandwidth 1.92 to 2.03,
+1.68 to 2.09 and 1.79 to 1.95 MHz, lowest at 15.26 (band 15), 15.28 (band 8) and 15.36
+(band 21), where peaking is worst, 0.80, 0.70 and 1.05 dB (pump trim 6); Kvco at the lock
+points 103.1 to 113.6, 96.6 to 121.9 and 92.6 to 104.1 MHz/V; the whole vtune node 280.4,
+257.9 and 281.3 fF, of which 25.5, 26.3 and 24.8 fF outside the oscillator; jitter 0.75,
+1.00 and 0.55 ps (an estimate, judged at slow); and fractional spur -55.0, -53.2 and
+-57.1 dBc. At slow the jitter is made up of the pump (0.934 ps), R1 (0.294), the oscillator
+(0.133), the DTC (0.104), its quantisation (0.084), the feedback divider (0.031) and the
+divide-by-2 with the phase buffers (0.022), which leaves 0.50 ps to the 1.5 ps stretch. The
+loop bench's static error was +2.3, +4.3 and +0.3 ps, its phase-step figure 9.28, 5.28 and
+4.69% and its ratio-step figure 5.80, 7.50 and 4.67%, the fallback's Kvco against the model's
++1.67, +9.16 and -3.92%, and the check run's power 36.5, (29.7) and (45.7) mW, judged at
+typical alone. The reference spur read -93.8, -91.1 and -106.2 dBc. The logic bench passed
+all 503 cases (712 CPU seconds).
 
 .. figure:: img/lock_typical.png
 
    Time error of the DTC output against refck and the cycle mean of vtune after the 100 ps
-   phase step, from the loop bench's phase-step run at typical in the same run (behavioural
-   oscillator and dividers, every other block the schematic). The first two reference edges
+   phase step, from the loop bench's phase-step run at typical in the same run of commit
+   4db1f24 (behavioural oscillator and dividers, every other block the schematic). The first two reference edges
    fall on the divider's reset-cycle edges, and the step starts at the third.
 
 .. figure:: img/bands_typical.png
@@ -707,6 +723,51 @@ figures of the run itself.
 
 Both plots are drawn by desqo/plots.py (make plots) from the files that the loop bench
 leaves in its run folder.
+
+8.1 Power by block
+------------------
+
+The table gives each block's supply power from its own bench in the same run, at the bench's
+operating point, beside the check run's whole IP (ten reference cycles on transistors, every
+block, outputs loaded with 200 fF each). All are schematic figures with estimated wire loads.
+The bias block's figure is its supply current times the corner's supply.
+
+==============  ===========================================  ========  ========  ========
+Block           Bench and condition                          Typical   Slow      Fast
+==============  ===========================================  ========  ========  ========
+iqdiv           iqdiv, 3.2 GHz input, 200 fF a phase (mW)    32.905    26.809    41.082
+vco             vco, the band nearest 3.125 GHz (mW)         2.274     1.784     2.938
+bias            bias, supply current times vdd (mW)          0.460     0.362     0.596
+dtc             dtc, one edge each 10 ns (mW)                0.290     0.262     0.326
+prescaler       prescaler, divide by 16, 20 to 40 ns (mW)    0.165     0.156     0.174
+cp              cp, both sides off at trim 6 (mW)            0.137     0.107     0.177
+pfd             pfd, three cycles near lock (mW)             0.079     0.073     0.087
+bbpd            bbpd, its timing runs (mW)                   0.053     0.050     0.058
+refbuf          pfd bench, reference buffer (mW)             0.025     0.023     0.027
+sum of blocks                                                36.39     29.63     45.47
+whole IP        loop bench, check run (mW)                   36.51     29.66     45.72
+==============  ===========================================  ========  ========  ========
+
+The divider takes 90% of the whole at every corner (finding C9 of the design review). Its
+figure is the schematic's with the estimated wire loads; the drawn divider's extracted power
+is to stand beside it.
+
+8.2 Sign-off run time
+---------------------
+
+The run above took 76.2 minutes wall and 524.5 CPU minutes (user and system, every child
+process) on 8 cores on an otherwise quiet machine: 2.0 minutes of set-up, lint, unit benches
+and tests (the tests 78 s on every core, against 204 s on one in the run before), the spec
+group 3771 s and the faults group 678 s. The spec group is bound by the machine's throughput
+(the run averaged 6.9 of the 8 cores) and ends with the loop bench at fast: it waited 5.6
+minutes for a worker, since the block benches of the locked rows come first, its presets
+took 13.7 minutes and its settling runs 43.5 minutes wall, against 3.2 and 24.4 minutes in the
+single-bench run at slow of section 7.3. The three loop benches took 92.9, 86.3 and 102.4 CPU minutes at typical,
+slow and fast, against 71.5 at slow alone, since their decks are memory-bound, and make 54%
+of the run's CPU time. In the faults group the model bench at three corners, for the fault
+on loop_bandwidth, ran 11.3 minutes and the other three faults 5.2 minutes at most. This is
+over the 60 minutes aimed at and the 75 minutes that the run is held to; signoff/pending
+holds it as ci_time (failures, note 4.13).
 
 9. Open items
 =============

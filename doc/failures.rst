@@ -259,6 +259,25 @@ schematic unless a note says otherwise.
    lengthens every tuning point, and the model bench's run time is what finding C8 asks to
    shorten. The row holds the difference, and its margin at slow is 0.84 points.
 
+4.13 Sign-off past its time
+   The .ci/run of 4db1f24 on a clean clone took 76.2 minutes wall and 524.5 CPU minutes on 8
+   cores (the run before, on 513171d, 77 minutes), against the 60 aimed at and the 75 that
+   the run is held to. The spec group (3771 s) is bound by the machine's throughput, 6.9
+   cores on average, and the three loop benches take 282 of the 524 CPU minutes: their decks
+   are memory-bound, so each took 86 to 102 CPU minutes against 71.5 alone, and the settling
+   runs at fast ran 43.5 minutes wall for 31 CPU minutes. The faults group (678 s) waits on
+   the model bench at three corners for the fault on loop_bandwidth. Tried: the tests on
+   every core (204 s to 78 s, kept); a model-row fault on the one model row held at a single
+   corner, jitter at slow, so that the faults group runs the model bench once, with two slips
+   on patched copies of 994f142 and 4db1f24 (make bench at slow): the pump's reference row
+   doubled read 1.09 ps, and every pump unit drawn 0.5/0.5 um in place of 2/2 um (flicker
+   corner 909 kHz) read 1.15 ps, both within the 2 ps, so the fault stays on loop_bandwidth.
+   A larger step in the settling runs was turned down in note 4.11, and KLU gains about 7%
+   and changed the loop's path once (finding L6). Not mended: the loop bench's CPU time,
+   which sets the run, needs a cheaper fallback deck (fewer devices per edge or a phase-domain
+   divider whose edges do not depend on the analog step); listed as ci_time in
+   signoff/pending.
+
 5. Oscillator
 =============
 
