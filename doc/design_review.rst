@@ -293,7 +293,9 @@ review_lms_lead_table).
        held against the model's at the lock vtune (row fallback_oscillator_gain, 10%
        either way).
      - Rows phase_step_agreement, frequency_step_agreement and fallback_oscillator_gain at
-       three corners (loop bench). tests/test_loop.py rescores the typical runs recorded in
+       three corners (loop bench; 9.3, 5.3 and 4.7%, 5.8, 7.5 and 4.7%, and +1.7, +9.2 and
+       -3.9% at typical, slow and fast in the sign-off run of 4db1f24). tests/test_loop.py
+       rescores the typical runs recorded in
        tests/cases/steps_typical.csv: as measured 4.9% and 5.1%; Kvco x0.7 23.5% and 34.5%,
        x1.4 21.9% and 39.6%, R1 x0.6 66.2% and 73.6%, C2 x3 52.0% and 22.4% (phase and
        ratio step). The fallback's Kvco read +10.13% at slow before the oscillator change
@@ -337,14 +339,17 @@ review_lms_lead_table).
        the model bench at three corners: with the pump slip, jitter at slow, the one model
        row held at a single corner, read 1.09 ps against 2 (make bench at slow on a patched
        copy of 994f142), so no shorter path moves a model row.
-     - The whole .ci/run's wall and CPU minutes in the datasheet, section 8.
+     - The whole .ci/run's wall and CPU minutes in the datasheet, section 8.2: 76.2 minutes
+       and 524.5 CPU minutes for 4db1f24, over the 60 aimed at and the 75 held to, listed
+       as ci_time in signoff/pending (failures, note 4.13).
    * - C9
      - The divider draws most of the power, and the layout will raise its load.
      - note
      - No redesign here. The datasheet gives power by block at three corners from the block
        benches and the check run, so that the layout can give the extracted divider's power
        beside the schematic's.
-     - Datasheet, section 8 (power by block, from the sign-off run's bench logs).
+     - Datasheet, section 8.1: power by block at three corners from the sign-off run of
+       4db1f24 (the divider 32.9 of 36.5 mW at typical).
    * - C10
      - Kvco was interpolated between segment middles of a five-point curve, and segment
        slopes differed from the model's by up to 37% where the curve bends; the model's
@@ -367,7 +372,7 @@ review_lms_lead_table).
      - Their edge jitter is estimated from .noise at the bias points of the latch, converter,
        square-up, predriver and driver stages, and added to the sum and the phase-noise plot
        as its own unshaped source (86 fs an edge at slow, 47 fs at fast).
-     - Row jitter and the stretch row at slow (model bench): 0.97 ps, 0.53 ps left to the
-       1.5 ps stretch in the make bench run of fb95f23. tests/test_model_noise.py: the
+     - Row jitter and the stretch row at slow (model bench): 1.00 ps, 0.50 ps left to the
+       1.5 ps stretch, in the sign-off run of 4db1f24. tests/test_model_noise.py: the
        source is white at the output edges and not shaped, and a missing or garbled figure
        fails.

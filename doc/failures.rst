@@ -273,7 +273,8 @@ schematic unless a note says otherwise.
    doubled read 1.09 ps, and every pump unit drawn 0.5/0.5 um in place of 2/2 um (flicker
    corner 909 kHz) read 1.15 ps, both within the 2 ps, so the fault stays on loop_bandwidth.
    A larger step in the settling runs was turned down in note 4.11, and KLU gains about 7%
-   and changed the loop's path once (finding L6). Not mended: the loop bench's CPU time,
+   in the loop's transient by the machine's tool notes and once changed the loop's path
+   (finding L6). Not mended: the loop bench's CPU time,
    which sets the run, needs a cheaper fallback deck (fewer devices per edge or a phase-domain
    divider whose edges do not depend on the analog step); listed as ci_time in
    signoff/pending.

@@ -23,29 +23,32 @@ there to trim the DTC gain by LMS. The datasheet is doc/datasheet.rst.
 ## Results
 
 The table gives the specification's rows from one run of .ci/run on a clean clone of commit
-5ecde67 (`signoff run signoff/desqo.toml` at typical, slow and fast). Block and loop figures
-are ngspice runs of the schematic with estimated wire loads; the loop's settling runs use
-the fitted behavioural oscillator and dividers (datasheet, section 7). Model figures come
-from the phase-domain model fed by that corner's own block runs, and the jitter figure is an
-estimate. Nothing is from an extracted layout. Rows not met, and parts not built, are listed
-in signoff/pending; the datasheet, section 8, gives every row.
+4db1f24 (`signoff run signoff/desqo.toml` at typical, slow and fast; 76.2 minutes wall and
+524.5 CPU minutes on 8 cores). Block and loop figures are ngspice runs of the schematic with
+estimated wire loads; the loop's settling runs use the fitted behavioural oscillator and
+dividers (datasheet, section 7). Model figures come from the phase-domain model fed by that
+corner's own block runs, and the jitter figure is an estimate. A step figure is the larger of
+the whole-window error against the step's size and the differences of the natural frequency
+and damping fitted to the transistor and model responses (datasheet, section 7.3). Nothing is
+from an extracted layout. Rows not met, and parts not built, are listed in signoff/pending;
+the datasheet, section 8, gives every row and the power of each block.
 
 | Row | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
-| oscillator range (GHz) | 3.05 to 3.20 covered | 2.808 to 3.376 | 2.679 to 3.265 | 2.940 to 3.470 | vco bench, schematic |
-| band overlap (% of step), worst | at least 30 | | 160.3 | | vco bench, schematic |
-| loop bandwidth (MHz), lowest to highest | 1.0 to 3.0 | 1.56 to 1.91 | 1.20 to 2.06 | 1.22 to 2.54 | model |
-| loop peaking (dB) | at most 1.5 | 0.90 | 0.87 | 1.39 | model |
+| oscillator range (GHz) | 3.05 to 3.20 covered | 2.794 to 3.357 | 2.664 to 3.249 | 2.925 to 3.446 | vco bench, schematic |
+| band overlap (% of step), worst | at least 30 | | 188.6 | | vco bench, schematic |
+| loop bandwidth (MHz), lowest to highest | 1.0 to 3.0 | 1.92 to 2.03 | 1.68 to 2.09 | 1.79 to 1.95 | model |
+| loop peaking (dB) | at most 1.5 | 0.80 | 0.70 | 1.05 | model |
 | jitter, 10 kHz to 50 MHz (ps rms) | at most 2.0 (stretch 1.5) | | 1.00 (estimate) | | model |
-| fractional spur (dBc), worst ratio | at most -40 | -54.9 | -53.1 | -57.3 | model |
-| reference spur (dBc) | at most -40 | -93.6 | -91.8 | -106.3 | refspur bench, schematic |
+| fractional spur (dBc), worst ratio | at most -40 | -55.0 | -53.2 | -57.1 | model |
+| reference spur (dBc) | at most -40 | -93.8 | -91.1 | -106.2 | refspur bench, schematic |
 | I/Q spacing (ps) | at most 6 | | not measured | | needs the drawn divider |
 | lock time (us) | at most 40 | 33.0 | 33.0 | 33.0 | model with the logic |
 | LMS settling (us) | at most 200 | 125.2 | 125.2 | 125.2 | model with the logic |
-| power (mW) | at most 50 | 36.7 | | | loop check run, transistors |
-| lock error, last 20 cycles (ps pp) | at most 40 | 3.25 | 2.96 | 2.63 | loop settling run |
-| phase step, model against transistors (%) | at most 20 | 4.3 | 4.8 | 4.1 | loop bench |
-| frequency step, model against transistors (%) | at most 20 | 3.9 | 8.8 | 7.2 | loop bench |
+| power (mW) | at most 50 | 36.5 | | | loop check run, transistors |
+| lock error, last 20 cycles (ps pp) | at most 40 | 2.56 | 3.09 | 2.63 | loop settling run |
+| phase step, model against transistors (%) | at most 20 | 9.3 | 5.3 | 4.7 | loop bench |
+| frequency step, model against transistors (%) | at most 20 | 5.8 | 7.5 | 4.7 | loop bench |
 | logic bench failures | 0 | 0 of 503 | | | RTL with the model |
 | unknown outputs after reset | 0 | 0 | | | Icarus |
 
