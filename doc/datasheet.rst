@@ -767,7 +767,9 @@ slow and fast, against 71.5 at slow alone, since their decks are memory-bound, a
 of the run's CPU time. In the faults group the model bench at three corners, for the fault
 on loop_bandwidth, ran 11.3 minutes and the other three faults 5.2 minutes at most. This is
 over the 60 minutes aimed at and the 75 minutes that the run is held to; signoff/pending
-holds it as ci_time (failures, note 4.13).
+holds it as ci_time (failures, note 4.13). The loop bench at fast ran 57.2 minutes against
+its 60-minute time-out and the model bench at fast 25.5 against 40, so their time-outs are
+now 90 and 60 minutes.
 
 9. Open items
 =============

@@ -277,7 +277,9 @@ schematic unless a note says otherwise.
    (finding L6). Not mended: the loop bench's CPU time,
    which sets the run, needs a cheaper fallback deck (fewer devices per edge or a phase-domain
    divider whose edges do not depend on the analog step); listed as ci_time in
-   signoff/pending.
+   signoff/pending. The loop bench at fast ran 57.2 minutes wall against its 60-minute
+   time-out, and the model bench 25.5 against 40, so a machine 40% slower would have failed
+   the run on a time-out: the time-outs are now 90 and 60 minutes.
 
 5. Oscillator
 =============
