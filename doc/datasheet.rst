@@ -769,7 +769,10 @@ on loop_bandwidth, ran 11.3 minutes and the other three faults 5.2 minutes at mo
 over the 60 minutes aimed at and the 75 minutes that the run is held to; signoff/pending
 holds it as ci_time (failures, note 4.13). The loop bench at fast ran 57.2 minutes against
 its 60-minute time-out and the model bench at fast 25.5 against 40, so their time-outs are
-now 90 and 60 minutes.
+now 90 and 60 minutes. A second .ci/run, on a clean clone of 95a269d (these time-outs and
+documents only), printed the same figures for every row and took 75.9 minutes wall and 529.4
+CPU minutes: spec group 3667 s, faults group 759 s, the loop benches 53.4 to 56.2 minutes
+wall and the model benches 17.1 to 24.0.
 
 9. Open items
 =============

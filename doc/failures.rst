@@ -279,7 +279,9 @@ schematic unless a note says otherwise.
    divider whose edges do not depend on the analog step); listed as ci_time in
    signoff/pending. The loop bench at fast ran 57.2 minutes wall against its 60-minute
    time-out, and the model bench 25.5 against 40, so a machine 40% slower would have failed
-   the run on a time-out: the time-outs are now 90 and 60 minutes.
+   the run on a time-out: the time-outs are now 90 and 60 minutes. The .ci/run of 95a269d,
+   with those time-outs, printed the same figures and took 75.9 minutes wall and 529.4 CPU
+   minutes.
 
 5. Oscillator
 =============
