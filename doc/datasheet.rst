@@ -369,7 +369,8 @@ PMOS pair of failures, note 5.12), the step rows read 5.28% (phase step, set by 
 frequency, 532.5 against 505.8 kHz) and 7.50% (ratio step, window error), and the fallback's
 Kvco read +9.16% (123.6 MHz/V at its lock vtune of 0.745 V against 113.2 MHz/V at 0.789 V in
 band 4), within its row with 0.84 points to spare (failures, note 4.12). That run took 27.6
-minutes wall and 71.5 CPU minutes on an otherwise quiet machine; its settling runs took 1457
+minutes wall and 71.5 CPU minutes, with a model bench run at fast sharing the machine for its
+first 6 minutes; its settling runs took 1457
 and 1383 CPU seconds, the check run 576. An earlier run at slow (commit d701b77, before the
 oscillator change) read +10.13% in band 5, past the row.
 
@@ -730,7 +731,9 @@ leaves in its run folder.
 The table gives each block's supply power from its own bench in the same run, at the bench's
 operating point, beside the check run's whole IP (ten reference cycles on transistors, every
 block, outputs loaded with 200 fF each). All are schematic figures with estimated wire loads.
-The bias block's figure is its supply current times the corner's supply.
+The bias block's figure is its supply current times the corner's supply, which holds the
+reference currents that it hands to the oscillator, divider and pump mirrors (their diodes are
+loads in the bias bench, so no block bench counts them again).
 
 ==============  ===========================================  ========  ========  ========
 Block           Bench and condition                          Typical   Slow      Fast

@@ -338,7 +338,8 @@ review_lms_lead_table).
        the DTC's edges by 9.1 and 4.0 ps (note 4.11), and the model-row fault still reruns
        the model bench at three corners: with the pump slip, jitter at slow, the one model
        row held at a single corner, read 1.09 ps against 2 (make bench at slow on a patched
-       copy of 994f142), so no shorter path moves a model row.
+       copy of 994f142), and a second slip (every pump unit at 0.5/0.5 um) 1.15 ps; no other
+       model row is held at a single corner, so the fault stays on loop_bandwidth.
      - The whole .ci/run's wall and CPU minutes in the datasheet, section 8.2: 76.2 minutes
        and 524.5 CPU minutes for 4db1f24, over the 60 aimed at and the 75 held to, listed
        as ci_time in signoff/pending (failures, note 4.13).

@@ -254,8 +254,8 @@ schematic unless a note says otherwise.
    off.
    With the oscillator change of note 5.12 the loop locks in band 4 at slow, and the loop
    bench at 513171d read 123.6 MHz/V at 0.745 V against the model's 113.2 MHz/V at 0.789 V,
-   +9.16%, within the row; the model still reads the band about 5 MHz low (the lock vtunes
-   lie 43 mV apart). Not mended here: a walk whose windows start once the tank has settled
+   +9.16%, within the row. The two lock vtunes lie 43 mV apart, which at 113 MHz/V is about
+   5 MHz, as before; no settled run of band 4 was made to confirm it. Not mended here: a walk whose windows start once the tank has settled
    lengthens every tuning point, and the model bench's run time is what finding C8 asks to
    shorten. The row holds the difference, and its margin at slow is 0.84 points.
 
