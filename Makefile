@@ -161,7 +161,7 @@ lint:
 # The tests run on every core, each taking the next test as it ends; the longest,
 # the co-simulation cases, set the time
 pytest: env
-	$(PYTHON) -m pytest -q -n auto --dist worksteal tests
+	$(PYTHON) -m pytest -q -rxX -n auto --dist worksteal tests
 
 signoff: env rtl
 	@for config in $(CONFIGS); do \

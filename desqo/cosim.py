@@ -128,6 +128,20 @@ FAILURES = re.compile(r"mismatched XSPICE/co-simulator|Icarus shim failed|d_cosi
                       r"impossible delay|queue overflow", re.I)
 
 
+SIM_ARGS = re.compile(r'^\.model\s+\S+\s+d_cosim\b.*?sim_args=\["([^"]+)"\]', re.I | re.M)
+
+
+def check_files(folder, text):
+    """Raise CosimError if a d_cosim model in text names a compiled file that is not in folder.
+
+    ngspice's Icarus shim can hang at time 0 when its file cannot be opened, rather than run on
+    and print the failure, so the files are looked for before ngspice is started.
+    """
+    missing = [name for name in SIM_ARGS.findall(text) if not (Path(folder) / name).is_file()]
+    if missing:
+        raise CosimError(f"co-simulation files missing from {folder}: {', '.join(missing)}")
+
+
 def check_log(text):
     """Raise CosimError if an ngspice log shows that the co-simulation did not run as built."""
     found = [line.strip() for line in text.splitlines() if FAILURES.search(line)]

@@ -148,6 +148,7 @@ def simulate(setting, name, title, body):
     """run(), keeping the CPU seconds and the wall span of each named run for the bench's cost figures."""
     if FAILED.is_set():
         raise SpiceError(f"the {name} run was not started, since another run of the bench failed")
+    cosim.check_files(setting.folder, "\n".join(body))
     began = clock.monotonic()
     result = run(setting, name, title, body)
     with COSTS_LOCK:

@@ -283,6 +283,17 @@ schematic unless a note says otherwise.
    with those time-outs, printed the same figures and took 75.9 minutes wall and 529.4 CPU
    minutes.
 
+4.14 Co-simulation hung with its compiled file missing
+   The CI run of 96c69b1 failed after 688 s: the test that runs the accumulator deck with its
+   compiled file deleted, to see the log check find the failure, ran into its 600 s time-out.
+   ngspice had printed "Unable to open input file" and its first reference value, then sat at
+   time 0. The same deck run 24 times side by side here (stdin from /dev/null) hung twice
+   and ran on as documented 22 times, and the test run 16 times side by side hung once, so
+   the Icarus shim has a race when its file cannot be opened. Mended: the loop bench looks
+   for every compiled file that a deck names before it starts ngspice (cosim.check_files,
+   with its tests), and the test keeps the ngspice run, with a 180 s time-out, and lists a
+   hang as an expected miss of the tool in the test output rather than a pass.
+
 5. Oscillator
 =============
 

@@ -24,7 +24,7 @@ NODES = ["refck_logic"] + cosim.BITS
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
-def simulate(folder, netlist, corner="typical"):
+def simulate(folder, netlist, corner="typical", timeout=600):
     """Run the deck at a corner with netlist as its accumulator. Returns the log and the CPU seconds."""
     process, vdd, temp = CORNERS[corner]
     deck = DECK.read_text()
@@ -36,7 +36,7 @@ def simulate(folder, netlist, corner="typical"):
     (folder / ".spiceinit").write_text(SPICEINIT)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     result = subprocess.run(["ngspice", "-b", DECK.name], cwd=folder, capture_output=True, text=True,
-                            timeout=600)
+                            stdin=subprocess.DEVNULL, timeout=timeout)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = result.stdout + result.stderr
     (folder / "accum_cosim.log").write_text(log)
@@ -151,9 +151,30 @@ def test_missing_vvp_is_reported(tmp_path):
     compiled = list(tmp_path.glob("*.vvp"))
     assert len(compiled) == 1 and f'"{compiled[0].name}"' in netlist
     compiled[0].unlink()
-    log, _ = simulate(tmp_path, netlist)
+    try:
+        log, _ = simulate(tmp_path, netlist, timeout=180)
+    except subprocess.TimeoutExpired:
+        # A listed miss of the tool, not a pass: about one run in ten hung at time 0 here
+        # (failures, note 4.14), which is why the benches call check_files before ngspice.
+        pytest.xfail("tool: ngspice's Icarus shim hung at time 0 when its compiled file was missing")
     with pytest.raises(cosim.CosimError):
         cosim.check_log(log)
+
+
+def test_check_files_finds_a_missing_compiled_file(tmp_path):
+    netlist = cosim.accumulator(tmp_path, FRAC, GAIN)
+    compiled = list(tmp_path.glob("*.vvp"))
+    assert len(compiled) == 1
+    cosim.check_files(tmp_path, netlist)
+    cosim.check_files(tmp_path, "* a deck with no co-simulation\nr1 a 0 1k\n")
+    compiled[0].unlink()
+    with pytest.raises(cosim.CosimError, match=compiled[0].name):
+        cosim.check_files(tmp_path, netlist)
+    # The file is looked for in the run folder, not elsewhere
+    other = tmp_path / "other"
+    other.mkdir()
+    with pytest.raises(cosim.CosimError):
+        cosim.check_files(other, cosim.accumulator(tmp_path / "built", FRAC, GAIN))
 
 
 def test_wrong_port_count_is_reported(tmp_path):

@@ -565,3 +565,22 @@ def test_a_deck_with_the_top_level_loads_its_kit_cells(tmp_path):
     assert alone[2] != lines[2]
     assert "dlxtn" not in Path(alone[2].split('"')[1]).read_text()
     assert ".subckt sky130_fd_sc_hd__dlxtn_1 " in Path(lines[2].split('"')[1]).read_text()
+
+
+def test_a_run_whose_compiled_logic_is_missing_is_refused_before_ngspice(tmp_path, monkeypatch):
+    setting = cells_setting(tmp_path, "* no cells\n")
+    body = ['.model accum_vvp d_cosim simulation="ivlng" sim_args=["accum_1_2_0_0.vvp"] delay=1p']
+    monkeypatch.setattr(loop, "run", lambda *arguments: pytest.fail("ngspice was started"))
+    with pytest.raises(loop.cosim.CosimError, match="accum_1_2_0_0.vvp"):
+        loop.simulate(setting, "closed", "closed loop", body)
+    (tmp_path / "accum_1_2_0_0.vvp").write_text("#! vvp\n")
+
+    class Started(Exception):
+        pass
+
+    def started(*arguments):
+        raise Started
+
+    monkeypatch.setattr(loop, "run", started)
+    with pytest.raises(Started):
+        loop.simulate(setting, "closed", "closed loop", body)
