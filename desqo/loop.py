@@ -314,8 +314,12 @@ def oscillator_preset(setting):
     band, vmid, common, tried = band_search(setting)
     np.savetxt(setting.folder / "bands.csv", tried[np.argsort(tried[:, 0])][:, :2], delimiter=",",
                header=f"band code, frequency at vmid = {vmid:.4f} V (Hz), bands tried by the bisection")
+    # The three points run side by side, since the oscillator presets are one serial chain
     tunes = vmid + np.array([-TUNE_SPAN, 0.0, TUNE_SPAN])
-    _, curve, common = oscillator_run(setting, "osc_tune", [(band, tune) for tune in tunes], common)
+    runs = side_by_side(*[(oscillator_run, setting, f"osc_tune{number}", [(band, float(tune))], common)
+                          for number, tune in enumerate(tunes)])
+    curve = np.array([hertz[0] for _, hertz, _ in runs])
+    common = float(np.mean([mean for _, _, mean in runs]))
     if not np.all(np.diff(curve) > 0):
         raise SpiceError(f"the oscillator's frequency does not rise with vtune in band {band}: {curve}")
     fit = np.polyfit(tunes, curve - TARGET_HZ, 2)
@@ -352,11 +356,15 @@ GAIN_CODES = list(range(0, 1024, 64)) + [1023]
 # The run's points are set by its maximum step. At typical 5 ps gave K within 0.001% of 2 ps,
 # the same word in the accumulator, in half the CPU time; 10 ps moved K by 0.008%.
 GAIN_STEP = 5e-12
+# The codes go in three runs side by side, because one run of all 17 was the longest part of
+# the presets when the machine was loaded. Each run repeats its first code once ahead, and
+# that edge is dropped, so that no kept edge is the first of its run.
+GAIN_RUNS = 3
 
 
-def dtc_gain(setting):
-    """K in codes per ckpre period, fitted to the codes that the accumulator will ask for."""
-    rising = [(index + 0.2) * PERIOD for index in range(len(GAIN_CODES))]
+def gain_deck(setting, codes):
+    """A deck that steps the DTC through codes, one reference period each, with the detector and flop as loads."""
+    rising = [(index + 0.2) * PERIOD for index in range(len(codes))]
     body = preamble(setting, top=False) + supplies() + [
         f"vin in_set 0 pwl({clock_pwl(rising, setting.vdd, 40e-12)})",
         "xdrive in_set 0 0 vlogic vlogic in_mid sky130_fd_sc_hd__inv_2",
@@ -369,21 +377,36 @@ def dtc_gain(setting):
         *[line for index in range(6) for line in driven(f"o{index}", bits(BBPD_TRIM, 6)[index])],
     ]
     for index in range(10):
-        levels = [(code >> index) & 1 for code in GAIN_CODES]
+        levels = [(code >> index) & 1 for code in codes]
         points = [f"0 {levels[0] * setting.vdd:g}"]
-        for number in range(1, len(GAIN_CODES)):
+        for number in range(1, len(codes)):
             at = (number - 0.4) * PERIOD
             points += [f"{at:.6e} {levels[number - 1] * setting.vdd:g}", f"{at + 50e-12:.6e} {levels[number] * setting.vdd:g}"]
         body += [f"vset_c{index} set_c{index} 0 pwl({' '.join(points)})",
                  f"xset_c{index} set_c{index} 0 0 vlogic vlogic c{index} sky130_fd_sc_hd__buf_2"]
-    stop = len(GAIN_CODES) * PERIOD
-    body += [".options method=trap", transient(stop, GAIN_STEP), ".control", "run",
-             "wrdata dtc_gain.txt v(in) v(fb)", "rusage", ".endc"]
-    simulate(setting, "dtc_gain", "DTC gain preset", body)
-    time, wave = measure.read_columns(setting.folder / "dtc_gain.txt", ["in", "fb"])
+    return body + [".options method=trap", transient(len(codes) * PERIOD, GAIN_STEP)]
+
+
+def gain_delays(setting, name, codes):
+    """The DTC's delay at each of codes, in seconds, from one run that steps through them after a lead edge."""
+    body = gain_deck(setting, [codes[0], *codes]) + [".control", "run", f"wrdata {name}.txt v(in) v(fb)", "rusage",
+                                                      ".endc"]
+    simulate(setting, name, "DTC gain preset", body)
+    time, wave = measure.read_columns(setting.folder / f"{name}.txt", ["in", "fb"])
     starts = measure.crossings(time, wave["in"], setting.vdd / 2)
     ends = measure.crossings(time, wave["fb"], setting.vdd / 2)
     delays = measure.pair_edges(starts, ends, PERIOD)
+    if delays.size != len(codes) + 1:
+        raise SpiceError(f"the {name} run gave {delays.size} DTC edges for {len(codes) + 1} codes")
+    return delays[1:]
+
+
+def dtc_gain(setting):
+    """K in codes per ckpre period, fitted to the codes that the accumulator will ask for."""
+    parts = np.array_split(np.array(GAIN_CODES), GAIN_RUNS)
+    runs = side_by_side(*[(gain_delays, setting, f"dtc_gain{index}", [int(code) for code in part])
+                          for index, part in enumerate(parts)])
+    delays = np.concatenate(runs)
     if delays.size != len(GAIN_CODES) or np.any(np.diff(delays) <= 0):
         raise SpiceError(f"DTC delays are not monotonic over codes {GAIN_CODES}: {delays}")
     gain = fit_gain(GAIN_CODES, delays, CKPRE_PERIOD, FRAC_WORD)
@@ -569,17 +592,14 @@ def flop_margin(thresholds, static_error):
 # Presets
 # ------------------------------------------------------------------------------
 
-def oscillator_and_buffer(setting):
-    return oscillator_preset(setting) | {"refbuf_delay": reference_delay(setting)}
-
-
 def dtc_preset(setting):
-    return {"gain": dtc_gain(setting)[0]}
+    (gain, _), delay = side_by_side((dtc_gain, setting), (reference_delay, setting))
+    return {"gain": gain, "refbuf_delay": delay}
 
 
 def presets(setting):
-    """The oscillator, reference buffer and DTC presets, in two threads."""
-    oscillator, dtc = side_by_side((oscillator_and_buffer, setting), (dtc_preset, setting))
+    """The oscillator preset in one thread, and the DTC and reference buffer presets beside it."""
+    oscillator, dtc = side_by_side((oscillator_preset, setting), (dtc_preset, setting))
     return oscillator | dtc
 
 
@@ -1194,7 +1214,7 @@ def bench(setting):
     # The settling runs share the fallback's alignment, which needs the oscillator and DTC presets
     def phase_chain():
         def aligned():
-            handed(oscillator, oscillator_and_buffer, setting)
+            handed(oscillator, oscillator_preset, setting)
             return first_feedback_edge(setting, preset(), fallback=True)
 
         start = handed(first, aligned)

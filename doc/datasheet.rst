@@ -229,9 +229,10 @@ the 1.5 ps stretch. The divide-by-2 and buffers add 86 fs to each phase edge at 
 The loop bench (desqo/loop.py, bench loop) measures its own presets at the corner before it
 closes the loop. The band nearest 3.125 GHz at vmid is found by bisection of the monotonic
 band curve in one oscillator deck, loaded as in the loop, and tuning points and a 50 mV vtune
-step give the lock vtune, Kvco and the varactors' charge per volt. A DTC run gives K, fitted
-to the residues of 15.625. Further runs give the reference buffer's delay and the flop's
-threshold at trim codes 0, 32 and 63.
+step give the lock vtune, Kvco and the varactors' charge per volt. Three DTC runs, each
+stepping through a third of the codes 0, 64, ..., 960 and 1023 after one lead edge that is
+dropped, give K, fitted to the residues of 15.625. Further runs give the reference buffer's
+delay and the flop's threshold at trim codes 0, 32 and 63.
 
 In every loop deck the accumulator runs in Icarus through d_cosim, and static controls come
 through kit buffers. An alignment run with the reference held low finds the first divider
@@ -383,12 +384,14 @@ before the phase-step run.
 7.4 Bench run time
 ------------------
 
-The bench runs in three threads, so it never holds more than three ngspice runs. The
-settling runs start as soon as the oscillator and DTC presets are in, and the flop preset,
-the check run and the comparison's model runs follow one another in the third thread, which
-ends well before the phase-step run. The table compares two single-bench runs at typical
-(`signoff sim signoff/desqo.toml loop --corner typical`), each while another engineer's
-bench shared the machine (load about 5 on 8 cores).
+The bench runs in three threads. The settling runs start as soon as the oscillator and DTC
+presets are in, and the flop preset, the check run and the comparison's model runs follow one
+another in the third thread, which ends well before the phase-step run. Inside the presets
+the oscillator's three tuning points, the DTC gain's three runs and the reference buffer's run
+go side by side, so that for a minute or two the bench holds up to eight ngspice runs; after
+that it holds three. The table compares two single-bench runs at typical
+(`signoff sim signoff/desqo.toml loop --corner typical`), each while another bench shared
+the machine (load about 5 on 8 cores), from before the presets were split.
 
 ======================================  ==================  ==================
 Item                                    4c36ccd             5f02c3e

@@ -281,7 +281,14 @@ schematic unless a note says otherwise.
    time-out, and the model bench 25.5 against 40, so a machine 40% slower would have failed
    the run on a time-out: the time-outs are now 90 and 60 minutes. The .ci/run of 95a269d,
    with those time-outs, printed the same figures and took 75.9 minutes wall and 529.4 CPU
-   minutes.
+   minutes. The loop bench's presets, 13.7 minutes of the critical path at fast, were then
+   split: the DTC gain's 17 codes go in three runs and the reference buffer's run beside
+   them, off the oscillator chain, and the three tuning points run side by side. In hand
+   runs at fast on this machine, each with two or three other runs beside it, the DTC side took 66 s
+   against 136 s for the one gain run (K 760.036 against 760.051, the first code's delay 8 fs
+   apart, since it is no longer the first edge of its run), and the oscillator chain 97 s
+   against 112 s with the same band, vtune, Kvco and fit. The band search, 71 s of those 97,
+   stays one serial bisection.
 
 4.14 Co-simulation hung with its compiled file missing
    The CI run of 96c69b1 failed after 688 s: the test that runs the accumulator deck with its

@@ -584,3 +584,79 @@ def test_a_run_whose_compiled_logic_is_missing_is_refused_before_ngspice(tmp_pat
     monkeypatch.setattr(loop, "run", started)
     with pytest.raises(Started):
         loop.simulate(setting, "closed", "closed loop", body)
+
+
+def fake_gain_run(delay_of, lead_delay=None):
+    """A stand-in for the gain run's ngspice: in rises once a period and fb follows by delay_of(code)."""
+
+    def simulate(setting, name, title, body):
+        # The code of each period, read back from the deck's own bit sources: the first level,
+        # then every fourth word from the level after the first change
+        words = {index: next(line for line in body if line.startswith(f"vset_c{index} ")).split("pwl(")[1].rstrip(")").split()
+                 for index in range(10)}
+        count = (len(words[0]) - 2) // 4 + 1
+        levels = {index: [float(words[index][1])] + [float(value) for value in words[index][5::4]] for index in range(10)}
+        codes = [sum((levels[index][number] > 0) << index for index in range(10)) for number in range(count)]
+        time = np.arange(0, count * loop.PERIOD, 1e-12)
+        start = np.zeros_like(time)
+        end = np.zeros_like(time)
+        for number, code in enumerate(codes):
+            edge = (number + 0.2) * loop.PERIOD
+            delay = lead_delay if number == 0 and lead_delay is not None else delay_of(code)
+            start[(time >= edge) & (time < edge + loop.PERIOD / 2)] = setting.vdd
+            end[(time >= edge + delay) & (time < edge + delay + loop.PERIOD / 2)] = setting.vdd
+        np.savetxt(setting.folder / f"{name}.txt", np.column_stack([time, start, time, end]))
+        return None
+
+    return simulate
+
+
+def test_gain_runs_drop_their_lead_edge_and_keep_the_codes_in_order(tmp_path, monkeypatch):
+    setting = cells_setting(tmp_path, "* no cells\n")
+    monkeypatch.setattr(loop, "preamble", lambda *arguments, **options: [])
+    delay_of = lambda code: 700e-12 + code * 0.8e-12
+    monkeypatch.setattr(loop, "simulate", fake_gain_run(delay_of, lead_delay=650e-12))
+    gain, delays = loop.dtc_gain(setting)
+    assert delays == pytest.approx([delay_of(code) for code in loop.GAIN_CODES], abs=2e-12)
+    assert gain == pytest.approx(loop.CKPRE_PERIOD / 0.8e-12, rel=0.01)
+
+    # A DTC twice as slow halves K, and a DTC whose delay falls with the code is refused
+    monkeypatch.setattr(loop, "simulate", fake_gain_run(lambda code: 700e-12 + code * 1.6e-12))
+    assert loop.dtc_gain(setting)[0] == pytest.approx(gain / 2, rel=0.01)
+    monkeypatch.setattr(loop, "simulate", fake_gain_run(lambda code: 1600e-12 - code * 0.8e-12))
+    with pytest.raises(SpiceError):
+        loop.dtc_gain(setting)
+
+
+def test_gain_run_with_a_missing_edge_fails(tmp_path, monkeypatch):
+    setting = cells_setting(tmp_path, "* no cells\n")
+    monkeypatch.setattr(loop, "preamble", lambda *arguments, **options: [])
+    monkeypatch.setattr(loop, "simulate", fake_gain_run(lambda code: 20e-9 if code == 64 else 700e-12 + code * 0.8e-12))
+    with pytest.raises((SpiceError, MeasureError)):
+        loop.dtc_gain(setting)
+
+
+def test_oscillator_preset_keeps_its_tuning_points_in_order(tmp_path, monkeypatch):
+    setting = cells_setting(tmp_path, "* no cells\n")
+    vmid, slope = 0.9, 100e6
+    # On target 0.1 V below vmid, at 100 MHz/V
+    monkeypatch.setattr(loop, "band_search", lambda setting: (12, vmid, 1.1, np.array([[12, 3.1e9, 1.1, vmid]])))
+    monkeypatch.setattr(loop, "tune_capacitance", lambda *arguments: 250e-15)
+
+    def oscillator_run(setting, name, points, common):
+        (band, vtune), = points
+        return vmid, np.array([loop.TARGET_HZ + slope * (vtune - vmid + 0.1)]), common + 0.01 * vtune
+
+    monkeypatch.setattr(loop, "oscillator_run", oscillator_run)
+    preset = loop.oscillator_preset(setting)
+    assert preset["band"] == 12
+    assert preset["vtune"] == pytest.approx(vmid - 0.1, abs=1e-9)
+    assert preset["kvco"] == pytest.approx(slope, rel=1e-9)
+    assert preset["fit"]["fb_f1"] == pytest.approx(slope / 1e9, rel=1e-9)
+    assert preset["common"] == pytest.approx(1.1 + 0.01 * vmid, rel=1e-9)
+
+    # A curve that falls with vtune is refused
+    monkeypatch.setattr(loop, "oscillator_run", lambda setting, name, points, common:
+                        (vmid, np.array([loop.TARGET_HZ - slope * (points[0][1] - vmid)]), common))
+    with pytest.raises(SpiceError):
+        loop.oscillator_preset(setting)
