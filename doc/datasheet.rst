@@ -780,6 +780,19 @@ documents only), printed the same figures for every row and took 75.9 minutes wa
 CPU minutes: spec group 3667 s, faults group 759 s, the loop benches 53.4 to 56.2 minutes
 wall and the model benches 17.1 to 24.0.
 
+A third .ci/run, on a clean clone of 520baef, with the loop bench's presets split (section
+7.4) and the co-simulation's file check, took 83.9 minutes wall and 572.0 CPU minutes: spec
+group 4080 s, faults group 832 s. Every row printed the worst figure of the table above
+except the ratio step, 7.48 against 7.50% at slow. At fast the loop bench's presets took 7.8
+minutes against 13.7, but its settling runs then ran 50.5 and 53.8 minutes wall for 34 and
+37 CPU minutes (31 before), and its flop run, beside the presets, 23.7 minutes. The three
+loop benches took 105.7, 97.2 and 114.9 CPU minutes and 60.7, 58.0 and 62.5 minutes wall,
+and the model benches 21.0, 21.2 and 28.7 minutes wall. The machine's load sets these
+figures more than the benches' own paths: the same 150 ns of the typical settling deck took
+93.6 s of CPU with one other run on the machine and 211.4 s while the faults group ran, and
+the faults group runs each fault with two cores, so the model bench's three corners for the
+fault on loop_bandwidth go two and then one.
+
 9. Open items
 =============
 

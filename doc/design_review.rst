@@ -333,16 +333,19 @@ review_lms_lead_table).
      - The model bench runs every ngspice job through four slots started by priority, the
        oscillator chain first and the runs that need no oscillator figure at once (failures,
        note 9.14). The loop bench's settling runs start once the oscillator and DTC presets
-       are in, and its DTC gain run takes a 5 ps step (note 4.11). The tests run on every
-       core. Not done: the settling runs keep their 50 ps step, since 100 and 200 ps moved
-       the DTC's edges by 9.1 and 4.0 ps (note 4.11), and the model-row fault still reruns
+       are in, its DTC gain run takes a 5 ps step (note 4.11), and its presets run side by
+       side (note 4.13). The tests run on every core. Not done: the settling runs keep
+       their 50 ps step and the kit models' own evaluation, since 100 and 200 ps moved
+       the DTC's edges by 9.1 and 4.0 ps (note 4.11) and bypass by 4.4 ps over 150 ns (note
+       4.13), and the model-row fault still reruns
        the model bench at three corners: with the pump slip, jitter at slow, the one model
        row held at a single corner, read 1.09 ps against 2 (make bench at slow on a patched
        copy of 994f142), and a second slip (every pump unit at 0.5/0.5 um) 1.15 ps; no other
        model row is held at a single corner, so the fault stays on loop_bandwidth.
      - The whole .ci/run's wall and CPU minutes in the datasheet, section 8.2: 76.2 minutes
-       and 524.5 CPU minutes for 4db1f24, over the 60 aimed at and the 75 held to, listed
-       as ci_time in signoff/pending (failures, note 4.13).
+       and 524.5 CPU minutes for 4db1f24, and 83.9 and 572.0 for 520baef, whose loop presets
+       are split, over the 60 aimed at and the 75 held to, listed as ci_time in
+       signoff/pending (failures, note 4.13).
    * - C9
      - The divider draws most of the power, and the layout will raise its load.
      - note

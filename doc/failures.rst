@@ -288,7 +288,15 @@ schematic unless a note says otherwise.
    against 136 s for the one gain run (K 760.036 against 760.051, the first code's delay 8 fs
    apart, since it is no longer the first edge of its run), and the oscillator chain 97 s
    against 112 s with the same band, vtune, Kvco and fit. The band search, 71 s of those 97,
-   stays one serial bisection.
+   stays one serial bisection. The .ci/run of 520baef, with the presets split, took 83.9
+   minutes wall and 572.0 CPU minutes with the same figures (datasheet, section 8.2): the
+   presets at fast fell from 13.7 to 7.8 minutes, and the settling runs took 34 and 37 CPU
+   minutes against 31. The same 150 ns of the typical settling deck took 93.6 s of CPU beside
+   one other run and 211.4 s while the faults group ran, so the sign-off's length follows the
+   machine's load and speed, and only less work per run will bring it down. The kit models'
+   bypass option (.options bypass=1) was tried on that stretch: 71.5 s against 93.6 s side
+   by side, with the divider and DTC edges moved by up to 4.4 ps and refck by 0.2 ps. It is
+   not taken until a whole loop bench run with it matches the figures of one without.
 
 4.14 Co-simulation hung with its compiled file missing
    The CI run of 96c69b1 failed after 688 s: the test that runs the accumulator deck with its
