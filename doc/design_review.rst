@@ -336,8 +336,8 @@ review_lms_lead_table).
        are in, its DTC gain run takes a 5 ps step (note 4.11), and its presets run side by
        side (note 4.13). The tests run on every core. Not done: the settling runs keep
        their 50 ps step and the kit models' own evaluation, since 100 and 200 ps moved
-       the DTC's edges by 9.1 and 4.0 ps (note 4.11) and bypass by 4.4 ps over 150 ns (note
-       4.13), and the model-row fault still reruns
+       the DTC's edges by 9.1 and 4.0 ps (note 4.11) and bypass doubled the ratio-step
+       figure at fast (note 4.13), and the model-row fault still reruns
        the model bench at three corners: with the pump slip, jitter at slow, the one model
        row held at a single corner, read 1.09 ps against 2 (make bench at slow on a patched
        copy of 994f142), and a second slip (every pump unit at 0.5/0.5 um) 1.15 ps; no other

@@ -295,8 +295,13 @@ schematic unless a note says otherwise.
    one other run and 211.4 s while the faults group ran, so the sign-off's length follows the
    machine's load and speed, and only less work per run will bring it down. The kit models'
    bypass option (.options bypass=1) was tried on that stretch: 71.5 s against 93.6 s side
-   by side, with the divider and DTC edges moved by up to 4.4 ps and refck by 0.2 ps. It is
-   not taken until a whole loop bench run with it matches the figures of one without.
+   by side, with the divider and DTC edges moved by up to 4.4 ps and refck by 0.2 ps.
+   Against a 25 ps maximum step over the same 150 ns, the 50 ps step moved the DTC edges by
+   2.2 ps at most and bypass by 3.7 ps. A whole loop bench at fast with bypass in the settling
+   runs (make loop on a patched copy of 552edbd, alone on the machine, 34.2 minutes wall)
+   read a lock error of 4.01 ps against 2.63, a ratio-step figure of 9.06% against 4.67 and a
+   phase-step figure of 4.52% against 4.69, from settling runs of 30.6 and 28.9 CPU minutes.
+   Bypass is turned down, since it doubles the ratio-step figure for a small gain.
 
 4.14 Co-simulation hung with its compiled file missing
    The CI run of 96c69b1 failed after 688 s: the test that runs the accumulator deck with its
