@@ -298,7 +298,7 @@ schematic unless a note says otherwise.
    by side, with the divider and DTC edges moved by up to 4.4 ps and refck by 0.2 ps.
    Against a 25 ps maximum step over the same 150 ns, the 50 ps step moved the DTC edges by
    2.2 ps at most and bypass by 3.7 ps. A whole loop bench at fast with bypass in the settling
-   runs (make loop on a patched copy of 552edbd, alone on the machine, 34.2 minutes wall)
+   runs (make loop on a patched copy of c7295fd, alone on the machine, 34.2 minutes wall)
    read a lock error of 4.01 ps against 2.63, a ratio-step figure of 9.06% against 4.67 and a
    phase-step figure of 4.52% against 4.69, from settling runs of 30.6 and 28.9 CPU minutes.
    Bypass is turned down, since it doubles the ratio-step figure for a small gain.
