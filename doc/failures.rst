@@ -302,6 +302,12 @@ schematic unless a note says otherwise.
    read a lock error of 4.01 ps against 2.63, a ratio-step figure of 9.06% against 4.67 and a
    phase-step figure of 4.52% against 4.69, from settling runs of 30.6 and 28.9 CPU minutes.
    Bypass is turned down, since it doubles the ratio-step figure for a small gain.
+   Copies of that 150 ns stretch run side by side took 94 s of CPU each two at a time, 136 s
+   each eight at a time (151 s wall), and 211 s while the faults group held about 14 runs on
+   the 8 cores. The sign-off's spec group held up to about 26, since signoff starts eight
+   benches and the loop, model and logic benches each start three or four runs of their own.
+   A shared limit on the project's own runs, near the core count, with the loop's settling
+   runs first, is the next step; it is not built yet.
 
 4.14 Co-simulation hung with its compiled file missing
    The CI run of 96c69b1 failed after 688 s: the test that runs the accumulator deck with its
