@@ -303,9 +303,9 @@ schematic unless a note says otherwise.
    phase-step figure of 4.52% against 4.69, from settling runs of 30.6 and 28.9 CPU minutes.
    Bypass is turned down, since it doubles the ratio-step figure for a small gain.
    Copies of that 150 ns stretch run side by side took 94 s of CPU each two at a time, 136 s
-   each eight at a time (151 s wall), and 211 s while the faults group held about 14 runs on
-   the 8 cores. The sign-off's spec group held up to about 26, since signoff starts eight
-   benches and the loop, model and logic benches each start three or four runs of their own.
+   each eight at a time (151 s wall), and 211 s as the spec group ended and the faults group
+   began. The load average reached 26.6 in the spec group, since signoff starts eight benches
+   and the loop, model and logic benches each start three or four runs of their own.
    A shared limit on the project's own runs, near the core count, with the loop's settling
    runs first, is the next step; it is not built yet.
 
