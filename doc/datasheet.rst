@@ -789,9 +789,10 @@ minutes against 13.7, but its settling runs then ran 50.5 and 53.8 minutes wall 
 loop benches took 105.7, 97.2 and 114.9 CPU minutes and 60.7, 58.0 and 62.5 minutes wall,
 and the model benches 21.0, 21.2 and 28.7 minutes wall. The machine's load sets these
 figures more than the benches' own paths: the same 150 ns of the typical settling deck took
-93.6 s of CPU with one other run on the machine and 211.4 s while the faults group ran, and
-the faults group runs each fault with two cores, so the model bench's three corners for the
-fault on loop_bandwidth go two and then one.
+93.6 s of CPU with one other run on the machine, 136 s with eight copies side by side, and
+211.4 s as the spec group ended and the faults group began. The faults group runs each fault
+with two cores, so the model bench's three corners for the fault on loop_bandwidth go two and
+then one.
 
 9. Open items
 =============

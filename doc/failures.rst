@@ -292,8 +292,8 @@ schematic unless a note says otherwise.
    minutes wall and 572.0 CPU minutes with the same figures (datasheet, section 8.2): the
    presets at fast fell from 13.7 to 7.8 minutes, and the settling runs took 34 and 37 CPU
    minutes against 31. The same 150 ns of the typical settling deck took 93.6 s of CPU beside
-   one other run and 211.4 s while the faults group ran, so the sign-off's length follows the
-   machine's load and speed, and only less work per run will bring it down. The kit models'
+   one other run and 211.4 s as the spec group ended and the faults group began, so the
+   sign-off's length follows the machine's load as much as the benches' own paths. The kit models'
    bypass option (.options bypass=1) was tried on that stretch: 71.5 s against 93.6 s side
    by side, with the divider and DTC edges moved by up to 4.4 ps and refck by 0.2 ps.
    Against a 25 ps maximum step over the same 150 ns, the 50 ps step moved the DTC edges by
