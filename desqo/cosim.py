@@ -128,16 +128,24 @@ FAILURES = re.compile(r"mismatched XSPICE/co-simulator|Icarus shim failed|d_cosi
                       r"impossible delay|queue overflow", re.I)
 
 
-SIM_ARGS = re.compile(r'^\.model\s+\S+\s+d_cosim\b.*?sim_args=\["([^"]+)"\]', re.I | re.M)
+COSIM_MODEL = re.compile(r"^\.model\s+\S+\s+d_cosim\b.*$", re.I | re.M)
+SIM_ARGS = re.compile(r'\bsim_args=\["([^"]+)"\]', re.I)
 
 
 def check_files(folder, text):
     """Raise CosimError if a d_cosim model in text names a compiled file that is not in folder.
 
     ngspice's Icarus shim can hang at time 0 when its file cannot be opened, rather than run on
-    and print the failure, so the files are looked for before ngspice is started.
+    and print the failure, so the files are looked for before ngspice is started. A d_cosim
+    model whose file cannot be read from its line fails too.
     """
-    missing = [name for name in SIM_ARGS.findall(text) if not (Path(folder) / name).is_file()]
+    names = []
+    for line in COSIM_MODEL.findall(text):
+        found = SIM_ARGS.search(line)
+        if not found:
+            raise CosimError(f"no compiled file can be read from the d_cosim model line: {line.strip()}")
+        names.append(found[1])
+    missing = [name for name in names if not (Path(folder) / name).is_file()]
     if missing:
         raise CosimError(f"co-simulation files missing from {folder}: {', '.join(missing)}")
 

@@ -388,8 +388,9 @@ The bench runs in three threads. The settling runs start as soon as the oscillat
 presets are in, and the flop preset, the check run and the comparison's model runs follow one
 another in the third thread, which ends well before the phase-step run. Inside the presets
 the oscillator's three tuning points, the DTC gain's three runs and the reference buffer's run
-go side by side, so that for a minute or two the bench holds up to eight ngspice runs; after
-that it holds three. The table compares two single-bench runs at typical
+go side by side, with the flop preset beside them, so that the bench holds up to eight ngspice
+runs until the presets are in (under two minutes alone, 7.0 to 7.8 minutes in the sign-off run
+of 520baef) and three after that. The table compares two single-bench runs at typical
 (`signoff sim signoff/desqo.toml loop --corner typical`), each while another bench shared
 the machine (load about 5 on 8 cores), from before the presets were split.
 
@@ -789,8 +790,9 @@ minutes against 13.7, but its settling runs then ran 50.5 and 53.8 minutes wall 
 loop benches took 105.7, 97.2 and 114.9 CPU minutes and 60.7, 58.0 and 62.5 minutes wall,
 and the model benches 21.0, 21.2 and 28.7 minutes wall. The machine's load sets these
 figures more than the benches' own paths: the same 150 ns of the typical settling deck took
-93.6 s of CPU with one other run on the machine, 136 s with eight copies side by side, and
-211.4 s as the spec group ended and the faults group began. The faults group runs each fault
+93.6 s of CPU with one other run on the machine, 117 to 146 s with eight copies side by side
+(134 to 148 s with four, run just before, so the machine's speed also moved), and 211.4 s as
+the spec group ended and the faults group began. The faults group runs each fault
 with two cores, so the model bench's three corners for the fault on loop_bandwidth go two and
 then one.
 

@@ -284,8 +284,8 @@ schematic unless a note says otherwise.
    minutes. The loop bench's presets, 13.7 minutes of the critical path at fast, were then
    split: the DTC gain's 17 codes go in three runs and the reference buffer's run beside
    them, off the oscillator chain, and the three tuning points run side by side. In hand
-   runs at fast on this machine, each with two or three other runs beside it, the DTC side took 66 s
-   against 136 s for the one gain run (K 760.036 against 760.051, the first code's delay 8 fs
+   runs at fast on this machine, each with two or three other runs beside it, the DTC side
+   took 66 s against 136 s for the one gain run (K 760.036 against 760.051, the first code's delay 8 fs
    apart, since it is no longer the first edge of its run), and the oscillator chain 97 s
    against 112 s with the same band, vtune, Kvco and fit. The band search, 71 s of those 97,
    stays one serial bisection. The .ci/run of 520baef, with the presets split, took 83.9
@@ -293,8 +293,8 @@ schematic unless a note says otherwise.
    presets at fast fell from 13.7 to 7.8 minutes, and the settling runs took 34 and 37 CPU
    minutes against 31. The same 150 ns of the typical settling deck took 93.6 s of CPU beside
    one other run and 211.4 s as the spec group ended and the faults group began, so the
-   sign-off's length follows the machine's load as much as the benches' own paths. The kit models'
-   bypass option (.options bypass=1) was tried on that stretch: 71.5 s against 93.6 s side
+   sign-off's length follows the machine's load as much as the benches' own paths. The kit
+   models' bypass option (.options bypass=1) was tried on that stretch: 71.5 s against 93.6 s side
    by side, with the divider and DTC edges moved by up to 4.4 ps and refck by 0.2 ps.
    Against a 25 ps maximum step over the same 150 ns, the 50 ps step moved the DTC edges by
    2.2 ps at most and bypass by 3.7 ps. A whole loop bench at fast with bypass in the settling
@@ -302,9 +302,11 @@ schematic unless a note says otherwise.
    read a lock error of 4.01 ps against 2.63, a ratio-step figure of 9.06% against 4.67 and a
    phase-step figure of 4.52% against 4.69, from settling runs of 30.6 and 28.9 CPU minutes.
    Bypass is turned down, since it doubles the ratio-step figure for a small gain.
-   Copies of that 150 ns stretch run side by side took 94 s of CPU each two at a time, 136 s
-   each eight at a time (151 s wall), and 211 s as the spec group ended and the faults group
-   began. The load average reached 26.6 in the spec group, since signoff starts eight benches
+   Copies of that 150 ns stretch run side by side took 94 s of CPU each two at a time, 134
+   to 148 s four at a time (155 s wall), 117 to 146 s eight at a time (151 s wall), and 211 s
+   as the spec group ended and the faults group began. Four at a time ran slower than eight,
+   so the machine's own speed moved between those runs, and the figures bound the effect of
+   load only roughly. The load average reached 26.6 in the spec group, since signoff starts eight benches
    and the loop, model and logic benches each start three or four runs of their own.
    A shared limit on the project's own runs, near the core count, with the loop's settling
    runs first, is the next step; it is not built yet.

@@ -154,7 +154,7 @@ def test_missing_vvp_is_reported(tmp_path):
     try:
         log, _ = simulate(tmp_path, netlist, timeout=180)
     except subprocess.TimeoutExpired:
-        # A listed miss of the tool, not a pass: about one run in ten hung at time 0 here
+        # A listed miss of the tool, not a pass: three runs in forty hung at time 0 here
         # (failures, note 4.14), which is why the benches call check_files before ngspice.
         pytest.xfail("tool: ngspice's Icarus shim hung at time 0 when its compiled file was missing")
     with pytest.raises(cosim.CosimError):
@@ -175,6 +175,11 @@ def test_check_files_finds_a_missing_compiled_file(tmp_path):
     other.mkdir()
     with pytest.raises(cosim.CosimError):
         cosim.check_files(other, cosim.accumulator(tmp_path / "built", FRAC, GAIN))
+    # A d_cosim model whose file is not given as the shim reads it is refused, not passed over
+    garbled = netlist.replace('sim_args=["', 'sim_args=[ "')
+    assert garbled != netlist
+    with pytest.raises(cosim.CosimError, match="d_cosim model line"):
+        cosim.check_files(tmp_path, garbled)
 
 
 def test_wrong_port_count_is_reported(tmp_path):
