@@ -16,7 +16,7 @@ from pathlib import Path
 import numpy as np
 from scipy import linalg, optimize
 
-from desqo import cosim, measure
+from desqo import cosim, measure, spice
 from desqo.spice import TOP, Setting, SpiceError, preamble, run, values
 from model import transfer
 
@@ -138,6 +138,7 @@ def supplies():
 
 COSTS = {}
 SPANS = {}
+WAITS = {}
 COSTS_LOCK = threading.Lock()
 STARTED = clock.monotonic()
 # Set once a run of the bench has failed, so that no thread starts another
@@ -145,7 +146,7 @@ FAILED = threading.Event()
 
 
 def simulate(setting, name, title, body):
-    """run(), keeping the CPU seconds and the wall span of each named run for the bench's cost figures."""
+    """run(), keeping the CPU seconds, the wait for a slot and the wall span of each named run for the bench's cost figures."""
     if FAILED.is_set():
         raise SpiceError(f"the {name} run was not started, since another run of the bench failed")
     cosim.check_files(setting.folder, "\n".join(body))
@@ -153,8 +154,9 @@ def simulate(setting, name, title, body):
     result = run(setting, name, title, body)
     with COSTS_LOCK:
         COSTS[name] = result.process_seconds
+        WAITS[name] = result.waited_seconds
         SPANS[name] = (began - STARTED, clock.monotonic() - STARTED)
-    sys.stderr.write(f"{name}: {result.process_seconds:.1f} CPU s\n")
+    sys.stderr.write(f"{name}: {result.process_seconds:.1f} CPU s after {result.waited_seconds:.1f} s waiting\n")
     sys.stderr.flush()
     return result
 
@@ -1296,7 +1298,8 @@ def bench(setting):
 
 def print_costs(started):
     for name, (begin, end) in sorted(SPANS.items(), key=lambda item: item[1]):
-        print(f"{name} run: {begin / 60:.1f} to {end / 60:.1f} min wall", file=sys.stderr)
+        print(f"{name} run: {begin / 60:.1f} to {end / 60:.1f} min wall, {WAITS.get(name, 0.0) / 60:.1f} of them "
+              f"waiting for a slot", file=sys.stderr)
     for name, seconds in sorted(COSTS.items()):
         print(f"cpu_{name}_s = {seconds:.1f}")
     # The comparison's runs are the model bench's own and go uncounted in COSTS; every ngspice
@@ -1313,6 +1316,7 @@ def main(argv=None):
     parser.add_argument("--cost", action="store_true", help="time a 100 ns run of the whole loop and stop")
     arguments = parser.parse_args(argv)
     setting = Setting.from_environment()
+    spice.RUNS_AHEAD = True
     started = clock.monotonic()
     try:
         if arguments.cost:

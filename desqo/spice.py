@@ -2,11 +2,15 @@
 # spice.py  ngspice runs for the command benches
 # ==============================================================================
 
+import fcntl
 import hashlib
 import os
 import re
 import subprocess
+import tempfile
 import threading
+import time
+from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -85,6 +89,88 @@ def preamble(setting, *, kit=("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_2"
 
 
 # ------------------------------------------------------------------------------
+# Run slots
+# ------------------------------------------------------------------------------
+
+class MachineSlots:
+    """At most count ngspice runs at once among every process of the machine that shares folder.
+
+    Each slot is a file held with flock, which the kernel lets go when its holder ends, however
+    it ends. A run asked for first leaves a marker file while it waits, and the other runs wait
+    while a live one is there; runs of one kind take the slots in no set order.
+    """
+
+    def __init__(self, folder, count, poll_seconds=0.2):
+        if not isinstance(count, int) or count < 1:
+            raise SpiceError(f"a run limit of {count!r} slots")
+        self.folder, self.count, self.poll = Path(folder), count, poll_seconds
+
+    def first_waiting(self):
+        """Whether a live process has a run waiting that was asked for first; stale markers are removed."""
+        for marker in self.folder.glob("first-*"):
+            try:
+                pid = int(marker.name.split("-")[1])
+                os.kill(pid, 0)
+            except ProcessLookupError:
+                marker.unlink(missing_ok=True)
+                continue
+            except (ValueError, IndexError):
+                raise SpiceError(f"{marker} is not a waiting run's marker") from None
+            except PermissionError:
+                pass
+            if marker.exists():
+                return True
+        return False
+
+    def take(self):
+        """A held slot's descriptor, or None when every slot is held."""
+        for index in range(self.count):
+            descriptor = os.open(self.folder / f"slot{index}", os.O_RDWR | os.O_CREAT, 0o666)
+            try:
+                fcntl.flock(descriptor, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                os.close(descriptor)
+                continue
+            return descriptor
+        return None
+
+    @contextmanager
+    def held(self, first=False):
+        """Waits for a slot and holds it for the body; yields the seconds waited."""
+        self.folder.mkdir(parents=True, exist_ok=True)
+        began = time.monotonic()
+        marker = self.folder / f"first-{os.getpid()}-{threading.get_ident()}" if first else None
+        descriptor = None
+        try:
+            if marker:
+                marker.touch()
+            while descriptor is None:
+                if first or not self.first_waiting():
+                    descriptor = self.take()
+                if descriptor is None:
+                    time.sleep(self.poll)
+        finally:
+            if marker:
+                marker.unlink(missing_ok=True)
+        try:
+            yield time.monotonic() - began
+        finally:
+            os.close(descriptor)
+
+
+# The benches that signoff starts side by side each start runs of their own: in the sign-off
+# run of 520baef the load reached 26 on 8 cores, where a run took 1.6 times the CPU time that
+# it takes eight at a time (datasheet, section 8.2). So every run of the project takes one of
+# these slots, one a core, shared through a folder outside the project, which a planted fault's
+# copy of the project also reaches.
+MACHINE = MachineSlots(Path(tempfile.gettempdir()) / "desqo_run_slots", os.cpu_count() or 1)
+
+# Whether this process's runs take a free slot ahead of other processes' runs. The loop bench
+# sets it: its settling runs, and the check chain beside them, are the sign-off's longest path.
+RUNS_AHEAD = False
+
+
+# ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
 
@@ -100,10 +186,14 @@ class Run:
     cpu_seconds: float
     points: int
     process_seconds: float = None
+    waited_seconds: float = 0.0
 
 
 def run(setting, name, title, body):
-    """Run one deck in batch and return its log. Any error line, or a missing result, raises."""
+    """Run one deck in batch and return its log. Any error line, or a missing result, raises.
+
+    The run waits for a slot of MACHINE, ahead of other processes' runs if RUNS_AHEAD.
+    """
     deck = setting.folder / f"{name}.sp"
     log = setting.folder / f"{name}.log"
     deck.write_text("\n".join([title, *body, ".end", ""]))
@@ -111,7 +201,7 @@ def run(setting, name, title, body):
 
     # The child is reaped with wait4 for its own CPU time, which stays right when several
     # runs go side by side from threads of one process.
-    with open(log, "w") as output:
+    with MACHINE.held(RUNS_AHEAD) as waited, open(log, "w") as output:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=setting.folder, env=environment,
                                    stdin=subprocess.DEVNULL, stdout=output, stderr=subprocess.STDOUT)
         _, status, usage = os.wait4(process.pid, 0)
@@ -124,7 +214,7 @@ def run(setting, name, title, body):
     cpu = re.search(r"(?m)^Total analysis time \(seconds\) = *(\S+)", text)
     points = re.search(r"(?m)^No\. of Data Rows : *(\d+)", text)
     return Run(text, float(cpu[1]) if cpu else None, int(points[1]) if points else None,
-               usage.ru_utime + usage.ru_stime)
+               usage.ru_utime + usage.ru_stime, waited)
 
 
 def values(log, names):

@@ -388,9 +388,10 @@ The bench runs in three threads. The settling runs start as soon as the oscillat
 presets are in, and the flop preset, the check run and the comparison's model runs follow one
 another in the third thread, which ends well before the phase-step run. Inside the presets
 the oscillator's three tuning points, the DTC gain's three runs and the reference buffer's run
-go side by side, with the flop preset beside them, so that the bench holds up to eight ngspice
-runs until the presets are in (under two minutes alone, 7.0 to 7.8 minutes in the sign-off run
-of 520baef) and three after that. The table compares two single-bench runs at typical
+go side by side, with the flop preset beside them, so that the bench asks for up to eight
+ngspice runs, each waiting for one of the machine's run slots (section 8.2), until the
+presets are in (under two minutes alone, 7.0 to 7.8 minutes in the sign-off run of 520baef)
+and three after that. The table compares two single-bench runs at typical
 (`signoff sim signoff/desqo.toml loop --corner typical`), each while another bench shared
 the machine (load about 5 on 8 cores), from before the presets were split.
 
@@ -795,6 +796,17 @@ figures more than the benches' own paths: the same 150 ns of the typical settlin
 the spec group ended and the faults group began. The faults group runs each fault
 with two cores, so the model bench's three corners for the fault on loop_bandwidth go two and
 then one.
+
+Since then every ngspice run of the project's command benches (loop, model, reference spur)
+takes one of eight run slots, one a core, shared by every bench process of the machine and by
+the planted faults' copies of the project (desqo/spice.py, MachineSlots; tests/test_slots.py).
+A slot is a file held with flock in the temporary folder, which the kernel frees when its
+holder ends. The loop bench's runs take a free slot ahead of the others, since its settling
+runs and the check chain beside them are the sign-off's longest path; the model and spur
+benches' runs wait while one of the loop's is waiting. The loop bench prints each run's
+wait beside its CPU time. signoff's own deck benches and the logic bench's Icarus processes
+stay outside the limit. The model and spur benches' time-outs are now 90 and 60 minutes,
+since their runs wait behind the loop's.
 
 9. Open items
 =============

@@ -308,8 +308,13 @@ schematic unless a note says otherwise.
    so the machine's own speed moved between those runs, and the figures bound the effect of
    load only roughly. The load average reached 26.6 in the spec group, since signoff starts eight benches
    and the loop, model and logic benches each start three or four runs of their own.
-   A shared limit on the project's own runs, near the core count, with the loop's settling
-   runs first, is the next step; it is not built yet.
+   Tried next: a limit on the project's own ngspice runs, one a core for the whole machine
+   (desqo/spice.py, MachineSlots, with tests/test_slots.py), shared by every bench process
+   and by the planted faults' copies of the project through lock files in the temporary
+   folder; the loop bench's runs take a free slot ahead of the model and spur benches' runs,
+   since its settling runs and the check chain beside them are the longest path. signoff's
+   own deck benches and the logic bench's Icarus processes stay outside it. Its .ci/run is
+   recorded in the datasheet, section 8.2.
 
 4.14 Co-simulation hung with its compiled file missing
    The CI run of 96c69b1 failed after 688 s: the test that runs the accumulator deck with its

@@ -578,7 +578,7 @@ def test_a_run_whose_compiled_logic_is_missing_is_refused_before_ngspice(tmp_pat
     class Started(Exception):
         pass
 
-    def started(*arguments):
+    def started(*arguments, **keywords):
         raise Started
 
     monkeypatch.setattr(loop, "run", started)
