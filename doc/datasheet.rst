@@ -774,8 +774,8 @@ single-bench run at slow of section 7.3. The three loop benches took 92.9, 86.3 
 slow and fast, against 71.5 at slow alone, since their decks are memory-bound, and make 54%
 of the run's CPU time. In the faults group the model bench at three corners, for the fault
 on loop_bandwidth, ran 11.3 minutes and the other three faults 5.2 minutes at most. This is
-over the 60 minutes aimed at and the 75 minutes that the run is held to; signoff/pending
-holds it as ci_time (failures, note 4.13). The loop bench at fast ran 57.2 minutes against
+over the 60 minutes aimed at and the 75 minutes that the run is held to, and was listed as
+ci_time in signoff/pending until the run slots below (failures, note 4.13). The loop bench at fast ran 57.2 minutes against
 its 60-minute time-out and the model bench at fast 25.5 against 40, so their time-outs are
 now 90 and 60 minutes. A second .ci/run, on a clean clone of 95a269d (these time-outs and
 documents only), printed the same figures for every row and took 75.9 minutes wall and 529.4
@@ -807,6 +807,19 @@ benches' runs wait while one of the loop's is waiting. The loop bench prints eac
 wait beside its CPU time. signoff's own deck benches and the logic bench's Icarus processes
 stay outside the limit. The model and spur benches' time-outs are now 90 and 60 minutes,
 since their runs wait behind the loop's.
+
+A fourth .ci/run, on a clean clone of 3b528cf with the run slots, took 59.7 minutes wall and
+425.1 CPU minutes on 8 cores on an otherwise quiet machine, within the 60 minutes aimed at and
+the 75 that the run is held to: 2.4 minutes of set-up, lint, unit benches and tests, the spec
+group 2750 s (4080 s before) and the faults group 734 s (832 s). Every row printed the worst
+figure of the 520baef run (ratio step 7.48% at slow). The load average stayed near 8 to 10.
+The three loop benches took 38.2, 38.6 and 40.0 minutes wall and 78.6, 73.0 and 90.1 CPU
+minutes at typical, slow and fast (105.7, 97.2 and 114.9 before); their settling runs 1473
+to 1757 CPU s each over 29 to 34 minutes wall, and their waits for a slot were at most 4.5
+minutes in the presets and 15.3 minutes for the align run at slow, which is off the settling
+path. The model benches, whose runs wait behind the loop's, took 40.6 to 43.3 minutes wall
+and ended within 3 minutes of the loop benches (988 CPU s of block runs at fast, 1370 to
+1849 before); the spur benches ran first, beside the loop's presets.
 
 9. Open items
 =============

@@ -277,7 +277,7 @@ schematic unless a note says otherwise.
    (finding L6). Not mended: the loop bench's CPU time,
    which sets the run, needs a cheaper fallback deck (fewer devices per edge or a phase-domain
    divider whose edges do not depend on the analog step); listed as ci_time in
-   signoff/pending. The loop bench at fast ran 57.2 minutes wall against its 60-minute
+   signoff/pending until the mend below. The loop bench at fast ran 57.2 minutes wall against its 60-minute
    time-out, and the model bench 25.5 against 40, so a machine 40% slower would have failed
    the run on a time-out: the time-outs are now 90 and 60 minutes. The .ci/run of 95a269d,
    with those time-outs, printed the same figures and took 75.9 minutes wall and 529.4 CPU
@@ -313,8 +313,10 @@ schematic unless a note says otherwise.
    and by the planted faults' copies of the project through lock files in the temporary
    folder; the loop bench's runs take a free slot ahead of the model and spur benches' runs,
    since its settling runs and the check chain beside them are the longest path. signoff's
-   own deck benches and the logic bench's Icarus processes stay outside it. Its .ci/run is
-   recorded in the datasheet, section 8.2.
+   own deck benches and the logic bench's Icarus processes stay outside it. Mended: the
+   .ci/run of 3b528cf on a clean clone took 59.7 minutes wall and 425.1 CPU minutes with the
+   same figures (datasheet, section 8.2); the spec group fell from 4080 to 2750 s and the
+   loop benches from 318 to 242 CPU minutes, and the load average stayed near 8 to 10.
 
 4.14 Co-simulation hung with its compiled file missing
    The CI run of 96c69b1 failed after 688 s: the test that runs the accumulator deck with its
