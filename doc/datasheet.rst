@@ -821,6 +821,13 @@ path. The model benches, whose runs wait behind the loop's, took 40.6 to 43.3 mi
 and ended within 3 minutes of the loop benches (988 CPU s of block runs at fast, 1370 to
 1849 before); the spur benches ran first, beside the loop's presets.
 
+A fifth .ci/run, on a clean clone of c71d7ca (documents only after 3b528cf), on the same
+otherwise quiet machine, took 68.5 minutes wall and 470.9 CPU minutes: spec group 3286 s,
+faults group 719 s, every row the same figure. Its settling runs took 1622 to 2039 CPU s,
+12 to 20% more than in the run before, and the loop bench at fast 51.3 minutes wall and 104.9
+CPU minutes, so the machine ran slower; the two runs bound the sign-off at 60 to 69 minutes
+on 8 cores, within the 75 that it is held to and at or over the 60 aimed at.
+
 9. Open items
 =============
 

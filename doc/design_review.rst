@@ -347,7 +347,8 @@ review_lms_lead_table).
      - The whole .ci/run's wall and CPU minutes in the datasheet, section 8.2: 76.2 minutes
        and 524.5 CPU minutes for 4db1f24, and 83.9 and 572.0 for 520baef, whose loop presets
        are split, over the 60 aimed at and the 75 held to; 59.7 and 425.1 for 3b528cf, with
-       the run slots, on a clean clone of an otherwise quiet machine (failures, note 4.13).
+       the run slots, and 68.5 and 470.9 for c71d7ca (documents only), each on a clean clone
+       on an otherwise quiet machine (failures, note 4.13).
    * - C9
      - The divider draws most of the power, and the layout will raise its load.
      - note

@@ -316,7 +316,10 @@ schematic unless a note says otherwise.
    own deck benches and the logic bench's Icarus processes stay outside it. Mended: the
    .ci/run of 3b528cf on a clean clone took 59.7 minutes wall and 425.1 CPU minutes with the
    same figures (datasheet, section 8.2); the spec group fell from 4080 to 2750 s and the
-   loop benches from 318 to 242 CPU minutes, and the load average stayed near 8 to 10.
+   loop benches from 318 to 242 CPU minutes, and the load average stayed near 8 to 10. A
+   second run, of c71d7ca (documents only), took 68.5 minutes wall and 470.9 CPU minutes on
+   the same quiet machine, its settling runs 12 to 20% slower in CPU time: within the 75
+   minutes, and over the 60 aimed at when the machine runs slow.
 
 4.14 Co-simulation hung with its compiled file missing
    The CI run of 96c69b1 failed after 688 s: the test that runs the accumulator deck with its
