@@ -1297,9 +1297,10 @@ def bench(setting):
 
 
 def print_costs(started):
+    # The comparison's span holds runs of the model bench's code, whose waits are not kept
     for name, (begin, end) in sorted(SPANS.items(), key=lambda item: item[1]):
-        print(f"{name} run: {begin / 60:.1f} to {end / 60:.1f} min wall, {WAITS.get(name, 0.0) / 60:.1f} of them "
-              f"waiting for a slot", file=sys.stderr)
+        wait = f", {WAITS[name] / 60:.1f} of them waiting for a slot" if name in WAITS else ", waits not kept"
+        print(f"{name} run: {begin / 60:.1f} to {end / 60:.1f} min wall{wait}", file=sys.stderr)
     for name, seconds in sorted(COSTS.items()):
         print(f"cpu_{name}_s = {seconds:.1f}")
     # The comparison's runs are the model bench's own and go uncounted in COSTS; every ngspice

@@ -96,9 +96,14 @@ class MachineSlots:
     """At most count ngspice runs at once among every process of the machine that shares folder.
 
     Each slot is a file held with flock, which the kernel lets go when its holder ends, however
-    it ends. A run asked for first leaves a marker file while it waits, and the other runs wait
-    while a live one is there; runs of one kind take the slots in no set order.
+    it ends. A run asked for first holds a marker file the same way while it waits, and the
+    other runs wait while a held one is there; runs of one kind take the slots in no set order.
+    A marker that nobody holds is left by a run that ended while waiting, and is removed, so a
+    process number used again by another process keeps no run waiting. A run that looked for
+    markers just before one appeared may still take the next free slot.
     """
+
+    MARKER = re.compile(r"first-\d+-\d+")
 
     def __init__(self, folder, count, poll_seconds=0.2):
         if not isinstance(count, int) or count < 1:
@@ -106,20 +111,27 @@ class MachineSlots:
         self.folder, self.count, self.poll = Path(folder), count, poll_seconds
 
     def first_waiting(self):
-        """Whether a live process has a run waiting that was asked for first; stale markers are removed."""
+        """Whether a run asked for first is waiting; markers that nobody holds are removed."""
         for marker in self.folder.glob("first-*"):
+            if not self.MARKER.fullmatch(marker.name):
+                raise SpiceError(f"{marker} is not a waiting run's marker")
             try:
-                pid = int(marker.name.split("-")[1])
-                os.kill(pid, 0)
-            except ProcessLookupError:
-                marker.unlink(missing_ok=True)
+                descriptor = os.open(marker, os.O_RDONLY)
+            except FileNotFoundError:
                 continue
-            except (ValueError, IndexError):
-                raise SpiceError(f"{marker} is not a waiting run's marker") from None
-            except PermissionError:
-                pass
-            if marker.exists():
-                return True
+            try:
+                try:
+                    fcntl.flock(descriptor, fcntl.LOCK_SH | fcntl.LOCK_NB)
+                except BlockingIOError:
+                    return True
+                # Removed only while the name still leads to the file found unheld
+                try:
+                    if os.stat(marker).st_ino == os.fstat(descriptor).st_ino:
+                        marker.unlink()
+                except FileNotFoundError:
+                    pass
+            finally:
+                os.close(descriptor)
         return False
 
     def take(self):
@@ -139,19 +151,26 @@ class MachineSlots:
         """Waits for a slot and holds it for the body; yields the seconds waited."""
         self.folder.mkdir(parents=True, exist_ok=True)
         began = time.monotonic()
-        marker = self.folder / f"first-{os.getpid()}-{threading.get_ident()}" if first else None
-        descriptor = None
+        name = f"first-{os.getpid()}-{threading.get_ident()}"
+        marker, held_marker, descriptor = self.folder / name, None, None
         try:
-            if marker:
-                marker.touch()
+            if first:
+                # Locked under a name that others do not look at, then renamed, so that no
+                # other process finds the marker before it is held
+                hidden = self.folder / f".{name}"
+                held_marker = os.open(hidden, os.O_RDWR | os.O_CREAT | os.O_TRUNC, 0o666)
+                fcntl.flock(held_marker, fcntl.LOCK_EX)
+                os.rename(hidden, marker)
             while descriptor is None:
                 if first or not self.first_waiting():
                     descriptor = self.take()
                 if descriptor is None:
                     time.sleep(self.poll)
         finally:
-            if marker:
+            if held_marker is not None:
                 marker.unlink(missing_ok=True)
+                (self.folder / f".{name}").unlink(missing_ok=True)
+                os.close(held_marker)
         try:
             yield time.monotonic() - began
         finally:
@@ -161,9 +180,9 @@ class MachineSlots:
 # The benches that signoff starts side by side each start runs of their own: in the sign-off
 # run of 520baef the load reached 26 on 8 cores, where a run took 1.6 times the CPU time that
 # it takes eight at a time (datasheet, section 8.2). So every run of the project takes one of
-# these slots, one a core, shared through a folder outside the project, which a planted fault's
-# copy of the project also reaches.
-MACHINE = MachineSlots(Path(tempfile.gettempdir()) / "desqo_run_slots", os.cpu_count() or 1)
+# these slots, one a core that this process may use, shared through a folder outside the
+# project, which a planted fault's copy of the project also reaches.
+MACHINE = MachineSlots(Path(tempfile.gettempdir()) / "desqo_run_slots", len(os.sched_getaffinity(0)))
 
 # Whether this process's runs take a free slot ahead of other processes' runs. The loop bench
 # sets it: its settling runs, and the check chain beside them, are the sign-off's longest path.

@@ -801,7 +801,8 @@ Since then every ngspice run of the project's command benches (loop, model, refe
 takes one of eight run slots, one a core, shared by every bench process of the machine and by
 the planted faults' copies of the project (desqo/spice.py, MachineSlots; tests/test_slots.py).
 A slot is a file held with flock in the temporary folder, which the kernel frees when its
-holder ends. The loop bench's runs take a free slot ahead of the others, since its settling
+holder ends; a loop run that waits holds a marker file the same way, so that a marker left by
+a killed run holds nothing back. The loop bench's runs take a free slot ahead of the others, since its settling
 runs and the check chain beside them are the sign-off's longest path; the model and spur
 benches' runs wait while one of the loop's is waiting. The loop bench prints each run's
 wait beside its CPU time. signoff's own deck benches and the logic bench's Icarus processes
@@ -814,17 +815,19 @@ the 75 that the run is held to: 2.4 minutes of set-up, lint, unit benches and te
 group 2750 s (4080 s before) and the faults group 734 s (832 s). Every row printed the worst
 figure of the 520baef run (ratio step 7.48% at slow). The load average stayed near 8 to 10.
 The three loop benches took 38.2, 38.6 and 40.0 minutes wall and 78.6, 73.0 and 90.1 CPU
-minutes at typical, slow and fast (105.7, 97.2 and 114.9 before); their settling runs 1473
-to 1757 CPU s each over 29 to 34 minutes wall, and their waits for a slot were at most 4.5
-minutes in the presets and 15.3 minutes for the align run at slow, which is off the settling
-path. The model benches, whose runs wait behind the loop's, took 40.6 to 43.3 minutes wall
+minutes at typical, slow and fast (105.7, 97.2 and 114.9 before); their settling runs 1449
+to 1757 CPU s each over 29 to 34 minutes wall. Of the waits for a slot that were read from
+the bench logs (not every run's line was read, and the logs were not kept), a preset run
+waited 4.5 minutes at most (the DTC gain at typical) and the align run at slow, which is off
+the settling path, 15.3 minutes. The model benches, whose runs wait behind the loop's, took 40.6 to 43.3 minutes wall
 and ended within 3 minutes of the loop benches (988 CPU s of block runs at fast, 1370 to
-1849 before); the spur benches ran first, beside the loop's presets.
+1849 before); the spur benches ran in the first six minutes, beside the loop's presets.
 
 A fifth .ci/run, on a clean clone of c71d7ca (documents only after 3b528cf), on the same
 otherwise quiet machine, took 68.5 minutes wall and 470.9 CPU minutes: spec group 3286 s,
-faults group 719 s, every row the same figure. Its settling runs took 1622 to 2039 CPU s,
-12 to 20% more than in the run before, and the loop bench at fast 51.3 minutes wall and 104.9
+faults group 719 s, the same open rows; the eight rows read (the step comparisons, the
+lock error, the fractional spur, jitter, peaking, power and lock time) printed the same
+figures. Its settling runs took 1622 to 2039 CPU s, 10 to 22% more than in the run before, and the loop bench at fast 51.3 minutes wall and 104.9
 CPU minutes, so the machine ran slower; the two runs bound the sign-off at 60 to 69 minutes
 on 8 cores, within the 75 that it is held to and at or over the 60 aimed at.
 

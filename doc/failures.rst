@@ -318,7 +318,7 @@ schematic unless a note says otherwise.
    same figures (datasheet, section 8.2); the spec group fell from 4080 to 2750 s and the
    loop benches from 318 to 242 CPU minutes, and the load average stayed near 8 to 10. A
    second run, of c71d7ca (documents only), took 68.5 minutes wall and 470.9 CPU minutes on
-   the same quiet machine, its settling runs 12 to 20% slower in CPU time: within the 75
+   the same quiet machine, its settling runs 10 to 22% slower in CPU time: within the 75
    minutes, and over the 60 aimed at when the machine runs slow.
 
 4.14 Co-simulation hung with its compiled file missing

@@ -71,19 +71,17 @@ def test_slots_are_shared_between_processes_and_freed_by_a_killed_holder(tmp_pat
 
 
 class Watched(MachineSlots):
-    """Slots that note each thread that has asked for one, by looking for markers or by trying a slot."""
+    """Slots that note each thread that has found a first run waiting."""
 
     def __init__(self, *arguments, **keywords):
         super().__init__(*arguments, **keywords)
-        self.tried = set()
+        self.held_back = set()
 
     def first_waiting(self):
-        self.tried.add(threading.current_thread().name)
-        return super().first_waiting()
-
-    def take(self):
-        self.tried.add(threading.current_thread().name)
-        return super().take()
+        found = super().first_waiting()
+        if found:
+            self.held_back.add(threading.current_thread().name)
+        return found
 
 
 @pytest.mark.parametrize("order", [("first", "other"), ("other", "first")])
@@ -95,15 +93,14 @@ def test_a_run_asked_for_first_takes_the_next_free_slot(tmp_path, order):
             taken.append(name)
             release.wait()
 
+    # The slot is freed once both runs wait and the other run has seen the first one's marker:
+    # a run that looked just before the marker appeared may still take the next slot.
     with slots.held():
         threads = {}
         for name in order:
             threads[name] = threading.Thread(target=job, args=(name,), name=name, daemon=True)
             threads[name].start()
-            if name == "first":
-                wait_for(lambda: list(tmp_path.glob("first-*")), "the first run's marker")
-            else:
-                wait_for(lambda: "other" in slots.tried, "the other run's try")
+        wait_for(lambda: "other" in slots.held_back, "the other run held back by the first run's marker")
     wait_for(lambda: taken, "a run taking the freed slot")
     assert taken == ["first"]
     release.set()
@@ -113,7 +110,7 @@ def test_a_run_asked_for_first_takes_the_next_free_slot(tmp_path, order):
     assert not list(tmp_path.glob("first-*"))
 
 
-def test_a_dead_process_marker_is_removed_and_holds_no_run_back(tmp_path):
+def test_a_marker_of_an_ended_run_is_removed_and_holds_no_run_back(tmp_path):
     ended = subprocess.run([sys.executable, "-c", "import os; print(os.getpid())"], capture_output=True, text=True)
     marker = tmp_path / f"first-{int(ended.stdout)}-1"
     marker.touch()
@@ -124,9 +121,44 @@ def test_a_dead_process_marker_is_removed_and_holds_no_run_back(tmp_path):
         assert waited >= 0
 
 
-def test_a_live_marker_holds_other_runs_back(tmp_path):
-    (tmp_path / f"first-{spice.os.getpid()}-1").touch()
-    assert MachineSlots(tmp_path, 1).first_waiting()
+def test_an_unheld_marker_is_stale_even_when_its_process_number_is_alive(tmp_path):
+    # A process number used again by another process must keep no run waiting
+    marker = tmp_path / f"first-{spice.os.getpid()}-1"
+    marker.touch()
+    assert not MachineSlots(tmp_path, 1).first_waiting()
+    assert not marker.exists()
+
+
+def test_a_held_marker_holds_other_runs_back_until_its_holder_is_killed(tmp_path):
+    holder = child(tmp_path, 1, "import fcntl, os\n"
+                   "d = os.open(slots.folder / f'first-{os.getpid()}-1', os.O_RDWR | os.O_CREAT)\n"
+                   "fcntl.flock(d, fcntl.LOCK_EX)\nprint('held', flush=True)\ninput()")
+    assert holder.stdout.readline().strip() == "held"
+    slots = MachineSlots(tmp_path, 1)
+    assert slots.first_waiting()
+    holder.kill()
+    holder.wait()
+    assert not slots.first_waiting()
+    assert not list(tmp_path.glob("first-*"))
+
+
+def test_a_run_asked_for_first_holds_its_marker_while_it_waits(tmp_path):
+    slots, release = MachineSlots(tmp_path, 1, poll_seconds=0.01), threading.Event()
+    other = MachineSlots(tmp_path, 1)
+
+    def job():
+        with slots.held(first=True):
+            release.wait()
+
+    with slots.held():
+        thread = threading.Thread(target=job, daemon=True)
+        thread.start()
+        wait_for(lambda: list(tmp_path.glob("first-*")), "the first run's marker")
+        assert other.first_waiting()
+    wait_for(lambda: not list(tmp_path.glob("*first-*")), "the marker's removal once the slot is taken")
+    assert not other.first_waiting()
+    release.set()
+    thread.join()
 
 
 def test_a_garbled_marker_fails(tmp_path):
@@ -141,8 +173,8 @@ def test_a_count_that_is_not_a_whole_number_of_slots_fails(tmp_path, count):
         MachineSlots(tmp_path, count)
 
 
-def test_the_machine_limit_is_one_slot_a_core():
-    assert spice.MACHINE.count == (spice.os.cpu_count() or 1)
+def test_the_machine_limit_is_one_slot_a_usable_core():
+    assert spice.MACHINE.count == len(spice.os.sched_getaffinity(0))
 
 
 @pytest.mark.parametrize("ahead", [True, False])
@@ -173,3 +205,13 @@ def test_only_the_loop_bench_sends_its_runs_ahead(monkeypatch):
     monkeypatch.setattr(loop, "bench", lambda setting: seen.append(spice.RUNS_AHEAD))
     assert loop.main([]) == 0
     assert seen == [True]
+
+
+def test_the_loop_bench_prints_only_the_waits_it_kept(monkeypatch, capsys):
+    monkeypatch.setattr(loop, "SPANS", {"fallback": (60.0, 1920.0), "comparison": (1980.0, 2100.0)})
+    monkeypatch.setattr(loop, "WAITS", {"fallback": 90.0})
+    monkeypatch.setattr(loop, "COSTS", {"fallback": 1640.8})
+    loop.print_costs(loop.STARTED)
+    lines = capsys.readouterr().err.splitlines()
+    assert "fallback run: 1.0 to 32.0 min wall, 1.5 of them waiting for a slot" in lines
+    assert "comparison run: 33.0 to 35.0 min wall, waits not kept" in lines

@@ -27,15 +27,16 @@ The table gives the specification's rows from one run of .ci/run on a clean clon
 524.5 CPU minutes on 8 cores). The run of 520baef printed the same worst figures, except the
 ratio step at 7.48%, in 83.9 minutes, and the run of 3b528cf, with the machine-wide run
 slots, the same as 520baef in 59.7 minutes wall and 425.1 CPU minutes; that of c71d7ca
-(documents only) printed them again in 68.5 minutes with the machine running slower
-(datasheet, section 8.2). Block and loop figures are ngspice runs of the schematic with
-estimated wire loads; the loop's settling runs use the fitted behavioural oscillator and
-dividers (datasheet, section 7). Model figures come from the phase-domain model fed by that
-corner's own block runs, and the jitter figure is an estimate. A step figure is the larger
-of the whole-window error against the step's size and the differences of the natural
-frequency and damping fitted to the transistor and model responses (datasheet, section 7.3).
-Nothing is from an extracted layout. Rows not met, and parts not built, are listed in
-signoff/pending; the datasheet, section 8, gives every row and the power of each block.
+(documents only) printed the same open rows, and the same figures in the rows read, in 68.5
+minutes with the machine running slower (datasheet, section 8.2). Block and loop figures are
+ngspice runs of the schematic with estimated wire loads; the loop's settling runs use the
+fitted behavioural oscillator and dividers (datasheet, section 7). Model figures come from
+the phase-domain model fed by that corner's own block runs, and the jitter figure is an
+estimate. A step figure is the larger of the whole-window error against the step's size and
+the differences of the natural frequency and damping fitted to the transistor and model
+responses (datasheet, section 7.3). Nothing is from an extracted layout. Rows not met, and
+parts not built, are listed in signoff/pending; the datasheet, section 8, gives every row
+and the power of each block.
 
 | Row | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
