@@ -831,6 +831,12 @@ figures. Its settling runs took 1622 to 2039 CPU s, 10 to 22% more than in the r
 CPU minutes, so the machine ran slower; the two runs bound the sign-off at 60 to 69 minutes
 on 8 cores, within the 75 that it is held to and at or over the 60 aimed at.
 
+A sixth .ci/run, on a clean clone of 02ab7d8 (markers held with flock, the slot count from the
+usable cores), took 68.6 minutes wall and 472.0 CPU minutes: spec group 3135 s, faults group
+755 s, the same open rows and every row's worst figure as in the run of 3b528cf. The loop
+benches took 44.1, 42.0 and 46.1 minutes wall and 88.4, 86.2 and 103.0 CPU minutes, and no
+marker was left in the slot folder after the run.
+
 9. Open items
 =============
 
