@@ -34,6 +34,7 @@ LMS_US = 200.0
 GAIN_WINDOW = 1000
 FRAC_ONE = 65536
 K_ONE = 64
+RESET_K = 40960
 
 # Control register words: start, integer mode, LMS enable, and the band override bit
 FRACTIONAL = 0b0101
@@ -205,6 +206,22 @@ def all_cases(corners=CORNERS, sweep_step_mhz=1):
                       writes=[(to_integer, 0, 0), (to_integer + 1, 0, INTEGER), (back, 0, 0), (back + 1, 0, FRACTIONAL)],
                       lock_after=[to_integer + 1, back + 1], seed=13))
 
+    # Words near an integer. 15.2501 is calibrated; LMS leaves the others' K as it was and
+    # says so on its status
+    for corner in corners:
+        cases.append(case(f"near_integer_15.2501_{corner}", corner, lms_run, 15.2501,
+                          ["lock", "no_fail", "gain", "lms_done"], seed=41))
+        for ratio in (15.98, 15.99, 15.995, 15.9999):
+            cases.append(case(f"near_integer_{ratio}_{corner}", corner, lms_run, ratio,
+                              ["lock", "no_fail", "outside", "no_lms_done", "k_kept"], seed=41))
+
+    # Ratio changes of more than a band while locked, with no restart written
+    for first, second in ((15.97, 15.25), (16, 15.25), (15.25, 15.97)):
+        writes = [(change, 1, frac_word(second))] + ([(change + 1, 0, FRACTIONAL)] if first == 16 else [])
+        cases.append(case(f"ratio_change_{first}_to_{second}_typical", "typical", cycles_of(160), first,
+                          ["lock_after:0", "lock_after:1", "no_fail"], writes=writes, lock_after=[0, change],
+                          seed=42))
+
     # Failures that must be flagged
     cases.append(case("calibration_impossible_typical", "typical", cycles_of(250), 15.625, ["lms_fail"],
                       dtc_scale=0.3, seed=14))
@@ -324,6 +341,16 @@ def judge(item, result):
                 misses.append(f"K {k_word / K_ONE:.2f} (ideal {ideal_gain(corner, word):.2f}) leaves a gain error "
                               f"of {error:.3f}% over the last {GAIN_WINDOW * CYCLE_US:g} us to "
                               f"{start_us + cycles * CYCLE_US:.0f} us")
+        elif check == "outside":
+            if value_at(changes["outside"], cycles) != 1:
+                misses.append("the status does not show the word outside the range that LMS serves")
+        elif check == "no_lms_done":
+            if rises(changes["lms_done"]):
+                misses.append(f"lms_done rose at cycle {rises(changes['lms_done'])[0]} for a gain it has not shown")
+        elif check == "k_kept":
+            kept = {k_word for _, k_word in changes["rdata"]}
+            if kept != {RESET_K}:
+                misses.append(f"K moved from {RESET_K / K_ONE:g} to {value_at(changes['rdata'], cycles) / K_ONE:.2f}")
         elif check == "no_lock":
             if rises(changes["lock"]):
                 misses.append(f"lock rose at cycle {rises(changes['lock'])[0]}")

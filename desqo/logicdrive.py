@@ -43,7 +43,7 @@ def decode(word):
     fields = {}
     for name, width in (("code", 10), ("bbpd_trim", 6), ("pump_trim", 3), ("band", 5), ("mc", 1), ("hold", 1),
                         ("bias_en", 1), ("band_fail", 1), ("lms_fail", 1), ("lms_done", 1), ("lock", 1),
-                        ("rdata", 16)):
+                        ("rdata", 16), ("outside", 1), ("unconverged", 1)):
         fields[name] = word & ((1 << width) - 1)
         word >>= width
     return fields
@@ -52,7 +52,7 @@ def decode(word):
 class Trace:
     """Changes of each watched output, as (cycle, value) pairs."""
 
-    WATCHED = ("lock", "lms_done", "lms_fail", "band_fail", "band", "rdata")
+    WATCHED = ("lock", "lms_done", "lms_fail", "band_fail", "band", "rdata", "outside", "unconverged")
 
     def __init__(self):
         self.changes = {name: [] for name in self.WATCHED}

@@ -263,10 +263,9 @@ gives each finding with the test or run that now covers it.
 The loop with its control logic, its phase-domain model, the reference-spur bench and the
 ratio-step run was read again against its netlists, the model and its bench, the logic, the
 loop bench's step comparison, the crossing records and one sign-off run's logs. The table
-gives each finding that this release mends with the test or run that now covers it; C2, C3,
-C4 and C7 belong to the calibration work that follows, and stand in signoff/pending until
-then (rows review_lms_near_integer, review_lock_timers, review_ratio_change_restart and
-review_lms_lead_table).
+gives each finding that this release mends with the test or run that now covers it. C3 and
+C7 belong to calibration work not yet done and stand in signoff/pending (rows
+review_lock_timers and review_lms_lead_table).
 
 .. list-table::
    :header-rows: 1
@@ -300,6 +299,32 @@ review_lms_lead_table).
        x1.4 21.9% and 39.6%, R1 x0.6 66.2% and 73.6%, C2 x3 52.0% and 22.4% (phase and
        ratio step). The fallback's Kvco read +10.13% at slow before the oscillator change
        of C5 and +9.16% after it (failures, note 4.12).
+   * - C2
+     - Near an integer ratio LMS ended with K far off (34.7% high at slow at 15.9999) and
+       lms_done set, because done followed a count of updates; the planted pairing fault at
+       15.25 also ended with lms_done set.
+     - high
+     - Before lms_done, K is held 1/128 above and then below its value for 512 updates each,
+       and the flop's signs must point back by a net 128 in each hold; a failed probe raises
+       lms_fail and status bit 11. LMS serves words from 0x0700 to 0xF8FF (15.25 to 15.97
+       within the oscillator's range); for a word nearer an integer it does not run, K is
+       kept, lms_done stays low and status bit 10 is set (datasheet, section 5).
+     - Logic bench: 15.2501 calibrated within 0.1% with lms_done, and 15.98, 15.99, 15.995 and
+       15.9999 locked with bit 10 set, lms_done low and K kept, at each corner's set (15
+       cases, all passed in the run of this change). The pairing fault now raises lms_fail at
+       15.25 and 15.625 at every corner's set (run on a patched copy, 6 of 6 cases failed
+       with lms_fail). rtl/tb/dtc_lms_tb.sv (make unit): signs that alternate whatever the
+       residue hold K 5% off, and the probe raises unconverged and never done; with
+       informative signs K ends within 0.1% and done is set.
+   * - C4
+     - A ratio write of more than a band while locked went through two one-band retunes and
+       ended in band_fail.
+     - medium
+     - A frac or mode write that moves the race target by more than 10/256 of a ratio
+       (7.8 MHz) restarts the sequence from the band search with the bias on and K kept
+       (datasheet, section 5).
+     - Logic bench: 15.97 to 15.25, 16 to 15.25 and 15.25 to 15.97 with no restart written,
+       each locked again within 40 us of the write (passed in the run of this change).
    * - C5
      - make crossings recorded band_reach_above at 16.9 MHz at slow_rc_low, below the 17 MHz
        that a tied race needs (finding L1), and filter_second_pole at 338 and 315 MHz/V per

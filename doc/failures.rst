@@ -1194,3 +1194,23 @@ with the event-driven loop of model/evloop.py, on the typical parameter set.
    3 is 17 degrees, and the larger error there was not traced. K also wandered by 17 to
    39 words rms (0.045 to 0.10%) after lms_done, so the last window's mean alone moved by
    up to 0.15% between windows. Notes 10.11 to 10.13 give the attempts on the logic.
+
+11.11 lms_done by a count of updates
+   The review of the calibrated loop (finding C2) ran words near an integer around the model
+   at each corner's set: 15.9999 ended with K 34.7% high at slow and 18.0% low at fast, and
+   15.995 12.4% high at slow, with lms_done set and lms_fail low. The planted pairing fault
+   at 15.25 on the fast set also ended with lms_done set. lms_done followed the last gear's
+   update count, which says nothing about where K ended, and near an integer the residue's
+   sawtooth lies inside the loop bandwidth, so the flop sees too little of it to move K in
+   time. Mended: a probe holds K 1/128 above and below its value before lms_done and needs
+   the flop's signs to point back by a net 25% in each hold, and LMS runs only on words that
+   step the residue by 7/256 to 249/256 a cycle. Other words keep K and set a status bit.
+   The pairing fault then raised lms_fail in every start case it touched at 15.25 and
+   15.625 (6 cases on a patched copy).
+
+11.12 A ratio change of several bands ended in band_fail
+   Writing 15.97 and then 15.25 while locked (finding C4) gave two one-band retunes, the
+   limit of the slip logic, and band_fail 24.7 us after the write. Mended: a frac or mode
+   write that moves the race target by more than 10/256 of a ratio, beyond the 8 MHz of
+   tuning that the search leaves on either side, restarts the sequence from the search. The
+   three changes of that finding then locked again within 40 us of the write.

@@ -46,6 +46,12 @@ module desqo_ctrl (
     logic [1:0]  gear;
     logic        lms_saturated;
     logic        lms_unbalanced;
+    logic        lms_unconverged;
+    logic        lms_shown;
+    logic        lms_outside;
+    logic        retarget;
+    logic [12:0] search_target;
+    logic [12:0] target_moved;
 
     logic        early;
     logic        servo_settled;
@@ -108,7 +114,7 @@ module desqo_ctrl (
         .trim_write    (trim_write),
         .k_live        (k),
         .trim_live     (bbpd_trim),
-        .status        ({gear, state, band_fail, lms_fail, lms_done, lock})
+        .status        ({lms_unconverged, lms_outside, gear, state, band_fail, lms_fail, lms_done, lock})
     );
 
     // ------------------------------------------------------------------------
@@ -122,6 +128,8 @@ module desqo_ctrl (
         .integer_mode    (integer_mode),
         .frac_zero       (frac == '0),
         .lms_enable      (lms_enable),
+        .lms_outside     (lms_outside),
+        .retarget        (retarget),
         .band_override   (band_override),
         .search_finished (search_finished),
         .search_failed   (search_failed),
@@ -134,6 +142,7 @@ module desqo_ctrl (
         .lms_done        (lms_done),
         .lms_saturated   (lms_saturated),
         .lms_unbalanced  (lms_unbalanced),
+        .lms_unconverged (lms_unconverged),
         .state           (state),
         .hold            (hold),
         .bias_en         (bias_en),
@@ -175,6 +184,20 @@ module desqo_ctrl (
     // sampled by the divider at its own rate, not the reference's, and bias the
     // count by up to two.
     assign race_target = integer_mode ? 13'd4096 : 13'd3840 + 13'(frac[15:8]);
+
+    // A write that moves the target by more than 10/256 of a ratio (7.8 MHz at the
+    // oscillator) starts the search again, because the band kept may not reach it.
+    // The search leaves at least 8 MHz of tuning on either side of a lock point.
+    always_ff @(posedge refck or negedge ref_rst_n) begin
+        if (!ref_rst_n)
+            search_target <= 13'd3840 + 13'd160;
+        else if (calibrate || begin_search || retarget)
+            search_target <= race_target;
+    end
+
+    // Words written while the bias starts are taken by the search itself
+    assign target_moved = (race_target > search_target) ? race_target - search_target : search_target - race_target;
+    assign retarget     = start && state > 4'd1 && !begin_search && target_moved > 13'd10;
 
     band_search search (
         .clk          (refck),
@@ -242,6 +265,13 @@ module desqo_ctrl (
         .residue      (residue)
     );
 
+    // LMS serves words whose residue steps by 7/256 to 249/256 a cycle. Nearer an
+    // integer the residue's sawtooth falls inside the loop's bandwidth, the loop
+    // tracks it and the flop sees too little of it, so k is kept as it is and the
+    // status says so.
+    assign lms_outside = !integer_mode && (frac[15:8] < 8'd7 || frac[15:8] > 8'd248);
+    assign lms_done    = lms_shown && !lms_outside;
+
     dtc_lms lms (
         .clk        (refck),
         .rst_n      (ref_rst_n),
@@ -255,7 +285,8 @@ module desqo_ctrl (
         .residue    (residue),
         .k          (k),
         .gear       (gear),
-        .done       (lms_done),
+        .done        (lms_shown),
+        .unconverged (lms_unconverged),
         .saturated  (lms_saturated),
         .unbalanced (lms_unbalanced)
     );

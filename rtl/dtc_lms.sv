@@ -18,6 +18,7 @@ module dtc_lms (
     output logic [15:0] k,
     output logic [1:0]  gear,
     output logic        done,
+    output logic        unconverged,
     output logic        saturated,
     output logic        unbalanced
 );
@@ -43,6 +44,19 @@ module dtc_lms (
     localparam int FINE_BITS = 2;
     localparam int GAIN_BITS = 16 + FINE_BITS;
 
+    // Convergence probe. A count of updates says nothing about where k ended, so
+    // before done the gain is held 1/128 above and then below its value, and over
+    // each hold the signs must point back by a net 1/4 of the decisions. Signs
+    // that carry no gain information pass one hold by chance about once in 10^8.
+    localparam int PROBE_SHIFT   = 7;
+    localparam int PROBE_UPDATES = 512;
+    localparam logic signed [10:0] PROBE_NET = 11'sd128;
+
+    localparam logic [1:0] LEARN = 2'd0;
+    localparam logic [1:0] ABOVE = 2'd1;
+    localparam logic [1:0] BELOW = 2'd2;
+    localparam logic [1:0] SHOWN = 2'd3;
+
     logic [PAIR_DELAY-1:0] delayed;
     logic                  above;
     logic [4:0]            step_bin;
@@ -60,6 +74,13 @@ module dtc_lms (
     logic [9:0]            decisions;
     logic [10:0]           ones;
     logic [10:0]           total;
+    logic [1:0]            probe;
+    logic [GAIN_BITS-1:0]  offset;
+    logic [GAIN_BITS:0]    probed;
+    logic [8:0]            probe_count;
+    logic signed [10:0]    net;
+    logic signed [10:0]    net_next;
+    logic                  toward;
 
     // ------------------------------------------------------------------------
     // Residue paired with its decision
@@ -154,45 +175,78 @@ module dtc_lms (
         endcase
     end
 
-    assign k       = gain[GAIN_BITS-1:FINE_BITS];
-    assign raise   = (early == above);
-    assign raised  = {1'b0, gain} + {1'b0, step};
-    assign lowered = {1'b0, gain} - {1'b0, step};
+    // Probe offsets
+    assign offset  = gain >> PROBE_SHIFT;
+    assign probed  = (probe == ABOVE) ? {1'b0, gain} + {1'b0, offset}
+                   : (probe == BELOW) ? {1'b0, gain} - {1'b0, offset}
+                   : {1'b0, gain};
+    assign k        = probed[GAIN_BITS] ? (probe == ABOVE ? '1 : '0) : probed[GAIN_BITS-1:FINE_BITS];
+    assign raise    = (early == above);
+    assign raised   = {1'b0, gain} + {1'b0, step};
+    assign lowered  = {1'b0, gain} - {1'b0, step};
+    assign toward   = (probe == ABOVE) ? !raise : raise;
+    assign net_next = toward ? net + 11'sd1 : net - 11'sd1;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            gain      <= {16'd40960, FINE_BITS'(0)};
-            gear      <= '0;
-            updates   <= '0;
-            done      <= 1'b0;
-            saturated <= 1'b0;
+            gain        <= {16'd40960, FINE_BITS'(0)};
+            gear        <= '0;
+            updates     <= '0;
+            done        <= 1'b0;
+            unconverged <= 1'b0;
+            saturated   <= 1'b0;
+            probe       <= LEARN;
+            probe_count <= '0;
+            net         <= '0;
         end else if (load) begin
             gain <= {load_value, FINE_BITS'(0)};
         end else if (restart) begin
-            gear      <= '0;
-            updates   <= '0;
-            done      <= 1'b0;
-            saturated <= 1'b0;
-        end else if (run && !saturated) begin
-            // Saturation stops the updates and is reported
-            if (raise && raised[GAIN_BITS]) begin
-                gain      <= '1;
-                saturated <= 1'b1;
-            end else if (!raise && lowered[GAIN_BITS]) begin
-                gain      <= '0;
-                saturated <= 1'b1;
+            gear        <= '0;
+            updates     <= '0;
+            done        <= 1'b0;
+            unconverged <= 1'b0;
+            saturated   <= 1'b0;
+            probe       <= LEARN;
+            probe_count <= '0;
+            net         <= '0;
+        end else if (run && !saturated && !unconverged) begin
+            if (probe == ABOVE || probe == BELOW) begin
+                // Held gain, signs counted
+                probe_count <= probe_count + 1'b1;
+                net         <= net_next;
+                if (probe_count == 9'(PROBE_UPDATES - 1)) begin
+                    probe_count <= '0;
+                    net         <= '0;
+                    if (net_next < PROBE_NET) begin
+                        unconverged <= 1'b1;
+                    end else if (probe == ABOVE) begin
+                        probe <= BELOW;
+                    end else begin
+                        probe <= SHOWN;
+                        done  <= 1'b1;
+                    end
+                end
             end else begin
-                gain <= raise ? raised[GAIN_BITS-1:0] : lowered[GAIN_BITS-1:0];
-            end
+                // Saturation stops the updates and is reported
+                if (raise && raised[GAIN_BITS]) begin
+                    gain      <= '1;
+                    saturated <= 1'b1;
+                end else if (!raise && lowered[GAIN_BITS]) begin
+                    gain      <= '0;
+                    saturated <= 1'b1;
+                end else begin
+                    gain <= raise ? raised[GAIN_BITS-1:0] : lowered[GAIN_BITS-1:0];
+                end
 
-            // Gears by update count, the last one kept for tracking
-            if (updates != last_update) begin
-                updates <= updates + 1'b1;
-            end else if (gear != 2'd3) begin
-                updates <= '0;
-                gear    <= gear + 1'b1;
-            end else begin
-                done <= 1'b1;
+                // Gears by update count, then the probe, then tracking in the last gear
+                if (updates != last_update) begin
+                    updates <= updates + 1'b1;
+                end else if (gear != 2'd3) begin
+                    updates <= '0;
+                    gear    <= gear + 1'b1;
+                end else if (probe == LEARN) begin
+                    probe <= ABOVE;
+                end
             end
         end
     end

@@ -23,7 +23,7 @@ module regs (
     output logic        trim_write,
     input  logic [15:0] k_live,
     input  logic [5:0]  trim_live,
-    input  logic [9:0]  status
+    input  logic [11:0] status
 );
 
     // ------------------------------------------------------------------------
@@ -87,7 +87,7 @@ module regs (
             GAIN:      rdata = k_live;
             PUMP:      rdata = {13'd0, pump_base};
             TRIM:      rdata = {10'd0, trim_live};
-            STATUS:    rdata = {6'd0, status};
+            STATUS:    rdata = {4'd0, status};
             HOLD_CODE: rdata = {6'd0, hold_code};
             default:   rdata = '0;
         endcase

@@ -17,6 +17,8 @@ module sequencer #(
     input  logic       integer_mode,
     input  logic       frac_zero,
     input  logic       lms_enable,
+    input  logic       lms_outside,
+    input  logic       retarget,
     input  logic       band_override,
     input  logic       search_finished,
     input  logic       search_failed,
@@ -29,6 +31,7 @@ module sequencer #(
     input  logic       lms_done,
     input  logic       lms_saturated,
     input  logic       lms_unbalanced,
+    input  logic       lms_unconverged,
     output logic [3:0] state,
     output logic       hold,
     output logic       bias_en,
@@ -71,9 +74,10 @@ module sequencer #(
     logic        give_up;
 
     // A zero word leaves the residue at zero, with nothing for LMS to correlate
-    assign lms_wanted        = lms_enable && !integer_mode && !frac_zero;
+    assign lms_wanted        = lms_enable && !integer_mode && !frac_zero && !lms_outside;
     assign deadline          = (elapsed == 15'(LMS_DEADLINE));
-    assign calibration_fault = lms_saturated || lms_unbalanced || (lms_wanted && !lms_done && deadline);
+    assign calibration_fault = lms_saturated || lms_unbalanced || lms_unconverged
+                               || (lms_wanted && !lms_done && deadline);
     assign give_up           = step_blocked || retries == 2'(RETRIES);
 
     // ------------------------------------------------------------------------
@@ -98,13 +102,22 @@ module sequencer #(
             calibrate    <= 1'b0;
 
             // Time since start, for the LMS deadline
-            if (state == IDLE)
+            if (state == IDLE || retarget)
                 elapsed <= '0;
             else if (!deadline)
                 elapsed <= elapsed + 1'b1;
 
             if (!start) begin
                 state <= IDLE;
+
+            // A new target out of the band's reach: search again, with the bias on
+            end else if (retarget) begin
+                state      <= WAKE;
+                wait_count <= '0;
+                calibrate  <= 1'b1;
+                retries    <= '0;
+                lms_fail   <= 1'b0;
+                band_fail  <= 1'b0;
 
             // vtune railed in a settled loop: one band toward the rail, a few times.
             // A loop railed just short of the target can fail the flop's balance

@@ -132,6 +132,18 @@ def test_no_lock_check_fails_on_any_rise():
     assert bench.judge(item, result([(0, 0), (3000, 1), (3100, 0)])) != []
 
 
+def test_word_outside_lms_checks():
+    item = bench.case("case", "typical", 5000, 15.9999, ["outside", "no_lms_done", "k_kept"])
+    assert bench.judge(item, result([(0, 0)], outside=[(0, 0), (5, 1)])) == []
+    assert len(bench.judge(item, result([(0, 0)], outside=[(0, 1), (5, 0)]))) == 1
+    assert len(bench.judge(item, result([(0, 0)], outside=[(0, 1)], lms_done=[(0, 0), (900, 1), (950, 0)]))) == 1
+    moved = bench.judge(item, result([(0, 0)], outside=[(0, 1)], rdata=[(0, 40960), (700, 40961), (800, 40960)]))
+    assert len(moved) == 1 and "K moved from 640" in moved[0]
+    assert bench.judge(item, result([(0, 0)], outside=[(0, 1)], rdata=[(0, 40000)])) != []
+    with pytest.raises(bench.BenchError):
+        bench.judge(item, result([(0, 0)], outside=[]))
+
+
 def test_a_case_that_did_not_run_fails():
     item = bench.case("case", "typical", 5000, 15.625, ["lock"])
     assert bench.judge(item, {"name": "case", "error": "crashed"}) == ["did not run: crashed"]
@@ -176,6 +188,11 @@ def test_observed_word_decodes_field_by_field():
     assert (fields["rdata"], fields["lock"], fields["band_fail"], fields["hold"]) == (40960, 1, 1, 1)
     assert (fields["band"], fields["pump_trim"], fields["bbpd_trim"], fields["code"]) == (13, 5, 33, 777)
     assert (fields["lms_done"], fields["lms_fail"], fields["mc"], fields["bias_en"]) == (0, 0, 0, 0)
+    assert (fields["outside"], fields["unconverged"]) == (0, 0)
+    fields = decode(1 << 48 | 40961 << 31)
+    assert (fields["outside"], fields["unconverged"], fields["rdata"]) == (0, 1, 40961)
+    fields = decode(1 << 47)
+    assert (fields["outside"], fields["unconverged"], fields["rdata"]) == (1, 0, 0)
 
 
 def test_reference_grid_of_the_logic_top():

@@ -18,9 +18,11 @@ module dtc_lms_tb;
     logic [15:0] k;
     logic [1:0]  gear;
     logic        done;
+    logic        unconverged;
     logic        saturated;
     logic        unbalanced;
 
+    int          seed;
     int unsigned errors = 0;
     int unsigned checks = 0;
 
@@ -37,7 +39,8 @@ module dtc_lms_tb;
         .residue    (residue),
         .k          (k),
         .gear       (gear),
-        .done       (done),
+        .done        (done),
+        .unconverged (unconverged),
         .saturated  (saturated),
         .unbalanced (unbalanced)
     );
@@ -150,6 +153,57 @@ module dtc_lms_tb;
     endtask
 
     // ------------------------------------------------------------------------
+    // Convergence probe
+    // ------------------------------------------------------------------------
+
+    // The flop is modelled as the sign of the gain error times the paired
+    // residue's distance from its mean of 112, plus uniform noise. Signs that
+    // alternate whatever the residue hold k where it was loaded, 5% off, and the
+    // probe must then raise unconverged and never done.
+    task automatic check_probe(bit informative);
+        localparam int TRUE_K = 30000;
+        logic [7:0]  newest;
+        logic [7:0]  middle;
+        logic [7:0]  paired;
+        int unsigned accumulator;
+        int unsigned updates;
+        real         error;
+        accumulator = 0;
+        newest = '0;
+        middle = '0;
+        @(negedge clk);
+        restart = 1'b1;
+        frac_high = 8'd160;
+        @(negedge clk);
+        restart = 1'b0;
+        load = 1'b1;
+        load_value = 16'(TRUE_K * 105 / 100);
+        @(negedge clk);
+        load = 1'b0;
+        run = 1'b1;
+        for (updates = 0; updates < 12000 && !done && !unconverged; updates++) begin
+            residue = 8'(accumulator >> 8);
+            paired = middle;
+            middle = newest;
+            newest = residue;
+            accumulator = (accumulator + 40960) % 65536;
+            error = real'(TRUE_K - int'(k)) * (real'(paired) - 112.0) + real'($urandom_range(40000)) - 20000.0;
+            early = informative ? error > 0.0 : !early;
+            @(negedge clk);
+        end
+        run = 1'b0;
+        $display("probe with %s signs: k %0d against %0d after %0d updates, done %0d, unconverged %0d",
+                 informative ? "informative" : "uninformative", k, TRUE_K, updates, done, unconverged);
+        expect_equal($sformatf("done, %s signs", informative ? "informative" : "uninformative"), done, informative);
+        expect_equal($sformatf("unconverged, %s signs", informative ? "informative" : "uninformative"),
+                     unconverged, !informative);
+        if (informative)
+            expect_equal("k within 0.1% after the probe", int'(k > TRUE_K * 999 / 1000 && k < TRUE_K * 1001 / 1000), 1);
+        else
+            expect_equal("k held 4 to 6% high", int'(k > TRUE_K * 104 / 100 && k < TRUE_K * 106 / 100), 1);
+    endtask
+
+    // ------------------------------------------------------------------------
     // Stimulus
     // ------------------------------------------------------------------------
 
@@ -164,6 +218,10 @@ module dtc_lms_tb;
         check_pairing(16384, 0);
         check_pairing(40960, 0);
         check_tracking();
+        seed = 7;
+        void'($urandom(seed));
+        check_probe(1'b1);
+        check_probe(1'b0);
 
         if (errors == 0) begin
             $display("PASS dtc_lms: %0d checks", checks);
