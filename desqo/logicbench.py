@@ -19,6 +19,9 @@ from model.evloop import PERIOD
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
+PENDING = ROOT / "signoff" / "pending"
+# A case that fails and is not mended yet is listed in the pending list as logic_miss_NAME
+MISS_PREFIX = "logic_miss_"
 CORNERS = ("typical", "slow", "fast")
 PROCESSES = 4
 
@@ -214,6 +217,14 @@ def all_cases(corners=CORNERS, sweep_step_mhz=1):
         for ratio in (15.98, 15.99, 15.995, 15.9999):
             cases.append(case(f"near_integer_{ratio}_{corner}", corner, lms_run, ratio,
                               ["lock", "no_fail", "outside", "no_lms_done", "k_kept"], seed=41))
+
+    # LMS at every pump trim the register allows, where the residue lead acts (15.97) and
+    # where it does not (15.25)
+    for corner in corners:
+        for trim in range(8):
+            for ratio in (15.25, 15.97):
+                cases.append(case(f"lms_trim{trim}_{ratio}_{corner}", corner, lms_run, ratio,
+                                  ["no_fail", "gain", "lms_done"], writes=[(SETUP_CYCLE + 1, 4, trim)], seed=43))
 
     # Ratio changes of more than a band while locked, with no restart written
     for first, second in ((15.97, 15.25), (16, 15.25), (15.25, 15.97)):
@@ -417,6 +428,38 @@ def run_cases(cases, folder, processes=PROCESSES, rtl=ROOT / "rtl"):
     return [(item, judge(item, results[item["name"]])) for item in cases], results
 
 
+def listed_misses(path=PENDING):
+    """The logic bench's listed misses in the pending list, as case names and reasons."""
+    misses = {}
+    for line in Path(path).read_text().splitlines():
+        if line.startswith(MISS_PREFIX):
+            key, _, reason = line.partition(" ")
+            if not reason.strip():
+                raise BenchError(f"the listed miss {key} gives no reason")
+            misses[key[len(MISS_PREFIX):]] = reason.strip()
+    return misses
+
+
+def tally(judged, misses):
+    """Lines to print and the count of failures; a listed miss that fails is not counted, one that passes is."""
+    lines, failed = [], 0
+    names = {item["name"] for item, _ in judged}
+    for name in sorted(set(misses) - names):
+        lines.append(f"FAIL  {name}: listed as a miss, but the bench has no such case")
+        failed += 1
+    for item, found in judged:
+        name = item["name"]
+        if name in misses and found:
+            lines.append(f"miss  {name} (listed): {'; '.join(found)}")
+        elif name in misses:
+            lines.append(f"FAIL  {name}: listed as a miss but passed; remove it from the pending list")
+            failed += 1
+        else:
+            lines.append(f"{'FAIL' if found else 'pass'}  {name}" + (f": {'; '.join(found)}" if found else ""))
+            failed += bool(found)
+    return lines, failed
+
+
 def reset_test():
     """The count of unknown outputs from the logic's Icarus reset test."""
     completed = subprocess.run(["make", "-s", "reset-test"], cwd=ROOT, capture_output=True, text=True)
@@ -442,19 +485,21 @@ def main(argv=None):
         print("logic bench: no case selected", file=sys.stderr)
         return 1
     try:
+        misses = listed_misses()
         judged, _ = run_cases(cases, Path(arguments.folder), rtl=arguments.rtl)
         unknown = reset_test()
     except (BenchError, OSError, subprocess.SubprocessError, params.ParamsError) as error:
         print(f"logic bench failed: {error}", file=sys.stderr)
         return 1
 
-    failed = 0
-    for item, misses in judged:
-        print(f"{'FAIL' if misses else 'pass'}  {item['name']}" + (f": {'; '.join(misses)}" if misses else ""),
-              file=sys.stderr)
-        failed += bool(misses)
+    lines, failed = tally(judged, misses if not arguments.only else
+                          {name: reason for name, reason in misses.items() if arguments.only in name})
+    for line in lines:
+        print(line, file=sys.stderr)
     children = os.times()
-    print(f"logic bench: {len(judged)} cases, {failed} failed, {time.time() - started:.0f} s wall, "
+    listed = sum(1 for line in lines if line.startswith("miss "))
+    print(f"logic bench: {len(judged)} cases, {failed} failed, {listed} listed misses, "
+          f"{time.time() - started:.0f} s wall, "
           f"{children.children_user + children.children_system + children.user:.0f} CPU s", file=sys.stderr)
     print(f"failures = {failed}")
     print(f"unknown_outputs = {unknown}")

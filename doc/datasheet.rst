@@ -152,8 +152,9 @@ least 27 periods. Nearer an integer the sawtooth falls inside the loop bandwidth
 tracks it, so the flop sees too little of it to trim K. For such a word (15.98 to 15.9999)
 the loop locks and tracks as usual, LMS does not run, K keeps the value it had (the reset
 value, a value written to register 3, or the last calibration), lms_done stays low and status
-bit 10 is set. A word above 15.97 is best served by calibrating at 15.97 and then writing it
-while locked, since K per ckpre period then differs by at most 0.19%, the ratio's change.
+bit 10 is set. A word above 15.97 written while locked at 15.97 keeps the K calibrated there,
+which differs from its own K per ckpre period by at most 0.19%, the ratio's change (this
+sequence is not among the logic bench's cases).
 
 A write to frac or to the mode that moves the race target, 16 times the ratio, by more than
 10/256 of a ratio (7.8 MHz at the oscillator) restarts the sequence from the band search
@@ -185,8 +186,10 @@ parameter sets (each file names its run). Its cases are the starts at 15.25, 15.
 16, ratio and mode changes, a flop output stuck at 0 and at 1, a stopped divider, pump
 mismatch of +5% and -5% with a 20 ps flop offset, a sweep of targets from 3.05 to 3.20 GHz
 in 1 MHz steps with random start phase at each corner, K preset 30% above and below, words
-near an integer (15.2501, 15.98, 15.99, 15.995 and 15.9999) at each corner, and ratio changes of
-more than a band while locked with no restart written. A
+near an integer (15.2501, 15.98, 15.99, 15.995 and 15.9999) at each corner, LMS at every pump
+trim at 15.25 and 15.97 at each corner, and ratio changes of more than a band while locked with
+no restart written. A case that fails and is not mended yet is listed in signoff/pending as
+logic_miss_NAME, printed as a miss and not counted; a listed case that passes is counted. A
 case passes when lock comes within 40 us and the DTC gain, judged as the slope of the DTC
 delays at the codes the logic gives over 10 us windows, ends within 0.1% of the ckpre
 period. The bench also runs the Icarus reset test (make reset-test), which counts outputs

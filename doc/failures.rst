@@ -1214,3 +1214,11 @@ with the event-driven loop of model/evloop.py, on the typical parameter set.
    write that moves the race target by more than 10/256 of a ratio, beyond the 8 MHz of
    tuning that the search leaves on either side, restarts the sequence from the search. The
    three changes of that finding then locked again within 40 us of the write.
+
+11.13 Gain error at pump trim 3 with trim 6's lead
+   The LMS cases at every pump trim (48 cases, 15.25 and 15.97 at each corner's set) passed
+   but one: at trim 3 at 15.97 on the typical set K ended 0.101% low over the last 10 us,
+   with lms_done set, since the probe tests the gain's slope and not the bias of its
+   equilibrium. The residue lead is the table for trim 6, and note 11.10 saw the larger
+   error at trim 3 without tracing it. Not mended; the case is a listed miss until the lead
+   follows the loop (design review C7).

@@ -199,3 +199,28 @@ def test_reference_grid_of_the_logic_top():
     assert next_reference_ps(1000) == 5000
     assert next_reference_ps(5000) == 15000
     assert next_reference_ps(14999) == 15000
+
+
+# ------------------------------------------------------------------------------
+# Listed misses
+# ------------------------------------------------------------------------------
+
+def test_listed_misses_read_from_the_pending_list(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("desqo:spec:iq   not drawn\nlogic_miss_case_b   K 0.2% off at trim 0\nother   row\n")
+    assert bench.listed_misses(pending) == {"case_b": "K 0.2% off at trim 0"}
+    pending.write_text("logic_miss_case_b\n")
+    with pytest.raises(bench.BenchError):
+        bench.listed_misses(pending)
+    with pytest.raises(OSError):
+        bench.listed_misses(tmp_path / "missing")
+
+
+def test_tally_counts_unlisted_failures_and_listed_passes():
+    judged = [({"name": "case_a"}, []), ({"name": "case_b"}, ["K off"]), ({"name": "case_c"}, ["late"])]
+    lines, failed = bench.tally(judged, {"case_b": "reason"})
+    assert failed == 1 and lines[1].startswith("miss  case_b (listed)") and lines[2].startswith("FAIL  case_c")
+    lines, failed = bench.tally(judged, {"case_a": "reason", "case_b": "reason", "case_c": "reason"})
+    assert failed == 1 and "listed as a miss but passed" in lines[0]
+    lines, failed = bench.tally(judged, {"case_b": "reason", "case_c": "reason", "case_z": "reason"})
+    assert failed == 1 and "no such case" in lines[0]

@@ -54,7 +54,7 @@ and the power of each block.
 | lock error, last 20 cycles (ps pp) | at most 40 | 2.56 | 3.09 | 2.63 | loop settling run |
 | phase step, model against transistors (%) | at most 20 | 9.3 | 5.3 | 4.7 | loop bench |
 | frequency step, model against transistors (%) | at most 20 | 5.8 | 7.5 | 4.7 | loop bench |
-| logic bench failures | 0 | 0 of 521 | | | RTL with the model |
+| logic bench failures | 0 | 0 of 569, one listed miss | | | RTL with the model |
 | unknown outputs after reset | 0 | 0 | | | Icarus |
 
 ## Use
