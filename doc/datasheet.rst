@@ -522,11 +522,11 @@ runs over the corners.
      - 33.044 us
      - fast
      - 33.034 to 33.044, met on the schematic
-   * - reset to DTC gain settled
+   * - reset to DTC gain settled (run of 7e3604e, section 8.2)
      - at most 200
-     - 125.21 us
-     - fast
-     - 125.2 to 125.21, met on the schematic
+     - 140.01 us
+     - typical
+     - 140.01 at every corner, met on the schematic
    * - peak-to-peak reference-to-divider time error over the last 20 reference cycles
      - at most 40
      - 2.5648 ps
@@ -865,6 +865,15 @@ usable cores), took 68.6 minutes wall and 472.0 CPU minutes: spec group 3135 s, 
 755 s, the same open rows and every row's worst figure as in the run of 3b528cf. The loop
 benches took 44.1, 42.0 and 46.1 minutes wall and 88.4, 86.2 and 103.0 CPU minutes, and no
 marker was left in the slot folder after the run.
+
+A seventh .ci/run, on a clean clone of 7e3604e (the convergence probe, the range LMS serves,
+the restart on a large ratio change and 66 more logic bench cases), took 69.3 minutes wall
+and 501.4 CPU minutes: spec group 3221 s, faults group 795 s, all four faults caught, and
+the same open rows. The loop benches took 44.6, 45.5 and 50.2 minutes wall and 93.9, 86.9
+and 104.3 CPU minutes, and the logic bench 430 s wall and 890 CPU s for 569 cases (one
+listed miss). Every row's worst figure was the same as in the run of 3b528cf except LMS
+settling, 140.01 us at every corner against 125.21 us, since the probe holds K for 1024
+updates before lms_done.
 
 9. Open items
 =============

@@ -28,7 +28,9 @@ The table gives the specification's rows from one run of .ci/run on a clean clon
 ratio step at 7.48%, in 83.9 minutes, and the run of 3b528cf, with the machine-wide run
 slots, the same as 520baef in 59.7 minutes wall and 425.1 CPU minutes; that of c71d7ca
 (documents only) printed the same open rows, and the same figures in the rows read, in 68.5
-minutes with the machine running slower (datasheet, section 8.2). Block and loop figures are
+minutes with the machine running slower (datasheet, section 8.2). The run of 7e3604e, with
+the LMS convergence probe, printed the same worst figures except LMS settling, 140.0 us at
+every corner, in 69.3 minutes wall and 501.4 CPU minutes. Block and loop figures are
 ngspice runs of the schematic with estimated wire loads; the loop's settling runs use the
 fitted behavioural oscillator and dividers (datasheet, section 7). Model figures come from
 the phase-domain model fed by that corner's own block runs, and the jitter figure is an
@@ -49,7 +51,7 @@ and the power of each block.
 | reference spur (dBc) | at most -40 | -93.8 | -91.1 | -106.2 | refspur bench, schematic |
 | I/Q spacing (ps) | at most 6 | | not measured | | needs the drawn divider |
 | lock time (us) | at most 40 | 33.0 | 33.0 | 33.0 | model with the logic |
-| LMS settling (us) | at most 200 | 125.2 | 125.2 | 125.2 | model with the logic |
+| LMS settling (us) | at most 200 | 140.0 | 140.0 | 140.0 | model with the logic, run of 7e3604e |
 | power (mW) | at most 50 | 36.5 | | | loop check run, transistors |
 | lock error, last 20 cycles (ps pp) | at most 40 | 2.56 | 3.09 | 2.63 | loop settling run |
 | phase step, model against transistors (%) | at most 20 | 9.3 | 5.3 | 4.7 | loop bench |
