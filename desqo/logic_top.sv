@@ -46,8 +46,8 @@ module logic_top;
 
     // The status bits of a word that LMS does not serve and of a failed probe are read
     // inside the logic, so the bench needs no register read cycle for them.
-    wire [48:0] observed = {dut.lms_unconverged, dut.lms_outside, reg_rdata, lock, lms_done, lms_fail, band_fail, bias_en, hold, mc,
-                            band, pump_trim, bbpd_trim, code};
+    wire [48:0] observed = {dut.lms_unconverged, dut.lms_outside, reg_rdata, lock, lms_done, lms_fail,
+                            band_fail, bias_en, hold, mc, band, pump_trim, bbpd_trim, code};
 
     desqo_ctrl dut (.*);
 

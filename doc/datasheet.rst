@@ -147,8 +147,8 @@ unanswered for two race lengths.
 
 LMS serves fractional words whose residue steps by 7/256 to 249/256 of a period each cycle
 (frac from 0x0700 to 0xF8FF), which holds the whole fractional range of the oscillator, 15.25
-to 15.97. Within it the residue's pattern repeats in at most 37 cycles, so every gear spans at
-least 27 periods. Nearer an integer the sawtooth falls inside the loop bandwidth and the loop
+to 15.97. Within it the residue's sawtooth repeats within 37 cycles, so every gear spans at
+least 27 of its periods. Nearer an integer the sawtooth falls inside the loop bandwidth and the loop
 tracks it, so the flop sees too little of it to trim K. For such a word (15.98 to 15.9999)
 the loop locks and tracks as usual, LMS does not run, K keeps the value it had (the reset
 value, a value written to register 3, or the last calibration), lms_done stays low and status

@@ -311,9 +311,9 @@ review_lock_timers and review_lms_lead_table).
        kept, lms_done stays low and status bit 10 is set (datasheet, section 5).
      - Logic bench: 15.2501 calibrated within 0.1% with lms_done, and 15.98, 15.99, 15.995 and
        15.9999 locked with bit 10 set, lms_done low and K kept, at each corner's set (15
-       cases, all passed in the run of this change). The pairing fault now raises lms_fail at
-       15.25 and 15.625 at every corner's set (run on a patched copy, 6 of 6 cases failed
-       with lms_fail). rtl/tb/dtc_lms_tb.sv (make unit): signs that alternate whatever the
+       cases, all passed in the run of this change). On a patched copy with the pairing fault,
+       the start cases at 15.25 and 15.625 at every corner's set failed with lms_fail (6 of
+       6), and those at 15.97 passed. rtl/tb/dtc_lms_tb.sv (make unit): signs that alternate whatever the
        residue hold K 5% off, and the probe raises unconverged and never done; with
        informative signs K ends within 0.1% and done is set.
    * - C4

@@ -1205,8 +1205,8 @@ with the event-driven loop of model/evloop.py, on the typical parameter set.
    time. Mended: a probe holds K 1/128 above and below its value before lms_done and needs
    the flop's signs to point back by a net 25% in each hold, and LMS runs only on words that
    step the residue by 7/256 to 249/256 a cycle. Other words keep K and set a status bit.
-   The pairing fault then raised lms_fail in every start case it touched at 15.25 and
-   15.625 (6 cases on a patched copy).
+   On a patched copy with the pairing fault, the start cases at 15.25 and 15.625 then
+   raised lms_fail at every corner's set, and those at 15.97 passed.
 
 11.12 A ratio change of several bands ended in band_fail
    Writing 15.97 and then 15.25 while locked (finding C4) gave two one-band retunes, the

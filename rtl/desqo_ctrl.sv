@@ -49,7 +49,7 @@ module desqo_ctrl (
     logic        lms_unconverged;
     logic        lms_shown;
     logic        lms_outside;
-    logic        retarget;
+    logic        target_far;
     logic [12:0] search_target;
     logic [12:0] target_moved;
 
@@ -129,7 +129,7 @@ module desqo_ctrl (
         .frac_zero       (frac == '0),
         .lms_enable      (lms_enable),
         .lms_outside     (lms_outside),
-        .retarget        (retarget),
+        .target_far      (target_far),
         .band_override   (band_override),
         .search_finished (search_finished),
         .search_failed   (search_failed),
@@ -190,14 +190,13 @@ module desqo_ctrl (
     // The search leaves at least 8 MHz of tuning on either side of a lock point.
     always_ff @(posedge refck or negedge ref_rst_n) begin
         if (!ref_rst_n)
-            search_target <= 13'd3840 + 13'd160;
-        else if (calibrate || begin_search || retarget)
+            search_target <= '0;
+        else if (calibrate || begin_search)
             search_target <= race_target;
     end
 
-    // Words written while the bias starts are taken by the search itself
     assign target_moved = (race_target > search_target) ? race_target - search_target : search_target - race_target;
-    assign retarget     = start && state > 4'd1 && !begin_search && target_moved > 13'd10;
+    assign target_far   = target_moved > 13'd10;
 
     band_search search (
         .clk          (refck),

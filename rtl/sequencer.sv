@@ -18,7 +18,7 @@ module sequencer #(
     input  logic       frac_zero,
     input  logic       lms_enable,
     input  logic       lms_outside,
-    input  logic       retarget,
+    input  logic       target_far,
     input  logic       band_override,
     input  logic       search_finished,
     input  logic       search_failed,
@@ -72,6 +72,7 @@ module sequencer #(
     logic        calibration_fault;
     logic [1:0]  retries;
     logic        give_up;
+    logic        retarget;
 
     // A zero word leaves the residue at zero, with nothing for LMS to correlate
     assign lms_wanted        = lms_enable && !integer_mode && !frac_zero && !lms_outside;
@@ -79,6 +80,9 @@ module sequencer #(
     assign calibration_fault = lms_saturated || lms_unbalanced || lms_unconverged
                                || (lms_wanted && !lms_done && deadline);
     assign give_up           = step_blocked || retries == 2'(RETRIES);
+
+    // A word written while the bias starts is taken by the search itself
+    assign retarget          = target_far && state != IDLE && state != WAKE && !begin_search;
 
     // ------------------------------------------------------------------------
     // Transitions
@@ -110,8 +114,8 @@ module sequencer #(
             if (!start) begin
                 state <= IDLE;
 
-            // A new target out of the band's reach: search again, with the bias on
-            end else if (retarget) begin
+            // From idle, or for a new target out of the band's reach, with the bias on
+            end else if (state == IDLE || retarget) begin
                 state      <= WAKE;
                 wait_count <= '0;
                 calibrate  <= 1'b1;
@@ -135,15 +139,6 @@ module sequencer #(
                 end
             end else begin
                 case (state)
-                    IDLE: begin
-                        state      <= WAKE;
-                        wait_count <= '0;
-                        calibrate  <= 1'b1;
-                        retries    <= '0;
-                        lms_fail   <= 1'b0;
-                        band_fail  <= 1'b0;
-                    end
-
                     // Bias and oscillator start-up
                     WAKE: begin
                         if (wait_count == 10'(WAKE_CYCLES - 1)) begin
@@ -222,7 +217,7 @@ module sequencer #(
                         end
                     end
 
-                    BAND_FAIL, LMS_FAIL: ;
+                    IDLE, BAND_FAIL, LMS_FAIL: ;
 
                     default: state <= IDLE;
                 endcase
