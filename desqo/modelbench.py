@@ -328,7 +328,7 @@ def measured_corner(setting, runs):
         noise=params.Noise(vco_offset_hz=[float(value) for value in blocks.VCO_OFFSETS],
                            vco_dbc_hz=[float(value) for value in dbc_at_nominal], pump_a2_hz=white,
                            pump_corner_hz=corner, dtc_jitter_s=dtc_jitter, divider_jitter_s=feedback_jitter,
-                           output_jitter_s=output_jitter),
+                           output_jitter_s=output_jitter, pump_trim=blocks.PUMP_TRIM),
         edge_jitter_s=math.hypot(dtc_jitter, feedback_jitter),
         reference_delay_s=buffer_delay)
     return parameters.check(), printed

@@ -160,6 +160,7 @@ class Noise:
     dtc_jitter_s: float                       # rms random jitter the DTC adds to each edge
     divider_jitter_s: float                   # rms random jitter of the feedback edge: prescaler, divide-by-2, buffers
     output_jitter_s: float = math.nan         # rms random jitter that the divide-by-2 and buffers add to each phase edge
+    pump_trim: int = -1                       # pump trim code at which pump_a2_hz and pump_corner_hz were measured
 
 
 @dataclass
@@ -204,6 +205,10 @@ class Corner:
         for item in (self.filter.r1_ohm, self.filter.c1_farad, osc.vtune_farad, self.pump.reset_s):
             if not (math.isfinite(item) and item > 0):
                 raise ParamsError(f"{self.name}: a filter, pump or vtune value is not positive")
+        trim = self.noise.pump_trim
+        if isinstance(trim, bool) or not isinstance(trim, int) or not 0 <= trim < TRIM_CODES:
+            raise ParamsError(f"{self.name}: the pump noise names no trim code from 0 to {TRIM_CODES - 1} "
+                              f"(pump_trim = {trim!r})")
         return self
 
 

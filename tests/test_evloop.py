@@ -37,7 +37,7 @@ def round_corner(pump_up=CURRENT, pump_down=CURRENT, offset=0.0, flop_noise=0.0,
         flop=params.Flop(offset_s=offset, trim_step_s=1.5e-12, noise_s=flop_noise),
         divider=params.Divider(mc_sample_periods=12, delay_s=DIVIDER_DELAY),
         noise=params.Noise(vco_offset_hz=[1e6], vco_dbc_hz=[-110], pump_a2_hz=1e-24, pump_corner_hz=1e5,
-                           dtc_jitter_s=0, divider_jitter_s=0),
+                           dtc_jitter_s=0, divider_jitter_s=0, pump_trim=6),
         edge_jitter_s=jitter)
 
 

@@ -178,7 +178,7 @@ def corner(gain_hz_v=80e6, step_hz=18e6):
                   oscillator=Oscillator(0.9, band_hz, volts, tune_hz, 300e-15),
                   filter=Filter(R1, C1, 1e3), pump=Pump(up, down, 300e-12),
                   dtc=Dtc([0, 1023], [0.0, 1023e-12]), flop=Flop(0.0, 1.5e-12, 0.5e-12),
-                  divider=Divider(12.0, 100e-12), noise=Noise([1e6], [-120.0], 1e-23, 1e5, 0.2e-12, 0.1e-12, 0.05e-12),
+                  divider=Divider(12.0, 100e-12), noise=Noise([1e6], [-120.0], 1e-23, 1e5, 0.2e-12, 0.1e-12, 0.05e-12, 6),
                   edge_jitter_s=0.3e-12).check()
 
 

@@ -61,3 +61,4 @@ pump_corner_hz = 1e6
 dtc_jitter_s = 0.2e-12
 divider_jitter_s = 0.15e-12
 output_jitter_s = 0.1e-12
+pump_trim = 6                # typed in: the trim the pump noise stands for, the logic's reset trim
