@@ -94,6 +94,41 @@ def test_committed_sets_name_their_run():
         assert corner.source.startswith(f"bench model at {name}, schematic blocks, run of commit ")
 
 
+def test_sets_hold_pump_noise_at_the_logics_trim():
+    trim = generator().logic_pump_trim()
+    assert trim == 6
+    for name in ("corner_typical", "corner_slow", "corner_fast", "model_slow"):
+        assert params.load(CASES / f"{name}.toml").noise.pump_trim == trim, name
+
+
+def test_a_set_at_another_trim_fails(tmp_path, monkeypatch):
+    module = generator()
+    monkeypatch.setattr(module, "HERE", tmp_path / "out")
+    (tmp_path / "out").mkdir()
+    run = fake_run(tmp_path / "run")
+    place = run / "spec" / "model" / "fast" / "corner.toml"
+    corner = params.load(place)
+    corner.noise.pump_trim = 3
+    params.dump(corner, place, "model bench")
+    assert module.main(arguments(run)) == 1
+    assert not list((tmp_path / "out").iterdir())
+
+
+def test_the_logics_trim_must_be_read_and_agree(tmp_path):
+    module = generator()
+    rtl = tmp_path / "rtl"
+    rtl.mkdir()
+    (rtl / "regs.sv").write_text("            pump_base     <= 3'd6;\n")
+    (rtl / "desqo_ctrl.sv").write_text("            pump_trim <= 3'd6;\n")
+    assert module.logic_pump_trim(rtl) == 6
+    (rtl / "desqo_ctrl.sv").write_text("            pump_trim <= 3'd5;\n")
+    with pytest.raises(params.ParamsError):
+        module.logic_pump_trim(rtl)
+    (rtl / "desqo_ctrl.sv").write_text("            pump_trim <= pump_base;\n")
+    with pytest.raises(params.ParamsError):
+        module.logic_pump_trim(rtl)
+
+
 def test_the_plot_set_alone_leaves_the_logic_sets(tmp_path, monkeypatch):
     module = generator()
     monkeypatch.setattr(module, "HERE", tmp_path / "out")

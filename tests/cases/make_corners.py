@@ -16,6 +16,7 @@ a slow corner run of the model bench, and the logic bench's sets stay as they ar
 """
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -36,12 +37,28 @@ def netlist_kind(corner):
     raise params.ParamsError(f"{corner.name}: the source line names no netlist: {corner.source!r}")
 
 
+def logic_pump_trim(rtl=HERE.parents[1] / "rtl"):
+    """The pump trim that the logic leaves reset, which both its register and its output must hold."""
+    found = set()
+    for file, signal in (("regs.sv", "pump_base"), ("desqo_ctrl.sv", "pump_trim")):
+        reset = re.search(rf"^\s*{signal}\s*<=\s*3'd(\d)\s*;", (Path(rtl) / file).read_text(), re.MULTILINE)
+        if not reset:
+            raise params.ParamsError(f"{file} holds no reset value of {signal}")
+        found.add(reset.group(1))
+    if len(found) != 1:
+        raise params.ParamsError(f"the logic's reset pump trims differ: {sorted(found)}")
+    return int(found.pop())
+
+
 def refreshed(run, name, commit):
     """The model bench's set at one corner, with a source line that names its run."""
     path = Path(run) / "spec" / "model" / name / "corner.toml"
     corner = params.load(path)
     if corner.name != name:
         raise params.ParamsError(f"{path} holds corner {corner.name!r}, not {name!r}")
+    if corner.noise.pump_trim != logic_pump_trim():
+        raise params.ParamsError(f"{path} holds pump noise at trim {corner.noise.pump_trim}, and the logic "
+                                 f"runs the pump at trim {logic_pump_trim()}")
     kind = netlist_kind(corner)
     corner.source = f"bench model at {name}, {kind} blocks, run of commit {commit}: {corner.source}"
     return corner, kind
