@@ -364,12 +364,23 @@ def main():
         return 1
     try:
         report.print_figures(report.figures(parameters, K_ERROR_AFTER_LMS))
-        times = lockrun.lock_times(path, setting.folder / "lockrun")
+        per_ratio, times = lockrun.lock_times(path, setting.folder / "lockrun")
     except (ValueError, RuntimeError, OSError) as error:
         print(f"model bench failed at {setting.corner}: {error}", file=sys.stderr)
         return 1
-    print(f"lock_us = {times['lock_us']:.3f}")
-    print(f"lms_settle_us = {times['lms_settle_us']:.3f}")
+
+    # Each lock run's figures, then the worst over the ratios, which the rows judge. A figure
+    # that a run could not give is left unprinted, so its row fails.
+    for ratio, figures in per_ratio.items():
+        for name in lockrun.FIGURES:
+            if figures[name] is not None:
+                print(f"{name}_{str(ratio).replace('.', 'p')} = {figures[name]:.3f}")
+    for name in lockrun.FIGURES:
+        if times[name] is not None:
+            print(f"{name} = {times[name]:.3f}")
+            print(f"{name}_ratio = {times[name + '_ratio']:g}")
+    for miss in times["misses"]:
+        print(f"model bench at {setting.corner}: lock run: {miss}", file=sys.stderr)
     print(f"lockrun_cpu_s = {times['cpu_s']:.1f}")
     print(f"bench_wall_s = {time.monotonic() - started:.1f}")
     print("model: every figure comes from the model fed by schematic block runs; the oscillator phase noise "

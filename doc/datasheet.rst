@@ -210,7 +210,12 @@ by .noise (the divide-by-2 and phase buffers included), and the oscillator's imp
 sensitivity from 24 charge kicks in one transient. It then prints the bandwidth (lowest and
 highest over the ratios), the worst peaking with the ratio, band and Kvco of each, the jitter
 estimate by source, the worst fractional spur with 0.1% K error, and lock time and LMS
-settling from the logic closed around the event-driven loop at that corner. Jitter and
+settling from the logic closed around the event-driven loop at that corner (model/lockrun.py).
+The lock run is made at 15.625, at both ends of the range that LMS serves (15.25 and 15.97) and
+at 15.3334, whose residue repeats three steps that drift slowly. Each run prints the time
+at which lock asserts for good, the first time from which the gain error stays within 0.1%
+over 10 us windows, and the time at which lms_done is set. LMS settling is the later of the
+last two, and the lock_time and lms_settling rows judge the latest over the four ratios. Jitter and
 phase noise are estimates built from simulated sensitivities and device noise, because
 transient runs carry no device noise.
 
@@ -240,9 +245,10 @@ the 1.5 ps stretch. The divide-by-2 and buffers add 86 fs to each phase edge at 
 .. figure:: img/phase_noise_slow.png
 
    Phase noise at the 1.5625 GHz output by source, an estimate from the model on the slow
-   parameter set in tests/cases/model_slow.toml, the model bench's set from a make bench run
-   of fb95f23 at slow (schematic block runs, noise inputs estimated), drawn by model/plots.py
-   (make model-plots).
+   parameter set in tests/cases/model_slow.toml, the model bench's set from a run of the
+   model bench alone at slow on e15f762 (schematic block runs, pump noise at trim 6, noise
+   inputs estimated), drawn by model/plots.py (make model-plots). The estimate reads 1.00 ps
+   there, against 0.97 ps in the table above from the run of fb95f23.
 
 .. figure:: img/tuning_slow.png
 
