@@ -56,6 +56,7 @@ module desqo_ctrl (
     logic        early;
     logic        servo_settled;
     logic        servo_pinned;
+    logic        phase_near;
 
     logic        race_start;
     logic        race_busy;
@@ -135,6 +136,7 @@ module desqo_ctrl (
         .search_failed   (search_failed),
         .servo_settled   (servo_settled),
         .servo_pinned    (servo_pinned),
+        .phase_near      (phase_near),
         .slip            (slip),
         .slip_fast       (slip_fast),
         .step_blocked    (step_blocked),
@@ -223,11 +225,14 @@ module desqo_ctrl (
         .watch        (lock_watch),
         .settled      (servo_settled),
         .early        (early),
+        .served       (!integer_mode && !lms_outside),
+        .trim         (bbpd_trim),
         .race_busy    (race_busy),
         .race_done    (race_done),
         .race_timeout (race_timeout),
         .race_count   (race_count),
         .race_start   (lock_start),
+        .near         (phase_near),
         .lock         (lock),
         .slip         (slip),
         .slip_fast    (slip_fast)

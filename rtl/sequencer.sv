@@ -6,7 +6,7 @@
 
 module sequencer #(
     parameter int WAKE_CYCLES   = 64,
-    parameter int SETTLE_CYCLES = 600,
+    parameter int SETTLE_CYCLES = 800,
     parameter int LMS_DEADLINE  = 20000,
     parameter int RETUNE_CYCLES = 32,
     parameter int RETRIES       = 2
@@ -24,6 +24,7 @@ module sequencer #(
     input  logic       search_failed,
     input  logic       servo_settled,
     input  logic       servo_pinned,
+    input  logic       phase_near,
     input  logic       slip,
     input  logic       slip_fast,
     input  logic       step_blocked,
@@ -124,8 +125,8 @@ module sequencer #(
                 band_fail  <= 1'b0;
 
             // vtune railed in a settled loop: one band toward the rail, a few times.
-            // A loop railed just short of the target can fail the flop's balance
-            // check first, and is then flagged as out of reach as well.
+            // A loop railed just short of the target fails the flop's run test
+            // as well, so it never declares lock on the way.
             end else if (slip && lock_watch) begin
                 if (give_up || state == LMS_FAIL) begin
                     state     <= BAND_FAIL;
@@ -163,9 +164,12 @@ module sequencer #(
                         end
                     end
 
-                    // Loop closed, settling before the flop is trusted
+                    // Loop closed, settling before the servo may move the threshold.
+                    // A flop offset beyond the residue's swing holds one sign however
+                    // well the loop has settled, and in integer mode the swing is
+                    // noise alone, so the wait also ends on a timer.
                     SETTLE: begin
-                        if (wait_count == 10'(SETTLE_CYCLES - 1)) begin
+                        if (phase_near || wait_count == 10'(SETTLE_CYCLES - 1)) begin
                             state      <= SERVO;
                             wait_count <= '0;
                         end else begin
