@@ -124,6 +124,12 @@ def held_from(changes, cycles, after=0):
     return max(before[-1][0], after)
 
 
+def lock_us(result):
+    """Time from reset from which lock stays asserted to the end of the run, or None."""
+    held = held_from(result["changes"]["lock"], result["cycles"])
+    return None if held is None else result["first_reference_us"] + held * CYCLE_US
+
+
 def rises(changes):
     return [cycle for cycle, level in changes if level == 1]
 
@@ -193,6 +199,14 @@ def all_cases(corners=CORNERS, sweep_step_mhz=1):
         for ratio in (15.25, 15.625, 15.97, 16):
             checks = ["lock", "no_fail"] + ([] if ratio == 16 else ["gain", "lms_done"])
             cases.append(case(f"start_{ratio}_{corner}", corner, lms_run, ratio, checks, seed=11))
+
+    # The pump at a quarter of its currents settles more slowly, and must lock later than the
+    # same start at full pump. At slow the full pump's loop is overdamped and its tail is the
+    # slower of the two, so there the quarter case only has to lock.
+    for corner in corners:
+        later = [] if corner == "slow" else [f"later_than:start_15.625_{corner}"]
+        cases.append(case(f"start_15.625_pump_quarter_{corner}", corner, cycles_of(60), 15.625,
+                          ["lock", "no_fail"] + later, pump_scale=0.25, seed=11))
 
     # Ratio and mode changes while locked. A change within the band's reach is tracked; a
     # larger one is followed by a restart (start cleared and set), which searches again.
@@ -314,8 +328,11 @@ def prepare(cases):
 # Checks
 # ------------------------------------------------------------------------------
 
-def judge(item, result):
-    """The failed checks of one case, as words; empty when it passed."""
+def judge(item, result, results=None):
+    """The failed checks of one case, as words; empty when it passed.
+
+    A check against another case reads that case's result from results, by name.
+    """
     if "error" in result:
         return [f"did not run: {result['error']}"]
     changes, cycles = result["changes"], result["cycles"]
@@ -329,6 +346,17 @@ def judge(item, result):
             if held is None or start_us + held * CYCLE_US > LOCK_US:
                 when = "never" if held is None else f"{start_us + held * CYCLE_US:.1f} us"
                 misses.append(f"lock asserted and held from {when}, not within {LOCK_US:g} us")
+        elif check.startswith("later_than:"):
+            other = check.split(":", 1)[1]
+            found = (results or {}).get(other)
+            if found is None or "error" in found:
+                misses.append(f"no result of {other} to compare its lock time with")
+                continue
+            mine, theirs = lock_us(result), lock_us(found)
+            if mine is None or theirs is None:
+                misses.append(f"lock is not held at the end of this run or of {other}")
+            elif mine <= theirs:
+                misses.append(f"lock held from {mine:.2f} us, not later than {theirs:.2f} us in {other}")
         elif check.startswith("lock_after:"):
             index = int(check.split(":")[1])
             at = item["lock_after"][index]
@@ -425,7 +453,17 @@ def run_cases(cases, folder, processes=PROCESSES, rtl=ROOT / "rtl"):
     with ProcessPoolExecutor(max_workers=len(parts)) as pool:
         for found, _ in pool.map(simulate, [folder] * len(parts), parts, range(len(parts))):
             results |= {item["name"]: item for item in found}
-    return [(item, judge(item, results[item["name"]])) for item in cases], results
+    return [(item, judge(item, results[item["name"]], results)) for item in cases], results
+
+
+def with_references(chosen, cases):
+    """The chosen cases, with every case that one of their checks compares against added."""
+    names = {item["name"] for item in chosen}
+    wanted = {check.split(":", 1)[1] for item in chosen for check in item["checks"] if check.startswith("later_than:")}
+    known = {item["name"] for item in cases}
+    if wanted - known:
+        raise BenchError(f"a check compares against no such case: {', '.join(sorted(wanted - known))}")
+    return chosen + [item for item in cases if item["name"] in wanted - names]
 
 
 def listed_misses(path=PENDING):
@@ -480,7 +518,12 @@ def main(argv=None):
     started = time.time()
     cases = prepare(all_cases())
     if arguments.only:
-        cases = [item for item in cases if arguments.only in item["name"]]
+        chosen = [item for item in cases if arguments.only in item["name"]]
+        try:
+            cases = with_references(chosen, cases) if chosen else []
+        except BenchError as error:
+            print(f"logic bench failed: {error}", file=sys.stderr)
+            return 1
     if not cases:
         print("logic bench: no case selected", file=sys.stderr)
         return 1

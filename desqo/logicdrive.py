@@ -31,6 +31,12 @@ def case_corner(case):
     if mismatch:
         corner.pump.up_amps = [amps * (1 + mismatch / 2) for amps in corner.pump.up_amps]
         corner.pump.down_amps = [amps * (1 - mismatch / 2) for amps in corner.pump.down_amps]
+    if "pump_scale" in case:
+        scale = case["pump_scale"]
+        if not scale > 0:
+            raise ValueError(f"pump scale {scale!r} is not positive")
+        corner.pump.up_amps = [amps * scale for amps in corner.pump.up_amps]
+        corner.pump.down_amps = [amps * scale for amps in corner.pump.down_amps]
     if "flop_offset_s" in case:
         corner.flop.offset_s = case["flop_offset_s"]
     if "dtc_scale" in case:

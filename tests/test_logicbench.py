@@ -5,7 +5,7 @@
 import pytest
 
 from desqo import logicbench as bench
-from desqo.logicdrive import decode, next_reference_ps
+from desqo.logicdrive import case_corner, decode, next_reference_ps
 from model import params
 from model.evloop import PERIOD
 
@@ -117,6 +117,46 @@ def test_lock_check_against_forty_microseconds():
     assert bench.judge(item, result([(0, 0), (3900, 1)], cycles=4300)) != []
 
 
+def test_lock_time_is_where_lock_last_rose():
+    assert bench.lock_us(result([(0, 0), (3000, 1)])) == pytest.approx(30.004)
+    assert bench.lock_us(result([(0, 0), (1000, 1), (1500, 0), (2500, 1)])) == pytest.approx(25.004)
+    assert bench.lock_us(result([(0, 0), (1000, 1), (1500, 0)])) is None
+
+
+def test_lock_later_than_another_case():
+    item = bench.case("quarter", "typical", 5000, 15.625, ["later_than:nominal"])
+    early, late = result([(0, 0), (3000, 1)]), result([(0, 0), (3050, 1)])
+    assert bench.judge(item, late, {"nominal": early}) == []
+    assert "held from 30.00 us, not later than 30.50 us" in bench.judge(item, early, {"nominal": late})[0]
+    assert bench.judge(item, early, {"nominal": early}) != []
+    # The other case missing, crashed or never locked fails the check
+    assert "no result of nominal" in bench.judge(item, late, {})[0]
+    assert bench.judge(item, late) != []
+    assert bench.judge(item, late, {"nominal": {"name": "nominal", "error": "crashed"}}) != []
+    assert bench.judge(item, late, {"nominal": result([(0, 0)])}) != []
+    assert bench.judge(item, result([(0, 0)]), {"nominal": early}) != []
+
+
+def test_compared_cases_are_run_with_a_subset():
+    cases = bench.all_cases()
+    chosen = [item for item in cases if item["name"] == "start_15.625_pump_quarter_typical"]
+    names = [item["name"] for item in bench.with_references(chosen, cases)]
+    assert names == ["start_15.625_pump_quarter_typical", "start_15.625_typical"]
+    both = [item for item in cases if item["name"] in ("start_15.625_pump_quarter_typical", "start_15.625_typical")]
+    assert len(bench.with_references(both, cases)) == 2
+    with pytest.raises(bench.BenchError):
+        bench.with_references([bench.case("case", "typical", 10, 15.625, ["later_than:missing"])], cases)
+
+
+def test_quarter_pump_cases_compare_with_the_nominal_start():
+    cases = {item["name"]: item for item in bench.all_cases()}
+    for corner in ("typical", "fast"):
+        item = cases[f"start_15.625_pump_quarter_{corner}"]
+        assert item["pump_scale"] == 0.25 and f"later_than:start_15.625_{corner}" in item["checks"]
+        assert item["seed"] == cases[f"start_15.625_{corner}"]["seed"]
+    assert "lock" in cases["start_15.625_pump_quarter_slow"]["checks"]
+
+
 def test_failure_flags_are_judged_both_ways():
     item = bench.case("case", "typical", 5000, 15.625, ["lms_fail"])
     assert bench.judge(item, result([(0, 0)], lms_fail=[(0, 0), (900, 1)])) == []
@@ -193,6 +233,17 @@ def test_observed_word_decodes_field_by_field():
     assert (fields["outside"], fields["unconverged"], fields["rdata"]) == (0, 1, 40961)
     fields = decode(1 << 47)
     assert (fields["outside"], fields["unconverged"], fields["rdata"]) == (1, 0, 0)
+
+
+def test_pump_scale_applies_to_both_sides_at_every_trim():
+    nominal = params.load(bench.corner_file("typical"))
+    scaled = case_corner({"corner": bench.corner_file("typical"), "pump_scale": 0.25})
+    assert scaled.pump.up_amps == pytest.approx([amps / 4 for amps in nominal.pump.up_amps])
+    assert scaled.pump.down_amps == pytest.approx([amps / 4 for amps in nominal.pump.down_amps])
+    assert case_corner({"corner": bench.corner_file("typical")}).pump.up_amps == nominal.pump.up_amps
+    for scale in (0, -0.25, float("nan")):
+        with pytest.raises(ValueError):
+            case_corner({"corner": bench.corner_file("typical"), "pump_scale": scale})
 
 
 def test_reference_grid_of_the_logic_top():
