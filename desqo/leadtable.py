@@ -1,15 +1,17 @@
 # ==============================================================================
-# leadtable.py  Residue lead table of dtc_lms from the loop model
+# leadtable.py  Residue lead tables of dtc_lms from the loop model
 # ==============================================================================
 
-"""Prints, or checks, the lead table in rtl/dtc_lms.sv.
+"""Prints, or checks, the lead tables in rtl/dtc_lms.sv.
 
 dtc_lms advances the residue whose sign pairs with each flop decision by the phase of the
-loop's error transfer (1 - H) at the residue sawtooth's fundamental. The table is indexed by
-the residue's step per cycle in bins of 2^-8 and holds that phase in 2^-8 of a turn, from
-the loop of a parameter set at one ratio and pump trim:
-    python3 -m desqo.leadtable tests/cases/corner_typical.toml
-    python3 -m desqo.leadtable tests/cases/corner_typical.toml --check rtl/dtc_lms.sv
+loop's error transfer (1 - H) at the residue sawtooth's fundamental. There is one table for
+each pump trim code, indexed by the residue's step per cycle in bins of 2^-8, holding that
+phase in 2^-8 of a turn. Each entry is the mean phase of the loops of the parameter sets
+given, at the bin's middle step and at the ratio just below 16 that has that step:
+    python3 -m desqo.leadtable tests/cases/corner_{typical,slow,fast}.toml
+    python3 -m desqo.leadtable tests/cases/corner_{typical,slow,fast}.toml --check rtl/dtc_lms.sv
+    python3 -m desqo.leadtable tests/cases/corner_{typical,slow,fast}.toml --spread
 """
 
 import argparse
@@ -22,16 +24,18 @@ import numpy as np
 from model import params, transfer
 
 BINS = 32
+TRIMS = transfer.TRIM_TOP + 1
 BIN_STEPS = 256
 TURN = 256
 # A lead past a quarter turn would pair the sign with the wrong half of the sawtooth
 LEAD_LIMIT = TURN // 4
-RATIO = 15.5
+# LMS serves steps of 7/256 and more, so bins below this one are never read while it runs
+FIRST_SERVED = 7
 # A refreshed parameter set moves an entry by a step or so, 1.4 degrees, which moves K by
 # under 0.01%, so a held table may differ from the model by one step
 TOLERANCE = 1
 
-ENTRY = re.compile(r"^\s*(5'd(\d+)|default)\s*:\s*lead_size\s*=\s*8'd(\d+)\s*;")
+ENTRY = re.compile(r"^\s*(\{\s*3'd(\d+)\s*,\s*5'd(\d+)\s*\}|default)\s*:\s*lead_size\s*=\s*8'd(\d+)\s*;")
 ASSIGNMENT = re.compile(r"\blead_size\s*=(?!=)")
 
 
@@ -40,7 +44,7 @@ class TableError(ValueError):
 
 
 # ------------------------------------------------------------------------------
-# Table
+# Bins as the logic reads them
 # ------------------------------------------------------------------------------
 
 def step_bin(frac):
@@ -59,22 +63,61 @@ def step_bin(frac):
     return (~high & 0x1F) if negative else (high & 0x1F)
 
 
-def lead_table(corner, trim=transfer.TRIM_BASE, ratio=RATIO):
-    """The phase of (1 - H) at each bin's middle step, in 2^-8 of a turn, at most a quarter turn."""
-    loop = transfer.from_corner(corner, ratio, trim)
-    steps = (np.arange(BINS) + 0.5) / BIN_STEPS
-    phase = np.angle(transfer.error_transfer(loop, steps * loop.reference_hz)) / (2 * np.pi)
-    return [int(min(LEAD_LIMIT, max(0, round(value * TURN)))) for value in phase]
+def bin_step(index):
+    return (index + 0.5) / BIN_STEPS
 
 
-def verilog(table):
-    lines = [f"            5'd{index}:{' ' * (5 - len(str(index)))}lead_size = 8'd{value};"
-             for index, value in enumerate(table[:-1])]
-    return "\n".join(lines + [f"            default: lead_size = 8'd{table[-1]};"])
+def bin_ratio(index):
+    """The ratio inside the oscillator's range whose residue steps by the bin's middle step."""
+    return 16 - bin_step(index)
+
+
+# ------------------------------------------------------------------------------
+# Tables
+# ------------------------------------------------------------------------------
+
+def phases(corner, trim):
+    """The phase of (1 - H) at each bin's middle step, in 2^-8 of a turn, unrounded."""
+    if not (isinstance(trim, (int, np.integer)) and 0 <= trim < TRIMS):
+        raise TableError(f"pump trim {trim!r} is not a code from 0 to {TRIMS - 1}")
+    values = []
+    for index in range(BINS):
+        loop = transfer.from_corner(corner, bin_ratio(index), int(trim))
+        response = transfer.error_transfer(loop, np.array([bin_step(index) * loop.reference_hz]))[0]
+        values.append(np.angle(response) / (2 * np.pi) * TURN)
+    return np.array(values)
+
+
+def all_phases(corners):
+    """Phases by set, trim and bin."""
+    if not corners:
+        raise TableError("no parameter set given")
+    return np.array([[phases(corner, trim) for trim in range(TRIMS)] for corner in corners])
+
+
+def lead_tables(corners):
+    """One table per trim, each entry the sets' mean phase, rounded and held to a quarter turn."""
+    mean = all_phases(corners).mean(axis=0)
+    return [[int(min(LEAD_LIMIT, max(0, round(value)))) for value in row] for row in mean]
+
+
+def spread(corners):
+    """Per trim, the widest spread between the sets' phases over the bins that LMS serves, in steps."""
+    values = np.clip(all_phases(corners)[:, :, FIRST_SERVED:], 0, LEAD_LIMIT)
+    return list((values.max(axis=0) - values.min(axis=0)).max(axis=1))
+
+
+def verilog(tables):
+    lines = []
+    for trim, table in enumerate(tables):
+        for index, value in enumerate(table):
+            label = "default" if (trim, index) == (TRIMS - 1, BINS - 1) else f"{{3'd{trim}, 5'd{index}}}"
+            lines.append(f"            {label + ':':<15}lead_size = 8'd{value};")
+    return "\n".join(lines)
 
 
 def rtl_table(path):
-    """The table as the case statement in a source file holds it, every bin written out."""
+    """The tables as the case statement in a source file holds them, every entry written out."""
     entries, fallback = {}, None
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         found = ENTRY.match(line)
@@ -85,40 +128,53 @@ def rtl_table(path):
         if found.group(1) == "default":
             if fallback is not None:
                 raise TableError(f"{path}:{number}: second default in the lead table")
-            fallback = int(found.group(3))
+            fallback = int(found.group(4))
         else:
-            index = int(found.group(2))
-            if index in entries:
-                raise TableError(f"{path}:{number}: bin {index} written twice")
-            entries[index] = int(found.group(3))
+            key = (int(found.group(2)), int(found.group(3)))
+            if key in entries:
+                raise TableError(f"{path}:{number}: trim {key[0]}, bin {key[1]} written twice")
+            entries[key] = int(found.group(4))
     if fallback is None or not entries:
         raise TableError(f"{path}: no lead table found")
-    if sorted(entries) != list(range(BINS - 1)):
-        raise TableError(f"{path}: lead table holds bins {sorted(entries)}, not 0 to {BINS - 2} and a default")
-    return [entries[index] for index in range(BINS - 1)] + [fallback]
+    expected = {(trim, index) for trim in range(TRIMS) for index in range(BINS)} - {(TRIMS - 1, BINS - 1)}
+    if set(entries) != expected:
+        missing, extra = sorted(expected - set(entries)), sorted(set(entries) - expected)
+        raise TableError(f"{path}: lead table lacks {missing} and holds {extra} beside its default")
+    entries[(TRIMS - 1, BINS - 1)] = fallback
+    return [[entries[(trim, index)] for index in range(BINS)] for trim in range(TRIMS)]
 
 
-def matches(held, table, tolerance=TOLERANCE):
-    return len(held) == len(table) and all(abs(a - b) <= tolerance for a, b in zip(held, table))
+def matches(held, tables, tolerance=TOLERANCE):
+    return (len(held) == len(tables)
+            and all(len(row) == len(model) and all(abs(a - b) <= tolerance for a, b in zip(row, model))
+                    for row, model in zip(held, tables)))
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Lead table of dtc_lms from the loop model")
-    parser.add_argument("corner", help="parameter set, as the model bench writes it")
-    parser.add_argument("--trim", type=int, default=transfer.TRIM_BASE)
-    parser.add_argument("--ratio", type=float, default=RATIO)
-    parser.add_argument("--check", help="source file whose table must match")
+    parser = argparse.ArgumentParser(description="Lead tables of dtc_lms from the loop model")
+    parser.add_argument("corners", nargs="+", help="parameter sets, as the model bench writes them")
+    action = parser.add_mutually_exclusive_group()
+    action.add_argument("--check", help="source file whose tables must match")
+    action.add_argument("--spread", action="store_true", help="print the sets' spread at each trim")
     arguments = parser.parse_args(argv)
     try:
-        table = lead_table(params.load(arguments.corner), arguments.trim, arguments.ratio)
-        if arguments.check:
-            held = rtl_table(arguments.check)
-            if not matches(held, table):
-                print(f"lead table of {arguments.check} differs:\n  held  {held}\n  model {table}", file=sys.stderr)
+        held = rtl_table(arguments.check) if arguments.check else None
+        corners = [params.load(path) for path in arguments.corners]
+        if arguments.spread:
+            for trim, width in enumerate(spread(corners)):
+                print(f"trim {trim}  spread {width:4.1f} steps ({width * 360 / TURN:4.1f} degrees)")
+            return 0
+        tables = lead_tables(corners)
+        if held is not None:
+            if not matches(held, tables):
+                for trim, (row, model) in enumerate(zip(held, tables)):
+                    if not matches([row], [model]):
+                        print(f"lead table of {arguments.check} differs at trim {trim}:\n"
+                              f"  held  {row}\n  model {model}", file=sys.stderr)
                 return 1
             print(f"lead table of {arguments.check} matches")
         else:
-            print(verilog(table))
+            print(verilog(tables))
     except (TableError, OSError, params.ParamsError, transfer.TransferError) as error:
         print(f"lead table failed: {error}", file=sys.stderr)
         return 1

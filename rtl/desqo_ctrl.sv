@@ -282,6 +282,7 @@ module desqo_ctrl (
         .early      (early),
         .frac_high  (frac[15:8]),
         .residue    (residue),
+        .trim       (pump_trim),
         .k          (k),
         .gear       (gear),
         .done        (lms_shown),

@@ -15,6 +15,7 @@ module dtc_lms_tb;
     logic        early = 1'b1;
     logic [7:0]  frac_high = '0;
     logic [7:0]  residue = '0;
+    logic [2:0]  trim = 3'd6;
     logic [15:0] k;
     logic [1:0]  gear;
     logic        done;
@@ -37,6 +38,7 @@ module dtc_lms_tb;
         .early      (early),
         .frac_high  (frac_high),
         .residue    (residue),
+        .trim       (trim),
         .k          (k),
         .gear       (gear),
         .done        (done),
@@ -56,12 +58,15 @@ module dtc_lms_tb;
     endtask
 
     // ------------------------------------------------------------------------
-    // Lead by the residue's step
+    // Lead by the pump trim and the residue's step
     // ------------------------------------------------------------------------
 
     // Words of 15.97, 15.03, 15.625, 15.25, 15.5 and the ends of the table
-    int unsigned words [8]  = '{63570, 1966, 40960, 16384, 32768, 8191, 57344, 65535};
-    int          leads [8]  = '{-18,   18,   0,     0,     0,     1,    -1,    -64};
+    int unsigned words [8]      = '{63570, 1966, 40960, 16384, 32768, 8191, 57344, 65535};
+    int          leads [8]      = '{-18,   18,   0,     0,     0,     1,    -1,    -64};
+
+    // Lead at 15.97 by trim, narrower loops leading less
+    int          trim_leads [8] = '{-9, -10, -12, -13, -15, -16, -18, -20};
 
     task automatic check_leads();
         foreach (words[w]) begin
@@ -70,6 +75,16 @@ module dtc_lms_tb;
             @(negedge clk);
             expect_equal($sformatf("lead of frac %0d", words[w]), int'($signed(dut.lead)), leads[w]);
         end
+        foreach (trim_leads[code]) begin
+            @(negedge clk);
+            trim = 3'(code);
+            frac_high = 8'(words[0] >> 8);
+            @(negedge clk);
+            expect_equal($sformatf("lead of frac %0d at trim %0d", words[0], code), int'($signed(dut.lead)),
+                         trim_leads[code]);
+        end
+        @(negedge clk);
+        trim = 3'd6;
     endtask
 
     // ------------------------------------------------------------------------
@@ -215,6 +230,9 @@ module dtc_lms_tb;
         check_leads();
         check_pairing(63570, -18);
         check_pairing(1966, 18);
+        trim = 3'd0;
+        check_pairing(63570, -9);
+        trim = 3'd6;
         check_pairing(16384, 0);
         check_pairing(40960, 0);
         check_tracking();
