@@ -133,9 +133,21 @@ decision on an edge is paired with that edge's residue two refck edges later, an
 of the residue minus its mean is the residue's top bit. Near an integer ratio the residue
 is a slow sawtooth whose line falls near the loop bandwidth, where the loop's error
 transfer leads it and the DTC's bow leaks into that sign. The residue is therefore advanced
-by the loop's phase at the sawtooth's fundamental before its top bit is taken. The lead
-comes from a 32-entry table by the residue's step per cycle, written by desqo/leadtable.py
-from the loop model at typical and pump trim 6, and is zero for steps of 1/8 and more.
+by the loop's phase at the sawtooth's fundamental before its top bit is taken.
+
+The lead follows the pump trim in force, since the pump current sets the loop's bandwidth.
+It is read from eight tables of 32 entries, one for each trim code, by the residue's step
+per cycle in bins of 2^-8 of a period, and is zero for steps of 1/8 and more. Each entry is
+the phase of the loop's error transfer (1 - H) at the bin's middle step, in 2^-8 of a turn,
+taken as the mean over the typical, slow and fast parameter sets of the logic bench, each
+loop at the ratio below 16 that has that step. Over the bins that LMS reads the three
+corners lie within 1.1 steps of each other at trim 0 and 2.5 steps (3.5 degrees) at
+trim 7, and no corner is more than 1.9 steps from the mean. At 15.97 the lead runs from
+9/256 of a turn at trim 0 to 20/256 at trim 7. desqo/leadtable.py writes the tables from
+the parameter sets and checks the logic's copy against them. In the logic bench of commit
+458c5cd (the model around each corner's set) the LMS cases at every trim at 15.97 ended
+within 0.027% at slow and fast and within 0.094% at typical, except trim 3 at typical at
+-0.115%, a listed miss whose cause is not traced (design failures, note 11.14).
 
 A count of updates does not show that K has converged, so after the last gear K is held
 1/128 above and then 1/128 below its value for 512 updates each, and in each hold the flop's

@@ -263,9 +263,9 @@ gives each finding with the test or run that now covers it.
 The loop with its control logic, its phase-domain model, the reference-spur bench and the
 ratio-step run was read again against its netlists, the model and its bench, the logic, the
 loop bench's step comparison, the crossing records and one sign-off run's logs. The table
-gives each finding that this release mends with the test or run that now covers it. C3 and
-C7 belong to calibration work not yet done and stand in signoff/pending (rows
-review_lock_timers and review_lms_lead_table).
+gives each finding that this release mends with the test or run that now covers it. C3
+belongs to calibration work not yet done and stands in signoff/pending (row
+review_lock_timers). One case of C7 still misses and is listed there.
 
 .. list-table::
    :header-rows: 1
@@ -350,6 +350,24 @@ review_lock_timers and review_lms_lead_table).
        three corners; the crossings of e1aafab meet them at slow_cold and fast_hot. The
        fault ckpre_pulldown_narrow (ckpre's pull-down at 1 um) reads 86.0% and is caught
        by divider_ckpre_duty.
+   * - C7
+     - The residue lead of LMS was one table from the typical set at 15.5 and pump trim 6,
+       while each corner's own loop wanted entries up to 8 steps (11 degrees) apart at
+       trim 6 and 19 steps at trim 0, and lms_trim3_15.97_typical ended 0.101% low.
+     - medium
+     - dtc_lms reads the lead from one 32-entry table per pump trim code, selected by the
+       trim in force. Each entry is the mean phase of (1 - H) over the three corner sets at
+       the ratio that has the bin's step, and desqo/leadtable.py writes and checks all eight
+       tables (datasheet, section 5). On the refreshed sets the corners lie within 2.5 steps
+       of each other over the bins that LMS reads.
+     - tests/test_leadtable.py: the logic's tables match the generator's at every trim
+       within one step, a changed, swapped, garbled or missing entry or set fails, and at
+       15.97 the lead at trim 6 lies within 15 to 35 degrees and trim 0's is 0.35 to 0.65
+       of trim 7's. rtl/tb/dtc_lms_tb.sv (make unit) checks the lead at 15.97 at every
+       trim and the pairing at trims 0 and 6. Logic bench of 458c5cd: the LMS trim cases at
+       15.97 end within 0.027% at slow and fast and 0.094% at typical, and those at 15.25
+       within 0.051%, but lms_trim3_15.97_typical reads -0.115% and stays a listed miss
+       (failures, note 11.14). The whole bench ran 569 cases with that one miss (908 CPU s).
    * - C8
      - One .ci/run on a loaded machine took 126 minutes and failed at the model and loop
        benches' time-outs; the faults group took 47 minutes, since the fault on

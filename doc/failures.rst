@@ -1222,3 +1222,24 @@ with the event-driven loop of model/evloop.py, on the typical parameter set.
    equilibrium. The residue lead is the table for trim 6, and note 11.10 saw the larger
    error at trim 3 without tracing it. Not mended; the case is a listed miss until the lead
    follows the loop (design review C7).
+
+11.14 Lead tables by trim leave the bias at trim 3 on the typical set
+   The lead now has one table per pump trim from the mean loop phase of the three corner
+   sets (datasheet, section 5). Runs here are logic bench runs of the 48 LMS trim cases on
+   the sets refreshed from the model bench of e15f762 (four Icarus processes, 258 to 297 CPU
+   s a run), and figures are the gain error over the last 10 us. At slow and fast the cases
+   at 15.97 followed the lead: at trims 0 to 3 they read +0.035 to +0.068% (slow) and
+   +0.028 to +0.038% (fast) with trim 6's table, and +0.004 to +0.024% and +0.005 to
+   +0.017% with their own. The typical set did not. lms_trim3_15.97_typical read -0.108%
+   with trim 6's table (18/256 of a turn at 15.97) and -0.115% with trim 3's (13/256), and
+   over seeds 1 to 4 the mean of its last six windows moved from -0.053 to -0.091% to
+   -0.095 to -0.103%. Copies of the logic with that one entry at 5, 9, 18 and 24 read
+   -0.143, -0.133, -0.108 and -0.049%, so at typical the bias moves little with the lead
+   up to the model's phase and only falls at about 1.8 times it. With the typical set's DTC
+   table replaced by its least-squares line the same case read -0.001 to -0.005% over seeds
+   1 to 4, so the bow is the source, as in note 11.10. The slow set's bow at 15.97 has the
+   same fundamental (0.27 ps against 0.26 ps) and its loop phase differs from typical's by
+   1.7 steps, yet it reads +0.004% at trim 3, so the bias at typical is not the
+   fundamental's phase alone. Its cause was not traced. A lead fitted to this one case was
+   not taken, because the loop model gives no reason for it and slow and fast already read
+   up to +0.068% with the larger leads of trim 6's table. The case stays a listed miss.
