@@ -117,9 +117,8 @@ in the bench's first runs.
 
 desqo_ctrl (rtl/) is clocked by refck and synthesised for sky130_fd_sc_hd. From reset it
 waits 64 cycles, searches the band with vtune held at vmid and the detector held in reset,
-releases the loop, centres the flop with the offset servo, declares lock after four
-256-cycle windows with equal reference and divider counts, the last two also with 25 to 75%
-of each flop sign, and then runs sign-sign LMS on K in four gears (steps of 256, 32 and
+releases the loop, centres the flop with the offset servo, declares lock once the flop's
+signs bound the phase error (below), and then runs sign-sign LMS on K in four gears (steps of 256, 32 and
 8 K words and a quarter word), the last kept while it tracks. K carries two more fraction bits
 inside the LMS, and the register reads its top 16 bits. The band search is a 5-bit bisection of 256-cycle races
 counted on the divider clock through a two-flop synchroniser and handshake, followed by a
@@ -148,6 +147,64 @@ the parameter sets and checks the logic's copy against them. In the logic bench 
 458c5cd (the model around each corner's set) the LMS cases at every trim at 15.97 ended
 within 0.027% at slow and fast and within 0.094% at typical, except trim 3 at typical at
 -0.115%, a listed miss whose cause is not traced (design failures, note 11.14).
+
+Lock is declared from the flop's signs as well as the divider counts. In a settled loop
+the signs follow the residue's misscancellation and noise about the flop's threshold, and
+change often. A phase error held beyond that swing keeps one sign, whether the loop is
+still settling or vtune has railed just short of the target. Lock therefore asserts once
+the flop has gone a quiet span with no run of equal signs as long as the run limit, with
+the offset servo settled and the last two 256-cycle windows counted exactly. It is lost on
+a count alone, because the tracking state's slow servo can leave a window one-sided. The
+limits of rtl/lock_detect.sv and rtl/sequencer.sv are listed below.
+
+=============================  =========================  ================================================================================================================
+Limit                          Value                      Reason
+=============================  =========================  ================================================================================================================
+run limit, words LMS serves    64 decisions               the residue repeats within 37 cycles, and the servo's dither lengthens runs
+run limit, other words         128 decisions              near an integer the sawtooth holds one sign for up to about 90 decisions (15.995), and integer mode takes it too
+quiet span                     384 decisions              six short run limits
+trim travel, words LMS serves  3 codes per 128 decisions  a third of the servo's full rate
+exact windows                  2                          the counts show a fast slip, which the signs alias
+settle wait                    64 decisions, 800 cycles   no run at the limit after an exact window, or at most the timer
+=============================  =========================  ================================================================================================================
+
+A run below the limit means that the error has crossed the threshold within every run
+limit. The servo can move the threshold by one trim step (1.6 ps on the typical set) per 16
+decisions, so the test bounds the error to the residue's swing about a threshold that moves
+at most 8 steps in a run limit. Before LMS that swing is what the reset K leaves, about
+25 ps peak to peak at 15.625 on the typical set and 190 ps on the slow set (the model's
+phase error in the logic bench's loop), and after LMS it is noise. On served words the
+threshold is also held still over the quiet span, since a trim that moves more than 3 codes
+(4.7 ps at typical) within 128 decisions restarts it. Nearer an integer the servo follows
+the residue's slow sawtooth by more than that, so for those words and in integer mode the
+trim is not judged, and an error the servo follows at up to 10 ps per us can pass.
+
+The servo is held off until the loop is within the flop's swing, because a servo started
+during the transient follows the settling error to the end of its range and back. The
+settle state ends once the flop has gone 64 decisions with no run at the limit after an
+exact window. A flop offset beyond the swing holds one sign however well the loop has
+settled, and in integer mode the swing is noise alone, so the settle state also ends after
+800 cycles. The sequencer then waits for the servo to settle as before.
+
+The lock times of the logic bench of 022bb4c (the model around each corner's set, seed 11)
+are listed below, at 15.625 with the pump at full and at a quarter current. The settling
+figure is the time from the loop's closing (22.55 us) after which the model's phase error,
+as a mean over 32 cycles, stays within 10 ps of its static 3 ps. It comes from a probe of
+the same runs that records the error and is not kept in the tree.
+
+=======  ==================  =====================  ====================  =======================
+Corner   Lock, full (us)     Lock, quarter (us)     Settling, full (us)   Settling, quarter (us)
+=======  ==================  =====================  ====================  =======================
+typical  32.14               32.64                  4.0                   5.2
+slow     31.19               31.11                  5.7                   4.7
+fast     29.95               31.21                  3.7                   6.3
+=======  ==================  =====================  ====================  =======================
+
+At slow the full-pump loop is overdamped and its tail is the slower of the two, so the
+logic bench asks for the later lock at a quarter pump at typical and fast alone. Over all
+572 cases of that run lock came from 29.22 us (near_integer_15.2501_fast) to 36.82 us
+(finding1_15.97_mismatch_plus5_slow). Integer mode waits for the settle state's timer,
+since its swing is noise alone, and locks at 35.20 to 36.48 us (start_16).
 
 A count of updates does not show that K has converged, so after the last gear K is held
 1/128 above and then 1/128 below its value for 512 updates each, and in each hold the flop's
@@ -202,8 +259,9 @@ trim. Its cases are the starts at 15.25, 15.625, 15.97 and
 mismatch of +5% and -5% with a 20 ps flop offset, a sweep of targets from 3.05 to 3.20 GHz
 in 1 MHz steps with random start phase at each corner, K preset 30% above and below, words
 near an integer (15.2501, 15.98, 15.99, 15.995 and 15.9999) at each corner, LMS at every pump
-trim at 15.25 and 15.97 at each corner, and ratio changes of more than a band while locked with
-no restart written. A case that fails and is not mended yet is listed in signoff/pending as
+trim at 15.25 and 15.97 at each corner, ratio changes of more than a band while locked with
+no restart written, and the start at 15.625 with the pump's currents at a quarter on both
+sides at every trim, which at typical and fast must lock later than the full-pump start. A case that fails and is not mended yet is listed in signoff/pending as
 logic_miss_NAME, printed as a miss and not counted; a listed case that passes is counted. A
 case passes when lock comes within 40 us and the DTC gain, judged as the slope of the DTC
 delays at the codes the logic gives over 10 us windows, ends within 0.1% of the ckpre

@@ -263,9 +263,8 @@ gives each finding with the test or run that now covers it.
 The loop with its control logic, its phase-domain model, the reference-spur bench and the
 ratio-step run was read again against its netlists, the model and its bench, the logic, the
 loop bench's step comparison, the crossing records and one sign-off run's logs. The table
-gives each finding that this release mends with the test or run that now covers it. C3
-belongs to calibration work not yet done and stands in signoff/pending (row
-review_lock_timers). One case of C7 still misses and is listed there.
+gives each finding that this release mends with the test or run that now covers it. One
+case of C7 still misses and is listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -316,6 +315,26 @@ review_lock_timers). One case of C7 still misses and is listed there.
        6), and those at 15.97 passed. rtl/tb/dtc_lms_tb.sv (make unit): signs that alternate whatever the
        residue hold K 5% off, and the probe raises unconverged and never done; with
        informative signs K ends within 0.1% and done is set.
+   * - C3
+     - lock_us read 33.0 us at every corner, because lock followed the wake, the search, a
+       600-cycle settle and four 256-cycle windows. Its test (exact counts and 25 to 75% of
+       each flop sign in the last two windows) bounded no phase error, so a loop settling
+       slowly without slipping read the same.
+     - high
+     - Lock needs 384 decisions with no flop run of 64 equal signs (128 for words LMS does
+       not serve and integer mode), the servo's trim within 3 codes in every 128 decisions
+       on served words, the servo settled and two exact windows. The settle state ends once
+       the loop is within the flop's swing, at most after 800 cycles. Loss of lock is on a
+       count alone, as before (datasheet, section 5, with the bound and its reasons).
+     - rtl/tb/lock_detect_tb.sv (make unit): runs of 63 lock and runs of 64 never do on a
+       served word, 100 and 128 for other words, a trim walking a step every 24 decisions
+       holds lock back, and a count off by one drops it. Logic bench of 022bb4c:
+       start_15.625_pump_quarter locks at 32.64 and 31.21 us at typical and fast against
+       32.14 and 29.95 us at full pump, and is checked to come later there. At slow, where
+       the full pump's overdamped tail settles 1.0 us later than the quarter pump's, it
+       locks at 31.11 against 31.19 us and is not compared. Every lock came within 29.22 to
+       36.82 us. Of 572 cases one failed, lms_trim2_15.97_typical (K -0.115% over the last
+       10 us, the typical set's bias of failures, note 11.14), beside the one listed miss.
    * - C4
      - A ratio write of more than a band while locked went through two one-band retunes and
        ended in band_fail.

@@ -1243,3 +1243,19 @@ with the event-driven loop of model/evloop.py, on the typical parameter set.
    fundamental's phase alone. Its cause was not traced. A lead fitted to this one case was
    not taken, because the loop model gives no reason for it and slow and fast already read
    up to +0.068% with the larger leads of trim 6's table. The case stays a listed miss.
+
+11.15 Lock tests that the servo or a long run limit got round
+   Runs here are logic bench cases at 15.25 to 15.9999 and 16, at full and quarter pump, on
+   each corner's set from before the refresh of 4fadc02 (the pump trim added by hand), with
+   the driver's flop signs, model phase error and trim kept for the run (a probe not kept
+   in the tree). With the settle wait cut to 64 cycles, the servo started during the
+   transient and followed the settling error from trim 32 to 52 and back, and lock waited
+   on its return, so at typical both pumps locked within 0.3 us of each other. A run limit
+   of 128 on every word missed the quarter pump's undershoot at typical (-40 ps for about
+   120 decisions, broken by single signs of the 25 ps swing), and the quarter pump locked
+   0.9 us before the full pump. Holding the trim within 2 codes over the whole quiet span
+   kept 15.995 from locking at every set. Within 4 codes it held 7 of the 453 sweep cases at
+   slow past 40 us (up to 43.7 us at 3135 MHz), where the servo walks 16 codes in 17 us
+   after the median of a 210 ps swing while the mean error stays within 5 ps. The run limit
+   is now 64 on words that LMS serves, the trim is judged per 128 decisions on those words
+   alone, and the settle state ends on the flop's runs (datasheet, section 5).
