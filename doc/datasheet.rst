@@ -146,7 +146,10 @@ trim 7, and no corner is more than 1.9 steps from the mean. At 15.97 the lead ru
 the parameter sets and checks the logic's copy against them. In the logic bench of commit
 458c5cd (the model around each corner's set) the LMS cases at every trim at 15.97 ended
 within 0.027% at slow and fast and within 0.094% at typical, except trim 3 at typical at
--0.115%, a listed miss whose cause is not traced (design failures, note 11.14).
+-0.115%, a listed miss whose cause is not traced (design failures, note 11.14). With the
+lock detector below, whose earlier lock moves where the run's last window falls on K's
+hunt, trims 2 and 3 at typical read -0.115% and -0.118% in the logic bench of 442aa9b,
+both listed misses (note 11.16).
 
 Lock is declared from the flop's signs as well as the divider counts. In a settled loop
 the signs follow the residue's misscancellation and noise about the flop's threshold, and

@@ -263,8 +263,9 @@ gives each finding with the test or run that now covers it.
 The loop with its control logic, its phase-domain model, the reference-spur bench and the
 ratio-step run was read again against its netlists, the model and its bench, the logic, the
 loop bench's step comparison, the crossing records and one sign-off run's logs. The table
-gives each finding that this release mends with the test or run that now covers it. One
-case of C7 still misses and is listed in signoff/pending.
+gives each finding that this release mends with the test or run that now covers it. Two
+cases of C7 (pump trims 2 and 3 at 15.97 on the typical set) still miss and are listed in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -334,7 +335,11 @@ case of C7 still misses and is listed in signoff/pending.
        the full pump's overdamped tail settles 1.0 us later than the quarter pump's, it
        locks at 31.11 against 31.19 us and is not compared. Every lock came within 29.22 to
        36.82 us. Of 572 cases one failed, lms_trim2_15.97_typical (K -0.115% over the last
-       10 us, the typical set's bias of failures, note 11.14), beside the one listed miss.
+       10 us, the typical set's bias of failures, notes 11.14 and 11.16), which is now a
+       listed miss. The model bench's lock run (model/lockrun.py, tests/test_lockrun.py) is
+       made at 15.625, 15.25, 15.97 and 15.3334 and prints lock, the first time of K within
+       0.1% and lms_done for each; lock_time and lms_settling judge the latest. On
+       tests/cases/model_slow.toml it read lock 31.69 to 32.67 us and LMS settling 140.01 us.
    * - C4
      - A ratio write of more than a band while locked went through two one-band retunes and
        ended in band_fail.
@@ -387,6 +392,8 @@ case of C7 still misses and is listed in signoff/pending.
        15.97 end within 0.027% at slow and fast and 0.094% at typical, and those at 15.25
        within 0.051%, but lms_trim3_15.97_typical reads -0.115% and stays a listed miss
        (failures, note 11.14). The whole bench ran 569 cases with that one miss (908 CPU s).
+       After the lock detector of C3, trim 2 there read -0.115% as well and is listed too
+       (note 11.16).
    * - C8
      - One .ci/run on a loaded machine took 126 minutes and failed at the model and loop
        benches' time-outs; the faults group took 47 minutes, since the fault on

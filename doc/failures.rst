@@ -1259,3 +1259,12 @@ with the event-driven loop of model/evloop.py, on the typical parameter set.
    after the median of a 210 ps swing while the mean error stays within 5 ps. The run limit
    is now 64 on words that LMS serves, the trim is judged per 128 decisions on those words
    alone, and the settle state ends on the flop's runs (datasheet, section 5).
+
+11.16 Gain error at pump trim 2 after the lock detector change
+   In the whole logic bench of 022bb4c (572 cases, the lock detector of note 11.15 and the
+   lead by trim of note 11.14) lms_trim2_15.97_typical ended with K 0.115% low over the last
+   10 us, with lms_done set. On the commit before the lock change the same case passed on a
+   last window of -0.026%, while its earlier windows read -0.106 to -0.150%. Lock now comes
+   31 cycles sooner, which moves where the run's last window falls on K's hunt. The bias is
+   that of the typical set at 15.97 and narrow loops (notes 11.13 and 11.14), and its cause
+   is not traced. Not mended; the case is a listed miss.
