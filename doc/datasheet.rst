@@ -291,7 +291,9 @@ The lock run is made at 15.625, at both ends of the range that LMS serves (15.25
 at 15.3334, whose residue repeats three steps that drift slowly. Each run prints the time
 at which lock asserts for good, the first time from which the gain error stays within 0.1%
 over 10 us windows, and the time at which lms_done is set. LMS settling is the later of the
-last two, and the lock_time and lms_settling rows judge the latest over the four ratios. Jitter and
+last two, and the lock_time and lms_settling rows judge the latest over the four ratios.
+The gain's time is that of a 10 us window's end, so wherever the probe ends between 130 and
+140 us it reads 140.01 us. Jitter and
 phase noise are estimates built from simulated sensitivities and device noise, because
 transient runs carry no device noise.
 
@@ -599,16 +601,16 @@ runs over the corners.
      - -53.21 dBc
      - slow
      - -57.083 to -53.21, met on the schematic
-   * - reset to lock asserted and held, from a mid-scale band code
+   * - reset to lock asserted and held, from a mid-scale band code (run of 12d4c2c, section 8.2)
      - at most 40
-     - 33.044 us
-     - fast
-     - 33.034 to 33.044, met on the schematic
-   * - reset to DTC gain settled (run of 7e3604e, section 8.2)
+     - 35.694 us
+     - typical, 15.3334
+     - 31.634 to 35.694, met on the schematic
+   * - reset to DTC gain settled (run of 12d4c2c, section 8.2)
      - at most 200
      - 140.01 us
      - typical
-     - 140.01 at every corner, met on the schematic
+     - 140.01 at every corner and ratio, met on the schematic
    * - peak-to-peak reference-to-divider time error over the last 20 reference cycles
      - at most 40
      - 2.5648 ps
@@ -956,6 +958,19 @@ and 104.3 CPU minutes, and the logic bench 430 s wall and 890 CPU s for 569 case
 listed miss). Every row's worst figure was the same as in the run of 3b528cf except LMS
 settling, 140.01 us at every corner against 125.21 us, since the probe holds K for 1024
 updates before lms_done.
+
+An eighth .ci/run, on a clean clone of 12d4c2c (the lock detector that bounds the phase
+error, the lead by pump trim, the refreshed corner sets and the model bench's lock run at
+four ratios), took 60.7 minutes wall and 438.8 CPU minutes (user 26154 s, system 174 s):
+spec group 2745 s, faults group 777 s, all four faults caught, and the same open rows. The
+loop benches took 40.8, 37.3 and 39.5 minutes wall and 78.0, 71.1 and 88.0 CPU minutes, so
+the machine ran faster than in the run before. The model benches took 41.0 to 43.3 minutes
+wall, their four lock runs 23 to 24 CPU s. The logic bench ran 572 cases in 418 s wall and
+896 CPU s, 0 failed, with two listed misses (the trim 2 and 3 cases at 15.97 on the typical
+set). Lock read 32.22 to 35.69 us at typical (latest at 15.3334), 31.18 to 32.67 us at slow
+(15.25) and 29.21 to 31.63 us at fast (15.3334), against 33.03 to 33.04 us at 15.625 alone
+before. LMS settling read 140.01 us at every corner and ratio, with lms_done at 131.6 to
+138.1 us. Every other row's worst figure was the same as in the run of 3b528cf.
 
 9. Open items
 =============

@@ -30,7 +30,10 @@ slots, the same as 520baef in 59.7 minutes wall and 425.1 CPU minutes; that of c
 (documents only) printed the same open rows, and the same figures in the rows read, in 68.5
 minutes with the machine running slower (datasheet, section 8.2). The run of 7e3604e, with
 the LMS convergence probe, printed the same worst figures except LMS settling, 140.0 us at
-every corner, in 69.3 minutes wall and 501.4 CPU minutes. Block and loop figures are
+every corner, in 69.3 minutes wall and 501.4 CPU minutes. The run of 12d4c2c, with the lock
+detector that bounds the phase error and the lock run at four ratios, printed the same
+worst figures except lock time, 35.7, 32.7 and 31.6 us, in 60.7 minutes wall and 438.8 CPU
+minutes. Block and loop figures are
 ngspice runs of the schematic with estimated wire loads; the loop's settling runs use the
 fitted behavioural oscillator and dividers (datasheet, section 7). Model figures come from
 the phase-domain model fed by that corner's own block runs, and the jitter figure is an
@@ -50,13 +53,13 @@ and the power of each block.
 | fractional spur (dBc), worst ratio | at most -40 | -55.0 | -53.2 | -57.1 | model |
 | reference spur (dBc) | at most -40 | -93.8 | -91.1 | -106.2 | refspur bench, schematic |
 | I/Q spacing (ps) | at most 6 | | not measured | | needs the drawn divider |
-| lock time (us) | at most 40 | 33.0 | 33.0 | 33.0 | model with the logic |
-| LMS settling (us) | at most 200 | 140.0 | 140.0 | 140.0 | model with the logic, run of 7e3604e |
+| lock time (us), worst of four ratios | at most 40 | 35.7 | 32.7 | 31.6 | model with the logic, run of 12d4c2c |
+| LMS settling (us) | at most 200 | 140.0 | 140.0 | 140.0 | model with the logic, run of 12d4c2c |
 | power (mW) | at most 50 | 36.5 | | | loop check run, transistors |
 | lock error, last 20 cycles (ps pp) | at most 40 | 2.56 | 3.09 | 2.63 | loop settling run |
 | phase step, model against transistors (%) | at most 20 | 9.3 | 5.3 | 4.7 | loop bench |
 | frequency step, model against transistors (%) | at most 20 | 5.8 | 7.5 | 4.7 | loop bench |
-| logic bench failures | 0 | 0 of 569, one listed miss | | | RTL with the model |
+| logic bench failures | 0 | 0 of 572, two listed misses | | | RTL with the model |
 | unknown outputs after reset | 0 | 0 | | | Icarus |
 
 ## Use
