@@ -124,9 +124,9 @@ def held_from(changes, cycles, after=0):
     return max(before[-1][0], after)
 
 
-def lock_us(result):
-    """Time from reset from which lock stays asserted to the end of the run, or None."""
-    held = held_from(result["changes"]["lock"], result["cycles"])
+def lock_us(result, until=None):
+    """Time from reset from which lock stays asserted up to cycle until (the run's end), or None."""
+    held = held_from(result["changes"]["lock"], result["cycles"] if until is None else until)
     return None if held is None else result["first_reference_us"] + held * CYCLE_US
 
 
@@ -340,11 +340,11 @@ def judge(item, result, results=None):
     misses = []
     for check in item["checks"]:
         if check == "lock":
-            held = held_from(changes["lock"], cycles)
+            held, since = held_from(changes["lock"], cycles), lock_us(result)
             if held is not None and cycles - held < cycles_of(LOCK_HELD_US):
                 misses.append(f"lock held for only {(cycles - held) * CYCLE_US:.1f} us at the end of the run")
-            if held is None or start_us + held * CYCLE_US > LOCK_US:
-                when = "never" if held is None else f"{start_us + held * CYCLE_US:.1f} us"
+            if since is None or since > LOCK_US:
+                when = "never" if since is None else f"{since:.1f} us"
                 misses.append(f"lock asserted and held from {when}, not within {LOCK_US:g} us")
         elif check.startswith("later_than:"):
             other = check.split(":", 1)[1]
@@ -352,9 +352,12 @@ def judge(item, result, results=None):
             if found is None or "error" in found:
                 misses.append(f"no result of {other} to compare its lock time with")
                 continue
-            mine, theirs = lock_us(result), lock_us(found)
+            # Both runs are judged up to the shorter one's end, so that a loss of lock later
+            # in the longer run does not move its lock time
+            horizon = min(cycles, found["cycles"])
+            mine, theirs = lock_us(result, horizon), lock_us(found, horizon)
             if mine is None or theirs is None:
-                misses.append(f"lock is not held at the end of this run or of {other}")
+                misses.append(f"lock is not held at cycle {horizon} in this run or in {other}")
             elif mine <= theirs:
                 misses.append(f"lock held from {mine:.2f} us, not later than {theirs:.2f} us in {other}")
         elif check.startswith("lock_after:"):

@@ -339,7 +339,7 @@ signoff/pending.
        listed miss. The model bench's lock run (model/lockrun.py, tests/test_lockrun.py) is
        made at 15.625, 15.25, 15.97 and 15.3334 and prints lock, the first time of K within
        0.1% and lms_done for each; lock_time and lms_settling judge the latest. On
-       tests/cases/model_slow.toml it read lock 31.69 to 32.67 us and LMS settling 140.01 us.
+       tests/cases/model_slow.toml it read lock 31.18 to 32.67 us and LMS settling 140.01 us (model/lockrun.py with the logic of 12d4c2c).
    * - C4
      - A ratio write of more than a band while locked went through two one-band retunes and
        ended in band_fail.

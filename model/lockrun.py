@@ -35,7 +35,7 @@ def ratio_figures(corner, ratio, result, run_us=RUN_US):
     def time_of(cycle):
         return None if cycle is None else start_us + cycle * logicbench.CYCLE_US
 
-    figures["lock_us"] = time_of(logicbench.held_from(changes["lock"], cycles))
+    figures["lock_us"] = logicbench.lock_us(result)
     if figures["lock_us"] is None:
         figures["misses"].append(f"{ratio}: lock is not asserted at the end of {run_us:g} us")
 

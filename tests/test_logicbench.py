@@ -137,6 +137,19 @@ def test_lock_later_than_another_case():
     assert bench.judge(item, result([(0, 0)]), {"nominal": early}) != []
 
 
+def test_compared_lock_times_end_with_the_shorter_run():
+    # The nominal run is longer and loses lock after the quarter run has ended; its lock
+    # time up to that end still counts, both ways
+    item = bench.case("quarter", "typical", 5000, 15.625, ["later_than:nominal"])
+    quarter = result([(0, 0), (3050, 1)], cycles=5000)
+    nominal = result([(0, 0), (3000, 1), (9000, 0), (9100, 1)], cycles=20000)
+    assert bench.judge(item, quarter, {"nominal": nominal}) == []
+    early = result([(0, 0), (2950, 1)], cycles=5000)
+    assert "not later than 30.00 us" in bench.judge(item, early, {"nominal": nominal})[0]
+    assert bench.lock_us(nominal) == pytest.approx(91.004)
+    assert bench.lock_us(nominal, 5000) == pytest.approx(30.004)
+
+
 def test_compared_cases_are_run_with_a_subset():
     cases = bench.all_cases()
     chosen = [item for item in cases if item["name"] == "start_15.625_pump_quarter_typical"]
