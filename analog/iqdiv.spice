@@ -43,14 +43,22 @@ xmi_holdn       i_p          i_n          i_hold       vss  sky130_fd_pr__nfet_0
 
 * The loads are xhigh_po, as is the resistor that sets the bias current, so the
 * 0.73 V swing holds over process and temperature.
-xri_loadp0      vdd          i_p                       vss  sky130_fd_pr__res_xhigh_po  w=11.4  l=5.76                                                   $ four units in parallel, 260 ohm
-xri_loadp1      vdd          i_p                       vss  sky130_fd_pr__res_xhigh_po  w=11.4  l=5.76                                                   $ area for 0.3% matching, because a load mismatch offsets the converter
-xri_loadp2      vdd          i_p                       vss  sky130_fd_pr__res_xhigh_po  w=11.4  l=5.76                                                   $ as xri_loadp0
-xri_loadp3      vdd          i_p                       vss  sky130_fd_pr__res_xhigh_po  w=11.4  l=5.76                                                   $ as xri_loadp0
-xri_loadn0      vdd          i_n                       vss  sky130_fd_pr__res_xhigh_po  w=11.4  l=5.76                                                   $ as xri_loadp0
-xri_loadn1      vdd          i_n                       vss  sky130_fd_pr__res_xhigh_po  w=11.4  l=5.76                                                   $ as xri_loadp0
-xri_loadn2      vdd          i_n                       vss  sky130_fd_pr__res_xhigh_po  w=11.4  l=5.76                                                   $ as xri_loadp0
-xri_loadn3      vdd          i_n                       vss  sky130_fd_pr__res_xhigh_po  w=11.4  l=5.76                                                   $ as xri_loadp0
+xri_loadp0      vdd          i_p                       vss  sky130_fd_pr__res_xhigh_po  w=5.73  l=5.76                                                   $ eight 5.73 um units in parallel, 260 ohm, since the kit draws xhigh_po no wider
+xri_loadp1      vdd          i_p                       vss  sky130_fd_pr__res_xhigh_po  w=5.73  l=5.76                                                   $ area for 0.3% matching, because a load mismatch offsets the converter
+xri_loadp2      vdd          i_p                       vss  sky130_fd_pr__res_xhigh_po  w=5.73  l=5.76                                                   $ as xri_loadp0
+xri_loadp3      vdd          i_p                       vss  sky130_fd_pr__res_xhigh_po  w=5.73  l=5.76                                                   $ as xri_loadp0
+xri_loadp4      vdd          i_p                       vss  sky130_fd_pr__res_xhigh_po  w=5.73  l=5.76                                                   $ as xri_loadp0
+xri_loadp5      vdd          i_p                       vss  sky130_fd_pr__res_xhigh_po  w=5.73  l=5.76                                                   $ as xri_loadp0
+xri_loadp6      vdd          i_p                       vss  sky130_fd_pr__res_xhigh_po  w=5.73  l=5.76                                                   $ as xri_loadp0
+xri_loadp7      vdd          i_p                       vss  sky130_fd_pr__res_xhigh_po  w=5.73  l=5.76                                                   $ as xri_loadp0
+xri_loadn0      vdd          i_n                       vss  sky130_fd_pr__res_xhigh_po  w=5.73  l=5.76                                                   $ as xri_loadp0
+xri_loadn1      vdd          i_n                       vss  sky130_fd_pr__res_xhigh_po  w=5.73  l=5.76                                                   $ as xri_loadp0
+xri_loadn2      vdd          i_n                       vss  sky130_fd_pr__res_xhigh_po  w=5.73  l=5.76                                                   $ as xri_loadp0
+xri_loadn3      vdd          i_n                       vss  sky130_fd_pr__res_xhigh_po  w=5.73  l=5.76                                                   $ as xri_loadp0
+xri_loadn4      vdd          i_n                       vss  sky130_fd_pr__res_xhigh_po  w=5.73  l=5.76                                                   $ as xri_loadp0
+xri_loadn5      vdd          i_n                       vss  sky130_fd_pr__res_xhigh_po  w=5.73  l=5.76                                                   $ as xri_loadp0
+xri_loadn6      vdd          i_n                       vss  sky130_fd_pr__res_xhigh_po  w=5.73  l=5.76                                                   $ as xri_loadp0
+xri_loadn7      vdd          i_n                       vss  sky130_fd_pr__res_xhigh_po  w=5.73  l=5.76                                                   $ as xri_loadp0
 
 * ------------------------------------------------------------------------------
 * Q latch, transparent while inn is high
@@ -63,14 +71,22 @@ xmq_datan       q_p          i_n          q_track      vss  sky130_fd_pr__nfet_0
 xmq_holdp       q_n          q_p          q_hold       vss  sky130_fd_pr__nfet_01v8     w=20    l=0.15  nf=4   ad=2.9    as=4.35   pd=21.16   ps=31.74   $ as xmi_holdp
 xmq_holdn       q_p          q_n          q_hold       vss  sky130_fd_pr__nfet_01v8     w=20    l=0.15  nf=4   ad=2.9    as=4.35   pd=21.16   ps=31.74   $ as xmi_holdp
 
-xrq_loadp0      vdd          q_p                       vss  sky130_fd_pr__res_xhigh_po  w=11.4  l=5.76                                                   $ as xri_loadp0
-xrq_loadp1      vdd          q_p                       vss  sky130_fd_pr__res_xhigh_po  w=11.4  l=5.76                                                   $ as xri_loadp0
-xrq_loadp2      vdd          q_p                       vss  sky130_fd_pr__res_xhigh_po  w=11.4  l=5.76                                                   $ as xri_loadp0
-xrq_loadp3      vdd          q_p                       vss  sky130_fd_pr__res_xhigh_po  w=11.4  l=5.76                                                   $ as xri_loadp0
-xrq_loadn0      vdd          q_n                       vss  sky130_fd_pr__res_xhigh_po  w=11.4  l=5.76                                                   $ as xri_loadp0
-xrq_loadn1      vdd          q_n                       vss  sky130_fd_pr__res_xhigh_po  w=11.4  l=5.76                                                   $ as xri_loadp0
-xrq_loadn2      vdd          q_n                       vss  sky130_fd_pr__res_xhigh_po  w=11.4  l=5.76                                                   $ as xri_loadp0
-xrq_loadn3      vdd          q_n                       vss  sky130_fd_pr__res_xhigh_po  w=11.4  l=5.76                                                   $ as xri_loadp0
+xrq_loadp0      vdd          q_p                       vss  sky130_fd_pr__res_xhigh_po  w=5.73  l=5.76                                                   $ as xri_loadp0
+xrq_loadp1      vdd          q_p                       vss  sky130_fd_pr__res_xhigh_po  w=5.73  l=5.76                                                   $ as xri_loadp0
+xrq_loadp2      vdd          q_p                       vss  sky130_fd_pr__res_xhigh_po  w=5.73  l=5.76                                                   $ as xri_loadp0
+xrq_loadp3      vdd          q_p                       vss  sky130_fd_pr__res_xhigh_po  w=5.73  l=5.76                                                   $ as xri_loadp0
+xrq_loadp4      vdd          q_p                       vss  sky130_fd_pr__res_xhigh_po  w=5.73  l=5.76                                                   $ as xri_loadp0
+xrq_loadp5      vdd          q_p                       vss  sky130_fd_pr__res_xhigh_po  w=5.73  l=5.76                                                   $ as xri_loadp0
+xrq_loadp6      vdd          q_p                       vss  sky130_fd_pr__res_xhigh_po  w=5.73  l=5.76                                                   $ as xri_loadp0
+xrq_loadp7      vdd          q_p                       vss  sky130_fd_pr__res_xhigh_po  w=5.73  l=5.76                                                   $ as xri_loadp0
+xrq_loadn0      vdd          q_n                       vss  sky130_fd_pr__res_xhigh_po  w=5.73  l=5.76                                                   $ as xri_loadp0
+xrq_loadn1      vdd          q_n                       vss  sky130_fd_pr__res_xhigh_po  w=5.73  l=5.76                                                   $ as xri_loadp0
+xrq_loadn2      vdd          q_n                       vss  sky130_fd_pr__res_xhigh_po  w=5.73  l=5.76                                                   $ as xri_loadp0
+xrq_loadn3      vdd          q_n                       vss  sky130_fd_pr__res_xhigh_po  w=5.73  l=5.76                                                   $ as xri_loadp0
+xrq_loadn4      vdd          q_n                       vss  sky130_fd_pr__res_xhigh_po  w=5.73  l=5.76                                                   $ as xri_loadp0
+xrq_loadn5      vdd          q_n                       vss  sky130_fd_pr__res_xhigh_po  w=5.73  l=5.76                                                   $ as xri_loadp0
+xrq_loadn6      vdd          q_n                       vss  sky130_fd_pr__res_xhigh_po  w=5.73  l=5.76                                                   $ as xri_loadp0
+xrq_loadn7      vdd          q_n                       vss  sky130_fd_pr__res_xhigh_po  w=5.73  l=5.76                                                   $ as xri_loadp0
 
 * ------------------------------------------------------------------------------
 * CML to CMOS converters
