@@ -170,54 +170,4 @@ xmdummyp180     dummy180     ck180        vdd          vdd  sky130_fd_pr__pfet_0
 xmdummyn270     dummy270     ck270        vss          vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15         ad=0.29   as=0.29   pd=2.58    ps=2.58    $ copies xmckpren1
 xmdummyp270     dummy270     ck270        vdd          vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15         ad=0.58   as=0.58   pd=4.58    ps=4.58    $ copies xmckprep1
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-
-* Floorplan: the two latches side by side with the clock pair between them, and the
-* five buffer chains in a row along them, ckpre at the ck0 end. The lengths below
-* were estimated for latches of about 110 by 35 um, with half the present device
-* widths, so they are low until the drawn cell's extraction replaces them.
-* Routes are metal1 and metal2 over other wiring, about 0.15 fF/um. The four phase
-* paths carry the same wiring, and the layout must keep them matched because any
-* asymmetry there adds straight to the spacing error.
-
-* Latch outputs
-cw_i_p          i_p          vss          19.5f    $ wire, about 130 um
-cw_i_n          i_n          vss          19.5f    $ wire, about 130 um
-cw_q_p          q_p          vss          19.5f    $ wire, about 130 um
-cw_q_n          q_n          vss          19.5f    $ wire, about 130 um
-
-* Clock coupling
-cw_clkp         clkp         vss          10.5f    $ wire, about 70 um
-cw_clkn         clkn         vss          10.5f    $ wire, about 70 um
-
-* Converters
-cw_mirror0      mirror0      vss          1.5f     $ wire, about 10 um
-cw_mirror90     mirror90     vss          1.5f     $ wire, about 10 um
-cw_mirror180    mirror180    vss          1.5f     $ wire, about 10 um
-cw_mirror270    mirror270    vss          1.5f     $ wire, about 10 um
-cw_conv0        conv0        vss          3f       $ wire, about 20 um
-cw_conv90       conv90       vss          3f       $ wire, about 20 um
-cw_conv180      conv180      vss          3f       $ wire, about 20 um
-cw_conv270      conv270      vss          3f       $ wire, about 20 um
-
-* Phase buffers
-cw_square0      square0      vss          2.25f    $ wire, about 15 um
-cw_square90     square90     vss          2.25f    $ wire, about 15 um
-cw_square180    square180    vss          2.25f    $ wire, about 15 um
-cw_square270    square270    vss          2.25f    $ wire, about 15 um
-cw_predrive0    predrive0    vss          3f       $ wire, about 20 um
-cw_predrive90   predrive90   vss          3f       $ wire, about 20 um
-cw_predrive180  predrive180  vss          3f       $ wire, about 20 um
-cw_predrive270  predrive270  vss          3f       $ wire, about 20 um
-cw_ck0          ck0          vss          4.5f     $ wire, about 30 um
-cw_ck90         ck90         vss          4.5f     $ wire, about 30 um
-cw_ck180        ck180        vss          4.5f     $ wire, about 30 um
-cw_ck270        ck270        vss          4.5f     $ wire, about 30 um
-
-* Prescaler clock
-cw_ckprebuf     ckprebuf     vss          3f       $ wire, about 20 um
-cw_ckpre        ckpre        vss          4.5f     $ wire, about 30 um
-
 .ends iqdiv

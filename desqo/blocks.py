@@ -726,53 +726,98 @@ def measure_jitter(setting, ramp_s):
 # ------------------------------------------------------------------------------
 
 # The stages that time the rising edge of ck0: the I latch (i_p rising as q_p falls), its
-# converter (conv0 falling), then square0 rising, predrive0 falling and ck0 rising. Each
-# names its own devices in the iqdiv cell, the gates that load its output, and its input
-# step, in CML swings for a differential input and in vdd for the others. The tails mirror
-# the cell's diode, fed with its 100 uA.
+# converter (conv0 falling), then square0 rising, predrive0 falling and ck0 rising. A stage
+# holds every device of the iqdiv cell whose channel, body or ends touch one of its own nets,
+# and the gates on its output as loads, so the schematic and the extracted netlist (whose
+# devices are renumbered, with wiring capacitors) give the same stages. Its input step is in
+# CML swings for a differential input and in vdd for the others. The tails mirror the cell's
+# diode, fed with its 100 uA.
 OUTPUT_STAGES = {
-    "latch": {"devices": ["xmdiode", "xmtail_i", "xmi_track", "xmi_hold", "xmi_datap", "xmi_datan", "xmi_holdp",
-                          "xmi_holdn", *[f"xri_load{side}{unit}" for side in "pn" for unit in range(4)],
-                          "cw_i_p", "cw_i_n"],
-              "loads": ["xmq_datap", "xmq_datan", "xmconvdio0", "xmconvout0", "xmconvdio180", "xmconvout180"],
+    "latch": {"nets": ["ibias", "i_tail", "i_track", "i_hold", "i_p", "i_n"], "held": ["clkp", "clkn"],
               "input": ("q_p", "q_n"), "step": (1, -1), "output": ("i_p", "i_n"), "edge": "rise"},
-    "converter": {"devices": ["xmdiode", "xmconvtail0", "xmconvdio0", "xmconvout0", "xmmirror0", "xmmirrorout0",
-                              "cw_mirror0", "cw_conv0"],
-                  "loads": ["xmsquaren0", "xmsquarep0"],
+    "converter": {"nets": ["ibias", "convtail0", "mirror0", "conv0"], "held": [],
                   "input": ("i_p", "i_n"), "step": (-1, 1), "output": ("conv0",), "edge": "fall"},
-    "square": {"devices": ["xmsquaren0", "xmsquarep0", "cw_square0"], "loads": ["xmpredriven0", "xmpredrivep0"],
+    "square": {"nets": ["square0"], "held": [],
                "input": ("conv0",), "step": (1, 0), "output": ("square0",), "edge": "rise"},
-    "predrive": {"devices": ["xmpredriven0", "xmpredrivep0", "cw_predrive0"], "loads": ["xmdriven0", "xmdrivep0"],
+    "predrive": {"nets": ["predrive0"], "held": [],
                  "input": ("square0",), "step": (0, 1), "output": ("predrive0",), "edge": "fall"},
-    "driver": {"devices": ["xmdriven0", "xmdrivep0", "cw_ck0"], "loads": ["xmckpren1", "xmckprep1"],
+    "driver": {"nets": ["ck0"], "held": [],
                "input": ("predrive0",), "step": (1, 0), "output": ("ck0",), "edge": "rise"},
 }
 OUTPUT_LOAD_FF = 200
 CML_SWING = 0.7                               # the latch's differential swing, V, as the cell is sized
 CLOCK_OVERDRIVE = 0.3                         # track pair held on, hold pair off
+RAILS = ("vdd", "vss")
 
 
-def cell_lines(netlist_text, cell, names):
-    """The instance lines of the named devices in a subcircuit, comments dropped."""
+def cell_body(netlist_text, cell):
+    """The device lines of a subcircuit, continuation lines joined and comments dropped."""
     match = re.search(rf"(?ims)^\.subckt\s+{cell}\s.*?^\.ends", netlist_text)
     if not match:
         raise MeasureError(f"the netlist holds no cell {cell}")
-    found = {}
-    for line in match[0].splitlines():
-        words = line.split("$")[0].split()
-        if words and words[0].lower() in names:
-            found[words[0].lower()] = " ".join(words)
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise MeasureError(f"cell {cell} has no {', '.join(missing)}")
-    return [found[name] for name in names]
+    lines = []
+    for line in match[0].splitlines()[1:-1]:
+        line = line.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise MeasureError(f"cell {cell} starts with a continuation line")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(" ".join(line.split()))
+    return lines
+
+
+def device_terminals(line):
+    """A device line's kind (mos, two-terminal or other) and its nodes."""
+    words = line.split()
+    if words[0][0] in "xX":
+        bare = [word for word in words[1:] if "=" not in word]
+        model, nodes = bare[-1].lower(), bare[:-1]
+        if "fet" in model:
+            if len(nodes) != 4:
+                raise MeasureError(f"a transistor without four nodes: {line}")
+            return "mos", nodes
+        return "other", nodes
+    if words[0][0] in "cCrR" and len(words) >= 4:
+        return "passive", words[1:3]
+    raise MeasureError(f"a device line that the stage reader does not know: {line}")
 
 
 def gate_load(line):
     """A device line kept as the gate load of its gate node alone: drain, source and body on its rail."""
     words = line.split()
-    rail = "vdd" if "pfet" in words[5] else "vss"
-    return " ".join([f"{words[0]}_load", rail, words[2], rail, rail, *words[5:]])
+    rail = "vdd" if "pfet" in line.lower() else "vss"
+    model_at = max(index for index, word in enumerate(words) if "=" not in word)
+    return " ".join([f"{words[0]}_load", rail, words[2], rail, rail, *words[model_at:]])
+
+
+def stage_lines(netlist_text, cell, stage):
+    """The lines of one stage of a cell: its devices, and the gates on its output as loads.
+
+    A device belongs to the stage when a node other than a transistor's gate is one of the
+    stage's nets. Nodes outside the stage's nets, its inputs, held nets and the rails go to
+    vss, so a coupling capacitor to another part of the cell counts as a load to ground.
+    """
+    own = {net.lower() for net in stage["nets"]}
+    outputs = {net.lower() for net in stage["output"]}
+    kept = own | {net.lower() for net in [*stage["input"], *stage["held"], *RAILS]}
+    devices, loads = [], []
+    for line in cell_body(netlist_text, cell):
+        kind, nodes = device_terminals(line)
+        lowered = [node.lower() for node in nodes]
+        channel = [lowered[0], *lowered[2:]] if kind == "mos" else lowered
+        if any(node in own for node in channel):
+            words = line.split()
+            mapped = [node if node in kept else "vss" for node in lowered]
+            devices.append(" ".join([words[0], *mapped, *words[1 + len(nodes):]]))
+        elif kind == "mos" and lowered[1] in outputs:
+            loads.append(gate_load(line))
+    if not devices or not loads:
+        raise MeasureError(f"cell {cell} gives the stage on {', '.join(sorted(own))} "
+                           f"{len(devices)} devices and {len(loads)} loads")
+    return devices + loads
 
 
 def stage_jitter(setting, name, stage, netlist_text):
@@ -784,12 +829,11 @@ def stage_jitter(setting, name, stage, netlist_text):
     noise band, so it errs high.
     """
     vdd = setting.vdd
-    lines = cell_lines(netlist_text, "iqdiv", [item.lower() for item in stage["devices"]])
-    lines += [gate_load(line) for line in cell_lines(netlist_text, "iqdiv", [item.lower() for item in stage["loads"]])]
+    lines = stage_lines(netlist_text, "iqdiv", stage)
     body = preamble(setting, top=False) + ["vdd vdd 0 {vdd}", "vground vss 0 dc 0", *lines]
-    if any(line.startswith("xmdiode") for line in lines):
+    if "ibias" in stage["nets"]:
         body += ["iref vdd ibias dc 100u"]
-    if any(line.startswith("xmi_track") for line in lines):
+    if "clkp" in stage["held"]:
         body += [f"vclkp clkp 0 dc {0.7 * vdd + CLOCK_OVERDRIVE:g}", f"vclkn clkn 0 dc {0.7 * vdd - CLOCK_OVERDRIVE:g}"]
     if stage["output"][0] == "ck0":
         body += [f"cload ck0 0 {OUTPUT_LOAD_FF}f"]

@@ -7,9 +7,9 @@ import math
 import numpy as np
 import pytest
 
-from desqo.blocks import (band_choice, band_targets, cell_lines, dtc_line, edge_jitter, flicker_corner, gate_load,
+from desqo.blocks import (OUTPUT_STAGES, band_choice, band_targets, cell_body, dtc_line, edge_jitter, flicker_corner, gate_load,
                           group_bands, group_common, kick_shifts, kick_times, mismatch_pct, overlaps, phase_noise, pwl,
-                          ramp_jitter, reset_at_zero, slope, stepped, threshold)
+                          ramp_jitter, reset_at_zero, slope, stage_lines, stepped, threshold)
 from desqo.measure import MeasureError
 
 VDD = 1.8
@@ -52,25 +52,58 @@ def test_group_common_interpolates_the_probe_over_its_bands():
 CELL = """.subckt iqdiv inp inn vdd vss
 xmsquaren0  square0 conv0 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2  $ idle edge
 xmsquarep0  square0 conv0 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8
-cw_square0  square0 vss 2.25f $ wire
+xmpredriven0 predrive0 square0 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2
+xmckpren1   ckprebuf ck0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 .ends iqdiv
 """
 
+# An extracted view of the same stage: renumbered devices, continuation lines, and wiring
+# capacitors to ground and to a net outside the stage
+EXTRACTED = """.subckt iqdiv inp inn vdd vss
+X0 square0 conv0 vss vss sky130_fd_pr__nfet_01v8 ad=0.87 pd=6.58 as=0.87 ps=6.58
++ w=3 l=0.15
+X1 square0 conv0 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15
+X2 vdd conv0 square0 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15
+X3 predrive0 square0 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15
+C0 square0 vss 2.1f
+C1 square0 a_120_55# 0.4f
+C2 predrive0 vss 1.5f
+.ends
+"""
 
-def test_cell_lines_copy_the_named_devices_and_their_gate_loads():
-    lines = cell_lines(CELL, "iqdiv", ["xmsquarep0", "cw_square0"])
-    assert lines == ["xmsquarep0 square0 conv0 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8",
-                     "cw_square0 square0 vss 2.25f"]
-    assert gate_load(lines[0]) == "xmsquarep0_load vdd conv0 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8"
-    nfet = cell_lines(CELL, "iqdiv", ["xmsquaren0"])[0]
-    assert gate_load(nfet).split()[:5] == ["xmsquaren0_load", "vss", "conv0", "vss", "vss"]
+SQUARE = OUTPUT_STAGES["square"]
 
 
-def test_cell_lines_fail_on_a_missing_device_or_cell():
+def test_stage_lines_take_the_stage_devices_and_its_gate_loads():
+    lines = stage_lines(CELL, "iqdiv", SQUARE)
+    assert lines == ["xmsquaren0 square0 conv0 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2",
+                     "xmsquarep0 square0 conv0 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8",
+                     "xmpredriven0_load vss square0 vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2"]
+
+
+def test_stage_lines_read_an_extracted_cell():
+    lines = stage_lines(EXTRACTED, "iqdiv", SQUARE)
+    assert lines[0] == "X0 square0 conv0 vss vss sky130_fd_pr__nfet_01v8 ad=0.87 pd=6.58 as=0.87 ps=6.58 w=3 l=0.15"
+    # the pfet is drawn with its source first, and is still a stage device
+    assert "X2 vdd conv0 square0 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15" in lines
+    # a capacitor to a net outside the stage is grounded; one on another stage's net stays out
+    assert "C0 square0 vss 2.1f" in lines and "C1 square0 vss 0.4f" in lines
+    assert not any(line.startswith("C2") for line in lines)
+    assert lines[-1] == "X3_load vss square0 vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15"
+    assert len(lines) == 6
+
+
+def test_stage_lines_fail_on_a_missing_stage_load_or_cell():
     with pytest.raises(MeasureError):
-        cell_lines(CELL, "iqdiv", ["xmsquarep0", "xmpredriven0"])
+        stage_lines(CELL, "iqdiv", OUTPUT_STAGES["latch"])
     with pytest.raises(MeasureError):
-        cell_lines(CELL, "prescaler", ["xmsquarep0"])
+        stage_lines(CELL.replace("xmpredriven0 predrive0 square0", "xmpredriven0 predrive0 conv0"), "iqdiv", SQUARE)
+    with pytest.raises(MeasureError):
+        stage_lines(CELL, "prescaler", SQUARE)
+    with pytest.raises(MeasureError):
+        stage_lines(CELL.replace("xmsquaren0  square0 conv0 vss vss", "xmsquaren0  square0 conv0 vss"), "iqdiv", SQUARE)
+    with pytest.raises(MeasureError):
+        cell_body(".subckt iqdiv a b\n+ w=1\n.ends\n", "iqdiv")
 
 
 def test_mismatch_keeps_its_sign():
