@@ -1,6 +1,6 @@
 iqdiv mismatch testbench, tank drive at 3.2 GHz
 * ==============================================================================
-* iqmismatch.sp  Divide-by-2 phase spacing under device mismatch
+* iq.sp  Divide-by-2 phase spacing under device mismatch
 * ==============================================================================
 
 * 0.35 V a side is the smallest tank swing at the slow corner.
@@ -177,11 +177,11 @@ let latchps = 1e12 * worst[0]
 let convps  = 1e12 * worst[1]
 let spacing = 1e12 * worst[2]
 if fails > 0
-  echo "iqmismatch: $&fails measures failed, figures withheld"
+  echo "iq: $&fails measures failed, figures withheld"
 else
   echo "latch_spacing_ps = $&latchps"
   echo "conv_spacing_ps = $&convps"
-  echo "spacing_error_ps = $&spacing"
+  echo "error_ps = $&spacing"
 end
 .endc
 
