@@ -1,0 +1,869 @@
+# ==============================================================================
+# iqdiv.tcl  Layout of the CML divide-by-2 and phase buffers
+# ==============================================================================
+
+random seed 4051
+drc off
+load iqdiv -silent
+snap internal
+
+# ------------------------------------------------------------------------------
+# Drawing helpers
+# ------------------------------------------------------------------------------
+
+# Every half is drawn in local coordinates: u is the distance from the centre
+# line, y is global. side is -1 for the I half (left) and +1 for the Q half.
+set side 1
+
+proc fmt {value} { return [format %.3f $value] }
+
+proc rect {layer u1 y1 u2 y2} {
+    set x1 [expr {$::side * $u1}]
+    set x2 [expr {$::side * $u2}]
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    box [fmt $x1]um [fmt $y1]um [fmt $x2]um [fmt $y2]um
+    paint $layer
+}
+
+proc square {layer u y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$u - $half}] [expr {$y - $half}] [expr {$u + $half}] [expr {$y + $half}]
+}
+
+proc hwire {layer u1 u2 y width} {
+    set half [expr {$width / 2.0}]
+    rect $layer $u1 [expr {$y - $half}] $u2 [expr {$y + $half}]
+}
+
+proc vwire {layer u y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$u - $half}] $y1 [expr {$u + $half}] $y2
+}
+
+# Contacts with their metal pads
+proc mcon {u y} {
+    square li $u $y 0.17
+    square mcon $u $y 0.17
+    square m1 $u $y 0.29
+}
+proc via1 {u y} {
+    square via1 $u $y 0.26
+    square m1 $u $y 0.32
+    square m2 $u $y 0.32
+}
+proc via2 {u y {top 0.50}} {
+    square m2 $u $y 0.40
+    square via2 $u $y 0.28
+    square m3 $u $y $top
+}
+proc via3 {u y} {
+    square m3 $u $y 0.50
+    square via3 $u $y 0.32
+    square m4 $u $y 0.50
+}
+proc via4 {u y} {
+    square m4 $u $y 1.20
+    square via4 $u $y 1.18
+    square m5 $u $y 1.60
+}
+
+# Via stack between two metal levels, 1 (metal1) to 5
+proc stack {u y from to} {
+    for {set level $from} {$level < $to} {incr level} { via$level $u $y }
+}
+
+proc label_at {text layer u y} {
+    square $layer $u $y 0.30
+    set x [expr {$::side * $u}]
+    box [fmt $x]um [fmt $y]um [fmt $x]um [fmt $y]um
+    label $text c $layer
+}
+
+# Device from the kit's generator, its centre placed at (u, y). Devices of the
+# I half are flipped, so both halves look alike in local coordinates.
+proc device {kind name u y args} {
+    box 0 0 0 0
+    magic::gencell sky130::$kind $name {*}$args
+    set def [instance list celldef $name]
+    select cell $name
+    delete
+    set x [expr {$::side * $u}]
+    box [fmt $x]um [fmt $y]um [fmt $x]um [fmt $y]um
+    if {$::side < 0} {
+        set placed [getcell $def h child 0 0]
+    } else {
+        set placed [getcell $def child 0 0]
+    }
+    select cell $placed
+    identify $name
+    select clear
+}
+
+# ------------------------------------------------------------------------------
+# Floorplan
+# ------------------------------------------------------------------------------
+
+# Core band: the latch pairs and converter input pairs on one row at y = 0,
+# between load rows A (above) and B (below). The 5 um devices and the load rows
+# share the guard ring line at y = +-3.285.
+set pitch        0.48
+set ring_y       3.285
+set load_y       8.81
+set load_u       26.165
+set unit_pitch   6.21
+
+set dh_u         5.41
+set ck_u         16.01
+set conv_u       {29.8 49.0}
+
+# Tracks above the core band (mirrored below): ring level tracks over the
+# gate pads, then the two output tracks over the load heads.
+set ring1_y      3.11
+set ring2_y      3.61
+set near_y       4.10
+set far_y        5.80
+set track_w      0.32
+
+# Strap rows inside the 5 um devices
+set strap_hi     1.05
+set strap_mid    0.35
+set strap_lo    -0.75
+
+# Tail grid below load row B
+set tail_pitch_u 19.2
+set tail_pitch_y 7.57
+set tail_top     -18.12
+set tail_u       {11.46 30.66 49.86}
+
+# ------------------------------------------------------------------------------
+# Finger geometry of the 5 um core devices
+# ------------------------------------------------------------------------------
+
+# Stripe k (0 to nf) and gate j (1 to nf) of a device centred at u0. Odd
+# gates have their contact at the bottom, even ones at the top.
+proc stripe_u {u0 nf k} { return [expr {$u0 + ($k - $nf / 2.0) * $::pitch}] }
+proc gate_u   {u0 nf j} { return [expr {$u0 + ($j - ($nf + 1) / 2.0) * $::pitch}] }
+
+# Gate pad of a 5 um device to a track at y, through a metal1 stub. Every
+# stub is kept, so that the load head contacts can keep clear of them.
+set stubs {}
+proc gate_to {u0 nf j y} {
+    set u [gate_u $u0 $nf $j]
+    set pad [expr {$j % 2 ? -2.66 : 2.66}]
+    vwire m1 $u $pad $y 0.32
+    via1 $u $y
+    lappend ::stubs [list $::side $u $y 0.16]
+}
+
+# Drain or source stripe to a metal2 strap at y
+proc stripe_to_m2 {u0 nf k y} { via1 [stripe_u $u0 $nf $k] $y }
+
+# Stripe to a metal3 strap at y
+proc stripe_to_m3 {u0 nf k y} {
+    set u [stripe_u $u0 $nf $k]
+    via1 $u $y
+    via2 $u $y 0.40
+}
+
+# Horizontal strap over the stripes of a device, from stripe k1 to k2 and on to u_end
+proc strap {layer u0 nf y width u_end} {
+    set left  [expr {min([stripe_u $u0 $nf 0], $u_end) - 0.2}]
+    set right [expr {max([stripe_u $u0 $nf $nf], $u_end) + 0.2}]
+    hwire $layer $left $right $y $width
+}
+
+# ------------------------------------------------------------------------------
+# Latch pairs
+# ------------------------------------------------------------------------------
+
+# Data and hold pairs on one 16 finger row, stripes T N H P repeating: each
+# drain stripe serves a data finger and a hold finger. Gates: datap (XN) and
+# holdn (N) at the bottom, holdp (P) and datan (XP) at the top.
+proc data_hold {name xp_y xn_y} {
+    global dh_u strap_hi strap_mid near_y
+    device sky130_fd_pr__nfet_01v8 $name $dh_u 0 w 5 l 0.15 nf 16
+    for {set k 0} {$k <= 16} {incr k} {
+        switch [expr {$k % 4}] {
+            0 { stripe_to_m3 $dh_u 16 $k $strap_mid }
+            1 { stripe_to_m2 $dh_u 16 $k -$strap_hi }
+            2 { stripe_to_m3 $dh_u 16 $k -$strap_mid }
+            3 { stripe_to_m2 $dh_u 16 $k $strap_hi }
+        }
+    }
+
+    # Output straps, out to the links on either side
+    strap m2 $dh_u 16 $strap_hi 0.6 [p_link_u]
+    strap m2 $dh_u 16 -$strap_hi 0.6 [n_link_u]
+
+    # Gates
+    for {set j 1} {$j <= 16} {incr j} {
+        switch [expr {$j % 4}] {
+            1 { gate_to $dh_u 16 $j $xn_y }
+            2 { gate_to $dh_u 16 $j $near_y }
+            3 { gate_to $dh_u 16 $j -$near_y }
+            0 { gate_to $dh_u 16 $j $xp_y }
+        }
+    }
+    hwire m2 [gate_u $dh_u 16 1] [gate_u $dh_u 16 13] $xn_y $::track_w
+    hwire m2 [gate_u $dh_u 16 4] [gate_u $dh_u 16 16] $xp_y $::track_w
+}
+
+proc p_link_u {} { return 0.5 }
+proc n_link_u {} { return [expr {$::dh_u + 8 * $::pitch + 0.57 + 0.6}] }
+
+# Output links: metal1 columns that join each output strap to its two tracks
+proc output_links {} {
+    global near_y far_y strap_hi
+    set u [p_link_u]
+    vwire m1 $u -$far_y $near_y 0.5
+    foreach y [list $near_y $strap_hi -$far_y] { via1 $u $y }
+    set u [n_link_u]
+    vwire m1 $u -$near_y $far_y 0.5
+    lappend ::stubs [list $::side $u $far_y 0.25] [list $::side $u -$near_y 0.25]
+    foreach y [list $far_y -$strap_hi -$near_y] { via1 $u $y }
+}
+
+# Clock pair: drain stripes A B B A A B B A (A track, B hold), sources on the tail
+proc clock_pair {name} {
+    global ck_u strap_hi strap_mid ring1_y ring2_y
+    device sky130_fd_pr__nfet_01v8 $name $ck_u 0 w 5 l 0.15 nf 16
+    set order {A B B A A B B A}
+    for {set k 0} {$k <= 16} {incr k} {
+        if {$k % 2 == 0} {
+            stripe_to_m2 $ck_u 16 $k $strap_hi
+            stripe_to_m2 $ck_u 16 $k -$strap_hi
+        } elseif {[lindex $order [expr {$k / 2}]] eq "A"} {
+            stripe_to_m3 $ck_u 16 $k $strap_mid
+        } else {
+            stripe_to_m3 $ck_u 16 $k -$strap_mid
+        }
+    }
+    strap m2 $ck_u 16 $strap_hi 0.6 [tail_link_u]
+    strap m2 $ck_u 16 -$strap_hi 0.6 [tail_link_u]
+    foreach y [list $strap_hi -$strap_hi] { stack [tail_link_u] $y 2 4 }
+
+    # Gates: A on the first ring level track, B on the second
+    for {set j 1} {$j <= 16} {incr j} {
+        set kind [lindex $order [expr {($j - 1) / 2}]]
+        set y [expr {$kind eq "A" ? $ring1_y : $ring2_y}]
+        if {$j % 2} { set y -$y }
+        gate_to $ck_u 16 $j $y
+    }
+    foreach y [list $ring1_y $ring2_y -$ring1_y -$ring2_y] {
+        hwire m2 [expr {[gate_u $ck_u 16 1] - 0.16}] [expr {[gate_u $ck_u 16 16] + 0.16}] $y $::track_w
+    }
+}
+
+proc tail_link_u {} { return 20.9 }
+proc clock_feed_u {kind} { return [expr {$::ck_u + ($kind eq "A" ? -2.4 : 2.4)}] }
+
+# Drain straps of the track and hold devices, through the data and hold row
+proc latch_straps {} {
+    global dh_u ck_u strap_mid
+    set left  [expr {[stripe_u $dh_u 16 0] - 0.2}]
+    set right [expr {[stripe_u $ck_u 16 16] + 0.2}]
+    hwire m3 $left $right $strap_mid 0.4
+    hwire m3 $left $right -$strap_mid 0.4
+}
+
+# ------------------------------------------------------------------------------
+# Converter input pairs
+# ------------------------------------------------------------------------------
+
+# Drain stripes A B B A A B: A is the diode side (mirror net), B the output
+# side (conv net). dio and out name the tracks of their gates.
+proc input_pair {name u0 dio out} {
+    global strap_hi strap_mid strap_lo
+    device sky130_fd_pr__nfet_01v8 $name $u0 0 w 5 l 0.15 nf 12
+    set order {A B B A A B}
+    for {set k 0} {$k <= 12} {incr k} {
+        if {$k % 2 == 0} {
+            stripe_to_m3 $u0 12 $k $strap_lo
+        } elseif {[lindex $order [expr {$k / 2}]] eq "A"} {
+            stripe_to_m2 $u0 12 $k $strap_hi
+        } else {
+            stripe_to_m2 $u0 12 $k $strap_mid
+        }
+    }
+    strap m2 $u0 12 $strap_hi 0.6 [expr {$u0 - 4.0}]
+    strap m2 $u0 12 $strap_mid 0.4 $u0
+    strap m3 $u0 12 $strap_lo 0.4 $u0
+
+    # Links: mirror and conv up to the chain, the tail node down
+    stack [expr {$u0 - 4.0}] $strap_hi 2 4
+    stack [expr {$u0 + 1.2}] $strap_mid 2 4
+    via3 $u0 $strap_lo
+
+    for {set j 1} {$j <= 12} {incr j} {
+        set kind [lindex $order [expr {($j - 1) / 2}]]
+        set track [expr {$kind eq "A" ? $dio : $out}]
+        gate_to $u0 12 $j [track_y $track [expr {$j % 2 ? "lower" : "upper"}]]
+    }
+}
+
+# Output tracks: upper near P, upper far N, lower near N, lower far P
+proc track_y {net half} {
+    global near_y far_y
+    if {$half eq "upper"} {
+        return [expr {$net eq "P" ? $near_y : $far_y}]
+    }
+    return [expr {$net eq "N" ? -$near_y : -$far_y}]
+}
+
+# ------------------------------------------------------------------------------
+# Loads and output tracks
+# ------------------------------------------------------------------------------
+
+# A head contact: two contact and via pairs under its track, each clear of
+# the stubs that reach the track
+proc head_tap {u y} {
+    set near {}
+    foreach stub $::stubs {
+        lassign $stub side at end half
+        if {$side == $::side && $end * $y > 0 && abs($end) > abs($y) - 0.5} { lappend near $at $half }
+    }
+    set sites {}
+    for {set step 0} {$step <= 120 && [llength $sites] < 2} {incr step} {
+        set offset [expr {($step % 2 ? 1 : -1) * ($step / 2) * 0.02}]
+        set at [expr {$u + $offset}]
+        set clear 1
+        foreach {other half} $near {
+            if {abs($at - $other) < $half + 0.305} { set clear 0 }
+        }
+        foreach site $sites {
+            if {abs($at - $site) < 0.6} { set clear 0 }
+        }
+        if {$clear} { lappend sites $at }
+    }
+    if {[llength $sites] < 2} { error "no room for the head contacts at $u $y: [lsort -real $near]" }
+    # The contact sits beside the via, towards the middle of the head
+    set inward [expr {abs($y) < $::far_y - 0.01 ? 0.3 : -0.3}]
+    if {$y < 0} { set inward [expr {-$inward}] }
+    foreach at $sites {
+        via1 $at $y
+        square mcon $at [expr {$y + $inward}] 0.17
+        rect m1 [expr {$at - 0.16}] [expr {$y - 0.16 * ($inward > 0 ? 1 : -1)}] [expr {$at + 0.16}] [expr {$y + $inward + 0.145 * ($inward > 0 ? 1 : -1)}]
+    }
+}
+
+# Two rows of eight 5.73 um units, heads interleaved P N P N in row A and
+# N P N P in row B, so each output's units lie on a checkerboard.
+proc loads {name} {
+    global load_u load_y unit_pitch
+    # The ring sides that face the core band and the tails carry the
+    # contacts of the rings drawn there.
+    device sky130_fd_pr__res_xhigh_po_5p73 ${name}_a $load_u $load_y w 5.73 l 5.76 nx 8 vias 0 gbc 0
+    device sky130_fd_pr__res_xhigh_po_5p73 ${name}_b $load_u -$load_y w 5.73 l 5.76 nx 8 vias 0 gtc 0 gbc 0
+    for {set k 0} {$k < 8} {incr k} {
+        set u [expr {$load_u + ($k - 3.5) * $unit_pitch}]
+        set even [expr {$k % 2 == 0}]
+        set y [track_y [expr {$even ? "P" : "N"}] upper]
+        head_tap $u $y
+        set y [track_y [expr {$even ? "N" : "P"}] lower]
+        head_tap $u $y
+
+        # Supply heads
+        foreach row {1 -1} {
+            set y [expr {$row * ($load_y + 3.88)}]
+            foreach offset {-2.2 -1.1 0 1.1 2.2} {
+                mcon [expr {$u + $offset}] $y
+            }
+        }
+    }
+    set left  [expr {$load_u - 3.5 * $unit_pitch - 2.865}]
+    set right [expr {$load_u + 3.5 * $unit_pitch + 2.865}]
+    hwire m1 $left $right [expr {$load_y + 3.88}] 0.8
+    hwire m1 $left $right [expr {-$load_y - 3.88}] 0.8
+}
+
+proc output_tracks {} {
+    global near_y far_y
+    set end 52.3
+    hwire m2 [p_link_u] $end $near_y 0.3
+    hwire m2 1.1 $end $far_y 0.3
+    hwire m2 1.1 $end -$near_y 0.3
+    hwire m2 [p_link_u] $end -$far_y 0.3
+}
+
+# ------------------------------------------------------------------------------
+# Tails
+# ------------------------------------------------------------------------------
+
+# Every tail is a 14 finger block of the diode's 6 um by 1 um finger. Blocks
+# share their ring lines; a shared line takes the contacts of one side only.
+proc tail_y {row} { return [expr {$::tail_top - ($row - 1) * $::tail_pitch_y}] }
+
+proc tail_block {name column row last_row link} {
+    global tail_u
+    set u0 [lindex $tail_u [expr {$column - 1}]]
+    set y0 [tail_y $row]
+    set outer [expr {$column == 3 || ($row > 3) ? 1 : 0}]
+    device sky130_fd_pr__nfet_01v8 $name $u0 $y0 w 6 l 1 nf 14 \
+        gtc [expr {$row == 1}] gbc 1 glc 1 grc $outer
+    for {set k 0} {$k <= 14} {incr k} {
+        set u [expr {$u0 + ($k - 7) * 1.29}]
+        via1 $u [expr {$y0 + ($k % 2 ? 1.2 : -1.2)}]
+    }
+    hwire m2 [expr {$u0 - 9.3}] [expr {$u0 + 9.3}] [expr {$y0 + 1.2}] 0.8
+    hwire m2 [expr {$u0 - 9.3}] [expr {$u0 + 9.3}] [expr {$y0 - 1.2}] 0.8
+    stack $link [expr {$y0 + 1.2}] 2 4
+    stack [tail_vss_u $column] [expr {$y0 - 1.2}] 2 4
+
+    # Gate straps over the pad rows, joined across the shared ring lines
+    set top [expr {$row == 1 ? $y0 + 3.39 : $y0 + 3.16}]
+    set bottom [expr {$row == $last_row ? $y0 - 3.39 : $y0 - 4.41}]
+    rect m1 [expr {$u0 - 9.03}] [expr {$y0 + 3.16}] [expr {$u0 + 9.03}] $top
+    rect m1 [expr {$u0 - 9.03}] $bottom [expr {$u0 + 9.03}] [expr {$y0 - 3.16}]
+}
+
+proc tail_vss_u {column} { return [expr {[lindex $::tail_u [expr {$column - 1}]] - 3.5}] }
+
+proc tails {tag} {
+    global conv_u tail_top tail_pitch_y
+    for {set row 1} {$row <= 4} {incr row} {
+        tail_block xmtail_${tag}$row 1 $row 4 [tail_link_u]
+    }
+    for {set row 1} {$row <= 3} {incr row} {
+        tail_block xmctail_${tag}0$row 2 $row 3 [lindex $conv_u 0]
+        tail_block xmctail_${tag}1$row 3 $row 3 [lindex $conv_u 1]
+    }
+
+    # Drain links up to the clock pair and the input pairs, source columns down
+    set bottom [expr {[tail_y 4] - 1.5}]
+    vwire m4 [tail_link_u] $bottom $::strap_hi 0.8
+    foreach u $conv_u {
+        vwire m4 $u [expr {[tail_y 3] - 1.5}] $::strap_lo 0.8
+    }
+    foreach column {1 2 3} {
+        vwire m4 [tail_vss_u $column] [expr {$bottom - 3.0}] [expr {[tail_y 1] - 0.8}] 1.0
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Phase chains
+# ------------------------------------------------------------------------------
+
+# A small device at (u, y): gate pads joined into a C of metal1 along the
+# side named by gate_side, drains and sources on metal2 straps at dy_d and
+# dy_s from the centre. Stripe 0 and every even stripe is a source.
+proc small {kind name u y w nf gate_side dy_d dy_s} {
+    device $kind $name $u $y w $w l 0.15 nf $nf
+    set pmos [string match *pfet* $kind]
+    set pad [expr {$w / 2.0 + ($pmos ? 0.205 : 0.16)}]
+    set reach [expr {$nf * 0.24 + 0.47}]
+    set first [expr {$u - ($nf - 1) * 0.24 - 0.145}]
+    set last  [expr {$u + ($nf - 1) * 0.24 + 0.145}]
+    set side_u [expr {$u + $gate_side * $reach}]
+    foreach sign {1 -1} {
+        set y1 [expr {$y + $sign * $pad}]
+        set y2 [expr {$y + $sign * ($pad + 0.23)}]
+        rect m1 [expr {min($first, $side_u - 0.16)}] $y1 [expr {max($last, $side_u + 0.16)}] $y2
+    }
+    rect m1 [expr {$side_u - 0.16}] [expr {$y - $pad - 0.23}] [expr {$side_u + 0.16}] [expr {$y + $pad + 0.23}]
+
+    # Drains and sources
+    set drains {}
+    set sources {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        set at [expr {$u + ($k - $nf / 2.0) * $::pitch}]
+        if {$k % 2} { lappend drains $at } else { lappend sources $at }
+    }
+    foreach at $drains { via1 $at [expr {$y + $dy_d}] }
+    foreach at $sources { via1 $at [expr {$y + $dy_s}] }
+    if {[llength $drains] > 1} {
+        hwire m2 [expr {[lindex $drains 0] - 0.16}] [expr {[lindex $drains end] + 0.16}] [expr {$y + $dy_d}] 0.32
+    }
+    hwire m2 [expr {[lindex $sources 0] - 0.16}] [expr {[lindex $sources end] + 0.16}] [expr {$y + $dy_s}] 0.32
+
+    # Ring tie on the source strap, on the side away from the gate
+    set tie [expr {$u - $gate_side * ($nf * 0.24 + 0.57)}]
+    mcon $tie [expr {$y + $dy_s}]
+    via1 $tie [expr {$y + $dy_s}]
+    hwire m2 [expr {min($tie, [lindex $sources 0])}] [expr {max($tie, [lindex $sources end])}] [expr {$y + $dy_s}] 0.32
+    return $side_u
+}
+
+# Rows of the chain, and the places of its parts from the chain's centre
+set row1_y 19.65
+set row2_y 29.04
+set row3_y 39.43
+set chain_top 45.2
+
+# Mirror pair: drain stripes A B B A (A the diode side), every gate on the
+# mirror net, sources on a wide supply strap
+proc mirror_pair {name u} {
+    global row1_y
+    device sky130_fd_pr__pfet_01v8 $name $u $row1_y w 6 l 0.15 nf 8
+    set order {A B B A}
+    for {set k 0} {$k <= 8} {incr k} {
+        set at [expr {$u + ($k - 4) * $::pitch}]
+        if {$k % 2 == 0} {
+            via1 $at [expr {$row1_y - 1.6}]
+        } elseif {[lindex $order [expr {$k / 2}]] eq "A"} {
+            via1 $at [expr {$row1_y + 1.6}]
+        } else {
+            via1 $at [expr {$row1_y + 0.3}]
+        }
+    }
+    hwire m2 [expr {$u - 2.56}] [expr {$u + 1.92}] [expr {$row1_y + 1.6}] 0.32
+    hwire m2 [expr {$u - 2.56}] [expr {$u + 2.6}] [expr {$row1_y - 1.6}] 0.8
+
+    # Gates: pads joined along the left side, and to the diode strap
+    foreach sign {1 -1} {
+        set y1 [expr {$row1_y + $sign * 3.205}]
+        set y2 [expr {$row1_y + $sign * 3.435}]
+        rect m1 [expr {$u - 2.56}] $y1 [expr {$u + 1.825}] $y2
+    }
+    rect m1 [expr {$u - 2.56}] [expr {$row1_y - 3.435}] [expr {$u - 2.24}] [expr {$row1_y + 3.435}]
+    via1 [expr {$u - 2.4}] [expr {$row1_y + 1.6}]
+
+    # Ring tie at the right side
+    set tie [expr {$u + 2.49}]
+    mcon $tie [expr {$row1_y - 1.6}]
+    via1 $tie [expr {$row1_y - 1.6}]
+}
+
+# One phase chain centred at u: converter mirror, square, predrive and drive
+# inverters, and the first inverter of ckpre or its copy. The mirror and conv
+# links arrive from the input pair on metal4.
+proc chain {tag u} {
+    global row1_y row2_y row3_y chain_top
+    set mirror_u [expr {$u - 4.0}]
+    set conv_u   [expr {$u + 1.2}]
+    set mp_u     [expr {$u - 5.2}]
+    set sq_u     [expr {$u + 0.3}]
+    set pd_u     [expr {$u + 3.0}]
+    set dr_u     [expr {$u + 7.2}]
+    set slot_u   [expr {$u + 10.2}]
+
+    # Converter mirror and the conv line
+    mirror_pair xmmirror_$tag $mp_u
+    stack $mirror_u [expr {$row1_y + 1.6}] 2 4
+    vwire m4 $mirror_u $::strap_hi [expr {$row1_y + 1.6}] 0.8
+    set side_p [small sky130_fd_pr__pfet_01v8 xmsquarep_$tag $sq_u $row1_y 4 8 -1 1.3 -1.6]
+    hwire m2 [expr {$mp_u - 0.5}] [expr {$conv_u + 0.2}] [expr {$row1_y + 0.3}] 0.32
+    via1 $side_p [expr {$row1_y + 0.3}]
+    stack $conv_u [expr {$row1_y + 0.3}] 2 4
+    set side_n [small sky130_fd_pr__nfet_01v8 xmsquaren_$tag $sq_u $row2_y 3 2 1 0.8 -0.8]
+    rect m1 [expr {min($side_n, $conv_u) - 0.16}] [expr {$row2_y - 0.16}] [expr {max($side_n, $conv_u) + 0.16}] [expr {$row2_y + 0.16}]
+    stack $conv_u $row2_y 1 4
+    vwire m4 $conv_u 0 $row2_y 0.8
+
+    # Predrive inverter, gates on the square line
+    set side_pn [small sky130_fd_pr__nfet_01v8 xmpredriven_$tag $pd_u $row2_y 6 2 -1 1.6 -0.8]
+    set side_pp [small sky130_fd_pr__pfet_01v8 xmpredrivep_$tag $pd_u $row3_y 8 2 -1 1.6 -0.8]
+    set square_u $side_pn
+    hwire m2 [expr {$sq_u - 1.6}] $square_u [expr {$row1_y + 1.3}] 0.32
+    hwire m2 $sq_u $square_u [expr {$row2_y + 0.8}] 0.32
+    stack $square_u [expr {$row1_y + 1.3}] 2 3
+    stack $square_u [expr {$row2_y + 0.8}] 2 3
+    stack $square_u $row2_y 1 3
+    stack $side_pp $row3_y 1 3
+    vwire m3 $square_u [expr {$row1_y + 1.3}] $row3_y 0.4
+
+    # Drive inverter, gates on the predrive line
+    set side_dn [small sky130_fd_pr__nfet_01v8 xmdriven_$tag $dr_u $row2_y 4 4 -1 1.2 -0.8]
+    set side_dp [small sky130_fd_pr__pfet_01v8 xmdrivep_$tag $dr_u $row3_y 6 8 -1 1.6 -0.8]
+    set predrive_u [expr {$pd_u + 1.45}]
+    hwire m2 $pd_u $predrive_u [expr {$row2_y + 1.6}] 0.32
+    hwire m2 $pd_u $predrive_u [expr {$row3_y + 1.6}] 0.32
+    stack $predrive_u [expr {$row2_y + 1.6}] 2 3
+    stack $predrive_u [expr {$row3_y + 1.6}] 2 3
+    rect m1 $predrive_u [expr {$row2_y + 0.24}] $side_dn [expr {$row2_y + 0.56}]
+    stack $predrive_u [expr {$row2_y + 0.4}] 1 3
+    rect m1 $predrive_u [expr {$row3_y + 0.24}] $side_dp [expr {$row3_y + 0.56}]
+    stack $predrive_u [expr {$row3_y + 0.4}] 1 3
+    vwire m3 $predrive_u [expr {$row2_y + 0.4}] [expr {$row3_y + 1.6}] 0.4
+
+    # Output: drains up to the cell's top edge on metal4
+    stack $dr_u [expr {$row2_y + 1.2}] 2 4
+    stack $dr_u [expr {$row3_y + 1.6}] 2 4
+    vwire m4 $dr_u [expr {$row2_y + 1.2}] $chain_top 0.8
+
+    # First ckpre inverter or its copy, gates on the output
+    set side_sn [small sky130_fd_pr__nfet_01v8 xmslotn_$tag $slot_u $row2_y 1 1 -1 0.25 -0.25]
+    set side_sp [small sky130_fd_pr__pfet_01v8 xmslotp_$tag $slot_u $row1_y 2 1 -1 0.4 -0.4]
+    hwire m2 $dr_u $side_sn [expr {$row2_y + 1.2}] 0.32
+    rect m1 [expr {$side_sn - 0.16}] $row2_y [expr {$side_sn + 0.16}] [expr {$row2_y + 1.36}]
+    stack $side_sn [expr {$row2_y + 1.2}] 1 3
+    stack $side_sp [expr {$row1_y + 0.6}] 1 3
+    vwire m3 $side_sn [expr {$row1_y + 0.6}] [expr {$row2_y + 1.2}] 0.4
+    set out_u [expr {$slot_u + 0.24}]
+    stack $out_u [expr {$row2_y + 0.25}] 2 3
+    stack $out_u [expr {$row1_y + 0.4}] 2 3
+    vwire m3 $out_u [expr {$row1_y + 0.4}] [expr {$row2_y + 0.25}] 0.4
+
+    # Supplies: row 1 and row 3 sources to vdd, row 2 sources to vss
+    hwire m2 $mp_u $sq_u [expr {$row1_y - 1.6}] 0.32
+    stack [expr {$mp_u - 0.6}] [expr {$row1_y - 1.6}] 2 5
+    hwire m2 [expr {$slot_u + 0.8}] [expr {$slot_u + 1.26}] [expr {$row1_y - 0.4}] 0.32
+    stack [expr {$slot_u + 1.1}] [expr {$row1_y - 0.4}] 2 5
+    hwire m2 [expr {$sq_u - 1.05}] [expr {$slot_u + 0.97}] [expr {$row2_y - 0.8}] 0.32
+    rect m2 [expr {$slot_u + 0.65}] [expr {$row2_y - 0.96}] [expr {$slot_u + 0.97}] [expr {$row2_y - 0.25}]
+    stack [expr {$u + 5.5}] [expr {$row2_y - 0.8}] 2 5
+    hwire m2 [expr {$pd_u - 0.64}] [expr {$dr_u + 2.49}] [expr {$row3_y - 0.8}] 0.32
+    stack [expr {$u + 8.6}] [expr {$row3_y - 0.8}] 2 5
+
+    # One well for each row of pmos
+    rect nwell [expr {$mp_u - 2.755}] [expr {$row1_y - 4.095}] [expr {$slot_u + 1.075}] [expr {$row1_y + 4.095}]
+    rect nwell [expr {$pd_u - 1.315}] [expr {$row3_y - 5.095}] [expr {$dr_u + 2.755}] [expr {$row3_y + 5.095}]
+}
+
+# ------------------------------------------------------------------------------
+# Clock coupling
+# ------------------------------------------------------------------------------
+
+# Both coupling caps with their resistors to clkbias, one in each half. The
+# MIM's bottom plate strip lies on the clock feed of the near clock pair.
+set mim_u 7.3
+set mim_y 23.2
+set res_u 3.0
+set res_y 32.5
+set inbound_u 6.0
+
+proc coupling {cap res} {
+    global mim_u mim_y res_u res_y inbound_u chain_top
+    device sky130_fd_pr__cap_mim_m3_1 $cap $mim_u $mim_y w 11.3 l 11.3
+    device sky130_fd_pr__res_xhigh_po_0p69 $res $res_u $res_y w 0.69 l 1.6
+
+    # Top plate out to the top edge
+    vwire m4 $inbound_u $mim_y $chain_top 1.2
+
+    # Resistor: bottom head down to the bottom plate, top head to clkbias
+    stack $res_u [expr {$res_y - 1.8}] 1 3
+    vwire m3 $res_u [expr {$mim_y + 5.7}] [expr {$res_y - 1.8}] 0.5
+    stack $res_u [expr {$res_y + 1.8}] 1 2
+    vwire m2 $res_u [expr {$res_y + 1.8}] 36.5 0.4
+}
+
+# ------------------------------------------------------------------------------
+# One latch half
+# ------------------------------------------------------------------------------
+
+proc latch_half {tag xp_y xn_y} {
+    global conv_u
+    data_hold xmdh_$tag $xp_y $xn_y
+    clock_pair xmck_$tag
+    latch_straps
+    output_links
+    input_pair xmin_${tag}0 [lindex $conv_u 0] N P
+    input_pair xmin_${tag}1 [lindex $conv_u 1] P N
+    loads xrload_$tag
+    output_tracks
+    tails $tag
+    chain ${tag}0 [lindex $conv_u 0]
+    chain ${tag}1 [lindex $conv_u 1]
+}
+
+# ------------------------------------------------------------------------------
+# Build
+# ------------------------------------------------------------------------------
+
+set side -1
+latch_half i $ring1_y -$ring2_y
+set side 1
+latch_half q $ring2_y -$ring1_y
+
+# Tail mirror diode on the centre line, in the first tail row. Its drain joins
+# the gate strap, and its sources join the tail source straps on either side.
+set side 1
+set diode_y [tail_y 1]
+device sky130_fd_pr__nfet_01v8 xmdiode 0 $diode_y w 6 l 1 nf 2 glc 0 grc 0
+rect m1 -0.115 [expr {$diode_y + 3.0}] 0.115 [expr {$diode_y + 3.39}]
+foreach u {-1.29 1.29} { via1 $u [expr {$diode_y - 1.2}] }
+hwire m2 -2.3 2.3 [expr {$diode_y - 1.2}] 0.8
+
+# Bias straps across the whole tail grid, one at each ring line
+set grid_end [expr {[lindex $tail_u 2] + 9.03}]
+set col1_end [expr {[lindex $tail_u 0] + 9.03}]
+foreach {y1 y2 reach} [list \
+        [expr {[tail_y 1] + 3.16}] [expr {[tail_y 1] + 3.39}] $grid_end \
+        [expr {[tail_y 1] - 4.41}] [expr {[tail_y 1] - 3.16}] $grid_end \
+        [expr {[tail_y 2] - 4.41}] [expr {[tail_y 2] - 3.16}] $grid_end \
+        [expr {[tail_y 3] - 3.39}] [expr {[tail_y 3] - 3.16}] $grid_end \
+        [expr {[tail_y 3] - 4.41}] [expr {[tail_y 3] - 3.16}] $col1_end \
+        [expr {[tail_y 4] - 3.39}] [expr {[tail_y 4] - 3.16}] $col1_end] {
+    rect m1 -$reach $y1 $reach $y2
+}
+
+# Clock coupling on the centre line
+set side -1
+coupling xcclkp xrclkp
+set side 1
+coupling xcclkn xrclkn
+
+# Clock feeds: the near feed of each half hangs from its own cap, the far one
+# from a metal3 line under the caps
+set clkp_y 14.3
+set clkn_y 15.15
+foreach {sign near_top} {-1 28.99 1 28.99} {
+    set side $sign
+    foreach kind {A B} y_top [list $near_top [expr {$sign < 0 ? $clkn_y : $clkp_y}]] {
+        set u [clock_feed_u $kind]
+        vwire m4 $u -$ring2_y $y_top 0.8
+        set level [expr {$kind eq "A" ? $ring1_y : $ring2_y}]
+        stack $u $level 2 4
+        stack $u -$level 2 4
+    }
+}
+set side 1
+hwire m3 -[clock_feed_u A] [clock_feed_u B] $clkp_y 0.4
+via3 -[clock_feed_u A] $clkp_y
+via3 [clock_feed_u B] $clkp_y
+hwire m3 -[clock_feed_u B] [clock_feed_u A] $clkn_y 0.4
+via3 [clock_feed_u A] $clkn_y
+via3 -[clock_feed_u B] $clkn_y
+
+# Decoupling of clkbias above the resistors, and the divider that sets it:
+# rclktop in the I half, rclkbot in the Q half
+set decap_y 40.5
+device sky130_fd_pr__nfet_01v8 xmclkdecap 0 $decap_y w 5 l 2 nf 4
+rect m1 -4.0 [expr {$decap_y - 2.89}] 4.0 [expr {$decap_y - 2.66}]
+via1 -1.145 [expr {$decap_y - 2.775}]
+vwire m2 -1.145 36.5 [expr {$decap_y - 2.775}] 0.32
+foreach k {0 1 2 3 4} {
+    via1 [expr {($k - 2) * 2.29}] [expr {$decap_y - 1.0}]
+}
+hwire m2 -5.15 5.15 [expr {$decap_y - 1.0}] 0.5
+mcon -5.15 [expr {$decap_y - 1.0}]
+via1 -5.15 [expr {$decap_y - 1.0}]
+stack 0 [expr {$decap_y - 1.0}] 2 4
+vwire m4 0 29.8 [expr {$decap_y - 1.0}] 0.8
+square via4 0 29.8 1.18
+square m4 0 29.8 1.2
+square m5 0 29.8 1.6
+
+set bias_u 16.5
+device sky130_fd_pr__res_xhigh_po_0p69 xrclktop -$bias_u 36.0 w 0.69 l 8.6
+device sky130_fd_pr__res_xhigh_po_0p69 xrclkbot $bias_u 31.3 w 0.69 l 20
+hwire m2 -$bias_u $bias_u 36.5 0.4
+stack -$bias_u 30.7 1 2
+vwire m2 -$bias_u 30.7 36.5 0.4
+stack $bias_u 42.3 1 2
+vwire m2 $bias_u 36.5 42.3 0.4
+stack -$bias_u 41.3 1 4
+vwire m4 -$bias_u [expr {$row3_y - 0.8}] 41.3 0.8
+square via4 -$bias_u [expr {$row3_y - 0.8}] 1.18
+square m4 -$bias_u [expr {$row3_y - 0.8}] 1.2
+square m5 -$bias_u [expr {$row3_y - 0.8}] 1.6
+stack $bias_u 20.3 1 4
+vwire m4 $bias_u 20.3 [expr {$row2_y - 0.8}] 0.8
+square via4 $bias_u [expr {$row2_y - 0.8}] 1.18
+square m4 $bias_u [expr {$row2_y - 0.8}] 1.2
+square m5 $bias_u [expr {$row2_y - 0.8}] 1.6
+
+# Second ckpre inverter beside the ck0 chain, in the free part of the next
+# chain's rows; its gates hang on the first inverter's output
+set side -1
+set pre_u 43.0
+set out_u [expr {[lindex $conv_u 0] + 10.44}]
+set gate_n [small sky130_fd_pr__nfet_01v8 xmckpren2 $pre_u $row2_y 4 1 -1 0.8 -0.8]
+set gate_p [small sky130_fd_pr__pfet_01v8 xmckprep2 $pre_u $row3_y 4 2 -1 1.2 -0.8]
+hwire m2 $out_u $gate_n [expr {$row2_y + 0.25}] 0.32
+stack $gate_n [expr {$row2_y + 0.25}] 1 3
+stack $gate_p $row3_y 1 3
+vwire m3 $gate_n [expr {$row2_y + 0.25}] $row3_y 0.4
+set pre_out [expr {$pre_u + 0.24}]
+stack $pre_out [expr {$row2_y + 0.8}] 2 4
+stack $pre_out [expr {$row3_y + 1.2}] 2 4
+vwire m4 $pre_out [expr {$row2_y + 0.8}] $chain_top 0.8
+hwire m2 [expr {$out_u + 0.4}] [expr {$pre_u + 0.81}] [expr {$row2_y - 0.8}] 0.32
+stack [expr {$pre_u + 1.6}] [expr {$row3_y - 0.8}] 2 5
+hwire m2 [expr {$pre_u + 0.81}] [expr {$pre_u + 1.76}] [expr {$row3_y - 0.8}] 0.32
+
+# Cross wires between the halves, in global coordinates
+set side 1
+hwire m2 -[gate_u $dh_u 16 4] 0.5 $ring1_y $track_w
+via1 0.5 $ring1_y
+vwire m1 -1.1 $ring2_y $far_y 0.26
+via1 -1.1 $far_y
+via1 -1.1 $ring2_y
+hwire m2 -1.1 [gate_u $dh_u 16 4] $ring2_y $track_w
+
+hwire m2 -0.5 [gate_u $dh_u 16 1] -$ring1_y $track_w
+via1 -0.5 -$ring1_y
+vwire m1 1.1 -$near_y -$ring2_y 0.26
+via1 1.1 -$near_y
+via1 1.1 -$ring2_y
+hwire m2 -[gate_u $dh_u 16 1] 1.1 -$ring2_y $track_w
+
+# ------------------------------------------------------------------------------
+# Supplies
+# ------------------------------------------------------------------------------
+
+# Currents, from the kit's limits at 90 C: metal1 and metal2 2.8 mA/um, metal3
+# and metal4 6.8 mA/um, metal5 10.17 mA/um, via4 2.49 mA each. The slow corner
+# draws 15.7 mA static: 5.6 mA through the loads, 8.4 mA through the four
+# converter mirrors, and about 3.5 mA average into the buffers' loads.
+set edge_vdd  62.0
+set edge_vss  64.0
+set cell_edge 64.75
+
+# Load heads: each row carries 1.4 mA of a latch, on six via stacks
+foreach sign {-1 1} {
+    set side $sign
+    foreach y {12.69 -12.69} {
+        foreach u [expr {$y > 0 ? {4.0 9.0 22.0 36.0 40.0 47.6} : {4.0 9.0 15.0 25.0 35.0 40.0 44.0}}] {
+            stack $u $y 1 5
+        }
+    }
+    # Tail sources: 2.8 mA on each 1 um metal4 column, to the bottom strap
+    foreach column {1 2 3} {
+        set u [tail_vss_u $column]
+        vwire m4 $u -48.2 [expr {[tail_y 1] - 0.8}] 1.0
+        via4 $u -48.2
+    }
+}
+set side 1
+
+# Rails on metal5, 1.6 um wide: 16 mA at most on any of them
+foreach {y width} {-48.2 3.0 -12.69 1.6 12.69 1.6} {
+    hwire m5 -$edge_vss $edge_vss $y $width
+}
+foreach y [list [expr {$row1_y - 1.6}] [expr {$row2_y - 0.8}] [expr {$row3_y - 0.8}]] {
+    hwire m5 -$edge_vss $edge_vss $y 1.6
+}
+
+# Edge columns on metal4 join the rails of each net, 1.5 um wide for 10 mA
+foreach sign {-1 1} {
+    set side $sign
+    vwire m4 $edge_vdd -13.49 [expr {$row3_y - 0.8 + 0.8}] 1.5
+    vwire m4 $edge_vss -49.7 [expr {$row2_y - 0.8 + 0.8}] 1.5
+    foreach y [list -12.69 12.69 [expr {$row1_y - 1.6}] [expr {$row3_y - 0.8}]] { via4 $edge_vdd $y }
+    foreach y [list -48.2 [expr {$row2_y - 0.8}]] { via4 $edge_vss $y }
+}
+set side 1
+
+# ------------------------------------------------------------------------------
+# Labels
+# ------------------------------------------------------------------------------
+
+# Ports at the cell's edges
+set top [expr {$chain_top - 0.3}]
+foreach {sign near far input} {-1 ck0 ck180 inp 1 ck90 ck270 inn} {
+    set side $sign
+    label_at $near m4 [expr {[lindex $conv_u 0] + 7.2}] $top
+    label_at $far m4 [expr {[lindex $conv_u 1] + 7.2}] $top
+    label_at $input m4 $inbound_u $top
+}
+set side -1
+label_at ckpre m4 [expr {$pre_u + 0.24}] $top
+rect m1 $grid_end [expr {[tail_y 1] + 3.16}] $cell_edge [expr {[tail_y 1] + 3.39}]
+label_at ibias m1 [expr {$cell_edge - 0.3}] [expr {[tail_y 1] + 3.275}]
+label_at vdd m4 $edge_vdd 0
+label_at vss m4 $edge_vss -20.0
+
+# Nets that the benches probe
+foreach {sign p n near far} {-1 i_p i_n conv0 conv180 1 q_p q_n conv90 conv270} {
+    set side $sign
+    label_at $p m1 [p_link_u] 0
+    label_at $n m1 [n_link_u] 0
+    label_at $near m4 [expr {[lindex $conv_u 0] + 1.2}] 10.0
+    label_at $far m4 [expr {[lindex $conv_u 1] + 1.2}] 10.0
+}
+
+set side 1
+select top cell
+gds write iqdiv.gds
+quit -noprompt
