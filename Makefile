@@ -15,7 +15,7 @@ export PDK_ROOT ?= /opt/pdk
 # Benches start python3 by name, so the environment's comes first
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all deps env loop loop-cost plots model-plots rtl unit reset-test lint pytest signoff pending test bench dtc-every-code crossings clean
+.PHONY: all deps env loop loop-cost plots model-plots rtl layout unit reset-test lint pytest signoff pending test bench dtc-every-code crossings clean
 
 all: loop
 
@@ -155,6 +155,21 @@ lint:
 	@echo "lint: verilator and yosys clean on $(RTL_TOP)"
 
 # ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+# The divider is drawn afresh on every call, in an empty folder, since Magic
+# reads any cell left there by name before the script generates it.
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_DIR := $(BUILD)/layout
+
+layout:
+	rm -rf $(LAYOUT_DIR)
+	mkdir -p $(LAYOUT_DIR)
+	cd $(LAYOUT_DIR) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/iqdiv.tcl) > magic.log 2>&1
+	@test -s $(LAYOUT_DIR)/iqdiv.gds || { echo "layout: Magic wrote no GDS, see $(LAYOUT_DIR)/magic.log"; exit 1; }
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
@@ -163,7 +178,7 @@ lint:
 pytest: env
 	$(PYTHON) -m pytest -q -rxX -n auto --dist worksteal tests
 
-signoff: env rtl
+signoff: env rtl layout
 	@for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
