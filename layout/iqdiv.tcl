@@ -11,8 +11,8 @@ snap internal
 # Drawing helpers
 # ------------------------------------------------------------------------------
 
-# Every half is drawn in local coordinates: u is the distance from the centre
-# line, y is global. side is -1 for the I half (left) and +1 for the Q half.
+# Each half is drawn in its own coordinates: u runs outwards from the centre
+# line, y is the cell's. side is -1 for the I half (left), +1 for the Q half.
 set side 1
 
 proc fmt {value} { return [format %.3f $value] }
@@ -41,7 +41,7 @@ proc vwire {layer u y1 y2 width} {
     rect $layer [expr {$u - $half}] $y1 [expr {$u + $half}] $y2
 }
 
-# Contacts with their metal pads
+# Contacts and their pads
 proc mcon {u y} {
     square li $u $y 0.17
     square mcon $u $y 0.17
@@ -68,9 +68,23 @@ proc via4 {u y} {
     square m5 $u $y 1.60
 }
 
-# Via stack between two metal levels, 1 (metal1) to 5
+# Via stack from one metal level to another, and a row of them
 proc stack {u y from to} {
     for {set level $from} {$level < $to} {incr level} { via$level $u $y }
+}
+proc stacks {u y from to count} {
+    for {set n 0} {$n < $count} {incr n} { stack [expr {$u + 0.6 * $n}] $y $from $to }
+    for {set level [expr {$from + 1}]} {$level < $to + ($to < 5)} {incr level} {
+        hwire m$level [expr {$u - 0.25}] [expr {$u + 0.6 * ($count - 1) + 0.25}] $y 0.5
+    }
+}
+
+# Two vias on one stripe, with their pads joined
+proc via1_pair {u y1 y2} {
+    via1 $u $y1
+    via1 $u $y2
+    rect m1 [expr {$u - 0.16}] [expr {min($y1, $y2) - 0.16}] [expr {$u + 0.16}] [expr {max($y1, $y2) + 0.16}]
+    rect m2 [expr {$u - 0.16}] [expr {min($y1, $y2) - 0.16}] [expr {$u + 0.16}] [expr {max($y1, $y2) + 0.16}]
 }
 
 proc label_at {text layer u y} {
@@ -80,8 +94,7 @@ proc label_at {text layer u y} {
     label $text c $layer
 }
 
-# Device from the kit's generator, its centre placed at (u, y). Devices of the
-# I half are flipped, so both halves look alike in local coordinates.
+# Generated device centred at (u, y), flipped in the I half
 proc device {kind name u y args} {
     box 0 0 0 0
     magic::gencell sky130::$kind $name {*}$args
@@ -104,11 +117,9 @@ proc device {kind name u y args} {
 # Floorplan
 # ------------------------------------------------------------------------------
 
-# Core band: the latch pairs and converter input pairs on one row at y = 0,
-# between load rows A (above) and B (below). The 5 um devices and the load rows
-# share the guard ring line at y = +-3.285.
+# The latch pairs and input pairs sit on one row at y = 0, between load rows A
+# and B, and share their guard ring lines with the load rows.
 set pitch        0.48
-set ring_y       3.285
 set load_y       8.81
 set load_u       26.165
 set unit_pitch   6.21
@@ -117,36 +128,32 @@ set dh_u         5.41
 set ck_u         16.01
 set conv_u       {29.8 49.0}
 
-# Tracks above the core band (mirrored below): ring level tracks over the
-# gate pads, then the two output tracks over the load heads.
+# Tracks above the core row, mirrored below it
 set ring1_y      3.11
 set ring2_y      3.61
 set near_y       4.10
 set far_y        5.80
 set track_w      0.32
 
-# Strap rows inside the 5 um devices
+# Straps inside the core devices
 set strap_hi     1.05
 set strap_mid    0.35
 set strap_lo    -0.75
 
 # Tail grid below load row B
-set tail_pitch_u 19.2
 set tail_pitch_y 7.57
 set tail_top     -18.12
 set tail_u       {11.46 30.66 49.86}
 
 # ------------------------------------------------------------------------------
-# Finger geometry of the 5 um core devices
+# Fingers of the core devices
 # ------------------------------------------------------------------------------
 
-# Stripe k (0 to nf) and gate j (1 to nf) of a device centred at u0. Odd
-# gates have their contact at the bottom, even ones at the top.
+# Odd gates are contacted at the bottom, even ones at the top
 proc stripe_u {u0 nf k} { return [expr {$u0 + ($k - $nf / 2.0) * $::pitch}] }
 proc gate_u   {u0 nf j} { return [expr {$u0 + ($j - ($nf + 1) / 2.0) * $::pitch}] }
 
-# Gate pad of a 5 um device to a track at y, through a metal1 stub. Every
-# stub is kept, so that the load head contacts can keep clear of them.
+# Gate stubs are listed, so that the load head contacts keep clear of them
 set stubs {}
 proc gate_to {u0 nf j y} {
     set u [gate_u $u0 $nf $j]
@@ -156,17 +163,16 @@ proc gate_to {u0 nf j y} {
     lappend ::stubs [list $::side $u $y 0.16]
 }
 
-# Drain or source stripe to a metal2 strap at y
+# Stripe to strap
 proc stripe_to_m2 {u0 nf k y} { via1 [stripe_u $u0 $nf $k] $y }
 
-# Stripe to a metal3 strap at y
 proc stripe_to_m3 {u0 nf k y} {
     set u [stripe_u $u0 $nf $k]
     via1 $u $y
     via2 $u $y 0.40
 }
 
-# Horizontal strap over the stripes of a device, from stripe k1 to k2 and on to u_end
+# Strap over all stripes, on to u_end
 proc strap {layer u0 nf y width u_end} {
     set left  [expr {min([stripe_u $u0 $nf 0], $u_end) - 0.2}]
     set right [expr {max([stripe_u $u0 $nf $nf], $u_end) + 0.2}]
@@ -177,9 +183,9 @@ proc strap {layer u0 nf y width u_end} {
 # Latch pairs
 # ------------------------------------------------------------------------------
 
-# Data and hold pairs on one 16 finger row, stripes T N H P repeating: each
-# drain stripe serves a data finger and a hold finger. Gates: datap (XN) and
-# holdn (N) at the bottom, holdp (P) and datan (XP) at the top.
+# Data and hold pairs share one 16 finger row, stripes T N H P repeating, so
+# each drain stripe serves a data finger and a hold finger. That puts datap
+# (XN) and holdn (N) gates at the bottom, holdp (P) and datan (XP) at the top.
 proc data_hold {name xp_y xn_y} {
     global dh_u strap_hi strap_mid near_y
     device sky130_fd_pr__nfet_01v8 $name $dh_u 0 w 5 l 0.15 nf 16
@@ -192,7 +198,7 @@ proc data_hold {name xp_y xn_y} {
         }
     }
 
-    # Output straps, out to the links on either side
+    # Output straps
     strap m2 $dh_u 16 $strap_hi 0.6 [p_link_u]
     strap m2 $dh_u 16 -$strap_hi 0.6 [n_link_u]
 
@@ -212,7 +218,7 @@ proc data_hold {name xp_y xn_y} {
 proc p_link_u {} { return 0.5 }
 proc n_link_u {} { return [expr {$::dh_u + 8 * $::pitch + 0.57 + 0.6}] }
 
-# Output links: metal1 columns that join each output strap to its two tracks
+# Output links to the tracks
 proc output_links {} {
     global near_y far_y strap_hi
     set u [p_link_u]
@@ -224,7 +230,7 @@ proc output_links {} {
     foreach y [list $far_y -$strap_hi -$near_y] { via1 $u $y }
 }
 
-# Clock pair: drain stripes A B B A A B B A (A track, B hold), sources on the tail
+# Clock pair, drain stripes A B B A A B B A (A track, B hold)
 proc clock_pair {name} {
     global ck_u strap_hi strap_mid ring1_y ring2_y
     device sky130_fd_pr__nfet_01v8 $name $ck_u 0 w 5 l 0.15 nf 16
@@ -239,11 +245,11 @@ proc clock_pair {name} {
             stripe_to_m3 $ck_u 16 $k -$strap_mid
         }
     }
-    strap m2 $ck_u 16 $strap_hi 0.6 [tail_link_u]
-    strap m2 $ck_u 16 -$strap_hi 0.6 [tail_link_u]
-    foreach y [list $strap_hi -$strap_hi] { stack [tail_link_u] $y 2 4 }
+    strap m2 $ck_u 16 $strap_hi 0.6 [expr {[tail_link_u] + 1.2}]
+    strap m2 $ck_u 16 -$strap_hi 0.6 [expr {[tail_link_u] + 1.2}]
+    foreach y [list $strap_hi -$strap_hi] { stacks [tail_link_u] $y 2 4 3 }
 
-    # Gates: A on the first ring level track, B on the second
+    # Gates
     for {set j 1} {$j <= 16} {incr j} {
         set kind [lindex $order [expr {($j - 1) / 2}]]
         set y [expr {$kind eq "A" ? $ring1_y : $ring2_y}]
@@ -258,7 +264,7 @@ proc clock_pair {name} {
 proc tail_link_u {} { return 20.9 }
 proc clock_feed_u {kind} { return [expr {$::ck_u + ($kind eq "A" ? -2.4 : 2.4)}] }
 
-# Drain straps of the track and hold devices, through the data and hold row
+# Track and hold drains to the data and hold sources
 proc latch_straps {} {
     global dh_u ck_u strap_mid
     set left  [expr {[stripe_u $dh_u 16 0] - 0.2}]
@@ -271,8 +277,7 @@ proc latch_straps {} {
 # Converter input pairs
 # ------------------------------------------------------------------------------
 
-# Drain stripes A B B A A B: A is the diode side (mirror net), B the output
-# side (conv net). dio and out name the tracks of their gates.
+# Input pair, drain stripes A B B A A B (A diode side, B output side)
 proc input_pair {name u0 dio out} {
     global strap_hi strap_mid strap_lo
     device sky130_fd_pr__nfet_01v8 $name $u0 0 w 5 l 0.15 nf 12
@@ -280,21 +285,25 @@ proc input_pair {name u0 dio out} {
     for {set k 0} {$k <= 12} {incr k} {
         if {$k % 2 == 0} {
             stripe_to_m3 $u0 12 $k $strap_lo
+            via1_pair [stripe_u $u0 12 $k] $strap_lo [expr {$strap_lo - 0.4}]
         } elseif {[lindex $order [expr {$k / 2}]] eq "A"} {
-            stripe_to_m2 $u0 12 $k $strap_hi
+            via1_pair [stripe_u $u0 12 $k] [expr {$strap_hi - 0.1}] [expr {$strap_hi + 0.3}]
         } else {
-            stripe_to_m2 $u0 12 $k $strap_mid
+            via1_pair [stripe_u $u0 12 $k] $strap_mid [expr {$strap_mid - 0.4}]
         }
     }
-    strap m2 $u0 12 $strap_hi 0.6 [expr {$u0 - 4.0}]
-    strap m2 $u0 12 $strap_mid 0.4 $u0
+    strap m2 $u0 12 [expr {$strap_hi + 0.1}] 0.72 [expr {$u0 - 4.6}]
+    strap m2 $u0 12 [expr {$strap_mid - 0.2}] 0.72 $u0
     strap m3 $u0 12 $strap_lo 0.4 $u0
 
-    # Links: mirror and conv up to the chain, the tail node down
-    stack [expr {$u0 - 4.0}] $strap_hi 2 4
-    stack [expr {$u0 + 1.2}] $strap_mid 2 4
-    via3 $u0 $strap_lo
+    # Links to the chain and the tail
+    stacks [expr {$u0 - 4.6}] $strap_hi 2 4 3
+    stacks [expr {$u0 + 0.6}] $strap_mid 2 4 3
+    for {set n -2} {$n <= 2} {incr n} { via3 [expr {$u0 + 0.6 * $n}] $strap_lo }
+    hwire m3 [expr {$u0 - 1.45}] [expr {$u0 + 1.45}] $strap_lo 0.5
+    hwire m4 [expr {$u0 - 1.45}] [expr {$u0 + 1.45}] $strap_lo 0.5
 
+    # Gates
     for {set j 1} {$j <= 12} {incr j} {
         set kind [lindex $order [expr {($j - 1) / 2}]]
         set track [expr {$kind eq "A" ? $dio : $out}]
@@ -315,8 +324,7 @@ proc track_y {net half} {
 # Loads and output tracks
 # ------------------------------------------------------------------------------
 
-# A head contact: two contact and via pairs under its track, each clear of
-# the stubs that reach the track
+# Head contact, two contact and via pairs clear of the stubs
 proc head_tap {u y} {
     set near {}
     foreach stub $::stubs {
@@ -337,7 +345,6 @@ proc head_tap {u y} {
         if {$clear} { lappend sites $at }
     }
     if {[llength $sites] < 2} { error "no room for the head contacts at $u $y: [lsort -real $near]" }
-    # The contact sits beside the via, towards the middle of the head
     set inward [expr {abs($y) < $::far_y - 0.01 ? 0.3 : -0.3}]
     if {$y < 0} { set inward [expr {-$inward}] }
     foreach at $sites {
@@ -347,12 +354,11 @@ proc head_tap {u y} {
     }
 }
 
-# Two rows of eight 5.73 um units, heads interleaved P N P N in row A and
-# N P N P in row B, so each output's units lie on a checkerboard.
+# Two rows of eight units, P N P N in row A and N P N P in row B. The ring
+# sides facing the core row and the tails carry no contacts of their own,
+# since the rings drawn there share those lines.
 proc loads {name} {
     global load_u load_y unit_pitch
-    # The ring sides that face the core band and the tails carry the
-    # contacts of the rings drawn there.
     device sky130_fd_pr__res_xhigh_po_5p73 ${name}_a $load_u $load_y w 5.73 l 5.76 nx 8 vias 0 gbc 0
     device sky130_fd_pr__res_xhigh_po_5p73 ${name}_b $load_u -$load_y w 5.73 l 5.76 nx 8 vias 0 gtc 0 gbc 0
     for {set k 0} {$k < 8} {incr k} {
@@ -390,8 +396,8 @@ proc output_tracks {} {
 # Tails
 # ------------------------------------------------------------------------------
 
-# Every tail is a 14 finger block of the diode's 6 um by 1 um finger. Blocks
-# share their ring lines; a shared line takes the contacts of one side only.
+# Blocks of 14 of the diode's fingers. Neighbouring blocks share a ring line,
+# which takes the contacts of one block only.
 proc tail_y {row} { return [expr {$::tail_top - ($row - 1) * $::tail_pitch_y}] }
 
 proc tail_block {name column row last_row link} {
@@ -403,14 +409,24 @@ proc tail_block {name column row last_row link} {
         gtc [expr {$row == 1}] gbc 1 glc 1 grc $outer
     for {set k 0} {$k <= 14} {incr k} {
         set u [expr {$u0 + ($k - 7) * 1.29}]
-        via1 $u [expr {$y0 + ($k % 2 ? 1.2 : -1.2)}]
+        set sign [expr {$k % 2 ? 1 : -1}]
+        via1 $u [expr {$y0 + $sign * 1.2}]
+        via1 $u [expr {$y0 + $sign * 2.0}]
     }
-    hwire m2 [expr {$u0 - 9.3}] [expr {$u0 + 9.3}] [expr {$y0 + 1.2}] 0.8
-    hwire m2 [expr {$u0 - 9.3}] [expr {$u0 + 9.3}] [expr {$y0 - 1.2}] 0.8
-    stack $link [expr {$y0 + 1.2}] 2 4
-    stack [tail_vss_u $column] [expr {$y0 - 1.2}] 2 4
+    rect m2 [expr {$u0 - 9.3}] [expr {$y0 + 1.0}] [expr {$u0 + 9.3}] [expr {$y0 + 2.2}]
+    rect m2 [expr {$u0 - 9.6}] [expr {$y0 - 2.2}] [expr {$u0 + 9.6}] [expr {$y0 - 1.0}]
+    foreach dy {1.2 2.0} {
+        stack $link [expr {$y0 + $dy}] 2 4
+        stack [tail_vss_u $column] [expr {$y0 - $dy}] 2 4
+    }
 
-    # Gate straps over the pad rows, joined across the shared ring lines
+    # Ring ties on the source strap
+    foreach sign {-1 1} {
+        mcon [expr {$u0 + $sign * 9.6}] [expr {$y0 - 1.2}]
+        via1 [expr {$u0 + $sign * 9.6}] [expr {$y0 - 1.2}]
+    }
+
+    # Gate straps
     set top [expr {$row == 1 ? $y0 + 3.39 : $y0 + 3.16}]
     set bottom [expr {$row == $last_row ? $y0 - 3.39 : $y0 - 4.41}]
     rect m1 [expr {$u0 - 9.03}] [expr {$y0 + 3.16}] [expr {$u0 + 9.03}] $top
@@ -429,14 +445,23 @@ proc tails {tag} {
         tail_block xmctail_${tag}1$row 3 $row 3 [lindex $conv_u 1]
     }
 
-    # Drain links up to the clock pair and the input pairs, source columns down
+    # Drain links and source columns
     set bottom [expr {[tail_y 4] - 1.5}]
-    vwire m4 [tail_link_u] $bottom $::strap_hi 0.8
+    vwire m4 [tail_link_u] $bottom -1.05 0.8
+    rect m4 [expr {[tail_link_u] - 0.4}] -1.5 [expr {[tail_link_u] + 1.8}] 1.5
     foreach u $conv_u {
-        vwire m4 $u [expr {[tail_y 3] - 1.5}] $::strap_lo 0.8
+        rect m4 [expr {$u - 1.5}] [expr {[tail_y 3] - 2.5}] [expr {$u + 1.5}] $::strap_lo
     }
     foreach column {1 2 3} {
         vwire m4 [tail_vss_u $column] [expr {$bottom - 3.0}] [expr {[tail_y 1] - 0.8}] 1.0
+    }
+
+    # Core row ring ties, down to the first tail row's sources
+    foreach u [list [expr {$::dh_u + 4.41}] [expr {[lindex $conv_u 0] + 3.45}] [expr {[lindex $conv_u 1] + 3.45}]] {
+        mcon $u -2.0
+        stack $u -2.0 1 4
+        vwire m4 $u [expr {[tail_y 1] - 1.6}] -2.0 0.8
+        stack $u [expr {[tail_y 1] - 1.6}] 2 4
     }
 }
 
@@ -444,9 +469,8 @@ proc tails {tag} {
 # Phase chains
 # ------------------------------------------------------------------------------
 
-# A small device at (u, y): gate pads joined into a C of metal1 along the
-# side named by gate_side, drains and sources on metal2 straps at dy_d and
-# dy_s from the centre. Stripe 0 and every even stripe is a source.
+# Buffer device: gate pads joined by a metal1 C on the side gate_side,
+# drains and sources strapped at dy_d and dy_s. Returns the C's column.
 proc small {kind name u y w nf gate_side dy_d dy_s} {
     device $kind $name $u $y w $w l 0.15 nf $nf
     set pmos [string match *pfet* $kind]
@@ -476,7 +500,7 @@ proc small {kind name u y w nf gate_side dy_d dy_s} {
     }
     hwire m2 [expr {[lindex $sources 0] - 0.16}] [expr {[lindex $sources end] + 0.16}] [expr {$y + $dy_s}] 0.32
 
-    # Ring tie on the source strap, on the side away from the gate
+    # Ring tie
     set tie [expr {$u - $gate_side * ($nf * 0.24 + 0.57)}]
     mcon $tie [expr {$y + $dy_s}]
     via1 $tie [expr {$y + $dy_s}]
@@ -484,14 +508,13 @@ proc small {kind name u y w nf gate_side dy_d dy_s} {
     return $side_u
 }
 
-# Rows of the chain, and the places of its parts from the chain's centre
+# Chain rows
 set row1_y 19.65
 set row2_y 29.04
 set row3_y 39.43
 set chain_top 45.2
 
-# Mirror pair: drain stripes A B B A (A the diode side), every gate on the
-# mirror net, sources on a wide supply strap
+# Converter mirror, drain stripes A B B A (A diode side)
 proc mirror_pair {name u} {
     global row1_y
     device sky130_fd_pr__pfet_01v8 $name $u $row1_y w 6 l 0.15 nf 8
@@ -499,17 +522,18 @@ proc mirror_pair {name u} {
     for {set k 0} {$k <= 8} {incr k} {
         set at [expr {$u + ($k - 4) * $::pitch}]
         if {$k % 2 == 0} {
-            via1 $at [expr {$row1_y - 1.6}]
+            set dy -1.6
         } elseif {[lindex $order [expr {$k / 2}]] eq "A"} {
-            via1 $at [expr {$row1_y + 1.6}]
+            set dy 1.6
         } else {
-            via1 $at [expr {$row1_y + 0.3}]
+            set dy 0.3
         }
+        via1_pair $at [expr {$row1_y + $dy - 0.2}] [expr {$row1_y + $dy + 0.2}]
     }
-    hwire m2 [expr {$u - 2.56}] [expr {$u + 1.92}] [expr {$row1_y + 1.6}] 0.32
-    hwire m2 [expr {$u - 2.56}] [expr {$u + 2.6}] [expr {$row1_y - 1.6}] 0.8
+    hwire m2 [expr {$u - 2.56}] [expr {$u + 2.0}] [expr {$row1_y + 1.6}] 0.72
+    hwire m2 [expr {$u - 2.85}] [expr {$u + 2.6}] [expr {$row1_y - 1.6}] 0.8
 
-    # Gates: pads joined along the left side, and to the diode strap
+    # Gates
     foreach sign {1 -1} {
         set y1 [expr {$row1_y + $sign * 3.205}]
         set y2 [expr {$row1_y + $sign * 3.435}]
@@ -518,15 +542,14 @@ proc mirror_pair {name u} {
     rect m1 [expr {$u - 2.56}] [expr {$row1_y - 3.435}] [expr {$u - 2.24}] [expr {$row1_y + 3.435}]
     via1 [expr {$u - 2.4}] [expr {$row1_y + 1.6}]
 
-    # Ring tie at the right side
+    # Ring tie
     set tie [expr {$u + 2.49}]
     mcon $tie [expr {$row1_y - 1.6}]
     via1 $tie [expr {$row1_y - 1.6}]
 }
 
-# One phase chain centred at u: converter mirror, square, predrive and drive
-# inverters, and the first inverter of ckpre or its copy. The mirror and conv
-# links arrive from the input pair on metal4.
+# Phase chain above its input pair. Its last device is the first ckpre
+# inverter in the ck0 chain, and a copy of it in the other three.
 proc chain {tag u} {
     global row1_y row2_y row3_y chain_top
     set mirror_u [expr {$u - 4.0}]
@@ -537,20 +560,21 @@ proc chain {tag u} {
     set dr_u     [expr {$u + 7.2}]
     set slot_u   [expr {$u + 10.2}]
 
-    # Converter mirror and the conv line
+    # Converter mirror
     mirror_pair xmmirror_$tag $mp_u
-    stack $mirror_u [expr {$row1_y + 1.6}] 2 4
-    vwire m4 $mirror_u $::strap_hi [expr {$row1_y + 1.6}] 0.8
+    stacks [expr {$mirror_u - 0.6}] [expr {$row1_y + 1.6}] 2 4 3
+    vwire m4 $mirror_u $::strap_hi [expr {$row1_y + 1.85}] 1.7
     set side_p [small sky130_fd_pr__pfet_01v8 xmsquarep_$tag $sq_u $row1_y 4 8 -1 1.3 -1.6]
-    hwire m2 [expr {$mp_u - 0.5}] [expr {$conv_u + 0.2}] [expr {$row1_y + 0.3}] 0.32
+    hwire m2 [expr {$mp_u - 0.7}] [expr {$conv_u + 0.8}] [expr {$row1_y + 0.3}] 0.72
     via1 $side_p [expr {$row1_y + 0.3}]
-    stack $conv_u [expr {$row1_y + 0.3}] 2 4
+    stacks [expr {$conv_u - 0.6}] [expr {$row1_y + 0.3}] 2 4 3
     set side_n [small sky130_fd_pr__nfet_01v8 xmsquaren_$tag $sq_u $row2_y 3 2 1 0.8 -0.8]
     rect m1 [expr {min($side_n, $conv_u) - 0.16}] [expr {$row2_y - 0.16}] [expr {max($side_n, $conv_u) + 0.16}] [expr {$row2_y + 0.16}]
     stack $conv_u $row2_y 1 4
-    vwire m4 $conv_u 0 $row2_y 0.8
+    vwire m4 $conv_u 0 [expr {$row1_y + 0.55}] 1.7
+    vwire m4 $conv_u [expr {$row1_y + 0.55}] $row2_y 0.8
 
-    # Predrive inverter, gates on the square line
+    # Predrive inverter
     set side_pn [small sky130_fd_pr__nfet_01v8 xmpredriven_$tag $pd_u $row2_y 6 2 -1 1.6 -0.8]
     set side_pp [small sky130_fd_pr__pfet_01v8 xmpredrivep_$tag $pd_u $row3_y 8 2 -1 1.6 -0.8]
     set square_u $side_pn
@@ -562,7 +586,7 @@ proc chain {tag u} {
     stack $side_pp $row3_y 1 3
     vwire m3 $square_u [expr {$row1_y + 1.3}] $row3_y 0.4
 
-    # Drive inverter, gates on the predrive line
+    # Drive inverter
     set side_dn [small sky130_fd_pr__nfet_01v8 xmdriven_$tag $dr_u $row2_y 4 4 -1 1.2 -0.8]
     set side_dp [small sky130_fd_pr__pfet_01v8 xmdrivep_$tag $dr_u $row3_y 6 8 -1 1.6 -0.8]
     set predrive_u [expr {$pd_u + 1.45}]
@@ -576,12 +600,12 @@ proc chain {tag u} {
     stack $predrive_u [expr {$row3_y + 0.4}] 1 3
     vwire m3 $predrive_u [expr {$row2_y + 0.4}] [expr {$row3_y + 1.6}] 0.4
 
-    # Output: drains up to the cell's top edge on metal4
+    # Phase output
     stack $dr_u [expr {$row2_y + 1.2}] 2 4
     stack $dr_u [expr {$row3_y + 1.6}] 2 4
     vwire m4 $dr_u [expr {$row2_y + 1.2}] $chain_top 0.8
 
-    # First ckpre inverter or its copy, gates on the output
+    # First ckpre inverter or its copy
     set side_sn [small sky130_fd_pr__nfet_01v8 xmslotn_$tag $slot_u $row2_y 1 1 -1 0.25 -0.25]
     set side_sp [small sky130_fd_pr__pfet_01v8 xmslotp_$tag $slot_u $row1_y 2 1 -1 0.4 -0.4]
     hwire m2 $dr_u $side_sn [expr {$row2_y + 1.2}] 0.32
@@ -594,18 +618,21 @@ proc chain {tag u} {
     stack $out_u [expr {$row1_y + 0.4}] 2 3
     vwire m3 $out_u [expr {$row1_y + 0.4}] [expr {$row2_y + 0.25}] 0.4
 
-    # Supplies: row 1 and row 3 sources to vdd, row 2 sources to vss
+    # Supplies
     hwire m2 $mp_u $sq_u [expr {$row1_y - 1.6}] 0.32
-    stack [expr {$mp_u - 0.6}] [expr {$row1_y - 1.6}] 2 5
+    stacks [expr {$mp_u - 2.6}] [expr {$row1_y - 1.6}] 2 4 5
+    via4 [expr {$mp_u - 0.6}] [expr {$row1_y - 1.6}]
     hwire m2 [expr {$slot_u + 0.8}] [expr {$slot_u + 1.26}] [expr {$row1_y - 0.4}] 0.32
     stack [expr {$slot_u + 1.1}] [expr {$row1_y - 0.4}] 2 5
     hwire m2 [expr {$sq_u - 1.05}] [expr {$slot_u + 0.97}] [expr {$row2_y - 0.8}] 0.32
     rect m2 [expr {$slot_u + 0.65}] [expr {$row2_y - 0.96}] [expr {$slot_u + 0.97}] [expr {$row2_y - 0.25}]
-    stack [expr {$u + 5.5}] [expr {$row2_y - 0.8}] 2 5
+    stacks [expr {$u + 5.2}] [expr {$row2_y - 0.8}] 2 4 2
+    via4 [expr {$u + 5.5}] [expr {$row2_y - 0.8}]
     hwire m2 [expr {$pd_u - 0.64}] [expr {$dr_u + 2.49}] [expr {$row3_y - 0.8}] 0.32
-    stack [expr {$u + 8.6}] [expr {$row3_y - 0.8}] 2 5
+    stacks [expr {$u + 8.6}] [expr {$row3_y - 0.8}] 2 4 2
+    via4 [expr {$u + 8.9}] [expr {$row3_y - 0.8}]
 
-    # One well for each row of pmos
+    # Wells
     rect nwell [expr {$mp_u - 2.755}] [expr {$row1_y - 4.095}] [expr {$slot_u + 1.075}] [expr {$row1_y + 4.095}]
     rect nwell [expr {$pd_u - 1.315}] [expr {$row3_y - 5.095}] [expr {$dr_u + 2.755}] [expr {$row3_y + 5.095}]
 }
@@ -614,8 +641,7 @@ proc chain {tag u} {
 # Clock coupling
 # ------------------------------------------------------------------------------
 
-# Both coupling caps with their resistors to clkbias, one in each half. The
-# MIM's bottom plate strip lies on the clock feed of the near clock pair.
+# The bottom plate strip of each cap lies on the feed of the nearer clock pair
 set mim_u 7.3
 set mim_y 23.2
 set res_u 3.0
@@ -627,10 +653,10 @@ proc coupling {cap res} {
     device sky130_fd_pr__cap_mim_m3_1 $cap $mim_u $mim_y w 11.3 l 11.3
     device sky130_fd_pr__res_xhigh_po_0p69 $res $res_u $res_y w 0.69 l 1.6
 
-    # Top plate out to the top edge
+    # Top plate
     vwire m4 $inbound_u $mim_y $chain_top 1.2
 
-    # Resistor: bottom head down to the bottom plate, top head to clkbias
+    # Rebias resistor
     stack $res_u [expr {$res_y - 1.8}] 1 3
     vwire m3 $res_u [expr {$mim_y + 5.7}] [expr {$res_y - 1.8}] 0.5
     stack $res_u [expr {$res_y + 1.8}] 1 2
@@ -665,8 +691,7 @@ latch_half i $ring1_y -$ring2_y
 set side 1
 latch_half q $ring2_y -$ring1_y
 
-# Tail mirror diode on the centre line, in the first tail row. Its drain joins
-# the gate strap, and its sources join the tail source straps on either side.
+# Tail mirror diode
 set side 1
 set diode_y [tail_y 1]
 device sky130_fd_pr__nfet_01v8 xmdiode 0 $diode_y w 6 l 1 nf 2 glc 0 grc 0
@@ -674,7 +699,7 @@ rect m1 -0.115 [expr {$diode_y + 3.0}] 0.115 [expr {$diode_y + 3.39}]
 foreach u {-1.29 1.29} { via1 $u [expr {$diode_y - 1.2}] }
 hwire m2 -2.3 2.3 [expr {$diode_y - 1.2}] 0.8
 
-# Bias straps across the whole tail grid, one at each ring line
+# Bias straps, one at each ring line of the tail grid
 set grid_end [expr {[lindex $tail_u 2] + 9.03}]
 set col1_end [expr {[lindex $tail_u 0] + 9.03}]
 foreach {y1 y2 reach} [list \
@@ -687,19 +712,18 @@ foreach {y1 y2 reach} [list \
     rect m1 -$reach $y1 $reach $y2
 }
 
-# Clock coupling on the centre line
+# Clock coupling
 set side -1
 coupling xcclkp xrclkp
 set side 1
 coupling xcclkn xrclkn
 
-# Clock feeds: the near feed of each half hangs from its own cap, the far one
-# from a metal3 line under the caps
+# Clock feeds, the far ones on metal3 lines under the caps
 set clkp_y 14.3
 set clkn_y 15.15
 foreach {sign near_top} {-1 28.99 1 28.99} {
     set side $sign
-    foreach kind {A B} y_top [list $near_top [expr {$sign < 0 ? $clkn_y : $clkp_y}]] {
+    foreach kind {A B} y_top [list $near_top $clkn_y] {
         set u [clock_feed_u $kind]
         vwire m4 $u -$ring2_y $y_top 0.8
         set level [expr {$kind eq "A" ? $ring1_y : $ring2_y}]
@@ -707,16 +731,24 @@ foreach {sign near_top} {-1 28.99 1 28.99} {
         stack $u -$level 2 4
     }
 }
+# The two lines swap heights on the centre line, so that each runs half its
+# length next to the vdd rail of row A: clkp bridges over on metal4.
 set side 1
-hwire m3 -[clock_feed_u A] [clock_feed_u B] $clkp_y 0.4
+hwire m3 -[clock_feed_u A] -0.6 $clkp_y 0.4
+via3 -0.6 $clkp_y
+vwire m4 -0.6 [expr {$clkp_y - 0.25}] [expr {$clkn_y + 0.25}] 0.5
+hwire m4 -0.85 1.4 $clkn_y 0.5
+via3 1.4 $clkn_y
+hwire m3 1.4 [clock_feed_u B] $clkn_y 0.4
 via3 -[clock_feed_u A] $clkp_y
-via3 [clock_feed_u B] $clkp_y
-hwire m3 -[clock_feed_u B] [clock_feed_u A] $clkn_y 0.4
-via3 [clock_feed_u A] $clkn_y
+via3 [clock_feed_u B] $clkn_y
+hwire m3 -[clock_feed_u B] 0.6 $clkn_y 0.4
+vwire m3 0.4 [expr {$clkp_y - 0.2}] [expr {$clkn_y + 0.2}] 0.4
+hwire m3 0.2 [clock_feed_u A] $clkp_y 0.4
+via3 [clock_feed_u A] $clkp_y
 via3 -[clock_feed_u B] $clkn_y
 
-# Decoupling of clkbias above the resistors, and the divider that sets it:
-# rclktop in the I half, rclkbot in the Q half
+# clkbias decap and divider
 set decap_y 40.5
 device sky130_fd_pr__nfet_01v8 xmclkdecap 0 $decap_y w 5 l 2 nf 4
 rect m1 -4.0 [expr {$decap_y - 2.89}] 4.0 [expr {$decap_y - 2.66}]
@@ -753,8 +785,7 @@ square via4 $bias_u [expr {$row2_y - 0.8}] 1.18
 square m4 $bias_u [expr {$row2_y - 0.8}] 1.2
 square m5 $bias_u [expr {$row2_y - 0.8}] 1.6
 
-# Second ckpre inverter beside the ck0 chain, in the free part of the next
-# chain's rows; its gates hang on the first inverter's output
+# Second ckpre inverter, beside the ck0 chain
 set side -1
 set pre_u 43.0
 set out_u [expr {[lindex $conv_u 0] + 10.44}]
@@ -772,7 +803,7 @@ hwire m2 [expr {$out_u + 0.4}] [expr {$pre_u + 0.81}] [expr {$row2_y - 0.8}] 0.3
 stack [expr {$pre_u + 1.6}] [expr {$row3_y - 0.8}] 2 5
 hwire m2 [expr {$pre_u + 0.81}] [expr {$pre_u + 1.76}] [expr {$row3_y - 0.8}] 0.32
 
-# Cross wires between the halves, in global coordinates
+# Cross wires between the halves
 set side 1
 hwire m2 -[gate_u $dh_u 16 4] 0.5 $ring1_y $track_w
 via1 0.5 $ring1_y
@@ -796,19 +827,19 @@ hwire m2 -[gate_u $dh_u 16 1] 1.1 -$ring2_y $track_w
 # and metal4 6.8 mA/um, metal5 10.17 mA/um, via4 2.49 mA each. The slow corner
 # draws 15.7 mA static: 5.6 mA through the loads, 8.4 mA through the four
 # converter mirrors, and about 3.5 mA average into the buffers' loads.
-set edge_vdd  62.0
-set edge_vss  64.0
-set cell_edge 64.75
+set edge_vdd  62.7
+set edge_vss  66.0
+set cell_edge 67.5
 
-# Load heads: each row carries 1.4 mA of a latch, on six via stacks
+# Load heads: 1.4 mA a row
 foreach sign {-1 1} {
     set side $sign
     foreach y {12.69 -12.69} {
-        foreach u [expr {$y > 0 ? {4.0 9.0 22.0 36.0 40.0 47.6} : {4.0 9.0 15.0 25.0 35.0 40.0 44.0}}] {
+        foreach u [expr {$y > 0 ? {4.0 9.0 22.0 36.0 40.0 47.6} : {4.0 7.0 15.0 25.0 37.0 41.0 45.0}}] {
             stack $u $y 1 5
         }
     }
-    # Tail sources: 2.8 mA on each 1 um metal4 column, to the bottom strap
+    # Tail sources: 2.8 mA a 1 um column
     foreach column {1 2 3} {
         set u [tail_vss_u $column]
         vwire m4 $u -48.2 [expr {[tail_y 1] - 0.8}] 1.0
@@ -817,7 +848,7 @@ foreach sign {-1 1} {
 }
 set side 1
 
-# Rails on metal5, 1.6 um wide: 16 mA at most on any of them
+# Rails on metal5: 16 mA at most on any of them
 foreach {y width} {-48.2 3.0 -12.69 1.6 12.69 1.6} {
     hwire m5 -$edge_vss $edge_vss $y $width
 }
@@ -825,13 +856,17 @@ foreach y [list [expr {$row1_y - 1.6}] [expr {$row2_y - 0.8}] [expr {$row3_y - 0
     hwire m5 -$edge_vss $edge_vss $y 1.6
 }
 
-# Edge columns on metal4 join the rails of each net, 1.5 um wide for 10 mA
+# Edge columns on metal4, 3 um for 20 mA, two via4 at each rail
 foreach sign {-1 1} {
     set side $sign
-    vwire m4 $edge_vdd -13.49 [expr {$row3_y - 0.8 + 0.8}] 1.5
-    vwire m4 $edge_vss -49.7 [expr {$row2_y - 0.8 + 0.8}] 1.5
-    foreach y [list -12.69 12.69 [expr {$row1_y - 1.6}] [expr {$row3_y - 0.8}]] { via4 $edge_vdd $y }
-    foreach y [list -48.2 [expr {$row2_y - 0.8}]] { via4 $edge_vss $y }
+    vwire m4 $edge_vdd -13.49 [expr {$row3_y - 0.8 + 0.8}] 3.0
+    vwire m4 $edge_vss -49.7 [expr {$row2_y - 0.8 + 0.8}] 3.0
+    foreach y [list -12.69 12.69 [expr {$row1_y - 1.6}] [expr {$row3_y - 0.8}]] {
+        foreach offset {-0.8 0.8} { via4 [expr {$edge_vdd + $offset}] $y }
+    }
+    foreach y [list -48.2 [expr {$row2_y - 0.8}]] {
+        foreach offset {-0.8 0.8} { via4 [expr {$edge_vss + $offset}] $y }
+    }
 }
 set side 1
 
@@ -839,7 +874,7 @@ set side 1
 # Labels
 # ------------------------------------------------------------------------------
 
-# Ports at the cell's edges
+# Ports
 set top [expr {$chain_top - 0.3}]
 foreach {sign near far input} {-1 ck0 ck180 inp 1 ck90 ck270 inn} {
     set side $sign
@@ -854,7 +889,7 @@ label_at ibias m1 [expr {$cell_edge - 0.3}] [expr {[tail_y 1] + 3.275}]
 label_at vdd m4 $edge_vdd 0
 label_at vss m4 $edge_vss -20.0
 
-# Nets that the benches probe
+# Probed nets
 foreach {sign p n near far} {-1 i_p i_n conv0 conv180 1 q_p q_n conv90 conv270} {
     set side $sign
     label_at $p m1 [p_link_u] 0
