@@ -823,15 +823,17 @@ hwire m2 -[gate_u $dh_u 16 1] 1.1 -$ring2_y $track_w
 # Supplies
 # ------------------------------------------------------------------------------
 
-# Currents, from the kit's limits at 90 C: metal1 and metal2 2.8 mA/um, metal3
-# and metal4 6.8 mA/um, metal5 10.17 mA/um, via4 2.49 mA each. The slow corner
-# draws 15.7 mA static: 5.6 mA through the loads, 8.4 mA through the four
-# converter mirrors, and about 3.5 mA average into the buffers' loads.
+# The kit's limits at 90 C are 2.8 mA/um on metal1 and metal2, 6.8 mA/um on
+# metal3 and metal4, 10.17 mA/um on metal5 and 2.49 mA for each via4. At the
+# slow corner the latch loads draw 5.6 mA and the converter mirrors 8.4 mA,
+# and the buffers about 3.5 mA more on average into their loads.
 set edge_vdd  62.7
 set edge_vss  66.0
 set cell_edge 67.5
+set vss_y     -48.2
+set vdd_y     [expr {$row1_y - 1.6}]
 
-# Load heads: 1.4 mA a row
+# Load heads, 1.4 mA a row
 foreach sign {-1 1} {
     set side $sign
     foreach y {12.69 -12.69} {
@@ -839,33 +841,44 @@ foreach sign {-1 1} {
             stack $u $y 1 5
         }
     }
-    # Tail sources: 2.8 mA a 1 um column
+
+    # Tail sources, 2.8 mA at most on a 1 um column and two via4
     foreach column {1 2 3} {
         set u [tail_vss_u $column]
-        vwire m4 $u -48.2 [expr {[tail_y 1] - 0.8}] 1.0
-        via4 $u -48.2
+        vwire m4 $u [expr {$vss_y - 0.8}] [expr {[tail_y 1] - 0.8}] 1.0
+        via4 $u [expr {$vss_y + 0.8}]
+        via4 $u [expr {$vss_y - 0.8}]
     }
 }
 set side 1
 
-# Rails on metal5: 16 mA at most on any of them
-foreach {y width} {-48.2 3.0 -12.69 1.6 12.69 1.6} {
-    hwire m5 -$edge_vss $edge_vss $y $width
-}
-foreach y [list [expr {$row1_y - 1.6}] [expr {$row2_y - 0.8}] [expr {$row3_y - 0.8}]] {
-    hwire m5 -$edge_vss $edge_vss $y 1.6
-}
+# vss rail, 16 mA on 3.4 um
+hwire m5 -$cell_edge $cell_edge $vss_y 3.4
 
-# Edge columns on metal4, 3 um for 20 mA, two via4 at each rail
+# vdd rail of the mirrors and square inverters, 10 mA on 3.4 um
+hwire m5 -$cell_edge $cell_edge $vdd_y 3.4
+
+# Load rails, 2.8 mA each
+hwire m5 -$cell_edge $cell_edge 12.69 1.6
+hwire m5 -$cell_edge $cell_edge -12.69 1.6
+
+# Buffer rails, 3 mA each
+hwire m5 -$cell_edge $cell_edge [expr {$row2_y - 0.8}] 1.6
+hwire m5 -$cell_edge $cell_edge [expr {$row3_y - 0.8}] 1.6
+
+# Edge columns, 3 um, carry the 9 mA of the rails fed through them. The vdd
+# ports feed the mirror rail through four via4, and the others through two.
 foreach sign {-1 1} {
     set side $sign
     vwire m4 $edge_vdd -13.49 [expr {$row3_y - 0.8 + 0.8}] 3.0
-    vwire m4 $edge_vss -49.7 [expr {$row2_y - 0.8 + 0.8}] 3.0
-    foreach y [list -12.69 12.69 [expr {$row1_y - 1.6}] [expr {$row3_y - 0.8}]] {
-        foreach offset {-0.8 0.8} { via4 [expr {$edge_vdd + $offset}] $y }
-    }
-    foreach y [list -48.2 [expr {$row2_y - 0.8}]] {
-        foreach offset {-0.8 0.8} { via4 [expr {$edge_vss + $offset}] $y }
+    vwire m4 $edge_vss [expr {$vss_y - 1.7}] [expr {$row2_y - 0.8 + 0.8}] 3.0
+    foreach offset {-0.8 0.8} {
+        foreach y [list -12.69 12.69 [expr {$row3_y - 0.8}] [expr {$vdd_y - 0.8}] [expr {$vdd_y + 0.8}]] {
+            via4 [expr {$edge_vdd + $offset}] $y
+        }
+        foreach y [list [expr {$vss_y - 0.8}] [expr {$vss_y + 0.8}] [expr {$row2_y - 0.8}]] {
+            via4 [expr {$edge_vss + $offset}] $y
+        }
     }
 }
 set side 1
@@ -886,8 +899,8 @@ set side -1
 label_at ckpre m4 [expr {$pre_u + 0.24}] $top
 rect m1 $grid_end [expr {[tail_y 1] + 3.16}] $cell_edge [expr {[tail_y 1] + 3.39}]
 label_at ibias m1 [expr {$cell_edge - 0.3}] [expr {[tail_y 1] + 3.275}]
-label_at vdd m4 $edge_vdd 0
-label_at vss m4 $edge_vss -20.0
+label_at vdd m5 [expr {$cell_edge - 0.4}] $vdd_y
+label_at vss m5 [expr {$cell_edge - 0.4}] $vss_y
 
 # Probed nets
 foreach {sign p n near far} {-1 i_p i_n conv0 conv180 1 q_p q_n conv90 conv270} {
