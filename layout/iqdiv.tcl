@@ -2,6 +2,7 @@
 # iqdiv.tcl  Layout of the CML divide-by-2 and phase buffers
 # ==============================================================================
 
+# The generator names its cells from Magic's random numbers
 random seed 4051
 drc off
 load iqdiv -silent
@@ -731,8 +732,9 @@ foreach {sign near_top} {-1 28.99 1 28.99} {
         stack $u -$level 2 4
     }
 }
+
 # The two lines swap heights on the centre line, so that each runs half its
-# length next to the vdd rail of row A: clkp bridges over on metal4.
+# length next to the vdd rail of row A. clkp bridges over on metal4.
 set side 1
 hwire m3 -[clock_feed_u A] -0.6 $clkp_y 0.4
 via3 -0.6 $clkp_y
