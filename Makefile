@@ -15,7 +15,7 @@ export PDK_ROOT ?= /opt/pdk
 # Benches start python3 by name, so the environment's comes first
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all deps env loop loop-cost plots model-plots rtl layout unit reset-test lint pytest signoff pending test bench dtc-every-code crossings clean
+.PHONY: all deps env loop loop-cost plots model-plots rtl layout layout-picture unit reset-test lint pytest signoff pending test bench dtc-every-code crossings clean
 
 all: loop
 
@@ -168,6 +168,10 @@ layout:
 	mkdir -p $(LAYOUT_DIR)
 	cd $(LAYOUT_DIR) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/iqdiv.tcl) > magic.log 2>&1
 	@test -s $(LAYOUT_DIR)/iqdiv.gds || { echo "layout: Magic wrote no GDS, see $(LAYOUT_DIR)/magic.log"; exit 1; }
+
+# The datasheet's picture of the divider, drawn by the Python that carries the klayout module
+layout-picture: layout
+	$(PYTHON_EXE) layout/picture.py $(LAYOUT_DIR)/iqdiv.gds iqdiv doc/img/iqdiv_layout.png
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

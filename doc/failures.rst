@@ -604,6 +604,44 @@ schematic unless a note says otherwise.
    ckpre_pulldown_narrow (tests/cases/faults), ckpre's output pull-down at 1 um in place of
    4 um, read 86.0% in the iqdiv bench at slow on a patched copy (61 CPU s).
 
+6.12 Latch outputs with twice the wire aimed at
+   The first drawing of the divider (layout/iqdiv.tcl) extracts 50.4, 51.5, 51.0 and
+   50.3 fF of wiring on i_p, i_n, q_p and q_n (Magic, capacitance only), against the
+   19.5 fF that the schematic's estimate carried and the 25 fF aimed at. In round figures a
+   latch output collects 11 fF from the contact heads of its eight load units, 10 fF from the
+   two tracks that cross the complement's heads to keep the loads interleaved, 11 fF in the
+   merged data and hold row (metal1 on the drain stripes beside the i_track and i_hold
+   stripes), 8 fF from the converter gates and their stubs, and 9 fF from the cross wires
+   and the rest. About 15 fF of it lies between the two sides of one latch. The estimate of
+   the schematic had counted wire length only. Not mended: fewer load units would give up the
+   matching area of the loads, and bare li stripes in the core row would add series
+   resistance to the latch, so the wiring is reported as drawn (datasheet, section 4.1).
+
+6.13 Spacing under mismatch on the extracted divider
+   On the extracted divider the iq bench at the slow corner reads 0.70 to 4.14 ps over its
+   20 samples (worst at sample 8, 4 samples over the plan's 3 ps), against 0.37 to 2.88 ps
+   on the schematic, and the converter outputs 0.60 to 2.97 ps against 0.54 to 2.14 ps.
+   Hand runs of the sample decks with signoff's own start-up file (its ngspice compatibility
+   mode; without it the same deck of sample 10 read 1.32 ps in place of 3.96 ps) took the
+   wiring out of the picture. With the capacitance on the four latch outputs halved, samples
+   8 and 10 read 3.78 and 3.75 ps, and with every wire capacitor of the divider removed,
+   3.02 and 3.01 ps. The extracted netlist simulates each finger as its own device with its
+   own mismatch, so its draws differ from the schematic's, and on these draws even a
+   wireless divider misses 3 ps. Starting the timing at 16 or 24 ns in place of 12 ns moved
+   no figure by more than 0.02 ps. The specification's 6 ps row is met. The crossing runs
+   outside CI read 0.45 to 5.19 ps at slow_cold (ss, 1.71 V, -40 C) and 0.80 to 5.83 ps at
+   fast_hot (ff, 1.71 V, 125 C), each about 28 CPU minutes. The plan's 3 ps row stays in
+   signoff/pending for a converter and latch with less offset per unit of edge rate.
+
+6.14 ckpre's duty on the extracted divider
+   The wiring on the converter outputs (25.8 fF against 3 fF estimated) and on the phase
+   outputs (18.2 fF against 4.5 fF) slows the idle edges of the phase buffers, so the phase
+   duty at slow rises from 65.7 to 71.4% at 3.2 GHz, and ckpre's largest high time, in the
+   3.5 GHz pass, from 68.2 to 76.1% against the 77% of divider_ckpre_duty. The row is met at
+   the three corners of sign-off, with 0.9 points to spare at slow. The crossings were not
+   rerun on the extracted divider. The fault ckpre_pulldown_narrow now draws the pull-down at
+   2 um in the layout, since the schematic is no longer simulated, and reads 82.0% at slow.
+
 7. Bang-bang flop
 =================
 
