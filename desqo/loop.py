@@ -91,8 +91,12 @@ CHECK_SHRINK = 0.05
 CHECK_MOVE = 0.5e-3
 # Alignment run: long enough for the first divider edge
 ALIGN_TIME = 15e-9
-# vtune window of the oscillator fit, about vmid
+# vtune window of the oscillator fit, about vmid, and the room that the lock vtune must keep
+# from its ends. A ratio step of 1/64 moves the lock vtune by about 30 mV, and the fallback's
+# oscillator is held flat outside the window, so a lock point nearer an end than this gets a
+# window of its own.
 TUNE_SPAN = 0.15
+TUNE_ROOM = 0.05
 # The vtune step of the capacitance run, and where its windows start
 CAP_STEP, CAP_AT, CAP_BEFORE, CAP_AFTER = 0.05, 9e-9, 6e-9, 11e-9
 
@@ -308,31 +312,52 @@ def pick_band(bands, hertz, target):
     return int(bands[min(near, key=lambda index: abs(hertz[index] - target))])
 
 
-def oscillator_preset(setting):
-    """The band nearest the target at vmid, and the vtune that puts the oscillator on target.
-
-    The band whose frequency at vmid is nearest is the one the band search is meant to find.
-    """
-    band, vmid, common, tried = band_search(setting)
-    np.savetxt(setting.folder / "bands.csv", tried[np.argsort(tried[:, 0])][:, :2], delimiter=",",
-               header=f"band code, frequency at vmid = {vmid:.4f} V (Hz), bands tried by the bisection")
+def tune_window(setting, band, centre, common, first):
+    """Frequencies at three vtune points about centre, the tank's mean common mode, and the lock vtune."""
     # The three points run side by side, since the oscillator presets are one serial chain
-    tunes = vmid + np.array([-TUNE_SPAN, 0.0, TUNE_SPAN])
-    runs = side_by_side(*[(oscillator_run, setting, f"osc_tune{number}", [(band, float(tune))], common)
+    tunes = centre + np.array([-TUNE_SPAN, 0.0, TUNE_SPAN])
+    runs = side_by_side(*[(oscillator_run, setting, f"osc_tune{first + number}", [(band, float(tune))], common)
                           for number, tune in enumerate(tunes)])
     curve = np.array([hertz[0] for _, hertz, _ in runs])
-    common = float(np.mean([mean for _, _, mean in runs]))
     if not np.all(np.diff(curve) > 0):
         raise SpiceError(f"the oscillator's frequency does not rise with vtune in band {band}: {curve}")
     fit = np.polyfit(tunes, curve - TARGET_HZ, 2)
     roots = [root.real for root in np.roots(fit) if abs(root.imag) < 1e-9 and tunes[0] - 0.2 <= root.real <= tunes[-1] + 0.2]
     if not roots:
         raise SpiceError(f"no vtune reaches {TARGET_HZ / 1e9:.4f} GHz in band {band}")
-    vtune = min(roots, key=lambda root: abs(root - vmid))
+    vtune = float(min(roots, key=lambda root: abs(root - centre)))
+    return tunes, curve, float(np.mean([mean for _, _, mean in runs])), vtune
+
+
+def recentred(vtune, step=0.01):
+    """The centre of a second window about a lock vtune, on a 10 mV grid."""
+    return round(vtune / step) * step
+
+
+def oscillator_preset(setting):
+    """The band nearest the target at vmid, and the vtune that puts the oscillator on target.
+
+    The band whose frequency at vmid is nearest is the one the band search is meant to find.
+    Where the lock vtune lies within TUNE_ROOM of the ends of the window about vmid, a second
+    window about the lock vtune gives the fit.
+    """
+    band, vmid, common, tried = band_search(setting)
+    np.savetxt(setting.folder / "bands.csv", tried[np.argsort(tried[:, 0])][:, :2], delimiter=",",
+               header=f"band code, frequency at vmid = {vmid:.4f} V (Hz), bands tried by the bisection")
+    centre, number = vmid, 0
+    while True:
+        tunes, curve, mean, vtune = tune_window(setting, band, centre, common, number)
+        if tunes[0] + TUNE_ROOM - 1e-9 <= vtune <= tunes[-1] - TUNE_ROOM + 1e-9:
+            break
+        if centre != vmid:
+            raise SpiceError(f"the lock vtune {vtune:.3f} V lies near the end of a window about itself, "
+                             f"{tunes[0]:.3f} to {tunes[-1]:.3f} V")
+        centre, number = recentred(vtune), number + len(tunes)
+    common = mean
     kvco = np.polyval(np.polyder(np.polyfit(tunes, curve, 2)), vtune)
-    # The fallback's oscillator: frequency about vmid, in GHz, over the window measured
-    f2, f1, f0 = np.polyfit(tunes - vmid, curve / 1e9, 2)
-    fit = {"fb_f0": f0, "fb_f1": f1, "fb_f2": f2, "fb_v0": vmid, "fb_vlo": tunes[0], "fb_vhi": tunes[-1],
+    # The fallback's oscillator: frequency about the window's centre, in GHz, over the window measured
+    f2, f1, f0 = np.polyfit(tunes - centre, curve / 1e9, 2)
+    fit = {"fb_f0": f0, "fb_f1": f1, "fb_f2": f2, "fb_v0": centre, "fb_vlo": tunes[0], "fb_vhi": tunes[-1],
            "fb_cvt": tune_capacitance(setting, band, float(vtune), common)}
     return {"band": band, "vmid": vmid, "vtune": float(vtune), "kvco": float(kvco), "common": common, "fit": fit,
             "bands_tried": len(tried)}

@@ -357,7 +357,8 @@ Section 7.2 sends every corner to the plan's fallback. Its three runs go side by
 
 - The settling run lasts 2.3 us. The oscillator, coil, divide-by-2 and prescaler are their
   behavioural views (analog/behavioural/): the oscillator's frequency is the quadratic fitted
-  to the three preset points, held to their 0.3 V window, with the measured vtune capacitance
+  to the three preset points, held to their 0.3 V window (about vmid, or about the lock
+  vtune where that lies within 50 mV of an end), with the measured vtune capacitance
   and the bias mirror diode as loads; a controlled digital oscillator integrates that
   frequency into the prescaler clock (within 0.1 ps for the 2 MHz moves of a settling loop in
   hand runs and tests/test_behavioural.py; it does not follow fast wide ramps), and a counter with a retiming flop divides it by 15 or

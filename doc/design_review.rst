@@ -154,10 +154,17 @@ The plan was read once more against the specification. The cases below held.
      - The I/Q row would be met on the schematic, because the plan draws and extracts no
        divider and the loop runs the schematic divider.
      - high
-     - The divider is to be drawn in Magic with DRC and LVS in a configuration of kind analog,
-       and its extracted netlist used in the iq bench and in the loop.
-     - pending (divider layout). Until then iq_spacing stays pending, and no schematic iq
-       bench is run.
+     - The divider and its buffers are drawn in Magic by layout/iqdiv.tcl from the kit's
+       device generators, with DRC and LVS in signoff/iqdiv.toml (kind analog). The divider's
+       layout key in signoff/desqo.toml makes every bench that holds it simulate the
+       extracted netlist, and its loads are split into units that the kit can draw (review
+       of the calibration repairs, R8).
+     - signoff/iqdiv.toml: DRC in the kit's KLayout deck and in Magic's full rules, LVS, the
+       extraction and row iq_spacing_drawn at every corner, and the fault
+       iqdiv_cross_via_missing. iq bench rows iq_spacing (20 samples at slow) and
+       divider_spacing_mismatch, iqdiv bench rows, the vco, vcodrift, model, spur and loop
+       benches, all on the extracted divider. The plan's 3 ps row is missed there and
+       stands in signoff/pending (failures, note 6.13).
    * - 14
      - In the fallback run the behavioural oscillator and dividers draw nothing, so power_mw
        would leave out most of the IP.

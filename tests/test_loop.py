@@ -660,3 +660,49 @@ def test_oscillator_preset_keeps_its_tuning_points_in_order(tmp_path, monkeypatc
                         (vmid, np.array([loop.TARGET_HZ - slope * (points[0][1] - vmid)]), common))
     with pytest.raises(SpiceError):
         loop.oscillator_preset(setting)
+
+
+# ------------------------------------------------------------------------------
+# Oscillator preset window
+# ------------------------------------------------------------------------------
+
+def preset_with_curve(monkeypatch, tmp_path, hertz_of, vmid=0.9):
+    """oscillator_preset on a synthetic tuning curve, with the windows it asked for."""
+    asked = []
+
+    def runs(*jobs):
+        asked.append([job[3][0][1] for job in jobs])
+        return [(vmid, np.array([hertz_of(job[3][0][1])]), 1.1) for job in jobs]
+
+    monkeypatch.setattr(loop, "band_search", lambda setting: (12, vmid, 1.1, np.array([[12, 3.1e9, 1.1, vmid]])))
+    monkeypatch.setattr(loop, "side_by_side", runs)
+    monkeypatch.setattr(loop, "tune_capacitance", lambda *arguments: 250e-15)
+    setting = Setting("typical", 1.8, 27, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    return loop.oscillator_preset(setting), asked
+
+
+def test_oscillator_preset_keeps_the_window_about_vmid(monkeypatch, tmp_path):
+    preset, asked = preset_with_curve(monkeypatch, tmp_path, lambda v: loop.TARGET_HZ + 100e6 * (v - 0.95))
+    assert len(asked) == 1 and asked[0] == pytest.approx([0.75, 0.9, 1.05])
+    assert preset["vtune"] == pytest.approx(0.95)
+    assert preset["fit"]["fb_v0"] == pytest.approx(0.9)
+    assert loop.fallback_gain(preset["fit"], preset["vtune"]) == pytest.approx(100e6, rel=1e-6)
+
+
+@pytest.mark.parametrize("lock", [0.752, 1.07])
+def test_oscillator_preset_recentres_a_lock_point_near_an_end(monkeypatch, tmp_path, lock):
+    preset, asked = preset_with_curve(monkeypatch, tmp_path, lambda v: loop.TARGET_HZ + 90e6 * (v - lock))
+    assert len(asked) == 2
+    centre = round(lock, 2)
+    assert asked[1] == pytest.approx([centre - 0.15, centre, centre + 0.15])
+    assert preset["vtune"] == pytest.approx(lock)
+    assert preset["fit"]["fb_vlo"] < preset["vtune"] - loop.TUNE_ROOM
+    assert preset["fit"]["fb_vhi"] > preset["vtune"] + loop.TUNE_ROOM
+
+
+def test_oscillator_preset_refuses_a_curve_it_cannot_centre(monkeypatch, tmp_path):
+    # A curve that bends so hard that each window puts the lock point near its own end
+    def bent(v):
+        return loop.TARGET_HZ + 400e6 * (v - 0.70) - 1.5e9 * (v - 0.70) ** 2
+    with pytest.raises(SpiceError):
+        preset_with_curve(monkeypatch, tmp_path, bent)

@@ -13,5 +13,5 @@ r90     ck90   vss   1k
 r180    ck180  vss   1k
 r270    ck270  vss   1k
 * the transistor block's mirror diode, so the bias block sees its own load
-xmdiode ibias  ibias  vss  vss  sky130_fd_pr__nfet_01v8  w=12  l=1  nf=2  ad=1.74  as=3.48  pd=12.58  ps=25.16  $ as in the transistor divider
+xmdiode ibias  ibias  vss  vss  sky130_fd_pr__nfet_01v8  w=12  l=1  nf=1  ad=3.48  as=3.48  pd=24.58  ps=24.58  $ as in the transistor divider
 .ends iqdiv
