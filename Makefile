@@ -182,11 +182,27 @@ layout-picture: layout
 pytest: env
 	$(PYTHON) -m pytest -q -rxX -n auto --dist worksteal tests
 
+# The drawn divider's configuration is short, so it runs beside the synthesiser's, whose
+# output streams; its log is printed once both have ended.
+MAIN_CONFIG  := signoff/desqo.toml
+SIDE_CONFIGS := $(filter-out $(MAIN_CONFIG),$(CONFIGS))
+
 signoff: env rtl layout
-	@for config in $(CONFIGS); do \
+	@mkdir -p $(BUILD)/logs; rm -f $(BUILD)/logs/*.status; \
+	for config in $(SIDE_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( $(SIGNOFF) run $$config > $(BUILD)/logs/$$name.log 2>&1; echo $$? > $(BUILD)/logs/$$name.status ) & \
+	done; \
+	echo "== $(SIGNOFF) run $(MAIN_CONFIG)"; \
+	$(SIGNOFF) run $(MAIN_CONFIG); status=$$?; \
+	wait; \
+	for config in $(SIDE_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
 	  echo "== $(SIGNOFF) run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
+	  cat $(BUILD)/logs/$$name.log; \
+	  [ "$$(cat $(BUILD)/logs/$$name.status 2>/dev/null)" = 0 ] || status=1; \
+	done; \
+	exit $$status
 
 pending:
 	@echo "== signoff/pending"
