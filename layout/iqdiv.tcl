@@ -141,10 +141,12 @@ set strap_hi     1.05
 set strap_mid    0.35
 set strap_lo    -0.75
 
-# Tail grid below load row B
-set tail_pitch_y 7.57
-set tail_top     -18.12
+# Tail grid below load row B, in the diode's 12 um fingers
+set tail_w       12
+set tail_pitch_y 13.57
+set tail_top     -21.12
 set tail_u       {11.46 30.66 49.86}
+set tail_pad     [expr {$tail_w / 2.0 + 0.16}]
 
 # ------------------------------------------------------------------------------
 # Fingers of the core devices
@@ -397,61 +399,76 @@ proc output_tracks {} {
 # Tails
 # ------------------------------------------------------------------------------
 
-# Blocks of 14 of the diode's fingers. Neighbouring blocks share a ring line,
-# which takes the contacts of one block only.
+# Blocks of 14 or 7 of the diode's fingers, two rows of them. Neighbouring
+# blocks share a ring line, which takes the contacts of one block only. A
+# converter tail is a block of 14 over a block of 7, which sits at the inner
+# end of its column.
 proc tail_y {row} { return [expr {$::tail_top - ($row - 1) * $::tail_pitch_y}] }
 
-proc tail_block {name column row last_row link} {
-    global tail_u
-    set u0 [lindex $tail_u [expr {$column - 1}]]
+proc tail_block {name column row nf link} {
+    global tail_u tail_w tail_pad tail_pitch_y
+    set u0 [expr {[lindex $tail_u [expr {$column - 1}]] - (14 - $nf) * 0.645}]
     set y0 [tail_y $row]
-    set outer [expr {$column == 3 || ($row > 3) ? 1 : 0}]
-    device sky130_fd_pr__nfet_01v8 $name $u0 $y0 w 6 l 1 nf 14 \
+    set half [expr {$nf * 0.645}]
+    set outer [expr {$column == 3 || $nf < 14}]
+    device sky130_fd_pr__nfet_01v8 $name $u0 $y0 w $tail_w l 1 nf $nf \
         gtc [expr {$row == 1}] gbc 1 glc 1 grc $outer
-    for {set k 0} {$k <= 14} {incr k} {
-        set u [expr {$u0 + ($k - 7) * 1.29}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set u [expr {$u0 + $k * 1.29 - $half}]
         set sign [expr {$k % 2 ? 1 : -1}]
         via1 $u [expr {$y0 + $sign * 1.2}]
         via1 $u [expr {$y0 + $sign * 2.0}]
     }
-    rect m2 [expr {$u0 - 9.3}] [expr {$y0 + 1.0}] [expr {$u0 + 9.3}] [expr {$y0 + 2.2}]
-    rect m2 [expr {$u0 - 9.6}] [expr {$y0 - 2.2}] [expr {$u0 + 9.6}] [expr {$y0 - 1.0}]
-    foreach dy {1.2 2.0} {
-        stack $link [expr {$y0 + $dy}] 2 4
-        stack [tail_vss_u $column] [expr {$y0 - $dy}] 2 4
-    }
+    rect m2 [expr {$u0 - $half - 0.27}] [expr {$y0 + 1.0}] [expr {$u0 + $half + 0.27}] [expr {$y0 + 2.2}]
+    rect m2 [expr {$u0 - $half - 0.57}] [expr {$y0 - 2.2}] [expr {$u0 + $half + 0.57}] [expr {$y0 - 1.0}]
+
+    # One stack pair for each 7 fingers, 0.7 mA
+    set count [expr {$nf / 7}]
+    tail_stacks [expr {$link - 0.6 * ($count - 1)}] [expr {$y0 + 1.2}] $count
+    tail_stacks [expr {[tail_vss_u $column] - 0.3 * ($count - 1)}] [expr {$y0 - 2.0}] $count
 
     # Ring ties on the source strap
     foreach sign {-1 1} {
-        mcon [expr {$u0 + $sign * 9.6}] [expr {$y0 - 1.2}]
-        via1 [expr {$u0 + $sign * 9.6}] [expr {$y0 - 1.2}]
+        mcon [expr {$u0 + $sign * ($half + 0.57)}] [expr {$y0 - 1.2}]
+        via1 [expr {$u0 + $sign * ($half + 0.57)}] [expr {$y0 - 1.2}]
     }
 
-    # Gate straps
-    set top [expr {$row == 1 ? $y0 + 3.39 : $y0 + 3.16}]
-    set bottom [expr {$row == $last_row ? $y0 - 3.39 : $y0 - 4.41}]
-    rect m1 [expr {$u0 - 9.03}] [expr {$y0 + 3.16}] [expr {$u0 + 9.03}] $top
-    rect m1 [expr {$u0 - 9.03}] $bottom [expr {$u0 + 9.03}] [expr {$y0 - 3.16}]
+    # Gate straps, the lower one on to the next row's pads
+    set top [expr {$row == 1 ? $y0 + $tail_pad + 0.23 : $y0 + $tail_pad}]
+    set bottom [expr {$row == 2 ? $y0 - $tail_pad - 0.23 : $y0 - $tail_pitch_y + $tail_pad}]
+    rect m1 [expr {$u0 - $half}] [expr {$y0 + $tail_pad}] [expr {$u0 + $half}] $top
+    rect m1 [expr {$u0 - $half}] $bottom [expr {$u0 + $half}] [expr {$y0 - $tail_pad}]
+}
+
+# Stacks from a strap to a metal4 column, two rows of count
+proc tail_stacks {u y count} {
+    for {set n 0} {$n < $count} {incr n} {
+        stack [expr {$u + 0.6 * $n}] $y 2 4
+        stack [expr {$u + 0.6 * $n}] [expr {$y + 0.8}] 2 4
+    }
+    set right [expr {$u + 0.6 * ($count - 1) + 0.25}]
+    foreach layer {m3 m4} {
+        rect $layer [expr {$u - 0.25}] [expr {$y - 0.25}] $right [expr {$y + 1.05}]
+    }
 }
 
 proc tail_vss_u {column} { return [expr {[lindex $::tail_u [expr {$column - 1}]] - 3.5}] }
 
 proc tails {tag} {
-    global conv_u tail_top tail_pitch_y
-    for {set row 1} {$row <= 4} {incr row} {
-        tail_block xmtail_${tag}$row 1 $row 4 [tail_link_u]
-    }
-    for {set row 1} {$row <= 3} {incr row} {
-        tail_block xmctail_${tag}0$row 2 $row 3 [lindex $conv_u 0]
-        tail_block xmctail_${tag}1$row 3 $row 3 [lindex $conv_u 1]
+    global conv_u
+    for {set row 1} {$row <= 2} {incr row} {
+        set nf [expr {$row == 1 ? 14 : 7}]
+        tail_block xmtail_${tag}$row 1 $row 14 [tail_link_u]
+        tail_block xmctail_${tag}0$row 2 $row $nf [lindex $conv_u 0]
+        tail_block xmctail_${tag}1$row 3 $row $nf [lindex $conv_u 1]
     }
 
     # Drain links and source columns
-    set bottom [expr {[tail_y 4] - 1.5}]
+    set bottom [expr {[tail_y 2] - 1.5}]
     vwire m4 [tail_link_u] $bottom -1.05 0.8
     rect m4 [expr {[tail_link_u] - 0.4}] -1.5 [expr {[tail_link_u] + 1.8}] 1.5
     foreach u $conv_u {
-        rect m4 [expr {$u - 1.5}] [expr {[tail_y 3] - 2.5}] [expr {$u + 1.5}] $::strap_lo
+        rect m4 [expr {$u - 1.5}] [expr {[tail_y 2] - 2.5}] [expr {$u + 1.5}] $::strap_lo
     }
     foreach column {1 2 3} {
         vwire m4 [tail_vss_u $column] [expr {$bottom - 3.0}] [expr {[tail_y 1] - 0.8}] 1.0
@@ -692,24 +709,20 @@ latch_half i $ring1_y -$ring2_y
 set side 1
 latch_half q $ring2_y -$ring1_y
 
-# Tail mirror diode
+# Tail mirror diode, its drain on the right
 set side 1
 set diode_y [tail_y 1]
-device sky130_fd_pr__nfet_01v8 xmdiode 0 $diode_y w 6 l 1 nf 2 glc 0 grc 0
-rect m1 -0.115 [expr {$diode_y + 3.0}] 0.115 [expr {$diode_y + 3.39}]
-foreach u {-1.29 1.29} { via1 $u [expr {$diode_y - 1.2}] }
+device sky130_fd_pr__nfet_01v8 xmdiode 0 $diode_y w $tail_w l 1 nf 1 glc 0 grc 0
+rect m1 0.53 [expr {$diode_y + $tail_w / 2.0}] 0.76 [expr {$diode_y + $tail_pad + 0.23}]
+via1 -0.645 [expr {$diode_y - 1.2}]
 hwire m2 -2.3 2.3 [expr {$diode_y - 1.2}] 0.8
 
 # Bias straps, one at each ring line of the tail grid
 set grid_end [expr {[lindex $tail_u 2] + 9.03}]
-set col1_end [expr {[lindex $tail_u 0] + 9.03}]
 foreach {y1 y2 reach} [list \
-        [expr {[tail_y 1] + 3.16}] [expr {[tail_y 1] + 3.39}] $grid_end \
-        [expr {[tail_y 1] - 4.41}] [expr {[tail_y 1] - 3.16}] $grid_end \
-        [expr {[tail_y 2] - 4.41}] [expr {[tail_y 2] - 3.16}] $grid_end \
-        [expr {[tail_y 3] - 3.39}] [expr {[tail_y 3] - 3.16}] $grid_end \
-        [expr {[tail_y 3] - 4.41}] [expr {[tail_y 3] - 3.16}] $col1_end \
-        [expr {[tail_y 4] - 3.39}] [expr {[tail_y 4] - 3.16}] $col1_end] {
+        [expr {[tail_y 1] + $tail_pad}] [expr {[tail_y 1] + $tail_pad + 0.23}] $grid_end \
+        [expr {[tail_y 1] - $tail_pad}] [expr {[tail_y 2] + $tail_pad}] $grid_end \
+        [expr {[tail_y 2] - $tail_pad - 0.23}] [expr {[tail_y 2] - $tail_pad}] [lindex $tail_u 2]] {
     rect m1 -$reach $y1 $reach $y2
 }
 
@@ -832,7 +845,7 @@ hwire m2 -[gate_u $dh_u 16 1] 1.1 -$ring2_y $track_w
 set edge_vdd  62.7
 set edge_vss  66.0
 set cell_edge 67.5
-set vss_y     -48.2
+set vss_y     -45.06
 set vdd_y     [expr {$row1_y - 1.6}]
 
 # Load heads, 1.4 mA a row
@@ -899,8 +912,8 @@ foreach {sign near far input} {-1 ck0 ck180 inp 1 ck90 ck270 inn} {
 }
 set side -1
 label_at ckpre m4 [expr {$pre_u + 0.24}] $top
-rect m1 $grid_end [expr {[tail_y 1] + 3.16}] $cell_edge [expr {[tail_y 1] + 3.39}]
-label_at ibias m1 [expr {$cell_edge - 0.3}] [expr {[tail_y 1] + 3.275}]
+rect m1 $grid_end [expr {[tail_y 1] + $tail_pad}] $cell_edge [expr {[tail_y 1] + $tail_pad + 0.23}]
+label_at ibias m1 [expr {$cell_edge - 0.3}] [expr {[tail_y 1] + $tail_pad + 0.115}]
 label_at vdd m5 [expr {$cell_edge - 0.4}] $vdd_y
 label_at vss m5 [expr {$cell_edge - 0.4}] $vss_y
 
