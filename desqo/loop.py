@@ -49,6 +49,7 @@ RESET_MARGIN = 1e-9
 # oscillator's compensation well settles over about 0.3 us, so it starts at the tank's
 # measured mean common mode, and the kick is centred there.
 COMMON_MODE_GUESS = 1.05
+COMMON_PROBE_TUNE = 0.9
 
 
 def tank_start(prefix, common):
@@ -283,9 +284,15 @@ def band_search_deck(setting, common):
 
 
 def band_search(setting):
-    """vmid, the band nearest the target at vmid, the tank's common mode and every band tried."""
+    """vmid, the band nearest the target at vmid, the tank's common mode and every band tried.
+
+    The compensation well settles over about 0.3 us, so a band measured from a wrong start
+    reads off for the whole run (11 MHz at the fast corner from 0.15 V off). One run at the
+    middle band gives the common mode that the search then starts from.
+    """
+    _, _, common = oscillator_run(setting, "common_probe", [(BANDS // 2, COMMON_PROBE_TUNE)], COMMON_MODE_GUESS)
     (setting.folder / "band_search.txt").unlink(missing_ok=True)
-    simulate(setting, "band_search", "oscillator band search", band_search_deck(setting, COMMON_MODE_GUESS))
+    simulate(setting, "band_search", "oscillator band search", band_search_deck(setting, common))
     try:
         found = np.loadtxt(setting.folder / "band_search.txt", ndmin=2)
     except (OSError, ValueError) as error:
