@@ -33,8 +33,10 @@ The loop closes at every corner in the plan's fallback form, with the accumulato
 through d_cosim (section 7). The control logic, desqo_ctrl, searches the band, centres the
 flop, trims the DTC gain by LMS and declares lock (section 5). A phase-domain model fed by
 block runs at each corner gives the bandwidth, peaking, jitter and spur rows, and closes
-around the logic for lock time and LMS settling (section 6). The divider is not drawn yet,
-and signoff/pending lists that and every row not met.
+around the logic for lock time and LMS settling (section 6). The divide-by-2 and its phase
+buffers are drawn in Magic (section 4.1), and every bench that holds them simulates their
+extracted netlist; every other block is simulated from its schematic. signoff/pending lists
+every row not met and every part not built.
 
 2. Frequency plan
 =================
@@ -86,7 +88,8 @@ L6).
 Each block is one hand-written subcircuit in analog/. The table gives its structure and its
 main figure at the typical corner, from the block's own bench in single-corner runs of
 this release, the oscillator's and the pump's from the sign-off run of section 8 (schematic
-with estimated wire loads). The filter's zero and pole are computed from R1, C1
+with estimated wire loads), and the divider's from its extracted layout in the .ci/run of
+0a81207 (section 4.1). The filter's zero and pole are computed from R1, C1
 and the vtune-node capacitance that the vco bench measures, and the coil's figures come from
 the .ac run in tests/test_coil.py.
 
@@ -99,7 +102,7 @@ cp          repeated 2/2 units with wide-swing cascodes, dump-node follower   1.
 lpf         R1 94.1 kohm xhigh_po, C1 10.15 pF MIM, hold switches to vmid      zero 167 kHz, pole 5.4 MHz (computed)
 vco         NMOS and PMOS lvt pairs, 1.26 mA tail, pfet varactors, 5-bit MIM  2.794 to 3.357 GHz (vco)
 coil        3 nH pi model, Q 11 at 3.125 GHz                                  Q 10.99, 3.07 nH (test_coil)
-iqdiv       two CML latches, AC-coupled clocks, per-phase converters          0.012 ps spacing (iqdiv)
+iqdiv       two CML latches, AC-coupled clocks, per-phase converters          0.152 ps spacing (iqdiv)
 prescaler   TSPC 4/3 core, asynchronous divide by 4, retiming flop            16 and 15 exact (prescaler)
 dtc         falling ramp with 15 unary and 6 binary nfet load groups          1063 ps span, 1.04 ps step (dtc)
 bbpd        StrongARM latch, NAND latch, kit flop on the falling edge         1.63 ps trim step (bbpd)
@@ -111,6 +114,72 @@ tank common mode, and vmid follows the varactor curve through a pnp leg in the b
 With one band held, the oscillator moves by +8.2 to +8.5 MHz from -40 to 125 C over the
 supply range (vcodrift bench at typical, schematic), against about -17 MHz without the pair
 in the bench's first runs.
+
+4.1 Drawn divider
+-----------------
+
+The divide-by-2 and its phase buffers (the two CML latches, the clock coupling, the four
+phase converters and buffers, and the ckpre buffer) are drawn by layout/iqdiv.tcl, a Magic
+script that places the kit's device generators and wires them with its own shapes; `make
+layout` writes build/layout/iqdiv.gds. The coil and the oscillator stay outside the cell. The
+I half and the Q half are mirror images about the centre line. In each half the data, hold and
+clock pairs share one 16-finger row between two rows of eight load resistor units, whose P
+and N units alternate so that both outputs see the same resistor gradient, and the two
+sides of each converter input pair are interleaved. The tail grid below the loads is drawn
+in the mirror diode's 12 um fingers. Each generated device carries the generator's guard
+ring, and rows that abut share their ring lines. Straps and rails are sized for the currents at the slow corner and
+the kit's limits at 90 C, noted beside each in the script. Every port is labelled on metal
+in the top cell.
+
+.. figure:: img/iqdiv_layout.png
+
+   The drawn divider, 135.2 by 92.0 um, from the GDS that `make layout` writes at 0a81207,
+   drawn by layout/picture.py with the klayout module (make layout-picture). The latch rows
+   sit in the middle, the tail grid below them and the four phase chains above, the clock
+   coupling capacitors at the top centre.
+
+signoff/iqdiv.toml signs the cell off as an analog block. In the .ci/run of 0a81207 on a
+clean clone it read SIGNOFF PASS: DRC clean in the kit's KLayout deck and in Magic's full
+rules, LVS matching 108 devices and 10 ports, and both planted layout faults caught. The
+figures below come from that run's extraction (Magic, wire capacitance only; wire
+resistance is not extracted) unless the row says otherwise; the schematic figures beside
+them come from `signoff sim --schematic` runs of the same benches made after it, at
+0a81207.
+
+=======================================  ===================  ===================
+Figure                                   Extracted layout     Schematic
+=======================================  ===================  ===================
+area (iqdiv.area_um2)                    12,433 um2           -
+wiring capacitance (iqdiv.wiring_fF)     1363 fF              none
+devices in the netlist                   442, one a finger    108
+input capacitance at slow (iqdiv bench)  110.7 fF             80.1 fF
+spacing error, typical, slow, fast (ps)  0.152, 0.210, 0.142  0.018, 0.018, 0.018
+ckpre's largest high time, slow (%)      76.14                66.55
+power, typical, slow, fast (mW)          34.03, 27.80, 42.38  32.65, 26.57, 40.82
+mismatch at slow, worst of 20 (ps)       3.54, sample 7       2.70, sample 20
+mismatch at slow, least to worst (ps)    0.29 to 3.54         0.29 to 2.70
+mismatch at slow, sample sigma (ps)      0.88                 0.70
+=======================================  ===================  ===================
+
+Of the wiring, 213 fF lies between vdd and vss, and 432 fF in all touches vdd and 772 fF
+vss. The signal nets carry, to every other net: each latch
+output 50.3 to 51.5 fF (25 fF was aimed at; failures, note 6.12), clkp and clkn 44.0 and 43.9
+fF, each converter output 25.8 to 25.9 fF, each phase output 18.2 fF before its 200 fF load,
+inp and inn 20.3 fF each, and ckpre 5.2 fF. The spacing error without mismatch is the iqdiv
+bench's (3.2 GHz input, 200 fF a phase); the mismatch figures are the iq bench's 20
+fixed-seed samples at slow, the extracted run within the sign-off of signoff/desqo.toml.
+The layout moves the worst sample from 2.70 to 3.54 ps, 0.84 ps of the specification's 6 ps
+and over the plan's 3 ps, which stays in signoff/pending (failures, note 6.13). Outside CI,
+on the earlier drawing with 6 um tail fingers, the same bench read 0.45 to 5.19 ps at
+slow_cold (ss, 1.71 V, -40 C) and 0.80 to 5.83 ps at fast_hot (ff, 1.71 V, 125 C); those
+crossings were not rerun on the drawing above.
+
+The extracted divider's input capacitance lowers the oscillator's bands: in the same
+sign-off run the highest band at its highest tuning voltage reads 3.2235 GHz at slow,
+against 3.2485 GHz with the schematic divider and its estimated wire loads in the run of
+4db1f24, still over the 3.20 GHz row. The extracted divider is also what the loop bench's
+check run and the model bench's oscillator runs simulate (section 8). A divider sample costs
+about 90 CPU seconds of the iq bench extracted against 19 on the schematic.
 
 5. Logic
 ========
@@ -341,7 +410,8 @@ the 1.5 ps stretch. The divide-by-2 and buffers add 86 fs to each phase edge at 
 
 The loop bench (desqo/loop.py, bench loop) measures its own presets at the corner before it
 closes the loop. The band nearest 3.125 GHz at vmid is found by bisection of the monotonic
-band curve in one oscillator deck, loaded as in the loop, and tuning points and a 50 mV vtune
+band curve in one oscillator deck, loaded as in the loop and started at the tank common mode
+that a first run at the middle band measures (failures, note 4.15), and tuning points and a 50 mV vtune
 step give the lock vtune, Kvco and the varactors' charge per volt. Three DTC runs, each
 stepping through a third of the codes 0, 64, ..., 960 and 1023 after one lead edge that is
 dropped, give K, fitted to the residues of 15.625. Further runs give the reference buffer's
@@ -530,13 +600,19 @@ agrees to five digits.
 ==========
 
 The table below gives every row of the sign-off configuration from one run of .ci/run on a
-clean clone of commit 4db1f24 (`signoff run signoff/desqo.toml`, every bench at typical,
-slow and fast), set from that run's spec/table.md. Block rows are ngspice runs of the schematic with estimated wire loads and
-junction areas. The loop rows come from the fallback's runs (section 7), the bandwidth,
-peaking, jitter, spur, lock and LMS rows from the model fed by that corner's own block runs
-(jitter is an estimate), and the logic rows from RTL simulation. Nothing is from an
-extracted layout. Worst is the corner or sample where the row is tightest, and the range
-runs over the corners.
+clean clone of commit 0a81207 (`signoff run signoff/desqo.toml`, every bench at typical,
+slow and fast), set from that run's spec/table.md by hand. The divider (iqdiv) is its
+extracted layout in every bench that holds it: the vco, vcodrift and iq benches, the
+reference spur, the model bench's block runs and the loop bench's check run and presets
+(section 4.1). Every other block is an ngspice run of its schematic with estimated wire
+loads and junction areas, and signoff prints "on the schematic" for any row whose bench
+simulates a block from its schematic, so it does so for the I/Q rows too. The loop rows
+come from the fallback's runs (section 7), whose settling runs use the behavioural
+oscillator and dividers fitted at the corner; the bandwidth, peaking, jitter, spur, lock and
+LMS rows from the model fed by that corner's own block runs (jitter is an estimate); and
+the logic rows from RTL simulation. Worst is the corner or sample where the row is tightest,
+and the range runs over the corners or samples. The divider's own rows, from its extracted
+layout at every corner, are in section 4.1.
 
 .. list-table::
    :header-rows: 1
@@ -549,19 +625,19 @@ runs over the corners.
      - Range and status
    * - lowest band at its lowest tuning voltage
      - at most 3.05
-     - 2.9254 GHz
+     - 2.9083 GHz
      - fast
-     - 2.6639 to 2.9254, met on the schematic
+     - 2.6499 to 2.9083, met on the schematic
    * - highest band at its highest tuning voltage
      - at least 3.2
-     - 3.2485 GHz
+     - 3.2235 GHz
      - slow
-     - 3.2485 to 3.4464, met on the schematic
+     - 3.2235 to 3.4188, met on the schematic
    * - smallest overlap of adjacent bands, as a share of the band step
      - at least 30
-     - 188.63 %
+     - 189.34 %
      - slow
-     - 188.63 to 329.17, met on the schematic
+     - 189.34 to 329.24, met on the schematic
    * - delay from code 0 to full scale
      - at least 720
      - 859.76 ps
@@ -569,74 +645,74 @@ runs over the corners.
      - 859.76 to 1348.5, met on the schematic
    * - at the 1.5625 GHz output, from the locked detector and pump with the oscillator's gain
      - at most -40
-     - -91.07 dBc
+     - -91.08 dBc
      - slow
-     - -106.23 to -91.07, met on the schematic
+     - -106.32 to -91.08, met on the schematic
    * - largest departure of adjacent output phases from a quarter period, untrimmed
      - at most 6
-     - none
-     - -
-     - not measured
+     - 3.5404 ps
+     - slow sample 7
+     - 0.29 to 3.5404, met on the schematic
    * - closed-loop -3 dB bandwidth, worst band
      - at least 1, at most 3
-     - 1.6795 MHz
+     - 1.4029 MHz
      - slow
-     - 1.6795 to 2.085, met on the schematic
+     - 1.4029 to 2.0585, met on the schematic
    * - closed-loop peaking, worst band
      - at most 1.5
-     - 1.0524 dB
+     - 1.0698 dB
      - fast
-     - 0.6971 to 1.0524, met on the schematic
+     - 0.7888 to 1.0698, met on the schematic
    * - estimate, 10 kHz to 50 MHz, reference excluded, after LMS
      - at most 2
-     - 0.9982 ps rms
+     - 0.9858 ps rms
      - slow
-     - 0.9982 to 0.9982, met on the schematic
+     - 0.9858 to 0.9858, met on the schematic
    * - jitter, stretch (printed, gates nothing)
      - at most 1.5
-     - 0.9982 ps rms
+     - 0.9858 ps rms
      - slow
-     - 0.9982 to 0.9982, met on the schematic (stretch)
+     - 0.9858 to 0.9858, met on the schematic (stretch)
    * - worst over ratios 15.25 to 15.97 after LMS, with this corner's DTC INL
      - at most -40
-     - -53.21 dBc
+     - -53.199 dBc
      - slow
-     - -57.083 to -53.21, met on the schematic
-   * - reset to lock asserted and held, from a mid-scale band code (run of 12d4c2c, section 8.2)
+     - -57.053 to -53.199, met on the schematic
+   * - reset to lock asserted and held, from a mid-scale band code
      - at most 40
-     - 35.694 us
-     - typical, 15.3334
-     - 31.634 to 35.694, met on the schematic
-   * - reset to DTC gain settled (run of 12d4c2c, section 8.2)
+     - 35.374 us
+     - typical
+     - 31.704 to 35.374, met on the schematic
+   * - reset to DTC gain settled
      - at most 200
-     - 140.01 us
-     - typical
-     - 140.01 at every corner and ratio, met on the schematic
+     - 160.01 us
+     - fast
+     - 140.01 to 160.01, met on the schematic
    * - peak-to-peak reference-to-divider time error over the last 20 reference cycles
      - at most 40
-     - 2.5648 ps
+     - 3.4249 ps
      - typical
-     - 2.5648 to 2.5648, met on the schematic
+     - 3.4249 to 3.4249, met on the schematic
    * - peak-to-peak reference-to-divider time error over the last 20 reference cycles
      - at most 40
-     - 3.0872 ps
-     - slow
-     - 2.5648 to 3.0872, met on the schematic
+     - 4.5494 ps
+     - fast
+     - 2.6815 to 4.5494, met on the schematic
    * - whole IP locked, outputs loaded with 200 fF each
      - at most 50
-     - 36.514 mW
+     - 37.598 mW
      - typical
-     - 36.514 to 36.514, met on the schematic
+     - 37.598 to 37.598, met on the schematic
    * - model against transistors, response to a phase step
      - at most 20
-     - 9.2767 %
-     - typical
-     - 4.6941 to 9.2767, met on the schematic
+     - 5.9544 %
+     - slow
+     - 4.8086 to 5.9544, met on the schematic
    * - model against transistors, response to a frequency step
      - at most 20
-     - 7.5034 %
+     - 7.3602 %
      - slow
-     - 4.6676 to 7.5034, met on the schematic
+     - 5.0496 to 7.3602, met on the schematic
    * - self-checking bench closed around the model
      - at most 0
      - 0
@@ -664,54 +740,54 @@ runs over the corners.
      - not measured
    * - tuning reach below vmid in the band nearest 3.125 GHz
      - at least 22
-     - 29.113 MHz
+     - 28.811 MHz
      - slow
-     - 29.113 to 31.739, met on the schematic
+     - 28.811 to 31.588, met on the schematic
    * - tuning reach above vmid in the band nearest 3.125 GHz
      - at least 22
-     - 33.083 MHz
+     - 32.771 MHz
      - slow
-     - 33.083 to 39.105, met on the schematic
+     - 32.771 to 38.567, met on the schematic
    * - Kvco over the vtune-node capacitance, for a second pole five times the crossover
      - at least 350
-     - 302.34 MHz/V/pF
+     - 299.88 MHz/V/pF
      - fast
-     - 302.34 to 442.28, missed on the schematic
+     - 299.88 to 441.42, missed on the schematic
    * - reach left at 125 C for a band chosen at -40 C with a 9 MHz error, 1.71 V
      - at least 0
-     - 11.605 MHz
+     - 12.303 MHz
      - typical
-     - 11.605 to 11.605, met on the schematic
+     - 12.303 to 12.303, met on the schematic
    * - as above, 1.80 V
      - at least 0
-     - 14.773 MHz
+     - 15.643 MHz
      - typical
-     - 14.773 to 14.773, met on the schematic
+     - 15.643 to 15.643, met on the schematic
    * - as above, 1.89 V
      - at least 0
-     - 16.396 MHz
+     - 17.216 MHz
      - typical
-     - 16.396 to 16.396, met on the schematic
+     - 17.216 to 17.216, met on the schematic
    * - reach left at 125 C after a tied race kept a band 17 MHz off, 1.71 V
      - at least 0
-     - 3.6048 MHz
+     - 4.3034 MHz
      - typical
-     - 3.6048 to 3.6048, met on the schematic
+     - 4.3034 to 4.3034, met on the schematic
    * - smallest reach at 125 C on either side of a tied race, band chosen at 125 C or at -40 C, any supply
      - at least 17
-     - 20.605 MHz
+     - 21.303 MHz
      - typical
-     - 20.605 to 20.605, met on the schematic
+     - 21.303 to 21.303, met on the schematic
    * - smallest reach at -40 C on either side of a tied race, band chosen at -40 C or at 125 C, any supply
      - at least 17
-     - 18.574 MHz
+     - 19.512 MHz
      - typical
-     - 18.574 to 18.574, met on the schematic
+     - 19.512 to 19.512, met on the schematic
    * - reach left at -40 C for a band chosen at 125 C with a 9 MHz error, any supply
      - at least 0
-     - 38.461 MHz
+     - 36.946 MHz
      - typical
-     - 38.461 to 38.461, met on the schematic
+     - 36.946 to 36.946, met on the schematic
    * - up against down current over vtune 0.5 to 1.3 V at the operating trim (code 6)
      - at most 5
      - 1.7824 %
@@ -762,26 +838,11 @@ runs over the corners.
      - 15
      - fast
      - 15 to 15, met on the schematic
-   * - 3.2 GHz input at 0.35 V a side
-     - at least 1.99, at most 2.01
-     - 2
-     - typical
-     - 2 to 2, met on the schematic
-   * - quarter-period spacing error without mismatch, schematic
+   * - quarter-period spacing error with the kit's mismatch, extracted divider, every sample
      - at most 3
-     - 0.021562 ps
-     - slow
-     - 0.012188 to 0.021562, met on the schematic
-   * - largest high time of ckpre over the three drives, without mismatch, 3 points below the prescaler's duty rows
-     - at most 77
-     - 68.149 %
-     - slow
-     - 61.924 to 68.149, met on the schematic
-   * - quarter-period spacing error with the kit's mismatch, schematic, every sample
-     - at most 3
-     - 2.6079 ps
-     - slow sample 8
-     - 0.45083 to 2.6079, met on the schematic
+     - 3.5404 ps
+     - slow sample 7
+     - 0.29 to 3.5404, missed on the schematic
    * - supply at which the pump reference reaches half its final value
      - at most 1.71
      - 1.1886 V
@@ -799,34 +860,37 @@ runs over the corners.
      - 1 to 1, met on the schematic
    * - trim reach of the flop left after its threshold is moved onto the loop's lock point (static error)
      - at least 0
-     - 39.797 ps
+     - 39.47 ps
      - slow
-     - 39.797 to 47.363, met on the schematic
+     - 39.47 to 46.934, met on the schematic
    * - smallest time from a code, mc or DTC plate change to the next DTC input edge, negative inside a ramp
      - at least 4
-     - 5.5785 ns
+     - 5.5789 ns
      - slow
-     - 5.5785 to 6.2851, met on the schematic
+     - 5.5789 to 6.2838, met on the schematic
    * - Kvco of the fallback's fitted oscillator at its lock vtune against the model bench's at its own, share of the model's
      - at least -10, at most 10
-     - 9.162 %
+     - 9.4816 %
      - slow
-     - -3.9177 to 9.162, met on the schematic
+     - -1.693 to 9.4816, met on the schematic
 
-In the same run the model bench printed, at typical, slow and fast: bandwidth 1.92 to 2.03,
-1.68 to 2.09 and 1.79 to 1.95 MHz, lowest at 15.26 (band 15), 15.28 (band 8) and 15.36
-(band 21), where peaking is worst, 0.80, 0.70 and 1.05 dB (pump trim 6); Kvco at the lock
-points 103.1 to 113.6, 96.6 to 121.9 and 92.6 to 104.1 MHz/V; the whole vtune node 280.4,
-257.9 and 281.3 fF, of which 25.5, 26.3 and 24.8 fF outside the oscillator; jitter 0.75,
-1.00 and 0.55 ps (an estimate, judged at slow); and fractional spur -55.0, -53.2 and
--57.1 dBc. At slow the jitter is made up of the pump (0.934 ps), R1 (0.294), the oscillator
-(0.133), the DTC (0.104), its quantisation (0.084), the feedback divider (0.031) and the
-divide-by-2 with the phase buffers (0.022), which leaves 0.50 ps to the 1.5 ps stretch. The
-loop bench's static error was +2.3, +4.3 and +0.3 ps, its phase-step figure 9.28, 5.28 and
-4.69% and its ratio-step figure 5.80, 7.50 and 4.67%, the fallback's Kvco against the model's
-+1.67, +9.16 and -3.92%, and the check run's power 36.5, (29.7) and (45.7) mW, judged at
-typical alone. The reference spur read -93.8, -91.1 and -106.2 dBc. The logic bench passed
-all 503 cases (712 CPU seconds).
+In the same run the model bench printed, at typical, slow and fast: bandwidth 1.91 to 2.00,
+1.40 to 2.06 and 1.76 to 1.94 MHz, lowest at 15.25 (band 13), 16.0 (band 0) and 15.26
+(band 21), where peaking is worst, 0.79, 0.79 and 1.07 dB (pump trim 6); Kvco at the lock
+points 103.2 to 112.5, 85.8 to 120.7 and 90.5 to 104.2 MHz/V; the whole vtune node 273.5,
+254.4 and 289.9 fF, of which 25.5, 26.3 and 24.8 fF outside the oscillator; jitter 0.75,
+0.99 and 0.55 ps (an estimate, judged at slow); and fractional spur -55.0, -53.2 and
+-57.1 dBc. At slow the band search takes band 0, the highest, since the extracted divider's
+load lowers every band (section 4.1), and the integer ratio 16 locks there at 0.949 V with
+the lowest Kvco. At slow the jitter is made up of the pump (0.923 ps), R1 (0.290), the
+oscillator (0.133), the DTC (0.103), its quantisation (0.083), the feedback divider (0.032)
+and the divide-by-2 with the phase buffers (0.024), which leaves 0.51 ps to the 1.5 ps
+stretch. The loop bench's static error was +2.8, +4.6 and +2.0 ps, its lock error 3.42,
+2.68 and 4.55 ps, its phase-step figure 5.00, 5.95 and 4.81% and its ratio-step figure
+5.86, 7.36 and 5.05%, the fallback's Kvco against the model's +2.10, +9.48 and -1.69%, and
+the check run's power, on the extracted divider, 37.6, (30.6) and (47.0) mW, judged at
+typical alone. The reference spur read -93.8, -91.1 and -106.3 dBc. The logic bench passed
+all 572 cases with its two listed misses (373 s wall, 628 CPU s).
 
 .. figure:: img/lock_typical.png
 
@@ -847,18 +911,20 @@ leaves in its run folder.
 8.1 Power by block
 ------------------
 
-The table gives each block's supply power from its own bench in the same run, at the bench's
-operating point, beside the check run's whole IP (ten reference cycles on transistors, every
-block, outputs loaded with 200 fF each). All are schematic figures with estimated wire loads.
-The bias block's figure is its supply current times the corner's supply, which holds the
-reference currents that it hands to the oscillator, divider and pump mirrors (their diodes are
-loads in the bias bench, so no block bench counts them again).
+The table gives each block's supply power from its own bench in the same run of 0a81207, at
+the bench's operating point, beside the check run's whole IP (ten reference cycles on
+transistors, every block, outputs loaded with 200 fF each). The divider's figure is its
+extracted layout's, from the iqdiv bench of signoff/iqdiv.toml in the same .ci/run, and the
+check run holds the extracted divider too; every other figure is the schematic's with
+estimated wire loads. The bias block's figure is its supply current times the corner's
+supply, which holds the reference currents that it hands to the oscillator, divider and pump
+mirrors (their diodes are loads in the bias bench, so no block bench counts them again).
 
 ==============  ===========================================  ========  ========  ========
 Block           Bench and condition                          Typical   Slow      Fast
 ==============  ===========================================  ========  ========  ========
-iqdiv           iqdiv, 3.2 GHz input, 200 fF a phase (mW)    32.905    26.809    41.082
-vco             vco, the band nearest 3.125 GHz (mW)         2.274     1.784     2.938
+iqdiv           iqdiv, 3.2 GHz input, 200 fF a phase (mW)    34.027    27.801    42.383
+vco             vco, the band nearest 3.125 GHz (mW)         2.275     1.785     2.934
 bias            bias, supply current times vdd (mW)          0.460     0.362     0.596
 dtc             dtc, one edge each 10 ns (mW)                0.290     0.262     0.326
 prescaler       prescaler, divide by 16, 20 to 40 ns (mW)    0.165     0.156     0.174
@@ -866,13 +932,14 @@ cp              cp, both sides off at trim 6 (mW)            0.137     0.107    
 pfd             pfd, three cycles near lock (mW)             0.079     0.073     0.087
 bbpd            bbpd, its timing runs (mW)                   0.053     0.050     0.058
 refbuf          pfd bench, reference buffer (mW)             0.025     0.023     0.027
-sum of blocks                                                36.39     29.63     45.47
-whole IP        loop bench, check run (mW)                   36.51     29.66     45.72
+sum of blocks                                                37.51     30.62     46.76
+whole IP        loop bench, check run (mW)                   37.60     30.59     46.99
 ==============  ===========================================  ========  ========  ========
 
-The divider takes 90% of the whole at every corner (finding C9 of the design review). Its
-figure is the schematic's with the estimated wire loads; the drawn divider's extracted power
-is to stand beside it.
+The divider takes 91% of the whole at every corner (finding C9 of the design review). Drawn,
+it draws 34.03 mW at typical against 32.65 mW for its schematic without wire loads
+(section 4.1) and 32.91 mW for the schematic with the estimated wire loads in the run of
+4db1f24; the whole IP rose from 36.51 to 37.60 mW at typical, within the 50 mW row.
 
 8.2 Sign-off run time
 ---------------------
@@ -972,6 +1039,23 @@ set). Lock read 32.22 to 35.69 us at typical (latest at 15.3334), 31.18 to 32.67
 (15.25) and 29.21 to 31.63 us at fast (15.3334), against 33.03 to 33.04 us at 15.625 alone
 before. LMS settling read 140.01 us at every corner and ratio, with lms_done at 131.6 to
 138.1 us. Every other row's worst figure was the same as in the run of 3b528cf.
+
+A ninth .ci/run, on a clean clone of 0a81207, the first whole run to pass with the drawn
+divider extracted into every bench that holds it, took 90.8 minutes wall and 595.6 CPU
+minutes (user 35499 s, system 237 s) on 8 cores on an otherwise quiet machine: 1.5 minutes
+of set-up, lint, unit benches and tests, the spec group 4065 s and the faults group 1290 s,
+with signoff/iqdiv.toml beside them (spec 286 s, faults 346 s, SIGNOFF PASS). Every fault
+was caught, three in signoff/desqo.toml and two in signoff/iqdiv.toml. That is over the 75
+minutes that the run is held to, and ci_time stands in signoff/pending. The extracted divider
+costs about 4.7 times the schematic's CPU time in a divider deck (an iq sample 90 CPU s
+against 19), and it enters the oscillator runs of the model and loop benches' presets, the
+loop's check run (849, 747 and 1142 CPU s at typical, slow and fast) and the 20 mismatch
+samples. The spec group ended with the model
+bench at fast, 58.5 minutes wall for 2413 CPU s of block runs, which wait behind the loop's
+runs. The loop benches' ngspice runs took 89.3, 79.7 and 103.3 CPU minutes; at slow the
+fallback's settling run waited 16.4 minutes for a slot and ended at 52.8 minutes. In the
+faults group the model bench's three corners for the fault on loop_bandwidth, on two cores,
+set its 21.5 minutes. The logic bench ran 572 cases in 373 s wall and 628 CPU s.
 
 9. Open items
 =============

@@ -160,11 +160,16 @@ The plan was read once more against the specification. The cases below held.
        extracted netlist, and its loads are split into units that the kit can draw (review
        of the calibration repairs, R8).
      - signoff/iqdiv.toml: DRC in the kit's KLayout deck and in Magic's full rules, LVS, the
-       extraction and row iq_spacing_drawn at every corner, and the fault
-       iqdiv_cross_via_missing. iq bench rows iq_spacing (20 samples at slow) and
-       divider_spacing_mismatch, iqdiv bench rows, the vco, vcodrift, model, spur and loop
-       benches, all on the extracted divider. The plan's 3 ps row is missed there and
-       stands in signoff/pending (failures, note 6.13).
+       extraction, rows iq_spacing_drawn, divider_ratio, divider_spacing and
+       divider_ckpre_duty at every corner, and the layout faults iqdiv_cross_via_missing
+       (caught by LVS) and ckpre_pulldown_narrow (caught by divider_ckpre_duty). In the
+       .ci/run of 0a81207 it read SIGNOFF PASS: 0.152, 0.210 and 0.142 ps at typical, slow
+       and fast, 12,433 um2 and 1363 fF of wiring. In signoff/desqo.toml the iq bench rows
+       iq_spacing (20 samples at slow, 3.54 ps against 6, 2.70 on the schematic) and
+       divider_spacing_mismatch, and the vco, vcodrift, model, spur and loop benches, all
+       run the extracted divider; the loop's lock and power rows stayed met (37.6 mW). The
+       plan's 3 ps row is missed there and stands in signoff/pending (failures, note 6.13;
+       datasheet, section 4.1).
    * - 14
      - In the fallback run the behavioural oscillator and dividers draw nothing, so power_mw
        would leave out most of the IP.
@@ -424,7 +429,9 @@ signoff/pending.
        and 524.5 CPU minutes for 4db1f24, and 83.9 and 572.0 for 520baef, whose loop presets
        are split, over the 60 aimed at and the 75 held to; 59.7 and 425.1 for 3b528cf, with
        the run slots, and 68.5 and 470.9 for c71d7ca (documents only), each on a clean clone
-       on an otherwise quiet machine (failures, note 4.13).
+       on an otherwise quiet machine (failures, note 4.13). With the extracted divider in
+       every bench that holds it, 90.8 and 595.6 for 0a81207, over the 75: ci_time stands
+       in signoff/pending (failures, note 6.15).
    * - C9
      - The divider draws most of the power, and the layout will raise its load.
      - note
@@ -432,7 +439,8 @@ signoff/pending.
        benches and the check run, so that the layout can give the extracted divider's power
        beside the schematic's.
      - Datasheet, section 8.1: power by block at three corners from the sign-off run of
-       4db1f24 (the divider 32.9 of 36.5 mW at typical).
+       0a81207, the divider's from its extracted layout (34.0 of 37.6 mW at typical, against
+       32.9 of 36.5 mW on the schematic with estimated wire loads in the run of 4db1f24).
    * - C10
      - Kvco was interpolated between segment middles of a five-point curve, and segment
        slopes differed from the model's by up to 37% where the curve bends; the model's

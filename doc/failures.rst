@@ -332,6 +332,25 @@ schematic unless a note says otherwise.
    with its tests), and the test keeps the ngspice run, with a 180 s time-out, and lists a
    hang as an expected miss of the tool in the test output rather than a pass.
 
+4.15 Fallback's oscillator fit off its band at fast with the extracted divider
+   The .ci/run of c615597, the first with the extracted divider in the loop bench, failed at
+   fast: the lock vtune, 0.752 V, lay below the fallback oscillator's fit window about vmid
+   (from 0.786 V), where the fitted oscillator holds its gain at zero, so the phase-step run
+   never locked and the lock figures were read from an empty record. Mended in adb06bf: where
+   the lock vtune lies within 50 mV of an end of the window about vmid, a second window about
+   the lock vtune gives the fit (desqo/loop.py, tune_window and recentred, with tests). The CI
+   run of a20ed09 then read the fallback's Kvco 13.3% below the model's at fast (row
+   fallback_oscillator_gain, at most 10%). The loop's band search had started the tank at a
+   common mode of 1.05 V, and the oscillator's compensation well, which settles over about
+   0.3 us, then read every band 11 MHz off for the whole run (band 15 at vmid 3.1315 GHz
+   against 3.1424 GHz): the loop took band 15, locked at 0.751 V, and fitted a curve the model
+   bench, which took band 16, does not see. Mended in 0a81207: one run at the middle band
+   gives the tank's common mode (1.20 V at fast), and the search starts from it. Run by hand
+   on the header and netlists of a loop bench run at fast of 497da1a, whose extracted divider
+   still had 6 um tail fingers (desqo.loop.oscillator_preset alone, 332 CPU s in six runs),
+   the preset took band 16, vtune 0.913 V, and a Kvco of 97.3 MHz/V
+   against the model bench's 99.1.
+
 5. Oscillator
 =============
 
@@ -618,29 +637,47 @@ schematic unless a note says otherwise.
    resistance to the latch, so the wiring is reported as drawn (datasheet, section 4.1).
 
 6.13 Spacing under mismatch on the extracted divider
-   On the extracted divider the iq bench at the slow corner reads 0.70 to 4.14 ps over its
-   20 samples (worst at sample 8, 4 samples over the plan's 3 ps), against 0.37 to 2.88 ps
-   on the schematic, and the converter outputs 0.60 to 2.97 ps against 0.54 to 2.14 ps.
-   Hand runs of the sample decks with signoff's own start-up file (its ngspice compatibility
-   mode; without it the same deck of sample 10 read 1.32 ps in place of 3.96 ps) took the
-   wiring out of the picture. With the capacitance on the four latch outputs halved, samples
-   8 and 10 read 3.78 and 3.75 ps, and with every wire capacitor of the divider removed,
-   3.02 and 3.01 ps. The extracted netlist simulates each finger as its own device with its
-   own mismatch, so its draws differ from the schematic's, and on these draws even a
-   wireless divider misses 3 ps. Starting the timing at 16 or 24 ns in place of 12 ns moved
-   no figure by more than 0.02 ps. The specification's 6 ps row is met. The crossing runs
-   outside CI read 0.45 to 5.19 ps at slow_cold (ss, 1.71 V, -40 C) and 0.80 to 5.83 ps at
-   fast_hot (ff, 1.71 V, 125 C), each about 28 CPU minutes. The plan's 3 ps row stays in
-   signoff/pending for a converter and latch with less offset per unit of edge rate.
+   On the first drawing (6 um tail fingers) the iq bench at the slow corner read 0.70 to
+   4.14 ps over its 20 samples (worst at sample 8, 4 samples over the plan's 3 ps), against
+   0.37 to 2.88 ps on the schematic of then, and the converter outputs 0.60 to 2.97 ps
+   against 0.54 to 2.14 ps. Hand runs of the sample decks with signoff's own start-up file
+   (its ngspice compatibility mode; without it the same deck of sample 10 read 1.32 ps in
+   place of 3.96 ps) took the wiring out of the picture. With the capacitance on the four
+   latch outputs halved, samples 8 and 10 read 3.78 and 3.75 ps, and with every wire
+   capacitor of the divider removed, 3.02 and 3.01 ps. The extracted netlist simulates each
+   finger as its own device with its own mismatch, so its draws differ from the schematic's,
+   and on these draws even a wireless divider misses 3 ps. Starting the timing at 16 or
+   24 ns in place of 12 ns moved no figure by more than 0.02 ps. The crossing runs outside CI
+   on that drawing read 0.45 to 5.19 ps at slow_cold (ss, 1.71 V, -40 C) and 0.80 to 5.83 ps
+   at fast_hot (ff, 1.71 V, 125 C), each about 28 CPU minutes. With the tails in 12 um
+   fingers (note 6.15), the .ci/run of 0a81207 read 0.29 to 3.54 ps (sample 7, sample sigma
+   0.88 ps, 2 samples over 3 ps) on the extracted divider, and `signoff sim --schematic` of
+   the same bench at 0a81207 0.29 to 2.70 ps (sample 20, sigma 0.70 ps). The specification's
+   6 ps row is met. The plan's 3 ps row stays in signoff/pending for a converter and latch
+   with less offset per unit of edge rate; the crossings were not rerun on the 12 um drawing.
 
 6.14 ckpre's duty on the extracted divider
    The wiring on the converter outputs (25.8 fF against 3 fF estimated) and on the phase
    outputs (18.2 fF against 4.5 fF) slows the idle edges of the phase buffers, so the phase
    duty at slow rises from 65.7 to 71.4% at 3.2 GHz, and ckpre's largest high time, in the
-   3.5 GHz pass, from 68.2 to 76.1% against the 77% of divider_ckpre_duty. The row is met at
-   the three corners of sign-off, with 0.9 points to spare at slow. The crossings were not
-   rerun on the extracted divider. The fault ckpre_pulldown_narrow now draws the pull-down at
-   2 um in the layout, since the schematic is no longer simulated, and reads 82.0% at slow.
+   3.5 GHz pass, from 68.2 (schematic with estimated wire loads; 66.5 without them, at
+   0a81207) to 76.1% against the 77% of divider_ckpre_duty. The row is met at the three
+   corners of sign-off, with 0.9 points to spare at slow (.ci/run of 0a81207). The crossings
+   were not rerun on the extracted divider. The fault ckpre_pulldown_narrow now draws the
+   pull-down at 2 um in the layout, since the schematic is no longer simulated, and reads
+   82.0% at slow.
+
+6.15 Tail fingers of 6 um
+   The first drawing split each tail and the mirror diode into 6 um fingers. Magic extracts
+   every finger as its own device, so the extracted divider held 583 devices against the
+   schematic's 108, and a vco bench at typical took 279 s against 95 s on the schematic.
+   Mended in adb06bf and 1ebab30: the tails and the diode are drawn in the diode's 12 um
+   fingers, in blocks of 14 and 7, as the schematic now lists them (each latch tail w=336
+   nf=28, each converter tail w=252 nf=21, the diode w=12 nf=1). The netlist fell to 442 devices, and one vco deck from 300 to 212
+   CPU s; the drawn cell is 135.2 by 92.0 um. Even so the extracted divider costs about 4.7
+   times the schematic's CPU time in a divider deck, and the .ci/run of 0a81207 took 90.8
+   minutes wall against the 75 it is held to (datasheet, section 8.2; ci_time in
+   signoff/pending).
 
 7. Bang-bang flop
 =================
