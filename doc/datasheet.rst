@@ -127,8 +127,8 @@ clock pairs share one 16-finger row between two rows of eight load resistor unit
 and N units alternate so that both outputs see the same resistor gradient, and the two
 sides of each converter input pair are interleaved. The tail grid below the loads is drawn
 in the mirror diode's 12 um fingers. Each generated device carries the generator's guard
-ring, and rows that abut share their ring lines. Straps and rails are sized for the currents at the slow corner and
-the kit's limits at 90 C, noted beside each in the script. Every port is labelled on metal
+ring, and rows that abut share their ring lines. Straps and rails are sized for the
+currents at the slow corner and the kit's limits at 90 C, noted beside each in the script. Every port is labelled on metal
 in the top cell.
 
 .. figure:: img/iqdiv_layout.png
@@ -162,14 +162,14 @@ mismatch at slow, sample sigma (ps)      0.88                 0.70
 =======================================  ===================  ===================
 
 Of the wiring, 213 fF lies between vdd and vss, and 432 fF in all touches vdd and 772 fF
-vss. The signal nets carry, to every other net: each latch
-output 50.3 to 51.5 fF (25 fF was aimed at; failures, note 6.12), clkp and clkn 44.0 and 43.9
+vss. The signal nets carry, to every other net: each latch output 50.3 to 51.5 fF (25 fF was aimed at; failures, note 6.12), clkp and clkn 44.0 and 43.9
 fF, each converter output 25.8 to 25.9 fF, each phase output 18.2 fF before its 200 fF load,
 inp and inn 20.3 fF each, and ckpre 5.2 fF. The spacing error without mismatch is the iqdiv
 bench's (3.2 GHz input, 200 fF a phase); the mismatch figures are the iq bench's 20
 fixed-seed samples at slow, the extracted run within the sign-off of signoff/desqo.toml.
-The layout moves the worst sample from 2.70 to 3.54 ps, 0.84 ps of the specification's 6 ps
-and over the plan's 3 ps, which stays in signoff/pending (failures, note 6.13). Outside CI,
+The worst sample moves from 2.70 to 3.54 ps, 0.84 ps of the specification's 6 ps and over
+the plan's 3 ps, which stays in signoff/pending; the extracted netlist draws its mismatch
+finger by finger, so its samples are not the schematic's draws (failures, note 6.13). Outside CI,
 on the earlier drawing with 6 um tail fingers, the same bench read 0.45 to 5.19 ps at
 slow_cold (ss, 1.71 V, -40 C) and 0.80 to 5.83 ps at fast_hot (ff, 1.71 V, 125 C); those
 crossings were not rerun on the drawing above.
