@@ -55,7 +55,10 @@ xdtcin   divout 0 0 vaux vaux  dtcin              sky130_fd_sc_hd__inv_2
 * starts 80 mV out of balance.
 .ic v(xdut.i_p)={vdd-0.30} v(xdut.i_n)={vdd-0.38}
 
-.options method=trap
+* With the I latch held out of balance the initial point needs more than the default 100
+* Newton steps: at slow_cold sample 17 gmin and source stepping failed at 100 and the
+* transient op ran on without end; at 500 dynamic gmin stepping converges.
+.options method=trap itl1=500
 
 .control
 set num_threads=1

@@ -169,10 +169,12 @@ bench's (3.2 GHz input, 200 fF a phase); the mismatch figures are the iq bench's
 fixed-seed samples at slow, the extracted run within the sign-off of signoff/desqo.toml.
 The worst sample moves from 2.70 to 3.54 ps, 0.84 ps of the specification's 6 ps and over
 the plan's 3 ps, which stays in signoff/pending; the extracted netlist draws its mismatch
-finger by finger, so its samples are not the schematic's draws (failures, note 6.13). Outside CI,
-on the earlier drawing with 6 um tail fingers, the same bench read 0.45 to 5.19 ps at
-slow_cold (ss, 1.71 V, -40 C) and 0.80 to 5.83 ps at fast_hot (ff, 1.71 V, 125 C); those
-crossings were not rerun on the drawing above.
+finger by finger, so its samples are not the schematic's draws (failures, note 6.13). Outside CI, on
+this drawing, the same bench read 0.79 to 4.26 ps (sample 7, sample sigma 0.96 ps) at
+slow_cold (ss, 1.71 V, -40 C) and 0.72 to 4.28 ps (sample 9, sigma 1.13 ps) at fast_hot (ff,
+1.71 V, 125 C) (`signoff sim sweeps/sweeps.toml iq` at each crossing, with the Newton limit
+of failures, note 6.16; 20.7 and 19.3 CPU minutes), against 0.45 to 5.19 and 0.80 to 5.83 ps
+on the earlier drawing with 6 um tail fingers.
 
 The extracted divider's input capacitance lowers the oscillator's bands: in the same
 sign-off run the highest band at its highest tuning voltage reads 3.2235 GHz at slow,

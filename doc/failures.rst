@@ -653,8 +653,9 @@ schematic unless a note says otherwise.
    fingers (note 6.15), the .ci/run of 0a81207 read 0.29 to 3.54 ps (sample 7, sample sigma
    0.88 ps, 2 samples over 3 ps) on the extracted divider, and `signoff sim --schematic` of
    the same bench at 0a81207 0.29 to 2.70 ps (sample 20, sigma 0.70 ps). The specification's
-   6 ps row is met. The plan's 3 ps row stays in signoff/pending for a converter and latch
-   with less offset per unit of edge rate; the crossings were not rerun on the 12 um drawing.
+   6 ps row is met. On the 12 um drawing the crossings read 0.79 to 4.26 ps at slow_cold and
+   0.72 to 4.28 ps at fast_hot (note 6.16). The plan's 3 ps row stays in signoff/pending for
+   a converter and latch with less offset per unit of edge rate.
 
 6.14 ckpre's duty on the extracted divider
    The wiring on the converter outputs (25.8 fF against 3 fF estimated) and on the phase
@@ -678,6 +679,17 @@ schematic unless a note says otherwise.
    times the schematic's CPU time in a divider deck, and the .ci/run of 0a81207 took 90.8
    minutes wall against the 75 it is held to (datasheet, section 8.2; ci_time in
    signoff/pending).
+
+6.16 Mismatch sample without an initial point at slow_cold
+   The iq bench at slow_cold on the 12 um drawing (signoff sim sweeps/sweeps.toml iq, after
+   the .ci/run of 0a81207) ran 19 samples in a few minutes, and sample 17 sat in ngspice's
+   transient op for over 13 CPU minutes: with the I latch held out of balance by the bench's
+   .ic, gmin and source stepping failed within the default 100 Newton steps of the initial
+   point. The same deck cut to 4 ps also hung, and with itl1 = 500 its dynamic gmin stepping
+   converged in 4 CPU s. Mended: benches/iq.sp sets itl1 = 500. At slow its 20 samples
+   read the same figures as in the CI run (0.29 to 3.54 ps, sample 7), at slow_cold 0.79 to
+   4.26 ps and at fast_hot 0.72 to 4.28 ps. benches/iqdiv.sp holds the same .ic and was
+   left as it is, since its three corners converge.
 
 7. Bang-bang flop
 =================
