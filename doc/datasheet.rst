@@ -1059,6 +1059,15 @@ fallback's settling run waited 16.4 minutes for a slot and ended at 52.8 minutes
 faults group the model bench's three corners for the fault on loop_bandwidth, on two cores,
 set its 21.5 minutes. The logic bench ran 572 cases in 373 s wall and 628 CPU s.
 
+A tenth .ci/run, on a clean clone of 80a2677 (the iq bench's Newton limit of failures, note
+6.16, and documents), printed the same table of rows, word for word, and both
+configurations ended as before (SIGNOFF OPEN with the same open rows, and SIGNOFF PASS), in
+103.8 minutes wall and 692.8 CPU minutes (user 41330 s, system 239 s): spec group 4562 s,
+faults group 1574 s, signoff/iqdiv.toml's spec 356 s and faults 486 s. The machine ran
+slower: the loop benches took 104.2, 94.3 and 113.3 CPU minutes (49.7, 44.5 and 62.8
+minutes wall) and the model benches 1945, 1893 and 2785 CPU s of block runs. That leaves
+16 minutes to CI's 120-minute limit.
+
 9. Open items
 =============
 

@@ -430,8 +430,9 @@ signoff/pending.
        are split, over the 60 aimed at and the 75 held to; 59.7 and 425.1 for 3b528cf, with
        the run slots, and 68.5 and 470.9 for c71d7ca (documents only), each on a clean clone
        on an otherwise quiet machine (failures, note 4.13). With the extracted divider in
-       every bench that holds it, 90.8 and 595.6 for 0a81207, over the 75: ci_time stands
-       in signoff/pending (failures, note 6.15).
+       every bench that holds it, 90.8 and 595.6 for 0a81207 and 103.8 and 692.8 for 80a2677
+       on a slower machine, over the 75: ci_time stands in signoff/pending (failures, note
+       6.15).
    * - C9
      - The divider draws most of the power, and the layout will raise its load.
      - note

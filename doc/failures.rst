@@ -677,7 +677,7 @@ schematic unless a note says otherwise.
    nf=28, each converter tail w=252 nf=21, the diode w=12 nf=1). The netlist fell to 442 devices, and one vco deck from 300 to 212
    CPU s; the drawn cell is 135.2 by 92.0 um. Even so the extracted divider costs about 4.7
    times the schematic's CPU time in a divider deck, and the .ci/run of 0a81207 took 90.8
-   minutes wall against the 75 it is held to (datasheet, section 8.2; ci_time in
+   minutes wall, and that of 80a2677 103.8 on a slower machine, against the 75 it is held to (datasheet, section 8.2; ci_time in
    signoff/pending).
 
 6.16 Mismatch sample without an initial point at slow_cold

@@ -25,7 +25,8 @@ there to trim the DTC gain by LMS. The datasheet is doc/datasheet.rst.
 The table gives the specification's rows from one run of .ci/run on a clean clone of commit
 0a81207 (`signoff run signoff/desqo.toml` at typical, slow and fast; 90.8 minutes wall and
 595.6 CPU minutes on 8 cores, over the 75 minutes that the run is held to, so ci_time is in
-signoff/pending). The divide-by-2 and its phase buffers (iqdiv) are drawn in Magic
+signoff/pending; the run of 80a2677 printed the same table in 103.8 minutes and 692.8 CPU
+minutes on a slower machine). The divide-by-2 and its phase buffers (iqdiv) are drawn in Magic
 (layout/iqdiv.tcl) and signed off by signoff/iqdiv.toml (DRC clean in KLayout and Magic, LVS
 match, SIGNOFF PASS in the same run); every bench that holds the divider simulates its
 extracted netlist (wire capacitance only). Every other block is an ngspice run of its
