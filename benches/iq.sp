@@ -57,7 +57,8 @@ xdtcin   divout 0 0 vaux vaux  dtcin              sky130_fd_sc_hd__inv_2
 
 * With the I latch held out of balance the initial point needs more than the default 100
 * Newton steps: at slow_cold sample 17 gmin and source stepping failed at 100 and the
-* transient op ran on without end; at 500 dynamic gmin stepping converges.
+* transient op ran past 13 CPU minutes before it was stopped; at 500 dynamic gmin
+* stepping converged in 4 CPU s.
 .options method=trap itl1=500
 
 .control

@@ -180,8 +180,9 @@ The extracted divider's input capacitance lowers the oscillator's bands: in the 
 sign-off run the highest band at its highest tuning voltage reads 3.2235 GHz at slow,
 against 3.2485 GHz with the schematic divider and its estimated wire loads in the run of
 4db1f24, still over the 3.20 GHz row. The extracted divider is also what the loop bench's
-check run and the model bench's oscillator runs simulate (section 8). A divider sample costs
-about 90 CPU seconds of the iq bench extracted against 19 on the schematic.
+check run and the model bench's oscillator runs simulate (section 8). At slow, 20 samples of the iq
+bench took 1305 CPU s extracted (signoff sim after the run, beside two other runs) against
+383 on the schematic, 3.4 times.
 
 5. Logic
 ========
@@ -1049,8 +1050,8 @@ of set-up, lint, unit benches and tests, the spec group 4065 s and the faults gr
 with signoff/iqdiv.toml beside them (spec 286 s, faults 346 s, SIGNOFF PASS). Every fault
 was caught, three in signoff/desqo.toml and two in signoff/iqdiv.toml. That is over the 75
 minutes that the run is held to, and ci_time stands in signoff/pending. The extracted divider
-costs about 4.7 times the schematic's CPU time in a divider deck (an iq sample 90 CPU s
-against 19), and it enters the oscillator runs of the model and loop benches' presets, the
+costs 3.4 times the schematic's CPU time in the iq bench at slow (1305 against 383 CPU s
+for 20 samples, section 4.1), and it enters the oscillator runs of the model and loop benches' presets, the
 loop's check run (849, 747 and 1142 CPU s at typical, slow and fast) and the 20 mismatch
 samples. The spec group ended with the model
 bench at fast, 58.5 minutes wall for 2413 CPU s of block runs, which wait behind the loop's

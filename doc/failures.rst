@@ -674,11 +674,12 @@ schematic unless a note says otherwise.
    schematic's 108, and a vco bench at typical took 279 s against 95 s on the schematic.
    Mended in adb06bf and 1ebab30: the tails and the diode are drawn in the diode's 12 um
    fingers, in blocks of 14 and 7, as the schematic now lists them (each latch tail w=336
-   nf=28, each converter tail w=252 nf=21, the diode w=12 nf=1). The netlist fell to 442 devices, and one vco deck from 300 to 212
-   CPU s; the drawn cell is 135.2 by 92.0 um. Even so the extracted divider costs about 4.7
-   times the schematic's CPU time in a divider deck, and the .ci/run of 0a81207 took 90.8
-   minutes wall, and that of 80a2677 103.8 on a slower machine, against the 75 it is held to (datasheet, section 8.2; ci_time in
-   signoff/pending).
+   nf=28, each converter tail w=252 nf=21, the diode w=12 nf=1). The netlist fell to 442
+   devices, and one vco deck from 300 to 212 CPU s; the drawn cell is 135.2 by 92.0 um. Even
+   so the extracted divider costs 3.4 times the schematic's CPU time in the iq bench at slow
+   (1305 against 383 CPU s for 20 samples), and the .ci/run of 0a81207 took 90.8 minutes
+   wall, and that of 80a2677 103.8 on a slower machine, against the 75 it is held to
+   (datasheet, section 8.2; ci_time in signoff/pending).
 
 6.16 Mismatch sample without an initial point at slow_cold
    The iq bench at slow_cold on the 12 um drawing (signoff sim sweeps/sweeps.toml iq, after
