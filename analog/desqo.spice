@@ -52,7 +52,8 @@ xqlog    q vss vss vdd vdd q_logic                           sky130_fd_sc_hd__bu
 * in lock. While fb lags refck the ramp is still running then, so the code and mc
 * are held by latches that close from the DTC input edge to its output edge.
 * The smallest kit latch is used on every line. Into c9's plate driver (about 110 fF)
-* it slows that line by up to 0.9 ns, which the code margin of at least 4 ns absorbs.
+* it slows that line by up to 0.9 ns. A code that reaches the plates later than it
+* does in lock moves the DTC's next edge (datasheet, section 7.1).
 xbusy    fb divout vss vss vdd vdd dtc_busy                  sky130_fd_sc_hd__and2b_2
 xhold_c0  c0 dtc_busy vss vss vdd vdd held_c0                sky130_fd_sc_hd__dlxtn_1
 xhold_c1  c1 dtc_busy vss vss vdd vdd held_c1                sky130_fd_sc_hd__dlxtn_1

@@ -53,8 +53,9 @@ xoutn   out        waiting vss        vss sky130_fd_pr__nfet_01v8 w=1.5  l=0.15 
 
 * Line t(4j+i) is high when the upper pair c9 c8 exceeds j, or equals j while
 * the lower pair c7 c6 reaches i. Lines t4, t8 and t12 are upper1, c9 and upper3.
-* Codes must settle at least 4 ns before the input edge (slow corner), because
-* a plate that switches during the reset kicks the ramp below vdd.
+* A plate that switches during the reset kicks the ramp below vdd, so a code
+* that reaches the plates later than it does in lock moves the next edge
+* (datasheet, section 7.1).
 
 * pair thermometers
 xupper1 c9     c8            vss vss vdd vdd upper1 sky130_fd_sc_hd__or2_1

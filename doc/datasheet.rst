@@ -454,7 +454,11 @@ The two settling runs give the step rows, which section 7.3 defines.
 The bench also prints flop_margin_ps, the flop's trim reach left after the static error and
 the flop's offset at mid code (row flop_reach_at_lock), and code_margin_ns, the smallest
 time from a change of the held code or mc lines or a DTC plate to the next DTC input edge
-(row code_settling). The logic's own outputs, ahead of the hold, are printed beside it.
+(row code_settling). The logic's own outputs, ahead of the hold, are printed beside it. The
+row's 4 ns is not enough for the DTC to settle: a plate that switches during the ramp's
+reset kicks the ramp below vdd, and a code that reaches the plates later than it does in lock
+moves the edge. The code must reach the DTC no later than it does in the loop bench's runs,
+5.58 ns before the edge at slow in the .ci/run of 0a81207 (schematic DTC).
 
 7.2 Run cost and the fallback
 -----------------------------
@@ -870,7 +874,7 @@ layout at every corner, are in section 4.1.
      - at least 4
      - 5.5789 ns
      - slow
-     - 5.5789 to 6.2838, met on the schematic
+     - 5.5789 to 6.2838, met on the schematic; 4 ns is not enough for the DTC to settle, and the code must arrive no later than these 5.58 ns (section 7.1)
    * - Kvco of the fallback's fitted oscillator at its lock vtune against the model bench's at its own, share of the model's
      - at least -10, at most 10
      - 9.4816 %

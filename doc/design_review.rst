@@ -468,3 +468,9 @@ signoff/pending.
        1.5 ps stretch, in the sign-off run of 4db1f24. tests/test_model_noise.py: the
        source is white at the output edges and not shaped, and a missing or garbled figure
        fails.
+   * - C12
+     - Documents said the DTC code needs 4 ns before its input edge; a plate switching in the
+       ramp's reset moves the edge.
+     - note
+     - Withdrawn in netlists and datasheet.
+     - Datasheet, section 7.1: code_settling read 5.58 ns at slow.
