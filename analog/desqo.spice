@@ -3,12 +3,12 @@
 * ==============================================================================
 
 * The block cells come from their own files, which every deck includes first.
-* Logic inputs arrive here already buffered by kit cells; refck and q leave
-* through kit buffers toward the logic.
+* Logic inputs arrive here already buffered by kit cells; refck, the divider
+* clock and q leave through kit buffers toward the logic.
 
 .subckt desqo refin c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 mc b0 b1 b2 b3 b4
 + t0 t1 t2 o0 o1 o2 o3 o4 o5 hold en
-+ ck0 ck90 ck180 ck270 refck_logic q_logic vdd vss
++ ck0 ck90 ck180 ck270 refck_logic divck_logic q_logic vdd vss
 
 * ------------------------------------------------------------------------------
 * Reference path
@@ -34,6 +34,8 @@ xvco     outp outn vtune b0 b1 b2 b3 b4 ivco vdd vss         vco
 xcoil    outp outn vss                                       coil
 xiqdiv   outp outn ck0 ck90 ck180 ck270 ckpre idiv vdd vss   iqdiv
 xpre     ckpre held_mc divout vdd vss                        prescaler
+* divout leaves for the logic's divck through a buffer like refck's, 1.7 fF on divout
+xdivlog  divout vss vss vdd vdd divck_logic                  sky130_fd_sc_hd__buf_2
 
 * ------------------------------------------------------------------------------
 * Fractional error cancellation

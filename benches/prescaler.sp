@@ -67,6 +67,11 @@ cw_out out 0   5f                                               $ wire
 * DTC held at code 0
 xload  out 0 0 0 0 0 0 0 0 0 0 fb vdd 0 dtc
 
+* The top level's kit buffer toward the logic, loaded by the logic's divck input
+* (15 flop clock pins, as in the loop bench)
+xdivlog out 0 0 vdd vdd divck sky130_fd_sc_hd__buf_2
+cdivck  divck 0 27f
+
 * ------------------------------------------------------------------------------
 * Runs
 * ------------------------------------------------------------------------------

@@ -36,6 +36,10 @@ STEP_WINDOW = 2e-6
 COST_TIME = 100e-9
 MAX_STEP = 6.4e-12
 LOAD_FF = 200
+# The logic's divck input: the clock pins of the 15 flops that the divider clock times (two
+# two-flop synchronisers, the race counter's last-run flop and its 10-bit count), 1.79 fF each
+# for the kit's dfrtp_1 in its typical library
+DIVCK_LOAD_FF = 27
 BANDS = 32
 PUMP_TRIM = transfer.pump_trim(RATIO)
 BBPD_TRIM = 32
@@ -685,8 +689,9 @@ def loop_deck(setting, preset, reference_edges, stop, saved, wave_file, fallback
         "xreset set_rstn 0 0 vlogic vlogic rstn_logic sky130_fd_sc_hd__buf_2",
         logic,
         "xtop refin c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 mc b0 b1 b2 b3 b4 t0 t1 t2 o0 o1 o2 o3 o4 o5 hold en",
-        "+ ck0 ck90 ck180 ck270 refck_logic q_logic vdd 0 desqo",
+        "+ ck0 ck90 ck180 ck270 refck_logic divck_logic q_logic vdd 0 desqo",
         *[f"cload_{phase} {phase} 0 {LOAD_FF}f" for phase in PHASES],
+        f"cload_divck divck_logic 0 {DIVCK_LOAD_FF}f",
         *starts,
         f".ic v(xtop.vtune)={vtune:.5f} v(xtop.xlpf.zero)={vtune:.5f}",
         ".ic v(xtop.xbbpd.decision)=0",

@@ -58,7 +58,11 @@ DTC                    10 bits, 0.84 ps (fast) to 1.32 ps (slow) a step
 ============
 
 analog/desqo.spice connects the blocks. Its ports are listed below. Logic inputs are
-buffered by kit cells, as the logic's outputs would drive them.
+buffered by kit cells, as the logic's outputs would drive them, and the three outputs to the
+logic leave through kit buf_2 cells. Every port of desqo_ctrl meets one of these ports, or is
+one of its own toward the system (rst_n, the register bus and the four status flags), which
+tests/test_ports.py checks. The prescaler and loop benches load divck_logic with 27 fF, the
+clock pins of the 15 flops that the divider clock times.
 
 =================================  =========  =====================================================
 Port                               Direction  Function
@@ -72,7 +76,9 @@ o0 .. o5                           in         bang-bang flop clock-path trim
 hold                               in         ties vtune and C1 to vmid
 en                                 in         bias enable
 ck0, ck90, ck180, ck270            out        quarter phases to the lanes
-refck_logic, q_logic               out        reference clock and flop decision to the logic
+refck_logic                        out        reference clock to the logic's refck
+divck_logic                        out        prescaler output to the logic's divck, for its races and counts
+q_logic                            out        flop decision to the logic's bbpd_q
 vdd, vss                           supply     1.8 V and ground
 =================================  =========  =====================================================
 

@@ -474,3 +474,9 @@ signoff/pending.
      - note
      - Withdrawn in netlists and datasheet.
      - Datasheet, section 7.1: code_settling read 5.58 ns at slow.
+   * - C13
+     - The top level gave desqo_ctrl no divider clock, so its band search would end in
+       band_fail.
+     - high
+     - divout leaves through a kit buf_2 as divck_logic.
+     - tests/test_ports.py; prescaler and loop benches with the logic's 27 fF load.

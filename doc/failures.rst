@@ -351,6 +351,25 @@ schematic unless a note says otherwise.
    the preset took band 16, vtune 0.913 V, and a Kvco of 97.3 MHz/V
    against the model bench's 99.1.
 
+4.16 Logic without a divider clock at the top level
+   desqo_ctrl counts its band-search races, the lock detector's exact windows and its slips
+   on divck, the prescaler's output, but the top level brought out only refck and the flop's
+   decision toward the logic; divout and fb stayed inside. With divck still, the race
+   handshake times out and the search raises band_fail, so the shipped top level and logic
+   together could not lock. No bench joined them: the logic bench drives divck from the
+   model's divider, the reset test from its testbench, and the loop bench co-simulates the
+   accumulator alone. tests/test_ports.py now elaborates desqo_ctrl with Yosys, reads the top
+   level, and fails for a logic port with no top-level port of its width or an input that
+   does not leave through a kit buffer; on the tree before the fix it failed on divck alone.
+   divout now leaves through a kit buf_2 as divck_logic (1.7 fF more on divout), and the
+   prescaler and loop benches load it with 27 fF, the clock pins of the logic's 15 flops on
+   divck. The prescaler rows held at typical, slow and fast (signoff sim, one corner a run);
+   at typical the clock-to-output delay went from 138.8 to 141.1 ps against the same bench
+   without the buffer. The loop bench at slow, against the same run without the buffer, read
+   the phase-step agreement 4.67% (5.95 before), the frequency-step agreement 6.55% (7.36),
+   the lock error 2.55 ps (2.68), the flop's reach 39.79 ps (39.47), the code margin 5.577 ns
+   (5.579) and power 30.60 mW (30.59); the oscillator fit's 9.48% did not move.
+
 5. Oscillator
 =============
 

@@ -100,5 +100,5 @@ The logic bench needs cocotb, which requirements.txt pins with the other Python 
 | rtl/ | SystemVerilog of the logic and its unit testbench |
 | desqo/ | loop bench, co-simulation helper, measurements and plots |
 | signoff/ | sign-off configurations (desqo.toml for the IP, iqdiv.toml for the drawn divider), locked limits and the pending list |
-| tests/ | tests of the measurements and of the co-simulation |
+| tests/ | tests of the measurements, of the co-simulation and of the ports between the logic and the top level |
 | doc/ | datasheet, design review, design failures and plots |
