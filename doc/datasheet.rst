@@ -464,7 +464,7 @@ time from a change of the held code or mc lines or a DTC plate to the next DTC i
 row's 4 ns is not enough for the DTC to settle: a plate that switches during the ramp's
 reset kicks the ramp below vdd, and a code that reaches the plates later than it does in lock
 moves the edge. The code must reach the DTC no later than it does in the loop bench's runs,
-5.58 ns before the edge at slow in the .ci/run of 0a81207 (schematic DTC).
+5.58 ns before the edge at slow in the .ci/run of 97dcbec (schematic DTC).
 
 7.2 Run cost and the fallback
 -----------------------------
@@ -613,8 +613,9 @@ agrees to five digits.
 ==========
 
 The table below gives every row of the sign-off configuration from one run of .ci/run on a
-clean clone of commit 0a81207 (`signoff run signoff/desqo.toml`, every bench at typical,
-slow and fast), set from that run's spec/table.md by hand. The divider (iqdiv) is its
+clean clone of commit 97dcbec (`signoff run signoff/desqo.toml`, every bench at typical,
+slow and fast), set from that run's report by hand. Against the run of 0a81207 only the loop
+bench's rows moved, since 97dcbec adds the divider clock's buffer to the top level (section 3). The divider (iqdiv) is its
 extracted layout in every bench that holds it: the vco, vcodrift and iq benches, the
 reference spur, the model bench's block runs and the loop bench's check run and presets
 (section 4.1). Every other block is an ngspice run of its schematic with estimated wire
@@ -703,29 +704,29 @@ layout at every corner, are in section 4.1.
      - 140.01 to 160.01, met on the schematic
    * - peak-to-peak reference-to-divider time error over the last 20 reference cycles
      - at most 40
-     - 3.4249 ps
+     - 2.3617 ps
      - typical
-     - 3.4249 to 3.4249, met on the schematic
+     - 2.3617 to 2.3617, met on the schematic
    * - peak-to-peak reference-to-divider time error over the last 20 reference cycles
      - at most 40
-     - 4.5494 ps
+     - 4.8881 ps
      - fast
-     - 2.6815 to 4.5494, met on the schematic
+     - 2.3617 to 4.8881, met on the schematic
    * - whole IP locked, outputs loaded with 200 fF each
      - at most 50
-     - 37.598 mW
+     - 37.61 mW
      - typical
-     - 37.598 to 37.598, met on the schematic
+     - 37.61 to 37.61, met on the schematic
    * - model against transistors, response to a phase step
      - at most 20
-     - 5.9544 %
-     - slow
-     - 4.8086 to 5.9544, met on the schematic
+     - 6.3462 %
+     - typical
+     - 3.7798 to 6.3462, met on the schematic
    * - model against transistors, response to a frequency step
      - at most 20
-     - 7.3602 %
+     - 6.5546 %
      - slow
-     - 5.0496 to 7.3602, met on the schematic
+     - 4.5945 to 6.5546, met on the schematic
    * - self-checking bench closed around the model
      - at most 0
      - 0
@@ -873,14 +874,14 @@ layout at every corner, are in section 4.1.
      - 1 to 1, met on the schematic
    * - trim reach of the flop left after its threshold is moved onto the loop's lock point (static error)
      - at least 0
-     - 39.47 ps
+     - 39.789 ps
      - slow
-     - 39.47 to 46.934, met on the schematic
+     - 39.789 to 46.912, met on the schematic
    * - smallest time from a code, mc or DTC plate change to the next DTC input edge, negative inside a ramp
      - at least 4
-     - 5.5789 ns
+     - 5.5769 ns
      - slow
-     - 5.5789 to 6.2838, met on the schematic; 4 ns is not enough for the DTC to settle, and the code must arrive no later than these 5.58 ns (section 7.1)
+     - 5.5769 to 6.2836, met on the schematic; 4 ns is not enough for the DTC to settle, and the code must arrive no later than these 5.58 ns (section 7.1)
    * - Kvco of the fallback's fitted oscillator at its lock vtune against the model bench's at its own, share of the model's
      - at least -10, at most 10
      - 9.4816 %
@@ -898,12 +899,12 @@ load lowers every band (section 4.1), and the integer ratio 16 locks there at 0.
 the lowest Kvco. At slow the jitter is made up of the pump (0.923 ps), R1 (0.290), the
 oscillator (0.133), the DTC (0.103), its quantisation (0.083), the feedback divider (0.032)
 and the divide-by-2 with the phase buffers (0.024), which leaves 0.51 ps to the 1.5 ps
-stretch. The loop bench's static error was +2.8, +4.6 and +2.0 ps, its lock error 3.42,
-2.68 and 4.55 ps, its phase-step figure 5.00, 5.95 and 4.81% and its ratio-step figure
-5.86, 7.36 and 5.05%, the fallback's Kvco against the model's +2.10, +9.48 and -1.69%, and
+stretch. The loop bench's static error was +2.8, +4.3 and +1.5 ps, its lock error 2.36,
+2.55 and 4.89 ps, its phase-step figure 6.35, 4.67 and 3.78% and its ratio-step figure
+4.59, 6.55 and 4.66%, the fallback's Kvco against the model's +2.10, +9.48 and -1.69%, and
 the check run's power, on the extracted divider, 37.6, (30.6) and (47.0) mW, judged at
 typical alone. The reference spur read -93.8, -91.1 and -106.3 dBc. The logic bench passed
-all 572 cases with its two listed misses (373 s wall, 628 CPU s).
+all 572 cases with its two listed misses (423 s wall, 814 CPU s).
 
 .. figure:: img/lock_typical.png
 
@@ -924,7 +925,7 @@ leaves in its run folder.
 8.1 Power by block
 ------------------
 
-The table gives each block's supply power from its own bench in the same run of 0a81207, at
+The table gives each block's supply power from its own bench in the .ci/run of 0a81207, at
 the bench's operating point, beside the check run's whole IP (ten reference cycles on
 transistors, every block, outputs loaded with 200 fF each). The divider's figure is its
 extracted layout's, from the iqdiv bench of signoff/iqdiv.toml in the same .ci/run, and the
@@ -1078,6 +1079,14 @@ faults group 1574 s, signoff/iqdiv.toml's spec 356 s and faults 486 s. The machi
 slower: the loop benches took 104.2, 94.3 and 113.3 CPU minutes (49.7, 44.5 and 62.8
 minutes wall) and the model benches 1945, 1893 and 2785 CPU s of block runs. That leaves
 16 minutes to CI's 120-minute limit.
+
+An eleventh .ci/run, on a clean clone of 97dcbec (the divider clock's buffer, section 3),
+passed with the same open rows and SIGNOFF PASS for the divider, in 114.1 minutes wall and
+783.6 CPU minutes (user 46754 s, system 261 s): spec group 5028 s, faults group 1685 s,
+signoff/iqdiv.toml's spec 371 s and faults 521 s. The machine ran slower again: the loop
+benches took 120.1, 109.2 and 126.2 CPU minutes and the model benches 2253, 2103 and 3117
+CPU s of block runs, 12 to 16% more than in the run of 80a2677. That leaves 5.9 minutes to
+CI's 120-minute limit.
 
 9. Open items
 =============

@@ -23,10 +23,11 @@ there to trim the DTC gain by LMS. The datasheet is doc/datasheet.rst.
 ## Results
 
 The table gives the specification's rows from one run of .ci/run on a clean clone of commit
-0a81207 (`signoff run signoff/desqo.toml` at typical, slow and fast; 90.8 minutes wall and
-595.6 CPU minutes on 8 cores, over the 75 minutes that the run is held to, so ci_time is in
-signoff/pending; the run of 80a2677 printed the same table in 103.8 minutes and 692.8 CPU
-minutes on a slower machine). The divide-by-2 and its phase buffers (iqdiv) are drawn in Magic
+97dcbec (`signoff run signoff/desqo.toml` at typical, slow and fast; 114.1 minutes wall and
+783.6 CPU minutes on 8 cores, over the 75 minutes that the run is held to and 5.9 minutes
+short of CI's 120, so ci_time is in signoff/pending; the same rows took 90.8 minutes and
+595.6 CPU minutes at 0a81207 on a faster machine, where only the loop bench's figures
+differed). The divide-by-2 and its phase buffers (iqdiv) are drawn in Magic
 (layout/iqdiv.tcl) and signed off by signoff/iqdiv.toml (DRC clean in KLayout and Magic, LVS
 match, SIGNOFF PASS in the same run); every bench that holds the divider simulates its
 extracted netlist (wire capacitance only). Every other block is an ngspice run of its
@@ -53,9 +54,9 @@ power of each block, and section 4.1 the drawn divider's figures beside its sche
 | lock time (us), worst of four ratios | at most 40 | 35.4 | 31.7 | 33.7 | model with the logic |
 | LMS settling (us) | at most 200 | 140.0 | 140.0 | 160.0 | model with the logic |
 | power (mW) | at most 50 | 37.6 | | | loop check run, transistors, extracted divider |
-| lock error, last 20 cycles (ps pp) | at most 40 | 3.42 | 2.68 | 4.55 | loop settling run |
-| phase step, model against transistors (%) | at most 20 | 5.0 | 6.0 | 4.8 | loop bench |
-| frequency step, model against transistors (%) | at most 20 | 5.9 | 7.4 | 5.0 | loop bench |
+| lock error, last 20 cycles (ps pp) | at most 40 | 2.36 | 2.55 | 4.89 | loop settling run |
+| phase step, model against transistors (%) | at most 20 | 6.3 | 4.7 | 3.8 | loop bench |
+| frequency step, model against transistors (%) | at most 20 | 4.6 | 6.6 | 4.7 | loop bench |
 | logic bench failures | 0 | 0 of 572, two listed misses | | | RTL with the model |
 | unknown outputs after reset | 0 | 0 | | | Icarus |
 
