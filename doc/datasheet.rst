@@ -615,8 +615,9 @@ agrees to five digits.
 The table below gives every row of the sign-off configuration from one run of .ci/run on a
 clean clone of commit 97dcbec (`signoff run signoff/desqo.toml`, every bench at typical,
 slow and fast), set from that run's report by hand. Against the run of 0a81207 only the loop
-bench's rows moved, since 97dcbec adds the divider clock's buffer to the top level (section 3). The divider (iqdiv) is its
-extracted layout in every bench that holds it: the vco, vcodrift and iq benches, the
+bench's rows moved; 97dcbec adds the divider clock's buffer to the top level (section 3) and
+to the prescaler bench's load. The divider (iqdiv) is its extracted layout in every bench
+that holds it: the vco, vcodrift and iq benches, the
 reference spur, the model bench's block runs and the loop bench's check run and presets
 (section 4.1). Every other block is an ngspice run of its schematic with estimated wire
 loads and junction areas, and signoff prints "on the schematic" for any row whose bench
@@ -834,22 +835,22 @@ layout at every corner, are in section 4.1.
      - 1 to 1, met on the schematic
    * - divide ratio with mc set, mc toggling each output period
      - at least 15.99, at most 16.01
-     - 16
+     - 15.99968
      - typical
      - 16 to 16, met on the schematic
    * - divide ratio with mc clear, mc toggling each output period
      - at least 14.99, at most 15.01
-     - 15
+     - 15.00032
      - typical
      - 15 to 15, met on the schematic
    * - divide ratio with mc set and toggling, ck high for 80% of a 1.75 GHz period
      - at least 15.99, at most 16.01
-     - 16
+     - 15.99989
      - fast
      - 16 to 16, met on the schematic
    * - divide ratio with mc clear and toggling, ck high for 80% of a 1.75 GHz period
      - at least 14.99, at most 15.01
-     - 15
+     - 15.00011
      - fast
      - 15 to 15, met on the schematic
    * - quarter-period spacing error with the kit's mismatch, extracted divider, every sample
@@ -1085,7 +1086,7 @@ passed with the same open rows and SIGNOFF PASS for the divider, in 114.1 minute
 783.6 CPU minutes (user 46754 s, system 261 s): spec group 5028 s, faults group 1685 s,
 signoff/iqdiv.toml's spec 371 s and faults 521 s. The machine ran slower again: the loop
 benches took 120.1, 109.2 and 126.2 CPU minutes and the model benches 2253, 2103 and 3117
-CPU s of block runs, 12 to 16% more than in the run of 80a2677. That leaves 5.9 minutes to
+CPU s of block runs, 11 to 16% more than in the run of 80a2677. That leaves 5.9 minutes to
 CI's 120-minute limit.
 
 9. Open items

@@ -98,6 +98,18 @@ def test_the_table_names_only_ports_of_the_logic(tmp_path):
     assert sorted(set(SYSTEM) | set(WIRING)) == sorted(logic)
 
 
+def test_the_prescaler_bench_loads_its_output_as_the_top_level_and_the_loop_bench_do():
+    """The 27 fF of the logic's divck input is written twice, in loop.py and in the prescaler bench."""
+    from desqo import loop
+    _, body = top_level(TOP.read_text())
+    cells = [words[-1] for words in body if words[0].lower().startswith("x") and words[-2] == "divck_logic"]
+    bench = (ROOT / "benches" / "prescaler.sp").read_text()
+    buffers = re.findall(r"(?m)^xdivlog\s+out\s+0\s+0\s+vdd\s+vdd\s+divck\s+(\S+)\s*$", bench)
+    loads = re.findall(r"(?m)^cdivck\s+divck\s+0\s+(\d+(?:\.\d+)?)f\b", bench)
+    assert cells and buffers == cells
+    assert [float(value) for value in loads] == [loop.DIVCK_LOAD_FF]
+
+
 # ------------------------------------------------------------------------------
 # The check itself, on small tops with a known answer
 # ------------------------------------------------------------------------------
