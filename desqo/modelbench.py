@@ -24,7 +24,9 @@ ROOT = Path(__file__).resolve().parents[1]
 # Relative DTC gain error that the spur sweep takes after LMS. lms_settle_us is the time
 # from which the error stays within this bound, so the spur row is read at the bound itself.
 K_ERROR_AFTER_LMS = 1e-3
-PROCESSES = int(os.environ.get("DESQO_MODEL_PROCESSES", "4"))
+# ngspice runs at once, one a core that this process may use unless set; the machine's run
+# slots (desqo/spice.py) bound them again across every bench process
+PROCESSES = int(os.environ.get("DESQO_MODEL_PROCESSES", len(os.sched_getaffinity(0))))
 SOURCE = "ngspice runs of the schematic blocks at this corner (bench model); noise inputs are estimates"
 # Ratios whose lock points the model reads: the fractional sweep and the integer mode
 LOCK_RATIOS = tuple(float(ratio) for ratio in blocks.RATIOS) + (16.0,)

@@ -10,6 +10,7 @@ import subprocess
 import tempfile
 import threading
 import time
+import tomllib
 from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
@@ -64,25 +65,120 @@ def kit_cells(names, netlist_text):
     return "\n\n".join(found)
 
 
+# A MOS device as Magic extracts it: a subcircuit call with its four nets, the model, W, L and
+# the junction geometry, and nothing else
+MOS_LINE = re.compile(r"(?i)^(x\S*)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet_\w+)((?:\s+\w+=\S+)*)\s*$")
+MOS_GEOMETRY = ("ad", "as", "pd", "ps")
+SPICE_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """A SPICE number with its scale suffix, as Magic writes 2.3203k."""
+    found = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", text.lower())
+    if not found:
+        raise SpiceError(f"'{text}' is not a SPICE number")
+    return float(found[1]) * SPICE_SCALE.get(found[2], 1.0)
+
+
+def drawn_cells(config=ROOT / "signoff" / "desqo.toml"):
+    """The cells that signoff extracts from a layout, as the sign-off configuration names them."""
+    with open(config, "rb") as file:
+        return {entry["name"].lower() for entry in tomllib.load(file).get("cell", []) if "layout" in entry}
+
+
+def merge_parallel(text, cells):
+    """The netlist with the parallel MOS fingers of the subcircuits named in cells as one device each.
+
+    Devices in Magic's extracted form of one model, W and L on the same four nets, drain and
+    source in either order, become one device with m (and the kit's mult) set to their count,
+    whose junction areas and perimeters are the fingers' mean, so that the sums are unchanged.
+    The circuit's equations stay the same, and the fingers of a drawn block cost one device
+    evaluation instead of one each. Every other line stays as it is: other subcircuits, devices
+    with any other parameter, and a line continued on the next.
+    """
+    lines, groups, inside = [], None, False
+    given = text.splitlines()
+    for index, line in enumerate(given):
+        if opened := re.match(r"(?i)^\.subckt\s+(\S+)", line):
+            if inside:
+                raise SpiceError("a subcircuit is defined inside another one")
+            inside, groups = True, {} if opened[1].lower() in cells else None
+        elif inside and re.match(r"(?i)^\.ends\b", line):
+            inside, groups = False, None
+        continued = index + 1 < len(given) and given[index + 1].startswith("+")
+        found = MOS_LINE.match(line) if groups is not None and not continued else None
+        values = dict(re.findall(r"(\w+)=(\S+)", found[7])) if found else {}
+        if not found or set(values) != {"w", "l", *MOS_GEOMETRY} or len(values) != len(found[7].split()):
+            lines.append(line)
+            continue
+        name, drain, gate, source, body, model = found.groups()[:6]
+        finger = {key: spice_number(values[key]) for key in MOS_GEOMETRY} | {"line": line}
+        if source < drain:
+            drain, source = source, drain
+            finger["ad"], finger["as"], finger["pd"], finger["ps"] = finger["as"], finger["ad"], finger["ps"], finger["pd"]
+        key = (drain, gate, source, body, model, values["w"], values["l"])
+        if key not in groups:
+            # the first finger's place in the listing holds the group
+            groups[key] = []
+            lines.append(groups[key])
+        groups[key].append(finger)
+    if inside:
+        raise SpiceError("the netlist ends inside a subcircuit")
+    return "\n".join(entry if isinstance(entry, str) else merged_line(entry) for entry in lines) + "\n"
+
+
+def merged_line(fingers):
+    """One finger's line as given, or the device that stands for several."""
+    if len(fingers) == 1:
+        return fingers[0]["line"]
+    words = fingers[0]["line"].split()
+    drain, source = sorted([words[1], words[3]])
+    mean = {key: sum(finger[key] for finger in fingers) / len(fingers) for key in MOS_GEOMETRY}
+    values = dict(re.findall(r"(\w+)=(\S+)", fingers[0]["line"]))
+    geometry = " ".join(f"{key}={mean[key]:.9g}" for key in MOS_GEOMETRY)
+    return (f"{words[0]} {drain} {words[2]} {source} {words[4]} {words[5]} {geometry} w={values['w']} l={values['l']} "
+            f"mult={len(fingers)} m={len(fingers)}")
+
+
+def without_mismatch(setting):
+    """Whether the corner's header turns the kit's mismatch off, as every run at a corner does.
+
+    With mismatch each finger draws its own offset, so the fingers are not merged then.
+    """
+    switch = re.findall(r"(?im)^\.param\s+mc_mm_switch\s*=\s*(\S+)\s*$", setting.header.read_text())
+    if len(switch) != 1:
+        raise SpiceError(f"{setting.header} sets MC_MM_SWITCH {len(switch)} times, not once")
+    return spice_number(switch[0]) == 0
+
+
+def folder_file(setting, stem, text):
+    """text in a file of the run's folder named by its content, swapped in whole.
+
+    Decks that run side by side in one folder can need different files, so each text gets its
+    own name.
+    """
+    path = setting.folder / f"{stem}_{hashlib.sha1(text.encode()).hexdigest()[:10]}.spice"
+    if not path.is_file() or path.read_text() != text:
+        partial = path.with_name(f"{path.name}.{os.getpid()}.{threading.get_ident()}")
+        partial.write_text(text)
+        os.replace(partial, path)
+    return path
+
+
+def cells_file(setting, text, stem="cells"):
+    """The file that a deck includes for the cells text: the drawn cells' fingers merged at a corner."""
+    return folder_file(setting, stem, merge_parallel(text, drawn_cells()) if without_mismatch(setting) else text)
+
+
 def preamble(setting, *, kit=("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__inv_2"), top=True, cells=None):
     """The lines that load a corner's models, the cells (signoff's, or the file cells) and the top level."""
-    cells = cells or setting.netlist
-    netlist = cells.read_text()
-    lines = [f'.include "{setting.header}"', f'.include "{cells}"']
+    netlist = (cells or setting.netlist).read_text()
+    lines = [f'.include "{setting.header}"', f'.include "{cells_file(setting, netlist)}"']
     if top:
         kit = tuple(kit) + tuple(sorted(set(re.findall(r"(?m)^x\S+\s.*?\s(sky130_fd_sc_hd__\w+)\s*$", TOP.read_text()))))
     extra = kit_cells(dict.fromkeys(kit), netlist)
-
-    # Decks that run side by side in one folder can need different kit cells, so each set
-    # gets its own file, named by its content and swapped in whole.
     if extra:
-        text = extra + "\n"
-        path = setting.folder / f"kit_cells_{hashlib.sha1(text.encode()).hexdigest()[:10]}.spice"
-        if not path.is_file() or path.read_text() != text:
-            partial = path.with_name(f"{path.name}.{os.getpid()}.{threading.get_ident()}")
-            partial.write_text(text)
-            os.replace(partial, path)
-        lines.append(f'.include "{path}"')
+        lines.append(f'.include "{cells_file(setting, extra + chr(10), "kit_cells")}"')
     if top:
         lines.append(f'.include "{TOP}"')
     return lines

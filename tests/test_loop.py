@@ -57,7 +57,14 @@ def test_divide_sequence_of_five_eighths():
 def cells_setting(tmp_path, text):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(text)
-    return Setting("typical", 1.8, 27.0, tmp_path / "header.spice", netlist, tmp_path)
+    return Setting("typical", 1.8, 27.0, corner_header(tmp_path), netlist, tmp_path)
+
+
+def corner_header(tmp_path):
+    """A corner's header as signoff writes it, with the kit's mismatch off."""
+    header = tmp_path / "header.spice"
+    header.write_text("* typical\n.param MC_MM_SWITCH=0\n")
+    return header
 
 
 def test_fallback_cells_swap_the_four_views(tmp_path):
@@ -555,7 +562,7 @@ def test_the_bench_judges_the_lines_that_the_blocks_take():
 def test_a_deck_with_the_top_level_loads_its_kit_cells(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text("* no cells\n")
-    setting = Setting("typical", 1.8, 27, tmp_path / "header.spice", netlist, tmp_path)
+    setting = Setting("typical", 1.8, 27, corner_header(tmp_path), netlist, tmp_path)
     lines = preamble(setting)
     kit = Path(lines[2].split('"')[1]).read_text()
     for cell in ("sky130_fd_sc_hd__dlxtn_1", "sky130_fd_sc_hd__and2b_2", "sky130_fd_sc_hd__buf_2"):
