@@ -35,8 +35,9 @@ flop, trims the DTC gain by LMS and declares lock (section 5). A phase-domain mo
 block runs at each corner gives the bandwidth, peaking, jitter and spur rows, and closes
 around the logic for lock time and LMS settling (section 6). The divide-by-2 and its phase
 buffers are drawn in Magic (section 4.1), and every bench that holds them simulates their
-extracted netlist; every other block is simulated from its schematic. signoff/pending lists
-every row not met and every part not built.
+extracted netlist (the loop, model and spur benches with each drawn device's parallel fingers
+as one device with a multiplier, section 8.2); every other block is simulated from its schematic.
+signoff/pending lists every row not met and every part not built.
 
 2. Frequency plan
 =================
@@ -186,7 +187,8 @@ The extracted divider's input capacitance lowers the oscillator's bands: in the 
 sign-off run the highest band at its highest tuning voltage reads 3.2235 GHz at slow,
 against 3.2485 GHz with the schematic divider and its estimated wire loads in the run of
 4db1f24, still over the 3.20 GHz row. The extracted divider is also what the loop bench's
-check run and the model bench's oscillator runs simulate (section 8). At slow, 20 samples of the iq
+check run and the model bench's oscillator runs simulate, with its parallel fingers merged
+(section 8.2). At slow, 20 samples of the iq
 bench took 1305 CPU s extracted (signoff sim after the run, beside two other runs) against
 383 on the schematic, 3.4 times.
 

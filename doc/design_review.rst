@@ -411,13 +411,15 @@ signoff/pending.
        benches' time-outs; the faults group took 47 minutes, since the fault on
        loop_bandwidth reruns the whole model bench at every corner.
      - medium
-     - The model bench runs every ngspice job through four slots started by priority, the
+     - The model bench runs every ngspice job through one slot a core, started by priority, the
        oscillator chain first and the runs that need no oscillator figure at once (failures,
        note 9.14). The loop bench's settling runs start once the oscillator and DTC presets
        are in, its DTC gain run takes a 5 ps step (note 4.11), and its presets run side by
        side (note 4.13). The tests run on every core. Every ngspice run of the command
        benches takes one of eight machine-wide run slots, the loop bench's ahead of the
-       others (desqo/spice.py, tests/test_slots.py; datasheet, section 8.2). Not done: the settling runs keep
+       others (desqo/spice.py, tests/test_slots.py; datasheet, section 8.2). The loop, model
+       and spur benches' decks hold each of the drawn divider's devices as one device with
+       a multiplier in place of its extracted fingers (failures, note 4.17). Not done: the settling runs keep
        their 50 ps step and the kit models' own evaluation, since 100 and 200 ps moved
        the DTC's edges by 9.1 and 4.0 ps (note 4.11) and bypass doubled the ratio-step
        figure at fast (note 4.13), and the model-row fault still reruns

@@ -370,6 +370,39 @@ schematic unless a note says otherwise.
    the lock error 2.55 ps (2.68), the flop's reach 39.79 ps (39.47), the code margin 5.577 ns
    (5.579) and power 30.60 mW (30.59); the oscillator fit's 9.48% did not move.
 
+4.17 Sign-off past CI's 120 minutes
+   CI's run of 586ace2 was stopped at its 120-minute limit in the faults group, after the
+   spec group had ended; the .ci/run of 97dcbec, the same benches, had taken 114.1 minutes
+   and 783.6 CPU minutes here, and that of 0a81207 90.8 and 595.6 on a faster machine. The
+   faults group alone took 28 minutes: the fault on loop_bandwidth reruns the model bench at
+   three corners, two at a time, each with four runs at once. Magic extracts every finger of
+   the drawn divider as a device of its own, 404 MOS devices where merged fingers give 70,
+   141 of them the tails' and the mirror diode's 12 um fingers, and the divider enters every
+   oscillator run of the loop, model and spur benches.
+   Tried and turned down: a behavioural prescaler whose edges come from the integral of its
+   clock's frequency on a capacitor, so that the settling runs take no step at the clock's
+   own edges (300 ns of the fallback deck at slow, run by hand with two others beside it:
+   8371 accepted points against 9670, and 335 against 319 CPU s, since the detector, pump,
+   DTC and code lines set the steps); the same deck with a 200 ps maximum step, 7626 points
+   and 301 CPU s. Merging the parallel devices of the kit's cells and of the pump's unit rows
+   as well ran 100 ns of that deck in 71.0 against 90.2 CPU s, but the loop bench at slow
+   (signoff sim beside the model bench) then read the phase-step agreement 7.42% against
+   4.67, the lock error 3.43 against 2.55 ps and the flop offset -6.56 against -10.31 ps,
+   from the time steps alone, so those stay as given.
+   Mended: the loop, model and spur benches now include signoff's netlist with each
+   subcircuit that signoff/desqo.toml draws (the divider) holding its parallel fingers as one
+   device with m and mult, whose junction areas and perimeters are the fingers' mean, so that
+   their sums are unchanged (desqo/spice.py, merge_parallel, tests/test_merge.py). Where the
+   kit's mismatch is on, each finger draws its own offset and the fingers stay apart.
+   signoff's own deck benches (vco, vcodrift, iq and the divider's configuration) simulate
+   the extracted netlist as signoff gives it. An oscillator tuning run of the model bench at
+   slow, by hand alone on the machine, printed every frequency and common mode to 10 digits
+   as before, in 45.4 against 102.7 CPU s; 20 ns of the loop's check run, the two side by
+   side, took 135.3 against 176.0 CPU s for the same 3449 points, whose times moved by 1.7
+   ps at most. The model bench also starts as many runs at once
+   as its process has cores, not four, so that the last corner of the fault on
+   loop_bandwidth, which runs alone, has the machine.
+
 5. Oscillator
 =============
 
