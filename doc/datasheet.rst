@@ -615,13 +615,14 @@ agrees to five digits.
 ==========
 
 The table below gives every row of the sign-off configuration from one run of .ci/run on a
-clean clone of commit 97dcbec (`signoff run signoff/desqo.toml`, every bench at typical,
-slow and fast), set from that run's report by hand. Against the run of 0a81207 only the loop
-bench's rows moved; 97dcbec adds the divider clock's buffer to the top level (section 3) and
-to the prescaler bench's load. The divider (iqdiv) is its extracted layout in every bench
-that holds it: the vco, vcodrift and iq benches, the
-reference spur, the model bench's block runs and the loop bench's check run and presets
-(section 4.1). Every other block is an ngspice run of its schematic with estimated wire
+clean clone of commit aca0214 (`signoff run signoff/desqo.toml`, every bench at typical,
+slow and fast), set from that run's report by hand. The run of 97dcbec printed the same worst
+figure for every row; against the run of 0a81207 only the loop bench's rows moved, since
+97dcbec adds the divider clock's buffer to the top level (section 3) and to the prescaler
+bench's load. The divider (iqdiv) is its extracted layout in every bench that holds it: the
+vco, vcodrift and iq benches, the reference spur, the model bench's block runs and the loop
+bench's check run and presets (section 4.1), the last three with each device's parallel
+fingers as one device with a multiplier (section 8.2). Every other block is an ngspice run of its schematic with estimated wire
 loads and junction areas, and signoff prints "on the schematic" for any row whose bench
 simulates a block from its schematic, so it does so for the I/Q rows too. The loop rows
 come from the fallback's runs (section 7), whose settling runs use the behavioural
@@ -1089,7 +1090,25 @@ passed with the same open rows and SIGNOFF PASS for the divider, in 114.1 minute
 signoff/iqdiv.toml's spec 371 s and faults 521 s. The machine ran slower again: the loop
 benches took 120.1, 109.2 and 126.2 CPU minutes and the model benches 2253, 2103 and 3117
 CPU s of block runs, 11 to 16% more than in the run of 80a2677. That leaves 5.9 minutes to
-CI's 120-minute limit.
+CI's 120-minute limit. CI's own run of 586ace2 (one test and documents more) was stopped at
+that limit in the faults group.
+
+A twelfth .ci/run, on a clean clone of aca0214, with the loop, model and spur benches holding
+each of the drawn divider's devices as one device with a multiplier in place of its
+extracted fingers, and the model bench starting one run a core (failures, note 4.17),
+printed every row's worst figure as the run of 97dcbec did and ended as before (SIGNOFF OPEN
+with the same open rows, SIGNOFF PASS for the divider), in 94.1 minutes wall and 720.3 CPU
+minutes (user 42977 s, system 243 s): spec group 4688 s, faults group 835 s (1685 before),
+signoff/iqdiv.toml's spec 486 s and faults 709 s. The model benches' block runs took 1305,
+1215 and 1778 CPU s at typical, slow and fast (2253, 2103 and 3117 before); in the faults
+group the fault on loop_bandwidth ran the model bench at typical and slow side by side in
+8.6 and 9.5 minutes, then at fast alone in 5.1 minutes. The machine ran slower again: the
+loop benches, whose settling decks did not change, took 120.0, 109.4 and 137.2 CPU minutes
+(56.9, 57.6 and 62.2 minutes wall), their settling runs 2205 to 2833 CPU s each, and at fast
+the check run waited 16.9 minutes for a slot, since the three loop benches start nine runs
+against eight slots; the model benches, whose runs wait behind the loop's, ended about three
+minutes after them. The logic bench ran 572 cases in 511 s wall and 928 CPU s. That leaves
+25.9 minutes to CI's 120-minute limit, over the 75 minutes that the run is held to.
 
 9. Open items
 =============

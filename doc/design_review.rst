@@ -433,8 +433,9 @@ signoff/pending.
        the run slots, and 68.5 and 470.9 for c71d7ca (documents only), each on a clean clone
        on an otherwise quiet machine (failures, note 4.13). With the extracted divider in
        every bench that holds it, 90.8 and 595.6 for 0a81207 and 103.8 and 692.8 for 80a2677
-       on a slower machine, over the 75: ci_time stands in signoff/pending (failures, note
-       6.15).
+       on a slower machine, and 94.1 and 720.3 for aca0214, with the divider's fingers merged
+       in the command benches, on a slower one still, over the 75: ci_time stands in
+       signoff/pending (failures, notes 6.15 and 4.17).
    * - C9
      - The divider draws most of the power, and the layout will raise its load.
      - note

@@ -399,9 +399,20 @@ schematic unless a note says otherwise.
    slow, by hand alone on the machine, printed every frequency and common mode to 10 digits
    as before, in 45.4 against 102.7 CPU s; 20 ns of the loop's check run, the two side by
    side, took 135.3 against 176.0 CPU s for the same 3449 points, whose times moved by 1.7
-   ps at most. The model bench also starts as many runs at once
-   as its process has cores, not four, so that the last corner of the fault on
-   loop_bandwidth, which runs alone, has the machine.
+   ps at most. The loop bench at slow (signoff sim of 9cd4bc7, alone on the machine) printed
+   every figure as the run without the merge did, except the check run's detector balance,
+   57.0384 against 57.0322 ps, its error ratio, 0.706905 against 0.706841, and its vtune move,
+   23.776 against 23.837 mV. Its oscillator presets took 142 against 282 CPU s, but the
+   bench took 89.0 CPU minutes against 73.9, since its unchanged settling decks took 1789 and
+   1809 CPU s against 1316 and 1257: the machine ran about a third slower than in that run.
+   The model bench also starts as many runs at once as its process has cores, not four, so
+   that the last corner of the fault on loop_bandwidth, which runs alone, has the machine.
+   The .ci/run of aca0214 then printed every row's worst figure as that of 97dcbec did, in
+   94.1 minutes wall and 720.3 CPU minutes on a machine slower again (the loop benches'
+   unchanged settling runs took 2205 to 2833 CPU s each): the model benches' block runs took
+   1215 to 1778 CPU s against 2103 to 3117, and the faults group 835 s against 1685. That is
+   25.9 minutes inside CI's limit and still over the 75 minutes that the run is held to, so
+   ci_time stays in signoff/pending; the loop benches, 367 of the 720 CPU minutes, set it.
 
 5. Oscillator
 =============

@@ -23,14 +23,15 @@ there to trim the DTC gain by LMS. The datasheet is doc/datasheet.rst.
 ## Results
 
 The table gives the specification's rows from one run of .ci/run on a clean clone of commit
-97dcbec (`signoff run signoff/desqo.toml` at typical, slow and fast; 114.1 minutes wall and
-783.6 CPU minutes on 8 cores, over the 75 minutes that the run is held to and 5.9 minutes
-short of CI's 120, so ci_time is in signoff/pending; the same rows took 90.8 minutes and
-595.6 CPU minutes at 0a81207 on a faster machine, where only the loop bench's figures
-differed). The divide-by-2 and its phase buffers (iqdiv) are drawn in Magic
+aca0214 (`signoff run signoff/desqo.toml` at typical, slow and fast; 94.1 minutes wall and
+720.3 CPU minutes on 8 cores, over the 75 minutes that the run is held to and 25.9 minutes
+short of CI's 120, so ci_time is in signoff/pending; the run of 97dcbec, before the drawn
+divider's fingers were merged in the loop, model and spur benches, printed the same figures
+in 114.1 minutes and 783.6 CPU minutes). The divide-by-2 and its phase buffers (iqdiv) are drawn in Magic
 (layout/iqdiv.tcl) and signed off by signoff/iqdiv.toml (DRC clean in KLayout and Magic, LVS
 match, SIGNOFF PASS in the same run); every bench that holds the divider simulates its
-extracted netlist (wire capacitance only). Every other block is an ngspice run of its
+extracted netlist (wire capacitance only; the loop, model and spur benches with each device's
+parallel fingers as one device with a multiplier). Every other block is an ngspice run of its
 schematic with estimated wire loads, so signoff prints "on the schematic" for every row. The
 loop's settling runs use the fitted behavioural oscillator and dividers (datasheet, section
 7). Model figures come from the phase-domain model fed by that corner's own block runs, and
