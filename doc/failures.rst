@@ -381,11 +381,12 @@ schematic unless a note says otherwise.
    oscillator run of the loop, model and spur benches.
    Tried and turned down: a behavioural prescaler whose edges come from the integral of its
    clock's frequency on a capacitor, so that the settling runs take no step at the clock's
-   own edges (300 ns of the fallback deck at slow, run by hand with two others beside it:
+   own edges (300 ns of the fallback deck at slow, run by hand three at a time beside a model bench:
    8371 accepted points against 9670, and 335 against 319 CPU s, since the detector, pump,
    DTC and code lines set the steps); the same deck with a 200 ps maximum step, 7626 points
    and 301 CPU s. Merging the parallel devices of the kit's cells and of the pump's unit rows
-   as well ran 100 ns of that deck in 71.0 against 90.2 CPU s, but the loop bench at slow
+   as well ran 100 ns of that deck in 71.0 CPU s, against 90.2 in an earlier run of the
+   deck as given, but the loop bench at slow
    (signoff sim beside the model bench) then read the phase-step agreement 7.42% against
    4.67, the lock error 3.43 against 2.55 ps and the flop offset -6.56 against -10.31 ps,
    from the time steps alone, so those stay as given.
@@ -396,10 +397,11 @@ schematic unless a note says otherwise.
    kit's mismatch is on, each finger draws its own offset and the fingers stay apart.
    signoff's own deck benches (vco, vcodrift, iq and the divider's configuration) simulate
    the extracted netlist as signoff gives it. An oscillator tuning run of the model bench at
-   slow, by hand alone on the machine, printed every frequency and common mode to 10 digits
-   as before, in 45.4 against 102.7 CPU s; 20 ns of the loop's check run, the two side by
-   side, took 135.3 against 176.0 CPU s for the same 3449 points, whose times moved by 1.7
-   ps at most. The loop bench at slow (signoff sim of 9cd4bc7, alone on the machine) printed
+   slow, by hand, merged and as given side by side, printed every frequency and common
+   mode to 10 digits as before, in 45.4 against 102.7 CPU s; 20 ns of the loop's check run,
+   the two side by side, took 135.3 against 176.0 CPU s for the same 3449 points, whose times
+   moved by 1.7 ps at most. The loop bench at slow (signoff sim of 9cd4bc7, alone on the
+   machine but for those two check runs in its first minutes) printed
    every figure as the run without the merge did, except the check run's detector balance,
    57.0384 against 57.0322 ps, its error ratio, 0.706905 against 0.706841, and its vtune move,
    23.776 against 23.837 mV. Its oscillator presets took 142 against 282 CPU s, but the
