@@ -35,9 +35,9 @@ flop, trims the DTC gain by LMS and declares lock (section 5). A phase-domain mo
 block runs at each corner gives the bandwidth, peaking, jitter and spur rows, and closes
 around the logic for lock time and LMS settling (section 6). The divide-by-2 and its phase
 buffers are drawn in Magic (section 4.1), and every bench that holds them simulates their
-extracted netlist (the loop, model and spur benches with each drawn device's parallel fingers
-as one device with a multiplier, section 8.2); every other block is simulated from its schematic.
-signoff/pending lists every row not met and every part not built.
+extracted netlist (the loop, model and spur benches with each drawn device's parallel
+fingers as one device with a multiplier, section 8.2); every other block is simulated from
+its schematic. signoff/pending lists every row not met and every part not built.
 
 2. Frequency plan
 =================
@@ -188,9 +188,8 @@ sign-off run the highest band at its highest tuning voltage reads 3.2235 GHz at 
 against 3.2485 GHz with the schematic divider and its estimated wire loads in the run of
 4db1f24, still over the 3.20 GHz row. The extracted divider is also what the loop bench's
 check run and the model bench's oscillator runs simulate, with its parallel fingers merged
-(section 8.2). At slow, 20 samples of the iq
-bench took 1305 CPU s extracted (signoff sim after the run, beside two other runs) against
-383 on the schematic, 3.4 times.
+(section 8.2). At slow, 20 samples of the iq bench took 1305 CPU s extracted (signoff sim
+after the run, beside two other runs) against 383 on the schematic, 3.4 times.
 
 5. Logic
 ========
@@ -622,8 +621,8 @@ figure for every row; against the run of 0a81207 only the loop bench's rows move
 bench's load. The divider (iqdiv) is its extracted layout in every bench that holds it: the
 vco, vcodrift and iq benches, the reference spur, the model bench's block runs and the loop
 bench's check run and presets (section 4.1), the last three with each device's parallel
-fingers as one device with a multiplier (section 8.2). Every other block is an ngspice run of its schematic with estimated wire
-loads and junction areas, and signoff prints "on the schematic" for any row whose bench
+fingers as one device with a multiplier (section 8.2). Every other block is an ngspice run
+of its schematic with estimated wire loads and junction areas, and signoff prints "on the schematic" for any row whose bench
 simulates a block from its schematic, so it does so for the I/Q rows too. The loop rows
 come from the fallback's runs (section 7), whose settling runs use the behavioural
 oscillator and dividers fitted at the corner; the bandwidth, peaking, jitter, spur, lock and
@@ -1106,8 +1105,8 @@ group the fault on loop_bandwidth ran the model bench at typical and slow side b
 loop benches, whose settling decks did not change, took 120.0, 109.4 and 137.2 CPU minutes
 (56.9, 57.6 and 62.2 minutes wall), their settling runs 2205 to 2833 CPU s each, and at fast
 the check run waited 16.9 minutes for a slot, since the three loop benches start nine runs
-against eight slots; the model benches, whose runs wait behind the loop's, ended about three
-minutes after them. The logic bench ran 572 cases in 511 s wall and 928 CPU s. That leaves
+against eight slots; the model benches, whose runs wait behind the loop's, ended with the
+loop bench at fast, five to six minutes after those at typical and slow. The logic bench ran 572 cases in 511 s wall and 928 CPU s. That leaves
 25.9 minutes to CI's 120-minute limit, over the 75 minutes that the run is held to.
 
 9. Open items

@@ -27,19 +27,20 @@ aca0214 (`signoff run signoff/desqo.toml` at typical, slow and fast; 94.1 minute
 720.3 CPU minutes on 8 cores, over the 75 minutes that the run is held to and 25.9 minutes
 short of CI's 120, so ci_time is in signoff/pending; the run of 97dcbec, before the drawn
 divider's fingers were merged in the loop, model and spur benches, printed the same figures
-in 114.1 minutes and 783.6 CPU minutes). The divide-by-2 and its phase buffers (iqdiv) are drawn in Magic
-(layout/iqdiv.tcl) and signed off by signoff/iqdiv.toml (DRC clean in KLayout and Magic, LVS
-match, SIGNOFF PASS in the same run); every bench that holds the divider simulates its
-extracted netlist (wire capacitance only; the loop, model and spur benches with each device's
-parallel fingers as one device with a multiplier). Every other block is an ngspice run of its
-schematic with estimated wire loads, so signoff prints "on the schematic" for every row. The
-loop's settling runs use the fitted behavioural oscillator and dividers (datasheet, section
-7). Model figures come from the phase-domain model fed by that corner's own block runs, and
-the jitter figure is an estimate. A step figure is the larger of the whole-window error
-against the step's size and the differences of the natural frequency and damping fitted to
-the transistor and model responses (datasheet, section 7.3). Rows not met, and parts not
-built, are listed in signoff/pending; the datasheet, section 8, gives every row and the
-power of each block, and section 4.1 the drawn divider's figures beside its schematic's.
+in 114.1 minutes and 783.6 CPU minutes). The divide-by-2 and its phase buffers (iqdiv) are
+drawn in Magic (layout/iqdiv.tcl) and signed off by signoff/iqdiv.toml (DRC clean in KLayout
+and Magic, LVS match, SIGNOFF PASS in the same run); every bench that holds the divider
+simulates its extracted netlist (wire capacitance only; the loop, model and spur benches
+with each device's parallel fingers as one device with a multiplier). Every other block is
+an ngspice run of its schematic with estimated wire loads, so signoff prints "on the
+schematic" for every row. The loop's settling runs use the fitted behavioural oscillator and
+dividers (datasheet, section 7). Model figures come from the phase-domain model fed by that
+corner's own block runs, and the jitter figure is an estimate. A step figure is the larger
+of the whole-window error against the step's size and the differences of the natural
+frequency and damping fitted to the transistor and model responses (datasheet, section 7.3).
+Rows not met, and parts not built, are listed in signoff/pending; the datasheet, section 8,
+gives every row and the power of each block, and section 4.1 the drawn divider's figures
+beside its schematic's.
 
 | Row | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
